@@ -126,3 +126,26 @@ def ratio_error_ppm(out_edges, ref_edges, ratio, start, end):
     f_out = frequency(out_edges, start, end)
     f_ref = frequency(ref_edges, start, end)
     return abs(f_out / (ratio * f_ref) - 1.0) * 1e6
+
+
+def code_for_frequency(code_a, f_a, code_b, f_b, f_target):
+    """The code that gives f_target, interpolated in the period: the FLL sets fout = 2 VR /
+    (Vsw R0 Csw), so 1/f is linear in the capacitor code. Raises unless the period grows with the
+    code (more capacitance is slower)."""
+    if code_a == code_b or min(f_a, f_b, f_target) <= 0:
+        raise MeasureError("interpolation needs two different codes and positive frequencies")
+    slope = (1 / f_b - 1 / f_a) / (code_b - code_a)
+    if slope <= 0:
+        raise MeasureError(f"the period does not grow with the code: {f_a:.6g} Hz at {code_a}, {f_b:.6g} Hz at {code_b}")
+    return code_a + (1 / f_target - 1 / f_a) / slope, slope
+
+
+def drop_repeated_times(t, *waves):
+    """ngspice may write two samples at one time (a breakpoint); keep the later of each pair.
+    Times that go backwards are a garbled run and raise."""
+    t = np.asarray(t, dtype=float)
+    step = np.diff(t)
+    if np.any(step < 0):
+        raise MeasureError("the waveform's times go backwards")
+    keep = np.concatenate([step > 0, [True]])
+    return (t[keep], *[np.asarray(w, dtype=float)[keep] for w in waves])

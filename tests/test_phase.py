@@ -96,3 +96,29 @@ def test_no_feedback_near_reference_fails():
     ref = TREF * np.arange(10)
     with pytest.raises(phase.MeasureError):
         phase.phase_errors(ref, ref + 1e-6)
+
+
+def test_code_for_frequency_in_period():
+    # fout = K / (C0 + c * code): 1/f is linear in the code, so the interpolation is exact
+    k, c0, c = 1.0, 200e-15, 0.17e-15
+    f = lambda code: k / (c0 + c * code) * 1e-3   # noqa: E731
+    code, slope = phase.code_for_frequency(64, f(64), 192, f(192), f(157.3))
+    assert code == pytest.approx(157.3, abs=1e-6)
+    # the same with the two points given the other way round
+    code2, slope2 = phase.code_for_frequency(192, f(192), 64, f(64), f(157.3))
+    assert code2 == pytest.approx(157.3, abs=1e-6) and slope2 == pytest.approx(slope)
+    assert f(0) ** 2 * slope == pytest.approx(f(0) ** 2 * c / k * 1e3, rel=1e-9)
+
+
+def test_code_for_frequency_wrong_direction_fails():
+    with pytest.raises(phase.MeasureError):
+        phase.code_for_frequency(64, 3.9e9, 192, 4.1e9, 4e9)      # faster with more code: swapped
+    with pytest.raises(phase.MeasureError):
+        phase.code_for_frequency(64, 4.1e9, 64, 4.1e9, 4e9)
+
+
+def test_drop_repeated_times_keeps_the_later_sample():
+    t, v = phase.drop_repeated_times([0, 1, 1, 2], [0.0, 0.1, 0.2, 0.3])
+    assert list(t) == [0, 1, 2] and list(v) == [0.0, 0.2, 0.3]
+    with pytest.raises(phase.MeasureError):
+        phase.drop_repeated_times([0, 2, 1], [0, 0, 0])

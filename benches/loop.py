@@ -1,0 +1,309 @@
+#!/usr/bin/env python3
+"""Bench loop: the closed oscsampclk loop on transistors, with the logic co-simulated, at one corner.
+
+Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR. Every deck it writes includes
+$SIGNOFF_HEADER (the corner's models, .temp, vdd, rfac, cfac, cwire) and $SIGNOFF_NETLIST (the
+eight leaf cells), then the levels above from cells/ (dco.sp, divider.sp, oscsampclk_analog.sp).
+
+1. Preset. The analog top alone, its codes held at fixed levels through the same 1 kohm as the
+   logic's outputs drive, at N = 16: the DCO's frequency at two fine codes of a band; the FLL makes
+   the period linear in Csw, so the code for 4 GHz is interpolated in 1/f, and the band moves when
+   that code falls outside the fine range; the control voltage and the switched-capacitor node are
+   interpolated the same way.
+2. Preset phase. The loop deck itself, its logic holding the preset codes, from the preset start:
+   the times of the feedback edges that this start gives. The loop run repeats the same start, so
+   its feedback edges fall at the same times until the loop closes.
+3. Loop. The same deck with the logic closing the loop after two reference cycles; the reference
+   (250 MHz, 30 ps edges, 200 ohm source) is placed STEP_PS ahead of a feedback edge of step 2, so
+   the run starts with a reference phase step of STEP_PS, the feedback lagging. The phase error at
+   the detector's inputs is measured once a reference cycle; settling, holding, static phase error
+   and ratio error follow benches/phase.py.
+
+Prints (the specification's loop rows): held_ns settle_ns step_ps window_ps static_phase_error_ps
+ratio_error_ppm. Exits non-zero when a simulation fails, stops short, or a measure finds nothing.
+"""
+
+import csv
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import phase  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+F_REF_HZ = 250e6
+T_REF_S = 1 / F_REF_HZ
+N_DIV = 16
+F_TARGET_HZ = N_DIV * F_REF_HZ
+NSEL = {"nsel0": 0, "nsel1": 0, "nsel2": 0, "nsel3": 0}   # chain ratio 8, N = 16
+STEP_PS = 150.0            # reference phase step the run starts with (the row asks for >= 100)
+WINDOW_PS = 25.0           # lock window half-width (the row asks for <= 25)
+T_CAL_S = 24e-9            # preset run: the FLL settles from the preset in about 5 ns
+T_LOOP_S = 600e-9          # loop run: the step settles in about 150 ns, so over 400 ns are held
+TMAX_CAL_S = 4e-12         # largest time step, preset runs (62 a cycle at 4 GHz, above the 50 for frequency)
+TMAX_LOOP_S = 4e-12        # largest time step, loop and preset-phase runs (the time points are bound by it)
+FINE_BITS, BAND_BITS = 8, 3
+FINE_MAX = 2 ** FINE_BITS - 1
+FINE_EDGE = 32             # keep the preset this far from either end of the fine range (the integral path
+                           # then has 32 LSB, about 90 MHz, of room either way)
+R_CODE_OHM = 1000          # source impedance of every code line (the logic's output driver)
+
+# Design values of the DCO (cells/csw_bank.sp and cells/ring4.sp headers): where the typical
+# corner puts 4 GHz, the ring's range band for it, and the two fine codes the preset measures.
+BAND_GUESS = 2
+RBAND = 1
+FINE_A, FINE_B = 64, 192
+# Loop filter and lock detector settings (model of the loop: gear 0 pulls the step in).
+LOGIC = {"hold": 2, "kp0": 3, "ki0": 8, "ki1": 2, "gear0": 32, "run_max": 6, "run_lol": 24, "wander": 6}
+
+ANALOG_PORTS = ("vdd vss ref fb sgn clk_adc en lp rband0 rband1 band0 band1 band2 "
+                "fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop nsel0 nsel1 nsel2 nsel3")
+CODE_PINS = ["en", "lp", "rband0", "rband1", "band0", "band1", "band2",
+             *[f"fine{i}" for i in range(FINE_BITS)], "prop"]
+# Nodes that the start state presets (hierarchical names inside the analog top).
+NODE_VCTRL = "xdut.vctrl"
+NODE_VS = "xdut.vs"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: this bench runs under signoff")
+    return value
+
+
+def codes_of(band, fine, prop=1, lp=0, rband=RBAND):
+    levels = {"en": 1, "lp": lp, "prop": prop}
+    levels |= {f"rband{i}": (rband >> i) & 1 for i in range(2)}
+    levels |= {f"band{i}": (band >> i) & 1 for i in range(BAND_BITS)}
+    levels |= {f"fine{i}": (fine >> i) & 1 for i in range(FINE_BITS)}
+    return levels
+
+
+def deck_head(title):
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    return "\n".join([
+        f"* {title}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/cells/dco.sp"',
+        f'.include "{ROOT}/cells/divider.sp"',
+        f'.include "{ROOT}/cells/oscsampclk_analog.sp"',
+        "Vdd vdd 0 {vdd}",
+        f"Xdut {ANALOG_PORTS} oscsampclk_analog".replace(" vss ", " 0 ", 1),
+        *[f"R{pin} {pin}_drv {pin} {R_CODE_OHM}" for pin in CODE_PINS],
+        *[f"Cw_{pin} {pin} 0 {{cwire}}" for pin in CODE_PINS],
+        *[f"V{pin} {pin} 0 {{{'vdd' if level else 0}}}" for pin, level in NSEL.items()],
+    ])
+
+
+def start_state(vctrl, vs):
+    """The preset start: control voltage and switched-capacitor node at their values for the
+    preset code; the ring and divider start from the states their cells' headers give."""
+    return [f".ic v({NODE_VCTRL})={vctrl:.5f} v({NODE_VS})={vs:.5f}"] + START_NODES
+
+
+# Ring start state (cells/ring4.sp): one static pattern of the eight phases, so the ring starts
+# oscillating at once instead of resting at its metastable point.
+START_NODES = [".ic v(xdut.p0)=0 v(xdut.p1)={vdd} v(xdut.p2)=0 v(xdut.p3)={vdd} "
+               "v(xdut.n0)={vdd} v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0"]
+
+
+RUNS = []   # (deck, time points, wall seconds) of every ngspice run, for the record
+
+
+def run_ngspice(deck, name, stop_s):
+    folder = Path(env("SIGNOFF_DIR"))
+    began = time.monotonic()
+    path, log, data = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    path.write_text(deck.replace("@DATA@", str(data)))
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                              timeout=45 * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice timed out on {path.name}")
+    log.write_text(done.stdout + done.stderr)
+    text = done.stdout + done.stderr
+    bad = [line for line in text.split("\n") if re.search(
+        r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|singular matrix|no such vector", line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {path.name} (exit {done.returncode}): {bad[:2]}; see {log}")
+    if not data.exists():
+        raise BenchError(f"ngspice wrote no data for {path.name}; see {log}")
+    table = np.loadtxt(data, skiprows=1)
+    names = data.read_text().split("\n", 1)[0].split()
+    if table.ndim != 2 or len(table) < 10:
+        raise BenchError(f"{data.name} holds too few rows")
+    columns = phase.drop_repeated_times(table[:, 0], *[table[:, i] for i in range(1, table.shape[1])])
+    waves = {key.lower(): column for key, column in zip(names, columns)}
+    if waves["time"][-1] < stop_s * 0.999:
+        raise BenchError(f"{path.name} stopped at {waves['time'][-1]:.4g} s of {stop_s:.4g} s; see {log}")
+    RUNS.append((path.name, len(table), time.monotonic() - began))
+    return waves
+
+
+def control(vectors):
+    return "\n".join([
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+        f"wrdata @DATA@ {' '.join(vectors)}", "quit", ".endc", ".end", ""])
+
+
+def calibrate_run(band, fine, name, start=None):
+    """The analog top with its codes held, from the preset start (vctrl, vs) or a rough one."""
+    vdd = float(env("SIGNOFF_VDD"))
+    lines = [deck_head(f"oscsampclk preset run {name}: band {band} fine {fine}")]
+    for pin, level in codes_of(band, fine).items():
+        lines.append(f"V{pin}_drv {pin}_drv 0 {{{'vdd' if level else 0}}}")
+    lines += ["Vref ref_src 0 0", "Rref ref_src ref 200"]
+    lines += start_state(*(start or (0.5 * vdd, 0.2 * vdd)))
+    lines.append(f".tran 1p {T_CAL_S} 0 {TMAX_CAL_S} uic")
+    lines.append(control(["v(xdut.p0)", "v(fb)", f"v({NODE_VCTRL})", f"v({NODE_VS})"]))
+    waves = run_ngspice("\n".join(lines), name, T_CAL_S)
+    t = waves["time"]
+    late = t > T_CAL_S / 2
+    rises = phase.edges(t, waves["v(xdut.p0)"], vdd / 2)
+    f = phase.frequency(rises, T_CAL_S / 2, T_CAL_S)
+    fb_rises = phase.edges(t, waves["v(fb)"], vdd / 2)
+    return {"f": f, "vctrl": float(np.mean(waves[f"v({NODE_VCTRL})"][late])),
+            "vs": float(np.mean(waves[f"v({NODE_VS})"][late])), "fb": fb_rises}
+
+
+def calibrate():
+    band = BAND_GUESS
+    for attempt in range(4):
+        a = calibrate_run(band, FINE_A, f"preset_b{band}_f{FINE_A}")
+        b = calibrate_run(band, FINE_B, f"preset_b{band}_f{FINE_B}")
+        code, slope = phase.code_for_frequency(FINE_A, a["f"], FINE_B, b["f"], F_TARGET_HZ)
+        if FINE_EDGE <= code <= FINE_MAX - FINE_EDGE:
+            fine = int(round(code))
+            w = (fine - FINE_A) / (FINE_B - FINE_A)
+            vctrl = a["vctrl"] + w * (b["vctrl"] - a["vctrl"])
+            vs = a["vs"] + w * (b["vs"] - a["vs"])
+            return band, fine, vctrl, vs, slope
+        step = 1 if code > FINE_MAX - FINE_EDGE else -1
+        if not 0 <= band + step < 2 ** BAND_BITS:
+            raise BenchError(f"4 GHz lies outside the bands at this corner (band {band}, code {code:.1f})")
+        band += step
+    raise BenchError("no band holds 4 GHz within the fine range")
+
+
+def loop_deck(band, fine, vctrl, vs, delay, hold, stop_s, title):
+    """The whole analog top with the logic co-simulated, preset to band and fine; the logic holds
+    the preset for hold reference cycles after its reset, then closes the loop."""
+    vdd = float(env("SIGNOFF_VDD"))
+    args = [f"+{key}={value}" for key, value in (LOGIC | {"hold": hold, "band": band, "fine": fine, "rband": RBAND, "lp": 0}).items()]
+    vvp = ROOT / "build/cosim/oscsampclk_cosim.vvp"
+    if not vvp.exists():
+        raise BenchError(f"{vvp} is missing: make cosim builds it")
+    link = Path(env("SIGNOFF_DIR")) / "cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+    digital = [f"d{pin}" for pin in ("en", "lp", "rband0", "rband1", "band0", "band1", "band2",
+                                       *[f"fine{i}" for i in range(FINE_BITS)], "prop", "lock", "lol")]
+    analog = [f"{name[1:]}_drv" if name[1:] in CODE_PINS else name[1:] for name in digital]
+    lines = [deck_head(title)]
+    lines += [f"Vref ref_src 0 pulse(0 {{vdd}} {delay:.6e} 30p 30p {T_REF_S / 2 - 30e-12:.6e} {T_REF_S:.6e})",
+              "Rref ref_src ref 200",
+              # rst_n high, then a reset pulse: the logic's registers reset on rst_n's falling edge,
+              # so a level held low from time zero, with no edge and no clock, would leave them unknown
+              "Vrst rst_src 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 1.5n 0 1.55n {vdd})",
+              # XSPICE model parameters take numbers, not expressions: the corner's vdd is written in
+              f".model tobits adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1p fall_delay=1p)",
+              f".model tolevels dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={0.5 * vdd:.4f} t_rise=20p t_fall=20p)",
+              f'.model logic d_cosim(simulation="ivlng" sim_args=["./cosim.vvp" {" ".join(chr(34) + a + chr(34) for a in args)}])',
+              "Aclk [ref rst_src sgn] [dclk drst dsgn] tobits",
+              f"Alogic [dclk drst dsgn] [{' '.join(digital)}] logic",
+              f"Alevels [{' '.join(digital)}] [{' '.join(analog)}] tolevels",
+              "Rlock lock 0 1meg", "Rlol lol 0 1meg"]
+    lines += start_state(vctrl, vs)
+    lines.append(f".tran 1p {stop_s} 0 {TMAX_LOOP_S} uic")
+    probes = ["v(ref)", "v(fb)", "v(clk_adc)", "v(lock)", "v(prop_drv)", *[f"v(fine{i}_drv)" for i in range(FINE_BITS)],
+              f"v({NODE_VCTRL})"]
+    lines.append(control(probes))
+    return "\n".join(lines)
+
+
+def main():
+    vdd = float(env("SIGNOFF_VDD"))
+    band, fine, vctrl, vs, slope = calibrate()
+    kdco_hz = F_TARGET_HZ ** 2 * slope        # |df/dcode| at 4 GHz
+    # The feedback edges that the preset start gives: the loop deck itself, its logic holding the
+    # preset, so that the loop run repeats this start exactly until the loop closes.
+    hold_run = loop_deck(band, fine, vctrl, vs, 2e-9, 255, T_CAL_S, f"oscsampclk preset phase, band {band} fine {fine}")
+    held_start = run_ngspice(hold_run, "preset_phase", T_CAL_S)
+    fb = phase.edges(held_start["time"], held_start["v(fb)"], vdd / 2)
+    fb = fb[fb > 8e-9]
+    if len(fb) == 0:
+        raise BenchError("no feedback edge after 8 ns in the preset-phase run")
+    # the reference edge STEP_PS ahead of that feedback edge (the feedback lags: positive error)
+    t_ref0 = fb[0] - STEP_PS * 1e-12
+    delay = t_ref0 - T_REF_S * int(t_ref0 / T_REF_S)
+    if delay < 2e-9:
+        delay += T_REF_S
+    deck = loop_deck(band, fine, vctrl, vs, delay, LOGIC["hold"], T_LOOP_S,
+                     f"oscsampclk closed loop, N = {N_DIV}, reference phase step {STEP_PS} ps")
+    waves = run_ngspice(deck, "loop", T_LOOP_S)
+
+    t = waves["time"]
+    ref_edges = phase.edges(t, waves["v(ref)"], vdd / 2)
+    fb_edges = phase.edges(t, waves["v(fb)"], vdd / 2)
+    times, errors = phase.phase_errors(ref_edges, fb_edges)
+    lock = waves["v(lock)"]
+    toggles = lock.max() > vdd / 2 and lock.min() < vdd / 2
+    lock_rises = list(phase.edges(t, lock, vdd / 2)) if toggles else []
+    lock_falls = list(phase.edges(t, lock, vdd / 2, rising=False)) if toggles else []
+    try:
+        settled = phase.settle_time(times, errors, WINDOW_PS * 1e-12)
+    except phase.MeasureError as error:
+        # a loop that does not settle is a measured outcome, not a failed simulation: its rows fail
+        print(f"loop bench: {error}", file=sys.stderr)
+        settled = None
+    held = 0.0 if settled is None else phase.held_time(settled, t[-1], lock_rises, lock_falls, lock[-1] > vdd / 2)
+    start_held = t[-1] - held
+    nan = float("nan")
+    static = phase.static_phase_error(times, errors, start_held, t[-1]) if held > 0 else nan
+    out_edges = phase.edges(t, waves["v(clk_adc)"], vdd / 2)
+    ppm = phase.ratio_error_ppm(out_edges, ref_edges, N_DIV, start_held, t[-1]) if held > 0 else nan
+
+    # per-cycle record for the lock-transient plot
+    code = sum((np.interp(times, t, waves[f"v(fine{i}_drv)"]) > vdd / 2).astype(int) << i for i in range(FINE_BITS))
+    prop = (np.interp(times + 1e-9, t, waves["v(prop_drv)"]) > vdd / 2).astype(int)
+    lk = (np.interp(times, t, lock) > vdd / 2).astype(int)
+    with open(Path(env("SIGNOFF_DIR")) / "loop_cycles.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["time_ns", "phase_error_ps", "fine", "prop", "lock"])
+        for row in zip(times * 1e9, errors * 1e12, code, prop, lk):
+            out.writerow([f"{row[0]:.4f}", f"{row[1]:.3f}", int(row[2]), int(row[3]), int(row[4])])
+    info = Path(env("SIGNOFF_DIR")) / "loop_preset.txt"
+    info.write_text(f"corner {env('SIGNOFF_CORNER')}: band {band} fine {fine} rband {RBAND} vctrl {vctrl:.4f} V "
+                    f"vs {vs:.4f} V kdco {kdco_hz / 1e6:.3f} MHz/LSB reference delay {delay * 1e9:.4f} ns\n")
+    with open(Path(env("SIGNOFF_DIR")) / "loop_runs.txt", "w") as handle:
+        handle.write("deck time_points wall_s (one ngspice run a line, one thread each)\n")
+        for row in RUNS:
+            handle.write(f"{row[0]} {row[1]} {row[2]:.1f}\n")
+
+    print(f"held_ns = {held * 1e9:.3f}")
+    print(f"settle_ns = {settled * 1e9:.3f}" if settled is not None else "settle_ns = nan")
+    print(f"step_ps = {abs(errors[0]) * 1e12:.3f}")
+    print(f"window_ps = {WINDOW_PS:.3f}")
+    print(f"static_phase_error_ps = {static * 1e12:.4f}")
+    print(f"ratio_error_ppm = {ppm:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, phase.MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
