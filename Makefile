@@ -34,7 +34,7 @@ test: cosim lint unit
 
 # The lock transient plot from the last loop run at the typical corner.
 plot:
-	$(PYTHON) scripts/plot_lock.py build/signoff/oscsampclk/spec/loop/tt docs/lock_transient_tt.png
+	$(PYTHON) scripts/plot_lock.py build/signoff/oscsampclk.sim.loop/spec/loop/tt docs/lock_transient_tt.png
 
 clean:
 	rm -rf build

@@ -14,8 +14,8 @@ eight leaf cells), then the levels above from cells/ (dco.sp, divider.sp, oscsam
    the times of the feedback edges that this start gives. The loop run repeats the same start, so
    its feedback edges fall at the same times until the loop closes.
 3. Loop. The same deck with the logic closing the loop after two reference cycles; the reference
-   (250 MHz, 30 ps edges, 200 ohm source) is placed STEP_PS ahead of a feedback edge of step 2, so
-   the run starts with a reference phase step of STEP_PS, the feedback lagging. The phase error at
+   (250 MHz, 30 ps edges, 200 ohm source) is placed STEP_PS after the feedback edges of step 2,
+   so the run starts with a reference phase step of STEP_PS, the feedback leading. The phase error at
    the detector's inputs is measured once a reference cycle; settling, holding, static phase error
    and ratio error follow benches/phase.py.
 
@@ -46,8 +46,9 @@ STEP_PS = 150.0            # reference phase step the run starts with (the row a
 WINDOW_PS = 25.0           # lock window half-width (the row asks for <= 25)
 T_CAL_S = 24e-9            # preset run: the FLL settles from the preset in about 5 ns
 T_LOOP_S = 600e-9          # loop run: the step settles in about 150 ns, so over 400 ns are held
-TMAX_CAL_S = 4e-12         # largest time step, preset runs (62 a cycle at 4 GHz, above the 50 for frequency)
-TMAX_LOOP_S = 4e-12        # largest time step, loop and preset-phase runs (the time points are bound by it)
+TMAX_CAL_S = 3e-12         # largest time step, preset runs (83 a cycle at 4 GHz; 4 ps and 5 ps stopped on
+                           # "timestep too small" in ff preset runs, 3 ps and 2.5 ps ran through)
+TMAX_LOOP_S = 3e-12        # largest time step, loop and preset-phase runs (the time points are bound by it)
 FINE_BITS, BAND_BITS = 8, 3
 FINE_MAX = 2 ** FINE_BITS - 1
 FINE_EDGE = 32             # keep the preset this far from either end of the fine range (the integral path
@@ -60,7 +61,9 @@ BAND_GUESS = 2
 RBAND = 1
 FINE_A, FINE_B = 64, 192
 # Loop filter and lock detector settings (model of the loop: gear 0 pulls the step in).
-LOGIC = {"hold": 2, "kp0": 3, "ki0": 8, "ki1": 2, "gear0": 32, "run_max": 6, "run_lol": 24, "wander": 6}
+# Lock: a window of 32 cycles whose longest run of equal decisions is at most 12 and whose
+# integral code spans at most 8 LSB (the ss run dithered with runs of up to 8 about a 3 ps offset).
+LOGIC = {"hold": 2, "kp0": 3, "ki0": 8, "ki1": 2, "gear0": 32, "run_max": 12, "run_lol": 32, "wander": 8}
 
 ANALOG_PORTS = ("vdd vss ref fb sgn clk_adc en lp rband0 rband1 band0 band1 band2 "
                 "fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop nsel0 nsel1 nsel2 nsel3")
@@ -198,7 +201,7 @@ def calibrate():
     raise BenchError("no band holds 4 GHz within the fine range")
 
 
-def loop_deck(band, fine, vctrl, vs, delay, hold, stop_s, title):
+def loop_deck(band, fine, start, delay, hold, stop_s, title):
     """The whole analog top with the logic co-simulated, preset to band and fine; the logic holds
     the preset for hold reference cycles after its reset, then closes the loop."""
     vdd = float(env("SIGNOFF_VDD"))
@@ -217,7 +220,7 @@ def loop_deck(band, fine, vctrl, vs, delay, hold, stop_s, title):
               "Rref ref_src ref 200",
               # rst_n high, then a reset pulse: the logic's registers reset on rst_n's falling edge,
               # so a level held low from time zero, with no edge and no clock, would leave them unknown
-              "Vrst rst_src 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 1.5n 0 1.55n {vdd})",
+              "Vrst rst_src 0 pwl(0 {vdd} 2p {vdd} 7p 0 0.3n 0 0.35n {vdd})",
               # XSPICE model parameters take numbers, not expressions: the corner's vdd is written in
               f".model tobits adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1p fall_delay=1p)",
               f".model tolevels dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={0.5 * vdd:.4f} t_rise=20p t_fall=20p)",
@@ -226,7 +229,7 @@ def loop_deck(band, fine, vctrl, vs, delay, hold, stop_s, title):
               f"Alogic [dclk drst dsgn] [{' '.join(digital)}] logic",
               f"Alevels [{' '.join(digital)}] [{' '.join(analog)}] tolevels",
               "Rlock lock 0 1meg", "Rlol lol 0 1meg"]
-    lines += start_state(vctrl, vs)
+    lines += start
     lines.append(f".tran 1p {stop_s} 0 {TMAX_LOOP_S} uic")
     probes = ["v(ref)", "v(fb)", "v(clk_adc)", "v(lock)", "v(prop_drv)", *[f"v(fine{i}_drv)" for i in range(FINE_BITS)],
               f"v({NODE_VCTRL})"]
@@ -240,18 +243,22 @@ def main():
     kdco_hz = F_TARGET_HZ ** 2 * slope        # |df/dcode| at 4 GHz
     # The feedback edges that the preset start gives: the loop deck itself, its logic holding the
     # preset, so that the loop run repeats this start exactly until the loop closes.
-    hold_run = loop_deck(band, fine, vctrl, vs, 2e-9, 255, T_CAL_S, f"oscsampclk preset phase, band {band} fine {fine}")
+    # The feedback edges that the preset start gives: the loop deck itself, its logic holding the
+    # preset, so that the loop run repeats this start exactly until the loop closes.
+    hold_run = loop_deck(band, fine, start_state(vctrl, vs), 2e-9, 255, T_CAL_S,
+                         f"oscsampclk preset phase, band {band} fine {fine}")
     held_start = run_ngspice(hold_run, "preset_phase", T_CAL_S)
     fb = phase.edges(held_start["time"], held_start["v(fb)"], vdd / 2)
-    fb = fb[fb > 8e-9]
+    fb = fb[fb > 6e-9]
     if len(fb) == 0:
-        raise BenchError("no feedback edge after 8 ns in the preset-phase run")
-    # the reference edge STEP_PS ahead of that feedback edge (the feedback lags: positive error)
-    t_ref0 = fb[0] - STEP_PS * 1e-12
-    delay = t_ref0 - T_REF_S * int(t_ref0 / T_REF_S)
+        raise BenchError("no feedback edge after 6 ns in the preset-phase run")
+    # The reference edges STEP_PS after those feedback edges: the reference steps late, the
+    # feedback leads. (With the feedback lagging, a detector edge left from the divider's start-up
+    # could pair each feedback edge with the next reference edge: see docs/failures.)
+    delay = (fb[0] + STEP_PS * 1e-12) % T_REF_S
     if delay < 2e-9:
         delay += T_REF_S
-    deck = loop_deck(band, fine, vctrl, vs, delay, LOGIC["hold"], T_LOOP_S,
+    deck = loop_deck(band, fine, start_state(vctrl, vs), delay, LOGIC["hold"], T_LOOP_S,
                      f"oscsampclk closed loop, N = {N_DIV}, reference phase step {STEP_PS} ps")
     waves = run_ngspice(deck, "loop", T_LOOP_S)
 
@@ -259,6 +266,12 @@ def main():
     ref_edges = phase.edges(t, waves["v(ref)"], vdd / 2)
     fb_edges = phase.edges(t, waves["v(fb)"], vdd / 2)
     times, errors = phase.phase_errors(ref_edges, fb_edges)
+    # the step the loop starts from: the phase error at the last reference edge before the logic
+    # closes the loop (it holds the preset for LOGIC["hold"] edges after its reset)
+    before = times <= ref_edges[LOGIC["hold"]] + 1e-12
+    if not before.any():
+        raise BenchError("no phase error was measured before the loop closed")
+    step = abs(float(errors[before][-1]))
     lock = waves["v(lock)"]
     toggles = lock.max() > vdd / 2 and lock.min() < vdd / 2
     lock_rises = list(phase.edges(t, lock, vdd / 2)) if toggles else []
@@ -295,7 +308,7 @@ def main():
 
     print(f"held_ns = {held * 1e9:.3f}")
     print(f"settle_ns = {settled * 1e9:.3f}" if settled is not None else "settle_ns = nan")
-    print(f"step_ps = {abs(errors[0]) * 1e12:.3f}")
+    print(f"step_ps = {step * 1e12:.3f}")
     print(f"window_ps = {WINDOW_PS:.3f}")
     print(f"static_phase_error_ps = {static * 1e12:.4f}")
     print(f"ratio_error_ppm = {ppm:.3f}")

@@ -33,13 +33,13 @@ module oscsampclk_cosim (
     cfg_rband        = 2'(arg("rband", 1));
     cfg_lp           = 1'(arg("lp", 0));
     cfg_hold_cycles  = 8'(arg("hold", 2));
-    cfg_kp0          = 4'(arg("kp0", 4));
+    cfg_kp0          = 4'(arg("kp0", 3));
     cfg_ki0          = 8'(arg("ki0", 8));
     cfg_ki1          = 8'(arg("ki1", 2));
     cfg_gear0_cycles = 8'(arg("gear0", 32));
-    cfg_lock_run_max = 6'(arg("run_max", 6));
-    cfg_lock_run_lol = 6'(arg("run_lol", 24));
-    cfg_lock_wander  = 8'(arg("wander", 6));
+    cfg_lock_run_max = 6'(arg("run_max", 12));
+    cfg_lock_run_lol = 6'(arg("run_lol", 32));
+    cfg_lock_wander  = 8'(arg("wander", 8));
   end
 
   oscsampclk_ctrl dut (
