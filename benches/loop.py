@@ -102,6 +102,9 @@ def deck_head(title):
         f'.include "{ROOT}/cells/dco.sp"',
         f'.include "{ROOT}/cells/divider.sp"',
         f'.include "{ROOT}/cells/oscsampclk_analog.sp"',
+        # A charge tolerance of 0.1 fC, below the fC that the small nodes carry: with ngspice's default
+        # (10 fC) the step control let the trapezoidal rule stop on "timestep too small" (docs/failures)
+        ".options chgtol=1e-16",
         "Vdd vdd 0 {vdd}",
         f"Xdut {ANALOG_PORTS} oscsampclk_analog".replace(" vss ", " 0 ", 1),
         *[f"R{pin} {pin}_drv {pin} {R_CODE_OHM}" for pin in CODE_PINS],
@@ -126,6 +129,25 @@ RUNS = []   # (deck, time points, wall seconds) of every ngspice run, for the re
 
 
 def run_ngspice(deck, name, stop_s):
+    """Run one deck; a run that stops on "timestep too small" is run once more with two thirds of
+    its largest step (recorded in loop_runs.txt). Any other failure, or a second stop, fails."""
+    try:
+        return _run_once(deck, name, stop_s)
+    except StepTooSmall as error:
+        match = re.search(r"(?m)^(\.tran \S+ \S+ 0 )(\S+)( uic)$", deck)
+        if not match:
+            raise BenchError(str(error))
+        smaller = float(match[2]) * 2 / 3
+        print(f"loop bench: {name} stopped on a too small step; run again with a largest step of {smaller:.3g} s",
+              file=sys.stderr)
+        return _run_once(deck[:match.start()] + f"{match[1]}{smaller:.4g}{match[3]}" + deck[match.end():], name, stop_s)
+
+
+class StepTooSmall(BenchError):
+    pass
+
+
+def _run_once(deck, name, stop_s):
     folder = Path(env("SIGNOFF_DIR"))
     began = time.monotonic()
     path, log, data = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.dat"
@@ -136,10 +158,12 @@ def run_ngspice(deck, name, stop_s):
                               timeout=45 * 60)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice timed out on {path.name}")
-    log.write_text(done.stdout + done.stderr)
     text = done.stdout + done.stderr
+    log.write_text(text)
+    if "Timestep too small" in text:
+        raise StepTooSmall(f"ngspice stopped on a too small time step in {path.name}; see {log}")
     bad = [line for line in text.split("\n") if re.search(
-        r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|singular matrix|no such vector", line)]
+        r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|singular matrix|no such vector", line)]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {path.name} (exit {done.returncode}): {bad[:2]}; see {log}")
     if not data.exists():
