@@ -45,7 +45,7 @@ NSEL = {"nsel0": 0, "nsel1": 0, "nsel2": 0, "nsel3": 0}   # chain ratio 8, N = 1
 STEP_PS = 150.0            # reference phase step the run starts with (the row asks for >= 100)
 WINDOW_PS = 25.0           # lock window half-width (the row asks for <= 25)
 T_CAL_S = 24e-9            # preset run: the FLL settles from the preset in about 5 ns
-T_LOOP_S = 600e-9          # loop run: the step settles in about 150 ns, so over 400 ns are held
+T_LOOP_S = 520e-9          # loop run: the loop model settles the step within 200 ns, leaving 320 ns held
 TMAX_CAL_S = 3e-12         # largest time step, preset runs (83 a cycle at 4 GHz; 4 ps and 5 ps stopped on
                            # "timestep too small" in ff preset runs, 3 ps and 2.5 ps ran through)
 TMAX_LOOP_S = 3e-12        # largest time step, loop and preset-phase runs (the time points are bound by it)
@@ -60,10 +60,16 @@ R_CODE_OHM = 1000          # source impedance of every code line (the logic's ou
 BAND_GUESS = 2
 RBAND = 1
 FINE_A, FINE_B = 64, 192
-# Loop filter and lock detector settings (model of the loop: gear 0 pulls the step in).
+CODES_PER_BAND = 176       # band step 29.5 fF over the fine LSB 0.168 fF (cells/csw_bank.sp)
+# Loop filter (from a per-cycle model of the loop with the measured gains, 2.84 ps a cycle per
+# fine LSB and 4.4 ps a cycle for prop, latency 1 to 3 cycles): gear 0 pulls the step in with 3
+# fine LSB of proportional step for 24 cycles; the integral steps are 2/64 (gear 0) and 3/64
+# (gear 1) of an LSB, small in gear 0 so that the pull-in does not wind the integral up. The tt
+# run with 8/64 and 2/64 over 32 cycles wound up by 2.5 LSB, overshot to +170 ps and settled
+# only at 578 ns (docs/failures).
 # Lock: a window of 32 cycles whose longest run of equal decisions is at most 12 and whose
 # integral code spans at most 8 LSB (the ss run dithered with runs of up to 8 about a 3 ps offset).
-LOGIC = {"hold": 2, "kp0": 3, "ki0": 8, "ki1": 2, "gear0": 32, "run_max": 12, "run_lol": 32, "wander": 8}
+LOGIC = {"hold": 2, "kp0": 3, "ki0": 2, "ki1": 3, "gear0": 24, "run_max": 12, "run_lol": 32, "wander": 8}
 
 ANALOG_PORTS = ("vdd vss ref fb sgn clk_adc en lp rband0 rband1 band0 band1 band2 "
                 "fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop nsel0 nsel1 nsel2 nsel3")
@@ -218,7 +224,8 @@ def calibrate():
             vctrl = a["vctrl"] + w * (b["vctrl"] - a["vctrl"])
             vs = a["vs"] + w * (b["vs"] - a["vs"])
             return band, fine, vctrl, vs, slope
-        step = 1 if code > FINE_MAX - FINE_EDGE else -1
+        # move by the bands that the code's distance from mid-range spans (at least one)
+        step = int(round((code - (FINE_MAX + 1) / 2) / CODES_PER_BAND)) or (1 if code > FINE_MAX - FINE_EDGE else -1)
         if not 0 <= band + step < 2 ** BAND_BITS:
             raise BenchError(f"4 GHz lies outside the bands at this corner (band {band}, code {code:.1f})")
         band += step
@@ -261,6 +268,14 @@ def loop_deck(band, fine, start, delay, hold, stop_s, title):
     return "\n".join(lines)
 
 
+def flag_edges(t, flag, level, rising):
+    """The lock flag's rises (or falls); a flag that never moves that way has none."""
+    try:
+        return list(phase.edges(t, flag, level, rising))
+    except phase.MeasureError:
+        return []
+
+
 def main():
     vdd = float(env("SIGNOFF_VDD"))
     band, fine, vctrl, vs, slope = calibrate()
@@ -297,9 +312,7 @@ def main():
         raise BenchError("no phase error was measured before the loop closed")
     step = abs(float(errors[before][-1]))
     lock = waves["v(lock)"]
-    toggles = lock.max() > vdd / 2 and lock.min() < vdd / 2
-    lock_rises = list(phase.edges(t, lock, vdd / 2)) if toggles else []
-    lock_falls = list(phase.edges(t, lock, vdd / 2, rising=False)) if toggles else []
+    lock_rises, lock_falls = flag_edges(t, lock, vdd / 2, True), flag_edges(t, lock, vdd / 2, False)
     try:
         settled = phase.settle_time(times, errors, WINDOW_PS * 1e-12)
     except phase.MeasureError as error:

@@ -31,6 +31,32 @@ SystemVerilog close the phase loop by tuning Csw.
 
 RESULTS_TABLE
 
+What was run and what was not: the table is the locked specification's, row by row, as
+`signoff run` judged it. Every figure in it comes from the schematic netlists of the eight leaf
+cells in ngspice (no layout: on ASAP7 nothing analog is drawn). Only the closed loop (bench
+`loop`) is built so far; rows marked "not measured" belong to benches, the model, the noise budget
+and the logic's bench and flow that do not exist yet, and each stands in `signoff/pending` with
+its reason. No random jitter or phase noise figure is given anywhere yet: the transistor runs are
+noiseless, and the noise budget that will estimate them is not built.
+
+### The closed loop on transistors
+
+`benches/loop.py`, at each corner: the preset codes for N = 16 are found by interpolating the
+DCO's period between two fine codes (the FLL makes 1/f linear in Csw); the loop deck then runs
+with the logic (rtl/, in Icarus through `d_cosim`) holding the preset, to find where the feedback
+edges fall; the same deck runs again with the reference placed 150 ps after those edges, and the
+logic closes the loop after two reference cycles. The phase error at the detector's inputs is
+read once a reference cycle; a cycle is settled when every later phase error lies within the
+lock window of ±25 ps. The definitions are in `benches/phase.py` and its tests.
+
+![lock transient at the typical corner](docs/lock_transient_tt.png)
+
+LOCK_PLOT_NOTE
+
+### Benchmark
+
+BENCHMARK
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind:
