@@ -34,12 +34,12 @@ module oscsampclk_cosim (
     cfg_lp           = 1'(arg("lp", 0));
     cfg_hold_cycles  = 8'(arg("hold", 2));
     cfg_kp0          = 4'(arg("kp0", 3));
-    cfg_ki0          = 8'(arg("ki0", 8));
-    cfg_ki1          = 8'(arg("ki1", 2));
-    cfg_gear0_cycles = 8'(arg("gear0", 32));
-    cfg_lock_run_max = 6'(arg("run_max", 12));
-    cfg_lock_run_lol = 6'(arg("run_lol", 32));
-    cfg_lock_wander  = 8'(arg("wander", 8));
+    cfg_ki0          = 8'(arg("ki0", 2));
+    cfg_ki1          = 8'(arg("ki1", 3));
+    cfg_gear0_cycles = 8'(arg("gear0", 24));
+    cfg_lock_run_max = 6'(arg("run_max", 40));
+    cfg_lock_run_lol = 6'(arg("run_lol", 63));
+    cfg_lock_wander  = 8'(arg("wander", 6));
   end
 
   oscsampclk_ctrl dut (

@@ -14,3 +14,16 @@ cycle needs about 320 ns to take it back.
 4.4 ps a cycle for prop) and latencies of 1 to 3 cycles chose kp0 = 3 LSB, ki0 = 2/64 LSB,
 ki1 = 3/64 LSB, gear 0 for 24 cycles: the model settles steps of -150 and -250 ps with preset
 errors of up to 0.7 LSB within 196 ns (the old gains: up to 340 ns).
+
+# The lock flag never rose at ff although the phase stayed inside the window
+
+**Seen:** the same ff run settled at 325 ns and stayed within +-16 ps to the end, but the logic's
+lock flag never rose, so no time was held. The detector's decisions after settling ran
+`1111 0x25 1x38`: runs of 25 and more equal decisions.
+
+**Cause:** with prop held at one value the DCO was within 0.7 ps a cycle of the reference, so the
+phase crept across the window slowly and the decision kept its sign for 25 cycles; the lock
+window allowed runs of at most 12 (6 before that).
+
+**Fix:** lock now rests on the integral code's wander (at most 6 LSB over two 32-cycle windows) and
+allows runs of up to 40; loss of lock is a run of 63 cycles.
