@@ -68,10 +68,11 @@ CODES_PER_BAND = 176       # band step 29.5 fF over the fine LSB 0.168 fF (cells
 # run with 8/64 and 2/64 over 32 cycles wound up by 2.5 LSB, overshot to +170 ps and settled
 # only at 578 ns (docs/failures).
 # Lock: two windows of 32 cycles in a row whose integral code spans at most 6 LSB and in which no
-# run of equal decisions is longer than 40; loss of lock: a run of 63 (252 ns of one-sided error).
+# run of equal decisions is longer than 40; loss of lock: a run longer than 62 (the 6-bit run
+# counter saturates at 63), 250 ns of one-sided error.
 # Locked, the loop can drift 0.7 ps a cycle with prop held, so runs of 25 were seen at ff with the
 # phase inside +-16 ps; a window that allowed runs of 12 never claimed that lock.
-LOGIC = {"hold": 2, "kp0": 3, "ki0": 2, "ki1": 3, "gear0": 24, "run_max": 40, "run_lol": 63, "wander": 6}
+LOGIC = {"hold": 2, "kp0": 3, "ki0": 2, "ki1": 3, "gear0": 24, "run_max": 40, "run_lol": 62, "wander": 6}
 
 ANALOG_PORTS = ("vdd vss ref fb sgn clk_adc en lp rband0 rband1 band0 band1 band2 "
                 "fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop nsel0 nsel1 nsel2 nsel3")

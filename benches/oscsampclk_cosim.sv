@@ -38,7 +38,7 @@ module oscsampclk_cosim (
     cfg_ki1          = 8'(arg("ki1", 3));
     cfg_gear0_cycles = 8'(arg("gear0", 24));
     cfg_lock_run_max = 6'(arg("run_max", 40));
-    cfg_lock_run_lol = 6'(arg("run_lol", 63));
+    cfg_lock_run_lol = 6'(arg("run_lol", 62));
     cfg_lock_wander  = 8'(arg("wander", 6));
   end
 

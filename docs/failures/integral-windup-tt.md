@@ -26,4 +26,5 @@ phase crept across the window slowly and the decision kept its sign for 25 cycle
 window allowed runs of at most 12 (6 before that).
 
 **Fix:** lock now rests on the integral code's wander (at most 6 LSB over two 32-cycle windows) and
-allows runs of up to 40; loss of lock is a run of 63 cycles.
+allows runs of up to 40; loss of lock is a run longer than 62 cycles (the run counter saturates
+at 63, so a limit of 63 could never be passed).
