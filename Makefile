@@ -32,9 +32,11 @@ test: cosim lint unit
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-# The lock transient plot from the last loop run at the typical corner.
+# The lock transient plot from a loop run at the typical corner: by default the one that make loop
+# left; RUN=build/signoff/oscsampclk/spec/loop/tt takes the one of make test's signoff run.
+RUN ?= build/signoff/oscsampclk.sim.loop/spec/loop/tt
 plot:
-	$(PYTHON) scripts/plot_lock.py build/signoff/oscsampclk.sim.loop/spec/loop/tt docs/lock_transient_tt.png
+	$(PYTHON) scripts/plot_lock.py $(RUN) docs/lock_transient_tt.png
 
 clean:
 	rm -rf build

@@ -45,7 +45,7 @@ NSEL = {"nsel0": 0, "nsel1": 0, "nsel2": 0, "nsel3": 0}   # chain ratio 8, N = 1
 STEP_PS = 150.0            # reference phase step the run starts with (the row asks for >= 100)
 WINDOW_PS = 25.0           # lock window half-width (the row asks for <= 25)
 T_CAL_S = 24e-9            # preset run: the FLL settles from the preset in about 5 ns
-T_LOOP_S = 520e-9          # loop run: the loop model settles the step within 200 ns, leaving 320 ns held
+T_LOOP_S = 600e-9          # loop run: tt settled at 310 ns in a 520 ns run (held 210 ns, short of 250)
 TMAX_CAL_S = 3e-12         # largest time step, preset runs (83 a cycle at 4 GHz; 4 ps and 5 ps stopped on
                            # "timestep too small" in ff preset runs, 3 ps and 2.5 ps ran through)
 TMAX_LOOP_S = 3e-12        # largest time step, loop and preset-phase runs (the time points are bound by it)
@@ -330,7 +330,8 @@ def main():
     ppm = phase.ratio_error_ppm(out_edges, ref_edges, N_DIV, start_held, t[-1]) if held > 0 else nan
 
     # per-cycle record for the lock-transient plot
-    code = sum((np.interp(times, t, waves[f"v(fine{i}_drv)"]) > vdd / 2).astype(int) << i for i in range(FINE_BITS))
+    # codes read 1 ns after each reference edge, once the logic's update has settled
+    code = sum((np.interp(times + 1e-9, t, waves[f"v(fine{i}_drv)"]) > vdd / 2).astype(int) << i for i in range(FINE_BITS))
     prop = (np.interp(times + 1e-9, t, waves["v(prop_drv)"]) > vdd / 2).astype(int)
     lk = (np.interp(times, t, lock) > vdd / 2).astype(int)
     with open(Path(env("SIGNOFF_DIR")) / "loop_cycles.csv", "w", newline="") as handle:

@@ -47,7 +47,7 @@ def main(folder, out):
     b.grid(alpha=0.3)
     b.legend(loc="upper left", fontsize=8)
     b2.legend(loc="upper right", fontsize=8)
-    fig.suptitle("oscsampclk lock transient, transistor loop with logic co-simulated (schematic)\n" + preset, fontsize=8)
+    fig.suptitle("oscsampclk lock transient, transistor loop with logic co-simulated (schematic, no noise)\n" + preset, fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 
