@@ -11,8 +11,10 @@ eight leaf cells), then the levels above from cells/ (dco.sp, divider.sp, oscsam
    that code falls outside the fine range; the control voltage and the switched-capacitor node are
    interpolated the same way.
 2. Preset phase. The loop deck itself, its logic holding the preset codes, from the preset start:
-   the times of the feedback edges that this start gives. The loop run repeats the same start, so
-   its feedback edges fall at the same times until the loop closes.
+   the times of the feedback edges that this start gives. The loop run repeats the same start
+   with another reference delay; its feedback edges fall near those times, not exactly at them
+   (the step read before the loop closes was 160 to 241 ps where 150 ps was aimed at; the cause
+   of the difference is not found), and the bench prints the step it measured.
 3. Loop. The same deck with the logic closing the loop after two reference cycles; the reference
    (250 MHz, 30 ps edges, 200 ohm source) is placed STEP_PS after the feedback edges of step 2,
    so the run starts with a reference phase step of STEP_PS, the feedback leading. The phase error at
@@ -124,7 +126,7 @@ def deck_head(title):
 
 def start_state(vctrl, vs):
     """The preset start: control voltage and switched-capacitor node at their values for the
-    preset code; the ring and divider start from the states their cells' headers give."""
+    preset code, the ring's phases in a static pattern; every other node starts at 0 V (uic)."""
     return [f".ic v({NODE_VCTRL})={vctrl:.5f} v({NODE_VS})={vs:.5f}"] + START_NODES
 
 
@@ -210,7 +212,7 @@ def calibrate_run(band, fine, name, start=None):
     late = t > T_CAL_S / 2
     rises = phase.edges(t, waves["v(xdut.p0)"], vdd / 2)
     f = phase.frequency(rises, T_CAL_S / 2, T_CAL_S)
-    fb_rises = phase.edges(t, waves["v(fb)"], vdd / 2)
+    fb_rises = phase.edges(t, waves["v(fb)"], vdd / 2)   # the divider must run in a preset run too
     return {"f": f, "vctrl": float(np.mean(waves[f"v({NODE_VCTRL})"][late])),
             "vs": float(np.mean(waves[f"v({NODE_VS})"][late])), "fb": fb_rises}
 
@@ -283,8 +285,6 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     band, fine, vctrl, vs, slope = calibrate()
     kdco_hz = F_TARGET_HZ ** 2 * slope        # |df/dcode| at 4 GHz
-    # The feedback edges that the preset start gives: the loop deck itself, its logic holding the
-    # preset, so that the loop run repeats this start exactly until the loop closes.
     # The feedback edges that the preset start gives: the loop deck itself, its logic holding the
     # preset, so that the loop run repeats this start exactly until the loop closes.
     hold_run = loop_deck(band, fine, start_state(vctrl, vs), 2e-9, 255, T_CAL_S,

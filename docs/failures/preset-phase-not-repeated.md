@@ -12,5 +12,10 @@ are 0 (en = 0, band = 0, fine = 0) until its reset at 0.25 ns. The two runs star
 the divider's first edges fell at other times.
 
 **Fix:** the preset-phase run is now the loop deck itself, with the logic holding its preset codes
-for 255 reference cycles; the loop run repeats that start exactly until the loop closes, and the
-reference is placed from its feedback edges.
+for 255 reference cycles; the loop run repeats that start with another reference delay, and the
+reference is placed from the preset-phase run's feedback edges.
+
+**Still open:** the two runs do not repeat each other exactly. Aiming at 150 ps, the step read at
+the last cycle before the loop closes was 241 ps at tt, 171 ps at ss and 160 ps at ff (CI runs of
+the loop bench, 520 ns). The row asks for at least 100 ps, so the runs still start with the step
+they need, and the bench prints the step it measured; the cause of the difference is not found.
