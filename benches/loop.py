@@ -12,14 +12,13 @@ eight leaf cells), then the levels above from cells/ (dco.sp, divider.sp, oscsam
    interpolated the same way.
 2. Preset phase. The loop deck itself, its logic holding the preset codes, from the preset start:
    the times of the feedback edges that this start gives. The loop run repeats the same start
-   with another reference delay; its feedback edges fall near those times, not exactly at them
-   (the step read before the loop closes was 160 to 241 ps where 150 ps was aimed at; the cause
-   of the difference is not found), and the bench prints the step it measured.
-3. Loop. The same deck with the logic closing the loop after two reference cycles; the reference
-   (250 MHz, 30 ps edges, 200 ohm source) is placed STEP_PS after the feedback edges of step 2,
-   so the run starts with a reference phase step of STEP_PS, the feedback leading. The phase error at
-   the detector's inputs is measured once a reference cycle; settling, holding, static phase error
-   and ratio error follow benches/phase.py.
+   with another reference delay, so its feedback edges fall at those times until the loop closes.
+3. Loop. The same deck with the logic closing the loop after the reference edge LOGIC["hold"];
+   the reference (250 MHz, 30 ps edges, 200 ohm source) is placed so that this edge comes
+   STEP_PS after the feedback edge of step 2 that it is compared with, so the loop starts from a
+   reference phase step of STEP_PS, the feedback leading. The phase error at the detector's
+   inputs is measured once a reference cycle; settling, holding, static phase error and ratio
+   error follow benches/phase.py.
 
 Prints (the specification's loop rows): held_ns settle_ns step_ps window_ps static_phase_error_ps
 ratio_error_ppm. Exits non-zero when a simulation fails, stops short, or a measure finds nothing.
@@ -44,10 +43,19 @@ T_REF_S = 1 / F_REF_HZ
 N_DIV = 16
 F_TARGET_HZ = N_DIV * F_REF_HZ
 NSEL = {"nsel0": 0, "nsel1": 0, "nsel2": 0, "nsel3": 0}   # chain ratio 8, N = 16
-STEP_PS = 150.0            # reference phase step the run starts with (the row asks for >= 100)
+STEP_PS = 130.0            # reference phase step the run starts with (the row asks for >= 100)
 WINDOW_PS = 25.0           # lock window half-width (the row asks for <= 25)
-T_CAL_S = 24e-9            # preset run: the FLL settles from the preset in about 5 ns
-T_LOOP_S = 600e-9          # loop run: tt settled at 310 ns in a 520 ns run (held 210 ns, short of 250)
+T_CAL_S = 14e-9            # static-code runs: the FLL settles from the rough start by 8 ns (tt); the
+                           # frequency is read over the second half
+T_PHASE_S = 16e-9          # preset-phase run: long enough to hold a feedback edge after FB_SETTLED_S
+T_LOOP_S = 450e-9          # loop run: the loop must settle by 200 ns to hold 250 ns (tt settled at
+                           # 114 ns); the lock flag rises first two 32-cycle windows (256 ns) after
+                           # the loop closes at 10 to 14 ns. The loop deck costs 3.3 to 4.5 s of
+                           # one core a simulated ns, so the run is not much longer than the rows
+                           # need
+FB_SETTLED_S = 10e-9       # preset-phase run: the feedback edge that the reference is placed from
+                           # is the first after this (at tt the feedback period was 3920 ps from
+                           # 6.2 to 10.2 ns, 4001 ps after: the FLL still settling from the preset)
 TMAX_CAL_S = 3e-12         # largest time step, preset runs (83 a cycle at 4 GHz; 4 ps and 5 ps stopped on
                            # "timestep too small" in ff preset runs, 3 ps and 2.5 ps ran through)
 TMAX_LOOP_S = 3e-12        # largest time step, loop and preset-phase runs (the time points are bound by it)
@@ -63,18 +71,28 @@ BAND_GUESS = 2
 RBAND = 1
 FINE_A, FINE_B = 64, 192
 CODES_PER_BAND = 176       # band step 29.5 fF over the fine LSB 0.168 fF (cells/csw_bank.sp)
-# Loop filter (from a per-cycle model of the loop with the measured gains, 2.84 ps a cycle per
-# fine LSB and 4.4 ps a cycle for prop, latency 1 to 3 cycles): gear 0 pulls the step in with 3
-# fine LSB of proportional step for 24 cycles; the integral steps are 2/64 (gear 0) and 3/64
-# (gear 1) of an LSB, small in gear 0 so that the pull-in does not wind the integral up. The tt
-# run with 8/64 and 2/64 over 32 cycles wound up by 2.5 LSB, overshot to +170 ps and settled
-# only at 578 ns (docs/failures).
+PROP_LSB = 1.55            # the proportional unit in fine LSBs (4.4 MHz over 2.84 MHz at 4 GHz,
+                           # cells/csw_bank.sp): the preset runs hold prop = 1, the locked loop
+                           # dithers it about 1/2, so the fine code for lock is PROP_LSB/2 higher
+# Loop filter. Gear 0 pulls the step in with 3 fine LSB of proportional step (with prop, 21 ps a
+# cycle from one decision to the other) for 10 cycles, the integral step 12/64 LSB; gear 1 tracks
+# with 1 LSB of proportional step besides prop and the integral step 12/64 LSB. These are the
+# settings that the transistor loop's tt run settled with in 90 ns (phase then within -11 to
+# +19 ps) while its bridge still gave the logic two clock edges a cycle (6/64 and 6/64 stepped
+# twice a cycle, gear 0 for 20 edges): written here as the cycles that acted. A per-cycle model
+# of the loop (bit-true to rtl/dlf.sv; 2.84 ps a cycle per fine LSB and 4.4 ps for prop, each
+# +-20 %) set the first figures; the tt run with prop alone in gear 1 (kp1 = 0) settled at 106 ns
+# but then wandered from -14 to +23 ps in runs of 6 to 14 equal decisions, and the kp1 step was
+# added for that (rtl/dlf.sv). Before: integral steps of 2/64 and 3/64 (4/64 and 6/64 as they acted) left a
+# preset error of one LSB to an integral path that needed 300 ns to take it back (tt settled at
+# 310 ns in CI); a 230 ps pull-in wound the integral up and settled at 578 ns (docs/failures).
 # Lock: two windows of 32 cycles in a row whose integral code spans at most 6 LSB and in which no
-# run of equal decisions is longer than 40; loss of lock: a run longer than 62 (the 6-bit run
-# counter saturates at 63), 250 ns of one-sided error.
-# Locked, the loop can drift 0.7 ps a cycle with prop held, so runs of 25 were seen at ff with the
-# phase inside +-16 ps; a window that allowed runs of 12 never claimed that lock.
-LOGIC = {"hold": 2, "kp0": 3, "ki0": 2, "ki1": 3, "gear0": 24, "run_max": 40, "run_lol": 62, "wander": 6}
+# run of equal decisions is longer than 20; loss of lock: a run longer than 31 cycles, 124 ns of
+# one-sided error (the runs that the tt run above allowed: 40 and 62 edges of the doubled clock).
+# Locked, the loop has been seen to hold one decision for 6 to 14 cycles with the phase inside
+# the window (prop alone in gear 1), and for about 6 with kp1.
+LOGIC = {"hold": 2, "kp0": 3, "kp1": 1, "ki0": 12, "ki1": 12, "gear0": 10, "run_max": 20, "run_lol": 31,
+         "wander": 6}
 
 ANALOG_PORTS = ("vdd vss ref fb sgn clk_adc en lp rband0 rband1 band0 band1 band2 "
                 "fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop nsel0 nsel1 nsel2 nsel3")
@@ -165,10 +183,10 @@ def _run_once(deck, name, stop_s):
     data.unlink(missing_ok=True)
     path.write_text(deck.replace("@DATA@", str(data)))
     try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                              timeout=45 * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice timed out on {path.name}")
+        # no time-out of its own: each run is bound by its stop time, the bench by signoff's minutes
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"ngspice could not start on {path.name}: {error}")
     text = done.stdout + done.stderr
     log.write_text(text)
     if "Timestep too small" in text:
@@ -192,7 +210,9 @@ def _run_once(deck, name, stop_s):
 
 
 def control(vectors):
-    return "\n".join([
+    # .save keeps only the vectors written out (by default ngspice keeps every node: 1.2 GB in a
+    # 600 ns loop run)
+    return "\n".join([f".save {' '.join(vectors)}",
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
         f"wrdata @DATA@ {' '.join(vectors)}", "quit", ".endc", ".end", ""])
 
@@ -221,10 +241,10 @@ def calibrate():
     band = BAND_GUESS
     for attempt in range(4):
         a = calibrate_run(band, FINE_A, f"preset_b{band}_f{FINE_A}")
-        b = calibrate_run(band, FINE_B, f"preset_b{band}_f{FINE_B}")
+        b = calibrate_run(band, FINE_B, f"preset_b{band}_f{FINE_B}", (a["vctrl"], a["vs"]))
         code, slope = phase.code_for_frequency(FINE_A, a["f"], FINE_B, b["f"], F_TARGET_HZ)
         if FINE_EDGE <= code <= FINE_MAX - FINE_EDGE:
-            fine = int(round(code))
+            fine = int(round(code + PROP_LSB / 2))
             w = (fine - FINE_A) / (FINE_B - FINE_A)
             vctrl = a["vctrl"] + w * (b["vctrl"] - a["vctrl"])
             vs = a["vs"] + w * (b["vs"] - a["vs"])
@@ -258,7 +278,10 @@ def loop_deck(band, fine, start, delay, hold, stop_s, title):
               # so a level held low from time zero, with no edge and no clock, would leave them unknown
               "Vrst rst_src 0 pwl(0 {vdd} 2p {vdd} 7p 0 0.3n 0 0.35n {vdd})",
               # XSPICE model parameters take numbers, not expressions: the corner's vdd is written in
-              f".model tobits adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1p fall_delay=1p)",
+              # one threshold at mid-supply: with in_low below in_high the bridge passes 0 -> x -> 1
+              # on every edge, and Icarus takes 0 -> x and x -> 1 as two rising edges, so the logic
+              # counted and integrated twice a reference cycle (docs/failures)
+              f".model tobits adc_bridge(in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1p fall_delay=1p)",
               f".model tolevels dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={0.5 * vdd:.4f} t_rise=20p t_fall=20p)",
               f'.model logic d_cosim(simulation="ivlng" sim_args=["./cosim.vvp" {" ".join(chr(34) + a + chr(34) for a in args)}])',
               "Aclk [ref rst_src sgn] [dclk drst dsgn] tobits",
@@ -287,18 +310,20 @@ def main():
     kdco_hz = F_TARGET_HZ ** 2 * slope        # |df/dcode| at 4 GHz
     # The feedback edges that the preset start gives: the loop deck itself, its logic holding the
     # preset, so that the loop run repeats this start exactly until the loop closes.
-    hold_run = loop_deck(band, fine, start_state(vctrl, vs), 2e-9, 255, T_CAL_S,
+    hold_run = loop_deck(band, fine, start_state(vctrl, vs), 2e-9, 255, T_PHASE_S,
                          f"oscsampclk preset phase, band {band} fine {fine}")
-    held_start = run_ngspice(hold_run, "preset_phase", T_CAL_S)
+    held_start = run_ngspice(hold_run, "preset_phase", T_PHASE_S)
     fb = phase.edges(held_start["time"], held_start["v(fb)"], vdd / 2)
-    fb = fb[fb > 6e-9]
+    fb = fb[fb > FB_SETTLED_S]
     if len(fb) == 0:
-        raise BenchError("no feedback edge after 6 ns in the preset-phase run")
-    # The reference edges STEP_PS after those feedback edges: the reference steps late, the
-    # feedback leads. (With the feedback lagging, a detector edge left from the divider's start-up
-    # could pair each feedback edge with the next reference edge: see docs/failures.)
-    delay = (fb[0] + STEP_PS * 1e-12) % T_REF_S
-    if delay < 2e-9:
+        raise BenchError(f"no feedback edge after {FB_SETTLED_S * 1e9:.0f} ns in the preset-phase run")
+    # The reference edge LOGIC["hold"], the last before the loop closes, STEP_PS after that
+    # feedback edge: the reference steps late, the feedback leads. (With the feedback lagging, a
+    # detector edge left from the divider's start-up could pair each feedback edge with the next
+    # reference edge: see docs/failures.) The first reference edge comes at 2 ns or later, after
+    # the logic's reset and the divider's start-up edges.
+    delay = fb[0] + STEP_PS * 1e-12 - LOGIC["hold"] * T_REF_S
+    while delay < 2e-9:
         delay += T_REF_S
     deck = loop_deck(band, fine, start_state(vctrl, vs), delay, LOGIC["hold"], T_LOOP_S,
                      f"oscsampclk closed loop, N = {N_DIV}, reference phase step {STEP_PS} ps")

@@ -5,11 +5,18 @@
 // up means less capacitance:
 //   integral path:      acc[k+1] = acc[k] - (up ? +ki : -ki)      (ki in 2^-FRAC_W fine LSBs)
 //   proportional path:  prop_o   = !up                            (one unit capacitor, every gear)
-//                       fine_o   = int(acc) - (up ? +kp : -kp)    (gear 0 only, kp fine LSBs)
+//                       fine_o   = int(acc) - (up ? +kp : -kp)    (kp fine LSBs)
 // Gear 0 (acquisition) pulls a phase step in with the larger proportional step kp0 and integral
-// gain ki0; after gear0_cycles_i reference cycles the filter shifts to gear 1, where the
-// proportional action is the prop unit alone and the integral gain is ki1. The integral code
-// saturates at 0 and 2^FINE_W - 1; the proportional offset is saturated the same way.
+// gain ki0; after gear0_cycles_i reference cycles the filter shifts to gear 1 (tracking), with
+// the proportional step kp1 and the integral gain ki1. The integral code saturates at 0 and
+// 2^FINE_W - 1; the proportional offset is saturated the same way.
+// Why tracking keeps a step in the fine code: the integral code moves in whole fine LSBs, so
+// alone it leaves up to half an LSB of frequency error, and a full LSB once it steps past the
+// best code; the prop unit alone (about 1.5 LSB, +-0.78 about its mean) reverses the phase only
+// slowly against that: the locked phase wandered from -14 to +23 ps in runs of 6 to 14 equal
+// decisions (tt, transistor loop).
+// kp1 = 1 LSB adds +-1 LSB: +-5.0 ps a cycle with prop, more than the 4.3 ps that an integral
+// code one LSB past the best leaves, so each decision turns the phase back.
 // preset_i loads the integral accumulator with fine_preset_i (fraction zero), drives the preset
 // onto the outputs and holds the filter; run_i closes the loop.
 `timescale 1ps/1ps
@@ -17,7 +24,7 @@ module dlf #(
   parameter int FINE_W = 8,   // width of the fine (integral) code
   parameter int FRAC_W = 6,   // fraction bits of the integral accumulator
   parameter int KI_W   = 8,   // width of the integral gains
-  parameter int KP_W   = 4,   // width of the gear-0 proportional gain
+  parameter int KP_W   = 4,   // width of the proportional gains
   parameter int GEAR_W = 8    // width of the gear-0 duration counter
 ) (
   input  logic              clk_i,
@@ -27,6 +34,7 @@ module dlf #(
   input  logic              up_i,            // retimed detector decision: 1 = feedback lags
   input  logic [FINE_W-1:0] fine_preset_i,
   input  logic [KP_W-1:0]   kp0_i,           // gear-0 proportional step, fine LSBs
+  input  logic [KP_W-1:0]   kp1_i,           // gear-1 proportional step, fine LSBs
   input  logic [KI_W-1:0]   ki0_i,           // gear-0 integral step, 2^-FRAC_W fine LSBs
   input  logic [KI_W-1:0]   ki1_i,           // gear-1 integral step, 2^-FRAC_W fine LSBs
   input  logic [GEAR_W-1:0] gear0_cycles_i,  // reference cycles spent in gear 0
@@ -53,7 +61,7 @@ module dlf #(
   assign acc_next = up_i ? acc_q - ki_s : acc_q + ki_s;
   assign integ    = acc_q[FRAC_W +: FINE_W];
   assign integ_next = acc_d[FRAC_W +: FINE_W];
-  assign kp_ext   = gear_q ? '0 : (FINE_W+1)'(kp0_i);
+  assign kp_ext   = (FINE_W+1)'(gear_q ? kp1_i : kp0_i);
   assign fine_up  = {1'b0, integ_next} + kp_ext;
   assign fine_dn  = {1'b0, integ_next} - kp_ext;
   assign fine_less = fine_dn[FINE_W] ? '0 : fine_dn[FINE_W-1:0];   // saturates at 0

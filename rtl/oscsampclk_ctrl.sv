@@ -25,6 +25,7 @@ module oscsampclk_ctrl #(
   input  logic               cfg_lp,         // 1 = low-power bias mode
   input  logic [7:0]         cfg_hold_cycles,
   input  logic [3:0]         cfg_kp0,        // gear-0 proportional step, fine LSBs
+  input  logic [3:0]         cfg_kp1,        // gear-1 proportional step, fine LSBs
   input  logic [7:0]         cfg_ki0,        // gear-0 integral step, 1/64 fine LSB
   input  logic [7:0]         cfg_ki1,        // gear-1 integral step, 1/64 fine LSB
   input  logic [7:0]         cfg_gear0_cycles,
@@ -74,6 +75,7 @@ module oscsampclk_ctrl #(
     .up_i          (sgn_q),
     .fine_preset_i (cfg_fine),
     .kp0_i         (cfg_kp0),
+    .kp1_i         (cfg_kp1),
     .ki0_i         (cfg_ki0),
     .ki1_i         (cfg_ki1),
     .gear0_cycles_i(cfg_gear0_cycles),

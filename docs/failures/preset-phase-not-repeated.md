@@ -15,7 +15,13 @@ the divider's first edges fell at other times.
 for 255 reference cycles; the loop run repeats that start with another reference delay, and the
 reference is placed from the preset-phase run's feedback edges.
 
-**Still open:** the two runs do not repeat each other exactly. Aiming at 150 ps, the step read at
-the last cycle before the loop closes was 241 ps at tt, 171 ps at ss and 160 ps at ff (CI runs of
-the loop bench, 520 ns). The row asks for at least 100 ps, so the runs still start with the step
-they need, and the bench prints the step it measured; the cause of the difference is not found.
+**Then:** the two runs did not seem to repeat each other exactly. Aiming at 150 ps, the step read
+at the last cycle before the loop closes was 241 ps at tt, 171 ps at ss and 160 ps at ff (CI runs
+of the loop bench, 520 ns).
+
+**Cause of that:** not the runs, the placement. The reference was placed 150 ps after the first
+feedback edge after 6 ns, but the step is read two reference cycles later, at the last edge before
+the loop closes, and in between the FLL was still settling from the preset start: at tt the
+feedback period was 3 920 ps from 6.2 to 10.2 ns and 4 001 ps after (preset-phase run), so the
+step grew by 80 ps. **Fix:** the reference edge at which the step is read is placed STEP_PS after
+the first feedback edge after 10 ns of the preset-phase run, the edge it is compared with.
