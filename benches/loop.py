@@ -50,9 +50,9 @@ T_CAL_S = 14e-9            # static-code runs: the FLL settles from the rough st
 T_PHASE_S = 16e-9          # preset-phase run: long enough to hold a feedback edge after FB_SETTLED_S
 T_LOOP_S = 450e-9          # loop run: the loop must settle by 200 ns to hold 250 ns (tt settled at
                            # 114 ns); the lock flag rises first two 32-cycle windows (256 ns) after
-                           # the loop closes at 10 to 14 ns. The loop deck costs 3.3 to 4.5 s of
-                           # one core a simulated ns, so the run is not much longer than the rows
-                           # need
+                           # the loop closes at 10 to 14 ns. The loop deck costs 2.9 to 5.6 s of
+                           # one core a simulated ns (ss to ff), so the run is not much longer than
+                           # the rows need
 FB_SETTLED_S = 10e-9       # preset-phase run: the feedback edge that the reference is placed from
                            # is the first after this (at tt the feedback period was 3920 ps from
                            # 6.2 to 10.2 ns, 4001 ps after: the FLL still settling from the preset)

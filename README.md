@@ -29,7 +29,7 @@ SystemVerilog close the phase loop by tuning Csw.
 
 ## Results
 
-Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean clone of commit b227232, 2026-12-19, on this 8-core machine; its verdict was **SIGNOFF OPEN** (8 of 40 items met, every other on `signoff/pending`). Copied from that run's `spec/table.md`:
+Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean clone of commit 2635e2d, 2026-12-19, run on two cores of this machine (`taskset -c 0,1`, as on the machine kind CI uses) with an empty HOME; it took 70 minutes and its verdict was **SIGNOFF OPEN** (8 of 40 items met, every other on `signoff/pending`). Copied from that run's `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,14 +54,14 @@ Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`
 | power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 |  | mW |  |  |  | not measured |
 | largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 |  | % |  |  |  | not measured |
 | jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 |  | % |  |  |  | not measured (stretch) |
-| lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 289.6 | ns | tt | 289.6 | 289.6 | met on the schematic |
-| time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 310.4 | ns | tt | 310.4 | 310.4 | met on the schematic |
-| lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 289.6 | ns | tt | 289.6 | 495.2 | met on the schematic |
-| time from the start, with the phase step, until the phase error stays in the lock window (transistors, logic co-simulated) | at most 1000 | 310.4 | ns | tt | 104.8 | 310.4 | met on the schematic |
-| the reference phase step that the run starts with (transistors) | at least 100 | 160.4 | ps | ff | 160.4 | 240.76 | met on the schematic |
+| lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 335.7 | ns | tt | 335.7 | 335.7 | met on the schematic |
+| time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 114.3 | ns | tt | 114.3 | 114.3 | met on the schematic |
+| lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 335.7 | ns | tt | 335.7 | 384.79 | met on the schematic |
+| time from the start, with the phase step, until the phase error stays in the lock window (transistors, logic co-simulated) | at most 1000 | 114.3 | ns | tt | 65.206 | 114.3 | met on the schematic |
+| the reference phase step that the run starts with (transistors) | at least 100 | 145.03 | ps | ff | 145.03 | 145.09 | met on the schematic |
 | half-width of the lock window that settle_ns and held_ns use (transistors) | at most 25 | 25 | ps | tt | 25 | 25 | met on the schematic |
-| mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 4.4615 | ps | ff | 2.0585 | 4.4615 | met on the schematic |
-| output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 64.697 | ppm | ss | 40.622 | 64.697 | met on the schematic |
+| mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 6.3279 | ps | ff | 3.2634 | 6.3279 | met on the schematic |
+| output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 69.858 | ppm | ss | 52.825 | 69.858 | met on the schematic |
 | largest relative difference between model and transistors in the response to the same reference phase step: time to the first zero crossing of the phase error, and peak frequency excursion (model against transistors) | at most 20 |  | % |  |  |  | not measured |
 | deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed (transistors) | at most 30 |  | ps |  |  |  | not measured (stretch) |
 | failed checks of the self-checking SystemVerilog bench, its loops closed around the real-number models | at most 0 |  |  |  |  |  | not measured |
@@ -87,36 +87,46 @@ noiseless, and the noise budget that will estimate them is not built.
 ### The closed loop on transistors
 
 `benches/loop.py`, at each corner: the preset codes for N = 16 are found by interpolating the
-DCO's period between two fine codes (the FLL makes 1/f linear in Csw); the loop deck then runs
-with the logic (rtl/, in Icarus through `d_cosim`) holding the preset, to find where the feedback
-edges fall; the same deck runs again with the reference placed 150 ps after those edges, and the
-logic closes the loop after two reference cycles. The phase error at the detector's inputs is
-read once a reference cycle; a cycle is settled when every later phase error lies within the
-lock window of ±25 ps. The definitions are in `benches/phase.py` and its tests.
+DCO's period between two fine codes (the FLL makes 1/f linear in Csw), and the fine code is set
+half a prop unit higher, since the locked loop dithers prop about 1/2 where the preset runs hold
+it at 1. The loop deck then runs with the logic (rtl/, in Icarus through `d_cosim`) holding the
+preset, to find where the feedback edges fall; the same deck runs again for 450 ns with the
+reference placed so that the last reference edge before the loop closes comes 130 ps after the
+feedback edge it is compared with (the step read there was 145 ps at every corner). The phase
+error at the detector's inputs is read once a reference cycle; a cycle is settled when every later
+phase error lies within the lock window of ±25 ps. The definitions are in `benches/phase.py` and
+its tests.
+
+The loop filter's settings (benches/loop.py): gear 0 for 10 reference cycles with 3 fine LSB of
+proportional step besides prop and an integral step of 12/64 LSB a cycle; gear 1 with 1 fine LSB
+of proportional step besides prop and the same integral step. Lock: two 32-cycle windows in a row
+with the integral code within 6 LSB and no run of one decision longer than 20 cycles.
 
 ![lock transient at the typical corner](docs/lock_transient_tt.png)
 
 The plot was made by `scripts/plot_lock.py` from the typical-corner run of the loop bench in the
-CI run named above (`make test`'s `signoff run`; schematic netlists, no noise): band 2, fine 162
-preset, the logic closing the loop at about 14 ns with the feedback 241 ps early. Gear 0 pulls
-the step in, the phase overshoots to +65 ps and is inside ±25 ps from 310 ns to the end; the lock
-flag rises at about 525 ns. The first point (-496 ps) is a start-up edge of the divider before
-the loop closes. At ss the same run settles at 105 ns and at ff at 257 ns (table above).
+CI run named above (`make test`'s `signoff run`; schematic netlists, no noise): band 2, fine 163
+preset, the logic closing the loop at about 10 ns with the feedback 145 ps early. Gear 0 pulls
+the step in, the phase overshoots to +41 ps and is inside ±25 ps from 114 ns to the end, within
+-10.5 to +21.6 ps; the lock flag rises at 270 ns, two windows after the loop closes. The first
+two points are start-up edges of the divider and the FLL settling from the preset start, before
+the loop closes. At ss the same run settles at 97 ns (then within -12.8 to +20.7 ps) and at ff at
+65 ns (then within -20.5 to +24.3 ps: the ff margin to the window is thin).
 
 ### Benchmark
 
-The loop bench at the typical corner in the CI run named above, on this 8-core machine, each
-ngspice run on one core (from the run's `loop_runs.txt`):
+The loop bench in the CI run named above, each ngspice run on one core, two corners at a time on
+the two cores (from the runs' `loop_runs.txt`):
 
-| deck | time points | wall time |
-|---|---|---|
-| preset, band 2 fine 64 (24 ns) | 8 118 | 28 s |
-| preset, band 2 fine 192 (24 ns) | 8 140 | 28 s |
-| preset phase, logic holding (24 ns) | 11 860 | 47 s |
-| closed loop (600 ns, 3 ps largest step) | 306 674 | 1 406 s |
+| corner | preset runs (14 ns each) | preset phase (16 ns) | closed loop (450 ns, 3 ps largest step) | bench in all |
+|---|---|---|---|---|
+| tt | 2 runs, 49 s | 7 758 points, 49 s | 229 902 points, 1 543 s | 27 min |
+| ss | 4 runs (band 2, then 1), 108 s | 6 640 points, 54 s | 193 018 points, 1 286 s | 24 min |
+| ff | 4 runs (band 2, then 4), 123 s | 9 183 points, 81 s | 277 656 points, 2 541 s | 46 min |
 
-That is about 25 minutes at tt, above the 20 minutes a corner aimed at; ss took less and ff more
-(ff: 370 598 points, 1 884 s for the loop run). `signoff run` runs the three corners side by side, so CI took 34 minutes in all.
+signoff ran tt and ss side by side and ff after them, so CI took 70 minutes. The bench's limit in
+`signoff/oscsampclk.toml` is 120 minutes a corner, since the same decks have run up to 1.6 times
+slower on another machine of this kind (docs/failures).
 
 ## Set-up and use
 
