@@ -155,7 +155,7 @@ Python 3 with NumPy and pytest, and matplotlib for the plot.
                 and oscsampclk_analog.sp are the levels above, included by the decks
     rtl/        the logic: oscsampclk_ctrl, dlf, lock_detect
     benches/    loop.py (the loop bench), phase.py (its measurements), oscsampclk_cosim.sv
-    tests/      short tests of the measurement code
+    tests/      short tests of the measurement code and of the loop bench's plumbing (cosim plusargs, rerun)
     signoff/    the configuration, the locked limits copy, pending
     scripts/    plot_lock.py, which makes docs/lock_transient_tt.png from a loop run
     docs/       failures/ (design failures, their causes and fixes), the lock transient plot
