@@ -58,7 +58,8 @@ FB_SETTLED_S = 10e-9       # preset-phase run: the feedback edge that the refere
                            # 6.2 to 10.2 ns, 4001 ps after: the FLL still settling from the preset)
 TMAX_CAL_S = 3e-12         # largest time step, preset runs (83 a cycle at 4 GHz; 4 ps and 5 ps stopped on
                            # "timestep too small" in ff preset runs, 3 ps and 2.5 ps ran through)
-TMAX_LOOP_S = 3e-12        # largest time step, loop and preset-phase runs (the time points are bound by it)
+TMAX_LOOP_S = 3e-12        # largest time step, loop and preset-phase runs (it and the logic's events
+                           # set the time points)
 FINE_BITS, BAND_BITS = 8, 3
 FINE_MAX = 2 ** FINE_BITS - 1
 FINE_EDGE = 32             # keep the preset this far from either end of the fine range (the integral path
@@ -83,9 +84,10 @@ PROP_LSB = 1.55            # the proportional unit in fine LSBs (4.4 MHz over 2.
 # of the loop (bit-true to rtl/dlf.sv; 2.84 ps a cycle per fine LSB and 4.4 ps for prop, each
 # +-20 %) set the first figures; the tt run with prop alone in gear 1 (kp1 = 0) settled at 106 ns
 # but then wandered from -14 to +23 ps in runs of 6 to 14 equal decisions, and the kp1 step was
-# added for that (rtl/dlf.sv). Before: integral steps of 2/64 and 3/64 (4/64 and 6/64 as they acted) left a
-# preset error of one LSB to an integral path that needed 300 ns to take it back (tt settled at
-# 310 ns in CI); a 230 ps pull-in wound the integral up and settled at 578 ns (docs/failures).
+# added for that (rtl/dlf.sv). With the bridge mended the same settings settled tt at 114 ns
+# (CI run). Before: integral steps of 2/64 and 3/64 (4/64 and 6/64 as they acted) left a preset
+# error of one LSB to an integral path that needed 300 ns to take it back (tt settled at 310 ns in
+# CI); a 230 ps pull-in wound the integral up and settled at 578 ns (docs/failures).
 # Lock: two windows of 32 cycles in a row whose integral code spans at most 6 LSB and in which no
 # run of equal decisions is longer than 20; loss of lock: a run longer than 31 cycles, 124 ns of
 # one-sided error (the runs that the tt run above allowed: 40 and 62 edges of the doubled clock).
