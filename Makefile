@@ -1,13 +1,28 @@
 # oscsampclk: the make targets of the IP. Only signoff's last line SIGNOFF PASS is signed off.
+#   make loop CORNER=ss        the whole loop on transistors with the logic co-simulated (default tt)
+#   make blocks CORNER=ff      the block benches: tuning, pushing, fll, divider, offset
+#   make model CORNER=tt       the block figures at one corner, then the loop model and the budget
+#   make budget MODE=lownoise  the noise budget by source, and its phase-noise plot (or lowpower)
+#   make logic                 the self-checking SystemVerilog bench and the Icarus reset test
+#   make test                  the unit tests, then signoff run on every configuration, then pending
 CORNER ?= tt
+MODE   ?= lownoise
 CONFIG := signoff/oscsampclk.toml
 PYTHON ?= python3
-RTL    := rtl/dlf.sv rtl/lock_detect.sv rtl/oscsampclk_ctrl.sv
+RTL    := $(sort $(wildcard rtl/*.sv))
 COSIM  := build/cosim/oscsampclk_cosim.vvp
+DEPS   := build/.deps
+BLOCKS := tuning pushing fll divider offset
 
-.PHONY: all cosim loop unit test lint plot clean
+.PHONY: all deps cosim loop blocks model budget logic unit lint test plot clean
 
 all: cosim
+
+# The Python packages that the benches, the model and the tests import (requirements.txt).
+deps: $(DEPS)
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p $(dir $@) && touch $@
 
 # The logic as the transistor loop co-simulates it (d_cosim runs it in Icarus).
 cosim: $(COSIM)
@@ -15,19 +30,32 @@ $(COSIM): $(RTL) benches/oscsampclk_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL) benches/oscsampclk_cosim.sv
 
-# The whole loop on transistors with the logic co-simulated, at one corner (default tt).
-loop: cosim
+loop: deps cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+blocks: deps
+	@for bench in $(BLOCKS); do echo "signoff sim $(CONFIG) $$bench --corner $(CORNER)"; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+model: deps cosim
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+budget: deps
+	$(PYTHON) model/budget.py --mode $(MODE)
+
+logic: deps
+	signoff sim $(CONFIG) logic --corner tt
 
 lint:
 	verilator --lint-only -Wall --top-module oscsampclk_ctrl $(RTL)
 
-# Short tests of the measurement code, then the whole sign-off, then what is not met yet.
-unit:
+# Short tests of the measurement, model and logic code, then the whole sign-off, then what is
+# not met yet.
+unit: deps cosim
 	$(PYTHON) -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: cosim lint unit
+test: deps cosim lint unit
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
@@ -35,8 +63,8 @@ test: cosim lint unit
 # The lock transient plot from a loop run at the typical corner: by default the one that make loop
 # left; RUN=build/signoff/oscsampclk/spec/loop/tt takes the one of make test's signoff run.
 RUN ?= build/signoff/oscsampclk.sim.loop/spec/loop/tt
-plot:
+plot: deps
 	$(PYTHON) scripts/plot_lock.py $(RUN) docs/lock_transient_tt.png
 
 clean:
-	rm -rf build
+	rm -rf build/cosim build/signoff build/.deps

@@ -46,60 +46,73 @@ NSEL = {"nsel0": 0, "nsel1": 0, "nsel2": 0, "nsel3": 0}   # chain ratio 8, N = 1
 STEP_PS = 130.0            # reference phase step the run starts with (the row asks for >= 100)
 WINDOW_PS = 25.0           # lock window half-width (the row asks for <= 25)
 T_CAL_S = 14e-9            # static-code runs: the FLL settles from the rough start by 8 ns (tt); the
-                           # frequency is read over the second half
-T_PHASE_S = 16e-9          # preset-phase run: long enough to hold a feedback edge after FB_SETTLED_S
-T_LOOP_S = 450e-9          # loop run: the loop must settle by 200 ns to hold 250 ns (tt settled at
+                           # frequency is read over the second half, an even number of periods
+T_PHASE_S = 24e-9          # preset-phase run: long enough to hold a feedback edge after FB_SETTLED_S
+                           # and after the edge at which the logic first acts (FIRST_ACT)
+T_LOOP_S = 400e-9          # loop run: the loop must settle by 200 ns to hold 250 ns (tt settled at
                            # 114 ns); the lock flag rises first two 32-cycle windows (256 ns) after
                            # the loop closes at 10 to 14 ns. The loop deck costs 2.9 to 5.6 s of
                            # one core a simulated ns (ss to ff), so the run is not much longer than
                            # the rows need
+REF_START_S = 1e-9         # the reference's first edge comes at this time or later, after the logic's
+                           # reset pulse (0.35 ns)
+HELD_MIN_FOR_FIGURES_S = 20e-9   # a held window shorter than this gives no static or ratio error
+CODE_READ_S = 2.5e-9       # codes read this long after each compared reference edge: the logic updates
+                           # them at the falling edge 2 ns after it (the record for the plot)
 FB_SETTLED_S = 10e-9       # preset-phase run: the feedback edge that the reference is placed from
                            # is the first after this (at tt the feedback period was 3920 ps from
                            # 6.2 to 10.2 ns, 4001 ps after: the FLL still settling from the preset)
 TMAX_CAL_S = 3e-12         # largest time step, preset runs (83 a cycle at 4 GHz; 4 ps and 5 ps stopped on
                            # "timestep too small" in ff preset runs, 3 ps and 2.5 ps ran through)
-TMAX_LOOP_S = 3e-12        # largest time step, loop and preset-phase runs (it and the logic's events
-                           # set the time points)
-FINE_BITS, BAND_BITS = 8, 3
+TMAX_LOOP_S = 5e-12        # largest time step, loop and preset-phase runs: 50 a cycle at 4 GHz. With
+                           # xtrtol = 7 (below) a 24 ns loop deck at tt took 40 s at 5 ps, 46 s at 4 ps
+                           # and 55 s at 3 ps, against 104 s at 3 ps with the trtol of 1 that XSPICE
+                           # sets by itself; feedback edges moved by at most 2 ps (start-up) and
+                           # 0.5 ps (settled) between those runs (docs/failures)
+XTRTOL = 7                 # trtol with XSPICE code models present: ngspice's analog default
+FINE_BITS, BAND_BITS = 10, 3
 FINE_MAX = 2 ** FINE_BITS - 1
-FINE_EDGE = 32             # keep the preset this far from either end of the fine range (the integral path
-                           # then has 32 LSB, about 90 MHz, of room either way)
+FINE_EDGE = 128            # keep the preset this far from either end of the fine range (the integral path
+                           # then has 128 LSB, about 90 MHz, of room either way)
 R_CODE_OHM = 1000          # source impedance of every code line (the logic's output driver)
 
 # Design values of the DCO (cells/csw_bank.sp and cells/ring4.sp headers): where the typical
 # corner puts 4 GHz, the ring's range band for it, and the two fine codes the preset measures.
 BAND_GUESS = 2
 RBAND = 1
-FINE_A, FINE_B = 64, 192
-CODES_PER_BAND = 176       # band step 29.5 fF over the fine LSB 0.168 fF (cells/csw_bank.sp)
-PROP_LSB = 1.55            # the proportional unit in fine LSBs (4.4 MHz over 2.84 MHz at 4 GHz,
+FINE_A, FINE_B = 256, 768
+CODES_PER_BAND = 674       # band step 472 fF over the fine LSB 0.70 fF (cells/csw_bank.sp)
+PROP_LSB = 0.94            # the proportional unit in fine LSBs (0.66 fF over 0.70 fF,
                            # cells/csw_bank.sp): the preset runs hold prop = 1, the locked loop
                            # dithers it about 1/2, so the fine code for lock is PROP_LSB/2 higher
-# Loop filter. Gear 0 pulls the step in with 3 fine LSB of proportional step (with prop, 21 ps a
-# cycle from one decision to the other) for 10 cycles, the integral step 12/64 LSB; gear 1 tracks
-# with 1 LSB of proportional step besides prop and the integral step 12/64 LSB. These are the
-# settings that the transistor loop's tt run settled with in 90 ns (phase then within -11 to
-# +19 ps) while its bridge still gave the logic two clock edges a cycle (6/64 and 6/64 stepped
-# twice a cycle, gear 0 for 20 edges): written here as the cycles that acted. A per-cycle model
-# of the loop (bit-true to rtl/dlf.sv; 2.84 ps a cycle per fine LSB and 4.4 ps for prop, each
-# +-20 %) set the first figures; the tt run with prop alone in gear 1 (kp1 = 0) settled at 106 ns
-# but then wandered from -14 to +23 ps in runs of 6 to 14 equal decisions, and the kp1 step was
-# added for that (rtl/dlf.sv). With the bridge mended the same settings settled tt at 114 ns
-# (CI run). Before: integral steps of 2/64 and 3/64 (4/64 and 6/64 as they acted) left a preset
-# error of one LSB to an integral path that needed 300 ns to take it back (tt settled at 310 ns in
-# CI); a 230 ps pull-in wound the integral up and settled at 578 ns (docs/failures).
-# Lock: two windows of 32 cycles in a row whose integral code spans at most 6 LSB and in which no
-# run of equal decisions is longer than 20; loss of lock: a run longer than 31 cycles, 124 ns of
-# one-sided error (the runs that the tt run above allowed: 40 and 62 edges of the doubled clock).
-# Locked, the loop has been seen to hold one decision for 6 to 14 cycles with the phase inside
-# the window (prop alone in gear 1), and for about 6 with kp1.
-LOGIC = {"hold": 2, "kp0": 3, "kp1": 1, "ki0": 12, "ki1": 12, "gear0": 10, "run_max": 20, "run_lol": 31,
-         "wander": 6}
+# Loop filter (rtl/dlf.sv): five acquisition gears, each with half the gains of the one before,
+# then the tracking gear. Gear 0 pulls the step in with kp0 = 20 fine LSB (about 14 ps a cycle
+# each way at 0.7 MHz an LSB) and ki0 = 256/256 LSB a cycle; a gear ends after 2 reversals of the
+# decision in it (one turn of its limit cycle) or 24 cycles; the tracking gear is prop alone
+# (kp1 = 0) with ki1 = 16/256 LSB, the budget's tracking step (model/loop.py design()). A
+# throw-away per-cycle model (this filter, the FLL as a 30 to 80 MHz lag, the update at the
+# falling edge plus 1 ns of d_cosim delay) settled within 23 cycles for preset errors of -6 to +5
+# LSB, steps of 110 to 150 ps and +-20 % of DCO gain; one shift from pull-in to tracking gains did
+# not (rtl/dlf.sv). Lock in this run: windows of 32 cycles (two good windows, 256 ns, must fit the
+# run; the design's reset value is 128), a good window's longest run at most 24 and |ups - downs|
+# at most 16 (a noiseless tracking loop holds one decision for up to 17 cycles at tt; a 10 %
+# frequency error gives about 26 of 32), the integral spread over two windows at most 8 LSB and
+# the code 16 LSB clear of the ends; loss of lock on a run over 32 or an imbalance over 28.
+LOGIC = {"settle": 0, "hold": 1, "kp0": 14, "kp1": 0, "ki0": 256, "ki1": 4, "gear0": 24, "gear_flips": 2,
+         "dsm": 1, "noise": 0, "noise_set": 64, "noise_hys": 8, "noise_lag": 0, "n": N_DIV,
+         "run_max": 16, "run_lol": 64, "balance": 16, "lol_balance": 16, "wander": 3, "lock_edge": 16,
+         "lock_win": 16}
 
 ANALOG_PORTS = ("vdd vss ref fb sgn clk_adc en lp rband0 rband1 band0 band1 band2 "
-                "fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop nsel0 nsel1 nsel2 nsel3")
+                + " ".join(f"fine{i}" for i in range(FINE_BITS)) + " prop nsel0 nsel1 nsel2 nsel3")
 CODE_PINS = ["en", "lp", "rband0", "rband1", "band0", "band1", "band2",
-             *[f"fine{i}" for i in range(FINE_BITS)], "prop"]
+             *[f"fine{i}" for i in range(FINE_BITS)], "prop", *NSEL]
+# The logic's outputs in the order of the co-simulation wrapper's output vector
+# (benches/oscsampclk_cosim.sv); lock, lol and cal_fail are flags, the rest code pins.
+LOGIC_OUTPUTS = ["en", "lp", "rband0", "rband1", "band0", "band1", "band2",
+                 *[f"fine{i}" for i in range(FINE_BITS)], "prop", "lock", "lol", "cal_fail",
+                 "nsel0", "nsel1", "nsel2", "nsel3"]
+FLAGS = ("lock", "lol", "cal_fail")
 # Nodes that the start state presets (hierarchical names inside the analog top).
 NODE_VCTRL = "xdut.vctrl"
 NODE_VS = "xdut.vs"
@@ -121,7 +134,7 @@ def codes_of(band, fine, prop=1, lp=0, rband=RBAND):
     levels |= {f"rband{i}": (rband >> i) & 1 for i in range(2)}
     levels |= {f"band{i}": (band >> i) & 1 for i in range(BAND_BITS)}
     levels |= {f"fine{i}": (fine >> i) & 1 for i in range(FINE_BITS)}
-    return levels
+    return levels | NSEL
 
 
 def deck_head(title):
@@ -140,7 +153,6 @@ def deck_head(title):
         f"Xdut {ANALOG_PORTS} oscsampclk_analog".replace(" vss ", " 0 ", 1),
         *[f"R{pin} {pin}_drv {pin} {R_CODE_OHM}" for pin in CODE_PINS],
         *[f"Cw_{pin} {pin} 0 {{cwire}}" for pin in CODE_PINS],
-        *[f"V{pin} {pin} 0 {{{'vdd' if level else 0}}}" for pin, level in NSEL.items()],
     ])
 
 
@@ -213,9 +225,10 @@ def _run_once(deck, name, stop_s):
 
 def control(vectors):
     # .save keeps only the vectors written out (by default ngspice keeps every node: 1.2 GB in a
-    # 600 ns loop run)
+    # 600 ns loop run). xtrtol: with an XSPICE code model in the deck ngspice sets trtol to 1
+    # unless this variable is set; that doubled the loop deck's time points (docs/failures).
     return "\n".join([f".save {' '.join(vectors)}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+        ".control", f"set xtrtol={XTRTOL}", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
         f"wrdata @DATA@ {' '.join(vectors)}", "quit", ".endc", ".end", ""])
 
 
@@ -261,18 +274,18 @@ def calibrate():
 
 def loop_deck(band, fine, start, delay, hold, stop_s, title):
     """The whole analog top with the logic co-simulated, preset to band and fine; the logic holds
-    the preset for hold reference cycles after its reset, then closes the loop."""
+    the preset for hold reference cycles after it has loaded it, then closes the loop."""
     vdd = float(env("SIGNOFF_VDD"))
-    args = [f"+{key}={value}" for key, value in (LOGIC | {"hold": hold, "band": band, "fine": fine, "rband": RBAND, "lp": 0}).items()]
+    settings = LOGIC | {"hold": hold, "band": band, "fine": fine, "rband": RBAND, "lp": 0}
+    args = [f"+{key}={value}" for key, value in settings.items()]
     vvp = ROOT / "build/cosim/oscsampclk_cosim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: make cosim builds it")
     link = Path(env("SIGNOFF_DIR")) / "cosim.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
-    digital = [f"d{pin}" for pin in ("en", "lp", "rband0", "rband1", "band0", "band1", "band2",
-                                       *[f"fine{i}" for i in range(FINE_BITS)], "prop", "lock", "lol")]
-    analog = [f"{name[1:]}_drv" if name[1:] in CODE_PINS else name[1:] for name in digital]
+    digital = [f"d{pin}" for pin in LOGIC_OUTPUTS]
+    analog = [pin if pin in FLAGS else f"{pin}_drv" for pin in LOGIC_OUTPUTS]
     lines = [deck_head(title)]
     lines += [f"Vref ref_src 0 pulse(0 {{vdd}} {delay:.6e} 30p 30p {T_REF_S / 2 - 30e-12:.6e} {T_REF_S:.6e})",
               "Rref ref_src ref 200",
@@ -289,44 +302,73 @@ def loop_deck(band, fine, start, delay, hold, stop_s, title):
               "Aclk [ref rst_src sgn] [dclk drst dsgn] tobits",
               f"Alogic [dclk drst dsgn] [{' '.join(digital)}] logic",
               f"Alevels [{' '.join(digital)}] [{' '.join(analog)}] tolevels",
-              "Rlock lock 0 1meg", "Rlol lol 0 1meg"]
+              *[f"R{flag} {flag} 0 1meg" for flag in FLAGS]]
     lines += start
     lines.append(f".tran 1p {stop_s} 0 {TMAX_LOOP_S} uic")
-    probes = ["v(ref)", "v(fb)", "v(clk_adc)", "v(lock)", "v(prop_drv)", *[f"v(fine{i}_drv)" for i in range(FINE_BITS)],
-              f"v({NODE_VCTRL})"]
+    probes = ["v(ref)", "v(fb)", "v(clk_adc)", "v(lock)", "v(cal_fail)", "v(prop_drv)",
+              *[f"v(fine{i}_drv)" for i in range(FINE_BITS)], f"v({NODE_VCTRL})"]
     lines.append(control(probes))
     return "\n".join(lines)
 
 
 def flag_edges(t, flag, level, rising):
-    """The lock flag's rises (or falls); a flag that never moves that way has none."""
+    """The lock flag's rises (or falls); a flag that never moves that way has none. A flag with
+    values that are not finite is a garbled run and raises."""
+    if not np.all(np.isfinite(flag)):
+        raise BenchError("the lock flag holds values that are not finite")
     try:
         return list(phase.edges(t, flag, level, rising))
     except phase.MeasureError:
         return []
 
 
+def first_act_edge(hold):
+    """Index (from 0) of the reference rising edge whose decision the logic acts on first: the
+    co-simulation wrapper's timeline counts the logic's falling edges from 1 after rst_n rises;
+    the reset releases at the second, en rises at the third, the preset loads at the fourth (with
+    settle = 0) and the loop's first update comes at the falling edge 4 + settle + hold, which
+    reads the decision of the rising edge before it (benches/oscsampclk_cosim.sv). The bench's
+    reset ends before the reference's first edge, so falling edge k follows rising edge k - 1."""
+    return 3 + LOGIC["settle"] + hold
+
+
+def measured_step(times, errors, ref_edges, index):
+    """The phase error at reference edge `index`, the one the loop first acts on: it must be
+    there (paired) and the feedback must lead (a negative error, as the reference is placed)."""
+    at = np.nonzero(np.abs(times - ref_edges[index]) < 1e-15)[0]
+    if len(at) != 1:
+        raise BenchError(f"the reference edge {index}, which the loop acts on first, has no phase error")
+    error = float(errors[at[0]])
+    if error >= 0:
+        raise BenchError(f"the step at the reference edge {index} is {error * 1e12:.1f} ps: the feedback "
+                         "should lead (a negative error)")
+    return -error
+
+
 def main():
     vdd = float(env("SIGNOFF_VDD"))
     band, fine, vctrl, vs, slope = calibrate()
     kdco_hz = F_TARGET_HZ ** 2 * slope        # |df/dcode| at 4 GHz
+    act = first_act_edge(LOGIC["hold"])
     # The feedback edges that the preset start gives: the loop deck itself, its logic holding the
     # preset, so that the loop run repeats this start exactly until the loop closes.
-    hold_run = loop_deck(band, fine, start_state(vctrl, vs), 2e-9, 255, T_PHASE_S,
+    hold_run = loop_deck(band, fine, start_state(vctrl, vs), REF_START_S, 255, T_PHASE_S,
                          f"oscsampclk preset phase, band {band} fine {fine}")
     held_start = run_ngspice(hold_run, "preset_phase", T_PHASE_S)
     fb = phase.edges(held_start["time"], held_start["v(fb)"], vdd / 2)
-    fb = fb[fb > FB_SETTLED_S]
+    # The reference edge `act`, the first the loop acts on, STEP_PS after a feedback edge of that
+    # start: the reference steps late, the feedback leads. (With the feedback lagging, a detector
+    # edge left from the divider's start-up could pair each feedback edge with the next reference
+    # edge: see docs/failures.) The first reference edge must come at REF_START_S or later, after
+    # the logic's reset pulse and the divider's start-up edges, so the feedback edge is the first
+    # after both FB_SETTLED_S and the time that leaves room for the edges before `act`.
+    earliest = max(FB_SETTLED_S, REF_START_S + act * T_REF_S - STEP_PS * 1e-12)
+    fb = fb[fb > earliest]
     if len(fb) == 0:
-        raise BenchError(f"no feedback edge after {FB_SETTLED_S * 1e9:.0f} ns in the preset-phase run")
-    # The reference edge LOGIC["hold"], the last before the loop closes, STEP_PS after that
-    # feedback edge: the reference steps late, the feedback leads. (With the feedback lagging, a
-    # detector edge left from the divider's start-up could pair each feedback edge with the next
-    # reference edge: see docs/failures.) The first reference edge comes at 2 ns or later, after
-    # the logic's reset and the divider's start-up edges.
-    delay = fb[0] + STEP_PS * 1e-12 - LOGIC["hold"] * T_REF_S
-    while delay < 2e-9:
-        delay += T_REF_S
+        raise BenchError(f"no feedback edge after {earliest * 1e9:.2f} ns in the preset-phase run")
+    delay = fb[0] + STEP_PS * 1e-12 - act * T_REF_S
+    if delay < REF_START_S:
+        raise BenchError(f"the reference would start at {delay * 1e9:.3f} ns, before {REF_START_S * 1e9:.1f} ns")
     deck = loop_deck(band, fine, start_state(vctrl, vs), delay, LOGIC["hold"], T_LOOP_S,
                      f"oscsampclk closed loop, N = {N_DIV}, reference phase step {STEP_PS} ps")
     waves = run_ngspice(deck, "loop", T_LOOP_S)
@@ -334,32 +376,35 @@ def main():
     t = waves["time"]
     ref_edges = phase.edges(t, waves["v(ref)"], vdd / 2)
     fb_edges = phase.edges(t, waves["v(fb)"], vdd / 2)
-    times, errors = phase.phase_errors(ref_edges, fb_edges)
-    # the step the loop starts from: the phase error at the last reference edge before the logic
-    # closes the loop (it holds the preset for LOGIC["hold"] edges after its reset)
-    before = times <= ref_edges[LOGIC["hold"]] + 1e-12
-    if not before.any():
-        raise BenchError("no phase error was measured before the loop closed")
-    step = abs(float(errors[before][-1]))
+    if len(ref_edges) <= act:
+        raise BenchError("the loop run holds fewer reference edges than the logic needs to act")
+    # compared from the edge the loop acts on first; the edges before it are the start-up's
+    times, errors = phase.phase_errors(ref_edges, fb_edges, end=t[-1], skip_before=ref_edges[act])
+    step = measured_step(times, errors, ref_edges, act)
     lock = waves["v(lock)"]
+    if np.any(waves["v(cal_fail)"] > vdd / 2):
+        raise BenchError("the logic flagged a calibration failure in the loop run")
     lock_rises, lock_falls = flag_edges(t, lock, vdd / 2, True), flag_edges(t, lock, vdd / 2, False)
     try:
         settled = phase.settle_time(times, errors, WINDOW_PS * 1e-12)
-    except phase.MeasureError as error:
+    except phase.NotSettled as error:
         # a loop that does not settle is a measured outcome, not a failed simulation: its rows fail
         print(f"loop bench: {error}", file=sys.stderr)
         settled = None
-    held = 0.0 if settled is None else phase.held_time(settled, t[-1], lock_rises, lock_falls, lock[-1] > vdd / 2)
+    held = 0.0 if settled is None else phase.held_time(settled, t[-1], lock_rises, lock_falls, lock[-1] >= vdd / 2)
     start_held = t[-1] - held
     nan = float("nan")
-    static = phase.static_phase_error(times, errors, start_held, t[-1]) if held > 0 else nan
+    enough = held >= HELD_MIN_FOR_FIGURES_S
+    static = phase.static_phase_error(times, errors, start_held, t[-1]) if enough else nan
     out_edges = phase.edges(t, waves["v(clk_adc)"], vdd / 2)
-    ppm = phase.ratio_error_ppm(out_edges, ref_edges, N_DIV, start_held, t[-1]) if held > 0 else nan
+    ppm = phase.ratio_error_ppm(out_edges, ref_edges, N_DIV, start_held, t[-1]) if enough else nan
 
     # per-cycle record for the lock-transient plot
-    # codes read 1 ns after each reference edge, once the logic's update has settled
-    code = sum((np.interp(times + 1e-9, t, waves[f"v(fine{i}_drv)"]) > vdd / 2).astype(int) << i for i in range(FINE_BITS))
-    prop = (np.interp(times + 1e-9, t, waves["v(prop_drv)"]) > vdd / 2).astype(int)
+    # codes read 1 ns after each compared reference edge, once the logic's update (at the falling
+    # edge 2 ns after it) ... read 2.5 ns after, once the update has settled
+    code = sum((np.interp(times + CODE_READ_S, t, waves[f"v(fine{i}_drv)"]) > vdd / 2).astype(int) << i
+               for i in range(FINE_BITS))
+    prop = (np.interp(times + CODE_READ_S, t, waves["v(prop_drv)"]) > vdd / 2).astype(int)
     lk = (np.interp(times, t, lock) > vdd / 2).astype(int)
     with open(Path(env("SIGNOFF_DIR")) / "loop_cycles.csv", "w", newline="") as handle:
         out = csv.writer(handle)
@@ -368,7 +413,8 @@ def main():
             out.writerow([f"{row[0]:.4f}", f"{row[1]:.3f}", int(row[2]), int(row[3]), int(row[4])])
     info = Path(env("SIGNOFF_DIR")) / "loop_preset.txt"
     info.write_text(f"corner {env('SIGNOFF_CORNER')}: band {band} fine {fine} rband {RBAND} vctrl {vctrl:.4f} V "
-                    f"vs {vs:.4f} V kdco {kdco_hz / 1e6:.3f} MHz/LSB reference delay {delay * 1e9:.4f} ns\n")
+                    f"vs {vs:.4f} V kdco {kdco_hz / 1e6:.3f} MHz/LSB reference delay {delay * 1e9:.4f} ns "
+                    f"first acting edge {act}\n")
     with open(Path(env("SIGNOFF_DIR")) / "loop_runs.txt", "w") as handle:
         handle.write("deck time_points wall_s (one ngspice run a line, one thread each)\n")
         for row in RUNS:
@@ -380,6 +426,13 @@ def main():
     print(f"window_ps = {WINDOW_PS:.3f}")
     print(f"static_phase_error_ps = {static * 1e12:.4f}")
     print(f"ratio_error_ppm = {ppm:.3f}")
+    # the step response, for the model's agreement (benches/pll.py loop): from the edge the loop
+    # acts on first to the first zero crossing of the phase error, and the largest excursion of a
+    # feedback interval's frequency from N f_ref over the run
+    zero_s = phase.first_zero_crossing(times, errors)
+    peak_hz = phase.peak_frequency_excursion(fb_edges, N_DIV, F_REF_HZ, ref_edges[act], t[-1])
+    return {"band": band, "fine": fine, "vctrl": vctrl, "vs": vs, "kdco_hz": kdco_hz, "step_ps": step * 1e12,
+            "zero_cross_ns": zero_s * 1e9, "peak_freq_mhz": peak_hz / 1e6, "act": act}
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@
 *   fb               divider output at the detector (for probing)
 *   sgn              detector decision to the logic: 1 = feedback lags (speed up)
 *   clk_adc          the ADC sampling clock, into its 20 fF load
-*   en lp rband0..1 band0..2 fine0..7 prop   codes from the logic (oscsampclk_ctrl)
+*   en lp rband0..1 band0..2 fine0..9 prop   codes from the logic (oscsampclk_ctrl)
 *   nsel0..nsel3     divider ratio (static strap): chain ratio 8 + 4 nsel2 + 2 nsel1 + nsel0 with
 *                    nsel3 = 0, 4 + 2 nsel1 + nsel0 with nsel3 = 1; N is twice the chain ratio
 *
@@ -18,8 +18,8 @@
 * (clk_buf's duty was characterised on n0); fb and ref meet in bbpfd.
 * The 20 fF ADC clock load is the ADC's input, not the IP's: it is not scaled by cfac.
 .subckt oscsampclk_analog vdd vss ref fb sgn clk_adc en lp rband0 rband1 band0 band1 band2
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop nsel0 nsel1 nsel2 nsel3
-Xdco vdd vss en lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop nsel0 nsel1 nsel2 nsel3
+Xdco vdd vss en lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop
 + rband0 rband1 phi phib p0 p1 p2 p3 n0 n1 n2 n3 vctrl vs dco
 Xdiv vdd vss p0 nsel0 nsel1 nsel2 nsel3 phi phib fb divider
 Xpfd vdd vss ref fb sgn sgnb bbpfd

@@ -1,119 +1,230 @@
-// dlf: gear-shifting digital loop filter of the bang-bang PLL.
+// dlf: gear-shifting digital loop filter of the bang-bang PLL, bit for bit.
 //
-// The bang-bang detector says, once a reference cycle, whether the feedback edge lags (up_i = 1:
-// the DCO must speed up) or leads. The DCO's capacitor DAC is slower for a larger code, so speeding
-// up means less capacitance:
-//   integral path:      acc[k+1] = acc[k] - (up ? +ki : -ki)      (ki in 2^-FRAC_W fine LSBs)
-//   proportional path:  prop_o   = !up                            (one unit capacitor, every gear)
-//                       fine_o   = int(acc) - (up ? +kp : -kp)    (kp fine LSBs)
-// Gear 0 (acquisition) pulls a phase step in with the larger proportional step kp0 and integral
-// gain ki0; after gear0_cycles_i reference cycles the filter shifts to gear 1 (tracking), with
-// the proportional step kp1 and the integral gain ki1. The integral code saturates at 0 and
-// 2^FINE_W - 1; the proportional offset is saturated the same way.
-// Why tracking keeps a step in the fine code: the integral code moves in whole fine LSBs, so
-// alone it leaves up to half an LSB of frequency error, and a full LSB once it steps past the
-// best code; the prop unit alone (about 1.5 LSB, +-0.78 about its mean) reverses the phase only
-// slowly against that: the locked phase wandered from -14 to +23 ps in runs of 6 to 14 equal
-// decisions (tt, transistor loop).
-// kp1 = 1 LSB adds +-1 LSB: +-5.0 ps a cycle with prop, more than the 4.3 ps that an integral
-// code one LSB past the best leaves, so each decision turns the phase back.
-// preset_i loads the integral accumulator with fine_preset_i (fraction zero), drives the preset
-// onto the outputs and holds the filter; run_i closes the loop.
+// Every register here runs on the FALLING edge of the reference. At each active edge the
+// detector's decision up = up_i (1 = the feedback lags: speed the DCO up, less capacitance) is
+// read as it stands and the codes change at that same edge.
+// Widths: FINE_W = 10, FRAC_W = 8, KP_W = 6, KI_W = 10, GEAR_W = 10, FLIP_W = 8.
+// State: acc (unsigned, FINE_W + FRAC_W = 18 bits, held in [0, ACC_MAX], ACC_MAX =
+// (2^FINE_W - 1) * 2^FRAC_W = 261888), ds (FRAC_W bits), fine (FINE_W), prop, gear (0 .. GEARS,
+// GEARS = 5), cnt (GEAR_W, cycles in this gear, saturating), flips (FLIP_W, reversals in this
+// gear, saturating), last (the previous decision), valid (last holds a decision of this loop run).
+// Gears: 0 .. GEARS-1 acquire, each with half the gains of the one before (kp0 >> g, ki0 >> g, but
+// never below the tracking gains kp1, ki1); gear GEARS tracks with kp1, ki1 and is kept.
+//
+// Per active edge with run_i = 1 (the loop closed), in this order:
+//   g         = regear_i ? g_init : gear                  g_init = GEARS if gear0_i == 0 or
+//                                                         gear_flips_i == 0, else 0
+//   c0, f0    = regear_i ? 0, 0 : cnt, flips             (regear: the loop is re-acquiring)
+//   v         = regear_i ? 0 : valid
+//   ki        = (g == GEARS) ? ki1_i : max(ki0_i >> g, ki1_i)
+//   kp        = (g == GEARS) ? kp1_i : max(kp0_i >> g, kp1_i)
+//   s         = acc + (up ? -ki : +ki)                    in FINE_W + FRAC_W + 2 = 20 bits signed:
+//                                                         one bit above ACC_MAX's width for the carry
+//                                                         of acc + ki, one sign bit for acc - ki,
+//                                                         so neither end wraps
+//   acc'      = clamp(s, 0, ACC_MAX)
+//   {c, ds'}  = ds + acc'[FRAC_W-1:0]                     first-order delta-sigma of the fraction
+//                                                         (FRAC_W + 1 bits); when dsm_en_i = 0:
+//                                                         c = 0 and ds' = 0
+//   integ     = min((acc' >> FRAC_W) + c, 2^FINE_W - 1)
+//   fine'     = clamp(integ + (up ? -kp : +kp), 0, 2^FINE_W - 1)
+//   prop'     = !up
+//   r         = v & (up != last)                          one reversal of the decision
+//   c1        = min(c0 + 1, 2^GEAR_W - 1),   f1 = min(f0 + r, 2^FLIP_W - 1)
+//   shift     = (g != GEARS) & ((c1 >= gear0_i) | (f1 >= gear_flips_i))
+//   gear'     = shift ? g + 1 : g,   cnt' = shift ? 0 : c1,   flips' = shift ? 0 : f1
+//   last'     = up,  valid' = 1
+// So each acquisition gear lasts exactly gear0_i active edges (gear0_i = 0: none), or ends after
+// the edge that makes the gear_flips_i-th reversal counted in it, whichever comes first; the edge
+// after uses the next gear's gains. Why halving gears rather than one shift: a per-cycle model of
+// the transistor loop (0.7 ps a cycle per fine LSB, 0.4 ps for prop, the FLL as a lag of 30 to
+// 60 MHz, the update at the falling edge) showed that one shift from the pull-in gains to the
+// tracking gains (prop alone, ki1 8/256 LSB) leaves the integral up to a few LSB off, which the
+// tracking gear cannot hold: the phase walked out of the lock window at a -3 LSB preset error.
+// Halving kp and ki gear by gear lets the integral settle at each step; with kp0 20, ki0 256,
+// gear_flips 2 and gear0 24 that model settled within 23 cycles for preset errors of -6 to +5 LSB,
+// steps of 110 to 150 ps, +-20 % of DCO gain and 30 or 60 MHz of FLL bandwidth.
+// preset_i = 1 (has priority over run_i): acc' = fine_preset_i << FRAC_W, ds' = 0,
+//   fine' = fine_preset_i, prop' = 1, gear' = g_init, cnt' = 0, flips' = 0, valid' = 0.
+// preset_i = run_i = 0: every register holds.
+// Reset: the preset of code 512 (acc = 512 << FRAC_W, fine 512, prop 1, gear 0).
+// GEARS = 5 with the reset gains (rtl/regs.sv) steps kp 48, 24, 12, 6, 4 (kp1 4) and ki 512, 256,
+// 192 ... (ki1 192), the gains never going below the tracking gear's.
+// Outputs: fine_o = fine, prop_o = prop (registers, no logic after them); integ_o = acc' >> FRAC_W
+// (the integral code of this edge's update, without the delta-sigma carry: the lock detector's
+// input; while preset, fine_preset_i; while held, acc >> FRAC_W); gear_o = (gear == GEARS), the
+// tracking gear (the gear that the next edge uses unless regear_i).
+//
+// Why a delta-sigma: the integral code used to be acc >> FRAC_W, a truncation. acc/2^FRAC_W is
+// the loop's estimate of the best code; the truncated code is lower by the fraction, on average
+// by half an LSB when the fraction wanders evenly, and the preset (fraction 0) starts the loop at
+// the bottom of that interval: a -0.5 LSB bias that the proportional path had to make up. With
+// the delta-sigma the carry c is 1 in exactly acc'[FRAC_W-1:0] of every 2^FRAC_W edges while acc'
+// stands still (ds returns to its start after 2^FRAC_W additions of the same fraction, and each
+// wrap is one carry), so the mean code is acc'/2^FRAC_W exactly: no bias, and the carry pattern is
+// spread (first order), not one run.
+// Tracking: kp1 adds a step of whole fine LSBs (0.7 MHz at 4 GHz) to the prop unit's 0.4 MHz.
+// The tracking gear's step sets the bang-bang loop's bandwidth and its limit cycle (the noise
+// budget, model/loop.py); the transistor loop tracks with prop alone (kp1 = 0) and ki1 8/256 LSB.
+// The earlier 8-bit bank's LSB (2.84 MHz) needed kp1 = 1 to turn the phase back each decision
+// (the locked phase wandered from -14 to +23 ps in runs of 6 to 14 equal decisions at tt); the
+// 10-bit bank's integral path with its delta-sigma resolves 1/256 LSB on average.
 `timescale 1ps/1ps
 module dlf #(
-  parameter int FINE_W = 8,   // width of the fine (integral) code
-  parameter int FRAC_W = 6,   // fraction bits of the integral accumulator
-  parameter int KI_W   = 8,   // width of the integral gains
-  parameter int KP_W   = 4,   // width of the proportional gains
-  parameter int GEAR_W = 8    // width of the gear-0 duration counter
+  parameter int FINE_W = 10,  // width of the fine (integral) code
+  parameter int FRAC_W = 8,   // fraction bits of the integral accumulator
+  parameter int KI_W   = 10,  // width of the integral gains
+  parameter int KP_W   = 6,   // width of the proportional gains
+  parameter int GEAR_W = 10,  // width of the gear-0 duration and its counter
+  parameter int FLIP_W = 8,   // width of the reversal count and its limit
+  parameter int GEARS  = 5    // acquisition gears 0 .. GEARS-1 (each halves kp0, ki0); GEARS tracks
 ) (
   input  logic              clk_i,
   input  logic              rst_ni,
-  input  logic              preset_i,        // load fine_preset_i, hold
+  input  logic              preset_i,        // load fine_preset_i (priority over run_i)
   input  logic              run_i,           // loop closed
-  input  logic              up_i,            // retimed detector decision: 1 = feedback lags
+  input  logic              regear_i,        // with run_i: this edge restarts gear 0 (re-acquire)
+  input  logic              up_i,            // detector decision: 1 = feedback lags
   input  logic [FINE_W-1:0] fine_preset_i,
-  input  logic [KP_W-1:0]   kp0_i,           // gear-0 proportional step, fine LSBs
-  input  logic [KP_W-1:0]   kp1_i,           // gear-1 proportional step, fine LSBs
-  input  logic [KI_W-1:0]   ki0_i,           // gear-0 integral step, 2^-FRAC_W fine LSBs
-  input  logic [KI_W-1:0]   ki1_i,           // gear-1 integral step, 2^-FRAC_W fine LSBs
-  input  logic [GEAR_W-1:0] gear0_cycles_i,  // reference cycles spent in gear 0
+  input  logic [KP_W-1:0]   kp0_i,           // gear-0 proportional step, fine LSBs (halved each gear)
+  input  logic [KP_W-1:0]   kp1_i,           // tracking-gear proportional step, fine LSBs
+  input  logic [KI_W-1:0]   ki0_i,           // gear-0 integral step, 2^-FRAC_W fine LSBs (halved each gear)
+  input  logic [KI_W-1:0]   ki1_i,           // tracking-gear integral step, 2^-FRAC_W fine LSBs
+  input  logic [GEAR_W-1:0] gear0_i,         // active edges in each acquisition gear at most
+  input  logic [FLIP_W-1:0] gear_flips_i,    // reversals that end an acquisition gear
+  input  logic              dsm_en_i,        // delta-sigma of the integral fraction
   output logic [FINE_W-1:0] fine_o,          // to the capacitor DAC's fine bits
   output logic              prop_o,          // to the capacitor DAC's proportional unit
-  output logic [FINE_W-1:0] integ_o,         // integral code alone (for lock detection)
-  output logic              gear_o           // 0 acquisition, 1 tracking
+  output logic [FINE_W-1:0] integ_o,         // acc' >> FRAC_W (lock detection, cal_fail)
+  output logic              gear_o           // 0 acquisition, 1 tracking (gear GEARS)
 );
-  localparam int ACC_W = FINE_W + FRAC_W + 1;           // one sign bit of headroom
-  localparam logic signed [ACC_W-1:0] ACC_MAX = {1'b0, {(FINE_W + FRAC_W){1'b1}}};
+  localparam int G_W = $clog2(GEARS + 1);
+  localparam int ACC_W = FINE_W + FRAC_W;     // held accumulator
+  localparam int SUM_W = ACC_W + 2;           // carry bit + sign bit
+  localparam logic [ACC_W-1:0] ACC_MAX = ACC_W'(((1 << FINE_W) - 1) << FRAC_W);
+  localparam logic [FINE_W-1:0] FINE_MAX = '1;
+  localparam logic [FINE_W-1:0] FINE_RESET = FINE_W'(1 << (FINE_W - 1));
 
-  logic signed [ACC_W-1:0] acc_q, acc_d;
-  logic [GEAR_W-1:0]       gear_cnt_q, gear_cnt_d;
-  logic                    gear_q, gear_d;
-  logic [FINE_W-1:0]       fine_q, fine_d;
-  logic                    prop_q, prop_d;
+  logic [ACC_W-1:0]  acc_q, acc_d;
+  logic [FRAC_W-1:0] ds_q, ds_d;
+  logic [FINE_W-1:0] fine_q, fine_d;
+  logic              prop_q, prop_d;
+  logic [G_W-1:0]    gear_q, gear_d;
+  logic [GEAR_W-1:0] cnt_q, cnt_d;
+  logic [FLIP_W-1:0] flips_q, flips_d;
+  logic              last_q, last_d, valid_q, valid_d;
 
-  logic signed [ACC_W-1:0] ki_s, acc_next;
-  logic [FINE_W-1:0]       integ, integ_next;
-  logic [FINE_W:0]         kp_ext, fine_up, fine_dn;
-  logic [FINE_W-1:0]       fine_less, fine_more;
+  logic [G_W-1:0]    g_init, g;
+  logic              v, rev, tracking, shift;
+  logic [KI_W-1:0]   ki_half;
+  logic [KP_W-1:0]   kp_half;
+  logic [GEAR_W-1:0] c0, c1;
+  logic [FLIP_W-1:0] f0, f1;
+  logic [KI_W-1:0]   ki;
+  logic [KP_W-1:0]   kp;
+  logic signed [SUM_W-1:0] sum;
+  logic [ACC_W-1:0]  acc_new, sum_low;
+  logic [FRAC_W:0]   ds_sum;
+  logic [FRAC_W-1:0] ds_new;
+  logic              carry;
+  logic [FINE_W:0]   integ_wide;
+  logic [FINE_W-1:0] integ;
+  logic signed [FINE_W+1:0] fine_sum;
+  logic [FINE_W-1:0] fine_new, fine_low;
 
-  assign ki_s     = ACC_W'(signed'({1'b0, (gear_q ? ki1_i : ki0_i)}));
-  assign acc_next = up_i ? acc_q - ki_s : acc_q + ki_s;
-  assign integ    = acc_q[FRAC_W +: FINE_W];
-  assign integ_next = acc_d[FRAC_W +: FINE_W];
-  assign kp_ext   = (FINE_W+1)'(gear_q ? kp1_i : kp0_i);
-  assign fine_up  = {1'b0, integ_next} + kp_ext;
-  assign fine_dn  = {1'b0, integ_next} - kp_ext;
-  assign fine_less = fine_dn[FINE_W] ? '0 : fine_dn[FINE_W-1:0];   // saturates at 0
-  assign fine_more = fine_up[FINE_W] ? '1 : fine_up[FINE_W-1:0];   // saturates at full scale
+  assign g_init = ((gear0_i == '0) || (gear_flips_i == '0)) ? G_W'(GEARS) : '0;
+  assign g      = regear_i ? g_init : gear_q;
+  assign c0     = regear_i ? '0 : cnt_q;
+  assign f0     = regear_i ? '0 : flips_q;
+  assign v      = regear_i ? 1'b0 : valid_q;
+  assign tracking = (g == G_W'(GEARS));
+  assign ki_half  = ki0_i >> g;
+  assign kp_half  = kp0_i >> g;
+  assign ki     = (tracking || ki_half < ki1_i) ? ki1_i : ki_half;
+  assign kp     = (tracking || kp_half < kp1_i) ? kp1_i : kp_half;
+
+  // integral path: 20-bit signed sum, clamped to [0, ACC_MAX]
+  assign sum = up_i ? SUM_W'(acc_q) - SUM_W'(ki) : SUM_W'(acc_q) + SUM_W'(ki);
+  assign sum_low = sum[ACC_W-1:0];
+  assign acc_new = (sum < 0) ? '0 : ((sum > $signed(SUM_W'(ACC_MAX))) ? ACC_MAX : sum_low);
+
+  // first-order delta-sigma of the fraction
+  assign ds_sum     = dsm_en_i ? ({1'b0, ds_q} + {1'b0, acc_new[FRAC_W-1:0]}) : '0;
+  assign carry      = ds_sum[FRAC_W];
+  assign ds_new     = ds_sum[FRAC_W-1:0];
+  assign integ_wide = {1'b0, acc_new[ACC_W-1:FRAC_W]} + (FINE_W+1)'(carry);
+  assign integ      = integ_wide[FINE_W] ? FINE_MAX : integ_wide[FINE_W-1:0];
+
+  // proportional path on the integral code, clamped to the fine range
+  assign fine_sum = up_i ? (FINE_W+2)'(integ) - (FINE_W+2)'(kp) : (FINE_W+2)'(integ) + (FINE_W+2)'(kp);
+  assign fine_low = fine_sum[FINE_W-1:0];
+  assign fine_new = (fine_sum < 0) ? '0 :
+                    ((fine_sum > $signed((FINE_W+2)'(FINE_MAX))) ? FINE_MAX : fine_low);
+
+  // gear: cycles and reversals since the loop closed
+  assign rev = v && (up_i != last_q);
+  assign c1  = (c0 == '1) ? c0 : c0 + 1'b1;
+  assign f1  = (f0 == '1) ? f0 : f0 + FLIP_W'(rev);
+  assign shift = !tracking && ((c1 >= gear0_i) || (f1 >= gear_flips_i));
 
   always_comb begin
-    acc_d      = acc_q;
-    gear_cnt_d = gear_cnt_q;
-    gear_d     = gear_q;
-    fine_d     = fine_q;
-    prop_d     = prop_q;
+    acc_d   = acc_q;
+    ds_d    = ds_q;
+    fine_d  = fine_q;
+    prop_d  = prop_q;
+    gear_d  = gear_q;
+    cnt_d   = cnt_q;
+    flips_d = flips_q;
+    last_d  = last_q;
+    valid_d = valid_q;
     if (preset_i) begin
-      acc_d      = ACC_W'({1'b0, fine_preset_i, {FRAC_W{1'b0}}});
-      gear_cnt_d = '0;
-      gear_d     = 1'b0;
-      fine_d     = fine_preset_i;
-      prop_d     = 1'b1;
+      acc_d   = {fine_preset_i, {FRAC_W{1'b0}}};
+      ds_d    = '0;
+      fine_d  = fine_preset_i;
+      prop_d  = 1'b1;
+      gear_d  = g_init;
+      cnt_d   = '0;
+      flips_d = '0;
+      valid_d = 1'b0;
     end else if (run_i) begin
-      // integral path, saturating at the ends of the fine range
-      if (acc_next < 0)             acc_d = '0;
-      else if (acc_next > ACC_MAX)  acc_d = ACC_MAX;
-      else                          acc_d = acc_next;
-      // gear shift
-      if (!gear_q) begin
-        if (gear_cnt_q >= gear0_cycles_i) gear_d = 1'b1;
-        else                              gear_cnt_d = gear_cnt_q + 1'b1;
-      end
-      // proportional path
-      prop_d = !up_i;
-      fine_d = up_i ? fine_less : fine_more;   // less capacitance speeds the DCO up
+      acc_d   = acc_new;
+      ds_d    = ds_new;
+      fine_d  = fine_new;
+      prop_d  = !up_i;
+      cnt_d   = shift ? '0 : c1;
+      flips_d = shift ? '0 : f1;
+      gear_d  = shift ? g + 1'b1 : g;
+      last_d  = up_i;
+      valid_d = 1'b1;
     end
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      acc_q      <= '0;
-      gear_cnt_q <= '0;
-      gear_q     <= 1'b0;
-      fine_q     <= '0;
-      prop_q     <= 1'b1;
+      acc_q   <= {FINE_RESET, {FRAC_W{1'b0}}};
+      ds_q    <= '0;
+      fine_q  <= FINE_RESET;
+      prop_q  <= 1'b1;
+      gear_q  <= '0;
+      cnt_q   <= '0;
+      flips_q <= '0;
+      last_q  <= 1'b0;
+      valid_q <= 1'b0;
     end else begin
-      acc_q      <= acc_d;
-      gear_cnt_q <= gear_cnt_d;
-      gear_q     <= gear_d;
-      fine_q     <= fine_d;
-      prop_q     <= prop_d;
+      acc_q   <= acc_d;
+      ds_q    <= ds_d;
+      fine_q  <= fine_d;
+      prop_q  <= prop_d;
+      gear_q  <= gear_d;
+      cnt_q   <= cnt_d;
+      flips_q <= flips_d;
+      last_q  <= last_d;
+      valid_q <= valid_d;
     end
   end
 
-  // while preset (and in reset, when the level above holds preset_i), the codes are the preset
-  assign fine_o  = preset_i ? fine_preset_i : fine_q;
-  assign prop_o  = preset_i ? 1'b1 : prop_q;
-  assign integ_o = integ;
-  assign gear_o  = gear_q;
+  assign fine_o  = fine_q;
+  assign prop_o  = prop_q;
+  assign integ_o = acc_d[ACC_W-1:FRAC_W];
+  assign gear_o  = (gear_q == G_W'(GEARS));
 endmodule

@@ -1,88 +1,141 @@
-// lock_detect: lock and loss of lock from the bang-bang detector's run statistics and the
-// integral code's wander.
+// lock_detect: lock and loss of lock from the bang-bang detector's decisions and the integral code.
 //
-// Locked, a bang-bang loop dithers: the detector's decision changes every few reference cycles
-// and the integral code stays within a few LSBs. Over a window of WIN_CYCLES reference cycles
-// this block records the longest run of equal decisions and the spread (max - min) of the
-// integral code. A window whose longest run is at most run_max_i and whose spread is at most
-// wander_i is a good window; lock_o rises at the end of the second good window in a row. While
-// locked, a run of equal decisions longer than run_lol_i (the loop slewing, not dithering)
-// clears lock_o and sets lol_o, which holds until reset or the next lock.
+// Locked, a bang-bang loop dithers about its best code: the decision reverses every few cycles,
+// ups and downs balance (the integral code moves ki per decision, so a steady integral means as
+// many ups as downs), and the integral code stays within a few LSB, clear of the ends of the fine
+// range. A frequency error shows as a long run, an unbalanced window and a drifting integral
+// (sgn = 1 in 9 of 10 cycles: 0.8 W of imbalance in a window of W cycles); random decisions
+// balance on average but their integral code walks (its range grows as the square root of the
+// cycles), which a locked loop's does not: so the spread is judged over two windows in a row.
+//
+// Windows of W = max(win_i, 2) active edges follow one another from the edge run_i rises. At each
+// edge the statistics take in that edge's decision up_i and integral code integ_i:
+//   run      length of the current run of equal decisions (runs continue across windows)
+//   longest  longest run seen in the window
+//   ups      decisions up = 1 in the window;  balance = |2 ups - W| = |ups - downs|
+//   lo, hi   least and greatest integral code in the window
+// A window is good when longest <= run_max_i, balance <= balance_i, hi - lo <= wander_i,
+// lo >= edge_i and hi <= 2^FINE_W - 1 - edge_i. lock_o rises at the end of a good window that
+// follows a good window, when the spread over both, max(hi) - min(lo), is also <= wander_i
+// (two good windows: 2 W cycles at least from the loop's closing).
+// While locked, each of these is a loss of lock, at the edge it happens:
+//   a run longer than run_lol_i;
+//   the integral code at an end of the fine range (0 or 2^FINE_W - 1);
+//   at a window's end, a balance greater than lol_balance_i.
+// A loss clears lock_o, sets lol_o and restarts the windows (two good windows to lock again);
+// lol_o falls at the next lock, or in reset. run_i = 0 clears the statistics and lock_o (lol_o
+// holds).
 `timescale 1ps/1ps
 module lock_detect #(
-  parameter int FINE_W     = 8,
-  parameter int WIN_CYCLES = 32,
-  parameter int RUN_W      = 6
+  parameter int FINE_W = 10
 ) (
   input  logic              clk_i,
   input  logic              rst_ni,
-  input  logic              run_i,        // loop closed; low clears the statistics
-  input  logic              up_i,         // retimed detector decision
-  input  logic [FINE_W-1:0] integ_i,      // integral code
-  input  logic [RUN_W-1:0]  run_max_i,    // longest run allowed in a good window
-  input  logic [RUN_W-1:0]  run_lol_i,    // run that means loss of lock
-  input  logic [FINE_W-1:0] wander_i,     // integral spread allowed in a good window
+  input  logic              run_i,          // loop closed; 0 clears the statistics and lock_o
+  input  logic              up_i,           // detector decision of this edge
+  input  logic [FINE_W-1:0] integ_i,        // integral code of this edge (acc' >> FRAC_W)
+  input  logic [7:0]        win_i,          // window length, cycles
+  input  logic [7:0]        run_max_i,      // longest run in a good window
+  input  logic [7:0]        run_lol_i,      // a run longer than this, locked, is a loss
+  input  logic [7:0]        balance_i,      // |ups - downs| in a good window
+  input  logic [7:0]        lol_balance_i,  // |ups - downs| in a window, locked, above which: loss
+  input  logic [FINE_W-1:0] wander_i,       // integral spread over two good windows
+  input  logic [FINE_W-1:0] edge_i,         // margin of the integral code from the ends
   output logic              lock_o,
   output logic              lol_o
 );
-  localparam int WIN_W = $clog2(WIN_CYCLES);
+  localparam logic [FINE_W-1:0] FINE_MAX = '1;
 
-  logic [WIN_W-1:0]  win_cnt_q;
-  logic [RUN_W-1:0]  run_q, run_max_seen_q;
-  logic              last_q;
-  logic [FINE_W-1:0] lo_q, hi_q;
+  logic [7:0]        wcnt_q, run_q, longest_q, ups_q;
+  logic              last_q, have_q;
+  logic [FINE_W-1:0] lo_q, hi_q, plo_q, phi_q;
   logic              good_q, lock_q, lol_q;
-  logic [RUN_W-1:0]  run_now;
-  logic              window_end, window_good;
 
-  // length of the current run including this cycle's decision, saturating
-  assign run_now     = (up_i == last_q) ? ((run_q == '1) ? run_q : run_q + 1'b1) : RUN_W'(1);
-  assign window_end  = (win_cnt_q == WIN_W'(WIN_CYCLES - 1));
-  assign window_good = ((run_now > run_max_seen_q ? run_now : run_max_seen_q) <= run_max_i) &&
-                       (((integ_i > hi_q) ? integ_i : hi_q) - ((integ_i < lo_q) ? integ_i : lo_q) <= wander_i);
+  logic [7:0]        w_len, run_now, longest_now, ups_now;
+  logic [FINE_W-1:0] lo_now, hi_now, span_lo, span_hi;
+  logic signed [9:0] imbalance;
+  logic [8:0]        balance;
+  logic              window_end, window_good, pair_good, at_end, loss;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  assign w_len       = (win_i < 8'd2) ? 8'd2 : win_i;
+  assign run_now     = (have_q && up_i == last_q) ? ((run_q == '1) ? run_q : run_q + 1'b1) : 8'd1;
+  assign longest_now = (run_now > longest_q) ? run_now : longest_q;
+  assign ups_now     = ups_q + 8'(up_i);
+  assign lo_now      = (integ_i < lo_q) ? integ_i : lo_q;
+  assign hi_now      = (integ_i > hi_q) ? integ_i : hi_q;
+  assign imbalance   = $signed({1'b0, ups_now, 1'b0}) - $signed({2'b00, w_len});
+  assign balance     = imbalance[9] ? 9'(-imbalance) : imbalance[8:0];
+  assign window_end  = (wcnt_q >= w_len - 8'd1);   // >=: a shorter win_i written mid-window
+  assign window_good = (longest_now <= run_max_i) && (balance <= {1'b0, balance_i}) &&
+                       ((hi_now - lo_now) <= wander_i) && (lo_now >= edge_i) &&
+                       (hi_now <= FINE_MAX - edge_i);
+  assign span_lo     = (plo_q < lo_now) ? plo_q : lo_now;
+  assign span_hi     = (phi_q > hi_now) ? phi_q : hi_now;
+  assign pair_good   = window_good && good_q && ((span_hi - span_lo) <= wander_i);
+  assign at_end      = (integ_i == '0) || (integ_i == FINE_MAX);
+  assign loss        = lock_q && ((run_now > run_lol_i) || at_end ||
+                                  (window_end && balance > {1'b0, lol_balance_i}));
+
+  always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      win_cnt_q      <= '0;
-      run_q          <= '0;
-      run_max_seen_q <= '0;
-      last_q         <= 1'b0;
-      lo_q           <= '1;
-      hi_q           <= '0;
-      good_q         <= 1'b0;
-      lock_q         <= 1'b0;
-      lol_q          <= 1'b0;
+      wcnt_q    <= '0;
+      run_q     <= '0;
+      longest_q <= '0;
+      ups_q     <= '0;
+      last_q    <= 1'b0;
+      have_q    <= 1'b0;
+      lo_q      <= '1;
+      hi_q      <= '0;
+      plo_q     <= '1;
+      phi_q     <= '0;
+      good_q    <= 1'b0;
+      lock_q    <= 1'b0;
+      lol_q     <= 1'b0;
     end else if (!run_i) begin
-      win_cnt_q      <= '0;
-      run_q          <= '0;
-      run_max_seen_q <= '0;
-      lo_q           <= '1;
-      hi_q           <= '0;
-      good_q         <= 1'b0;
-      lock_q         <= 1'b0;
+      wcnt_q    <= '0;
+      run_q     <= '0;
+      longest_q <= '0;
+      ups_q     <= '0;
+      have_q    <= 1'b0;
+      lo_q      <= '1;
+      hi_q      <= '0;
+      good_q    <= 1'b0;
+      lock_q    <= 1'b0;
     end else begin
       last_q <= up_i;
+      have_q <= 1'b1;
       run_q  <= run_now;
-      if (window_end) begin
-        win_cnt_q      <= '0;
-        run_max_seen_q <= '0;
-        lo_q           <= '1;
-        hi_q           <= '0;
-        good_q         <= window_good;
-        if (window_good && good_q) begin
+      if (loss) begin
+        // restart the windows from the next edge
+        wcnt_q    <= '0;
+        longest_q <= '0;
+        ups_q     <= '0;
+        lo_q      <= '1;
+        hi_q      <= '0;
+        good_q    <= 1'b0;
+        lock_q    <= 1'b0;
+        lol_q     <= 1'b1;
+      end else if (window_end) begin
+        wcnt_q    <= '0;
+        longest_q <= '0;
+        ups_q     <= '0;
+        lo_q      <= '1;
+        hi_q      <= '0;
+        plo_q     <= lo_now;
+        phi_q     <= hi_now;
+        if (!lock_q && pair_good) begin
           lock_q <= 1'b1;
           lol_q  <= 1'b0;
+          good_q <= 1'b0;
+        end else begin
+          good_q <= window_good && !lock_q;
         end
       end else begin
-        win_cnt_q      <= win_cnt_q + 1'b1;
-        run_max_seen_q <= (run_now > run_max_seen_q) ? run_now : run_max_seen_q;
-        lo_q           <= (integ_i < lo_q) ? integ_i : lo_q;
-        hi_q           <= (integ_i > hi_q) ? integ_i : hi_q;
-      end
-      if (lock_q && run_now > run_lol_i) begin
-        lock_q <= 1'b0;
-        lol_q  <= 1'b1;
-        good_q <= 1'b0;
+        wcnt_q    <= wcnt_q + 1'b1;
+        longest_q <= longest_now;
+        ups_q     <= ups_now;
+        lo_q      <= lo_now;
+        hi_q      <= hi_now;
       end
     end
   end

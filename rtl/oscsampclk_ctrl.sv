@@ -1,107 +1,240 @@
 // oscsampclk_ctrl: the logic of the oscsampclk PLL, clocked by the 250 MHz reference.
 //
-// What this level holds now: the retiming of the bang-bang detector's decision, the preset of the
-// codes, the gear-shifting digital loop filter (dlf) and the lock detector (lock_detect). The
-// start-up sequencer with band search, the register block and the noise self-adjustment are not
-// built yet; until they are, the preset codes, gains and lock window are inputs (cfg_*), and the
-// bias mode lp follows cfg_lp.
+// Blocks: a reset synchroniser; regs (register block, its map in rtl/regs.sv); startup_seq
+// (bias on, FLL settle, binary band search, preset, phase lock, noise search; cal_fail);
+// dlf (gear-shifting loop filter, bit for bit as its header says); lock_detect (lock and loss of
+// lock from window statistics); noise_adjust (the detector's statistics step lp).
 //
-// Timing: sgn is sampled on the falling edge of clk, half a reference cycle after the rising
-// edges compared by the detector, where it is settled for any phase error under 2 ns; the loop
-// filter acts on the next rising edge. After reset the codes hold their presets for
-// cfg_hold_cycles reference cycles (the DCO and its FLL settle), then the loop closes.
+// Timing: every register of the logic runs on the FALLING edge of clk, 2 ns after the rising
+// edges that the bang-bang detector compares. The detector's decision sgn (1 = the feedback lags:
+// speed up, less capacitance) is settled then (cells/bbpfd.sp: it changes 20-85 ps after the
+// first rising edge of the cycle and holds for the rest of it), and it is used directly: the loop
+// filter's codes change at the same falling edge at which the decision is read (one register, no
+// extra cycle). The register port is sampled at the same falling edges.
+// Reset: rst_n asserts asynchronously (every register at its reset value at once) and is
+// released synchronously: two flip-flops on the falling edge, so the logic leaves reset at the
+// second falling edge after rst_n rises, and the sequencer's first step is the edge after that.
+// In reset every output is at its reset value: en 0, lp 0, rband 1, band 2, fine 512, prop 1,
+// lock 0, lol 0, cal_fail 0, nsel from N = 16 (0000).
+//
+// Ports
+//   clk        reference, 250 MHz; the falling edge is the active edge
+//   rst_n      asynchronous reset, active low (synchronised release inside)
+//   sgn        bang-bang detector's decision, 1 = feedback lags (the DCO is slow or late)
+//   reg_we     register write enable, sampled at the falling edge of clk
+//   reg_addr   register address (5 bits; map in rtl/regs.sv)
+//   reg_wdata  register write data (16 bits)
+//   reg_rdata  register read data (16 bits), combinational from reg_addr
+//   band       Csw MSBs (csw_bank band0..band2): band 0 fastest .. band 7 slowest
+//   fine       Csw fine code (csw_bank fine0..fine9), 1 = more capacitance = lower frequency
+//   prop       Csw proportional unit (csw_bank prop), 1 = more capacitance
+//   rband      ring range band (ring4 rband0..rband1)
+//   lp         bias mode, 1 = low power (0.5 mA detector current), 0 = low noise (1 mA)
+//   en         bias enable
+//   lock       phase lock claimed (rtl/lock_detect.sv)
+//   lol        loss of lock: set at a loss, cleared at the next lock or reset
+//   cal_fail   no band brings the target within the fine range: high until reset, no lock claimed
+//   nsel       divider ratio select: chain ratio N/2 = 8 + 4 nsel2 + 2 nsel1 + nsel0 with nsel3 = 0,
+//              4 + 2 nsel1 + nsel0 with nsel3 = 1 (N = 12 -> 1010, 14 -> 1011, 16 -> 0000,
+//              18 -> 0001, 20 -> 0010)
 `timescale 1ps/1ps
-module oscsampclk_ctrl #(
-  parameter int BAND_W  = 3,
-  parameter int FINE_W  = 8,
-  parameter int RBAND_W = 2
-) (
-  input  logic               clk,            // reference, 250 MHz
-  input  logic               rst_n,
-  input  logic               sgn,            // bang-bang detector: 1 = feedback lags
-  input  logic [BAND_W-1:0]  cfg_band,       // preset band (Csw MSBs)
-  input  logic [FINE_W-1:0]  cfg_fine,       // preset fine code
-  input  logic [RBAND_W-1:0] cfg_rband,      // ring range band
-  input  logic               cfg_lp,         // 1 = low-power bias mode
-  input  logic [7:0]         cfg_hold_cycles,
-  input  logic [3:0]         cfg_kp0,        // gear-0 proportional step, fine LSBs
-  input  logic [3:0]         cfg_kp1,        // gear-1 proportional step, fine LSBs
-  input  logic [7:0]         cfg_ki0,        // gear-0 integral step, 1/64 fine LSB
-  input  logic [7:0]         cfg_ki1,        // gear-1 integral step, 1/64 fine LSB
-  input  logic [7:0]         cfg_gear0_cycles,
-  input  logic [5:0]         cfg_lock_run_max,
-  input  logic [5:0]         cfg_lock_run_lol,
-  input  logic [FINE_W-1:0]  cfg_lock_wander,
-  output logic [BAND_W-1:0]  band,
-  output logic [FINE_W-1:0]  fine,
-  output logic               prop,
-  output logic [RBAND_W-1:0] rband,
-  output logic               lp,
-  output logic               en,
-  output logic               lock,
-  output logic               lol
+module oscsampclk_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        sgn,
+  input  logic        reg_we,
+  input  logic [4:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  output logic [2:0]  band,
+  output logic [9:0]  fine,
+  output logic        prop,
+  output logic [1:0]  rband,
+  output logic        lp,
+  output logic        en,
+  output logic        lock,
+  output logic        lol,
+  output logic        cal_fail,
+  output logic [3:0]  nsel
 );
-  logic              sgn_q;                 // retimed on the falling edge
-  logic [7:0]        hold_q;
-  logic              preset_q, run_q;
-  logic [FINE_W-1:0] integ;
+  localparam int FINE_W = 10;
+  localparam int BAND_W = 3;
 
+  // reset synchroniser: asynchronous assert, release at the second falling edge
+  logic [1:0] rst_sync_q;
+  logic       rst_ni;
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) sgn_q <= 1'b0;
-    else        sgn_q <= sgn;
+    if (!rst_n) rst_sync_q <= 2'b00;
+    else        rst_sync_q <= {rst_sync_q[0], 1'b1};
   end
+  assign rst_ni = rst_sync_q[1];
 
-  // preset, then close the loop
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      hold_q   <= '0;
-      preset_q <= 1'b1;
-      run_q    <= 1'b0;
-    end else if (preset_q) begin
-      if (hold_q >= cfg_hold_cycles) begin
-        preset_q <= 1'b0;
-        run_q    <= 1'b1;
-      end else begin
-        hold_q <= hold_q + 1'b1;
-      end
-    end
-  end
+  // settings
+  logic              cfg_en, cfg_skip_search, cfg_dsm_en, cfg_noise_en, cfg_lp;
+  logic [4:0]        cfg_n;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic              cfg_n_lsb;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [FINE_W-1:0] cfg_fine_preset, cfg_srch_fine, cfg_srch_edge, cfg_wander, cfg_lock_edge;
+  logic [BAND_W-1:0] cfg_band_preset;
+  logic [5:0]        cfg_kp0, cfg_kp1;
+  logic [9:0]        cfg_ki0, cfg_ki1, cfg_gear0, cfg_settle;
+  logic [7:0]        cfg_gear_flips, cfg_hold, cfg_srch_wait, cfg_srch_win, cfg_run_max, cfg_run_lol;
+  logic [7:0]        cfg_balance, cfg_lol_balance, cfg_lock_win, cfg_noise_hys;
+  logic [8:0]        cfg_noise_set;
+  logic [2:0]        cfg_noise_lag;
+
+  // between the blocks
+  logic              seq_preset, seq_run, seq_regear, seq_lock_run, seq_noise_run, seq_pre_loop;
+  logic [FINE_W-1:0] seq_fine, integ;
+  logic [2:0]        seq_state;
+  logic              gear;
+  logic [8:0]        noise_cnt;
+  logic [2:0]        noise_lag;
+
+  regs #(.FINE_W(FINE_W), .BAND_W(BAND_W)) u_regs (
+    .clk_i         (clk),
+    .rst_ni        (rst_ni),
+    .we_i          (reg_we),
+    .addr_i        (reg_addr),
+    .wdata_i       (reg_wdata),
+    .rdata_o       (reg_rdata),
+    .en_o          (cfg_en),
+    .skip_search_o (cfg_skip_search),
+    .dsm_en_o      (cfg_dsm_en),
+    .noise_en_o    (cfg_noise_en),
+    .lp_o          (cfg_lp),
+    .rband_o       (rband),
+    .n_o           (cfg_n),
+    .fine_preset_o (cfg_fine_preset),
+    .band_preset_o (cfg_band_preset),
+    .kp0_o         (cfg_kp0),
+    .kp1_o         (cfg_kp1),
+    .ki0_o         (cfg_ki0),
+    .ki1_o         (cfg_ki1),
+    .gear0_o       (cfg_gear0),
+    .gear_flips_o  (cfg_gear_flips),
+    .settle_o      (cfg_settle),
+    .hold_o        (cfg_hold),
+    .srch_wait_o   (cfg_srch_wait),
+    .srch_win_o    (cfg_srch_win),
+    .srch_fine_o   (cfg_srch_fine),
+    .srch_edge_o   (cfg_srch_edge),
+    .run_max_o     (cfg_run_max),
+    .run_lol_o     (cfg_run_lol),
+    .balance_o     (cfg_balance),
+    .lol_balance_o (cfg_lol_balance),
+    .wander_o      (cfg_wander),
+    .lock_edge_o   (cfg_lock_edge),
+    .lock_win_o    (cfg_lock_win),
+    .noise_set_o   (cfg_noise_set),
+    .noise_hys_o   (cfg_noise_hys),
+    .noise_lag_o   (cfg_noise_lag),
+    .lock_i        (lock),
+    .lol_i         (lol),
+    .cal_fail_i    (cal_fail),
+    .lp_i          (lp),
+    .gear_i        (gear),
+    .state_i       (seq_state),
+    .band_i        (band),
+    .prop_i        (prop),
+    .fine_i        (fine),
+    .integ_i       (integ),
+    .noise_cnt_i   (noise_cnt),
+    .noise_lag_i   (noise_lag)
+  );
+
+  startup_seq #(.FINE_W(FINE_W), .BAND_W(BAND_W)) u_seq (
+    .clk_i         (clk),
+    .rst_ni        (rst_ni),
+    .sgn_i         (sgn),
+    .en_i          (cfg_en),
+    .skip_search_i (cfg_skip_search),
+    .settle_i      (cfg_settle),
+    .hold_i        (cfg_hold),
+    .band_preset_i (cfg_band_preset),
+    .fine_preset_i (cfg_fine_preset),
+    .srch_wait_i   (cfg_srch_wait),
+    .srch_win_i    (cfg_srch_win),
+    .srch_fine_i   (cfg_srch_fine),
+    .srch_edge_i   (cfg_srch_edge),
+    .lock_i        (lock),
+    .integ_i       (integ),
+    .en_o          (en),
+    .band_o        (band),
+    .preset_o      (seq_preset),
+    .fine_o        (seq_fine),
+    .run_o         (seq_run),
+    .regear_o      (seq_regear),
+    .lock_run_o    (seq_lock_run),
+    .noise_run_o   (seq_noise_run),
+    .pre_loop_o    (seq_pre_loop),
+    .cal_fail_o    (cal_fail),
+    .state_o       (seq_state)
+  );
 
   dlf #(.FINE_W(FINE_W)) u_dlf (
     .clk_i         (clk),
-    .rst_ni        (rst_n),
-    .preset_i      (preset_q),
-    .run_i         (run_q),
-    .up_i          (sgn_q),
-    .fine_preset_i (cfg_fine),
+    .rst_ni        (rst_ni),
+    .preset_i      (seq_preset),
+    .run_i         (seq_run),
+    .regear_i      (seq_regear),
+    .up_i          (sgn),
+    .fine_preset_i (seq_fine),
     .kp0_i         (cfg_kp0),
     .kp1_i         (cfg_kp1),
     .ki0_i         (cfg_ki0),
     .ki1_i         (cfg_ki1),
-    .gear0_cycles_i(cfg_gear0_cycles),
+    .gear0_i       (cfg_gear0),
+    .gear_flips_i  (cfg_gear_flips),
+    .dsm_en_i      (cfg_dsm_en),
     .fine_o        (fine),
     .prop_o        (prop),
     .integ_o       (integ),
-    /* verilator lint_off PINCONNECTEMPTY */
-    .gear_o        ()
-    /* verilator lint_on PINCONNECTEMPTY */
+    .gear_o        (gear)
   );
 
   lock_detect #(.FINE_W(FINE_W)) u_lock (
-    .clk_i     (clk),
-    .rst_ni    (rst_n),
-    .run_i     (run_q),
-    .up_i      (sgn_q),
-    .integ_i   (integ),
-    .run_max_i (cfg_lock_run_max),
-    .run_lol_i (cfg_lock_run_lol),
-    .wander_i  (cfg_lock_wander),
-    .lock_o    (lock),
-    .lol_o     (lol)
+    .clk_i         (clk),
+    .rst_ni        (rst_ni),
+    .run_i         (seq_lock_run),
+    .up_i          (sgn),
+    .integ_i       (integ),
+    .win_i         (cfg_lock_win),
+    .run_max_i     (cfg_run_max),
+    .run_lol_i     (cfg_run_lol),
+    .balance_i     (cfg_balance),
+    .lol_balance_i (cfg_lol_balance),
+    .wander_i      (cfg_wander),
+    .edge_i        (cfg_lock_edge),
+    .lock_o        (lock),
+    .lol_o         (lol)
   );
 
-  assign band  = cfg_band;
-  assign rband = cfg_rband;
-  assign lp    = cfg_lp;
-  assign en    = 1'b1;
+  noise_adjust u_noise (
+    .clk_i         (clk),
+    .rst_ni        (rst_ni),
+    .sgn_i         (sgn),
+    .run_i         (seq_noise_run && cfg_noise_en),
+    .load_i        (seq_pre_loop || !cfg_noise_en),
+    .lp_init_i     (cfg_lp),
+    .set_i         (cfg_noise_set),
+    .hys_i         (cfg_noise_hys),
+    .lag_i         (cfg_noise_lag),
+    .lp_o          (lp),
+    .cnt_o         (noise_cnt),
+    .lag_o         (noise_lag)
+  );
+
+  // divider ratio: N/2 = 6..10 (regs accepts only N = 12..20, even)
+  // (N is even: bit 0 of the register is always 0 and unused here)
+  logic [3:0] half_n;
+  logic [1:0] half_low;
+  logic [2:0] half_above8;
+  assign half_n      = cfg_n[4:1];
+  assign cfg_n_lsb   = cfg_n[0];
+  assign half_low    = half_n[1:0];
+  assign half_above8 = 3'(half_n - 4'd8);
+  assign nsel = (half_n < 4'd8) ? {2'b10, half_low}        // 4 + (N/2 - 4): 6 -> 1010, 7 -> 1011
+                                : {1'b0, half_above8};     // 8 + (N/2 - 8): 8 -> 0000 .. 10 -> 0010
 endmodule

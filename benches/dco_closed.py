@@ -1,0 +1,241 @@
+"""The DCO with its FLL closed, on transistors: the deck and the runs that the pushing and fll
+benches share.
+
+The deck is benches/dco_closed.sp: bias_r, freq_det, csw_bank and ring4 connected as cells/dco.sp
+connects them, each on its own supply ammeter, loaded as in the top (tspc_div2 on p0 making
+phi/phib, one div23_cell on its q, clk_buf on n0 into 20 fF). This module fills its fields (the
+corner's header and cells, the code levels, the start state) and writes its .control section: one
+or more transient runs in one ngspice process, each after its own alterparam lines.
+
+Codes. Csw is counted in fine LSBs: code = band * BAND_STEP_LSB + fine. The FLL sets
+fout = 2 VR / (Vsw R0 Csw), so the period is linear in the code; the design's line
+(cells/csw_bank.sp: LSB 0.70 fF, 0.0175 % of the period at 4 GHz; band step 472 fF, 674 LSB;
+4 GHz at band 2 fine 600 at tt) scaled by the corner's rfac * cfac predicts the code of a
+frequency, and the runs measure where it really lies.
+"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dco_measure as dm  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "benches" / "dco_closed.sp"
+
+FINE_BITS, BAND_BITS = 10, 3
+FINE_MAX = 2 ** FINE_BITS - 1
+# design values of the Csw bank (cells/csw_bank.sp header), for predictions only
+BAND_STEP_LSB = 674          # band step 472 fF over the fine LSB 0.70 fF
+FINE_SHARE = 1.75e-4         # period added by one fine LSB, as a share of the period at 4 GHz
+CODE_4GHZ_TT = 2 * BAND_STEP_LSB + 600   # band 2 fine 600 gives 4 GHz at tt (cells/dco.sp)
+FINE_EDGE = 48               # a preset keeps this many LSB from either end of the fine range
+RBAND = 1                    # the ring's range band used everywhere (cells/ring4.sp: the default)
+# start state at 4 GHz, tt (cells/dco.sp): the FLL's capacitors; the low-power mode's vs is higher
+START_VCTRL = 0.371
+START_VS = {0: 0.134, 1: 0.160}
+T_EDGE_S = 20e-12            # edges of the code lines (the logic's driver)
+TMAX_S = 3e-12               # largest time step (83 a cycle at 4 GHz; the loop bench's decks
+                             # stopped on "timestep too small" at 4 and 5 ps in ff runs)
+CODE_PINS = ["en", "lp", "rband0", "rband1", *[f"band{i}" for i in range(BAND_BITS)],
+             *[f"fine{i}" for i in range(FINE_BITS)], "prop"]
+VECTORS = ["v(p0)", "v(vctrl)", "v(vs)", "i(vi_bias)", "i(vi_det)", "i(vi_csw)", "i(vi_ring)",
+           "i(vi_div2)", "i(vi_div23)", "i(vi_buf)"]
+# block name in the records -> ammeter vector
+BLOCKS = {"bias_r": "i(vi_bias)", "freq_det": "i(vi_det)", "csw_bank": "i(vi_csw)", "ring4": "i(vi_ring)",
+          "tspc_div2": "i(vi_div2)", "div23_cell": "i(vi_div23)", "clk_buf": "i(vi_buf)"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: this bench runs under signoff")
+    return value
+
+
+def split_code(code):
+    """(band, fine) of a code in LSBs, the band chosen so that fine lies nearest mid-range."""
+    band = int(round((code - (FINE_MAX + 1) / 2) / BAND_STEP_LSB))
+    band = min(max(band, 0), 2 ** BAND_BITS - 1)
+    fine = int(round(code - band * BAND_STEP_LSB))
+    if not FINE_EDGE <= fine <= FINE_MAX - FINE_EDGE:
+        raise BenchError(f"code {code:.0f} LSB lies outside the bands' fine ranges")
+    return band, fine
+
+
+def predicted_code(f_hz, rfac, cfac):
+    """The design's code for f_hz at a corner: the tt line of period against code, scaled by
+    rfac * cfac (fout = 2 / (Rsw Csw))."""
+    t4 = 1 / 4e9
+    return CODE_4GHZ_TT + ((1 / f_hz) / (rfac * cfac * t4) - 1) / FINE_SHARE
+
+
+def levels(band, fine, prop=1, lp=0, rband=RBAND):
+    """Level (0 or 1) of every code pin."""
+    if not (0 <= band < 2 ** BAND_BITS and 0 <= fine <= FINE_MAX and prop in (0, 1) and lp in (0, 1)):
+        raise BenchError(f"no such code: band {band} fine {fine} prop {prop} lp {lp}")
+    out = {"en": 1, "lp": lp, "prop": prop}
+    out |= {f"rband{i}": (rband >> i) & 1 for i in range(2)}
+    out |= {f"band{i}": (band >> i) & 1 for i in range(BAND_BITS)}
+    out |= {f"fine{i}": (fine >> i) & 1 for i in range(FINE_BITS)}
+    return out
+
+
+LEVEL_KEYS = "abcde"           # the template's five code levels a_PIN .. e_PIN
+STEP_KEYS = ("t_s1", "t_s2", "t_s3", "t_s4")
+T_NEVER_S = 1.0               # a step time past any run's end
+
+
+def code_params(codes, times=()):
+    """{param: value} for a sequence of up to five codes (levels of every pin), the first held
+    from the start and each next one from its time on; the last code holds the remaining levels."""
+    codes = list(codes)
+    times = list(times)
+    if not 1 <= len(codes) <= len(LEVEL_KEYS) or len(times) != len(codes) - 1:
+        raise BenchError("one to five codes, and one step time fewer")
+    if any(b - a <= 2 * T_EDGE_S for a, b in zip(times, times[1:])) or any(t <= 0 for t in times):
+        raise BenchError(f"step times must be positive and increase by more than two edges: {times}")
+    for code in codes:
+        if set(code) != set(CODE_PINS):
+            raise BenchError("every code pin needs a level in every code")
+    padded = codes + [codes[-1]] * (len(LEVEL_KEYS) - len(codes))
+    out = {}
+    for key, code in zip(LEVEL_KEYS, padded):
+        out |= {f"{key}_{pin}": code[pin] for pin in CODE_PINS}
+    spare = [T_NEVER_S * (k + 1) for k in range(len(STEP_KEYS) - len(times))]
+    out |= {key: f"{value:.9g}" for key, value in zip(STEP_KEYS, times + spare)}
+    return out
+
+
+def params(codes, times=(), sup=1.0, vctrl=START_VCTRL, vs=START_VS[0]):
+    """The .param lines: supply share, start state, edge time, and the code sequence."""
+    values = code_params(codes, times)
+    lines = [f".param sup={sup:.6g} t_edge={T_EDGE_S:.3g} ic_vctrl={vctrl:.5f} ic_vs={vs:.5f}",
+             ".param " + " ".join(f"{key}={values[key]}" for key in STEP_KEYS)]
+    lines += [".param " + " ".join(f"{key}_{pin}={values[f'{key}_{pin}']}" for key in LEVEL_KEYS) for pin in CODE_PINS]
+    return "\n".join(lines)
+
+
+def control(runs):
+    """The .control section: for each run (alterparam assignments, data file, stop time), the
+    assignments, a transient from the start state, and its vectors written out."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    for assignments, data, stop_s in runs:
+        lines += [f"alterparam {name}={value}" for name, value in assignments.items()]
+        lines += ["reset", f"tran 1p {stop_s:.6g} 0 {TMAX_S:.3g} uic",
+                  f"wrdata {data} {' '.join(VECTORS)}", "destroy all"]
+    lines += ["quit", ".endc"]
+    return "\n".join(lines)
+
+
+def fill(title, param_lines, control_text, header, netlist, template=TEMPLATE):
+    """The deck: the template with its fields filled; a field left over is an error."""
+    text = Path(template).read_text()
+    for key, value in {"@TITLE@": title, "@HEADER@": header, "@NETLIST@": netlist, "@PARAMS@": param_lines,
+                       "@CONTROL@": control_text}.items():
+        if key not in text:
+            raise BenchError(f"the template {template} has no field {key}")
+        text = text.replace(key, value)
+    if re.search(r"@[A-Z]+@", text):
+        raise BenchError(f"the template {template} has a field this bench does not fill")
+    return text
+
+
+def check_netlist(netlist_path):
+    """The listed cells must hold csw_bank with the 10-bit fine code this deck wires."""
+    text = Path(netlist_path).read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(r"(?im)^\.subckt\s+csw_bank\s+(.*)$", joined)
+    if not match:
+        raise BenchError(f"{netlist_path} holds no csw_bank")
+    ports = match[1].split()
+    fine = [p for p in ports if re.fullmatch(r"fine\d+", p, re.I)]
+    if fine != [f"fine{i}" for i in range(FINE_BITS)]:
+        raise BenchError(f"csw_bank's fine ports are {fine}, and this deck wires fine0..fine{FINE_BITS - 1}")
+
+
+RUNS = []   # (deck, runs, time points, wall seconds) of every ngspice process, for the record
+
+
+class StepTooSmall(BenchError):
+    pass
+
+
+def simulate(name, title, param_lines, runs, stop_s):
+    """Write and run one deck of one or more transient runs; returns each run's waves.
+
+    runs: [(alterparam assignments, tag)]; stop_s: one stop time for all, or one a run. Fails on
+    any ngspice error, a missing data file, or a run that stops before its stop time."""
+    stops = list(stop_s) if isinstance(stop_s, (list, tuple)) else [stop_s] * len(runs)
+    if len(stops) != len(runs):
+        raise BenchError("one stop time a run")
+    folder = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    check_netlist(netlist)
+    datas = [folder / f"{name}_{tag}.dat" for _, tag in runs]
+    for data in datas:
+        data.unlink(missing_ok=True)
+    deck = fill(title, param_lines, control([(a, d, stop) for (a, _), d, stop in zip(runs, datas, stops)]),
+                header, netlist)
+    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    path.write_text(deck)
+    began = time.monotonic()
+    try:
+        # no time-out of its own: each run is bound by its stop time, the bench by signoff's minutes
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"ngspice could not start on {path.name}: {error}")
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if "Timestep too small" in text or "timestep too small" in text:
+        raise StepTooSmall(f"ngspice stopped on a too small time step in {path.name}; see {log}")
+    bad = [line for line in text.split("\n") if re.search(
+        r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|singular matrix|no such vector", line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {path.name} (exit {done.returncode}): {bad[:2]}; see {log}")
+    waves, points = [], 0
+    for data, stop_s in zip(datas, stops):
+        if not data.exists():
+            raise BenchError(f"ngspice wrote no {data.name}; see {log}")
+        names = data.read_text().split("\n", 1)[0].split()
+        table = np.loadtxt(data, skiprows=1)
+        if table.ndim != 2 or len(table) < 10 or table.shape[1] != len(names):
+            raise BenchError(f"{data.name} is garbled or holds too few rows")
+        columns = dm.drop_repeated_times(table[:, 0], *[table[:, i] for i in range(1, table.shape[1])])
+        wave = {key.lower(): column for key, column in zip(names, columns)}
+        missing = [v for v in VECTORS if v not in wave]
+        if missing or "time" not in wave:
+            raise BenchError(f"{data.name} lacks {missing or ['time']}")
+        if wave["time"][-1] < stop_s * 0.999:
+            raise BenchError(f"{data.name} stopped at {wave['time'][-1]:.4g} s of {stop_s:.4g} s; see {log}")
+        waves.append(wave)
+        points += len(table)
+    RUNS.append((path.name, len(runs), points, time.monotonic() - began))
+    return waves
+
+
+def ring_edges(wave, vdd_dco):
+    """Rising edges of the ring phase p0 at half the DCO's supply."""
+    return dm.rising_edges(wave["time"], wave["v(p0)"], 0.5 * vdd_dco)
+
+
+def block_currents(wave, start, end):
+    """Mean supply current of every block over [start, end] (amperes, into the block)."""
+    return {block: dm.mean_over(wave["time"], wave[vector], start, end) for block, vector in BLOCKS.items()}
+
+
+def write_runs(path):
+    with open(path, "w") as handle:
+        handle.write("deck runs time_points wall_s (one ngspice process a line, one thread each)\n")
+        for row in RUNS:
+            handle.write(f"{row[0]} {row[1]} {row[2]} {row[3]:.1f}\n")

@@ -1,0 +1,157 @@
+* @TITLE@
+* DCO with its FLL closed (template of the pushing and fll benches; benches/dco_closed.py fills
+* the @...@ fields and writes the control section).
+*   The four leaf cells of cells/dco.sp (bias_r, freq_det, csw_bank, ring4), connected as dco.sp
+*   connects them (tests/test_dco_closed.py compares the two), each fed through its own 0 V
+*   ammeter so that the bench reads every block's supply current. Loads as in the top: tspc_div2
+*   on p0 makes phi/phib for csw_bank, and its q clocks one div23_cell (the divider's first cell,
+*   dividing by 2: modin high, p and ext low); clk_buf on n0 drives the 20 fF ADC clock load.
+*   The DCO and its loads share one supply, vdd*sup (the pushing bench varies sup); the code lines
+*   come from the logic's supply (vdd) through 1 kohm (its output driver) with 20 ps edges, each
+*   at level a_PIN, then b_PIN, c_PIN, d_PIN, e_PIN from the times t_s1 < t_s2 < t_s3 < t_s4 (the
+*   fll bench steps the fine code in four equal steps; the pushing bench holds one code).
+.include "@HEADER@"
+.include "@NETLIST@"
+* A charge tolerance of 0.1 fC, below the fC that the small nodes carry (ngspice's default of
+* 10 fC let the trapezoidal rule stop on "timestep too small" in the loop bench's decks).
+.options chgtol=1e-16
+@PARAMS@
+
+* ---- supply: one source for the DCO and its loads, an ammeter per block ----
+Vsup vdd_s 0 {vdd*sup}
+Vi_bias vdd_s vdd_bias 0
+Vi_det vdd_s vdd_det 0
+Vi_csw vdd_s vdd_csw 0
+Vi_ring vdd_s vdd_ring 0
+Vi_div2 vdd_s vdd_div2 0
+Vi_div23 vdd_s vdd_div23 0
+Vi_buf vdd_s vdd_buf 0
+
+* ---- code lines from the logic: levels a_PIN .. e_PIN, changing at t_s1 .. t_s4 ----
+Ven_drv en_drv 0 pwl(0 {vdd*a_en} {t_s1} {vdd*a_en} {t_s1+t_edge} {vdd*b_en}
++ {t_s2} {vdd*b_en} {t_s2+t_edge} {vdd*c_en} {t_s3} {vdd*c_en} {t_s3+t_edge} {vdd*d_en}
++ {t_s4} {vdd*d_en} {t_s4+t_edge} {vdd*e_en})
+Vlp_drv lp_drv 0 pwl(0 {vdd*a_lp} {t_s1} {vdd*a_lp} {t_s1+t_edge} {vdd*b_lp}
++ {t_s2} {vdd*b_lp} {t_s2+t_edge} {vdd*c_lp} {t_s3} {vdd*c_lp} {t_s3+t_edge} {vdd*d_lp}
++ {t_s4} {vdd*d_lp} {t_s4+t_edge} {vdd*e_lp})
+Vrband0_drv rband0_drv 0 pwl(0 {vdd*a_rband0} {t_s1} {vdd*a_rband0} {t_s1+t_edge} {vdd*b_rband0}
++ {t_s2} {vdd*b_rband0} {t_s2+t_edge} {vdd*c_rband0} {t_s3} {vdd*c_rband0} {t_s3+t_edge} {vdd*d_rband0}
++ {t_s4} {vdd*d_rband0} {t_s4+t_edge} {vdd*e_rband0})
+Vrband1_drv rband1_drv 0 pwl(0 {vdd*a_rband1} {t_s1} {vdd*a_rband1} {t_s1+t_edge} {vdd*b_rband1}
++ {t_s2} {vdd*b_rband1} {t_s2+t_edge} {vdd*c_rband1} {t_s3} {vdd*c_rband1} {t_s3+t_edge} {vdd*d_rband1}
++ {t_s4} {vdd*d_rband1} {t_s4+t_edge} {vdd*e_rband1})
+Vband0_drv band0_drv 0 pwl(0 {vdd*a_band0} {t_s1} {vdd*a_band0} {t_s1+t_edge} {vdd*b_band0}
++ {t_s2} {vdd*b_band0} {t_s2+t_edge} {vdd*c_band0} {t_s3} {vdd*c_band0} {t_s3+t_edge} {vdd*d_band0}
++ {t_s4} {vdd*d_band0} {t_s4+t_edge} {vdd*e_band0})
+Vband1_drv band1_drv 0 pwl(0 {vdd*a_band1} {t_s1} {vdd*a_band1} {t_s1+t_edge} {vdd*b_band1}
++ {t_s2} {vdd*b_band1} {t_s2+t_edge} {vdd*c_band1} {t_s3} {vdd*c_band1} {t_s3+t_edge} {vdd*d_band1}
++ {t_s4} {vdd*d_band1} {t_s4+t_edge} {vdd*e_band1})
+Vband2_drv band2_drv 0 pwl(0 {vdd*a_band2} {t_s1} {vdd*a_band2} {t_s1+t_edge} {vdd*b_band2}
++ {t_s2} {vdd*b_band2} {t_s2+t_edge} {vdd*c_band2} {t_s3} {vdd*c_band2} {t_s3+t_edge} {vdd*d_band2}
++ {t_s4} {vdd*d_band2} {t_s4+t_edge} {vdd*e_band2})
+Vfine0_drv fine0_drv 0 pwl(0 {vdd*a_fine0} {t_s1} {vdd*a_fine0} {t_s1+t_edge} {vdd*b_fine0}
++ {t_s2} {vdd*b_fine0} {t_s2+t_edge} {vdd*c_fine0} {t_s3} {vdd*c_fine0} {t_s3+t_edge} {vdd*d_fine0}
++ {t_s4} {vdd*d_fine0} {t_s4+t_edge} {vdd*e_fine0})
+Vfine1_drv fine1_drv 0 pwl(0 {vdd*a_fine1} {t_s1} {vdd*a_fine1} {t_s1+t_edge} {vdd*b_fine1}
++ {t_s2} {vdd*b_fine1} {t_s2+t_edge} {vdd*c_fine1} {t_s3} {vdd*c_fine1} {t_s3+t_edge} {vdd*d_fine1}
++ {t_s4} {vdd*d_fine1} {t_s4+t_edge} {vdd*e_fine1})
+Vfine2_drv fine2_drv 0 pwl(0 {vdd*a_fine2} {t_s1} {vdd*a_fine2} {t_s1+t_edge} {vdd*b_fine2}
++ {t_s2} {vdd*b_fine2} {t_s2+t_edge} {vdd*c_fine2} {t_s3} {vdd*c_fine2} {t_s3+t_edge} {vdd*d_fine2}
++ {t_s4} {vdd*d_fine2} {t_s4+t_edge} {vdd*e_fine2})
+Vfine3_drv fine3_drv 0 pwl(0 {vdd*a_fine3} {t_s1} {vdd*a_fine3} {t_s1+t_edge} {vdd*b_fine3}
++ {t_s2} {vdd*b_fine3} {t_s2+t_edge} {vdd*c_fine3} {t_s3} {vdd*c_fine3} {t_s3+t_edge} {vdd*d_fine3}
++ {t_s4} {vdd*d_fine3} {t_s4+t_edge} {vdd*e_fine3})
+Vfine4_drv fine4_drv 0 pwl(0 {vdd*a_fine4} {t_s1} {vdd*a_fine4} {t_s1+t_edge} {vdd*b_fine4}
++ {t_s2} {vdd*b_fine4} {t_s2+t_edge} {vdd*c_fine4} {t_s3} {vdd*c_fine4} {t_s3+t_edge} {vdd*d_fine4}
++ {t_s4} {vdd*d_fine4} {t_s4+t_edge} {vdd*e_fine4})
+Vfine5_drv fine5_drv 0 pwl(0 {vdd*a_fine5} {t_s1} {vdd*a_fine5} {t_s1+t_edge} {vdd*b_fine5}
++ {t_s2} {vdd*b_fine5} {t_s2+t_edge} {vdd*c_fine5} {t_s3} {vdd*c_fine5} {t_s3+t_edge} {vdd*d_fine5}
++ {t_s4} {vdd*d_fine5} {t_s4+t_edge} {vdd*e_fine5})
+Vfine6_drv fine6_drv 0 pwl(0 {vdd*a_fine6} {t_s1} {vdd*a_fine6} {t_s1+t_edge} {vdd*b_fine6}
++ {t_s2} {vdd*b_fine6} {t_s2+t_edge} {vdd*c_fine6} {t_s3} {vdd*c_fine6} {t_s3+t_edge} {vdd*d_fine6}
++ {t_s4} {vdd*d_fine6} {t_s4+t_edge} {vdd*e_fine6})
+Vfine7_drv fine7_drv 0 pwl(0 {vdd*a_fine7} {t_s1} {vdd*a_fine7} {t_s1+t_edge} {vdd*b_fine7}
++ {t_s2} {vdd*b_fine7} {t_s2+t_edge} {vdd*c_fine7} {t_s3} {vdd*c_fine7} {t_s3+t_edge} {vdd*d_fine7}
++ {t_s4} {vdd*d_fine7} {t_s4+t_edge} {vdd*e_fine7})
+Vfine8_drv fine8_drv 0 pwl(0 {vdd*a_fine8} {t_s1} {vdd*a_fine8} {t_s1+t_edge} {vdd*b_fine8}
++ {t_s2} {vdd*b_fine8} {t_s2+t_edge} {vdd*c_fine8} {t_s3} {vdd*c_fine8} {t_s3+t_edge} {vdd*d_fine8}
++ {t_s4} {vdd*d_fine8} {t_s4+t_edge} {vdd*e_fine8})
+Vfine9_drv fine9_drv 0 pwl(0 {vdd*a_fine9} {t_s1} {vdd*a_fine9} {t_s1+t_edge} {vdd*b_fine9}
++ {t_s2} {vdd*b_fine9} {t_s2+t_edge} {vdd*c_fine9} {t_s3} {vdd*c_fine9} {t_s3+t_edge} {vdd*d_fine9}
++ {t_s4} {vdd*d_fine9} {t_s4+t_edge} {vdd*e_fine9})
+Vprop_drv prop_drv 0 pwl(0 {vdd*a_prop} {t_s1} {vdd*a_prop} {t_s1+t_edge} {vdd*b_prop}
++ {t_s2} {vdd*b_prop} {t_s2+t_edge} {vdd*c_prop} {t_s3} {vdd*c_prop} {t_s3+t_edge} {vdd*d_prop}
++ {t_s4} {vdd*d_prop} {t_s4+t_edge} {vdd*e_prop})
+Ren en_drv en 1k
+Rlp lp_drv lp 1k
+Rrband0 rband0_drv rband0 1k
+Rrband1 rband1_drv rband1 1k
+Rband0 band0_drv band0 1k
+Rband1 band1_drv band1 1k
+Rband2 band2_drv band2 1k
+Rfine0 fine0_drv fine0 1k
+Rfine1 fine1_drv fine1 1k
+Rfine2 fine2_drv fine2 1k
+Rfine3 fine3_drv fine3 1k
+Rfine4 fine4_drv fine4 1k
+Rfine5 fine5_drv fine5 1k
+Rfine6 fine6_drv fine6 1k
+Rfine7 fine7_drv fine7 1k
+Rfine8 fine8_drv fine8 1k
+Rfine9 fine9_drv fine9 1k
+Rprop prop_drv prop 1k
+
+* ---- the DCO: cells/dco.sp's four leaf cells and its wire loads ----
+Xbias vdd_bias 0 en lp vr vsw vgp vgn bias_r
+Xdet vdd_det 0 en lp vgp vgn vs vctrl freq_det
+Xcsw vdd_csw 0 vs phi phib lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop csw_bank
+Xring vdd_ring 0 en vctrl rband0 rband1 p0 p1 p2 p3 n0 n1 n2 n3 ring4
+Cw_vr vr 0 {cwire}
+Cw_vsw vsw 0 {cwire}
+Cw_vgp vgp 0 {cwire}
+Cw_vgn vgn 0 {cwire}
+
+* ---- its loads, as in cells/oscsampclk_analog.sp and cells/divider.sp ----
+Xd2 vdd_div2 0 p0 phi phib tspc_div2
+Xc0 vdd_div23 0 phi vdd_div23 0 0 f1 mo div23_cell
+Xbuf vdd_buf 0 n0 clk_adc clk_buf
+* the ADC's input, not the IP's: not scaled by cfac
+Cadc clk_adc 0 20f
+
+* ---- wire loads of this level's nets (ring4 carries its phases' own) ----
+Cw_phi phi 0 {cwire}
+Cw_phib phib 0 {cwire}
+Cw_vctrl vctrl 0 {cwire}
+Cw_vs vs 0 {cwire}
+Cw_clk_adc clk_adc 0 {cwire}
+Cw_f1 f1 0 {cwire}
+Cw_mo mo 0 {cwire}
+Cw_en en 0 {cwire}
+Cw_lp lp 0 {cwire}
+Cw_rband0 rband0 0 {cwire}
+Cw_rband1 rband1 0 {cwire}
+Cw_band0 band0 0 {cwire}
+Cw_band1 band1 0 {cwire}
+Cw_band2 band2 0 {cwire}
+Cw_fine0 fine0 0 {cwire}
+Cw_fine1 fine1 0 {cwire}
+Cw_fine2 fine2 0 {cwire}
+Cw_fine3 fine3 0 {cwire}
+Cw_fine4 fine4 0 {cwire}
+Cw_fine5 fine5 0 {cwire}
+Cw_fine6 fine6 0 {cwire}
+Cw_fine7 fine7 0 {cwire}
+Cw_fine8 fine8 0 {cwire}
+Cw_fine9 fine9 0 {cwire}
+Cw_prop prop 0 {cwire}
+
+* ---- start: the FLL's two capacitors at the operating point, the ring in one static pattern
+* (one stage in transition starts it: cells/dco.sp); every other node from 0 V (uic) ----
+.ic v(vctrl)={ic_vctrl} v(vs)={ic_vs}
+.ic v(p0)=0 v(p1)={vdd*sup} v(p2)=0 v(p3)={vdd*sup} v(n0)={vdd*sup} v(n1)=0 v(n2)={vdd*sup} v(n3)=0
+
+* ---- probes: .save keeps only what the bench reads ----
+.save v(p0) v(vctrl) v(vs) i(vi_bias) i(vi_det) i(vi_csw) i(vi_ring) i(vi_div2) i(vi_div23) i(vi_buf)
+
+@CONTROL@
+.end

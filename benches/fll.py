@@ -1,0 +1,252 @@
+#!/usr/bin/env python3
+"""Bench fll: the closed-loop bandwidth of the FLL at 3.0, 4.0 and 5.0 GHz in both bias modes.
+
+Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR; its decks are
+benches/dco_closed.sp (the DCO's four leaf cells with tspc_div2 and one div23_cell on p0 and
+clk_buf with 20 fF on n0), filled by benches/dco_closed.py with $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. prop = 1, rband = 1, the supply at the corner's vdd.
+
+Each operating point is one deck of two runs, the low-noise mode (lp = 0) and the low-power mode
+(lp = 1), at the same code; each run starts from the point's start state, lets the FLL settle
+for T_STEP_S (by mode), then adds STEP_LSB to the fine code (fine bit 6 switches on: more Csw,
+the frequency falls by about 1 %) through the logic's 1 kohm driver with a 20 ps edge, and runs
+on for T_AFTER_S. The frequency is read from
+p0's rising edges as the mean over every run of BLOCK_CYCLES whole periods (one block a cycle;
+4 cycles cancel the fout/2 ripple of the low-noise mode and the fout/4 pattern of the low-power
+mode), and benches/fll_fit.py fits the loop's step response to those block means (first order, or second order where the response overshoots or lags as a
+second pole makes it) for the -3 dB bandwidth. A response that the fit finds unsettled (drifting
+before the step, or not settled by the end) is run once more, that mode alone, with a longer
+settling and record.
+
+Codes: 4 GHz first, at the design's code for this corner (dco_closed.predicted_code); its
+low-noise run gives the period there and the period per LSB (the step), and the codes of 3.0
+and 5.0 GHz follow on the FLL's straight line of period against Csw (code in LSBs across the
+bands, the band step a design value). A point whose frequency lies more than F_TOL from its
+target is run once more at the code that its own step's slope puts there. The start state of
+each point (vctrl, vs) comes from the runs before it (vctrl on a straight line in the frequency
+through the points measured, vs per mode); the 4 GHz point starts from the design's values (cells/dco.sp).
+
+Prints bw_mhz = the least of the four bandwidths at 3.0 and 5.0 GHz. Writes fll_bw.txt
+(fll_bw_hz_lp0, fll_bw_hz_lp1: 4 GHz), block_currents.txt (every block's mean supply current at
+the 4 GHz point before the step, both modes), fll_record.txt (every fit) and fll_runs.txt (the
+runs' cost). Exits non-zero when a simulation fails, stops short, or a fit can't be made (a
+response that does not settle within the run fails).
+"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dco_closed as dc  # noqa: E402
+import dco_measure as dm  # noqa: E402
+import fll_fit  # noqa: E402
+
+TARGETS_HZ = (4.0e9, 3.0e9, 5.0e9)   # 4 GHz first: its runs place the other two
+ROW_TARGETS_HZ = (3.0e9, 5.0e9)      # the points of the specification's row
+F_TOL = 0.02                 # an operating point within 2 % of its target frequency
+STEP_BIT = 6                 # the step switches this fine bit on (the base code has it clear). A step
+                             # made in 4 equal parts (fine bits 4..6 counting up, a quarter of a Csw
+                             # switching period apart, to average the step's phase against the
+                             # switching) left a slow tail where its parts switch bits off (+2.8 MHz,
+                             # 6 % of the step, over ~5 ns at tt 4 GHz low-power mode: a switched-off
+                             # bit's floating node settling) that no loop model fits; a bit switching
+                             # on leaves none. The phase of the step moves the figure:
+                             # docs/failures/fll-step-phase.md (tt 4 GHz, four phases: 180-222 MHz
+                             # low-noise, 88-156 MHz low-power mode)
+STEP_LSB = 2 ** STEP_BIT     # 64 LSB, about 1.1 % of f at 4 GHz (45 MHz), 0.8 % at 3 GHz. On
+                             # these cells a settled run's frequency wanders by +-60 ppm over a few ns
+                             # at 4 GHz (pushing bench, tt) and by up to +-350 ppm at 3 GHz, and 16-
+                             # and 32-LSB steps failed the fit's tail and drift checks at tt on that
+                             # wander; 1 % moves vctrl by about 0.8 mV, inside the loop's linear range
+BLOCK_CYCLES = 4
+T_STEP_S = {0: 10e-9, 1: 16e-9}  # settling before the step, by mode: from the preset start the
+                             # 4-cycle means at tt 4 GHz came within 0.01 % of their final value by
+                             # 6.5 ns in the low-noise mode and by 11.5 ns in the low-power mode, at
+                             # ss 105 C 3 GHz still 0.06 % off at 14 ns in the low-power mode (the
+                             # start pulls vctrl 15-45 mV low within 0.2 ns, and the ring moves ~1.4 %
+                             # of f per mV; presetting the bias nodes and the Csw node made that kick
+                             # larger, not smaller: docs/failures/dco-closed-start-settling.md)
+T_PRE_S = 3.5e-9             # blocks read before the step (10 periods at 3 GHz): they set f0 and
+                             # show that it is settled
+T_AFTER_S = {0: 10e-9, 1: 12e-9}  # record after the step: at least 3 settling times of the fit
+                             # (fll_fit), which were 0.8-1.5 ns at tt; a response that the checks
+                             # find unsettled is run once more with RETRY_MORE_S more before and
+                             # T_AFTER_RETRY_S after the step
+RETRY_MORE_S = 6e-9
+T_AFTER_RETRY_S = 20e-9
+MODES = (0, 1)
+
+
+def step_codes(fine):
+    """(base, base + STEP_LSB): base the code nearest to fine - STEP_LSB / 2 with STEP_BIT clear,
+    so that the step switches that one bit on."""
+    want = fine - STEP_LSB // 2
+    candidates = [c for c in range(want - STEP_LSB, want + STEP_LSB + 1)
+                  if 0 <= c and c + STEP_LSB <= dc.FINE_MAX and not c & STEP_LSB]
+    if not candidates:
+        raise dc.BenchError(f"fine {fine} leaves no room for the step")
+    base = min(candidates, key=lambda c: (abs(c - want), c))
+    return base, base + STEP_LSB
+
+
+def run_point(target, band, fine, start, modes=MODES, more_s=0.0, after_s=None):
+    """The given modes at one code: the codes, and {mode: (fit, state before the step)}, where a
+    mode whose fit failed holds its FitError in place of the fit."""
+    vdd = float(dc.env("SIGNOFF_VDD"))
+    base, stepped = step_codes(fine)
+    runs, stops = [], []
+    for mode in modes:
+        codes = [dc.levels(band, base, lp=mode), dc.levels(band, stepped, lp=mode)]
+        assign = dc.code_params(codes, [T_STEP_S[mode] + more_s]) | {"ic_vctrl": f"{start['vctrl']:.5f}",
+                                                                     "ic_vs": f"{start['vs'][mode]:.5f}"}
+        runs.append((assign, f"lp{mode}"))
+        stops.append(T_STEP_S[mode] + more_s + (after_s or T_AFTER_S[mode]))
+    name = f"fll_{target / 1e6:.0f}mhz_b{band}_f{base}" + ("_retry" if more_s else "")
+    waves = dc.simulate(name, f"fll bench: {target / 1e9:.1f} GHz, band {band} fine {base} -> {stepped}, "
+                        f"lp {' and '.join(str(m) for m in modes)}", dc.params([dc.levels(band, base)]), runs, stops)
+    out = {}
+    for mode, wave in zip(modes, waves):
+        t_step = T_STEP_S[mode] + more_s
+        edges = dc.ring_edges(wave, vdd)
+        a, b, f = dm.block_frequencies(edges[edges >= t_step - T_PRE_S], BLOCK_CYCLES)
+        try:
+            fit = fll_fit.fit_step(a, b, f, t_step + dc.T_EDGE_S / 2)    # the code line's edge at mid-swing
+        except fll_fit.FitError as error:
+            fit = error
+        # before the step: the blocks' window in whole periods, for the currents and the start state
+        f_pre, _, first, last = dm.window_frequency(edges, t_step - T_PRE_S, t_step)
+        pre = {"f": f_pre, "vctrl": dm.mean_over(wave["time"], wave["v(vctrl)"], first, last),
+               "vs": dm.mean_over(wave["time"], wave["v(vs)"], first, last),
+               "currents": dc.block_currents(wave, first, last)}
+        out[mode] = (fit, pre)
+    return base, stepped, out
+
+
+def row_figure(bandwidths):
+    """The row's figure: the least bandwidth at 3.0 and 5.0 GHz over both modes, from
+    {(target_hz, mode): bandwidth}; the 4 GHz point is not in the row. Every one must be there."""
+    wanted = [(t, m) for t in ROW_TARGETS_HZ for m in MODES]
+    missing = [key for key in wanted if key not in bandwidths]
+    if missing:
+        raise dc.BenchError(f"no bandwidth for {missing}")
+    values = [bandwidths[key] for key in wanted]
+    if not all(math.isfinite(v) and v > 0 for v in values):
+        raise dc.BenchError(f"a bandwidth is not a positive number: {values}")
+    return min(values)
+
+
+def measure(target, band, fine, start, notes):
+    """run_point; a mode whose response the fit finds unsettled (drifting before the step, or not
+    settled by the end) is run once more with a longer settling and record; any other failure of
+    the fit, or a second one, fails."""
+    base, stepped, out = run_point(target, band, fine, start)
+    again = []
+    for mode in MODES:
+        fit = out[mode][0]
+        if isinstance(fit, fll_fit.FitError):
+            if not re.search(r"settle|drift", str(fit)):
+                raise fit
+            notes.append(f"{target / 1e9:.1f} GHz lp {mode}: {fit}; run again with {RETRY_MORE_S * 1e9:.0f} ns "
+                         f"more before the step and {T_AFTER_RETRY_S * 1e9:.0f} ns after it")
+            again.append(mode)
+    if again:
+        out |= run_point(target, band, fine, start, tuple(again), RETRY_MORE_S, T_AFTER_RETRY_S)[2]
+    for mode in MODES:
+        if isinstance(out[mode][0], fll_fit.FitError):
+            raise out[mode][0]
+    return base, stepped, out
+
+
+def main():
+    rfac, cfac = float(dc.env("SIGNOFF_RFAC")), float(dc.env("SIGNOFF_CFAC"))
+    folder = Path(dc.env("SIGNOFF_DIR"))
+    notes, results = [], {}
+    start = {"vctrl": dc.START_VCTRL, "vs": dict(dc.START_VS)}
+    line = None               # (code, period, period per LSB, vctrl, vctrl per hertz)
+    for target in TARGETS_HZ:
+        code = dc.predicted_code(target, rfac, cfac) if line is None else line[0] + (1 / target - line[1]) / line[2]
+        if line is not None:
+            start = {"vctrl": min(max(line[3] + line[4] * (target - 1 / line[1]), 0.25), 0.50), "vs": start["vs"]}
+        for attempt in range(2):
+            band, fine = dc.split_code(code)
+            base, stepped, out = measure(target, band, fine, start, notes)
+            fit0, pre0 = out[0]
+            f_point = pre0["f"]
+            if abs(f_point / target - 1) <= F_TOL:
+                break
+            if attempt == 1:
+                raise dc.BenchError(f"{target / 1e9:.1f} GHz: the code band {band} fine {base} gives "
+                                    f"{f_point / 1e9:.4f} GHz, beyond {F_TOL:.0%}, after a correction")
+            # correct on the line through this point (period per LSB from its own step)
+            slope = (1 / (fit0.f0_hz + fit0.step_hz) - 1 / fit0.f0_hz) / STEP_LSB
+            here = band * dc.BAND_STEP_LSB + base
+            notes.append(f"{target / 1e9:.1f} GHz: band {band} fine {base} gave {f_point / 1e9:.4f} GHz; run again")
+            code = here + (1 / target - 1 / f_point) / slope
+        here = band * dc.BAND_STEP_LSB + base
+        results[target] = (band, base, stepped, out)
+        for mode in MODES:
+            fit, pre = out[mode]
+            notes.append(
+                f"{target / 1e9:.1f} GHz lp {mode}: band {band} fine {base} -> {stepped}, {pre['f'] / 1e9:.5f} GHz before "
+                f"the step, step {fit.step_hz / 1e6:+.3f} MHz, order {fit.order}, bandwidth {fit.bandwidth_hz / 1e6:.2f} MHz "
+                f"(first order: tau {fit.tau_s * 1e9:.4f} ns, {fit.bw1_hz / 1e6:.2f} MHz"
+                + (f"; second order: wn {fit.wn_rad_s / (2 * math.pi) / 1e6:.2f} MHz, zeta {fit.zeta:.3f}" if fit.order == 2 else "")
+                + f"), overshoot {fit.overshoot * 100:.2f} % of the step, rms residual {fit.residual_hz / 1e3:.1f} kHz, "
+                f"scatter before the step {fit.noise_hz / 1e3:.1f} kHz, vctrl {pre['vctrl']:.4f} V, vs {pre['vs']:.4f} V")
+        # the straight line of period against code, and vctrl along it, from this point's low-noise run
+        fit0, pre0 = out[0]
+        if line is None:
+            slope = (1 / (fit0.f0_hz + fit0.step_hz) - 1 / fit0.f0_hz) / STEP_LSB
+            if not slope > 0:
+                raise dc.BenchError(f"the step of {STEP_LSB} LSB did not lower the frequency ({fit0.step_hz:+.4g} Hz)")
+            line = [here, 1 / pre0["f"], slope, pre0["vctrl"], 0.0]
+            start["vs"] = {mode: out[mode][1]["vs"] for mode in MODES}
+        else:
+            # two measured points: the line through them, and vctrl's slope in the frequency (at
+            # ss 105 C, 4 and 3 GHz put 5 GHz at 0.3903 V this way against 0.3911 V measured; along
+            # the period, 0.382 V: the ring's vctrl is nearer linear in f than in 1/f)
+            code4, period4, vctrl4 = line[0], line[1], line[3]
+            if here != code4:
+                line[2] = (1 / pre0["f"] - period4) / (here - code4)
+                line[4] = (pre0["vctrl"] - vctrl4) / (pre0["f"] - 1 / period4)
+    for target, (band, base, stepped, out) in results.items():
+        for mode in MODES:
+            if out[mode][0].step_hz >= 0:
+                raise dc.BenchError(f"{target / 1e9:.1f} GHz lp {mode}: more Csw raised the frequency")
+    worst = row_figure({(t, m): results[t][3][m][0].bandwidth_hz for t in results for m in MODES})
+    fits4 = {m: results[4.0e9][3][m][0] for m in MODES}
+    (folder / "fll_bw.txt").write_text(
+        f"# FLL closed-loop -3 dB bandwidth at 4 GHz, corner {dc.env('SIGNOFF_CORNER')} (benches/fll.py, transistors:\n"
+        f"# a {STEP_LSB}-LSB fine step, benches/fll_fit.py's fit of the given order; the figure moves with the\n"
+        f"# step's phase against the Csw switching, docs/failures/fll-step-phase.md); the first-order figure\n"
+        f"# 1 / (2 pi tau), step time fixed, is in the comments\n"
+        + "".join(f"# lp{m}: order {fits4[m].order}, first order {fits4[m].bw1_hz:.6g} Hz"
+                  + (f", wn {fits4[m].wn_rad_s:.6g} rad/s, zeta {fits4[m].zeta:.4f}" if fits4[m].order == 2 else "") + "\n"
+                  for m in MODES)
+        + "".join(f"fll_bw_hz_lp{m} {fits4[m].bandwidth_hz:.6g}\n" for m in MODES))
+    with open(folder / "block_currents.txt", "w") as handle:
+        band, base, _, out = results[4.0e9]
+        handle.write(f"# mean supply current of each block (mA, into the block), 4 GHz point (band {band} fine {base}), "
+                     f"corner {dc.env('SIGNOFF_CORNER')}, vdd {dc.env('SIGNOFF_VDD')} V, over whole periods in the {T_PRE_S * 1e9:.1f} ns "
+                     f"before the step; div23_cell is the divider's first cell loading tspc_div2's q\n")
+        handle.write("block " + " ".join(f"lp{m}_ma" for m in MODES) + "\n")
+        for block in dc.BLOCKS:
+            handle.write(block + " " + " ".join(f"{out[m][1]['currents'][block] * 1e3:.5f}" for m in MODES) + "\n")
+        handle.write("total " + " ".join(f"{sum(out[m][1]['currents'].values()) * 1e3:.5f}" for m in MODES) + "\n")
+    (folder / "fll_record.txt").write_text(
+        f"corner {dc.env('SIGNOFF_CORNER')}: a {STEP_LSB}-LSB fine step (fine bit {STEP_BIT} on) at "
+        f"{', '.join(f'{T_STEP_S[m] * 1e9:.0f} ns (lp {m})' for m in MODES)}, "
+        f"{BLOCK_CYCLES}-cycle block means, one a cycle\n" + "\n".join(notes) + "\n"
+        + f"bw_mhz (least of 3.0 and 5.0 GHz, both modes) {worst / 1e6:.3f}\n")
+    dc.write_runs(folder / "fll_runs.txt")
+    print(f"bw_mhz = {worst / 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (dc.BenchError, dm.MeasureError, fll_fit.FitError, OSError, ValueError, KeyError) as error:
+        print(f"fll bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,629 @@
+#!/usr/bin/env python3
+"""Loop model of oscsampclk: a discrete-time phase-domain model of the bang-bang PLL, one step a
+reference cycle, and its linearised form.
+
+Reference: T. Jang et al., "A Noise Reconfigurable All-Digital Phase-Locked Loop Using a Switched
+Capacitor-Based Frequency-Locked Loop and a Noise Detector", IEEE JSSC, Jan. 2018 (the paper),
+Section II-C (eq. (18)) and Section IV-B (eq. (39) to (49)).
+
+State and units: times in ps; e[k] = t_fb[k] - t_ref[k] is the phase error at the detector's
+inputs at reference edge k (e > 0: the feedback lags; the detector then says up = 1, speed up).
+
+The DCO. Its period follows the code, linear in it (DESIGN section 4's parameters, per mode lp and
+band):
+    P_code = t0[lp][band] + fine * tfine[lp][band] + prop * tprop[lp]                   (1)
+The FLL makes the actual period P(t) follow P_code as a first-order lag of its closed-loop
+bandwidth f_fll (the paper, Section II-C: "the closed-loop transfer function of the FLL is
+simplified to a first-order system"):
+    dP/dt = 2 pi f_fll (P_code - P)                                                      (2)
+The feedback edge comes N DCO periods after the last, so over reference cycle k
+    e[k+1] = e[k] + N * mean(P over the cycle) - T_ref + w[k]                           (3)
+with w[k] ~ Normal(0, jitter_ref^2): the DCO's random phase wander per reference cycle, taken from
+the noise budget (model/budget.py, an estimate), a random walk.
+
+The detector: up[k] = 1 if e[k] + offset > 0, else 0; within |e[k] + offset| < meta (the
+metastability window's half-width) the decision is a fair coin (seeded).
+
+Latency: every register of the loop acts on the falling edge of the reference (T_ref/2 after the
+compared rising edges), and in the transistor loop d_cosim's output adds 0.3 to 1.2 ns; so the code
+decided at edge k acts from tau = T_ref/2 + d_out after edge k: over cycle k the DCO runs on the
+previous code until tau and on the new one after it, both through the lag (2).
+
+The loop filter: `Dlf`, bit-true to rtl/dlf.sv (tests/test_model.py compares every output code with
+the Verilog in Icarus on the same sgn sequences, with the RTL's five acquisition gears and with one,
+which is DESIGN section 2's filter).
+
+The linearised loop (eq. (18) in discrete form). With the detector's gain K_PD = G /
+sqrt(2 pi sigma^2) (eq. (40)), the proportional path's period step g_p = kp tfine + tprop / 2 (ps
+per decision; prop = !up toggles about its mean, so a decision moves the period by half a prop
+unit) and the integral path's g_i = (ki / 2^FRAC_W) tfine, the code's period deviation is
+c[k] = -K_PD (g_p e[k] + g_i sum_{j<=k} e[j]). Solving (2) over the two parts of a cycle gives the
+period's integral over cycle k as C(z) H_S(z), with E1 = exp(-w tau), E2 = exp(-w (T - tau)):
+    X(z)  = C [(1 - E2) + E2 (1 - E1) z^-1] / (z - E1 E2)
+    H_S   = z^-1 [tau - (1 - E1)/w + (1 - E1)(1 - E2)/w] + [(T - tau) - (1 - E2)/w]
+            + X/C [(1 - E1)/w + E1 (1 - E2)/w]
+    OL(z) = K_PD (g_p + g_i / (1 - z^-1)) H_S(z) / (P0 (z - 1))                           (4)
+(P0 = T_ref / N). With no lag and no latency (4) is K_PD g_p N / (z - 1), whose unity-gain
+frequency is the paper's eq. (40), f_u = T_ref K_DCO K_P K_PD / (2 pi N) with K_DCO K_P T_ref^2 / N
+= N g_p (the step in time a cycle). The bandwidth printed is |OL| = 1 of (4).
+
+Jitter (an estimate): the rms of the output's time error over 100 kHz to 100 MHz. Two ways, which
+must agree: (a) the time series of this model with its noise on (w[k] and the detector's
+quantisation as they happen), the output's time error sampled once a reference cycle, its
+spectrum integrated over the band (`series_jitter`); (b) the linearised loop with the bang-bang
+gain and the DCO's spectrum (model/budget.py `pll_budget`). The figure printed by the model bench
+is (b), which also holds the ring's and the FLL's spectral shape; (a) checks it.
+
+design(): the tracking gains. See its docstring for the reasoning and the numbers.
+"""
+
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+FINE_W = 10
+FRAC_W = 8
+KP_W = 6
+KI_W = 10
+GEAR_W = 10
+FLIP_W = 8
+GEARS = 5                  # rtl/dlf.sv's acquisition gears (DESIGN section 2 has one: gears = 1)
+FINE_MAX = 2 ** FINE_W - 1
+ACC_MAX = FINE_MAX * 2 ** FRAC_W
+F_REF_HZ = 250e6
+T_REF_PS = 1e12 / F_REF_HZ
+T_FALL_PS = T_REF_PS / 2
+D_OUT_PS = 750.0            # d_cosim's output delay in the transistor loop, 0.3 to 1.2 ns: its middle
+BANDS = 8
+
+PARAM_KEYS = (["corner", "temp_c"]
+              + [f"t0_ps_lp{lp}_band{b}" for lp in (0, 1) for b in range(BANDS)]
+              + [f"tfine_ps_lp{lp}_band{b}" for lp in (0, 1) for b in range(BANDS)]
+              + [f"tprop_ps_lp{lp}" for lp in (0, 1)]
+              + [f"fll_bw_hz_lp{lp}" for lp in (0, 1)]
+              + ["pfd_offset_ps", "pfd_meta_ps", "div_delay_ps"]
+              + [f"jitter_ref_ps_lp{lp}" for lp in (0, 1)])
+
+
+class ParamsError(ValueError):
+    pass
+
+
+def read_params(path):
+    """model/params/<corner>.txt (DESIGN section 4): `key value` a line, `#` comments. A missing
+    file, a garbled line, a repeated or missing key, or a value that is not a finite number (but for
+    corner) is fatal."""
+    path = Path(path)
+    if not path.exists():
+        raise ParamsError(f"parameter file {path} is missing")
+    values = {}
+    for lineno, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        parts = line.split()
+        if len(parts) != 2:
+            raise ParamsError(f"{path}:{lineno} is not `key value`: {raw!r}")
+        key, value = parts
+        if key in values:
+            raise ParamsError(f"{path}:{lineno} repeats key {key}")
+        values[key] = value
+    missing = [k for k in PARAM_KEYS if k not in values]
+    if missing:
+        raise ParamsError(f"{path} lacks {', '.join(missing[:5])}{' ...' if len(missing) > 5 else ''}")
+    out = {}
+    for key, value in values.items():
+        if key == "corner":
+            if value not in ("tt", "ss", "ff"):
+                raise ParamsError(f"{path}: corner {value!r} is not tt, ss or ff")
+            out[key] = value
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise ParamsError(f"{path}: {key} = {value!r} is not a number")
+        if not math.isfinite(number):
+            raise ParamsError(f"{path}: {key} = {value!r} is not finite")
+        out[key] = number
+    for lp in (0, 1):
+        for b in range(BANDS):
+            if out[f"t0_ps_lp{lp}_band{b}"] <= 0 or out[f"tfine_ps_lp{lp}_band{b}"] <= 0:
+                raise ParamsError(f"{path}: band {b} lp {lp} has a non-positive period or fine step")
+        if out[f"tprop_ps_lp{lp}"] <= 0 or out[f"fll_bw_hz_lp{lp}"] <= 0 or out[f"jitter_ref_ps_lp{lp}"] < 0:
+            raise ParamsError(f"{path}: lp {lp} has a non-positive prop step, FLL bandwidth or jitter")
+    return out
+
+
+# ------------------------------------------------------------------------------------------------
+# The loop filter, bit-true to DESIGN section 2
+class Dlf:
+    """The loop filter, bit-true to rtl/dlf.sv. Per active edge with up = sgn:
+      ki, kp     = ki1, kp1 in the tracking gear (gear == GEARS), else max(ki0 >> gear, ki1),
+                   max(kp0 >> gear, kp1): acquisition gears 0 .. GEARS-1 each halve the gains
+      acc'       = clamp(acc -+ ki, 0, ACC_MAX)
+      {c, ds'}   = ds + acc'[FRAC_W-1:0] (dsm_en; else c = 0, ds' = 0)
+      integ      = min((acc' >> FRAC_W) + c, FINE_MAX);  fine = clamp(integ -+ kp, 0, FINE_MAX)
+      prop       = !up
+      cnt, flips = the cycles and reversals in this gear (saturating at 10 and 8 bits); the gear
+                   steps up after the edge that makes cnt' >= gear0_cycles or flips' >= gear_flips
+                   (a gear of 0 cycles or 0 reversals: tracking from the start).
+    With gears = 1 this is DESIGN section 2 (one acquisition gear, then tracking); rtl/dlf.sv has
+    GEARS = 5. The lock detector reads acc' >> FRAC_W (`integ_acc`); `gear` reports 1 when
+    tracking (rtl/dlf.sv's gear_o)."""
+
+    def __init__(self, kp0, kp1, ki0, ki1, gear_flips, gear0_cycles, dsm_en, fine_preset, gears=None):
+        for name, v, w in (("kp0", kp0, KP_W), ("kp1", kp1, KP_W), ("ki0", ki0, KI_W), ("ki1", ki1, KI_W)):
+            if not 0 <= v < 2 ** w:
+                raise ValueError(f"{name} = {v} does not fit in {w} bits")
+        if not 0 <= fine_preset <= FINE_MAX:
+            raise ValueError(f"fine_preset {fine_preset} is outside 0..{FINE_MAX}")
+        self.gears = GEARS if gears is None else gears
+        self.kp0, self.kp1, self.ki0, self.ki1 = kp0, kp1, ki0, ki1
+        self.gear_flips, self.gear0_cycles, self.dsm_en = gear_flips, gear0_cycles, bool(dsm_en)
+        self.acc = fine_preset << FRAC_W
+        self.ds = 0
+        self.fine = fine_preset
+        self.prop = 1
+        self.g = self.gears if (gear0_cycles == 0 or gear_flips == 0) else 0
+        self.flips = 0
+        self.cycles = 0
+        self.last_up = None
+        self.integ_acc = fine_preset
+
+    @property
+    def gear(self):
+        return 1 if self.g == self.gears else 0
+
+    def step(self, up):
+        up = 1 if up else 0
+        if self.g == self.gears:
+            ki, kp = self.ki1, self.kp1
+        else:
+            ki, kp = max(self.ki0 >> self.g, self.ki1), max(self.kp0 >> self.g, self.kp1)
+        acc = self.acc - ki if up else self.acc + ki
+        acc = min(max(acc, 0), ACC_MAX)
+        if self.dsm_en:
+            total = self.ds + (acc & (2 ** FRAC_W - 1))
+            c, ds = total >> FRAC_W, total & (2 ** FRAC_W - 1)
+        else:
+            c, ds = 0, 0
+        integ = min((acc >> FRAC_W) + c, FINE_MAX)
+        fine = integ - kp if up else integ + kp
+        fine = min(max(fine, 0), FINE_MAX)
+        rev = 1 if (self.last_up is not None and up != self.last_up) else 0
+        c1 = min(self.cycles + 1, 2 ** GEAR_W - 1)
+        f1 = min(self.flips + rev, 2 ** FLIP_W - 1)
+        if self.g != self.gears and (c1 >= self.gear0_cycles or f1 >= self.gear_flips):
+            self.g, self.cycles, self.flips = self.g + 1, 0, 0
+        else:
+            self.cycles, self.flips = c1, f1
+        self.last_up = up
+        self.acc, self.ds, self.fine, self.prop = acc, ds, fine, 1 - up
+        self.integ_acc = acc >> FRAC_W
+        return self.fine, self.prop, self.integ_acc, self.gear
+
+
+# ------------------------------------------------------------------------------------------------
+@dataclass
+class Gains:
+    kp0: int
+    kp1: int
+    ki0: int
+    ki1: int
+    gear_flips: int
+    gear0_cycles: int
+    dsm_en: int = 1
+
+
+# The recommended gains (design() below gives the reasoning and the figures).
+DESIGN_GAINS = Gains(kp0=48, kp1=0, ki0=1023, ki1=4, gear_flips=4, gear0_cycles=500, dsm_en=1)
+# The prop unit that the recommended gains are designed for, MHz at 4 GHz in the low-noise mode
+# (a period step of prop_ps_for_mhz(0.70) = 0.0437 ps; see design()).
+DESIGN_PROP_MHZ = 0.70
+
+
+@dataclass
+class LoopModel:
+    """The DCO, detector and loop filter of one mode (lp) at one corner."""
+    t0_ps: list                 # per band
+    tfine_ps: list              # per band
+    tprop_ps: float
+    fll_bw_hz: float
+    offset_ps: float
+    meta_ps: float
+    jitter_ref_ps: float
+    gains: Gains
+    band: int = 2
+    n_div: int = 16
+    latency_ps: float = T_FALL_PS + D_OUT_PS   # the code acts this long after the compared edge
+    t_ref_ps: float = T_REF_PS
+
+    @classmethod
+    def from_params(cls, params, lp, gains=None, band=None, **kw):
+        return cls(t0_ps=[params[f"t0_ps_lp{lp}_band{b}"] for b in range(BANDS)],
+                   tfine_ps=[params[f"tfine_ps_lp{lp}_band{b}"] for b in range(BANDS)],
+                   tprop_ps=params[f"tprop_ps_lp{lp}"], fll_bw_hz=params[f"fll_bw_hz_lp{lp}"],
+                   offset_ps=params["pfd_offset_ps"], meta_ps=params["pfd_meta_ps"],
+                   jitter_ref_ps=params[f"jitter_ref_ps_lp{lp}"], gains=gains or DESIGN_GAINS,
+                   band=2 if band is None else band, **kw)
+
+    @classmethod
+    def from_figures(cls, figures, lp, gains=None, **kw):
+        """From the model bench's measured figures (benches/pll.py): one band, the measured one."""
+        fig = figures[f"lp{lp}"]
+        band = figures["band"]
+        t0 = [fig["t0_ps"]] * BANDS
+        tf = [fig["tfine_ps"]] * BANDS
+        return cls(t0_ps=t0, tfine_ps=tf, tprop_ps=fig["tprop_ps"], fll_bw_hz=fig["fll_bw_hz"],
+                   offset_ps=figures.get("pfd_offset_ps", 0.0), meta_ps=figures.get("pfd_meta_ps", 0.0),
+                   jitter_ref_ps=fig.get("jitter_ref_ps", 0.0), gains=gains or DESIGN_GAINS, band=band, **kw)
+
+    # -- the linearised loop ---------------------------------------------------------------------
+    @property
+    def f0_hz(self):
+        return self.n_div * 1e12 / self.t_ref_ps
+
+    @property
+    def t_ref_s(self):
+        return self.t_ref_ps * 1e-12
+
+    def g_p(self, gear=1):
+        kp = self.gains.kp1 if gear else self.gains.kp0
+        return kp * self.tfine_ps[self.band] + self.tprop_ps / 2
+
+    def g_i(self, gear=1):
+        ki = self.gains.ki1 if gear else self.gains.ki0
+        return ki / 2 ** FRAC_W * self.tfine_ps[self.band]
+
+    def open_loop(self, f_hz, k_pd_per_s, gear=1):
+        """OL(z) of (4) at z = exp(j 2 pi f T_ref); k_pd in 1/s (the bang-bang gain)."""
+        f = np.asarray(f_hz, dtype=float)
+        z = np.exp(2j * np.pi * f * self.t_ref_s)
+        t = self.t_ref_s
+        tau = self.latency_ps * 1e-12
+        w = 2 * np.pi * self.fll_bw_hz
+        e1, e2 = math.exp(-w * tau), math.exp(-w * (t - tau))
+        x_over_c = ((1 - e2) + e2 * (1 - e1) / z) / (z - e1 * e2)
+        h_s = (1 / z) * (tau - (1 - e1) / w + (1 - e1) * (1 - e2) / w) + ((t - tau) - (1 - e2) / w) \
+            + x_over_c * ((1 - e1) / w + e1 * (1 - e2) / w)
+        p0 = t / self.n_div
+        k_ps = k_pd_per_s * 1e-12      # per ps of error
+        g = self.g_p(gear) + self.g_i(gear) / (1 - 1 / z)
+        return k_ps * g * h_s / (p0 * (z - 1))
+
+    def unity_gain_hz(self, k_pd_per_s, gear=1):
+        lo, hi = 1e3, 0.5 / self.t_ref_s
+        if abs(self.open_loop(hi, k_pd_per_s, gear)) >= 1:
+            return hi
+        if abs(self.open_loop(lo, k_pd_per_s, gear)) <= 1:
+            return lo
+        for _ in range(80):
+            mid = math.sqrt(lo * hi)
+            if abs(self.open_loop(mid, k_pd_per_s, gear)) > 1:
+                lo = mid
+            else:
+                hi = mid
+        return math.sqrt(lo * hi)
+
+    # -- the time-domain model -------------------------------------------------------------------
+    def period(self, fine, prop):
+        return self.t0_ps[self.band] + fine * self.tfine_ps[self.band] + prop * self.tprop_ps
+
+    def simulate(self, cycles, fine_preset, e0_ps=0.0, noise=True, seed=1, p_start_ps=None, closed_from=0,
+                 lock_window_ps=None):
+        """Run the loop for `cycles` reference cycles from the preset (codes fine_preset, prop 1, gear
+        0, the period settled on the preset's code unless p_start_ps) and a phase error e0_ps.
+        Returns a dict of arrays a cycle: e (ps, at each reference edge, before its decision),
+        up, fine, prop, integ, gear, f_hz (the feedback interval's mean frequency times N)."""
+        rng = np.random.default_rng(seed)
+        dlf = Dlf(self.gains.kp0, self.gains.kp1, self.gains.ki0, self.gains.ki1, self.gains.gear_flips,
+                  self.gains.gear0_cycles, self.gains.dsm_en, fine_preset)
+        w = 2 * math.pi * self.fll_bw_hz * 1e-12          # 1/ps
+        tau = self.latency_ps
+        t = self.t_ref_ps
+        e1, e2 = math.exp(-w * tau), math.exp(-w * (t - tau))
+        code = self.period(dlf.fine, dlf.prop)
+        x = code if p_start_ps is None else p_start_ps
+        e = e0_ps
+        out = {k: np.zeros(cycles) for k in ("e", "up", "fine", "prop", "integ", "gear", "f_hz", "p_mean")}
+        sig = self.jitter_ref_ps if noise else 0.0
+        for k in range(cycles):
+            out["e"][k] = e
+            v = e + self.offset_ps
+            if k < closed_from:
+                up = None
+            elif abs(v) < self.meta_ps and noise:
+                up = int(rng.random() < 0.5)
+            else:
+                up = 1 if v > 0 else 0
+            old = code
+            if up is not None:
+                fine, prop, integ, gear = dlf.step(up)
+                code = self.period(fine, prop)
+            out["up"][k] = -1 if up is None else up
+            out["fine"][k], out["prop"][k], out["integ"][k], out["gear"][k] = dlf.fine, dlf.prop, dlf.integ_acc, dlf.gear
+            # the period over the cycle: the old code until tau, the new after, through the lag (2)
+            x_tau = old + (x - old) * e1
+            s = old * tau + (x - old) * (1 - e1) / w
+            x_end = code + (x_tau - code) * e2
+            s += code * (t - tau) + (x_tau - code) * (1 - e2) / w
+            x = x_end
+            p_mean = s / t
+            out["p_mean"][k] = p_mean
+            out["f_hz"][k] = 1e12 / p_mean
+            e = e + self.n_div * p_mean - t + (rng.normal(0.0, sig) if sig > 0 else 0.0)
+        return out
+
+    def preset_for(self, f_target_hz=None):
+        """The fine code whose period with prop at 1/2 (the locked loop dithers it) is closest to
+        T_ref / N."""
+        p_target = self.t_ref_ps / self.n_div if f_target_hz is None else 1e12 / f_target_hz
+        code = (p_target - self.t0_ps[self.band] - self.tprop_ps / 2) / self.tfine_ps[self.band]
+        return int(min(max(round(code), 0), FINE_MAX))
+
+
+# ------------------------------------------------------------------------------------------------
+# The noise self-adjustment, as rtl/noise_adjust.sv implements it
+class NoiseAdjust:
+    """Over windows of N_BASE = 256 decisions (once 7 are held), N_CNT(k) counts the decisions equal
+    to the one k edges earlier (k = 1..7); the count used is N_CNT(LAG), LAG = lag or, with lag 0,
+    1 + #{k in 1..6 : (2k + 1) R <= 2 N_BASE} with R = N_BASE - N_CNT(1) the window's reversals.
+    At a window's end (the window after a mode step is discarded): N_CNT > set + hys with lp = 1
+    -> lp = 0; N_CNT < set - hys with lp = 0 (and set > hys) -> lp = 1. (The paper, Section IV-B,
+    Fig. 18, counts N_CNT(1).)"""
+
+    N_BASE = 256
+    LAGS = 7
+
+    def __init__(self, setpoint, hys, lag=0, lp=0):
+        self.set, self.hys, self.lag, self.lp = setpoint, hys, lag, lp
+        self.hist = []
+        self.win = 0
+        self.ncnt = [0] * self.LAGS
+        self.skip = False
+        self.last = None
+        self.last_lag = 1
+
+    def step(self, sgn):
+        sgn = 1 if sgn else 0
+        if len(self.hist) < self.LAGS:
+            self.hist.insert(0, sgn)
+            return self.lp
+        now = [self.ncnt[k] + (sgn == self.hist[k]) for k in range(self.LAGS)]
+        if self.win == self.N_BASE - 1:
+            reversals = self.N_BASE - now[0]
+            lag_auto = 1 + sum(1 for k in range(1, self.LAGS) if (2 * k + 1) * reversals <= 2 * self.N_BASE)
+            lag = self.lag or lag_auto
+            count = now[lag - 1]
+            self.last, self.last_lag = count, lag
+            self.win, self.ncnt = 0, [0] * self.LAGS
+            if self.skip:
+                self.skip = False
+            elif self.lp and count > self.set + self.hys:
+                self.lp, self.skip = 0, True
+            elif not self.lp and self.set > self.hys and count < self.set - self.hys:
+                self.lp, self.skip = 1, True
+        else:
+            self.win += 1
+            self.ncnt = now
+        self.hist = [sgn] + self.hist[:self.LAGS - 1]
+        return self.lp
+
+
+def sigma_for_count(count, n_base, step_ps):
+    """eq. (47): sigma_PLL,C = (Phi_lmt T_REF / 4 pi) / (sqrt 2 erfinv(1 - 2 N_CNT / N_BASE)), with
+    Phi_lmt T_REF / 4 pi = N g_p / 2 (eq. (41)), the half step of one decision (ps)."""
+    x = 1 - 2 * count / n_base
+    if not 0 < x < 1:
+        raise ValueError(f"N_CNT {count} of {n_base} lies outside (0, N_BASE / 2)")
+    lo, hi = 0.0, 6.0                   # erfinv by bisection (no SciPy)
+    for _ in range(100):
+        mid = (lo + hi) / 2
+        if math.erf(mid) < x:
+            lo = mid
+        else:
+            hi = mid
+    return step_ps / 2 / (math.sqrt(2) * (lo + hi) / 2)
+
+
+def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, seed=3, lp0=0):
+    """The loop with the noise self-adjustment closed: models = (LoopModel lp 0, LoopModel lp 1);
+    the DCO's parameters follow lp as the rule steps it (the code held across a step, as in the
+    RTL). Returns the time error series, the mode a cycle, and the counts of the windows."""
+    rng = np.random.default_rng(seed)
+    adj = NoiseAdjust(setpoint, hys, lag, lp0)
+    m = models[lp0]
+    g = m.gains
+    dlf = Dlf(g.kp0, g.kp1, g.ki0, g.ki1, g.gear_flips, g.gear0_cycles, g.dsm_en, fine_preset)
+    e, x = 0.0, m.period(dlf.fine, dlf.prop)
+    code_fine, code_prop = dlf.fine, dlf.prop
+    es, lps, counts = np.zeros(cycles), np.zeros(cycles, dtype=int), []
+    for k in range(cycles):
+        m = models[adj.lp]
+        es[k], lps[k] = e, adj.lp
+        v = e + m.offset_ps
+        up = int(rng.random() < 0.5) if abs(v) < m.meta_ps else (1 if v > 0 else 0)
+        old = m.period(code_fine, code_prop)
+        code_fine, code_prop, _, _ = dlf.step(up)
+        before = adj.last
+        adj.step(up)
+        if adj.last is not before and adj.last is not None:
+            counts.append((k, adj.last, adj.last_lag, adj.lp))
+        code = m.period(code_fine, code_prop)
+        w = 2 * math.pi * m.fll_bw_hz * 1e-12
+        tau, t = m.latency_ps, m.t_ref_ps
+        e1, e2 = math.exp(-w * tau), math.exp(-w * (t - tau))
+        x_tau = old + (x - old) * e1
+        s_int = old * tau + (x - old) * (1 - e1) / w
+        x = code + (x_tau - code) * e2
+        s_int += code * (t - tau) + (x_tau - code) * (1 - e2) / w
+        e = e + m.n_div * s_int / t - t + rng.normal(0.0, m.jitter_ref_ps)
+    return es, lps, counts
+
+
+# ------------------------------------------------------------------------------------------------
+# Figures from the time series
+def series_jitter(e_ps, t_ref_s=T_REF_PS * 1e-12, f1=100e3, f2=100e6, segment=8192):
+    """rms (s) of the output's time error over [f1, f2], from its samples once a reference cycle
+    (Welch, Hann windows, half overlap): the time error's one-sided spectrum integrated over the
+    band. The series should be the locked part only."""
+    x = np.asarray(e_ps, dtype=float) * 1e-12
+    if len(x) < 2 * segment:
+        raise ValueError(f"series_jitter needs at least {2 * segment} samples, got {len(x)}")
+    fs = 1 / t_ref_s
+    win = np.hanning(segment)
+    scale = fs * np.sum(win ** 2)
+    psd = np.zeros(segment // 2 + 1)
+    count = 0
+    for start in range(0, len(x) - segment + 1, segment // 2):
+        seg = x[start:start + segment]
+        seg = (seg - np.polyval(np.polyfit(np.arange(segment), seg, 1), np.arange(segment))) * win
+        spec = np.abs(np.fft.rfft(seg)) ** 2 / scale
+        spec[1:-1] *= 2
+        psd += spec
+        count += 1
+    psd /= count
+    f = np.fft.rfftfreq(segment, t_ref_s)
+    band = (f >= f1) & (f <= f2)
+    return math.sqrt(np.sum(psd[band]) * (f[1] - f[0]))
+
+
+def detector_sigma(e_ps, offset_ps=0.0):
+    """rms of the error at the detector (s) about the decision threshold."""
+    return float(np.sqrt(np.mean((np.asarray(e_ps) + offset_ps) ** 2))) * 1e-12
+
+
+def bandwidth_from_series(model, e_ps):
+    """The bang-bang bandwidth (Hz) with K_PD = G / sqrt(2 pi sigma^2), sigma from the series, G
+    from the share of the limit cycle in it (1 when it dominates, 2 when the DCO's noise does;
+    the paper, Section II-C): G = 1 + sigma_c^2 / sigma^2, sigma_lmt = N g_p / 2 (eq. (41))."""
+    sigma = detector_sigma(e_ps, model.offset_ps)
+    s_lmt = model.n_div * model.g_p(1) / 2 * 1e-12
+    share = max(0.0, 1 - (s_lmt / sigma) ** 2) if sigma > 0 else 0.0
+    g = 1 + share
+    k_pd = g / (math.sqrt(2 * math.pi) * sigma)
+    return model.unity_gain_hz(k_pd), sigma, g
+
+
+def step_response(model, step_ps, fine_preset, cycles=400, noise=False, seed=1, f_target_hz=None):
+    """The response to a reference phase step: the loop closes at cycle 0 with e = -step_ps (the
+    reference steps late, the feedback leads, as in the transistor loop bench). Returns the time to
+    the first zero crossing of e (ns, linear between cycles), the peak frequency excursion from
+    N f_ref (MHz, the feedback interval's mean frequency) and the series."""
+    run = model.simulate(cycles, fine_preset, e0_ps=-step_ps, noise=noise, seed=seed)
+    e = run["e"]
+    f_target = model.f0_hz if f_target_hz is None else f_target_hz
+    zero_ns = None
+    for k in range(1, len(e)):
+        if (e[k - 1] < 0) != (e[k] < 0) or e[k] == 0:
+            frac = e[k - 1] / (e[k - 1] - e[k]) if e[k] != e[k - 1] else 0.0
+            zero_ns = (k - 1 + frac) * model.t_ref_ps / 1000
+            break
+    peak = float(np.max(np.abs(run["f_hz"] - f_target))) / 1e6
+    return {"zero_cross_ns": zero_ns, "peak_freq_mhz": peak, "run": run}
+
+
+def locked_run(model, cycles=2 ** 16 + 2000, seed=7, settle=2000):
+    fine = model.preset_for()
+    run = model.simulate(cycles, fine, e0_ps=0.0, noise=True, seed=seed)
+    return run["e"][settle:]
+
+
+# ------------------------------------------------------------------------------------------------
+def design():
+    """The tracking gains and the prop unit, from the DCO's measured figures and the noise budget.
+    Returns (DESIGN_GAINS, DESIGN_PROP_MHZ).
+
+    Reasoning. The bang-bang loop's bandwidth is f_u = K_PD N g_p / (2 pi T_ref) (eq. (40) in this
+    model's terms: N g_p is the step in time that one decision makes a cycle), with K_PD = G /
+    sqrt(2 pi sigma^2). With the DCO's noise setting sigma (G = 2), sigma itself follows the loop,
+    sigma = sqrt(pi/2) s_ref^2 / (G N g_p) (eq. (44), s_ref^2 = N sigma_DCO^2 the wander a reference
+    cycle), so
+        2 pi f_u T_ref = (G N g_p)^2 / (pi s_ref^2)                                          (D1)
+    The bandwidth goes as the square of the step over the wander. Measured (model bench, tt, the
+    1 mA cells): s_ref = 1.07 ps (low-noise) and 1.28 ps (low-power) from eq. (34); ss (105 C):
+    1.22 and 1.41 ps. (D1) puts 2 to 6 MHz at N g_p = 0.25 to 0.45 ps.
+    - kp1: one fine LSB (0.057 ps, 0.92 MHz measured at tt) is N g_p = 0.92 ps with prop: the limit
+      cycle dominates and the bandwidth is 11 to 14 MHz (linearised) at tt: out. So kp1 = 0 and the
+      prop unit is the tracking step: g_p = tprop / 2.
+    - the prop unit: the first cells' 0.384 MHz (tt, low-noise) gave N g_p = 0.19 ps and 1.6 to
+      2.2 MHz, at or below the 2 MHz row (docs/failures/model-prop-unit-bandwidth.md). The cell now
+      has a 0.73 fF step: the model bench at tt (its own figures, the fll bench's FLL bandwidth
+      through model/params/tt.txt) reads 0.775 MHz (low-noise) and 0.819 MHz (low-power) and gives
+      4.57 / 4.88 MHz and 2.78 / 2.54 ps (low-noise: time series / linearised) and 3.87 / 4.28 MHz,
+      3.58 / 3.15 ps (low-power). DESIGN_PROP_MHZ = 0.70 MHz (a 0.66 fF step, capacitor about
+      0.79 fF with the 0.161 fF off node) gives at tt 3.96 / 4.22 MHz, 2.98 / 2.70 ps and
+      3.40 / 3.69 MHz, 3.77 / 3.38 ps; it is the value to hold the ff corner (colder: about 1.3 times
+      the bandwidth by (D1), i.e. ~5.2 MHz against ~6 MHz with 0.775 MHz) inside 6 MHz while the
+      hot ss corner (about 0.8 times) stays above 2 MHz. ss and ff were not measured with the
+      current cells in both modes (see the report of the runs). All estimates.
+    - ki1 = 4 (4/256 LSB a cycle, g_i = 9e-4 ps): g_p / g_i ~ 20 at 0.70 MHz (the paper keeps
+      K_P / K_I = 128), its zero at g_i / (2 pi T g_p) ~ 2 MHz; ki1 2 lowers the bandwidth 4 % and
+      the jitter 3 %, 8 raises them 10 % and 6 %; 4 halves the time that a residual integral error
+      after gear 0 takes to go (the lock time below).
+    - the acquisition gears (rtl/dlf.sv: GEARS = 5, each halving kp0 and ki0, never below kp1,
+      ki1), for pull-in from the preset band at mid-code (tb/lock_time.sv presets fine 512: up to
+      ~300 LSB, 7 % of f, from lock) and for a >= 100 ps phase step: kp0 = 48 LSB, ki0 = 1023
+      (4 LSB a cycle), each gear until 4 reversals or 500 cycles. The model (tt, 0.70 MHz prop,
+      the fll bench's 200 MHz FLL) from fine 512 to targets 20 to 300 LSB away settled within
+      +-25 ps in 0.10 to 1.17 us; 192 sets tried (kp0 24..63, ki0 256..1023, 2..16 reversals,
+      24..500 cycles): ki0 1023 and 4 reversals were best for every kp0, kp0 63 gave 0.93 us. A
+      reference step of 100 / 130 / 200 ps (noiseless) first crosses zero at 11.5 / 13.6 / 18.4 ns,
+      peaks at 52 / 56 / 59 MHz from 4 GHz and stays within +-25 ps from 104 / 124 / 120 ns.
+      (With one acquisition gear, DESIGN section 2's, the best of 960 sets took 2.8 us.)
+    - dsm_en = 1: the first-order delta-sigma of the integral fraction (rtl/dlf.sv).
+    Conditions found with these gains (not met by the model, for the logic and the DCO):
+    - locked, a 2-6 MHz bang-bang loop decides in runs of up to ~70-95 cycles: rtl/regs.sv's lock
+      limits (run_max 12, balance 8, run_lol 32) never claim lock and would call loss of lock
+      (docs/failures/model-lock-detect-noise-dominated.md: run_max >= 96, balance >= 72 in 128
+      cycles, run_lol >= 160 hold);
+    - the noise count (rtl/noise_adjust.sv, lag 1) reads 209 and 215 of 256 in the two modes:
+      the self-adjustment cannot tell them apart, so no setpoint is recommended;
+    - an FLL bandwidth below ~30 MHz (the model bench's code-step fit gave 14.5 MHz at ss in the
+      low-power mode) makes the time-series loop run away into ns-wide slow oscillations with the
+      integral path: the FLL's >= 30 MHz row matters to the phase loop too.
+    `python3 model/loop.py design [params files]` prints this design's figures from params files."""
+    return DESIGN_GAINS, DESIGN_PROP_MHZ
+
+
+def prop_ps_for_mhz(prop_mhz, f0_hz=4e9):
+    """The period step (ps) of a frequency step prop_mhz at f0: dT = df / f0^2."""
+    return prop_mhz * 1e6 / f0_hz ** 2 * 1e12
+
+
+def equal_share(sigma_c_ps, lmt_ps):
+    """The share of cycles whose decision repeats the previous one, for a Gaussian continuous error
+    of sigma_c about a limit cycle of +-lmt/2 (the paper's Fig. 17, eq. (47)):
+    N_CNT / N_BASE = (1 - erf(lmt / 2 / (sqrt 2 sigma_c))) / 2."""
+    return 0.5 * (1 - math.erf(lmt_ps / 2 / (math.sqrt(2) * sigma_c_ps)))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] != "design":
+        print("usage: loop.py design [params files]", file=sys.stderr)
+        return 2
+    gains, prop_mhz = design()
+    print(f"gains {gains}, prop unit {prop_mhz} MHz at 4 GHz")
+    root = Path(__file__).resolve().parents[1]
+    files = argv[1:] or sorted(str(p) for p in (root / "model/params").glob("*.txt"))
+    sys.path.insert(0, str(root))
+    for name in files:
+        params = read_params(name)
+        for lp in (0, 1):
+            params_lp = dict(params)
+            model = LoopModel.from_params(params_lp, lp, gains)
+            model.tprop_ps = prop_ps_for_mhz(prop_mhz)
+            e = locked_run(model)
+            bw, sigma, g = bandwidth_from_series(model, e)
+            print(f"{params['corner']} lp{lp}: sigma {sigma * 1e12:.2f} ps, G {g:.2f}, bandwidth {bw / 1e6:.2f} MHz, "
+                  f"series jitter {series_jitter(e) * 1e12:.2f} ps (estimate)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

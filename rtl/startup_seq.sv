@@ -1,0 +1,277 @@
+// startup_seq: the start-up sequencer of the oscsampclk logic.
+//
+// States (state_o, 3 bits; all eight codes are states):
+//   0 OFF     bias off (en = 0): the reset state, and whenever en_i = 0 (except FAIL)
+//   1 SETTLE  bias on, FLL settle for settle_i cycles (0: no SETTLE edge); codes: the first trial's
+//             (band 4, fine mid-code 512) or, with skip_search_i, the preset (band_preset_i,
+//             fine_preset_i)
+//   2 WAIT    a band-search trial's codes settle: max(srch_wait_i, 1) cycles
+//   3 COUNT   the trial counts the decisions up = 1 over max(srch_win_i, 1) cycles
+//   4 PRESET  the preset codes are loaded at its first edge and held for max(hold_i, 1) cycles:
+//             the loop's first update comes exactly that many cycles after the codes were loaded
+//   5 ACQ     loop closed (dlf run), lock detector running
+//   6 LOCKED  lock claimed; the noise search runs (noise_adjust)
+//   7 FAIL    cal_fail = 1: codes frozen, no lock detection, no lock claimed; left only by reset
+// Each state's duration counts active edges (falling edges of clk) at which the state stands.
+//
+// Band search (binary, on the Csw MSBs; band 0 fastest .. band 7 slowest). A trial sets a band and
+// a fine code, waits, then counts up over the window: with a frequency error the bang-bang
+// detector says mostly one thing (cells/bbpfd.sp: mostly 1 = the feedback is slower = the DCO is
+// too slow at these codes); the trial's verdict is slow when 2 * ups > window, fast otherwise.
+//   trials 0..2, fine at mid-code 512: the successive approximation of bits 2, 1, 0 of the band:
+//     trial band = res | bit; slow -> the target needs less capacitance, a LOWER band: the bit
+//     stays 0; fast -> res = trial band. After these, res is the slowest band that is still too
+//     fast at mid-code (or 0 if none is): the target lies between res and res + 1 at mid-code.
+//   trial 3 (choose), band res at fine srch_fine_i (mid-code plus half a band step): slow -> the
+//     target is nearer res's mid-code: band c = res; fast -> c = res + 1 (7 stays 7).
+//   trial 4 (end check), only when c is 0 or 7: band 0 at fine srch_edge_i must be fast (else the
+//     target is faster than band 0 can reach), band 7 at fine 1023 - srch_edge_i must be slow
+//     (else it is slower than band 7 can reach); a failed check -> FAIL.
+//   Then PRESET at band c, fine mid-code.
+// With skip_search_i: OFF -> SETTLE -> PRESET at band_preset_i, fine_preset_i.
+// ACQ -> LOCKED when lock_i rises; ACQ -> FAIL when the integral code stands at 0 or 1023 for
+// END_CYCLES = 256 edges in a row (it ran to an end of the fine range and stays: no code of this
+// band brings the target). A touch of an end is not a failure: a bang-bang loop overshoots in
+// acquisition, and the per-cycle loop model of tests/cases/loop_model.svh, from mid-code to a
+// target at code 950 of band 7, ran the integral to 1023 and back. LOCKED -> ACQ when lock_i
+// falls (a loss of lock): at that edge regear_o restarts the loop filter's gear 0, the integral
+// kept (re-acquisition).
+// Outputs are registers (en_o, band_o, cal_fail_o) or decodes of the state register.
+`timescale 1ps/1ps
+module startup_seq #(
+  parameter int FINE_W = 10,
+  parameter int BAND_W = 3
+) (
+  input  logic              clk_i,
+  input  logic              rst_ni,
+  input  logic              sgn_i,          // detector decision, 1 = feedback lags (DCO slow)
+  input  logic              en_i,           // bias enable setting
+  input  logic              skip_search_i,
+  input  logic [9:0]        settle_i,
+  input  logic [7:0]        hold_i,
+  input  logic [BAND_W-1:0] band_preset_i,
+  input  logic [FINE_W-1:0] fine_preset_i,
+  input  logic [7:0]        srch_wait_i,
+  input  logic [7:0]        srch_win_i,
+  input  logic [FINE_W-1:0] srch_fine_i,
+  input  logic [FINE_W-1:0] srch_edge_i,
+  input  logic              lock_i,
+  input  logic [FINE_W-1:0] integ_i,        // integral code of this edge (dlf integ_o)
+  output logic              en_o,
+  output logic [BAND_W-1:0] band_o,
+  output logic              preset_o,       // dlf: load fine_o
+  output logic [FINE_W-1:0] fine_o,         // dlf: preset code
+  output logic              run_o,          // dlf: loop closed
+  output logic              regear_o,       // dlf: restart gear 0 at this edge
+  output logic              lock_run_o,     // lock detector running
+  output logic              noise_run_o,    // noise search running
+  output logic              pre_loop_o,     // before the loop first closes (noise_adjust loads lp)
+  output logic              cal_fail_o,
+  output logic [2:0]        state_o
+);
+  typedef enum logic [2:0] {
+    S_OFF = 3'd0, S_SETTLE = 3'd1, S_WAIT = 3'd2, S_COUNT = 3'd3,
+    S_PRESET = 3'd4, S_ACQ = 3'd5, S_LOCKED = 3'd6, S_FAIL = 3'd7
+  } state_e;
+
+  localparam logic [FINE_W-1:0] FINE_MID  = FINE_W'(1 << (FINE_W - 1));
+  localparam logic [FINE_W-1:0] FINE_MAX  = '1;
+  localparam logic [BAND_W-1:0] BAND_MAX  = '1;
+  localparam logic [BAND_W-1:0] BAND_MSB  = BAND_W'(1 << (BAND_W - 1));
+  localparam logic [BAND_W-1:0] BAND_RESET = BAND_W'(2);
+  localparam logic [2:0] T_CHOOSE = 3'd3, T_VERIFY = 3'd4;
+  localparam int END_CYCLES = 256;
+
+  state_e            state_q, state_d;
+  logic [9:0]        cnt_q, cnt_d;
+  logic [7:0]        ones_q, ones_d;
+  logic [2:0]        trial_q, trial_d;
+  logic [BAND_W-1:0] res_q, res_d, tgt_band_q, tgt_band_d, band_q, band_d;
+  logic [FINE_W-1:0] tgt_fine_q, tgt_fine_d;
+  logic              en_q, en_d, fail_q, fail_d;
+
+  logic [9:0]        cnt_next;
+  logic [7:0]        ones_now, wait_len, win_len, hold_len;
+  logic              slow;
+  logic [BAND_W-1:0] bit_now, c_band;
+
+  assign cnt_next = (cnt_q == '1) ? cnt_q : cnt_q + 1'b1;
+  assign wait_len = (srch_wait_i == '0) ? 8'd1 : srch_wait_i;
+  assign win_len  = (srch_win_i == '0) ? 8'd1 : srch_win_i;
+  assign hold_len = (hold_i == '0) ? 8'd1 : hold_i;
+  assign ones_now = ones_q + 8'(sgn_i);
+  assign slow     = ({1'b0, ones_now, 1'b0} > {2'b00, win_len});     // 2 * ups > window
+  assign bit_now  = BAND_MSB >> trial_q;                              // trials 0..2: bit 2, 1, 0
+  assign c_band   = slow ? res_q : ((res_q == BAND_MAX) ? res_q : res_q + 1'b1);
+
+  always_comb begin
+    state_d    = state_q;
+    cnt_d      = cnt_next;
+    ones_d     = ones_q;
+    trial_d    = trial_q;
+    res_d      = res_q;
+    tgt_band_d = tgt_band_q;
+    tgt_fine_d = tgt_fine_q;
+    en_d       = en_q;
+    fail_d     = fail_q;
+    case (state_q)
+      S_OFF: begin
+        cnt_d = '0;
+        if (en_i) begin
+          en_d    = 1'b1;
+          trial_d = '0;
+          res_d   = '0;
+          ones_d  = '0;
+          if (skip_search_i) begin
+            tgt_band_d = band_preset_i;
+            tgt_fine_d = fine_preset_i;
+          end else begin
+            tgt_band_d = BAND_MSB;
+            tgt_fine_d = FINE_MID;
+          end
+          if (settle_i != '0)      state_d = S_SETTLE;
+          else if (skip_search_i)  state_d = S_PRESET;
+          else                     state_d = S_WAIT;
+        end
+      end
+      S_SETTLE: begin
+        if (cnt_next >= settle_i) begin
+          cnt_d   = '0;
+          if (skip_search_i) state_d = S_PRESET;
+          else               state_d = S_WAIT;
+        end
+      end
+      S_WAIT: begin
+        if (cnt_next >= 10'(wait_len)) begin
+          cnt_d   = '0;
+          ones_d  = '0;
+          state_d = S_COUNT;
+        end
+      end
+      S_COUNT: begin
+        ones_d = ones_now;
+        if (cnt_next >= 10'(win_len)) begin
+          cnt_d     = '0;
+          ones_d    = '0;
+          state_d   = S_WAIT;
+          if (trial_q < T_CHOOSE) begin
+            // successive approximation: fast keeps the trial bit
+            res_d = slow ? res_q : tgt_band_q;
+            if (trial_q < T_CHOOSE - 3'd1) begin
+              tgt_band_d = (slow ? res_q : tgt_band_q) | (bit_now >> 1);
+              tgt_fine_d = FINE_MID;
+            end else begin
+              tgt_band_d = slow ? res_q : tgt_band_q;
+              tgt_fine_d = srch_fine_i;
+            end
+            trial_d = trial_q + 3'd1;
+          end else if (trial_q == T_CHOOSE) begin
+            tgt_band_d = c_band;
+            if (c_band == '0) begin
+              tgt_fine_d = srch_edge_i;
+              trial_d    = T_VERIFY;
+            end else if (c_band == BAND_MAX) begin
+              tgt_fine_d = FINE_MAX - srch_edge_i;
+              trial_d    = T_VERIFY;
+            end else begin
+              tgt_fine_d = FINE_MID;
+              state_d    = S_PRESET;
+            end
+          end else if (trial_q == T_VERIFY) begin
+            // band 0 must be fast at its margin code, band 7 slow at its
+            if ((tgt_band_q == '0) ? slow : !slow) begin
+              state_d = S_FAIL;
+              fail_d  = 1'b1;
+            end else begin
+              tgt_fine_d = FINE_MID;
+              state_d    = S_PRESET;
+            end
+          end else begin
+            state_d = S_FAIL;   // no other trial exists
+            fail_d  = 1'b1;
+          end
+        end
+      end
+      S_PRESET: begin
+        if (cnt_next >= 10'(hold_len)) begin
+          cnt_d   = '0;
+          state_d = S_ACQ;
+        end
+      end
+      S_ACQ: begin
+        // cnt counts the edges in a row with the integral code at an end
+        if ((integ_i == '0) || (integ_i == FINE_MAX)) begin
+          if (cnt_next >= 10'(END_CYCLES)) begin
+            state_d = S_FAIL;
+            fail_d  = 1'b1;
+          end
+        end else begin
+          cnt_d = '0;
+          if (lock_i) state_d = S_LOCKED;
+        end
+      end
+      S_LOCKED: begin
+        cnt_d = '0;
+        if (!lock_i) state_d = S_ACQ;
+      end
+      S_FAIL: begin
+        cnt_d  = '0;
+        fail_d = 1'b1;
+      end
+      default: begin
+        state_d = S_FAIL;
+        fail_d  = 1'b1;
+      end
+    endcase
+    // bias off: back to OFF from any state but FAIL
+    if (!en_i) begin
+      en_d = 1'b0;
+      if (state_q != S_FAIL) begin
+        state_d = S_OFF;
+        cnt_d   = '0;
+      end
+    end
+  end
+
+  // the band output loads with the fine preset (the same edges)
+  assign preset_o = (state_q == S_SETTLE) || (state_q == S_WAIT) || (state_q == S_COUNT) ||
+                    (state_q == S_PRESET);
+  assign band_d   = preset_o ? tgt_band_q : band_q;
+
+  always_ff @(negedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q    <= S_OFF;
+      cnt_q      <= '0;
+      ones_q     <= '0;
+      trial_q    <= '0;
+      res_q      <= '0;
+      tgt_band_q <= BAND_RESET;
+      tgt_fine_q <= FINE_MID;
+      band_q     <= BAND_RESET;
+      en_q       <= 1'b0;
+      fail_q     <= 1'b0;
+    end else begin
+      state_q    <= state_d;
+      cnt_q      <= cnt_d;
+      ones_q     <= ones_d;
+      trial_q    <= trial_d;
+      res_q      <= res_d;
+      tgt_band_q <= tgt_band_d;
+      tgt_fine_q <= tgt_fine_d;
+      band_q     <= band_d;
+      en_q       <= en_d;
+      fail_q     <= fail_d;
+    end
+  end
+
+  assign en_o        = en_q;
+  assign band_o      = band_q;
+  assign fine_o      = tgt_fine_q;
+  assign run_o       = (state_q == S_ACQ) || (state_q == S_LOCKED);
+  assign regear_o    = (state_q == S_LOCKED) && !lock_i;
+  assign lock_run_o  = run_o;
+  assign noise_run_o = (state_q == S_LOCKED);
+  assign pre_loop_o  = (state_q == S_OFF) || preset_o;
+  assign cal_fail_o  = fail_q;
+  assign state_o     = state_q;
+endmodule

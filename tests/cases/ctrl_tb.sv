@@ -1,0 +1,380 @@
+// ctrl_tb: unit bench of rtl/oscsampclk_ctrl.sv with the per-cycle loop stand-in of
+// loop_model.svh, or with decision patterns driven by the bench. +case= selects one case:
+//   hold_exact     from rst_n: en at edge 3, preset codes at edge 4, first loop update at edge
+//                  4 + settle + hold, so the preset stands exactly settle + hold cycles
+//   search_sweep   band search over targets across and beyond the range: the nearest band,
+//                  lock, and the code clear of the ends; cal_fail only beyond reach
+//   cal_fail_fast  target faster than band 0 reaches: cal_fail, no lock ever
+//   cal_fail_slow  target slower than band 7 reaches: cal_fail, no lock ever
+//   cal_fail_acq   search skipped, target outside the preset band: the integral runs to an end:
+//                  cal_fail, no lock
+//   lock_9of10     sgn = 1 in 9 of 10 cycles: no lock (integral held, ki = 0; and ki = 192)
+//   lock_random    seeded random sgn: no lock in 60000 cycles
+//   lock_alt       alternating sgn, steady integral: lock at the loop's 256th edge exactly; the
+//                  loop filter's tracking gear (gear) from the loop's 81st edge (gear_flips 16: 17
+//                  edges in gear 0, 16 in each of gears 1 .. 4)
+//   lock_steady    two windows each good alone, but the integral moved 7.5 LSB from one to the other:
+//                  no lock until two windows agree
+//   lol_run        locked, then a run longer than run_lol: loss at that edge, re-acquisition in
+//                  gear 0 (gear falls; the schedule again: tracking from the re-acquisition's 81st
+//                  edge), lock again two windows later (lol falls)
+//   lol_balance    locked, then ups 3 of 4 (runs of 3): loss at the window's end
+//   lol_end        locked near the bottom, then a drift: loss when the integral code reaches 0,
+//                  then cal_fail
+//   lol_model      the loop stand-in locked, then a 2 ns reference phase step: loss and lock again
+`timescale 1ps/1ps
+module ctrl_tb;
+  `include "check.svh"
+  logic clk = 1'b1, rst_n = 1'b1, sgn = 1'b0, prop, lp, en, lock, lol, cal_fail;
+  logic [2:0] band;
+  logic [9:0] fine;
+  logic [1:0] rband;
+  logic [3:0] nsel;
+  logic [15:0] rdata;
+  `include "loop_model.svh"
+
+  oscsampclk_ctrl dut (
+    .clk, .rst_n, .sgn, .reg_we(1'b0), .reg_addr(5'd0), .reg_wdata(16'd0), .reg_rdata(rdata),
+    .band, .fine, .prop, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
+  );
+  always #2000 clk = ~clk;
+
+  // settings loaded at the release of the reset (as benches/oscsampclk_cosim.sv does); the
+  // defaults are the register reset values of rtl/regs.sv
+  int c_skip = 0, c_band = 2, c_fine = 512, c_settle = 64, c_hold = 2, c_kp0 = 48, c_kp1 = 4;
+  int c_ki0 = 512, c_ki1 = 192, c_gear0 = 500, c_flips = 16, c_noise = 0, c_lock_edge = 16;
+  int c_run_lol = 32, c_lol_balance = 48, c_win = 128, c_dsm = 1;
+  bit loaded = 1'b0;
+  always @(negedge dut.rst_ni) loaded = 1'b0;
+  always @(posedge clk) if (dut.rst_ni === 1'b1 && !loaded) begin
+    loaded = 1'b1;
+    dut.u_regs.skip_search_q = 1'(c_skip);
+    dut.u_regs.band_preset_q = 3'(c_band);
+    dut.u_regs.fine_preset_q = 10'(c_fine);
+    dut.u_regs.settle_q      = 10'(c_settle);
+    dut.u_regs.hold_q        = 8'(c_hold);
+    dut.u_regs.kp0_q         = 6'(c_kp0);
+    dut.u_regs.kp1_q         = 6'(c_kp1);
+    dut.u_regs.ki0_q         = 10'(c_ki0);
+    dut.u_regs.ki1_q         = 10'(c_ki1);
+    dut.u_regs.gear0_q       = 10'(c_gear0);
+    dut.u_regs.gear_flips_q  = 8'(c_flips);
+    dut.u_regs.noise_en_q    = 1'(c_noise);
+    dut.u_regs.lock_edge_q   = 10'(c_lock_edge);
+    dut.u_regs.run_lol_q     = 8'(c_run_lol);
+    dut.u_regs.lol_balance_q = 8'(c_lol_balance);
+    dut.u_regs.lock_win_q    = 8'(c_win);
+    dut.u_regs.dsm_en_q      = 1'(c_dsm);
+  end
+
+  // decision patterns when the loop stand-in is off (m_enable = 0); k counts the pattern's bits
+  typedef enum int { P_CONST1, P_CONST0, P_ALT, P_NINE, P_RANDOM, P_3OF4, P_2OF3, P_SHIFT } pattern_e;
+  pattern_e pattern = P_CONST1;
+  int edge_n = 0;
+  int k = 0;
+  int unsigned rseed = 32'd12345;
+  always @(posedge clk) if (!m_enable) begin
+    case (pattern)
+      P_CONST1: sgn <= 1'b1;
+      P_CONST0: sgn <= 1'b0;
+      P_ALT:    sgn <= k[0];
+      P_NINE:   sgn <= (k % 10 != 9);
+      P_RANDOM: sgn <= 1'($urandom(rseed));
+      P_3OF4:   sgn <= (k % 4 != 3);
+      P_2OF3:   sgn <= (k % 3 != 2);
+      // alternating, but 0 (slow down: the integral + 0.75 LSB each) at edges 129..138, the last
+      // five of the loop's first window (edges 6..133) and the first five of its second
+      P_SHIFT:  sgn <= (edge_n + 1 >= 129 && edge_n + 1 <= 138) ? 1'b0 : (edge_n + 1) % 2 == 1;
+      default:  sgn <= 1'b0;
+    endcase
+    if (pattern == P_RANDOM) rseed = rseed * 32'd1103515245 + 32'd12345;
+    k++;
+  end
+
+  // falling edges since rst_n rose; the outputs are read 1 ps after each
+  bit hist[$];                          // the decision read at each edge
+  task automatic tick();
+    @(negedge clk);
+    #1;
+    edge_n++;
+    hist.push_back(sgn);
+  endtask
+
+  // length of the run of equal decisions that ends at the last edge
+  function automatic int last_run();
+    int n;
+    n = 1;
+    while (n < hist.size() && hist[hist.size() - 1 - n] == hist[hist.size() - 1]) n++;
+    return n;
+  endfunction
+
+  task automatic restart();
+    @(posedge clk);
+    rst_n = 1'b0;
+    #500;
+    rst_n = 1'b1;
+    edge_n = 0;
+    hist.delete();
+    k = 0;
+    m_e_ps = 0.0;
+  endtask
+
+  localparam int S_PRESET = 4, S_ACQ = 5, S_LOCKED = 6, S_FAIL = 7;
+  localparam real LSB_PER_BAND = M_BAND / M_FINE;   // 674.3 fine LSB a band
+
+  // run until the loop closes; returns the edge of the first loop update
+  task automatic to_loop(output int first_run_edge);
+    first_run_edge = -1;
+    for (int i = 0; i < 20000 && first_run_edge < 0; i++) begin
+      tick();
+      if (dut.u_seq.state_q == 3'(S_ACQ)) first_run_edge = edge_n + 1;
+    end
+  endtask
+
+  // run n edges; counts edges with lock high, notes the first lock edge after start
+  int lock_edges, first_lock;
+  task automatic run_edges(input int n);
+    lock_edges = 0; first_lock = -1;
+    for (int i = 0; i < n; i++) begin
+      tick();
+      if (lock) begin
+        lock_edges++;
+        if (first_lock < 0) first_lock = edge_n;
+      end
+    end
+  endtask
+
+  // lock through the alternating pattern from the loop's closing; returns the lock edge and notes
+  // the first edge after which the loop filter is in its tracking gear (gear_rise; -1: none)
+  int gear_rise;
+  task automatic lock_alternating(output int lock_edge, output int run_edge);
+    m_enable = 1'b0;
+    pattern = P_ALT;
+    c_skip = 1; c_settle = 0;
+    restart();
+    to_loop(run_edge);
+    lock_edge = -1; gear_rise = -1;
+    for (int i = 0; i < 2000 && lock_edge < 0; i++) begin
+      tick();
+      if (dut.gear === 1'b1 && gear_rise < 0) gear_rise = edge_n;
+      if (lock) lock_edge = edge_n;
+    end
+  endtask
+
+  int  settles[4] = '{0, 0, 3, 0};
+  int  holds[4]   = '{1, 2, 5, 0};
+  real targets[$] = '{-0.9, -0.6, -0.2, 0.1, 0.5, 1.0, 1.45, 1.55, 2.0, 2.62, 3.3, 3.8, 4.5, 5.0, 5.49, 6.2, 6.9, 7.0, 7.5, 7.65, 7.85};
+  string name;
+  int run_edge, lock_edge, loss_edge, e0, n_p, n_first, first_change, b_near;
+  real code, c0, c7;
+  bit ok;
+
+  initial begin
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "ctrl_tb: +case= is missing");
+    if (name == "hold_exact") begin
+      m_enable = 1'b0; pattern = P_CONST1;
+      for (int t = 0; t < 4; t++) begin
+        c_skip = 1; c_settle = settles[t]; c_hold = holds[t]; c_band = 5; c_fine = 300;
+        c_kp0 = 7; c_ki0 = 0; c_ki1 = 0;
+        restart();
+        e0 = -1; first_change = -1; n_p = 0; ok = 1'b1;
+        for (int i = 0; i < 40; i++) begin
+          tick();
+          if (edge_n == 2 && en !== 1'b0) ok = 1'b0;
+          if (edge_n == 3 && en !== 1'b1) ok = 1'b0;
+          if (fine == 10'd300 && band == 3'd5) begin
+            n_p++;
+            if (e0 < 0) e0 = edge_n;
+          end else if (e0 >= 0 && first_change < 0) begin
+            first_change = edge_n;
+            n_first = fine;
+          end
+        end
+        check(ok, "en is 0 through the release (edge 2) and 1 from edge 3");
+        check(e0 == 4, $sformatf("settle %0d hold %0d: preset codes loaded at edge %0d (4)", settles[t], holds[t], e0));
+        check(first_change == 4 + settles[t] + ((holds[t] == 0) ? 1 : holds[t]) && n_first == 293,
+              $sformatf("settle %0d hold %0d: first loop update at edge %0d, fine %0d = 300 - kp0", settles[t],
+                        holds[t], first_change, n_first));
+        check(n_p == settles[t] + ((holds[t] == 0) ? 1 : holds[t]),
+              $sformatf("settle %0d hold %0d: the preset stood %0d cycles", settles[t], holds[t], n_p));
+      end
+    end else if (name == "search_sweep") begin
+      m_enable = 1'b1; c_skip = 0;
+      foreach (targets[t]) begin
+        // target as a band number at fine 512: its code in band b is 512 + (target - b) * 674.3
+        m_target(targets[t], 512.0);
+        restart();
+        run_edges(12000);
+        b_near = (targets[t] < 0.0) ? 0 : (targets[t] > 7.0) ? 7 : $rtoi(targets[t] + 0.5);
+        if (targets[t] - $floor(targets[t]) > 0.49 && targets[t] - $floor(targets[t]) < 0.51) b_near = -1;
+        code = 512.0 + (targets[t] - band) * LSB_PER_BAND;
+        c0 = 512.0 + targets[t] * LSB_PER_BAND;             // its code in band 0
+        c7 = 512.0 + (targets[t] - 7.0) * LSB_PER_BAND;     // and in band 7
+        if (c0 < 32.0 - 60.0 || c7 > 991.0 + 60.0) begin
+          // beyond the end checks by more than their 1 % uncertainty: cal_fail, never a lock
+          check(cal_fail === 1'b1 && lock_edges == 0,
+                $sformatf("target %.2f (band 0 code %.0f, band 7 code %.0f): cal_fail, no lock", targets[t], c0, c7));
+        end else if (c0 > 32.0 + 60.0 && c7 < 991.0 - 60.0) begin
+          check(!cal_fail && lock && dut.u_seq.state_q == 3'(S_LOCKED),
+                $sformatf("target %.2f: locked in band %0d at code %.0f (integral %0d), no cal_fail",
+                          targets[t], band, code, dut.integ));
+          if (band != 3'd0 && band != 3'd7)
+            check(code > 100.0 && code < 923.0, $sformatf("target %.2f: code %.0f in band %0d within 337 + 75 of mid-code",
+                                                          targets[t], code, band));
+          else
+            check(code > 16.0 && code < 1007.0, $sformatf("target %.2f: code %.0f in end band %0d clear of the ends",
+                                                          targets[t], code, band));
+          if (b_near >= 0) check(band == 3'(b_near), $sformatf("target %.2f: the nearest band %0d (%0d)",
+                                                              targets[t], b_near, band));
+        end
+      end
+    end else if (name == "cal_fail_fast" || name == "cal_fail_slow") begin
+      // band 0 reaches 512 - 512 = 0 .. band 7 reaches 7 + 511/674: beyond by 100 LSB
+      m_enable = 1'b1; c_skip = 0;
+      m_target((name == "cal_fail_fast") ? -(512.0 + 100.0) / LSB_PER_BAND : 7.0 + (511.0 + 100.0) / LSB_PER_BAND, 512.0);
+      restart();
+      ok = 1'b1; e0 = -1;
+      for (int i = 0; i < 2000; i++) begin
+        tick();
+        if (dut.u_seq.state_q == 3'(S_PRESET) || dut.u_seq.state_q == 3'(S_ACQ)) ok = 1'b0;
+        if (cal_fail && e0 < 0) e0 = edge_n;
+      end
+      check(ok && e0 > 0 && e0 < 3 + 64 + 6 * 128, $sformatf("%s: the search itself flags cal_fail (edge %0d), the loop never closes",
+                                                        name, e0));
+      run_edges(18000);
+      check(cal_fail === 1'b1 && dut.u_seq.state_q == 3'(S_FAIL), $sformatf("%s: cal_fail, state FAIL", name));
+      check(lock_edges == 0, $sformatf("%s: lock never claimed (%0d edges)", name, lock_edges));
+      check(band == ((name == "cal_fail_fast") ? 3'd0 : 3'd7), $sformatf("%s: the search ended at band %0d", name, band));
+    end else if (name == "cal_fail_acq") begin
+      m_enable = 1'b1; c_skip = 1; c_band = 2; c_fine = 512;
+      m_target(2.0 - 1.0, 512.0 - 300.0);        // band 2 code -462: out of band 2's reach
+      restart();
+      run_edges(20000);
+      check(cal_fail === 1'b1 && dut.u_seq.state_q == 3'(S_FAIL), "the integral ran to 0: cal_fail, state FAIL");
+      check(dut.integ == 10'd0, $sformatf("the integral code stands at 0 (%0d)", dut.integ));
+      check(lock_edges == 0, "lock never claimed");
+      restart();
+      tick(); tick();
+      check(cal_fail === 1'b0, "a reset clears cal_fail");
+    end else if (name == "lock_9of10") begin
+      m_enable = 1'b0; pattern = P_NINE; c_skip = 1; c_settle = 0; c_ki0 = 0; c_ki1 = 0;
+      restart();
+      run_edges(20000);
+      check(lock_edges == 0 && dut.u_seq.state_q == 3'(S_ACQ),
+            "sgn = 1 in 9 of 10, integral held (ki 0): no lock in 20000 cycles, still acquiring");
+      c_ki0 = 192; c_ki1 = 192;
+      restart();
+      run_edges(20000);
+      check(lock_edges == 0, "sgn = 1 in 9 of 10, ki 192: no lock in 20000 cycles");
+    end else if (name == "lock_random") begin
+      m_enable = 1'b0; pattern = P_RANDOM; c_skip = 1; c_settle = 0;
+      restart();
+      run_edges(60000);
+      check(lock_edges == 0, "seeded random sgn: no lock in 60000 cycles");
+      check(dut.u_seq.state_q == 3'(S_ACQ), $sformatf("still acquiring (the integral walked to %0d, not to an end)",
+                                                     dut.integ));
+    end else if (name == "lock_alt") begin
+      lock_alternating(lock_edge, run_edge);
+      check(lock_edge == run_edge + 255, $sformatf("lock at the loop's 256th edge: edge %0d, loop from %0d",
+                                                  lock_edge, run_edge));
+      // gear_flips 16: gear 0 takes the loop's edges 1 .. 17 (its first decision reverses
+      // nothing), gears 1 .. 4 16 edges each: the tracking gear from the loop's 81st edge
+      check(gear_rise == run_edge + 80, $sformatf("gear (tracking) rises at the loop's 81st edge = 17 + 4 * 16: edge %0d, loop from %0d",
+                                                 gear_rise, run_edge));
+      check(!lol && !cal_fail, "no lol, no cal_fail");
+      tick();
+      check(dut.u_seq.state_q == 3'(S_LOCKED), "state LOCKED");
+    end else if (name == "lock_steady") begin
+      m_enable = 1'b0; pattern = P_SHIFT; c_skip = 1; c_settle = 0; c_hold = 2;
+      restart();
+      to_loop(run_edge);
+      run_edges(500);
+      check(run_edge == 6, $sformatf("the loop's first edge is 6 (%0d)", run_edge));
+      check(first_lock == run_edge + 383, $sformatf("lock at the end of the third window, edge %0d (%0d), not the second's",
+                                                   first_lock, run_edge + 383));
+    end else if (name == "lol_run") begin
+      c_dsm = 0;                          // fine = integral -+ kp exactly
+      lock_alternating(lock_edge, run_edge);
+      check(lock_edge > 0, "locked on the alternating pattern");
+      for (int i = 0; i < 3; i++) tick();
+      pattern = P_CONST1;
+      loss_edge = -1;
+      for (int i = 0; i < 100 && loss_edge < 0; i++) begin
+        tick();
+        if (!lock) loss_edge = edge_n;
+        if (lock && last_run() > 33) ok = 1'b0;
+      end
+      check(loss_edge > 0 && last_run() == 33 && hist[hist.size() - 1] == 1'b1,
+            $sformatf("loss at the run's 33rd decision (run_lol 32): run of %0d at edge %0d", last_run(), loss_edge));
+      check(lol === 1'b1, "lol set at the loss");
+      pattern = P_ALT; k = 0;              // alternating again, from a 0: the run ends at the loss
+      tick();
+      check(dut.u_seq.state_q == 3'(S_ACQ), "the sequencer is back in acquisition");
+      check(dut.u_dlf.cnt_q == 10'd1 && fine == 10'(int'(dut.u_dlf.acc_q >> 8) + 48),
+            $sformatf("the re-acquisition edge is gear 0 (step kp0 48: fine %0d, integral %0d)", fine,
+                      dut.u_dlf.acc_q >> 8));
+      check(dut.gear === 1'b0 && dut.u_dlf.flips_q == 8'd0,
+            "gear (tracking) falls at the re-acquisition edge; its decision, a change, is no reversal");
+      e0 = edge_n;                         // the re-acquisition edge: gear 0's first
+      lock_edge = -1; gear_rise = -1;
+      for (int i = 0; i < 1000 && lock_edge < 0; i++) begin
+        tick();
+        if (dut.gear === 1'b1 && gear_rise < 0) gear_rise = edge_n;
+        if (lock) lock_edge = edge_n;
+      end
+      check(gear_rise == e0 + 80, $sformatf("the schedule again from the re-acquisition edge: tracking from its 81st edge (edge %0d, from %0d)",
+                                           gear_rise, e0));
+      check(lock_edge == loss_edge + 256, $sformatf("lock again two windows after the loss: edge %0d (loss %0d)",
+                                                   lock_edge, loss_edge));
+      check(lol === 1'b0, "lol falls at the new lock");
+    end else if (name == "lol_balance") begin
+      c_ki0 = 0; c_ki1 = 0;
+      lock_alternating(lock_edge, run_edge);
+      check(lock_edge > 0, "locked on the alternating pattern (integral held)");
+      // the pattern changes for the window that starts at lock_edge + 1
+      pattern = P_3OF4; k = 0;
+      loss_edge = -1;
+      for (int i = 0; i < 400 && loss_edge < 0; i++) begin
+        tick();
+        if (!lock) loss_edge = edge_n;
+      end
+      check(loss_edge == lock_edge + 128, $sformatf("loss at the end of the unbalanced window: edge %0d (lock %0d)",
+                                                   loss_edge, lock_edge));
+      check(lol === 1'b1, "lol set");
+    end else if (name == "lol_end") begin
+      c_fine = 20;
+      lock_alternating(lock_edge, run_edge);
+      check(lock_edge > 0, $sformatf("locked at integral %0d, 16 or more from 0", dut.integ));
+      pattern = P_2OF3; k = 0;
+      loss_edge = -1;
+      for (int i = 0; i < 400 && loss_edge < 0; i++) begin
+        tick();
+        if (!lock) loss_edge = edge_n;
+      end
+      check(loss_edge > lock_edge && loss_edge < lock_edge + 128 && (dut.u_dlf.acc_q >> 8) == 0,
+            $sformatf("loss inside the window, when the integral code reached 0: edge %0d (lock %0d)", loss_edge, lock_edge));
+      check(lol === 1'b1, "lol set");
+      run_edges(2000);
+      check(cal_fail === 1'b1 && lock_edges == 0, "then cal_fail (the integral at an end in acquisition), no lock");
+    end else if (name == "lol_model") begin
+      m_enable = 1'b1; c_skip = 1; c_band = 2; c_fine = 560;
+      m_target(2.0, 540.3);
+      restart();
+      run_edges(6000);
+      check(first_lock > 0 && lock, $sformatf("the loop stand-in locks from the preset (edge %0d)", first_lock));
+      m_e_ps = m_e_ps + 2000.0;           // reference phase step of 2 ns
+      loss_edge = -1; lock_edge = -1;
+      for (int i = 0; i < 8000 && lock_edge < 0; i++) begin
+        tick();
+        if (!lock && loss_edge < 0) loss_edge = edge_n;
+        if (lock && loss_edge > 0) lock_edge = edge_n;
+      end
+      check(loss_edge > 0 && lol === 1'b0 && lock_edge > loss_edge,
+            $sformatf("2 ns phase step: loss at edge %0d, lock again at %0d", loss_edge, lock_edge));
+      check(!cal_fail, "no cal_fail");
+    end else begin
+      $fatal(1, "ctrl_tb: no case %s", name);
+    end
+    done();
+  end
+endmodule

@@ -1,0 +1,57 @@
+// dlf_driver: drives rtl/dlf.sv with one sgn sequence and prints every output code, for the
+// bit-true comparison with model/loop.py's Dlf (tests/test_model.py). A test input of the project
+// (hand-written): not synthesised, not part of the IP.
+// Plusargs (all required): +seq=FILE (one decision a line, 0 or 1, $readmemb), +n=COUNT,
+// +preset=CODE +kp0= +kp1= +ki0= +ki1= +gear0= +flips= +dsm=.
+// After reset it presets for two falling edges, then closes the loop for COUNT edges; after each
+// active edge it prints `code FINE PROP INTEG GEAR` (decimal): fine, prop and gear read just after
+// the edge, integ (integ_o, combinational: acc' >> FRAC_W of the update the edge takes) just before.
+`timescale 1ps/1ps
+module dlf_driver #(
+  parameter int GEARS = 5     // rtl/dlf.sv's acquisition gears (iverilog -P dlf_driver.GEARS=...)
+);
+  logic clk = 1'b1, rst_n = 1'b0, preset = 1'b1, run = 1'b0, up = 1'b0;
+  logic [9:0] fine_preset, fine, integ, integ_pre;
+  logic [5:0] kp0, kp1;
+  logic [9:0] ki0, ki1, gear0;
+  logic [7:0] flips;
+  logic dsm, prop, gear;
+  logic seq [0:65535];
+  int n, v;
+
+  function automatic int arg(input string name);
+    int value;
+    if (!$value$plusargs({name, "=%d"}, value)) $fatal(1, "dlf_driver: plusarg +%s= is missing", name);
+    return value;
+  endfunction
+
+  dlf #(.GEARS(GEARS)) dut (.clk_i(clk), .rst_ni(rst_n), .preset_i(preset), .run_i(run), .regear_i(1'b0), .up_i(up),
+           .fine_preset_i(fine_preset), .kp0_i(kp0), .kp1_i(kp1), .ki0_i(ki0), .ki1_i(ki1),
+           .gear0_i(gear0), .gear_flips_i(flips), .dsm_en_i(dsm), .fine_o(fine), .prop_o(prop),
+           .integ_o(integ), .gear_o(gear));
+
+  initial begin
+    string path;
+    if (!$value$plusargs("seq=%s", path)) $fatal(1, "dlf_driver: plusarg +seq= is missing");
+    $readmemb(path, seq);
+    n = arg("n");
+    fine_preset = 10'(arg("preset"));
+    kp0 = 6'(arg("kp0")); kp1 = 6'(arg("kp1"));
+    ki0 = 10'(arg("ki0")); ki1 = 10'(arg("ki1"));
+    gear0 = 10'(arg("gear0")); flips = 8'(arg("flips")); dsm = 1'(arg("dsm"));
+    #1000 rst_n = 1'b1;
+    // two falling edges of preset
+    repeat (2) begin #2000 clk = 1'b0; #2000 clk = 1'b1; end
+    preset = 1'b0; run = 1'b1;
+    for (int k = 0; k < n; k++) begin
+      if (seq[k] !== 1'b0 && seq[k] !== 1'b1) $fatal(1, "dlf_driver: decision %0d is not 0 or 1", k);
+      up = seq[k];
+      #1999 integ_pre = integ;
+      #1 clk = 1'b0;             // the active (falling) edge
+      #1;
+      $display("code %0d %0d %0d %0d", fine, prop, integ_pre, gear);
+      #1999 clk = 1'b1;
+    end
+    $finish;
+  end
+endmodule

@@ -1,0 +1,133 @@
+"""Tests of the noise budget (model/budget.py): eq. (34) of Jang et al., "A Noise Reconfigurable
+All-Digital Phase-Locked Loop ...", Section III, its optimum, the jitter integral, the ring's ISF
+combination, and the bang-bang bandwidth of the linearised loop."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import budget, loop  # noqa: E402
+
+
+def test_eq34_hand_value():
+    # Hand evaluation (300 K, 1 mA, Vsw 0.13 V, VR 0.12 V, gamma 2/3, m 1.2, vT 26 mV):
+    # m vT = 0.0312; 1/Vsw (1 + gamma m vT / Vsw) = 7.6923 * 1.16 = 8.9231;
+    # A = 1.24, A^2 (VR + gamma m vT) / (VR + m vT)^2 = 1.5376 * 0.1408 / 0.02286144 = 9.4700;
+    # 4kT/I = 1.65678e-17; coefficient 3.04744e-16; at 4 GHz, 1 MHz: 4.8759e-9 = -83.119 dBc/Hz.
+    coeff = budget.eq34(0.13, 0.25, 1e-3, 300.0, gamma_n=2 / 3, gamma_p=2 / 3, m=1.2, vt_v=0.026)
+    assert coeff == pytest.approx(3.04744e-16, rel=2e-4)          # tolerance: the hand value's 5 digits
+    l_db = 10 * math.log10(coeff * 4e9 ** 2 / 1e6 ** 2)
+    assert l_db == pytest.approx(-83.119, abs=0.01)
+    # eq. (32) by its four terms (A1, A3, A5, A6) sums to the same
+    terms = budget.fll_terms(1e-3, 0.13, 0.12, 300.0, gamma_n=2 / 3, gamma_p=2 / 3, m=1.2, vt_v=0.026)
+    assert sum(terms.values()) == pytest.approx(coeff, rel=1e-12)
+    assert terms["csw"] == pytest.approx(1.65678e-17 / 0.13, rel=1e-4)   # (A1): 4kT / (I Vsw)
+    # half the current doubles the noise (eq. (32) has I in the denominator)
+    assert budget.eq34(0.13, 0.25, 0.5e-3, 300.0, vt_v=0.026) == pytest.approx(2 * coeff, rel=1e-12)
+
+
+def test_eq34_optimum_is_the_root_of_its_derivative():
+    # eq. (34) as printed, at the paper's constants (VB 0.5 V, 300 K, 3 mA, gamma 2/3, vT 26 mV,
+    # m 1.2): the golden-section optimum is where a central difference of (34) changes sign; hand
+    # scan of (34) on a 0.5 uV grid put it at 0.28029 V (m 1.2) and 0.27533 V (m 1.0).
+    for m, hand in ((1.2, 0.28029), (1.0, 0.27533)):
+        v = budget.optimum_vsw(0.5, 3e-3, 300.0, m=m, vt_v=0.026)
+        assert v == pytest.approx(hand, abs=2e-5)
+        h = 1e-5
+        lo = budget.eq34(v - h, 0.5, 3e-3, 300.0, m=m, vt_v=0.026)
+        mid = budget.eq34(v, 0.5, 3e-3, 300.0, m=m, vt_v=0.026)
+        hi = budget.eq34(v + h, 0.5, 3e-3, 300.0, m=m, vt_v=0.026)
+        assert mid < lo and mid < hi
+
+
+@pytest.mark.xfail(strict=True, reason="eq. (34) as printed has its optimum at Vsw = 0.2803 V (m 1.2) or "
+                   "0.2753 V (m 1.0), not the paper's 0.271 V: a listed miss, see docs/failures/budget-optimum.md")
+def test_check_against_the_papers_optimum():
+    vsw, vr = budget.check()          # raises when Vsw is more than 2 mV from 0.271 V
+    assert abs(vsw - 0.271) <= 2e-3 and abs(vr - 0.229) <= 2e-3
+
+
+def test_check_fails_loudly():
+    with pytest.raises(budget.BudgetError, match="0.271"):
+        budget.check()
+
+
+def test_flat_spectrum_jitter_closed_form():
+    # L = -100 dBc/Hz flat over 100 kHz..100 MHz at 4 GHz:
+    # sigma = sqrt(2 * 1e-10 * 99.9e6) / (2 pi 4e9) = 5.6242 ps
+    f = budget.log_grid(1e5, 1e8, 301)
+    sigma = budget.integrate_jitter(f, np.full_like(f, 1e-10), 4e9)
+    assert sigma == pytest.approx(5.6242e-12, rel=1e-4)
+    # a spectrum 3 dB higher, or the band twice as wide, is caught (sqrt 2 apart)
+    assert budget.integrate_jitter(f, np.full_like(f, 2e-10), 4e9) == pytest.approx(math.sqrt(2) * 5.6242e-12, rel=1e-4)
+    f2 = budget.log_grid(1e5, 2e8, 301)
+    wide = budget.integrate_jitter(f2, np.full_like(f2, 1e-10), 4e9, f1=1e5, f2=2e8)
+    assert wide / sigma == pytest.approx(math.sqrt(199.9 / 99.9), rel=1e-4)
+    # only [f1, f2] counts, whatever the grid holds beyond it
+    assert budget.integrate_jitter(f2, np.full_like(f2, 1e-10), 4e9) == pytest.approx(5.6242e-12, rel=1e-3)
+
+
+def test_one_over_f2_spectrum_closed_form():
+    # L = a / f^2: integral a (1/f1 - 1/f2); a = 1e3: sigma = sqrt(2e3 (1e-5 - 1e-8)) / (2 pi 4e9)
+    f = budget.log_grid(1e5, 1e8, 41)
+    sigma = budget.integrate_jitter(f, 1e3 / f ** 2, 4e9)
+    assert sigma == pytest.approx(math.sqrt(2e3 * (1e-5 - 1e-8)) / (2 * math.pi * 4e9), rel=1e-9)
+
+
+def test_integration_rejects_bad_spectra():
+    f = budget.log_grid(1e5, 1e8, 11)
+    with pytest.raises(budget.BudgetError):
+        budget.integrate_jitter(f[:5], np.full(5, 1e-10), 4e9)          # does not reach 100 MHz
+    with pytest.raises(budget.BudgetError):
+        budget.integrate_jitter(f, np.full_like(f, np.nan), 4e9)
+    with pytest.raises(budget.BudgetError):
+        budget.integrate_jitter(f[::-1], np.full_like(f, 1e-10), 4e9)   # decreasing
+    with pytest.raises(budget.BudgetError):
+        budget.fll_terms(-1e-3, 0.13, 0.12, 300.0)
+
+
+def test_ring_isf_combination_closed_form():
+    # a constant ISF h and constant white noise S at each of 8 nodes: L = 8 f0^2 h^2 S / (2 f^2)
+    theta = np.linspace(0, 1, 20, endpoint=False)
+    h, s, f0 = 1.5e4, 4e-24, 4e9
+    f = np.array([1e6, 1e7])
+    l = budget.ring_phase_noise(f, f0, theta, np.full(20, h), [k / 8 for k in range(8)], theta, np.full(20, s))
+    assert l == pytest.approx(8 * f0 ** 2 * h ** 2 * s / (2 * f ** 2), rel=1e-9)
+    # an ISF that is +h for half the cycle and -h for the other half has the same rms and no mean:
+    # its white term is the same, and a flicker density adds nothing through the mean
+    sign = np.where(theta < 0.5, h, -h)
+    fl = np.full((20, 3), 1e-20)
+    l2 = budget.ring_phase_noise(f, f0, theta + 0.025, sign, [0.0], theta, np.full(20, s), fl, [1e3, 1e6, 1e9])
+    rms, mean = budget.isf_stats(theta + 0.025, sign)
+    assert abs(mean) < 1e-9 * h and rms == pytest.approx(h, rel=0.08)   # the ramps between the samples
+    assert l2 == pytest.approx(f0 ** 2 * rms ** 2 * s / (2 * f ** 2), rel=1e-6)
+    # a constant ISF turns the same flicker into phase noise: (mean h sqrt(S_fl))^2 added
+    l3 = budget.ring_phase_noise(np.array([1e6]), f0, theta, np.full(20, h), [0.0], theta, np.full(20, s), fl,
+                                 [1e3, 1e6, 1e9])
+    assert l3[0] == pytest.approx(f0 ** 2 * (h ** 2 * s + h ** 2 * 1e-20) / (2 * 1e12), rel=1e-6)
+
+
+def test_bang_bang_bandwidth_hand_value():
+    # no latency and no FLL lag: OL = K g_p N / (z - 1), |OL| = 1 at 2 sin(pi f T) = K g_p N.
+    # K = 2 / (sqrt(2 pi) 3 ps) = 0.265962 / ps, g_p = 0.02 ps (prop unit 0.04 ps, kp 0), N = 16:
+    # K g_p N = 0.0851079; f = asin(0.0425539) / (pi 4 ns) = 3.38734 MHz (eq. (40) gives 3.38632).
+    gains = loop.Gains(kp0=0, kp1=0, ki0=0, ki1=0, gear_flips=1, gear0_cycles=1)
+    model = loop.LoopModel(t0_ps=[200.0] * 8, tfine_ps=[0.05] * 8, tprop_ps=0.04, fll_bw_hz=1e14, offset_ps=0.0,
+                           meta_ps=0.0, jitter_ref_ps=0.0, gains=gains, latency_ps=0.0)
+    k = 2 / (math.sqrt(2 * math.pi) * 3e-12)
+    assert model.unity_gain_hz(k) == pytest.approx(3.38734e6, rel=1e-4)
+    # eq. (40): f_u = T K_DCO K_P K_PD / (2 pi M) with K_DCO K_P T^2 / M = N g_p
+    assert 16 * 0.02e-12 * k / (2 * math.pi * 4e-9) == pytest.approx(3.38632e6, rel=1e-4)
+    # twice the prop unit, twice the bandwidth (to first order)
+    model.tprop_ps = 0.08
+    assert model.unity_gain_hz(k) == pytest.approx(2 * 3.38734e6, rel=2e-3)
+
+
+def test_quantisation_variance():
+    assert budget.quantisation_variance(2.0) == pytest.approx(1 - 2 / math.pi, rel=1e-12)
+    assert budget.quantisation_variance(1.0) == pytest.approx(1 - 2 / math.pi + 1 / (2 * math.pi), rel=1e-12)

@@ -1,0 +1,178 @@
+"""Tests of the DCO block benches' plumbing (benches/dco_closed.py, benches/dco_closed.sp,
+benches/fll.py's codes): the deck wires the leaf cells as cells/dco.sp and the top do, its fields
+are all filled, the codes' bits are right, and a netlist with another fine width is refused."""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import dco_closed as dc  # noqa: E402
+import fll  # noqa: E402
+
+
+def subckt(path, name):
+    """(ports, body lines) of a subcircuit, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
+    assert match, f"{name} not in {path}"
+    return match[1].split(), [line for line in match[2].split("\n") if line and not line.startswith("*")]
+
+
+def template_lines():
+    return [line for line in dc.TEMPLATE.read_text().split("\n") if line and not line.startswith("*")]
+
+
+def test_template_wires_the_leaves_as_dco_sp():
+    ports, body = subckt(ROOT / "cells/dco.sp", "dco")
+    deck = {line.split()[0].lower(): line.split()[1:] for line in template_lines() if line[0] in "XxCc"}
+    supplies = {"xbias": "vdd_bias", "xdet": "vdd_det", "xcsw": "vdd_csw", "xring": "vdd_ring"}
+    for line in body:
+        words = line.split()
+        name = words[0].lower()
+        assert name in deck, f"{words[0]} of cells/dco.sp is not in the deck"
+        if name.startswith("x"):
+            expected = [supplies[name] if w == "vdd" else "0" if w == "vss" else w for w in words[1:]]
+        else:
+            expected = ["0" if w == "vss" else w for w in words[1:]]
+        assert deck[name] == expected, f"{words[0]}: deck {deck[name]} against dco.sp {expected}"
+    # every port of dco is a net of the deck with the same name
+    nets = {w for words in deck.values() for w in words}
+    assert set(ports) - {"vdd", "vss"} <= nets
+
+
+def test_template_loads_as_the_top():
+    _, analog = subckt(ROOT / "cells/oscsampclk_analog.sp", "oscsampclk_analog")
+    _, divider = subckt(ROOT / "cells/divider.sp", "divider")
+    xdiv = next(line.split() for line in analog if line.lower().startswith("xdiv "))
+    xbuf = next(line.split() for line in analog if line.lower().startswith("xbuf "))
+    xd2 = next(line.split() for line in divider if line.lower().startswith("xd2 "))
+    dports, _ = subckt(ROOT / "cells/divider.sp", "divider")
+    top = dict(zip(dports, xdiv[1:-1]))                 # divider port -> net of the top
+    deck = {line.split()[0].lower(): line.split()[1:] for line in template_lines() if line[0] in "Xx"}
+    # tspc_div2: clk on p0, q and qb make phi and phib (the divider's q, qb are the top's phi, phib)
+    assert deck["xd2"][2:] == [top[xd2[3]], top[xd2[4]], top[xd2[5]], "tspc_div2"]
+    assert [top[xd2[3]], top[xd2[4]], top[xd2[5]]] == ["p0", "phi", "phib"]
+    # its q clocks the first 2/3 cell, as in the divider
+    assert deck["xc0"][2] == "phi" and deck["xc0"][-1] == "div23_cell"
+    # clk_buf on n0 into the 20 fF load
+    assert deck["xbuf"][2:] == [xbuf[3], "clk_adc", "clk_buf"] and xbuf[3] == "n0"
+    assert any(re.fullmatch(r"Cadc clk_adc 0 20f", line) for line in template_lines())
+
+
+def test_fill_leaves_no_field_and_refuses_a_missing_one(tmp_path):
+    deck = dc.fill("t", ".param x=1", ".control\n.endc", "/h.spice", "/n.spice")
+    assert not re.search(r"@[A-Z]+@", deck) and '.include "/h.spice"' in deck and '.include "/n.spice"' in deck
+    broken = tmp_path / "t.sp"
+    broken.write_text(dc.TEMPLATE.read_text().replace("@CONTROL@", ""))
+    with pytest.raises(dc.BenchError):
+        dc.fill("t", "", "", "/h", "/n", template=broken)
+    extra = tmp_path / "u.sp"
+    extra.write_text(dc.TEMPLATE.read_text() + "@OTHER@\n")
+    with pytest.raises(dc.BenchError):
+        dc.fill("t", "", "", "/h", "/n", template=extra)
+
+
+def test_every_code_pin_has_a_source_and_a_level():
+    text = re.sub(r"\n\+", " ", dc.TEMPLATE.read_text())
+    for pin in dc.CODE_PINS:
+        levels = " .*".join(f"{{vdd\\*{k}_{pin}}}" for k in dc.LEVEL_KEYS)
+        assert re.search(rf"(?m)^V{pin}_drv {pin}_drv 0 pwl\(0 {levels}\)$", text), pin
+        assert re.search(rf"(?m)^R{pin} {pin}_drv {pin} 1k$", text), pin
+    codes = [dc.levels(2, c) for c in (512, 528, 544, 560, 576)]
+    values = dc.code_params(codes, [10e-9, 10.25e-9, 10.5e-9, 10.75e-9])
+    for pin in dc.CODE_PINS:
+        for key in dc.LEVEL_KEYS:
+            assert values[f"{key}_{pin}"] in (0, 1), pin
+    # fine bits 4 and 5 count up, bit 6 rises last; no lower bit moves
+    assert [values[f"{k}_fine4"] for k in dc.LEVEL_KEYS] == [0, 1, 0, 1, 0]
+    assert [values[f"{k}_fine5"] for k in dc.LEVEL_KEYS] == [0, 0, 1, 1, 0]
+    assert [values[f"{k}_fine6"] for k in dc.LEVEL_KEYS] == [0, 0, 0, 0, 1]
+    assert [values[f"{k}_fine9"] for k in dc.LEVEL_KEYS] == [1] * 5
+    assert values["t_s1"] == "1e-08" and values["t_s4"] == "1.075e-08"
+    # one code: every level the same, every step time past the run
+    held = dc.code_params([codes[0]])
+    assert all(held[f"{k}_fine9"] == 1 for k in dc.LEVEL_KEYS)
+    assert all(float(held[k]) >= dc.T_NEVER_S for k in dc.STEP_KEYS)
+    lines = dc.params(codes, [10e-9, 10.25e-9, 10.5e-9, 10.75e-9])
+    assert "t_s2=1.025e-08" in lines and "a_fine6=0 b_fine6=0 c_fine6=0 d_fine6=0 e_fine6=1" in lines
+    for bad in (([codes[0]], [1e-9]), (codes, [1e-9, 1e-9, 2e-9, 3e-9]), ([], [])):
+        with pytest.raises(dc.BenchError):
+            dc.code_params(*bad)
+
+
+def test_levels_bits():
+    lv = dc.levels(5, 600, prop=0, lp=1)
+    assert [lv[f"band{i}"] for i in range(3)] == [1, 0, 1]
+    assert sum(lv[f"fine{i}"] << i for i in range(10)) == 600
+    assert lv["prop"] == 0 and lv["lp"] == 1 and lv["en"] == 1 and (lv["rband0"], lv["rband1"]) == (1, 0)
+    for bad in ((8, 0), (0, 1024), (-1, 0)):
+        with pytest.raises(dc.BenchError):
+            dc.levels(*bad)
+
+
+def test_codes_from_the_design_line():
+    # tt: 4 GHz at band 2 fine 600 (cells/dco.sp)
+    assert abs(dc.predicted_code(4e9, 1.0, 1.0) - dc.CODE_4GHZ_TT) < 1e-6
+    assert dc.split_code(dc.predicted_code(4e9, 1.0, 1.0)) == (2, 600)
+    # ss (rfac*cfac 1.155): faster passives' inverse, band 1 near fine 536; ff (0.855): band 3 fine
+    # 859 or band 4 fine 185 (the same code); the design line lands within 60 LSB of both
+    ss = dc.predicted_code(4e9, 1.10, 1.05)
+    ff = dc.predicted_code(4e9, 0.90, 0.95)
+    assert abs(ss - (1 * dc.BAND_STEP_LSB + 536)) < 60
+    assert abs(ff - (3 * dc.BAND_STEP_LSB + 859)) < 60
+    # a lower frequency needs more capacitance
+    assert dc.predicted_code(3e9, 1, 1) > dc.predicted_code(4e9, 1, 1) > dc.predicted_code(5e9, 1, 1)
+    with pytest.raises(dc.BenchError):
+        dc.split_code(8 * dc.BAND_STEP_LSB + 1000)
+
+
+def test_netlist_fine_width_checked(tmp_path):
+    good = tmp_path / "good.spice"
+    good.write_text(".subckt csw_bank vdd vss vs phi phib lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5\n"
+                    "+ fine6 fine7 fine8 fine9 prop\n.ends\n")
+    dc.check_netlist(good)
+    old = tmp_path / "old.spice"
+    old.write_text(".subckt csw_bank vdd vss vs phi phib lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 "
+                   "fine5 fine6 fine7 prop\n.ends\n")
+    with pytest.raises(dc.BenchError):
+        dc.check_netlist(old)
+    none = tmp_path / "none.spice"
+    none.write_text(".subckt ring4 vdd vss\n.ends\n")
+    with pytest.raises(dc.BenchError):
+        dc.check_netlist(none)
+
+
+def test_control_one_transient_a_run():
+    text = dc.control([({"sup": 0.99}, "/d/a.dat", 16e-9), ({"sup": 1.01, "a_lp": 1}, "/d/b.dat", 20e-9)])
+    lines = text.split("\n")
+    assert lines[0] == ".control" and lines[-1] == ".endc" and "quit" in lines
+    assert lines.count("reset") == 2
+    assert "tran 1p 1.6e-08 0 3e-12 uic" in lines and "tran 1p 2e-08 0 3e-12 uic" in lines
+    assert lines.index("alterparam sup=0.99") < lines.index("tran 1p 1.6e-08 0 3e-12 uic") < lines.index("alterparam sup=1.01")
+    assert sum(line.startswith("wrdata /d/a.dat v(p0)") for line in lines) == 1
+
+
+def test_fll_step_switches_one_bit_on_about_the_code():
+    for fine in (600, 536, 100, 900, 64, 959):
+        base, stepped = fll.step_codes(fine)
+        assert stepped - base == fll.STEP_LSB == 2 ** fll.STEP_BIT
+        assert base ^ stepped == fll.STEP_LSB and not base & fll.STEP_LSB    # only that bit, switched on
+        assert abs((base + stepped) / 2 - fine) <= fll.STEP_LSB
+        assert 0 <= base and stepped <= dc.FINE_MAX
+
+
+def test_fll_row_figure_least_of_3_and_5_ghz():
+    values = {(3e9, 0): 200e6, (3e9, 1): 120e6, (5e9, 0): 150e6, (5e9, 1): 95e6, (4e9, 0): 10e6, (4e9, 1): 20e6}
+    assert fll.row_figure(values) == 95e6                 # the 4 GHz point is not in the row
+    swapped = dict(values) | {(3e9, 1): 95e6, (5e9, 1): 120e6}
+    assert fll.row_figure(swapped) == 95e6
+    lower_first = dict(values) | {(3e9, 0): 60e6}
+    assert fll.row_figure(lower_first) == 60e6
+    with pytest.raises(dc.BenchError):
+        fll.row_figure({k: v for k, v in values.items() if k != (5e9, 1)})
+    with pytest.raises(dc.BenchError):
+        fll.row_figure(dict(values) | {(5e9, 0): float("nan")})

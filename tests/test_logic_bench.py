@@ -1,0 +1,181 @@
+"""Tests of the logic bench (benches/logic.py) and of the reset test it runs.
+
+- The closing line of tb/tb.sv is read exactly, and a missing, repeated or garbled one fails
+  (BenchError), as does a reset test line that is missing or garbled.
+- A simulation that exits non-zero or prints no closing line makes the bench exit non-zero with
+  no figure (a stand-in for vvp prints what a crashed run would).
+- The reset test catches a register without a reset: tests/cases/reset_bug_band_q.patch (a
+  deliberate test bug) is applied to a copy of rtl/ (git apply) and the reset test then counts unknown
+  output bits; on rtl/ as it stands it counts none.
+"""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
+
+GOOD = """tb: ---- case 1: cold_start_n12 ----
+tb: cold_start_n12   pass  N = 12: lock within 16.0 us (5.390 us)  (t = 5.4 us)
+tb: missed case: noise_adjust
+tb: checks=146 failures=2 cases=10 cal_fail_flagged=1
+tb/tb.sv:510: $finish called at 1 (1fs)
+"""
+
+
+def test_closing_line_is_read():
+    assert logic.parse_closing(GOOD) == {"checks": 146, "failures": 2, "cases": 10, "cal_fail_flagged": 1}
+    assert logic.missed_cases(GOOD) == ["noise_adjust"]
+
+
+def test_closing_line_zero_failures_is_read():
+    text = "tb: checks=9 failures=0 cases=8 cal_fail_flagged=0\n"
+    assert logic.parse_closing(text) == {"checks": 9, "failures": 0, "cases": 8, "cal_fail_flagged": 0}
+
+
+@pytest.mark.parametrize("text", [
+    "",                                                                      # nothing printed
+    GOOD.replace("tb: checks=146 failures=2 cases=10 cal_fail_flagged=1\n", ""),   # no closing line
+    GOOD.replace("failures=2", "failures=x"),                              # garbled number
+    GOOD.replace("cases=10 ", ""),                                          # a count missing
+    GOOD.replace("cal_fail_flagged=1", "cal_fail_flagged=2"),              # not a 0/1 flag
+    GOOD.replace("cal_fail_flagged=1", "cal_fail_flagged=1 extra"),        # trailing words
+    GOOD + "tb: checks=146 failures=2 cases=10 cal_fail_flagged=1\n",       # two closing lines
+    GOOD.replace("checks=146", "checks=1"),                                 # more failures than checks
+])
+def test_bad_closing_line_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse_closing(text)
+
+
+def test_reset_line_is_read():
+    assert logic.parse_reset("reset_test: 41 output bits checked\nreset_unknown_outputs = 3\n") == 3
+
+
+@pytest.mark.parametrize("text", ["", "reset_unknown_outputs = x\n", "reset_unknown_outputs = 1\nreset_unknown_outputs = 1\n",
+                                  "reset_unknown_outputs=1\n"])
+def test_bad_reset_line_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset(text)
+
+
+def fake_vvp(tmp_path, monkeypatch, stdout, code):
+    """vvp replaced by a script that prints stdout and exits with code; the builds are real."""
+    script = tmp_path / "bin" / "vvp"
+    script.parent.mkdir()
+    (tmp_path / "out.txt").write_text(stdout)
+    script.write_text(f"#!/bin/sh\ncat {tmp_path / 'out.txt'}\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+
+
+def test_crashed_simulation_fails_the_bench(tmp_path, monkeypatch, capsys):
+    fake_vvp(tmp_path, monkeypatch, "FATAL: model/rnm/dco_rnm.sv:58: dco_rnm: unknown code\n", 1)
+    assert logic.main(["--params", str(ROOT / "tests/cases/params_test.txt")]) != 0
+    out = capsys.readouterr()
+    assert "failures =" not in out.out and "exited with 1" in out.err
+
+
+def test_missing_closing_line_fails_the_bench(tmp_path, monkeypatch, capsys):
+    fake_vvp(tmp_path, monkeypatch, "tb: ---- case 1: cold_start_n12 ----\n", 0)
+    assert logic.main(["--params", str(ROOT / "tests/cases/params_test.txt")]) != 0
+    out = capsys.readouterr()
+    assert "failures =" not in out.out and "no closing line" in out.err
+
+
+def test_failing_checks_are_a_figure_not_a_crash(tmp_path, monkeypatch, capsys):
+    fake_vvp(tmp_path, monkeypatch, GOOD + "reset_unknown_outputs = 0\n", 0)
+    assert logic.main(["--params", str(ROOT / "tests/cases/params_test.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "failures = 2\n" in out and "cases = 10\n" in out and "cal_fail_flagged = 1\n" in out
+    assert "reset_unknown_outputs = 0\n" in out
+
+
+def test_build_failure_fails_the_bench(tmp_path, monkeypatch, capsys):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "broken.sv").write_text("module oscsampclk_ctrl(; endmodule\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    assert logic.main(["--params", str(ROOT / "tests/cases/params_test.txt"), "--rtl", str(rtl)]) != 0
+    assert "build failed" in capsys.readouterr().err
+
+
+def test_reset_test_passes_on_the_rtl(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH: the reset test cannot run")
+    assert logic.run_reset_test(tmp_path) == 0
+
+
+def test_reset_test_catches_a_register_without_reset(tmp_path):
+    if shutil.which("git") is None or shutil.which("iverilog") is None:
+        pytest.fail("git or iverilog is not on PATH: the planted bug cannot be tried")
+    patch = ROOT / "tests/cases/reset_bug_band_q.patch"
+    assert patch.read_text().startswith("DELIBERATE TEST BUG")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    # git apply outside a repository applies a plain patch (git is on every machine that clones this)
+    done = subprocess.run(["git", "apply", "-p1", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr   # the bug no longer applies: renew the patch
+    work = tmp_path / "work"
+    work.mkdir()
+    assert logic.run_reset_test(work, copy / "rtl") == 3     # band[2:0] unknown
+
+
+def build_and_run(work, rtl, top, args):
+    sources = [*logic.MODELS, *logic.rtl_sources(rtl), top]
+    logic.build(work / "x.vvp", sources, work / "build.log")
+    done = subprocess.run(["vvp", "-n", str(work / "x.vvp"), *args], capture_output=True, text=True, timeout=300)
+    return done
+
+
+def test_bench_catches_a_wrong_divider_code(tmp_path):
+    """A copy of rtl/ whose divider code for N = 12 is N = 14's (tests/cases/ratio_bug_nsel.patch):
+    the loop locks 16.7 % fast, and the cold start at N = 12 must fail its frequency check."""
+    patch = ROOT / "tests/cases/ratio_bug_nsel.patch"
+    assert patch.read_text().startswith("DELIBERATE TEST BUG")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    done = subprocess.run(["git", "apply", "-p1", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr   # the bug no longer applies: renew the patch
+    args = [f"+params={ROOT / 'tests/cases/params_test.txt'}", "+seed=1", "+only=cold_start_n12"]
+    done = build_and_run(tmp_path, copy / "rtl", logic.TB, args)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr
+    counts = logic.parse_closing(done.stdout)
+    assert counts["cases"] == 1 and counts["failures"] >= 1
+    freq = [line for line in done.stdout.splitlines() if "frequency N x 250 MHz" in line]
+    assert freq and all(" FAIL " in line for line in freq), freq
+    assert logic.missed_cases(done.stdout) == ["cold_start_n12"]
+
+
+def test_lock_time_prints_five_ratios_and_the_worst(tmp_path):
+    args = [f"+params={ROOT / 'tests/cases/params_test.txt'}", "+seed=1"]
+    done = build_and_run(tmp_path, ROOT / "rtl", ROOT / "tb/lock_time.sv", args)
+    lines = [line.split() for line in done.stdout.splitlines() if line.startswith("lock_time_ns ")]
+    assert [words[1] for words in lines] == ["N=12", "N=14", "N=16", "N=18", "N=20"], done.stdout
+    if done.returncode != 0:   # a ratio that does not lock: said so, and no figure
+        assert any(words[2] == "not_locked" for words in lines)
+        assert "lock_us" not in done.stdout
+        return
+    worst = max(float(words[2]) for words in lines)
+    figure = [line for line in done.stdout.splitlines() if line.startswith("lock_us = ")]
+    assert len(figure) == 1 and abs(float(figure[0].split()[2]) - worst / 1000.0) <= 1e-4, figure
+
+
+def test_parameter_files_chosen(tmp_path, monkeypatch):
+    corners = [tmp_path / f"{c}.txt" for c in ("tt", "ss", "ff")]
+    monkeypatch.setattr(logic, "CORNER_PARAMS", corners)
+    files, note = logic.params_files(None)          # none committed: the test input stands in
+    assert files == [logic.TEST_PARAMS] and "hand-written test input" in note
+    corners[0].write_text("corner tt\n")
+    with pytest.raises(logic.BenchError):            # some corners but not all: fails
+        logic.params_files(None)
+    for path in corners[1:]:
+        path.write_text("corner x\n")
+    files, note = logic.params_files(None)
+    assert files == corners and "committed" in note
