@@ -4,6 +4,7 @@
 #   make model CORNER=tt       the block figures at one corner, then the loop model and the budget
 #   make budget MODE=lownoise  the noise budget by source, and its phase-noise plot (or lowpower)
 #   make logic                 the self-checking SystemVerilog bench and the Icarus reset test
+#   make params                the model parameters per corner from the last signoff run's benches
 #   make test                  the unit tests, then signoff run on every configuration, then pending
 CORNER ?= tt
 MODE   ?= lownoise
@@ -14,7 +15,7 @@ COSIM  := build/cosim/oscsampclk_cosim.vvp
 DEPS   := build/.deps
 BLOCKS := tuning pushing fll divider offset
 
-.PHONY: all deps cosim loop blocks model budget logic unit lint test plot clean
+.PHONY: all deps cosim loop blocks model budget logic params unit lint test plot clean
 
 all: cosim
 
@@ -45,6 +46,12 @@ budget: deps
 
 logic: deps
 	signoff sim $(CONFIG) logic --corner tt
+
+# The real-number models' parameters per corner (model/params/<corner>.txt, committed), made by
+# model/make_params.py from the block benches' run folders that a whole signoff run leaves
+# (build/signoff by default; it takes the signoff run's folders where a signoff sim's exist too).
+params: deps
+	$(PYTHON) model/make_params.py --build build/signoff --out model/params
 
 lint:
 	verilator --lint-only -Wall --top-module oscsampclk_ctrl $(RTL)

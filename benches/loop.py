@@ -78,7 +78,9 @@ R_CODE_OHM = 1000          # source impedance of every code line (the logic's ou
 
 # Design values of the DCO (cells/csw_bank.sp and cells/ring4.sp headers): where the typical
 # corner puts 4 GHz, the ring's range band for it, and the two fine codes the preset measures.
-BAND_GUESS = 2
+BAND_GUESS = {"tt": 2, "ss": 1, "ff": 4}   # where the design puts 4 GHz by corner (cells/dco.sp);
+                           # a start for the search below, which moves the band when the code
+                           # falls outside the fine range (any other corner name starts at band 2)
 RBAND = 1
 FINE_A, FINE_B = 256, 768
 CODES_PER_BAND = 674       # band step 472 fF over the fine LSB 0.70 fF (cells/csw_bank.sp)
@@ -101,7 +103,7 @@ PROP_LSB = 0.94            # the proportional unit in fine LSBs (0.66 fF over 0.
 LOGIC = {"settle": 0, "hold": 1, "kp0": 14, "kp1": 0, "ki0": 256, "ki1": 4, "gear0": 24, "gear_flips": 2,
          "dsm": 1, "noise": 0, "noise_set": 64, "noise_hys": 8, "noise_lag": 0, "n": N_DIV,
          "run_max": 16, "run_lol": 64, "balance": 16, "lol_balance": 16, "wander": 3, "lock_edge": 16,
-         "lock_win": 16}
+         "lock_win": 16, "run_boost": 80, "boost_gear": 2}
 
 ANALOG_PORTS = ("vdd vss ref fb sgn clk_adc en lp rband0 rband1 band0 band1 band2 "
                 + " ".join(f"fine{i}" for i in range(FINE_BITS)) + " prop nsel0 nsel1 nsel2 nsel3")
@@ -253,7 +255,7 @@ def calibrate_run(band, fine, name, start=None):
 
 
 def calibrate():
-    band = BAND_GUESS
+    band = BAND_GUESS.get(env("SIGNOFF_CORNER"), 2)
     for attempt in range(4):
         a = calibrate_run(band, FINE_A, f"preset_b{band}_f{FINE_A}")
         b = calibrate_run(band, FINE_B, f"preset_b{band}_f{FINE_B}", (a["vctrl"], a["vs"]))

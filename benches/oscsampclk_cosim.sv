@@ -39,6 +39,9 @@
 //   wander       0..1023          wander
 //   lock_edge    0..1023          lock_edge
 //   lock_win     2..255           lock_win
+//   run_boost    0..255           run_boost (locked, a longer run re-enters the boost gear; 255: never)
+//   boost_gear   0..5             boost_gear (the loop filter's gear a boost re-enters; 5: tracking,
+//                                 no boost)
 // Timeline from rst_n's rising edge (falling edges of clk counted from 1): the reset releases at
 // edge 2, the sequencer turns en on at edge 3 (OFF -> SETTLE), the preset codes load at edge 4
 // (the first SETTLE edge, or the first PRESET edge when settle = 0), and the loop's first update
@@ -75,7 +78,7 @@ module oscsampclk_cosim (
 
   int a_band, a_fine, a_rband, a_lp, a_noise, a_noise_set, a_noise_hys, a_noise_lag, a_dsm, a_n;
   int a_settle, a_hold, a_kp0, a_kp1, a_ki0, a_ki1, a_gear0, a_gear_flips, a_run_max, a_run_lol;
-  int a_balance, a_lol_balance, a_wander, a_lock_edge, a_lock_win;
+  int a_balance, a_lol_balance, a_wander, a_lock_edge, a_lock_win, a_run_boost, a_boost_gear;
 
   initial begin
     a_band        = arg("band", 0, 7);
@@ -104,6 +107,8 @@ module oscsampclk_cosim (
     a_wander      = arg("wander", 0, 1023);
     a_lock_edge   = arg("lock_edge", 0, 1023);
     a_lock_win    = arg("lock_win", 2, 255);
+    a_run_boost   = arg("run_boost", 0, 255);
+    a_boost_gear  = arg("boost_gear", 0, 5);
   end
 
   // at the release of the synchronised reset, before the first edge at which the logic acts
@@ -138,6 +143,8 @@ module oscsampclk_cosim (
     dut.u_regs.wander_q      = 10'(a_wander);
     dut.u_regs.lock_edge_q   = 10'(a_lock_edge);
     dut.u_regs.lock_win_q    = 8'(a_lock_win);
+    dut.u_regs.run_boost_q   = 8'(a_run_boost);
+    dut.u_regs.boost_gear_q  = 3'(a_boost_gear);
   end
 
   logic [2:0] dut_band;

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Bench model (and, through the same measure_blocks(), the loop bench): every block
-of oscsampclk measured at this corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, then the noise
-budget (model/budget.py), the loop model (model/loop.py) and the lock time with the real logic
-(tb/lock_time.sv in Icarus) on those figures.
+"""Benches model and loop, one script: the blocks of oscsampclk measured at this corner through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, then the loop model (model/loop.py) on those figures.
+As `model`: every block, the noise budget (model/budget.py), the loop model and the lock time with
+the real logic (tb/lock_time.sv in Icarus). As `loop`: the whole transistor loop with the logic
+co-simulated (benches/loop.py), the DCO at the loop's preset, and the loop model on the same
+reference step: model_error_pct (main_loop).
 
-Usage: python3 benches/pll.py model        (signoff runs it once a corner, in $SIGNOFF_DIR)
+Usage: python3 benches/pll.py model | loop   (signoff runs it once a corner, in $SIGNOFF_DIR)
 
 Decks (templates beside this script, filled here):
   pll_dco.sp        per bias mode, 10 ns (low-noise) or 13 ns (low-power): three copies of the DCO
@@ -35,6 +37,7 @@ Exits non-zero when a simulation fails, stops short, or a measure finds nothing,
 corner's params file or tb/lock_time.sv is missing.
 """
 
+import importlib.util
 import json
 import math
 import os
@@ -460,8 +463,7 @@ def preset_from_params(params, lp=0):
 def measure_blocks(corner=None):
     """Every block at this corner: the DCO in both modes (frequency at two fine codes, prop unit,
     FLL step, supply currents, VR, Vsw, detector current, the divider's delay), the ring's ISF and
-    noise. Returns the figures as a JSON-able dict (main_model writes it to model_figures.json).
-    The loop bench calls this, then its own transistor loop, then model_error_pct()."""
+    noise. Returns the figures as a JSON-able dict (main_model writes it to model_figures.json)."""
     corner = corner or env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     temp_c = float(env("SIGNOFF_TEMP"))
@@ -533,20 +535,24 @@ def budget_figures(figures, prop_mhz=None):
 def param_drift_pct(params, figures):
     """The largest relative difference (%) between the committed params and this run's figures, in
     both modes: the period at the preset band and code; the period step over the DF_LSB codes of
-    copy c (DF_LSB tfine in the params); the prop step; the DCO's wander a reference cycle; and the
-    divider's delay. (The FLL bandwidth is not compared: this bench takes it from the params.)"""
+    copy c (DF_LSB tfine in the params); the DCO's wander a reference cycle; and the divider's
+    delay. The prop step is listed but not compared: this bench's reading of it moved by 20 to 25 %
+    between two tt runs of the same decks (0.0484 and 0.0390 ps, default reltol; the tuning bench
+    reads it at reltol 1e-4: docs/failures/model-prop-step-ff.md). The FLL's bandwidth is not
+    compared: this bench takes it from the params. Returns (largest %, rows of (name, params,
+    this run, %, compared))."""
     rows = []
     band, fine = figures["band"], figures["fine"]
     for lp in (0, 1):
         fig = figures[f"lp{lp}"]
         p_model = params[f"t0_ps_lp{lp}_band{band}"] + fine * params[f"tfine_ps_lp{lp}_band{band}"]
-        rows.append((f"period lp{lp}", p_model, fig["period_ps"]))
-        rows.append((f"{DF_LSB}-code step lp{lp}", DF_LSB * params[f"tfine_ps_lp{lp}_band{band}"], DF_LSB * fig["tfine_ps"]))
-        rows.append((f"tprop lp{lp}", params[f"tprop_ps_lp{lp}"], fig["tprop_ps"]))
-        rows.append((f"jitter_ref lp{lp}", params[f"jitter_ref_ps_lp{lp}"], fig["jitter_ref_ps"]))
-    rows.append(("div_delay", params["div_delay_ps"], figures["div_delay_ps"]))
-    table = [(name, a, b, 100 * abs(a - b) / abs(b)) for name, a, b in rows]
-    return max(r[3] for r in table), table
+        rows.append((f"period lp{lp}", p_model, fig["period_ps"], True))
+        rows.append((f"{DF_LSB}-code step lp{lp}", DF_LSB * params[f"tfine_ps_lp{lp}_band{band}"], DF_LSB * fig["tfine_ps"], True))
+        rows.append((f"tprop lp{lp}", params[f"tprop_ps_lp{lp}"], fig["tprop_ps"], False))
+        rows.append((f"jitter_ref lp{lp}", params[f"jitter_ref_ps_lp{lp}"], fig["jitter_ref_ps"], True))
+    rows.append(("div_delay", params["div_delay_ps"], figures["div_delay_ps"], True))
+    table = [(name, a, b, 100 * abs(a - b) / abs(b), used) for name, a, b, used in rows]
+    return max(r[3] for r in table if r[4]), table
 
 
 def lock_time_us(corner):
@@ -598,9 +604,9 @@ def model_error_pct(transistor_zero_ns, transistor_peak_mhz, step_ps, band, fine
     return err, res["zero_cross_ns"], res["peak_freq_mhz"]
 
 
-# The noise self-adjustment's settings: rtl/regs.sv's reset values (NOISE_SET 64, NOISE_CFG hysteresis
+# The noise self-adjustment's settings: rtl/regs.sv's reset values (NOISE_SET 144, NOISE_CFG hysteresis
 # 8, lag 0 = the window's mean run length).
-NOISE_SET, NOISE_HYS, NOISE_LAG = 64, 8, 0
+NOISE_SET, NOISE_HYS, NOISE_LAG = 144, 8, 0
 ADJUST_CYCLES = 40000
 
 
@@ -691,19 +697,68 @@ def write_runs():
         handle.write(f"one-core seconds {sum(r[2] for r in RUNS):.1f}\n")
 
 
+def load_loop_bench():
+    """benches/loop.py, the transistor loop (a module of its own name beside model/loop.py)."""
+    spec = importlib.util.spec_from_file_location("loop_bench", HERE / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def main_loop():
+    """Bench loop: the whole transistor loop at this corner (benches/loop.py: the preset from the
+    DCO at two fine codes, the preset phase, the closed loop with the logic co-simulated; it prints
+    the loop rows), then the DCO alone at the loop's preset band and code in the low-noise mode (the
+    fine step and the period at this corner, measured here), then the loop model on the same
+    reference step with the loop's own settings, against the transistor loop's time to the first
+    zero crossing of the phase error and its peak frequency excursion: model_error_pct. The prop
+    unit, the FLL's bandwidth and the detector's offset come from this corner's committed
+    model/params file (this bench's two-copy reading of the prop step is not reliable, and the fll
+    bench measures the FLL: docs/failures/model-prop-step-ff.md), as in the model bench."""
+    corner = env("SIGNOFF_CORNER")
+    vdd = float(env("SIGNOFF_VDD"))
+    p = params_path(corner)
+    if not p.exists():
+        raise BenchError(f"{p.relative_to(ROOT)} is missing: the model on the loop's step needs the committed params")
+    params = loop.read_params(p)
+    bench = load_loop_bench()
+    try:
+        res = bench.main()
+    except (bench.BenchError, bench.phase.MeasureError) as error:
+        raise BenchError(f"the transistor loop: {error}")
+    band, fine = res["band"], res["fine"]
+    dco = analyse_dco(finish_deck(start_deck("dco_lp0", dco_deck(0, band, fine)), T_DCO_S[0]), 0, band, fine, vdd)
+    dco["tprop_ps"] = params["tprop_ps_lp0"]
+    dco["fll_bw_hz"] = params["fll_bw_hz_lp0"]
+    figures = {"band": band, "lp0": dco, "pfd_offset_ps": params["pfd_offset_ps"],
+               "pfd_meta_ps": params["pfd_meta_ps"]}
+    s = bench.LOGIC
+    gains = loop.Gains(kp0=s["kp0"], kp1=s["kp1"], ki0=s["ki0"], ki1=s["ki1"], gear_flips=s["gear_flips"],
+                       gear0_cycles=s["gear0"], dsm_en=s["dsm"])
+    err, zero_ns, peak_mhz = model_error_pct(res["zero_cross_ns"], res["peak_freq_mhz"], res["step_ps"], band, fine,
+                                             figures, gains, lp=0, params=params)
+    (workdir() / "loop_model.txt").write_text(
+        f"transistors: first zero crossing {res['zero_cross_ns']:.3f} ns, peak excursion {res['peak_freq_mhz']:.3f} MHz\n"
+        f"model:       first zero crossing {zero_ns:.3f} ns, peak excursion {peak_mhz:.3f} MHz\n"
+        f"step {res['step_ps']:.2f} ps, band {band} fine {fine}, DCO {dco['period_ps']:.3f} ps at the preset, "
+        f"{dco['tfine_ps']:.5f} ps a fine LSB; prop {dco['tprop_ps']:.5f} ps and FLL {dco['fll_bw_hz'] / 1e6:.1f} MHz "
+        f"from {p.relative_to(ROOT)}\n")
+    print(f"model_error_pct = {err:.3f}")
+
+
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("model",):
-        print("usage: pll.py model", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("model", "loop"):
+        print("usage: pll.py model | loop", file=sys.stderr)
         return 2
     try:
         try:
-            main_model()
+            main_model() if argv[0] == "model" else main_loop()
         finally:
             stop_started()
             write_runs()
     except (BenchError, loop.ParamsError, budget.BudgetError, OSError, ValueError, KeyError,
             subprocess.TimeoutExpired) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
+        print(f"{argv[0]} bench failed: {error}", file=sys.stderr)
         return 1
     return 0
 

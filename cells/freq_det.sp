@@ -37,7 +37,12 @@
 * Design history
 *   - earlier cells, C1 1.5 pF / CL 2 pF: step responses (fine +32 LSB) tt 5 GHz hp 57.5 MHz;
 *     1.0/1.0 pF: 58-82 MHz.
-*   - rescaled by 16 for noise (this cell).
+*   - rescaled by 16 for noise (this cell). The fll bench (benches/fll.py: a 64-LSB code step, the
+*     -3 dB bandwidth of the fitted response) reads 207/119 MHz (low-noise/low-power) at tt 4 GHz,
+*     113/72 MHz at ss, 239/149 MHz at ff; the least over 3.0 and 5.0 GHz and both modes is 48 MHz
+*     (ss, 5 GHz, low-power), 98 MHz at tt, 137 MHz at ff. The bandwidth is higher than the earlier
+*     cells' 48-78 MHz measured by a four-period-averaged step: the bench's fit differs, and it
+*     moves by up to +-25 % with the step's timing in the Csw switching cycle (docs/failures).
 *   - 6 devices.
 *
 .subckt freq_det vdd vss en lp vgp vgn vs vctrl

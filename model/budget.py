@@ -442,6 +442,7 @@ def main(argv=None):
     parser.add_argument("--figures", help="model bench's figures (model_figures.json in its run folder)")
     parser.add_argument("--plot", help="PNG to draw (default docs/phase_noise_<mode>.png)")
     parser.add_argument("--ref-floor", type=float, default=None, help="reference floor, dBc/Hz at 250 MHz")
+    parser.add_argument("--label", help="the run's name for the plot (with --figures)")
     args = parser.parse_args(argv)
     root = Path(__file__).resolve().parents[1]
     check_text = "check(): "
@@ -455,7 +456,7 @@ def main(argv=None):
     print(check_text)
     if args.figures:
         figures = json.loads(Path(args.figures).read_text())
-        run_name = "model bench figures given"
+        run_name = args.label or "model bench figures given"
     else:
         candidates = [root / "build/signoff/oscsampclk/spec/model/tt/model_figures.json",
                       root / "build/signoff/oscsampclk.sim.model/spec/model/tt/model_figures.json"]

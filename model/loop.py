@@ -151,17 +151,28 @@ class Dlf:
       cnt, flips = the cycles and reversals in this gear (saturating at 10 and 8 bits); the gear
                    steps up after the edge that makes cnt' >= gear0_cycles or flips' >= gear_flips
                    (a gear of 0 cycles or 0 reversals: tracking from the start).
+      boost      step(up, boost=True): this edge is the first of gear g_boost = boost_gear (gears
+                 when boost_gear >= gears or the schedule starts in tracking): its own update uses
+                 g_boost's gains, cnt and flips restart from 0 at it (cnt' = 1, flips' = the
+                 edge's reversal), the integral and the last decision are kept, and the halving
+                 schedule runs from there (rtl/dlf.sv's boost_i; rtl/startup_seq.sv drives it while
+                 locked when a run first exceeds run_boost). simulate() passes boost = False: the
+                 model has no lock detector.
     With gears = 1 this is DESIGN section 2 (one acquisition gear, then tracking); rtl/dlf.sv has
     GEARS = 5. The lock detector reads acc' >> FRAC_W (`integ_acc`); `gear` reports 1 when
     tracking (rtl/dlf.sv's gear_o)."""
 
-    def __init__(self, kp0, kp1, ki0, ki1, gear_flips, gear0_cycles, dsm_en, fine_preset, gears=None):
+    def __init__(self, kp0, kp1, ki0, ki1, gear_flips, gear0_cycles, dsm_en, fine_preset, gears=None,
+                 boost_gear=2):
         for name, v, w in (("kp0", kp0, KP_W), ("kp1", kp1, KP_W), ("ki0", ki0, KI_W), ("ki1", ki1, KI_W)):
             if not 0 <= v < 2 ** w:
                 raise ValueError(f"{name} = {v} does not fit in {w} bits")
         if not 0 <= fine_preset <= FINE_MAX:
             raise ValueError(f"fine_preset {fine_preset} is outside 0..{FINE_MAX}")
         self.gears = GEARS if gears is None else gears
+        if not 0 <= boost_gear <= 7:
+            raise ValueError(f"boost_gear = {boost_gear} does not fit in 3 bits")
+        self.boost_gear = boost_gear
         self.kp0, self.kp1, self.ki0, self.ki1 = kp0, kp1, ki0, ki1
         self.gear_flips, self.gear0_cycles, self.dsm_en = gear_flips, gear0_cycles, bool(dsm_en)
         self.acc = fine_preset << FRAC_W
@@ -178,8 +189,12 @@ class Dlf:
     def gear(self):
         return 1 if self.g == self.gears else 0
 
-    def step(self, up):
+    def step(self, up, boost=False):
         up = 1 if up else 0
+        if boost:
+            tracking_start = self.gear0_cycles == 0 or self.gear_flips == 0
+            self.g = self.gears if (tracking_start or self.boost_gear >= self.gears) else self.boost_gear
+            self.cycles, self.flips = 0, 0
         if self.g == self.gears:
             ki, kp = self.ki1, self.kp1
         else:
@@ -244,12 +259,18 @@ class LoopModel:
 
     @classmethod
     def from_params(cls, params, lp, gains=None, band=None, **kw):
+        if band is None:
+            # the band whose code for N f_ref lies furthest inside the fine range
+            p_target = kw.get("t_ref_ps", T_REF_PS) / kw.get("n_div", 16)
+            codes = [(p_target - params[f"t0_ps_lp{lp}_band{b}"]) / params[f"tfine_ps_lp{lp}_band{b}"]
+                     for b in range(BANDS)]
+            band = max(range(BANDS), key=lambda b: min(codes[b], FINE_MAX - codes[b]))
         return cls(t0_ps=[params[f"t0_ps_lp{lp}_band{b}"] for b in range(BANDS)],
                    tfine_ps=[params[f"tfine_ps_lp{lp}_band{b}"] for b in range(BANDS)],
                    tprop_ps=params[f"tprop_ps_lp{lp}"], fll_bw_hz=params[f"fll_bw_hz_lp{lp}"],
                    offset_ps=params["pfd_offset_ps"], meta_ps=params["pfd_meta_ps"],
                    jitter_ref_ps=params[f"jitter_ref_ps_lp{lp}"], gains=gains or DESIGN_GAINS,
-                   band=2 if band is None else band, **kw)
+                   band=band, **kw)
 
     @classmethod
     def from_figures(cls, figures, lp, gains=None, **kw):
@@ -552,15 +573,17 @@ def design():
       prop unit is the tracking step: g_p = tprop / 2.
     - the prop unit: the first cells' 0.384 MHz (tt, low-noise) gave N g_p = 0.19 ps and 1.6 to
       2.2 MHz, at or below the 2 MHz row (docs/failures/model-prop-unit-bandwidth.md). The cell now
-      has a 0.73 fF step: the model bench at tt (its own figures, the fll bench's FLL bandwidth
-      through model/params/tt.txt) reads 0.775 MHz (low-noise) and 0.819 MHz (low-power) and gives
-      4.57 / 4.88 MHz and 2.78 / 2.54 ps (low-noise: time series / linearised) and 3.87 / 4.28 MHz,
-      3.58 / 3.15 ps (low-power). DESIGN_PROP_MHZ = 0.70 MHz (a 0.66 fF step, capacitor about
-      0.79 fF with the 0.161 fF off node) gives at tt 3.96 / 4.22 MHz, 2.98 / 2.70 ps and
-      3.40 / 3.69 MHz, 3.77 / 3.38 ps; it is the value to hold the ff corner (colder: about 1.3 times
-      the bandwidth by (D1), i.e. ~5.2 MHz against ~6 MHz with 0.775 MHz) inside 6 MHz while the
-      hot ss corner (about 0.8 times) stays above 2 MHz. ss and ff were not measured with the
-      current cells in both modes (see the report of the runs). All estimates.
+      has a 0.73 fF step, 0.047 ps (0.75 MHz) by the tuning bench at tt and ff, 0.049 ps at ss.
+      The model bench on it (the DCO's gains and the FLL's bandwidth from model/params, the FLL's
+      bias, the ring's noise and the currents its own), time series / linearised:
+        tt  low-noise 4.33 / 4.67 MHz, 2.86 / 2.58 ps; low-power 3.34 / 3.64 MHz, 3.81 / 3.40 ps
+        ss  low-noise 3.84 / 3.97 MHz, 3.46 / 3.26 ps; low-power 3.10 / 3.16 MHz, 4.44 / 4.28 ps
+        ff  low-noise 5.65 / 5.99 MHz, 2.15 / 1.97 ps; low-power 3.46 / 3.69 MHz, 3.28 / 3.01 ps
+      ff's low-noise mode sits at the 6 MHz edge. DESIGN_PROP_MHZ = 0.70 MHz (a step of about
+      0.68 fF, capacitor about 0.81 fF with the 0.161 fF off node) gives ff 4.98 / 5.40 MHz and
+      2.29 / 2.05 ps, ss low-power 2.62 / 2.71 MHz and 4.87 / 4.65 ps, tt 3.87 / 4.22 and
+      2.99 / 3.28 MHz: every corner and mode inside 2-6 MHz with about 0.6 MHz to spare at each
+      end. All estimates.
     - ki1 = 4 (4/256 LSB a cycle, g_i = 9e-4 ps): g_p / g_i ~ 20 at 0.70 MHz (the paper keeps
       K_P / K_I = 128), its zero at g_i / (2 pi T g_p) ~ 2 MHz; ki1 2 lowers the bandwidth 4 % and
       the jitter 3 %, 8 raises them 10 % and 6 %; 4 halves the time that a residual integral error

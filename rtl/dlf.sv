@@ -12,10 +12,15 @@
 // never below the tracking gains kp1, ki1); gear GEARS tracks with kp1, ki1 and is kept.
 //
 // Per active edge with run_i = 1 (the loop closed), in this order:
-//   g         = regear_i ? g_init : gear                  g_init = GEARS if gear0_i == 0 or
-//                                                         gear_flips_i == 0, else 0
-//   c0, f0    = regear_i ? 0, 0 : cnt, flips             (regear: the loop is re-acquiring)
-//   v         = regear_i ? 0 : valid
+//   g         = regear_i ? g_init : boost_i ? g_boost : gear
+//                                                         g_init = GEARS if gear0_i == 0 or
+//                                                         gear_flips_i == 0, else 0;
+//                                                         g_boost = GEARS if g_init == GEARS or
+//                                                         boost_gear_i >= GEARS, else boost_gear_i
+//   c0, f0    = (regear_i | boost_i) ? 0, 0 : cnt, flips (regear: the loop is re-acquiring;
+//                                                         boost: it re-enters gear g_boost)
+//   v         = regear_i ? 0 : valid                      (boost keeps valid: its own decision
+//                                                         counts as a reversal when it is one)
 //   ki        = (g == GEARS) ? ki1_i : max(ki0_i >> g, ki1_i)
 //   kp        = (g == GEARS) ? kp1_i : max(kp0_i >> g, kp1_i)
 //   s         = acc + (up ? -ki : +ki)                    in FINE_W + FRAC_W + 2 = 20 bits signed:
@@ -34,6 +39,17 @@
 //   shift     = (g != GEARS) & ((c1 >= gear0_i) | (f1 >= gear_flips_i))
 //   gear'     = shift ? g + 1 : g,   cnt' = shift ? 0 : c1,   flips' = shift ? 0 : f1
 //   last'     = up,  valid' = 1
+// Boost (boost_i = 1 with run_i = 1 and regear_i = 0; regear_i has priority): the edge at which
+// boost_i is 1 is the first edge of gear g_boost. That edge's own update already uses g_boost's
+// gains (kp0_i >> g_boost, ki0_i >> g_boost, floored at kp1_i, ki1_i), cnt and flips restart from
+// 0 at it (so cnt' = 1, flips' = r, unless that edge already shifts), acc, ds, fine, prop and last
+// go on as at any edge (the integral is kept), and gear' = g_boost (or g_boost + 1 when that edge
+// shifts, i.e. gear0_i = 1 or gear_flips_i <= r). From there the halving schedule runs as usual
+// to the tracking gear. boost_gear_i = GEARS (or more) makes boost an edge of the tracking gear
+// that changes nothing but the counts. The sequencer drives boost_i while locked, at the edge at
+// which a run of equal decisions first exceeds run_boost (rtl/startup_seq.sv): a locked loop with
+// the prop unit alone as its tracking step turns a 100 ps reference step back in one run of 120 to
+// 150 decisions (docs/failures/lock-detect-phase-step-lol.md); the boost gear ends that run.
 // So each acquisition gear lasts exactly gear0_i active edges (gear0_i = 0: none), or ends after
 // the edge that makes the gear_flips_i-th reversal counted in it, whichever comes first; the edge
 // after uses the next gear's gains. Why halving gears rather than one shift: a per-cycle model of
@@ -46,14 +62,16 @@
 // steps of 110 to 150 ps, +-20 % of DCO gain and 30 or 60 MHz of FLL bandwidth.
 // preset_i = 1 (has priority over run_i): acc' = fine_preset_i << FRAC_W, ds' = 0,
 //   fine' = fine_preset_i, prop' = 1, gear' = g_init, cnt' = 0, flips' = 0, valid' = 0.
-// preset_i = run_i = 0: every register holds.
+// preset_i = run_i = 0: every register holds (whatever regear_i and boost_i).
 // Reset: the preset of code 512 (acc = 512 << FRAC_W, fine 512, prop 1, gear 0).
-// GEARS = 5 with the reset gains (rtl/regs.sv) steps kp 48, 24, 12, 6, 4 (kp1 4) and ki 512, 256,
-// 192 ... (ki1 192), the gains never going below the tracking gear's.
+// GEARS = 5 with the reset gains (rtl/regs.sv) steps kp 48, 24, 12, 6, 3 then kp1 0 and ki 1023,
+// 511, 255, 127, 63 then ki1 4, the gains never going below the tracking gear's; the reset boost
+// gear 2 re-enters at kp 12, ki 255.
 // Outputs: fine_o = fine, prop_o = prop (registers, no logic after them); integ_o = acc' >> FRAC_W
 // (the integral code of this edge's update, without the delta-sigma carry: the lock detector's
 // input; while preset, fine_preset_i; while held, acc >> FRAC_W); gear_o = (gear == GEARS), the
-// tracking gear (the gear that the next edge uses unless regear_i).
+// tracking gear (the gear that the next edge uses unless regear_i or boost_i).
+// GEARS is at most 7 (boost_gear_i is 3 bits).
 //
 // Why a delta-sigma: the integral code used to be acc >> FRAC_W, a truncation. acc/2^FRAC_W is
 // the loop's estimate of the best code; the truncated code is lower by the fraction, on average
@@ -84,6 +102,8 @@ module dlf #(
   input  logic              preset_i,        // load fine_preset_i (priority over run_i)
   input  logic              run_i,           // loop closed
   input  logic              regear_i,        // with run_i: this edge restarts gear 0 (re-acquire)
+  input  logic              boost_i,         // with run_i: this edge re-enters gear boost_gear_i
+  input  logic [2:0]        boost_gear_i,    // the gear a boost re-enters (>= GEARS: tracking)
   input  logic              up_i,            // detector decision: 1 = feedback lags
   input  logic [FINE_W-1:0] fine_preset_i,
   input  logic [KP_W-1:0]   kp0_i,           // gear-0 proportional step, fine LSBs (halved each gear)
@@ -114,7 +134,7 @@ module dlf #(
   logic [FLIP_W-1:0] flips_q, flips_d;
   logic              last_q, last_d, valid_q, valid_d;
 
-  logic [G_W-1:0]    g_init, g;
+  logic [G_W-1:0]    g_init, g_boost, g;
   logic              v, rev, tracking, shift;
   logic [KI_W-1:0]   ki_half;
   logic [KP_W-1:0]   kp_half;
@@ -133,9 +153,11 @@ module dlf #(
   logic [FINE_W-1:0] fine_new, fine_low;
 
   assign g_init = ((gear0_i == '0) || (gear_flips_i == '0)) ? G_W'(GEARS) : '0;
-  assign g      = regear_i ? g_init : gear_q;
-  assign c0     = regear_i ? '0 : cnt_q;
-  assign f0     = regear_i ? '0 : flips_q;
+  assign g_boost = ((g_init == G_W'(GEARS)) || (boost_gear_i >= 3'(GEARS))) ? G_W'(GEARS)
+                                                                           : G_W'(boost_gear_i);
+  assign g      = regear_i ? g_init : (boost_i ? g_boost : gear_q);
+  assign c0     = (regear_i || boost_i) ? '0 : cnt_q;
+  assign f0     = (regear_i || boost_i) ? '0 : flips_q;
   assign v      = regear_i ? 1'b0 : valid_q;
   assign tracking = (g == G_W'(GEARS));
   assign ki_half  = ki0_i >> g;

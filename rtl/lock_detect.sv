@@ -23,7 +23,8 @@
 //   the integral code at an end of the fine range (0 or 2^FINE_W - 1);
 //   at a window's end, a balance greater than lol_balance_i.
 // A loss clears lock_o, sets lol_o and restarts the windows (two good windows to lock again);
-// lol_o falls at the next lock, or in reset. run_i = 0 clears the statistics and lock_o (lol_o
+// lol_o falls at the next lock, or in reset. run_o = run (combinational: the run including this
+// edge's decision; the sequencer's boost, rtl/startup_seq.sv). run_i = 0 clears the statistics and lock_o (lol_o
 // holds).
 `timescale 1ps/1ps
 module lock_detect #(
@@ -42,7 +43,8 @@ module lock_detect #(
   input  logic [FINE_W-1:0] wander_i,       // integral spread over two good windows
   input  logic [FINE_W-1:0] edge_i,         // margin of the integral code from the ends
   output logic              lock_o,
-  output logic              lol_o
+  output logic              lol_o,
+  output logic [7:0]        run_o           // run of equal decisions up to this edge
 );
   localparam logic [FINE_W-1:0] FINE_MAX = '1;
 
@@ -140,6 +142,7 @@ module lock_detect #(
     end
   end
 
+  assign run_o  = run_now;
   assign lock_o = lock_q;
   assign lol_o  = lol_q;
 endmodule

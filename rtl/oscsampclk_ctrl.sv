@@ -3,7 +3,8 @@
 // Blocks: a reset synchroniser; regs (register block, its map in rtl/regs.sv); startup_seq
 // (bias on, FLL settle, binary band search, preset, phase lock, noise search; cal_fail);
 // dlf (gear-shifting loop filter, bit for bit as its header says); lock_detect (lock and loss of
-// lock from window statistics); noise_adjust (the detector's statistics step lp).
+// lock from window statistics; its run length feeds the sequencer's boost: a long run while
+// locked re-enters a loop-filter gear, rtl/startup_seq.sv); noise_adjust (the detector's statistics step lp).
 //
 // Timing: every register of the logic runs on the FALLING edge of clk, 2 ns after the rising
 // edges that the bang-bang detector compares. The detector's decision sgn (1 = the feedback lags:
@@ -80,12 +81,15 @@ module oscsampclk_ctrl (
   logic [5:0]        cfg_kp0, cfg_kp1;
   logic [9:0]        cfg_ki0, cfg_ki1, cfg_gear0, cfg_settle;
   logic [7:0]        cfg_gear_flips, cfg_hold, cfg_srch_wait, cfg_srch_win, cfg_run_max, cfg_run_lol;
-  logic [7:0]        cfg_balance, cfg_lol_balance, cfg_lock_win, cfg_noise_hys;
+  logic [7:0]        cfg_balance, cfg_lol_balance, cfg_lock_win, cfg_noise_hys, cfg_run_boost;
+  logic [2:0]        cfg_boost_gear;
   logic [8:0]        cfg_noise_set;
   logic [2:0]        cfg_noise_lag;
 
   // between the blocks
-  logic              seq_preset, seq_run, seq_regear, seq_lock_run, seq_noise_run, seq_pre_loop;
+  logic              seq_preset, seq_run, seq_regear, seq_boost, seq_lock_run, seq_noise_run;
+  logic              seq_pre_loop;
+  logic [7:0]        run_len;
   logic [FINE_W-1:0] seq_fine, integ;
   logic [2:0]        seq_state;
   logic              gear;
@@ -130,6 +134,8 @@ module oscsampclk_ctrl (
     .noise_set_o   (cfg_noise_set),
     .noise_hys_o   (cfg_noise_hys),
     .noise_lag_o   (cfg_noise_lag),
+    .run_boost_o   (cfg_run_boost),
+    .boost_gear_o  (cfg_boost_gear),
     .lock_i        (lock),
     .lol_i         (lol),
     .cal_fail_i    (cal_fail),
@@ -160,12 +166,15 @@ module oscsampclk_ctrl (
     .srch_edge_i   (cfg_srch_edge),
     .lock_i        (lock),
     .integ_i       (integ),
+    .run_len_i     (run_len),
+    .run_boost_i   (cfg_run_boost),
     .en_o          (en),
     .band_o        (band),
     .preset_o      (seq_preset),
     .fine_o        (seq_fine),
     .run_o         (seq_run),
     .regear_o      (seq_regear),
+    .boost_o       (seq_boost),
     .lock_run_o    (seq_lock_run),
     .noise_run_o   (seq_noise_run),
     .pre_loop_o    (seq_pre_loop),
@@ -179,6 +188,8 @@ module oscsampclk_ctrl (
     .preset_i      (seq_preset),
     .run_i         (seq_run),
     .regear_i      (seq_regear),
+    .boost_i       (seq_boost),
+    .boost_gear_i  (cfg_boost_gear),
     .up_i          (sgn),
     .fine_preset_i (seq_fine),
     .kp0_i         (cfg_kp0),
@@ -208,7 +219,8 @@ module oscsampclk_ctrl (
     .wander_i      (cfg_wander),
     .edge_i        (cfg_lock_edge),
     .lock_o        (lock),
-    .lol_o         (lol)
+    .lol_o         (lol),
+    .run_o         (run_len)
   );
 
   noise_adjust u_noise (

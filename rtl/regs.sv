@@ -21,12 +21,15 @@
 //                                                 ignored); drives nsel (oscsampclk_ctrl)
 //  0x02 PRESET      [9:0]   fine_preset    512    preset fine code (search skipped)
 //                   [12:10] band_preset    2      preset band (search skipped)
-//  0x03 KP          [5:0]   kp0            48     gear-0 proportional step, fine LSB
-//                   [13:8]  kp1            4      gear-1 proportional step, fine LSB
-//  0x04 KI0         [9:0]   ki0            512    gear-0 integral step, 1/256 fine LSB
-//  0x05 KI1         [9:0]   ki1            192    gear-1 integral step, 1/256 fine LSB
-//  0x06 GEAR0       [9:0]   gear0          500    cycles in gear 0 at most
-//  0x07 GEARFLIPS   [7:0]   gear_flips     16     reversals of the decision that end gear 0 earlier
+//  0x03 KP          [5:0]   kp0            48     first acquisition gear's proportional step, fine LSB
+//                                                 (halved each gear, rtl/dlf.sv)
+//                   [13:8]  kp1            0      tracking gear's proportional step, fine LSB (0: the
+//                                                 prop unit alone is the tracking step)
+//  0x04 KI0         [9:0]   ki0            1023   first acquisition gear's integral step, 1/256 fine LSB
+//  0x05 KI1         [9:0]   ki1            4      tracking gear's integral step, 1/256 fine LSB
+//  0x06 GEAR0       [9:0]   gear0          500    cycles in each acquisition gear at most
+//  0x07 GEARFLIPS   [7:0]   gear_flips     4      reversals of the decision that end an acquisition
+//                                                 gear earlier
 //  0x08 SETTLE      [9:0]   settle         64     cycles of FLL settle after the bias comes on (0 = none)
 //  0x09 HOLD        [7:0]   hold           2      cycles the preset codes are held before the loop
 //                                                 closes (0 acts as 1)
@@ -37,15 +40,15 @@
 //                                                 band step: 337 LSB of 674)
 //  0x0C SRCH_EDGE   [9:0]   srch_edge      32     fine margin of the end-band check (band 0 at this
 //                                                 code, band 7 at 1023 minus it)
-//  0x0D LOCK_RUN    [7:0]   run_max        12     longest run of one decision in a good window
-//                   [15:8]  run_lol        32     a run longer than this while locked is a loss of lock
-//  0x0E LOCK_BAL    [7:0]   balance        8      |ups - downs| allowed in a good window
-//                   [15:8]  lol_balance    48     |ups - downs| in a window, locked, that is a loss of lock
+//  0x0D LOCK_RUN    [7:0]   run_max        100    longest run of one decision in a good window
+//                   [15:8]  run_lol        200    a run longer than this while locked is a loss of lock
+//  0x0E LOCK_BAL    [7:0]   balance        80     |ups - downs| allowed in a good window
+//                   [15:8]  lol_balance    100    |ups - downs| in a window, locked, that is a loss of lock
 //  0x0F LOCK_SPREAD [9:0]   wander         6      integral code spread (max - min) over the two good
-//                                                 windows, fine LSB (8 steps of ki1: scale it with ki1)
+//                                                 windows, fine LSB
 //  0x10 LOCK_EDGE   [9:0]   lock_edge      16     the integral code must stay this far from 0 and 1023
 //  0x11 LOCK_WIN    [7:0]   lock_win       128    cycles a lock window (values below 2 act as 2)
-//  0x12 NOISE_SET   [8:0]   noise_set      64     setpoint of the noise count (of N_BASE = 256)
+//  0x12 NOISE_SET   [8:0]   noise_set      144    setpoint of the noise count (of N_BASE = 256)
 //  0x13 NOISE_CFG   [7:0]   noise_hys      8      hysteresis of the noise count
 //                   [10:8]  noise_lag      0      lag of the compared decisions, 1..7; 0 = the
 //                                                 window's mean run length (rtl/noise_adjust.sv)
@@ -54,28 +57,70 @@
 //  0x15 FINE        (read only) [9:0] fine code at the output
 //  0x16 INTEG       (read only) [9:0] integral code (acc >> FRAC_W, rtl/dlf.sv)
 //  0x17 NOISE_CNT   (read only) [8:0] noise count of the last complete window, [14:12] its lag
-// The tracking gains are the transistor loop's (benches/loop.py LOGIC) in the 10-bit fine code,
-// whose LSB is about a quarter of the 8-bit code's (0.7 MHz against 2.84 MHz at 4 GHz): kp1 1 -> 4,
-// ki 12/64 -> 192/256 LSB. Gear 0 is stronger than LOGIC's (which would be kp0 12, ki0 192 and
-// 10 cycles here): after the band search the loop starts from mid-code, up to 400 LSB and any phase
-// in (-T_ref, T_ref) from lock. The per-cycle model of tests/cases/loop_model.svh over the 19
-// targets of tests/cases/ctrl_tb.sv's search_sweep that lie in range took at most 2560 cycles
-// from the loop's closing to the lock flag (mean 1448) with kp0 12, ki0 192, gear0 10,
-// gear_flips 4, and at most 640 (mean 519) with kp0 48, ki0 512, gear0 500, gear_flips 16; with
-// the fine and prop gains 0.8 and 1.25 times as large, at most 768 and 640. Not tried on
-// transistors.
-// The lock window: with ki1 = 192/256 LSB a window of W cycles spans up to 0.75 W LSB, so the
-// spread is judged over the two good windows (256 cycles) against 6 LSB. A throw-away per-cycle
-// model of the loop (ki 192/256 and kp 4 throughout, 0.7 ps a cycle per fine LSB, 0.4 ps for prop,
-// the FLL as a lag of 1.3 cycles) was run with these lock settings: on 2000000 seeded
-// random decisions it claimed lock in 6e-5 of the window pairs; locked with 0, 0.5, 1.0 and 1.5 ps
-// rms of phase noise a cycle it claimed lock in every pair, at 2 ps in 0.8 of them; 64-cycle windows
-// claimed random decisions in 2e-4 to 2e-3 of the pairs.
-// The noise setpoint: by eq. (48) of Jang et al. (rtl/noise_adjust.sv), N_CNT = 56, 64 and 72 of
-// 256 stand for sigma_PLL,C = 0.64, 0.74 and 0.86 times K_P T_REF C_u / C_SW, the phase step of one
-// decision (kp1 = 4 LSB with prop: about 3.2 ps at 4 GHz): 2.1, 2.4 and 2.8 ps. The real-number
-// loop of tb/tb.sv counted 48 with the DCO's noise removed (lag 0 picked the run length) and 55
-// with it five times as large, so these thresholds are a starting point to be set from the model.
+//  0x18 BOOST       [7:0]   run_boost      80     locked, a run of equal decisions longer than this
+//                                                 re-enters the loop filter's gear boost_gear, counts
+//                                                 cleared, lock kept (rtl/startup_seq.sv; 255: never)
+//                   [10:8]  boost_gear     2      the gear a boost re-enters (kp0 >> 2 = 12, ki0 >> 2
+//                                                 = 255 with the reset gains; 5 or more: tracking,
+//                                                 no boost)
+// The loop filter's settings are the noise budget's design (model/loop.py design() and
+// DESIGN_GAINS; estimates from the model bench's figures, not tried on transistors):
+// - tracking (rtl/dlf.sv's gear GEARS): kp1 = 0 and ki1 = 4/256 LSB a cycle. The bang-bang
+//   bandwidth goes as the square of the step that one decision makes over the DCO's wander a
+//   reference cycle (eq. (40) with eq. (44)); one fine LSB with prop (kp1 = 1) gives 11 to 14 MHz
+//   at tt, a limit-cycle dominated loop, so the prop unit alone is the tracking step (0.70 MHz at
+//   4 GHz), which the model puts at 2 to 6 MHz (docs/failures/model-prop-unit-bandwidth.md); ki1
+//   4 puts the integral zero near 2 MHz (g_p / g_i about 20). The previous settings (kp1 4,
+//   ki1 192/256, 4 fine LSB with prop and 0.75 LSB a cycle) tracked near 15 to 30 MHz.
+// - acquisition (rtl/dlf.sv's gears 0 .. GEARS-1, each halving kp and ki, never below kp1, ki1):
+//   kp0 48, ki0 1023 (4 LSB a cycle), each gear for 4 reversals or 500 cycles at most: the best of
+//   192 sets in the model (kp0 24..63, ki0 256..1023, 2..16 reversals, 24..500 cycles) from fine
+//   512 to targets 20 to 300 LSB away: settled within +-25 ps in 0.10 to 1.17 us. With these gains
+//   the gears step kp 48, 24, 12, 6, 3 and ki 1023, 511, 255, 127, 63, then track at 0 and 4.
+// The lock detector's settings: a 2-6 MHz bang-bang loop corrects the phase over tens of cycles,
+// so locked it decides in long runs (the DCO's wander, not a frequency error, makes them).
+// model/loop.py at tt, locked, 128-cycle windows, 400 000 cycles in each mode
+// (docs/failures/model-lock-detect-noise-dominated.md): the longest run in a window has a median
+// of 27 to 28 and a 99.9th percentile of 72 to 73 cycles, 95 at most; |ups - downs| a median of 12
+// and a 99.9th percentile of 63 to 66; the integral code spreads 0 to 2 LSB over two windows. So
+// lock_win 128 (kept), run_max 100 (>= 96) and balance 80 (>= 72) accept a locked window, wander 6
+// LSB (kept) and lock_edge 16 (kept) hold the integral; while locked a run longer than run_lol 200
+// (>= 160) or a window with |ups - downs| above lol_balance 100 is a loss of lock (a 10 %
+// frequency error gives about 102 of 128). The previous limits (run_max 12, balance 8, run_lol 32)
+// accepted none of 295 locked window pairs of the model's loop and called a loss every few windows.
+// The boost (run_boost 80, boost_gear 2): without it a 100 ps reference step while locked was
+// turned back by the prop unit alone in one run of 120 to 150 equal decisions; at ff a 128-cycle
+// window inside it saw |ups - downs| above lol_balance and a loss of lock was claimed, at tt the
+// integral moved 2 LSB in that run and the phase overshot to 28.6 ps
+// (docs/failures/lock-detect-phase-step-lol.md). Locked, a run longer than run_boost re-enters
+// gear 2 (kp 12, ki 255) with its counts cleared and the schedule returns to tracking; lock is
+// kept. run_boost 80 lies above the model's 99.9th percentile of the longest locked run in a
+// window (72 to 73) but below its longest (95, low-power mode): fewer than 1 in 1000 locked
+// windows boost (an estimate from the model, not counted in the real-number loop); with 96 the
+// step's run at ff (phase_step, seeds 3, 4) ended unboosted below 97 and the held window saw 31
+// and 39 ps; 64 passed too but lies nearer the locked runs. Gear 2 against 3 and 4: equal at run_boost 96 on
+// 18 runs, gear 4 failed twice at tt. tb/tb.sv phase_step alone, seeds 1 .. 6 at tt, ss and ff:
+// with the boost all 18 passed (no loss of lock, re-settled in 0.28 to 0.65 us, held within
+// 23.7 ps of the offset); without it 16 of 18 failed (a loss of lock in 8, the held phase out to
+// 28 to 70 ps in the others).
+// What the logic's real-number loop showed with these settings (tb/lock_time.sv, seed 1, N = 12
+// .. 20, from the preset band at fine 512): lock within 2.32 us (tt), 1.81 us (ss), 2.32 us (ff)
+// (the same with and without the boost: lock time ends before the sequencer's LOCKED), against
+// 2.83 us at every corner with the previous settings. tb/tb.sv (seed 1) at tt, ss and ff: 156
+// checks each, every case passed but noise_adjust (without the boost phase_step also missed at tt
+// and ff). noise_adjust
+// (missed at every corner with the previous setpoint 64): the noise count (lag 0) read 110 to 118
+// of 256 with the DCO's noise removed at lp = 0, so lp never stepped to 1, and 171 to 180 with it
+// doubled at lp = 1 (docs/failures/noise-adjust-design-gains-count.md).
+// The noise setpoint: noise_set 144, noise_hys 8, noise_lag 0 (the window's mean run length).
+// With the prop unit alone as the tracking step the count (lag 0, tb/tb.sv's real-number loop,
+// seed 1) read 110 to 129 of 256 with the DCO's noise removed (lp = 0, ten windows at tt and one
+// at ss and ff), 168 with the noise as the budget estimates it and 171 to 180 with it doubled
+// (lp = 1), 212 doubled at lp = 0. 144 +- 8 lies between the noiseless counts (at most 129) and
+// the estimate's (168): the logic takes the low-power mode only while the DCO's noise is well
+// below the budget's estimate, and the low-noise mode at the estimate or above. The previous
+// setpoint, 64 +- 8, stood by eq. (48) of Jang et al. (rtl/noise_adjust.sv) for 2.1 to 2.8 ps
+// with the earlier tracking step (kp1 = 4 LSB with prop, 3.2 ps a decision).
 // The band search's trial: a phase-frequency detector keeps the sign of the phase error through
 // its cycle slips, so after a trial the next one starts from any phase in (-T_ref, T_ref) and its
 // decisions turn to the new frequency error eps only after up to 1/eps cycles: with 64 cycles of
@@ -125,6 +170,8 @@ module regs #(
   output logic [8:0]        noise_set_o,
   output logic [7:0]        noise_hys_o,
   output logic [2:0]        noise_lag_o,
+  output logic [7:0]        run_boost_o,
+  output logic [2:0]        boost_gear_o,
   // status
   input  logic              lock_i,
   input  logic              lol_i,
@@ -145,7 +192,8 @@ module regs #(
                          A_SRCH_EDGE = 5'h0C, A_LOCK_RUN = 5'h0D, A_LOCK_BAL = 5'h0E,
                          A_LOCK_SPREAD = 5'h0F, A_LOCK_EDGE = 5'h10, A_LOCK_WIN = 5'h11,
                          A_NOISE_SET = 5'h12, A_NOISE_CFG = 5'h13, A_STATUS = 5'h14,
-                         A_FINE = 5'h15, A_INTEG = 5'h16, A_NOISE_CNT = 5'h17;
+                         A_FINE = 5'h15, A_INTEG = 5'h16, A_NOISE_CNT = 5'h17,
+                         A_BOOST = 5'h18;
 
   logic              en_q, skip_search_q, dsm_en_q, noise_en_q, lp_q;
   logic [1:0]        rband_q;
@@ -158,7 +206,8 @@ module regs #(
   logic [FINE_W-1:0] srch_fine_q, srch_edge_q, wander_q, lock_edge_q;
   logic [7:0]        run_max_q, run_lol_q, balance_q, lol_balance_q, lock_win_q, noise_hys_q;
   logic [8:0]        noise_set_q;
-  logic [2:0]        noise_lag_q;
+  logic [2:0]        noise_lag_q, boost_gear_q;
+  logic [7:0]        run_boost_q;
   logic              n_ok;
 
   // N: 12..20, even
@@ -176,27 +225,29 @@ module regs #(
       fine_preset_q <= FINE_W'(512);
       band_preset_q <= BAND_W'(2);
       kp0_q         <= 6'd48;
-      kp1_q         <= 6'd4;
-      ki0_q         <= 10'd512;
-      ki1_q         <= 10'd192;
+      kp1_q         <= 6'd0;
+      ki0_q         <= 10'd1023;
+      ki1_q         <= 10'd4;
       gear0_q       <= 10'd500;
-      gear_flips_q  <= 8'd16;
+      gear_flips_q  <= 8'd4;
       settle_q      <= 10'd64;
       hold_q        <= 8'd2;
       srch_wait_q   <= 8'd64;
       srch_win_q    <= 8'd64;
       srch_fine_q   <= FINE_W'(849);
       srch_edge_q   <= FINE_W'(32);
-      run_max_q     <= 8'd12;
-      run_lol_q     <= 8'd32;
-      balance_q     <= 8'd8;
-      lol_balance_q <= 8'd48;
+      run_max_q     <= 8'd100;
+      run_lol_q     <= 8'd200;
+      balance_q     <= 8'd80;
+      lol_balance_q <= 8'd100;
       wander_q      <= FINE_W'(6);
       lock_edge_q   <= FINE_W'(16);
       lock_win_q    <= 8'd128;
-      noise_set_q   <= 9'd64;
+      noise_set_q   <= 9'd144;
       noise_hys_q   <= 8'd8;
       noise_lag_q   <= 3'd0;
+      run_boost_q   <= 8'd80;
+      boost_gear_q  <= 3'd2;
     end else if (we_i) begin
       case (addr_i)
         A_CTRL: begin
@@ -244,6 +295,10 @@ module regs #(
           noise_hys_q <= wdata_i[7:0];
           noise_lag_q <= wdata_i[10:8];
         end
+        A_BOOST: begin
+          run_boost_q  <= wdata_i[7:0];
+          boost_gear_q <= wdata_i[10:8];
+        end
         default: ;   // read-only and unmapped addresses
       endcase
     end
@@ -276,6 +331,7 @@ module regs #(
       A_FINE:        rdata_o[FINE_W-1:0] = fine_i;
       A_INTEG:       rdata_o[FINE_W-1:0] = integ_i;
       A_NOISE_CNT:   rdata_o[14:0] = {noise_lag_i, 3'b000, noise_cnt_i};
+      A_BOOST:       rdata_o[10:0] = {boost_gear_q, run_boost_q};
       default:       rdata_o = '0;
     endcase
   end
@@ -311,4 +367,6 @@ module regs #(
   assign noise_set_o   = noise_set_q;
   assign noise_hys_o   = noise_hys_q;
   assign noise_lag_o   = noise_lag_q;
+  assign run_boost_o   = run_boost_q;
+  assign boost_gear_o  = boost_gear_q;
 endmodule

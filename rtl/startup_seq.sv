@@ -36,6 +36,19 @@
 // target at code 950 of band 7, ran the integral to 1023 and back. LOCKED -> ACQ when lock_i
 // falls (a loss of lock): at that edge regear_o restarts the loop filter's gear 0, the integral
 // kept (re-acquisition).
+// Boost: in LOCKED with lock_i = 1, boost_o is 1 at the edge at which the current run of equal
+// decisions (run_len_i, lock_detect's run length including this edge's decision, saturating at
+// 255) first exceeds run_boost_i: run_len_i == run_boost_i + 1, once a run (run_boost_i = 255:
+// never). At that edge the loop filter re-enters its boost gear with its counts cleared
+// (rtl/dlf.sv); the state stays LOCKED and lock is left to the lock detector's own criteria.
+// Why: with the prop unit alone as the tracking step, a 100 ps reference step while locked is
+// turned back in one run of 120 to 150 decisions, which a 128-cycle window cannot tell from a
+// frequency error (docs/failures/lock-detect-phase-step-lol.md); locked on noise alone the
+// longest run in a 128-cycle window is 72 to 73 cycles at its 99.9th percentile and 95 at most
+// (docs/failures/model-lock-detect-noise-dominated.md), so the reset run_boost 80 (rtl/regs.sv)
+// boosts in fewer than 1 in 1000 of the model's locked windows; with 96 (above every locked run of
+// the model) the step's run at ff ended unboosted below 97 and the held window saw 31 and 39 ps
+// (tb/tb.sv phase_step, seeds 3 and 4).
 // Outputs are registers (en_o, band_o, cal_fail_o) or decodes of the state register.
 `timescale 1ps/1ps
 module startup_seq #(
@@ -57,12 +70,15 @@ module startup_seq #(
   input  logic [FINE_W-1:0] srch_edge_i,
   input  logic              lock_i,
   input  logic [FINE_W-1:0] integ_i,        // integral code of this edge (dlf integ_o)
+  input  logic [7:0]        run_len_i,      // run of equal decisions up to this edge (lock_detect)
+  input  logic [7:0]        run_boost_i,    // a longer run, locked, boosts the loop filter
   output logic              en_o,
   output logic [BAND_W-1:0] band_o,
   output logic              preset_o,       // dlf: load fine_o
   output logic [FINE_W-1:0] fine_o,         // dlf: preset code
   output logic              run_o,          // dlf: loop closed
   output logic              regear_o,       // dlf: restart gear 0 at this edge
+  output logic              boost_o,        // dlf: re-enter the boost gear at this edge
   output logic              lock_run_o,     // lock detector running
   output logic              noise_run_o,    // noise search running
   output logic              pre_loop_o,     // before the loop first closes (noise_adjust loads lp)
@@ -269,6 +285,8 @@ module startup_seq #(
   assign fine_o      = tgt_fine_q;
   assign run_o       = (state_q == S_ACQ) || (state_q == S_LOCKED);
   assign regear_o    = (state_q == S_LOCKED) && !lock_i;
+  assign boost_o     = (state_q == S_LOCKED) && lock_i &&
+                       ({1'b0, run_len_i} == ({1'b0, run_boost_i} + 9'd1));
   assign lock_run_o  = run_o;
   assign noise_run_o = (state_q == S_LOCKED);
   assign pre_loop_o  = (state_q == S_OFF) || preset_o;

@@ -14,6 +14,9 @@ from pathlib import Path
 
 import matplotlib
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from loop import PROP_LSB  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -36,7 +39,9 @@ def main(folder, out):
     a.set_ylabel("phase error (ps)")
     a.legend(loc="upper right", fontsize=8)
     a.grid(alpha=0.3)
-    b.step(t, [f + 0.5 * p for f, p in zip(fine, prop)], where="post", lw=0.8, label="fine + prop/2 (code)")
+    # the prop unit in fine LSBs, as the loop bench takes it (benches/loop.py PROP_LSB)
+    b.step(t, [f + PROP_LSB * p for f, p in zip(fine, prop)], where="post", lw=0.8,
+           label=f"fine + {PROP_LSB:g} prop (code)")
     b2 = b.twinx()
     b2.step(t, lock, where="post", color="tab:red", lw=1.0, label="lock flag")
     b2.set_ylim(-0.1, 1.5)

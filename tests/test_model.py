@@ -30,15 +30,22 @@ def dlf_sequences():
     seqs = {"random runs": seq[:3000]}
     # long one-sided runs that drive both the integral and the fine code into their clamps
     seqs["clamps"] = [0] * 400 + [1, 0] * 50 + [1] * 900 + [0, 1] * 20 + [0] * 200
+    # boosts (rtl/dlf.sv's boost_i; an edge is (up, boost)): in a long run, on a reversal, in an
+    # acquisition gear with counts, two in a row, and seeded ones among random runs
+    boost = [(1, 0)] * 700 + [(1, 1)] + [(1, 0)] * 30 + [(0, 0), (1, 0)] * 20 + [(0, 1)] + [(0, 0)] * 5
+    boost += [(1, 1), (1, 1)] + [(u, 0) for u in seq[:400]] + [(0, 1)] + [(1, 0)] * 3
+    boost += [(u, int(rng.random() < 0.004)) for u in seq[400:2400]]
+    seqs["boosts"] = boost
     return seqs
 
 
 CONFIGS = [
-    dict(preset=1000, kp0=5, kp1=1, ki0=700, ki1=3, gear0=50, flips=6, dsm=1),
-    dict(preset=20, kp0=63, kp1=0, ki0=1023, ki1=1, gear0=0, flips=4, dsm=0),     # gear 1 from the start
-    dict(preset=512, kp0=8, kp1=0, ki0=96, ki1=2, gear0=1023, flips=4, dsm=1),    # the design's gains
-    dict(preset=3, kp0=2, kp1=2, ki0=255, ki1=255, gear0=5, flips=255, dsm=1),   # gear 1 by cycles
-    dict(preset=1000, kp0=5, kp1=3, ki0=1023, ki1=1023, gear0=20, flips=3, dsm=1),  # into both clamps
+    dict(preset=1000, kp0=5, kp1=1, ki0=700, ki1=3, gear0=50, flips=6, dsm=1, bgear=2),
+    dict(preset=20, kp0=63, kp1=0, ki0=1023, ki1=1, gear0=0, flips=4, dsm=0, bgear=1),   # gear 1 from the start
+    dict(preset=512, kp0=8, kp1=0, ki0=96, ki1=2, gear0=1023, flips=4, dsm=1, bgear=3),  # the design's gains
+    dict(preset=3, kp0=2, kp1=2, ki0=255, ki1=255, gear0=5, flips=255, dsm=1, bgear=0),  # gear 1 by cycles
+    dict(preset=1000, kp0=5, kp1=3, ki0=1023, ki1=1023, gear0=20, flips=3, dsm=1, bgear=7),  # both clamps
+    dict(preset=512, kp0=48, kp1=0, ki0=1023, ki1=4, gear0=500, flips=4, dsm=1, bgear=2),  # rtl/regs.sv's reset
 ]
 
 
@@ -62,7 +69,8 @@ def dlf_vvp(tmp_path_factory, request):
 def run_verilog(vvp_gears, seq, cfg, tmp):
     vvp = vvp_gears[0]
     path = tmp / "seq.txt"
-    path.write_text("\n".join(map(str, seq)) + "\n")
+    edges = [e if isinstance(e, tuple) else (e, 0) for e in seq]
+    path.write_text("\n".join(f"{b}{u}" for u, b in edges) + "\n")
     done = subprocess.run(["vvp", "-n", str(vvp), f"+seq={path}", f"+n={len(seq)}",
                            *[f"+{k}={v}" for k, v in cfg.items()]], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -76,8 +84,9 @@ def test_dlf_bit_true_against_rtl(dlf_vvp, cfg, tmp_path):
     for name, seq in dlf_sequences().items():
         rtl = run_verilog(dlf_vvp, seq, cfg, tmp_path)
         d = loop.Dlf(cfg["kp0"], cfg["kp1"], cfg["ki0"], cfg["ki1"], cfg["flips"], cfg["gear0"], cfg["dsm"],
-                     cfg["preset"], gears=dlf_vvp[1])
-        py = [d.step(u) for u in seq]
+                     cfg["preset"], gears=dlf_vvp[1], boost_gear=cfg["bgear"])
+        edges = [e if isinstance(e, tuple) else (e, 0) for e in seq]
+        py = [d.step(u, boost=bool(b)) for u, b in edges]
         bad = [(i, a, b) for i, (a, b) in enumerate(zip(rtl, py)) if a != tuple(b)]
         assert not bad, f"{name}: {len(bad)} codes differ, first (edge, rtl, model): {bad[:3]}"
 
@@ -100,6 +109,45 @@ def test_dlf_known_steps():
     d = loop.Dlf(40, 3, 0, 0, 255, 2, 0, 512, gears=5)
     steps = [d.step(0)[0] - 512 for _ in range(12)]
     assert steps == [40, 40, 20, 20, 10, 10, 5, 5, 3, 3, 3, 3]
+
+
+def test_dlf_boost_known_steps():
+    # rtl/regs.sv's reset gains and boost gear 2, dsm off (fine = integ -+ kp): 5 + 4 * 4
+    # alternating edges reach tracking; the boost edge is gear 2's first: ki 255, kp 12, counts 1, 0
+    d = loop.Dlf(48, 0, 1023, 4, 4, 500, 0, 512, boost_gear=2)
+    for k in range(21):
+        d.step(k % 2)
+    assert d.gear == 1 and d.g == 5
+    d.step(1)
+    acc = d.acc
+    fine, prop, integ, gear = d.step(1, boost=True)
+    assert d.acc == acc - 255 and fine == integ - 12 and gear == 0 and (d.g, d.cycles, d.flips) == (2, 1, 0)
+    # alternating from there: 4 reversals in each of gears 2, 3, 4 (kp 12, 6, 3), then kp1 0
+    steps = []
+    for k in range(14):
+        fine, prop, integ, gear = d.step(k % 2)
+        steps.append(abs(fine - integ))
+    assert steps == [12] * 4 + [6] * 4 + [3] * 4 + [0, 0]
+    # boost gear 5 (or more) and a schedule that starts in tracking: a tracking edge, counts cleared
+    for bg, g0 in ((5, 500), (7, 500), (2, 0)):
+        d = loop.Dlf(48, 0, 1023, 4, 4, g0, 0, 512, boost_gear=bg)
+        for k in range(30):
+            d.step(k % 2)
+        d.step(1, boost=True)
+        assert (d.g, d.cycles, d.flips) == (5, 1, 0)
+    with pytest.raises(ValueError):
+        loop.Dlf(48, 0, 1023, 4, 4, 500, 0, 512, boost_gear=8)
+
+
+def test_dlf_boost_sequence_is_not_vacuous():
+    # the bit-true comparison's boost sequence changes the codes (the boosts act)
+    seq = dlf_sequences()["boosts"]
+    a = loop.Dlf(48, 0, 1023, 4, 4, 500, 1, 512, boost_gear=2)
+    b = loop.Dlf(48, 0, 1023, 4, 4, 500, 1, 512, boost_gear=2)
+    with_boost = [a.step(u, boost=bool(x)) for u, x in seq]
+    without = [b.step(u) for u, x in seq]
+    assert sum(x for u, x in seq) >= 8
+    assert sum(1 for p, q in zip(with_boost, without) if p != q) > 100
 
 
 # ------------------------------------------------------------------------------------------------
@@ -313,49 +361,13 @@ def test_param_drift_reports_the_largest():
                           "tfine_ps": p[f"tfine_ps_lp{lp}_band{band}"], "tprop_ps": p[f"tprop_ps_lp{lp}"],
                           "fll_bw_hz": p[f"fll_bw_hz_lp{lp}"], "jitter_ref_ps": p[f"jitter_ref_ps_lp{lp}"]}
     assert pll.param_drift_pct(p, fig)[0] == pytest.approx(0.0, abs=1e-9)
-    fig["lp1"]["tprop_ps"] = p["tprop_ps_lp1"] / 1.25      # committed 25 % above the measured
-    fig["lp0"]["tfine_ps"] = p[f"tfine_ps_lp0_band{band}"] * 1.1   # committed 9.1 % below
+    fig["lp1"]["jitter_ref_ps"] = p["jitter_ref_ps_lp1"] / 1.25   # committed 25 % above the measured
+    fig["lp0"]["tfine_ps"] = p[f"tfine_ps_lp0_band{band}"] * 1.1  # committed 9.1 % below
     assert pll.param_drift_pct(p, fig)[0] == pytest.approx(25.0, rel=1e-9)
-    fig["lp1"]["tprop_ps"] = p["tprop_ps_lp1"]
+    fig["lp1"]["jitter_ref_ps"] = p["jitter_ref_ps_lp1"]
     assert pll.param_drift_pct(p, fig)[0] == pytest.approx(100 * 0.1 / 1.1, rel=1e-9)
-
-
-# ------------------------------------------------------------------------------------------------
-# The noise self-adjustment's rule (rtl/noise_adjust.sv) and eq. (47)
-def test_noise_adjust_alternating_steps_to_low_power():
-    # alternating decisions: N_CNT(1) = 0, R = 256 reversals, so the automatic lag is 1
-    # ((2k + 1) R <= 512 holds for no k >= 1); 0 < 64 - 8: the first full window steps lp to 1,
-    # the next is discarded, and lp then holds (0 is not > 64 + 8)
-    adj = loop.NoiseAdjust(64, 8, lag=0, lp=0)
-    for k in range(7 + 256):
-        adj.step(k % 2)
-    assert adj.last == 0 and adj.last_lag == 1 and adj.lp == 1
-    for k in range(3 * 256):
-        adj.step(k % 2)
-    assert adj.lp == 1
-
-
-def test_noise_adjust_one_sided_steps_to_low_noise():
-    # equal decisions: N_CNT(k) = 256 for every k, R = 0 so the lag is 7; 256 > 64 + 8 with lp = 1
-    adj = loop.NoiseAdjust(64, 8, lag=0, lp=1)
-    for _ in range(7 + 256):
-        adj.step(1)
-    assert adj.last == 256 and adj.last_lag == 7 and adj.lp == 0
-
-
-def test_noise_adjust_lag_from_runs():
-    # runs of 3 equal decisions: R = 85 reversals in 256 (the window holds 85 run boundaries):
-    # (2k + 1) 85 <= 512 for k = 1, 2 -> lag 3, and N_CNT(3) counts the decision three edges
-    # earlier, always the opposite one in runs of 3: 0
-    adj = loop.NoiseAdjust(300, 8, lag=0, lp=1)
-    seq = ([1] * 3 + [0] * 3) * 200
-    for s in seq[:7 + 256]:
-        adj.step(s)
-    assert adj.last_lag == 3 and adj.last == 0
-
-
-def test_sigma_for_count_hand_value():
-    # eq. (47): N_CNT = 64 of 256: erfinv(0.5) = 0.476936; step 2 ps: sigma = 1 / (sqrt 2 * 0.476936)
-    assert loop.sigma_for_count(64, 256, 2.0) == pytest.approx(1 / (math.sqrt(2) * 0.476936), rel=1e-5)
-    with pytest.raises(ValueError):
-        loop.sigma_for_count(128, 256, 2.0)
+    # the prop step is listed, not compared
+    fig["lp0"]["tprop_ps"] = p["tprop_ps_lp0"] * 3
+    largest, table = pll.param_drift_pct(p, fig)
+    assert largest == pytest.approx(100 * 0.1 / 1.1, rel=1e-9)
+    assert any(r[0] == "tprop lp0" and not r[4] and r[3] > 60 for r in table)

@@ -27,9 +27,9 @@ COSIM = ROOT / "benches/oscsampclk_cosim.sv"
 TIMEOUT_S = 300
 
 DLF_CASES = ["acc_top", "acc_bottom", "dsm_average", "gear0_exact", "gear_flips", "gear_mixed", "gains",
-             "gear_init", "regear", "preset", "model_random"]
+             "gear_init", "regear", "boost", "preset", "model_random"]
 CTRL_CASES = ["hold_exact", "search_sweep", "cal_fail_fast", "cal_fail_slow", "cal_fail_acq", "lock_9of10",
-              "lock_random", "lock_alt", "lock_steady", "lol_run", "lol_balance", "lol_end", "lol_model"]
+              "lock_random", "lock_alt", "lock_steady", "lol_run", "lol_balance", "lol_end", "lol_model", "boost_run", "boost_short", "boost_locked"]
 NOISE_CASES = ["count_exact", "decision"]
 
 # The wrapper's plusargs and their ranges (its header); N must also be even.
@@ -39,13 +39,14 @@ PLUSARGS = {
     "settle": (0, 1023), "hold": (1, 255), "kp0": (0, 63), "kp1": (0, 63), "ki0": (0, 1023),
     "ki1": (0, 1023), "gear0": (0, 1023), "gear_flips": (0, 255), "run_max": (0, 255),
     "run_lol": (0, 255), "balance": (0, 255), "lol_balance": (0, 255), "wander": (0, 1023),
-    "lock_edge": (0, 1023), "lock_win": (2, 255),
+    "lock_edge": (0, 1023), "lock_win": (2, 255), "run_boost": (0, 255), "boost_gear": (0, 5),
 }
 # a full set with distinct values, each inside its range
 GOOD = {"band": 5, "fine": 700, "rband": 2, "lp": 1, "noise": 0, "noise_set": 99, "noise_hys": 7,
         "noise_lag": 3, "dsm": 0, "n": 14, "settle": 5, "hold": 3, "kp0": 9, "kp1": 4, "ki0": 100,
         "ki1": 50, "gear0": 20, "gear_flips": 6, "run_max": 11, "run_lol": 40, "balance": 9,
-        "lol_balance": 50, "wander": 7, "lock_edge": 17, "lock_win": 100}
+        "lol_balance": 50, "wander": 7, "lock_edge": 17, "lock_win": 100, "run_boost": 77,
+        "boost_gear": 3}
 PORTS = ("clk rst_n sgn en lp rband0 rband1 band0 band1 band2 "
          + " ".join(f"fine{i}" for i in range(10)) + " prop lock lol cal_fail nsel0 nsel1 nsel2 nsel3").split()
 
@@ -158,7 +159,7 @@ def test_register_map_matches_header(build):
     reads = {int(a): int(v) for a, v in re.findall(r"(?m)^REG (\d+) (\d+)$", text)}
     masks = {int(a): int(v) for a, v in re.findall(r"(?m)^MASK (\d+) (\d+)$", text)}
     fields = register_map()
-    assert len(fields) == 20 and len(reads) == 32, (fields, reads)
+    assert len(fields) == 21 and len(reads) == 32, (fields, reads)
     for addr, items in fields.items():
         want_reset = sum(reset << lsb for lsb, msb, name, reset in items)
         want_mask = sum(((1 << (msb - lsb + 1)) - 1) << lsb for lsb, msb, name, reset in items)
@@ -166,14 +167,14 @@ def test_register_map_matches_header(build):
             assert reset < (1 << (msb - lsb + 1)), f"{name}: reset {reset} does not fit [{msb}:{lsb}]"
         assert reads[addr] == want_reset, f"0x{addr:02X}: reads {reads[addr]} after reset, header {want_reset}"
         assert masks[addr] == want_mask, f"0x{addr:02X}: a write sets {masks[addr]:#x}, header {want_mask:#x}"
-    for addr in range(0x18, 0x20):
+    for addr in range(0x19, 0x20):
         assert reads[addr] == 0
 
 
 def test_register_map_parser_sees_a_wrong_reset():
     """The header parse is not vacuous: it finds kp0's reset and would see another value."""
     fields = register_map()
-    assert (0, 5, "kp0", 48) in fields[0x03] and (8, 13, "kp1", 4) in fields[0x03]
+    assert (0, 5, "kp0", 48) in fields[0x03] and (8, 13, "kp1", 0) in fields[0x03]
 
 
 def test_cosim_ports_in_order():

@@ -76,6 +76,8 @@ module cosim_tb;
     $display("FIELD wander %0d", w.dut.u_regs.wander_q);
     $display("FIELD lock_edge %0d", w.dut.u_regs.lock_edge_q);
     $display("FIELD lock_win %0d", w.dut.u_regs.lock_win_q);
+    $display("FIELD run_boost %0d", w.dut.u_regs.run_boost_q);
+    $display("FIELD boost_gear %0d", w.dut.u_regs.boost_gear_q);
     check(en_ok, "the logic's en 0 at edge 2, 1 from edge 3");
     check(first_preset == 4, $sformatf("the logic's preset codes at edge %0d (4)", first_preset));
     check(through_ok, "the logic's outputs pass through the wrapper from edge 4");

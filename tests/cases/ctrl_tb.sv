@@ -22,6 +22,13 @@
 //   lol_end        locked near the bottom, then a drift: loss when the integral code reaches 0,
 //                  then cal_fail
 //   lol_model      the loop stand-in locked, then a 2 ns reference phase step: loss and lock again
+//   boost_run      locked (run_boost 40, run_lol 100, lol_balance 200), then a run of 60: at the run's
+//                  41st decision (and only there) the loop filter re-enters gear 2 (boost_gear) with
+//                  its counts cleared (step kp0 >> 2 = 12 at that edge); lock holds, no lol, the
+//                  sequencer stays LOCKED; alternating again, the schedule returns to tracking
+//   boost_short    locked, runs of exactly run_boost (40): no boost, the tracking gear throughout
+//   boost_locked   run_boost 0 (every edge's run exceeds it): no boost before lock (the schedule of
+//                  lock_alt: tracking from the loop's 81st edge), a boost at every edge once locked
 `timescale 1ps/1ps
 module ctrl_tb;
   `include "check.svh"
@@ -40,10 +47,13 @@ module ctrl_tb;
   always #2000 clk = ~clk;
 
   // settings loaded at the release of the reset (as benches/oscsampclk_cosim.sv does); the
-  // defaults are the register reset values of rtl/regs.sv
+  // defaults are the settings these cases were written for (the register reset values of
+  // rtl/regs.sv before the noise budget's tracking gains and lock limits: kp1 4, ki0 512, ki1 192,
+  // gear_flips 16, run_lol 32, lol_balance 48); run_max, balance and wander are not loaded and
+  // take the reset values; run_boost and boost_gear default to their reset values (80, 2)
   int c_skip = 0, c_band = 2, c_fine = 512, c_settle = 64, c_hold = 2, c_kp0 = 48, c_kp1 = 4;
   int c_ki0 = 512, c_ki1 = 192, c_gear0 = 500, c_flips = 16, c_noise = 0, c_lock_edge = 16;
-  int c_run_lol = 32, c_lol_balance = 48, c_win = 128, c_dsm = 1;
+  int c_run_lol = 32, c_lol_balance = 48, c_win = 128, c_dsm = 1, c_run_boost = 80, c_boost_gear = 2;
   bit loaded = 1'b0;
   always @(negedge dut.rst_ni) loaded = 1'b0;
   always @(posedge clk) if (dut.rst_ni === 1'b1 && !loaded) begin
@@ -65,6 +75,8 @@ module ctrl_tb;
     dut.u_regs.lol_balance_q = 8'(c_lol_balance);
     dut.u_regs.lock_win_q    = 8'(c_win);
     dut.u_regs.dsm_en_q      = 1'(c_dsm);
+    dut.u_regs.run_boost_q   = 8'(c_run_boost);
+    dut.u_regs.boost_gear_q  = 3'(c_boost_gear);
   end
 
   // decision patterns when the loop stand-in is off (m_enable = 0); k counts the pattern's bits
@@ -93,8 +105,12 @@ module ctrl_tb;
 
   // falling edges since rst_n rose; the outputs are read 1 ps after each
   bit hist[$];                          // the decision read at each edge
+  bit boost_at;                         // the sequencer's boost at the last edge
+  int boosts = 0;                       // boosts since the last restart
   task automatic tick();
     @(negedge clk);
+    boost_at = dut.u_seq.boost_o;       // before the edge's updates
+    if (boost_at) boosts++;
     #1;
     edge_n++;
     hist.push_back(sgn);
@@ -114,6 +130,7 @@ module ctrl_tb;
     #500;
     rst_n = 1'b1;
     edge_n = 0;
+    boosts = 0;
     hist.delete();
     k = 0;
     m_e_ps = 0.0;
@@ -165,7 +182,7 @@ module ctrl_tb;
   int  holds[4]   = '{1, 2, 5, 0};
   real targets[$] = '{-0.9, -0.6, -0.2, 0.1, 0.5, 1.0, 1.45, 1.55, 2.0, 2.62, 3.3, 3.8, 4.5, 5.0, 5.49, 6.2, 6.9, 7.0, 7.5, 7.65, 7.85};
   string name;
-  int run_edge, lock_edge, loss_edge, e0, n_p, n_first, first_change, b_near;
+  int run_edge, lock_edge, loss_edge, e0, n_p, n_first, first_change, b_near, boost_edge, n_lock, n_loss;
   real code, c0, c7;
   bit ok;
 
@@ -372,6 +389,63 @@ module ctrl_tb;
       check(loss_edge > 0 && lol === 1'b0 && lock_edge > loss_edge,
             $sformatf("2 ns phase step: loss at edge %0d, lock again at %0d", loss_edge, lock_edge));
       check(!cal_fail, "no cal_fail");
+    end else if (name == "boost_run" || name == "boost_short") begin
+      c_dsm = 0;                          // fine = integral -+ kp exactly
+      c_run_boost = 40; c_run_lol = 100; c_lol_balance = 200;
+      lock_alternating(lock_edge, run_edge);
+      check(lock_edge > 0 && boosts == 0, $sformatf("locked on the alternating pattern, no boost before (%0d)", boosts));
+      for (int i = 0; i < 3; i++) tick();
+      check(dut.gear === 1'b1 && dut.u_dlf.gear_q == 3'd5, "in the tracking gear before the run");
+      n_lock = 0; n_loss = 0; ok = 1'b1; boost_edge = -1;
+      for (int r = 0; r < ((name == "boost_run") ? 1 : 3); r++) begin
+        if (r % 2 == 0) pattern = P_CONST1; else pattern = P_CONST0;
+        for (int i = 0; i < ((name == "boost_run") ? 60 : 40); i++) begin
+          tick();
+          if (!lock || lol || dut.u_seq.state_q != 3'(S_LOCKED)) n_loss++;
+          if (boost_at) begin
+            if (boost_edge < 0) boost_edge = i + 1;
+            // the boost edge: gear 2's first (kp0 48 >> 2 = 12), counts cleared
+            if (!(dut.u_dlf.gear_q == 3'd2 && dut.u_dlf.cnt_q == 10'd1 && dut.u_dlf.flips_q == 8'd0 &&
+                  fine == 10'(int'(dut.u_dlf.acc_q >> 8) - 12) && dut.gear === 1'b0)) ok = 1'b0;
+          end else if (boost_edge < 0 && !(dut.u_dlf.gear_q == 3'd5 &&
+                                            fine == 10'(int'(dut.u_dlf.acc_q >> 8) + (hist[hist.size() - 1] ? -4 : 4))))
+            ok = 1'b0;                    // before it: the tracking gear's kp1 4
+        end
+      end
+      if (name == "boost_run") begin
+        check(boosts == 1 && boost_edge == 41 && last_run() == 60,
+              $sformatf("one boost, at the run's 41st decision (run_boost 40): %0d boosts, at decision %0d", boosts, boost_edge));
+        check(ok, "before it the tracking gear (kp1 4); the boost edge enters gear 2 with kp 12, cnt 1, flips 0, gear 0");
+        check(n_loss == 0, $sformatf("lock held, no lol, the sequencer LOCKED through the run (%0d edges not)", n_loss));
+        pattern = P_ALT; k = 0;
+        gear_rise = -1; n_loss = 0;
+        for (int i = 0; i < 400; i++) begin
+          tick();
+          if (dut.gear === 1'b1 && gear_rise < 0) gear_rise = i + 1;
+          if (!lock || lol) n_loss++;
+        end
+        check(gear_rise == 48 && dut.u_dlf.gear_q == 3'd5 && boosts == 1,
+              $sformatf("alternating again: gears 2, 3, 4 (16 reversals each) and tracking at edge %0d, no other boost", gear_rise));
+        check(n_loss == 0, $sformatf("lock held and no lol after the boost (%0d edges not)", n_loss));
+      end else begin
+        check(boosts == 0 && ok && n_loss == 0,
+              $sformatf("three runs of exactly run_boost 40: no boost (%0d), the tracking gear's kp1 throughout, lock held", boosts));
+      end
+    end else if (name == "boost_locked") begin
+      c_run_boost = 0;
+      lock_alternating(lock_edge, run_edge);
+      check(lock_edge > 0 && boosts == 0, $sformatf("run_boost 0: no boost before lock (%0d)", boosts));
+      check(gear_rise == run_edge + 80, $sformatf("the schedule of lock_alt: tracking from the loop's 81st edge (%0d, from %0d)",
+                                                  gear_rise, run_edge));
+      // the sequencer enters LOCKED at the edge after the lock flag rises (the flag is a register)
+      tick();
+      check(!boost_at && dut.u_seq.state_q == 3'(S_LOCKED) && dut.u_dlf.gear_q == 3'd5,
+            "the edge after the lock flag: the sequencer enters LOCKED, no boost yet, tracking");
+      n_p = boosts;
+      run_edges(100);
+      check(boosts - n_p == 100 && lock_edges == 100 && dut.u_dlf.gear_q == 3'd2 && dut.u_dlf.cnt_q == 10'd1,
+            $sformatf("locked: a boost at each of 100 edges (%0d), gear 2 held (%0d), lock held (%0d)", boosts - n_p,
+                      dut.u_dlf.gear_q, lock_edges));
     end else begin
       $fatal(1, "ctrl_tb: no case %s", name);
     end

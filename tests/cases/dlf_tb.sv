@@ -18,7 +18,7 @@
 //                at 1023 and 255)
 //   gains        each gear's kp (from fine) and ki (from acc): kp0 >> g and ki0 >> g, never below kp1
 //                and ki1, and kp1, ki1 in the tracking gear (63/1023 halving to 3/63, then 1/1; the
-//                reset gains 48, 24, 12, 6, 4 / 512, 256, 192, 192, 192, then 4/192; kp0, ki0 below
+//                gains 48, 24, 12, 6, 4 / 512, 256, 192, 192, 192, then 4/192; kp0, ki0 below
 //                kp1, ki1: kp1, ki1 throughout; kp1 = ki1 = 0 in the tracking gear although
 //                kp0 >> 5 = 1, ki0 >> 5 = 20)
 //   gear_init    reset: gear 0; a preset enters the tracking gear (gear_o 1 at once, kp1 from the
@@ -28,8 +28,15 @@
 //                integral kept) and the whole schedule after it; within gear 0 it clears both counts
 //                and its own decision is no reversal; with gear0 = 0 it enters the tracking gear;
 //                regear without run holds, preset has priority over it
+//   boost        from the tracking gear (the reset gains 48/0, 1023/4, boost gear 2): the boost edge
+//                is gear 2's first (kp 12, ki 255 at that edge, the integral kept), cnt 1 and flips 0
+//                after it; from within an acquisition gear with counts it clears both (and its own
+//                reversal counts); then gears 2 .. 4 and tracking as the schedule says (4 reversals
+//                each); boost_gear 5 or 7 and a schedule that starts in tracking (gear0 0): a
+//                tracking edge; boost without run holds; regear and preset have priority over it
 //   preset       preset loads fine, acc = fine << 8, prop 1 and has priority over run
-//   model_random 30000 edges of seeded random decisions, gains, limits, presets, regears and holds:
+//   model_random 30000 edges of seeded random decisions, gains, limits, presets, regears, boosts
+//                (random boost gears 0 .. 7) and holds:
 //                at every edge every output and register of the three instances equals the header's
 //                equations computed here; every gear and both ends of a gear (count, reversals)
 //                occur, and regears both in acquisition and in tracking
@@ -39,7 +46,8 @@ module dlf_tb;
   localparam int NM = 3;                // instances: GEARS 5 (dut), 3 (dut3), 1 (dut1)
   localparam int ACC_MAX = 1023 * 256;
   logic clk = 1'b1, rst_n = 1'b1;
-  logic preset = 1'b0, run = 1'b0, regear = 1'b0, up = 1'b0, dsm = 1'b1;
+  logic preset = 1'b0, run = 1'b0, regear = 1'b0, boost = 1'b0, up = 1'b0, dsm = 1'b1;
+  logic [2:0] boost_gear = 3'd2;
   logic [9:0] fine_preset = 10'd512, ki0 = '0, ki1 = '0, gear0 = 10'd0;
   logic [5:0] kp0 = '0, kp1 = '0;
   logic [7:0] gear_flips = 8'd255;
@@ -47,19 +55,22 @@ module dlf_tb;
   logic prop, gear, prop3, gear3, prop1, gear1;
 
   dlf dut (
-    .clk_i(clk), .rst_ni(rst_n), .preset_i(preset), .run_i(run), .regear_i(regear), .up_i(up),
+    .clk_i(clk), .rst_ni(rst_n), .preset_i(preset), .run_i(run), .regear_i(regear), .boost_i(boost),
+    .boost_gear_i(boost_gear), .up_i(up),
     .fine_preset_i(fine_preset), .kp0_i(kp0), .kp1_i(kp1), .ki0_i(ki0), .ki1_i(ki1),
     .gear0_i(gear0), .gear_flips_i(gear_flips), .dsm_en_i(dsm),
     .fine_o(fine), .prop_o(prop), .integ_o(integ), .gear_o(gear)
   );
   dlf #(.GEARS(3)) dut3 (
-    .clk_i(clk), .rst_ni(rst_n), .preset_i(preset), .run_i(run), .regear_i(regear), .up_i(up),
+    .clk_i(clk), .rst_ni(rst_n), .preset_i(preset), .run_i(run), .regear_i(regear), .boost_i(boost),
+    .boost_gear_i(boost_gear), .up_i(up),
     .fine_preset_i(fine_preset), .kp0_i(kp0), .kp1_i(kp1), .ki0_i(ki0), .ki1_i(ki1),
     .gear0_i(gear0), .gear_flips_i(gear_flips), .dsm_en_i(dsm),
     .fine_o(fine3), .prop_o(prop3), .integ_o(integ3), .gear_o(gear3)
   );
   dlf #(.GEARS(1)) dut1 (
-    .clk_i(clk), .rst_ni(rst_n), .preset_i(preset), .run_i(run), .regear_i(regear), .up_i(up),
+    .clk_i(clk), .rst_ni(rst_n), .preset_i(preset), .run_i(run), .regear_i(regear), .boost_i(boost),
+    .boost_gear_i(boost_gear), .up_i(up),
     .fine_preset_i(fine_preset), .kp0_i(kp0), .kp1_i(kp1), .ki0_i(ki0), .ki1_i(ki1),
     .gear0_i(gear0), .gear_flips_i(gear_flips), .dsm_en_i(dsm),
     .fine_o(fine1), .prop_o(prop1), .integ_o(integ1), .gear_o(gear1)
@@ -71,6 +82,7 @@ module dlf_tb;
   int  r_acc[NM], r_ds[NM], r_fine[NM], r_prop[NM], r_gear[NM], r_cnt[NM], r_flips[NM];
   int  r_last[NM], r_valid[NM], r_integ[NM], pre_integ[NM];
   int  visits[NM][6], by_count[NM], by_flips[NM], regears_acq[NM], regears_trk[NM];
+  int  boosts_acq[NM], boosts_trk[NM];
   bit  model_on = 1'b0;
   int  compared = 0, mismatches = 0;
 
@@ -94,23 +106,25 @@ module dlf_tb;
       r_cnt[m] = 0; r_flips[m] = 0; r_last[m] = 0; r_valid[m] = 0;
       for (int g = 0; g < 6; g++) visits[m][g] = 0;
       by_count[m] = 0; by_flips[m] = 0; regears_acq[m] = 0; regears_trk[m] = 0;
+      boosts_acq[m] = 0; boosts_trk[m] = 0;
     end
   endtask
 
-  task automatic ref_edge(input bit p, input bit r, input bit rg, input bit u);
-    int gs, gi, g, c0, f0, v, ki, kp, s, a, t, c, dsn, ig, fn, rv, c1, f1;
+  task automatic ref_edge(input bit p, input bit r, input bit rg, input bit u, input bit b);
+    int gs, gi, gb, g, c0, f0, v, ki, kp, s, a, t, c, dsn, ig, fn, rv, c1, f1;
     bit sh;
     for (int m = 0; m < NM; m++) begin
       gs = gears_of(m);
       gi = (gear0 == 0 || gear_flips == 0) ? gs : 0;
+      gb = (gi == gs || int'(boost_gear) >= gs) ? gs : int'(boost_gear);
       if (p) begin
         r_integ[m] = fine_preset;
         r_acc[m] = fine_preset * 256; r_ds[m] = 0; r_fine[m] = fine_preset; r_prop[m] = 1;
         r_gear[m] = gi; r_cnt[m] = 0; r_flips[m] = 0; r_valid[m] = 0;
       end else if (r) begin
-        g  = rg ? gi : r_gear[m];
-        c0 = rg ? 0 : r_cnt[m];
-        f0 = rg ? 0 : r_flips[m];
+        g  = rg ? gi : b ? gb : r_gear[m];
+        c0 = (rg || b) ? 0 : r_cnt[m];
+        f0 = (rg || b) ? 0 : r_flips[m];
         v  = rg ? 0 : r_valid[m];
         ki = gain_of(g, gs, ki0, ki1);
         kp = gain_of(g, gs, kp0, kp1);
@@ -133,6 +147,8 @@ module dlf_tb;
         if (sh && c1 >= gear0 && f1 < gear_flips) by_count[m]++;
         if (rg && r_gear[m] == gs) regears_trk[m]++;
         if (rg && r_gear[m] < gs && (r_cnt[m] > 0 || r_flips[m] > 0)) regears_acq[m]++;
+        if (b && !rg && r_gear[m] == gs && gb < gs) boosts_trk[m]++;
+        if (b && !rg && r_gear[m] < gs && (r_cnt[m] > 0 || r_flips[m] > 0)) boosts_acq[m]++;
         r_integ[m] = a / 256;
         r_acc[m] = a; r_ds[m] = dsn; r_fine[m] = fn; r_prop[m] = u ? 0 : 1;
         r_gear[m] = sh ? g + 1 : g; r_cnt[m] = sh ? 0 : c1; r_flips[m] = sh ? 0 : f1;
@@ -170,18 +186,19 @@ module dlf_tb;
   endtask
 
   // one active (falling) edge with these inputs; integ_o read 1 ns before it, the rest 1 ps after
-  task automatic edge_with(input bit p, input bit r, input bit u, input bit g = 1'b0);
+  task automatic edge_with(input bit p, input bit r, input bit u, input bit g = 1'b0, input bit b = 1'b0);
     @(posedge clk);
-    preset = p; run = r; up = u; regear = g;
+    preset = p; run = r; up = u; regear = g; boost = b;
     #1000;
     pre_integ[0] = integ; pre_integ[1] = integ3; pre_integ[2] = integ1;
     @(negedge clk);
     #1;
     if (model_on) begin
-      ref_edge(p, r, g, u);
+      ref_edge(p, r, g, u, b);
       ref_compare();
     end
     regear = 1'b0;
+    boost = 1'b0;
   endtask
 
   // the integral code that the last edge wrote (integ_o is acc' of the coming edge)
@@ -229,6 +246,7 @@ module dlf_tb;
     ki1 = (rnd(4) == 0) ? 10'(rnd(1024)) : 10'(rnd(64));
     dsm = 1'(rnd(2));
     fine_preset = 10'(rnd(1024));
+    boost_gear = 3'(rnd(8));
   endtask
 
   string name;
@@ -414,12 +432,16 @@ module dlf_tb;
                               ki_in(0), ki_in(1), ki_in(2), ki_in(3), ki_in(4), ki_in(5), bad));
           dsm = 1'b1;
         end
-        // the expected gains above come from gain_of(): pin its values for the reset gains and for
-        // k 3 against the header's list (kp 48, 24, 12, 6, 4, ki 512, 256, 192, 192, 192)
-        check(gain_of(0, 5, 48, 4) == 48 && gain_of(3, 5, 48, 4) == 6 && gain_of(4, 5, 48, 4) == 4 &&
-              gain_of(5, 5, 48, 4) == 4 && gain_of(1, 5, 512, 192) == 256 && gain_of(2, 5, 512, 192) == 192 &&
+        // the expected gains above come from gain_of(): pin its values for the reset gains against
+        // the header's list (kp 48, 24, 12, 6, 3 then kp1 0, ki 1023, 511, 255, 127, 63 then ki1 4),
+        // for a floor (kp1 4, ki1 192) and for k 3
+        check(gain_of(0, 5, 48, 0) == 48 && gain_of(1, 5, 48, 0) == 24 && gain_of(2, 5, 48, 0) == 12 &&
+              gain_of(3, 5, 48, 0) == 6 && gain_of(4, 5, 48, 0) == 3 && gain_of(5, 5, 48, 0) == 0 &&
+              gain_of(0, 5, 1023, 4) == 1023 && gain_of(1, 5, 1023, 4) == 511 && gain_of(2, 5, 1023, 4) == 255 &&
+              gain_of(3, 5, 1023, 4) == 127 && gain_of(4, 5, 1023, 4) == 63 && gain_of(5, 5, 1023, 4) == 4 &&
+              gain_of(4, 5, 48, 4) == 4 && gain_of(2, 5, 512, 192) == 192 &&
               gain_of(5, 5, 40, 0) == 0 && gain_of(4, 5, 40, 0) == 2,
-              "the bench's gains: 48, 24, 12, 6, 4 and 512, 256, 192 ... as the header lists them");
+              "the bench's gains: 48, 24, 12, 6, 3, 0 and 1023, 511, 255, 127, 63, 4 as the header lists them");
     end else if (name == "gear_init") begin
         check(gear == 1'b0 && dut.gear_q == '0, "reset: gear 0");
         for (int k = 0; k < 5; k++) begin
@@ -521,6 +543,89 @@ module dlf_tb;
         edge_with(1, 1, 0, 1);
         check(fine == 10'd300 && dut.gear_q == '0 && dut.cnt_q == '0 && !dut.valid_q,
               "regear with preset: the preset (gear 0, counts 0)");
+    end else if (name == "boost") begin
+        // the reset gains (rtl/regs.sv): kp 48, 24, 12, 6, 3 then 0; ki 1023, 511, 255, 127, 63 then 4
+        gear0 = 10'd500; gear_flips = 8'd4; kp0 = 6'd48; kp1 = 6'd0; ki0 = 10'd1023; ki1 = 10'd4;
+        boost_gear = 3'd2; dsm = 1'b0;                   // fine = integ -+ kp exactly
+        load(512);
+        for (int i = 0; i < 41; i++) edge_with(0, 1, 1'(i % 2));   // 5 + 4 * 4 edges, then 20 tracking
+        check(gear == 1'b1 && dut.gear_q == 3'd5, $sformatf("tracking after 21 alternating edges (gear %0d)", dut.gear_q));
+        for (int i = 0; i < 10; i++) edge_with(0, 1, 1'b1);          // a run of up, tracking: kp 0, ki 4
+        check(step_of(integ_q()) == 0 && gear == 1'b1, "a run in the tracking gear steps kp1 0");
+        prev = dut.acc_q;
+        edge_with(0, 1, 1'b1, 1'b0, 1'b1);                           // the boost edge, in the run
+        check(int'(dut.acc_q) == prev - 255 && step_of(integ_q()) == 12 && fine == 10'(integ_q() - 12),
+              $sformatf("the boost edge is gear 2's first: ki 255 (acc %0d after %0d), kp 12 (step %0d)",
+                        dut.acc_q, prev, step_of(integ_q())));
+        check(dut.gear_q == 3'd2 && dut.cnt_q == 10'd1 && dut.flips_q == 8'd0 && gear == 1'b0,
+              $sformatf("after the boost edge: gear 2, cnt 1, flips 0, gear_o 0 (%0d, %0d, %0d, %0d)",
+                        dut.gear_q, dut.cnt_q, dut.flips_q, gear));
+        // the run goes on in gear 2; then alternating: 4 reversals a gear, 2, 3, 4, then tracking
+        ok = 1'b1; bad = -1;
+        for (int g = 0; g < 6; g++) per_gear[g] = 0;
+        for (int j = 0; j < 60; j++) begin
+          prev = dut.acc_q;
+          u = (j < 20) ? 1'b1 : 1'(j % 2);
+          edge_with(0, 1, u);
+          // edge j's gear: 2 through the run and the first 4 reversals (j 20 .. 23), 3 for j 24 .. 27,
+          // 4 for j 28 .. 31, tracking from j 32
+          e = (j < 24) ? 2 : (j < 28) ? 3 : (j < 32) ? 4 : 5;
+          if (step_of(integ_q()) == kp_in(e) && (u ? prev - int'(dut.acc_q) : int'(dut.acc_q) - prev) == ki_in(e) &&
+              gear == ((j >= 31) ? 1'b1 : 1'b0))      // gear_o rises at the edge that enters gear 5
+            per_gear[e]++;
+          else begin
+            ok = 1'b0;
+            if (bad < 0) bad = j;
+          end
+        end
+        check(ok && per_gear[2] == 24 && per_gear[3] == 4 && per_gear[4] == 4 && per_gear[5] == 28,
+              $sformatf("from the boost: gear 2 through the run and 4 reversals (%0d edges), gears 3, 4 for 4 each (%0d, %0d), then tracking (%0d; first wrong edge %0d)",
+                        per_gear[2], per_gear[3], per_gear[4], per_gear[5], bad));
+        // within an acquisition gear with counts: both cleared, its own reversal counted
+        gear0 = 10'd10; gear_flips = 8'd3; kp0 = 6'd63; kp1 = 6'd1; ki0 = '0; ki1 = '0;
+        load(512);
+        edge_with(0, 1, 1); edge_with(0, 1, 0); edge_with(0, 1, 0);      // gear 0, cnt 3, flips 1
+        check(dut.gear_q == '0 && dut.cnt_q == 10'd3 && dut.flips_q == 8'd1,
+              $sformatf("before the boost: gear 0, cnt 3, flips 1 (%0d, %0d, %0d)", dut.gear_q, dut.cnt_q, dut.flips_q));
+        edge_with(0, 1, 1, 1'b0, 1'b1);                                   // a reversal
+        check(dut.gear_q == 3'd2 && dut.cnt_q == 10'd1 && dut.flips_q == 8'd1 && step_of(512) == 15,
+              $sformatf("a boost edge in gear 0: gear 2, cnt 1, flips 1 (its reversal), step 63 >> 2 = 15 (%0d, %0d, %0d, %0d)",
+                        dut.gear_q, dut.cnt_q, dut.flips_q, step_of(512)));
+        // a boost edge that shifts at once (gear0 1): gear 3 after it, the edge itself gear 2's
+        gear0 = 10'd1;
+        edge_with(0, 1, 1, 1'b0, 1'b1);
+        check(dut.gear_q == 3'd3 && dut.cnt_q == '0 && step_of(512) == 15,
+              $sformatf("gear0 1: the boost edge steps gear 2's 15 and shifts to gear 3 (gear %0d, step %0d)",
+                        dut.gear_q, step_of(512)));
+        // boost gear 5 and 7: a tracking edge; counts cleared
+        gear0 = 10'd6; gear_flips = 8'd3;
+        for (int k = 0; k < 2; k++) begin
+          boost_gear = (k == 0) ? 3'd5 : 3'd7;
+          load(512);
+          edge_with(0, 1, 1); edge_with(0, 1, 0);
+          edge_with(0, 1, 0, 1'b0, 1'b1);
+          check(dut.gear_q == 3'd5 && gear == 1'b1 && step_of(512) == 1 && dut.cnt_q == 10'd1 && dut.flips_q == '0,
+                $sformatf("boost gear %0d: the boost edge is a tracking edge, counts 1, 0 (gear %0d, step %0d, cnt %0d, flips %0d)",
+                          boost_gear, dut.gear_q, step_of(512), dut.cnt_q, dut.flips_q));
+        end
+        // a schedule that starts in tracking (gear0 0): boost gear 2 is a tracking edge
+        boost_gear = 3'd2; gear0 = 10'd0;
+        load(512);
+        edge_with(0, 1, 1, 1'b0, 1'b1);
+        check(dut.gear_q == 3'd5 && step_of(512) == 1, "gear0 0: a boost edge is a tracking edge");
+        // boost without run holds; regear and preset have priority
+        gear0 = 10'd6;
+        repeat (40) edge_with(0, 1, 1'(rnd(2)));
+        prev = dut.acc_q; n = fine;
+        edge_with(0, 0, 0, 1'b0, 1'b1);
+        check(dut.acc_q == 18'(prev) && fine == 10'(n) && dut.gear_q == 3'd5, "boost with run 0: hold");
+        edge_with(0, 1, 1, 1'b1, 1'b1);
+        check(dut.gear_q == '0 && step_of(integ_q()) == 63, "regear and boost: the regear (gear 0, step 63)");
+        fine_preset = 10'd300;
+        edge_with(1, 1, 0, 1'b0, 1'b1);
+        check(fine == 10'd300 && dut.gear_q == '0 && dut.cnt_q == '0 && !dut.valid_q,
+              "boost with preset: the preset");
+        dsm = 1'b1;
     end else if (name == "model_random") begin
         ref_reset();
         model_on = 1'b1;
@@ -536,11 +641,12 @@ module dlf_tb;
           n = rnd(1000);
           if (n < 4) begin
             random_settings();
-            edge_with(1, 1'(rnd(2)), u, 1'(rnd(2)));     // preset (priority over run and regear)
-          end else if (n < 12) edge_with(0, 1, u, 1);    // regear
-          else if (n < 20) edge_with(0, 0, u, 1'(rnd(2)));   // hold
+            edge_with(1, 1'(rnd(2)), u, 1'(rnd(2)), 1'(rnd(2)));   // preset (priority over run, regear, boost)
+          end else if (n < 12) edge_with(0, 1, u, 1'b1, 1'(rnd(2)));   // regear (priority over boost)
+          else if (n < 18) edge_with(0, 1, u, 1'b0, 1'b1);   // boost
+          else if (n < 24) edge_with(0, 0, u, 1'(rnd(2)), 1'(rnd(2)));   // hold
           else begin
-            if (n < 22) random_settings();               // settings changed with the loop closed
+            if (n < 26) random_settings();               // settings changed with the loop closed
             edge_with(0, 1, u);
           end
         end
@@ -550,10 +656,11 @@ module dlf_tb;
         for (int m = 0; m < NM; m++) begin
           ok = 1'b1;
           for (int g = 0; g <= gears_of(m); g++) if (visits[m][g] < 20) ok = 1'b0;
-          check(ok && by_count[m] >= 5 && by_flips[m] >= 5 && regears_acq[m] >= 3 && regears_trk[m] >= 3,
-                $sformatf("GEARS %0d: every gear used (gear 0 %0d edges, tracking %0d), %0d ends by count, %0d by reversals, %0d regears with counts, %0d in tracking",
+          check(ok && by_count[m] >= 5 && by_flips[m] >= 5 && regears_acq[m] >= 3 && regears_trk[m] >= 3 &&
+                (m == 2 || (boosts_acq[m] >= 3 && boosts_trk[m] >= 3)),
+                $sformatf("GEARS %0d: every gear used (gear 0 %0d edges, tracking %0d), %0d ends by count, %0d by reversals, %0d regears with counts, %0d in tracking, %0d boosts with counts, %0d from tracking",
                           gears_of(m), visits[m][0], visits[m][gears_of(m)], by_count[m], by_flips[m],
-                          regears_acq[m], regears_trk[m]));
+                          regears_acq[m], regears_trk[m], boosts_acq[m], boosts_trk[m]));
         end
     end else if (name == "preset") begin
         kp0 = 6'd5; ki0 = 10'd100; gear0 = 10'd10;

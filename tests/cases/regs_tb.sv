@@ -53,7 +53,7 @@ module regs_tb;
           "after reset: nsel 0000 (N 16), rband 1, en 0, lp 0");
     write(0, 16'h0000);                          // en = 0: the sequencer stays off
     for (int a = 0; a < 32; a++) begin
-      if (a >= 5'h14) begin
+      if (a >= 5'h14 && a != 5'h18) begin        // 0x18 BOOST is read-write
         rd(a);
         w = v;
         write(a, 16'hFFFF);
@@ -80,6 +80,11 @@ module regs_tb;
         check(v == 16 && nsel == 4'b0000, $sformatf("N %0d ignored (reads %0d)", ns[i], v));
       end
     end
+    // BOOST: the two fields land where the map says and reach the logic (run_boost 0x55, boost_gear 3)
+    write(5'h18, 16'h0355);
+    rd(5'h18);
+    check(v == 16'h0355 && dut.cfg_run_boost == 8'h55 && dut.cfg_boost_gear == 3'd3,
+          $sformatf("BOOST 0x0355: reads %04x, run_boost %0d, boost_gear %0d", v, dut.cfg_run_boost, dut.cfg_boost_gear));
     $display("MASK 1 31");                      // N: 5 bits, values checked above
     done();
   end

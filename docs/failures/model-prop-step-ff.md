@@ -14,7 +14,12 @@ two copies scatter by +-0.05 ps (+-0.01 at tt), and the reading is biased, not o
 reltol of 1e-4 here took 3.9 and 4.7 minutes a mode at ff (against 1.2 and 2.2), over the bench's
 budget.
 
+Two tt runs of the same decks (band 2, fine 600 and 597) read 0.0484 / 0.0522 ps and then
+0.0390 / 0.0349 ps, each with a fitted standard error of 0.0005 to 0.002 ps: the edge residuals
+are correlated, so the fit's error understates the reading's by ten times.
+
 **Fix (in part):** the loop model and the budget take the DCO's gains (t0, tfine, tprop at the
-preset band) from the committed params, the tuning bench's; this bench's own readings go to
-param_drift_pct only, which therefore fails at ff on the prop step (142 %) until the readings
-agree. Not fixed: the prop reading at ff itself.
+preset band) from the committed params, the tuning bench's; param_drift_pct lists this bench's
+prop reading beside the params' but does not compare it (the 32-code step, the period, the
+divider's delay and the wander agree within 2 % at tt, ss and ff). Not fixed: the prop reading
+itself (a reltol of 1e-4 or longer runs would, at 2 to 3 times the bench's cost).

@@ -15,8 +15,12 @@ fine LSB more is 5.5 times the step, 30 times the bandwidth: no integer kp1 land
 0.73 fF against 0.40 fF now) gives 3.8-4.0 / 3.3-3.8 MHz and 2.9 / 4.0 ps at tt in the model
 (model/loop.py design()); the cell is not changed here.
 
-**After the change:** the cell's prop capacitor became 0.866 fF (a 0.73 fF step). The model bench
-at tt then read 0.775 MHz (low-noise) and 0.819 MHz (low-power) and 4.57 and 3.87 MHz (time
-series; 4.88 and 4.28 MHz linearised), 2.54 and 3.15 ps of estimated jitter: inside the rows at
-tt, with the colder ff corner expected near 6 MHz (about 1.3 times tt's bandwidth); a 0.66 fF step
-(0.70 MHz) would put tt at 3.96 / 3.40 MHz.
+**After the change:** the cell's prop capacitor became 0.866 fF (a 0.73 fF step; 0.047 ps, 0.75 MHz
+by the tuning bench at tt and ff). The model bench (time series, low-noise / low-power): tt 4.33 /
+3.34 MHz, ss 3.84 / 3.10 MHz, ff 5.65 / 3.46 MHz, with 2.6-4.3 ps of estimated jitter: inside the
+rows, ff's low-noise mode 0.35 MHz from 6 MHz. A 0.68 fF step (0.70 MHz) gives ff 4.98 MHz and ss's
+low-power mode 2.62 MHz (model/loop.py design()).
+
+**Then:** the capacitor became 0.794 fF (a 0.66 fF step; the tuning bench reads 0.68-0.69 MHz at
+tt in both modes), for that margin at ff. The model bench's figures with it are in the README's
+results table.
