@@ -1,0 +1,2 @@
+* tt (hand-written test input: a run folder header)
+.temp 25

@@ -1,0 +1,3 @@
+* tt (hand-written test input: a run folder header)
+.temp 105
+.param vdd=0.7
