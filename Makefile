@@ -70,8 +70,9 @@ test: deps cosim lint unit
 # The lock transient plot from a loop run at the typical corner: by default the one that make loop
 # left; RUN=build/signoff/oscsampclk/spec/loop/tt takes the one of make test's signoff run.
 RUN ?= build/signoff/oscsampclk.sim.loop/spec/loop/tt
+LABEL ?= the run in $(RUN)
 plot: deps
-	$(PYTHON) scripts/plot_lock.py $(RUN) docs/lock_transient_tt.png
+	$(PYTHON) scripts/plot_lock.py $(RUN) docs/lock_transient_tt.png "$(LABEL)"
 
 clean:
 	rm -rf build/cosim build/signoff build/.deps

@@ -726,6 +726,8 @@ def main_loop():
         res = bench.main()
     except (bench.BenchError, bench.phase.MeasureError) as error:
         raise BenchError(f"the transistor loop: {error}")
+    finally:
+        RUNS.extend(bench.RUNS)   # the transistor loop's ngspice runs, for model_runs.txt
     band, fine = res["band"], res["fine"]
     dco = analyse_dco(finish_deck(start_deck("dco_lp0", dco_deck(0, band, fine)), T_DCO_S[0]), 0, band, fine, vdd)
     dco["tprop_ps"] = params["tprop_ps_lp0"]

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Plot the lock transient of one loop-bench run: phase error and codes against time.
 
-Usage: plot_lock.py RUN_FOLDER OUT.png
+Usage: plot_lock.py RUN_FOLDER OUT.png [LABEL]
+LABEL names the run in the plot's title (for example the CI run and its commit).
 RUN_FOLDER is the loop bench's run folder (signoff leaves it under build/signoff/); the plot reads
 its loop_cycles.csv (one row a reference cycle, written by benches/loop.py) and loop_preset.txt.
 The figures come from the transistor loop (schematic netlists in ngspice, logic co-simulated);
@@ -10,6 +11,7 @@ the plot says so, and names the run.
 
 import csv
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -21,7 +23,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main(folder, out):
+def main(folder, out, label=None):
     folder = Path(folder)
     rows = list(csv.DictReader(open(folder / "loop_cycles.csv")))
     if not rows:
@@ -52,12 +54,14 @@ def main(folder, out):
     b.grid(alpha=0.3)
     b.legend(loc="upper left", fontsize=8)
     b2.legend(loc="upper right", fontsize=8)
-    fig.suptitle("oscsampclk lock transient, transistor loop with logic co-simulated (schematic, no noise)\n" + preset, fontsize=8)
+    title = "oscsampclk lock transient, transistor loop with logic co-simulated (schematic, no noise)"
+    lines = [title] + ([label] if label else []) + textwrap.wrap(preset, 110)
+    fig.suptitle("\n".join(lines), fontsize=7)
     fig.tight_layout()
     fig.savefig(out)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         raise SystemExit(__doc__)
     main(*sys.argv[1:])

@@ -6,15 +6,19 @@ ratio N runs from 12 to 20 in steps of 2. The oscillator is a four-stage pseudo-
 ring whose frequency is set by a switched-capacitor frequency-locked loop (FLL): the current
 VR/R0 through a resistor is balanced against the current Csw·Vsw·fout/2 that a capacitor bank
 switched at fout/2 draws, so fout = 2·VR/(Vsw·R0·Csw) follows R0 and Csw, not thresholds or
-supply. A flip-flop bang-bang phase detector and a gear-shifting digital loop filter in
-SystemVerilog close the phase loop by tuning Csw.
+supply. The FLL carries about 1 mA in the low-noise mode and 0.6 mA in the low-power mode, sized
+from the noise budget. A flip-flop bang-bang phase detector and a gear-shifting digital loop
+filter in SystemVerilog close the phase loop by tuning Csw: five acquisition gears that halve
+their gains one after another, then a tracking gear in which one proportional capacitor of
+0.70 MHz is the loop's step, sized for a bang-bang bandwidth of 2 to 6 MHz.
 
 ```
- ref 250 MHz ─┬──────────────────────────────────► clk of the logic (retimed inside it)
+ ref 250 MHz ─┬──────────────────────────────────► clk of the logic (acts on its falling edge)
               │        ┌────────┐ sgn
               └───────►│ bbpfd  ├──────────────► oscsampclk_ctrl (SystemVerilog, co-simulated)
-        fb ───────────►│        │                 preset · gear-shifting DLF · lock/LOL
-        ▲              └────────┘                      │ band<> fine<> prop rband<> lp en
+        fb ───────────►│        │                 start-up and band search · gear-shifting DLF ·
+        ▲              └────────┘                 lock/LOL · registers · noise self-adjustment
+        │                                          │ band<3> fine<10> prop rband<2> lp en nsel<4>
         │   ┌────────┐ vgp vgn ┌──────────┐ vctrl ┌────▼───┐ p0..p3 n0..n3 ┌─────────┐
         │   │ bias_r ├────────►│ freq_det ├──────►│ ring4  ├──────────────►│ clk_buf ├─► clk_adc
         │   └────────┘         └────┬─────┘       └────┬───┘               └─────────┘  (20 fF)
@@ -29,45 +33,53 @@ SystemVerilog close the phase loop by tuning Csw.
 
 ## Results
 
-Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean clone of commit 2635e2d, 2026-12-19, run on two cores of this machine (`taskset -c 0,1`, as on the machine kind CI uses) with an empty HOME; it took 70 minutes and its verdict was **SIGNOFF OPEN** (8 of 40 items met, every other on `signoff/pending`). Copied from that run's `spec/table.md`:
+Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean
+clone of commit 399d629, 2026-12-19, on this machine's eight cores with an empty HOME and CI=true;
+`.ci/run` took 31 minutes and its verdict was **SIGNOFF OPEN**: 33 of the 40 spec items met, the
+other seven (the OpenROAD flow's rows) on `signoff/pending` with every part not built yet. The
+commit after 399d629 changes the README, the three plots (made from that run's folders), the lock
+plot's script (a label naming the run in its title) and the Makefile's plot target, one
+bookkeeping line of benches/pll.py (the loop bench's model_runs.txt now lists the transistor runs
+too), and signoff/pending (one project row for the self-adjustment figure); `.ci/run` was run
+whole once more on a clean clone of that commit. Copied from the run's `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached with the FLL in regulation, lowest band at its slowest code (transistors) | at most 3 |  | GHz |  |  |  | not measured |
-| highest frequency reached with the FLL in regulation, highest band at its fastest code (transistors) | at least 5 |  | GHz |  |  |  | not measured |
-| least overlap of adjacent bands, as a share of the frequency where they meet (transistors) | at least 3 |  | % |  |  |  | not measured |
-| fine-code DCO gain at 4 GHz against the typical corner's (0.70 V, 25 C, nominal passives, simulated in the same run), before trim (transistors) | at least -20, at most 20 |  | % |  |  |  | not measured |
-| swing at the 20 fF ADC clock load at 5.0 GHz, as a share of the supply (transistors) | at least 90 |  | % |  |  |  | not measured |
-| duty cycle at the 20 fF ADC clock load, at 3.0 and 5.0 GHz, the worst (transistors) | at least 45, at most 55 |  | % |  |  |  | not measured |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute (transistors) | at most 0.2 |  | %/% |  |  |  | not measured |
-| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes (transistors) | at least 30 |  | MHz |  |  |  | not measured |
-| ratios 12 to 20 in steps of 2 that do not divide exactly, counted at 2.7 and 5.5 GHz input (transistors) | at most 0 |  |  |  |  |  | not measured |
-| input-referred offset of the bang-bang detector, 3 sigma over fixed seeds, 15 mV sigma threshold mismatch (transistors) | at most 8 |  | ps |  |  |  | not measured |
-| threshold-offset sigma that the mismatch run applied to every transistor (transistors) | at least 15 |  | mV |  |  |  | not measured |
-| mismatch samples, each with its own fixed seed (transistors) | at least 30 |  |  |  |  |  | not measured |
-| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-noise mode (model, estimate from .noise and impulse sensitivity) | at most 5 |  | ps |  |  |  | not measured |
-| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-power mode (model, estimate from .noise and impulse sensitivity) | at most 10 |  | ps |  |  |  | not measured |
-| bang-bang loop bandwidth in low-noise mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 |  | MHz |  |  |  | not measured |
-| bang-bang loop bandwidth in low-power mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 |  | MHz |  |  |  | not measured |
-| time to phase lock from the preset band, the worst of N = 12 to 20 (model, with the real logic) | at most 4 |  | us |  |  |  | not measured |
-| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 |  | mW |  |  |  | not measured |
-| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 |  | mW |  |  |  | not measured |
-| largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 |  | % |  |  |  | not measured |
+| lowest frequency reached with the FLL in regulation, lowest band at its slowest code (transistors) | at most 3 | 2.8708 | GHz | ff temp=105 | 2.0309 | 2.8708 | met on the schematic |
+| highest frequency reached with the FLL in regulation, highest band at its fastest code (transistors) | at least 5 | 5.1724 | GHz | ss temp=-40 | 5.1724 | 7.1828 | met on the schematic |
+| least overlap of adjacent bands, as a share of the frequency where they meet (transistors) | at least 3 | 3.989 | % | ff temp=105 | 3.989 | 4.053 | met on the schematic |
+| fine-code DCO gain at 4 GHz against the typical corner's (0.70 V, 25 C, nominal passives, simulated in the same run), before trim (transistors) | at least -20, at most 20 | 18.628 | % | ss temp=-40 | -17.244 | 18.628 | met on the schematic |
+| swing at the 20 fF ADC clock load at 5.0 GHz, as a share of the supply (transistors) | at least 90 | 99.168 | % | ss temp=105 | 99.168 | 101.23 | met on the schematic |
+| duty cycle at the 20 fF ADC clock load, at 3.0 and 5.0 GHz, the worst (transistors) | at least 45, at most 55 | 51.405 | % | ss temp=105 | 49.336 | 51.405 | met on the schematic |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute (transistors) | at most 0.2 | 0.16 | %/% | ss | 0.133 | 0.16 | met on the schematic |
+| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes (transistors) | at least 30 | 48.025 | MHz | ss | 48.025 | 137.39 | met on the schematic |
+| ratios 12 to 20 in steps of 2 that do not divide exactly, counted at 2.7 and 5.5 GHz input (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| input-referred offset of the bang-bang detector, 3 sigma over fixed seeds, 15 mV sigma threshold mismatch (transistors) | at most 8 | 4.1067 | ps | ss | 2.883 | 4.1067 | met on the schematic |
+| threshold-offset sigma that the mismatch run applied to every transistor (transistors) | at least 15 | 15 | mV | tt | 15 | 15 | met on the schematic |
+| mismatch samples, each with its own fixed seed (transistors) | at least 30 | 30 |  | tt | 30 | 30 | met on the schematic |
+| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-noise mode (model, estimate from .noise and impulse sensitivity) | at most 5 | 3.2618 | ps | ss | 2.3493 | 3.2618 | met on the schematic |
+| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-power mode (model, estimate from .noise and impulse sensitivity) | at most 10 | 4.282 | ps | ss | 3.3564 | 4.282 | met on the schematic |
+| bang-bang loop bandwidth in low-noise mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 3.745 | MHz | ff | 3.745 | 3.8384 | met on the schematic |
+| bang-bang loop bandwidth in low-power mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.7944 | MHz | ff | 2.7944 | 3.1033 | met on the schematic |
+| time to phase lock from the preset band, the worst of N = 12 to 20 (model, with the real logic) | at most 4 | 2.32 | us | tt | 1.808 | 2.32 | met on the schematic |
+| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 1.9098 | mW | tt | 1.9098 | 1.9098 | met on the schematic |
+| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.2075 | mW | tt | 1.2075 | 1.2075 | met on the schematic |
+| largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 | 2.124 | % | ff | 0.3431 | 2.124 | met on the schematic |
 | jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 |  | % |  |  |  | not measured (stretch) |
-| lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 335.7 | ns | tt | 335.7 | 335.7 | met on the schematic |
-| time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 114.3 | ns | tt | 114.3 | 114.3 | met on the schematic |
-| lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 335.7 | ns | tt | 335.7 | 384.79 | met on the schematic |
-| time from the start, with the phase step, until the phase error stays in the lock window (transistors, logic co-simulated) | at most 1000 | 114.3 | ns | tt | 65.206 | 114.3 | met on the schematic |
-| the reference phase step that the run starts with (transistors) | at least 100 | 145.03 | ps | ff | 145.03 | 145.09 | met on the schematic |
+| lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 319.48 | ns | tt | 319.48 | 319.48 | met on the schematic |
+| time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 80.517 | ns | tt | 80.517 | 80.517 | met on the schematic |
+| lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 319.48 | ns | tt | 319.48 | 321.28 | met on the schematic |
+| time from the start, with the phase step, until the phase error stays in the lock window (transistors, logic co-simulated) | at most 1000 | 80.517 | ns | tt | 78.722 | 80.517 | met on the schematic |
+| the reference phase step that the run starts with (transistors) | at least 100 | 143.18 | ps | tt | 143.18 | 145.17 | met on the schematic |
 | half-width of the lock window that settle_ns and held_ns use (transistors) | at most 25 | 25 | ps | tt | 25 | 25 | met on the schematic |
-| mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 6.3279 | ps | ff | 3.2634 | 6.3279 | met on the schematic |
-| output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 69.858 | ppm | ss | 52.825 | 69.858 | met on the schematic |
-| largest relative difference between model and transistors in the response to the same reference phase step: time to the first zero crossing of the phase error, and peak frequency excursion (model against transistors) | at most 20 |  | % |  |  |  | not measured |
+| mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 6.717 | ps | ff | 3.793 | 6.717 | met on the schematic |
+| output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 65.075 | ppm | ss | 56.645 | 65.075 | met on the schematic |
+| largest relative difference between model and transistors in the response to the same reference phase step: time to the first zero crossing of the phase error, and peak frequency excursion (model against transistors) | at most 20 | 8.215 | % | tt | 0.914 | 8.215 | met on the schematic |
 | deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed (transistors) | at most 30 |  | ps |  |  |  | not measured (stretch) |
-| failed checks of the self-checking SystemVerilog bench, its loops closed around the real-number models | at most 0 |  |  |  |  |  | not measured |
-| cases that the self-checking bench ran | at least 8 |  |  |  |  |  | not measured |
-| the case that asks for a frequency outside the bands ends with calibration failure flagged and no lock claimed | at least 1 |  |  |  |  |  | not measured |
-| outputs of the logic that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| failed checks of the self-checking SystemVerilog bench, its loops closed around the real-number models | at most 0 | 0 |  | tt | 0 | 0 | met |
+| cases that the self-checking bench ran | at least 8 | 11 |  | tt | 11 | 11 | met |
+| the case that asks for a frequency outside the bands ends with calibration failure flagged and no lock claimed | at least 1 | 1 |  | tt | 1 | 1 | met |
+| outputs of the logic that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | clock period that the flow times the logic at (the 250 MHz reference or faster) | at most 4 |  | ns |  |  |  | not measured |
 | on-chip-variation derate, early and late, in the flow's timing | at least 5 |  | % |  |  |  | not measured |
 | worst setup slack of the routed logic at the kit's slow corner | at least 0 |  | ns |  |  |  | not measured |
@@ -76,57 +88,130 @@ Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`
 | worst hold slack of the routed logic at the kit's fast corner | at least 0 |  | ns |  |  |  | not measured |
 | violations that the detailed router's checker reports on the routed logic | at most 0 |  |  |  |  |  | not measured |
 
-What was run and what was not: the table is the locked specification's, row by row, as
-`signoff run` judged it. Every figure in it comes from the schematic netlists of the eight leaf
-cells in ngspice (no layout: on ASAP7 nothing analog is drawn). Only the closed loop (bench
-`loop`) is built so far; rows marked "not measured" belong to benches, the model, the noise budget
-and the logic's bench and flow that do not exist yet, and each stands in `signoff/pending` with
-its reason. No random jitter or phase noise figure is given anywhere yet: the transistor runs are
-noiseless, and the noise budget that will estimate them is not built.
+Every figure marked "met on the schematic" comes from the schematic netlists of the eight leaf
+cells in ngspice at the three corners (no layout: on ASAP7 nothing analog is drawn; wire loads of
+0.15 fF stand in). The rows marked "(model)" come from the loop model and the noise budget on
+block figures that the same bench measured at that corner; the jitter and the bang-bang
+bandwidth are **estimates** from `.noise`, the ring's impulse sensitivity and eq. (34), not from a
+simulated noise (the transistor runs are noiseless). The logic's four rows come from the
+self-checking SystemVerilog bench at each corner's committed model parameters and the Icarus
+reset test. The two stretch rows are not measured: the ripple bench is not written, and the
+model prints no self-adjustment figure (`signoff/pending`, self_adjust_model).
+
+## The design, in brief
+
+- **The FLL, scaled for noise.** Jang et al., "A Noise Reconfigurable All-Digital Phase-Locked
+  Loop Using a Switched Capacitor-Based Frequency-Locked Loop and a Noise Detector", Section III,
+  eq. (34), puts the switched-capacitor FLL's phase noise in inverse proportion to its current at
+  fixed VR and Vsw. At the first cut's 65 µA it left an estimated 8 to 14 ps over
+  100 kHz-100 MHz, above the specification's 5 ps; bias_r, freq_det and csw_bank were scaled by
+  16 (R0 and Rsw / 16; Csw, the FLL's capacitors and every switch × 16): 1.02 mA of detector
+  current at tt (0.61 mA in the low-power mode), Csw about 4 pF at 4 GHz, VR 0.12 V, Vsw 0.13 V.
+  The block currents add to 1.75 mW (low-noise) and 1.06 mW (low-power) at tt (fll bench).
+- **The Csw bank.** 3 band bits (472 fF a band, about 11.8 % of Csw), a 10-bit fine code of
+  0.70 fF a step (0.705 MHz at 4 GHz, tt), and the prop unit (a 0.66 fF step, 0.68 to 0.69 MHz
+  at tt). The integral path adds a first-order delta-sigma of its 8 fraction bits to the fine
+  code, so its mean resolves 1/256 of an LSB.
+- **The tracking path, from the budget.** In a bang-bang loop whose decisions are set by the
+  DCO's noise the bandwidth goes as the square of one decision's step over the DCO's wander a
+  cycle (model/loop.py design(), after Section IV-B, eqs. (39) to (46)): a fine LSB added to
+  the prop unit gave 11 to 14 MHz; the prop unit alone at 0.38 MHz gave 1.6 to 1.8 MHz; at
+  0.70 MHz it gives 3 to 5 MHz in both modes at every corner. Tracking: kp1 = 0, ki1 = 4/256 LSB
+  a cycle. Acquisition (register reset values, for a start from the band search with the fine
+  code at mid-range): kp0 48, ki0 1023/256, each gear ending after 4 reversals or 500 cycles.
+- **Gear shift on measured conditions.** A gear ends after a number of reversals of the
+  decision in it (the loop has turned) or a number of cycles; while locked, a run of 80 equal
+  decisions (a phase step) sends the filter back to acquisition gear 2 without dropping lock.
+- **Lock detection.** Windows of 128 cycles: the longest run, the balance of ups and downs, the
+  integral code's spread over two windows and its distance from the ends of the fine range.
+  A 2 to 6 MHz loop, locked, holds one decision for up to 70 to 95 cycles (model), so the
+  run and balance limits (100 and 80 of 128) are set from the model; a 10 % frequency error
+  reads about 102 of 128.
+- **Noise self-adjustment.** rtl/noise_adjust.sv counts equal decisions at the window's mean run
+  length over 256 cycles (Section IV-B, eqs. (47) to (49)) and steps lp against a setpoint of
+  144 ± 8, set between the noiseless loop's counts (110 to 129) and the counts at the budget's
+  noise (168 and more) in the real-number loop: the logic takes the low-power mode only while
+  the DCO's noise lies well below the estimate.
+- **The transistor loop's settings.** The loop bench starts near lock (its preset is
+  interpolated from two fine codes), so it sets the acquisition gains through the registers to a
+  phase pull-in (kp0 14, ki0 256/256, 2 reversals or 24 cycles a gear) and judges lock over
+  16-cycle windows by the integral's spread (3 LSB) and its distance from the ends only: the run
+  is 400 ns, and the noiseless tracking loop holds one decision for up to 17 cycles. Tracking is
+  the design's (kp1 0, ki1 4/256).
+
+## How the figures were made, and what was not run
 
 ### The closed loop on transistors
 
-`benches/loop.py`, at each corner: the preset codes for N = 16 are found by interpolating the
-DCO's period between two fine codes (the FLL makes 1/f linear in Csw), and the fine code is set
-half a prop unit higher, since the locked loop dithers prop about 1/2 where the preset runs hold
-it at 1. The loop deck then runs with the logic (rtl/, in Icarus through `d_cosim`) holding the
-preset, to find where the feedback edges fall; the same deck runs again for 450 ns with the
-reference placed so that the last reference edge before the loop closes comes 130 ps after the
-feedback edge it is compared with (the step read there was 145 ps at every corner). The phase
-error at the detector's inputs is read once a reference cycle; a cycle is settled when every later
-phase error lies within the lock window of ±25 ps. The definitions are in `benches/phase.py` and
-its tests.
+`benches/pll.py loop` at each corner: the preset codes for N = 16 from the DCO at two fine codes
+(the FLL makes the period linear in Csw; the fine code is set half a prop unit higher, since the
+locked loop dithers prop about 1/2); the loop deck with the logic holding the preset, for the
+feedback edges it gives; then the same deck for 400 ns with the reference placed so that the
+edge the logic first acts on comes 130 ps after a feedback edge (the step read there was 143 to
+145 ps). The phase error at the detector's inputs is read once a reference cycle, each reference
+edge paired with its own feedback edge (a gap, an extra edge or a cycle slip fails the bench);
+a cycle is settled when every later error lies within ±25 ps (`benches/phase.py` and its tests).
+Then the DCO alone at the loop's preset, and the loop model on the same step: the time to the
+first zero crossing and the peak frequency excursion, against the transistors'.
 
-The loop filter's settings (benches/loop.py): gear 0 for 10 reference cycles with 3 fine LSB of
-proportional step besides prop and an integral step of 12/64 LSB a cycle; gear 1 with 1 fine LSB
-of proportional step besides prop and the same integral step. Lock: two 32-cycle windows in a row
-with the integral code within 6 LSB and no run of one decision longer than 20 cycles.
+| corner | settled | held | static phase error | ratio error | zero crossing, transistors / model | peak excursion, transistors / model |
+|---|---|---|---|---|---|---|
+| tt | 80.5 ns | 319.5 ns | 6.2 ps | 63 ppm | 45.5 / 48.8 ns | 17.7 / 16.2 MHz |
+| ss | 78.8 ns | 321.2 ns | 3.8 ps | 65 ppm | 41.0 / 40.9 ns | 18.9 / 18.7 MHz |
+| ff | 78.7 ns | 321.3 ns | 6.7 ps | 57 ppm | 49.5 / 47.2 ns | 16.8 / 16.2 MHz |
 
 ![lock transient at the typical corner](docs/lock_transient_tt.png)
 
 The plot was made by `scripts/plot_lock.py` from the typical-corner run of the loop bench in the
-CI run named above (`make test`'s `signoff run`; schematic netlists, no noise): band 2, fine 163
-preset, the logic closing the loop at about 10 ns with the feedback 145 ps early. Gear 0 pulls
-the step in, the phase overshoots to +41 ps and is inside ±25 ps from 114 ns to the end, within
--10.5 to +21.6 ps; the lock flag rises at 270 ns, two windows after the loop closes. The first
-two points are start-up edges of the divider and the FLL settling from the preset start, before
-the loop closes. At ss the same run settles at 97 ns (then within -12.8 to +20.7 ps) and at ff at
-65 ns (then within -20.5 to +24.3 ps: the ff margin to the window is thin).
+CI run named above (schematic netlists, no noise): band 2, fine 598 preset, the logic acting
+first 18 ns in with the feedback 143 ps early. The acquisition gears pull the step in, the phase
+overshoots to +28 ps and stays inside ±25 ps from 80.5 ns; the lock flag rises at 276.5 ns (16-cycle
+windows judged by the integral code's spread), and the phase ends within a few ps of the
+detector's offset (about +5 ps with the bench's edges: the offset bench). The static phase
+error is that offset, with no trim.
 
-### Benchmark
+### The model and the budget
 
-The loop bench in the CI run named above, each ngspice run on one core, two corners at a time on
-the two cores (from the runs' `loop_runs.txt`):
+![phase noise by source, low-noise mode, typical corner](docs/phase_noise_lownoise.png)
 
-| corner | preset runs (14 ns each) | preset phase (16 ns) | closed loop (450 ns, 3 ps largest step) | bench in all |
+`docs/phase_noise_lownoise.png` and `docs/phase_noise_lowpower.png` were drawn by
+`model/budget.py --figures` from the typical corner's `model_figures.json` of the same CI run;
+they are estimates. At tt the low-noise mode's 2.75 ps splits into the FLL (2.62 ps), the ring
+(0.59 ps) and the bang-bang quantisation (0.58 ps); the low-power mode's 3.88 ps into 3.69, 0.97
+and 0.71 ps. The budget's check against the paper's known optimum fails: eq. (34) as printed
+has its minimum at Vsw 0.2803 V for VB 0.5 V, not 0.271 V, and no reading of the paper tried
+reproduces 0.271 V (docs/failures/budget-optimum.md); `make budget` says so and exits 1, and the
+check's test stands as a listed miss.
+
+### What was not run
+
+The OpenROAD flow, the four faults, the ripple bench, the wire-load repeat (`make wires2x`) and
+the datasheet are not built (`signoff/pending`). No layout exists. The CI run above was on eight
+cores; a two-core machine of this kind was not tried this time: the runs' one-core minutes below
+add to about 133, so about 70 minutes there.
+
+### Cost
+
+One-core minutes of each bench at each corner in the CI run above, from the runs' own records
+(`*_runs.txt`: the sum of their ngspice runs' seconds) or, for a bench of one ngspice run, its
+wall time; the machine's eight cores ran up to eight benches at once, so these are upper figures.
+
+| bench | tt | ss | ff | sum |
 |---|---|---|---|---|
-| tt | 2 runs, 49 s | 7 758 points, 49 s | 229 902 points, 1 543 s | 27 min |
-| ss | 4 runs (band 2, then 1), 108 s | 6 640 points, 54 s | 193 018 points, 1 286 s | 24 min |
-| ff | 4 runs (band 2, then 4), 123 s | 9 183 points, 81 s | 277 656 points, 2 541 s | 46 min |
+| tuning (two temperatures a corner) | 4.4 + 4.6 | 5.4 + 5.2 | 4.8 + 4.5 | 29.0 |
+| pushing | 2.5 | 2.4 | 2.0 | 6.9 |
+| fll | 2.7 | 4.3 | 2.9 | 9.9 |
+| divider | 3.6 | 3.1 | 4.1 | 10.7 |
+| offset | 2.0 | 2.0 | 2.9 | 7.0 |
+| model | 4.5 | 3.9 | 5.8 | 14.1 |
+| loop | 17.4 | 15.2 | 22.7 | 55.3 |
+| logic (no corners) | 0.4 | | | 0.4 |
+| all | | | | 133.3 |
 
-signoff ran tt and ss side by side and ff after them, so CI took 70 minutes. The bench's limit in
-`signoff/oscsampclk.toml` is 120 minutes a corner, since the same decks have run up to 1.6 times
-slower on another machine of this kind (docs/failures).
+The loop's cost: a 400 ns run at 263 (tt) to 364 (ff) time points a simulated ns. The deck sets
+`xtrtol=7`: with an XSPICE code model in a deck ngspice sets its truncation tolerance to 1 unless
+that variable is set, which had doubled the time points (docs/failures/xspice-trtol-loop-cost.md);
+with it the largest step is 5 ps (50 a cycle at 4 GHz).
 
 ## Set-up and use
 
@@ -135,10 +220,19 @@ Two commands do all the set-up on a fresh machine of this kind:
     make loop            # the whole loop on transistors at the typical corner (CORNER=ss or ff for the others)
     make test            # the unit tests, then signoff run on every configuration, then signoff/pending
 
-`make plot` draws `docs/lock_transient_tt.png` from the run that `make loop` left
-(`RUN=build/signoff/oscsampclk/spec/loop/tt` takes the one of `make test`).
+Both install the Python packages that the project imports (`requirements.txt`: NumPy,
+matplotlib, pytest) before they run; `.ci/run` installs the same and calls `make test`.
 
-`.ci/run` installs what the project uses and calls `make test`.
+| target | what it runs |
+|---|---|
+| `make loop CORNER=ss` | the loop bench: the transistor loop with the logic co-simulated, preset near lock at N = 16, then the model on the same step |
+| `make blocks CORNER=ff` | the block benches tuning, pushing, fll, divider and offset at one corner |
+| `make model CORNER=tt` | every block at one corner, then the noise budget, the loop model and the lock time with the real logic |
+| `make budget MODE=lownoise` | the noise budget by source from the last model run, and its phase-noise plot (MODE=lowpower too); it exits 1 while its check against the paper's optimum fails (below) |
+| `make logic` | the self-checking SystemVerilog bench and the Icarus reset test (the OpenROAD flow is not built yet) |
+| `make params` | the real-number models' parameters per corner from the last signoff run's block benches |
+| `make plot` | the lock-transient plot from a loop run (`RUN=` a run folder) |
+| `make unit`, `make lint`, `make test` | the unit tests, Verilator's lint, the whole sign-off |
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`).
 It judges every row of the specification at every corner; its last line is the verdict, and only
@@ -146,16 +240,23 @@ It judges every row of the specification at every corner; its last line is the v
 `signoff/pending`, the one list of what is not met or not built yet.
 
 Other tools it uses where they lie: ngspice 45 with the ASAP7 BSIM-CMG models through OSDI,
-Icarus Verilog 13 (the logic co-simulated in ngspice through `d_cosim`), Verilator (lint),
-Python 3 with NumPy and pytest, and matplotlib for the plot.
+Icarus Verilog 13 (the logic co-simulated in ngspice through `d_cosim`, and the logic's bench),
+Verilator (lint), Yosys (the logic's flip-flop and gate count for its power estimate), Python 3
+with NumPy, pytest and matplotlib.
 
 ## Tree
 
     cells/      one block a file (SPICE subcircuits with their design notes); dco.sp, divider.sp
                 and oscsampclk_analog.sp are the levels above, included by the decks
-    rtl/        the logic: oscsampclk_ctrl, dlf, lock_detect
-    benches/    loop.py (the loop bench), phase.py (its measurements), oscsampclk_cosim.sv
-    tests/      short tests of the measurement code and of the loop bench's plumbing (cosim plusargs, rerun)
+    rtl/        the logic: oscsampclk_ctrl, startup_seq, dlf, lock_detect, regs, noise_adjust
+    benches/    one bench a name as signoff/oscsampclk.toml lists them (tuning, pushing, fll,
+                divider, offset, logic; pll.py serves model and loop, loop.py is the transistor
+                loop), their deck templates, phase.py (the loop's measurements), the d_cosim wrapper
+    model/      budget.py (the noise budget), loop.py (the loop model), make_params.py and
+                params/ (its generated parameters per corner), rnm/ (real-number models)
+    tb/         tb.sv (the self-checking bench), reset_test.sv, lock_time.sv
+    tests/      short tests of the measurement, model and logic code; cases/ (inputs written here)
     signoff/    the configuration, the locked limits copy, pending
     scripts/    plot_lock.py, which makes docs/lock_transient_tt.png from a loop run
-    docs/       failures/ (design failures, their causes and fixes), the lock transient plot
+    docs/       failures/ (design failures, their causes and fixes), the lock transient and
+                phase-noise plots
