@@ -9,7 +9,7 @@ Section II-C (eq. (18)) and Section IV-B (eq. (39) to (49)).
 State and units: times in ps; e[k] = t_fb[k] - t_ref[k] is the phase error at the detector's
 inputs at reference edge k (e > 0: the feedback lags; the detector then says up = 1, speed up).
 
-The DCO. Its period follows the code, linear in it (DESIGN section 4's parameters, per mode lp and
+The DCO. Its period follows the code, linear in it (model/params/<corner>.txt's parameters, per mode lp and
 band):
     P_code = t0[lp][band] + fine * tfine[lp][band] + prop * tprop[lp]                   (1)
 The FLL makes the actual period P(t) follow P_code as a first-order lag of its closed-loop
@@ -31,7 +31,7 @@ previous code until tau and on the new one after it, both through the lag (2).
 
 The loop filter: `Dlf`, bit-true to rtl/dlf.sv (tests/test_model.py compares every output code with
 the Verilog in Icarus on the same sgn sequences, with the RTL's five acquisition gears and with one,
-which is DESIGN section 2's filter).
+which is the earlier single-shift filter).
 
 The linearised loop (eq. (18) in discrete form). With the detector's gain K_PD = G /
 sqrt(2 pi sigma^2) (eq. (40)), the proportional path's period step g_p = kp tfine + tprop / 2 (ps
@@ -71,7 +71,7 @@ KP_W = 6
 KI_W = 10
 GEAR_W = 10
 FLIP_W = 8
-GEARS = 5                  # rtl/dlf.sv's acquisition gears (DESIGN section 2 has one: gears = 1)
+GEARS = 5                  # rtl/dlf.sv's acquisition gears (gears = 1: one acquisition gear, the earlier filter)
 FINE_MAX = 2 ** FINE_W - 1
 ACC_MAX = FINE_MAX * 2 ** FRAC_W
 F_REF_HZ = 250e6
@@ -94,7 +94,7 @@ class ParamsError(ValueError):
 
 
 def read_params(path):
-    """model/params/<corner>.txt (DESIGN section 4): `key value` a line, `#` comments. A missing
+    """model/params/<corner>.txt (PARAM_KEYS above): `key value` a line, `#` comments. A missing
     file, a garbled line, a repeated or missing key, or a value that is not a finite number (but for
     corner) is fatal."""
     path = Path(path)
@@ -139,7 +139,7 @@ def read_params(path):
 
 
 # ------------------------------------------------------------------------------------------------
-# The loop filter, bit-true to DESIGN section 2
+# The loop filter, bit-true to rtl/dlf.sv
 class Dlf:
     """The loop filter, bit-true to rtl/dlf.sv. Per active edge with up = sgn:
       ki, kp     = ki1, kp1 in the tracking gear (gear == GEARS), else max(ki0 >> gear, ki1),
@@ -158,7 +158,7 @@ class Dlf:
                  schedule runs from there (rtl/dlf.sv's boost_i; rtl/startup_seq.sv drives it while
                  locked when a run first exceeds run_boost). simulate() passes boost = False: the
                  model has no lock detector.
-    With gears = 1 this is DESIGN section 2 (one acquisition gear, then tracking); rtl/dlf.sv has
+    With gears = 1 this is the earlier filter (one acquisition gear, then tracking); rtl/dlf.sv has
     GEARS = 5. The lock detector reads acc' >> FRAC_W (`integ_acc`); `gear` reports 1 when
     tracking (rtl/dlf.sv's gear_o)."""
 
@@ -597,15 +597,16 @@ def design():
       24..500 cycles): ki0 1023 and 4 reversals were best for every kp0, kp0 63 gave 0.93 us. A
       reference step of 100 / 130 / 200 ps (noiseless) first crosses zero at 11.5 / 13.6 / 18.4 ns,
       peaks at 52 / 56 / 59 MHz from 4 GHz and stays within +-25 ps from 104 / 124 / 120 ns.
-      (With one acquisition gear, DESIGN section 2's, the best of 960 sets took 2.8 us.)
+      (With one acquisition gear, the earlier filter's, the best of 960 sets took 2.8 us.)
     - dsm_en = 1: the first-order delta-sigma of the integral fraction (rtl/dlf.sv).
     Conditions found with these gains (not met by the model, for the logic and the DCO):
-    - locked, a 2-6 MHz bang-bang loop decides in runs of up to ~70-95 cycles: rtl/regs.sv's lock
-      limits (run_max 12, balance 8, run_lol 32) never claim lock and would call loss of lock
+    - locked, a 2-6 MHz bang-bang loop decides in runs of up to ~70-95 cycles: the earlier lock
+      limits (run_max 12, balance 8, run_lol 32) never claimed lock and would call loss of lock
       (docs/failures/model-lock-detect-noise-dominated.md: run_max >= 96, balance >= 72 in 128
-      cycles, run_lol >= 160 hold);
+      cycles, run_lol >= 160 hold; rtl/regs.sv now resets to 100, 80 and 200);
     - the noise count (rtl/noise_adjust.sv, lag 1) reads 209 and 215 of 256 in the two modes:
-      the self-adjustment cannot tell them apart, so no setpoint is recommended;
+      the self-adjustment cannot tell them apart here, so the model recommends no setpoint (the
+      logic's, 144, was set from the real-number loop's counts at lag 0);
     - an FLL bandwidth below ~30 MHz (the model bench's code-step fit gave 14.5 MHz at ss in the
       low-power mode) makes the time-series loop run away into ns-wide slow oscillations with the
       integral path: the FLL's >= 30 MHz row matters to the phase loop too.

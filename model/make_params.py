@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Writes model/params/<corner>.txt (the real-number models' and the loop model's parameters,
-DESIGN section 4's keys) from the block benches' run folders.
+model/loop.py's PARAM_KEYS) from the block benches' run folders.
 
 Usage: python3 model/make_params.py [--corner tt|ss|ff ...] [--build build/signoff] [--out model/params]
 

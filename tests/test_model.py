@@ -51,8 +51,8 @@ CONFIGS = [
 
 @pytest.fixture(scope="module", params=[5, 1], ids=["gears5", "gears1"])
 def dlf_vvp(tmp_path_factory, request):
-    """rtl/dlf.sv with the driver, compiled by Icarus with GEARS = 5 (the RTL's) and 1 (DESIGN
-    section 2's single acquisition gear): a missing tool or RTL fails, never skips."""
+    """rtl/dlf.sv with the driver, compiled by Icarus with GEARS = 5 (the RTL's) and 1 (the earlier
+    filter's single acquisition gear): a missing tool or RTL fails, never skips."""
     out = tmp_path_factory.mktemp("dlf") / "dlf.vvp"
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog/vvp are not on PATH: the bit-true check cannot run")

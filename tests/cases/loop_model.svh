@@ -1,7 +1,7 @@
 // loop_model.svh: a per-cycle stand-in for the DCO, divider and bang-bang detector, for the unit
 // benches of the logic (not a real-number model of the blocks: tb/ and model/ hold those).
 // Capacitance in units of Csw at 4 GHz: Csw = M_CBASE + M_BAND * band + M_FINE * fine +
-// M_PROP * prop (DESIGN.md section 1: band step 11.8 %, fine LSB 0.0175 %, prop 0.01 %; band 0
+// M_PROP * prop (the design plan of cells/csw_bank.sp: band step 11.8 %, fine LSB 0.0175 %, prop 0.01 %; band 0
 // fastest, a larger code slower), and T_fb = m_k_ps * Csw. The phase error e (feedback edge
 // minus reference edge, ps) grows by T_fb - T_ref each reference cycle, plus optional Gaussian
 // phase noise; a phase-frequency detector keeps its sign through cycle slips, so e is folded into

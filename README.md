@@ -37,11 +37,12 @@ Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`
 clone of commit 399d629, 2026-12-19, on this machine's eight cores with an empty HOME and CI=true;
 `.ci/run` took 31 minutes and its verdict was **SIGNOFF OPEN**: 33 of the 40 spec items met, the
 other seven (the OpenROAD flow's rows) on `signoff/pending` with every part not built yet. The
-commit after 399d629 changes the README, the three plots (made from that run's folders), the lock
+commits after 399d629 change the README, the three plots (made from that run's folders), the lock
 plot's script (a label naming the run in its title) and the Makefile's plot target, one
 bookkeeping line of benches/pll.py (the loop bench's model_runs.txt now lists the transistor runs
-too), and signoff/pending (one project row for the self-adjustment figure); `.ci/run` was run
-whole once more on a clean clone of that commit. Copied from the run's `spec/table.md`:
+too), signoff/pending (one project row for the self-adjustment figure), and comments in
+model/loop.py, model/make_params.py, two tests and two failure notes; `.ci/run` was run whole once
+more on a clean clone of the last of them. Copied from the run's `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -98,7 +99,7 @@ self-checking SystemVerilog bench at each corner's committed model parameters an
 reset test. The two stretch rows are not measured: the ripple bench is not written, and the
 model prints no self-adjustment figure (`signoff/pending`, self_adjust_model).
 
-## The design, in brief
+## The design in short
 
 - **The FLL, scaled for noise.** Jang et al., "A Noise Reconfigurable All-Digital Phase-Locked
   Loop Using a Switched Capacitor-Based Frequency-Locked Loop and a Noise Detector", Section III,

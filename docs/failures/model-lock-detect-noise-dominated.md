@@ -18,5 +18,8 @@ apart (the mode's larger prop unit keeps sigma / step the same).
 
 **Fix:** not in the model. For the RTL: run_max >= 96 and balance >= 72 in a 128-cycle window (or
 a longer window), run_lol >= 160, the integral-spread limit (6 LSB) kept; the noise setpoint is to
-be set against the model's counts above, whose two modes overlap. Not applied here (rtl/ is not
-the model's).
+be set against the model's counts above, whose two modes overlap. Applied in rtl/regs.sv's reset
+values: run_max 100, balance 80, run_lol 200, lol_balance 100 in 128-cycle windows; a phase step
+while locked now re-enters an acquisition gear after a run of 80 (docs/failures/
+lock-detect-phase-step-lol.md); the noise setpoint was set from the real-number loop's counts
+(docs/failures/noise-adjust-design-gains-count.md).
