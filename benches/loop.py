@@ -49,11 +49,11 @@ T_CAL_S = 14e-9            # static-code runs: the FLL settles from the rough st
                            # frequency is read over the second half, an even number of periods
 T_PHASE_S = 24e-9          # preset-phase run: long enough to hold a feedback edge after FB_SETTLED_S
                            # and after the edge at which the logic first acts (FIRST_ACT)
-T_LOOP_S = 400e-9          # loop run: the loop must settle by 200 ns to hold 250 ns (tt settled at
-                           # 114 ns); the lock flag rises first two 32-cycle windows (256 ns) after
-                           # the loop closes at 10 to 14 ns. The loop deck costs 2.9 to 5.6 s of
-                           # one core a simulated ns (ss to ff), so the run is not much longer than
-                           # the rows need
+T_LOOP_S = 400e-9          # loop run: the loop must settle by 150 ns to hold 250 ns (it settled at
+                           # 79 to 81 ns at tt, ss and ff); the lock flag rises about 4 16-cycle
+                           # windows after the loop first acts at 18 to 21 ns (277 ns at tt). The loop
+                           # deck costs 1.8 to 2.8 s of one core a simulated ns (ss to ff) with a
+                           # 5 ps step, so the run is not much longer than the rows need
 REF_START_S = 1e-9         # the reference's first edge comes at this time or later, after the logic's
                            # reset pulse (0.35 ns)
 HELD_MIN_FOR_FIGURES_S = 20e-9   # a held window shorter than this gives no static or ratio error
@@ -88,18 +88,25 @@ PROP_LSB = 0.94            # the proportional unit in fine LSBs (0.66 fF over 0.
                            # cells/csw_bank.sp): the preset runs hold prop = 1, the locked loop
                            # dithers it about 1/2, so the fine code for lock is PROP_LSB/2 higher
 # Loop filter (rtl/dlf.sv): five acquisition gears, each with half the gains of the one before,
-# then the tracking gear. Gear 0 pulls the step in with kp0 = 20 fine LSB (about 14 ps a cycle
-# each way at 0.7 MHz an LSB) and ki0 = 256/256 LSB a cycle; a gear ends after 2 reversals of the
-# decision in it (one turn of its limit cycle) or 24 cycles; the tracking gear is prop alone
-# (kp1 = 0) with ki1 = 16/256 LSB, the budget's tracking step (model/loop.py design()). A
-# throw-away per-cycle model (this filter, the FLL as a 30 to 80 MHz lag, the update at the
-# falling edge plus 1 ns of d_cosim delay) settled within 23 cycles for preset errors of -6 to +5
-# LSB, steps of 110 to 150 ps and +-20 % of DCO gain; one shift from pull-in to tracking gains did
-# not (rtl/dlf.sv). Lock in this run: windows of 32 cycles (two good windows, 256 ns, must fit the
-# run; the design's reset value is 128), a good window's longest run at most 24 and |ups - downs|
-# at most 16 (a noiseless tracking loop holds one decision for up to 17 cycles at tt; a 10 %
-# frequency error gives about 26 of 32), the integral spread over two windows at most 8 LSB and
-# the code 16 LSB clear of the ends; loss of lock on a run over 32 or an imbalance over 28.
+# then the tracking gear. This run starts near lock (the preset above), so it sets the
+# acquisition gains for a phase pull-in rather than the design's reset values (which pull in from
+# the band search with the fine code at mid-range): gear 0 with kp0 = 14 fine LSB (about 10 ps a
+# cycle each way at 0.7 MHz an LSB) and ki0 = 256/256 LSB a cycle; a gear ends after 2 reversals
+# of the decision in it (one turn of its limit cycle) or 24 cycles. Tracking is the design's: the
+# prop unit alone (kp1 = 0) and ki1 = 4/256 LSB (model/loop.py design()). A throw-away per-cycle
+# model (this filter, the FLL as a 30 to 80 MHz lag, the update at the falling edge plus 1 ns of
+# d_cosim delay) settled within 27 cycles (20 ps window) for preset errors of -4 to +4 LSB, steps
+# of 130 to 150 ps and 0.8 to 1.25 times the DCO gain with kp0 14 (and ki1 16/256 in that model;
+# 4/256 since, from the budget); one shift from pull-in to
+# tracking gains did not settle (rtl/dlf.sv). On transistors (CI run): settled at 78.7 to 80.5 ns.
+# Lock in this run: 16-cycle windows (two good windows must fit the 400 ns run; the design's reset
+# value is 128), judged by the integral code's spread over two windows (at most 3 LSB) and its
+# distance from the ends (16 LSB); the run and balance limits equal the window, so they judge
+# nothing here: the noiseless tracking loop holds one decision for up to 17 cycles, its limit
+# cycle's period, which a noise-dominated loop's statistics (the design's 100 and 80 of 128) do
+# not describe. Loss of lock on a run over 64 or the integral at an end; run_boost 80 and boost
+# gear 2 are the design's (rtl/regs.sv) and do not act in this run (its runs are shorter). The
+# noise self-adjustment is off (noise 0), so its settings do not act.
 LOGIC = {"settle": 0, "hold": 1, "kp0": 14, "kp1": 0, "ki0": 256, "ki1": 4, "gear0": 24, "gear_flips": 2,
          "dsm": 1, "noise": 0, "noise_set": 64, "noise_hys": 8, "noise_lag": 0, "n": N_DIV,
          "run_max": 16, "run_lol": 64, "balance": 16, "lol_balance": 16, "wander": 3, "lock_edge": 16,

@@ -45,7 +45,10 @@
 // Timeline from rst_n's rising edge (falling edges of clk counted from 1): the reset releases at
 // edge 2, the sequencer turns en on at edge 3 (OFF -> SETTLE), the preset codes load at edge 4
 // (the first SETTLE edge, or the first PRESET edge when settle = 0), and the loop's first update
-// comes at edge 4 + settle + hold.
+// comes at edge 4 + settle + hold. Until the logic's own outputs carry the preset (edge 4), this
+// wrapper drives the preset codes itself, with en = 1 and the flags low, from time zero: the
+// transistor loop starts its analog blocks at the preset's operating point (see the preset start
+// below).
 `timescale 1ps/1ps
 module oscsampclk_cosim (
   input  logic clk, rst_n, sgn,
