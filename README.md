@@ -41,8 +41,8 @@ commits after 399d629 change the README, the three plots (made from that run's f
 plot's script (a label naming the run in its title) and the Makefile's plot target, one
 bookkeeping line of benches/pll.py (the loop bench's model_runs.txt now lists the transistor runs
 too), signoff/pending (one project row for the self-adjustment figure), and comments in
-model/loop.py, model/make_params.py, two tests and two failure notes; `.ci/run` was run whole once
-more on a clean clone of the last of them. Copied from the run's `spec/table.md`:
+benches/loop.py, benches/oscsampclk_cosim.sv, model/loop.py, model/make_params.py, two tests and
+two failure notes; `.ci/run` was run whole once more on a clean clone of the last of them. Copied from the run's `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
