@@ -19,48 +19,20 @@ that do not increase, values that are not finite, too few edges): a measure that
 is a failure, never a zero.
 """
 
+import sys
+from pathlib import Path
+
 import numpy as np
 
-
-class MeasureError(ValueError):
-    """The waveform can't give the figure asked for."""
-
-
-def checked(t, v):
-    """Time and value as float arrays of one shape, finite, with increasing times."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.ndim != 1 or len(t) != len(v):
-        raise MeasureError(f"time and value have different shapes: {t.shape} and {v.shape}")
-    if len(t) < 2:
-        raise MeasureError("a waveform needs at least two samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("the waveform holds values that are not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("the waveform's times do not increase")
-    return t, v
-
-
-def drop_repeated_times(t, *waves):
-    """ngspice may write two samples at one time (a breakpoint); keep the later of each pair.
-    Times that go backwards are a garbled run and raise."""
-    t = np.asarray(t, dtype=float)
-    step = np.diff(t)
-    if np.any(step < 0):
-        raise MeasureError("the waveform's times go backwards")
-    keep = np.concatenate([step > 0, [True]])
-    return (t[keep], *[np.asarray(w, dtype=float)[keep] for w in waves])
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+# The waveform checks, the repeated-time filter and the edge finder are the loop's (benches/phase.py),
+# so both benches read ngspice's output by one set of rules and raise one MeasureError.
+from phase import MeasureError, checked, drop_repeated_times, edges  # noqa: E402,F401
 
 
 def rising_edges(t, v, level):
     """Times where v crosses level upward, by linear interpolation between samples."""
-    t, v = checked(t, v)
-    above = v >= level
-    idx = np.nonzero(~above[:-1] & above[1:])[0]
-    if len(idx) == 0:
-        raise MeasureError(f"no rising crossing of {level:g}")
-    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return edges(t, v, level, rising=True)
 
 
 def window_frequency(edge_times, start, end, min_periods=8):

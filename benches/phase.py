@@ -59,7 +59,7 @@ class NotSettled(MeasureError):
     outcome (the loop did not settle), not a garbled input."""
 
 
-def _checked(t, v):
+def checked(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or v.ndim != 1 or len(t) != len(v):
@@ -91,7 +91,7 @@ def _finite(*values):
 
 def edges(t, v, level, rising=True):
     """Times where v crosses level (upward when rising), by linear interpolation."""
-    t, v = _checked(t, v)
+    t, v = checked(t, v)
     if not _finite(level):
         raise MeasureError(f"the crossing level {level!r} is not a finite number")
     above = v >= level

@@ -42,7 +42,9 @@ plot's script (a label naming the run in its title) and the Makefile's plot targ
 bookkeeping line of benches/pll.py (the loop bench's model_runs.txt now lists the transistor runs
 too), signoff/pending (one project row for the self-adjustment figure), and comments in
 benches/loop.py, benches/oscsampclk_cosim.sv, model/loop.py, model/make_params.py, two tests and
-two failure notes; `.ci/run` was run whole once more on a clean clone of the last of them. Copied from the run's `spec/table.md`:
+two failure notes; benches/dco_measure.py takes its waveform checks, repeated-time filter and edge
+finder from benches/phase.py instead of a copy of its own (the pushing bench read 0.133 %/% at tt
+again); `.ci/run` was run whole once more on a clean clone of the last of them. Copied from the run's `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
