@@ -5,6 +5,10 @@
 #   make budget MODE=lownoise  the noise budget by source, and its phase-noise plot (or lowpower)
 #   make logic                 the self-checking SystemVerilog bench and the Icarus reset test
 #   make params                the model parameters per corner from the last signoff run's benches
+#   make wires2x BASE_COMMIT=c BASE_DATE=d   every corner-bearing bench at tt, ss, ff with the wire
+#                              loads doubled, then docs/wires2x.md against a base run (BASE=values.csv)
+#   make plot-tuning LABEL=... frequency against fine code for every band, tt ss ff at -40 and 105 C,
+#                              from RUN_DIR (a tuning bench's folders) into docs/tuning_curves.png or PNG
 #   make test                  the unit tests, then signoff run on every configuration, then pending
 CORNER ?= tt
 MODE   ?= lownoise
@@ -15,7 +19,7 @@ COSIM  := build/cosim/oscsampclk_cosim.vvp
 DEPS   := build/.deps
 BLOCKS := tuning pushing fll divider offset
 
-.PHONY: all deps cosim loop blocks model budget logic params unit lint test plot clean
+.PHONY: all deps cosim loop blocks model budget logic params wires2x unit lint test plot plot-tuning clean
 
 all: cosim
 
@@ -53,6 +57,22 @@ logic: deps
 params: deps
 	$(PYTHON) model/make_params.py --build build/signoff --out model/params
 
+# Doubled wire loads standing in for layout (nothing analog is drawn on ASAP7): every [[bench]]
+# without no_corners at tt, ss and ff with cwire doubled (about 2 hours of one core), into
+# build/wires2x/run, then docs/wires2x.md, each row beside a base run: by default the spec/values.csv
+# of the signoff run that make test leaves. The base run's commit and date are required; the
+# script refuses before the run without them. scripts/wires2x.py doc rewrites the document from
+# a finished run, scripts/wires2x.py table prints the tables from any two values.csv files.
+JOBS        ?= $(shell nproc)
+BASE        ?= build/signoff/oscsampclk/spec/values.csv
+BASE_COMMIT ?=
+BASE_DATE   ?=
+BASE_COMMAND ?= signoff run $(CONFIG)
+wires2x: deps cosim
+	$(PYTHON) scripts/wires2x.py run --config $(CONFIG) --jobs $(JOBS) --out build/wires2x/run \
+	  --base $(BASE) --base-commit "$(BASE_COMMIT)" --base-date "$(BASE_DATE)" \
+	  --base-command "$(BASE_COMMAND)" --doc docs/wires2x.md
+
 lint:
 	verilator --lint-only -Wall --top-module oscsampclk_ctrl $(RTL)
 
@@ -73,6 +93,13 @@ RUN ?= build/signoff/oscsampclk.sim.loop/spec/loop/tt
 LABEL ?= the run in $(RUN)
 plot: deps
 	$(PYTHON) scripts/plot_lock.py $(RUN) docs/lock_transient_tt.png "$(LABEL)"
+
+# The tuning curves (frequency against fine code, every band, tt ss ff at -40 and 105 C) from a
+# tuning bench's run folders: by default those of make test's signoff run. PNG=path writes elsewhere.
+RUN_DIR ?= build/signoff/oscsampclk/spec/tuning
+TUNING_LABEL = $(if $(filter command line environment,$(origin LABEL)),$(LABEL),the run in $(RUN_DIR))
+plot-tuning: deps
+	$(PYTHON) scripts/plot_tuning.py $(RUN_DIR) $(or $(PNG),docs/tuning_curves.png) "$(TUNING_LABEL)"
 
 clean:
 	rm -rf build/cosim build/signoff build/.deps

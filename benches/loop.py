@@ -106,9 +106,10 @@ PROP_LSB = 0.94            # the proportional unit in fine LSBs (0.66 fF over 0.
 # cycle's period, which a noise-dominated loop's statistics (the design's 100 and 80 of 128) do
 # not describe. Loss of lock on a run over 64 or the integral at an end; run_boost 80 and boost
 # gear 2 are the design's (rtl/regs.sv) and do not act in this run (its runs are shorter). The
-# noise self-adjustment is off (noise 0), so its settings do not act.
+# noise self-adjustment is off (noise 0), so its settings do not act (noise_confirm is the reset
+# value 6).
 LOGIC = {"settle": 0, "hold": 1, "kp0": 14, "kp1": 0, "ki0": 256, "ki1": 4, "gear0": 24, "gear_flips": 2,
-         "dsm": 1, "noise": 0, "noise_set": 64, "noise_hys": 8, "noise_lag": 0, "n": N_DIV,
+         "dsm": 1, "noise": 0, "noise_set": 64, "noise_hys": 8, "noise_lag": 0, "noise_confirm": 6, "n": N_DIV,
          "run_max": 16, "run_lol": 64, "balance": 16, "lol_balance": 16, "wander": 3, "lock_edge": 16,
          "lock_win": 16, "run_boost": 80, "boost_gear": 2}
 
@@ -146,7 +147,12 @@ def codes_of(band, fine, prop=1, lp=0, rband=RBAND):
     return levels | NSEL
 
 
-def deck_head(title):
+# The analog top's supply: the corner's vdd, clean. benches/ripple.py passes a source with supply
+# ripple in its place; the reference source and the logic's code drivers are not fed from it.
+SUPPLY = "Vdd vdd 0 {vdd}"
+
+
+def deck_head(title, supply=SUPPLY):
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     return "\n".join([
         f"* {title}",
@@ -158,7 +164,7 @@ def deck_head(title):
         # A charge tolerance of 0.1 fC, below the fC that the small nodes carry: with ngspice's default
         # (10 fC) the step control let the trapezoidal rule stop on "timestep too small" (docs/failures)
         ".options chgtol=1e-16",
-        "Vdd vdd 0 {vdd}",
+        supply,
         f"Xdut {ANALOG_PORTS} oscsampclk_analog".replace(" vss ", " 0 ", 1),
         *[f"R{pin} {pin}_drv {pin} {R_CODE_OHM}" for pin in CODE_PINS],
         *[f"Cw_{pin} {pin} 0 {{cwire}}" for pin in CODE_PINS],
@@ -281,11 +287,14 @@ def calibrate():
     raise BenchError("no band holds 4 GHz within the fine range")
 
 
-def loop_deck(band, fine, start, delay, hold, stop_s, title):
+def loop_deck(band, fine, start, delay, hold, stop_s, title, logic=None, supply=SUPPLY, more_probes=()):
     """The whole analog top with the logic co-simulated, preset to band and fine; the logic holds
-    the preset for hold reference cycles after it has loaded it, then closes the loop."""
+    the preset for hold reference cycles after it has loaded it, then closes the loop. logic (the
+    logic's settings, LOGIC when None), supply (the analog top's supply line) and more_probes (vectors
+    written besides the loop's own) are for benches/ripple.py; the loop bench leaves them."""
     vdd = float(env("SIGNOFF_VDD"))
-    settings = LOGIC | {"hold": hold, "band": band, "fine": fine, "rband": RBAND, "lp": 0}
+    settings = (LOGIC if logic is None else logic) | {"hold": hold, "band": band, "fine": fine, "rband": RBAND,
+                                                      "lp": 0}
     args = [f"+{key}={value}" for key, value in settings.items()]
     vvp = ROOT / "build/cosim/oscsampclk_cosim.vvp"
     if not vvp.exists():
@@ -295,7 +304,7 @@ def loop_deck(band, fine, start, delay, hold, stop_s, title):
     link.symlink_to(vvp)
     digital = [f"d{pin}" for pin in LOGIC_OUTPUTS]
     analog = [pin if pin in FLAGS else f"{pin}_drv" for pin in LOGIC_OUTPUTS]
-    lines = [deck_head(title)]
+    lines = [deck_head(title, supply)]
     lines += [f"Vref ref_src 0 pulse(0 {{vdd}} {delay:.6e} 30p 30p {T_REF_S / 2 - 30e-12:.6e} {T_REF_S:.6e})",
               "Rref ref_src ref 200",
               # rst_n high, then a reset pulse: the logic's registers reset on rst_n's falling edge,
@@ -315,7 +324,7 @@ def loop_deck(band, fine, start, delay, hold, stop_s, title):
     lines += start
     lines.append(f".tran 1p {stop_s} 0 {TMAX_LOOP_S} uic")
     probes = ["v(ref)", "v(fb)", "v(clk_adc)", "v(lock)", "v(cal_fail)", "v(prop_drv)",
-              *[f"v(fine{i}_drv)" for i in range(FINE_BITS)], f"v({NODE_VCTRL})"]
+              *[f"v(fine{i}_drv)" for i in range(FINE_BITS)], f"v({NODE_VCTRL})", *more_probes]
     lines.append(control(probes))
     return "\n".join(lines)
 

@@ -24,6 +24,8 @@
 //   noise_set    0..256           noise_set
 //   noise_hys    0..255           noise_hys
 //   noise_lag    0..7             noise_lag (0: the mean run length)
+//   noise_confirm 0..7            noise_confirm (windows in a row beyond a threshold before a mode
+//                                 step; 0 acts as 1)
 //   dsm          0..1             dsm_en (delta-sigma of the integral fraction)
 //   n            12..20, even     n (the divider's nsel)
 //   settle       0..1023          settle (cycles of FLL settle, codes at the preset)
@@ -79,7 +81,7 @@ module oscsampclk_cosim (
     return value;
   endfunction
 
-  int a_band, a_fine, a_rband, a_lp, a_noise, a_noise_set, a_noise_hys, a_noise_lag, a_dsm, a_n;
+  int a_band, a_fine, a_rband, a_lp, a_noise, a_noise_set, a_noise_hys, a_noise_lag, a_noise_confirm, a_dsm, a_n;
   int a_settle, a_hold, a_kp0, a_kp1, a_ki0, a_ki1, a_gear0, a_gear_flips, a_run_max, a_run_lol;
   int a_balance, a_lol_balance, a_wander, a_lock_edge, a_lock_win, a_run_boost, a_boost_gear;
 
@@ -92,6 +94,7 @@ module oscsampclk_cosim (
     a_noise_set   = arg("noise_set", 0, 256);
     a_noise_hys   = arg("noise_hys", 0, 255);
     a_noise_lag   = arg("noise_lag", 0, 7);
+    a_noise_confirm = arg("noise_confirm", 0, 7);
     a_dsm         = arg("dsm", 0, 1);
     a_n           = arg("n", 12, 20);
     if (a_n % 2 != 0) $fatal(1, "oscsampclk_cosim: plusarg +n=%0d is not even", a_n);
@@ -129,6 +132,7 @@ module oscsampclk_cosim (
     dut.u_regs.noise_set_q   = 9'(a_noise_set);
     dut.u_regs.noise_hys_q   = 8'(a_noise_hys);
     dut.u_regs.noise_lag_q   = 3'(a_noise_lag);
+    dut.u_regs.noise_confirm_q = 3'(a_noise_confirm);
     dut.u_regs.dsm_en_q      = 1'(a_dsm);
     dut.u_regs.n_q           = 5'(a_n);
     dut.u_regs.settle_q      = 10'(a_settle);

@@ -605,28 +605,71 @@ def model_error_pct(transistor_zero_ns, transistor_peak_mhz, step_ps, band, fine
 
 
 # The noise self-adjustment's settings: rtl/regs.sv's reset values (NOISE_SET 144, NOISE_CFG hysteresis
-# 8, lag 0 = the window's mean run length).
-NOISE_SET, NOISE_HYS, NOISE_LAG = 144, 8, 0
-ADJUST_CYCLES = 40000
+# 8, lag 0 = the window's mean run length, confirm 6 windows in a row before a step; BOOST run_boost
+# 80, boost_gear 2).
+NOISE_SET, NOISE_HYS, NOISE_LAG, NOISE_CONFIRM = 144, 8, 0, 6
+RUN_BOOST, BOOST_GEAR = 80, 2
+# The closed run: 2^17 cycles (0.52 ms), the held jitter read over the second half, 2^16 cycles =
+# 256 windows, which series_jitter's 8192-cycle segments at half overlap tile exactly (15 of
+# them). In 2^17 cycles the rule that stepped on one window (confirm 1) stepped spuriously 2 to 16
+# times (model/params, tt, ss, ff, seeds 3 to 6): a shorter run (the earlier 40000 cycles) saw one
+# step or none by chance. With the confirmation of 6 windows the run shows whether a step comes.
+ADJUST_CYCLES = 2 ** 17
+ADJUST_SEED = 3
 
 
-def adjust_dev_pct(figures):
-    """The jitter that the noise self-adjustment holds (the model's rms time error at the detector
-    over the second half of a run with the rule of rtl/noise_adjust.sv closed, the DCO's figures
-    following lp; an estimate), against the jitter its setpoint stands for by eq. (47) of the paper
-    (Section IV-B) with the step of one decision of the mode held, in %."""
+def adjust_dev_pct(figures, jitter="series", boost=True, cycles=ADJUST_CYCLES, confirm=NOISE_CONFIRM):
+    """The jitter that the noise self-adjustment holds against the jitter its setpoint stands for,
+    in % (an estimate of the model; the specification's stretch row).
+    The setpoint's jitter: the model's own count-to-jitter map (loop.count_map) in each mode, the
+    loop with the DCO's wander scaled by loop.MAP_FACTORS and the counting rule held open; the
+    jitter at which the mean count equals NOISE_SET (loop.sigma_at_count, linear between the two
+    map points around it). A map whose count does not rise with the jitter in either mode, or that
+    does not reach the setpoint, fails (ValueError): no figure. (eq. (47) of the paper, Section
+    IV-B, maps only counts below N_BASE / 2, and the setpoint is 144 of 256.)
+    The held jitter: over the second half of a run with the rule of rtl/noise_adjust.sv closed
+    from lp 0, the DCO's figures following lp (loop.run_self_adjust; boost: with the logic's boost
+    on a long run, RUN_BOOST and BOOST_GEAR; confirm: the windows in a row before a step, 1 for the
+    rule of the attempts before the fourth), against the setpoint's jitter in the mode held most
+    of that half. jitter = "series": both read as the output's integrated jitter over 100 kHz to
+    100 MHz (loop.series_jitter, the specification's jitter); "sigma": both as the rms error at the
+    detector about its threshold. docs/failures/self-adjust-setpoint-map.md gives the attempts:
+    jitter "sigma", no boost, 40000 cycles and confirm 1 was the second; the third had confirm 1;
+    the defaults are the fourth.
+    Cost: the maps 2 x 6 x 18391 cycles (~3 s of one core), the closed run `cycles` (2^17: ~2 s)."""
+    if jitter not in ("series", "sigma"):
+        raise ValueError(f"jitter {jitter!r} is neither 'series' nor 'sigma'")
+    key = "series_ps" if jitter == "series" else "sigma_ps"
+    began = time.monotonic()
     models = [loop.LoopModel.from_figures(figures, lp) for lp in (0, 1)]
+    maps = {lp: loop.count_map(models[lp], NOISE_LAG) for lp in (0, 1)}
+    setpoint = {lp: loop.sigma_at_count([(p[key], p["count"]) for p in maps[lp]], NOISE_SET) for lp in (0, 1)}
     fine = models[0].preset_for()
-    es, lps, counts = loop.run_self_adjust(models, fine, NOISE_SET, NOISE_HYS, NOISE_LAG, cycles=ADJUST_CYCLES, lp0=0)
-    half = ADJUST_CYCLES // 2
+    es, lps, counts, boosts = loop.run_self_adjust(models, fine, NOISE_SET, NOISE_HYS, NOISE_LAG, cycles=cycles,
+                                                   seed=ADJUST_SEED, lp0=0, run_boost=RUN_BOOST if boost else None,
+                                                   boost_gear=BOOST_GEAR, confirm=confirm)
+    half = cycles // 2
     held_lp = int(round(np.mean(lps[half:])))
-    sigma = float(np.sqrt(np.mean((es[half:] + models[held_lp].offset_ps) ** 2)))
-    step = models[held_lp].n_div * models[held_lp].g_p(1)
-    target = loop.sigma_for_count(NOISE_SET, loop.NoiseAdjust.N_BASE, step)
-    figures["self_adjust"] = {"held_lp": held_lp, "mode_steps": int(np.sum(np.diff(lps) != 0)),
-                              "sigma_held_ps": sigma, "sigma_setpoint_ps": target,
-                              "counts": [c[1] for c in counts[-10:]], "lags": [c[2] for c in counts[-10:]]}
-    return 100 * (sigma - target) / target
+    if jitter == "series":
+        held = loop.series_jitter(es[half:]) * 1e12
+    else:
+        held = float(np.sqrt(np.mean((es[half:] + models[held_lp].offset_ps) ** 2)))
+    target = setpoint[held_lp]
+    # the held mode's map point at the budget's estimate (factor 1): the jitter it holds without a step
+    steady = [p[key] for p in maps[held_lp] if p["factor"] == 1.0]
+    figures["self_adjust"] = {
+        "jitter": jitter, "boost": boost, "cycles": cycles, "confirm": confirm, "held_lp": held_lp,
+        "mode_steps": int(np.sum(np.diff(lps) != 0)), "mode_steps_second_half": int(np.sum(np.diff(lps[half:]) != 0)),
+        "lp1_share_second_half": float(np.mean(lps[half:])), "boosts": len(boosts),
+        "max_abs_error_second_half_ps": float(np.max(np.abs(es[half:] + models[held_lp].offset_ps))),
+        "held_ps": held, "setpoint_ps": target, "setpoint_by_lp_ps": {f"lp{lp}": setpoint[lp] for lp in (0, 1)},
+        "held_mode_at_estimate_pct": 100 * (steady[0] - target) / target if steady else None,
+        "count_map": {f"lp{lp}": maps[lp] for lp in (0, 1)},
+        "counts": [c[1] for c in counts[-10:]], "lags": [c[2] for c in counts[-10:]]}
+    map_cycles = sum(loop.MAP_SETTLE + loop.NoiseAdjust.LAGS + loop.NoiseAdjust.N_BASE * loop.MAP_WINDOWS
+                     for _ in loop.MAP_FACTORS) * 2
+    RUNS.append(("self_adjust (loop model, Python)", map_cycles + cycles, time.monotonic() - began))
+    return 100 * (held - target) / target
 
 
 def main_model():

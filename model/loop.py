@@ -60,7 +60,7 @@ design(): the tracking gains. See its docstring for the reasoning and the number
 import math
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -393,21 +393,31 @@ class NoiseAdjust:
     """Over windows of N_BASE = 256 decisions (once 7 are held), N_CNT(k) counts the decisions equal
     to the one k edges earlier (k = 1..7); the count used is N_CNT(LAG), LAG = lag or, with lag 0,
     1 + #{k in 1..6 : (2k + 1) R <= 2 N_BASE} with R = N_BASE - N_CNT(1) the window's reversals.
-    At a window's end (the window after a mode step is discarded): N_CNT > set + hys with lp = 1
-    -> lp = 0; N_CNT < set - hys with lp = 0 (and set > hys) -> lp = 1. (The paper, Section IV-B,
-    Fig. 18, counts N_CNT(1).)"""
+    A window's end (the window after a mode step is discarded) lies beyond the present mode's
+    threshold when N_CNT > set + hys with lp = 1, or N_CNT < set - hys with lp = 0 (and set > hys);
+    lp steps (1 -> 0, 0 -> 1) at the confirm-th such window in a row (confirm 1..7, 0 acts as 1;
+    NOISE_CFG's noise_confirm, reset 6), and any other counted window restarts the count, as
+    rtl/noise_adjust.sv does. (The paper, Section IV-B, Fig. 18, counts N_CNT(1) and steps on one
+    window.) hold = True: the rule held open, the windows counted and lp never stepped (count_map
+    below)."""
 
     N_BASE = 256
     LAGS = 7
+    CONFIRM = 6                # rtl/regs.sv's reset value of noise_confirm
 
-    def __init__(self, setpoint, hys, lag=0, lp=0):
-        self.set, self.hys, self.lag, self.lp = setpoint, hys, lag, lp
+    def __init__(self, setpoint, hys, lag=0, lp=0, hold=False, confirm=CONFIRM):
+        if not 0 <= confirm <= 7:
+            raise ValueError(f"confirm {confirm} is outside the register's 0..7")
+        self.set, self.hys, self.lag, self.lp, self.hold = setpoint, hys, lag, lp, hold
+        self.confirm = confirm or 1
         self.hist = []
         self.win = 0
         self.ncnt = [0] * self.LAGS
         self.skip = False
+        self.conf = 0              # counted windows in a row beyond the present mode's threshold
         self.last = None
         self.last_lag = 1
+        self.windows = 0           # complete windows counted (last, last_lag are the latest's)
 
     def step(self, sgn):
         sgn = 1 if sgn else 0
@@ -421,13 +431,22 @@ class NoiseAdjust:
             lag = self.lag or lag_auto
             count = now[lag - 1]
             self.last, self.last_lag = count, lag
+            self.windows += 1
             self.win, self.ncnt = 0, [0] * self.LAGS
+            if self.lp:
+                beyond = count > self.set + self.hys
+            else:
+                beyond = self.set > self.hys and count < self.set - self.hys
             if self.skip:
                 self.skip = False
-            elif self.lp and count > self.set + self.hys:
-                self.lp, self.skip = 0, True
-            elif not self.lp and self.set > self.hys and count < self.set - self.hys:
-                self.lp, self.skip = 1, True
+            elif self.hold:
+                pass
+            elif beyond and self.conf + 1 >= self.confirm:
+                self.lp, self.skip, self.conf = 1 - self.lp, True, 0
+            elif beyond:
+                self.conf += 1
+            else:
+                self.conf = 0
         else:
             self.win += 1
             self.ncnt = now
@@ -451,28 +470,43 @@ def sigma_for_count(count, n_base, step_ps):
     return step_ps / 2 / (math.sqrt(2) * (lo + hi) / 2)
 
 
-def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, seed=3, lp0=0):
+def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, seed=3, lp0=0, run_boost=None,
+                    boost_gear=2, confirm=NoiseAdjust.CONFIRM):
     """The loop with the noise self-adjustment closed: models = (LoopModel lp 0, LoopModel lp 1);
     the DCO's parameters follow lp as the rule steps it (the code held across a step, as in the
-    RTL). Returns the time error series, the mode a cycle, and the counts of the windows."""
+    RTL); confirm: NoiseAdjust's windows in a row before a step. run_boost (None: no boost): as
+    rtl/startup_seq.sv does while locked, the loop filter re-enters gear boost_gear at the edge at
+    which a run of equal decisions first exceeds run_boost (the run's length counted with this
+    edge's decision); the model has no lock detector, so
+    "locked" stands for "the loop filter has reached its tracking gear once". A mode step moves the
+    DCO's period at one code (t0 and tfine differ by mode: 1.9 ps of 250 at tt), which the tracking
+    gains alone take thousands of cycles to follow. Returns the time error series, the mode a cycle,
+    the counts of the windows (cycle, count, lag, lp after it) and the cycles of the boosts."""
     rng = np.random.default_rng(seed)
-    adj = NoiseAdjust(setpoint, hys, lag, lp0)
+    adj = NoiseAdjust(setpoint, hys, lag, lp0, confirm=confirm)
     m = models[lp0]
     g = m.gains
-    dlf = Dlf(g.kp0, g.kp1, g.ki0, g.ki1, g.gear_flips, g.gear0_cycles, g.dsm_en, fine_preset)
+    dlf = Dlf(g.kp0, g.kp1, g.ki0, g.ki1, g.gear_flips, g.gear0_cycles, g.dsm_en, fine_preset, boost_gear=boost_gear)
     e, x = 0.0, m.period(dlf.fine, dlf.prop)
     code_fine, code_prop = dlf.fine, dlf.prop
-    es, lps, counts = np.zeros(cycles), np.zeros(cycles, dtype=int), []
+    es, lps, counts, boosts = np.zeros(cycles), np.zeros(cycles, dtype=int), [], []
+    run, last_up, tracked = 0, None, False
     for k in range(cycles):
         m = models[adj.lp]
         es[k], lps[k] = e, adj.lp
         v = e + m.offset_ps
         up = int(rng.random() < 0.5) if abs(v) < m.meta_ps else (1 if v > 0 else 0)
+        run = min(run + 1, 255) if up == last_up else 1      # lock_detect's run length, 8 bits
+        last_up = up
+        tracked = tracked or dlf.gear == 1
+        boost = run_boost is not None and tracked and run == run_boost + 1
+        if boost:
+            boosts.append(k)
         old = m.period(code_fine, code_prop)
-        code_fine, code_prop, _, _ = dlf.step(up)
-        before = adj.last
+        code_fine, code_prop, _, _ = dlf.step(up, boost=boost)
+        before = adj.windows
         adj.step(up)
-        if adj.last is not before and adj.last is not None:
+        if adj.windows != before:
             counts.append((k, adj.last, adj.last_lag, adj.lp))
         code = m.period(code_fine, code_prop)
         w = 2 * math.pi * m.fll_bw_hz * 1e-12
@@ -483,7 +517,95 @@ def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, see
         x = code + (x_tau - code) * e2
         s_int += code * (t - tau) + (x_tau - code) * (1 - e2) / w
         e = e + m.n_div * s_int / t - t + rng.normal(0.0, m.jitter_ref_ps)
-    return es, lps, counts
+    return es, lps, counts, boosts
+
+
+# The model's own map from the noise count to the jitter at the detector. eq. (47) (sigma_for_count)
+# maps only counts below N_BASE / 2 and assumes a limit cycle of alternating decisions; with the
+# design's tracking gains the loop decides near a fair coin and the count sits at 118 to 129 of 256
+# without noise (docs/failures/noise-adjust-design-gains-count.md), so the setpoint, 144, lies
+# outside eq. (47)'s range. count_map measures the relation instead: the loop of one mode with the
+# DCO's wander a reference cycle scaled by each of MAP_FACTORS, the counting rule held open.
+# The factors: below 0.25 of the budget's estimate the count stays at the noiseless limit cycle's
+# (118 to 126 at every corner at 1/16 and 1/8 with 10000 cycles, its order set by chance), so the
+# map starts at 0.25; 2 is the largest, where the count reached 188 to 200 and the detector's sigma
+# 9 to 17 ps (model/params, tt, ss and ff, both modes). The setpoint's count, 144, lay between the
+# points at 0.25 (124 to 131) and 0.75 (154 to 162) at every corner and mode; the factors above 1
+# show the map still rising beyond the budget's estimate.
+MAP_FACTORS = (0.25, 0.5, 0.75, 1.0, 1.5, 2.0)
+# cycles from the preset before counting: the filter reached its tracking gear 55 to 86 cycles
+# after the preset (model/params, every corner and mode, factors 0.25 and 2); 2000 (8 us) leaves
+# the integral path's settling time to spare
+MAP_SETTLE = 2000
+MAP_WINDOWS = 64           # windows of 256 cycles a point: the window counts' spread, 7 to 21, gives the
+                           # mean count a standard error of 1 to 2.6, against 8 to 20 between points
+MAP_SEED = 11              # one fixed seed for every factor and mode
+
+
+def window_counts(ups, lag=0):
+    """The count N_CNT of every complete window of NoiseAdjust over the decisions ups (the rule held
+    open), and each window's lag. The first window starts at ups[NoiseAdjust.LAGS] (the history is
+    full), so the counted decisions are ups[LAGS : LAGS + N_BASE * len(counts)]."""
+    adj = NoiseAdjust(0, 0, lag, 0, hold=True)
+    counts, lags = [], []
+    for up in ups:
+        before = adj.windows
+        adj.step(int(up))
+        if adj.windows != before:
+            counts.append(adj.last)
+            lags.append(adj.last_lag)
+    return counts, lags
+
+
+def count_map(model, lag=0, factors=MAP_FACTORS, windows=MAP_WINDOWS, settle=MAP_SETTLE, seed=MAP_SEED):
+    """One mode's count against its jitter: for each factor, the loop (model, its mode fixed) from
+    the preset with the DCO's wander a cycle jitter_ref_ps times the factor, `settle` cycles, then
+    `windows` windows counted by rtl/noise_adjust.sv's rule held open. Per factor: the mean count,
+    its windows' standard deviation, the rms error at the detector about the threshold over the
+    counted cycles (sigma_ps, as run_self_adjust's held figure is read) and the output's integrated
+    jitter over those cycles (series_jitter, ps). Cost: len(factors) (settle + 7 + 256 windows)
+    cycles, 6 x 18391 with the defaults (about 1.5 s of one core)."""
+    n_base, lags_held = NoiseAdjust.N_BASE, NoiseAdjust.LAGS
+    cycles = settle + lags_held + n_base * windows
+    points = []
+    for factor in factors:
+        m = replace(model, jitter_ref_ps=model.jitter_ref_ps * factor)
+        run = m.simulate(cycles, m.preset_for(), noise=True, seed=seed)
+        counts, lags = window_counts(run["up"][settle:], lag)
+        if len(counts) != windows:
+            raise ValueError(f"count_map: {len(counts)} windows counted of {windows}")
+        e = run["e"][settle + lags_held:settle + lags_held + n_base * windows]
+        points.append({"factor": factor, "jitter_ref_ps": m.jitter_ref_ps, "count": float(np.mean(counts)),
+                       "count_sd": float(np.std(counts)), "windows": len(counts),
+                       "lag_mean": float(np.mean(lags)),
+                       "sigma_ps": float(np.sqrt(np.mean((e + m.offset_ps) ** 2))),
+                       "series_ps": series_jitter(e, m.t_ref_s, segment=min(8192, len(e) // 2)) * 1e12})
+    return points
+
+
+def sigma_at_count(points, count):
+    """The jitter at which a count map's count equals `count`: points are (jitter, mean count)
+    pairs; linear between the two points around it. Fails (ValueError) on fewer than two points, a
+    value that is not finite, two points at one jitter, a count that does not rise at every step
+    of the jitter (the map is not monotonic: a count cannot stand for one jitter, a measured
+    failure), or a count outside the map's counts (no extrapolation)."""
+    pts = sorted((float(s), float(c)) for s, c in points)
+    if len(pts) < 2:
+        raise ValueError(f"a count map needs at least 2 points, got {len(pts)}")
+    if not all(math.isfinite(s) and math.isfinite(c) for s, c in pts) or not math.isfinite(count):
+        raise ValueError("a count map's point or the count is not finite")
+    for (s0, c0), (s1, c1) in zip(pts, pts[1:]):
+        if s1 <= s0:
+            raise ValueError(f"the count map has two points at jitter {s0:.4g}")
+        if c1 <= c0:
+            raise ValueError(f"the count map does not rise with the jitter: {c0:.1f} at {s0:.4g}, "
+                             f"{c1:.1f} at {s1:.4g}")
+    if not pts[0][1] <= count <= pts[-1][1]:
+        raise ValueError(f"count {count} lies outside the map's counts {pts[0][1]:.1f} to {pts[-1][1]:.1f}")
+    for (s0, c0), (s1, c1) in zip(pts, pts[1:]):
+        if c0 <= count <= c1:
+            return s0 + (count - c0) * (s1 - s0) / (c1 - c0)
+    raise AssertionError("unreachable")
 
 
 # ------------------------------------------------------------------------------------------------

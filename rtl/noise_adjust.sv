@@ -33,16 +33,29 @@
 // The count moves only once the noise reaches about Phi_lmt / 2: below that the jitter is the
 // limit cycle's, the count stays low, and the low-power mode costs nothing.
 //
-// How the decision is made, at the end of each window that is not discarded:
-//   N_CNT > set_i + hys_i while lp = 1  ->  lp = 0 (low-noise mode: the jitter is above the setpoint)
-//   N_CNT < set_i - hys_i while lp = 0  ->  lp = 1 (low-power mode: the jitter is below it)
-//   otherwise lp holds.
-// The window after a step is discarded (the bias and the FLL settle in the new mode). The
-// hysteresis must cover the change of the count that one mode change makes, or the search
+// How the decision is made, at the end of each complete window that is not discarded: the
+// window lies beyond the threshold of the present mode when
+//   N_CNT > set_i + hys_i while lp = 1  (the jitter is above the setpoint: step to the low-noise mode 0)
+//   N_CNT < set_i - hys_i while lp = 0  (the jitter is below it: step to the low-power mode 1)
+// (set_i - hys_i is no threshold when set_i <= hys_i). lp steps at the end of the CONFIRM-th
+// window in a row that lies beyond it, CONFIRM = confirm_i (1..7, 0 acts as 1); a window inside
+// the band, or beyond the other mode's threshold, restarts the count. The window after a step is
+// discarded (the bias and the FLL settle in the new mode) and does not count towards the next.
+// Why several windows: one window's count spreads from window to window (standard deviation 10.6
+// to 13.2 of 256 at the budget's estimated noise in the loop model, more than the hysteresis 8),
+// so with the reset settings a single window read below set - hys = 136 by chance in 0.4 to
+// 0.7 % of the windows at lp = 0 (once in 150 to 260), and each such step kicked the phase by
+// ns, a cycle slip (docs/failures/noise-adjust-spurious-steps.md). k windows in a row are beyond
+// by chance with about p^k a window if the windows are independent; the reset value of CONFIRM
+// and its reasons are in rtl/regs.sv. The cost is the response time: a lasting change of the
+// noise is followed after k to k + 1 windows of 256 edges (the first partly before the change)
+// when none of them reads inside the band, 4.1 to 5.1 us with k = 4 at 250 MHz, against 1 to 2
+// windows with k = 1; a window inside the band starts the k again.
+// The hysteresis must cover the change of the count that one mode change makes, or the search
 // toggles: the DCO noise falls with the bias current (Section IV-C), and the DCO's share of the
 // jitter goes as the square of the DCO noise (eq. (44)).
-// load_i (priority): lp = lp_init_i (the register's mode) and the statistics clear; run_i = 0:
-// the statistics clear, lp holds.
+// load_i (priority): lp = lp_init_i (the register's mode) and the statistics and the window count
+// of the confirmation clear; run_i = 0: the same clear, lp holds.
 `timescale 1ps/1ps
 module noise_adjust #(
   parameter int N_BASE = 256
@@ -56,6 +69,7 @@ module noise_adjust #(
   input  logic [8:0] set_i,       // setpoint of N_CNT
   input  logic [7:0] hys_i,       // hysteresis of N_CNT
   input  logic [2:0] lag_i,       // lag of the compared decision, 1..7; 0: the mean run length
+  input  logic [2:0] confirm_i,   // windows in a row beyond a threshold before a step, 1..7; 0 acts as 1
   output logic       lp_o,        // 1 = low-power mode
   output logic [8:0] cnt_o,       // N_CNT of the last complete window
   output logic [2:0] lag_o        // the lag it was counted at
@@ -71,13 +85,15 @@ module noise_adjust #(
   logic [8:0]       last_q;
   logic [2:0]       last_lag_q;
   logic             skip_q, lp_q;
+  logic [2:0]       conf_q;       // complete windows in a row beyond the present mode's threshold
 
   logic             have, window_end;
   logic [CNT_W-1:0] reversals;
   logic [2:0]       lag_auto, lag;
   logic [CNT_W-1:0] ncnt_sel;
   logic [9:0]       upper, count10;
-  logic             lower_ok;
+  logic             lower_ok, beyond, confirmed;
+  logic [2:0]       confirm;
 
   assign have       = (fill_q == 3'(LAGS));
   assign window_end = have && (win_q == CNT_W'(N_BASE - 1));
@@ -98,6 +114,12 @@ module noise_adjust #(
   assign upper    = {1'b0, set_i} + {2'b00, hys_i};
   assign lower_ok = ({1'b0, set_i} > {2'b00, hys_i}) &&
                     (count10 < ({1'b0, set_i} - {2'b00, hys_i}));
+  // the threshold that steps the present mode: above set + hys in lp 1, below set - hys in lp 0
+  assign beyond    = lp_q ? (count10 > upper) : lower_ok;
+  assign confirm   = (confirm_i == '0) ? 3'd1 : confirm_i;
+  // this window is the confirm-th in a row beyond it (conf_q + 1 <= 7: a count that reaches
+  // confirm steps and clears, and a lower confirm_i written meanwhile steps at the next one)
+  assign confirmed = ({1'b0, conf_q} + 4'd1) >= {1'b0, confirm};
 
   always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -108,6 +130,7 @@ module noise_adjust #(
       last_q     <= '0;
       last_lag_q <= 3'd1;
       skip_q     <= 1'b0;
+      conf_q     <= '0;
       lp_q       <= 1'b0;
     end else if (load_i || !run_i) begin
       hist_q <= '0;
@@ -115,6 +138,7 @@ module noise_adjust #(
       win_q  <= '0;
       for (int k = 0; k < LAGS; k++) ncnt_q[k] <= '0;
       skip_q <= 1'b0;
+      conf_q <= '0;
       if (load_i) lp_q <= lp_init_i;
     end else begin
       hist_q <= {hist_q[LAGS-2:0], sgn_i};
@@ -127,12 +151,14 @@ module noise_adjust #(
         last_lag_q <= lag;
         if (skip_q) begin
           skip_q <= 1'b0;
-        end else if (lp_q && count10 > upper) begin
-          lp_q   <= 1'b0;
+        end else if (beyond && confirmed) begin
+          lp_q   <= !lp_q;
           skip_q <= 1'b1;
-        end else if (!lp_q && lower_ok) begin
-          lp_q   <= 1'b1;
-          skip_q <= 1'b1;
+          conf_q <= '0;
+        end else if (beyond) begin
+          conf_q <= conf_q + 3'd1;
+        end else begin
+          conf_q <= '0;
         end
       end else begin
         win_q <= win_q + 1'b1;

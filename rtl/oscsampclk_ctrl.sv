@@ -84,7 +84,7 @@ module oscsampclk_ctrl (
   logic [7:0]        cfg_balance, cfg_lol_balance, cfg_lock_win, cfg_noise_hys, cfg_run_boost;
   logic [2:0]        cfg_boost_gear;
   logic [8:0]        cfg_noise_set;
-  logic [2:0]        cfg_noise_lag;
+  logic [2:0]        cfg_noise_lag, cfg_noise_confirm;
 
   // between the blocks
   logic              seq_preset, seq_run, seq_regear, seq_boost, seq_lock_run, seq_noise_run;
@@ -134,6 +134,7 @@ module oscsampclk_ctrl (
     .noise_set_o   (cfg_noise_set),
     .noise_hys_o   (cfg_noise_hys),
     .noise_lag_o   (cfg_noise_lag),
+    .noise_confirm_o (cfg_noise_confirm),
     .run_boost_o   (cfg_run_boost),
     .boost_gear_o  (cfg_boost_gear),
     .lock_i        (lock),
@@ -233,6 +234,7 @@ module oscsampclk_ctrl (
     .set_i         (cfg_noise_set),
     .hys_i         (cfg_noise_hys),
     .lag_i         (cfg_noise_lag),
+    .confirm_i     (cfg_noise_confirm),
     .lp_o          (lp),
     .cnt_o         (noise_cnt),
     .lag_o         (noise_lag)

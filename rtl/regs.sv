@@ -52,6 +52,8 @@
 //  0x13 NOISE_CFG   [7:0]   noise_hys      8      hysteresis of the noise count
 //                   [10:8]  noise_lag      0      lag of the compared decisions, 1..7; 0 = the
 //                                                 window's mean run length (rtl/noise_adjust.sv)
+//                   [14:12] noise_confirm  6      complete windows in a row beyond one threshold
+//                                                 before a mode step, 1..7; 0 acts as 1
 //  0x14 STATUS      (read only) [0] lock [1] lol [2] cal_fail [3] lp [4] gear [7:5] state
 //                               (rtl/startup_seq.sv) [10:8] band [11] prop
 //  0x15 FINE        (read only) [9:0] fine code at the output
@@ -121,6 +123,26 @@
 // below the budget's estimate, and the low-noise mode at the estimate or above. The previous
 // setpoint, 64 +- 8, stood by eq. (48) of Jang et al. (rtl/noise_adjust.sv) for 2.1 to 2.8 ps
 // with the earlier tracking step (kp1 = 4 LSB with prop, 3.2 ps a decision).
+// The confirmation, noise_confirm 6: a step only after 6 complete windows in a row beyond the
+// present mode's threshold (rtl/noise_adjust.sv). Stepping on one window, the loop model
+// (model/loop.py run_self_adjust, 2^17 cycles) stepped to lp 1 by chance 2 to 6 times at the
+// budget's estimated noise, each step a phase kick of ns
+// (docs/failures/noise-adjust-spurious-steps.md). In the loop model with the mode held at lp 0
+// at the estimate (model/params; 4096 windows at each corner, seed 21; 8192 at tt, seed 22; 32768
+// at tt and ss, seeds 31 and 32) a window read below set - hys = 136 with p = 0.39 to 0.50 %
+// (tt), 0.59 to 0.66 % (ss) and 0.42 % (ff); adjacent windows' counts correlated by 0.002 to
+// 0.047, and of the 86016 windows 3 pairs of adjacent windows both read below 136, against 2.5
+// expected for independent windows (none three in a row). With independent windows k in a row
+// come by chance with p^k a window, 976 563 windows a second (250 MHz / 256): expected false
+// steps in 1 s of operation 0.06 to 0.28 with k = 3, 2.3e-4 to 1.8e-3 with k = 4 (one in 9 to 73
+// minutes), 8.9e-7 to 1.2e-5 with k = 5 (0.08 to 1.1 a day), 3.4e-9 to 8.1e-8 with k = 6 (one
+// in 143 days to 9 years). 6 is the least k whose expected false steps over a day of operation
+// lie well below 1 (4, the least for 1 s, still gave one in 9 to 73 minutes, each a cycle slip).
+// The figures for k = 3 to 6 are extrapolations from p, not counts. The cost: a step needs 6 to 7
+// windows after a lasting change of the noise (6.1 to 7.2 us), more when a window reads inside the
+// band; tb/tb.sv noise_adjust (+only=noise_adjust, seeds 1 to 8 at tt, ss, ff) stepped to lp 1
+// 5.17 to 15.41 us after the held window and to lp 0 8.16 to 11.75 us after the search restarted
+// with the doubled noise (a re-lock first), all 24 runs passing.
 // The band search's trial: a phase-frequency detector keeps the sign of the phase error through
 // its cycle slips, so after a trial the next one starts from any phase in (-T_ref, T_ref) and its
 // decisions turn to the new frequency error eps only after up to 1/eps cycles: with 64 cycles of
@@ -170,6 +192,7 @@ module regs #(
   output logic [8:0]        noise_set_o,
   output logic [7:0]        noise_hys_o,
   output logic [2:0]        noise_lag_o,
+  output logic [2:0]        noise_confirm_o,
   output logic [7:0]        run_boost_o,
   output logic [2:0]        boost_gear_o,
   // status
@@ -206,7 +229,7 @@ module regs #(
   logic [FINE_W-1:0] srch_fine_q, srch_edge_q, wander_q, lock_edge_q;
   logic [7:0]        run_max_q, run_lol_q, balance_q, lol_balance_q, lock_win_q, noise_hys_q;
   logic [8:0]        noise_set_q;
-  logic [2:0]        noise_lag_q, boost_gear_q;
+  logic [2:0]        noise_lag_q, noise_confirm_q, boost_gear_q;
   logic [7:0]        run_boost_q;
   logic              n_ok;
 
@@ -246,6 +269,7 @@ module regs #(
       noise_set_q   <= 9'd144;
       noise_hys_q   <= 8'd8;
       noise_lag_q   <= 3'd0;
+      noise_confirm_q <= 3'd6;
       run_boost_q   <= 8'd80;
       boost_gear_q  <= 3'd2;
     end else if (we_i) begin
@@ -292,8 +316,9 @@ module regs #(
         A_LOCK_WIN:    lock_win_q   <= wdata_i[7:0];
         A_NOISE_SET:   noise_set_q  <= wdata_i[8:0];
         A_NOISE_CFG: begin
-          noise_hys_q <= wdata_i[7:0];
-          noise_lag_q <= wdata_i[10:8];
+          noise_hys_q     <= wdata_i[7:0];
+          noise_lag_q     <= wdata_i[10:8];
+          noise_confirm_q <= wdata_i[14:12];
         end
         A_BOOST: begin
           run_boost_q  <= wdata_i[7:0];
@@ -326,7 +351,7 @@ module regs #(
       A_LOCK_EDGE:   rdata_o[FINE_W-1:0] = lock_edge_q;
       A_LOCK_WIN:    rdata_o[7:0] = lock_win_q;
       A_NOISE_SET:   rdata_o[8:0] = noise_set_q;
-      A_NOISE_CFG:   rdata_o[10:0] = {noise_lag_q, noise_hys_q};
+      A_NOISE_CFG:   rdata_o[14:0] = {noise_confirm_q, 1'b0, noise_lag_q, noise_hys_q};
       A_STATUS:      rdata_o[11:0] = {prop_i, band_i, state_i, gear_i, lp_i, cal_fail_i, lol_i, lock_i};
       A_FINE:        rdata_o[FINE_W-1:0] = fine_i;
       A_INTEG:       rdata_o[FINE_W-1:0] = integ_i;
@@ -367,6 +392,7 @@ module regs #(
   assign noise_set_o   = noise_set_q;
   assign noise_hys_o   = noise_hys_q;
   assign noise_lag_o   = noise_lag_q;
+  assign noise_confirm_o = noise_confirm_q;
   assign run_boost_o   = run_boost_q;
   assign boost_gear_o  = boost_gear_q;
 endmodule

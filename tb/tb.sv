@@ -61,7 +61,15 @@ module tb;
                                                // lock detector claimed no lock within 10 us at tt, and the
                                                // self-adjustment acts only while locked (+noise_high=
                                                // overrides while designing)
-  localparam real NOISE_LIMIT_PS  = 10.0e6;
+  localparam real NOISE_LIMIT_PS  = 24.0e6;    // time-out of a mode step of noise_adjust: the loop re-locks
+                                               // after lp is loaded (about 2 us), then noise_confirm = 6
+                                               // windows of 256 cycles in a row (6.1 us), with room for
+                                               // windows inside the band that restart them. With
+                                               // +only=noise_adjust, seeds 1 to 8 at tt, ss, ff: the noiseless
+                                               // step 5.17 to 15.41 us after the held window, the doubled
+                                               // noise's 8.16 to 11.75 us; 10 us sufficed for the one-window
+                                               // rule, 16 us for 4 windows (seeds 1 to 12: 3.12 and 6.11 to
+                                               // 10.21 us)
   localparam int  BAND_MARGIN_LSB = 16;        // lock_detect's margin from the ends (LOCK_EDGE reset value)
   localparam real WATCHDOG_PS     = 400.0e6;
 
@@ -469,7 +477,9 @@ module tb;
     // decisions, so the search must step to the low-power mode
     u_dco.jitter_scale = 0.0;
     start_and_lock(16, 1'b0, 1'b1, "N = 16, lp = 0, self-adjustment on, DCO noise removed");
-    if ($value$plusargs("noise_cfg=%d", noise_cfg)) begin   // while designing: another NOISE_CFG
+    // while designing: another NOISE_CFG, the whole word (hys [7:0], lag [10:8], confirm [14:12];
+    // the reset value is 24584 = 0x6008)
+    if ($value$plusargs("noise_cfg=%d", noise_cfg)) begin
       reg_write('h13, noise_cfg);
       $display("tb: NOISE_CFG written %h", noise_cfg);
     end

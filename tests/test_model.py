@@ -371,3 +371,190 @@ def test_param_drift_reports_the_largest():
     largest, table = pll.param_drift_pct(p, fig)
     assert largest == pytest.approx(100 * 0.1 / 1.1, rel=1e-9)
     assert any(r[0] == "tprop lp0" and not r[4] and r[3] > 60 for r in table)
+
+
+# ------------------------------------------------------------------------------------------------
+# The noise self-adjustment's count-to-jitter map (loop.window_counts, count_map, sigma_at_count)
+def test_window_counts_known_patterns():
+    # alternating decisions: every window has 256 reversals, so lag 1 and N_CNT(1) = 0; runs of 4
+    # (1111 0000 ...): 64 reversals, the mean run 4, so lag 4 and N_CNT(4) = 0 (N_CNT(1) = 192)
+    alt = [k % 2 for k in range(7 + 256 * 3 + 100)]
+    assert loop.window_counts(alt) == ([0, 0, 0], [1, 1, 1])
+    runs = [(k // 4) % 2 for k in range(7 + 256 * 2)]
+    assert loop.window_counts(runs) == ([0, 0], [4, 4])
+    assert loop.window_counts(runs, lag=1) == ([192, 192], [1, 1])
+    # a fixed lag of 2 on runs of 4: half the decisions equal the one 2 earlier
+    assert loop.window_counts(runs, lag=2)[0] == [128, 128]
+
+
+def test_noise_adjust_held_open_never_steps():
+    # the counts of the alternating pattern (0) lie far below set - hys: the closed rule steps to
+    # lp 1 at the 6th window (the reset value of noise_confirm), the rule held open keeps lp 0
+    assert loop.NoiseAdjust.CONFIRM == 6
+    closed, held = loop.NoiseAdjust(144, 8), loop.NoiseAdjust(144, 8, hold=True)
+    for k in range(7 + 256 * 6):
+        closed.step(k % 2)
+        held.step(k % 2)
+        if k == 7 + 256 * 5 - 1:
+            assert closed.lp == 0 and closed.windows == 5
+    assert closed.lp == 1 and held.lp == 0 and held.last == 0 and closed.windows == 6
+
+
+class ExactWindows:
+    """Decisions for NoiseAdjust at lag 1 whose every window holds exactly n equal consecutive
+    decisions, as tests/cases/noise_tb.sv's window_with drives rtl/noise_adjust.sv: 7 alternating
+    decisions fill the history, then each window's first n decisions repeat the one before and the
+    rest reverse it."""
+
+    def __init__(self, adj):
+        self.adj, self.prev = adj, 0
+        for i in range(7):
+            self.prev = i % 2
+            adj.step(self.prev)
+
+    def window(self, n_equal):
+        for j in range(256):
+            self.prev = self.prev if j < n_equal else 1 - self.prev
+            self.adj.step(self.prev)
+        assert self.adj.last == n_equal
+        return self.adj.lp
+
+
+def test_noise_adjust_steps_on_one_window_with_confirm_1():
+    # noise_tb's decision case: set 64, hys 8: 55 steps 0 -> 1, 72 holds, 73 steps back, 56 holds;
+    # the window after a step is discarded
+    w = ExactWindows(loop.NoiseAdjust(64, 8, lag=1, confirm=1))
+    assert [w.window(n) for n in (0, 256, 72, 73, 0, 56, 55)] == [1, 1, 1, 0, 0, 0, 1]
+
+
+def test_noise_adjust_confirms_over_windows_in_a_row():
+    # noise_tb's confirm case, window for window: 3 below then one inside hold; 4 in a row step;
+    # the discarded window does not count; in lp 1 one below set - hys (the other threshold)
+    # restarts the count
+    w = ExactWindows(loop.NoiseAdjust(64, 8, lag=1, confirm=4))
+    lps = [w.window(n) for n in (55, 55, 55, 56, 0, 0, 0, 0, 256, 73, 73, 73, 55, 200, 200, 200, 73, 0)]
+    assert lps == [0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 0, 0]
+    # confirm 0 acts as 1, 7 steps at the 7th window; the default is the register's reset value 6
+    assert ExactWindows(loop.NoiseAdjust(64, 8, lag=1, confirm=0)).window(55) == 1
+    w = ExactWindows(loop.NoiseAdjust(64, 8, lag=1, confirm=7))
+    assert [w.window(55) for _ in range(7)] == [0] * 6 + [1]
+    assert loop.NoiseAdjust(64, 8).confirm == 6
+    with pytest.raises(ValueError, match="confirm"):
+        loop.NoiseAdjust(64, 8, confirm=8)
+
+
+def test_sigma_at_count_known_answer():
+    # a synthetic map count = 100 + 20 sigma (ps): count 144 stands for 2.2 ps exactly (between the
+    # points at 2 and 3 ps), in whatever order the points come
+    pts = [(s, 100 + 20 * s) for s in (1.0, 2.0, 3.0, 5.0)]
+    assert loop.sigma_at_count(pts, 144) == pytest.approx(2.2, rel=1e-12)
+    assert loop.sigma_at_count(pts[::-1], 144) == pytest.approx(2.2, rel=1e-12)
+    # at a map point and at the map's two ends
+    assert loop.sigma_at_count(pts, 160) == pytest.approx(3.0, rel=1e-12)
+    assert loop.sigma_at_count(pts, 120) == pytest.approx(1.0, rel=1e-12)
+    assert loop.sigma_at_count(pts, 200) == pytest.approx(5.0, rel=1e-12)
+    # a map whose count rises twice as fast puts the same count at half the distance above 1 ps
+    steep = [(s, 80 + 40 * s) for s in (1.0, 2.0, 3.0)]
+    assert loop.sigma_at_count(steep, 144) == pytest.approx(1.6, rel=1e-12)
+
+
+@pytest.mark.parametrize("pts, match", [
+    ([(1.0, 130.0), (2.0, 150.0), (3.0, 140.0), (4.0, 170.0)], "does not rise"),    # a dip
+    ([(1.0, 150.0), (2.0, 140.0)], "does not rise"),                                 # falling
+    ([(1.0, 130.0), (2.0, 150.0), (3.0, 150.0)], "does not rise"),                  # flat
+    ([(1.0, 130.0), (1.0, 150.0)], "two points"),
+    ([(1.0, 130.0)], "at least 2"),
+    ([], "at least 2"),
+    ([(1.0, 130.0), (float("nan"), 150.0)], "not finite"),
+])
+def test_sigma_at_count_rejects_bad_maps(pts, match):
+    with pytest.raises(ValueError, match=match):
+        loop.sigma_at_count(pts, 140)
+
+
+@pytest.mark.parametrize("count", [129.9, 170.1, float("nan")])
+def test_sigma_at_count_rejects_a_count_outside_the_map(count):
+    pts = [(1.0, 130.0), (2.0, 150.0), (3.0, 170.0)]
+    with pytest.raises(ValueError):
+        loop.sigma_at_count(pts, count)
+
+
+def test_count_map_counts_the_windows_and_reads_the_detector():
+    # the plain loop (no latency, no lag, kp 2 LSB + prop: 1.84 ps a decision at N = 16): without
+    # noise, once settled, the error alternates between 0 and -1.84 ps, so the count is 0 and the
+    # sigma about the threshold is 1.84 / sqrt(2) ps exactly (half of it would be a factor of 2 in
+    # the reading); with 1 ps of wander a cycle the count rises. One point per factor, each over
+    # the asked windows.
+    model = plain_model(t0_ps=[199.985] * 8, jitter_ref_ps=1.0)
+    pts = loop.count_map(model, factors=(0.0, 1.0), windows=8, settle=1100)
+    assert [p["windows"] for p in pts] == [8, 8]
+    assert pts[0]["count"] == 0.0 and pts[0]["count_sd"] == 0.0
+    assert pts[0]["sigma_ps"] == pytest.approx(1.84 / math.sqrt(2), rel=1e-6)
+    assert pts[1]["count"] > 40
+    assert pts[1]["jitter_ref_ps"] == 1.0 and pts[0]["jitter_ref_ps"] == 0.0
+
+
+def params_loop_figures(jitter_scale=1.0):
+    """Loop figures as the model bench builds them, from the test input's parameter file."""
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    band, _ = pll.preset_from_params(p)
+    fig = {"band": band, "pfd_offset_ps": p["pfd_offset_ps"], "pfd_meta_ps": p["pfd_meta_ps"]}
+    for lp in (0, 1):
+        fig[f"lp{lp}"] = {"t0_ps": p[f"t0_ps_lp{lp}_band{band}"], "tfine_ps": p[f"tfine_ps_lp{lp}_band{band}"],
+                          "tprop_ps": p[f"tprop_ps_lp{lp}"], "fll_bw_hz": p[f"fll_bw_hz_lp{lp}"],
+                          "jitter_ref_ps": p[f"jitter_ref_ps_lp{lp}"] * jitter_scale}
+    return fig
+
+
+def test_adjust_dev_pct_fails_without_noise():
+    # a DCO without wander: every factor gives the same run, the map's points coincide, no figure
+    fig = params_loop_figures(0.0)
+    fig["pfd_meta_ps"] = 0.0
+    with pytest.raises(ValueError, match="two points at jitter|does not rise"):
+        pll.adjust_dev_pct(fig)
+
+
+def test_adjust_dev_pct_rejects_an_unknown_reading():
+    with pytest.raises(ValueError, match="neither"):
+        pll.adjust_dev_pct(params_loop_figures(), jitter="rms")
+
+
+def test_adjust_dev_pct_record_is_consistent():
+    # the figure is the held jitter against the setpoint's of the held mode, and that setpoint lies
+    # between the two map points whose counts bracket NOISE_SET
+    fig = params_loop_figures()
+    dev = pll.adjust_dev_pct(fig, cycles=2 ** 15)
+    rec = fig["self_adjust"]
+    assert math.isfinite(dev) and rec["held_lp"] in (0, 1) and rec["cycles"] == 2 ** 15
+    assert dev == pytest.approx(100 * (rec["held_ps"] - rec["setpoint_ps"]) / rec["setpoint_ps"], rel=1e-12)
+    pts = sorted((q["series_ps"], q["count"]) for q in rec["count_map"][f"lp{rec['held_lp']}"])
+    lo = max(q for q in pts if q[1] <= pll.NOISE_SET)
+    hi = min(q for q in pts if q[1] >= pll.NOISE_SET)
+    assert lo[0] <= rec["setpoint_ps"] <= hi[0]
+
+
+def boost_models(step_ps):
+    """Two modes of the plain loop, tracking within 100 cycles (5 gears of at most 20 cycles), whose
+    boost gear 2 has twice the tracking gains; lp 1's period step_ps longer."""
+    gains = loop.Gains(kp0=16, kp1=2, ki0=64, ki1=8, gear_flips=4, gear0_cycles=20, dsm_en=0)
+    return [plain_model(t0_ps=[199.985 + d] * 8, gains=gains) for d in (0.0, step_ps)]
+
+
+def test_run_self_adjust_boosts_where_a_run_first_exceeds_run_boost():
+    # setpoint 257, hysteresis 0, confirm 1: the first window's count (< 257) steps lp to 1, whose
+    # period is 0.5 ps longer: the decisions run one way (the feedback falls behind) for longer
+    # than 40 edges.
+    # Each boost must come at the 41st edge of a run: the 41 decisions up to it equal, the one
+    # before them not
+    models = boost_models(0.5)
+    es, lps, counts, boosts = loop.run_self_adjust(models, 1000, 257, 0, cycles=3000, run_boost=40, confirm=1)
+    assert lps[0] == 0 and lps[-1] == 1 and counts[0][3] == 1
+    assert boosts and boosts[0] > counts[0][0]
+    ups = (es > 0).astype(int)          # offset 0, no metastability window: up = e > 0
+    for k in boosts:
+        assert len(set(ups[k - 40:k + 1])) == 1 and ups[k - 41] != ups[k]
+    # without run_boost nothing boosts, and the same seed gives the same run up to the first boost
+    es0, _, _, none = loop.run_self_adjust(models, 1000, 257, 0, cycles=3000, confirm=1)
+    assert none == []
+    assert np.array_equal(es0[:boosts[0] + 1], es[:boosts[0] + 1])
+    assert not np.array_equal(es0, es)

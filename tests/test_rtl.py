@@ -30,12 +30,13 @@ DLF_CASES = ["acc_top", "acc_bottom", "dsm_average", "gear0_exact", "gear_flips"
              "gear_init", "regear", "boost", "preset", "model_random"]
 CTRL_CASES = ["hold_exact", "search_sweep", "cal_fail_fast", "cal_fail_slow", "cal_fail_acq", "lock_9of10",
               "lock_random", "lock_alt", "lock_steady", "lol_run", "lol_balance", "lol_end", "lol_model", "boost_run", "boost_short", "boost_locked"]
-NOISE_CASES = ["count_exact", "decision"]
+NOISE_CASES = ["count_exact", "decision", "confirm"]
 
 # The wrapper's plusargs and their ranges (its header); N must also be even.
 PLUSARGS = {
     "band": (0, 7), "fine": (0, 1023), "rband": (0, 3), "lp": (0, 1), "noise": (0, 1),
-    "noise_set": (0, 256), "noise_hys": (0, 255), "noise_lag": (0, 7), "dsm": (0, 1), "n": (12, 20),
+    "noise_set": (0, 256), "noise_hys": (0, 255), "noise_lag": (0, 7), "noise_confirm": (0, 7), "dsm": (0, 1),
+    "n": (12, 20),
     "settle": (0, 1023), "hold": (1, 255), "kp0": (0, 63), "kp1": (0, 63), "ki0": (0, 1023),
     "ki1": (0, 1023), "gear0": (0, 1023), "gear_flips": (0, 255), "run_max": (0, 255),
     "run_lol": (0, 255), "balance": (0, 255), "lol_balance": (0, 255), "wander": (0, 1023),
@@ -43,7 +44,7 @@ PLUSARGS = {
 }
 # a full set with distinct values, each inside its range
 GOOD = {"band": 5, "fine": 700, "rband": 2, "lp": 1, "noise": 0, "noise_set": 99, "noise_hys": 7,
-        "noise_lag": 3, "dsm": 0, "n": 14, "settle": 5, "hold": 3, "kp0": 9, "kp1": 4, "ki0": 100,
+        "noise_lag": 3, "noise_confirm": 6, "dsm": 0, "n": 14, "settle": 5, "hold": 3, "kp0": 9, "kp1": 4, "ki0": 100,
         "ki1": 50, "gear0": 20, "gear_flips": 6, "run_max": 11, "run_lol": 40, "balance": 9,
         "lol_balance": 50, "wander": 7, "lock_edge": 17, "lock_win": 100, "run_boost": 77,
         "boost_gear": 3}

@@ -59,6 +59,7 @@ module cosim_tb;
     $display("FIELD noise_set %0d", w.dut.u_regs.noise_set_q);
     $display("FIELD noise_hys %0d", w.dut.u_regs.noise_hys_q);
     $display("FIELD noise_lag %0d", w.dut.u_regs.noise_lag_q);
+    $display("FIELD noise_confirm %0d", w.dut.u_regs.noise_confirm_q);
     $display("FIELD dsm %0d", w.dut.u_regs.dsm_en_q);
     $display("FIELD n %0d", w.dut.u_regs.n_q);
     $display("FIELD settle %0d", w.dut.u_regs.settle_q);

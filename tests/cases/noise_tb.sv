@@ -5,9 +5,14 @@
 //                one decision -> 7 (256); the fixed lag 1 of runs of 5 counts about 205 (the
 //                counts near 0 take up to 5 from the first comparisons, which meet the
 //                alternating decisions that filled the history)
-//   decision     lp against set 64, hys 8 (lag 1): steps at 55 and 73, holds at 56 and 72,
-//                discards the window after each step; the step at the window's last edge; load
-//                and run_i = 0
+//   decision     lp against set 64, hys 8 (lag 1), confirm 1: steps at 55 and 73, holds at 56
+//                and 72, discards the window after each step; the step at the window's last edge;
+//                load and run_i = 0
+//   confirm      the same thresholds with confirm 4: 3 windows below set - hys then one inside the
+//                band hold lp 0, 4 in a row step it (at the 4th window's last edge); the discarded
+//                window after a step does not count; in lp 1, 3 above set + hys then one below
+//                set - hys (beyond the other threshold) hold, 4 above step; load and run_i = 0
+//                clear a partial count; confirm 0 acts as 1, confirm 7 steps at the 7th window
 `timescale 1ps/1ps
 module noise_tb;
   `include "check.svh"
@@ -15,13 +20,14 @@ module noise_tb;
   logic [8:0] set = 9'd64;
   logic [7:0] hys = 8'd8;
   logic [2:0] lag = 3'd1;
+  logic [2:0] confirm = 3'd1;
   logic lp;
   logic [8:0] cnt;
   logic [2:0] lag_used;
 
   noise_adjust dut (
     .clk_i(clk), .rst_ni(rst_n), .sgn_i(sgn), .run_i(run), .load_i(load), .lp_init_i(lp_init),
-    .set_i(set), .hys_i(hys), .lag_i(lag), .lp_o(lp), .cnt_o(cnt), .lag_o(lag_used)
+    .set_i(set), .hys_i(hys), .lag_i(lag), .confirm_i(confirm), .lp_o(lp), .cnt_o(cnt), .lag_o(lag_used)
   );
   always #2000 clk = ~clk;
 
@@ -103,7 +109,7 @@ module noise_tb;
                         what[p], plags[p], lag_used, pused[p], cnt, want, plo[p], phi[p]));
       end
     end else if (name == "decision") begin
-      set = 9'd64; hys = 8'd8; lp_init = 1'b0;
+      set = 9'd64; hys = 8'd8; lp_init = 1'b0; confirm = 3'd1;
       start(1);
       check(lp == 1'b0, "load: lp = lp_init = 0");
       window_with(0);
@@ -131,6 +137,62 @@ module noise_tb;
       check(lp == 1'b0, "no step before the 256th comparison");
       edge_with(1, 0, !s[s.size() - 1]);
       check(lp == 1'b1, "the step at the 256th comparison");
+    end else if (name == "confirm") begin
+      set = 9'd64; hys = 8'd8; lp_init = 1'b0; confirm = 3'd4;
+      start(1);
+      for (int w = 0; w < 3; w++) window_with(55);
+      check(lp == 1'b0, "3 windows below set - hys: lp holds 0");
+      window_with(56);
+      check(lp == 1'b0 && cnt == 9'd56, "then one inside the band (56): lp holds 0");
+      for (int w = 0; w < 3; w++) window_with(0);
+      check(lp == 1'b0, "the count restarted: 3 windows below again, lp holds 0");
+      for (int j = 0; j < 255; j++) edge_with(1, 0, !s[s.size() - 1]);
+      check(lp == 1'b0, "the 4th window below: no step before its 256th comparison");
+      edge_with(1, 0, !s[s.size() - 1]);
+      check(lp == 1'b1 && cnt == 9'd0, "the 4th window in a row below set - hys: lp 0 -> 1 at its last edge");
+      window_with(256);
+      check(lp == 1'b1, "the window after the step is discarded (count 256, lp holds 1)");
+      for (int w = 0; w < 3; w++) window_with(73);
+      check(lp == 1'b1, "the discarded window does not count: 3 windows above set + hys, lp holds 1");
+      window_with(55);
+      check(lp == 1'b1 && cnt == 9'd55, "then one below set - hys (the other threshold): lp holds 1");
+      for (int w = 0; w < 3; w++) window_with(200);
+      check(lp == 1'b1, "the count restarted: 3 windows above again, lp holds 1");
+      window_with(73);
+      check(lp == 1'b0 && cnt == 9'd73, "the 4th window in a row above set + hys: lp 1 -> 0");
+      window_with(0);
+      check(lp == 1'b0, "the window after the step is discarded (count 0, lp holds 0)");
+      // a partial count does not survive run_i = 0 or load
+      for (int w = 0; w < 3; w++) window_with(0);
+      for (int i = 0; i < 10; i++) edge_with(0, 0, 1'b0);
+      s.delete();
+      for (int i = 0; i < 7; i++) edge_with(1, 0, i[0]);
+      window_with(0);
+      check(lp == 1'b0, "run_i = 0 after 3 windows below: the count cleared, one more holds lp 0");
+      for (int w = 0; w < 2; w++) window_with(0);
+      check(lp == 1'b0, "3 windows below since run_i rose: lp holds 0");
+      window_with(0);
+      check(lp == 1'b1, "the 4th since run_i rose: lp 0 -> 1");
+      lp_init = 1'b1;
+      start(1);
+      for (int w = 0; w < 3; w++) window_with(73);
+      lp_init = 1'b1;
+      start(1);
+      window_with(73);
+      check(lp == 1'b1, "load after 3 windows above: the count cleared, one more holds lp 1");
+      for (int w = 0; w < 3; w++) window_with(73);
+      check(lp == 1'b0, "the 4th since the load: lp 1 -> 0");
+      // confirm 0 acts as 1; confirm 7 steps at the 7th window
+      confirm = 3'd0; lp_init = 1'b0;
+      start(1);
+      window_with(55);
+      check(lp == 1'b1, "confirm 0 acts as 1: one window below steps lp 0 -> 1");
+      confirm = 3'd7; lp_init = 1'b0;
+      start(1);
+      for (int w = 0; w < 6; w++) window_with(55);
+      check(lp == 1'b0, "confirm 7: 6 windows below hold lp 0");
+      window_with(55);
+      check(lp == 1'b1, "confirm 7: the 7th steps lp 0 -> 1");
     end else begin
       $fatal(1, "noise_tb: no case %s", name);
     end

@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""Bench ripple: the closed oscsampclk loop on transistors, locked, with 50 MHz supply ripple, at
+one corner.
+
+Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR. It takes its decks and runs
+from benches/loop.py (the same analog top with the logic co-simulated, the same preset start and
+the same ngspice runs); what differs is the supply, the logic's gains and the start's phase.
+
+1. Preset (benches/loop.py calibrate): the analog top with its codes held, on the clean supply, at
+   two fine codes of a band: the band, fine code, control voltage and switched-capacitor node for
+   4 GHz at N = 16.
+2. Preset phase: the loop deck with the rippled supply, its logic holding the preset codes: the
+   times of the feedback edges that this start gives (the loop run repeats it until the loop
+   closes).
+3. Ripple run: the same deck with the logic closing the loop after the reference edge
+   loop.LOGIC["hold"]. The reference is placed so that the edge the logic first acts on comes
+   START_LEAD_PS after its feedback edge of step 2: a phase error of a few ps (the feedback
+   leading, which keeps the detector's pairing right whatever edges the divider's start-up left;
+   docs/failures/pfd-pairing-after-startup.md), not a step to pull in. The logic starts at its
+   tracking gains: gear 0's gains equal the tracking gear's (kp0 = kp1, ki0 = ki1 of
+   loop.LOGIC), so the halving gears and the boost gear all run at the tracking gains and the run
+   is a locked loop from a locked preset. The analog top's supply (its one source, Vdd, which
+   every analog block takes) carries RIPPLE_V amplitude at RIPPLE_HZ about the corner's vdd, from
+   time zero; the reference source and the logic's code drivers (XSPICE bridges, levels written as
+   numbers) stay at the clean vdd.
+   Run length: the first acting edge, one ripple period (20 ns) for the FLL and the loop to settle
+   in the ripple, then two ripple periods (40 ns) measured.
+
+Measured (benches/tie.py) over the two ripple periods: the time interval error of each rising edge
+of the ADC clock (v(clk_adc) at vdd/2) against the grid of T_ref / 16 locked to the reference
+edges, its offset fitted as the mean. dj_pp_ps is its peak-to-peak: every deterministic content of
+the run (the ripple's and the bang-bang loop's limit cycle; the transistors are noiseless, so
+there is no random jitter in it and this is not one). tone_pp_ps is twice the amplitude of the
+least-squares sinusoid at RIPPLE_HZ fitted with an offset and a linear trend (the ripple's part).
+
+Also checked (a bench that can't check fails): the supply node carries the ripple asked for (its
+fitted amplitude at RIPPLE_HZ and its mean), the first acting edge's phase error lies within
+START_MAX_PS, and the fine code stays within a few LSB of the preset (at the tracking gains the
+integral moves 4/256 LSB a cycle; gear 0's kp 14 would move it by 14). Recorded, not judged (a
+loop that loses lock is a measured outcome): the phase error at the detector over the measured
+window, against the loop bench's 25 ps lock window.
+
+Prints dj_pp_ps (the specification's ripple row) and tone_pp_ps. Writes ripple_edges.csv
+(time_ns, tie_ps), ripple_preset.txt and ripple_runs.txt in $SIGNOFF_DIR. Exits non-zero when a
+simulation fails, stops short, or a measure finds nothing.
+
+Runs (signoff sim, one corner at a time): the first acting edge at -1.9, -2.5 and -2.4 ps at tt,
+ss and ff; dj_pp_ps 60.9, 63.4 and 55.8 against the row's 30, tone_pp_ps 60.0, 59.8 and 53.3, no
+cycle slip (docs/failures/ripple-dj-supply-pushing.md).
+"""
+
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
+import phase  # noqa: E402
+import tie  # noqa: E402
+
+from loop import BenchError, env  # noqa: E402
+
+RIPPLE_V = 5e-3            # ripple amplitude on vdd (the row: 5 mV amplitude)
+RIPPLE_HZ = 50e6           # ripple frequency (the row)
+SUPPLY_RIPPLE = f"Vdd vdd 0 sin({{vdd}} {RIPPLE_V:g} {RIPPLE_HZ:g} 0 0 0)"
+RIPPLE_TOL = 0.05          # the supply's fitted ripple amplitude must lie within 5 % of RIPPLE_V
+START_LEAD_PS = 3.0        # the first acting reference edge comes this long after its feedback edge:
+                           # the feedback leads by a little more than the detector's 1-2 ps of
+                           # hysteresis (docs/failures/bbpfd-small-error-dead-zone.md)
+START_MAX_PS = 10.0        # the measured phase error at that edge must lie within +-this
+REF_LAG_MAX_S = 50e-12     # the reference's edge at the detector after its source's pulse starts, at most
+SETTLE_S = 1 / RIPPLE_HZ   # from the first acting edge: one ripple period to settle in the ripple
+MEASURE_S = 2 / RIPPLE_HZ  # then two ripple periods measured
+TAIL_S = 0.5e-9            # the run goes on past the measured window by two output periods, so that
+                           # the output edges reach the window's end
+FINE_DRIFT_MAX = 3         # fine code's largest distance from the preset in the run (LSB)
+# The logic at its tracking gains from the start: gear 0 (and every acquisition gear after it, and
+# the boost gear) with the tracking gear's kp and ki; the other settings are the loop bench's.
+LOGIC = loop.LOGIC | {"kp0": loop.LOGIC["kp1"], "ki0": loop.LOGIC["ki1"]}
+
+
+def check_supply(t, v, vdd, start, end):
+    """The supply node over [start, end] must hold the ripple asked for: its mean at vdd, its
+    fitted sinusoid at RIPPLE_HZ of RIPPLE_V amplitude (within RIPPLE_TOL). Returns the fitted
+    amplitude (V)."""
+    t, v = phase.checked(t, v)
+    inside = (t >= start) & (t <= end)
+    amplitude = tie.tone_pp(t[inside], v[inside], RIPPLE_HZ) / 2
+    mean = float(np.mean(v[inside]))
+    if abs(amplitude / RIPPLE_V - 1) > RIPPLE_TOL or abs(mean - vdd) > RIPPLE_TOL * RIPPLE_V:
+        raise BenchError(f"the supply carries {amplitude * 1e3:.3f} mV at {RIPPLE_HZ / 1e6:g} MHz about "
+                         f"{mean:.4f} V, not {RIPPLE_V * 1e3:g} mV about {vdd:.4f} V")
+    return amplitude
+
+
+def fine_codes(t, waves, times, vdd):
+    """The fine code read CODE_READ_S after each compared reference edge (benches/loop.py)."""
+    return sum((np.interp(times + loop.CODE_READ_S, t, waves[f"v(fine{i}_drv)"]) > vdd / 2).astype(int) << i
+               for i in range(loop.FINE_BITS))
+
+
+def write_runs():
+    """ripple_runs.txt: every ngspice run's time points and seconds (one thread each), also when
+    the bench fails part way."""
+    with open(Path(env("SIGNOFF_DIR")) / "ripple_runs.txt", "w") as handle:
+        handle.write("deck time_points wall_s (one ngspice run a line, one thread each)\n")
+        for row in loop.RUNS:
+            handle.write(f"{row[0]} {row[1]} {row[2]:.1f}\n")
+        handle.write(f"one-core seconds {sum(row[2] for row in loop.RUNS):.1f}\n")
+
+
+def main():
+    vdd = float(env("SIGNOFF_VDD"))
+    folder = Path(env("SIGNOFF_DIR"))
+    band, fine, vctrl, vs, slope = loop.calibrate()
+    act = loop.first_act_edge(LOGIC["hold"])
+    probes = ["v(vdd)"]
+    held = loop.loop_deck(band, fine, loop.start_state(vctrl, vs), loop.REF_START_S, 255, loop.T_PHASE_S,
+                          f"oscsampclk preset phase with supply ripple, band {band} fine {fine}",
+                          logic=LOGIC, supply=SUPPLY_RIPPLE, more_probes=probes)
+    held_start = loop.run_ngspice(held, "ripple_preset_phase", loop.T_PHASE_S)
+    fb = phase.edges(held_start["time"], held_start["v(fb)"], vdd / 2)
+    # The reference's edge at the detector comes REF_LAG after its source's pulse starts (half its
+    # 30 ps rise and the 200 ohm into the input's load: 15 ps at tt); read from this run's own
+    # reference edges, so that the edge `act` lands START_LEAD_PS after its feedback edge and not
+    # that lag later (the loop bench's 130 ps step reads 143 to 145 ps for it).
+    ref = phase.edges(held_start["time"], held_start["v(ref)"], vdd / 2)
+    lag = float(np.mean(ref - (loop.REF_START_S + loop.T_REF_S * np.arange(len(ref)))))
+    if not 0 <= lag < REF_LAG_MAX_S:
+        raise BenchError(f"the reference's edges come {lag * 1e12:.1f} ps after its source's pulses start")
+    # as in the loop bench: the feedback edge that the edge `act` is placed from is the first after
+    # the FLL has settled from the preset start and after room for the reference edges before it
+    lead = START_LEAD_PS * 1e-12
+    earliest = max(loop.FB_SETTLED_S, loop.REF_START_S + act * loop.T_REF_S + lag - lead)
+    fb = fb[fb > earliest]
+    if len(fb) == 0:
+        raise BenchError(f"no feedback edge after {earliest * 1e9:.2f} ns in the preset-phase run")
+    delay = fb[0] + lead - lag - act * loop.T_REF_S
+    if delay < loop.REF_START_S:
+        raise BenchError(f"the reference would start at {delay * 1e9:.3f} ns, before {loop.REF_START_S * 1e9:.1f} ns")
+    t_act = delay + lag + act * loop.T_REF_S
+    stop = t_act + SETTLE_S + MEASURE_S + TAIL_S
+    deck = loop.loop_deck(band, fine, loop.start_state(vctrl, vs), delay, LOGIC["hold"], stop,
+                          f"oscsampclk locked loop, N = {loop.N_DIV}, {RIPPLE_V * 1e3:g} mV of "
+                          f"{RIPPLE_HZ / 1e6:g} MHz supply ripple",
+                          logic=LOGIC, supply=SUPPLY_RIPPLE, more_probes=probes)
+    waves = loop.run_ngspice(deck, "ripple", stop)
+
+    t = waves["time"]
+    ref_edges = phase.edges(t, waves["v(ref)"], vdd / 2)
+    fb_edges = phase.edges(t, waves["v(fb)"], vdd / 2)
+    if len(ref_edges) <= act:
+        raise BenchError("the ripple run holds fewer reference edges than the logic needs to act")
+    start = ref_edges[act] + SETTLE_S
+    end = start + MEASURE_S
+    amplitude = check_supply(t, waves["v(vdd)"], vdd, start, end)
+    clk_edges = phase.edges(t, waves["v(clk_adc)"], vdd / 2)
+    times, errors_tie, offset = tie.tie(clk_edges, ref_edges, loop.N_DIV, start, end)
+    dj_pp = tie.peak_to_peak(errors_tie)
+    tone = tie.tone_pp(times, errors_tie, RIPPLE_HZ)
+
+    # the start and the gains, checked; the lock, recorded
+    t_first = ref_edges[act]
+    first = float(fb_edges[np.argmin(np.abs(fb_edges - t_first))] - t_first)
+    if abs(first) > START_MAX_PS * 1e-12:
+        raise BenchError(f"the phase error at the first acting edge is {first * 1e12:.2f} ps, not within "
+                         f"+-{START_MAX_PS:g} ps: the run does not start locked")
+    read = ref_edges[(ref_edges >= t_first) & (ref_edges + loop.CODE_READ_S <= t[-1])]
+    codes = fine_codes(t, waves, read, vdd)
+    drift = int(np.max(np.abs(codes - fine)))
+    if drift > FINE_DRIFT_MAX:
+        raise BenchError(f"the fine code moved {drift} LSB from the preset {fine}: the logic did not run at its "
+                         f"tracking gains")
+    try:
+        at, errors = phase.phase_errors(ref_edges, fb_edges, end=t[-1], skip_before=t_first)
+    except phase.MeasureError as error:
+        # a cycle slip or a lost feedback edge is a measured outcome (the loop lost lock); the
+        # output's edges, and so the TIE above, are still there
+        inside, lock_record = False, f"the feedback does not pair with the reference (a lost lock): {error}"
+    else:
+        window = (at >= start - phase.WINDOW_SLACK_S) & (at <= end + phase.WINDOW_SLACK_S)
+        lo, hi = float(np.min(errors[window])), float(np.max(errors[window]))
+        inside = max(-lo, hi) <= loop.WINDOW_PS * 1e-12
+        lock_record = (f"no cycle slip; phase error at the detector in the window {lo * 1e12:.3f} to "
+                       f"{hi * 1e12:.3f} ps ({'within' if inside else 'outside'} the loop bench's "
+                       f"{loop.WINDOW_PS:g} ps lock window)")
+    if not inside:
+        print(f"ripple bench: {lock_record}", file=sys.stderr)
+    cal_fail = bool(np.any(waves["v(cal_fail)"] > vdd / 2))
+    if cal_fail:
+        print("ripple bench: the logic flagged a calibration failure in the ripple run", file=sys.stderr)
+
+    with open(folder / "ripple_edges.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["time_ns", "tie_ps"])
+        for a, b in zip(times * 1e9, errors_tie * 1e12):
+            out.writerow([f"{a:.5f}", f"{b:.4f}"])
+    (folder / "ripple_preset.txt").write_text(
+        f"corner {env('SIGNOFF_CORNER')}: band {band} fine {fine} rband {loop.RBAND} vctrl {vctrl:.4f} V vs {vs:.4f} V "
+        f"kdco {loop.F_TARGET_HZ ** 2 * slope / 1e6:.3f} MHz/LSB\n"
+        f"reference delay {delay * 1e9:.4f} ns (its edges {lag * 1e12:.2f} ps later at the detector), first acting edge {act} at {ref_edges[act] * 1e9:.4f} ns, "
+        f"phase error there {first * 1e12:.3f} ps\n"
+        f"gains kp0 {LOGIC['kp0']} kp1 {LOGIC['kp1']} ki0 {LOGIC['ki0']} ki1 {LOGIC['ki1']} (1/256 LSB); fine code "
+        f"{int(codes.min())} to {int(codes.max())} over the run\n"
+        f"supply: {amplitude * 1e3:.3f} mV fitted at {RIPPLE_HZ / 1e6:g} MHz about vdd {vdd:.4f} V\n"
+        f"measured window {start * 1e9:.4f} to {end * 1e9:.4f} ns, {len(times)} rising edges of clk_adc; grid offset "
+        f"{offset * 1e12:.3f} ps after the reference\n"
+        f"{lock_record}; cal_fail {'flagged' if cal_fail else 'low'}\n"
+        f"dj_pp {dj_pp * 1e12:.3f} ps, tone_pp {tone * 1e12:.3f} ps\n")
+
+    print(f"dj_pp_ps = {dj_pp * 1e12:.3f}")
+    print(f"tone_pp_ps = {tone * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        try:
+            main()
+        finally:
+            if loop.RUNS:
+                write_runs()
+    except (BenchError, phase.MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"ripple bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

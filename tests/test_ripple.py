@@ -1,0 +1,239 @@
+"""Short tests of the ripple bench's measurement (benches/tie.py) and its plumbing (benches/ripple.py).
+
+The measurement: synthetic edge trains with a known time interval error (TIE) against a 250 MHz
+reference and its grid of T_ref / 16, at tolerances that a factor of 2 or a swapped input cannot
+meet. The plumbing: the bench's supply line, its logic settings (in the co-simulation wrapper
+itself, run alone in Icarus: needs build/cosim/oscsampclk_cosim.vvp, make cosim) and the supply
+check, with no transistor run."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+import phase  # noqa: E402
+import ripple  # noqa: E402
+import tie  # noqa: E402
+
+T_REF = 4e-9
+N = 16
+GRID = T_REF / N
+F_RIP = 50e6
+START, END = 37e-9, 77e-9          # two ripple periods, as the bench measures
+
+
+def ref_train(t0=1.3e-9, count=25):
+    return t0 + T_REF * np.arange(count)
+
+
+def clk_train(tie_of_t, t0=1.3e-9, offset=37e-12, count=25 * N):
+    ideal = t0 + offset + GRID * np.arange(count)
+    return ideal + tie_of_t(ideal)
+
+
+def two_tones(t):
+    """10 ps peak-to-peak at 50 MHz, plus 2 ps peak-to-peak at 125 MHz."""
+    return 5e-12 * np.sin(2 * math.pi * F_RIP * t + 0.3) + 1e-12 * np.sin(2 * math.pi * 125e6 * t + 1.0)
+
+
+def expected_pp(tie_of_t, offset=37e-12):
+    ideal = 1.3e-9 + offset + GRID * np.arange(25 * N)
+    ideal = ideal[(ideal >= START) & (ideal <= END)]
+    values = tie_of_t(ideal)
+    return float(values.max() - values.min())
+
+
+def test_known_tones():
+    times, values, offset = tie.tie(clk_train(two_tones), ref_train(), N, START, END)
+    assert len(times) == 160
+    assert abs(np.mean(values)) < 1e-18
+    assert tie.peak_to_peak(values) == pytest.approx(expected_pp(two_tones), abs=0.01e-12)
+    assert 11e-12 < tie.peak_to_peak(values) < 12.1e-12          # the two tones' sum, not 10 or 20
+    assert tie.tone_pp(times, values, F_RIP) == pytest.approx(10e-12, abs=0.3e-12)
+    assert tie.tone_pp(times, values, 125e6) == pytest.approx(2e-12, abs=0.3e-12)
+    assert offset == pytest.approx(37e-12, abs=0.5e-12)
+
+
+def test_trend_is_kept_in_the_pp_and_fitted_out_of_the_tone():
+    """A 1 ppm frequency error (a ramp of 40 fs over the window) plus a 20 ps ramp: the
+    peak-to-peak holds the ramp, the tone does not."""
+    ramp = lambda t: two_tones(t) + 20e-12 * (t - START) / (END - START)  # noqa: E731
+    times, values, _ = tie.tie(clk_train(ramp), ref_train(), N, START, END)
+    assert tie.peak_to_peak(values) == pytest.approx(expected_pp(ramp), abs=0.01e-12)
+    assert tie.peak_to_peak(values) > 20e-12
+    assert tie.tone_pp(times, values, F_RIP) == pytest.approx(10e-12, abs=0.5e-12)
+
+
+def test_grid_follows_the_reference_period():
+    """A reference 1000 ppm slow, the clock locked to it: no TIE beyond the tones."""
+    t_ref = T_REF * (1 + 1000e-6)
+    ref = 1.3e-9 + t_ref * np.arange(25)
+    ideal = 1.3e-9 + 37e-12 + t_ref / N * np.arange(25 * N)
+    times, values, _ = tie.tie(ideal + two_tones(ideal), ref, N, START, END)
+    assert tie.peak_to_peak(values) < 12.2e-12
+    # against the grid of an exact 4 ns reference the same clock ramps by 1000 ppm of 40 ns (40 ps)
+    times, values, _ = tie.tie(ideal + two_tones(ideal), ref_train(), N, START, END)
+    assert tie.peak_to_peak(values) > 35e-12
+
+
+def test_swapped_inputs_raise():
+    with pytest.raises(phase.MeasureError):
+        tie.tie(ref_train(), clk_train(two_tones), N, START, END)
+
+
+def test_falling_edges_give_another_offset():
+    """Falling edges of a clock of steady duty carry the same modulation: the TIE can't tell them,
+    the offset sits half a grid period away."""
+    rising = clk_train(two_tones)
+    falling = rising + GRID / 2
+    _, r_values, r_off = tie.tie(rising, ref_train(), N, START, END)
+    _, f_values, f_off = tie.tie(falling, ref_train(), N, START, END)
+    moved = (f_off - r_off + GRID / 2) % GRID - GRID / 2
+    assert abs(abs(moved) - GRID / 2) < 1e-12
+    # edges found on a sampled square wave: rising and falling give offsets half a grid apart
+    t = np.arange(0, 80e-9, 1e-12)
+    ideal = 1.3e-9 + 37e-12 + GRID * np.arange(25 * N)
+    phase_of_t = np.interp(t, ideal + two_tones(ideal), np.arange(len(ideal)))
+    wave = np.where((phase_of_t % 1) < 0.5, 0.7, 0.0)
+    wave[t < ideal[0]] = 0.0
+    up = phase.edges(t, wave, 0.35, rising=True)
+    down = phase.edges(t, wave, 0.35, rising=False)
+    _, _, up_off = tie.tie(up, ref_train(), N, START, END)
+    _, _, down_off = tie.tie(down, ref_train(), N, START, END)
+    assert up_off == pytest.approx(37e-12, abs=1.5e-12)
+    assert abs(abs((down_off - up_off + GRID / 2) % GRID - GRID / 2) - GRID / 2) < 2e-12
+
+
+def test_too_few_edges_raise():
+    clk = clk_train(two_tones)
+    with pytest.raises(phase.MeasureError):
+        tie.tie(clk[:5], ref_train(), N, clk[0], clk[4])
+    with pytest.raises(phase.MeasureError):
+        tie.tie(clk, ref_train()[:2], N, START, END)
+
+
+def test_window_with_no_edges_raises():
+    with pytest.raises(phase.MeasureError):
+        tie.tie(clk_train(two_tones), ref_train(), N, 200e-9, 240e-9)
+
+
+def test_edges_that_stop_short_raise():
+    clk = clk_train(two_tones)
+    with pytest.raises(phase.MeasureError):
+        tie.tie(clk[clk < 60e-9], ref_train(), N, START, END)
+
+
+@pytest.mark.parametrize("where", ["missing", "extra"])
+def test_missing_or_extra_edge_raises(where):
+    clk = clk_train(two_tones)
+    k = int(np.searchsorted(clk, 50e-9))
+    clk = np.delete(clk, k) if where == "missing" else np.sort(np.append(clk, clk[k] + GRID / 3))
+    with pytest.raises(phase.MeasureError):
+        tie.tie(clk, ref_train(), N, START, END)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_non_finite_times_raise(bad):
+    clk = clk_train(two_tones)
+    clk[200] = bad
+    with pytest.raises(phase.MeasureError):
+        tie.tie(clk, ref_train(), N, START, END)
+    ref = ref_train()
+    ref[12] = bad
+    with pytest.raises(phase.MeasureError):
+        tie.tie(clk_train(two_tones), ref, N, START, END)
+    times, values, _ = tie.tie(clk_train(two_tones), ref_train(), N, START, END)
+    values[3] = bad
+    with pytest.raises(phase.MeasureError):
+        tie.tone_pp(times, values, F_RIP)
+    with pytest.raises(phase.MeasureError):
+        tie.peak_to_peak(values)
+
+
+def test_unequal_lengths_raise():
+    times, values, _ = tie.tie(clk_train(two_tones), ref_train(), N, START, END)
+    with pytest.raises(phase.MeasureError):
+        tie.tone_pp(times, values[:-1], F_RIP)
+    with pytest.raises(phase.MeasureError):
+        tie.tone_pp(times[:-1], values, F_RIP)
+
+
+def test_tone_needs_a_period_and_a_frequency():
+    times, values, _ = tie.tie(clk_train(two_tones), ref_train(), N, START, END)
+    short = times < START + 10e-9
+    with pytest.raises(phase.MeasureError):
+        tie.tone_pp(times[short], values[short], F_RIP)
+    with pytest.raises(phase.MeasureError):
+        tie.tone_pp(times, values, 0.0)
+    with pytest.raises(phase.MeasureError):
+        tie.tone_pp(times[:4], values[:4], F_RIP)
+
+
+# ---- the bench's plumbing ----
+
+def test_supply_line_carries_the_ripple_and_the_loop_decks_do_not():
+    assert ripple.SUPPLY_RIPPLE == "Vdd vdd 0 sin({vdd} 0.005 5e+07 0 0 0)"
+    assert loop.SUPPLY == "Vdd vdd 0 {vdd}"
+
+
+def test_logic_starts_at_the_tracking_gains():
+    assert ripple.LOGIC["kp0"] == loop.LOGIC["kp1"] and ripple.LOGIC["ki0"] == loop.LOGIC["ki1"]
+    assert {k: v for k, v in ripple.LOGIC.items() if k not in ("kp0", "ki0")} == \
+           {k: v for k, v in loop.LOGIC.items() if k not in ("kp0", "ki0")}
+
+
+def test_cosim_takes_the_ripple_settings():
+    vvp = ROOT / "build/cosim/oscsampclk_cosim.vvp"
+    if not vvp.exists():
+        pytest.fail(f"{vvp} is missing: make cosim builds it")
+    args = ripple.LOGIC | {"band": 2, "fine": 100, "rband": loop.RBAND, "lp": 0}
+    done = subprocess.run(["vvp", "-n", str(vvp), *[f"+{k}={v}" for k, v in args.items()]],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_ripple_deck_lines(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.sp")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.sp")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if not (ROOT / "build/cosim/oscsampclk_cosim.vvp").exists():
+        pytest.fail("build/cosim/oscsampclk_cosim.vvp is missing: make cosim builds it")
+    start = loop.start_state(0.3, 0.1)
+    plain = loop.loop_deck(2, 300, start, 1e-9, 1, 1e-8, "x")
+    rippled = loop.loop_deck(2, 300, start, 1e-9, 1, 1e-8, "x", logic=ripple.LOGIC, supply=ripple.SUPPLY_RIPPLE,
+                             more_probes=["v(vdd)"])
+    assert "\nVdd vdd 0 {vdd}\n" in plain and "sin(" not in plain
+    assert f"\n{ripple.SUPPLY_RIPPLE}\n" in rippled and "\nVdd vdd 0 {vdd}\n" not in rippled
+    assert rippled.count("\nVdd ") == 1
+    assert '"+kp0=0"' in rippled and '"+ki0=4"' in rippled and '"+kp0=14"' in plain
+    # the reference and the code drivers stay at the clean level
+    assert "Vref ref_src 0 pulse(0 {vdd}" in rippled
+    assert "out_high=0.7000" in rippled
+    assert "wrdata @DATA@" in rippled and "v(vdd)" in rippled.split(".save", 1)[1].split("\n", 1)[0]
+
+
+def test_supply_check():
+    t = np.arange(0, 80e-9, 3e-12)
+    good = 0.7 + 5e-3 * np.sin(2 * math.pi * F_RIP * t)
+    assert ripple.check_supply(t, good, 0.7, START, END) == pytest.approx(5e-3, rel=1e-3)
+    for wrong in (0.7 + 5e-3 * np.sin(2 * math.pi * 25e6 * t),      # another frequency
+                  0.7 + 10e-3 * np.sin(2 * math.pi * F_RIP * t),    # twice the amplitude
+                  np.full_like(t, 0.7),                            # no ripple
+                  0.72 + 5e-3 * np.sin(2 * math.pi * F_RIP * t)):  # another mean
+        with pytest.raises(loop.BenchError):
+            ripple.check_supply(t, wrong, 0.7, START, END)
+
+
+def test_bench_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(loop.BenchError):
+        ripple.main()
+    assert os.environ.get("SIGNOFF_VDD") is None

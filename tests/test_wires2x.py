@@ -1,0 +1,225 @@
+"""Tests of scripts/wires2x.py's tables on the small values.csv files of tests/cases/wires2x/ (a
+configuration of two corners with a max, a min, a min+max, a zero-limit, a stretch, a tt-only row,
+a row missing at 2x, and rows of a no_corners bench and of no bench). Margins to 1e-9."""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import wires2x as w  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "wires2x"
+CONFIG = CASES / "config.toml"
+AT = (w.AT_NAME, w.AT_VALUE)
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return w.read_spec(CONFIG)
+
+
+@pytest.fixture(scope="module")
+def lines(spec):
+    base = w.read_values(CASES / "base.csv", spec)
+    x2 = w.read_values(CASES / "x2.csv", spec, AT)
+    return {(l.row.name, l.corner): l for l in w.compare(spec, base, x2)}
+
+
+def test_spec_reads_include_benches_and_corners(spec):
+    assert spec.corners == ["tt", "ss"]
+    assert spec.repeated == ["blk", "other"]          # lg has no_corners
+    assert [r.name for r in spec.rows][:3] == ["low", "high", "spread"]
+
+
+def test_project_command_takes_every_corner_bearing_bench():
+    spec = w.read_spec(ROOT / "signoff" / "oscsampclk.toml")
+    command = w.sim_command(spec, "signoff/oscsampclk.toml", 3, "build/wires2x/run")
+    benches = command[3:command.index("--corner")]
+    assert {"tuning", "pushing", "fll", "divider", "offset", "model", "loop"} <= set(benches)
+    assert "logic" not in benches
+    assert command[:3] == ["signoff", "sim", "signoff/oscsampclk.toml"]
+    assert command[command.index("--corner") + 1] == "tt,ss,ff"
+    assert command[command.index("--at") + 1] == "cwire=0.3e-15"
+    assert command[-4:] == ["-j", "3", "--out", "build/wires2x/run"]
+
+
+def test_max_row_worst_of_two_values_in_both_orders(lines):
+    # base tt: 2.8 then 2.9 (the worst second); 2x tt: 2.95 then 2.7 (the worst first)
+    l = lines[("low", "tt")]
+    assert l.base[:2] == (2.9, "temp=105") and l.base[2] == pytest.approx(0.1, abs=1e-9)
+    assert l.x2[:2] == (2.95, "temp=-40") and l.x2[2] == pytest.approx(0.05, abs=1e-9)
+    step, pct = l.moved
+    assert step == pytest.approx(-0.05, abs=1e-9) and pct == pytest.approx(-0.05 / 3 * 100, abs=1e-9)
+    assert l.status == "met"
+
+
+def test_worst_picks_least_margin_whatever_the_order(spec):
+    row = next(r for r in spec.rows if r.name == "spread")      # min -20, max 20
+    a, b = (19.0, "temp=-40"), (-5.0, "temp=105")
+    assert w.worst(row, [a, b])[:2] == a and w.worst(row, [b, a])[:2] == a
+    assert w.worst(row, [a, b])[3] == 20.0
+    low = next(r for r in spec.rows if r.name == "high")          # min 5
+    assert w.worst(low, [(5.1, "x"), (6.0, "y")])[0] == 5.1 and w.worst(low, [(6.0, "y"), (5.1, "x")])[0] == 5.1
+    assert w.worst(low, []) is None
+
+
+def test_min_row_fails_at_2x(lines):
+    l = lines[("high", "tt")]
+    assert l.base[2] == pytest.approx(0.5, abs=1e-9) and l.x2[2] == pytest.approx(-0.1, abs=1e-9)
+    assert l.moved[0] == pytest.approx(-0.6, abs=1e-9) and l.moved[1] == pytest.approx(-12.0, abs=1e-9)
+    assert l.status == "FAILED"
+
+
+def test_min_max_row_margin_to_the_nearest_limit(lines):
+    l = lines[("spread", "tt")]                  # 15 -> 5 below max 20; -18 -> 2 above min -20
+    assert (l.base[2], l.base[3]) == (pytest.approx(5.0), 20.0)
+    assert (l.x2[2], l.x2[3]) == (pytest.approx(2.0), -20.0)
+    assert l.moved[1] == pytest.approx(-3.0 / 20 * 100, abs=1e-9)
+
+
+def test_zero_limit_has_no_percent(lines):
+    l = lines[("wrong", "tt")]
+    assert l.x2[2] == -1 and l.status == "FAILED"
+    assert l.moved == (-1, None)
+    assert w._margin(l.x2) == "-1"
+
+
+def test_stretch_row_missed_is_not_a_failure(spec):
+    body, lines = w.tables(spec, w.read_values(CASES / "base.csv", spec), w.read_values(CASES / "x2.csv", spec, AT))
+    failed = body.split("## What failed at 2x")[1].split("##")[0]
+    assert "dream" not in failed and "high at tt" in failed and "wrong at tt" in failed
+    assert "dream at tt" in body.split("## Stretch rows missed at 2x")[1].split("##")[0]
+    dream = next(l for l in lines if (l.row.name, l.corner) == ("dream", "tt"))
+    assert dream.status == "missed (stretch)"
+
+
+def test_row_missing_at_2x_says_no_figure(spec, lines):
+    l = lines[("crashy", "ss")]
+    assert l.x2 is None and l.status == "no figure" and l.moved == (None, None)
+    body, _ = w.tables(spec, w.read_values(CASES / "base.csv", spec), w.read_values(CASES / "x2.csv", spec, AT))
+    assert "- crashy at ss (bench other): no figure" in body
+    assert "| crashy | other.x_mv | min 1 | mV | binding | ss | 2 | 1 (100 %) | no figure |" in body
+
+
+def test_row_outside_its_corners_is_shown_not_failed(lines):
+    l = lines[("power", "ss")]
+    assert not l.judged and l.base is None and l.x2[0] == 12
+    assert l.status == "missed (row judged at tt only)"
+
+
+def test_rows_not_repeated_are_listed_with_the_reason(spec):
+    body, lines = w.tables(spec, w.read_values(CASES / "base.csv", spec), w.read_values(CASES / "x2.csv", spec, AT))
+    assert {l.row.name for l in lines} == {"low", "high", "spread", "wrong", "dream", "crashy", "power"}
+    rest = body.split("## Rows not repeated at 2x")[1]
+    assert "bench lg has no_corners" in rest and "no [[bench]] flow" in rest
+
+
+def _write(tmp_path, text, name="v.csv"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+HEAD = "row,where,value,unit,netlist\n"
+
+
+@pytest.mark.parametrize("text, words", [
+    (HEAD + "low,tt temp=-40,2.8,GHz\n", "fields"),                        # a short line
+    (HEAD + "low,tt temp=-40,2.8,GHz,configured,x\n", "fields"),           # a long line
+    ("row,where,value,netlist\nlow,tt,2.8,configured\n", "first line"),    # a column missing
+    ("", "first line"),                                                    # an empty file
+    (HEAD + "low,tt,2.8x,GHz,configured\n", "not a number"),
+    (HEAD + "low,tt,nan,GHz,configured\n", "not finite"),
+    (HEAD + "nosuch,tt,1,GHz,configured\n", "not in the specification"),
+    (HEAD + "low,tt,2.8,MHz,configured\n", "unit"),
+    (HEAD + "low,zz,2.8,GHz,configured\n", "no corner"),
+    (HEAD + "low,tt cwire=3e-16,2.8,GHz,configured\n", "a 2x run"),       # a 2x file given as base
+])
+def test_garbled_base_fails(tmp_path, spec, text, words):
+    with pytest.raises(w.Wires2xError, match=words):
+        w.read_values(_write(tmp_path, text), spec)
+
+
+def test_2x_file_must_carry_the_doubled_load(tmp_path, spec):
+    with pytest.raises(w.Wires2xError, match="does not carry"):
+        w.read_values(_write(tmp_path, HEAD + "low,tt temp=-40,2.8,GHz,configured\n"), spec, AT)
+    with pytest.raises(w.Wires2xError, match="does not carry"):
+        w.read_values(_write(tmp_path, HEAD + "low,tt cwire=1.5e-16,2.8,GHz,configured\n"), spec, AT)
+
+
+def test_missing_file_fails(tmp_path, spec):
+    with pytest.raises(w.Wires2xError, match="can't read"):
+        w.read_values(tmp_path / "none.csv", spec)
+
+
+def _doc_args(tmp_path, *extra):
+    out = tmp_path / "run"
+    (out / "spec").mkdir(parents=True)
+    (out / "spec" / "values.csv").write_text((CASES / "x2.csv").read_text())
+    Path(f"{out}.json").write_text(json.dumps({
+        "command": "signoff sim c blk other --corner tt,ss --at cwire=0.3e-15 -j 2 --out run", "benches": ["blk", "other"], "corners": ["tt", "ss"],
+        "jobs": 2, "out": str(out), "commit": "abc123 + uncommitted changes", "commit_end": "abc123 + uncommitted changes",
+        "started": "2025-01-02 03:04 UTC", "ended": "2025-01-02 05:06 UTC", "exit": 1, "wall_minutes": 122.0}))
+    return ["doc", "--config", str(CONFIG), "--base", str(CASES / "base.csv"), "--out", str(out),
+            "--doc", str(tmp_path / "wires2x.md"), *extra]
+
+
+def test_doc_refuses_without_base_commit_and_date(tmp_path, capsys):
+    args = _doc_args(tmp_path, "--base-date", "2025-01-01")
+    assert w.main(args) == 2
+    assert not (tmp_path / "wires2x.md").exists()
+    assert "commit and date" in capsys.readouterr().err
+    assert w.main(_doc_args(tmp_path / "b", "--base-commit", "def456")) == 2
+
+
+def test_doc_names_both_runs_and_fails_on_a_missing_figure(tmp_path):
+    code = w.main(_doc_args(tmp_path, "--base-commit", "def456", "--base-date", "2025-01-01 10:00 UTC"))
+    assert code == 1                                   # crashy has no figure at ss at 2x
+    doc = (tmp_path / "wires2x.md").read_text()
+    assert doc.startswith("# Doubled wire loads")
+    assert "Generated by scripts/wires2x.py" in doc
+    assert "| commit | def456 | abc123 + uncommitted changes |" in doc
+    assert "| date | 2025-01-01 10:00 UTC | 2025-01-02 03:04 UTC to 2025-01-02 05:06 UTC |" in doc
+    assert "`signoff run signoff/oscsampclk.toml`" in doc and "--at cwire=0.3e-15" in doc
+    assert "signoff sim exited 1" in doc
+
+
+def _git(repo, *words):
+    subprocess.run(["git", "-c", "user.name=t", "-c", "user.email=t@t", *words], cwd=repo, check=True, capture_output=True)
+
+
+def test_tree_state_marks_tracked_changes_only(tmp_path):
+    _git(tmp_path, "init", "-q")
+    (tmp_path / "a.txt").write_text("1\n")
+    _git(tmp_path, "add", "a.txt")
+    _git(tmp_path, "commit", "-q", "-m", "one")
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=tmp_path, capture_output=True, text=True).stdout.strip()
+    assert w.tree_state(tmp_path) == head
+    (tmp_path / "new.txt").write_text("untracked\n")
+    assert w.tree_state(tmp_path) == head
+    (tmp_path / "a.txt").write_text("2\n")
+    assert w.tree_state(tmp_path) == head + " + uncommitted changes"
+
+
+def test_run_checks_the_base_before_it_starts_the_run(tmp_path, monkeypatch, capsys):
+    def no_run(*args, **kwargs):
+        raise AssertionError(f"ran {args}")
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(w.subprocess, "run", no_run)
+    common = ["run", "--config", str(CONFIG), "--out", str(tmp_path / "run"), "--doc", str(tmp_path / "d.md")]
+    assert w.main(common + ["--base", str(CASES / "base.csv")]) == 2                       # no commit, no date
+    assert w.main(common + ["--base", str(tmp_path / "none.csv"), "--base-commit", "c", "--base-date", "d"]) == 2
+    assert "can't read" in capsys.readouterr().err
+    assert not (tmp_path / "d.md").exists()
+
+
+def test_command_refuses_when_the_doubled_load_is_not_twice_the_corners(spec):
+    assert w.sim_command(spec, "c.toml", 1, "o")[3:5] == ["blk", "other"]
+    other = w.Spec(spec.rows, spec.corners, spec.benches, {"tt": 0.15e-15, "ss": 0.2e-15})
+    with pytest.raises(w.Wires2xError, match="not twice"):
+        w.sim_command(other, "c.toml", 1, "o")
