@@ -42,6 +42,7 @@ import datetime
 import json
 import math
 import os
+import re
 import shlex
 import subprocess
 import sys
@@ -356,6 +357,49 @@ def _base_checked(args, spec):
     return read_values(args.base, spec)
 
 
+# ---- the oscillator gain that the loop sees ----
+# benches/loop.py writes loop_preset.txt in each corner's run folder: "corner tt: band 2 fine 598
+# rband 1 vctrl ... kdco 0.705 MHz/LSB ...", its fine gain at the preset measured in that run.
+PRESET_RE = re.compile(r"^corner (\S+): band (\d+) fine (\d+) .*\bkdco ([-+0-9.eE]+) MHz/LSB")
+
+
+def loop_gains(run_root):
+    """{corner: (band, fine, kdco MHz/LSB)} from the loop bench's loop_preset.txt files under a
+    run's folder (RUN/spec/loop/*/); {} when the run has none. A file that is there but does not
+    read as the loop bench writes it raises."""
+    found = {}
+    for path in sorted(Path(run_root).glob("spec/loop/*/loop_preset.txt")):
+        text = path.read_text().strip()
+        match = PRESET_RE.match(text)
+        if not match or len(text.splitlines()) != 1:
+            raise Wires2xError(f"{path}: not a loop bench preset line: {text[:120]!r}")
+        corner = match[1]
+        if corner in found:
+            raise Wires2xError(f"{path}: a second preset for corner {corner}")
+        found[corner] = (int(match[2]), int(match[3]), float(match[4]))
+    return found
+
+
+def gains_section(corners, base_gains, x2_gains):
+    """The loop bench's measured fine gain at the preset in both runs, a row a corner."""
+    out = ["## The oscillator gain that the loop sees", "",
+           "The transistor loop's gains are the logic's register settings (benches/loop.py LOGIC, the same in "
+           "both runs); what the doubled wires change is the oscillator gain under them. The loop bench measures "
+           "its fine gain at the 4 GHz preset (loop_preset.txt) in each run, and the loop model of that bench "
+           "runs on it; the model bench's bandwidth rows run on the committed model/params, and its row "
+           "model_params (above) gives how far that run's DCO lies from them.", "",
+           "| corner | base: band / fine | base: kdco MHz/LSB | 2x: band / fine | 2x: kdco MHz/LSB | moved |",
+           "|---|---|---|---|---|---|"]
+    for corner in corners:
+        b, x = base_gains.get(corner), x2_gains.get(corner)
+        cells = [corner]
+        cells += [f"{b[0]} / {b[1]}", f"{b[2]:.4g}"] if b else ["no loop_preset.txt", ""]
+        cells += [f"{x[0]} / {x[1]}", f"{x[2]:.4g}"] if x else ["no loop_preset.txt", ""]
+        cells.append(f"{100 * (x[2] - b[2]) / b[2]:+.1f} %" if b and x and b[2] else "")
+        out.append("| " + " | ".join(cells) + " |")
+    return "\n".join(out) + "\n"
+
+
 def write_doc(args, spec, base, provenance):
     x2_path = Path(provenance["out"]) / "spec" / "values.csv"
     x2 = read_values(x2_path, spec, (AT_NAME, AT_VALUE))
@@ -384,9 +428,11 @@ def write_doc(args, spec, base, provenance):
         "",
         "",
     ]
+    base_root = Path(args.base).resolve().parent.parent          # RUN/spec/values.csv -> RUN
+    gains = gains_section(spec.corners, loop_gains(base_root), loop_gains(provenance["out"]))
     doc = Path(args.doc)
     doc.parent.mkdir(parents=True, exist_ok=True)
-    doc.write_text("\n".join(head) + body)
+    doc.write_text("\n".join(head) + body + "\n" + gains)
     failed = [l for l in lines if l.status == "FAILED"]
     missing = [l for l in lines if l.x2 is None and l.judged]
     print(f"wrote {doc}: {len(lines)} row-corners, {len(failed)} failed at 2x, {len(missing)} with no figure at 2x")

@@ -223,3 +223,54 @@ def test_command_refuses_when_the_doubled_load_is_not_twice_the_corners(spec):
     other = w.Spec(spec.rows, spec.corners, spec.benches, {"tt": 0.15e-15, "ss": 0.2e-15})
     with pytest.raises(w.Wires2xError, match="not twice"):
         w.sim_command(other, "c.toml", 1, "o")
+
+
+# ---- the loop bench's measured fine gain (loop_preset.txt) ----
+
+PRESET_TT = ("corner tt: band 2 fine 598 rband 1 vctrl 0.3652 V vs 0.1401 V kdco 0.705 MHz/LSB reference delay "
+             "1.2345 ns first acting edge 4\n")
+PRESET_SS = ("corner ss: band 1 fine 516 rband 1 vctrl 0.4012 V vs 0.1388 V kdco 0.612 MHz/LSB reference delay "
+             "1.5 ns first acting edge 4\n")
+
+
+def _run_folder(root, texts):
+    for corner, text in texts.items():
+        folder = root / "spec" / "loop" / corner
+        folder.mkdir(parents=True)
+        (folder / "loop_preset.txt").write_text(text)
+    return root
+
+
+def test_loop_gains_reads_each_corner(tmp_path):
+    run = _run_folder(tmp_path / "run", {"tt": PRESET_TT, "ss_cwire": PRESET_SS})
+    gains = w.loop_gains(run)
+    assert gains == {"tt": (2, 598, 0.705), "ss": (1, 516, 0.612)}
+    assert w.loop_gains(tmp_path / "none") == {}
+
+
+def test_gains_section_moves_in_both_orders(tmp_path):
+    # 0.705 -> 0.6345 is -10 %; the other way round +11.1 %: the move is against the base
+    lower = w.gains_section(["tt"], {"tt": (2, 598, 0.705)}, {"tt": (2, 600, 0.6345)})
+    higher = w.gains_section(["tt"], {"tt": (2, 600, 0.6345)}, {"tt": (2, 598, 0.705)})
+    assert "| tt | 2 / 598 | 0.705 | 2 / 600 | 0.6345 | -10.0 % |" in lower
+    assert "+11.1 %" in higher
+    missing = w.gains_section(["tt", "ss"], {"tt": (2, 598, 0.705)}, {})
+    assert missing.count("no loop_preset.txt") == 3 and "%" not in missing.split("\n")[-2]
+
+
+@pytest.mark.parametrize("text", [
+    "corner tt: band 2 fine 598 rband 1 vctrl 0.3652 V\n",                 # no kdco
+    "corner tt: band two fine 598 kdco 0.705 MHz/LSB\n",                    # garbled number
+    PRESET_TT + PRESET_TT,                                                   # two lines
+    "",                                                                      # empty
+])
+def test_loop_gains_rejects_garbled_files(tmp_path, text):
+    run = _run_folder(tmp_path / "run", {"tt": text})
+    with pytest.raises(w.Wires2xError):
+        w.loop_gains(run)
+
+
+def test_loop_gains_rejects_a_corner_twice(tmp_path):
+    run = _run_folder(tmp_path / "run", {"tt": PRESET_TT, "tt2": PRESET_TT})
+    with pytest.raises(w.Wires2xError, match="second preset"):
+        w.loop_gains(run)

@@ -134,7 +134,12 @@ model prints no self-adjustment figure (`signoff/pending`, self_adjust_model).
   length over 256 cycles (Section IV-B, eqs. (47) to (49)) and steps lp against a setpoint of
   144 ± 8, set between the noiseless loop's counts (110 to 129) and the counts at the budget's
   noise (168 and more) in the real-number loop: the logic takes the low-power mode only while
-  the DCO's noise lies well below the estimate.
+  the DCO's noise lies well below the estimate. A step needs 6 complete windows in a row beyond
+  the threshold (NOISE_CFG's noise_confirm): on one window the count's spread (a standard
+  deviation of 11 to 13) made the loop model step by chance every few hundred windows, each step
+  a phase kick of ns, a cycle slip (docs/failures/noise-adjust-spurious-steps.md). A deliberate
+  step still kicks the phase: the loop loses lock and re-acquires (about 3 ns of phase error in
+  the real-number bench); moving the fine code with the mode is not built.
 - **The transistor loop's settings.** The loop bench starts near lock (its preset is
   interpolated from two fine codes), so it sets the acquisition gains through the registers to a
   phase pull-in (kp0 14, ki0 256/256, 2 reversals or 24 cycles a gear) and judges lock over
@@ -233,6 +238,8 @@ matplotlib, pytest) before they run; `.ci/run` installs the same and calls `make
 | `make model CORNER=tt` | every block at one corner, then the noise budget, the loop model and the lock time with the real logic |
 | `make budget MODE=lownoise` | the noise budget by source from the last model run, and its phase-noise plot (MODE=lowpower too); it exits 1 while its check against the paper's optimum fails (below) |
 | `make logic` | the self-checking SystemVerilog bench and the Icarus reset test (the OpenROAD flow is not built yet) |
+| `make wires2x BASE_COMMIT=... BASE_DATE=...` | every corner-bearing bench at tt, ss and ff with every wire load doubled (`--at cwire=0.3e-15`), then `docs/wires2x.md` against a base signoff run (`BASE=` its `spec/values.csv`, by default `build/signoff/oscsampclk/spec/values.csv`); about 3 hours of one core; CI does not run it |
+| `make plot-tuning RUN_DIR=... LABEL=...` | the tuning-curve plot from a tuning bench's run folders |
 | `make params` | the real-number models' parameters per corner from the last signoff run's block benches |
 | `make plot` | the lock-transient plot from a loop run (`RUN=` a run folder) |
 | `make unit`, `make lint`, `make test` | the unit tests, Verilator's lint, the whole sign-off |
@@ -253,13 +260,16 @@ with NumPy, pytest and matplotlib.
                 and oscsampclk_analog.sp are the levels above, included by the decks
     rtl/        the logic: oscsampclk_ctrl, startup_seq, dlf, lock_detect, regs, noise_adjust
     benches/    one bench a name as signoff/oscsampclk.toml lists them (tuning, pushing, fll,
-                divider, offset, logic; pll.py serves model and loop, loop.py is the transistor
-                loop), their deck templates, phase.py (the loop's measurements), the d_cosim wrapper
+                divider, offset, logic, ripple; pll.py serves model and loop, loop.py is the
+                transistor loop), their deck templates, phase.py and tie.py (the loop's and the
+                ripple's measurements), the d_cosim wrapper
     model/      budget.py (the noise budget), loop.py (the loop model), make_params.py and
                 params/ (its generated parameters per corner), rnm/ (real-number models)
     tb/         tb.sv (the self-checking bench), reset_test.sv, lock_time.sv
-    tests/      short tests of the measurement, model and logic code; cases/ (inputs written here)
+    tests/      short tests of the measurement, model and logic code; cases/ (inputs written here);
+                faults/ (the planted faults, patches that signoff applies to a copy)
     signoff/    the configuration, the locked limits copy, pending
-    scripts/    plot_lock.py, which makes docs/lock_transient_tt.png from a loop run
+    scripts/    plot_lock.py and plot_tuning.py (the lock-transient and tuning-curve plots from a
+                named run), wires2x.py (make wires2x and docs/wires2x.md)
     docs/       failures/ (design failures, their causes and fixes), the lock transient and
                 phase-noise plots
