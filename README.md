@@ -34,17 +34,12 @@ their gains one after another, then a tracking gear in which one proportional ca
 ## Results
 
 Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean
-clone of commit 399d629, 2026-12-19, on this machine's eight cores with an empty HOME and CI=true;
-`.ci/run` took 31 minutes and its verdict was **SIGNOFF OPEN**: 33 of the 40 spec items met, the
-other seven (the OpenROAD flow's rows) on `signoff/pending` with every part not built yet. The
-commits after 399d629 change the README, the three plots (made from that run's folders), the lock
-plot's script (a label naming the run in its title) and the Makefile's plot target, one
-bookkeeping line of benches/pll.py (the loop bench's model_runs.txt now lists the transistor runs
-too), signoff/pending (one project row for the self-adjustment figure), and comments in
-benches/loop.py, benches/oscsampclk_cosim.sv, model/loop.py, model/make_params.py, two tests and
-two failure notes; benches/dco_measure.py takes its waveform checks, repeated-time filter and edge
-finder from benches/phase.py instead of a copy of its own (the pushing bench read 0.133 %/% at tt
-again); `.ci/run` was run whole once more on a clean clone of the last of them. Copied from the run's `spec/table.md`:
+clone of commit fc82a40, 2026-12-19 (started 14:35 UTC), on this machine's eight cores with an
+empty HOME and CI=true; `.ci/run` took 67 minutes (the spec check 48, the three faults 16, the
+unit tests 2) and its verdict was **SIGNOFF OPEN**: every failing row is on `signoff/pending`,
+and those are the seven rows of the OpenROAD flow, which is not built yet. The three planted
+faults were each caught. The two stretch rows are measured and missed (below). Copied from the
+run's `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,10 +60,10 @@ again); `.ci/run` was run whole once more on a clean clone of the last of them. 
 | bang-bang loop bandwidth in low-noise mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 3.745 | MHz | ff | 3.745 | 3.8384 | met on the schematic |
 | bang-bang loop bandwidth in low-power mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.7944 | MHz | ff | 2.7944 | 3.1033 | met on the schematic |
 | time to phase lock from the preset band, the worst of N = 12 to 20 (model, with the real logic) | at most 4 | 2.32 | us | tt | 1.808 | 2.32 | met on the schematic |
-| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 1.9098 | mW | tt | 1.9098 | 1.9098 | met on the schematic |
-| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.2075 | mW | tt | 1.2075 | 1.2075 | met on the schematic |
+| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 1.9113 | mW | tt | 1.9113 | 1.9113 | met on the schematic |
+| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.2091 | mW | tt | 1.2091 | 1.2091 | met on the schematic |
 | largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 | 2.124 | % | ff | 0.3431 | 2.124 | met on the schematic |
-| jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 |  | % |  |  |  | not measured (stretch) |
+| jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 | 114.58 | % | ff | 96.945 | 114.58 | missed on the schematic (stretch) |
 | lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 319.48 | ns | tt | 319.48 | 319.48 | met on the schematic |
 | time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 80.517 | ns | tt | 80.517 | 80.517 | met on the schematic |
 | lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 319.48 | ns | tt | 319.48 | 321.28 | met on the schematic |
@@ -78,7 +73,7 @@ again); `.ci/run` was run whole once more on a clean clone of the last of them. 
 | mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 6.717 | ps | ff | 3.793 | 6.717 | met on the schematic |
 | output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 65.075 | ppm | ss | 56.645 | 65.075 | met on the schematic |
 | largest relative difference between model and transistors in the response to the same reference phase step: time to the first zero crossing of the phase error, and peak frequency excursion (model against transistors) | at most 20 | 8.215 | % | tt | 0.914 | 8.215 | met on the schematic |
-| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed (transistors) | at most 30 |  | ps |  |  |  | not measured (stretch) |
+| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed (transistors) | at most 30 | 63.438 | ps | ss | 55.764 | 63.438 | missed on the schematic (stretch) |
 | failed checks of the self-checking SystemVerilog bench, its loops closed around the real-number models | at most 0 | 0 |  | tt | 0 | 0 | met |
 | cases that the self-checking bench ran | at least 8 | 11 |  | tt | 11 | 11 | met |
 | the case that asks for a frequency outside the bands ends with calibration failure flagged and no lock claimed | at least 1 | 1 |  | tt | 1 | 1 | met |
@@ -91,15 +86,46 @@ again); `.ci/run` was run whole once more on a clean clone of the last of them. 
 | worst hold slack of the routed logic at the kit's fast corner | at least 0 |  | ns |  |  |  | not measured |
 | violations that the detailed router's checker reports on the routed logic | at most 0 |  |  |  |  |  | not measured |
 
-Every figure marked "met on the schematic" comes from the schematic netlists of the eight leaf
-cells in ngspice at the three corners (no layout: on ASAP7 nothing analog is drawn; wire loads of
-0.15 fF stand in). The rows marked "(model)" come from the loop model and the noise budget on
-block figures that the same bench measured at that corner; the jitter and the bang-bang
-bandwidth are **estimates** from `.noise`, the ring's impulse sensitivity and eq. (34), not from a
-simulated noise (the transistor runs are noiseless). The logic's four rows come from the
-self-checking SystemVerilog bench at each corner's committed model parameters and the Icarus
-reset test. The two stretch rows are not measured: the ripple bench is not written, and the
-model prints no self-adjustment figure (`signoff/pending`, self_adjust_model).
+Every figure marked "on the schematic" comes from the schematic netlists of the eight leaf cells
+in ngspice at the three corners (no layout: on ASAP7 nothing analog is drawn; wire loads of
+0.15 fF stand in, and `docs/wires2x.md` repeats the corners with them doubled). The rows marked
+"(model)" come from the loop model and the noise budget on block figures that the same bench
+measured at that corner; the jitter and the bang-bang bandwidth are **estimates** from `.noise`,
+the ring's impulse sensitivity and eq. (34), not from a simulated noise (the transistor runs are
+noiseless). The logic's four rows come from the self-checking SystemVerilog bench at each
+corner's committed model parameters and the Icarus reset test.
+
+The two stretch rows, measured and missed (they gate nothing; `signoff/pending` lists them):
+- **Supply ripple** (`benches/ripple.py`, transistors): 5 mV amplitude of 50 MHz on the analog
+  top's supply, the loop locked from a locked preset at its tracking gains, the ADC clock's time
+  interval error against the reference's grid over two ripple periods: 60.9 ps (tt), 63.4 ps (ss)
+  and 55.8 ps (ff) peak-to-peak against 30 ps, of which the 50 MHz tone is 60.0, 59.8 and 53.3 ps.
+  No cycle slipped. This is deterministic jitter of a noiseless run, not random jitter. The FLL
+  removes the ring's supply sensitivity only well below its bandwidth (113 to 239 MHz in the
+  low-noise mode), so at 50 MHz a large share of it passes
+  (docs/failures/ripple-dj-supply-pushing.md); not redesigned yet.
+- **Self-adjustment** (model): the jitter that the noise self-adjustment holds is +96.9 % (ss) to
+  +114.6 % (ff) above its setpoint's: the setpoint, 144 of 256, stands for about half the jitter
+  that either bias mode gives at the budget's estimated noise, and the rule rightly holds the
+  low-noise mode there. The same model run showed that the rule, stepping on one window, stepped
+  by chance with a phase kick of ns each time; the logic now asks for 6 windows in a row
+  (docs/failures/self-adjust-setpoint-map.md, docs/failures/noise-adjust-spurious-steps.md).
+
+The planted faults (`tests/faults/`, each a `[[fault]]` of `signoff/oscsampclk.toml`, applied by
+signoff to a copy), each caught in the same run:
+
+| fault | the slip | caught by | figure |
+|---|---|---|---|
+| fault_logic | rtl/noise_adjust.sv steps the bias mode the wrong way round | logic_failures | 6 failed checks (at most 0) |
+| fault_circuit_model | cells/bias_r.sp's Rmida typed 937.5 ohm for 93.75 ohm (the detector's current falls to 0.4 mA) | jitter_lownoise (model) | 18.2 to 21.1 ps (at most 5) |
+| fault_circuit | cells/div23_cell.sp's hold stack with its two series gates swapped | divider_ratios | 3 wrong ratios at tt and ss (at most 0) |
+
+![tuning curves, every band at the three corners and both temperatures](docs/tuning_curves.png)
+
+`docs/tuning_curves.png` was drawn by `scripts/plot_tuning.py` (`make plot-tuning`) from the
+tuning bench's run folders of the same CI run (schematic netlists): every band's end points at
+fine 0 and 1023 with the FLL closed, the line between them the period linear in the code as the
+FLL sets it (no code in between was simulated).
 
 ## The design in short
 
@@ -193,10 +219,8 @@ check's test stands as a listed miss.
 
 ### What was not run
 
-The OpenROAD flow, the four faults, the ripple bench, the wire-load repeat (`make wires2x`) and
-the datasheet are not built (`signoff/pending`). No layout exists. The CI run above was on eight
-cores; a two-core machine of this kind was not tried this time: the runs' one-core minutes below
-add to about 133, so about 70 minutes there.
+The OpenROAD flow, the layout fault and the datasheet are not built (`signoff/pending`). No
+layout exists. The CI run above was on eight cores; a two-core machine of this kind was not tried.
 
 ### Cost
 
