@@ -21,9 +21,12 @@
 * Start: every node from 0 V but the supply (uic). The first fb edge is a glitch as the nodes
 *   settle (within the first input cycle), the second comes 3.7 to 5.9 input cycles after the
 *   start, and the period after it is either short or already N (tt and ss, all ratios), so the
-*   third edge comes at most N + 6 input cycles after the start. Each run lasts 4 N + 7 input
-*   cycles; benches/divider_count.py leaves out the first two fb edges and counts the three
-*   intervals after them.
+*   third edge comes at most N + 6 input cycles after the start. With every wire load doubled
+*   (make wires2x) at 5.5 GHz the glitch came at 0.7 input cycles and the next edge at 13.9, then
+*   every period was N, at every ratio: the third edge at N + 14 (docs/failures). Each run lasts
+*   5 N + 7 input cycles (it was 4 N + 7, which left only two counted intervals there);
+*   benches/divider_count.py leaves out the first two fb edges and counts the intervals after them
+*   (three at least).
 *
 * Ratio codes (cells/divider.sp): N  nsel3 nsel2 nsel1 nsel0
 *                                  12    1     0     1     0
@@ -87,14 +90,14 @@ foreach f 2.7e9 5.5e9
   alterparam ns1 = 1
   alterparam ns0 = 0
   reset
-  let tstop = (4 * 12 + 7) / $f
+  let tstop = (5 * 12 + 7) / $f
   tran 1p $&tstop 0 10p uic
   let stop = 0 * time + tstop
   wrdata div_n12_f{$f}.txt v(clk) v(fb) stop
   * N = 14
   alterparam ns0 = 1
   reset
-  let tstop = (4 * 14 + 7) / $f
+  let tstop = (5 * 14 + 7) / $f
   tran 1p $&tstop 0 10p uic
   let stop = 0 * time + tstop
   wrdata div_n14_f{$f}.txt v(clk) v(fb) stop
@@ -103,14 +106,14 @@ foreach f 2.7e9 5.5e9
   alterparam ns1 = 0
   alterparam ns0 = 0
   reset
-  let tstop = (4 * 16 + 7) / $f
+  let tstop = (5 * 16 + 7) / $f
   tran 1p $&tstop 0 10p uic
   let stop = 0 * time + tstop
   wrdata div_n16_f{$f}.txt v(clk) v(fb) stop
   * N = 18
   alterparam ns0 = 1
   reset
-  let tstop = (4 * 18 + 7) / $f
+  let tstop = (5 * 18 + 7) / $f
   tran 1p $&tstop 0 10p uic
   let stop = 0 * time + tstop
   wrdata div_n18_f{$f}.txt v(clk) v(fb) stop
@@ -118,7 +121,7 @@ foreach f 2.7e9 5.5e9
   alterparam ns1 = 1
   alterparam ns0 = 0
   reset
-  let tstop = (4 * 20 + 7) / $f
+  let tstop = (5 * 20 + 7) / $f
   tran 1p $&tstop 0 10p uic
   let stop = 0 * time + tstop
   wrdata div_n20_f{$f}.txt v(clk) v(fb) stop
