@@ -400,6 +400,29 @@ def gains_section(corners, base_gains, x2_gains):
     return "\n".join(out) + "\n"
 
 
+def failure_notes(root=ROOT):
+    """The design-failure notes (docs/failures/*.md) that speak of this repeat (they name `make
+    wires2x`): [(path relative to root, title)], the title the note's first line without its #."""
+    out = []
+    for path in sorted(Path(root).glob("docs/failures/*.md")):
+        text = path.read_text()
+        if "make wires2x" not in text:
+            continue
+        first = text.split("\n", 1)[0].strip()
+        if not first.startswith("#"):
+            raise Wires2xError(f"{path}: a failure note starts with its title (# ...)")
+        out.append((str(path.relative_to(root)), first.lstrip("#").strip()))
+    return out
+
+
+def notes_section(notes):
+    lines = ["## Failure notes on this repeat", "",
+             "The notes under docs/failures that name this repeat, with the cause and the fix of what failed "
+             "(read at the time this document was written):", ""]
+    lines += [f"- {path}: {title}" for path, title in notes] or ["- none"]
+    return "\n".join(lines) + "\n"
+
+
 def write_doc(args, spec, base, provenance):
     x2_path = Path(provenance["out"]) / "spec" / "values.csv"
     x2 = read_values(x2_path, spec, (AT_NAME, AT_VALUE))
@@ -432,7 +455,7 @@ def write_doc(args, spec, base, provenance):
     gains = gains_section(spec.corners, loop_gains(base_root), loop_gains(provenance["out"]))
     doc = Path(args.doc)
     doc.parent.mkdir(parents=True, exist_ok=True)
-    doc.write_text("\n".join(head) + body + "\n" + gains)
+    doc.write_text("\n".join(head) + body + "\n" + gains + "\n" + notes_section(failure_notes()))
     failed = [l for l in lines if l.status == "FAILED"]
     missing = [l for l in lines if l.x2 is None and l.judged]
     print(f"wrote {doc}: {len(lines)} row-corners, {len(failed)} failed at 2x, {len(missing)} with no figure at 2x")

@@ -274,3 +274,25 @@ def test_loop_gains_rejects_a_corner_twice(tmp_path):
     run = _run_folder(tmp_path / "run", {"tt": PRESET_TT, "tt2": PRESET_TT})
     with pytest.raises(w.Wires2xError, match="second preset"):
         w.loop_gains(run)
+
+
+# ---- the failure notes that name the repeat ----
+
+def test_failure_notes_lists_only_notes_naming_the_repeat(tmp_path):
+    notes = tmp_path / "docs" / "failures"
+    notes.mkdir(parents=True)
+    (notes / "b.md").write_text("# Second\n\nSeen in make wires2x at ss.\n")
+    (notes / "a.md").write_text("# First one\n\n`make wires2x` read 5.\n")
+    (notes / "c.md").write_text("# Other\n\nNothing about the repeat.\n")
+    assert w.failure_notes(tmp_path) == [("docs/failures/a.md", "First one"), ("docs/failures/b.md", "Second")]
+    section = w.notes_section(w.failure_notes(tmp_path))
+    assert "- docs/failures/a.md: First one" in section and "c.md" not in section
+    assert "- none" in w.notes_section([])
+
+
+def test_failure_notes_rejects_a_note_without_its_title(tmp_path):
+    notes = tmp_path / "docs" / "failures"
+    notes.mkdir(parents=True)
+    (notes / "a.md").write_text("make wires2x without a title line\n")
+    with pytest.raises(w.Wires2xError, match="title"):
+        w.failure_notes(tmp_path)

@@ -127,6 +127,40 @@ tuning bench's run folders of the same CI run (schematic netlists): every band's
 fine 0 and 1023 with the FLL closed, the line between them the period linear in the code as the
 FLL sets it (no code in between was simulated).
 
+## Doubled wire loads (make wires2x)
+
+On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wires2x`
+repeated every corner-bearing bench at tt, ss and ff with cwire 0.3 fF (`--at cwire=0.3e-15`) on
+commit 78e073e (2026-12-19, 15:28 to 16:44 UTC, 76 minutes at -j 5, the same benches and cells as
+fc82a40); `docs/wires2x.md`, written by `scripts/wires2x.py` (by `make wires2x` at the end of
+that run, then once more from the same run by the script's `doc` mode, which adds the list of
+failure notes on the repeat), sets every row at every corner beside the CI run of fc82a40. In short (schematic netlists, both runs):
+
+- **Held with margin:** range, band overlap, swing, duty, jitter (estimates), bang-bang
+  bandwidth, lock time, power, the offset (4.92 ps at ss against 8), and the transistor loop's
+  lock at every corner (held 303 to 346 ns, settled by 54 to 97 ns). The Csw bank sets the
+  frequency, so the wires barely move it: f_high at ss fell 1.1 % (to 5.118 GHz), and the loop
+  bench's measured fine gain at the preset moved -1.6 to +0.3 % (the table at the end of
+  docs/wires2x.md); the loop's gains, register values, were not changed.
+- **Thinner:** kdco_spread at ss -40 C went from 18.6 % to 19.3 % of its 20 %; pushing at ss from
+  0.160 to 0.183 %/% of 0.2; the model's parameter drift to 6.3 % of 10 % at ss (the committed
+  parameters are the wires-as-set ones).
+- **Failed at 2x, and what was done:**
+  - divider_ratios read 5 at every corner: every count was exact, but the start-up at 5.5 GHz
+    took longer than the bench's runs of 4N + 7 input cycles allowed for three counted intervals.
+    The runs are now 5N + 7 cycles (commit 6e840c9, docs/failures/divider-start-wires2x.md);
+    with them `signoff sim signoff/oscsampclk.toml divider --corner tt,ss,ff` read 0 wrong ratios
+    at every corner both with the wires as set and with `--at cwire=0.3e-15` (runs outside the
+    project, 2026-12-19). `make wires2x` was not run again after the change.
+  - fll_bandwidth has no figure at 2x: at ss the fll bench stopped on a fit that could not
+    resolve the 5 GHz step (the low-power mode still drifting), and signoff keeps no fll figure
+    of that run at any corner (the bench itself printed 86.1 MHz at tt and 140.7 MHz at ff). Not
+    redesigned (docs/failures/fll-fit-ss-wires2x.md).
+  - model_agreement at ss read 39.3 % against 20 %: the transistor loop locked, but from a preset
+    about 0.26 % off 4 GHz, with a 41.9 MHz peak excursion against 18.9 MHz with the wires as
+    set. Not redesigned (docs/failures/loop-model-ss-wires2x.md).
+- **Stretch rows:** ripple 61.0 to 85.8 ps (55.8 to 63.4 as set), self-adjustment +99 to +112 %.
+
 ## The design in short
 
 - **The FLL, scaled for noise.** Jang et al., "A Noise Reconfigurable All-Digital Phase-Locked
@@ -295,5 +329,6 @@ with NumPy, pytest and matplotlib.
     signoff/    the configuration, the locked limits copy, pending
     scripts/    plot_lock.py and plot_tuning.py (the lock-transient and tuning-curve plots from a
                 named run), wires2x.py (make wires2x and docs/wires2x.md)
-    docs/       failures/ (design failures, their causes and fixes), the lock transient and
+    docs/       failures/ (design failures, their causes and fixes), wires2x.md (generated:
+                the rows with doubled wire loads), the lock-transient, tuning-curve and
                 phase-noise plots
