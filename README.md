@@ -256,23 +256,48 @@ check's test stands as a listed miss.
 The OpenROAD flow, the layout fault and the datasheet are not built (`signoff/pending`). No
 layout exists. The CI run above was on eight cores; a two-core machine of this kind was not tried.
 
+The commits after fc82a40, and what ran on them: 78e073e and 12dbb2f add the loop-gain table and
+the failure-note list to scripts/wires2x.py (with tests), 213625d and 12dbb2f the README, the
+tuning plot and docs/wires2x.md; 6e840c9 lengthens the divider bench's runs to 5N + 7 cycles;
+faa4e3f raises five benches' time-outs. `.ci/run` on a clean clone of 6e840c9 was stopped after
+its fll bench at ss and its divider bench at ff had stopped at their 12-minute time-outs (a
+`make wires2x` run shared the machine for its first 25 minutes;
+docs/failures/ci-bench-time-outs-contention.md), so its verdict is not known. On the final commit the
+unit tests passed on a clean clone (447 passed and the listed miss), and `signoff sim` ran the divider
+and fll benches at tt, ss and ff (wrong_ratios 0 at every corner; fll 97.6, 48.0 and 137.4 MHz)
+and the divider fault's patched copy at tt and ss (3 wrong ratios at both: caught);
+`.ci/run` was not run whole on it.
+
 ### Cost
 
-One-core minutes of each bench at each corner in the CI run above, from the runs' own records
-(`*_runs.txt`: the sum of their ngspice runs' seconds) or, for a bench of one ngspice run, its
-wall time; the machine's eight cores ran up to eight benches at once, so these are upper figures.
+Each bench's own records in the CI run of fc82a40 (`*_runs.txt`: the sum of the wall seconds of
+its ngspice runs, one thread each; for the divider, one ngspice run, the run's wall time), in
+minutes. The eight cores ran up to eight benches at once, several with two ngspice each, so these
+are wall times of runs that shared the machine, not CPU time, except the offset bench's, which
+records its ngspice CPU time (3.8, 3.2 and 3.7 minutes; its runs' wall times added to about the
+same).
 
 | bench | tt | ss | ff | sum |
 |---|---|---|---|---|
-| tuning (two temperatures a corner) | 4.4 + 4.6 | 5.4 + 5.2 | 4.8 + 4.5 | 29.0 |
-| pushing | 2.5 | 2.4 | 2.0 | 6.9 |
-| fll | 2.7 | 4.3 | 2.9 | 9.9 |
-| divider | 3.6 | 3.1 | 4.1 | 10.7 |
-| offset | 2.0 | 2.0 | 2.9 | 7.0 |
-| model | 4.5 | 3.9 | 5.8 | 14.1 |
-| loop | 17.4 | 15.2 | 22.7 | 55.3 |
-| logic (no corners) | 0.4 | | | 0.4 |
-| all | | | | 133.3 |
+| tuning (two temperatures a corner) | 10.1 + 9.7 | 11.6 + 11.1 | 10.6 + 9.8 | 62.9 |
+| pushing | 5.3 | 5.4 | 4.0 | 14.7 |
+| fll | 5.4 | 8.0 | 5.4 | 18.8 |
+| divider (runs of 4N + 7 cycles; now 5N + 7, a quarter more) | 6.6 | 5.5 | 7.5 | 19.6 |
+| offset | 3.8 | 3.2 | 3.7 | 10.8 |
+| model | 7.5 | 6.2 | 8.7 | 22.4 |
+| loop (ff: its 5 ps runs stopped on a too small step and ran again at 3.3 ps) | 25.7 | 21.3 | 34.4 | 81.4 |
+| ripple | 7.5 | 6.8 | 9.1 | 23.4 |
+| logic (no corners) | 0.6 | | | 0.6 |
+| fault_circuit_model (the model bench on a patched copy) | 9.0 | 7.3 | 12.3 | 28.6 |
+| fault_circuit (the divider bench on a patched copy) | 9.1 | 7.7 | 8.6 | 25.4 |
+| fault_logic (the logic bench on a patched copy) | 0.6 | | | 0.6 |
+| all | | | | 309.2 |
+
+On eight cores `.ci/run` took 67 minutes (the spec check 48, the faults 16), under CI's
+120-minute limit. A two-core machine of this kind was not tried, and the CPU time of the whole
+run was not measured: halved, the records give about 155 minutes, over that limit, so on two
+cores CI may not fit; the tuning bench (63) and the loop (81) are where the cost lies. (The
+previous CI run's records, on 76c0a63 without the ripple bench and the faults, added to 133.)
 
 The loop's cost: a 400 ns run at 263 (tt) to 364 (ff) time points a simulated ns. The deck sets
 `xtrtol=7`: with an XSPICE code model in a deck ngspice sets its truncation tolerance to 1 unless
