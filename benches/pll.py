@@ -607,7 +607,8 @@ def model_error_pct(transistor_zero_ns, transistor_peak_mhz, step_ps, band, fine
 # The noise self-adjustment's settings: rtl/regs.sv's reset values (NOISE_SET 144, NOISE_CFG hysteresis
 # 8, lag 0 = the window's mean run length, confirm 6 windows in a row before a step; BOOST run_boost
 # 80, boost_gear 2).
-NOISE_SET, NOISE_HYS, NOISE_LAG, NOISE_CONFIRM = 144, 8, 0, 6
+NOISE_SET, NOISE_HYS, NOISE_LAG = 144, 8, 0
+NOISE_CONFIRM = loop.NoiseAdjust.CONFIRM      # the model keeps the one copy of the reset value
 RUN_BOOST, BOOST_GEAR = 80, 2
 # The closed run: 2^17 cycles (0.52 ms), the held jitter read over the second half, 2^16 cycles =
 # 256 windows, which series_jitter's 8192-cycle segments at half overlap tile exactly (15 of

@@ -49,7 +49,7 @@
 // by chance with about p^k a window if the windows are independent; the reset value of CONFIRM
 // and its reasons are in rtl/regs.sv. The cost is the response time: a lasting change of the
 // noise is followed after k to k + 1 windows of 256 edges (the first partly before the change)
-// when none of them reads inside the band, 4.1 to 5.1 us with k = 4 at 250 MHz, against 1 to 2
+// when none of them reads inside the band, 6.1 to 7.2 us with the reset k = 6 at 250 MHz, against 1 to 2
 // windows with k = 1; a window inside the band starts the k again.
 // The hysteresis must cover the change of the count that one mode change makes, or the search
 // toggles: the DCO noise falls with the bias current (Section IV-C), and the DCO's share of the
