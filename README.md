@@ -262,8 +262,9 @@ tuning plot and docs/wires2x.md; 6e840c9 lengthens the divider bench's runs to 5
 faa4e3f raises five benches' time-outs. `.ci/run` on a clean clone of 6e840c9 was stopped after
 its fll bench at ss and its divider bench at ff had stopped at their 12-minute time-outs (a
 `make wires2x` run shared the machine for its first 25 minutes;
-docs/failures/ci-bench-time-outs-contention.md), so its verdict is not known. On the final commit the
-unit tests passed on a clean clone (447 passed and the listed miss), and `signoff sim` ran the divider
+docs/failures/ci-bench-time-outs-contention.md), so its verdict is not known. On 9fd69a0 (the same code
+but for a review commit after it) the unit tests passed on a clean clone (447 passed and the
+listed miss), and `signoff sim` ran the divider
 and fll benches at tt, ss and ff (wrong_ratios 0 at every corner; fll 97.6, 48.0 and 137.4 MHz)
 and the divider fault's patched copy at tt and ss (3 wrong ratios at both: caught);
 `.ci/run` was not run whole on it.
