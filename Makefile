@@ -3,13 +3,18 @@
 #   make blocks CORNER=ff      the block benches: tuning, pushing, fll, divider, offset
 #   make model CORNER=tt       the block figures at one corner, then the loop model and the budget
 #   make budget MODE=lownoise  the noise budget by source, and its phase-noise plot (or lowpower)
-#   make logic                 the self-checking SystemVerilog bench and the Icarus reset test
+#   make logic                 the self-checking SystemVerilog bench and the Icarus reset test, then
+#                              the logic through the kit's stock OpenROAD flow (flow/run.sh)
 #   make params                the model parameters per corner from the last signoff run's benches
-#   make wires2x BASE_COMMIT=c BASE_DATE=d   every corner-bearing bench at tt, ss, ff with the wire
-#                              loads doubled, then docs/wires2x.md against a base run (BASE=values.csv)
+#   make wires2x               every corner-bearing bench at tt, ss, ff with the wire loads doubled,
+#                              then docs/wires2x.md against the last signoff run of make test (or
+#                              BASE=values.csv BASE_COMMIT=c BASE_DATE=d)
 #   make plot-tuning LABEL=... frequency against fine code for every band, tt ss ff at -40 and 105 C,
 #                              from RUN_DIR (a tuning bench's folders) into docs/tuning_curves.png or PNG
+#   make plot-layout           the routed logic's PNG (docs/routed_logic.png) from make logic's flow run
+#   make datasheet             docs/datasheet.md from the last signoff run that make test left
 #   make test                  the unit tests, then signoff run on every configuration, then pending
+SHELL  := /bin/bash
 CORNER ?= tt
 MODE   ?= lownoise
 CONFIG := signoff/oscsampclk.toml
@@ -19,7 +24,8 @@ COSIM  := build/cosim/oscsampclk_cosim.vvp
 DEPS   := build/.deps
 BLOCKS := tuning pushing fll divider offset
 
-.PHONY: all deps cosim loop blocks model budget logic params wires2x unit lint test plot plot-tuning clean
+.PHONY: all deps cosim loop blocks model budget logic params wires2x unit lint test plot plot-tuning \
+        plot-layout datasheet clean
 
 all: cosim
 
@@ -45,11 +51,21 @@ blocks: deps
 model: deps cosim
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-budget: deps
+# The budget reads the typical corner's model run (make test's, or make model's); with neither
+# there yet, it runs the model bench at tt first.
+MODEL_RUN := build/signoff/oscsampclk/spec/model/tt/model_figures.json
+MODEL_SIM := build/signoff/oscsampclk.sim.model/spec/model/tt/model_figures.json
+budget: deps cosim
+	@if [ ! -e $(MODEL_RUN) ] && [ ! -e $(MODEL_SIM) ]; then \
+	  echo "no model run yet: signoff sim $(CONFIG) model --corner tt"; \
+	  signoff sim $(CONFIG) model --corner tt || exit 1; fi
 	$(PYTHON) model/budget.py --mode $(MODE)
 
+# The logic bench, then the flow bench (flow/run.sh: the stock OpenROAD flow and the timing at the
+# kit's slow and fast corners); both are benches with no analog corner.
 logic: deps
 	signoff sim $(CONFIG) logic --corner tt
+	signoff sim $(CONFIG) flow --corner tt
 
 # The real-number models' parameters per corner (model/params/<corner>.txt, committed), made by
 # model/make_params.py from the block benches' run folders that a whole signoff run leaves
@@ -65,8 +81,11 @@ params: deps
 # a finished run, scripts/wires2x.py table prints the tables from any two values.csv files.
 JOBS        ?= $(shell nproc)
 BASE        ?= build/signoff/oscsampclk/spec/values.csv
-BASE_COMMIT ?=
-BASE_DATE   ?=
+# The base run's commit and date: by default those of the record that make test left.
+RUN_RECORD  := build/runs/oscsampclk.txt
+record       = $(shell sed -n 's/^$(1) //p' $(RUN_RECORD) 2>/dev/null)
+BASE_COMMIT ?= $(call record,commit)
+BASE_DATE   ?= $(call record,started)
 BASE_COMMAND ?= signoff run $(CONFIG)
 wires2x: deps cosim
 	$(PYTHON) scripts/wires2x.py run --config $(CONFIG) --jobs $(JOBS) --out build/wires2x/run \
@@ -82,8 +101,18 @@ unit: deps cosim
 	$(PYTHON) -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Each signoff run's record (commit, date, command, verdict) goes to build/runs/NAME.txt, which
+# make datasheet and make wires2x name as the run they are made from or compared with.
 test: deps cosim lint unit
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/runs
+	@for config in $(CONFIGS); do name=$$(basename $$config .toml); record=build/runs/$$name.txt; \
+	  echo "signoff run $$config"; \
+	  { echo "commit $$(git rev-parse --verify -q HEAD || echo none)"; \
+	    echo "changes $$(git status --porcelain 2>/dev/null | grep -c . || true)"; \
+	    echo "started $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; echo "command signoff run $$config"; } > $$record.tmp; \
+	  signoff run $$config | tee build/runs/$$name.log; status=$${PIPESTATUS[0]}; \
+	  echo "verdict $$(tail -1 build/runs/$$name.log)" >> $$record.tmp; mv $$record.tmp $$record; \
+	  [ $$status -eq 0 ] || exit 1; done
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
@@ -100,6 +129,17 @@ RUN_DIR ?= build/signoff/oscsampclk/spec/tuning
 TUNING_LABEL = $(if $(filter command line environment,$(origin LABEL)),$(LABEL),the run in $(RUN_DIR))
 plot-tuning: deps
 	$(PYTHON) scripts/plot_tuning.py $(RUN_DIR) $(or $(PNG),docs/tuning_curves.png) "$(TUNING_LABEL)"
+
+# The routed logic, drawn from make logic's flow run (signoff sim's folder for the flow bench).
+FLOW_RUN ?= build/signoff/oscsampclk.sim.flow/spec/flow/tt/flow
+plot-layout:
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py $(FLOW_RUN) docs/routed_logic.png "the run in $(FLOW_RUN)"
+
+# The datasheet from the last whole signoff run (make test's, named by build/runs/oscsampclk.txt)
+# and the committed plots and docs/wires2x.md.
+datasheet: deps
+	$(PYTHON) scripts/datasheet.py --run build/signoff/oscsampclk --record $(RUN_RECORD) \
+	  --out docs/datasheet.md
 
 clean:
 	rm -rf build/cosim build/signoff build/.deps

@@ -30,7 +30,7 @@
 //   fine       Csw fine code (csw_bank fine0..fine9), 1 = more capacitance = lower frequency
 //   prop       Csw proportional unit (csw_bank prop), 1 = more capacitance
 //   rband      ring range band (ring4 rband0..rband1)
-//   lp         bias mode, 1 = low power (0.5 mA detector current), 0 = low noise (1 mA)
+//   lp         bias mode, 1 = low power (about 0.6 mA of detector current), 0 = low noise (1 mA)
 //   en         bias enable
 //   lock       phase lock claimed (rtl/lock_detect.sv)
 //   lol        loss of lock: set at a loss, cleared at the next lock or reset

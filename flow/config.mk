@@ -1,0 +1,35 @@
+# oscsampclk_ctrl through the stock OpenROAD flow for asap7 ($FLOW_HOME): the design's settings.
+# flow/run.sh passes this file as DESIGN_CONFIG (an absolute path); FLOW_SRC is its folder.
+export FLOW_SRC := $(abspath $(dir $(DESIGN_CONFIG)))
+export PLATFORM    = asap7
+export DESIGN_NAME = oscsampclk_ctrl
+export DESIGN_NICKNAME = oscsampclk_ctrl
+
+# The logic as the benches simulate it: every module of rtl/, read by Yosys's built-in slang
+# front end.
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_SRC)/../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_SRC)/constraint.sdc
+
+# Synthesis maps onto the slow (WC) libraries; placement, the tree and routing repair timing at
+# both of the kit's corners at once: slow = SS 0.63 V 100 C, fast = FF 0.77 V 25 C (the kit's
+# Liberty; the stock flow repairs one corner unless it is given both).
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# A small block: about 40 % of the core in cells leaves the router room and the hold buffers
+# space; 2 um of margin for the pins.
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
+
+# Hold repaired to 20 ps beyond zero and setup to 20 ps, so that the final timing with the
+# extracted parasitics (which the repairs before routing only estimate) keeps both above zero.
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 20
+
+# Cells: the kit's super-low-threshold (SLVT) library.
+export ASAP7_USE_VT = SLVT

@@ -1,0 +1,46 @@
+# oscsampclk_ctrl timing constraints (OpenSTA; asap7 units: ps and fF).
+#
+# The logic runs on the 250 MHz reference (4 ns). Every register of it acts on the FALLING edge
+# of clk, 2 ns after the rising edges that the bang-bang detector compares (rtl/oscsampclk_ctrl.sv).
+current_design oscsampclk_ctrl
+
+set period_ps 4000
+create_clock -name ref -period $period_ps [get_ports clk]
+set_clock_uncertainty 20 [get_clocks ref]
+set_clock_transition 20 [get_clocks ref]
+
+# On-chip variation: 5 % early and late on every cell and net delay, data and clock paths.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Inputs are driven by a small buffer of the library the flow maps onto (config.mk: SLVT), as the
+# analog top's level shifters and the host drive them.
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_SL -pin Y [all_inputs -no_clocks]
+
+# sgn: bbpfd's decision changes 20 to 85 ps after the rising edge of ref (cells/bbpfd.sp) and
+# holds for the rest of the cycle; the registers read it at the falling edge.
+set_input_delay -clock ref -max 85 [get_ports sgn]
+set_input_delay -clock ref -min 20 [get_ports sgn]
+
+# The register port: the host changes reg_we, reg_addr and reg_wdata at most 1 ns after the
+# rising edge of ref and holds them until the next rising edge (read at the falling edge).
+set reg_inputs [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
+set_input_delay -clock ref -max 1000 $reg_inputs
+set_input_delay -clock ref -min 0 $reg_inputs
+
+# rst_n is asynchronous: it clears the reset synchroniser at once, and its release reaches the
+# other registers only through the synchroniser's two stages.
+set_false_path -from [get_ports rst_n]
+
+# The codes and flags change at the falling edge; the analog blocks are given them settled 1 ns
+# before the next rising edge (the edge at which the detector compares), so a code's change has
+# its effect on the ring in the half cycle that the loop model assumes. Each drives about 2 fF
+# (a level shifter's gate and its wire).
+set code_outputs [get_ports {band[*] fine[*] prop rband[*] lp en lock lol cal_fail nsel[*]}]
+set_output_delay -clock ref -max 1000 $code_outputs
+set_output_delay -clock ref -min 0 $code_outputs
+# reg_rdata is combinational from reg_addr: the host samples it at the next rising edge of ref,
+# with 200 ps of set-up time.
+set_output_delay -clock ref -max 200 [get_ports {reg_rdata[*]}]
+set_output_delay -clock ref -min 0 [get_ports {reg_rdata[*]}]
+set_load 2 [all_outputs]

@@ -1,0 +1,105 @@
+"""benches/flow.py: the flow bench's report parsing, on hand-written inputs (tests/cases/flow)."""
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import flow  # noqa: E402
+
+CASE = ROOT / "tests/cases/flow/run"
+
+
+def report(corner="slow", period="4.0000", setup="0.5000", hold="0.0100", late="1.0500", early="0.9500"):
+    return "\n".join([
+        f"sta: corner {corner}", f"sta: period_ns {period}", f"sta: setup_slack_ns {setup}",
+        f"sta: hold_slack_ns {hold}", "sta: setup_paths_failing 0", "sta: hold_paths_failing 0",
+        "sta: worst setup path x/QN -> y/D, worst hold path sgn -> z/D",
+        f"sta: derate_late {late} derate_early {early}"]) + "\n"
+
+
+def test_case_run_figures():
+    corners, values = flow.figures(CASE)
+    assert values["period_ns"] == pytest.approx(4.0)
+    # slow and fast kept apart: unequal slacks at each
+    assert values["setup_slack_slow_ns"] == pytest.approx(0.1234)
+    assert values["hold_slack_slow_ns"] == pytest.approx(0.0310)
+    assert values["setup_slack_fast_ns"] == pytest.approx(1.5)
+    assert values["hold_slack_fast_ns"] == pytest.approx(-0.002)
+    assert corners["fast"]["hold_paths_failing"] == 3
+    # the least of 5, 5 (slow) and 6, 6 (fast)
+    assert values["derate_pct"] == pytest.approx(5.0)
+    assert values["route_violations"] == 2
+
+
+def test_derate_is_least_of_early_and_late_in_both_orders():
+    a = {"x": flow.parse_sta(report(late="1.0500", early="0.9600"), "slow")}
+    b = {"x": flow.parse_sta(report(late="1.0400", early="0.9500"), "slow")}
+    assert flow.derate_pct(a) == pytest.approx(4.0)
+    assert flow.derate_pct(b) == pytest.approx(4.0)
+    slow = flow.parse_sta(report(late="1.1000", early="0.9000"), "slow")
+    fast = flow.parse_sta(report("fast", late="1.0500", early="0.9500"), "fast")
+    assert flow.derate_pct({"slow": slow, "fast": fast}) == pytest.approx(5.0)
+    assert flow.derate_pct({"fast": fast, "slow": slow}) == pytest.approx(5.0)
+    # a late derate of 10 % is 10, not 5 or 20
+    assert flow.derate_pct({"slow": slow}) == pytest.approx(10.0)
+
+
+def test_swapped_derates_give_a_negative_figure():
+    swapped = flow.parse_sta(report(late="0.9500", early="1.0500"), "slow")
+    assert flow.derate_pct({"slow": swapped}) == pytest.approx(-5.0)
+
+
+def test_periods_must_agree():
+    slow = flow.parse_sta(report(period="4.0000"), "slow")
+    fast = flow.parse_sta(report("fast", period="5.0000"), "fast")
+    with pytest.raises(flow.BenchError, match="different periods"):
+        flow.period_ns({"slow": slow, "fast": fast})
+    assert flow.period_ns({"slow": slow}) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (report().replace("sta: hold_slack_ns 0.0100\n", ""), "no `sta:` line for hold_slack_ns"),
+    (report().replace("setup_slack_ns 0.5000", "setup_slack_ns 0.5 ns"), "garbled"),
+    (report().replace("setup_slack_ns 0.5000", "setup_slack_ns NaN"), "garbled"),
+    (report() + "sta: period_ns 4.0000\n", "repeated"),
+    (report() + "sta: tns_ns -1.0\n", "unparsed"),
+    (report().replace("worst hold path sgn -> z/D", "worst hold path sgn"), "garbled"),
+    (report("fast"), "of the fast corner"),
+    ("", "no `sta:` line"),
+])
+def test_bad_reports_fail(text, message):
+    with pytest.raises(flow.BenchError, match=message):
+        flow.parse_sta(text, "slow")
+
+
+@pytest.mark.parametrize("text", [
+    "{", "[]", '{"other": 0}', '{"detailedroute__route__drc_errors": "0"}',
+    '{"detailedroute__route__drc_errors": -1}', '{"detailedroute__route__drc_errors": 1.5}',
+    '{"detailedroute__route__drc_errors": true}',
+])
+def test_bad_route_metrics_fail(text):
+    with pytest.raises(flow.BenchError):
+        flow.route_violations(text)
+
+
+def test_missing_reports_fail(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    (tmp_path / "run/sta_fast.rpt").unlink()
+    with pytest.raises(flow.BenchError, match="missing report"):
+        flow.figures(tmp_path / "run")
+    shutil.copy(CASE / "sta_fast.rpt", tmp_path / "run/sta_fast.rpt")
+    (tmp_path / "run" / flow.ROUTE_METRICS).unlink()
+    with pytest.raises(flow.BenchError, match="missing report"):
+        flow.figures(tmp_path / "run")
+
+
+def test_main_prints_figures_and_fails_without_reports(tmp_path, capsys):
+    assert flow.main(["--work", str(CASE), "--reports-only"]) == 0
+    out = capsys.readouterr().out
+    assert "setup_slack_slow_ns = 0.1234" in out and "route_violations = 2" in out
+    assert flow.main(["--work", str(tmp_path), "--reports-only"]) == 1
+    assert "=" not in capsys.readouterr().out

@@ -41,6 +41,11 @@ and those are the seven rows of the OpenROAD flow, which is not built yet. The t
 faults were each caught. The two stretch rows are measured and missed (below). Copied from the
 run's `spec/table.md`:
 
+(The flow has been built since: `signoff sim signoff/oscsampclk.toml flow` on the working tree
+that became the next commit, 2026-12-19, printed period 4 ns, derate 5 %, setup slack +0.0233 ns
+at the slow corner and +0.8045 ns at the fast, hold slack +0.0454 and +0.0179 ns, 0 router
+violations: all seven rows met. A later CI run's table replaces this one.)
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | lowest frequency reached with the FLL in regulation, lowest band at its slowest code (transistors) | at most 3 | 2.8708 | GHz | ff temp=105 | 2.0309 | 2.8708 | met on the schematic |
@@ -200,6 +205,15 @@ failure notes on the repeat), sets every row at every corner beside the CI run o
   a phase kick of ns, a cycle slip (docs/failures/noise-adjust-spurious-steps.md). A deliberate
   step still kicks the phase: the loop loses lock and re-acquires (about 3 ns of phase error in
   the real-number bench); moving the fine code with the mode is not built.
+- **The logic's timing and its cells.** Every register acts on the falling edge of the
+  reference, 2 ns after the rising edges that the detector compares, and takes the detector's
+  decision of that cycle, so the codes change half a cycle after the decision (the latency that
+  the loop model assumes). Every path from `sgn` therefore has 2 ns less the decision's 85 ps:
+  at the kit's slow corner the regular-threshold cells needed about twice that on the path into
+  the lock detector, and the flow maps onto the kit's super-low-threshold (SLVT) cells
+  (docs/failures/flow-rvt-half-cycle.md). That path stays the critical one (+23 ps of setup slack
+  at the slow corner; a larger repair margin in the flow ended at -3.7 ps,
+  docs/failures/flow-setup-margin.md).
 - **The transistor loop's settings.** The loop bench starts near lock (its preset is
   interpolated from two fine codes), so it sets the acquisition gains through the registers to a
   phase pull-in (kp0 14, ki0 256/256, 2 reversals or 24 cycles a gear) and judges lock over
@@ -251,10 +265,26 @@ has its minimum at Vsw 0.2803 V for VB 0.5 V, not 0.271 V, and no reading of the
 reproduces 0.271 V (docs/failures/budget-optimum.md); `make budget` says so and exits 1, and the
 check's test stands as a listed miss.
 
+### The logic's layout
+
+`flow/run.sh` takes `rtl/*.sv` through the kit's stock OpenROAD flow for asap7 (`$FLOW_HOME`,
+with `flow/config.mk` and `flow/constraint.sdc`): synthesis by Yosys's slang front end onto the
+SLVT cells at the slow corner, floorplan at 40 % utilisation, placement, clock tree, global and
+detailed routing, fill, and the parasitics extracted from the routed wires; the repairs work at
+the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C) corners together, 20 ps beyond
+zero for setup and hold. The constraints: the reference at 4 ns, 5 % on-chip-variation derate
+early and late on every delay, `sgn` arriving 20 to 85 ps after the rising edge, the register
+port within 1 ns of it, the codes settled 1 ns before the next rising edge, `reg_rdata` 200 ps
+before it, `rst_n` asynchronous. `flow/sta.tcl` then times the routed logic at each corner with
+only that corner's Liberty loaded, and measures the derate that the timing applied (the worst
+setup and hold paths' data-path delays against the same paths timed with every derate at 1).
+`benches/flow.py` (the `flow` bench) prints the figures from those reports and the detailed
+router's metrics; a missing report or an unparsed line stops it with no figure.
+
 ### What was not run
 
-The OpenROAD flow, the layout fault and the datasheet are not built (`signoff/pending`). No
-layout exists. The CI run above was on eight cores; a two-core machine of this kind was not tried.
+No analog layout exists (on ASAP7 nothing analog is drawn; doubled wire loads stand in). The CI
+run above was on eight cores; a two-core machine of this kind was not tried.
 
 The commits after fc82a40, and what ran on them: 78e073e and 12dbb2f add the loop-gain table and
 the failure-note list to scripts/wires2x.py (with tests), 213625d and 12dbb2f the README, the
@@ -320,13 +350,15 @@ matplotlib, pytest) before they run; `.ci/run` installs the same and calls `make
 | `make loop CORNER=ss` | the loop bench: the transistor loop with the logic co-simulated, preset near lock at N = 16, then the model on the same step |
 | `make blocks CORNER=ff` | the block benches tuning, pushing, fll, divider and offset at one corner |
 | `make model CORNER=tt` | every block at one corner, then the noise budget, the loop model and the lock time with the real logic |
-| `make budget MODE=lownoise` | the noise budget by source from the last model run, and its phase-noise plot (MODE=lowpower too); it exits 1 while its check against the paper's optimum fails (below) |
-| `make logic` | the self-checking SystemVerilog bench and the Icarus reset test (the OpenROAD flow is not built yet) |
-| `make wires2x BASE_COMMIT=... BASE_DATE=...` | every corner-bearing bench at tt, ss and ff with every wire load doubled (`--at cwire=0.3e-15`), then `docs/wires2x.md` against a base signoff run (`BASE=` its `spec/values.csv`, by default `build/signoff/oscsampclk/spec/values.csv`); about 3 hours of one core; CI does not run it |
+| `make budget MODE=lownoise` | the noise budget by source from the last model run at tt (on a fresh clone it runs the model bench at tt first), and its phase-noise plot (MODE=lowpower too); it prints the budget and exits 1 while its check against the paper's optimum fails (below) |
+| `make logic` | the self-checking SystemVerilog bench and the Icarus reset test, then the flow bench: the logic through the kit's stock OpenROAD flow (`flow/run.sh`) and its timing at the slow and fast corners |
+| `make wires2x` | every corner-bearing bench at tt, ss and ff with every wire load doubled (`--at cwire=0.3e-15`), then `docs/wires2x.md` against the last signoff run that `make test` left (its `spec/values.csv`, and its commit and date from `build/runs/oscsampclk.txt`; `BASE=`, `BASE_COMMIT=`, `BASE_DATE=` name another); about 3 hours of one core; CI does not run it |
+| `make datasheet` | `docs/datasheet.md` from the last signoff run that `make test` left (`build/signoff/oscsampclk`, named by `build/runs/oscsampclk.txt`), the committed plots and `docs/wires2x.md` |
+| `make plot-layout` | the routed logic's picture (`docs/routed_logic.png`) from the flow run that `make logic` left (`FLOW_RUN=` another flow/run.sh folder) |
 | `make plot-tuning RUN_DIR=... LABEL=...` | the tuning-curve plot from a tuning bench's run folders |
 | `make params` | the real-number models' parameters per corner from the last signoff run's block benches |
 | `make plot` | the lock-transient plot from a loop run (`RUN=` a run folder) |
-| `make unit`, `make lint`, `make test` | the unit tests, Verilator's lint, the whole sign-off |
+| `make unit`, `make lint`, `make test` | the unit tests, Verilator's lint, the whole sign-off (each signoff run's record: `build/runs/NAME.txt`) |
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`).
 It judges every row of the specification at every corner; its last line is the verdict, and only
@@ -335,8 +367,10 @@ It judges every row of the specification at every corner; its last line is the v
 
 Other tools it uses where they lie: ngspice 45 with the ASAP7 BSIM-CMG models through OSDI,
 Icarus Verilog 13 (the logic co-simulated in ngspice through `d_cosim`, and the logic's bench),
-Verilator (lint), Yosys (the logic's flip-flop and gate count for its power estimate), Python 3
-with NumPy, pytest and matplotlib.
+Verilator (lint), Yosys (the logic's flip-flop and gate count for its power estimate),
+OpenROAD-flow-scripts with its asap7 platform in `$FLOW_HOME` (Yosys with its built-in slang
+front end, OpenROAD, OpenSTA, KLayout: the logic's flow), the klayout Python module (the routed
+logic's picture), Python 3 with NumPy, pytest and matplotlib.
 
 ## Tree
 
@@ -344,7 +378,7 @@ with NumPy, pytest and matplotlib.
                 and oscsampclk_analog.sp are the levels above, included by the decks
     rtl/        the logic: oscsampclk_ctrl, startup_seq, dlf, lock_detect, regs, noise_adjust
     benches/    one bench a name as signoff/oscsampclk.toml lists them (tuning, pushing, fll,
-                divider, offset, logic, ripple; pll.py serves model and loop, loop.py is the
+                divider, offset, logic, ripple, flow; pll.py serves model and loop, loop.py is the
                 transistor loop), their deck templates, phase.py and tie.py (the loop's and the
                 ripple's measurements), the d_cosim wrapper
     model/      budget.py (the noise budget), loop.py (the loop model), make_params.py and
@@ -352,9 +386,13 @@ with NumPy, pytest and matplotlib.
     tb/         tb.sv (the self-checking bench), reset_test.sv, lock_time.sv
     tests/      short tests of the measurement, model and logic code; cases/ (inputs written here);
                 faults/ (the planted faults, patches that signoff applies to a copy)
+    flow/       run.sh (the logic through the stock OpenROAD flow), config.mk and constraint.sdc
+                (its settings and timing constraints), sta.tcl (the routed logic's timing at the
+                slow and the fast corner)
     signoff/    the configuration, the locked limits copy, pending
-    scripts/    plot_lock.py and plot_tuning.py (the lock-transient and tuning-curve plots from a
-                named run), wires2x.py (make wires2x and docs/wires2x.md)
+    scripts/    plot_lock.py, plot_tuning.py and plot_layout.py (the lock-transient, tuning-curve
+                and routed-logic pictures from a named run), wires2x.py (make wires2x and
+                docs/wires2x.md), datasheet.py (make datasheet)
     docs/       failures/ (design failures, their causes and fixes), wires2x.md (generated:
                 the rows with doubled wire loads), the lock-transient, tuning-curve and
                 phase-noise plots
