@@ -21,5 +21,8 @@ synthesis the same paths missed by at most 0.33 ns (lock), which the flow's repa
 the clock tree (the lock path met there). No RTL was changed, so the logic's behaviour, its
 bench and the co-simulated loop are those of the same RTL. reg_rdata's budget was also set to
 what the host needs (it samples at the next rising edge with 200 ps of set-up, not 1 ns before
-it; flow/constraint.sdc). The cost is leakage: SLVT leaks more than RVT, which the logic's
-power figure (from its model) does not include.
+it; flow/constraint.sdc). The cost is leakage: SLVT leaks more than RVT. The flow's own
+report of power for the routed logic gives 0.36 mW of leakage at the slow corner (100 C) in
+0.95 mW in all, which the power rows' figure for the logic (0.153 mW, the model bench's count of
+flip-flops and gates) does not include; the rows keep a wide margin with it (README, the logic's
+layout).
