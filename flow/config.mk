@@ -11,6 +11,11 @@ export VERILOG_FILES      = $(sort $(wildcard $(FLOW_SRC)/../rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_SRC)/constraint.sdc
 
+# The kit's super-low-threshold (SLVT) cells: every path from sgn has half a cycle (the logic acts
+# on the falling edge), which the regular-threshold cells miss by 1.8 ns at the slow corner
+# (docs/failures/flow-rvt-half-cycle.md).
+export ASAP7_USE_VT = SLVT
+
 # Synthesis maps onto the slow (WC) libraries; placement, the tree and routing repair timing at
 # both of the kit's corners at once: slow = SS 0.63 V 100 C, fast = FF 0.77 V 25 C (the kit's
 # Liberty; the stock flow repairs one corner unless it is given both).
@@ -30,6 +35,3 @@ export PLACE_DENSITY     = 0.60
 # extracted parasitics (which the repairs before routing only estimate) keeps both above zero.
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
-
-# Cells: the kit's super-low-threshold (SLVT) library.
-export ASAP7_USE_VT = SLVT

@@ -74,6 +74,7 @@ proc path_delay {kind from to} {
 
 set clocks [all_clocks]
 if {[llength $clocks] != 1} { error "sta: [llength $clocks] clocks, not one" }
+# OpenSTA gives the period in the Liberty's time unit, ps for asap7 (as the SDC is written).
 set period [get_property [lindex $clocks 0] period]
 
 set setup [worst_end max]

@@ -2,11 +2,14 @@
 """The datasheet of oscsampclk, built from a whole signoff run's folder and the committed files.
 
     python3 scripts/datasheet.py --run build/signoff/oscsampclk --out docs/datasheet.md \\
-        --commit HASH --date DATE --command "signoff run signoff/oscsampclk.toml" [--log FILE]
+        --record build/runs/oscsampclk.txt
+    python3 scripts/datasheet.py --run RUN --out OUT --commit HASH --date DATE \
+        --command "signoff run signoff/oscsampclk.toml" --log FILE
 
---commit, --date and --command describe the run that the folder holds (signoff does not record
-them) and are required: the script refuses without them. --log, optional, is the run's printed
-output; its last SIGNOFF line must then equal the verdict line rebuilt from report.json.
+The record (written by make test beside its signoff run) gives the run's commit, date, command
+and the last line that signoff printed; without it, --commit, --date, --command and --log (the
+run's printed output, whose last SIGNOFF line is taken) are required. The verdict line is quoted
+as signoff printed it; its verdict word must be report.json's.
 
 What it reads, and from where (paths relative to the project's root unless in the run folder):
   RUN/report.json             the verdict, every check's status, seconds, items and notes
@@ -38,8 +41,8 @@ schematic netlists in ngspice); "logic" for the logic bench; "flow" for the flow
 
 Exits 2, writing nothing, on a missing or garbled input: a missing report.json, table.md or
 values.csv, a line of values.csv that does not read, a run that left checks out (--only), a
-table row that the configuration does not have, limits that differ, or a verdict that does not
-follow from the checks' statuses.
+table row that the configuration does not have, limits that differ, no printed verdict line, or
+one whose verdict is not report.json's.
 """
 
 import argparse
@@ -156,25 +159,28 @@ def read_report(run):
     return report
 
 
-def verdict_line(report):
-    """The last line that signoff run printed, rebuilt from report.json as signoff words it; the
-    verdict must follow from the checks' statuses."""
-    checks = report["checks"]
-
-    def named(*states):
-        return [name for name, check in checks.items() if check["status"] in states]
-
-    failed, still_open, passed, na = named("fail", "error"), named("open"), named("pass"), named("n/a")
-    if failed or not (passed or still_open):
-        verdict = "FAIL"
-    else:
-        verdict = "PARTIAL" if report["not_run"] else "OPEN" if still_open else "PASS"
-    if verdict != report["verdict"]:
-        raise DatasheetError(f"report.json says {report['verdict']}, its checks' statuses give {verdict}")
-    parts = [f"{len(passed)} passed" + ", and a run that judges nothing fails" * (verdict == "FAIL" and not passed and not failed)]
-    parts += [f"{words}: {', '.join(names)}" for words, names in (
-        ("failed", failed), ("open", still_open), ("not applicable", na), ("not run", report["not_run"])) if names]
-    return f"SIGNOFF {verdict} {report['name']}{'' if verdict == 'PASS' else ' (not signed off)'}: {'; '.join(parts)}"
+def run_verdict(record, log, report):
+    """The last line that signoff run printed, as the run's record (make test's build/runs/NAME.txt)
+    or its printed output (--log) gives it; given both, they must agree. Its verdict word must be
+    report.json's: the line belongs to the run in the folder. signoff's verdict is taken as it
+    printed it, never worked out here."""
+    lines = []
+    if record is not None:
+        lines.append(("the record", record["verdict"]))
+    if log:
+        lines.append((str(log), logged_verdict(log)))
+    if not lines:
+        raise DatasheetError("the run's printed last line is needed: give --record or --log")
+    if len({line for _, line in lines}) > 1:
+        raise DatasheetError(f"the record's last line {lines[0][1]!r} is not {lines[1][0]}'s {lines[1][1]!r}")
+    where, line = lines[0]
+    words = line.split()
+    if len(words) < 2 or words[0] != "SIGNOFF":
+        raise DatasheetError(f"{where}: {line!r} is not a SIGNOFF line")
+    if words[1] != report["verdict"]:
+        raise DatasheetError(f"{where} says SIGNOFF {words[1]}, report.json {report['verdict']}: "
+                             "not the run in this folder")
+    return line
 
 
 def logged_verdict(log):
@@ -1093,13 +1099,7 @@ def build(args):
             raise DatasheetError(f"--{name} is required: the datasheet names the run it is made from")
     run = Path(args.run)
     report = read_report(run)
-    verdict = verdict_line(report)
-    if args.log:
-        logged = logged_verdict(args.log)
-        if logged != verdict:
-            raise DatasheetError(f"{args.log}'s last SIGNOFF line {logged!r} is not report.json's {verdict!r}")
-    if record is not None and record["verdict"] != verdict:
-        raise DatasheetError(f"the record's verdict {record['verdict']!r} is not report.json's {verdict!r}")
+    verdict = run_verdict(record, args.log, report)
     spec = read_config(Path(args.config) if Path(args.config).is_absolute() else root / args.config, root)
     spec.spec_name = report["name"]
     table_rows = read_table(run, spec)
@@ -1134,7 +1134,7 @@ def main(argv=None):
     parser.add_argument("--commit", help="the commit that the run ran (or from --record)")
     parser.add_argument("--date", help="the run's date (or from --record)")
     parser.add_argument("--command", help="the run's command (or from --record)")
-    parser.add_argument("--log", help="the run's printed output: its last SIGNOFF line must be report.json's verdict line")
+    parser.add_argument("--log", help="the run's printed output: its last SIGNOFF line is the verdict quoted")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--root", default=str(ROOT), help=argparse.SUPPRESS)

@@ -21,7 +21,7 @@ CASES = ROOT / "tests" / "cases" / "datasheet"
 CONFIG = CASES / "config.toml"
 RUN = CASES / "run"
 ARGS = ["--commit", "abc1234", "--date", "2026-12-19 14:35 UTC", "--command", "signoff run case.toml",
-        "--config", str(CONFIG), "--pending", str(CASES / "pending")]
+        "--log", str(CASES / "run.log"), "--config", str(CONFIG), "--pending", str(CASES / "pending")]
 
 
 def run_main(run, out, *extra, drop=()):
@@ -62,31 +62,21 @@ def margin(cells):
 
 # ---- margins: the sign for a max and a min limit, the worst of unequal values in both orders ----
 
-def test_max_row_worst_and_margin_sign(lines):
-    # tt: 3.2 then 2.7 against at most 3 -> 3.2, margin 3 - 3.2 = -0.2, missed
-    tt = lines[("low", "tt")]
-    assert tt[3].startswith("3.2 (temp=-40)")
-    assert margin(tt) == pytest.approx(-0.2, abs=1e-9)
-    assert tt[8] == "missed"
-    # ss: 2.6 then 2.9 (the worst second) -> 2.9, margin +0.1, met
-    ss = lines[("low", "ss")]
-    assert ss[3].startswith("2.9 (temp=105)")
-    assert margin(ss) == pytest.approx(0.1, abs=1e-9)
-    assert ss[8] == "met"
-    assert tt[5] == "-6.67 %"          # of the limit 3
+@pytest.mark.parametrize("row, corner, figure, expected, word", [
+    ("low", "tt", "3.2 (temp=-40)", -0.2, "missed"),   # at most 3: 3.2 then 2.7 -> 3.2, 3 - 3.2
+    ("low", "ss", "2.9 (temp=105)", 0.1, "met"),       # 2.6 then 2.9 (the worst second)
+    ("high", "tt", "4.9 (temp=105)", -0.1, "missed"),  # at least 5: 5.5 then 4.9 -> 4.9 - 5
+    ("high", "ss", "5.1 (temp=-40)", 0.1, "met"),      # 5.1 then 5.6 (the worst first)
+])
+def test_worst_and_margin_sign(lines, row, corner, figure, expected, word):
+    cells = lines[(row, corner)]
+    assert cells[3].startswith(figure)
+    assert margin(cells) == pytest.approx(expected, abs=1e-9)
+    assert cells[8] == word
 
 
-def test_min_row_worst_and_margin_sign(lines):
-    # tt: 5.5 then 4.9 against at least 5 -> 4.9, margin 4.9 - 5 = -0.1
-    tt = lines[("high", "tt")]
-    assert tt[3].startswith("4.9 (temp=105)")
-    assert margin(tt) == pytest.approx(-0.1, abs=1e-9)
-    assert tt[8] == "missed"
-    # ss: 5.1 then 5.6 (the worst first) -> 5.1, margin +0.1
-    ss = lines[("high", "ss")]
-    assert ss[3].startswith("5.1 (temp=-40)")
-    assert margin(ss) == pytest.approx(0.1, abs=1e-9)
-    assert ss[8] == "met"
+def test_margin_percent_of_the_limit(lines):
+    assert lines[("low", "tt")][5] == "-6.67 %"          # -0.2 of the limit 3
 
 
 def test_zero_limit_has_no_percent_and_stretch_is_marked(lines):
@@ -139,20 +129,23 @@ def test_document_in_order_with_the_run_named(tmp_path):
     assert "| flow_period: clock period of the flow | at most 4 | tt | no figure |" in text
 
 
-def test_verdict_line_and_log(tmp_path, run_copy):
+def test_verdict_is_the_printed_line(tmp_path, run_copy):
     report = d.read_report(RUN)
-    assert d.verdict_line(report) == "SIGNOFF OPEN ds_case (not signed off): 2 passed; open: spec; not applicable: arcs"
+    line = "SIGNOFF OPEN ds_case (not signed off): 2 passed; open: spec; not applicable: arcs"
+    assert d.run_verdict(None, CASES / "run.log", report) == line
+    assert d.run_verdict({"verdict": line}, None, report) == line
+    assert run_main(RUN, tmp_path / "a.md") == 0
+    assert line in (tmp_path / "a.md").read_text().splitlines()[0]
     log = tmp_path / "run.log"
-    log.write_text("PASS  lock\nSIGNOFF OPEN ds_case (not signed off): 2 passed; open: spec; not applicable: arcs\n")
-    assert run_main(RUN, tmp_path / "a.md", "--log", str(log)) == 0
-    log.write_text("SIGNOFF PASS ds_case: 3 passed\n")
+    log.write_text("SIGNOFF PASS ds_case: 3 passed\n")           # another run's verdict
     assert run_main(RUN, tmp_path / "b.md", "--log", str(log)) == 2
     assert not (tmp_path / "b.md").exists()
-    # a verdict that does not follow from the checks' statuses
-    data = json.loads((run_copy / "report.json").read_text())
-    data["verdict"] = "PASS"
-    (run_copy / "report.json").write_text(json.dumps(data))
-    assert run_main(run_copy, tmp_path / "c.md") == 2
+    with pytest.raises(d.DatasheetError, match="the record.s last line"):  # record and log disagree
+        d.run_verdict({"verdict": line + " x"}, CASES / "run.log", report)
+    with pytest.raises(d.DatasheetError, match="--record or --log"):
+        d.run_verdict(None, None, report)
+    log.write_text("PASS  lock\n")
+    assert run_main(RUN, tmp_path / "c.md", "--log", str(log)) == 2
 
 
 # ---- missing or garbled inputs fail ----
