@@ -126,3 +126,111 @@ def test_a_ratio_is_wrong_if_it_fails_at_either_frequency():
     assert dc.wrong_ratios(good | {12: [(low, False), (high, True)], 20: [(low, True), (high, False)]}) == 2
     with pytest.raises(dc.CountError):
         dc.wrong_ratios(good | {16: [(low, True)]})          # a frequency missing
+
+
+# Known answers counted by hand, and the limits of each rule on both sides.
+
+def test_counts_take_the_interval_open_at_its_start_and_closed_at_its_end():
+    # clock edges at 1..5; fb at 0.5, 3, 5: (0.5, 3] holds 1, 2, 3 and (3, 5] holds 4, 5
+    assert dc.count_intervals([1.0, 2.0, 3.0, 4.0, 5.0], [0.5, 3.0, 5.0]) == [3, 2]
+    assert dc.count_intervals([1.0, 2.0, 3.0, 4.0, 5.0], [1.0, 3.0]) == [2]
+    assert dc.count_intervals([1.0, 2.0], [5.0, 6.0]) == [0]
+
+
+def fb_from(starts, t):
+    return dc.judge(t, *clock_and(starts, t), 16, VDD)
+
+
+def clock_and(starts, t):
+    clk = square(t, [k * T_IN for k in range(1, int(t[-1] / T_IN))], T_IN / 2)
+    return clk, square(t, starts, T_IN)
+
+
+def test_the_first_two_fb_edges_are_left_out_and_the_third_is_not():
+    t = np.arange(0, 16 * 8 * T_IN, 0.5e-12)
+    regular = [T_IN + 30e-12 + k * 16 * T_IN for k in range(2, 8)]
+    # a glitch and a short first period before the regular edges: left out, so exact
+    exact, why = fb_from([T_IN + 30e-12, T_IN + 30e-12 + 5 * T_IN] + regular, t)
+    assert exact, why
+    # the third edge (the first one kept) one input period early: its interval reads 17
+    late = [T_IN + 30e-12, T_IN + 30e-12 + 16 * T_IN, regular[0] - T_IN] + regular[1:]
+    exact, why = fb_from(late, t)
+    assert not exact and "17" in why
+
+
+def test_three_intervals_after_the_start_are_enough_and_two_are_not():
+    # 6 fb edges: 2 left out, 4 kept, 3 intervals
+    t, clk, fb = train(16, periods=6)
+    exact, why = dc.judge(t, clk, fb, 16, VDD)
+    assert exact and why.startswith("3 intervals"), why
+    t, clk, fb = train(16, periods=5)
+    exact, why = dc.judge(t, clk, fb, 16, VDD)
+    assert not exact and "only 2" in why
+
+
+@pytest.mark.parametrize("late, exact", [(0.01, True), (0.03, False), (-0.03, False)])
+def test_the_period_may_move_by_2_percent_of_an_input_period(late, exact):
+    # one kept fb edge moved by late * T_IN: two periods move by +-late * T_IN, the mean stays
+    t = np.arange(0, 16 * 8 * T_IN, 0.5e-12)
+    starts = [T_IN + 30e-12 + k * 16 * T_IN for k in range(7)]
+    starts[4] += late * T_IN
+    result, why = fb_from(starts, t)
+    assert result is exact, why
+
+
+def test_a_runt_on_the_clock_stops_the_count():
+    t, clk, fb = train(16)
+    clk = clk + square(t, [40 * T_IN + 0.6 * T_IN], 0.2 * T_IN, high=0.6)   # into the low half
+    with pytest.raises(dc.CountError, match="runt"):
+        dc.judge(t, clk, fb, 16, VDD)
+
+
+def test_a_dip_that_turns_back_above_the_low_level_is_a_runt():
+    # high, a dip to 0.45 vdd (past vdd/2, not below LOW * vdd), high again, then low and a rise
+    t = np.arange(0, 1e-9, 1e-12)
+    v = np.interp(t, [0, 100e-12, 120e-12, 140e-12, 300e-12, 320e-12, 500e-12, 520e-12],
+                  [0, 0, VDD, VDD, VDD, VDD, 0, 0])
+    v -= np.interp(t, [200e-12, 220e-12, 240e-12], [0, 0.55 * VDD, 0])
+    v += np.interp(t, [700e-12, 720e-12], [0, VDD])
+    edges, runts = dc.rising_edges(t, v, VDD)
+    assert runts == 1
+    assert np.allclose(edges, [110e-12, 710e-12], rtol=0, atol=0.05e-12)
+
+
+def test_a_signal_that_starts_high_gives_its_later_rise_only():
+    t = np.arange(0, 1e-9, 1e-12) + 0.3e-12             # off the grid of the edges
+    v = np.interp(t, [0, 200e-12, 220e-12, 600e-12, 640e-12], [VDD, VDD, 0, 0, VDD])
+    edges, runts = dc.rising_edges(t, v, VDD)
+    assert runts == 0
+    assert np.allclose(edges, [620e-12], rtol=0, atol=0.05e-12)
+
+
+def test_the_clock_needs_two_edges():
+    t = np.arange(0, 1e-9, 1e-12)
+    one = np.interp(t, [0, 300e-12, 320e-12], [0, 0, VDD])
+    with pytest.raises(dc.CountError, match="fewer than 2"):
+        dc.judge(t, one, one, 16, VDD)
+
+
+@pytest.mark.parametrize("short, fails", [(0.5e-12, False), (2e-12, True)])
+def test_a_run_may_end_up_to_1_ps_short_of_its_stop(short, fails):
+    t, clk, fb = train(16)
+    if fails:
+        with pytest.raises(dc.CountError, match="before its stop"):
+            dc.judge(t, clk, fb, 16, VDD, stop=t[-1] + short)
+    else:
+        assert dc.judge(t, clk, fb, 16, VDD, stop=t[-1] + short)[0]
+
+
+def test_read_run_takes_the_columns_by_the_header_and_the_stop_from_the_file(tmp_path):
+    path = tmp_path / "div_n16_f5.5e9.txt"
+    path.write_text("time v(fb) v(clk) stop\n" + "".join(f"{k}e-12 0 0 9e-9\n" for k in range(4)))
+    with pytest.raises(dc.CountError, match="header"):
+        dc.read_run(path)                                   # columns swapped
+    path.write_text("time v(clk) v(fb) stop\n0 0 0.1 9e-9\n1e-12 0.2 0.3 9e-9\n")
+    with pytest.raises(dc.CountError, match="3 or more rows"):
+        dc.read_run(path)                                   # two rows
+    path.write_text("TIME v(CLK) v(fb) stop\n0 0 0.1 9e-9\n1e-12 0.2 0.3 9e-9\n2e-12 0.4 0.5 9e-9\n")
+    t, clk, fb, stop = dc.read_run(path)
+    assert list(t) == [0, 1e-12, 2e-12] and list(clk) == [0, 0.2, 0.4] and list(fb) == [0.1, 0.3, 0.5]
+    assert stop == 9e-9
