@@ -87,6 +87,8 @@ def read_keyvals(path):
         parts = line.split()
         if len(parts) < 2:
             raise GenError(f"{path}:{lineno} is not `key value ...`: {raw!r}")
+        if parts[0] in out:
+            raise GenError(f"{path}:{lineno} gives {parts[0]} twice")
         out[parts[0]] = parts[1]
     return out
 
@@ -102,7 +104,7 @@ def number(text, where):
 
 
 def read_table(path):
-    rows = []
+    rows, seen = [], set()     # the tuning bench writes each point once: a repeat is a garbled table
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         need = {"which", "temp_c", "lp", "band", "fine", "prop", "f_hz"}
@@ -116,6 +118,10 @@ def read_table(path):
                 raise GenError(f"{path}:{i} is garbled: {r}")
             if not rows[-1]["f_hz"] > 0:
                 raise GenError(f"{path}:{i} has a non-positive frequency")
+            point = tuple(rows[-1][k] for k in ("which", "lp", "band", "fine", "prop"))
+            if point in seen:
+                raise GenError(f"{path}:{i} gives {point} twice")
+            seen.add(point)
     if not rows:
         raise GenError(f"{path} holds no row")
     return rows
