@@ -57,11 +57,15 @@ def write_table(folder, rows, temp=None, header=True):
                                               + ".param vdd=0.7\n")
 
 
-def tree(tmp_path, corner="tt", tuning_temps=(-40, 105), fll=(9.0e7, 5.5e7), base="oscsampclk", typical=None):
-    """A build tree with the four benches' run folders at one corner."""
+def tree(tmp_path, corner="tt", tuning_temps=(-40, 105), fll=(9.0e7, 5.5e7), base="oscsampclk", typical=None,
+         bump=None):
+    """A build tree with the four benches' run folders at one corner; bump {temp: ps} adds to every
+    corner period of the run at that temperature (off the line in temperature)."""
     spec = tmp_path / "build" / base / "spec"
     for t in tuning_temps:
         rows = tuning_rows(t) if typical is None else tuning_rows(t, typical)
+        extra = (bump or {}).get(t, 0.0)
+        rows = [r[:6] + (r[6] + extra,) if r[0] == "corner" else r for r in rows]
         write_table(spec / "tuning" / f"{corner}_temp_{t:g}", rows, t)
     for bench, name, text in (
             ("fll", "fll_bw.txt", f"fll_bw_hz_lp0 {fll[0]!r}\nfll_bw_hz_lp1 {fll[1]!r}\n"),
@@ -128,6 +132,15 @@ def test_interpolation_weights_the_nearer_run(tmp_path):
     shutil.rmtree(build)
     values, _, _ = make_params.generate("tt", tree(tmp_path, "tt", (100, -50), typical=False))
     assert values["t0_ps_lp0_band0"] == pytest.approx(190.0, rel=1e-12, abs=0)
+
+
+def test_interpolation_takes_the_two_runs_either_side(tmp_path):
+    # runs at 0, 50 and 105 C (their folders sort as 0, 105, 50) with the 105 C run 1 ps off the
+    # line: 25 C lies between 0 and 50, so the 105 C run plays no part
+    build = tree(tmp_path, "tt", (0, 50, 105), typical=False, bump={105: 1.0})
+    values, _, _ = make_params.generate("tt", build)
+    assert values["t0_ps_lp0_band0"] == pytest.approx(190.0, rel=1e-12, abs=0)
+    assert values["t0_ps_lp0_band7"] == pytest.approx(period(7, 0, 25), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("corner, temps", [("ff", (25, 105)), ("ss", (-40, 25)), ("tt", (30, 60)), ("tt", (-40, 0))])
