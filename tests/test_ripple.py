@@ -176,6 +176,117 @@ def test_tone_needs_a_period_and_a_frequency():
         tie.tone_pp(times[:4], values[:4], F_RIP)
 
 
+@pytest.mark.parametrize("offset, reduced", [(37e-12, 37e-12), (-37e-12, -37e-12), (200e-12, -50e-12),
+                                             (-200e-12, 50e-12), (124e-12, 124e-12), (126e-12, -124e-12)])
+def test_the_offset_is_reduced_to_half_a_grid_period_either_side(offset, reduced):
+    times, values, off = tie.tie(clk_train(two_tones, offset=offset), ref_train(), N, START, END)
+    assert off == pytest.approx(reduced, rel=0, abs=0.5e-12)
+    assert tie.peak_to_peak(values) == pytest.approx(expected_pp(two_tones, offset), rel=0, abs=0.01e-12)
+
+
+def test_the_grid_is_the_least_squares_fit_of_the_reference():
+    # a reference whose period steps from 4.0 to 4.2 ns halfway: its median is not its fit. The
+    # clock is an exact grid of 4.1 ns / 16 through the first reference edge in the window, so its TIE
+    # is a ramp of (grid - fit / 16) a count, with the mean taken out.
+    periods = [4.0e-9] * 12 + [4.2e-9] * 12
+    ref = 1.3e-9 + np.concatenate([[0], np.cumsum(periods)])
+    window = ref[(ref >= START) & (ref <= END)]
+    k = np.arange(len(window))
+    fit = np.sum((k - k.mean()) * (window - window.mean())) / np.sum((k - k.mean()) ** 2)   # by its formula
+    clk = window[0] + 4.1e-9 / N * np.arange(-200, 400)
+    times, values, offset = tie.tie(clk, ref, N, START, END)
+    n = np.arange(len(times))
+    assert times[0] == pytest.approx(window[0] - 4.1e-9 / N, rel=0, abs=1e-18)   # one edge before it
+    ramp = (n - 1) * 4.1e-9 / N - n * fit / N             # each edge less its grid point
+    assert np.allclose(values, ramp - ramp.mean(), rtol=0, atol=1e-16)
+    # the offset: the mean less a whole number of grid periods, within half of one
+    turns = (ramp.mean() - offset) / (fit / N)
+    assert abs(turns - round(turns)) < 1e-6 and abs(offset) <= fit / N / 2
+    assert abs(fit - 4.1e-9) > 10e-12                        # the case tells the fit from 4.1 ns
+
+
+def test_an_aperiodic_reference_raises():
+    ref = ref_train()
+    ref[12:] += 0.5e-9                                      # one period 12.5 % long
+    with pytest.raises(phase.MeasureError, match="not periodic"):
+        tie.tie(clk_train(two_tones), ref, N, START, END)
+    ref = ref_train()
+    ref[12:] += 0.3e-9                                      # 7.5 %: within the 10 % allowed
+    tie.tie(clk_train(two_tones), ref, N, START, END)
+
+
+@pytest.mark.parametrize("cut", ["ref late", "ref early", "clk late"])
+def test_edges_that_miss_either_end_of_the_window_raise(cut):
+    ref, clk = ref_train(), clk_train(two_tones)
+    if cut == "ref late":
+        ref = ref[ref > 45e-9]
+    elif cut == "ref early":
+        ref = ref[ref < 70e-9]
+    else:
+        clk = clk[clk > 40e-9]
+    with pytest.raises(phase.MeasureError, match="reach"):
+        tie.tie(clk, ref, N, START, END)
+
+
+def test_output_intervals_from_half_to_one_and_a_half_grid_periods_pass():
+    # every other edge 0.2 grid periods late: intervals of 1.2 and 0.8 grid periods
+    clk = clk_train(lambda t: 0.2 * GRID * (np.arange(len(t)) % 2))
+    tie.tie(clk, ref_train(), N, START, END)
+    # 0.45 late: intervals of 1.45 and 0.55, still one edge a grid period
+    clk = clk_train(lambda t: 0.45 * GRID * (np.arange(len(t)) % 2))
+    tie.tie(clk, ref_train(), N, START, END)
+    # 0.55 late: 1.55 and 0.45
+    clk = clk_train(lambda t: 0.55 * GRID * (np.arange(len(t)) % 2))
+    with pytest.raises(phase.MeasureError, match="interval"):
+        tie.tie(clk, ref_train(), N, START, END)
+
+
+def test_the_window_holds_8_output_edges_and_3_reference_edges_at_least():
+    # ratio 2: a grid of 2 ns. [ref[9], ref[9] + 14 ns] holds 8 output edges (both ends included)
+    # and 4 reference edges; 12 ns holds 7 output edges
+    ref = ref_train()
+    clk = ref[0] + 2e-9 * np.arange(48)
+    times, _, _ = tie.tie(clk, ref, 2, ref[9], ref[9] + 14e-9)
+    assert len(times) == 8
+    with pytest.raises(phase.MeasureError, match="7 output edges"):
+        tie.tie(clk, ref, 2, ref[9], ref[9] + 12e-9)
+    # ratio 16: [ref[9], ref[11]] holds 3 reference edges (both ends); [ref[9], ref[10]] holds 2
+    clk = clk_train(lambda t: 0 * t, offset=0.0)
+    times, _, _ = tie.tie(clk, ref, N, ref[9], ref[11])
+    assert len(times) == 2 * N + 1
+    with pytest.raises(phase.MeasureError, match="2 reference edges"):
+        tie.tie(clk, ref, N, ref[9], ref[10])
+
+
+@pytest.mark.parametrize("ratio, start, end", [(0, START, END), (-16, START, END), (N, END, START), (N, START, START)])
+def test_a_non_positive_ratio_or_an_empty_window_raises(ratio, start, end):
+    with pytest.raises(phase.MeasureError, match="positive ratio"):
+        tie.tie(clk_train(two_tones), ref_train(), ratio, start, end)
+
+
+def test_the_tone_needs_one_whole_period_and_samples_under_half_its_period_apart():
+    t = np.arange(0, 18e-9, 0.25e-9)                         # 0.9 periods of 50 MHz
+    v = 5e-12 * np.sin(2 * math.pi * F_RIP * t)
+    with pytest.raises(phase.MeasureError, match="one at least"):
+        tie.tone_pp(t, v, F_RIP)
+    t = np.arange(0, 22e-9, 0.25e-9)                         # 1.1 periods: 10 ps peak-to-peak
+    assert tie.tone_pp(t, 5e-12 * np.sin(2 * math.pi * F_RIP * t + 0.7), F_RIP) == pytest.approx(10e-12, rel=1e-6, abs=0)
+    t = np.arange(0, 200e-9, 12e-9)                          # 0.6 periods apart
+    with pytest.raises(phase.MeasureError, match="too far apart"):
+        tie.tone_pp(t, 5e-12 * np.sin(2 * math.pi * F_RIP * t), F_RIP)
+    t = np.arange(0, 200e-9, 9e-9)                           # 0.45 periods apart
+    assert tie.tone_pp(t, 5e-12 * np.sin(2 * math.pi * F_RIP * t), F_RIP) == pytest.approx(10e-12, rel=1e-6, abs=0)
+    t = np.linspace(0, 40e-9, 7)                             # 7 samples, 0.33 periods apart
+    with pytest.raises(phase.MeasureError, match="7 samples"):
+        tie.tone_pp(t, np.sin(2 * math.pi * F_RIP * t), F_RIP)
+
+
+def test_a_peak_to_peak_needs_two_values():
+    assert tie.peak_to_peak([3e-12, -1e-12]) == 4e-12
+    with pytest.raises(phase.MeasureError):
+        tie.peak_to_peak([3e-12])
+
+
 # ---- the bench's plumbing ----
 
 def test_supply_line_carries_the_ripple_and_the_loop_decks_do_not():
