@@ -2,6 +2,10 @@
 answers, read the way the fll bench reads them: ring edges from an instantaneous frequency, then
 4-cycle block frequencies (benches/dco_measure.block_frequencies).
 
+The known answers are built apart from the module: the responses' integrals (the phase) are
+summed numerically here from step responses written here, and the second-order bandwidth is found
+here by bisection on |H(j w)| = 1/sqrt(2).
+
 Tolerances: bandwidths within 2 % of the known value (a factor of 2 or a wrong formula fails by
 far); the step's size within 0.5 % and its sign exactly."""
 
@@ -40,12 +44,38 @@ def blocks(e, cycles=4):
     return dm.block_frequencies(e[e > 2e-9], cycles)
 
 
+def integral_of(step):
+    """G(x) = the integral of step from 0 to x (0 for x <= 0), by trapezoids on a 0.01 ps grid
+    from 0 to 40 ns, read off by linear interpolation."""
+    grid = np.arange(0, 40e-9, 0.01e-12)
+    g = step(grid)
+    G = np.concatenate([[0.0], np.cumsum(0.5 * (g[1:] + g[:-1]) * np.diff(grid))])
+    return lambda x: np.interp(np.asarray(x, dtype=float), grid, G, left=0.0)
+
+
 def first(tau):
-    return lambda x: fll_fit.first_order_integral(x, tau)
+    return integral_of(lambda x: 1 - np.exp(-x / tau))
 
 
 def second(wn, zeta):
-    return lambda x: fll_fit.second_order_integral(x, wn, zeta)
+    """The step response of wn^2 / (s^2 + 2 zeta wn s + wn^2), written apart for each damping."""
+    if zeta < 1:
+        wd = wn * math.sqrt(1 - zeta * zeta)
+        return integral_of(lambda x: 1 - np.exp(-zeta * wn * x) * (np.cos(wd * x) + zeta * wn / wd * np.sin(wd * x)))
+    s1, s2 = -wn * (zeta - math.sqrt(zeta * zeta - 1)), -wn * (zeta + math.sqrt(zeta * zeta - 1))
+    return integral_of(lambda x: 1 + (s2 * np.exp(s1 * x) - s1 * np.exp(s2 * x)) / (s1 - s2))
+
+
+def bandwidth_2nd(wn, zeta):
+    """f where |wn^2 / (wn^2 - w^2 + 2 j zeta wn w)| = 1/sqrt(2), by bisection (it falls past its peak)."""
+    gain = lambda w: abs(wn * wn / complex(wn * wn - w * w, 2 * zeta * wn * w))  # noqa: E731
+    lo, hi = wn * 1e-3, wn * 10
+    peak = max(np.geomspace(lo, hi, 4001), key=gain)
+    lo = max(lo, peak)
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if gain(mid) > 1 / math.sqrt(2) else (lo, mid)
+    return lo / (2 * math.pi)
 
 
 @pytest.mark.parametrize("tau", [0.8e-9, 1.5e-9, 2.5e-9])
@@ -71,7 +101,7 @@ def test_step_in_parts_known_bandwidth():
     times = [T0 + k * 250e-12 for k in range(4)]
     for integral, known, order in ((first(tau), 1 / (2 * math.pi * tau), 1),
                                    (second(2 * math.pi * 200e6, 0.4),
-                                    fll_fit.second_order_bandwidth_hz(2 * math.pi * 200e6, 0.4), 2)):
+                                    bandwidth_2nd(2 * math.pi * 200e6, 0.4), 2)):
         a, b, f = blocks(edges_of(staircase(integral, 4, 250e-12), -45e6, ripple_ps=8.0, pattern=4))
         fit = fll_fit.fit_step(a, b, f, times)
         assert fit.order == order
@@ -98,7 +128,7 @@ def test_second_order_known_bandwidth(zeta):
     wn = 2 * math.pi * 200e6
     a, b, f = blocks(edges_of(second(wn, zeta), -5.6e6, ripple_ps=0.9))
     fit = fll_fit.fit_step(a, b, f, T0)
-    known = fll_fit.second_order_bandwidth_hz(wn, zeta)
+    known = bandwidth_2nd(wn, zeta)
     assert fit.order == 2
     assert fit.overshoot > 0.05
     assert abs(fit.bandwidth_hz / known - 1) < 0.02
@@ -125,7 +155,7 @@ def test_delayed_response_takes_second_order():
     wn, zeta = 2 * math.pi * 200e6, 1.5
     a, b, f = blocks(edges_of(second(wn, zeta), -22e6, ripple_ps=0.9))
     fit = fll_fit.fit_step(a, b, f, T0)
-    known = fll_fit.second_order_bandwidth_hz(wn, zeta)
+    known = bandwidth_2nd(wn, zeta)
     assert fit.order == 2
     assert abs(fit.bandwidth_hz / known - 1) < 0.02
     assert fit.bw1_hz < 0.9 * known
@@ -141,7 +171,7 @@ def test_ramp_never_settles_fails():
 def test_slow_response_fails():
     # tau 8 ns against 12 ns of record after the step: not settled
     a, b, f = blocks(edges_of(first(8e-9), -5.6e6))
-    with pytest.raises(fll_fit.FitError, match="settle"):
+    with pytest.raises(fll_fit.FitError, match="does not settle within the record"):
         fll_fit.fit_step(a, b, f, T0)
 
 
@@ -176,3 +206,116 @@ def test_garbled_inputs_fail():
         fll_fit.fit_step([], [], [], T0)
     with pytest.raises(fll_fit.FitError):
         fll_fit.fit_step(a, b, f, T0 + 20e-9)     # no block after the step
+
+
+# The limits of each check, on both sides, and blocks laid out by hand.
+
+def test_a_time_constant_of_a_quarter_of_the_record_passes():
+    # tau 3 ns against 11.5 ns after the step: settled by the last quarter (3.6 % of the step left
+    # on average there, within 5 %), though not by the last half (6.5 %)
+    a, b, f = blocks(edges_of(first(3e-9), -5.6e6))
+    fit = fll_fit.fit_step(a, b, f, T0)
+    assert fit.order == 1 and fit.bandwidth_hz == pytest.approx(1 / (2 * math.pi * 3e-9), rel=0.02)
+    assert fit.settle_s == pytest.approx(3e-9, rel=0.02)
+
+
+def test_a_time_constant_over_a_third_of_the_record_fails():
+    a, b, f = blocks(edges_of(first(4.5e-9), +5.6e6))
+    with pytest.raises(fll_fit.FitError, match="does not settle within the record"):
+        fll_fit.fit_step(a, b, f, T0)
+
+
+@pytest.mark.parametrize("zeta", [0.6, 1.5])
+def test_the_second_order_settling_time_is_the_slower_poles(zeta):
+    wn = 2 * math.pi * 200e6
+    slow = wn * (zeta - math.sqrt(zeta * zeta - 1)) if zeta > 1 else zeta * wn    # by hand
+    a, b, f = blocks(edges_of(second(wn, zeta), -22e6))
+    fit = fll_fit.fit_step(a, b, f, T0)
+    assert fit.order == 2 and fit.settle_s == pytest.approx(1 / slow, rel=0.02)
+
+
+def laid_out(before, after, tau=0.3e-9, df=-5.6e6, steps=(T0,), spacing=0.25e-9, width=1e-9, extra=()):
+    """Blocks by hand: `before` blocks that end by the first step, `after` that start at the last
+    step or later, one every `spacing`, each `width` long, plus blocks that start at `extra`; the
+    frequencies those of a first-order response to equal parts at `steps`."""
+    starts = [steps[0] - width - k * spacing for k in range(before)][::-1]
+    starts += list(np.arange(steps[0] - width + spacing, steps[-1], spacing)[1:])     # straddling
+    starts += [steps[-1] + k * spacing for k in range(after)] + list(extra)
+    a = np.array(sorted(starts))
+    b = a + width
+    G = first(tau)
+    f = F0 + df * sum((G(b - s) - G(a - s)) for s in steps) / (len(steps) * width)
+    return a, b, f
+
+
+def test_5_blocks_before_and_12_after_are_enough_and_one_fewer_is_not():
+    # blocks of 1 cycle side by side (not sliding), so that 12 after the step reach its last quarter
+    one = dict(width=0.25e-9)
+    fit = fll_fit.fit_step(*laid_out(5, 12, **one), T0)
+    assert fit.bandwidth_hz == pytest.approx(1 / (2 * math.pi * 0.3e-9), rel=0.02)
+    with pytest.raises(fll_fit.FitError, match="4 blocks before the step and 12 after"):
+        fll_fit.fit_step(*laid_out(4, 12, **one), T0)
+    with pytest.raises(fll_fit.FitError, match="5 blocks before the step and 11 after"):
+        fll_fit.fit_step(*laid_out(5, 11, **one), T0)
+    # a step in two parts: the blocks after it count from the second part
+    steps = (T0, T0 + 0.5e-9)
+    fll_fit.fit_step(*laid_out(5, 12, steps=steps, **one), list(steps))
+    with pytest.raises(fll_fit.FitError, match="11 after"):
+        fll_fit.fit_step(*laid_out(5, 11, steps=steps, **one), list(steps))
+
+
+def test_the_last_quarter_needs_two_blocks():
+    # 12 blocks in the 3 ns after the step, then one at 12 ns: the only block in the last quarter
+    a, b, f = laid_out(6, 12, extra=(T0 + 12e-9,))
+    with pytest.raises(fll_fit.FitError, match="fewer than two blocks in the last quarter"):
+        fll_fit.fit_step(a, b, f, T0)
+    a, b, f = laid_out(6, 12, extra=(T0 + 12e-9, T0 + 12.5e-9))
+    fll_fit.fit_step(a, b, f, T0)
+
+
+@pytest.mark.parametrize("share, fails", [(0.2, True), (-0.2, True), (0.04, False)])
+def test_a_drift_before_the_step_over_a_tenth_of_it_fails(share, fails):
+    a, b, f = laid_out(30, 60)
+    pre = b <= T0
+    f = f.copy()
+    f[pre] += share * 5.6e6 * np.linspace(0, 1, pre.sum())       # a ramp over the blocks before
+    if fails:
+        with pytest.raises(fll_fit.FitError, match="drifts"):
+            fll_fit.fit_step(a, b, f, T0)
+    else:
+        fll_fit.fit_step(a, b, f, T0)
+
+
+def test_a_step_within_ten_times_the_scatter_fails():
+    a, b, f = laid_out(30, 60)
+    wobble = np.where(np.arange(len(f)) % 2 == 0, 1.0, -1.0)
+    with pytest.raises(fll_fit.FitError, match="not above 10 times the scatter"):
+        fll_fit.fit_step(a, b, f + 5.6e6 / 5 * wobble, T0)          # scatter a fifth of the step
+    fit = fll_fit.fit_step(a, b, f + 5.6e6 / 20 * wobble, T0)      # a twentieth: read
+    assert fit.noise_hz == pytest.approx(5.6e6 / 20, rel=0.01)
+
+
+def test_a_response_that_is_no_step_response_fails():
+    # a lasting 200 MHz wobble of 15 % of the step after it: no fit is within 5 % rms
+    a, b, f = laid_out(30, 60, spacing=0.1e-9)
+    mid = 0.5 * (a + b)
+    f = f + np.where(a >= T0, 0.15 * 5.6e6 * np.sin(2 * math.pi * 200e6 * (mid - T0)), 0.0)
+    with pytest.raises(fll_fit.FitError, match="not the loop's step response"):
+        fll_fit.fit_step(a, b, f, T0)
+
+
+def test_a_last_quarter_away_from_the_final_value_fails():
+    # settled, then 12 % of the step away over the last quarter of the record
+    a, b, f = laid_out(30, 60, spacing=0.2e-9)
+    f = f + np.where(a >= T0 + 0.75 * (b[-1] - T0), 0.12 * 5.6e6, 0.0)
+    with pytest.raises(fll_fit.FitError, match="last quarter lies"):
+        fll_fit.fit_step(a, b, f, T0)
+
+
+def test_garbled_blocks_fail():
+    a, b, f = laid_out(6, 20)
+    for bad in (lambda: (a, a, f), lambda: (a, b - 2e-9, f), lambda: (a[::-1], b[::-1], f[::-1]),
+                lambda: (a, b, -f), lambda: (a, b, np.where(np.arange(len(f)) == 3, 0.0, f)),
+                lambda: (a, b, f[:-1]), lambda: (a[:, None], b[:, None], f[:, None])):
+        with pytest.raises(fll_fit.FitError):
+            fll_fit.fit_step(*bad(), T0)
