@@ -97,6 +97,82 @@ def test_failing_checks_are_a_figure_not_a_crash(tmp_path, monkeypatch, capsys):
     assert "reset_unknown_outputs = 0\n" in out
 
 
+def two_runs(tmp_path, monkeypatch, outputs):
+    """Parameter files whose bench runs print the given outputs: vvp is replaced by a script
+    that prints <params file>.out for a bench run (+params=...) and logs its arguments, and runs
+    the real vvp for the reset test."""
+    real = shutil.which("vvp")
+    if real is None:
+        pytest.fail("vvp is not on PATH: the reset test cannot run")
+    files = []
+    for name, text in outputs:
+        path = tmp_path / f"{name}.txt"
+        path.write_text("corner tt\n")
+        Path(f"{path}.out").write_text(text)
+        files.append(path)
+    script = tmp_path / "bin" / "vvp"
+    script.parent.mkdir()
+    script.write_text(f"""#!/bin/sh
+echo "$@" >> {tmp_path / 'args.log'}
+for a in "$@"; do case "$a" in +params=*) cat "${{a#+params=}}.out"; exit 0;; esac; done
+exec {real} "$@"
+""")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    return files
+
+
+RUN_A = "tb: missed case: a_case\ntb: checks=146 failures=2 cases=10 cal_fail_flagged=1\n"
+RUN_B = "tb: checks=150 failures=3 cases=8 cal_fail_flagged=0\n"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_figures_over_two_runs_sum_the_failures_and_take_the_least_cases_and_flag(tmp_path, monkeypatch, capsys, order):
+    runs = [("a", RUN_A), ("b", RUN_B)]
+    files = two_runs(tmp_path, monkeypatch, [runs[k] for k in order])
+    assert logic.main(["--params", *map(str, files)]) == 0
+    out = capsys.readouterr().out
+    assert "failures = 5\n" in out and "cases = 8\n" in out and "cal_fail_flagged = 0\n" in out
+    assert "reset_unknown_outputs = 0\n" in out
+    assert "missed cases: a_case" in out
+    args = (tmp_path / "args.log").read_text().splitlines()
+    for path in files:                                       # each file run once, with the seed
+        assert sum(f"+params={path} +seed={logic.SEED}" in line for line in args) == 1, args
+
+
+def test_every_run_must_flag_the_calibration_failure(tmp_path, monkeypatch, capsys):
+    files = two_runs(tmp_path, monkeypatch, [("a", RUN_A), ("b", RUN_A.replace("failures=2", "failures=0"))])
+    assert logic.main(["--params", *map(str, files)]) == 0
+    out = capsys.readouterr().out
+    assert "failures = 2\n" in out and "cases = 10\n" in out and "cal_fail_flagged = 1\n" in out
+
+
+def test_one_bad_run_of_two_fails_the_bench(tmp_path, monkeypatch, capsys):
+    files = two_runs(tmp_path, monkeypatch, [("a", RUN_A), ("b", "tb: checks=150 failures=3 cases=8\n")])
+    assert logic.main(["--params", *map(str, files)]) != 0
+    captured = capsys.readouterr()
+    assert "failures =" not in captured.out and "garbled" in captured.err
+
+
+def test_the_reset_test_runs_on_the_rtl_given(tmp_path, monkeypatch, capsys):
+    # the planted reset bug in a copy of rtl/ given with --rtl: the bench's reset test counts it
+    patch = ROOT / "tests/cases/reset_bug_band_q.patch"
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    done = subprocess.run(["git", "apply", "-p1", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    files = two_runs(tmp_path, monkeypatch, [("a", RUN_A)])
+    assert logic.main(["--params", *map(str, files), "--rtl", str(copy / "rtl")]) == 0
+    assert "reset_unknown_outputs = 3\n" in capsys.readouterr().out
+
+
+def test_a_closing_line_inside_other_text_is_read_once():
+    text = "  tb: checks=5 failures=1 cases=2 cal_fail_flagged=0  \nnote: tb: checks= printed by a log\n"
+    assert logic.parse_closing(text)["failures"] == 1
+    assert logic.missed_cases("tb: missed case:  lock_n20 \nxtb: missed case: no\n") == ["lock_n20"]
+
+
 def test_build_failure_fails_the_bench(tmp_path, monkeypatch, capsys):
     rtl = tmp_path / "rtl"
     rtl.mkdir()
