@@ -312,3 +312,143 @@ def test_missing_record_and_disagreeing_commit_fail(tmp_path):
     args = argparse.Namespace(record=str(path), commit="abc1234", date=None, command=None)
     with pytest.raises(d.DatasheetError, match="not the record's"):
         d.apply_record(args)
+
+
+# ---- each reader's rules, on small inputs written here ----
+
+@pytest.mark.parametrize("text, limits", [
+    ("at least 3", (3.0, None)), ("at most 0.2", (None, 0.2)), ("at least -20, at most 20", (-20.0, 20.0)),
+    ("at most 20, at least -20", (-20.0, 20.0)), ("no limit", (None, None)), ("at most -1e-3", (None, -1e-3)),
+])
+def test_limits_read_in_signoffs_words(text, limits):
+    assert d.parse_limits(text) == limits
+
+
+@pytest.mark.parametrize("text", ["at least 3 GHz", "about 3", "at least 3; at most 4", "minimum at least 3"])
+def test_limits_in_other_words_fail(text):
+    with pytest.raises(d.DatasheetError):
+        d.parse_limits(text)
+
+
+def test_limits_agree_to_a_millionth():
+    assert d._same(None, None) and d._same(3.0, 3.0000001) and d._same(0.0, 1e-13)
+    assert not d._same(3.0, 3.001) and not d._same(None, 3.0) and not d._same(3.0, None)
+
+
+def test_a_table_row_of_another_unit_or_twice_fails(tmp_path, run_copy, spec):
+    table = run_copy / "spec" / "table.md"
+    good = table.read_text()
+    table.write_text(good.replace("| at most 3 | 3.2 | GHz |", "| at most 3 | 3.2 | MHz |"))
+    with pytest.raises(d.DatasheetError, match="unit"):
+        d.read_table(run_copy, spec)
+    first = next(l for l in good.splitlines() if l.startswith("| lowest frequency"))
+    table.write_text(good.rstrip("\n") + "\n" + first + "\n")                  # one row twice
+    with pytest.raises(d.DatasheetError, match="not a row of the configuration"):
+        d.read_table(run_copy, spec)
+    table.write_text(good.replace("| Status |", "| State |"))                  # another column
+    with pytest.raises(d.DatasheetError, match="columns"):
+        d.read_table(run_copy, spec)
+
+
+def test_the_logs_last_signoff_line_is_the_verdict(tmp_path):
+    report = d.read_report(RUN)
+    log = tmp_path / "run.log"
+    log.write_text("SIGNOFF PASS ds_case: an earlier run\nPASS lock\nSIGNOFF OPEN ds_case (not signed off): x\n")
+    assert d.run_verdict(None, log, report) == "SIGNOFF OPEN ds_case (not signed off): x"
+    log.write_text("SIGNOFF OPEN ds_case: x\nSIGNOFF PASS ds_case: later\n")
+    with pytest.raises(d.DatasheetError, match="report.json"):
+        d.run_verdict(None, log, report)
+    with pytest.raises(d.DatasheetError, match="not a SIGNOFF line"):
+        d.run_verdict({"verdict": "VERDICT OPEN ds_case"}, None, report)
+
+
+def currents_file(tmp_path, body, head="# mean supply current (mA), corner tt, vdd 0.7 V (a hand-written case)\n"):
+    path = tmp_path / "block_currents.txt"
+    path.write_text(head + "block lp0_ma lp1_ma\n" + body)
+    return path
+
+
+def test_block_currents_read_and_checked(tmp_path):
+    data = d.read_block_currents(currents_file(tmp_path, "a 1.0 0.5\nb 0.25 0.5\ntotal 1.25 1.0\n"))
+    assert data["corner"] == "tt" and data["vdd"] == 0.7
+    assert data["blocks"] == {"a": {"lp0_ma": 1.0, "lp1_ma": 0.5}, "b": {"lp0_ma": 0.25, "lp1_ma": 0.5}}
+    for body, message in (("a 1.0 0.5\nb 0.25 0.5\ntotal 1.25 1.01\n", "add to"),       # 1 % off
+                          ("a 1.0 0.5\nb 0.25 0.5\n", "no blocks or no total"),
+                          ("a 1.0\nb 0.25 0.5\ntotal 1.25 1.0\n", "fields"),
+                          ("a 1.0 x\ntotal 1.0 0.0\n", "not a number")):
+        with pytest.raises(d.DatasheetError, match=message):
+            d.read_block_currents(currents_file(tmp_path, body))
+
+
+def test_block_currents_must_be_the_folders_corner_and_supply(tmp_path, spec):
+    run = tmp_path / "run"
+    folder = run / "spec/fll/ss"
+    folder.mkdir(parents=True)
+    body = "a 1.0 0.5\ntotal 1.0 0.5\n"
+    currents_file(folder, body)                                    # says tt, in the folder ss
+    with pytest.raises(d.DatasheetError, match="corner tt in a folder ss"):
+        d.block_currents(run, spec)
+    currents_file(folder, body, "# corner ss, vdd 0.7 V\n")        # ss is at 0.665 V
+    with pytest.raises(d.DatasheetError, match="vdd 0.7 V"):
+        d.block_currents(run, spec)
+    currents_file(folder, body, "# corner ss, vdd 0.665 V\n")
+    assert d.block_currents(run, spec)["ss"]["total"] == {"lp0_ma": 1.0, "lp1_ma": 0.5}
+
+
+def test_run_records_count_from_the_right_and_leave_summaries_out(tmp_path):
+    path = tmp_path / "x_runs.txt"
+    path.write_text("deck time_points wall_s (one run a line)\na b c.sp 100 30.5\nd.sp 7 1.5\n"
+                    "total 107 32.0\none-core seconds 32.0\nngspice one-core seconds 31.0\n")
+    assert d.read_runs(path) == (32.0, 2)
+    path.write_text("deck time_points wall_s\na.sp 100 -3.0\n")
+    with pytest.raises(d.DatasheetError, match="seconds"):
+        d.read_runs(path)
+    path.write_text("deck time_points seconds\na.sp 100 3.0\n")
+    with pytest.raises(d.DatasheetError, match="wall_s"):
+        d.read_runs(path)
+
+
+def test_a_folder_whose_log_is_older_than_its_command_has_no_wall_time(tmp_path):
+    (tmp_path / "command.log.cmd").write_text("x")
+    (tmp_path / "command.log").write_text("x")
+    os.utime(tmp_path / "command.log.cmd", (2000.0, 2000.0))
+    os.utime(tmp_path / "command.log", (1000.0, 1000.0))
+    assert d.folder_wall(tmp_path) is None
+    os.utime(tmp_path / "command.log", (2090.0, 2090.0))
+    assert d.folder_wall(tmp_path) == 90.0
+
+
+def test_record_given_values_must_agree_and_fill_the_rest(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(RECORD.replace("changes 0", "changes 3") + "verdict SIGNOFF OPEN x\n")
+    args = argparse.Namespace(record=str(path), commit="9a5175f", date=None, command=None)
+    d.apply_record(args)
+    assert args.changes == 3 and args.date == "2026-12-19T18:53:25Z"
+    args = argparse.Namespace(record=str(path), commit=None, date="2026-12-20", command=None)
+    with pytest.raises(d.DatasheetError, match="--date"):
+        d.apply_record(args)
+    path.write_text(RECORD + "commit 1111111\nverdict V\n")
+    with pytest.raises(d.DatasheetError, match="repeated"):
+        d.read_record(path)
+    path.write_text(RECORD.replace("changes 0", "changes -1") + "verdict V\n")
+    with pytest.raises(d.DatasheetError, match="not a count"):
+        d.read_record(path)
+
+
+@pytest.mark.parametrize("missing", ["--date", "--command"])
+def test_the_date_and_command_are_required(tmp_path, missing):
+    argv = ["--run", str(RUN), "--out", str(tmp_path / "out.md"), *ARGS]
+    argv[argv.index(missing) + 1] = ""
+    assert d.main(argv) == 2
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_a_row_of_a_bench_with_no_cell_or_deck_has_no_source():
+    row = d.wires2x.Row("r", "blk.x", "GHz", 1.0)
+    assert d.source_of(row, "", {"blk": {"name": "blk", "cell": ["a"]}}) == "schematic"
+    assert d.source_of(row, "", {"blk": {"name": "blk", "deck": "benches/x.sp"}}) == "schematic"
+    with pytest.raises(d.DatasheetError, match="no transistor"):
+        d.source_of(row, "", {"blk": {"name": "blk", "command": "python3 x.py"}})
+    bw = d.wires2x.Row("bw", "model.bw_lp0_mhz", "MHz", 1.0)
+    assert d.source_of(bw, "loop bandwidth", {}) == "model, estimate"
+    assert d.source_of(d.wires2x.Row("p", "model.power_lp0_mw", "mW", None, 9.0), "power", {}) == "model"
