@@ -178,9 +178,10 @@ def test_bisection_tests_an_end_it_only_assumed():
     # by bisection, and is tested at the end (the 8th test), which moves nothing here
     search = run_bisection(offset.Bisection(-8.0, 8.0, 0.125), -7.95)
     assert search.tests == 8 and (search.lo, search.hi) == (-8.0, -7.875)
-    # below the assumed lower end: the tested end decides True, the bracket moves out by 16
+    # below the assumed lower end: 7 tests to [-8, -7.875], the 8th at -8 decides True, so the
+    # bracket moves out by its first width to [-24, -8], and 7 more reach [-8.125, -8]: 15 tests
     search = run_bisection(offset.Bisection(-8.0, 8.0, 0.125, max_tests=30), -8.05)
-    assert search.lo < -8.05 < search.hi and search.hi - search.lo <= 0.125 + 1e-12
+    assert search.tests == 15 and (search.lo, search.hi) == (-8.125, -8.0)
     # above the assumed upper end, the same
     search = run_bisection(offset.Bisection(-8.0, 8.0, 0.125, max_tests=30), 8.05)
     assert search.lo < 8.05 < search.hi
@@ -295,6 +296,15 @@ def test_search_all_stops_searches_that_never_end(monkeypatch):
         def record(self, cycles):
             pass
 
-    monkeypatch.setattr(offset, "run_blocks", lambda name, blocks, *a, **k: {b.label: [] for b in blocks})
+    calls = []
+
+    def run_blocks(name, blocks, *args, **kwargs):
+        calls.append(name)
+        if len(calls) > 10 * offset.MAX_TESTS:               # the test's own stop, far past the bench's
+            raise RuntimeError("search_all ran on")
+        return {b.label: [] for b in blocks}
+
+    monkeypatch.setattr(offset, "run_blocks", run_blocks)
     with pytest.raises(offset.NotConverged, match="still open"):
         offset.search_all([Never()], ["Na"], 0.7, "x")
+    assert len(calls) == 2 * offset.MAX_TESTS
