@@ -79,7 +79,7 @@ def test_code_for_period_by_hand(swap):
         a, b = b, a
     code, slope = dm.code_for_period(*a, *b, 260e-12)
     assert code == pytest.approx(511.5, rel=1e-12)
-    assert slope == pytest.approx(20e-12 / 1023, rel=1e-12)
+    assert slope == pytest.approx(20e-12 / 1023, rel=1e-12, abs=0)
     code, _ = dm.code_for_period(*a, *b, 240e-12)                    # beyond the ends: linear
     assert code == pytest.approx(-511.5, rel=1e-12)
 

@@ -216,7 +216,7 @@ def test_a_time_constant_of_a_quarter_of_the_record_passes():
     a, b, f = blocks(edges_of(first(3e-9), -5.6e6))
     fit = fll_fit.fit_step(a, b, f, T0)
     assert fit.order == 1 and fit.bandwidth_hz == pytest.approx(1 / (2 * math.pi * 3e-9), rel=0.02)
-    assert fit.settle_s == pytest.approx(3e-9, rel=0.02)
+    assert fit.settle_s == pytest.approx(3e-9, rel=0.02, abs=0)
 
 
 def test_a_time_constant_over_a_third_of_the_record_fails():
@@ -231,7 +231,7 @@ def test_the_second_order_settling_time_is_the_slower_poles(zeta):
     slow = wn * (zeta - math.sqrt(zeta * zeta - 1)) if zeta > 1 else zeta * wn    # by hand
     a, b, f = blocks(edges_of(second(wn, zeta), -22e6))
     fit = fll_fit.fit_step(a, b, f, T0)
-    assert fit.order == 2 and fit.settle_s == pytest.approx(1 / slow, rel=0.02)
+    assert fit.order == 2 and fit.settle_s == pytest.approx(1 / slow, rel=0.02, abs=0)
 
 
 def laid_out(before, after, tau=0.3e-9, df=-5.6e6, steps=(T0,), spacing=0.25e-9, width=1e-9, extra=()):

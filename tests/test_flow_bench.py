@@ -103,3 +103,51 @@ def test_main_prints_figures_and_fails_without_reports(tmp_path, capsys):
     assert "setup_slack_slow_ns = 0.1234" in out and "route_violations = 2" in out
     assert flow.main(["--work", str(tmp_path), "--reports-only"]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_periods_may_differ_by_a_tenth_of_a_picosecond_and_no_more():
+    slow = flow.parse_sta(report(period="4.00000"), "slow")
+    near = flow.parse_sta(report("fast", period="4.00005"), "fast")
+    far = flow.parse_sta(report("fast", period="4.00020"), "fast")
+    assert flow.period_ns({"slow": slow, "fast": near}) == pytest.approx(4.00005, rel=1e-12)
+    assert flow.period_ns({"fast": near, "slow": slow}) == pytest.approx(4.00005, rel=1e-12)
+    with pytest.raises(flow.BenchError, match="different periods"):
+        flow.period_ns({"slow": slow, "fast": far})
+    with pytest.raises(flow.BenchError, match="no corner"):
+        flow.period_ns({})
+    with pytest.raises(flow.BenchError, match="no corner"):
+        flow.derate_pct({})
+
+
+def test_negative_slacks_and_indented_lines_are_read():
+    text = "".join(f"  {line}\n" for line in report(setup="-0.2500", hold="-1.5e-3").splitlines())
+    timing = flow.parse_sta(text, "slow")
+    assert timing["setup_slack_ns"] == -0.25 and timing["hold_slack_ns"] == -0.0015
+    assert flow.parse_sta(report() + "a line that is not the timing's\n", "slow")["period_ns"] == 4.0
+
+
+def test_each_figure_from_its_own_corner_and_kind(tmp_path):
+    work = tmp_path / "run"
+    shutil.copytree(CASE, work)
+    (work / "sta_slow.rpt").write_text(report("slow", setup="0.1100", hold="0.0200"))
+    (work / "sta_fast.rpt").write_text(report("fast", setup="0.3300", hold="0.0400"))
+    _, values = flow.figures(work)
+    assert (values["setup_slack_slow_ns"], values["hold_slack_slow_ns"]) == (0.11, 0.02)
+    assert (values["setup_slack_fast_ns"], values["hold_slack_fast_ns"]) == (0.33, 0.04)
+
+
+def fake_run(tmp_path, monkeypatch, body):
+    script = tmp_path / "run.sh"
+    script.write_text("#!/bin/bash\n" + body)
+    monkeypatch.setattr(flow, "RUN", script)
+
+
+def test_main_runs_the_flow_and_fails_when_it_fails(tmp_path, monkeypatch, capsys):
+    # a stand-in for flow/run.sh that leaves the case's reports in its folder
+    fake_run(tmp_path, monkeypatch, f"cp -r {CASE}/. \"$1\"\n")
+    assert flow.main(["--work", str(tmp_path / "work")]) == 0
+    assert "route_violations = 2" in capsys.readouterr().out
+    fake_run(tmp_path, monkeypatch, f"cp -r {CASE}/. \"$1\"\necho routing failed\nexit 3\n")
+    assert flow.main(["--work", str(tmp_path / "work2")]) == 1
+    captured = capsys.readouterr()
+    assert "exited with 3" in captured.err and "routing failed" in captured.err and "=" not in captured.out

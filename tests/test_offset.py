@@ -223,10 +223,10 @@ def test_train_edges_by_hand():
     ref, fb = offset.train([-30.0, 2.5], 0.7)
     r, f = pwl_points(ref), pwl_points(fb)
     assert r[1:5] == [(0.5e-9, 0), (0.53e-9, 0.7), (1.0e-9, 0.7), (1.03e-9, 0)]
-    assert [p[0] for p in r[5:9]] == pytest.approx([1.5e-9, 1.53e-9, 2.0e-9, 2.03e-9], rel=1e-9)
-    assert [p[0] for p in f[1:5]] == pytest.approx([0.47e-9, 0.50e-9, 0.97e-9, 1.0e-9], rel=1e-9)
-    assert [p[0] for p in f[5:9]] == pytest.approx([1.5025e-9, 1.5325e-9, 2.0025e-9, 2.0325e-9], rel=1e-9)
-    assert offset.stop_of(2) == pytest.approx(2.5e-9, rel=1e-12)
+    assert [p[0] for p in r[5:9]] == pytest.approx([1.5e-9, 1.53e-9, 2.0e-9, 2.03e-9], rel=1e-9, abs=0)
+    assert [p[0] for p in f[1:5]] == pytest.approx([0.47e-9, 0.50e-9, 0.97e-9, 1.0e-9], rel=1e-9, abs=0)
+    assert [p[0] for p in f[5:9]] == pytest.approx([1.5025e-9, 1.5325e-9, 2.0025e-9, 2.0325e-9], rel=1e-9, abs=0)
+    assert offset.stop_of(2) == pytest.approx(2.5e-9, rel=1e-12, abs=0)
 
 
 def test_control_lines_by_hand():
