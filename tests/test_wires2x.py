@@ -296,3 +296,76 @@ def test_failure_notes_rejects_a_note_without_its_title(tmp_path):
     (notes / "a.md").write_text("make wires2x without a title line\n")
     with pytest.raises(w.Wires2xError, match="title"):
         w.failure_notes(tmp_path)
+
+
+# ---- each rule at its limit, on rows and values made here ----
+
+def test_worst_of_equal_margins_is_the_first_in_file_order():
+    row = w.Row("r", "blk.r_ghz", "GHz", max=3.0)
+    assert w.worst(row, [(2.5, "temp=-40"), (2.5, "temp=105")])[1] == "temp=-40"
+    assert w.worst(row, [(2.5, "temp=105"), (2.5, "temp=-40")])[1] == "temp=105"
+
+
+def test_a_margin_of_zero_is_met():
+    row = w.Row("r", "blk.r_ghz", "GHz", max=3.0)
+    line = w.Line(row, "tt", True, None, w.worst(row, [(3.0, "")]))
+    assert line.x2[2] == 0 and line.status == "met"
+    line = w.Line(row, "tt", True, None, w.worst(row, [(3.0 + 1e-9, "")]))
+    assert line.status == "FAILED"
+
+
+def test_the_move_is_in_percent_of_the_limit_the_2x_margin_is_measured_to():
+    # limits -10 and 40: the base 30 lies 10 below 40, the 2x -8 lies 2 above -10
+    row = w.Row("r", "blk.r_mv", "mV", min=-10.0, max=40.0)
+    line = w.Line(row, "tt", True, w.worst(row, [(30.0, "")]), w.worst(row, [(-8.0, "")]))
+    assert line.base[3] == 40.0 and line.x2[3] == -10.0
+    step, pct = line.moved
+    assert step == pytest.approx(-8.0, abs=1e-12) and pct == pytest.approx(-80.0, abs=1e-9)
+
+
+def small_spec(rows, benches=None):
+    return w.Spec(rows, ["tt", "ss"], benches or {"blk": ""}, {"tt": 0.15e-15, "ss": 0.15e-15})
+
+
+def test_stretch_and_base_lists_take_the_judged_binding_rows_only():
+    stretch = w.Row("dream", "blk.dream_ps", "ps", max=1.0, stretch=True, corners=["tt"])
+    binding = w.Row("low", "blk.low_ghz", "GHz", max=3.0)
+    spec = small_spec([stretch, binding])
+    base = {("dream", "tt"): [(1.5, "")], ("dream", "ss"): [(1.5, "")], ("low", "tt"): [(3.5, "")], ("low", "ss"): [(2.0, "")]}
+    x2 = {("dream", "tt"): [(0.5, "")], ("dream", "ss"): [(2.0, "")], ("low", "tt"): [(2.0, "")], ("low", "ss"): [(2.0, "")]}
+    body, _ = w.tables(spec, base, x2)
+    section = lambda title: body.split(f"## {title}")[1].split("##")[0]  # noqa: E731
+    assert "dream" not in section("Stretch rows missed at 2x")          # missed at ss only, judged at tt
+    base_missed = section("Binding rows already missed in the base run")
+    assert "- low at tt: 3.5 GHz" in base_missed and "dream" not in base_missed
+    x2["dream", "tt"] = [(1.2, "")]                     # missed where it is judged: listed
+    body, _ = w.tables(spec, base, x2)
+    assert "- dream at tt: 1.2 ps against max 1" in section("Stretch rows missed at 2x")
+
+
+def test_a_row_not_repeated_shows_its_worst_over_every_corner():
+    row = w.Row("slack", "lg.slack_ns", "ns", min=0.0)
+    spec = small_spec([w.Row("low", "blk.low_ghz", "GHz", max=3.0), row], {"blk": "", "lg": "one run"})
+    base = {("slack", "tt"): [(0.5, "")], ("slack", "ss"): [(-0.25, "")]}
+    body, _ = w.tables(spec, base, {})
+    assert "| slack | lg.slack_ns | min 0 | ns | bench lg has no_corners | -0.25 | -0.25 |" in body
+
+
+def test_an_unjudged_row_without_a_figure_at_2x_does_not_fail_the_doc(tmp_path):
+    args = _doc_args(tmp_path, "--base-commit", "def456", "--base-date", "2025-01-01 10:00 UTC")
+    values = tmp_path / "run" / "spec" / "values.csv"
+    lines = [l for l in values.read_text().splitlines() if not l.startswith("power,ss ")]
+    values.write_text("\n".join(lines + ["crashy,ss cwire=3e-16,2.0,mV,configured"]) + "\n")
+    assert w.main(args) == 0                           # power is judged at tt only
+
+
+def test_a_configuration_that_includes_itself_or_has_an_empty_reason_fails(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('include = "c.toml"\n')
+    with pytest.raises(w.Wires2xError, match="includes itself"):
+        w.read_spec(config, tmp_path)
+    limits = (CASES / "limits.toml").read_text()
+    (tmp_path / "limits.toml").write_text(limits)
+    config.write_text('include = "limits.toml"\n[[bench]]\nname = "blk"\ncommand = "true"\nno_corners = " "\n')
+    with pytest.raises(w.Wires2xError, match="empty no_corners"):
+        w.read_spec(config, tmp_path)
