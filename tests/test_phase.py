@@ -464,3 +464,52 @@ def test_peak_frequency_excursion_fails_on_a_missing_edge_or_garbled_input():
         phase.peak_frequency_excursion(fb, 0, 250e6, 0, 1e-6)
     with pytest.raises(phase.MeasureError):
         phase.peak_frequency_excursion(fb[:2], 16, 250e6, 0, 1e-6)
+
+
+# --- each rule at its limit, with answers by hand ----------------------------------------------
+
+def test_an_error_of_exactly_the_window_is_inside_it():
+    times = np.arange(5) * TREF
+    errors = np.array([30e-12, 25e-12, 10e-12, -25e-12, 5e-12])
+    assert phase.settle_time(times, errors, 25e-12) == times[1]
+    assert phase.settle_time(times, -errors, 25e-12) == times[1]
+
+
+def test_static_phase_error_needs_edges_within_two_periods_of_the_window_ends():
+    times = 12e-9 + TREF * np.arange(20)                 # 12 to 88 ns
+    errors = np.full(20, 3e-12)
+    assert phase.static_phase_error(times, errors, 6e-9, 88e-9) == pytest.approx(3e-12, rel=1e-12, abs=0)  # 1.5 periods
+    with pytest.raises(phase.MeasureError, match="do not reach"):
+        phase.static_phase_error(times, errors, 0.0, 88e-9)        # 3 periods before the first edge
+    with pytest.raises(phase.MeasureError, match="do not reach"):
+        phase.static_phase_error(times, errors, 12e-9, 100e-9)     # 3 periods after the last
+
+
+def test_an_odd_count_drops_the_last_period_not_the_first():
+    # periods of 250, 251, 252, 253, 254 ps: 5, odd; the first four span 1006 ps (the last four 1010)
+    e = np.concatenate([[0.0], np.cumsum([250e-12, 251e-12, 252e-12, 253e-12, 254e-12])]) + 1e-9
+    f = phase.frequency(e, e[0], e[-1])
+    assert f == pytest.approx(4 / 1006e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("at, fails", [(0.4, True), (0.55, False)])
+def test_a_period_under_half_the_median_is_an_extra_edge(at, fails):
+    # fails: an edge added at 0.4 of a period (periods of 0.4 and 0.6, none above 1.5); passes: an
+    # edge moved to 0.55 of its period (periods of 0.55 and 1.45 around it)
+    e = 1e-9 + 250e-12 * np.arange(41, dtype=float)
+    if fails:
+        e = np.sort(np.append(e, e[19] + at * 250e-12))
+    else:
+        e[20] = e[19] + at * 250e-12
+    if fails:
+        with pytest.raises(phase.MeasureError, match="missing or extra edge"):
+            phase.frequency(e, e[0], e[-1])
+    else:
+        assert phase.frequency(e, e[0], e[-1]) == pytest.approx(4e9, rel=1e-9, abs=0)
+
+
+def test_a_feedback_period_that_starts_in_the_window_counts_though_it_ends_after_it():
+    fb = np.array([0.0, 4e-9, 8e-9, 12e-9, 15.9e-9])       # the last period, 3.9 ns, starts at 12 ns
+    excursion = phase.peak_frequency_excursion(fb, 16, 250e6, 0.0, 12e-9)
+    assert excursion == pytest.approx(16 / 3.9e-9 - 4e9, rel=1e-9, abs=0)
+    assert phase.peak_frequency_excursion(fb, 16, 250e6, 0.0, 11e-9) == pytest.approx(0.0, abs=1e-3)
