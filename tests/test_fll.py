@@ -319,3 +319,14 @@ def test_garbled_blocks_fail():
                 lambda: (a, b, f[:-1]), lambda: (a[:, None], b[:, None], f[:, None])):
         with pytest.raises(fll_fit.FitError):
             fll_fit.fit_step(*bad(), T0)
+
+
+def test_a_second_order_fit_that_does_not_halve_the_residual_leaves_the_first_order_figure():
+    # first order (tau 1 ns) with a lasting 300 MHz wobble of 2 % of the step after it: neither fit
+    # can follow the wobble, the second order lowers the residual by a few % only
+    a, b, f = laid_out(30, 60, tau=1e-9, spacing=0.2e-9)
+    mid = 0.5 * (a + b)
+    f = f + np.where(a >= T0, 0.02 * 5.6e6 * np.sin(2 * math.pi * 300e6 * (mid - T0)), 0.0)
+    fit = fll_fit.fit_step(a, b, f, T0)
+    assert fit.order == 1
+    assert fit.bandwidth_hz == pytest.approx(1 / (2 * math.pi * 1e-9), rel=0.02)
