@@ -21,6 +21,8 @@ is read from its header.spice (.temp):
           the prop step when no tuning run gives it, from the model bench's own measurement at the
           4 GHz band (written so in a comment). The FLL's bandwidth comes from the fll bench only.
 A figure that none of these gives is not written and the generator fails: it never invents one.
+A tuning row (which, lp, band, fine, prop) or a figure file's key given twice fails too: the benches
+write each once, so a repeat is a garbled input, not a choice.
 The corner's temperature is the locked limits' corner definition (signoff/oscsampclk.limits.toml).
 """
 
