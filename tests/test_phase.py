@@ -513,3 +513,11 @@ def test_a_feedback_period_that_starts_in_the_window_counts_though_it_ends_after
     excursion = phase.peak_frequency_excursion(fb, 16, 250e6, 0.0, 12e-9)
     assert excursion == pytest.approx(16 / 3.9e-9 - 4e9, rel=1e-9, abs=0)
     assert phase.peak_frequency_excursion(fb, 16, 250e6, 0.0, 11e-9) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_a_cycle_slip_is_reported_with_its_sign():
+    # the feedback gains a period over 20 cycles from edge 30 (0-based): at edge 40 (162 ns) it
+    # leads by 11 / 20 of 4 ns less 5 ps, 2195 ps, past half a period: -2195 ps (a lag is positive)
+    ref = reference()
+    with pytest.raises(phase.MeasureError, match=r"cycle slip at the reference edge at 162\.000 ns: .* lies -2195\.0 ps"):
+        phase.phase_errors(ref, slipped(ref), end=450e-9)
