@@ -216,7 +216,7 @@ def log_grid(f1=F_LOW_HZ, f2=F_HIGH_HZ, points=2001):
 def integrate_jitter(f_hz, l_lin, f0_hz=F0_HZ, f1=F_LOW_HZ, f2=F_HIGH_HZ):
     """rms jitter (s) of the SSB phase noise L (linear, 1/Hz) over [f1, f2], eq. (J). The spectrum
     is integrated piecewise as a power law between its points (exact for power laws, and for a flat
-    spectrum); it must cover [f1, f2]."""
+    spectrum), an interval that f1 or f2 cuts from the cut; it must cover [f1, f2]."""
     f = np.asarray(f_hz, dtype=float)
     l = np.asarray(l_lin, dtype=float)
     if f.ndim != 1 or f.shape != l.shape or len(f) < 2:
@@ -227,15 +227,18 @@ def integrate_jitter(f_hz, l_lin, f0_hz=F0_HZ, f1=F_LOW_HZ, f2=F_HIGH_HZ):
         raise BudgetError("integrate_jitter needs a finite, positive spectrum")
     if f[0] > f1 * (1 + 1e-9) or f[-1] < f2 * (1 - 1e-9):
         raise BudgetError(f"the spectrum covers {f[0]:.3g}..{f[-1]:.3g} Hz, not {f1:.3g}..{f2:.3g} Hz")
-    keep = (f >= f1 * (1 - 1e-12)) & (f <= f2 * (1 + 1e-12))
-    fk, lk = f[keep], l[keep]
     total = 0.0
-    for fa, fb, la, lb in zip(fk[:-1], fk[1:], lk[:-1], lk[1:]):
+    for fa, fb, la, lb in zip(f[:-1], f[1:], l[:-1], l[1:]):
+        # the part of each interval inside [f1, f2]: an interval that f1 or f2 cuts counts from
+        # the cut, on the same power law
+        x0, x1 = max(fa, f1), min(fb, f2)
+        if x1 <= x0:
+            continue
         slope = math.log(lb / la) / math.log(fb / fa)
         if abs(slope + 1) < 1e-9:
-            total += la * fa * math.log(fb / fa)
+            total += la * fa * math.log(x1 / x0)
         else:
-            total += la * fa / (slope + 1) * ((fb / fa) ** (slope + 1) - 1)
+            total += la * fa / (slope + 1) * ((x1 / fa) ** (slope + 1) - (x0 / fa) ** (slope + 1))
     return math.sqrt(2 * total) / (2 * math.pi * f0_hz)
 
 

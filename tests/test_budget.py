@@ -20,15 +20,15 @@ def test_eq34_hand_value():
     # A = 1.24, A^2 (VR + gamma m vT) / (VR + m vT)^2 = 1.5376 * 0.1408 / 0.02286144 = 9.4700;
     # 4kT/I = 1.65678e-17; coefficient 3.04744e-16; at 4 GHz, 1 MHz: 4.8759e-9 = -83.119 dBc/Hz.
     coeff = budget.eq34(0.13, 0.25, 1e-3, 300.0, gamma_n=2 / 3, gamma_p=2 / 3, m=1.2, vt_v=0.026)
-    assert coeff == pytest.approx(3.04744e-16, rel=2e-4)          # tolerance: the hand value's 5 digits
+    assert coeff == pytest.approx(3.04744e-16, rel=2e-4, abs=0)          # tolerance: the hand value's 5 digits
     l_db = 10 * math.log10(coeff * 4e9 ** 2 / 1e6 ** 2)
     assert l_db == pytest.approx(-83.119, abs=0.01)
     # eq. (32) by its four terms (A1, A3, A5, A6) sums to the same
     terms = budget.fll_terms(1e-3, 0.13, 0.12, 300.0, gamma_n=2 / 3, gamma_p=2 / 3, m=1.2, vt_v=0.026)
-    assert sum(terms.values()) == pytest.approx(coeff, rel=1e-12)
-    assert terms["csw"] == pytest.approx(1.65678e-17 / 0.13, rel=1e-4)   # (A1): 4kT / (I Vsw)
+    assert sum(terms.values()) == pytest.approx(coeff, rel=1e-12, abs=0)
+    assert terms["csw"] == pytest.approx(1.65678e-17 / 0.13, rel=1e-4, abs=0)   # (A1): 4kT / (I Vsw)
     # half the current doubles the noise (eq. (32) has I in the denominator)
-    assert budget.eq34(0.13, 0.25, 0.5e-3, 300.0, vt_v=0.026) == pytest.approx(2 * coeff, rel=1e-12)
+    assert budget.eq34(0.13, 0.25, 0.5e-3, 300.0, vt_v=0.026) == pytest.approx(2 * coeff, rel=1e-12, abs=0)
 
 
 def test_eq34_optimum_is_the_root_of_its_derivative():
@@ -62,21 +62,22 @@ def test_flat_spectrum_jitter_closed_form():
     # sigma = sqrt(2 * 1e-10 * 99.9e6) / (2 pi 4e9) = 5.6242 ps
     f = budget.log_grid(1e5, 1e8, 301)
     sigma = budget.integrate_jitter(f, np.full_like(f, 1e-10), 4e9)
-    assert sigma == pytest.approx(5.6242e-12, rel=1e-4)
+    assert sigma == pytest.approx(5.6242e-12, rel=1e-4, abs=0)
     # a spectrum 3 dB higher, or the band twice as wide, is caught (sqrt 2 apart)
-    assert budget.integrate_jitter(f, np.full_like(f, 2e-10), 4e9) == pytest.approx(math.sqrt(2) * 5.6242e-12, rel=1e-4)
+    assert budget.integrate_jitter(f, np.full_like(f, 2e-10), 4e9) == pytest.approx(math.sqrt(2) * 5.6242e-12, rel=1e-4, abs=0)
     f2 = budget.log_grid(1e5, 2e8, 301)
     wide = budget.integrate_jitter(f2, np.full_like(f2, 1e-10), 4e9, f1=1e5, f2=2e8)
     assert wide / sigma == pytest.approx(math.sqrt(199.9 / 99.9), rel=1e-4)
-    # only [f1, f2] counts, whatever the grid holds beyond it
-    assert budget.integrate_jitter(f2, np.full_like(f2, 1e-10), 4e9) == pytest.approx(5.6242e-12, rel=1e-3)
+    # only [f1, f2] counts, whatever the grid holds beyond it (100 MHz falls between two points of
+    # this grid: the cut interval counts from the cut; a dropped interval read 0.8 % low)
+    assert budget.integrate_jitter(f2, np.full_like(f2, 1e-10), 4e9) == pytest.approx(sigma, rel=1e-9, abs=0)
 
 
 def test_one_over_f2_spectrum_closed_form():
     # L = a / f^2: integral a (1/f1 - 1/f2); a = 1e3: sigma = sqrt(2e3 (1e-5 - 1e-8)) / (2 pi 4e9)
     f = budget.log_grid(1e5, 1e8, 41)
     sigma = budget.integrate_jitter(f, 1e3 / f ** 2, 4e9)
-    assert sigma == pytest.approx(math.sqrt(2e3 * (1e-5 - 1e-8)) / (2 * math.pi * 4e9), rel=1e-9)
+    assert sigma == pytest.approx(math.sqrt(2e3 * (1e-5 - 1e-8)) / (2 * math.pi * 4e9), rel=1e-9, abs=0)
 
 
 def test_integration_rejects_bad_spectra():
@@ -97,7 +98,7 @@ def test_ring_isf_combination_closed_form():
     h, s, f0 = 1.5e4, 4e-24, 4e9
     f = np.array([1e6, 1e7])
     l = budget.ring_phase_noise(f, f0, theta, np.full(20, h), [k / 8 for k in range(8)], theta, np.full(20, s))
-    assert l == pytest.approx(8 * f0 ** 2 * h ** 2 * s / (2 * f ** 2), rel=1e-9)
+    assert l == pytest.approx(8 * f0 ** 2 * h ** 2 * s / (2 * f ** 2), rel=1e-9, abs=0)
     # an ISF that is +h for half the cycle and -h for the other half has the same rms and no mean:
     # its white term is the same, and a flicker density adds nothing through the mean
     sign = np.where(theta < 0.5, h, -h)
@@ -105,11 +106,11 @@ def test_ring_isf_combination_closed_form():
     l2 = budget.ring_phase_noise(f, f0, theta + 0.025, sign, [0.0], theta, np.full(20, s), fl, [1e3, 1e6, 1e9])
     rms, mean = budget.isf_stats(theta + 0.025, sign)
     assert abs(mean) < 1e-9 * h and rms == pytest.approx(h, rel=0.08)   # the ramps between the samples
-    assert l2 == pytest.approx(f0 ** 2 * rms ** 2 * s / (2 * f ** 2), rel=1e-6)
+    assert l2 == pytest.approx(f0 ** 2 * rms ** 2 * s / (2 * f ** 2), rel=1e-6, abs=0)
     # a constant ISF turns the same flicker into phase noise: (mean h sqrt(S_fl))^2 added
     l3 = budget.ring_phase_noise(np.array([1e6]), f0, theta, np.full(20, h), [0.0], theta, np.full(20, s), fl,
                                  [1e3, 1e6, 1e9])
-    assert l3[0] == pytest.approx(f0 ** 2 * (h ** 2 * s + h ** 2 * 1e-20) / (2 * 1e12), rel=1e-6)
+    assert l3[0] == pytest.approx(f0 ** 2 * (h ** 2 * s + h ** 2 * 1e-20) / (2 * 1e12), rel=1e-6, abs=0)
 
 
 def test_bang_bang_bandwidth_hand_value():

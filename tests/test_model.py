@@ -213,7 +213,7 @@ def test_series_jitter_of_a_white_sequence():
     # white time error of 2 ps rms sampled at 250 MHz: the band 100 kHz..100 MHz holds 99.9/125 of it
     rng = np.random.default_rng(5)
     e = rng.normal(0, 2.0, 2 ** 16)
-    assert loop.series_jitter(e) == pytest.approx(2e-12 * math.sqrt(99.9 / 125), rel=0.03)
+    assert loop.series_jitter(e) == pytest.approx(2e-12 * math.sqrt(99.9 / 125), rel=0.03, abs=0)
 
 
 def test_bandwidth_from_series_noise_dominated():
@@ -222,7 +222,7 @@ def test_bandwidth_from_series_noise_dominated():
     rng = np.random.default_rng(2)
     e = rng.normal(0, 3.0, 100000)
     bw, sigma, g = loop.bandwidth_from_series(model, e)
-    assert sigma == pytest.approx(3e-12, rel=0.01)
+    assert sigma == pytest.approx(3e-12, rel=0.01, abs=0)
     assert g == pytest.approx(2.0, abs=0.01)
     assert bw == pytest.approx(3.38734e6, rel=0.02)
 
@@ -338,9 +338,9 @@ def test_fit_slope_recovers_a_known_step():
     rng = np.random.default_rng(4)
     d = 0.3e-12 + 0.05e-12 * np.arange(30) + rng.normal(0, 0.05e-12, 30)
     s, se = pll.fit_slope(d)
-    assert se == pytest.approx(0.05e-12 / math.sqrt(np.sum((np.arange(30) - 14.5) ** 2)), rel=0.3)
+    assert se == pytest.approx(0.05e-12 / math.sqrt(np.sum((np.arange(30) - 14.5) ** 2)), rel=0.3, abs=0)
     assert s == pytest.approx(0.05e-12, abs=3 * se)
-    assert pll.fit_slope(-d)[0] == pytest.approx(-s, rel=1e-9)
+    assert pll.fit_slope(-d)[0] == pytest.approx(-s, rel=1e-9, abs=0)
     with pytest.raises(pll.BenchError):
         pll.fit_slope([1.0, 2.0])
 
