@@ -27,7 +27,9 @@ metastability window's half-width) the decision is a fair coin (seeded).
 Latency: every register of the loop acts on the falling edge of the reference (T_ref/2 after the
 compared rising edges), and in the transistor loop d_cosim's output adds 0.3 to 1.2 ns; so the code
 decided at edge k acts from tau = T_ref/2 + d_out after edge k: over cycle k the DCO runs on the
-previous code until tau and on the new one after it, both through the lag (2).
+previous code until tau and on the new one after it, both through the lag (2). Only 0 <= tau <
+T_ref is modelled: a latency of a reference cycle or more is refused with an error
+(check_latency), at the model's construction and again wherever the model runs.
 
 The loop filter: `Dlf`, bit-true to rtl/dlf.sv (tests/test_model.py compares every output code with
 the Verilog in Icarus on the same sgn sequences, with the RTL's five acquisition gears and with one,
@@ -91,6 +93,20 @@ PARAM_KEYS = (["corner", "temp_c"]
 
 class ParamsError(ValueError):
     pass
+
+
+def check_latency(latency_ps, t_ref_ps):
+    """The model holds a latency inside one reference cycle only: the code decided at edge k acts
+    from latency_ps after it, before edge k + 1 (the two parts tau and T - tau of (2) and (4)). A
+    latency of a cycle or more (or below zero) is refused with ValueError: with it the lag's
+    second part would run backwards (exp of a positive argument) and the series would diverge."""
+    if not (math.isfinite(latency_ps) and math.isfinite(t_ref_ps) and t_ref_ps > 0):
+        raise ValueError(f"latency {latency_ps} ps, reference period {t_ref_ps} ps: not finite and positive")
+    if not 0 <= latency_ps < t_ref_ps:
+        raise ValueError(f"a latency of {latency_ps:.1f} ps is outside 0 to one reference cycle "
+                         f"({t_ref_ps:.1f} ps): the loop model holds a decision that acts within the "
+                         f"cycle after it only, not a latency of a cycle or more")
+    return latency_ps
 
 
 def read_params(path):
@@ -257,6 +273,9 @@ class LoopModel:
     latency_ps: float = T_FALL_PS + D_OUT_PS   # the code acts this long after the compared edge
     t_ref_ps: float = T_REF_PS
 
+    def __post_init__(self):
+        check_latency(self.latency_ps, self.t_ref_ps)
+
     @classmethod
     def from_params(cls, params, lp, gains=None, band=None, **kw):
         if band is None:
@@ -305,7 +324,7 @@ class LoopModel:
         f = np.asarray(f_hz, dtype=float)
         z = np.exp(2j * np.pi * f * self.t_ref_s)
         t = self.t_ref_s
-        tau = self.latency_ps * 1e-12
+        tau = check_latency(self.latency_ps, self.t_ref_ps) * 1e-12
         w = 2 * np.pi * self.fll_bw_hz
         e1, e2 = math.exp(-w * tau), math.exp(-w * (t - tau))
         x_over_c = ((1 - e2) + e2 * (1 - e1) / z) / (z - e1 * e2)
@@ -344,7 +363,7 @@ class LoopModel:
         dlf = Dlf(self.gains.kp0, self.gains.kp1, self.gains.ki0, self.gains.ki1, self.gains.gear_flips,
                   self.gains.gear0_cycles, self.gains.dsm_en, fine_preset)
         w = 2 * math.pi * self.fll_bw_hz * 1e-12          # 1/ps
-        tau = self.latency_ps
+        tau = check_latency(self.latency_ps, self.t_ref_ps)
         t = self.t_ref_ps
         e1, e2 = math.exp(-w * tau), math.exp(-w * (t - tau))
         code = self.period(dlf.fine, dlf.prop)
@@ -482,6 +501,8 @@ def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, see
     DCO's period at one code (t0 and tfine differ by mode: 1.9 ps of 250 at tt), which the tracking
     gains alone take thousands of cycles to follow. Returns the time error series, the mode a cycle,
     the counts of the windows (cycle, count, lag, lp after it) and the cycles of the boosts."""
+    for m in models:
+        check_latency(m.latency_ps, m.t_ref_ps)
     rng = np.random.default_rng(seed)
     adj = NoiseAdjust(setpoint, hys, lag, lp0, confirm=confirm)
     m = models[lp0]

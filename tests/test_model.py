@@ -201,6 +201,25 @@ def test_latency_and_lag_slow_the_first_step():
     assert run["e"][1] == pytest.approx(-100 + step0, abs=1e-9)
 
 
+def test_latency_of_a_cycle_or_more_is_refused():
+    # the model holds a decision acting within the cycle after it: just inside runs, a cycle, more
+    # or less than zero is refused where the model is made, and where it runs after a change
+    inside = plain_model(latency_ps=3999.0, fll_bw_hz=200e6)
+    assert np.all(np.isfinite(inside.simulate(50, 1000, e0_ps=-100.0, noise=False)["e"]))
+    assert np.isfinite(abs(inside.open_loop(1e6, 1e11)))
+    for bad in (4000.0, 4001.0, 9000.0, -1.0, float("nan")):
+        with pytest.raises(ValueError, match="latency"):
+            plain_model(latency_ps=bad)
+        model = plain_model(fll_bw_hz=200e6)
+        model.latency_ps = bad
+        with pytest.raises(ValueError, match="latency"):
+            model.simulate(10, 1000, noise=False)
+        with pytest.raises(ValueError, match="latency"):
+            model.open_loop(1e6, 1e11)
+        with pytest.raises(ValueError, match="latency"):
+            loop.run_self_adjust([model, model], 1000, 144, 8, cycles=10)
+
+
 def test_noise_random_walk_and_series_jitter():
     # open loop (no decision acts): the error is a random walk of jitter_ref a cycle
     model = plain_model(t0_ps=[199.985] * 8, jitter_ref_ps=1.0)
