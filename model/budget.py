@@ -26,8 +26,14 @@ one-sided phase spectrum, and the rms jitter over [f1, f2] at the carrier f0 is
                         + (1 + m vT/Vsw)^2 (VB - Vsw + gamma_p m vT) / (VB - Vsw + m vT)^2 ] f0^2/f^2
    In saturation (Appendix B, eq. (B1) to (B5)) m vT is replaced by Vov / 2 in alpha and beta and
    the device terms become (B3), (B4); `fll_terms(..., vov_m1=, vov_m2=)` takes that form.
-   The expression is used as the paper writes it, as L(f). (The 4kT/R densities are one-sided, so
-   it may be the one-sided S_phi, 3 dB above L: taking it as L keeps the estimate on the high side.)
+   Two readings of the expression (READINGS). The paper builds it from one-sided 4kT/R densities
+   (eq. (19) to (21), Appendix A), so it is the one-sided S_phi(f), 3 dB above L(f) = S_phi / 2:
+   the reading "one_sided". The budget's jitter takes it as L(f) itself, the reading "printed",
+   which keeps the jitter on the high side. The same coefficient sets the DCO's wander a
+   reference cycle in the loop model, and the bang-bang bandwidth falls as the wander grows, so
+   the higher reading is the low side of the bandwidth: the bandwidth is read under both
+   (benches/pll.py prints the "printed" reading as the specification's rows, the "one_sided" one
+   as the project's own rows).
    The detector's noise reaches the output low-passed by the FLL's closed loop (the paper,
    Section II-B, Fig. 6), taken as first order at the FLL bandwidth f_fll:
        L_fll,out(f) = L_eq34(f) * f_fll^2 / (f^2 + f_fll^2)
@@ -381,20 +387,30 @@ def pll_budget(f_hz, l_fll, l_ring, loop, sigma_guess_s=2e-12, ref_floor_dbc=Non
 # ------------------------------------------------------------------------------------------------
 # The budget for a mode, from the model bench's figures (or the FLL alone)
 MODES = {"lownoise": 0, "lowpower": 1}
+# eq. (34)'s coefficient times this factor is L(f)'s: "printed", the expression taken as L (the
+# budget's jitter); "one_sided", the expression taken as the one-sided S_phi = 2 L (section 1).
+READINGS = {"printed": 1.0, "one_sided": 0.5}
 
 
-def budget_for_mode(mode, figures, gains=None, ref_floor_dbc=None):
+def budget_for_mode(mode, figures, gains=None, ref_floor_dbc=None, reading="printed"):
     """figures: the model bench's measured figures (dict, see benches/pll.py measure_blocks()),
-    gains: tracking gains for model.loop (default: model.loop.DESIGN_GAINS)."""
+    gains: tracking gains for model.loop (default: model.loop.DESIGN_GAINS), reading: a key of
+    READINGS, the reading of eq. (34) for the FLL's spectrum and the DCO's wander a cycle. The
+    ring's impulse sensitivity and noise are the mode's own (figures["ring_lp1"] in the low-power
+    mode) where the figures hold them, else figures["ring"]."""
+    if reading not in READINGS:
+        raise BudgetError(f"reading {reading!r} is not one of {', '.join(READINGS)}")
+    factor = READINGS[reading]
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
     from model import loop as loopmod  # noqa: E402
     lp = MODES[mode]
     fig = figures[f"lp{lp}"]
     f = log_grid(1e4, 1e9, 1201)
-    l_fll = fll_phase_noise(f, F0_HZ, fig["i_det_a"], fig["vsw_v"], fig["vr_v"], figures["temp_k"],
-                            f_fll_hz=fig["fll_bw_hz"])
-    if "ring" in figures:
-        r = figures["ring"]
+    l_fll = factor * fll_phase_noise(f, F0_HZ, fig["i_det_a"], fig["vsw_v"], fig["vr_v"], figures["temp_k"],
+                                     f_fll_hz=fig["fll_bw_hz"])
+    ring_key = f"ring_lp{lp}" if f"ring_lp{lp}" in figures else "ring"
+    if ring_key in figures:
+        r = figures[ring_key]
         l_ring_free = ring_phase_noise(f, r["f0_hz"], r["isf_theta"], r["isf_s_per_c"], r["node_delays"],
                                        r["noise_theta"], r["noise_white"], r["noise_flicker"], r["noise_f"])
         l_ring_free = l_ring_free * (F0_HZ / r["f0_hz"]) ** 2
@@ -407,9 +423,11 @@ def budget_for_mode(mode, figures, gains=None, ref_floor_dbc=None):
     # the random walk a reference cycle for the time-domain model: the DCO's white frequency noise,
     # eq. (34)'s coefficient (L f^2 / f0^2) times T_ref; the ring's noise, high-passed by the FLL,
     # is a bounded phase noise that does not accumulate, and stays in the linear budget only
-    coeff = fll_coeff(fig["i_det_a"], fig["vsw_v"], fig["vr_v"], figures["temp_k"])
+    coeff = factor * fll_coeff(fig["i_det_a"], fig["vsw_v"], fig["vr_v"], figures["temp_k"])
     result["per_cycle_wander_s"] = math.sqrt(coeff / F_REF_HZ)
-    result["has_ring"] = "ring" in figures
+    result["has_ring"] = ring_key in figures
+    result["ring_from"] = ring_key if ring_key in figures else None
+    result["reading"] = reading
     return result
 
 
@@ -446,6 +464,8 @@ def main(argv=None):
     parser.add_argument("--plot", help="PNG to draw (default docs/phase_noise_<mode>.png)")
     parser.add_argument("--ref-floor", type=float, default=None, help="reference floor, dBc/Hz at 250 MHz")
     parser.add_argument("--label", help="the run's name for the plot (with --figures)")
+    parser.add_argument("--reading", choices=list(READINGS), default="printed",
+                        help="eq. (34) read as L (printed, the default) or as the one-sided S_phi")
     args = parser.parse_args(argv)
     root = Path(__file__).resolve().parents[1]
     check_text = "check(): "
@@ -475,9 +495,9 @@ def main(argv=None):
         figures[lp].update(gains)       # the DCO's gains that the model bench ran the loop on
     fll_from = figures.get(f"lp{MODES[args.mode]}", {}).get("fll_bw_from", "?")
     run_name += f", corner {figures.get('corner', '?')}, FLL bandwidth from {fll_from}"
-    result = budget_for_mode(args.mode, figures, ref_floor_dbc=args.ref_floor)
+    result = budget_for_mode(args.mode, figures, ref_floor_dbc=args.ref_floor, reading=args.reading)
     print(f"noise budget, {args.mode} mode, 4 GHz, corner {figures.get('corner', '?')} "
-          f"(ESTIMATE from .noise, impulse sensitivity and eq. (34)); {run_name}")
+          f"(ESTIMATE from .noise, impulse sensitivity and eq. (34), reading {args.reading}); {run_name}")
     for name, j in result["jitter_s"].items():
         print(f"  {name:24s} {j * 1e12:7.3f} ps rms (estimate)")
     print(f"  {'total':24s} {result['jitter_total_s'] * 1e12:7.3f} ps rms, 100 kHz-100 MHz (estimate)")

@@ -697,6 +697,43 @@ def locked_run(model, cycles=2 ** 16 + 2000, seed=7, settle=2000):
     return run["e"][settle:]
 
 
+# The bandwidth from the time series over several fixed seeds: one locked run of 2^16 cycles
+# spreads by about +-5 % between seeds (as much as the corners differ), so every bandwidth figure
+# is read over these eight and the worst of them stands for the corner (worst_in_band). About 1 s
+# of one core a seed.
+BW_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+# The bang-bang bandwidth rows' limits (the specification's, MHz), for picking the worst seed.
+BW_LIMITS_MHZ = (2.0, 6.0)
+
+
+def seed_bandwidths(model, seeds=BW_SEEDS):
+    """bandwidth_from_series on a locked run (locked_run) for each seed: a list of dicts with the
+    seed, bw_hz, sigma_s, g and the run's series jitter (s)."""
+    out = []
+    for seed in seeds:
+        e = locked_run(model, seed=seed)
+        bw, sigma, g = bandwidth_from_series(model, e)
+        out.append({"seed": seed, "bw_hz": bw, "sigma_s": sigma, "g": g, "series_jitter_s": series_jitter(e)})
+    return out
+
+
+def band_margin(value, lo, hi):
+    """The margin of value to the nearer of lo and hi as a ratio, log(value / lo) or log(hi / value),
+    whichever is less: negative outside [lo, hi]."""
+    if not (math.isfinite(value) and value > 0 and 0 < lo < hi):
+        raise ValueError(f"band_margin needs a positive value inside positive limits (got {value}, {lo}, {hi})")
+    return min(math.log(value / lo), math.log(hi / value))
+
+
+def worst_in_band(values, lo, hi):
+    """Of values, the one with the least band_margin to [lo, hi]: the worst of the seeds against a
+    row with both limits (the first of equal margins). An empty list fails (ValueError)."""
+    values = list(values)
+    if not values:
+        raise ValueError("worst_in_band needs at least one value")
+    return min(values, key=lambda v: band_margin(v, lo, hi))
+
+
 # ------------------------------------------------------------------------------------------------
 def design():
     """The tracking gains and the prop unit, from the DCO's measured figures and the noise budget.
@@ -769,10 +806,49 @@ def equal_share(sigma_c_ps, lmt_ps):
     return 0.5 * (1 - math.erf(lmt_ps / 2 / (math.sqrt(2) * sigma_c_ps)))
 
 
+# The wander's variance a reference cycle under the two readings of eq. (34) (model/budget.py
+# READINGS, kept here as numbers so that the loop model imports nothing of the budget): the
+# params' jitter_ref_ps is the "printed" reading's.
+READING_FACTORS = {"printed": 1.0, "one_sided": 0.5}
+SWEEP_SCALES = (0.80, 0.85, 0.90, 0.95, 1.00)
+
+
+def prop_sweep(params, scales=SWEEP_SCALES, seeds=BW_SEEDS, gains=None):
+    """The bandwidth from the time series against the prop unit: for each mode, each scale of the
+    params' prop step (the prop capacitor scaled, both modes alike) and each reading of eq. (34)
+    (the wander's variance times READING_FACTORS), the bandwidths over the seeds (MHz). Returns
+    rows (lp, scale, prop_mhz at 4 GHz, reading, [bw MHz by seed]). Cost: 2 x scales x 2 x seeds
+    locked runs of about 1 s of one core each."""
+    rows = []
+    for lp in (0, 1):
+        base = LoopModel.from_params(params, lp, gains)
+        for scale in scales:
+            for reading, factor in READING_FACTORS.items():
+                m = replace(base, tprop_ps=base.tprop_ps * scale,
+                            jitter_ref_ps=base.jitter_ref_ps * math.sqrt(factor))
+                bws = [r["bw_hz"] / 1e6 for r in seed_bandwidths(m, seeds)]
+                rows.append((lp, scale, m.tprop_ps * 1e-12 * m.f0_hz ** 2 / 1e6, reading, bws))
+    return rows
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "sweep":
+        root = Path(__file__).resolve().parents[1]
+        files = argv[1:] or sorted(str(p) for p in (root / "model/params").glob("*.txt"))
+        lo, hi = BW_LIMITS_MHZ
+        print("corner lp scale prop_MHz reading bw_min bw_mean bw_max worst margin_% (time series, seeds "
+              f"{BW_SEEDS[0]}..{BW_SEEDS[-1]}, estimates)")
+        for name in files:
+            params = read_params(name)
+            for lp, scale, prop_mhz, reading, bws in prop_sweep(params):
+                worst = worst_in_band(bws, lo, hi)
+                print(f"{params['corner']} {lp} {scale:.3f} {prop_mhz:.3f} {reading:9s} {min(bws):.3f} "
+                      f"{float(np.mean(bws)):.3f} {max(bws):.3f} {worst:.3f} "
+                      f"{100 * (math.exp(band_margin(worst, lo, hi)) - 1):+.1f}", flush=True)
+        return 0
     if not argv or argv[0] != "design":
-        print("usage: loop.py design [params files]", file=sys.stderr)
+        print("usage: loop.py design [params files] | loop.py sweep [params files]", file=sys.stderr)
         return 2
     gains, prop_mhz = design()
     print(f"gains {gains}, prop unit {prop_mhz} MHz at 4 GHz")

@@ -132,3 +132,101 @@ def test_bang_bang_bandwidth_hand_value():
 def test_quantisation_variance():
     assert budget.quantisation_variance(2.0) == pytest.approx(1 - 2 / math.pi, rel=1e-12)
     assert budget.quantisation_variance(1.0) == pytest.approx(1 - 2 / math.pi + 1 / (2 * math.pi), rel=1e-12)
+
+
+# ------------------------------------------------------------------------------------------------
+# The two readings of eq. (34), each mode's own ring, and the bench's worst seed
+def synthetic_figures(ring_lp1_scale=None):
+    """Model-bench figures of a made-up DCO (the design's order of magnitude): the FLL's bias,
+    the loop's gains, and a ring of a constant ISF and white noise at each of its 8 nodes."""
+    theta = list(np.linspace(0, 1, 20, endpoint=False))
+    ring = {"f0_hz": 4e9, "isf_theta": theta, "isf_s_per_c": [1.5e4] * 20, "node_delays": [k / 8 for k in range(8)],
+            "noise_theta": theta, "noise_white": [4e-24] * 20, "noise_flicker": None, "noise_f": None}
+    figures = {"temp_k": 300.0, "band": 2, "pfd_offset_ps": 0.0, "pfd_meta_ps": 0.0, "ring": ring}
+    for lp in (0, 1):
+        figures[f"lp{lp}"] = {"i_det_a": 1e-3, "vsw_v": 0.13, "vr_v": 0.12, "fll_bw_hz": 2e8, "t0_ps": 224.0,
+                              "tfine_ps": 0.044, "tprop_ps": 0.0425}
+    if ring_lp1_scale is not None:
+        figures["ring_lp1"] = dict(ring, noise_white=[4e-24 * ring_lp1_scale] * 20)
+    return figures
+
+
+def test_one_sided_reading_halves_the_fll_term_and_the_wander():
+    figures = synthetic_figures()
+    figures.pop("ring")                                 # the FLL term alone
+    printed = budget.budget_for_mode("lownoise", figures, reading="printed")
+    one_sided = budget.budget_for_mode("lownoise", figures, reading="one_sided")
+    # the wander a cycle: sqrt(coefficient / f_ref), eq. (34)'s coefficient or half of it
+    coeff = budget.fll_coeff(1e-3, 0.13, 0.12, 300.0)
+    assert printed["per_cycle_wander_s"] == pytest.approx(math.sqrt(coeff / 250e6), rel=1e-12, abs=0)
+    assert one_sided["per_cycle_wander_s"] == pytest.approx(math.sqrt(coeff / 2 / 250e6), rel=1e-12, abs=0)
+    assert printed["l_dco"] == pytest.approx(2 * one_sided["l_dco"], rel=1e-9, abs=0)
+    assert (printed["reading"], one_sided["reading"]) == ("printed", "one_sided")
+    assert budget.budget_for_mode("lownoise", figures)["per_cycle_wander_s"] == printed["per_cycle_wander_s"]
+    with pytest.raises(budget.BudgetError, match="reading"):
+        budget.budget_for_mode("lownoise", figures, reading="L")
+
+
+def test_each_mode_takes_its_own_ring():
+    # the low-power mode's ring with 4 times the noise: its ring spectrum 4 times the shared one's;
+    # the low-noise mode keeps "ring"; without ring_lp1 the low-power mode falls back to "ring"
+    shared = budget.budget_for_mode("lowpower", synthetic_figures())
+    own = budget.budget_for_mode("lowpower", synthetic_figures(ring_lp1_scale=4.0))
+    lownoise = budget.budget_for_mode("lownoise", synthetic_figures(ring_lp1_scale=4.0))
+    l_fll = budget.fll_phase_noise(shared["f"], 4e9, 1e-3, 0.13, 0.12, 300.0, f_fll_hz=2e8)
+    assert (shared["ring_from"], own["ring_from"], lownoise["ring_from"]) == ("ring", "ring_lp1", "ring")
+    assert own["l_dco"] - l_fll == pytest.approx(4 * (shared["l_dco"] - l_fll), rel=1e-6, abs=0)
+    assert lownoise["l_dco"] == pytest.approx(shared["l_dco"], rel=1e-12, abs=0)
+
+
+def test_bench_bandwidth_is_the_worst_seed(monkeypatch):
+    # the loop model's seeds replaced by known bandwidths: the row reads the one nearest a limit
+    # (2 or 6 MHz, as a ratio), in either order of the seeds, under each reading
+    sys.path.insert(0, str(ROOT / "benches"))
+    import pll  # noqa: E402
+    for order in (1, -1):
+        values = {1: 3.0, 2: 5.7, 3: 2.2, 4: 4.0}      # 5.7: 5.3 % from 6; 2.2: 10 % from 2
+
+        def fake(model, seeds=loop.BW_SEEDS):
+            return [{"seed": s, "bw_hz": v * 1e6, "sigma_s": 3e-12, "g": 2.0,
+                     "series_jitter_s": 2e-12} for s, v in list(values.items())[::order]]
+        monkeypatch.setattr(loop, "seed_bandwidths", fake)
+        out = pll.budget_figures(synthetic_figures())
+        for mode in ("lownoise", "lowpower"):
+            for reading in ("printed", "one_sided"):
+                r = out[mode]["readings"][reading]
+                assert r["bw_series_mhz"] == pytest.approx(5.7, rel=1e-12, abs=0) and r["bw_worst_seed"] == 2
+                assert (r["bw_min_mhz"], r["bw_max_mhz"]) == (2.2, 5.7)
+                assert r["bw_spread_pct"] == pytest.approx(100 * 3.5 / 3.725, rel=1e-9, abs=0)
+            assert out[mode]["bw_series_mhz"] == out[mode]["readings"]["printed"]["bw_series_mhz"]
+            # the readings' wanders: sqrt 2 apart
+            assert out[mode]["readings"]["printed"]["jitter_ref_ps"] == pytest.approx(
+                math.sqrt(2) * out[mode]["readings"]["one_sided"]["jitter_ref_ps"], rel=1e-12, abs=0)
+    # the row's line names the seeds, the spread and the worst seed
+    lines = pll.bandwidth_spread_lines(out)
+    assert len(lines) == 4 and all("seed 2, 5.700 MHz" in line and "2.200 to 5.700" in line for line in lines)
+    assert not any(" = " in line for line in lines)
+
+
+def test_worst_in_band_picks_the_nearest_limit_in_both_orders():
+    for values, worst in (([3.0, 5.9, 2.2], 5.9), ([3.0, 2.05, 5.5], 2.05), ([6.5, 2.2], 6.5), ([1.9, 5.9], 1.9)):
+        assert loop.worst_in_band(values, 2.0, 6.0) == worst
+        assert loop.worst_in_band(values[::-1], 2.0, 6.0) == worst
+    assert loop.band_margin(3.0, 2.0, 6.0) == pytest.approx(math.log(1.5), rel=1e-12, abs=0)
+    assert loop.band_margin(5.0, 2.0, 6.0) == pytest.approx(math.log(1.2), rel=1e-12, abs=0)
+    assert loop.band_margin(1.5, 2.0, 6.0) < 0 and loop.band_margin(7.0, 2.0, 6.0) < 0
+    with pytest.raises(ValueError):
+        loop.worst_in_band([], 2.0, 6.0)
+    with pytest.raises(ValueError):
+        loop.band_margin(float("nan"), 2.0, 6.0)
+
+
+def test_seed_bandwidths_repeat_and_differ():
+    gains = loop.Gains(kp0=0, kp1=0, ki0=0, ki1=4, gear_flips=0, gear0_cycles=0)
+    model = loop.LoopModel(t0_ps=[200.0] * 8, tfine_ps=[0.05] * 8, tprop_ps=0.0425, fll_bw_hz=2e8, offset_ps=0.0,
+                           meta_ps=0.0, jitter_ref_ps=1.07, gains=gains)
+    a = loop.seed_bandwidths(model, seeds=(1, 2))
+    b = loop.seed_bandwidths(model, seeds=(2,))
+    assert [r["seed"] for r in a] == [1, 2]
+    assert a[1]["bw_hz"] == b[0]["bw_hz"] and a[0]["bw_hz"] != a[1]["bw_hz"]
+    assert all(1e6 < r["bw_hz"] < 2e7 for r in a)
