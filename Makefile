@@ -5,6 +5,8 @@
 #   make budget MODE=lownoise  the noise budget by source, and its phase-noise plot (or lowpower)
 #   make logic                 the self-checking SystemVerilog bench and the Icarus reset test, then
 #                              the logic through the kit's stock OpenROAD flow (flow/run.sh)
+#   make logic-power           the logic's power for the power rows (model/params/logic_power.txt): the
+#                              flow, a VCD of the logic's bench at tt, OpenSTA's report_power
 #   make params                the model parameters per corner from the last signoff run's benches
 #   make wires2x               every corner-bearing bench at tt, ss, ff with the wire loads doubled,
 #                              then docs/wires2x.md against the last signoff run of make test (or
@@ -24,8 +26,8 @@ COSIM  := build/cosim/oscsampclk_cosim.vvp
 DEPS   := build/.deps
 BLOCKS := tuning pushing fll divider offset
 
-.PHONY: all deps cosim loop blocks model budget logic params wires2x unit lint test plot plot-tuning \
-        plot-layout datasheet clean
+.PHONY: all deps cosim loop blocks model budget logic logic-power params wires2x unit lint test plot \
+        plot-tuning plot-layout datasheet clean
 
 all: cosim
 
@@ -66,6 +68,14 @@ budget: deps cosim
 logic: deps
 	signoff sim $(CONFIG) logic --corner tt
 	signoff sim $(CONFIG) flow --corner tt
+
+# The logic's power for the model bench's power rows (model/params/logic_power.txt, committed, made
+# by scripts/logic_power.py): the flow (flow/run.sh into build/flow, about 14 minutes at two
+# threads), a VCD of tb/tb.sv over a window of locked tracking at tt, then OpenSTA's report_power
+# on the routed netlist with the kit's typical Liberty. Rerun it whenever rtl/ changes: the model
+# bench refuses a file made from another rtl/. FLOW=DIR reads a finished flow run instead.
+logic-power: deps
+	$(PYTHON) scripts/logic_power.py $(if $(FLOW),--flow $(FLOW))
 
 # The real-number models' parameters per corner (model/params/<corner>.txt, committed), made by
 # model/make_params.py from the block benches' run folders that a whole signoff run leaves

@@ -810,7 +810,7 @@ def equal_share(sigma_c_ps, lmt_ps):
 # READINGS, kept here as numbers so that the loop model imports nothing of the budget): the
 # params' jitter_ref_ps is the "printed" reading's.
 READING_FACTORS = {"printed": 1.0, "one_sided": 0.5}
-SWEEP_SCALES = (0.80, 0.85, 0.90, 0.95, 1.00)
+SWEEP_SCALES = (0.85, 0.90, 0.95, 1.00)
 
 
 def prop_sweep(params, scales=SWEEP_SCALES, seeds=BW_SEEDS, gains=None):

@@ -16,11 +16,18 @@ Steps (`make logic-power` runs them all, the flow first):
      parameters (model/params/tt.txt), seed 1, the WINDOW_CYCLES reference cycles that follow the
      first rise of lock: the held window of the case's lock at N = 16 in the low-noise mode,
      before its reference phase step. The run stops at the window's end.
-  3. the power: OpenSTA (sta) reads the kit's typical Liberty (TT, 0.70 V, 25 C: the flow's
-     TC_NLDM_LIB_FILES for the flow's cells), the routed netlist, its SDC and extracted
-     parasitics, and the VCD (read_vcd -scope tb/dut; the VCD's scopes flattened first into the
-     netlist's flat names, see flat_vcd()), then report_power; report_activity_annotation says how
-     many of the netlist's pins the VCD set (the others get OpenSTA's propagated activity).
+  3. the VCD onto the netlist: OpenSTA (sta) lists every net's driving pin, the input ports and
+     the flip-flops of the routed netlist (MAP_TCL); each bit of the RTL's VCD whose name (the
+     scopes below tb.dut joined by '.', as Yosys names the flattened nets: u_dlf.acc_q[3]) is a
+     net of the netlist is written onto that net's driving pin, an input port onto itself, and a
+     register bit onto the output of the flip-flop that Yosys named after it (QN: the complement)
+     (pin_vcd), the times shifted to start at 0. OpenSTA's read_vcd matches pins and ports only,
+     so the RTL's net names alone would annotate the ports and nothing else.
+  4. the power: OpenSTA reads the kit's typical Liberty (TT, 0.70 V: the flow's TC_NLDM_LIB_FILES
+     for the flow's cells), the routed netlist, its SDC and extracted parasitics, and that VCD
+     (read_vcd -scope tb/dut), then report_activity_annotation (the pins the VCD set; the others
+     carry OpenSTA's activity propagated from them) and report_power.
+  About 20 s of one core after the flow (the bench's run to its window 1 s, each OpenSTA pass 8 s).
 The output holds the total, its internal, switching and leakage parts (W) and the provenance:
 the RTL's digest (sha256 of rtl/*.sv in name order), the commit, the flow run, the window.
 benches/pll.py refuses a file whose RTL digest is not that of rtl/ now.
@@ -68,6 +75,30 @@ module logic_power_window;
 endmodule
 """
 
+# OpenSTA, first pass: every net's driving pin and every input port of the routed netlist
+MAP_TCL = """# written by scripts/logic_power.py
+foreach lib {@LIBS@} { read_liberty $lib }
+read_verilog @NETLIST@
+link_design oscsampclk_ctrl
+foreach port [get_ports *] {
+  if {[get_property $port direction] == "input"} { puts "port [get_full_name $port]" }
+}
+foreach net [get_nets *] {
+  foreach pin [get_pins -quiet -of_objects $net -filter "direction == output"] {
+    puts "net [get_full_name $net] [get_full_name $pin]"
+  }
+}
+foreach cell [get_cells *] {
+  if {[string match "DFF*" [get_property $cell ref_name]]} {
+    foreach pin [get_pins -quiet -of_objects $cell -filter "direction == output"] {
+      puts "flop [get_full_name $cell] [get_full_name $pin]"
+    }
+  }
+}
+puts "map: done"
+"""
+
+# second pass: the power with the VCD's activity
 STA_TCL = """# written by scripts/logic_power.py
 foreach lib {@LIBS@} { read_liberty $lib }
 read_verilog @NETLIST@
@@ -75,9 +106,40 @@ link_design oscsampclk_ctrl
 read_sdc @SDC@
 read_spef @SPEF@
 read_vcd -scope tb/dut @VCD@
+puts "Activity annotation"
 report_activity_annotation
 report_power -digits 6
 """
+
+
+def parse_map(text):
+    """The first pass's lines: {net: driving pin}, the set of input ports, and {register bit:
+    (flip-flop output pin, inverted)}: Yosys names each flip-flop after the register it holds
+    (`u_dlf.acc_q[3]$_DFFE_NN0P_` holds u_dlf.acc_q[3]), and the kit's flip-flops give QN, the
+    register's complement. A net with two drivers, a register with two flip-flops, no `map: done`
+    line, or no net at all raises PowerError."""
+    if not re.search(r"^map: done$", text, flags=re.M):
+        raise PowerError("OpenSTA's map of the netlist did not finish")
+    nets, ports, flops = {}, set(), {}
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) == 2 and parts[0] == "port":
+            ports.add(parts[1])
+        elif len(parts) == 3 and parts[0] == "net":
+            if parts[1] in nets:
+                raise PowerError(f"net {parts[1]} has two driving pins")
+            nets[parts[1]] = parts[2]
+        elif len(parts) == 3 and parts[0] == "flop" and "$" in parts[1]:
+            reg = parts[1].split("$", 1)[0]
+            port = parts[2].rsplit("/", 1)[-1]
+            if port not in ("Q", "QN"):
+                raise PowerError(f"flip-flop {parts[1]} has an output {port}, neither Q nor QN")
+            if reg in flops:
+                raise PowerError(f"register bit {reg} is held by two flip-flops")
+            flops[reg] = (parts[2], port == "QN")
+    if not nets:
+        raise PowerError("OpenSTA's map lists no net")
+    return nets, ports, flops
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TOTAL_LINE = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+100\.0+%\s*$")
@@ -120,18 +182,19 @@ def parse_report_power(text):
 
 
 def parse_annotation(text):
-    """report_activity_annotation's count of pins the VCD annotated against all (annotated, total);
-    the line `Annotated  N  ...` and `Total  N`, the first of each after the annotation header.
-    Returns None where the report holds no such table (the caller fails)."""
-    block = text.split("Activity annotation", 1)
+    """report_activity_annotation's counts after the `Activity annotation` line that the script
+    prints before it: the pins annotated from the VCD (`vcd N`) and those left unannotated
+    (`unannotated N`). A missing or repeated count raises PowerError."""
+    block = text.split("Activity annotation\n", 1)
     if len(block) != 2:
-        return None
-    sub = block[1]
-    ann = re.search(r"^\s*Annotated\s+(\d+)\b", sub, flags=re.M)
-    tot = re.search(r"^\s*Total\s+(\d+)\b", sub, flags=re.M)
-    if not ann or not tot:
-        return None
-    return int(ann.group(1)), int(tot.group(1))
+        raise PowerError("the report holds no activity annotation")
+    found = {}
+    for key in ("vcd", "unannotated"):
+        values = re.findall(rf"^{key}\s+(\d+)\s*$", block[1], flags=re.M)
+        if len(values) != 1:
+            raise PowerError(f"the activity annotation has {len(values)} `{key}` counts, not one")
+        found[key] = int(values[0])
+    return found["vcd"], found["unannotated"]
 
 
 # ------------------------------------------------------------------------------------------------
@@ -191,63 +254,139 @@ def read_power_file(path):
 
 
 # ------------------------------------------------------------------------------------------------
-# The VCD's scopes into the routed netlist's flat names
-def flat_vcd(src, dst, top=("tb", "dut")):
-    """Copy a VCD, the scopes below tb.dut joined into each variable's name with '.', as Yosys
-    names the flattened logic's nets (u_dlf.acc_q[3] for tb.dut.u_dlf's acc_q[3]); the top scopes
-    tb and dut are kept, so that read_vcd -scope tb/dut finds the names at the netlist's top. A
-    vector keeps its range. Variables outside tb.dut are dropped. The times are shifted so that
-    the first stamp is 0 (the dump starts inside the run). Returns the variables kept."""
-    out = []
-    stack = []
-    with open(src) as handle:
-        text = handle.read()
+# The RTL's VCD onto the routed netlist's pins
+def read_vcd_text(text, top=("tb", "dut")):
+    """A VCD's variables below the scope top and their value changes, bit by bit. Returns
+    (timescale text, [(net name, code, bit index or None)], {code: [(time, value string)]}, last
+    time). A variable's net name joins the scopes below top and its name with '.', as Yosys names
+    the flattened logic's nets (u_dlf.acc_q[3] for tb.dut.u_dlf's acc_q, bit 3); a vector's bits
+    are named by its declared range. Raises PowerError on a file that is not a VCD or holds
+    nothing below top."""
     head, sep, body = text.partition("$enddefinitions")
     if not sep:
-        raise PowerError(f"{src}: no $enddefinitions: not a VCD")
+        raise PowerError("no $enddefinitions: not a VCD")
     tokens = head.split()
-    i = 0
-    defs = []
+    stack, bits, i, timescale = [], [], 0, None
     while i < len(tokens):
         tok = tokens[i]
         if tok == "$scope":
             stack.append(tokens[i + 2])
-            i += 4                                  # $scope kind name $end
-            continue
-        if tok == "$upscope":
+            i += 4
+        elif tok == "$upscope":
             stack.pop()
             i += 2
-            continue
-        if tok == "$var":
+        elif tok == "$timescale":
+            end = tokens.index("$end", i)
+            timescale = "".join(tokens[i + 1:end])
+            i = end + 1
+        elif tok == "$var":
             end = tokens.index("$end", i)
             kind, width, code, name, *rest = tokens[i + 1:end]
             i = end + 1
-            if tuple(stack[:len(top)]) != top:
+            if tuple(stack[:len(top)]) != top or kind not in ("wire", "reg", "logic", "integer"):
                 continue
-            inner = stack[len(top):]
-            full = ".".join(inner + [name]) if inner else name
-            defs.append(f"$var {kind} {width} {code} {full} {' '.join(rest)} $end".replace("  ", " "))
+            base = ".".join(stack[len(top):] + [name])
+            width = int(width)
+            if not rest and width > 1:
+                rest = [f"[{width - 1}:0]"]
+            if rest:
+                m = re.fullmatch(r"\[(\d+):(\d+)\]", "".join(rest))
+                if not m:
+                    if re.fullmatch(r"\[(\d+)\]", "".join(rest)) and width == 1:
+                        bits.append((f"{base}{''.join(rest)}", code, None))
+                        continue
+                    raise PowerError(f"variable {base} has a range {' '.join(rest)!r} that does not parse")
+                msb, lsb = int(m.group(1)), int(m.group(2))
+                if abs(msb - lsb) + 1 != width:
+                    raise PowerError(f"variable {base}: range {msb}:{lsb} against width {width}")
+                step = -1 if msb >= lsb else 1
+                for k, index in enumerate(range(msb, lsb + step, step)):
+                    bits.append((f"{base}[{index}]", code, width - 1 - k))
+            else:
+                bits.append((base, code, None))
+        else:
+            i += 1
+    if timescale is None:
+        raise PowerError("the VCD has no $timescale")
+    if not bits:
+        raise PowerError(f"the VCD holds no variable below {'.'.join(top)}")
+    changes, now, last = {}, None, 0
+    for line in body.splitlines()[1:]:
+        line = line.strip()
+        if not line or line.startswith("$"):
             continue
-        if tok in ("$date", "$version", "$timescale", "$comment"):
-            end = tokens.index("$end", i)
-            out.append(" ".join(tokens[i:end + 1]))
-            i = end + 1
+        if line[0] == "#":
+            now = int(line[1:])
+            last = now
             continue
-        i += 1
-    if not defs:
-        raise PowerError(f"{src}: no variable under {'.'.join(top)}")
-    scopes = [f"$scope module {top[0]} $end", f"$scope module {top[1]} $end", *defs,
-              "$upscope $end", "$upscope $end"]
-    # the dump starts inside the run: its times shifted to start at 0, so that the activity is
-    # counted over the window alone
-    stamps = re.findall(r"^#(\d+)\s*$", body, flags=re.M)
-    if not stamps:
-        raise PowerError(f"{src}: no time stamp after the definitions")
-    first = int(stamps[0])
-    body = re.sub(r"^#(\d+)\s*$", lambda m: f"#{int(m.group(1)) - first}", body, flags=re.M)
-    with open(dst, "w") as handle:
-        handle.write("\n".join(out + scopes) + "\n$enddefinitions" + body)
-    return len(defs)
+        if now is None:
+            continue                 # Icarus shows the parameters' values before the first stamp
+        if line[0] in "bB":
+            value, code = line[1:].split()
+        elif line[0] in "rR":
+            continue
+        else:
+            value, code = line[0], line[1:]
+        changes.setdefault(code, []).append((now, value))
+    return timescale, bits, changes, last
+
+
+def bit_value(value, index, width_hint=None):
+    """Bit index (0 = LSB) of a VCD value string (a vector left-extended with 0, or x/z as VCD
+    extends them), or the scalar itself when index is None."""
+    if index is None:
+        return value.lower()
+    v = value.lower()
+    if index < len(v):
+        return v[len(v) - 1 - index]
+    return v[0] if v[0] in "xz" else "0"
+
+
+def pin_vcd(text, net_pins, ports, flops=None, top=("tb", "dut")):
+    """The RTL's VCD rewritten onto the routed netlist: each bit of a variable below top whose net
+    name (read_vcd_text) is a net of the netlist becomes a one-bit variable named by that net's
+    driving pin (net_pins: net name -> pin path, as OpenSTA names it, e.g. _6544_/Y), or by the
+    port where the net is an input port (ports), so that OpenSTA's read_vcd -scope tb/dut finds
+    each; the times are shifted so that the first stamp is 0 (the dump starts inside the run),
+    and a bit is written only where its value changes. A register bit (flops: register bit ->
+    (flip-flop output pin, inverted), parse_map) is written onto its flip-flop's output too, the
+    complement where that is QN. A pin that two names reach is written once.
+    Returns (VCD text, pins written, bits in the VCD)."""
+    timescale, bits, changes, last = read_vcd_text(text, top)
+    chosen, seen = [], set()
+    flops = flops or {}
+    for net, code, index in bits:
+        targets = [(net if net in ports else net_pins.get(net), False)]
+        if net in flops:
+            targets.append(flops[net])
+        for target, invert in targets:
+            if target is None or target in seen:
+                continue
+            seen.add(target)
+            chosen.append((target, code, index, invert))
+    if not chosen:
+        raise PowerError("no bit of the VCD names a net of the routed netlist")
+    stamps = sorted({t for series in changes.values() for t, _ in series})
+    first = stamps[0] if stamps else 0
+    events = {}
+    flip = {"0": "1", "1": "0"}
+    for n, (target, code, index, invert) in enumerate(chosen):
+        prev = None
+        for t, value in changes.get(code, []):
+            b = bit_value(value, index)
+            b = flip.get(b, b) if invert else b
+            if b != prev:
+                events.setdefault(t, []).append((n, b))
+                prev = b
+    out = ["$timescale " + timescale + " $end", f"$scope module {top[0]} $end", f"$scope module {top[1]} $end"]
+    out += [f"$var wire 1 v{n}_ {target} $end" for n, (target, _, _, _) in enumerate(chosen)]
+    out += ["$upscope $end", "$upscope $end", "$enddefinitions $end"]
+    for t in sorted(events):
+        out.append(f"#{t - first}")
+        out += [f"{b}v{n}_" for n, b in events[t]]
+    if last - first > 0 and (not events or max(events) < last):
+        out.append(f"#{last - first}")
+    return "\n".join(out) + "\n", len(chosen), len(bits)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -282,8 +421,9 @@ def typical_libs():
 
 
 def make_vcd(work, params=PARAMS):
+    """The bench's VCD over the window (WINDOW_SV): returns (its path, the window's start in us)."""
     work = Path(work).resolve()
-    vcd = work / "tb_raw.vcd"
+    vcd = work / "tb_rtl.vcd"
     vcd.unlink(missing_ok=True)
     window = work / "logic_power_window.sv"
     window.write_text(WINDOW_SV.replace("@VCD@", str(vcd)).replace("@CYCLES@", str(WINDOW_CYCLES)))
@@ -296,9 +436,13 @@ def make_vcd(work, params=PARAMS):
     match = re.search(rf"logic_power_window: {WINDOW_CYCLES} cycles dumped from ([0-9.]+) us", text)
     if not match or not vcd.is_file():
         raise PowerError(f"the bench ended before the window's end (no lock in case {CASE}?); see {work / 'tb.log'}")
-    flat = work / "tb.vcd"
-    count = flat_vcd(vcd, flat)
-    return flat, float(match.group(1)), count
+    return vcd, float(match.group(1))
+
+
+def fill(template, libs, files, vcd=None):
+    text = template.replace("@LIBS@", " ".join(libs)).replace("@NETLIST@", str(files["v"]))
+    text = text.replace("@SDC@", str(files["sdc"])).replace("@SPEF@", str(files["spef"]))
+    return text.replace("@VCD@", str(vcd)) if vcd else text
 
 
 def main(argv=None):
@@ -328,18 +472,22 @@ def main(argv=None):
         if rtl_digest() != digest:
             raise PowerError("rtl/ changed while the script ran")
         libs = typical_libs()
-        vcd, t_from_us, n_vars = make_vcd(work, args.params)
-        tcl = work / "power.tcl"
-        tcl.write_text(STA_TCL.replace("@LIBS@", " ".join(libs)).replace("@NETLIST@", str(files["v"]))
-                       .replace("@SDC@", str(files["sdc"])).replace("@SPEF@", str(files["spef"]))
-                       .replace("@VCD@", str(vcd)))
-        report = run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], work / "power.rpt", STA_MINUTES)
-        power = parse_report_power(report)
-        annotation = parse_annotation(report)
-        if annotation is None:
-            raise PowerError(f"the report holds no activity annotation table; see {work / 'power.rpt'}")
+        raw, t_from_us = make_vcd(work, args.params)
+        (work / "map.tcl").write_text(fill(MAP_TCL, libs, files))
+        nets, ports, flops = parse_map(run(["sta", "-no_init", "-no_splash", "-exit", str(work / "map.tcl")],
+                                    work / "map.log", STA_MINUTES))
+        text, matched, n_bits = pin_vcd(raw.read_text(), nets, ports, flops)
+        vcd = work / "tb_pins.vcd"
+        vcd.write_text(text)
+        (work / "power.tcl").write_text(fill(STA_TCL, libs, files, vcd))
+        report = run(["sta", "-no_init", "-no_splash", "-exit", str(work / "power.tcl")], work / "power.rpt",
+                     STA_MINUTES)
         if re.search(r"^(Error|\[ERROR)", report, flags=re.M):
             raise PowerError(f"OpenSTA reported an error; see {work / 'power.rpt'}")
+        power = parse_report_power(report)
+        annotated, unannotated = parse_annotation(report)
+        if annotated < matched:
+            raise PowerError(f"OpenSTA annotated {annotated} pins from the VCD of the {matched} it names")
         power["rtl_sha256"] = digest
     except PowerError as error:
         print(f"logic_power: ERROR: {error}", file=sys.stderr)
@@ -352,8 +500,10 @@ def main(argv=None):
         f"Liberty: {' '.join(Path(l).name for l in libs)} (the kit's typical corner, TT 0.70 V)",
         f"activity: tb/tb.sv +only={CASE} +seed={SEED} +params={Path(args.params).name}, the {WINDOW_CYCLES} reference "
         f"cycles (250 MHz) from the first rise of lock at {t_from_us:.3f} us (N = 16, low-noise mode, locked tracking)",
-        f"OpenSTA read_vcd annotated {annotation[0]} of {annotation[1]} pins ({n_vars} VCD variables); the rest "
-        f"carry OpenSTA's propagated activity",
+        f"the VCD's bits onto the netlist: the RTL's {n_bits} bits (by Yosys's flat names) written onto {matched} "
+        f"pins: the driving pin of each net they name, the input ports, and the output of each of the "
+        f"{len(flops)} flip-flops of the register bit it holds; OpenSTA's read_vcd annotated {annotated} pins, "
+        f"{unannotated} pins carry OpenSTA's activity propagated from them",
         f"OpenSTA report_power: internal {power['internal_w'] * 1e3:.4f} mW, switching {power['switching_w'] * 1e3:.4f} mW, "
         f"leakage {power['leakage_w'] * 1e3:.4f} mW, total {power['total_w'] * 1e3:.4f} mW"]
     write_power_file(args.out, power, provenance)
