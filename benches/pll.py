@@ -517,20 +517,19 @@ def measure_blocks(corner=None):
     return figures
 
 
-def budget_figures(figures, prop_mhz=None):
-    """The budget and the loop model in both modes on the measured figures (with prop_mhz: the prop
-    unit of the low-noise mode set to it, the low-power mode's scaled by the measured ratio: what
-    the recommended prop unit would give). Each mode under both readings of eq. (34)
+def budget_figures(figures, prop_scale=None):
+    """The budget and the loop model in both modes on the measured figures (with prop_scale: the
+    prop step of both modes times it, what the recommended prop unit would give: the capacitor's
+    step scaled, to first order). Each mode under both readings of eq. (34)
     (budget.READINGS: "printed", the budget's, and "one_sided", L = S_phi / 2): the linear budget,
     and the bandwidth from the time series over loop.BW_SEEDS, the worst seed against the rows'
     limits standing for it (loop.worst_in_band). The "printed" reading's figures sit at the mode's
     top level (the specification's rows); every reading's under "readings"."""
     out = {}
-    figures = json.loads(json.dumps(figures)) if prop_mhz else figures
-    if prop_mhz:
-        ratio = figures["lp1"]["tprop_ps"] / figures["lp0"]["tprop_ps"]
-        figures["lp0"]["tprop_ps"] = loop.prop_ps_for_mhz(prop_mhz)
-        figures["lp1"]["tprop_ps"] = loop.prop_ps_for_mhz(prop_mhz) * ratio
+    figures = json.loads(json.dumps(figures)) if prop_scale else figures
+    if prop_scale:
+        for lp in (0, 1):
+            figures[f"lp{lp}"]["tprop_ps"] *= prop_scale
     lo, hi = loop.BW_LIMITS_MHZ
     for mode, lp in budget.MODES.items():
         readings = {}
@@ -743,8 +742,8 @@ def main_model():
     began = time.monotonic()
     res = budget_figures(loop_figs)
     figures["model"] = res
-    figures["model_with_design_prop"] = {"prop_mhz": loop.DESIGN_PROP_MHZ,
-                                         **budget_figures(loop_figs, loop.DESIGN_PROP_MHZ)}
+    figures["model_with_design_prop"] = {"prop_scale": loop.DESIGN_PROP_SCALE,
+                                         **budget_figures(loop_figs, loop.DESIGN_PROP_SCALE)}
     RUNS.append((f"budget and loop model, 2 modes x 2 readings x {len(loop.BW_SEEDS)} seeds, twice (Python)",
                  0, time.monotonic() - began))
     for lp in (0, 1):
@@ -765,6 +764,11 @@ def main_model():
     print(f"bw_lowpower_l_mhz = {res['lowpower']['readings']['one_sided']['bw_series_mhz']:.4f}")
     for line in bandwidth_spread_lines(res):
         print(line)
+    design = figures["model_with_design_prop"]
+    print(f"model bench: with the design's prop step ({loop.DESIGN_PROP_SCALE} of the params'), the worst seeds: "
+          + "; ".join(f"{mode} {design[mode]['bw_series_mhz']:.3f} MHz (eq. (34) as L), "
+                      f"{design[mode]['readings']['one_sided']['bw_series_mhz']:.3f} MHz (as S_phi), jitter "
+                      f"{design[mode]['jitter_linear_ps']:.3f} ps" for mode in budget.MODES) + " (estimates)")
     print(f"lock_us = {lock_us:.4f}")
     print(f"power_lownoise_mw = {power[0] * 1e3:.4f}")
     print(f"power_lowpower_mw = {power[1] * 1e3:.4f}")

@@ -252,9 +252,12 @@ class Gains:
 
 # The recommended gains (design() below gives the reasoning and the figures).
 DESIGN_GAINS = Gains(kp0=48, kp1=0, ki0=1023, ki1=4, gear_flips=4, gear0_cycles=500, dsm_en=1)
-# The prop unit that the recommended gains are designed for, MHz at 4 GHz in the low-noise mode
-# (a period step of prop_ps_for_mhz(0.70) = 0.0437 ps; see design()).
-DESIGN_PROP_MHZ = 0.70
+# The prop unit that the recommended gains are designed for: DESIGN_PROP_SCALE times the committed
+# model/params' prop step at every corner and in both modes (the prop capacitor's step scaled, to
+# first order), 0.595 MHz at 4 GHz in the low-noise mode at tt (0.680 MHz committed; a period step
+# of prop_ps_for_mhz(0.595) = 0.0372 ps; see design()).
+DESIGN_PROP_SCALE = 0.875
+DESIGN_PROP_MHZ = 0.595
 
 
 @dataclass
@@ -737,7 +740,7 @@ def worst_in_band(values, lo, hi):
 # ------------------------------------------------------------------------------------------------
 def design():
     """The tracking gains and the prop unit, from the DCO's measured figures and the noise budget.
-    Returns (DESIGN_GAINS, DESIGN_PROP_MHZ).
+    Returns (DESIGN_GAINS, DESIGN_PROP_SCALE).
 
     Reasoning. The bang-bang loop's bandwidth is f_u = K_PD N g_p / (2 pi T_ref) (eq. (40) in this
     model's terms: N g_p is the step in time that one decision makes a cycle), with K_PD = G /
@@ -763,7 +766,28 @@ def design():
       0.68 fF, capacitor about 0.81 fF with the 0.161 fF off node) gives ff 4.98 / 5.40 MHz and
       2.29 / 2.05 ps, ss low-power 2.62 / 2.71 MHz and 4.87 / 4.65 ps, tt 3.87 / 4.22 and
       2.99 / 3.28 MHz: every corner and mode inside 2-6 MHz with about 0.6 MHz to spare at each
-      end. All estimates.
+      end. All estimates. The cell then got a 0.66 fF step (0.680 MHz at tt, 0.791 at ss, 0.575
+      at ff in the low-noise mode, model/params).
+    - the prop unit against both readings of eq. (34) (model/budget.py READINGS): with the
+      expression read as the one-sided S_phi (L = S_phi / 2) the wander's variance halves and the
+      bandwidth rises by about 1.6 times, so the two readings bound the bandwidth from above and
+      below and both must hold. `python3 model/loop.py sweep` (model/params tt, ss, ff; the prop
+      step scaled by 0.85 to 1.00 in both modes; the time series over BW_SEEDS 1 to 8, each
+      point's worst seed against 2-6 MHz; estimates), the two bounding rows, worst of the corners:
+        scale  low-noise one-sided (highest)   low-power printed (lowest)
+        1.000  6.260 MHz ss, 6.148 tt (over)   2.798 tt, 2.799 ff
+        0.950  5.798 ss (+3.5 %)               2.585 ff (+29 %)
+        0.900  5.466 ss (+9.8 %)               2.400 tt (+20 %)
+        0.875  5.335 ss (+12.5 %)              2.320 tt (+16 %)
+        0.850  5.138 ss (+16.8 %)              2.240 ff (+12 %)
+      (the other two rows lie inside: low-noise printed 3.04 to 4.08, low-power one-sided 3.68
+      to 5.25 MHz over every scale). DESIGN_PROP_SCALE = 0.875: a prop step of 0.875 of the
+      committed one, 0.595 MHz at 4 GHz at tt (0.692 at ss, 0.503 at ff), about 0.58 fF of step
+      against 0.66 fF, leaves both readings 12.5 % or more inside 2-6 MHz at every corner, mode
+      and seed. The seeds spread the bandwidth by 4 to 11 % (max less min over the mean). No
+      register is the better lever: the prop path is one bit (prop = !up, its step the
+      capacitor's), kp1 = 1 adds a fine LSB (0.044 ps at tt, more than the whole prop step) and
+      ki1 moves the bandwidth by 4 to 10 % a factor of 2.
     - ki1 = 4 (4/256 LSB a cycle, g_i = 9e-4 ps): g_p / g_i ~ 20 at 0.70 MHz (the paper keeps
       K_P / K_I = 128), its zero at g_i / (2 pi T g_p) ~ 2 MHz; ki1 2 lowers the bandwidth 4 % and
       the jitter 3 %, 8 raises them 10 % and 6 %; 4 halves the time that a residual integral error
@@ -791,7 +815,7 @@ def design():
       low-power mode) makes the time-series loop run away into ns-wide slow oscillations with the
       integral path: the FLL's >= 30 MHz row matters to the phase loop too.
     `python3 model/loop.py design [params files]` prints this design's figures from params files."""
-    return DESIGN_GAINS, DESIGN_PROP_MHZ
+    return DESIGN_GAINS, DESIGN_PROP_SCALE
 
 
 def prop_ps_for_mhz(prop_mhz, f0_hz=4e9):
@@ -850,8 +874,8 @@ def main(argv=None):
     if not argv or argv[0] != "design":
         print("usage: loop.py design [params files] | loop.py sweep [params files]", file=sys.stderr)
         return 2
-    gains, prop_mhz = design()
-    print(f"gains {gains}, prop unit {prop_mhz} MHz at 4 GHz")
+    gains, prop_scale = design()
+    print(f"gains {gains}, prop unit {prop_scale} of the params' prop step ({DESIGN_PROP_MHZ} MHz at 4 GHz at tt)")
     root = Path(__file__).resolve().parents[1]
     files = argv[1:] or sorted(str(p) for p in (root / "model/params").glob("*.txt"))
     sys.path.insert(0, str(root))
@@ -860,7 +884,7 @@ def main(argv=None):
         for lp in (0, 1):
             params_lp = dict(params)
             model = LoopModel.from_params(params_lp, lp, gains)
-            model.tprop_ps = prop_ps_for_mhz(prop_mhz)
+            model.tprop_ps = model.tprop_ps * prop_scale
             e = locked_run(model)
             bw, sigma, g = bandwidth_from_series(model, e)
             print(f"{params['corner']} lp{lp}: sigma {sigma * 1e12:.2f} ps, G {g:.2f}, bandwidth {bw / 1e6:.2f} MHz, "
