@@ -27,7 +27,9 @@ metastability window's half-width) the decision is a fair coin (seeded).
 Latency: every register of the loop acts on the falling edge of the reference (T_ref/2 after the
 compared rising edges), and in the transistor loop d_cosim's output adds 0.3 to 1.2 ns; so the code
 decided at edge k acts from tau = T_ref/2 + d_out after edge k: over cycle k the DCO runs on the
-previous code until tau and on the new one after it, both through the lag (2).
+previous code until tau and on the new one after it, both through the lag (2). Only 0 <= tau <
+T_ref is modelled: a latency of a reference cycle or more is refused with an error
+(check_latency), at the model's construction and again wherever the model runs.
 
 The loop filter: `Dlf`, bit-true to rtl/dlf.sv (tests/test_model.py compares every output code with
 the Verilog in Icarus on the same sgn sequences, with the RTL's five acquisition gears and with one,
@@ -91,6 +93,20 @@ PARAM_KEYS = (["corner", "temp_c"]
 
 class ParamsError(ValueError):
     pass
+
+
+def check_latency(latency_ps, t_ref_ps):
+    """The model holds a latency inside one reference cycle only: the code decided at edge k acts
+    from latency_ps after it, before edge k + 1 (the two parts tau and T - tau of (2) and (4)). A
+    latency of a cycle or more (or below zero) is refused with ValueError: with it the lag's
+    second part would run backwards (exp of a positive argument) and the series would diverge."""
+    if not (math.isfinite(latency_ps) and math.isfinite(t_ref_ps) and t_ref_ps > 0):
+        raise ValueError(f"latency {latency_ps} ps, reference period {t_ref_ps} ps: not finite and positive")
+    if not 0 <= latency_ps < t_ref_ps:
+        raise ValueError(f"a latency of {latency_ps:.1f} ps is outside 0 to one reference cycle "
+                         f"({t_ref_ps:.1f} ps): the loop model holds a decision that acts within the "
+                         f"cycle after it only, not a latency of a cycle or more")
+    return latency_ps
 
 
 def read_params(path):
@@ -236,9 +252,12 @@ class Gains:
 
 # The recommended gains (design() below gives the reasoning and the figures).
 DESIGN_GAINS = Gains(kp0=48, kp1=0, ki0=1023, ki1=4, gear_flips=4, gear0_cycles=500, dsm_en=1)
-# The prop unit that the recommended gains are designed for, MHz at 4 GHz in the low-noise mode
-# (a period step of prop_ps_for_mhz(0.70) = 0.0437 ps; see design()).
-DESIGN_PROP_MHZ = 0.70
+# The prop unit that the recommended gains are designed for: DESIGN_PROP_SCALE times the committed
+# model/params' prop step at every corner and in both modes (the prop capacitor's step scaled, to
+# first order), 0.595 MHz at 4 GHz in the low-noise mode at tt (0.680 MHz committed; a period step
+# of prop_ps_for_mhz(0.595) = 0.0372 ps; see design()).
+DESIGN_PROP_SCALE = 0.875
+DESIGN_PROP_MHZ = 0.595
 
 
 @dataclass
@@ -256,6 +275,9 @@ class LoopModel:
     n_div: int = 16
     latency_ps: float = T_FALL_PS + D_OUT_PS   # the code acts this long after the compared edge
     t_ref_ps: float = T_REF_PS
+
+    def __post_init__(self):
+        check_latency(self.latency_ps, self.t_ref_ps)
 
     @classmethod
     def from_params(cls, params, lp, gains=None, band=None, **kw):
@@ -305,7 +327,7 @@ class LoopModel:
         f = np.asarray(f_hz, dtype=float)
         z = np.exp(2j * np.pi * f * self.t_ref_s)
         t = self.t_ref_s
-        tau = self.latency_ps * 1e-12
+        tau = check_latency(self.latency_ps, self.t_ref_ps) * 1e-12
         w = 2 * np.pi * self.fll_bw_hz
         e1, e2 = math.exp(-w * tau), math.exp(-w * (t - tau))
         x_over_c = ((1 - e2) + e2 * (1 - e1) / z) / (z - e1 * e2)
@@ -344,7 +366,7 @@ class LoopModel:
         dlf = Dlf(self.gains.kp0, self.gains.kp1, self.gains.ki0, self.gains.ki1, self.gains.gear_flips,
                   self.gains.gear0_cycles, self.gains.dsm_en, fine_preset)
         w = 2 * math.pi * self.fll_bw_hz * 1e-12          # 1/ps
-        tau = self.latency_ps
+        tau = check_latency(self.latency_ps, self.t_ref_ps)
         t = self.t_ref_ps
         e1, e2 = math.exp(-w * tau), math.exp(-w * (t - tau))
         code = self.period(dlf.fine, dlf.prop)
@@ -482,6 +504,8 @@ def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, see
     DCO's period at one code (t0 and tfine differ by mode: 1.9 ps of 250 at tt), which the tracking
     gains alone take thousands of cycles to follow. Returns the time error series, the mode a cycle,
     the counts of the windows (cycle, count, lag, lp after it) and the cycles of the boosts."""
+    for m in models:
+        check_latency(m.latency_ps, m.t_ref_ps)
     rng = np.random.default_rng(seed)
     adj = NoiseAdjust(setpoint, hys, lag, lp0, confirm=confirm)
     m = models[lp0]
@@ -676,10 +700,47 @@ def locked_run(model, cycles=2 ** 16 + 2000, seed=7, settle=2000):
     return run["e"][settle:]
 
 
+# The bandwidth from the time series over several fixed seeds: one locked run of 2^16 cycles
+# spreads by about +-5 % between seeds (as much as the corners differ), so every bandwidth figure
+# is read over these eight and the worst of them stands for the corner (worst_in_band). About 1 s
+# of one core a seed.
+BW_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+# The bang-bang bandwidth rows' limits (the specification's, MHz), for picking the worst seed.
+BW_LIMITS_MHZ = (2.0, 6.0)
+
+
+def seed_bandwidths(model, seeds=BW_SEEDS):
+    """bandwidth_from_series on a locked run (locked_run) for each seed: a list of dicts with the
+    seed, bw_hz, sigma_s, g and the run's series jitter (s)."""
+    out = []
+    for seed in seeds:
+        e = locked_run(model, seed=seed)
+        bw, sigma, g = bandwidth_from_series(model, e)
+        out.append({"seed": seed, "bw_hz": bw, "sigma_s": sigma, "g": g, "series_jitter_s": series_jitter(e)})
+    return out
+
+
+def band_margin(value, lo, hi):
+    """The margin of value to the nearer of lo and hi as a ratio, log(value / lo) or log(hi / value),
+    whichever is less: negative outside [lo, hi]."""
+    if not (math.isfinite(value) and value > 0 and 0 < lo < hi):
+        raise ValueError(f"band_margin needs a positive value inside positive limits (got {value}, {lo}, {hi})")
+    return min(math.log(value / lo), math.log(hi / value))
+
+
+def worst_in_band(values, lo, hi):
+    """Of values, the one with the least band_margin to [lo, hi]: the worst of the seeds against a
+    row with both limits (the first of equal margins). An empty list fails (ValueError)."""
+    values = list(values)
+    if not values:
+        raise ValueError("worst_in_band needs at least one value")
+    return min(values, key=lambda v: band_margin(v, lo, hi))
+
+
 # ------------------------------------------------------------------------------------------------
 def design():
     """The tracking gains and the prop unit, from the DCO's measured figures and the noise budget.
-    Returns (DESIGN_GAINS, DESIGN_PROP_MHZ).
+    Returns (DESIGN_GAINS, DESIGN_PROP_SCALE).
 
     Reasoning. The bang-bang loop's bandwidth is f_u = K_PD N g_p / (2 pi T_ref) (eq. (40) in this
     model's terms: N g_p is the step in time that one decision makes a cycle), with K_PD = G /
@@ -705,7 +766,28 @@ def design():
       0.68 fF, capacitor about 0.81 fF with the 0.161 fF off node) gives ff 4.98 / 5.40 MHz and
       2.29 / 2.05 ps, ss low-power 2.62 / 2.71 MHz and 4.87 / 4.65 ps, tt 3.87 / 4.22 and
       2.99 / 3.28 MHz: every corner and mode inside 2-6 MHz with about 0.6 MHz to spare at each
-      end. All estimates.
+      end. All estimates. The cell then got a 0.66 fF step (0.680 MHz at tt, 0.791 at ss, 0.575
+      at ff in the low-noise mode, model/params).
+    - the prop unit against both readings of eq. (34) (model/budget.py READINGS): with the
+      expression read as the one-sided S_phi (L = S_phi / 2) the wander's variance halves and the
+      bandwidth rises by about 1.6 times, so the two readings bound the bandwidth from above and
+      below and both must hold. `python3 model/loop.py sweep` (model/params tt, ss, ff; the prop
+      step scaled by 0.85 to 1.00 in both modes; the time series over BW_SEEDS 1 to 8, each
+      point's worst seed against 2-6 MHz; estimates), the two bounding rows, worst of the corners:
+        scale  low-noise one-sided (highest)   low-power printed (lowest)
+        1.000  6.260 MHz ss, 6.148 tt (over)   2.798 tt, 2.799 ff
+        0.950  5.798 ss (+3.5 %)               2.585 ff (+29 %)
+        0.900  5.466 ss (+9.8 %)               2.400 tt (+20 %)
+        0.875  5.335 ss (+12.5 %)              2.320 tt (+16 %)
+        0.850  5.138 ss (+16.8 %)              2.240 ff (+12 %)
+      (the other two rows lie inside: low-noise printed 3.04 to 4.08, low-power one-sided 3.68
+      to 5.25 MHz over every scale). DESIGN_PROP_SCALE = 0.875: a prop step of 0.875 of the
+      committed one, 0.595 MHz at 4 GHz at tt (0.692 at ss, 0.503 at ff), about 0.58 fF of step
+      against 0.66 fF, leaves both readings 12.5 % or more inside 2-6 MHz at every corner, mode
+      and seed. The seeds spread the bandwidth by 4 to 11 % (max less min over the mean). No
+      register is the better lever: the prop path is one bit (prop = !up, its step the
+      capacitor's), kp1 = 1 adds a fine LSB (0.044 ps at tt, more than the whole prop step) and
+      ki1 moves the bandwidth by 4 to 10 % a factor of 2.
     - ki1 = 4 (4/256 LSB a cycle, g_i = 9e-4 ps): g_p / g_i ~ 20 at 0.70 MHz (the paper keeps
       K_P / K_I = 128), its zero at g_i / (2 pi T g_p) ~ 2 MHz; ki1 2 lowers the bandwidth 4 % and
       the jitter 3 %, 8 raises them 10 % and 6 %; 4 halves the time that a residual integral error
@@ -733,7 +815,7 @@ def design():
       low-power mode) makes the time-series loop run away into ns-wide slow oscillations with the
       integral path: the FLL's >= 30 MHz row matters to the phase loop too.
     `python3 model/loop.py design [params files]` prints this design's figures from params files."""
-    return DESIGN_GAINS, DESIGN_PROP_MHZ
+    return DESIGN_GAINS, DESIGN_PROP_SCALE
 
 
 def prop_ps_for_mhz(prop_mhz, f0_hz=4e9):
@@ -748,13 +830,52 @@ def equal_share(sigma_c_ps, lmt_ps):
     return 0.5 * (1 - math.erf(lmt_ps / 2 / (math.sqrt(2) * sigma_c_ps)))
 
 
+# The wander's variance a reference cycle under the two readings of eq. (34) (model/budget.py
+# READINGS, kept here as numbers so that the loop model imports nothing of the budget): the
+# params' jitter_ref_ps is the "printed" reading's.
+READING_FACTORS = {"printed": 1.0, "one_sided": 0.5}
+SWEEP_SCALES = (0.85, 0.90, 0.95, 1.00)
+
+
+def prop_sweep(params, scales=SWEEP_SCALES, seeds=BW_SEEDS, gains=None):
+    """The bandwidth from the time series against the prop unit: for each mode, each scale of the
+    params' prop step (the prop capacitor scaled, both modes alike) and each reading of eq. (34)
+    (the wander's variance times READING_FACTORS), the bandwidths over the seeds (MHz). Returns
+    rows (lp, scale, prop_mhz at 4 GHz, reading, [bw MHz by seed]). Cost: 2 x scales x 2 x seeds
+    locked runs of about 1 s of one core each."""
+    rows = []
+    for lp in (0, 1):
+        base = LoopModel.from_params(params, lp, gains)
+        for scale in scales:
+            for reading, factor in READING_FACTORS.items():
+                m = replace(base, tprop_ps=base.tprop_ps * scale,
+                            jitter_ref_ps=base.jitter_ref_ps * math.sqrt(factor))
+                bws = [r["bw_hz"] / 1e6 for r in seed_bandwidths(m, seeds)]
+                rows.append((lp, scale, m.tprop_ps * 1e-12 * m.f0_hz ** 2 / 1e6, reading, bws))
+    return rows
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "sweep":
+        root = Path(__file__).resolve().parents[1]
+        files = argv[1:] or sorted(str(p) for p in (root / "model/params").glob("*.txt"))
+        lo, hi = BW_LIMITS_MHZ
+        print("corner lp scale prop_MHz reading bw_min bw_mean bw_max worst margin_% (time series, seeds "
+              f"{BW_SEEDS[0]}..{BW_SEEDS[-1]}, estimates)")
+        for name in files:
+            params = read_params(name)
+            for lp, scale, prop_mhz, reading, bws in prop_sweep(params):
+                worst = worst_in_band(bws, lo, hi)
+                print(f"{params['corner']} {lp} {scale:.3f} {prop_mhz:.3f} {reading:9s} {min(bws):.3f} "
+                      f"{float(np.mean(bws)):.3f} {max(bws):.3f} {worst:.3f} "
+                      f"{100 * (math.exp(band_margin(worst, lo, hi)) - 1):+.1f}", flush=True)
+        return 0
     if not argv or argv[0] != "design":
-        print("usage: loop.py design [params files]", file=sys.stderr)
+        print("usage: loop.py design [params files] | loop.py sweep [params files]", file=sys.stderr)
         return 2
-    gains, prop_mhz = design()
-    print(f"gains {gains}, prop unit {prop_mhz} MHz at 4 GHz")
+    gains, prop_scale = design()
+    print(f"gains {gains}, prop unit {prop_scale} of the params' prop step ({DESIGN_PROP_MHZ} MHz at 4 GHz at tt)")
     root = Path(__file__).resolve().parents[1]
     files = argv[1:] or sorted(str(p) for p in (root / "model/params").glob("*.txt"))
     sys.path.insert(0, str(root))
@@ -763,7 +884,7 @@ def main(argv=None):
         for lp in (0, 1):
             params_lp = dict(params)
             model = LoopModel.from_params(params_lp, lp, gains)
-            model.tprop_ps = prop_ps_for_mhz(prop_mhz)
+            model.tprop_ps = model.tprop_ps * prop_scale
             e = locked_run(model)
             bw, sigma, g = bandwidth_from_series(model, e)
             print(f"{params['corner']} lp{lp}: sigma {sigma * 1e12:.2f} ps, G {g:.2f}, bandwidth {bw / 1e6:.2f} MHz, "
