@@ -777,8 +777,8 @@ def section_power(currents, modelled, spec, values):
         if missing:
             out += ["", f"No block_currents.txt at {', '.join(missing)} (the fll bench at that corner left none)."]
     out += ["", "The power rows' own sum (the model bench, spec/model/CORNER/model_figures.json: its own DCO run's block "
-            "currents at 4 GHz times the supply, plus the logic's estimate from a Yosys count of its flip-flops and "
-            "gates), in mW:", ""]
+            "currents at 4 GHz times the supply, plus the logic's power from its routed netlist with simulated "
+            "switching activity, model/params/logic_power.txt by make logic-power), in mW:", ""]
     if not modelled:
         out += ["- the run's model bench left no model_figures.json"]
     else:

@@ -37,6 +37,17 @@ block and each bench's cost.
 
 ## Results
 
+**Since the run below**, the model was repaired (the bandwidth under both readings of eq. (34),
+over eight seeds, the low-power mode's own ring figures, the logic's power from its routed
+netlist; "The model and the budget" and "The logic's layout" below give the figures of the
+model bench's run on commit 9843508) and the measurement modules' tests were extended. The
+analog cells, the benches' decks, the logic and the flow are as in the run below. A whole
+`.ci/run` was not run on this commit: its model bench ran at tt, ss and ff (every locked row
+met; the project's row bw_lownoise_l missed at every corner, on `signoff/pending`) and its loop
+bench at tt, ss and ff (LOOP_RESULT), and its 684 unit tests passed with the one listed miss.
+The table and the paragraphs after it are the run of 680a50a's; of its rows, the model's
+jitter, bandwidth, power and parameter rows now read as in the model's section.
+
 Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean
 clone of commit 680a50a, 2026-12-19 (`.ci/run` from 20:01:46 to 20:40:02 UTC, 38 minutes: the
 unit tests 1, the spec check 25, the four faults 12.5), on this machine's eight cores with an
@@ -269,6 +280,36 @@ has its minimum at Vsw 0.2803 V for VB 0.5 V, not 0.271 V, and no reading of the
 reproduces 0.271 V (docs/failures/budget-optimum.md); `make budget` says so and exits 1, and the
 check's test stands as a listed miss.
 
+Jang et al., Section III, builds eq. (34) from one-sided 4kT/R densities (eqs. (19) to (21),
+Appendix A), so it can be read as S_phi(f), 3 dB above L(f) = S_phi/2, as well as L(f) as
+printed. The jitter rows take it as L (the larger jitter). The same coefficient sets the DCO's
+wander a reference cycle, and a bang-bang loop's bandwidth falls as the wander grows, so the
+smaller reading gives the larger bandwidth: `model/budget.py` takes either reading, the
+specification's bandwidth rows use the printed one, and the project's rows bw_lownoise_l and
+bw_lowpower_l print the other (2 to 6 MHz, every corner). Each bandwidth is the loop model's over
+eight fixed seeds of 65,536 cycles (seeds 1 to 8), the row the seed nearest a limit, with the
+spread printed (5 to 8 % between seeds). The model bench (`signoff sim ... model --corner
+tt,ss,ff` on commit 9843508, schematic netlists; estimates):
+
+| corner | low-noise, as printed | low-noise, one-sided | low-power, as printed | low-power, one-sided |
+|---|---|---|---|---|
+| tt | 3.990 MHz | 6.148 MHz | 2.803 MHz | 4.799 MHz |
+| ss | 4.144 MHz | 6.266 MHz | 3.081 MHz | 5.263 MHz |
+| ff | 3.947 MHz | 6.249 MHz | 2.794 MHz | 4.806 MHz |
+
+The one-sided low-noise bandwidth is over 6 MHz at every corner (bw_lownoise_l on
+`signoff/pending`). The loop model's sweep of the prop step (`python3 model/loop.py sweep`, 0.85
+to 1.00 of it, eight seeds) puts both readings 12.5 % or more inside 2 to 6 MHz at every corner
+and mode at 0.875 of today's step (about 0.58 fF of csw_bank's step against 0.66 fF;
+docs/failures/model-bandwidth-two-readings.md); the cell is not changed yet. The same run: the
+low-noise jitter 2.75 / 3.26 / 2.35 ps and the low-power 3.89 / 4.14 / 3.41 ps at tt / ss / ff
+(the low-power mode now takes the ring's impulse sensitivity and noise at its own vctrl: 3.36 ps
+at tt before), power 2.40 / 1.70 mW at tt (the logic's 0.643 mW from its routed netlist, below),
+lock 2.32 us at the worst ratio, model parameters within 2.1 % of the committed ones. The loop
+model refuses a latency below zero or of a reference cycle or more with an error. The prop step
+and the FLL bandwidth are still taken from the committed parameters and left out of that
+comparison.
+
 ### The logic's layout
 
 `flow/run.sh` takes `rtl/*.sv` through the kit's stock OpenROAD flow for asap7 (`$FLOW_HOME`,
@@ -298,11 +339,19 @@ first pass to 0 after its fourth). The routed logic: 6564 cells in a die of 42.5
 um² of cells, 48 % of the core, with fill and taps; 505 registers, 46 clock buffers, 822
 buffers of the timing repairs), a clock tree with 39 ps of setup skew. The flow's own report of
 power (OpenSTA's default switching activity at 250 MHz) gives 0.95 mW at the slow corner, of
-which 0.36 mW is leakage of the SLVT cells at 100 C, and 0.86 mW at the fast: several times the
-0.153 mW that the power rows add for the logic (the model bench's count of flip-flops and gates
-with a stated energy each). With 0.95 mW in its place the power rows would read 2.71 and
-2.01 mW at tt, under their 20 and 11 mW; the rows keep the model's figure, since the flow does
-not run at the typical corner.
+which 0.36 mW is leakage of the SLVT cells at 100 C, and 0.86 mW at the fast.
+
+The power rows take the logic's power from the routed netlist with simulated activity
+(`scripts/logic_power.py`, `make logic-power`; before, an estimate of 0.153 mW from energies a
+flip-flop and a gate: docs/failures/logic-power-by-eye.md): tb/tb.sv at the typical corner's
+parameters (case phase_step, seed 1) dumps a VCD of the 240 reference cycles after lock first
+rises (locked tracking at N = 16, low-noise mode); the script writes it onto the routed
+netlist's pins and OpenSTA reads it with the kit's typical SLVT Liberty, the routed netlist, its
+SDC and extracted parasitics (`report_power`): 0.643 mW at tt (internal 0.384, switching 0.198,
+leakage 0.061 mW), an estimate from one window of simulated activity
+(model/params/logic_power.txt, generated, with the digest of the rtl/ it was made from; the model
+bench refuses a file made from other RTL, so an RTL change needs `make logic-power`, about 14
+minutes of the flow at two threads).
 
 ![the routed logic: M1 to M7 and the die area](docs/routed_logic.png)
 
