@@ -44,7 +44,9 @@ model bench's run on commit 9843508) and the measurement modules' tests were ext
 analog cells, the benches' decks, the logic and the flow are as in the run below. A whole
 `.ci/run` was not run on this commit: its model bench ran at tt, ss and ff (every locked row
 met; the project's row bw_lownoise_l missed at every corner, on `signoff/pending`) and its loop
-bench at tt, ss and ff (LOOP_RESULT), and its 684 unit tests passed with the one listed miss.
+bench at tt, ss and ff (`signoff sim ... loop --corner tt,ss,ff`: every row met, the same figures
+as the table below: held 319.5 / 321.2 / 321.3 ns, settled 80.5 / 78.8 / 78.7 ns, model
+agreement 8.2 / 0.9 / 4.7 %), and its 684 unit tests passed with the one listed miss.
 The table and the paragraphs after it are the run of 680a50a's; of its rows, the model's
 jitter, bandwidth, power and parameter rows now read as in the model's section.
 
