@@ -101,16 +101,18 @@ PROP_LSB = 0.94            # the proportional unit in fine LSBs (0.66 fF over 0.
 # tracking gains did not settle (rtl/dlf.sv). On transistors (CI run): settled at 78.7 to 80.5 ns.
 # Lock in this run: 16-cycle windows (two good windows must fit the 400 ns run; the design's reset
 # value is 128), judged by the integral code's spread over two windows (at most 3 LSB) and its
-# distance from the ends (16 LSB); the run and balance limits equal the window, so they judge
-# nothing here: the noiseless tracking loop holds one decision for up to 17 cycles, its limit
-# cycle's period, which a noise-dominated loop's statistics (the design's 100 and 80 of 128) do
-# not describe. Loss of lock on a run over 64 or the integral at an end; run_boost 80 and boost
+# distance from the ends (16 LSB); the run and balance limits judge nothing here (run_max 64 lies
+# above any run of the 100-cycle run's tracking, balance 32 equals the pair's 32 decisions): the
+# noiseless tracking loop holds one decision for up to 17 cycles, its limit cycle's period,
+# which a noise-dominated loop's statistics (the design's 100 of 128 and 64 over two windows) do
+# not describe. The drift judgment keeps its reset values (drift_win 2048, drift_max 256: no drift
+# window ends in this run). Loss of lock on a run over 64 or the integral at an end; run_boost 80 and boost
 # gear 2 are the design's (rtl/regs.sv) and do not act in this run (its runs are shorter). The
 # noise self-adjustment is off (noise 0), so its settings do not act (noise_confirm is the reset
 # value 6).
 LOGIC = {"settle": 0, "hold": 1, "kp0": 14, "kp1": 0, "ki0": 256, "ki1": 4, "gear0": 24, "gear_flips": 2,
          "dsm": 1, "noise": 0, "noise_set": 64, "noise_hys": 8, "noise_lag": 0, "noise_confirm": 6, "n": N_DIV,
-         "run_max": 16, "run_lol": 64, "balance": 16, "lol_balance": 16, "wander": 3, "lock_edge": 16,
+         "run_max": 64, "run_lol": 64, "balance": 32, "lol_balance": 16, "wander": 3, "lock_edge": 16,
          "lock_win": 16, "run_boost": 80, "boost_gear": 2}
 
 ANALOG_PORTS = ("vdd vss ref fb sgn clk_adc en lp rband0 rband1 band0 band1 band2 "

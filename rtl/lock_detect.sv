@@ -4,28 +4,43 @@
 // ups and downs balance (the integral code moves ki per decision, so a steady integral means as
 // many ups as downs), and the integral code stays within a few LSB, clear of the ends of the fine
 // range. A frequency error shows as a long run, an unbalanced window and a drifting integral
-// (sgn = 1 in 9 of 10 cycles: 0.8 W of imbalance in a window of W cycles); random decisions
-// balance on average but their integral code walks (its range grows as the square root of the
-// cycles), which a locked loop's does not: so the spread is judged over two windows in a row.
+// (sgn = 1 in 9 of 10 cycles: 0.8 W of imbalance in a window of W cycles). A persistent bias of
+// the decisions is a phase that drifts: at the tracking gain ki1 = 4/256 LSB the integral code of
+// decisions 70 % one-sided moves only 1.6 LSB in two 128-cycle windows, inside the wander limit,
+// so the integral's spread cannot tell it; the decisions' balance can: it is judged over the pair
+// of windows that claims lock, and, while locked, as the signed drift over long drift windows.
 //
+// Inputs: up_i and integ_i are registered copies (oscsampclk_ctrl) of the detector's decision and
+// of the loop filter's integral code, one edge old: no path from sgn reaches these statistics
+// within the edge that samples sgn.
 // Windows of W = max(win_i, 2) active edges follow one another from the edge run_i rises. At each
-// edge the statistics take in that edge's decision up_i and integral code integ_i:
+// edge the statistics take in up_i and integ_i:
 //   run      length of the current run of equal decisions (runs continue across windows)
 //   longest  longest run seen in the window
-//   ups      decisions up = 1 in the window;  balance = |2 ups - W| = |ups - downs|
+//   ups      decisions up = 1 in the window;  imbalance = 2 ups - W = ups - downs (signed)
 //   lo, hi   least and greatest integral code in the window
-// A window is good when longest <= run_max_i, balance <= balance_i, hi - lo <= wander_i,
-// lo >= edge_i and hi <= 2^FINE_W - 1 - edge_i. lock_o rises at the end of a good window that
-// follows a good window, when the spread over both, max(hi) - min(lo), is also <= wander_i
-// (two good windows: 2 W cycles at least from the loop's closing).
+// A window is good when longest <= run_max_i, hi - lo <= wander_i, lo >= edge_i and
+// hi <= 2^FINE_W - 1 - edge_i. lock_o rises at the end of a good window that follows a good
+// window, when over both windows the spread max(hi) - min(lo) is <= wander_i and the balance
+// |imbalance + previous imbalance| is <= balance_i (two good windows: 2 W cycles at least from
+// the loop's closing).
 // While locked, each of these is a loss of lock, at the edge it happens:
 //   a run longer than run_lol_i;
 //   the integral code at an end of the fine range (0 or 2^FINE_W - 1);
-//   at a window's end, a balance greater than lol_balance_i.
+//   at a window's end, the window's |imbalance| greater than lol_balance_i;
+//   the drift: |ups - downs| counted since the current drift window began greater than
+//   drift_max_i. Drift windows of drift_win_i edges follow one another from the edge after the
+//   lock claim (the count restarts at each window's end); drift_win_i = 0 judges no drift.
 // A loss clears lock_o, sets lol_o and restarts the windows (two good windows to lock again);
-// lol_o falls at the next lock, or in reset. run_o = run (combinational: the run including this
-// edge's decision; the sequencer's boost, rtl/startup_seq.sv). run_i = 0 clears the statistics and lock_o (lol_o
-// holds).
+// lol_o falls at the next lock, or in reset. run_o = run including this edge's input (the
+// sequencer's boost, rtl/startup_seq.sv). run_i = 0 clears the statistics and lock_o (lol_o holds).
+//
+// Figures (ctrl_tb's lock_bias case, decisions driven straight into oscsampclk_ctrl with every
+// register at its reset value: lock_win 128, balance 64, drift_win 2048, drift_max 256, ki1 4;
+// 20 fixed seeds each, Icarus, see the case's header for the edges counted): see LOCK_FIGURES.
+// History: with the balance judged per window (80 of 128) and no drift judgment, decisions 70,
+// 80 and 82 % one-sided claimed lock in 20 of 20 seeds and 85 % held a claimed lock for 4239
+// edges; the wander limit of 6 LSB never rejected them.
 `timescale 1ps/1ps
 module lock_detect #(
   parameter int FINE_W = 10
@@ -33,31 +48,40 @@ module lock_detect #(
   input  logic              clk_i,
   input  logic              rst_ni,
   input  logic              run_i,          // loop closed; 0 clears the statistics and lock_o
-  input  logic              up_i,           // detector decision of this edge
-  input  logic [FINE_W-1:0] integ_i,        // integral code of this edge (acc' >> FRAC_W)
+  input  logic              up_i,           // detector decision of the previous edge (registered)
+  input  logic [FINE_W-1:0] integ_i,        // integral code after the previous edge (registered)
   input  logic [7:0]        win_i,          // window length, cycles
   input  logic [7:0]        run_max_i,      // longest run in a good window
   input  logic [7:0]        run_lol_i,      // a run longer than this, locked, is a loss
-  input  logic [7:0]        balance_i,      // |ups - downs| in a good window
+  input  logic [7:0]        balance_i,      // |ups - downs| over a good pair of windows
   input  logic [7:0]        lol_balance_i,  // |ups - downs| in a window, locked, above which: loss
   input  logic [FINE_W-1:0] wander_i,       // integral spread over two good windows
   input  logic [FINE_W-1:0] edge_i,         // margin of the integral code from the ends
+  input  logic [12:0]       drift_win_i,    // drift window, edges (0: no drift judgment)
+  input  logic [12:0]       drift_max_i,    // |ups - downs| in a drift window, locked: loss above
   output logic              lock_o,
   output logic              lol_o,
-  output logic [7:0]        run_o           // run of equal decisions up to this edge
+  output logic [7:0]        run_o           // run of equal decisions up to this edge's input
 );
   localparam logic [FINE_W-1:0] FINE_MAX = '1;
 
-  logic [7:0]        wcnt_q, run_q, longest_q, ups_q;
-  logic              last_q, have_q;
-  logic [FINE_W-1:0] lo_q, hi_q, plo_q, phi_q;
-  logic              good_q, lock_q, lol_q;
+  logic [7:0]         wcnt_q, run_q, longest_q, ups_q;
+  logic               last_q, have_q;
+  logic [FINE_W-1:0]  lo_q, hi_q, plo_q, phi_q;
+  logic signed [9:0]  pimb_q;
+  logic               good_q, lock_q, lol_q;
+  logic [12:0]        dcnt_q;
+  logic signed [13:0] dsum_q;
 
-  logic [7:0]        w_len, run_now, longest_now, ups_now;
-  logic [FINE_W-1:0] lo_now, hi_now, span_lo, span_hi;
-  logic signed [9:0] imbalance;
-  logic [8:0]        balance;
-  logic              window_end, window_good, pair_good, at_end, loss;
+  logic [7:0]         w_len, run_now, longest_now, ups_now;
+  logic [FINE_W-1:0]  lo_now, hi_now, span_lo, span_hi;
+  logic signed [9:0]  imbalance;
+  logic signed [10:0] pair_imb;
+  logic [10:0]        pair_bal;
+  logic [8:0]         balance;
+  logic signed [13:0] dsum_now;
+  logic [13:0]        drift;
+  logic               window_end, window_good, pair_good, at_end, loss, drift_loss, drift_end;
 
   assign w_len       = (win_i < 8'd2) ? 8'd2 : win_i;
   assign run_now     = (have_q && up_i == last_q) ? ((run_q == '1) ? run_q : run_q + 1'b1) : 8'd1;
@@ -67,15 +91,22 @@ module lock_detect #(
   assign hi_now      = (integ_i > hi_q) ? integ_i : hi_q;
   assign imbalance   = $signed({1'b0, ups_now, 1'b0}) - $signed({2'b00, w_len});
   assign balance     = imbalance[9] ? 9'(-imbalance) : imbalance[8:0];
+  assign pair_imb    = 11'(imbalance) + 11'(pimb_q);
+  assign pair_bal    = pair_imb[10] ? 11'(-pair_imb) : pair_imb;
   assign window_end  = (wcnt_q >= w_len - 8'd1);   // >=: a shorter win_i written mid-window
-  assign window_good = (longest_now <= run_max_i) && (balance <= {1'b0, balance_i}) &&
-                       ((hi_now - lo_now) <= wander_i) && (lo_now >= edge_i) &&
-                       (hi_now <= FINE_MAX - edge_i);
+  assign window_good = (longest_now <= run_max_i) && ((hi_now - lo_now) <= wander_i) &&
+                       (lo_now >= edge_i) && (hi_now <= FINE_MAX - edge_i);
   assign span_lo     = (plo_q < lo_now) ? plo_q : lo_now;
   assign span_hi     = (phi_q > hi_now) ? phi_q : hi_now;
-  assign pair_good   = window_good && good_q && ((span_hi - span_lo) <= wander_i);
+  assign pair_good   = window_good && good_q && ((span_hi - span_lo) <= wander_i) &&
+                       (pair_bal <= {3'b000, balance_i});
   assign at_end      = (integ_i == '0) || (integ_i == FINE_MAX);
-  assign loss        = lock_q && ((run_now > run_lol_i) || at_end ||
+  // the drift: the signed balance of the decisions since the drift window began (locked only)
+  assign dsum_now    = dsum_q + (up_i ? 14'sd1 : -14'sd1);
+  assign drift       = dsum_now[13] ? 14'(-dsum_now) : dsum_now;
+  assign drift_end   = (dcnt_q >= drift_win_i - 13'd1);
+  assign drift_loss  = (drift_win_i != '0) && (drift > {1'b0, drift_max_i});
+  assign loss        = lock_q && ((run_now > run_lol_i) || at_end || drift_loss ||
                                   (window_end && balance > {1'b0, lol_balance_i}));
 
   always_ff @(negedge clk_i or negedge rst_ni) begin
@@ -90,9 +121,12 @@ module lock_detect #(
       hi_q      <= '0;
       plo_q     <= '1;
       phi_q     <= '0;
+      pimb_q    <= '0;
       good_q    <= 1'b0;
       lock_q    <= 1'b0;
       lol_q     <= 1'b0;
+      dcnt_q    <= '0;
+      dsum_q    <= '0;
     end else if (!run_i) begin
       wcnt_q    <= '0;
       run_q     <= '0;
@@ -103,10 +137,20 @@ module lock_detect #(
       hi_q      <= '0;
       good_q    <= 1'b0;
       lock_q    <= 1'b0;
+      dcnt_q    <= '0;
+      dsum_q    <= '0;
     end else begin
       last_q <= up_i;
       have_q <= 1'b1;
       run_q  <= run_now;
+      // the drift window runs while locked, from the edge after the lock claim
+      if (!lock_q || loss || drift_end) begin
+        dcnt_q <= '0;
+        dsum_q <= '0;
+      end else begin
+        dcnt_q <= dcnt_q + 1'b1;
+        dsum_q <= dsum_now;
+      end
       if (loss) begin
         // restart the windows from the next edge
         wcnt_q    <= '0;
@@ -125,6 +169,7 @@ module lock_detect #(
         hi_q      <= '0;
         plo_q     <= lo_now;
         phi_q     <= hi_now;
+        pimb_q    <= imbalance;
         if (!lock_q && pair_good) begin
           lock_q <= 1'b1;
           lol_q  <= 1'b0;

@@ -11,7 +11,10 @@
 // speed up, less capacitance) is settled then (cells/bbpfd.sp: it changes 20-85 ps after the
 // first rising edge of the cycle and holds for the rest of it), and it is used directly: the loop
 // filter's codes change at the same falling edge at which the decision is read (one register, no
-// extra cycle). The register port is sampled at the same falling edges.
+// extra cycle). The lock detector, the noise search and the band search's count take the decision
+// and the integral code from registers (sgn_q, integ_q), one edge later: no half-cycle path from
+// sgn through the loop filter into their compares. nsel is a register too. The register port is
+// sampled at the same falling edges.
 // Reset: rst_n asserts asynchronously (every register at its reset value at once) and is
 // released synchronously: two flip-flops on the falling edge, so the logic leaves reset at the
 // second falling edge after rst_n rises, and the sequencer's first step is the edge after that.
@@ -34,7 +37,8 @@
 //   en         bias enable
 //   lock       phase lock claimed (rtl/lock_detect.sv)
 //   lol        loss of lock: set at a loss, cleared at the next lock or reset
-//   cal_fail   no band brings the target within the fine range: high until reset, no lock claimed
+//   cal_fail   no band brings the target within the fine range: high until en = 0, a new N or
+//              reset; no lock claimed
 //   nsel       divider ratio select: chain ratio N/2 = 8 + 4 nsel2 + 2 nsel1 + nsel0 with nsel3 = 0,
 //              4 + 2 nsel1 + nsel0 with nsel3 = 1 (N = 12 -> 1010, 14 -> 1011, 16 -> 0000,
 //              18 -> 0001, 20 -> 0010)
@@ -85,6 +89,8 @@ module oscsampclk_ctrl (
   logic [2:0]        cfg_boost_gear;
   logic [8:0]        cfg_noise_set;
   logic [2:0]        cfg_noise_lag, cfg_noise_confirm;
+  logic [12:0]       cfg_drift_win, cfg_drift_max;
+  logic              cfg_n_new;
 
   // between the blocks
   logic              seq_preset, seq_run, seq_regear, seq_boost, seq_lock_run, seq_noise_run;
@@ -137,6 +143,9 @@ module oscsampclk_ctrl (
     .noise_confirm_o (cfg_noise_confirm),
     .run_boost_o   (cfg_run_boost),
     .boost_gear_o  (cfg_boost_gear),
+    .drift_win_o   (cfg_drift_win),
+    .drift_max_o   (cfg_drift_max),
+    .n_new_o       (cfg_n_new),
     .lock_i        (lock),
     .lol_i         (lol),
     .cal_fail_i    (cal_fail),
@@ -151,10 +160,25 @@ module oscsampclk_ctrl (
     .noise_lag_i   (noise_lag)
   );
 
+  // the statistics' inputs, one edge old: the lock detector, the noise search and the band
+  // search's count read these registers, so no path runs from sgn through the loop filter into
+  // their compares within the edge that samples sgn
+  logic              sgn_q;
+  logic [FINE_W-1:0] integ_q;
+  always_ff @(negedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      sgn_q   <= 1'b0;
+      integ_q <= FINE_W'(1 << (FINE_W - 1));
+    end else begin
+      sgn_q   <= sgn;
+      integ_q <= integ;
+    end
+  end
+
   startup_seq #(.FINE_W(FINE_W), .BAND_W(BAND_W)) u_seq (
     .clk_i         (clk),
     .rst_ni        (rst_ni),
-    .sgn_i         (sgn),
+    .sgn_i         (sgn_q),
     .en_i          (cfg_en),
     .skip_search_i (cfg_skip_search),
     .settle_i      (cfg_settle),
@@ -166,7 +190,9 @@ module oscsampclk_ctrl (
     .srch_fine_i   (cfg_srch_fine),
     .srch_edge_i   (cfg_srch_edge),
     .lock_i        (lock),
-    .integ_i       (integ),
+    .restart_i     (cfg_n_new),
+    .edge_i        (cfg_lock_edge),
+    .integ_i       (integ_q),
     .run_len_i     (run_len),
     .run_boost_i   (cfg_run_boost),
     .en_o          (en),
@@ -210,8 +236,8 @@ module oscsampclk_ctrl (
     .clk_i         (clk),
     .rst_ni        (rst_ni),
     .run_i         (seq_lock_run),
-    .up_i          (sgn),
-    .integ_i       (integ),
+    .up_i          (sgn_q),
+    .integ_i       (integ_q),
     .win_i         (cfg_lock_win),
     .run_max_i     (cfg_run_max),
     .run_lol_i     (cfg_run_lol),
@@ -219,6 +245,8 @@ module oscsampclk_ctrl (
     .lol_balance_i (cfg_lol_balance),
     .wander_i      (cfg_wander),
     .edge_i        (cfg_lock_edge),
+    .drift_win_i   (cfg_drift_win),
+    .drift_max_i   (cfg_drift_max),
     .lock_o        (lock),
     .lol_o         (lol),
     .run_o         (run_len)
@@ -227,7 +255,7 @@ module oscsampclk_ctrl (
   noise_adjust u_noise (
     .clk_i         (clk),
     .rst_ni        (rst_ni),
-    .sgn_i         (sgn),
+    .sgn_i         (sgn_q),
     .run_i         (seq_noise_run && cfg_noise_en),
     .load_i        (seq_pre_loop || !cfg_noise_en),
     .lp_init_i     (cfg_lp),
@@ -249,6 +277,10 @@ module oscsampclk_ctrl (
   assign cfg_n_lsb   = cfg_n[0];
   assign half_low    = half_n[1:0];
   assign half_above8 = 3'(half_n - 4'd8);
-  assign nsel = (half_n < 4'd8) ? {2'b10, half_low}        // 4 + (N/2 - 4): 6 -> 1010, 7 -> 1011
-                                : {1'b0, half_above8};     // 8 + (N/2 - 8): 8 -> 0000 .. 10 -> 0010
+  // nsel is a register (the decode of the stored N, one edge later), reset 0000 (N = 16)
+  always_ff @(negedge clk or negedge rst_ni) begin
+    if (!rst_ni)             nsel <= 4'b0000;
+    else if (half_n < 4'd8)  nsel <= {2'b10, half_low};     // 4 + (N/2 - 4): 6 -> 1010, 7 -> 1011
+    else                     nsel <= {1'b0, half_above8};  // 8 + (N/2 - 8): 8 -> 0000 .. 10 -> 0010
+  end
 endmodule

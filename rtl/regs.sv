@@ -2,7 +2,9 @@
 //
 // Port: synchronous to clk, on its FALLING edge like every register of the logic (the active edge;
 // see oscsampclk_ctrl). A write takes effect at the falling edge at which reg_we_i is 1: the
-// fields of reg_wdata_i at reg_addr_i are stored, the other bits of the word are ignored. A write
+// fields of reg_wdata_i at reg_addr_i are stored, the other bits of the word are ignored (but
+// NDIV, LOCK_EDGE and NOISE_SET check the whole 16-bit value and refuse what has no meaning,
+// NOISE_CFG its noise_hys against noise_set, and BOOST clamps run_boost 254 to 255). A write
 // to a read-only or unmapped address does nothing. reg_rdata_i is combinational from reg_addr_i
 // and the stored fields (no read side effects); an unmapped address reads 0; unused bits read 0.
 // Addresses are 5 bits, data 16 bits. Fields are held in separate registers (name_q below), so a
@@ -17,8 +19,11 @@
 //                   [3]     noise_en       1      noise self-adjustment of lp once locked
 //                   [4]     lp             0      bias mode until the noise search steps it (1 = low power)
 //                   [6:5]   rband          1      ring range band (cells/ring4.sp)
-//  0x01 NDIV        [4:0]   n              16     ratio N, 12..20 even (a write of any other value is
-//                                                 ignored); drives nsel (oscsampclk_ctrl)
+//  0x01 NDIV        [4:0]   n              16     ratio N: a write of the whole 16-bit value 12, 14, 16,
+//                                                 18 or 20 is taken, any other value is refused (N
+//                                                 kept); drives nsel through a register
+//                                                 (oscsampclk_ctrl); a taken write that changes N
+//                                                 restarts the sequence (rtl/startup_seq.sv)
 //  0x02 PRESET      [9:0]   fine_preset    512    preset fine code (search skipped)
 //                   [12:10] band_preset    2      preset band (search skipped)
 //  0x03 KP          [5:0]   kp0            48     first acquisition gear's proportional step, fine LSB
@@ -42,14 +47,22 @@
 //                                                 code, band 7 at 1023 minus it)
 //  0x0D LOCK_RUN    [7:0]   run_max        100    longest run of one decision in a good window
 //                   [15:8]  run_lol        200    a run longer than this while locked is a loss of lock
-//  0x0E LOCK_BAL    [7:0]   balance        80     |ups - downs| allowed in a good window
+//  0x0E LOCK_BAL    [7:0]   balance        64     |ups - downs| allowed over the pair of good windows
+//                                                 that claims lock (rtl/lock_detect.sv)
 //                   [15:8]  lol_balance    100    |ups - downs| in a window, locked, that is a loss of lock
 //  0x0F LOCK_SPREAD [9:0]   wander         6      integral code spread (max - min) over the two good
 //                                                 windows, fine LSB
 //  0x10 LOCK_EDGE   [9:0]   lock_edge      16     the integral code must stay this far from 0 and 1023
+//                                                 to claim lock; a write of a whole value above 511
+//                                                 is refused (no code could lock); also the margin
+//                                                 of the band re-search (rtl/startup_seq.sv)
 //  0x11 LOCK_WIN    [7:0]   lock_win       128    cycles a lock window (values below 2 act as 2)
-//  0x12 NOISE_SET   [8:0]   noise_set      144    setpoint of the noise count (of N_BASE = 256)
-//  0x13 NOISE_CFG   [7:0]   noise_hys      8      hysteresis of the noise count
+//  0x12 NOISE_SET   [8:0]   noise_set      144    setpoint of the noise count (of N_BASE = 256); a
+//                                                 write whose whole value plus noise_hys exceeds 255
+//                                                 is refused (lp would stay 1 for ever)
+//  0x13 NOISE_CFG   [7:0]   noise_hys      8      hysteresis of the noise count; a write whose
+//                                                 noise_hys plus noise_set exceeds 255 is refused
+//                                                 whole (lag and confirm kept too)
 //                   [10:8]  noise_lag      0      lag of the compared decisions, 1..7; 0 = the
 //                                                 window's mean run length (rtl/noise_adjust.sv)
 //                   [14:12] noise_confirm  6      complete windows in a row beyond one threshold
@@ -61,10 +74,15 @@
 //  0x17 NOISE_CNT   (read only) [8:0] noise count of the last complete window, [14:12] its lag
 //  0x18 BOOST       [7:0]   run_boost      80     locked, a run of equal decisions longer than this
 //                                                 re-enters the loop filter's gear boost_gear, counts
-//                                                 cleared, lock kept (rtl/startup_seq.sv; 255: never)
+//                                                 cleared, lock kept (rtl/startup_seq.sv; 255: never;
+//                                                 254 is stored as 255: a run saturates at 255)
 //                   [10:8]  boost_gear     2      the gear a boost re-enters (kp0 >> 2 = 12, ki0 >> 2
 //                                                 = 255 with the reset gains; 5 or more: tracking,
 //                                                 no boost)
+//  0x19 DRIFT_WIN   [12:0]  drift_win      2048   edges a drift window while locked (0: no drift
+//                                                 judgment; rtl/lock_detect.sv)
+//  0x1A DRIFT_MAX   [12:0]  drift_max      256    |ups - downs| within a drift window above which a
+//                                                 held lock is lost (256 of 2048: 56 % one-sided)
 // The loop filter's settings are the noise budget's design (model/loop.py design() and
 // DESIGN_GAINS; estimates from the model bench's figures, not tried on transistors):
 // - tracking (rtl/dlf.sv's gear GEARS): kp1 = 0 and ki1 = 4/256 LSB a cycle. The bang-bang
@@ -195,6 +213,9 @@ module regs #(
   output logic [2:0]        noise_confirm_o,
   output logic [7:0]        run_boost_o,
   output logic [2:0]        boost_gear_o,
+  output logic [12:0]       drift_win_o,
+  output logic [12:0]       drift_max_o,
+  output logic              n_new_o,        // an accepted NDIV write that changes N (this edge)
   // status
   input  logic              lock_i,
   input  logic              lol_i,
@@ -216,7 +237,7 @@ module regs #(
                          A_LOCK_SPREAD = 5'h0F, A_LOCK_EDGE = 5'h10, A_LOCK_WIN = 5'h11,
                          A_NOISE_SET = 5'h12, A_NOISE_CFG = 5'h13, A_STATUS = 5'h14,
                          A_FINE = 5'h15, A_INTEG = 5'h16, A_NOISE_CNT = 5'h17,
-                         A_BOOST = 5'h18;
+                         A_BOOST = 5'h18, A_DRIFT_WIN = 5'h19, A_DRIFT_MAX = 5'h1A;
 
   logic              en_q, skip_search_q, dsm_en_q, noise_en_q, lp_q;
   logic [1:0]        rband_q;
@@ -231,10 +252,18 @@ module regs #(
   logic [8:0]        noise_set_q;
   logic [2:0]        noise_lag_q, noise_confirm_q, boost_gear_q;
   logic [7:0]        run_boost_q;
-  logic              n_ok;
+  logic [12:0]       drift_win_q, drift_max_q;
+  logic              n_ok, noise_set_ok, noise_cfg_ok, lock_edge_ok;
 
-  // N: 12..20, even
-  assign n_ok = (wdata_i[4:0] >= 5'd12) && (wdata_i[4:0] <= 5'd20) && !wdata_i[0];
+  // whole values: N is 12, 14, 16, 18 or 20 (every other value of the 16 bits is refused)
+  assign n_ok         = (wdata_i >= 16'd12) && (wdata_i <= 16'd20) && !wdata_i[0];
+  // noise_set + noise_hys <= 255: above, the count (at most 256) never exceeds set + hys and lp
+  // would stay 1 for ever; a write that breaks it (of either register) is refused
+  assign noise_set_ok = ({16'd0, wdata_i} + {24'd0, noise_hys_q}) <= 32'd255;
+  assign noise_cfg_ok = ({15'd0, noise_set_q} + {16'd0, wdata_i[7:0]}) <= 24'd255;
+  // lock_edge <= 511: a larger margin leaves no code at which lock can be claimed
+  assign lock_edge_ok = (wdata_i <= 16'd511);
+  assign n_new_o      = we_i && (addr_i == A_NDIV) && n_ok && (wdata_i[4:0] != n_q);
 
   always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -272,6 +301,8 @@ module regs #(
       noise_confirm_q <= 3'd6;
       run_boost_q   <= 8'd80;
       boost_gear_q  <= 3'd2;
+      drift_win_q   <= 13'd2048;
+      drift_max_q   <= 13'd256;
     end else if (we_i) begin
       case (addr_i)
         A_CTRL: begin
@@ -312,18 +343,22 @@ module regs #(
           lol_balance_q <= wdata_i[15:8];
         end
         A_LOCK_SPREAD: wander_q     <= wdata_i[FINE_W-1:0];
-        A_LOCK_EDGE:   lock_edge_q  <= wdata_i[FINE_W-1:0];
+        A_LOCK_EDGE:   if (lock_edge_ok) lock_edge_q <= wdata_i[FINE_W-1:0];
         A_LOCK_WIN:    lock_win_q   <= wdata_i[7:0];
-        A_NOISE_SET:   noise_set_q  <= wdata_i[8:0];
-        A_NOISE_CFG: begin
+        A_NOISE_SET:   if (noise_set_ok) noise_set_q <= wdata_i[8:0];
+        A_NOISE_CFG:   if (noise_cfg_ok) begin
           noise_hys_q     <= wdata_i[7:0];
           noise_lag_q     <= wdata_i[10:8];
           noise_confirm_q <= wdata_i[14:12];
         end
         A_BOOST: begin
-          run_boost_q  <= wdata_i[7:0];
+          // a run saturates at 255 (rtl/lock_detect.sv): run_boost 254 would fire at every edge
+          // of a saturated run, so it is stored as 255 (never)
+          run_boost_q  <= (wdata_i[7:0] == 8'd254) ? 8'd255 : wdata_i[7:0];
           boost_gear_q <= wdata_i[10:8];
         end
+        A_DRIFT_WIN:   drift_win_q  <= wdata_i[12:0];
+        A_DRIFT_MAX:   drift_max_q  <= wdata_i[12:0];
         default: ;   // read-only and unmapped addresses
       endcase
     end
@@ -357,6 +392,8 @@ module regs #(
       A_INTEG:       rdata_o[FINE_W-1:0] = integ_i;
       A_NOISE_CNT:   rdata_o[14:0] = {noise_lag_i, 3'b000, noise_cnt_i};
       A_BOOST:       rdata_o[10:0] = {boost_gear_q, run_boost_q};
+      A_DRIFT_WIN:   rdata_o[12:0] = drift_win_q;
+      A_DRIFT_MAX:   rdata_o[12:0] = drift_max_q;
       default:       rdata_o = '0;
     endcase
   end
@@ -395,4 +432,6 @@ module regs #(
   assign noise_confirm_o = noise_confirm_q;
   assign run_boost_o   = run_boost_q;
   assign boost_gear_o  = boost_gear_q;
+  assign drift_win_o   = drift_win_q;
+  assign drift_max_o   = drift_max_q;
 endmodule

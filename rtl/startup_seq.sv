@@ -1,17 +1,20 @@
 // startup_seq: the start-up sequencer of the oscsampclk logic.
 //
 // States (state_o, 3 bits; all eight codes are states):
-//   0 OFF     bias off (en = 0): the reset state, and whenever en_i = 0 (except FAIL)
+//   0 OFF     bias off (en = 0): the reset state, and whenever en_i = 0 (FAIL too); for one edge
+//             with the bias kept on after a restart (restart_i: a new N)
 //   1 SETTLE  bias on, FLL settle for settle_i cycles (0: no SETTLE edge); codes: the first trial's
 //             (band 4, fine mid-code 512) or, with skip_search_i, the preset (band_preset_i,
-//             fine_preset_i)
+//             fine_preset_i). skip_search_i is read once, at the edge that leaves OFF (skip_q):
+//             a later write acts at the next start
 //   2 WAIT    a band-search trial's codes settle: max(srch_wait_i, 1) cycles
 //   3 COUNT   the trial counts the decisions up = 1 over max(srch_win_i, 1) cycles
 //   4 PRESET  the preset codes are loaded at its first edge and held for max(hold_i, 1) cycles:
 //             the loop's first update comes exactly that many cycles after the codes were loaded
 //   5 ACQ     loop closed (dlf run), lock detector running
 //   6 LOCKED  lock claimed; the noise search runs (noise_adjust)
-//   7 FAIL    cal_fail = 1: codes frozen, no lock detection, no lock claimed; left only by reset
+//   7 FAIL    cal_fail = 1: codes frozen, no lock detection, no lock claimed; left by en_i = 0
+//             (to OFF, cal_fail cleared: en back to 1 starts again), by restart_i, or by reset
 // Each state's duration counts active edges (falling edges of clk) at which the state stands.
 //
 // Band search (binary, on the Csw MSBs; band 0 fastest .. band 7 slowest). A trial sets a band and
@@ -29,13 +32,20 @@
 //     (else it is slower than band 7 can reach); a failed check -> FAIL.
 //   Then PRESET at band c, fine mid-code.
 // With skip_search_i: OFF -> SETTLE -> PRESET at band_preset_i, fine_preset_i.
-// ACQ -> LOCKED when lock_i rises; ACQ -> FAIL when the integral code stands at 0 or 1023 for
-// END_CYCLES = 256 edges in a row (it ran to an end of the fine range and stays: no code of this
-// band brings the target). A touch of an end is not a failure: a bang-bang loop overshoots in
-// acquisition, and the per-cycle loop model of tests/cases/loop_model.svh, from mid-code to a
-// target at code 950 of band 7, ran the integral to 1023 and back. LOCKED -> ACQ when lock_i
-// falls (a loss of lock): at that edge regear_o restarts the loop filter's gear 0, the integral
-// kept (re-acquisition).
+// ACQ -> LOCKED when lock_i rises. Near an end: when, in ACQ or LOCKED, the integral code stands
+// within edge_i of 0 or of 1023 (edge_i: the lock detector's margin, LOCK_EDGE) for END_CYCLES =
+// 256 edges in a row, the target has left (or never was in) the band's reach: the band search
+// runs again from its first trial (WAIT, the search's codes; also with skip_search, whose preset
+// then no longer holds). A second such re-search with no lock claimed between the two -> FAIL
+// (the search keeps choosing a band whose fine range cannot hold the target). A touch of an end
+// is no re-search: a bang-bang loop overshoots in acquisition, and the per-cycle loop model of
+// tests/cases/loop_model.svh, from mid-code to a target at code 950 of band 7, ran the integral
+// to 1023 and back. LOCKED -> ACQ when lock_i falls (a loss of lock): at that edge regear_o
+// restarts the loop filter's gear 0, the integral kept (re-acquisition).
+// Restart: restart_i (an accepted write that changes N, rtl/regs.sv) in any state but OFF goes to
+// OFF for one edge with the bias kept on (the lock detector and the loop stop, lock falls), then
+// the sequence starts as from reset with en_i = 1: the codes found for the old N do not hold the
+// new one, and without the restart the loop ran the integral to a rail (cal_fail after 519 edges).
 // Boost: in LOCKED with lock_i = 1, boost_o is 1 at the edge at which the current run of equal
 // decisions (run_len_i, lock_detect's run length including this edge's decision, saturating at
 // 255) first exceeds run_boost_i: run_len_i == run_boost_i + 1, once a run (run_boost_i = 255:
@@ -57,7 +67,7 @@ module startup_seq #(
 ) (
   input  logic              clk_i,
   input  logic              rst_ni,
-  input  logic              sgn_i,          // detector decision, 1 = feedback lags (DCO slow)
+  input  logic              sgn_i,          // detector decision, registered (one edge old)
   input  logic              en_i,           // bias enable setting
   input  logic              skip_search_i,
   input  logic [9:0]        settle_i,
@@ -69,7 +79,9 @@ module startup_seq #(
   input  logic [FINE_W-1:0] srch_fine_i,
   input  logic [FINE_W-1:0] srch_edge_i,
   input  logic              lock_i,
-  input  logic [FINE_W-1:0] integ_i,        // integral code of this edge (dlf integ_o)
+  input  logic              restart_i,      // restart the sequence (a new N)
+  input  logic [FINE_W-1:0] edge_i,         // margin from the ends of the re-search (LOCK_EDGE)
+  input  logic [FINE_W-1:0] integ_i,        // integral code, registered (one edge old)
   input  logic [7:0]        run_len_i,      // run of equal decisions up to this edge (lock_detect)
   input  logic [7:0]        run_boost_i,    // a longer run, locked, boosts the loop filter
   output logic              en_o,
@@ -104,12 +116,13 @@ module startup_seq #(
   logic [2:0]        trial_q, trial_d;
   logic [BAND_W-1:0] res_q, res_d, tgt_band_q, tgt_band_d, band_q, band_d;
   logic [FINE_W-1:0] tgt_fine_q, tgt_fine_d;
-  logic              en_q, en_d, fail_q, fail_d;
+  logic              en_q, en_d, fail_q, fail_d, skip_q, skip_d, resrch_q, resrch_d;
 
   logic [9:0]        cnt_next;
   logic [7:0]        ones_now, wait_len, win_len, hold_len;
   logic              slow;
   logic [BAND_W-1:0] bit_now, c_band;
+  logic              near_end;
 
   assign cnt_next = (cnt_q == '1) ? cnt_q : cnt_q + 1'b1;
   assign wait_len = (srch_wait_i == '0) ? 8'd1 : srch_wait_i;
@@ -119,6 +132,7 @@ module startup_seq #(
   assign slow     = ({1'b0, ones_now, 1'b0} > {2'b00, win_len});     // 2 * ups > window
   assign bit_now  = BAND_MSB >> trial_q;                              // trials 0..2: bit 2, 1, 0
   assign c_band   = slow ? res_q : ((res_q == BAND_MAX) ? res_q : res_q + 1'b1);
+  assign near_end = (integ_i <= edge_i) || (integ_i >= FINE_MAX - edge_i);
 
   always_comb begin
     state_d    = state_q;
@@ -130,14 +144,19 @@ module startup_seq #(
     tgt_fine_d = tgt_fine_q;
     en_d       = en_q;
     fail_d     = fail_q;
+    skip_d     = skip_q;
+    resrch_d   = resrch_q;
     case (state_q)
       S_OFF: begin
-        cnt_d = '0;
+        cnt_d    = '0;
+        fail_d   = 1'b0;
+        resrch_d = 1'b0;
         if (en_i) begin
           en_d    = 1'b1;
           trial_d = '0;
           res_d   = '0;
           ones_d  = '0;
+          skip_d  = skip_search_i;
           if (skip_search_i) begin
             tgt_band_d = band_preset_i;
             tgt_fine_d = fine_preset_i;
@@ -153,8 +172,8 @@ module startup_seq #(
       S_SETTLE: begin
         if (cnt_next >= settle_i) begin
           cnt_d   = '0;
-          if (skip_search_i) state_d = S_PRESET;
-          else               state_d = S_WAIT;
+          if (skip_q) state_d = S_PRESET;
+          else        state_d = S_WAIT;
         end
       end
       S_WAIT: begin
@@ -214,21 +233,33 @@ module startup_seq #(
           state_d = S_ACQ;
         end
       end
-      S_ACQ: begin
-        // cnt counts the edges in a row with the integral code at an end
-        if ((integ_i == '0) || (integ_i == FINE_MAX)) begin
+      S_ACQ, S_LOCKED: begin
+        // cnt counts the edges in a row with the integral code near an end
+        if (near_end) begin
           if (cnt_next >= 10'(END_CYCLES)) begin
-            state_d = S_FAIL;
-            fail_d  = 1'b1;
+            cnt_d = '0;
+            if (resrch_q) begin
+              state_d = S_FAIL;
+              fail_d  = 1'b1;
+            end else begin
+              // the band search again from its first trial
+              resrch_d   = 1'b1;
+              trial_d    = '0;
+              res_d      = '0;
+              ones_d     = '0;
+              tgt_band_d = BAND_MSB;
+              tgt_fine_d = FINE_MID;
+              state_d    = S_WAIT;
+            end
           end
         end else begin
           cnt_d = '0;
-          if (lock_i) state_d = S_LOCKED;
         end
-      end
-      S_LOCKED: begin
-        cnt_d = '0;
-        if (!lock_i) state_d = S_ACQ;
+        if (lock_i) resrch_d = 1'b0;
+        if (state_d == state_q) begin
+          if (state_q == S_ACQ && lock_i)     state_d = S_LOCKED;
+          if (state_q == S_LOCKED && !lock_i) state_d = S_ACQ;
+        end
       end
       S_FAIL: begin
         cnt_d  = '0;
@@ -239,13 +270,18 @@ module startup_seq #(
         fail_d  = 1'b1;
       end
     endcase
-    // bias off: back to OFF from any state but FAIL
+    // a new N: OFF for one edge with the bias kept on, then the sequence from its start
+    if (restart_i && state_q != S_OFF) begin
+      state_d = S_OFF;
+      cnt_d   = '0;
+      fail_d  = 1'b0;
+    end
+    // bias off: back to OFF from any state (FAIL too: cal_fail clears in OFF)
     if (!en_i) begin
-      en_d = 1'b0;
-      if (state_q != S_FAIL) begin
-        state_d = S_OFF;
-        cnt_d   = '0;
-      end
+      en_d    = 1'b0;
+      state_d = S_OFF;
+      cnt_d   = '0;
+      fail_d  = 1'b0;
     end
   end
 
@@ -266,6 +302,8 @@ module startup_seq #(
       band_q     <= BAND_RESET;
       en_q       <= 1'b0;
       fail_q     <= 1'b0;
+      skip_q     <= 1'b0;
+      resrch_q   <= 1'b0;
     end else begin
       state_q    <= state_d;
       cnt_q      <= cnt_d;
@@ -277,6 +315,8 @@ module startup_seq #(
       band_q     <= band_d;
       en_q       <= en_d;
       fail_q     <= fail_d;
+      skip_q     <= skip_d;
+      resrch_q   <= resrch_d;
     end
   end
 
