@@ -52,14 +52,15 @@
 //                   [15:8]  lol_balance    100    |ups - downs| in a window, locked, that is a loss of lock
 //  0x0F LOCK_SPREAD [9:0]   wander         6      integral code spread (max - min) over the two good
 //                                                 windows, fine LSB
-//  0x10 LOCK_EDGE   [9:0]   lock_edge      16     the integral code must stay this far from 0 and 1023
+//  0x10 LOCK_EDGE   [8:0]   lock_edge      16     the integral code must stay this far from 0 and 1023
 //                                                 to claim lock; a write of a whole value above 511
 //                                                 is refused (no code could lock); also the margin
 //                                                 of the band re-search (rtl/startup_seq.sv)
 //  0x11 LOCK_WIN    [7:0]   lock_win       128    cycles a lock window (values below 2 act as 2)
-//  0x12 NOISE_SET   [8:0]   noise_set      144    setpoint of the noise count (of N_BASE = 256); a
+//  0x12 NOISE_SET   [7:0]   noise_set      144    setpoint of the noise count (of N_BASE = 256); a
 //                                                 write whose whole value plus noise_hys exceeds 255
-//                                                 is refused (lp would stay 1 for ever)
+//                                                 is refused (the count, at most 256, could never
+//                                                 exceed set + hys: lp would stay 1 for ever)
 //  0x13 NOISE_CFG   [7:0]   noise_hys      8      hysteresis of the noise count; a write whose
 //                                                 noise_hys plus noise_set exceeds 255 is refused
 //                                                 whole (lag and confirm kept too)
@@ -290,7 +291,7 @@ module regs #(
       srch_edge_q   <= FINE_W'(32);
       run_max_q     <= 8'd100;
       run_lol_q     <= 8'd200;
-      balance_q     <= 8'd80;
+      balance_q     <= 8'd64;
       lol_balance_q <= 8'd100;
       wander_q      <= FINE_W'(6);
       lock_edge_q   <= FINE_W'(16);
@@ -343,9 +344,9 @@ module regs #(
           lol_balance_q <= wdata_i[15:8];
         end
         A_LOCK_SPREAD: wander_q     <= wdata_i[FINE_W-1:0];
-        A_LOCK_EDGE:   if (lock_edge_ok) lock_edge_q <= wdata_i[FINE_W-1:0];
+        A_LOCK_EDGE:   if (lock_edge_ok) lock_edge_q <= {1'b0, wdata_i[FINE_W-2:0]};
         A_LOCK_WIN:    lock_win_q   <= wdata_i[7:0];
-        A_NOISE_SET:   if (noise_set_ok) noise_set_q <= wdata_i[8:0];
+        A_NOISE_SET:   if (noise_set_ok) noise_set_q <= {1'b0, wdata_i[7:0]};
         A_NOISE_CFG:   if (noise_cfg_ok) begin
           noise_hys_q     <= wdata_i[7:0];
           noise_lag_q     <= wdata_i[10:8];

@@ -234,10 +234,9 @@ def test_lock_time_prints_five_ratios_and_the_worst(tmp_path):
     done = build_and_run(tmp_path, ROOT / "rtl", ROOT / "tb/lock_time.sv", args)
     lines = [line.split() for line in done.stdout.splitlines() if line.startswith("lock_time_ns ")]
     assert [words[1] for words in lines] == ["N=12", "N=14", "N=16", "N=18", "N=20"], done.stdout
-    if done.returncode != 0:   # a ratio that does not lock: said so, and no figure
-        assert any(words[2] == "not_locked" for words in lines)
-        assert "lock_us" not in done.stdout
-        return
+    # every ratio must lock: a ratio that does not is said so, with no figure, and fails this test
+    assert all(words[2] != "not_locked" for words in lines), done.stdout
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr
     worst = max(float(words[2]) for words in lines)
     figure = [line for line in done.stdout.splitlines() if line.startswith("lock_us = ")]
     assert len(figure) == 1 and abs(float(figure[0].split()[2]) - worst / 1000.0) <= 1e-4, figure

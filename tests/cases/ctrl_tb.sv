@@ -6,24 +6,43 @@
 //                  lock, and the code clear of the ends; cal_fail only beyond reach
 //   cal_fail_fast  target faster than band 0 reaches: cal_fail, no lock ever
 //   cal_fail_slow  target slower than band 7 reaches: cal_fail, no lock ever
-//   cal_fail_acq   search skipped, target outside the preset band: the integral runs to an end:
-//                  cal_fail, no lock
+//   cal_fail_acq   search skipped, target outside the preset band: the integral runs to an end,
+//                  the band search runs again and locks in the band that holds the target, no
+//                  cal_fail
+//   resrch_fail    decisions that steer the search to band 4 (trial bands 4 and above slow, the
+//                  others fast: res 3, the choosing trial fast) and then always speed up: the
+//                  integral near 0 for 256 edges twice, a re-search between: FAIL at the second,
+//                  no lock; CTRL.en = 0 leaves FAIL (cal_fail clears), en = 1 starts again
+//   fail_exit      cal_fail_fast's FAIL left by en = 0 (OFF, cal_fail 0), the search again on en = 1
+//   restart_n      locked, a write of N = 18: OFF for one edge (lock falls, en held), the
+//                  sequence from its start, nsel 0001 one edge after the write; a write of the
+//                  same N, or of a refused value (0x8012), restarts nothing
+//   skip_once      skip_search written to 0 during SETTLE: the preset (band 6, fine 300) is still
+//                  loaded, no search (skip_search is read once, leaving OFF)
+//   lock_bias_claim  the register reset values (the search skipped so that the bench drives sgn
+//                  straight into the logic): decisions 70, 75, 80, 85 % one-sided (half the seeds
+//                  up, half down), 20 fixed seeds each, 4096 edges: no claim at 75 % or more
+//   lock_bias_hold   the reset values: lock claimed on random decisions, held on them for 2048 to
+//                  4095 edges (a whole drift window at least: no loss), then 60, 70, 85 % one-sided
+//                  (20 seeds each): the held lock drops within 4096 edges
 //   lock_9of10     sgn = 1 in 9 of 10 cycles: no lock (integral held, ki = 0; and ki = 192)
-//   lock_random    seeded random sgn: no lock in 60000 cycles
+//   lock_random    seeded random sgn: no lock in 60000 cycles (ki1 192: the integral walks)
 //   lock_alt       alternating sgn, steady integral: lock at the loop's 256th edge exactly; the
 //                  loop filter's tracking gear (gear) from the loop's 81st edge (gear_flips 16: 17
 //                  edges in gear 0, 16 in each of gears 1 .. 4)
 //   lock_steady    two windows each good alone, but the integral moved 7.5 LSB from one to the other:
 //                  no lock until two windows agree
-//   lol_run        locked, then a run longer than run_lol: loss at that edge, re-acquisition in
+//   (the lock detector reads the decision and the integral code one edge old: each loss below
+//   is claimed at the edge after the decision that makes it)
+//   lol_run        locked, then a run longer than run_lol: loss at the next edge, re-acquisition in
 //                  gear 0 (gear falls; the schedule again: tracking from the re-acquisition's 81st
 //                  edge), lock again two windows later (lol falls)
 //   lol_balance    locked, then ups 3 of 4 (runs of 3): loss at the window's end
 //   lol_end        locked near the bottom, then a drift: loss when the integral code reaches 0,
-//                  then cal_fail
+//                  then the re-search's own end check (band 0 not fast) flags cal_fail
 //   lol_model      the loop stand-in locked, then a 2 ns reference phase step: loss and lock again
 //   boost_run      locked (run_boost 40, run_lol 100, lol_balance 200), then a run of 60: at the run's
-//                  41st decision (and only there) the loop filter re-enters gear 2 (boost_gear) with
+//                  42nd decision (the edge after its 41st; and only there) the loop filter re-enters gear 2 (boost_gear) with
 //                  its counts cleared (step kp0 >> 2 = 12 at that edge); lock holds, no lol, the
 //                  sequencer stays LOCKED; alternating again, the schedule returns to tracking
 //   boost_short    locked, runs of exactly run_boost (40): no boost, the tracking gear throughout
@@ -40,8 +59,11 @@ module ctrl_tb;
   logic [15:0] rdata;
   `include "loop_model.svh"
 
+  logic        we = 1'b0;
+  logic [4:0]  addr = '0;
+  logic [15:0] wdata = '0;
   oscsampclk_ctrl dut (
-    .clk, .rst_n, .sgn, .reg_we(1'b0), .reg_addr(5'd0), .reg_wdata(16'd0), .reg_rdata(rdata),
+    .clk, .rst_n, .sgn, .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(rdata),
     .band, .fine, .prop, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
   );
   always #2000 clk = ~clk;
@@ -54,9 +76,15 @@ module ctrl_tb;
   int c_skip = 0, c_band = 2, c_fine = 512, c_settle = 64, c_hold = 2, c_kp0 = 48, c_kp1 = 4;
   int c_ki0 = 512, c_ki1 = 192, c_gear0 = 500, c_flips = 16, c_noise = 0, c_lock_edge = 16;
   int c_run_lol = 32, c_lol_balance = 48, c_win = 128, c_dsm = 1, c_run_boost = 80, c_boost_gear = 2;
+  // c_reset = 1: every register at its reset value but skip_search = 1 (the bench drives sgn)
+  bit c_reset = 1'b0;
   bit loaded = 1'b0;
   always @(negedge dut.rst_ni) loaded = 1'b0;
-  always @(posedge clk) if (dut.rst_ni === 1'b1 && !loaded) begin
+  always @(posedge clk) if (dut.rst_ni === 1'b1 && !loaded && c_reset) begin
+    loaded = 1'b1;
+    dut.u_regs.skip_search_q = 1'b1;
+  end
+  always @(posedge clk) if (dut.rst_ni === 1'b1 && !loaded && !c_reset) begin
     loaded = 1'b1;
     dut.u_regs.skip_search_q = 1'(c_skip);
     dut.u_regs.band_preset_q = 3'(c_band);
@@ -80,11 +108,15 @@ module ctrl_tb;
   end
 
   // decision patterns when the loop stand-in is off (m_enable = 0); k counts the pattern's bits
-  typedef enum int { P_CONST1, P_CONST0, P_ALT, P_NINE, P_RANDOM, P_3OF4, P_2OF3, P_SHIFT } pattern_e;
+  typedef enum int { P_CONST1, P_CONST0, P_ALT, P_NINE, P_RANDOM, P_3OF4, P_2OF3, P_SHIFT, P_BIAS,
+                     P_BAND3 } pattern_e;
   pattern_e pattern = P_CONST1;
   int edge_n = 0;
   int k = 0;
   int unsigned rseed = 32'd12345;
+  int unsigned bseed = 32'd1;
+  int b_share = 500;
+  bit b_up = 1'b1;
   always @(posedge clk) if (!m_enable) begin
     case (pattern)
       P_CONST1: sgn <= 1'b1;
@@ -97,9 +129,15 @@ module ctrl_tb;
       // alternating, but 0 (slow down: the integral + 0.75 LSB each) at edges 129..138, the last
       // five of the loop's first window (edges 6..133) and the first five of its second
       P_SHIFT:  sgn <= (edge_n + 1 >= 129 && edge_n + 1 <= 138) ? 1'b0 : (edge_n + 1) % 2 == 1;
+      // decisions one-sided with b_share per mille for b_up (the rest the other way); 500: random
+      P_BIAS:   sgn <= (((bseed >> 16) % 1000) < b_share) ? b_up : !b_up;
+      // the band search's trials: slow at band 4 and above, fast below (it ends at band 4); the
+      // loop closed: always speed up (the integral runs to 0)
+      P_BAND3:  sgn <= (dut.u_seq.state_q >= 3'd4) ? 1'b1 : (band >= 3'd4);
       default:  sgn <= 1'b0;
     endcase
     if (pattern == P_RANDOM) rseed = rseed * 32'd1103515245 + 32'd12345;
+    if (pattern == P_BIAS) bseed = bseed * 32'd1103515245 + 32'd12345;
     k++;
   end
 
@@ -123,6 +161,14 @@ module ctrl_tb;
     while (n < hist.size() && hist[hist.size() - 1 - n] == hist[hist.size() - 1]) n++;
     return n;
   endfunction
+
+  // a register write through the port, taken at the next falling edge (one tick)
+  task automatic reg_write(input int a, input int d);
+    @(posedge clk);
+    we = 1'b1; addr = 5'(a); wdata = 16'(d);
+    tick();
+    we = 1'b0;
+  endtask
 
   task automatic restart();
     @(posedge clk);
@@ -266,13 +312,19 @@ module ctrl_tb;
       m_enable = 1'b1; c_skip = 1; c_band = 2; c_fine = 512;
       m_target(2.0 - 1.0, 512.0 - 300.0);        // band 2 code -462: out of band 2's reach
       restart();
-      run_edges(20000);
-      check(cal_fail === 1'b1 && dut.u_seq.state_q == 3'(S_FAIL), "the integral ran to 0: cal_fail, state FAIL");
-      check(dut.integ == 10'd0, $sformatf("the integral code stands at 0 (%0d)", dut.integ));
-      check(lock_edges == 0, "lock never claimed");
-      restart();
-      tick(); tick();
-      check(cal_fail === 1'b0, "a reset clears cal_fail");
+      e0 = -1; ok = 1'b1;
+      for (int i = 0; i < 20000; i++) begin
+        tick();
+        if (e0 < 0 && dut.u_seq.state_q == 3'(2) && edge_n > 10) e0 = edge_n;   // WAIT: the re-search
+        if (e0 < 0 && lock) ok = 1'b0;
+        if (cal_fail) ok = 1'b0;
+      end
+      check(e0 > 0 && ok, $sformatf("the integral ran to an end: the band search again at edge %0d, no lock before, no cal_fail",
+                                    e0));
+      code = 512.0 + (1.0 - 300.0 / LSB_PER_BAND - band) * LSB_PER_BAND;
+      check(lock && dut.u_seq.state_q == 3'(S_LOCKED) && code > 16.0 && code < 1007.0 && band != 3'd2,
+            $sformatf("locked in band %0d, which holds the target at code %.0f clear of the ends (integral %0d)",
+                      band, code, dut.integ));
     end else if (name == "lock_9of10") begin
       m_enable = 1'b0; pattern = P_NINE; c_skip = 1; c_settle = 0; c_ki0 = 0; c_ki1 = 0;
       restart();
@@ -319,10 +371,10 @@ module ctrl_tb;
       for (int i = 0; i < 100 && loss_edge < 0; i++) begin
         tick();
         if (!lock) loss_edge = edge_n;
-        if (lock && last_run() > 33) ok = 1'b0;
+        if (lock && last_run() > 34) ok = 1'b0;
       end
-      check(loss_edge > 0 && last_run() == 33 && hist[hist.size() - 1] == 1'b1,
-            $sformatf("loss at the run's 33rd decision (run_lol 32): run of %0d at edge %0d", last_run(), loss_edge));
+      check(loss_edge > 0 && last_run() == 34 && hist[hist.size() - 1] == 1'b1,
+            $sformatf("loss at the edge after the run's 33rd decision (run_lol 32): run of %0d at edge %0d", last_run(), loss_edge));
       check(lol === 1'b1, "lol set at the loss");
       pattern = P_ALT; k = 0;              // alternating again, from a 0: the run ends at the loss
       tick();
@@ -365,14 +417,17 @@ module ctrl_tb;
       pattern = P_2OF3; k = 0;
       loss_edge = -1;
       for (int i = 0; i < 400 && loss_edge < 0; i++) begin
+        n_p = dut.integ_q;                 // what the lock detector reads at the next edge
         tick();
         if (!lock) loss_edge = edge_n;
       end
-      check(loss_edge > lock_edge && loss_edge < lock_edge + 128 && (dut.u_dlf.acc_q >> 8) == 0,
-            $sformatf("loss inside the window, when the integral code reached 0: edge %0d (lock %0d)", loss_edge, lock_edge));
+      check(loss_edge > lock_edge && loss_edge < lock_edge + 128 && n_p == 0,
+            $sformatf("loss inside the window, when the integral code reached 0 (one edge old): edge %0d (lock %0d)",
+                      loss_edge, lock_edge));
       check(lol === 1'b1, "lol set");
-      run_edges(2000);
-      check(cal_fail === 1'b1 && lock_edges == 0, "then cal_fail (the integral at an end in acquisition), no lock");
+      run_edges(3000);
+      check(cal_fail === 1'b1 && lock_edges == 0 && dut.u_seq.state_q == 3'(S_FAIL),
+            "then the band search again (the integral near an end), whose end check flags cal_fail, no lock");
     end else if (name == "lol_model") begin
       m_enable = 1'b1; c_skip = 1; c_band = 2; c_fine = 560;
       m_target(2.0, 540.3);
@@ -413,8 +468,9 @@ module ctrl_tb;
         end
       end
       if (name == "boost_run") begin
-        check(boosts == 1 && boost_edge == 41 && last_run() == 60,
-              $sformatf("one boost, at the run's 41st decision (run_boost 40): %0d boosts, at decision %0d", boosts, boost_edge));
+        check(boosts == 1 && boost_edge == 42 && last_run() == 60,
+              $sformatf("one boost, at the edge after the run's 41st decision (run_boost 40): %0d boosts, at decision %0d",
+                        boosts, boost_edge));
         check(ok, "before it the tracking gear (kp1 4); the boost edge enters gear 2 with kp 12, cnt 1, flips 0, gear 0");
         check(n_loss == 0, $sformatf("lock held, no lol, the sequencer LOCKED through the run (%0d edges not)", n_loss));
         pattern = P_ALT; k = 0;
@@ -446,6 +502,127 @@ module ctrl_tb;
       check(boosts - n_p == 100 && lock_edges == 100 && dut.u_dlf.gear_q == 3'd2 && dut.u_dlf.cnt_q == 10'd1,
             $sformatf("locked: a boost at each of 100 edges (%0d), gear 2 held (%0d), lock held (%0d)", boosts - n_p,
                       dut.u_dlf.gear_q, lock_edges));
+    end else if (name == "resrch_fail") begin
+      m_enable = 1'b0; pattern = P_BAND3; c_skip = 0;
+      restart();
+      e0 = -1; n_p = 0; ok = 1'b1;
+      for (int i = 0; i < 6000 && !cal_fail; i++) begin
+        tick();
+        if (dut.u_seq.state_q == 3'(S_PRESET) && hist.size() > 1 && e0 != edge_n - 1) n_p++;
+        if (dut.u_seq.state_q == 3'(S_PRESET)) e0 = edge_n;
+        if (lock) ok = 1'b0;
+      end
+      check(cal_fail === 1'b1 && dut.u_seq.state_q == 3'(S_FAIL) && band == 3'd4 && n_p == 2 && ok,
+            $sformatf("two searches to band 4 (%0d, band %0d), the integral near 0 after each: FAIL, no lock", n_p, band));
+      reg_write(5'h00, 16'h002C);         // en 0 (rband 1, noise_en 1, dsm_en 1)
+      tick();
+      check(cal_fail === 1'b0 && en === 1'b0 && dut.u_seq.state_q == 3'd0, "en = 0 leaves FAIL: OFF, cal_fail 0, en 0");
+      reg_write(5'h00, 16'h002D);         // en 1
+      run_edges(100);
+      check(en === 1'b1 && !cal_fail && dut.u_seq.state_q != 3'(S_FAIL), "en = 1: the sequence starts again");
+    end else if (name == "fail_exit") begin
+      m_enable = 1'b1; c_skip = 0;
+      m_target(-(512.0 + 100.0) / LSB_PER_BAND, 512.0);
+      restart();
+      run_edges(2000);
+      check(cal_fail === 1'b1 && dut.u_seq.state_q == 3'(S_FAIL), "beyond band 0: FAIL");
+      reg_write(5'h00, 16'h0024);         // en 0, noise_en 0, dsm_en 1, rband 1
+      tick();
+      check(cal_fail === 1'b0 && dut.u_seq.state_q == 3'd0 && en === 1'b0, "en = 0: OFF, cal_fail 0");
+      m_target(2.3, 512.0);               // the target back in reach
+      reg_write(5'h00, 16'h0025);         // en 1
+      run_edges(8000);
+      check(!cal_fail && lock && band == 3'd2, $sformatf("en = 1: searched again and locked in band %0d", band));
+    end else if (name == "restart_n") begin
+      lock_alternating(lock_edge, run_edge);
+      check(lock_edge > 0, "locked on the alternating pattern");
+      run_edges(5);
+      reg_write(5'h01, 16);               // the same N: nothing restarts
+      reg_write(5'h01, 16'h8012);         // refused
+      run_edges(3);
+      check(lock && dut.u_seq.state_q == 3'(S_LOCKED) && nsel == 4'b0000,
+            "a write of the same N and a refused 0x8012: still locked, nsel 0000");
+      reg_write(5'h01, 18);
+      check(dut.u_seq.state_q == 3'd0 && en === 1'b1 && nsel == 4'b0000,
+            $sformatf("N = 18 written: OFF at that edge with en held, nsel still 0000 (state %0d, nsel %04b)",
+                      dut.u_seq.state_q, nsel));
+      tick();
+      check(!lock && dut.u_seq.state_q == 3'd4 && en === 1'b1 && nsel == 4'b0001,
+            $sformatf("lock falls, nsel 0001 (the edge after the write); the sequence starts again (search skipped, settle 0: PRESET; state %0d)",
+                      dut.u_seq.state_q));
+      run_edges(1000);
+      check(lock && !cal_fail, "locked again, no cal_fail");
+    end else if (name == "skip_once") begin
+      m_enable = 1'b0; pattern = P_ALT; c_skip = 1; c_settle = 64; c_band = 6; c_fine = 300;
+      restart();
+      for (int i = 0; i < 10; i++) tick();
+      check(dut.u_seq.state_q == 3'd1, "in SETTLE");
+      reg_write(5'h00, 16'h0025);         // skip_search 0 (en 1, dsm_en 1, rband 1)
+      e0 = -1;
+      for (int i = 0; i < 200 && e0 < 0; i++) begin
+        tick();
+        if (dut.u_seq.state_q == 3'(S_PRESET)) e0 = edge_n;
+        if (dut.u_seq.state_q == 3'd2) e0 = -2;
+      end
+      check(e0 > 0 && band == 3'd6 && fine == 10'd300,
+            $sformatf("SETTLE then PRESET at band 6, fine 300 (band %0d, fine %0d), no search", band, fine));
+    end else if (name == "lock_bias_claim") begin
+      c_reset = 1'b1; m_enable = 1'b0; pattern = P_BIAS;
+      for (int sh = 0; sh < 4; sh++) begin
+        n_lock = 0;
+        for (int sd = 0; sd < 20; sd++) begin
+          b_share = (sh == 0) ? 700 : (sh == 1) ? 750 : (sh == 2) ? 800 : 850;
+          b_up = sd[0];
+          bseed = 32'(1000 * sh + sd + 1);
+          restart();
+          run_edges(4096);
+          if (first_lock > 0) n_lock++;
+        end
+        $display("lock_bias_claim: %0d %% one-sided: lock claimed in %0d of 20 seeds (4096 edges each)",
+                 b_share / 10, n_lock);
+        if (b_share >= 750) check(n_lock == 0, $sformatf("%0d %% one-sided: no claim in 20 seeds (%0d)", b_share / 10, n_lock));
+      end
+    end else if (name == "lock_bias_hold") begin
+      c_reset = 1'b1; m_enable = 1'b0; pattern = P_BIAS;
+      for (int sh = 0; sh < 3; sh++) begin
+        n_loss = 0; n_first = 0; e0 = 1 << 30; ok = 1'b1; n_lock = 0;
+        for (int sd = 0; sd < 20; sd++) begin
+          b_share = 500;
+          bseed = 32'(5000 + 100 * sh + sd);
+          restart();
+          lock_edge = -1;
+          for (int i = 0; i < 4000 && lock_edge < 0; i++) begin
+            tick();
+            if (lock) lock_edge = edge_n;
+          end
+          if (lock_edge < 0) begin
+            ok = 1'b0;
+            continue;
+          end
+          // held on random decisions for 2048 + (0 .. 2047) edges
+          run_edges(2048 + (sd * 397) % 2048);
+          if (lock_edges != 2048 + (sd * 397) % 2048) ok = 1'b0;
+          n_lock++;
+          b_share = (sh == 0) ? 600 : (sh == 1) ? 700 : 850;
+          b_up = sd[0];
+          loss_edge = -1;
+          for (int i = 0; i < 8192 && loss_edge < 0; i++) begin
+            tick();
+            if (!lock) loss_edge = i + 1;
+          end
+          if (loss_edge < 0) n_loss++;
+          else begin
+            if (loss_edge > n_first) n_first = loss_edge;
+            if (loss_edge < e0) e0 = loss_edge;
+          end
+        end
+        check(ok && n_lock == 20, $sformatf("random decisions: lock claimed and held 2048 to 4095 edges in %0d of 20 seeds",
+                                            n_lock));
+        $display("lock_bias_hold: %0d %% one-sided: the held lock dropped after %0d to %0d edges (%0d of 20 held 8192)",
+                 b_share / 10, e0, n_first, n_loss);
+        check(n_loss == 0 && n_first <= 4096, $sformatf("%0d %% one-sided: the held lock drops within 4096 edges in 20 of 20 seeds (at most %0d)",
+                                                       b_share / 10, n_first));
+      end
     end else begin
       $fatal(1, "ctrl_tb: no case %s", name);
     end
