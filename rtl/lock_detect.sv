@@ -35,9 +35,26 @@
 // lol_o falls at the next lock, or in reset. run_o = run including this edge's input (the
 // sequencer's boost, rtl/startup_seq.sv). run_i = 0 clears the statistics and lock_o (lol_o holds).
 //
-// Figures (ctrl_tb's lock_bias case, decisions driven straight into oscsampclk_ctrl with every
-// register at its reset value: lock_win 128, balance 64, drift_win 2048, drift_max 256, ki1 4;
-// 20 fixed seeds each, Icarus, see the case's header for the edges counted): see LOCK_FIGURES.
+// Figures (tests/cases/ctrl_tb.sv, cases lock_bias_claim and lock_bias_hold, Icarus, 2026-12-20:
+// decisions driven straight into oscsampclk_ctrl, every register at its reset value but
+// skip_search = 1 (lock_win 128, balance 64, drift_win 2048, drift_max 256, ki1 4); 20 fixed
+// seeds a share, half of them one-sided up, half down):
+//   claims in 4096 edges: 70 % one-sided 1 of 20 seeds; 75, 80 and 85 %: none. The pair's mean
+//   balance is 256 (2p - 1): 102 at 70 % (2.6 sigma above 64), 128 at 75 % (4.6 sigma): 75 % is
+//   the least share that never claimed. Random decisions (50 %) claim: they balance.
+//   held lock (claimed on random decisions, held on them 2048 to 4095 edges with no loss in 20
+//   of 20 seeds, then one-sided): dropped after 1093 to 2785 edges at 60 %, 465 to 1220 at 70 %,
+//   128 to 568 at 85 %. At most (drift_max + 1) / (2p - 1) edges after a drift window begins, so
+//   within 2 drift_win + that at worst; a share below 1/2 + drift_max / (2 drift_win) = 56.25 %
+//   may hold a lock (its drift in one window stays within drift_max on average).
+// The limits against the locked loop: model/loop.py at tt, locked, 128-cycle windows
+// (docs/failures/model-lock-detect-noise-dominated.md): |ups - downs| a median of 12 and a 99.9th
+// percentile of 63 to 66 in one window; the balance of two windows together was not counted in
+// the model (a locked loop's phase is bounded, so its decisions undo each other: it should balance
+// no worse, an expectation, not a figure). drift_max 256 in 2048 edges at ki1 4 is a
+// drift of the integral of 4 fine LSB in 8.2 us. tb/tb.sv (logic bench, tt, ss, ff parameters,
+// seed 1) and tb/lock_time.sv (2.32, 1.81, 2.32 us at tt, ss, ff, as before the change) ran with
+// these limits; the drift of a locked loop over many drift windows was not counted.
 // History: with the balance judged per window (80 of 128) and no drift judgment, decisions 70,
 // 80 and 82 % one-sided claimed lock in 20 of 20 seeds and 85 % held a claimed lock for 4239
 // edges; the wander limit of 6 LSB never rejected them.

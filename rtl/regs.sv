@@ -104,11 +104,16 @@
 // (docs/failures/model-lock-detect-noise-dominated.md): the longest run in a window has a median
 // of 27 to 28 and a 99.9th percentile of 72 to 73 cycles, 95 at most; |ups - downs| a median of 12
 // and a 99.9th percentile of 63 to 66; the integral code spreads 0 to 2 LSB over two windows. So
-// lock_win 128 (kept), run_max 100 (>= 96) and balance 80 (>= 72) accept a locked window, wander 6
+// lock_win 128 (kept) and run_max 100 (>= 96) accept a locked window, wander 6
 // LSB (kept) and lock_edge 16 (kept) hold the integral; while locked a run longer than run_lol 200
 // (>= 160) or a window with |ups - downs| above lol_balance 100 is a loss of lock (a 10 %
 // frequency error gives about 102 of 128). The previous limits (run_max 12, balance 8, run_lol 32)
 // accepted none of 295 locked window pairs of the model's loop and called a loss every few windows.
+// balance 64 judges the pair of windows that claims lock (it was 80 for each window alone, which
+// let decisions 70 to 82 % one-sided claim lock at ki1 4: their integral moved too little for the
+// wander limit); drift_win 2048 and drift_max 256 judge the decisions' drift while locked (a
+// held lock drops within 2785 edges on 60 to 85 % one-sided decisions; rtl/lock_detect.sv's
+// figures).
 // The boost (run_boost 80, boost_gear 2): without it a 100 ps reference step while locked was
 // turned back by the prop unit alone in one run of 120 to 150 equal decisions; at ff a 128-cycle
 // window inside it saw |ups - downs| above lol_balance and a loss of lock was claimed, at tt the
