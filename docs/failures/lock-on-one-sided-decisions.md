@@ -25,6 +25,7 @@ below 56.25 % (drift_max / drift_win above one half) can still hold a lock. tb/t
 bench, tt parameters and the other corners', seed 1): every case passed with the new limits,
 phase_step included (its run of 120 to 150 decisions stays below drift_max); tb/lock_time.sv:
 2.32, 1.81, 2.32 us at tt, ss, ff, the same as before. The transistor loop bench (16-cycle
-windows, its own limits in benches/loop.py) at ff: lock held 321.28 ns of the 400 ns run.
+windows, its own limits in benches/loop.py), 2026-12-20, schematic: lock held 321.28 ns (ff)
+and 319.48 ns (tt) of the 400 ns run.
 Not counted: the drift of a locked real-number loop over many drift windows (the logic bench's
 held windows are 250 cycles).
