@@ -29,7 +29,12 @@ compared rising edges), and in the transistor loop d_cosim's output adds 0.3 to 
 decided at edge k acts from tau = T_ref/2 + d_out after edge k: over cycle k the DCO runs on the
 previous code until tau and on the new one after it, both through the lag (2). Only 0 <= tau <
 T_ref is modelled: a latency of a reference cycle or more is refused with an error
-(check_latency), at the model's construction and again wherever the model runs.
+(check_latency), at the model's construction and again wherever the model runs. The proportional
+path (the sign of kp and prop) acts at the edge of its decision; the integral path (acc -+ ki) and
+the gears take the decision one edge later (int_delay = 1): rtl/oscsampclk_ctrl.sv gives every
+reader of sgn but the loop filter's last mux the decision register sgn_q, the decision of the edge
+before. So in (4) the integral term is g_i z^-1 / (1 - z^-1), and `Dlf` steps its integral on the
+decision before.
 
 The loop filter: `Dlf`, bit-true to rtl/dlf.sv (tests/test_model.py compares every output code with
 the Verilog in Icarus on the same sgn sequences, with the RTL's five acquisition gears and with one,
@@ -39,12 +44,12 @@ The linearised loop (eq. (18) in discrete form). With the detector's gain K_PD =
 sqrt(2 pi sigma^2) (eq. (40)), the proportional path's period step g_p = kp tfine + tprop / 2 (ps
 per decision; prop = !up toggles about its mean, so a decision moves the period by half a prop
 unit) and the integral path's g_i = (ki / 2^FRAC_W) tfine, the code's period deviation is
-c[k] = -K_PD (g_p e[k] + g_i sum_{j<=k} e[j]). Solving (2) over the two parts of a cycle gives the
+c[k] = -K_PD (g_p e[k] + g_i sum_{j<k} e[j]) (the integral one edge late, int_delay = 1). Solving (2) over the two parts of a cycle gives the
 period's integral over cycle k as C(z) H_S(z), with E1 = exp(-w tau), E2 = exp(-w (T - tau)):
     X(z)  = C [(1 - E2) + E2 (1 - E1) z^-1] / (z - E1 E2)
     H_S   = z^-1 [tau - (1 - E1)/w + (1 - E1)(1 - E2)/w] + [(T - tau) - (1 - E2)/w]
             + X/C [(1 - E1)/w + E1 (1 - E2)/w]
-    OL(z) = K_PD (g_p + g_i / (1 - z^-1)) H_S(z) / (P0 (z - 1))                           (4)
+    OL(z) = K_PD (g_p + g_i z^-1 / (1 - z^-1)) H_S(z) / (P0 (z - 1))                      (4)
 (P0 = T_ref / N). With no lag and no latency (4) is K_PD g_p N / (z - 1), whose unity-gain
 frequency is the paper's eq. (40), f_u = T_ref K_DCO K_P K_PD / (2 pi N) with K_DCO K_P T_ref^2 / N
 = N g_p (the step in time a cycle). The bandwidth printed is |OL| = 1 of (4).
@@ -157,13 +162,15 @@ def read_params(path):
 # ------------------------------------------------------------------------------------------------
 # The loop filter, bit-true to rtl/dlf.sv
 class Dlf:
-    """The loop filter, bit-true to rtl/dlf.sv. Per active edge with up = sgn:
+    """The loop filter, bit-true to rtl/dlf.sv. Per active edge, with now = sgn of this edge and up
+    = the decision that the integral takes (see Latency below):
       ki, kp     = ki1, kp1 in the tracking gear (gear == GEARS), else max(ki0 >> gear, ki1),
                    max(kp0 >> gear, kp1): acquisition gears 0 .. GEARS-1 each halve the gains
       acc'       = clamp(acc -+ ki, 0, ACC_MAX)
       {c, ds'}   = ds + acc'[FRAC_W-1:0] (dsm_en; else c = 0, ds' = 0)
       integ      = min((acc' >> FRAC_W) + c, FINE_MAX);  fine = clamp(integ -+ kp, 0, FINE_MAX)
-      prop       = !up
+                   with the sign of now
+      prop       = !now
       cnt, flips = the cycles and reversals in this gear (saturating at 10 and 8 bits); the gear
                    steps up after the edge that makes cnt' >= gear0_cycles or flips' >= gear_flips
                    (a gear of 0 cycles or 0 reversals: tracking from the start).
@@ -176,10 +183,21 @@ class Dlf:
                  model has no lock detector.
     With gears = 1 this is the earlier filter (one acquisition gear, then tracking); rtl/dlf.sv has
     GEARS = 5. The lock detector reads acc' >> FRAC_W (`integ_acc`); `gear` reports 1 when
-    tracking (rtl/dlf.sv's gear_o)."""
+    tracking (rtl/dlf.sv's gear_o).
+    Latency (delay = 1, the default: rtl/oscsampclk_ctrl.sv's wiring): the sign of the
+    proportional step (fine's -+kp and prop = !up) is the decision of this edge (rtl/dlf.sv's
+    up_now_i, the last mux), while the integral, the delta-sigma and the gears (acc -+ ki, the
+    reversal counted) take the decision of the edge before (up_i = sgn_q, the decision register;
+    0 at reset and at the first step, as the register reads at the preset's edges in
+    tests/cases/dlf_driver.sv). delay = 0: one decision for both (rtl/dlf.sv with up_i =
+    up_now_i, as tests/cases/dlf_tb.sv drives it)."""
 
     def __init__(self, kp0, kp1, ki0, ki1, gear_flips, gear0_cycles, dsm_en, fine_preset, gears=None,
-                 boost_gear=2):
+                 boost_gear=2, delay=1):
+        if delay not in (0, 1):
+            raise ValueError(f"delay = {delay}: the integral path's latency is 0 or 1 edge")
+        self.delay = delay
+        self.up_q = 0
         for name, v, w in (("kp0", kp0, KP_W), ("kp1", kp1, KP_W), ("ki0", ki0, KI_W), ("ki1", ki1, KI_W)):
             if not 0 <= v < 2 ** w:
                 raise ValueError(f"{name} = {v} does not fit in {w} bits")
@@ -206,7 +224,9 @@ class Dlf:
         return 1 if self.g == self.gears else 0
 
     def step(self, up, boost=False):
-        up = 1 if up else 0
+        now = 1 if up else 0
+        up = self.up_q if self.delay else now
+        self.up_q = now
         if boost:
             tracking_start = self.gear0_cycles == 0 or self.gear_flips == 0
             self.g = self.gears if (tracking_start or self.boost_gear >= self.gears) else self.boost_gear
@@ -223,7 +243,7 @@ class Dlf:
         else:
             c, ds = 0, 0
         integ = min((acc >> FRAC_W) + c, FINE_MAX)
-        fine = integ - kp if up else integ + kp
+        fine = integ - kp if now else integ + kp
         fine = min(max(fine, 0), FINE_MAX)
         rev = 1 if (self.last_up is not None and up != self.last_up) else 0
         c1 = min(self.cycles + 1, 2 ** GEAR_W - 1)
@@ -233,7 +253,7 @@ class Dlf:
         else:
             self.cycles, self.flips = c1, f1
         self.last_up = up
-        self.acc, self.ds, self.fine, self.prop = acc, ds, fine, 1 - up
+        self.acc, self.ds, self.fine, self.prop = acc, ds, fine, 1 - now
         self.integ_acc = acc >> FRAC_W
         return self.fine, self.prop, self.integ_acc, self.gear
 
@@ -275,9 +295,12 @@ class LoopModel:
     n_div: int = 16
     latency_ps: float = T_FALL_PS + D_OUT_PS   # the code acts this long after the compared edge
     t_ref_ps: float = T_REF_PS
+    int_delay: int = 1          # edges by which the integral path lags the proportional (Dlf's delay)
 
     def __post_init__(self):
         check_latency(self.latency_ps, self.t_ref_ps)
+        if self.int_delay not in (0, 1):
+            raise ValueError(f"int_delay = {self.int_delay}: the integral path lags by 0 or 1 edge")
 
     @classmethod
     def from_params(cls, params, lp, gains=None, band=None, **kw):
@@ -335,7 +358,8 @@ class LoopModel:
             + x_over_c * ((1 - e1) / w + e1 * (1 - e2) / w)
         p0 = t / self.n_div
         k_ps = k_pd_per_s * 1e-12      # per ps of error
-        g = self.g_p(gear) + self.g_i(gear) / (1 - 1 / z)
+        # the integral path takes the decision int_delay edges late (Dlf, rtl/oscsampclk_ctrl.sv's sgn_q)
+        g = self.g_p(gear) + self.g_i(gear) * z ** (-self.int_delay) / (1 - 1 / z)
         return k_ps * g * h_s / (p0 * (z - 1))
 
     def unity_gain_hz(self, k_pd_per_s, gear=1):
@@ -364,7 +388,7 @@ class LoopModel:
         up, fine, prop, integ, gear, f_hz (the feedback interval's mean frequency times N)."""
         rng = np.random.default_rng(seed)
         dlf = Dlf(self.gains.kp0, self.gains.kp1, self.gains.ki0, self.gains.ki1, self.gains.gear_flips,
-                  self.gains.gear0_cycles, self.gains.dsm_en, fine_preset)
+                  self.gains.gear0_cycles, self.gains.dsm_en, fine_preset, delay=self.int_delay)
         w = 2 * math.pi * self.fll_bw_hz * 1e-12          # 1/ps
         tau = check_latency(self.latency_ps, self.t_ref_ps)
         t = self.t_ref_ps
@@ -498,8 +522,9 @@ def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, see
     the DCO's parameters follow lp as the rule steps it (the code held across a step, as in the
     RTL); confirm: NoiseAdjust's windows in a row before a step. run_boost (None: no boost): as
     rtl/startup_seq.sv does while locked, the loop filter re-enters gear boost_gear at the edge at
-    which a run of equal decisions first exceeds run_boost (the run's length counted with this
-    edge's decision); the model has no lock detector, so
+    which a run of equal decisions first exceeds run_boost (the run's length counted with the
+    decision that the lock detector reads at this edge: the decision register's, the edge before's,
+    with int_delay = 1, as the noise self-adjustment reads it too); the model has no lock detector, so
     "locked" stands for "the loop filter has reached its tracking gear once". A mode step moves the
     DCO's period at one code (t0 and tfine differ by mode: 1.9 ps of 250 at tt), which the tracking
     gains alone take thousands of cycles to follow. Returns the time error series, the mode a cycle,
@@ -510,18 +535,21 @@ def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, see
     adj = NoiseAdjust(setpoint, hys, lag, lp0, confirm=confirm)
     m = models[lp0]
     g = m.gains
-    dlf = Dlf(g.kp0, g.kp1, g.ki0, g.ki1, g.gear_flips, g.gear0_cycles, g.dsm_en, fine_preset, boost_gear=boost_gear)
+    dlf = Dlf(g.kp0, g.kp1, g.ki0, g.ki1, g.gear_flips, g.gear0_cycles, g.dsm_en, fine_preset, boost_gear=boost_gear,
+              delay=m.int_delay)
     e, x = 0.0, m.period(dlf.fine, dlf.prop)
     code_fine, code_prop = dlf.fine, dlf.prop
     es, lps, counts, boosts = np.zeros(cycles), np.zeros(cycles, dtype=int), [], []
-    run, last_up, tracked = 0, None, False
+    run, last_up, tracked, dq = 0, None, False, 0
     for k in range(cycles):
         m = models[adj.lp]
         es[k], lps[k] = e, adj.lp
         v = e + m.offset_ps
         up = int(rng.random() < 0.5) if abs(v) < m.meta_ps else (1 if v > 0 else 0)
-        run = min(run + 1, 255) if up == last_up else 1      # lock_detect's run length, 8 bits
-        last_up = up
+        # the statistics read the decision register (sgn_q: the edge before's) when int_delay = 1
+        seen, dq = (dq, up) if m.int_delay else (up, up)
+        run = min(run + 1, 255) if seen == last_up else 1    # lock_detect's run length, 8 bits
+        last_up = seen
         tracked = tracked or dlf.gear == 1
         boost = run_boost is not None and tracked and run == run_boost + 1
         if boost:
@@ -529,7 +557,7 @@ def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, see
         old = m.period(code_fine, code_prop)
         code_fine, code_prop, _, _ = dlf.step(up, boost=boost)
         before = adj.windows
-        adj.step(up)
+        adj.step(seen)
         if adj.windows != before:
             counts.append((k, adj.last, adj.last_lag, adj.lp))
         code = m.period(code_fine, code_prop)

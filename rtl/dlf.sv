@@ -1,8 +1,15 @@
 // dlf: gear-shifting digital loop filter of the bang-bang PLL, bit for bit.
 //
-// Every register here runs on the FALLING edge of the reference. At each active edge the
-// detector's decision up = up_i (1 = the feedback lags: speed the DCO up, less capacitance) is
-// read as it stands and the codes change at that same edge.
+// Every register here runs on the FALLING edge of the reference. Two decisions come in (1 = the
+// feedback lags: speed the DCO up, less capacitance): up = up_i drives the integral, the
+// delta-sigma and the gears; now = up_now_i drives only the last mux, the sign of the
+// proportional step on fine and prop. oscsampclk_ctrl gives up_i the detector's decision
+// registered at the edge before (sgn_q: one register stage, which also gives a metastable
+// decision a cycle to resolve) and up_now_i the detector's decision sgn as it stands at this edge,
+// so the proportional path acts at the edge of its decision and the integral path one edge later.
+// Every result for both values of now is computed from registered state and up_i before the edge:
+// the combinational path from up_now_i is one 2:1 mux in front of the fine and prop registers.
+// With up_i = up_now_i (tests/cases/dlf_tb.sv) this is the filter of one decision an edge.
 // Widths: FINE_W = 10, FRAC_W = 8, KP_W = 6, KI_W = 10, GEAR_W = 10, FLIP_W = 8.
 // State: acc (unsigned, FINE_W + FRAC_W = 18 bits, held in [0, ACC_MAX], ACC_MAX =
 // (2^FINE_W - 1) * 2^FRAC_W = 261888), ds (FRAC_W bits), fine (FINE_W), prop, gear (0 .. GEARS,
@@ -32,8 +39,8 @@
 //                                                         (FRAC_W + 1 bits); when dsm_en_i = 0:
 //                                                         c = 0 and ds' = 0
 //   integ     = min((acc' >> FRAC_W) + c, 2^FINE_W - 1)
-//   fine'     = clamp(integ + (up ? -kp : +kp), 0, 2^FINE_W - 1)
-//   prop'     = !up
+//   fine'     = now ? max(integ - kp, 0) : min(integ + kp, 2^FINE_W - 1)     (the last mux)
+//   prop'     = !now                                                        (the last mux)
 //   r         = v & (up != last)                          one reversal of the decision
 //   c1        = min(c0 + 1, 2^GEAR_W - 1),   f1 = min(f0 + r, 2^FLIP_W - 1)
 //   shift     = (g != GEARS) & ((c1 >= gear0_i) | (f1 >= gear_flips_i))
@@ -104,7 +111,8 @@ module dlf #(
   input  logic              regear_i,        // with run_i: this edge restarts gear 0 (re-acquire)
   input  logic              boost_i,         // with run_i: this edge re-enters gear boost_gear_i
   input  logic [2:0]        boost_gear_i,    // the gear a boost re-enters (>= GEARS: tracking)
-  input  logic              up_i,            // detector decision: 1 = feedback lags
+  input  logic              up_i,            // decision for the integral and the gears: 1 = feedback lags
+  input  logic              up_now_i,        // decision for the last mux alone (fine's kp sign, prop)
   input  logic [FINE_W-1:0] fine_preset_i,
   input  logic [KP_W-1:0]   kp0_i,           // gear-0 proportional step, fine LSBs (halved each gear)
   input  logic [KP_W-1:0]   kp1_i,           // tracking-gear proportional step, fine LSBs
@@ -149,8 +157,10 @@ module dlf #(
   logic              carry;
   logic [FINE_W:0]   integ_wide;
   logic [FINE_W-1:0] integ;
-  logic signed [FINE_W+1:0] fine_sum;
-  logic [FINE_W-1:0] fine_new, fine_low;
+  logic signed [FINE_W+1:0] fine_sum_dn, fine_sum_up;
+  logic [FINE_W-1:0] fine_new_dn, fine_new_up, fine_low_dn, fine_low_up;
+  logic [FINE_W-1:0] fine_dn_d, fine_up_d;
+  logic              prop_dn_d, prop_up_d;
 
   assign g_init = ((gear0_i == '0) || (gear_flips_i == '0)) ? G_W'(GEARS) : '0;
   assign g_boost = ((g_init == G_W'(GEARS)) || (boost_gear_i >= 3'(GEARS))) ? G_W'(GEARS)
@@ -177,11 +187,14 @@ module dlf #(
   assign integ_wide = {1'b0, acc_new[ACC_W-1:FRAC_W]} + (FINE_W+1)'(carry);
   assign integ      = integ_wide[FINE_W] ? FINE_MAX : integ_wide[FINE_W-1:0];
 
-  // proportional path on the integral code, clamped to the fine range
-  assign fine_sum = up_i ? (FINE_W+2)'(integ) - (FINE_W+2)'(kp) : (FINE_W+2)'(integ) + (FINE_W+2)'(kp);
-  assign fine_low = fine_sum[FINE_W-1:0];
-  assign fine_new = (fine_sum < 0) ? '0 :
-                    ((fine_sum > $signed((FINE_W+2)'(FINE_MAX))) ? FINE_MAX : fine_low);
+  // proportional path on the integral code, clamped to the fine range: both signs computed from
+  // registered state and up_i, so that up_now_i selects between them at the last mux only
+  assign fine_sum_dn = (FINE_W+2)'(integ) - (FINE_W+2)'(kp);
+  assign fine_sum_up = (FINE_W+2)'(integ) + (FINE_W+2)'(kp);
+  assign fine_low_dn = fine_sum_dn[FINE_W-1:0];
+  assign fine_low_up = fine_sum_up[FINE_W-1:0];
+  assign fine_new_dn = (fine_sum_dn < 0) ? '0 : fine_low_dn;
+  assign fine_new_up = (fine_sum_up > $signed((FINE_W+2)'(FINE_MAX))) ? FINE_MAX : fine_low_up;
 
   // gear: cycles and reversals since the loop closed
   assign rev = v && (up_i != last_q);
@@ -192,8 +205,6 @@ module dlf #(
   always_comb begin
     acc_d   = acc_q;
     ds_d    = ds_q;
-    fine_d  = fine_q;
-    prop_d  = prop_q;
     gear_d  = gear_q;
     cnt_d   = cnt_q;
     flips_d = flips_q;
@@ -202,8 +213,6 @@ module dlf #(
     if (preset_i) begin
       acc_d   = {fine_preset_i, {FRAC_W{1'b0}}};
       ds_d    = '0;
-      fine_d  = fine_preset_i;
-      prop_d  = 1'b1;
       gear_d  = g_init;
       cnt_d   = '0;
       flips_d = '0;
@@ -211,8 +220,6 @@ module dlf #(
     end else if (run_i) begin
       acc_d   = acc_new;
       ds_d    = ds_new;
-      fine_d  = fine_new;
-      prop_d  = !up_i;
       cnt_d   = shift ? '0 : c1;
       flips_d = shift ? '0 : f1;
       gear_d  = shift ? g + 1'b1 : g;
@@ -220,6 +227,27 @@ module dlf #(
       valid_d = 1'b1;
     end
   end
+
+  // the last mux: fine and prop for either decision, from registered state and up_i alone
+  always_comb begin
+    fine_dn_d = fine_q;
+    fine_up_d = fine_q;
+    prop_dn_d = prop_q;
+    prop_up_d = prop_q;
+    if (preset_i) begin
+      fine_dn_d = fine_preset_i;
+      fine_up_d = fine_preset_i;
+      prop_dn_d = 1'b1;
+      prop_up_d = 1'b1;
+    end else if (run_i) begin
+      fine_dn_d = fine_new_dn;
+      fine_up_d = fine_new_up;
+      prop_dn_d = 1'b0;
+      prop_up_d = 1'b1;
+    end
+  end
+  assign fine_d = up_now_i ? fine_dn_d : fine_up_d;
+  assign prop_d = up_now_i ? prop_dn_d : prop_up_d;
 
   always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin

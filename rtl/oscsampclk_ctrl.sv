@@ -9,9 +9,14 @@
 // Timing: every register of the logic runs on the FALLING edge of clk, 2 ns after the rising
 // edges that the bang-bang detector compares. The detector's decision sgn (1 = the feedback lags:
 // speed up, less capacitance) is settled then (cells/bbpfd.sp: it changes 20-85 ps after the
-// first rising edge of the cycle and holds for the rest of it), and it is used directly: the loop
-// filter's codes change at the same falling edge at which the decision is read (one register, no
-// extra cycle). The register port is sampled at the same falling edges.
+// first rising edge of the cycle and holds for the rest of it) only while the loop is locked: in
+// the band search and in acquisition the edges compared can lie up to a cycle apart, and the
+// decision can change at the falling edge itself. So sgn reaches one register, sgn_q, and the
+// one mux in front of the loop filter's fine and prop registers (rtl/dlf.sv's up_now_i: the
+// proportional step acts at the edge of its decision, half a cycle after it); everything else
+// (the filter's integral and gears, the sequencer, the lock detector, the noise self-adjustment)
+// reads sgn_q, the decision of the edge before, which a metastable sgn has a whole cycle to
+// resolve in. The register port is sampled at the same falling edges.
 // Reset: rst_n asserts asynchronously (every register at its reset value at once) and is
 // released synchronously: two flip-flops on the falling edge, so the logic leaves reset at the
 // second falling edge after rst_n rises, and the sequencer's first step is the edge after that.
@@ -69,6 +74,13 @@ module oscsampclk_ctrl (
     else        rst_sync_q <= {rst_sync_q[0], 1'b1};
   end
   assign rst_ni = rst_sync_q[1];
+
+  // the decision register: sgn of the edge before, for every reader of sgn but dlf's last mux
+  logic sgn_q;
+  always_ff @(negedge clk or negedge rst_ni) begin
+    if (!rst_ni) sgn_q <= 1'b0;
+    else         sgn_q <= sgn;
+  end
 
   // settings
   logic              cfg_en, cfg_skip_search, cfg_dsm_en, cfg_noise_en, cfg_lp;
@@ -154,7 +166,7 @@ module oscsampclk_ctrl (
   startup_seq #(.FINE_W(FINE_W), .BAND_W(BAND_W)) u_seq (
     .clk_i         (clk),
     .rst_ni        (rst_ni),
-    .sgn_i         (sgn),
+    .sgn_i         (sgn_q),
     .en_i          (cfg_en),
     .skip_search_i (cfg_skip_search),
     .settle_i      (cfg_settle),
@@ -191,7 +203,8 @@ module oscsampclk_ctrl (
     .regear_i      (seq_regear),
     .boost_i       (seq_boost),
     .boost_gear_i  (cfg_boost_gear),
-    .up_i          (sgn),
+    .up_i          (sgn_q),
+    .up_now_i      (sgn),
     .fine_preset_i (seq_fine),
     .kp0_i         (cfg_kp0),
     .kp1_i         (cfg_kp1),
@@ -210,7 +223,7 @@ module oscsampclk_ctrl (
     .clk_i         (clk),
     .rst_ni        (rst_ni),
     .run_i         (seq_lock_run),
-    .up_i          (sgn),
+    .up_i          (sgn_q),
     .integ_i       (integ),
     .win_i         (cfg_lock_win),
     .run_max_i     (cfg_run_max),
@@ -227,7 +240,7 @@ module oscsampclk_ctrl (
   noise_adjust u_noise (
     .clk_i         (clk),
     .rst_ni        (rst_ni),
-    .sgn_i         (sgn),
+    .sgn_i         (sgn_q),
     .run_i         (seq_noise_run && cfg_noise_en),
     .load_i        (seq_pre_loop || !cfg_noise_en),
     .lp_init_i     (cfg_lp),

@@ -49,21 +49,25 @@ CONFIGS = [
 ]
 
 
-@pytest.fixture(scope="module", params=[5, 1], ids=["gears5", "gears1"])
+@pytest.fixture(scope="module", params=[(5, 1), (1, 1), (5, 0)], ids=["gears5", "gears1", "gears5_delay0"])
 def dlf_vvp(tmp_path_factory, request):
     """rtl/dlf.sv with the driver, compiled by Icarus with GEARS = 5 (the RTL's) and 1 (the earlier
-    filter's single acquisition gear): a missing tool or RTL fails, never skips."""
+    filter's single acquisition gear), wired as rtl/oscsampclk_ctrl.sv wires it (DELAY 1: the
+    integral takes the decision register's sgn_q) and with one decision for both paths (DELAY 0):
+    a missing tool or RTL fails, never skips."""
     out = tmp_path_factory.mktemp("dlf") / "dlf.vvp"
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog/vvp are not on PATH: the bit-true check cannot run")
     dlf = ROOT / "rtl/dlf.sv"
     if not dlf.exists():
         pytest.fail("rtl/dlf.sv is missing")
-    done = subprocess.run(["iverilog", "-g2012", f"-Pdlf_driver.GEARS={request.param}", "-o", str(out), str(dlf),
+    gears, delay = request.param
+    done = subprocess.run(["iverilog", "-g2012", f"-Pdlf_driver.GEARS={gears}", f"-Pdlf_driver.DELAY={delay}",
+                           "-o", str(out), str(dlf),
                            str(CASES / "dlf_driver.sv")], capture_output=True, text=True)
     if done.returncode != 0:
         pytest.fail(f"rtl/dlf.sv does not compile with the driver: {done.stdout + done.stderr}")
-    return out, request.param
+    return out, gears, delay
 
 
 def run_verilog(vvp_gears, seq, cfg, tmp):
@@ -84,7 +88,7 @@ def test_dlf_bit_true_against_rtl(dlf_vvp, cfg, tmp_path):
     for name, seq in dlf_sequences().items():
         rtl = run_verilog(dlf_vvp, seq, cfg, tmp_path)
         d = loop.Dlf(cfg["kp0"], cfg["kp1"], cfg["ki0"], cfg["ki1"], cfg["flips"], cfg["gear0"], cfg["dsm"],
-                     cfg["preset"], gears=dlf_vvp[1], boost_gear=cfg["bgear"])
+                     cfg["preset"], gears=dlf_vvp[1], boost_gear=cfg["bgear"], delay=dlf_vvp[2])
         edges = [e if isinstance(e, tuple) else (e, 0) for e in seq]
         py = [d.step(u, boost=bool(b)) for u, b in edges]
         bad = [(i, a, b) for i, (a, b) in enumerate(zip(rtl, py)) if a != tuple(b)]
@@ -99,10 +103,21 @@ def test_dlf_sequences_reach_the_clamps(dlf_vvp, tmp_path):
 
 def test_dlf_known_steps():
     # preset 512, up for two edges, kp0 4, ki0 128 (half an LSB): acc 512 -> 511.5 -> 511
-    d = loop.Dlf(4, 1, 128, 0, 100, 100, 0, 512, gears=1)
+    d = loop.Dlf(4, 1, 128, 0, 100, 100, 0, 512, gears=1, delay=0)
     assert d.step(1) == (511 - 4, 0, 511, 0)       # integ 511 (511.5 truncated), fine 507, prop 0
     assert d.step(1) == (511 - 4, 0, 511, 0)
     assert d.step(0) == (511 + 4, 1, 511, 0)       # acc 511.5: integ 511, fine 515, prop 1
+    # the same decisions with the integral one edge late (the decision register reads 0 first):
+    # acc 512 -> 512.5 (the register's 0) -> 512 (the first 1) -> 511.5 (the second 1); the sign of
+    # kp and prop follow each edge's own decision
+    d = loop.Dlf(4, 1, 128, 0, 100, 100, 0, 512, gears=1)
+    assert d.step(1) == (512 - 4, 0, 512, 0)
+    assert d.step(1) == (512 - 4, 0, 512, 0)
+    assert d.step(0) == (511 + 4, 1, 511, 0)       # acc 511.5 (the second 1)
+    assert d.step(0) == (512 + 4, 1, 512, 0)       # acc 512 (the first 0, one edge late)
+    assert (d.acc, d.up_q) == (512 * 256, 0)
+    with pytest.raises(ValueError):
+        loop.Dlf(4, 1, 128, 0, 100, 100, 0, 512, delay=2)
     with pytest.raises(ValueError):
         loop.Dlf(64, 0, 0, 0, 1, 1, 0, 0)          # kp does not fit in 6 bits
     # five gears halve kp0 and ki0 gear by gear, never below kp1 and ki1: 40, 20, 10, 5, then 3
@@ -112,9 +127,10 @@ def test_dlf_known_steps():
 
 
 def test_dlf_boost_known_steps():
-    # rtl/regs.sv's reset gains and boost gear 2, dsm off (fine = integ -+ kp): 5 + 4 * 4
-    # alternating edges reach tracking; the boost edge is gear 2's first: ki 255, kp 12, counts 1, 0
-    d = loop.Dlf(48, 0, 1023, 4, 4, 500, 0, 512, boost_gear=2)
+    # rtl/regs.sv's reset gains and boost gear 2, dsm off (fine = integ -+ kp), one decision for
+    # both paths (delay 0): 5 + 4 * 4 alternating edges reach tracking; the boost edge is gear 2's
+    # first: ki 255, kp 12, counts 1, 0
+    d = loop.Dlf(48, 0, 1023, 4, 4, 500, 0, 512, boost_gear=2, delay=0)
     for k in range(21):
         d.step(k % 2)
     assert d.gear == 1 and d.g == 5
@@ -130,7 +146,7 @@ def test_dlf_boost_known_steps():
     assert steps == [12] * 4 + [6] * 4 + [3] * 4 + [0, 0]
     # boost gear 5 (or more) and a schedule that starts in tracking: a tracking edge, counts cleared
     for bg, g0 in ((5, 500), (7, 500), (2, 0)):
-        d = loop.Dlf(48, 0, 1023, 4, 4, g0, 0, 512, boost_gear=bg)
+        d = loop.Dlf(48, 0, 1023, 4, 4, g0, 0, 512, boost_gear=bg, delay=0)
         for k in range(30):
             d.step(k % 2)
         d.step(1, boost=True)
@@ -563,15 +579,16 @@ def test_run_self_adjust_boosts_where_a_run_first_exceeds_run_boost():
     # setpoint 257, hysteresis 0, confirm 1: the first window's count (< 257) steps lp to 1, whose
     # period is 0.5 ps longer: the decisions run one way (the feedback falls behind) for longer
     # than 40 edges.
-    # Each boost must come at the 41st edge of a run: the 41 decisions up to it equal, the one
-    # before them not
+    # Each boost must come at the edge after a run's 41st (the lock detector reads the decision
+    # register, the edge before's decision): the 41 decisions before it equal, the one before
+    # them not
     models = boost_models(0.5)
     es, lps, counts, boosts = loop.run_self_adjust(models, 1000, 257, 0, cycles=3000, run_boost=40, confirm=1)
     assert lps[0] == 0 and lps[-1] == 1 and counts[0][3] == 1
     assert boosts and boosts[0] > counts[0][0]
     ups = (es > 0).astype(int)          # offset 0, no metastability window: up = e > 0
     for k in boosts:
-        assert len(set(ups[k - 40:k + 1])) == 1 and ups[k - 41] != ups[k]
+        assert len(set(ups[k - 41:k])) == 1 and ups[k - 42] != ups[k - 1]
     # without run_boost nothing boosts, and the same seed gives the same run up to the first boost
     es0, _, _, none = loop.run_self_adjust(models, 1000, 257, 0, cycles=3000, confirm=1)
     assert none == []

@@ -15,15 +15,17 @@
 //                  edges in gear 0, 16 in each of gears 1 .. 4)
 //   lock_steady    two windows each good alone, but the integral moved 7.5 LSB from one to the other:
 //                  no lock until two windows agree
-//   lol_run        locked, then a run longer than run_lol: loss at that edge, re-acquisition in
+//   lol_run        locked, then a run longer than run_lol: loss at the edge after it (the lock
+//                  detector reads the decision register sgn_q, the edge before's), re-acquisition in
 //                  gear 0 (gear falls; the schedule again: tracking from the re-acquisition's 81st
 //                  edge), lock again two windows later (lol falls)
 //   lol_balance    locked, then ups 3 of 4 (runs of 3): loss at the window's end
 //   lol_end        locked near the bottom, then a drift: loss when the integral code reaches 0,
 //                  then cal_fail
 //   lol_model      the loop stand-in locked, then a 2 ns reference phase step: loss and lock again
-//   boost_run      locked (run_boost 40, run_lol 100, lol_balance 200), then a run of 60: at the run's
-//                  41st decision (and only there) the loop filter re-enters gear 2 (boost_gear) with
+//   boost_run      locked (run_boost 40, run_lol 100, lol_balance 200), then a run of 60: at the edge
+//                  after the run's 41st decision (the decision register's delay; and only there) the
+//                  loop filter re-enters gear 2 (boost_gear) with
 //                  its counts cleared (step kp0 >> 2 = 12 at that edge); lock holds, no lol, the
 //                  sequencer stays LOCKED; alternating again, the schedule returns to tracking
 //   boost_short    locked, runs of exactly run_boost (40): no boost, the tracking gear throughout
@@ -319,10 +321,11 @@ module ctrl_tb;
       for (int i = 0; i < 100 && loss_edge < 0; i++) begin
         tick();
         if (!lock) loss_edge = edge_n;
-        if (lock && last_run() > 33) ok = 1'b0;
+        if (lock && last_run() > 34) ok = 1'b0;
       end
-      check(loss_edge > 0 && last_run() == 33 && hist[hist.size() - 1] == 1'b1,
-            $sformatf("loss at the run's 33rd decision (run_lol 32): run of %0d at edge %0d", last_run(), loss_edge));
+      // the lock detector reads sgn_q: the run's 33rd decision reaches it at the edge after
+      check(loss_edge > 0 && last_run() == 34 && hist[hist.size() - 1] == 1'b1,
+            $sformatf("loss at the edge after the run's 33rd decision (run_lol 32): run of %0d at edge %0d", last_run(), loss_edge));
       check(lol === 1'b1, "lol set at the loss");
       pattern = P_ALT; k = 0;              // alternating again, from a 0: the run ends at the loss
       tick();
@@ -413,8 +416,8 @@ module ctrl_tb;
         end
       end
       if (name == "boost_run") begin
-        check(boosts == 1 && boost_edge == 41 && last_run() == 60,
-              $sformatf("one boost, at the run's 41st decision (run_boost 40): %0d boosts, at decision %0d", boosts, boost_edge));
+        check(boosts == 1 && boost_edge == 42 && last_run() == 60,
+              $sformatf("one boost, at the edge after the run's 41st decision (run_boost 40, the lock detector on sgn_q): %0d boosts, at decision %0d", boosts, boost_edge));
         check(ok, "before it the tracking gear (kp1 4); the boost edge enters gear 2 with kp 12, cnt 1, flips 0, gear 0");
         check(n_loss == 0, $sformatf("lock held, no lol, the sequencer LOCKED through the run (%0d edges not)", n_loss));
         pattern = P_ALT; k = 0;
@@ -424,7 +427,8 @@ module ctrl_tb;
           if (dut.gear === 1'b1 && gear_rise < 0) gear_rise = i + 1;
           if (!lock || lol) n_loss++;
         end
-        check(gear_rise == 48 && dut.u_dlf.gear_q == 3'd5 && boosts == 1,
+        // 49: the loop filter's gears count the reversals of sgn_q, one edge late
+        check(gear_rise == 49 && dut.u_dlf.gear_q == 3'd5 && boosts == 1,
               $sformatf("alternating again: gears 2, 3, 4 (16 reversals each) and tracking at edge %0d, no other boost", gear_rise));
         check(n_loss == 0, $sformatf("lock held and no lol after the boost (%0d edges not)", n_loss));
       end else begin
