@@ -16,6 +16,12 @@ bench `flow`), all in ns where timed:
     setup_slack_slow_ns  hold_slack_slow_ns  setup_slack_fast_ns  hold_slack_fast_ns
                          OpenSTA's worst slack of every max / min check at that corner
     route_violations     the detailed router's violations on the routed logic
+    unconstrained_count  what no check times, the more of the two corners: inputs with no input
+                         delay, outputs with no output delay and endpoints that no constrained
+                         path reaches (OpenSTA's check_setup -verbose between each report's
+                         `sta: unconstrained begin` and `end` lines; an input with no input delay
+                         leaves every slack as it was, since its paths are unclocked); 0 when
+                         everything is timed. The names are printed.
 A missing report, a missing or repeated `sta:` line, a line that does not parse, or a metric that
 is not there stops the bench with no figure (exit 1); so does a failing flow.
 """
@@ -48,18 +54,71 @@ STA_LINES = {
     "worst": re.compile(r"^sta: worst setup path (\S+) -> (\S+), worst hold path (\S+) -> (\S+)$"),
 }
 PERIOD_TOLERANCE_NS = 1e-4
+# flow/sta.tcl's block of OpenSTA's check_setup -verbose: a heading of each kind, then its names
+UNCONSTRAINED_BEGIN = "sta: unconstrained begin"
+UNCONSTRAINED_END = "sta: unconstrained end"
+UNCONSTRAINED_HEAD = re.compile(r"^Warning: There (is|are) (\d+) (input ports? missing set_input_delay"
+                                r"|output ports? missing set_output_delay|unconstrained endpoints?)\.$")
+UNCONSTRAINED_KINDS = {"input": "inputs", "output": "outputs", "unconstrained": "endpoints"}
+UNCONSTRAINED_NAME = re.compile(r"^\s+(\S+)$")
 
 
 class BenchError(Exception):
     """A flow run or a report that gives no figure."""
 
 
+def parse_unconstrained(text, corner):
+    """The names that one corner's check_setup block lists: {"inputs": [...], "outputs": [...],
+    "endpoints": [...]} (each kind's list empty when it is not listed). The block must be there
+    once; each heading once, its count (1 with "is" and the singular, more with "are" and the
+    plural) equal to the names under it; any other line in the block stops the bench."""
+    lines = text.splitlines()
+    begins = [i for i, line in enumerate(lines) if line.strip() == UNCONSTRAINED_BEGIN]
+    ends = [i for i, line in enumerate(lines) if line.strip() == UNCONSTRAINED_END]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise BenchError(f"{corner}: no single `{UNCONSTRAINED_BEGIN}` ... `{UNCONSTRAINED_END}` block "
+                         f"({len(begins)} begin, {len(ends)} end lines)")
+    found = {kind: [] for kind in UNCONSTRAINED_KINDS.values()}
+    seen, current, expected = set(), None, 0
+
+    def close():
+        if current is not None and len(found[current]) != expected:
+            raise BenchError(f"{corner}: check_setup counts {expected} {current} and names "
+                             f"{len(found[current])}")
+
+    for line in lines[begins[0] + 1:ends[0]]:
+        if not line.strip():
+            continue
+        head = UNCONSTRAINED_HEAD.match(line.strip())
+        if head:
+            close()
+            verb, count, what = head.groups()
+            count = int(count)
+            plural = what.split()[1].endswith("s")
+            if count < 1 or (verb == "is") != (count == 1) or plural != (count > 1):
+                raise BenchError(f"{corner}: garbled check_setup heading {line.strip()!r}")
+            current = UNCONSTRAINED_KINDS[what.split()[0]]
+            if current in seen:
+                raise BenchError(f"{corner}: check_setup lists its {current} twice")
+            seen.add(current)
+            expected = count
+            continue
+        name = UNCONSTRAINED_NAME.match(line)
+        if name and current is not None:
+            found[current].append(name.group(1))
+            continue
+        raise BenchError(f"{corner}: garbled line in the check_setup block {line!r}")
+    close()
+    return found
+
+
 def parse_sta(text, corner):
-    """One corner's `sta:` lines as numbers; each line once, for the corner asked for."""
+    """One corner's `sta:` lines as numbers; each line once, for the corner asked for (the
+    check_setup block's own lines are read by parse_unconstrained)."""
     found = {}
     for line in text.splitlines():
         line = line.strip()
-        if not line.startswith("sta:"):
+        if not line.startswith("sta:") or line in (UNCONSTRAINED_BEGIN, UNCONSTRAINED_END):
             continue
         words = line.split()
         key = words[1] if len(words) > 1 else ""
@@ -77,7 +136,9 @@ def parse_sta(text, corner):
     if found["corner"][0] != corner:
         raise BenchError(f"the {corner} report is of the {found['corner'][0]} corner")
     late, early = (float(v) for v in found["derate_late"])
+    unconstrained = parse_unconstrained(text, corner)
     return {
+        "unconstrained": unconstrained,
         "period_ns": float(found["period_ns"][0]),
         "setup_slack_ns": float(found["setup_slack_ns"][0]),
         "hold_slack_ns": float(found["hold_slack_ns"][0]),
@@ -97,6 +158,13 @@ def derate_pct(corners):
     if not values:
         raise BenchError("no corner timed")
     return min(values)
+
+
+def unconstrained_count(corners):
+    """What no check times, the more of the corners (the constraints are the same at both)."""
+    if not corners:
+        raise BenchError("no corner timed")
+    return max(sum(len(names) for names in timing["unconstrained"].values()) for timing in corners.values())
 
 
 def period_ns(corners):
@@ -142,6 +210,7 @@ def figures(work):
         "setup_slack_fast_ns": corners["fast"]["setup_slack_ns"],
         "hold_slack_fast_ns": corners["fast"]["hold_slack_ns"],
         "route_violations": route_violations(read_file(work / ROUTE_METRICS)),
+        "unconstrained_count": unconstrained_count(corners),
     }
 
 
@@ -178,6 +247,10 @@ def main(argv=None):
               f"({timing['setup_paths_failing']} failing), hold {timing['hold_slack_ns']:+.4f} ns "
               f"({timing['hold_paths_failing']} failing), derate late {timing['derate_late']:.4f} "
               f"early {timing['derate_early']:.4f}")
+    for corner, timing in corners.items():
+        listed = ", ".join(f"{kind}: {' '.join(names) if names else '-'}"
+                           for kind, names in timing["unconstrained"].items())
+        print(f"flow: {corner}: untimed {sum(len(n) for n in timing['unconstrained'].values())} ({listed})")
     if not args.reports_only:
         print(f"flow: {time.time() - wall:.0f} s wall, "
               f"{children.children_user + children.children_system:.0f} s of cpu (the stock flow "

@@ -17,8 +17,9 @@ export SDC_FILE           = $(FLOW_SRC)/constraint.sdc
 export ASAP7_USE_VT = SLVT
 
 # Synthesis maps onto the slow (WC) libraries; placement, the tree and routing repair timing at
-# both of the kit's corners at once: slow = SS 0.63 V 100 C, fast = FF 0.77 V 25 C (the kit's
-# Liberty; the stock flow repairs one corner unless it is given both).
+# both of the kit's corners at once: slow = SS 0.63 V 100 C, fast = FF 0.77 V 0 C (the kit's
+# Liberty, its nom_temperature and nom_voltage; the stock flow repairs one corner unless it is
+# given both).
 export CORNER          = WC
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)

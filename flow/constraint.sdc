@@ -18,7 +18,9 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_SL -pin Y [all_inputs -no_clocks]
 
 # sgn: bbpfd's decision changes 20 to 85 ps after the rising edge of ref (cells/bbpfd.sp) and
-# holds for the rest of the cycle; the registers read it at the falling edge.
+# holds for the rest of the cycle while the loop is locked (in the band search and acquisition it
+# can change as late as the falling edge). Only the decision register sgn_q and the loop filter's
+# last mux before fine and prop read it at the falling edge (rtl/oscsampclk_ctrl.sv).
 set_input_delay -clock ref -max 85 [get_ports sgn]
 set_input_delay -clock ref -min 20 [get_ports sgn]
 
@@ -29,7 +31,11 @@ set_input_delay -clock ref -max 1000 $reg_inputs
 set_input_delay -clock ref -min 0 $reg_inputs
 
 # rst_n is asynchronous: it clears the reset synchroniser at once, and its release reaches the
-# other registers only through the synchroniser's two stages.
+# other registers only through the synchroniser's two stages. The host drives it as it drives the
+# register port (its input delay stated so that every input has one: flow/sta.tcl counts the
+# inputs without), and no path from it is timed.
+set_input_delay -clock ref -max 1000 [get_ports rst_n]
+set_input_delay -clock ref -min 0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
 # The codes and flags change at the falling edge; the analog blocks are given them settled 1 ns

@@ -13,12 +13,22 @@ import flow  # noqa: E402
 CASE = ROOT / "tests/cases/flow/run"
 
 
-def report(corner="slow", period="4.0000", setup="0.5000", hold="0.0100", late="1.0500", early="0.9500"):
+def report(corner="slow", period="4.0000", setup="0.5000", hold="0.0100", late="1.0500", early="0.9500",
+           unconstrained=()):
     return "\n".join([
         f"sta: corner {corner}", f"sta: period_ns {period}", f"sta: setup_slack_ns {setup}",
         f"sta: hold_slack_ns {hold}", "sta: setup_paths_failing 0", "sta: hold_paths_failing 0",
         "sta: worst setup path x/QN -> y/D, worst hold path sgn -> z/D",
-        f"sta: derate_late {late} derate_early {early}"]) + "\n"
+        f"sta: derate_late {late} derate_early {early}",
+        "sta: unconstrained begin", *unconstrained, "sta: unconstrained end"]) + "\n"
+
+
+# OpenSTA's check_setup -verbose as flow/sta.tcl captures it (its wording, checked on this
+# machine's OpenROAD with a netlist of two flip-flops): one input, two outputs, three endpoints
+ONE_INPUT = ["Warning: There is 1 input port missing set_input_delay.", "  sgn"]
+TWO_OUTPUTS = ["Warning: There are 2 output ports missing set_output_delay.", "  lock", "  fine[3]"]
+THREE_ENDPOINTS = ["Warning: There are 3 unconstrained endpoints.", "  lock", "  u_dlf.prop_q$_DFF_NN1_/D",
+                   "  sgn_q$_DFF_NN0_/D"]
 
 
 def test_case_run_figures():
@@ -33,6 +43,11 @@ def test_case_run_figures():
     # the least of 5, 5 (slow) and 6, 6 (fast)
     assert values["derate_pct"] == pytest.approx(5.0)
     assert values["route_violations"] == 2
+    # nothing untimed at slow; at fast one input and two endpoints: 3, the more of the corners
+    assert corners["slow"]["unconstrained"] == {"inputs": [], "outputs": [], "endpoints": []}
+    assert corners["fast"]["unconstrained"] == {"inputs": ["sgn"], "outputs": [],
+                                                "endpoints": ["sgn_q$_DFF_NN0_/D", "u_dlf.prop_q$_DFF_NN1_/D"]}
+    assert values["unconstrained_count"] == 3
 
 
 def test_derate_is_least_of_early_and_late_in_both_orders():
@@ -151,3 +166,69 @@ def test_main_runs_the_flow_and_fails_when_it_fails(tmp_path, monkeypatch, capsy
     assert flow.main(["--work", str(tmp_path / "work2")]) == 1
     captured = capsys.readouterr()
     assert "exited with 3" in captured.err and "routing failed" in captured.err and "=" not in captured.out
+
+
+def test_unconstrained_known_answers_and_the_more_of_the_corners_in_both_orders():
+    none = flow.parse_sta(report(), "slow")
+    assert flow.unconstrained_count({"slow": none}) == 0
+    every = flow.parse_sta(report("fast", unconstrained=ONE_INPUT + TWO_OUTPUTS + THREE_ENDPOINTS), "fast")
+    assert every["unconstrained"] == {"inputs": ["sgn"], "outputs": ["lock", "fine[3]"],
+                                      "endpoints": ["lock", "u_dlf.prop_q$_DFF_NN1_/D", "sgn_q$_DFF_NN0_/D"]}
+    # 1 + 2 + 3 = 6 (each kind counted once, not the headings, not twice the names)
+    assert flow.unconstrained_count({"fast": every}) == 6
+    two = flow.parse_sta(report("fast", unconstrained=TWO_OUTPUTS), "fast")
+    assert flow.unconstrained_count({"slow": none, "fast": two}) == 2
+    assert flow.unconstrained_count({"fast": two, "slow": none}) == 2
+    one = flow.parse_sta(report(unconstrained=ONE_INPUT), "slow")
+    assert flow.unconstrained_count({"slow": one, "fast": every}) == 6
+    assert flow.unconstrained_count({"fast": every, "slow": one}) == 6
+    with pytest.raises(flow.BenchError, match="no corner"):
+        flow.unconstrained_count({})
+
+
+def test_an_untimed_input_leaves_the_slacks_but_not_the_count(tmp_path):
+    # the planted fault's signature: sgn without an input delay, every slack positive
+    work = tmp_path / "run"
+    shutil.copytree(CASE, work)
+    (work / "sta_slow.rpt").write_text(report("slow", setup="0.6190", unconstrained=ONE_INPUT))
+    (work / "sta_fast.rpt").write_text(report("fast", setup="0.9000", unconstrained=ONE_INPUT))
+    _, values = flow.figures(work)
+    assert values["unconstrained_count"] == 1 and values["setup_slack_slow_ns"] == 0.619
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["Warning: There are 2 unconstrained endpoints.", "  a/D"], "counts 2 endpoints and names 1"),
+    (["Warning: There is 1 input port missing set_input_delay.", "  sgn", "  rst_n"], "counts 1 inputs and names 2"),
+    (["Warning: There is 2 input ports missing set_input_delay.", "  a", "  b"], "garbled check_setup heading"),
+    (["Warning: There are 1 unconstrained endpoints.", "  a/D"], "garbled check_setup heading"),
+    (["Warning: There is 1 unconstrained endpoints.", "  a/D"], "garbled check_setup heading"),
+    (["Warning: There are 0 unconstrained endpoints."], "garbled check_setup heading"),
+    (["  sgn"], "garbled line"),
+    (["Warning: There are 2 clocks.", "  a", "  b"], "garbled line"),
+    (ONE_INPUT + ["sgn"], "garbled line"),
+    (ONE_INPUT + ONE_INPUT, "lists its inputs twice"),
+])
+def test_garbled_unconstrained_blocks_fail(lines, message):
+    with pytest.raises(flow.BenchError, match=message):
+        flow.parse_sta(report(unconstrained=lines), "slow")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("sta: unconstrained begin\n", ""),
+    lambda t: t.replace("sta: unconstrained end\n", ""),
+    lambda t: t.replace("sta: unconstrained begin\nsta: unconstrained end\n", ""),
+    lambda t: t + "sta: unconstrained begin\nsta: unconstrained end\n",
+    lambda t: t.replace("sta: unconstrained begin\nsta: unconstrained end\n",
+                        "sta: unconstrained end\nsta: unconstrained begin\n"),
+])
+def test_a_missing_or_repeated_unconstrained_block_fails(edit):
+    with pytest.raises(flow.BenchError, match="no single"):
+        flow.parse_sta(edit(report()), "slow")
+
+
+def test_main_prints_the_untimed_names(capsys):
+    assert flow.main(["--work", str(CASE), "--reports-only"]) == 0
+    out = capsys.readouterr().out
+    assert "unconstrained_count = 3" in out
+    assert "flow: fast: untimed 3 (inputs: sgn, outputs: -, endpoints: sgn_q$_DFF_NN0_/D u_dlf.prop_q$_DFF_NN1_/D)" in out
+    assert "flow: slow: untimed 0 (inputs: -, outputs: -, endpoints: -)" in out
