@@ -236,6 +236,36 @@ def test_latency_of_a_cycle_or_more_is_refused():
             loop.run_self_adjust([model, model], 1000, 144, 8, cycles=10)
 
 
+def test_integral_path_one_edge_late_in_the_linearised_loop():
+    # int_delay 1 (the RTL's decision register): the integral term of (4) is g_i z^-1 / (1 - z^-1),
+    # so the open loop's ratio to int_delay 0's is (g_p + g_i / (z - 1)) / (g_p + g_i z / (z - 1))
+    gains = loop.Gains(kp0=2, kp1=2, ki0=64, ki1=64, gear_flips=255, gear0_cycles=1023, dsm_en=0)
+    late = plain_model(gains=gains, fll_bw_hz=50e6, latency_ps=2750.0)
+    now = plain_model(gains=gains, fll_bw_hz=50e6, latency_ps=2750.0, int_delay=0)
+    assert late.int_delay == 1
+    g_p, g_i = late.g_p(), late.g_i()
+    assert (g_p, g_i) == (pytest.approx(2 * 0.05 + 0.015), pytest.approx(0.25 * 0.05))
+    for f in (1e5, 3e6, 40e6):
+        z = np.exp(2j * np.pi * f * 4e-9)
+        ratio = late.open_loop(f, 1e11) / now.open_loop(f, 1e11)
+        assert ratio == pytest.approx((g_p + g_i / (z - 1)) / (g_p + g_i * z / (z - 1)), rel=1e-9)
+    # the delay costs phase only where the integral path counts: at 40 MHz less than at 100 kHz
+    assert abs(late.open_loop(40e6, 1e11)) != abs(now.open_loop(40e6, 1e11))
+    with pytest.raises(ValueError, match="int_delay"):
+        plain_model(int_delay=2)
+
+
+def test_simulate_steps_the_integral_one_edge_late():
+    # a loop whose decisions all say up (e > 0): the proportional step acts at the first edge, the
+    # integral (ki 128 = half an LSB a decision) one edge later
+    gains = loop.Gains(kp0=2, kp1=2, ki0=128, ki1=128, gear_flips=255, gear0_cycles=1023, dsm_en=0)
+    run = plain_model(gains=gains).simulate(3, 1000, e0_ps=500.0, noise=False)
+    assert list(run["fine"]) == [998, 998, 997]     # acc 1000.5 (the register's 0), 1000, 999.5
+    assert list(run["integ"]) == [1000, 1000, 999]
+    now = plain_model(gains=gains, int_delay=0).simulate(3, 1000, e0_ps=500.0, noise=False)
+    assert list(now["fine"]) == [997, 997, 996]     # acc 999.5, 999, 998.5
+
+
 def test_noise_random_walk_and_series_jitter():
     # open loop (no decision acts): the error is a random walk of jitter_ref a cycle
     model = plain_model(t0_ps=[199.985] * 8, jitter_ref_ps=1.0)
