@@ -77,7 +77,11 @@
 // Outputs: fine_o = fine, prop_o = prop (registers, no logic after them); integ_o = acc' >> FRAC_W
 // (the integral code of this edge's update, without the delta-sigma carry: the lock detector's
 // input; while preset, fine_preset_i; while held, acc >> FRAC_W); gear_o = (gear == GEARS), the
-// tracking gear (the gear that the next edge uses unless regear_i or boost_i).
+// tracking gear (the gear that the next edge uses unless regear_i or boost_i); acc_code_o = acc >>
+// FRAC_W of the registered accumulator (the code after the last edge), for the register port's
+// read: integ_o is combinational from the sequencer's controls through the 20-bit sum, and on
+// the read path (launched at the falling edge, read by the host before the next rising edge) it
+// left +22.6 ps of setup slack at the slow corner (the flow's clock-tree report, 2026-12-20).
 // GEARS is at most 7 (boost_gear_i is 3 bits).
 //
 // Why a delta-sigma: the integral code used to be acc >> FRAC_W, a truncation. acc/2^FRAC_W is
@@ -124,6 +128,7 @@ module dlf #(
   output logic [FINE_W-1:0] fine_o,          // to the capacitor DAC's fine bits
   output logic              prop_o,          // to the capacitor DAC's proportional unit
   output logic [FINE_W-1:0] integ_o,         // acc' >> FRAC_W (lock detection, cal_fail)
+  output logic [FINE_W-1:0] acc_code_o,      // acc >> FRAC_W, registered (the register readback)
   output logic              gear_o           // 0 acquisition, 1 tracking (gear GEARS)
 );
   localparam int G_W = $clog2(GEARS + 1);
@@ -276,5 +281,6 @@ module dlf #(
   assign fine_o  = fine_q;
   assign prop_o  = prop_q;
   assign integ_o = acc_d[ACC_W-1:FRAC_W];
+  assign acc_code_o = acc_q[ACC_W-1:FRAC_W];
   assign gear_o  = (gear_q == G_W'(GEARS));
 endmodule

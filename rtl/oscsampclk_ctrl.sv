@@ -102,7 +102,7 @@ module oscsampclk_ctrl (
   logic              seq_preset, seq_run, seq_regear, seq_boost, seq_lock_run, seq_noise_run;
   logic              seq_pre_loop;
   logic [7:0]        run_len;
-  logic [FINE_W-1:0] seq_fine, integ;
+  logic [FINE_W-1:0] seq_fine, integ, acc_code;
   logic [2:0]        seq_state;
   logic              gear;
   logic [8:0]        noise_cnt;
@@ -158,7 +158,7 @@ module oscsampclk_ctrl (
     .band_i        (band),
     .prop_i        (prop),
     .fine_i        (fine),
-    .integ_i       (integ),
+    .integ_i       (acc_code),
     .noise_cnt_i   (noise_cnt),
     .noise_lag_i   (noise_lag)
   );
@@ -216,6 +216,7 @@ module oscsampclk_ctrl (
     .fine_o        (fine),
     .prop_o        (prop),
     .integ_o       (integ),
+    .acc_code_o    (acc_code),
     .gear_o        (gear)
   );
 

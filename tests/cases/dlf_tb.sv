@@ -38,7 +38,8 @@
 //   model_random 30000 edges of seeded random decisions, gains, limits, presets, regears, boosts
 //                (random boost gears 0 .. 7) and holds:
 //                at every edge every output and register of the three instances equals the header's
-//                equations computed here; every gear and both ends of a gear (count, reversals)
+//                equations computed here (acc_code_o of dut: acc >> 8 after the edge); every gear
+//                and both ends of a gear (count, reversals)
 //                occur, and regears both in acquisition and in tracking
 `timescale 1ps/1ps
 module dlf_tb;
@@ -51,7 +52,7 @@ module dlf_tb;
   logic [9:0] fine_preset = 10'd512, ki0 = '0, ki1 = '0, gear0 = 10'd0;
   logic [5:0] kp0 = '0, kp1 = '0;
   logic [7:0] gear_flips = 8'd255;
-  logic [9:0] fine, integ, fine3, integ3, fine1, integ1;
+  logic [9:0] fine, integ, fine3, integ3, fine1, integ1, acc_code;
   logic prop, gear, prop3, gear3, prop1, gear1;
 
   dlf dut (
@@ -59,7 +60,7 @@ module dlf_tb;
     .boost_gear_i(boost_gear), .up_i(up), .up_now_i(up),
     .fine_preset_i(fine_preset), .kp0_i(kp0), .kp1_i(kp1), .ki0_i(ki0), .ki1_i(ki1),
     .gear0_i(gear0), .gear_flips_i(gear_flips), .dsm_en_i(dsm),
-    .fine_o(fine), .prop_o(prop), .integ_o(integ), .gear_o(gear)
+    .fine_o(fine), .prop_o(prop), .integ_o(integ), .acc_code_o(acc_code), .gear_o(gear)
   );
   dlf #(.GEARS(3)) dut3 (
     .clk_i(clk), .rst_ni(rst_n), .preset_i(preset), .run_i(run), .regear_i(regear), .boost_i(boost),
@@ -170,7 +171,7 @@ module dlf_tb;
   task automatic ref_compare();
     bit ok0, ok1, ok2;
     ok0 = same(0, fine, prop, gear, pre_integ[0], dut.acc_q, dut.ds_q, dut.gear_q, dut.cnt_q,
-               dut.flips_q, dut.last_q, dut.valid_q);
+               dut.flips_q, dut.last_q, dut.valid_q) && acc_code == 10'(r_acc[0] >> 8);
     ok1 = same(1, fine3, prop3, gear3, pre_integ[1], dut3.acc_q, dut3.ds_q, dut3.gear_q, dut3.cnt_q,
                dut3.flips_q, dut3.last_q, dut3.valid_q);
     ok2 = same(2, fine1, prop1, gear1, pre_integ[2], dut1.acc_q, dut1.ds_q, dut1.gear_q, dut1.cnt_q,
