@@ -84,6 +84,15 @@
 // left +22.6 ps of setup slack at the slow corner (the flow's clock-tree report, 2026-12-20).
 // GEARS is at most 7 (boost_gear_i is 3 bits).
 //
+// Why the decision register and the last mux: the decision used to drive every register of the
+// logic directly, and the longest path, sgn -> the 20-bit sum -> clamp -> integ -> the lock
+// detector's window minimum and maximum -> its subtractions and compares -> the lock registers,
+// had 2 ns less the decision's 85 ps: +23 ps of setup slack at the kit's slow corner on SLVT cells
+// (the flow bench, CI run of commit 680a50a). The detector's decision also changes as late as the
+// falling edge during the band search and acquisition, and reached about 60 flip-flops. Now the
+// integral, the gears and every other block read sgn_q (a full cycle from a register), and the
+// proportional path keeps its half-cycle latency through one mux; the loop model's integral path
+// is one edge late to match (model/loop.py, Dlf's delay).
 // Why a delta-sigma: the integral code used to be acc >> FRAC_W, a truncation. acc/2^FRAC_W is
 // the loop's estimate of the best code; the truncated code is lower by the fraction, on average
 // by half an LSB when the fraction wanders evenly, and the preset (fraction 0) starts the loop at
