@@ -9,12 +9,17 @@
 // Timing: every register of the logic runs on the FALLING edge of clk, 2 ns after the rising
 // edges that the bang-bang detector compares. The detector's decision sgn (1 = the feedback lags:
 // speed up, less capacitance) is settled then (cells/bbpfd.sp: it changes 20-85 ps after the
-// first rising edge of the cycle and holds for the rest of it), and it is used directly: the loop
-// filter's codes change at the same falling edge at which the decision is read (one register, no
-// extra cycle). The lock detector, the noise search and the band search's count take the decision
-// and the integral code from registers (sgn_q, integ_q), one edge later: no half-cycle path from
-// sgn through the loop filter into their compares. nsel is a register too. The register port is
-// sampled at the same falling edges.
+// first rising edge of the cycle and holds for the rest of it) only while the loop is locked: in
+// the band search and in acquisition the edges compared can lie up to a cycle apart, and the
+// decision can change at the falling edge itself. So sgn reaches one register, sgn_q, and the
+// one mux in front of the loop filter's fine and prop registers (rtl/dlf.sv's up_now_i: the
+// proportional step acts at the edge of its decision, half a cycle after it); everything else
+// (the filter's integral and gears, the sequencer, the lock detector, the noise self-adjustment)
+// reads sgn_q, the decision of the edge before, which a metastable sgn has a whole cycle to
+// resolve in. The lock detector, the noise search and the band search's count also take the
+// integral code from a register (integ_q, one edge after the integral's own register): no path
+// runs from the integral's adder into their compares within one edge. nsel is a register too.
+// The register port is sampled at the same falling edges.
 // Reset: rst_n asserts asynchronously (every register at its reset value at once) and is
 // released synchronously: two flip-flops on the falling edge, so the logic leaves reset at the
 // second falling edge after rst_n rises, and the sequencer's first step is the edge after that.
@@ -74,6 +79,13 @@ module oscsampclk_ctrl (
   end
   assign rst_ni = rst_sync_q[1];
 
+  // the decision register: sgn of the edge before, for every reader of sgn but dlf's last mux
+  logic sgn_q;
+  always_ff @(negedge clk or negedge rst_ni) begin
+    if (!rst_ni) sgn_q <= 1'b0;
+    else         sgn_q <= sgn;
+  end
+
   // settings
   logic              cfg_en, cfg_skip_search, cfg_dsm_en, cfg_noise_en, cfg_lp;
   logic [4:0]        cfg_n;
@@ -96,7 +108,7 @@ module oscsampclk_ctrl (
   logic              seq_preset, seq_run, seq_regear, seq_boost, seq_lock_run, seq_noise_run;
   logic              seq_pre_loop;
   logic [7:0]        run_len;
-  logic [FINE_W-1:0] seq_fine, integ;
+  logic [FINE_W-1:0] seq_fine, integ, acc_code;
   logic [2:0]        seq_state;
   logic              gear;
   logic [8:0]        noise_cnt;
@@ -155,24 +167,18 @@ module oscsampclk_ctrl (
     .band_i        (band),
     .prop_i        (prop),
     .fine_i        (fine),
-    .integ_i       (integ),
+    .integ_i       (acc_code),
     .noise_cnt_i   (noise_cnt),
     .noise_lag_i   (noise_lag)
   );
 
-  // the statistics' inputs, one edge old: the lock detector, the noise search and the band
-  // search's count read these registers, so no path runs from sgn through the loop filter into
-  // their compares within the edge that samples sgn
-  logic              sgn_q;
+  // the integral code for the statistics, one edge old: the lock detector, the noise search and
+  // the band search's count read this register (and sgn_q above), so no path runs from the loop
+  // filter's adder into their compares within one edge
   logic [FINE_W-1:0] integ_q;
   always_ff @(negedge clk or negedge rst_ni) begin
-    if (!rst_ni) begin
-      sgn_q   <= 1'b0;
-      integ_q <= FINE_W'(1 << (FINE_W - 1));
-    end else begin
-      sgn_q   <= sgn;
-      integ_q <= integ;
-    end
+    if (!rst_ni) integ_q <= FINE_W'(1 << (FINE_W - 1));
+    else         integ_q <= integ;
   end
 
   startup_seq #(.FINE_W(FINE_W), .BAND_W(BAND_W)) u_seq (
@@ -217,7 +223,8 @@ module oscsampclk_ctrl (
     .regear_i      (seq_regear),
     .boost_i       (seq_boost),
     .boost_gear_i  (cfg_boost_gear),
-    .up_i          (sgn),
+    .up_i          (sgn_q),
+    .up_now_i      (sgn),
     .fine_preset_i (seq_fine),
     .kp0_i         (cfg_kp0),
     .kp1_i         (cfg_kp1),
@@ -229,6 +236,7 @@ module oscsampclk_ctrl (
     .fine_o        (fine),
     .prop_o        (prop),
     .integ_o       (integ),
+    .acc_code_o    (acc_code),
     .gear_o        (gear)
   );
 

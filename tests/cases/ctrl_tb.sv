@@ -373,6 +373,7 @@ module ctrl_tb;
         if (!lock) loss_edge = edge_n;
         if (lock && last_run() > 34) ok = 1'b0;
       end
+      // the lock detector reads sgn_q: the run's 33rd decision reaches it at the edge after
       check(loss_edge > 0 && last_run() == 34 && hist[hist.size() - 1] == 1'b1,
             $sformatf("loss at the edge after the run's 33rd decision (run_lol 32): run of %0d at edge %0d", last_run(), loss_edge));
       check(lol === 1'b1, "lol set at the loss");
@@ -480,7 +481,8 @@ module ctrl_tb;
           if (dut.gear === 1'b1 && gear_rise < 0) gear_rise = i + 1;
           if (!lock || lol) n_loss++;
         end
-        check(gear_rise == 48 && dut.u_dlf.gear_q == 3'd5 && boosts == 1,
+        // 49: the loop filter's gears count the reversals of sgn_q, one edge late
+        check(gear_rise == 49 && dut.u_dlf.gear_q == 3'd5 && boosts == 1,
               $sformatf("alternating again: gears 2, 3, 4 (16 reversals each) and tracking at edge %0d, no other boost", gear_rise));
         check(n_loss == 0, $sformatf("lock held and no lol after the boost (%0d edges not)", n_loss));
       end else begin
