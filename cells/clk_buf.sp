@@ -14,7 +14,20 @@
 *   inverter 1 lvt nfin 2/2 (self-biased), inverter 2 PMOS 3 / NMOS 10, inverter 3 nfin 12/12.
 *     The skew of inverter 2 sets the duty: 3/3 gave 41.9-47.7 %, 2/5 48.1-48.8 %, 2/7 48.7-49.4 %;
 *     3/10 with the 12-fin output gives 48.6-52.7 % from 2.0 to 7.6 GHz over all corners, and
-*     98.5-101 % swing at 20 fF (the 8-fin output gave 92 % at 4.8 GHz ss 105 C).
+*     98.5-101 % swing at 20 fF (the 8-fin output gave 92 % at 4.8 GHz ss 105 C); those sweeps
+*     were before the junctions.
+*   every gate l=20n (the kit's GATE.W.1).
+*
+* Junctions (every device; asej adej psej pdej, BSIM-CMG)
+*   The project's one rule: a diffusion is nfin x 27 nm wide (the model card's fpitch), 34 nm
+*   long at an unshared end and 17 nm on a node that two devices share; area = nfin * 27n * L,
+*   perimeter = nfin * 27n + 2 * L. No node here is shared (three inverters, no stacks; no merged
+*   diffusions are assumed): 34 nm on every end. What they add (delay deck of 2026-12-20,
+*   schematic: in from a 5.0 GHz sine through the divider bench's two shaping inverters, out into
+*   20 fF x cfac): in rising to out falling 33.2 / 45.4 / 24.4 ps without, 35.6 / 48.9 / 26.1 ps
+*   with them at tt / ss 105 C / ff -40 C; duty 51.9 / 52.1 / 51.5 % without, 52.4 / 52.8 /
+*   51.8 % with; swing 101.7 / 99.2 / 102.3 % without, 101.6 / 98.8 / 102.2 % with (the deck's
+*   sharp edges, not the ring's: the tuning bench gives the figures at the ring; not run yet).
 *
 * Design history
 *   - see sizes; 6 devices.
@@ -22,12 +35,12 @@
 .subckt clk_buf vdd vss in out
 Cac in a {5f*cfac}
 Rfb a b {100k*rfac}
-Np1 b a vdd vdd pmos_lvt l=20n nfin=2
-Nn1 b a vss vss nmos_lvt l=20n nfin=2
-Np2 c b vdd vdd pmos_lvt l=20n nfin=3
-Nn2 c b vss vss nmos_lvt l=20n nfin=10
-Np3 out c vdd vdd pmos_lvt l=20n nfin=12
-Nn3 out c vss vss nmos_lvt l=20n nfin=12
+Np1 b a vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn1 b a vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np2 c b vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nn2 c b vss vss nmos_lvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07
+Np3 out c vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07
+Nn3 out c vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07
 Cw_a a vss {cwire}
 Cw_b b vss {cwire}
 Cw_c c vss {cwire}

@@ -47,6 +47,18 @@
 *     in cell0, the detector's fb input.
 *   Nn1b (gate p) sits next to x1 and Nn1c (gate modout) next to vss: see history.
 *
+* Junctions (every device; asej adej psej pdej, BSIM-CMG)
+*   The project's one rule: a diffusion is nfin x 27 nm wide (the model card's fpitch), 34 nm
+*   long at an unshared end and 17 nm on a node that two devices share; area = nfin * 27n * L,
+*   perimeter = nfin * 27n + 2 * L. Here 17 nm on a2, b1, d1, e1, f2 and h1 (the inside nodes of
+*   series pairs, which only two diffusions touch), 34 nm on every other end, a1, c and f1 too
+*   (three diffusions each; no merged diffusions are assumed). What they add (delay deck of
+*   2026-12-20, schematic: the divider bench's clock source and shaping inverters at 5.5 GHz,
+*   cells/divider.sp at N = 16): cell0's fin rising edge to its modout (fb) rising edge
+*   16.4 / 22.1 / 12.2 ps without, 19.2 / 26.3 / 14.2 ps with them at tt / ss 105 C / ff -40 C.
+*   With them the divider bench (signoff sim, 2026-12-20) counted 0 wrong ratios at tt and ss
+*   (ff not run yet).
+*
 * Design history (ngspice 45, BSIM-CMG, divider deck: TSPC divide-by-2 + three cells, 0.15 fF on
 *   every local net, clock through 200 ohm and two inverters)
 *   1. First cut with the hold stack ordered x1 - N(modout) - N(p) - vss: at ss 105 C and 5.5 GHz
@@ -60,38 +72,43 @@
 *      clk-to-fb 42-43 ps (ss 105 C), 37 ps (ss -40 C), 32 ps (tt), 28 ps (ff 105 C), 24 ps (ff).
 *      FF2's mob dips to ~0.45 V at fin rising edges while it holds 1 (the known TSPC output
 *      glitch); modout rises no more than 0.05 V from it.
+*   3. Junction geometry on every device (2026-12-20, schematic): see Junctions. The first cut's
+*      hold-stack order (x1 - N(modout) - N(p) - vss, kept as a planted fault) still divided
+*      wrongly in the divider bench at ss (16, 18 and 20 at 2.7 GHz: periods alternating 8/16,
+*      10/18 and 12/20) but no longer at tt (every ratio exact), where it failed at 2.7 GHz
+*      without junctions (the added diffusion on x1 may divide the kick; not examined).
 .subckt div23_cell vdd vss fin modin p ext fo modout
 * FF1 first stage: x1 = NOR(fo, modout & p) while fin is low
-Np1a a1 modout vdd vdd pmos_rvt l=20n nfin=2
-Np1b a1 p vdd vdd pmos_rvt l=20n nfin=2
-Np1c a2 fo a1 vdd pmos_rvt l=20n nfin=2
-Np1d x1 fin a2 vdd pmos_rvt l=20n nfin=2
-Nn1a x1 fo vss vss nmos_rvt l=20n nfin=2
-Nn1b x1 p b1 vss nmos_rvt l=20n nfin=2
-Nn1c b1 modout vss vss nmos_rvt l=20n nfin=2
+Np1a a1 modout vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np1b a1 p vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np1c a2 fo a1 vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=8.8e-08
+Np1d x1 fin a2 vdd pmos_rvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.22e-07
+Nn1a x1 fo vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn1b x1 p b1 vss nmos_rvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.22e-07
+Nn1c b1 modout vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=8.8e-08
 * FF1 second stage (precharged while fin is low) and output stage
-Np2 y1 fin vdd vdd pmos_rvt l=20n nfin=2
-Nn2a y1 x1 c vss nmos_rvt l=20n nfin=2
-Nn2c c fin vss vss nmos_rvt l=20n nfin=3
-Np3 fo y1 vdd vdd pmos_rvt l=20n nfin=3
-Nn3a fo fin d1 vss nmos_rvt l=20n nfin=3
-Nn3b d1 y1 vss vss nmos_rvt l=20n nfin=3
+Np2 y1 fin vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn2a y1 x1 c vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn2c c fin vss vss nmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np3 fo y1 vdd vdd pmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nn3a fo fin d1 vss nmos_rvt l=20n nfin=3 asej=1.377e-15 adej=2.754e-15 psej=1.15e-07 pdej=1.49e-07
+Nn3b d1 y1 vss vss nmos_rvt l=20n nfin=3 asej=2.754e-15 adej=1.377e-15 psej=1.49e-07 pdej=1.15e-07
 * FF2 first stage: x2 = NAND(modin | ext, fo), precharged while fo=0, evaluated while y1=1
-Np4a e1 fo vdd vdd pmos_rvt l=20n nfin=2
-Np4b x2 fin e1 vdd pmos_rvt l=20n nfin=2
-Nn4a x2 modin f1 vss nmos_rvt l=20n nfin=2
-Nn4b x2 ext f1 vss nmos_rvt l=20n nfin=2
-Nn4c f1 fo f2 vss nmos_rvt l=20n nfin=2
-Nn4d f2 y1 vss vss nmos_rvt l=20n nfin=2
+Np4a e1 fo vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=8.8e-08
+Np4b x2 fin e1 vdd pmos_rvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.22e-07
+Nn4a x2 modin f1 vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn4b x2 ext f1 vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn4c f1 fo f2 vss nmos_rvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.22e-07
+Nn4d f2 y1 vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=8.8e-08
 * FF2 second stage (shares the foot Nn2c) and output stage
-Np5 y2 fin vdd vdd pmos_rvt l=20n nfin=2
-Nn5a y2 x2 c vss nmos_rvt l=20n nfin=2
-Np6 mob y2 vdd vdd pmos_rvt l=20n nfin=2
-Nn6a mob fin h1 vss nmos_rvt l=20n nfin=2
-Nn6b h1 y2 vss vss nmos_rvt l=20n nfin=2
+Np5 y2 fin vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn5a y2 x2 c vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np6 mob y2 vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn6a mob fin h1 vss nmos_rvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.22e-07
+Nn6b h1 y2 vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=8.8e-08
 * modout driver
-Np7 modout mob vdd vdd pmos_rvt l=20n nfin=3
-Nn7 modout mob vss vss nmos_rvt l=20n nfin=3
+Np7 modout mob vdd vdd pmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nn7 modout mob vss vss nmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 * wire loads of the local nets
 Cw_a1 a1 vss {cwire}
 Cw_a2 a2 vss {cwire}
