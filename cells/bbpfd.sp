@@ -4,8 +4,11 @@
 * (AND reset through a delay). A mutual-exclusion element decides which request came first, and
 * a set-reset latch holds that decision until the next cycle's decision.
 *   sgn = 1: the fb rising edge lags the ref rising edge (speed up); sgn = 0: it leads.
-* sgn changes only at the decision, 20-85 ps after the first rising edge of the cycle, and holds
-* for the rest of the reference cycle; logic clocked by ref reads it at ref's falling edge.
+* sgn changes only at the decision and holds for the rest of the reference cycle; logic clocked by
+* ref reads it at ref's falling edge. The decision comes 28-70 ps (tt) and 42-98 ps (ss 105 C)
+* after the later of the two rising edges, for errors of 10 down to 0.25 ps beyond the switching
+* point (the offset bench's seed-free runs, 2026-12-20, schematic with junctions; the first cut
+* gave 20-85 ps after the first rising edge).
 *
 * Ports
 *   vdd vss   supply (0.70 V +-5 %) and ground
@@ -87,7 +90,8 @@
 *      the stack without junctions).
 *      The offset bench (signoff sim, 2026-12-20, 30 seeds of 15 mV) on this cell: 3 sigma
 *      3.57 ps at tt (3.36 ps with l=120n and no junctions, the same bench that day), mean
-*      5.89 ps (5.36), seed-free window 0.94 ps (1.13); ss and ff not run yet.
+*      5.89 ps (5.36), seed-free window 0.94 ps (1.13); at ss 4.79 ps, mean 5.43 ps, window
+*      1.22 ps (4.11 ps at ss in the CI run of 680a50a, before); ff not run yet.
 .subckt bbpfd vdd vss ref fb sgn sgnb
 * ref edge flip-flop (D=1, dynamic): xa armed while ref is low, upb falls at the ref rising edge
 Np_xa xa ref vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -102,6 +106,7 @@ Nn_ub1 dnb fb ub vss nmos_rvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8
 Nn_ub2 ub xb vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=8.8e-08
 Np_ub dnb rstb vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * reset: AND of up and dn (NOR of their active-low nodes); rst after two inverters, rstb after three
+* the first inverter (r0 -> r1) is the reset delay: 8 series pmos, 3 series nmos, every gate 20 nm
 Np_r1 r0p upb vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=8.8e-08
 Np_r2 r0 dnb r0p vdd pmos_rvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.22e-07
 Nn_r1 r0 upb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
