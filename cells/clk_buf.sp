@@ -27,7 +27,9 @@
 *   20 fF x cfac): in rising to out falling 33.2 / 45.4 / 24.4 ps without, 35.6 / 48.9 / 26.1 ps
 *   with them at tt / ss 105 C / ff -40 C; duty 51.9 / 52.1 / 51.5 % without, 52.4 / 52.8 /
 *   51.8 % with; swing 101.7 / 99.2 / 102.3 % without, 101.6 / 98.8 / 102.2 % with (the deck's
-*   sharp edges, not the ring's: the tuning bench gives the figures at the ring; not run yet).
+*   sharp edges, not the ring's). At the ring, with them, the tuning bench (signoff sim at tt,
+*   2026-12-20) read a duty of 50.53 / 51.39 % and a swing of 101.17 / 100.63 % at -40 / 105 C
+*   (limits 45-55 % and at least 90 %); ss and ff not run on them.
 *
 * Design history
 *   - see sizes; 6 devices.

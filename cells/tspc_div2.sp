@@ -28,6 +28,8 @@
 *   at 5.5 GHz, cells/divider.sp at N = 16, phi loaded by 1.5 fF and phib by 0.5 fF): clk falling
 *   edge to phi's crossing of vdd/2 22.5 / 30.4 / 17.1 ps without, 25.0 / 34.1 / 18.8 ps with them
 *   at tt / ss 105 C / ff -40 C (10 to 12 % more); it still divided by 2 at 5.5 GHz at the three.
+*   With them the tuning bench (signoff sim at tt, 2026-12-20; this cell loads p0) read the range
+*   2.374 / 2.447 to 6.072 / 6.109 GHz at -40 / 105 C, every row met; ss and ff not run on them.
 *
 * Design history
 *   - 11 devices without the input inverter: false lock at ff 105 C (see above). Now 13 devices,
