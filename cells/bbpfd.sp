@@ -5,10 +5,10 @@
 * a set-reset latch holds that decision until the next cycle's decision.
 *   sgn = 1: the fb rising edge lags the ref rising edge (speed up); sgn = 0: it leads.
 * sgn changes only at the decision and holds for the rest of the reference cycle; logic clocked by
-* ref reads it at ref's falling edge. The decision comes 28-70 ps (tt) and 42-98 ps (ss 105 C)
-* after the later of the two rising edges, for errors of 10 down to 0.25 ps beyond the switching
-* point (the offset bench's seed-free runs, 2026-12-20, schematic with junctions; the first cut
-* gave 20-85 ps after the first rising edge).
+* ref reads it at ref's falling edge. The decision comes 28-70 ps (tt), 42-98 ps (ss 105 C) and
+* 19-49 ps (ff -40 C) after the later of the two rising edges, for errors of 10 down to 0.25 ps
+* beyond the switching point (the offset bench's seed-free runs, 2026-12-20, schematic with
+* junctions; the first cut gave 20-85 ps after the first rising edge).
 *
 * Ports
 *   vdd vss   supply (0.70 V +-5 %) and ground
@@ -91,7 +91,8 @@
 *      The offset bench (signoff sim, 2026-12-20, 30 seeds of 15 mV) on this cell: 3 sigma
 *      3.57 ps at tt (3.36 ps with l=120n and no junctions, the same bench that day), mean
 *      5.89 ps (5.36), seed-free window 0.94 ps (1.13); at ss 4.79 ps, mean 5.43 ps, window
-*      1.22 ps (4.11 ps at ss in the CI run of 680a50a, before); ff not run yet.
+*      1.22 ps (4.11 ps at ss in the CI run of 680a50a, before); at ff 2.96 ps, mean 5.88 ps,
+*      window 0.84 ps. Every one within the 8 ps limit.
 .subckt bbpfd vdd vss ref fb sgn sgnb
 * ref edge flip-flop (D=1, dynamic): xa armed while ref is low, upb falls at the ref rising edge
 Np_xa xa ref vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
