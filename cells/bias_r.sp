@@ -47,6 +47,23 @@
 *     half (16x the earlier 40 and 24, for the same drop at 16x the current).
 *   pull-up/down nfin 2, inverters nfin 2: static.
 *
+* Supply share: the current is (vdd - the diodes' Vgs) / (R0 + Rmid + Rsw), so VR and Vsw follow
+*   the supply: at the operating point Vsw moves by 1.3-2.1 % for 1 % of vdd, 0.289-0.316 V/V
+*   (low-noise mode, tt/ss/ff at -40, 25 and 105 C; 0.325-0.343 V/V in the low-power mode). Their
+*   ratio does not move, so the DC frequency does not follow it, but the detector's vs must follow
+*   Vsw: freq_det refers 0.36 of its CL to vdd so that following costs the loop no charge (its
+*   header has the figures). A bias whose current does not follow the supply (beta multiplier)
+*   was tried and rejected: it took 1-4 ns to start and broke the tuning rows.
+*
+* Junctions: every device carries its source/drain junction geometry by the project's rule (a
+*   diffusion nfin x 27 nm wide, 34 nm long at an unshared end, 17 nm on a node shared with a
+*   neighbour of the same type: area nfin*27n*L, perimeter nfin*27n + 2L). Shared here: vr (Nmp's
+*   source, Nlp0's drain), vgp (Nmp, Npu), m2 (Nlpm, Nen) and vgn (Nen, Nmn, Npd). At tt 25 C
+*   (operating point, ngspice show cjst/cjdt) they add 51 fF on vr, 41 fF on vgp, 47 fF on vgn,
+*   43 fF on vsw, 11 fF on m2, 14 fF on h1, 7 fF on h2, 9 fF on r1, 5 fF on m1; the devices of
+*   nfin 2 add 0.1 fF or less each. Beside the 3200-fin diodes' gates (and the detector's) these
+*   barely move the bias's start (about 100 ps).
+*
 * Design history
 *   - earlier 65 uA replica (tt 25 C): hp 63.4 uA, Rsw,eff 2082 ohm; lp 37.9 uA, Rsw,eff
 *     4164 ohm (2.00x); over corners (hp) vr 0.537-0.618 V, vsw 0.103-0.189 V; lp vsw
@@ -54,28 +71,30 @@
 *   - rescaled by 16 for noise (tt 25 C operating point): lp=0 1.014 mA, vr 0.580 V, vsw 0.132 V,
 *     vgp 0.418 V, vgn 0.291 V; lp=1 0.606 mA, vr 0.571 V, vsw 0.158 V. Per corner and
 *     temperature the tuning bench records vsw and the detector's headroom (tuning_points.csv).
+*   - junction geometry added (every device), the operating point unchanged in the first three
+*     digits; the supply share above measured on this cell.
 *   - 13 devices.
 *
 .subckt bias_r vdd vss en lp vr vsw vgp vgn
-Ninp_en enb en vdd vdd pmos_lvt l=20n nfin=2
-Ninn_en enb en vss vss nmos_lvt l=20n nfin=2
-Ninp_lp lpb lp vdd vdd pmos_lvt l=20n nfin=2
-Ninn_lp lpb lp vss vss nmos_lvt l=20n nfin=2
+Ninp_en enb en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ninn_en enb en vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ninp_lp lpb lp vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ninn_lp lpb lp vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 R0ra vdd r1 {106.25*rfac}
 R0rb r1 vr {106.25*rfac}
-Nlp0 vr lp r1 vdd pmos_lvt l=20n nfin=640
-Nmp vgp vgp vr vdd pmos_slvt l=20n nfin=3200
+Nlp0 vr lp r1 vdd pmos_lvt l=20n nfin=640 asej=5.875e-13 adej=2.938e-13 psej=1.735e-05 pdej=1.731e-05
+Nmp vgp vgp vr vdd pmos_slvt l=20n nfin=3200 asej=1.469e-12 adej=1.469e-12 psej=8.643e-05 pdej=8.643e-05
 Rmida vgp m1 {93.75*rfac}
 Rmidb m1 m2 {93.75*rfac}
-Nlpm m2 lpb m1 vss nmos_slvt l=20n nfin=384
-Nen m2 en vgn vss nmos_slvt l=20n nfin=512
-Nmn vgn vgn vsw vss nmos_slvt l=20n nfin=3200
+Nlpm m2 lpb m1 vss nmos_slvt l=20n nfin=384 asej=3.525e-13 adej=1.763e-13 psej=1.044e-05 pdej=1.04e-05
+Nen m2 en vgn vss nmos_slvt l=20n nfin=512 asej=2.35e-13 adej=2.35e-13 psej=1.386e-05 pdej=1.386e-05
+Nmn vgn vgn vsw vss nmos_slvt l=20n nfin=3200 asej=2.938e-12 adej=1.469e-12 psej=8.647e-05 pdej=8.643e-05
 Rswh vsw h1 {125*rfac}
-Nhp h1 lpb vss vss nmos_lvt l=20n nfin=1024
+Nhp h1 lpb vss vss nmos_lvt l=20n nfin=1024 asej=9.4e-13 adej=9.4e-13 psej=2.772e-05 pdej=2.772e-05
 Rswl vsw h2 {250*rfac}
-Nlpw h2 lp vss vss nmos_lvt l=20n nfin=512
-Npu vgp en vdd vdd pmos_lvt l=20n nfin=2
-Npd vgn enb vss vss nmos_lvt l=20n nfin=2
+Nlpw h2 lp vss vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Npu vgp en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=8.8e-08
+Npd vgn enb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=8.8e-08
 Cw_enb enb vss {cwire}
 Cw_lpb lpb vss {cwire}
 Cw_r1 r1 vss {cwire}

@@ -10,8 +10,11 @@
 *   en         1 = run; 0 pulls vctrl to vss (the ring stops)
 *   lp         1 = low-power mode: R0 doubled (PMOS switch opens)
 *   vgp, vgn   from bias_r
-*   vs         switched-capacitor node to csw_bank (ripple capacitor CL here)
+*   vs         switched-capacitor node to csw_bank (ripple capacitor CL here, split CLa/CLb)
 *   vctrl      control voltage to ring4 (integrating capacitor C1 here)
+*
+* Topology: R0a + R0b - Nm2 (PMOS) - vctrl - Nm1 (NMOS) - vs, C1 on vctrl, CL on vs split
+*   between vss (CLa) and vdd (CLb); a pull-down on vctrl for en = 0.
 *
 * Sizes (16 times the earlier 65 uA detector: resistors / 16, devices and capacitors x 16, so
 *   every node voltage, the loop's time constants and its bandwidth stay where they were and the
@@ -28,34 +31,70 @@
 *   C1 16 pF (ideal, cfac; 16x 1.0 pF): the earlier 1.0 pF gave a measured FLL bandwidth of
 *     48-78 MHz (the specification asks >= 30 MHz); 16x with 16x gm keeps it. 1.5 pF (24 pF now)
 *     gave 50-58 MHz.
-*   CL 16 pF (ideal, cfac; 16x 1.0 pF), four times the Csw at 4 GHz: the vs ripple is ~25 mV;
-*     with twice that the loop's second pole (CL with Rs||Req) was low in the low-power mode;
-*     with 4x Csw no overshoot above 1.4 % in any step response measured on the earlier cells.
+*   CL 16 pF in all (ideal, cfac; 16x 1.0 pF), four times the Csw at 4 GHz: the vs ripple is
+*     ~25 mV; with twice that the loop's second pole (CL with Rs||Req) was low in the low-power
+*     mode; with 4x Csw no overshoot above 1.4 % in any step response measured on the earlier
+*     cells. Both plates' far ends (vss, vdd) are the same node for the switching ripple and
+*     for the loop, so the split changes neither.
+*   CL's split, CLb = 0.36 of CL to vdd (5.76 pF), CLa = 0.64 to vss (10.24 pF): bias_r's
+*     current is (vdd - its two Vgs) / its resistors, so its Vsw, and vs with it, follows the
+*     supply by a share s of it (operating points of bias_r at vdd and 1.01 vdd, low-noise mode:
+*     s = 0.308 / 0.304 / 0.300 at tt -40 / 25 / 105 C, 0.297 / 0.292 / 0.289 at ss, 0.316 /
+*     0.312 / 0.308 at ff; 0.325-0.343 in the low-power mode). A CL all on vss must be charged by
+*     s * CL * dvdd/dt as the supply moves, and that charge comes out of the switched-capacitor
+*     current that the loop reads as the frequency: 5 mV of 50 MHz then moved the DCO's phase by
+*     52.8 ps peak-to-peak (DCO deck below, tt). With CLb/CL = s the plates move with vs and CL
+*     needs no charge; 0.36, a little above s, also cancels part of the ring's own supply
+*     sensitivity that the FLL passes at 50 MHz, which acts on the phase the same way (TIE p-p,
+*     DCO deck at tt: 12.5 ps at CLb/CL 0.30, 8.9 at 0.36, 9.7 at 0.42; at ss -40 C: 20.2 ps at
+*     0.30, 10.8 at 0.36). Both plates start where the loop runs (vss and vdd are sources), so
+*     a start from a preset vs or from 0 V is as with CL all on vss.
+*     Rejected: a supply-independent (beta-multiplier) bias took 1-4 ns to start and broke the
+*     tuning rows; a matching capacitor on bias_r's Vsw (so that its current carries the same
+*     charge) has a start of several ns (16 pF on about 90 ohm); CL referenced to a node that
+*     moves like vs (a replica's output) starts charged by the preset vs, not where it runs.
 *   pull-down nmos_lvt nfin 16 and its inverter nfin 2: static; 16 fins empty the 16 pF C1 in
 *     about as long as nfin 4 emptied 1 pF (nfin 4 kept: 4x longer).
+*
+* Junctions: every device carries its source/drain junction geometry by the project's rule (a
+*   diffusion nfin x 27 nm wide, 34 nm long at an unshared end, 17 nm on a node shared with a
+*   neighbour of the same type: area nfin*27n*L, perimeter nfin*27n + 2L). Shared here: sp (Nm2's
+*   source with Nlp0's drain) and vctrl between Nm1 and Npd. At tt 25 C (operating point, ngspice
+*   show cjst/cjdt) they add 80 fF on vctrl (Nm2 40.6, Nm1 39.6; 0.5 % of C1), 43 fF on vs (Nm1's
+*   source; 0.3 % of CL), 51 fF on sp and 8.5 fF on m0; 0.26 fF or less on each small device.
 *
 * Design history
 *   - earlier cells, C1 1.5 pF / CL 2 pF: step responses (fine +32 LSB) tt 5 GHz hp 57.5 MHz;
 *     1.0/1.0 pF: 58-82 MHz.
-*   - rescaled by 16 for noise (this cell). The fll bench (benches/fll.py: a 64-LSB code step, the
-*     -3 dB bandwidth of the fitted response) reads 207/119 MHz (low-noise/low-power) at tt 4 GHz,
-*     113/72 MHz at ss, 239/149 MHz at ff; the least over 3.0 and 5.0 GHz and both modes is 48 MHz
+*   - rescaled by 16 for noise. The fll bench (benches/fll.py: a 64-LSB code step, the -3 dB
+*     bandwidth of the fitted response) read 207/119 MHz (low-noise/low-power) at tt 4 GHz,
+*     113/72 MHz at ss, 239/149 MHz at ff; the least over 3.0 and 5.0 GHz and both modes 48 MHz
 *     (ss, 5 GHz, low-power), 98 MHz at tt, 137 MHz at ff. The bandwidth is higher than the earlier
 *     cells' 48-78 MHz measured by a four-period-averaged step: the bench's fit differs, and it
 *     moves by up to +-25 % with the step's timing in the Csw switching cycle (docs/failures).
+*   - CL all on vss: the ripple bench (5 mV of 50 MHz, loop closed) read 60.9 / 63.4 / 55.8 ps
+*     at tt / ss / ff against the 30 ps row; with the supply ripple on bias_r and freq_det alone
+*     (DCO with the FLL closed, tt) 48.8 ps of the DCO's 59.9 ps, on ring4 alone 9.4 ps, with an
+*     ideal current sink in place of the bias 12.2 ps: the bias following the supply, as above
+*     (docs/failures/ripple-dj-supply-pushing.md).
+*   - CL split 0.30 to vdd through 5 ohm (earlier trial, not kept): 16.7 / 14.8 / 16.2 ps at
+*     tt / ss / ff, 60.2 ps at ss -40 C in the ripple bench.
+*   - this cell: CL split 0.36 / 0.64 and junction geometry; figures of its runs in
+*     docs/failures/ripple-dj-supply-pushing.md.
 *   - 6 devices.
 *
 .subckt freq_det vdd vss en lp vgp vgn vs vctrl
-Ninp enb en vdd vdd pmos_lvt l=20n nfin=2
-Ninn enb en vss vss nmos_lvt l=20n nfin=2
+Ninp enb en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ninn enb en vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 R0a vdd m0 {106.25*rfac}
 R0b m0 sp {106.25*rfac}
-Nlp0 sp lp m0 vdd pmos_lvt l=20n nfin=640
-Nm2 vctrl vgp sp vdd pmos_slvt l=20n nfin=3200
-Nm1 vctrl vgn vs vss nmos_slvt l=20n nfin=3200
-Npd vctrl enb vss vss nmos_lvt l=20n nfin=16
+Nlp0 sp lp m0 vdd pmos_lvt l=20n nfin=640 asej=5.875e-13 adej=2.938e-13 psej=1.735e-05 pdej=1.731e-05
+Nm2 vctrl vgp sp vdd pmos_slvt l=20n nfin=3200 asej=1.469e-12 adej=2.938e-12 psej=8.643e-05 pdej=8.647e-05
+Nm1 vctrl vgn vs vss nmos_slvt l=20n nfin=3200 asej=2.938e-12 adej=1.469e-12 psej=8.647e-05 pdej=8.643e-05
+Npd vctrl enb vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=7.344e-15 psej=5e-07 pdej=4.66e-07
 C1 vctrl vss {16p*cfac}
-CL vs vss {16p*cfac}
+CLa vs vss {10.24p*cfac}
+CLb vs vdd {5.76p*cfac}
 Cw_enb enb vss {cwire}
 Cw_m0 m0 vss {cwire}
 Cw_sp sp vss {cwire}
