@@ -47,8 +47,16 @@
 *     needs no charge; 0.36, a little above s, also cancels part of the ring's own supply
 *     sensitivity that the FLL passes at 50 MHz, which acts on the phase the same way (TIE p-p,
 *     DCO deck at tt: 12.5 ps at CLb/CL 0.30, 8.9 at 0.36, 9.7 at 0.42; at ss -40 C: 20.2 ps at
-*     0.30, 10.8 at 0.36). Both plates start where the loop runs (vss and vdd are sources), so
-*     a start from a preset vs or from 0 V is as with CL all on vss.
+*     0.30, 10.8 at 0.36).
+*   CLb's initial condition ic = 0.13 V - vdd (used only by a transient with uic): ngspice's uic
+*     start takes every capacitor's voltage from node voltages at 0 V (but those given by .ic),
+*     the supplies too, so a CLb with none starts with vs - 0 across it; the supply's step at
+*     t = 0 then lifted a preset vs of 0.133 V to 0.371 V (ripple bench's preset deck, ss), and
+*     the FLL took over 14 ns to settle (4.21 GHz expected, 4.236 at 10-12 ns) where CL all on
+*     vss settled by 6 ns. With ic, CLb starts charged as in regulation (vs 0.13 V, the middle of
+*     0.10-0.17 V over corners in the low-noise mode), so a preset vs starts within
+*     0.29 x 0.04 V of where it was set; a start with vs at 0 V (no preset) has vs at about
+*     0.36 x 0.13 V. An operating point (no uic) ignores it.
 *     Rejected: a supply-independent (beta-multiplier) bias took 1-4 ns to start and broke the
 *     tuning rows; a matching capacitor on bias_r's Vsw (so that its current carries the same
 *     charge) has a start of several ns (16 pF on about 90 ohm); CL referenced to a node that
@@ -94,7 +102,7 @@ Nm1 vctrl vgn vs vss nmos_slvt l=20n nfin=3200 asej=2.938e-12 adej=1.469e-12 pse
 Npd vctrl enb vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=7.344e-15 psej=5e-07 pdej=4.66e-07
 C1 vctrl vss {16p*cfac}
 CLa vs vss {10.24p*cfac}
-CLb vs vdd {5.76p*cfac}
+CLb vs vdd {5.76p*cfac} ic={0.13-vdd}
 Cw_enb enb vss {cwire}
 Cw_m0 m0 vss {cwire}
 Cw_sp sp vss {cwire}
