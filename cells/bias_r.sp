@@ -2,8 +2,9 @@
 *   One replica branch, vdd -> R0r -> PMOS diode -> Rmid -> enable switch -> NMOS diode -> Rsw ->
 *   vss, sets the gate voltages of the detector's PMOS (vgp) and NMOS (vgn). The detector's main
 *   branch repeats R0 and both devices at the same current, so VR/Vsw = R0/Rsw and
-*   fout = 2*VR/(Vsw*R0*Csw) = 2/(Rsw*Csw): the frequency follows a resistor and a capacitor, not the
-*   thresholds or the supply; the diodes' Vgs only set the current.
+*   fout = 2*VR/(Vsw*R0*Csw) = 2/(Rsw*Csw): the settled frequency follows a resistor and a
+*   capacitor, not the thresholds or the supply; the diodes' Vgs only set the current. VR and Vsw
+*   themselves follow the supply (Supply share, below).
 *
 * Ports
 *   vdd, vss   supply and ground

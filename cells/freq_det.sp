@@ -42,25 +42,28 @@
 *     s = 0.308 / 0.304 / 0.300 at tt -40 / 25 / 105 C, 0.297 / 0.292 / 0.289 at ss, 0.316 /
 *     0.312 / 0.308 at ff; 0.325-0.343 in the low-power mode). A CL all on vss must be charged by
 *     s * CL * dvdd/dt as the supply moves, and that charge comes out of the switched-capacitor
-*     current that the loop reads as the frequency: 5 mV of 50 MHz then moved the DCO's phase by
-*     52.8 ps peak-to-peak (DCO deck below, tt). With CLb/CL = s the plates move with vs and CL
-*     needs no charge; 0.36, a little above s, also cancels part of the ring's own supply
-*     sensitivity that the FLL passes at 50 MHz, which acts on the phase the same way (TIE p-p,
-*     DCO deck at tt: 12.5 ps at CLb/CL 0.30, 8.9 at 0.36, 9.7 at 0.42; at ss -40 C: 20.2 ps at
-*     0.30, 10.8 at 0.36).
-*   CLb's initial condition ic = 0.13 V - vdd (used only by a transient with uic): ngspice's uic
-*     start takes every capacitor's voltage from node voltages at 0 V (but those given by .ic),
-*     the supplies too, so a CLb with none starts with vs - 0 across it; the supply's step at
-*     t = 0 then lifted a preset vs of 0.133 V to 0.371 V (ripple bench's preset deck, ss), and
-*     the FLL took over 14 ns to settle (4.21 GHz expected, 4.236 at 10-12 ns) where CL all on
-*     vss settled by 6 ns. With ic, CLb starts charged as in regulation (vs 0.13 V, the middle of
-*     0.10-0.17 V over corners in the low-noise mode), so a preset vs starts within
-*     0.29 x 0.04 V of where it was set; a start with vs at 0 V (no preset) has vs at about
-*     0.36 x 0.13 V. An operating point (no uic) ignores it.
+*     current that the loop reads as the frequency. With CLb/CL = s the plates move with vs and
+*     CL needs no charge; 0.36, a little above s, also cancels part of the ring's own supply
+*     sensitivity that the FLL passes at 50 MHz, which acts on the phase the same way. TIE p-p of
+*     p0 with 5 mV of 50 MHz on the DCO's supply (the pushing bench's DCO deck, FLL closed, the
+*     typical corner's 4 GHz codes, one ripple period after 10 ns; schematic, 2026-12-20):
+*     52.8 ps with CL all on vss, 12.5 / 8.9 / 9.7 ps at CLb/CL 0.30 / 0.36 / 0.42 (tt 25 C);
+*     at 0.36: 10.0 ps at ss 105 C, 8.6 at ff -40 C, 10.8 at ss -40 C (89.5 with CL on vss, 20.2
+*     at 0.30).
 *     Rejected: a supply-independent (beta-multiplier) bias took 1-4 ns to start and broke the
-*     tuning rows; a matching capacitor on bias_r's Vsw (so that its current carries the same
-*     charge) has a start of several ns (16 pF on about 90 ohm); CL referenced to a node that
-*     moves like vs (a replica's output) starts charged by the preset vs, not where it runs.
+*     tuning rows; a matching 16 pF on bias_r's Vsw (so that its current carries the same
+*     charge) would start in several ns (16 pF on about 90 ohm, from 0 V); CL referred to a node
+*     that moves like vs (a copy of bias_r's Vsw) would start charged by the preset vs, not as it
+*     runs.
+*   CLb's initial condition ic = 0.13 V - vdd (read only by a transient with uic): ngspice's uic
+*     start takes each capacitor's voltage from the node voltages at 0 V but those that .ic
+*     gives, the supplies' too, so with no ic CLb starts with vs - 0 across it and the supply's
+*     step at t = 0 lifted a preset vs of 0.133 V to 0.371 V (the ripple bench's preset deck at
+*     ss); the FLL had not settled by 14 ns (4.236 GHz at 10-12 ns against 4.214 settled) where
+*     CL all on vss was within 0.4 % by 6 ns. With ic, CLb starts charged as in regulation (vs
+*     0.13 V, the middle of 0.10-0.17 V over corners in the low-noise mode): a preset vs starts
+*     within 0.29 x (vs - 0.13 V) of where it was set, and a start with no .ic on vs at about
+*     0.36 x 0.13 V (docs/failures/cl-supply-plate-uic-start.md). An operating point ignores it.
 *   pull-down nmos_lvt nfin 16 and its inverter nfin 2: static; 16 fins empty the 16 pF C1 in
 *     about as long as nfin 4 emptied 1 pF (nfin 4 kept: 4x longer).
 *
@@ -87,8 +90,13 @@
 *     (docs/failures/ripple-dj-supply-pushing.md).
 *   - CL split 0.30 to vdd through 5 ohm (earlier trial, not kept): 16.7 / 14.8 / 16.2 ps at
 *     tt / ss / ff, 60.2 ps at ss -40 C in the ripple bench.
-*   - this cell: CL split 0.36 / 0.64 and junction geometry; figures of its runs in
-*     docs/failures/ripple-dj-supply-pushing.md.
+*   - this cell: CL split 0.36 / 0.64 (CLb with its initial condition) and junction geometry.
+*     Ripple bench (signoff sim, 2026-12-20, schematic): dj_pp_ps 9.85 / 8.26 / 9.82 at tt / ss /
+*     ff (tone 7.42 / 6.89 / 7.32 ps), no cycle slip; at ss -40 C 72.9 ps, of which the tone is
+*     10.6 ps and the rest a drift from a preset code 0.2 % off that the cells of before give too
+*     (docs/failures/ripple-dj-supply-pushing.md). Without CLb's initial condition: 19.7 ps at tt,
+*     378 ps at ss (docs/failures/cl-supply-plate-uic-start.md).
+*     FLL_FIGURES
 *   - 6 devices.
 *
 .subckt freq_det vdd vss en lp vgp vgn vs vctrl
