@@ -77,12 +77,13 @@
 * Design history
 *   - earlier cells, C1 1.5 pF / CL 2 pF: step responses (fine +32 LSB) tt 5 GHz hp 57.5 MHz;
 *     1.0/1.0 pF: 58-82 MHz.
-*   - rescaled by 16 for noise. The fll bench (benches/fll.py: a 64-LSB code step, the -3 dB
-*     bandwidth of the fitted response) read 207/119 MHz (low-noise/low-power) at tt 4 GHz,
-*     113/72 MHz at ss, 239/149 MHz at ff; the least over 3.0 and 5.0 GHz and both modes 48 MHz
-*     (ss, 5 GHz, low-power), 98 MHz at tt, 137 MHz at ff. The bandwidth is higher than the earlier
-*     cells' 48-78 MHz measured by a four-period-averaged step: the bench's fit differs, and it
-*     moves by up to +-25 % with the step's timing in the Csw switching cycle (docs/failures).
+*   - rescaled by 16 for noise (CL all on vss). The fll bench (benches/fll.py: a 64-LSB code
+*     step, the -3 dB bandwidth of the fitted response) read 207/119 MHz (low-noise/low-power) at
+*     tt 4 GHz, 113/72 MHz at ss, 239/149 MHz at ff; the least over 3.0 and 5.0 GHz and both modes
+*     48 MHz (ss, 5 GHz, low-power), 98 MHz at tt, 137 MHz at ff. The bandwidth is higher than the
+*     earlier cells' 48-78 MHz measured by a four-period-averaged step: the bench's fit differs,
+*     and it moves by up to +-25 % with the step's timing in the Csw switching cycle
+*     (docs/failures/fll-step-phase.md).
 *   - CL all on vss: the ripple bench (5 mV of 50 MHz, loop closed) read 60.9 / 63.4 / 55.8 ps
 *     at tt / ss / ff against the 30 ps row; with the supply ripple on bias_r and freq_det alone
 *     (DCO with the FLL closed, tt) 48.8 ps of the DCO's 59.9 ps, on ring4 alone 9.4 ps, with an
@@ -96,7 +97,12 @@
 *     10.6 ps and the rest a drift from a preset code 0.2 % off that the cells of before give too
 *     (docs/failures/ripple-dj-supply-pushing.md). Without CLb's initial condition: 19.7 ps at tt,
 *     378 ps at ss (docs/failures/cl-supply-plate-uic-start.md).
-*     FLL_FIGURES
+*     fll bench on this cell at tt (signoff sim, 2026-12-20): 203.0 / 146.1 MHz (low-noise /
+*     low-power) at 4 GHz, 235.6 / 148.9 at 3 GHz, 163.0 / 102.9 at 5 GHz; the row's figure
+*     102.9 MHz against at least 30. Not run on this cell at ss and ff. Pushing bench at tt:
+*     0.130 %/% (0.133 before). Tuning bench at tt, ss and ff (both temperatures each): every
+*     row met, within 0.05 % of the figures before (range_low 2.871 GHz at ff 105 C, range_high
+*     5.174 GHz at ss -40 C, kdco_spread 18.64 % at ss -40 C).
 *   - 6 devices.
 *
 .subckt freq_det vdd vss en lp vgp vgn vs vctrl

@@ -86,6 +86,11 @@ window. Not changed here (the preset is benches/loop.py's); the row is judged at
 The other temperature ends (tt at -40 and 105 C, ff at 105 C) were not run. The earlier trial's
 60.2 ps at ss -40 C (CL split 0.30, above) may be the same drift; its tone is not on record.
 
-Left: the settled pushing (0.133 %/% at tt) is the detector PMOS's drain following vdd while the
+The same cells in the other benches (signoff sim, 2026-12-20): tuning at tt, ss and ff (both
+temperatures each) met every row within 0.05 % of the figures before; fll at tt 102.9 MHz (the
+least of 3.0 and 5.0 GHz in both modes; 203.0 / 146.1 MHz at 4 GHz); pushing at tt 0.130 %/%.
+fll and pushing were not run at ss and ff on these cells.
+
+Left: the settled pushing (0.130 %/% at tt) is the detector PMOS's drain following vdd while the
 ring holds vctrl; a cascode there would need the headroom that the vctrl window does not have at
 the range's ends (not tried).
