@@ -3,7 +3,7 @@ benches share.
 
 The deck is benches/dco_closed.sp: bias_r, freq_det, csw_bank and ring4 connected as cells/dco.sp
 connects them, each on its own supply ammeter, loaded as in the top (tspc_div2 on p0 making
-phi/phib, one div23_cell on its q, clk_buf on n0 into 20 fF). This module fills its fields (the
+phi/phib, the divider's three div23_cell after it, clk_buf on n0 into 20 fF). This module fills its fields (the
 corner's header and cells, the code levels, the start state) and writes its .control section: one
 or more transient runs in one ngspice process, each after its own alterparam lines.
 
@@ -40,6 +40,22 @@ RBAND = 1                    # the ring's range band used everywhere (cells/ring
 # start state at 4 GHz, tt (cells/dco.sp): the FLL's capacitors; the low-power mode's vs is higher
 START_VCTRL = 0.371
 START_VS = {0: 0.134, 1: 0.160}
+# The start state over temperature and process (start_state), from the tuning bench's readings:
+# vctrl (sampled at the ring's edges) at 4 GHz was 0.3875, 0.373, 0.347 V at tt -40, 25, 105 C,
+# 21 mV higher at ss and 9.5 mV lower at ff; vs sits 2.4 mV above the replica's Vsw, which the
+# bias cell's own operating point at this corner and temperature gives (Vsw 0.099 V at ss -40 C
+# against 0.132 V at tt 25 C: the tuning bench). A start 40 mV from the operating point (the fixed
+# tt values at ss -40 C) starts the ring about half off in frequency.
+VCTRL_4G_TT_V = ((-40.0, 0.3875), (25.0, 0.373), (105.0, 0.347))
+VCTRL_PROCESS_V = {"tt": 0.0, "ss": 0.021, "ff": -0.0095}
+VS_ABOVE_VSW_V = 0.0024
+VCTRL_START_RANGE_V = (0.25, 0.50)
+# A code estimate that falls off the end of the lowest or highest band by at most this many LSB
+# (about 3.5 % of the period at 5 GHz) is placed at the end of the fine range that leaves room for
+# the step (FINE_EDGE); the run measures where it lies and the bench corrects on its own slope. At
+# ss -40 C, where the highest band at fine 0 reaches only about 5.17 GHz, the line through the 4 and
+# 3 GHz points put 5 GHz at code 26, inside band 0 but off its usable fine range.
+END_REACH_LSB = 200
 T_EDGE_S = 20e-12            # edges of the code lines (the logic's driver)
 TMAX_S = 3e-12               # largest time step (83 a cycle at 4 GHz; the loop bench's decks
                              # stopped on "timestep too small" at 4 and 5 ps in ff runs)
@@ -63,14 +79,86 @@ def env(name):
     return value
 
 
-def split_code(code):
-    """(band, fine) of a code in LSBs, the band chosen so that fine lies nearest mid-range."""
+def split_code(code, reach=END_REACH_LSB):
+    """(band, fine) of a code in LSBs, the band chosen so that fine lies nearest mid-range. A code
+    off the end of the lowest or highest band's usable fine range (FINE_EDGE from either end) by
+    at most reach LSB is placed at that end; farther off, it is refused."""
     band = int(round((code - (FINE_MAX + 1) / 2) / BAND_STEP_LSB))
     band = min(max(band, 0), 2 ** BAND_BITS - 1)
     fine = int(round(code - band * BAND_STEP_LSB))
-    if not FINE_EDGE <= fine <= FINE_MAX - FINE_EDGE:
+    low, high = FINE_EDGE, FINE_MAX - FINE_EDGE
+    if not low - reach <= fine <= high + reach:
         raise BenchError(f"code {code:.0f} LSB lies outside the bands' fine ranges")
-    return band, fine
+    return band, min(max(fine, low), high)
+
+
+def start_vctrl(process, temp_c):
+    """vctrl at 4 GHz for this process and temperature (the tuning bench's readings), clipped to
+    the detector's range."""
+    temps, volts = zip(*VCTRL_4G_TT_V)
+    v = float(np.polyval(np.polyfit(temps, volts, 2), temp_c)) + VCTRL_PROCESS_V.get(process, 0.0)
+    return min(max(v, VCTRL_START_RANGE_V[0]), VCTRL_START_RANGE_V[1])
+
+
+def bias_vsw(name="bias_op"):
+    """Vsw of the replica (bias_r alone, a DC operating point at this corner's header) in both
+    modes, {lp: volts}."""
+    folder = Path(env("SIGNOFF_DIR"))
+    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    vdd = float(env("SIGNOFF_VDD"))
+    path.write_text("\n".join([
+        "* bias_r operating point in both modes, for the start state", f'.include "{env("SIGNOFF_HEADER")}"',
+        f'.include "{env("SIGNOFF_NETLIST")}"', "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vlp lp 0 0",
+        "X1 vdd 0 en lp vr vsw vgp vgn bias_r", ".control", "op", "print v(vsw)", f"alter vlp dc = {vdd}", "op",
+        "print v(vsw)", ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    values = re.findall(r"(?m)^v\(vsw\) = (\S+)", done.stdout)
+    if done.returncode != 0 or len(values) != 2:
+        raise BenchError(f"the bias operating point failed; see {log}")
+    vsw = {0: float(values[0]), 1: float(values[1])}
+    if not all(0.02 < v < 0.4 for v in vsw.values()):
+        raise BenchError(f"the replica's Vsw reads {vsw}: not an operating point of this cell")
+    return vsw
+
+
+# The start-up's pull on vctrl: from the start state (uic) the bias and the big switches settle in
+# ~0.1-0.2 ns and pull vctrl down meanwhile, by 67 mV in the low-noise mode and 5 mV in the
+# low-power mode at ss -40 C (4 GHz; 30-40 mV in the low-noise mode at tt 25 C: the tuning bench);
+# the FLL then takes several ns to pull it back. A bench starts vctrl that much above its
+# estimate: KICK_GUESS_V first, then the mean of the pulls read from its runs so far (Kicks).
+KICK_GUESS_V = {0: 0.035, 1: 0.005}
+KICK_WINDOW_S = (0.2e-9, 0.4e-9)
+
+
+def start_pull(wave, start_v):
+    """The start-up's pull on vctrl in one run: its start less its mean over KICK_WINDOW_S."""
+    t, v = wave["time"], wave["v(vctrl)"]
+    a, b = KICK_WINDOW_S
+    m = (t >= a) & (t <= b)
+    if t[0] > a or t[-1] < b or np.count_nonzero(m) < 3:
+        raise BenchError("the run does not cover the start-up's window")
+    return float(start_v - np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+class Kicks:
+    """The start-up's pull on vctrl, by mode: the first guess, then the mean of the runs read."""
+
+    def __init__(self):
+        self.seen = {0: [], 1: []}
+
+    def __call__(self, lp):
+        return float(np.mean(self.seen[lp])) if self.seen[lp] else KICK_GUESS_V[lp]
+
+    def read(self, lp, wave, start_v):
+        pull = start_pull(wave, start_v)
+        self.seen[lp].append(pull)
+        return pull
+
+
+def start_state(process, temp_c, vsw):
+    """{"vctrl": volts, "vs": {lp: volts}}: the 4 GHz start state at this corner and temperature."""
+    return {"vctrl": start_vctrl(process, temp_c), "vs": {lp: v + VS_ABOVE_VSW_V for lp, v in vsw.items()}}
 
 
 def predicted_code(f_hz, rfac, cfac):

@@ -4,8 +4,10 @@
 *   The four leaf cells of cells/dco.sp (bias_r, freq_det, csw_bank, ring4), connected as dco.sp
 *   connects them (tests/test_dco_closed.py compares the two), each fed through its own 0 V
 *   ammeter so that the bench reads every block's supply current. Loads as in the top: tspc_div2
-*   on p0 makes phi/phib for csw_bank, and its q clocks one div23_cell (the divider's first cell,
-*   dividing by 2: modin high, p and ext low); clk_buf on n0 drives the 20 fF ADC clock load.
+*   on p0 makes phi/phib for csw_bank, and its q clocks the divider's chain of three div23_cell as
+*   cells/divider.sp connects them (ratio 16; the three cells on one ammeter, with the gate load
+*   that stands for the detector's fb input), fb loaded by those gates; clk_buf on n0 drives the
+*   20 fF ADC clock load.
 *   The DCO and its loads share one supply, vdd*sup (the pushing bench varies sup); the code lines
 *   come from the logic's supply (vdd) through 1 kohm (its output driver) with 20 ps edges, each
 *   at level a_PIN, then b_PIN, c_PIN, d_PIN, e_PIN from the times t_s1 < t_s2 < t_s3 < t_s4 (the
@@ -112,8 +114,16 @@ Cw_vgp vgp 0 {cwire}
 Cw_vgn vgn 0 {cwire}
 
 * ---- its loads, as in cells/oscsampclk_analog.sp and cells/divider.sp ----
+* the divider as cells/divider.sp connects its cells (tspc_div2, then the three 2/3 cells, the
+* ratio code at N = 16: nsel0..3 low, as the logic drives them after reset), so that tspc_div2's
+* q carries cell0 with its modulus input m1 from cell1, as in the product; fb (cell0's modout)
+* carries the gates of bbpfd's fb flip-flop (Np_xb, Nn_ub1: nfin 2 each) and its wire
 Xd2 vdd_div2 0 p0 phi phib tspc_div2
-Xc0 vdd_div23 0 phi vdd_div23 0 0 f1 mo div23_cell
+Xc0 vdd_div23 0 phi m1 0 0 f1 fb div23_cell
+Xc1 vdd_div23 0 f1 m2 0 0 f2 m1 div23_cell
+Xc2 vdd_div23 0 f2 vdd_div23 0 0 f3 m2 div23_cell
+Nfbp xb fb vdd_s vdd_s pmos_rvt l=20n nfin=2
+Nfbn xb fb 0 0 nmos_rvt l=20n nfin=2
 Xbuf vdd_buf 0 n0 clk_adc clk_buf
 * the ADC's input, not the IP's: not scaled by cfac
 Cadc clk_adc 0 20f
@@ -125,7 +135,12 @@ Cw_vctrl vctrl 0 {cwire}
 Cw_vs vs 0 {cwire}
 Cw_clk_adc clk_adc 0 {cwire}
 Cw_f1 f1 0 {cwire}
-Cw_mo mo 0 {cwire}
+Cw_f2 f2 0 {cwire}
+Cw_f3 f3 0 {cwire}
+Cw_m1 m1 0 {cwire}
+Cw_m2 m2 0 {cwire}
+Cw_fb fb 0 {cwire}
+Cw_xb xb 0 {cwire}
 Cw_en en 0 {cwire}
 Cw_lp lp 0 {cwire}
 Cw_rband0 rband0 0 {cwire}

@@ -2,8 +2,8 @@
 """Bench fll: the closed-loop bandwidth of the FLL at 3.0, 4.0 and 5.0 GHz in both bias modes.
 
 Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR; its decks are
-benches/dco_closed.sp (the DCO's four leaf cells with tspc_div2 and one div23_cell on p0 and
-clk_buf with 20 fF on n0), filled by benches/dco_closed.py with $SIGNOFF_HEADER and
+benches/dco_closed.sp (the DCO's four leaf cells with the divider, tspc_div2 and its three div23_cell,
+on p0 and clk_buf with 20 fF on n0), filled by benches/dco_closed.py with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. prop = 1, rband = 1, the supply at the corner's vdd.
 
 Each operating point is one deck of two runs, the low-noise mode (lp = 0) and the low-power mode
@@ -24,7 +24,10 @@ and 5.0 GHz follow on the FLL's straight line of period against Csw (code in LSB
 bands, the band step a design value). A point whose frequency lies more than F_TOL from its
 target is run once more at the code that its own step's slope puts there. The start state of
 each point (vctrl, vs) comes from the runs before it (vctrl on a straight line in the frequency
-through the points measured, vs per mode); the 4 GHz point starts from the design's values (cells/dco.sp).
+through the points measured, vs per mode); the 4 GHz point starts from vctrl's reading at this
+process and temperature and vs from the bias cell's operating point (dco_closed.start_state). A code
+estimate off the end of the lowest or highest band by a little is placed at the end of the usable
+fine range (dco_closed.split_code), and corrected from there.
 
 Prints bw_mhz = the least of the four bandwidths at 3.0 and 5.0 GHz. Writes fll_bw.txt
 (fll_bw_hz_lp0, fll_bw_hz_lp1: 4 GHz), block_currents.txt (every block's mean supply current at
@@ -91,15 +94,20 @@ def step_codes(fine):
     return base, base + STEP_LSB
 
 
+KICKS = dc.Kicks()          # the start-up's pull on vctrl, learned from the runs (dco_closed.Kicks)
+
+
 def run_point(target, band, fine, start, modes=MODES, more_s=0.0, after_s=None):
     """The given modes at one code: the codes, and {mode: (fit, state before the step)}, where a
     mode whose fit failed holds its FitError in place of the fit."""
     vdd = float(dc.env("SIGNOFF_VDD"))
     base, stepped = step_codes(fine)
-    runs, stops = [], []
+    runs, stops, starts = [], [], []
     for mode in modes:
         codes = [dc.levels(band, base, lp=mode), dc.levels(band, stepped, lp=mode)]
-        assign = dc.code_params(codes, [T_STEP_S[mode] + more_s]) | {"ic_vctrl": f"{start['vctrl']:.5f}",
+        # vctrl starts above its estimate by the start-up's pull
+        starts.append(start["vctrl"] + KICKS(mode))
+        assign = dc.code_params(codes, [T_STEP_S[mode] + more_s]) | {"ic_vctrl": f"{starts[-1]:.5f}",
                                                                      "ic_vs": f"{start['vs'][mode]:.5f}"}
         runs.append((assign, f"lp{mode}"))
         stops.append(T_STEP_S[mode] + more_s + (after_s or T_AFTER_S[mode]))
@@ -107,7 +115,8 @@ def run_point(target, band, fine, start, modes=MODES, more_s=0.0, after_s=None):
     waves = dc.simulate(name, f"fll bench: {target / 1e9:.1f} GHz, band {band} fine {base} -> {stepped}, "
                         f"lp {' and '.join(str(m) for m in modes)}", dc.params([dc.levels(band, base)]), runs, stops)
     out = {}
-    for mode, wave in zip(modes, waves):
+    for mode, wave, start_v in zip(modes, waves, starts):
+        KICKS.read(mode, wave, float(f"{start_v:.5f}"))
         t_step = T_STEP_S[mode] + more_s
         edges = dc.ring_edges(wave, vdd)
         a, b, f = dm.block_frequencies(edges[edges >= t_step - T_PRE_S], BLOCK_CYCLES)
@@ -138,15 +147,18 @@ def row_figure(bandwidths):
 
 
 def measure(target, band, fine, start, notes):
-    """run_point; a mode whose response the fit finds unsettled (drifting before the step, or not
-    settled by the end) is run once more with a longer settling and record; any other failure of
+    """run_point; a mode whose response the fit finds unsettled (drifting before the step, its
+    blocks there scattered beyond the step's tenth, or not settled by the end) is run once more with a longer settling and record; any other failure of
     the fit, or a second one, fails."""
     base, stepped, out = run_point(target, band, fine, start)
     again = []
     for mode in MODES:
         fit = out[mode][0]
         if isinstance(fit, fll_fit.FitError):
-            if not re.search(r"settle|drift", str(fit)):
+            # unsettled: drifting before the step (or scattered there by the drift: at ss -40 C the
+            # 4 GHz low-noise run, started 7.6 mV below its vs, still fell by 15 MHz a ns at the step
+            # at 10 ns), or not settled by the end
+            if not re.search(r"settle|drift|scatter before", str(fit)):
                 raise fit
             notes.append(f"{target / 1e9:.1f} GHz lp {mode}: {fit}; run again with {RETRY_MORE_S * 1e9:.0f} ns "
                          f"more before the step and {T_AFTER_RETRY_S * 1e9:.0f} ns after it")
@@ -163,7 +175,7 @@ def main():
     rfac, cfac = float(dc.env("SIGNOFF_RFAC")), float(dc.env("SIGNOFF_CFAC"))
     folder = Path(dc.env("SIGNOFF_DIR"))
     notes, results = [], {}
-    start = {"vctrl": dc.START_VCTRL, "vs": dict(dc.START_VS)}
+    start = dc.start_state(dc.env("SIGNOFF_PROCESS"), float(dc.env("SIGNOFF_TEMP")), dc.bias_vsw())
     line = None               # (code, period, period per LSB, vctrl, vctrl per hertz)
     for target in TARGETS_HZ:
         code = dc.predicted_code(target, rfac, cfac) if line is None else line[0] + (1 / target - line[1]) / line[2]
@@ -230,7 +242,7 @@ def main():
         band, base, _, out = results[4.0e9]
         handle.write(f"# mean supply current of each block (mA, into the block), 4 GHz point (band {band} fine {base}), "
                      f"corner {dc.env('SIGNOFF_CORNER')}, vdd {dc.env('SIGNOFF_VDD')} V, over whole periods in the {T_PRE_S * 1e9:.1f} ns "
-                     f"before the step; div23_cell is the divider's first cell loading tspc_div2's q\n")
+                     f"before the step; div23_cell is the divider's three 2/3 cells after tspc_div2\n")
         handle.write("block " + " ".join(f"lp{m}_ma" for m in MODES) + "\n")
         for block in dc.BLOCKS:
             handle.write(block + " " + " ".join(f"{out[m][1]['currents'][block] * 1e3:.5f}" for m in MODES) + "\n")
@@ -241,6 +253,10 @@ def main():
         f"{BLOCK_CYCLES}-cycle block means, one a cycle\n" + "\n".join(notes) + "\n"
         + f"bw_mhz (least of 3.0 and 5.0 GHz, both modes) {worst / 1e6:.3f}\n")
     dc.write_runs(folder / "fll_runs.txt")
+    with open(folder / "fll_runs.txt", "a") as handle:
+        for mode, pulls in KICKS.seen.items():
+            handle.write(f"start-up's pull on vctrl, lp {mode}: " + " ".join(f"{v * 1e3:.1f}" for v in pulls)
+                         + f" mV (first start {dc.KICK_GUESS_V[mode] * 1e3:.0f} mV above the estimate, then the mean so far)\n")
     print(f"bw_mhz = {worst / 1e6:.3f}")
 
 

@@ -6,6 +6,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,6 +131,53 @@ def test_codes_from_the_design_line():
         dc.split_code(8 * dc.BAND_STEP_LSB + 1000)
 
 
+def test_split_code_places_a_code_just_off_the_end_bands_at_their_ends():
+    # ss -40 C: the line through 4 and 3 GHz put 5 GHz at code 26, inside band 0 but below the
+    # fine range that leaves room for the step
+    assert dc.split_code(26) == (0, dc.FINE_EDGE)
+    assert dc.split_code(dc.FINE_EDGE) == (0, dc.FINE_EDGE)
+    top = 7 * dc.BAND_STEP_LSB + dc.FINE_MAX
+    assert dc.split_code(top + 10) == (7, dc.FINE_MAX - dc.FINE_EDGE)
+    # mid-range codes are not moved
+    assert dc.split_code(2 * dc.BAND_STEP_LSB + 600) == (2, 600)
+    # farther off than the reach: refused, at both ends
+    with pytest.raises(dc.BenchError):
+        dc.split_code(dc.FINE_EDGE - dc.END_REACH_LSB - 1)
+    with pytest.raises(dc.BenchError):
+        dc.split_code(7 * dc.BAND_STEP_LSB + dc.FINE_MAX - dc.FINE_EDGE + dc.END_REACH_LSB + 1)
+
+
+def test_start_vctrl_follows_temperature_and_process():
+    assert dc.start_vctrl("tt", 25.0) == pytest.approx(0.373, abs=1e-4)
+    assert dc.start_vctrl("tt", -40.0) == pytest.approx(0.3875, abs=1e-4)
+    assert dc.start_vctrl("ss", -40.0) == pytest.approx(0.3875 + 0.021, abs=1e-4)
+    assert dc.start_vctrl("ff", 105.0) == pytest.approx(0.347 - 0.0095, abs=1e-4)
+    # colder is higher, ss above ff
+    assert dc.start_vctrl("tt", -40.0) > dc.start_vctrl("tt", 105.0)
+    assert dc.start_vctrl("ss", 25.0) > dc.start_vctrl("ff", 25.0)
+    s = dc.start_state("tt", 25.0, {0: 0.130, 1: 0.156})
+    assert s["vs"] == {0: pytest.approx(0.1324), 1: pytest.approx(0.1584)}
+
+
+def test_template_loads_tspc_div2_with_the_divider_chain():
+    _, divider = subckt(ROOT / "cells/divider.sp", "divider")
+    dports, _ = subckt(ROOT / "cells/divider.sp", "divider")
+    deck = {line.split()[0].lower(): line.split()[1:] for line in template_lines() if line[0] in "Xx"}
+    # the divider's ports as the deck names them: clk p0, ratio code low (N = 16), q phi, qb phib
+    net = dict(zip(dports, ["vdd", "0", "p0", "0", "0", "0", "0", "phi", "phib", "fb"]))
+    for line in divider:
+        words = line.split()
+        if not words[0].lower().startswith("xc"):
+            continue
+        expected = [net.get(w, w) for w in words[1:]]
+        got = ["vdd" if w == "vdd_div23" else w for w in deck[words[0].lower()]]
+        assert got == expected, f"{words[0]}: deck {got} against cells/divider.sp {expected}"
+    # fb carries the detector's input gates
+    body = template_lines()
+    assert any(re.match(r"Nfbp xb fb \S+ \S+ pmos_rvt l=20n nfin=2", line) for line in body)
+    assert any(re.match(r"Nfbn xb fb 0 0 nmos_rvt l=20n nfin=2", line) for line in body)
+
+
 def test_netlist_fine_width_checked(tmp_path):
     good = tmp_path / "good.spice"
     good.write_text(".subckt csw_bank vdd vss vs phi phib lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5\n"
@@ -176,3 +224,17 @@ def test_fll_row_figure_least_of_3_and_5_ghz():
         fll.row_figure({k: v for k, v in values.items() if k != (5e9, 1)})
     with pytest.raises(dc.BenchError):
         fll.row_figure(dict(values) | {(5e9, 0): float("nan")})
+
+
+def test_start_pull_and_kicks_by_mode():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.where(t < 0.1e-9, 0.40 - 0.6 * t, 0.34)                 # a 60 mV pull within 0.1 ns
+    assert dc.start_pull({"time": t, "v(vctrl)": v}, 0.40) == pytest.approx(0.060, abs=1e-6)
+    assert dc.start_pull({"time": t, "v(vctrl)": v + 0.02}, 0.40) == pytest.approx(0.040, abs=1e-6)
+    with pytest.raises(dc.BenchError):
+        dc.start_pull({"time": t[t < 0.3e-9], "v(vctrl)": v[t < 0.3e-9]}, 0.40)
+    k = dc.Kicks()
+    assert k(0) == dc.KICK_GUESS_V[0] and k(1) == dc.KICK_GUESS_V[1]
+    k.read(0, {"time": t, "v(vctrl)": v}, 0.40)
+    k.read(0, {"time": t, "v(vctrl)": v + 0.02}, 0.40)
+    assert k(0) == pytest.approx(0.050, abs=1e-6) and k(1) == dc.KICK_GUESS_V[1]

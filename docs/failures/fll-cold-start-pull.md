@@ -1,0 +1,30 @@
+# The fll bench at ss -40 C: a start-up pull of 67 mV and three runs more
+
+**Seen:** the fll bench run at ss -40 C (`signoff sim ... fll --corner ss --at temp=-40`,
+2026-12-20, schematic, with the divider's whole chain loading tspc_div2) gave no figure: "the step
+(-62.2 MHz) is not above 10 times the scatter before it (9.3 MHz)" at 4 GHz in the low-noise
+mode. Its 4-cycle frequency was still falling when the step came at 10 ns (4.014 GHz at 6.7 ns,
+3.985 at 8.7, 3.964 at 10.7). The start state was the tt 25 C one then (vctrl 0.371 V, vs 0.134
+and 0.160 V) for a point whose vctrl settles at 0.4015 V and vs at 0.0988 V (Vsw 0.0964 V).
+
+**Cause:** the start-up of the bias and the big switches from 0 V (uic) pulls vctrl down within
+0.2 ns: by 67 mV in the low-noise mode (0.408 V to 0.341 V) and by 5 mV in the low-power mode, and
+the FLL, slowest at ss -40 C (tau 1.7 ns low-noise, 2.9 ns low-power at 4 GHz), takes more than
+10 ns to pull that back. A frequency still falling there scatters the blocks before the step,
+which the fit's scatter check refused before its drift check could name it.
+
+**Fix (benches/dco_closed.py, fll.py, pushing.py):**
+1. The start state follows the corner and temperature: vctrl from the tuning bench's readings at
+   4 GHz (tt -40/25/105 C, ss +21 mV, ff -9.5 mV), vs 2.4 mV above the replica's Vsw from the
+   bias cell's own operating point at this corner (it read 0.0964 V here; vs settled at 0.0988 V).
+2. vctrl starts above that by the start-up's pull (dco_closed.Kicks: 35 mV low-noise and 5 mV
+   low-power first, then the mean of the pulls read from the bench's runs so far, each read as the
+   start less vctrl's mean over 0.2-0.4 ns).
+3. A scatter before the step is taken as an unsettled response, like a drift: that mode is run
+   once more with 6 ns more settling.
+4. A code estimate just off the end of band 0 or band 7 (within 200 LSB) is placed at the end of
+   the fine range that leaves room for the step, and corrected from its own run.
+
+With 1 and 3 only (the run before 2 was written): 63.79 MHz at ss -40 C (least, 5 GHz low-power
+mode), two modes run again (4 and 5 GHz low-noise), 11.3 one-core minutes. The runs with 2 are in
+the bench's record (signoff/oscsampclk.toml, the fll bench's comment).
