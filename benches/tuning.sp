@@ -1,39 +1,43 @@
 * tuning: one operating point of the DCO with its FLL closed (deck template of benches/tuning.py)
 *
 * The DCO (cells/dco.sp: bias_r, freq_det, csw_bank, ring4) with its real loads: p0 clocks the
-* divider's first stage, tspc_div2, whose q (phi) and qb (phib) switch the Csw bank and whose q
-* also clocks the first 2/3 cell of the chain (div23_cell, here its input load: modulus input and
-* program bit low, so it divides by 2); n0 drives clk_buf into the ADC's 20 fF and a wire load,
+* divider (cells/divider.sp: tspc_div2, whose q (phi) and qb (phib) switch the Csw bank and whose
+* q clocks the chain of three 2/3 cells; ratio 16, nsel0..3 low through the logic's 1 kohm; fb
+* loaded by the gates of bbpfd's fb flip-flop, Np_xb and Nn_ub1, nfin 2 each, as benches/divider.sp
+* loads it, on the buffer's supply); n0 drives clk_buf into the ADC's 20 fF and a wire load,
 * as in cells/oscsampclk_analog.sp. The codes come through 1 kohm, as the logic's outputs drive
 * them. The whole of it is the subcircuit tuning_dut, placed once (instance xa).
 * benches/tuning.py fills the @...@ fields, one deck a run:
 *   @HEADER@ @NETLIST@   the corner's (or the typical corner's) models, .temp, parameters; the cells
 *   @ROOT@               the project's root, for the levels above the leaf cells
-*   @CODES_A@            instance parameters: c_lp c_band0..2 c_fine0..9 c_prop (0/1), vc0 and vs0
-*                        (the preset of vctrl and vs, the FLL's two state nodes, from the bench's
-*                        estimate of this operating point)
-*   @VC_A@ @VS_A@        the same presets, for the .ic lines
+*   @CODES_A@            instance parameters: c_lp c_band0..2 c_fine0..9 c_prop (0/1)
+*   @VC_A@ @VS_A@        the start of vctrl and vs, the FLL's two state nodes (.ic), from the bench's
+*                        estimate of this operating point
 *   @IC_A@               .ic of the off Csw bits' floating nodes (see below)
 *   @TSTOP@ @TMAX@       run length and largest time step
 *   @DATA@               the data file
 *
 * Start: the ring's phases in one static pattern with one stage in transition, vctrl and vs at
-* their preset (uic). Every other node starts at 0 V; the bias and the big switches then settle in
-* ~100 ps, and with it their kick would move vctrl by 30-40 mV. So the two state nodes are held at
-* their preset through 1 ohm until 0.3 ns, the hold is released with a 0.1 ns time constant and
-* removed at 1.5 ns, before any measurement window (the earliest starts at 2.5 ns). The floating
+* their .ic (uic), and nothing else holds them: the cells start up by themselves. Every other node
+* starts at 0 V; the bias and the big switches then settle in ~100 ps, and their start-up pulls
+* vctrl down by 30-40 mV (tt 25 C) in that time (docs/failures/tuning-start-kick.md). The bench
+* starts vctrl that much above the operating point's estimate, the pull learned from the runs
+* before (benches/tuning.py, Setting.kick), so that it lands near the operating point when the
+* bias has settled. (An earlier deck held both nodes through 1 ohm by a behavioural source for
+* the first 1.5 ns: an ideal source on the FLL's state nodes, removed.) The floating
 * node of each off Csw bit starts where its switch's leakage balances (slightly below 0 V, as
 * the bench computes), not at 0 V, from which it drifted by 0.7 mV/ns at tt 105 C (the 1.9 pF of
 * band 2 off: about 1.3 uA drawn through the bank, 0.2 % of the detector's current).
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/cells/dco.sp"
+.include "@ROOT@/cells/divider.sp"
 * a charge tolerance below the fC that the small nodes carry (as the loop bench's decks)
 .options chgtol=1e-16
 
 .subckt tuning_dut vdd_dco vdd_div vdd_buf params: c_en=1 c_lp=0 c_rband0=1 c_rband1=0
 + c_band0=0 c_band1=0 c_band2=0 c_fine0=0 c_fine1=0 c_fine2=0 c_fine3=0 c_fine4=0 c_fine5=0
-+ c_fine6=0 c_fine7=0 c_fine8=0 c_fine9=0 c_prop=0 vc0=0.37 vs0=0.134
++ c_fine6=0 c_fine7=0 c_fine8=0 c_fine9=0 c_prop=0
 * code lines through the logic's 1 kohm output
 Ven en_drv 0 {c_en*vdd}
 Vlp lp_drv 0 {c_lp*vdd}
@@ -89,26 +93,27 @@ Cw_fine7 fine7 0 {cwire}
 Cw_fine8 fine8 0 {cwire}
 Cw_fine9 fine9 0 {cwire}
 Cw_prop prop 0 {cwire}
-* the DCO, the divider's first stage and its load, the output buffer and the ADC's clock load
+* the DCO, the divider and its fb load, the output buffer and the ADC's clock load
 Xdco vdd_dco 0 en lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + prop rband0 rband1 phi phib p0 p1 p2 p3 n0 n1 n2 n3 vctrl vs dco
-Xd2 vdd_div 0 p0 phi phib tspc_div2
-Xc0 vdd_div 0 phi 0 0 0 f1 m1 div23_cell
+Vnsel nsel_drv 0 0
+Rnsel nsel_drv nsel 1k
+Cw_nsel nsel 0 {cwire}
+Xdiv vdd_div 0 p0 nsel nsel nsel nsel phi phib fb divider
+Nfbp xb fb vdd_buf vdd_buf pmos_rvt l=20n nfin=2
+Nfbn xb fb 0 0 nmos_rvt l=20n nfin=2
 Xbuf vdd_buf 0 n0 clk_adc clk_buf
 Cadc clk_adc 0 20f
 Cw_phi phi 0 {cwire}
 Cw_phib phib 0 {cwire}
 Cw_vctrl vctrl 0 {cwire}
 Cw_vs vs 0 {cwire}
-Cw_f1 f1 0 {cwire}
-Cw_m1 m1 0 {cwire}
+Cw_fb fb 0 {cwire}
+Cw_xb xb 0 {cwire}
 Cw_clk_adc clk_adc 0 {cwire}
-* preset hold of the FLL's state nodes (see the start above)
-Bhold_vctrl vctrl 0 I=(v(vctrl)-{vc0})*(time<0.3n ? 1 : (time<1.5n ? exp(-(time-0.3n)/0.1n) : 0))
-Bhold_vs vs 0 I=(v(vs)-{vs0})*(time<0.3n ? 1 : (time<1.5n ? exp(-(time-0.3n)/0.1n) : 0))
 .ends tuning_dut
 
-* supplies: the DCO, the divider's first stage with its load, the output buffer (one each, so that
+* supplies: the DCO, the divider, the output buffer with the fb gate load (one each, so that
 * their currents are read apart)
 Vdd_dco vdd_dco 0 {vdd}
 Vdd_div vdd_div 0 {vdd}

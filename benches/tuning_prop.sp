@@ -2,7 +2,7 @@
 * template of benches/tuning.py)
 *
 * Two Csw banks with the same code but prop (instance a: prop 0, b: prop 1), switched by one
-* tspc_div2 (with the first div23_cell on its q, as in benches/tuning.sp) whose clock is a pulse
+* tspc_div2 (with the divider's three div23_cell after it, as in benches/tuning.sp) whose clock is a pulse
 * at the DCO's frequency with 20 ps edges through 200 ohm; each bank's vs is held at the vs of the
 * closed-loop run at the same code. The charge that each bank draws from vs over 24 clock periods
 * (after 8 to settle; a multiple of the 4-period pattern of the low-power mode) is Csw_eff * vs per
@@ -43,12 +43,23 @@ Vdd vdd 0 {vdd}
 Vck ck_src 0 pulse(0 {vdd} 0 20p 20p {t_ck/2-20p} {t_ck})
 Rck ck_src ck 200
 Cw_ck ck 0 {cwire}
+* the divider as cells/divider.sp connects its cells (ratio 16: nsel0..3 low), fb loaded by the
+* gates of bbpfd's fb flip-flop (Np_xb, Nn_ub1: nfin 2 each)
 Xd2 vdd 0 ck phi phib tspc_div2
-Xc0 vdd 0 phi 0 0 0 f1 m1 div23_cell
+Xc0 vdd 0 phi m1 0 0 f1 fb div23_cell
+Xc1 vdd 0 f1 m2 0 0 f2 m1 div23_cell
+Xc2 vdd 0 f2 vdd 0 0 f3 m2 div23_cell
+Nfbp xb fb vdd vdd pmos_rvt l=20n nfin=2
+Nfbn xb fb 0 0 nmos_rvt l=20n nfin=2
 Cw_phi phi 0 {cwire}
 Cw_phib phib 0 {cwire}
 Cw_f1 f1 0 {cwire}
+Cw_f2 f2 0 {cwire}
+Cw_f3 f3 0 {cwire}
 Cw_m1 m1 0 {cwire}
+Cw_m2 m2 0 {cwire}
+Cw_fb fb 0 {cwire}
+Cw_xb xb 0 {cwire}
 Vvs_a vs_a 0 {vs_bank}
 Vvs_b vs_b 0 {vs_bank}
 Xa vdd phi phib vs_a prop_dut c_prop=0
