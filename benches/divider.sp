@@ -10,11 +10,14 @@
 *   (lvt, l=40n, nfin=3, with the ring's 0.5 fF node capacitance): the divider's clk pin sees a
 *   transistor stage as its source impedance and real edges, as from the ring. The edges are
 *   sharper than the starved ring's; tspc_div2's own input inverter restores the ring's slower
-*   edge in the top. The sine drives the first gate directly; a 200 ohm source resistor before
-*   it changed nothing but the node that ngspice named when it stopped (docs/failures).
+*   edge in the top. The sine comes through 200 ohm (a driver's output resistance, as the loop
+*   bench drives its reference) onto the first gate and its wire load. With reltol 1e-3 a 200 ohm
+*   source resistor once changed nothing but the node that ngspice named when it stopped
+*   (docs/failures); the bench has run at reltol 1e-4 since.
 * Loads: equivalent gate loads, not the cells themselves. q/qb (phi/phib in the top) carry the
 *   gates that csw_bank puts on them in the low-noise mode (lp = 0): phi through the on
-*   transmission gate to ck, which drives the ck inverter and the p2 NOR input; phib the gates
+*   transmission gate to ck, which drives the ck inverter and the p2 NOR input, and the ck
+*   inverter's output ckb the p1 NOR input (each NOR input stood in by an inverter); phib the gates
 *   of the lp divider. fb carries the gates of bbpfd's fb flip-flop. The whole csw_bank (with its
 *   2560-fin switch) and bbpfd were simulated first: 6 ms of one core a time point against about
 *   3 ms with these loads (210 points an input cycle at a 5 ps step), far over the bench's budget.
@@ -42,7 +45,9 @@
 .param fin=2.7e9 ns0=0 ns1=0 ns2=0 ns3=0
 Vdd vdd 0 {vdd}
 * clock source and its shaping stages
-Vclk clki 0 sin({vdd/2} {vdd/2} {fin})
+Vclk clks 0 sin({vdd/2} {vdd/2} {fin})
+Rclk clks clki 200
+Cw_clki clki 0 {cwire}
 Npd1 clkm clki vdd vdd pmos_lvt l=20n nfin=2
 Nnd1 clkm clki 0 0 nmos_lvt l=20n nfin=2
 Npd2 clk clkm vdd vdd pmos_lvt l=40n nfin=3
@@ -62,18 +67,22 @@ Cw_phib phib 0 {cwire}
 Cw_fb fb 0 {cwire}
 * phi/phib load: the gates that csw_bank puts on them (cells/csw_bank.sp, lp = 0). phi passes the
 * on transmission gate (nfin 4 + 4) to ck, whose gates are the ck inverter (nfin 4/4) and the p2
-* NOR input (n 6, p 14); phib clocks the lp divider (gates p 1 + 1, n 1 + 2)
+* NOR input (n 6, p 14); that inverter's output ckb carries the p1 NOR input (n 6, p 14); phib
+* clocks the lp divider (gates p 1 + 1, n 1 + 2)
 Ntgn ck vdd phi 0 nmos_lvt l=20n nfin=4
 Ntgp ck 0 phi vdd pmos_lvt l=20n nfin=4
 Nckp ckb ck vdd vdd pmos_lvt l=20n nfin=4
 Nckn ckb ck 0 0 nmos_lvt l=20n nfin=4
 Nnorp p2 ck vdd vdd pmos_lvt l=20n nfin=14
 Nnorn p2 ck 0 0 nmos_lvt l=20n nfin=6
+Nnor1p p1 ckb vdd vdd pmos_lvt l=20n nfin=14
+Nnor1n p1 ckb 0 0 nmos_lvt l=20n nfin=6
 Nlpp q4x phib vdd vdd pmos_lvt l=20n nfin=2
 Nlpn q4x phib 0 0 nmos_lvt l=20n nfin=3
 Cw_ck ck 0 {cwire}
 Cw_ckb ckb 0 {cwire}
 Cw_p2 p2 0 {cwire}
+Cw_p1 p1 0 {cwire}
 Cw_q4x q4x 0 {cwire}
 * fb load: the gates of bbpfd's fb edge flip-flop (Np_xb, Nn_ub1, nfin 2 each)
 Nfbp xb fb vdd vdd pmos_rvt l=20n nfin=2
