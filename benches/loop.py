@@ -318,6 +318,11 @@ def loop_deck(band, fine, start, delay, hold, stop_s, title, logic=None, supply=
               f".model tolevels dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={0.5 * vdd:.4f} t_rise=20p t_fall=20p)",
               f'.model logic d_cosim(simulation="ivlng" sim_args=["./cosim.vvp" {" ".join(chr(34) + a + chr(34) for a in args)}])',
               "Aclk [ref rst_src sgn] [dclk drst dsgn] tobits",
+              # sgn into the logic's input: the bridge reads the level and loads nothing, so the
+              # input stage of a kit buffer stands for the logic's input pin (BUFx2_ASAP7_75t_R: 0.53
+              # fF in the kit's TT Liberty; pmos_rvt and nmos_rvt nfin 3, as the kit's x1 stages), on
+              # a supply of its own (the logic's, which benches/ripple.py leaves clean)
+              *SGN_LOAD,
               f"Alogic [dclk drst dsgn] [{' '.join(digital)}] logic",
               f"Alevels [{' '.join(digital)}] [{' '.join(analog)}] tolevels",
               *[f"R{flag} {flag} 0 1meg" for flag in FLAGS]]
@@ -327,6 +332,12 @@ def loop_deck(band, fine, start, delay, hold, stop_s, title, logic=None, supply=
               *[f"v(fine{i}_drv)" for i in range(FINE_BITS)], f"v({NODE_VCTRL})", *more_probes]
     lines.append(control(probes))
     return "\n".join(lines)
+
+
+SGN_LOAD = ["Vdd_lgc vdd_lgc 0 {vdd}",
+            "Nsgn_p sgn_in sgn vdd_lgc vdd_lgc pmos_rvt l=20n nfin=3",
+            "Nsgn_n sgn_in sgn 0 0 nmos_rvt l=20n nfin=3",
+            "Cw_sgn_in sgn_in 0 {cwire}"]
 
 
 def flag_edges(t, flag, level, rising):

@@ -76,3 +76,19 @@ def test_rerun_needs_a_tran_line(monkeypatch):
     monkeypatch.setattr(loop, "_run_once", once)
     with pytest.raises(loop.BenchError):
         loop.run_ngspice("* t\n.tran 1p 4e-07\n.end\n", "x", 4e-7)
+
+
+def test_loop_deck_loads_sgn_with_a_logic_input(monkeypatch, tmp_path):
+    """sgn goes into the bridge (which loads nothing) and into the gates of a kit-sized input stage
+    on a supply of its own."""
+    if not VVP.exists():
+        pytest.fail(f"{VVP} is missing: make cosim builds it")
+    for key, value in {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_VDD": "0.7",
+                       "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(key, value)
+    deck = loop.loop_deck(2, 100, [], 1e-9, 2, 1e-8, "t").split("\n")
+    gates = [line.split() for line in deck if line[:1] in "Nn" and len(line.split()) > 5 and line.split()[2] == "sgn"]
+    assert sorted(g[5] for g in gates) == ["nmos_rvt", "pmos_rvt"]
+    assert all("l=20n" in g and "nfin=3" in g for g in gates)
+    assert {g[3] for g in gates} == {"vdd_lgc", "0"} and "Vdd_lgc vdd_lgc 0 {vdd}" in deck
+    assert any(line.startswith("Aclk [ref rst_src sgn]") for line in deck)
