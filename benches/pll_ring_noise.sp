@@ -1,5 +1,9 @@
 * pll_ring_noise: the noise currents of the ring's nodes at bias points of its cycle (template
-* filled by benches/pll.py). The ring with vctrl held by a source (a measurement deck), and each
+* filled by benches/pll.py). A held bias point: this is a measurement deck. freq_det's output
+* vctrl is held by an ideal source at @VCTRL@ V, which benches/pll.py fills with the mean of vctrl
+* over its closed-loop DCO run of this mode (pll_dco.sp, copy a: the FLL closed), the same level
+* as the kick deck (pll_ring_isf.sp), whose unkicked ring gives the node levels below; the control
+* section prints the held level (held_vctrl) before the noise runs. The ring, and each
 * of its eight nodes held by a source at its voltage at one instant of the ring's cycle (read
 * from the kick deck's unkicked ring); the noise current into each holding source, made a voltage
 * by a 1-ohm current-controlled source for .noise, is the node's short-circuit noise current at
@@ -42,6 +46,7 @@ Rh_n3 hn3 0 1meg
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+echo held_vctrl = @VCTRL@
 @LOOP@
 quit
 .endc
