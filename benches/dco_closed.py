@@ -122,40 +122,6 @@ def bias_vsw(name="bias_op"):
     return vsw
 
 
-# The start-up's pull on vctrl: from the start state (uic) the bias and the big switches settle in
-# ~0.1-0.2 ns and pull vctrl down meanwhile, by 67 mV in the low-noise mode and 5 mV in the
-# low-power mode at ss -40 C (4 GHz; 30-40 mV in the low-noise mode at tt 25 C: the tuning bench);
-# the FLL then takes several ns to pull it back. A bench starts vctrl that much above its
-# estimate: KICK_GUESS_V first, then the mean of the pulls read from its runs so far (Kicks).
-KICK_GUESS_V = {0: 0.035, 1: 0.005}
-KICK_WINDOW_S = (0.2e-9, 0.4e-9)
-
-
-def start_pull(wave, start_v):
-    """The start-up's pull on vctrl in one run: its start less its mean over KICK_WINDOW_S."""
-    t, v = wave["time"], wave["v(vctrl)"]
-    a, b = KICK_WINDOW_S
-    m = (t >= a) & (t <= b)
-    if t[0] > a or t[-1] < b or np.count_nonzero(m) < 3:
-        raise BenchError("the run does not cover the start-up's window")
-    return float(start_v - np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0]))
-
-
-class Kicks:
-    """The start-up's pull on vctrl, by mode: the first guess, then the mean of the runs read."""
-
-    def __init__(self):
-        self.seen = {0: [], 1: []}
-
-    def __call__(self, lp):
-        return float(np.mean(self.seen[lp])) if self.seen[lp] else KICK_GUESS_V[lp]
-
-    def read(self, lp, wave, start_v):
-        pull = start_pull(wave, start_v)
-        self.seen[lp].append(pull)
-        return pull
-
-
 def start_state(process, temp_c, vsw):
     """{"vctrl": volts, "vs": {lp: volts}}: the 4 GHz start state at this corner and temperature."""
     return {"vctrl": start_vctrl(process, temp_c), "vs": {lp: v + VS_ABOVE_VSW_V for lp, v in vsw.items()}}

@@ -94,20 +94,15 @@ def step_codes(fine):
     return base, base + STEP_LSB
 
 
-KICKS = dc.Kicks()          # the start-up's pull on vctrl, learned from the runs (dco_closed.Kicks)
-
-
 def run_point(target, band, fine, start, modes=MODES, more_s=0.0, after_s=None):
     """The given modes at one code: the codes, and {mode: (fit, state before the step)}, where a
     mode whose fit failed holds its FitError in place of the fit."""
     vdd = float(dc.env("SIGNOFF_VDD"))
     base, stepped = step_codes(fine)
-    runs, stops, starts = [], [], []
+    runs, stops = [], []
     for mode in modes:
         codes = [dc.levels(band, base, lp=mode), dc.levels(band, stepped, lp=mode)]
-        # vctrl starts above its estimate by the start-up's pull
-        starts.append(start["vctrl"] + KICKS(mode))
-        assign = dc.code_params(codes, [T_STEP_S[mode] + more_s]) | {"ic_vctrl": f"{starts[-1]:.5f}",
+        assign = dc.code_params(codes, [T_STEP_S[mode] + more_s]) | {"ic_vctrl": f"{start['vctrl']:.5f}",
                                                                      "ic_vs": f"{start['vs'][mode]:.5f}"}
         runs.append((assign, f"lp{mode}"))
         stops.append(T_STEP_S[mode] + more_s + (after_s or T_AFTER_S[mode]))
@@ -115,8 +110,7 @@ def run_point(target, band, fine, start, modes=MODES, more_s=0.0, after_s=None):
     waves = dc.simulate(name, f"fll bench: {target / 1e9:.1f} GHz, band {band} fine {base} -> {stepped}, "
                         f"lp {' and '.join(str(m) for m in modes)}", dc.params([dc.levels(band, base)]), runs, stops)
     out = {}
-    for mode, wave, start_v in zip(modes, waves, starts):
-        KICKS.read(mode, wave, float(f"{start_v:.5f}"))
+    for mode, wave in zip(modes, waves):
         t_step = T_STEP_S[mode] + more_s
         edges = dc.ring_edges(wave, vdd)
         a, b, f = dm.block_frequencies(edges[edges >= t_step - T_PRE_S], BLOCK_CYCLES)
@@ -253,10 +247,6 @@ def main():
         f"{BLOCK_CYCLES}-cycle block means, one a cycle\n" + "\n".join(notes) + "\n"
         + f"bw_mhz (least of 3.0 and 5.0 GHz, both modes) {worst / 1e6:.3f}\n")
     dc.write_runs(folder / "fll_runs.txt")
-    with open(folder / "fll_runs.txt", "a") as handle:
-        for mode, pulls in KICKS.seen.items():
-            handle.write(f"start-up's pull on vctrl, lp {mode}: " + " ".join(f"{v * 1e3:.1f}" for v in pulls)
-                         + f" mV (first start {dc.KICK_GUESS_V[mode] * 1e3:.0f} mV above the estimate, then the mean so far)\n")
     print(f"bw_mhz = {worst / 1e6:.3f}")
 
 

@@ -43,9 +43,6 @@ T_PUSH_READ_S = 8e-9         # its mean over 8-38 ns; from 8 ns it wanders by +-
                              # periods
 
 
-KICKS = dc.Kicks()          # the start-up's pull on vctrl, learned from the runs (dco_closed.Kicks)
-
-
 def calibrate(vdd, rfac, cfac):
     """(band, fine, vctrl, vs, record lines): the code nearest 4 GHz at this corner."""
     band, fine = dc.split_code(dc.predicted_code(F_TARGET_HZ, rfac, cfac))
@@ -56,12 +53,10 @@ def calibrate(vdd, rfac, cfac):
         fb = min(fine + SPAN_LSB, dc.FINE_MAX)
         a, b = dc.levels(band, fa), dc.levels(band, fb)
         runs = [(dc.code_params([a]), "a"), (dc.code_params([b]), "b")]
-        v0 = float(f"{start['vctrl'] + KICKS(0):.5f}")         # above the estimate by the start-up's pull
         waves = dc.simulate(f"pushing_code_b{band}", f"pushing bench: codes band {band} fine {fa} and {fb}",
-                            dc.params([a], vctrl=v0, vs=start["vs"][0]), runs, T_CAL_S)
+                            dc.params([a], vctrl=start["vctrl"], vs=start["vs"][0]), runs, T_CAL_S)
         points = []
         for code, wave in zip((fa, fb), waves):
-            KICKS.read(0, wave, v0)
             f, _, first, last = dm.window_frequency(dc.ring_edges(wave, vdd), T_CAL_READ_S, T_CAL_S)
             vctrl = dm.mean_over(wave["time"], wave["v(vctrl)"], first, last)
             vs = dm.mean_over(wave["time"], wave["v(vs)"], first, last)
@@ -87,19 +82,14 @@ def main():
     band, fine, vctrl, vs, notes = calibrate(vdd, rfac, cfac)
     code = dc.levels(band, fine)
     runs = [({"sup": s}, f"{s:.2f}".replace(".", "p")) for s in SUPPLIES]
-    v0 = float(f"{vctrl + KICKS(0):.5f}")
-    notes.append(f"supply runs start vctrl at {v0:.4f} V: {vctrl:.4f} V and the start-up's pull of the code runs")
     waves = dc.simulate("pushing_supply", f"pushing bench: band {band} fine {fine}, DCO supply vdd x {SUPPLIES}",
-                        dc.params([code], vctrl=v0, vs=vs), runs, T_PUSH_S)
+                        dc.params([code], vctrl=vctrl, vs=vs), runs, T_PUSH_S)
     freqs = []
     for s, wave in zip(SUPPLIES, waves):
         f, periods, first, last = dm.window_frequency(dc.ring_edges(wave, vdd * s), T_PUSH_READ_S, T_PUSH_S)
         freqs.append(f)
         notes.append(f"supply {vdd * s:.5f} V (x {s:.2f}): {f / 1e9:.7f} GHz over {periods} periods "
                      f"from {first * 1e9:.3f} to {last * 1e9:.3f} ns")
-    pulls = [dc.start_pull(w, v0) for w in waves]
-    notes.append("start-up's pull on vctrl: code runs " + " ".join(f"{v * 1e3:.1f}" for v in KICKS.seen[0])
-                 + " mV, supply runs " + " ".join(f"{v * 1e3:.1f}" for v in pulls) + " mV")
     worst, low, high = dm.pushing_pct(SUPPLIES, freqs)
     notes.append(f"slope below the nominal {low:+.4f} %/%, above {high:+.4f} %/%")
     # the reading's scatter: the same figure from each half of the window (the settled frequency

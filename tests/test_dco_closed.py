@@ -225,16 +225,3 @@ def test_fll_row_figure_least_of_3_and_5_ghz():
     with pytest.raises(dc.BenchError):
         fll.row_figure(dict(values) | {(5e9, 0): float("nan")})
 
-
-def test_start_pull_and_kicks_by_mode():
-    t = np.linspace(0, 1e-9, 1001)
-    v = np.where(t < 0.1e-9, 0.40 - 0.6 * t, 0.34)                 # a 60 mV pull within 0.1 ns
-    assert dc.start_pull({"time": t, "v(vctrl)": v}, 0.40) == pytest.approx(0.060, abs=1e-6)
-    assert dc.start_pull({"time": t, "v(vctrl)": v + 0.02}, 0.40) == pytest.approx(0.040, abs=1e-6)
-    with pytest.raises(dc.BenchError):
-        dc.start_pull({"time": t[t < 0.3e-9], "v(vctrl)": v[t < 0.3e-9]}, 0.40)
-    k = dc.Kicks()
-    assert k(0) == dc.KICK_GUESS_V[0] and k(1) == dc.KICK_GUESS_V[1]
-    k.read(0, {"time": t, "v(vctrl)": v}, 0.40)
-    k.read(0, {"time": t, "v(vctrl)": v + 0.02}, 0.40)
-    assert k(0) == pytest.approx(0.050, abs=1e-6) and k(1) == dc.KICK_GUESS_V[1]

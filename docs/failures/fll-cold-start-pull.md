@@ -17,14 +17,18 @@ which the fit's scatter check refused before its drift check could name it.
 1. The start state follows the corner and temperature: vctrl from the tuning bench's readings at
    4 GHz (tt -40/25/105 C, ss +21 mV, ff -9.5 mV), vs 2.4 mV above the replica's Vsw from the
    bias cell's own operating point at this corner (it read 0.0964 V here; vs settled at 0.0988 V).
-2. vctrl starts above that by the start-up's pull (dco_closed.Kicks: 35 mV low-noise and 5 mV
-   low-power first, then the mean of the pulls read from the bench's runs so far, each read as the
-   start less vctrl's mean over 0.2-0.4 ns).
-3. A scatter before the step is taken as an unsettled response, like a drift: that mode is run
+2. A scatter before the step is taken as an unsettled response, like a drift: that mode is run
    once more with 6 ns more settling.
-4. A code estimate just off the end of band 0 or band 7 (within 200 LSB) is placed at the end of
+3. A code estimate just off the end of band 0 or band 7 (within 200 LSB) is placed at the end of
    the fine range that leaves room for the step, and corrected from its own run.
 
-With 1 and 3 only (the run before 2 was written): 63.79 MHz at ss -40 C (least, 5 GHz low-power
-mode), two modes run again (4 and 5 GHz low-noise), 11.3 one-core minutes. The runs with 2 are in
-the bench's record (signoff/oscsampclk.toml, the fll bench's comment).
+With these: 63.79 MHz at ss -40 C (the least, 5 GHz low-power mode; the row's limit 30 MHz), two
+modes run again (4 and 5 GHz low-noise), 11.3 one-core minutes (677 s of CPU, 718 s of wall
+time on a machine loaded to about 10 runs on 8 cores).
+
+**Tried and not kept:** vctrl started above its estimate by the start-up's pull (35 mV guessed
+first, then the mean of the pulls read from the runs). At ss -40 C the 4 GHz low-noise run
+started at 0.4435 V was pulled to 0.374 V within 0.2 ns (69 mV), then overshot: 4.77 GHz at
+1.7 ns, vctrl 0.4126 V at 2 ns against 0.4015 V settled, and it still needed its rerun. The FLL's
+two state nodes and the bias do not settle together from a static start, so a shift of one
+node's start does not remove the transient; the run was stopped and the change taken out.
