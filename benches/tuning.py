@@ -5,8 +5,7 @@ Run by signoff as a command bench, once a corner and temperature (SIGNOFF_TEMP),
 Each operating point is one ngspice run of the deck template benches/tuning.sp: the DCO
 (cells/dco.sp) with the divider on p0 (cells/divider.sp: tspc_div2 and its three div23_cell, fb
 loaded by the detector's input gates), clk_buf on n0 into the ADC's 20 fF, the codes through 1
-kohm, the FLL's two state nodes started by .ic from an estimate (vctrl above it by the start-up's
-pull, learned from the runs before), nothing holding them after. Up to two runs go at once
+kohm, the FLL's two state nodes preset from an estimate. Up to two runs go at once
 (TUNING_PARALLEL), one thread each.
 
 Points (lp 0, prop 0 unless named):
@@ -97,21 +96,6 @@ RUN_SCALE = {"ss": 1.3}     # the FLL settles slower at the slow corner (a time 
 SLOW_HZ = 3.4e9
 PARALLEL = int(os.environ.get("TUNING_PARALLEL", "2"))   # ngspice runs at once, one thread each
                            # (TUNING_PARALLEL=1 where a run may take only one core)
-# The start-up's pull on vctrl (docs/failures/tuning-start-kick.md): with nothing holding the FLL's
-# state nodes, the bias and the big switches settle in ~100 ps from 0 V and pull vctrl down by
-# 30-40 mV (tt 25 C) in that time in the low-noise mode, and much less in the low-power mode
-# (half the detector's current): 67 and 5 mV within 0.2 ns at ss -40 C (fll bench deck, 4 GHz).
-# Each run starts vctrl that much above its estimate; the pull is read from every run (its start
-# less vctrl's mean over KICK_WINDOW_S, when the bias has settled and before the FLL has moved
-# vctrl much: its time constant is 1 to 2 ns). The pull grows as vctrl falls (tt 105 C: 21 mV at
-# vctrl 0.39 V, 33 mV at 0.31 V), so the next run's pull is the straight line through the runs of
-# its setting and mode so far against their vctrl estimates (their mean while fewer than
-# KICK_FIT_MIN or within KICK_FIT_SPAN_V of one another). A mean alone left starts up to 6 mV off
-# and 12 of 16 sweep points drifting by 0.2 to 0.8 % over their windows (tt 105 C).
-KICK_FIT_MIN = 3
-KICK_FIT_SPAN_V = 0.01
-KICK_GUESS_V = {0: 0.035, 1: 0.005}
-KICK_WINDOW_S = (0.2e-9, 0.4e-9)
 
 # Design values that set the first estimate of each point (cells/csw_bank.sp, cells/dco.sp):
 # Csw at band 2 fine 600 is ~3.85 pF and gives 4.0 GHz at tt 25 C; the band step is 472 fF and
@@ -217,16 +201,6 @@ def duty_and_swing(t, v, level, start, end, multiple=2):
     return 100.0 * high / (rises[-1] - rises[0]), min(swings)
 
 
-def start_pull(t, vctrl, start):
-    """The start-up's pull on vctrl: its start less its mean over KICK_WINDOW_S."""
-    t, vctrl = _wave(t, vctrl)
-    a, b = KICK_WINDOW_S
-    m = (t >= a) & (t <= b)
-    if t[0] > a or t[-1] < b or np.count_nonzero(m) < 3:
-        raise MeasureError("the run does not cover the start-up's window")
-    return float(start - np.trapezoid(vctrl[m], t[m]) / (t[m][-1] - t[m][0]))
-
-
 def worst_duty(duties):
     """The duty farthest from 50 %, as the duty itself."""
     duties = [float(d) for d in duties]
@@ -311,9 +285,8 @@ class Point:
     fine: int
     prop: int
     kind: str                   # sets the run length (RUN_S)
-    vc: float = 0.0             # the estimate of vctrl at the operating point
+    vc: float = 0.0
     vs: float = 0.0
-    kick: float = 0.0           # vctrl starts this much above vc (the start-up's pull, Setting.kick)
     result: dict = field(default_factory=dict)
     first: dict = field(default_factory=dict)     # the first run's result, when the point ran twice
 
@@ -331,18 +304,6 @@ class Setting:
     rfac: float
     cfac: float
     scale: float = 1.0          # run lengths, times RUN_S
-    kicks: dict = field(default_factory=lambda: {0: [], 1: []})   # (vctrl estimate, pull) of each run, by mode
-
-    def kick(self, lp, vc):
-        """The pull to start the next run's vctrl above its estimate vc by, in mode lp: the first
-        guess, then the mean of that mode's runs so far, then their straight line against vc."""
-        seen = self.kicks[lp]
-        if not seen:
-            return KICK_GUESS_V[lp]
-        v, pull = np.array(seen, dtype=float).T
-        if len(seen) < KICK_FIT_MIN or np.ptp(v) < KICK_FIT_SPAN_V:
-            return float(np.mean(pull))
-        return float(np.polyval(np.polyfit(v, pull, 1), vc))
 
 
 RUNS = []
@@ -368,9 +329,9 @@ def off_bit_ic(point, instance, temp_c):
 
 def deck(a, setting, data):
     text = TEMPLATE.read_text()
-    params = " ".join(f"c_{name}={level}" for name, level in bits(a).items())
+    params = " ".join(f"c_{name}={level}" for name, level in bits(a).items()) + f" vc0={a.vc:.5f} vs0={a.vs:.5f}"
     fields = {"HEADER": setting.header, "NETLIST": env("SIGNOFF_NETLIST"), "ROOT": ROOT, "CODES_A": params,
-              "VC_A": f"{a.vc + a.kick:.5f}", "VS_A": f"{a.vs:.5f}", "IC_A": off_bit_ic(a, "xa", setting.temp),
+              "VC_A": f"{a.vc:.5f}", "VS_A": f"{a.vs:.5f}", "IC_A": off_bit_ic(a, "xa", setting.temp),
               "TSTOP": f"{RUN_S[a.kind] * setting.scale:.4g}", "TMAX": f"{TMAX_S:.4g}", "DATA": data}
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
@@ -385,7 +346,6 @@ def simulate(a, setting):
     name = a.name + ("_again" if a.first else "")
     path, log, data = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.dat"
     data.unlink(missing_ok=True)
-    a.kick = setting.kick(a.lp, a.vc)
     path.write_text(deck(a, setting, data))
     began = time.monotonic()
     try:
@@ -407,10 +367,8 @@ def simulate(a, setting):
     RUNS.append((path.name, len(waves["time"]), time.monotonic() - began))
     try:
         a.result = measure(a, "xa", setting, waves, stop)
-        a.result["pull"] = start_pull(waves["time"], waves["v(xa.vctrl)"], a.vc + a.kick)
     except MeasureError as exc:
         raise BenchError(f"{path.name}: {exc} (waveforms kept in {data.name})")
-    setting.kicks[a.lp].append((a.vc, a.result["pull"]))
     data.unlink()                                          # waveforms are not kept (tens of MB a run)
 
 
@@ -709,14 +667,6 @@ def main():
         a0, a1 = anchors
         handle.write(f"4 GHz (lp 0, prop 0) at band {band} fine {code}: vctrl {a0.result['vctrl'] + w * (a1.result['vctrl'] - a0.result['vctrl']):.4f} V, "
                      f"vs {a0.result['vs'] + w * (a1.result['vs'] - a0.result['vs']):.4f} V (interpolated from fine 0 and {FINE_MAX})\n")
-        for s in (typical, corner):
-            for lp, kicks in s.kicks.items():
-                if kicks:
-                    pulls = [k[1] for k in kicks]
-                    handle.write(f"start-up's pull on vctrl ({s.which}, lp {lp}): mean {np.mean(pulls) * 1e3:.1f} mV, "
-                                 f"{min(pulls) * 1e3:.1f} to {max(pulls) * 1e3:.1f} mV over {len(kicks)} runs (each run "
-                                 f"starts vctrl above its estimate by the pull of the runs before it, "
-                                 f"{KICK_GUESS_V[lp] * 1e3:.0f} mV first)\n")
         every = [p for p in points if p.which == "corner"]
         low = min(every, key=lambda p: p.result["margin_low"])
         high = min(every, key=lambda p: p.result["margin_high"])
@@ -744,13 +694,13 @@ def write_records(folder, corner, points, typ, twins):
             temp = TYPICAL["temp"] if p.which == "typical" else corner.temp
             out.writerow([p.which, f"{temp:g}", p.lp, p.band, p.fine, p.prop, f"{p.result['f']:.7e}", f"{p.result['vctrl']:.5f}"])
     keys = ["f", "vctrl", "vctrl_edges", "vs", "vsw", "vsp", "margin_low", "margin_high", "regulated", "settled", "drift",
-            "i_dco", "i_div", "i_buf", "duty", "swing_pct", "share", "pull"]
+            "i_dco", "i_div", "i_buf", "duty", "swing_pct", "share"]
     with open(folder / "tuning_points.csv", "w", newline="") as handle:
         out = csv.writer(handle)
-        out.writerow(["which", "kind", "lp", "band", "fine", "prop", "preset_vctrl", "preset_vs", "start_above_preset", *keys,
+        out.writerow(["which", "kind", "lp", "band", "fine", "prop", "preset_vctrl", "preset_vs", *keys,
                       "first_run_f", "first_run_drift"])
         for p in typ + points + twins:
-            out.writerow([p.which, p.kind, p.lp, p.band, p.fine, p.prop, f"{p.vc:.5f}", f"{p.vs:.5f}", f"{p.kick:.5f}",
+            out.writerow([p.which, p.kind, p.lp, p.band, p.fine, p.prop, f"{p.vc:.5f}", f"{p.vs:.5f}",
                           *[(f"{p.result[k]:.7g}" if isinstance(p.result.get(k), float) else p.result.get(k, "")) for k in keys],
                           f"{p.first['f']:.7g}" if p.first else "", f"{p.first['drift']:.4g}" if p.first else ""])
 

@@ -236,14 +236,9 @@ def test_deck_fills_every_field(monkeypatch, tmp_path):
     assert not re.search(r"@[A-Z_]+@", "\n".join(line for line in text.split("\n") if not line.startswith("*")))
     assert "\nXa vdd_dco vdd_div vdd_buf tuning_dut" in text
     # 600 = 512 + 64 + 16 + 8; band 2
-    assert "c_band0=0 c_band1=1 c_band2=0" in text and "vc0=" not in text
-    # vctrl starts the start-up's pull above its estimate; nothing but .ic sets the state nodes
-    a.kick = 0.030
-    text = tuning.deck(a, setting, tmp_path / "x.dat")
-    assert ".ic v(xa.vctrl)=0.40300 v(xa.vs)=0.13400" in text
-    body = [line for line in text.split("\n") if line and not line.startswith("*")]
-    assert not [line for line in body if line[0] in "Bb"], "a behavioural source in the deck"
+    assert "c_band0=0 c_band1=1 c_band2=0" in text and "vc0=0.37300 vs0=0.13400" in text
     # tspc_div2 is loaded by the whole divider, as the product connects it
+    body = [line for line in text.split("\n") if line and not line.startswith("*")]
     assert "Xdiv vdd_div 0 p0 nsel nsel nsel nsel phi phib fb divider" in body
     assert not [line for line in body if line.lower().startswith("xd2 ") or line.lower().startswith("xc0 ")]
     assert "c_fine3=1 c_fine4=1 c_fine5=0 c_fine6=1 c_fine7=0 c_fine8=0 c_fine9=1" in text
@@ -259,28 +254,3 @@ def test_prop_twin_adds_the_share_to_the_period(monkeypatch):
     assert (1 / twin.result["f"] - 1 / point.result["f"]) == pytest.approx(0.05e-12, rel=1e-9, abs=0)
     assert (twin.lp, twin.band, twin.fine, twin.prop) == (1, 2, 1023, 1)
     assert twin.result["vctrl"] == point.result["vctrl"]
-
-
-def test_start_pull_reads_the_drop_after_the_start():
-    t = np.linspace(0, 1e-9, 1001)
-    v = np.where(t < 0.1e-9, 0.40 - 0.3 * t / 1e-9 * 10, 0.37)      # falls 30 mV in 0.1 ns, then flat
-    assert tuning.start_pull(t, v, 0.40) == pytest.approx(0.030, abs=1e-6)
-    assert tuning.start_pull(t, v + 0.01, 0.40) == pytest.approx(0.020, abs=1e-6)    # the sign: a rise is less pull
-    with pytest.raises(tuning.MeasureError):
-        tuning.start_pull(t[t < 0.3e-9], v[t < 0.3e-9], 0.40)            # stops inside the window
-
-
-def test_setting_kick_guess_mean_then_line_by_mode(tmp_path):
-    s = tuning.Setting("corner", tmp_path / "h", 0.7, 25.0, 1.0, 1.0)
-    assert s.kick(0, 0.35) == tuning.KICK_GUESS_V[0] and s.kick(1, 0.35) == tuning.KICK_GUESS_V[1]
-    s.kicks[0] += [(0.39, 0.020), (0.31, 0.040)]
-    # fewer than KICK_FIT_MIN runs: the mean
-    assert s.kick(0, 0.30) == pytest.approx(0.030) and s.kick(1, 0.35) == tuning.KICK_GUESS_V[1]
-    s.kicks[0] += [(0.35, 0.030)]
-    # then the line: a lower vctrl is pulled more, a higher one less
-    assert s.kick(0, 0.31) == pytest.approx(0.040, abs=1e-9)
-    assert s.kick(0, 0.39) == pytest.approx(0.020, abs=1e-9)
-    assert s.kick(0, 0.33) == pytest.approx(0.035, abs=1e-9)
-    # runs too close together in vctrl: their mean, not a line
-    s.kicks[1] += [(0.350, 0.004), (0.352, 0.006), (0.354, 0.008)]
-    assert s.kick(1, 0.30) == pytest.approx(0.006)

@@ -22,3 +22,31 @@ Holding vs at its mean is itself a small kick at low frequency (its ripple is +-
 2.4 GHz); holding vctrl only, or longer, or through 20 ohm, was tried and was no better. Below
 3.4 GHz and in the low-power mode (half the detector's gm) the FLL rings for longer: those runs
 are 7 and 9 ns long, read over their last 3 ns.
+
+## Without the hold (tried 2026-12-20, not kept)
+
+The hold is a behavioural source on the FLL's state nodes. Two starts without it were tried, both
+with the divider's whole chain loading tspc_div2 (schematic, tuning bench):
+
+1. **The cells' own start-up from .ic (uic), vctrl started above its estimate by the start-up's
+   pull**, the pull read from every run (its start less vctrl's mean over 0.2-0.4 ns) and the
+   next run's taken as the mean of the runs so far (35 mV first in the low-noise mode, 5 mV in
+   the low-power mode). The pull was 21-33 mV at tt 105 C, 60-74 mV at tt -40 C (low-noise
+   mode; 8-10 mV low-power), larger the lower vctrl. At tt 105 C every row was met but 12 of the
+   16 sweep points drifted by 0.2 to 0.8 % over their windows; at tt -40 C 17 of 19 points
+   drifted, by up to -6.1 % (band 0 fine 0), band 1 fine 1023 read 4.335 GHz with its window's
+   halves 5.35 % apart, and the band overlap read 2.47 % against the row's 3 % (bands 1 and 2):
+   a met row missed. Its start had been within 0.6 mV of the pull read: the pull is not the
+   whole transient. 574 and 666 one-core seconds at 105 and -40 C.
+2. **A DC operating point from .ic without uic** (vctrl, vs, the ring's phases and the off bits'
+   nodes held while it is solved, free from t = 0): gmin and source stepping failed, as before;
+   with `.options rshunt=1e10` source stepping converged, and the run showed no pull, but the
+   frequency still went from 4.43 to 4.79 GHz within 0.5 ns and fell back over the run, its
+   window drifting by -0.47 % (tt -40 C, band 1 fine 1023, preset from the end state of a run
+   before): the FLL's switched-capacitor node and vs do not start on their cycle from a DC point,
+   and a shunt on every node is not a part of the cells either.
+
+The hold stays, stated in the deck's header as a stimulus of this measurement deck. Not tried
+for lack of time: runs long enough for the cells' own start-up at the cold corners (the FLL's
+time constant is about 2 ns at tt and ss -40 C), whose cost the bench's record would have to
+carry.
