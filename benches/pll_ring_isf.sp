@@ -40,10 +40,10 @@ Ntgn_r ck_r vdd q_r 0 nmos_lvt l=20n nfin=4
 Ntgp_r ck_r 0 q_r vdd pmos_lvt l=20n nfin=4
 Nckp_r ckb_r ck_r vdd vdd pmos_lvt l=20n nfin=4
 Nckn_r ckb_r ck_r 0 0 nmos_lvt l=20n nfin=4
-Nnorp_r p2_r ck_r vdd vdd pmos_lvt l=20n nfin=14
-Nnorn_r p2_r ck_r 0 0 nmos_lvt l=20n nfin=6
-Nnor1p_r p1_r ckb_r vdd vdd pmos_lvt l=20n nfin=14
-Nnor1n_r p1_r ckb_r 0 0 nmos_lvt l=20n nfin=6
+Nnorp_r nor2_r ck_r vdd vdd pmos_lvt l=20n nfin=14
+Nnorn_r nor2_r ck_r 0 0 nmos_lvt l=20n nfin=6
+Nnor1p_r nor1_r ckb_r vdd vdd pmos_lvt l=20n nfin=14
+Nnor1n_r nor1_r ckb_r 0 0 nmos_lvt l=20n nfin=6
 Nlpp_r q4x_r qb_r vdd vdd pmos_lvt l=20n nfin=2
 Nlpn_r q4x_r qb_r 0 0 nmos_lvt l=20n nfin=3
 Cw_f1_r f1_r 0 {cwire}
@@ -55,8 +55,8 @@ Cw_fb_r fb_r 0 {cwire}
 Cw_xb_r xb_r 0 {cwire}
 Cw_ck_r ck_r 0 {cwire}
 Cw_ckb_r ckb_r 0 {cwire}
-Cw_p2_r p2_r 0 {cwire}
-Cw_p1_r p1_r 0 {cwire}
+Cw_nor2_r nor2_r 0 {cwire}
+Cw_nor1_r nor1_r 0 {cwire}
 Cw_q4x_r q4x_r 0 {cwire}
 Xring_k vdd 0 en vctrl rb0 rb1 p0_k p1_k p2_k p3_k n0_k n1_k n2_k n3_k ring4
 Xd2_k vdd 0 p0_k q_k qb_k tspc_div2
@@ -74,10 +74,10 @@ Ntgn_k ck_k vdd q_k 0 nmos_lvt l=20n nfin=4
 Ntgp_k ck_k 0 q_k vdd pmos_lvt l=20n nfin=4
 Nckp_k ckb_k ck_k vdd vdd pmos_lvt l=20n nfin=4
 Nckn_k ckb_k ck_k 0 0 nmos_lvt l=20n nfin=4
-Nnorp_k p2_k ck_k vdd vdd pmos_lvt l=20n nfin=14
-Nnorn_k p2_k ck_k 0 0 nmos_lvt l=20n nfin=6
-Nnor1p_k p1_k ckb_k vdd vdd pmos_lvt l=20n nfin=14
-Nnor1n_k p1_k ckb_k 0 0 nmos_lvt l=20n nfin=6
+Nnorp_k nor2_k ck_k vdd vdd pmos_lvt l=20n nfin=14
+Nnorn_k nor2_k ck_k 0 0 nmos_lvt l=20n nfin=6
+Nnor1p_k nor1_k ckb_k vdd vdd pmos_lvt l=20n nfin=14
+Nnor1n_k nor1_k ckb_k 0 0 nmos_lvt l=20n nfin=6
 Nlpp_k q4x_k qb_k vdd vdd pmos_lvt l=20n nfin=2
 Nlpn_k q4x_k qb_k 0 0 nmos_lvt l=20n nfin=3
 Cw_f1_k f1_k 0 {cwire}
@@ -89,8 +89,8 @@ Cw_fb_k fb_k 0 {cwire}
 Cw_xb_k xb_k 0 {cwire}
 Cw_ck_k ck_k 0 {cwire}
 Cw_ckb_k ckb_k 0 {cwire}
-Cw_p2_k p2_k 0 {cwire}
-Cw_p1_k p1_k 0 {cwire}
+Cw_nor2_k nor2_k 0 {cwire}
+Cw_nor1_k nor1_k 0 {cwire}
 Cw_q4x_k q4x_k 0 {cwire}
 Cw_en en 0 {cwire}
 Cw_rb0 rb0 0 {cwire}

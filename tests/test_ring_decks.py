@@ -41,6 +41,11 @@ def test_isf_deck_loads_q_and_qb_as_the_product(signoff_env):
         assert any(re.match(rf"Ntgn_{copy} ck_{copy} vdd q_{copy} 0 nmos_lvt", line) for line in lines)
         assert any(re.match(rf"Nlp[pn]_{copy} q4x_{copy} qb_{copy} ", line) for line in lines)
         assert any(re.match(rf"Nfbp_{copy} xb_{copy} fb_{copy} vdd vdd pmos_rvt", line) for line in lines)
+        # no load device drains into one of the ring's phases (a stand-in output named p1 or p2
+        # once shorted them and stopped the ring)
+        phases = {f"{n}_{copy}" for n in ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")}
+        drains = {line.split()[1] for line in lines if line[0] in "Nn"}
+        assert not drains & phases, sorted(drains & phases)
 
 
 def test_held_decks_print_the_held_level(signoff_env):
