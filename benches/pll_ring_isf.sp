@@ -5,7 +5,7 @@
 * A held bias point: this is a measurement deck, and freq_det's output vctrl is held by an ideal
 * source (Vctrl) at @VCTRL@ V, which benches/pll.py fills with the mean of vctrl over the window of
 * its closed-loop DCO run of this mode (pll_dco.sp, copy a: the FLL closed). The control section
-* prints the held level (held_vctrl) and the unkicked ring's frequency at it (held_ring_f), to be
+* prints the held level (held_vctrl) and the unkicked ring's time for 20 periods (held_ring_t), to be
 * read against that closed-loop run's vctrl and frequency in the model bench's record: a held
 * vctrl at the closed loop's mean need not give the closed loop's frequency (vctrl ripples with
 * the detector's charge pulses; docs/failures/tuning-start-kick.md found a flat vctrl at the mean
@@ -106,7 +106,8 @@ Ikick 0 @KICK_NODE@ pwl(@KICK_PWL@)
 .ic v(p0_r)=0 v(p1_r)={vdd} v(p2_r)=0 v(p3_r)={vdd} v(n0_r)={vdd} v(n1_r)=0 v(n2_r)={vdd} v(n3_r)=0
 .ic v(p0_k)=0 v(p1_k)={vdd} v(p2_k)=0 v(p3_k)={vdd} v(n0_k)={vdd} v(n1_k)=0 v(n2_k)={vdd} v(n3_k)=0
 .tran 0.1p @TSTOP@ 0 @TMAX@ uic
-* the unkicked ring's period over 20 cycles at the held vctrl (printed as held_ring_f)
+* the unkicked ring's time for 20 periods at the held vctrl, printed as held_ring_t (tt 25 C at
+* 0.373 V: 4.8535 ns, 4.121 GHz, in a run of this deck alone on 2026-12-20, schematic)
 .meas tran held_ring_t trig v(p0_r) val={vdd/2} rise=4 targ v(p0_r) val={vdd/2} rise=24
 .save @SAVE@
 .control
@@ -115,8 +116,6 @@ set wr_vecnames
 option numdgt=12
 run
 echo held_vctrl = @VCTRL@
-let held_ring_f = 20 / held_ring_t
-print held_ring_f
 wrdata @DATA@ @SAVE@
 quit
 .endc

@@ -51,7 +51,9 @@ def test_isf_deck_loads_q_and_qb_as_the_product(signoff_env):
 def test_held_decks_print_the_held_level(signoff_env):
     text, _, _ = pll.isf_deck(0.371, 4e9)
     assert "echo held_vctrl = 0.37100" in text and "Vctrl vctrl 0 0.37100" in text
-    assert re.search(r"(?m)^\.meas tran held_ring_t trig v\(p0_r\)", text) and "print held_ring_f" in text
+    assert re.search(r"(?m)^\.meas tran held_ring_t trig v\(p0_r\)", text)
+    # the control section computes nothing from the measure (a .meas result is no vector there)
+    assert "held_ring_f" not in text
     assert "A held bias point" in text
     snap = {node: 0.35 for node in ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")}
     noise = pll.noise_deck(0.371, [snap])
