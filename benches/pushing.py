@@ -2,8 +2,8 @@
 """Bench pushing: the frequency change per 1 % of supply at 4 GHz with the FLL closed, at one corner.
 
 Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR; its decks are
-benches/dco_closed.sp (the DCO's four leaf cells with tspc_div2 and one div23_cell on p0 and
-clk_buf with 20 fF on n0), filled by benches/dco_closed.py with $SIGNOFF_HEADER and
+benches/dco_closed.sp (the DCO's four leaf cells with the divider, tspc_div2 and its three div23_cell,
+on p0 and clk_buf with 20 fF on n0), filled by benches/dco_closed.py with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. Low-noise mode (lp = 0), prop = 1, rband = 1.
 
 1. Codes. The design's line of period against code (dco_closed.predicted_code, scaled by the
@@ -46,14 +46,15 @@ T_PUSH_READ_S = 8e-9         # its mean over 8-38 ns; from 8 ns it wanders by +-
 def calibrate(vdd, rfac, cfac):
     """(band, fine, vctrl, vs, record lines): the code nearest 4 GHz at this corner."""
     band, fine = dc.split_code(dc.predicted_code(F_TARGET_HZ, rfac, cfac))
-    notes = []
+    start = dc.start_state(dc.env("SIGNOFF_PROCESS"), float(dc.env("SIGNOFF_TEMP")), dc.bias_vsw())
+    notes = [f"start state: vctrl {start['vctrl']:.4f} V, vs {start['vs'][0]:.4f} V (lp 0)"]
     for attempt in range(2):
         fa = max(fine - SPAN_LSB, 0)
         fb = min(fine + SPAN_LSB, dc.FINE_MAX)
         a, b = dc.levels(band, fa), dc.levels(band, fb)
         runs = [(dc.code_params([a]), "a"), (dc.code_params([b]), "b")]
         waves = dc.simulate(f"pushing_code_b{band}", f"pushing bench: codes band {band} fine {fa} and {fb}",
-                            dc.params([a]), runs, T_CAL_S)
+                            dc.params([a], vctrl=start["vctrl"], vs=start["vs"][0]), runs, T_CAL_S)
         points = []
         for code, wave in zip((fa, fb), waves):
             f, _, first, last = dm.window_frequency(dc.ring_edges(wave, vdd), T_CAL_READ_S, T_CAL_S)
@@ -98,7 +99,7 @@ def main():
         half = [dm.window_frequency(dc.ring_edges(w, vdd * s), start, end)[0] for s, w in zip(SUPPLIES, waves)]
         notes.append(f"from the {part} half of the window alone: {dm.pushing_pct(SUPPLIES, half)[0]:.4f} %/%")
     (folder / "pushing_record.txt").write_text(
-        f"corner {dc.env('SIGNOFF_CORNER')} vdd {vdd} V, lp 0, prop 1, rband {dc.RBAND}\n" + "\n".join(notes) + "\n")
+        f"corner {dc.env('SIGNOFF_CORNER')} vdd {vdd} V temp {dc.env('SIGNOFF_TEMP')} C, lp 0, prop 1, rband {dc.RBAND}\n" + "\n".join(notes) + "\n")
     dc.write_runs(folder / "pushing_runs.txt")
     print(f"pushing_pct = {worst:.4f}")
 

@@ -3,9 +3,10 @@
 
 Run by signoff as a command bench, once a corner and temperature (SIGNOFF_TEMP), in $SIGNOFF_DIR.
 Each operating point is one ngspice run of the deck template benches/tuning.sp: the DCO
-(cells/dco.sp) with tspc_div2 on p0, the first div23_cell on its q, clk_buf on n0 into the ADC's
-20 fF, the codes through 1 kohm, the FLL's two state nodes preset from an estimate. Up to two
-runs go at once, one thread each.
+(cells/dco.sp) with the divider on p0 (cells/divider.sp: tspc_div2 and its three div23_cell, fb
+loaded by the detector's input gates), clk_buf on n0 into the ADC's 20 fF, the codes through 1
+kohm, the FLL's two state nodes preset from an estimate. Up to two runs go at once
+(TUNING_PARALLEL), one thread each.
 
 Points (lp 0, prop 0 unless named):
 - every band at fine 0 and fine 1023 (the sweep);
@@ -93,7 +94,8 @@ LONG_WINDOW = ("anchor", "lp1", "sweep_slow", "clock_slow")
 RUN_SCALE = {"ss": 1.3}     # the FLL settles slower at the slow corner (a time constant of ~2 ns at
                             # ss -40 C against ~1 ns at tt): its runs are 1.3 times as long
 SLOW_HZ = 3.4e9
-PARALLEL = 2               # ngspice runs at once, one thread each
+PARALLEL = int(os.environ.get("TUNING_PARALLEL", "2"))   # ngspice runs at once, one thread each
+                           # (TUNING_PARALLEL=1 where a run may take only one core)
 
 # Design values that set the first estimate of each point (cells/csw_bank.sp, cells/dco.sp):
 # Csw at band 2 fine 600 is ~3.85 pF and gives 4.0 GHz at tt 25 C; the band step is 472 fF and

@@ -1,9 +1,10 @@
 * tuning: one operating point of the DCO with its FLL closed (deck template of benches/tuning.py)
 *
 * The DCO (cells/dco.sp: bias_r, freq_det, csw_bank, ring4) with its real loads: p0 clocks the
-* divider's first stage, tspc_div2, whose q (phi) and qb (phib) switch the Csw bank and whose q
-* also clocks the first 2/3 cell of the chain (div23_cell, here its input load: modulus input and
-* program bit low, so it divides by 2); n0 drives clk_buf into the ADC's 20 fF and a wire load,
+* divider (cells/divider.sp: tspc_div2, whose q (phi) and qb (phib) switch the Csw bank and whose
+* q clocks the chain of three 2/3 cells; ratio 16, nsel0..3 low through the logic's 1 kohm; fb
+* loaded by the gates of bbpfd's fb flip-flop, Np_xb and Nn_ub1, nfin 2 each, as benches/divider.sp
+* loads it, on the buffer's supply); n0 drives clk_buf into the ADC's 20 fF and a wire load,
 * as in cells/oscsampclk_analog.sp. The codes come through 1 kohm, as the logic's outputs drive
 * them. The whole of it is the subcircuit tuning_dut, placed once (instance xa).
 * benches/tuning.py fills the @...@ fields, one deck a run:
@@ -21,13 +22,19 @@
 * their preset (uic). Every other node starts at 0 V; the bias and the big switches then settle in
 * ~100 ps, and with it their kick would move vctrl by 30-40 mV. So the two state nodes are held at
 * their preset through 1 ohm until 0.3 ns, the hold is released with a 0.1 ns time constant and
-* removed at 1.5 ns, before any measurement window (the earliest starts at 2.5 ns). The floating
+* removed at 1.5 ns, before any measurement window (the earliest starts at 2.5 ns). This hold is a
+* behavioural source on the FLL's state nodes, a stimulus of this measurement deck and not part
+* of the IP; a start without it (the cells' own start-up from .ic, vctrl above its estimate by
+* the pull that the runs before read, or a DC operating point from .ic without uic) left the
+* sweep's points drifting by up to 6 % over their windows at tt -40 C and missed the band overlap
+* (docs/failures/tuning-start-kick.md, "Without the hold"). The floating
 * node of each off Csw bit starts where its switch's leakage balances (slightly below 0 V, as
 * the bench computes), not at 0 V, from which it drifted by 0.7 mV/ns at tt 105 C (the 1.9 pF of
 * band 2 off: about 1.3 uA drawn through the bank, 0.2 % of the detector's current).
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/cells/dco.sp"
+.include "@ROOT@/cells/divider.sp"
 * a charge tolerance below the fC that the small nodes carry (as the loop bench's decks)
 .options chgtol=1e-16
 
@@ -89,26 +96,30 @@ Cw_fine7 fine7 0 {cwire}
 Cw_fine8 fine8 0 {cwire}
 Cw_fine9 fine9 0 {cwire}
 Cw_prop prop 0 {cwire}
-* the DCO, the divider's first stage and its load, the output buffer and the ADC's clock load
+* the DCO, the divider and its fb load, the output buffer and the ADC's clock load
 Xdco vdd_dco 0 en lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + prop rband0 rband1 phi phib p0 p1 p2 p3 n0 n1 n2 n3 vctrl vs dco
-Xd2 vdd_div 0 p0 phi phib tspc_div2
-Xc0 vdd_div 0 phi 0 0 0 f1 m1 div23_cell
+Vnsel nsel_drv 0 0
+Rnsel nsel_drv nsel 1k
+Cw_nsel nsel 0 {cwire}
+Xdiv vdd_div 0 p0 nsel nsel nsel nsel phi phib fb divider
+Nfbp xb fb vdd_buf vdd_buf pmos_rvt l=20n nfin=2
+Nfbn xb fb 0 0 nmos_rvt l=20n nfin=2
 Xbuf vdd_buf 0 n0 clk_adc clk_buf
 Cadc clk_adc 0 20f
 Cw_phi phi 0 {cwire}
 Cw_phib phib 0 {cwire}
 Cw_vctrl vctrl 0 {cwire}
 Cw_vs vs 0 {cwire}
-Cw_f1 f1 0 {cwire}
-Cw_m1 m1 0 {cwire}
+Cw_fb fb 0 {cwire}
+Cw_xb xb 0 {cwire}
 Cw_clk_adc clk_adc 0 {cwire}
 * preset hold of the FLL's state nodes (see the start above)
 Bhold_vctrl vctrl 0 I=(v(vctrl)-{vc0})*(time<0.3n ? 1 : (time<1.5n ? exp(-(time-0.3n)/0.1n) : 0))
 Bhold_vs vs 0 I=(v(vs)-{vs0})*(time<0.3n ? 1 : (time<1.5n ? exp(-(time-0.3n)/0.1n) : 0))
 .ends tuning_dut
 
-* supplies: the DCO, the divider's first stage with its load, the output buffer (one each, so that
+* supplies: the DCO, the divider, the output buffer with the fb gate load (one each, so that
 * their currents are read apart)
 Vdd_dco vdd_dco 0 {vdd}
 Vdd_div vdd_div 0 {vdd}

@@ -237,6 +237,10 @@ def test_deck_fills_every_field(monkeypatch, tmp_path):
     assert "\nXa vdd_dco vdd_div vdd_buf tuning_dut" in text
     # 600 = 512 + 64 + 16 + 8; band 2
     assert "c_band0=0 c_band1=1 c_band2=0" in text and "vc0=0.37300 vs0=0.13400" in text
+    # tspc_div2 is loaded by the whole divider, as the product connects it
+    body = [line for line in text.split("\n") if line and not line.startswith("*")]
+    assert "Xdiv vdd_div 0 p0 nsel nsel nsel nsel phi phib fb divider" in body
+    assert not [line for line in body if line.lower().startswith("xd2 ") or line.lower().startswith("xc0 ")]
     assert "c_fine3=1 c_fine4=1 c_fine5=0 c_fine6=1 c_fine7=0 c_fine8=0 c_fine9=1" in text
     assert ".tran 1p 4.5e-09 0 3e-12 uic" in text
 
