@@ -8,33 +8,70 @@
 * Ports
 *   vdd, vss   supply and ground
 *   en         1 = run; 0 opens the common footer switch and the ring stops (all nodes high)
-*   vctrl      control voltage from freq_det (used range 0.31-0.43 V over all corners)
+*   vctrl      control voltage from freq_det (used range about 0.31-0.43 V over all corners)
 *   rband0..1  band of the ring's free-running range: binary code 0..3, each step adds footer
 *              width (code 1 is the default used in every measurement below; bit=1 -> faster)
 *   p0..p3     ring phases of the p ring (p0 clocks tspc_div2)
 *   n0..n3     ring phases of the n ring, complementary to p0..p3 (n0 feeds clk_buf)
 *   p0..n3 carry their own wire load here (the ring's loop nets), plus 0.5 fF each.
 *
-* Topology (per stage i): main inverters p(i-1)->p(i), n(i-1)->n(i) [n3->p0, p3->n0];
-*   PMOS pair p(i)<->n(i); pull-down sources on vs_i; footer vs_i -> ven (gate vctrl);
-*   band footers vs_i -> rb0/rb1 (gate vctrl) with shared switches rb0/rb1 -> ven (gates rband);
+* Topology (per stage i): main inverters p(i-1)->p(i), n(i-1)->n(i) [n3->p0, p3->n0], each a
+*   pull-up stack of two PMOS (inside node up_i / un_i) and one pull-down NMOS; PMOS pair
+*   p(i)<->n(i); pull-down sources on vs_i; footer vs_i -> ven (gate vctrl); band footers
+*   vs_i -> rb0/rb1 (gate vctrl) with shared switches rb0/rb1 -> ven (gates rband);
 *   ven -> vss through the enable switch.
 *
+* Every gate is 20 nm (the kit's rule GATE.W.1): a longer channel is a series stack of 20 nm
+*   devices, and less flicker comes from more fins. 47 devices.
+*
+* Junctions (the project's one rule for every cell): each source and drain is a diffusion
+*   nfin x 27 nm wide (the model card's fpitch), 34 nm long at an unshared end and 17 nm on the
+*   inside node of a pull-up stack (the only shared nodes here; every other source and drain is
+*   counted unshared, the larger figure); asej/adej = nfin * 27n * L, psej/pdej = nfin * 27n + 2 L.
+*   They add about 0.021 fF a fin of drain at 0.7 V (0.064 fF for 3 unshared fins on nmos_lvt,
+*   from ngspice's show): on each ring node 8 fins of drain (pull-up 4, pull-down 3, pair 1),
+*   about 0.17 fF, beside the 0.5 fF load, the 0.15 fF wire and about 0.27 fF of gates. The
+*   ideal Cl (0.5 fF, cfac) is where the ring's speed is set and could give back what the
+*   junctions add; here it did not need to: the minimum-length pull-down has a third of the
+*   old l=40n one's gate capacitance, and 0.5 fF kept the ring's speed at every corner.
+*
 * Sizes
-*   main inverters pmos_lvt/nmos_lvt nfin=3 l=40n: twice the minimum length for flicker; with
-*     0.5 fF per node the ring runs 6.4 GHz unstarved at ss 105 C (needs >= 5.0 GHz with margin);
-*     l=20n ran 12.7 GHz at tt, far too fast, which forced heavy starving.
-*   cross-coupled pmos_lvt nfin=2 l=40n: 2/3 of the main pull-up keeps p/n complementary at every
-*     corner; nfin=1 also worked; an NMOS-only pair did not oscillate at all (common-mode latch).
+*   pull-up pmos_lvt, a stack of two l=20n nfin=4 (up_i, un_i inside): the unstarved rising edge
+*     is set by this device, so its flicker reaches the frequency directly; two 20 nm gates of 4
+*     fins are 8 fin-gates of 20 nm against the old 6 (l=40n nfin=3), so no more flicker than
+*     before. nfin=3 stacks were too weak: with 0.25 fF (and a 1x20n nfin=2 pull-down) the ring
+*     reached only 5.2 GHz at ss 105 C at vctrl 0.43 V and flattened there.
+*   pull-down nmos_lvt one l=20n nfin=3: in series with the starving footer, which sets the
+*     falling edge's current; this device is a switch in its linear region, its flicker mostly
+*     held off by the footer, and its minimum length keeps its drop and its gate load small. A
+*     stack of two here (with the pull-up and pair stacked too, 0.5 fF) saturated at 3.9 GHz at
+*     ss 105 C: the FLL could not reach 5 GHz there (docs/failures/ring-stacked-everywhere.md).
+*   cross-coupled pmos_lvt one l=20n nfin=1: about a third of the pull-up stack's strength (a
+*     20 nm stack of 4 fins drives about as 2 single fins), as the old nfin=2 against nfin=3 at
+*     l=40n and its "nfin=1 also worked"; a stack of two nfin=2 pairs cost 10 % of speed at every
+*     corner (its gates and junctions), which 0.3 fF of Cl would have had to give back.
 *   footers nmos_rvt l=20n nfin=6 (+2 for rband0, +4 for rband1) per stage: the rvt threshold puts
 *     the needed vctrl (3-5 GHz) at 0.31-0.43 V over PVT, inside the detector's window; lvt nfin=6
-*     needed 0.27-0.36 V, below the window at ff 105 C. Minimum length: the FLL high-passes the
-*     ring's noise within its 50-80 MHz bandwidth.
+*     needed 0.27-0.36 V, below the window at ff 105 C. One 20 nm device: its current at vctrl in
+*     the window with few fins (speed, and small capacitance on vs_i); a stack would need twice
+*     the fins for the same current. Its flicker moves the frequency, and the FLL takes that
+*     back within its bandwidth (the fll bench at ss, 2026-12-20, schematic: 105 MHz in the
+*     low-noise and 68 MHz in the low-power mode at 4 GHz, 45 MHz the least at 3.0 and 5.0 GHz).
 *   one footer per stage: a single shared footer left the low level at 0.2-0.34 V (supply
 *     starving); per stage the drain falls to vss between transitions (low level 0.01-0.07 V).
 *   band switches nmos_lvt nfin=8/16, enable nmos_lvt nfin=24: a few mV drop at 130 uA.
 *   Cl 0.5 fF per node (ideal, cfac): sets the unstarved speed; 2 fF made ss 105 C too slow
-*     (3.3 GHz unstarved).
+*     (3.3 GHz unstarved, the earlier l=40n ring).
+*
+* Free-running frequency against vctrl (scratch deck: this ring with tspc_div2 on p0 and clk_buf
+*   into 20 fF, vctrl held, 4 ns from the start pattern, read over the last 2 ns; schematic,
+*   2026-12-20), GHz at vctrl 0.34 / 0.37 / 0.40 / 0.43 V, this ring against the l=40n ring:
+*     tt 25 C     2.46 / 4.12 / 6.00 / 7.64   against 2.37 / 3.94 / 5.86 / 7.61
+*     ss -40 C    stop / 2.07 / 3.90 / 5.79   against stop / 2.13 / 3.88 / 5.92
+*     ss 105 C    2.95 / 4.15 / 5.28 / 6.05   against 2.88 / 4.16 / 5.34 / 6.08
+*     ff -40 C    1.87 / 3.82 / 6.36 / 9.04   against 1.87 / 3.57 / 5.87 / 8.56
+*     ff 105 C    4.85 / 6.53 / 8.20 / 9.49   against 4.39 / 6.08 / 7.79 / 9.10
+*   so the FLL finds each frequency within a few mV of where it found it before.
 *
 * Design history (closed-loop bench: this ring with bias_r, freq_det, csw_bank, tspc_div2 on p0,
 *   clk_buf on n0 with 20 fF; 3 ps step; rband=1)
@@ -42,55 +79,73 @@
 *   - NMOS-only coupling (nfin 1 and 2): no oscillation at any corner -> PMOS pair.
 *   - lvt footers: window mismatch at ff 105 C -> rvt footers, vctrl 0.31-0.43 V at 3-5 GHz.
 *   - range with band x fine: f_low 2.0-2.9 GHz, f_high 5.4-7.6 GHz at all corners (see csw_bank).
-*   - 39 devices.
+*   - l=40n main inverters and pair (39 devices): drawn as the rule GATE.W.1 does not allow.
+*   - every l=40n device as a stack of two 20 nm devices: slower by about 25 % and saturating at
+*     3.9-4.3 GHz at ss 105 C (no 5 GHz point at ss in the fll bench) -> not kept.
+*   - this ring: stacked pull-ups, single 20 nm pull-downs and pair, junctions on every device;
+*     47 devices.
 *
 .subckt ring4 vdd vss en vctrl rband0 rband1 p0 p1 p2 p3 n0 n1 n2 n3
-Nmpp0 p0 n3 vdd vdd pmos_lvt l=40n nfin=3
-Nmpn0 p0 n3 vs0 vss nmos_lvt l=40n nfin=3
-Nmnp0 n0 p3 vdd vdd pmos_lvt l=40n nfin=3
-Nmnn0 n0 p3 vs0 vss nmos_lvt l=40n nfin=3
-Ncp0 n0 p0 vdd vdd pmos_lvt l=40n nfin=2
-Ncn0 p0 n0 vdd vdd pmos_lvt l=40n nfin=2
-Nf0 vs0 vctrl ven vss nmos_rvt l=20n nfin=6
-Nb00 vs0 vctrl rb0 vss nmos_rvt l=20n nfin=2
-Nb10 vs0 vctrl rb1 vss nmos_rvt l=20n nfin=4
+* stage 0
+Nmpp0a p0 n3 up0 vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.42e-07 pdej=1.76e-07
+Nmpp0b up0 n3 vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.42e-07
+Nmpn0 p0 n3 vs0 vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmnp0a n0 p3 un0 vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.42e-07 pdej=1.76e-07
+Nmnp0b un0 p3 vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.42e-07
+Nmnn0 n0 p3 vs0 vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Ncp0 n0 p0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ncn0 p0 n0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nf0 vs0 vctrl ven vss nmos_rvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Nb00 vs0 vctrl rb0 vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nb10 vs0 vctrl rb1 vss nmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Cw_vs0 vs0 vss {cwire}
-Nmpp1 p1 p0 vdd vdd pmos_lvt l=40n nfin=3
-Nmpn1 p1 p0 vs1 vss nmos_lvt l=40n nfin=3
-Nmnp1 n1 n0 vdd vdd pmos_lvt l=40n nfin=3
-Nmnn1 n1 n0 vs1 vss nmos_lvt l=40n nfin=3
-Ncp1 n1 p1 vdd vdd pmos_lvt l=40n nfin=2
-Ncn1 p1 n1 vdd vdd pmos_lvt l=40n nfin=2
-Nf1 vs1 vctrl ven vss nmos_rvt l=20n nfin=6
-Nb01 vs1 vctrl rb0 vss nmos_rvt l=20n nfin=2
-Nb11 vs1 vctrl rb1 vss nmos_rvt l=20n nfin=4
+* stage 1
+Nmpp1a p1 p0 up1 vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.42e-07 pdej=1.76e-07
+Nmpp1b up1 p0 vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.42e-07
+Nmpn1 p1 p0 vs1 vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmnp1a n1 n0 un1 vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.42e-07 pdej=1.76e-07
+Nmnp1b un1 n0 vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.42e-07
+Nmnn1 n1 n0 vs1 vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Ncp1 n1 p1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ncn1 p1 n1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nf1 vs1 vctrl ven vss nmos_rvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Nb01 vs1 vctrl rb0 vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nb11 vs1 vctrl rb1 vss nmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Cw_vs1 vs1 vss {cwire}
-Nmpp2 p2 p1 vdd vdd pmos_lvt l=40n nfin=3
-Nmpn2 p2 p1 vs2 vss nmos_lvt l=40n nfin=3
-Nmnp2 n2 n1 vdd vdd pmos_lvt l=40n nfin=3
-Nmnn2 n2 n1 vs2 vss nmos_lvt l=40n nfin=3
-Ncp2 n2 p2 vdd vdd pmos_lvt l=40n nfin=2
-Ncn2 p2 n2 vdd vdd pmos_lvt l=40n nfin=2
-Nf2 vs2 vctrl ven vss nmos_rvt l=20n nfin=6
-Nb02 vs2 vctrl rb0 vss nmos_rvt l=20n nfin=2
-Nb12 vs2 vctrl rb1 vss nmos_rvt l=20n nfin=4
+* stage 2
+Nmpp2a p2 p1 up2 vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.42e-07 pdej=1.76e-07
+Nmpp2b up2 p1 vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.42e-07
+Nmpn2 p2 p1 vs2 vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmnp2a n2 n1 un2 vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.42e-07 pdej=1.76e-07
+Nmnp2b un2 n1 vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.42e-07
+Nmnn2 n2 n1 vs2 vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Ncp2 n2 p2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ncn2 p2 n2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nf2 vs2 vctrl ven vss nmos_rvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Nb02 vs2 vctrl rb0 vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nb12 vs2 vctrl rb1 vss nmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Cw_vs2 vs2 vss {cwire}
-Nmpp3 p3 p2 vdd vdd pmos_lvt l=40n nfin=3
-Nmpn3 p3 p2 vs3 vss nmos_lvt l=40n nfin=3
-Nmnp3 n3 n2 vdd vdd pmos_lvt l=40n nfin=3
-Nmnn3 n3 n2 vs3 vss nmos_lvt l=40n nfin=3
-Ncp3 n3 p3 vdd vdd pmos_lvt l=40n nfin=2
-Ncn3 p3 n3 vdd vdd pmos_lvt l=40n nfin=2
-Nf3 vs3 vctrl ven vss nmos_rvt l=20n nfin=6
-Nb03 vs3 vctrl rb0 vss nmos_rvt l=20n nfin=2
-Nb13 vs3 vctrl rb1 vss nmos_rvt l=20n nfin=4
+* stage 3
+Nmpp3a p3 p2 up3 vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.42e-07 pdej=1.76e-07
+Nmpp3b up3 p2 vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.42e-07
+Nmpn3 p3 p2 vs3 vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nmnp3a n3 n2 un3 vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=1.42e-07 pdej=1.76e-07
+Nmnp3b un3 n2 vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.42e-07
+Nmnn3 n3 n2 vs3 vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Ncp3 n3 p3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ncn3 p3 n3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nf3 vs3 vctrl ven vss nmos_rvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Nb03 vs3 vctrl rb0 vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nb13 vs3 vctrl rb1 vss nmos_rvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Cw_vs3 vs3 vss {cwire}
-Ns0 rb0 rband0 ven vss nmos_lvt l=20n nfin=8
+* band switches and enable
+Ns0 rb0 rband0 ven vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Cw_rb0 rb0 vss {cwire}
-Ns1 rb1 rband1 ven vss nmos_lvt l=20n nfin=16
+Ns1 rb1 rband1 ven vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
 Cw_rb1 rb1 vss {cwire}
-Nen ven en vss vss nmos_lvt l=20n nfin=24
+Nen ven en vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07
 Cw_ven ven vss {cwire}
+* ring nodes: wire load and the ideal load capacitor
 Cw_p0 p0 vss {cwire}
 Cl_p0 p0 vss {0.5f*cfac}
 Cw_p1 p1 vss {cwire}
@@ -107,4 +162,5 @@ Cw_n2 n2 vss {cwire}
 Cl_n2 n2 vss {0.5f*cfac}
 Cw_n3 n3 vss {cwire}
 Cl_n3 n3 vss {0.5f*cfac}
+
 .ends
