@@ -8,7 +8,7 @@
 * Ports
 *   vdd, vss   supply and ground
 *   en         1 = run; 0 opens the common footer switch and the ring stops (all nodes high)
-*   vctrl      control voltage from freq_det (used range about 0.31-0.43 V over all corners)
+*   vctrl      control voltage from freq_det (0.30-0.42 V at 3-5 GHz in the tuning runs below)
 *   rband0..1  band of the ring's free-running range: binary code 0..3, each step adds footer
 *              width (code 1 is the default used in every measurement below; bit=1 -> faster)
 *   p0..p3     ring phases of the p ring (p0 clocks tspc_div2)
@@ -30,10 +30,14 @@
 *   counted unshared, the larger figure); asej/adej = nfin * 27n * L, psej/pdej = nfin * 27n + 2 L.
 *   They add about 0.021 fF a fin of drain at 0.7 V (0.064 fF for 3 unshared fins on nmos_lvt,
 *   from ngspice's show): on each ring node 8 fins of drain (pull-up 4, pull-down 3, pair 1),
-*   about 0.17 fF, beside the 0.5 fF load, the 0.15 fF wire and about 0.27 fF of gates. The
+*   about 0.17 fF, beside the 0.5 fF load, the 0.15 fF wire and 0.27-0.50 fF of gates over the
+*   swing (cgg by ngspice's show at tt: 0.068 fF for nmos_lvt l=20n nfin=3 at 0 V, 0.124 fF at
+*   0.35 V, scaled by fins to the next stage's 3 + 8 + 1 fins). The
 *   ideal Cl (0.5 fF, cfac) is where the ring's speed is set and could give back what the
-*   junctions add; here it did not need to: the minimum-length pull-down has a third of the
-*   old l=40n one's gate capacitance, and 0.5 fF kept the ring's speed at every corner.
+*   junctions add; here it was left at 0.5 fF: the single 20 nm pull-down has 0.7 of the gate
+*   capacitance of the l=40n one it replaces (0.124 against 0.174 fF, nfin=3, 0.35 V, tt, show),
+*   the 4-fin pull-up stack drives more, and with
+*   0.5 fF the frequency against vctrl stays within a few % of the l=40n ring's (below).
 *
 * Sizes
 *   pull-up pmos_lvt, a stack of two l=20n nfin=4 (up_i, un_i inside): the unstarved rising edge
@@ -46,12 +50,13 @@
 *     held off by the footer, and its minimum length keeps its drop and its gate load small. A
 *     stack of two here (with the pull-up and pair stacked too, 0.5 fF) saturated at 3.9 GHz at
 *     ss 105 C: the FLL could not reach 5 GHz there (docs/failures/ring-stacked-everywhere.md).
-*   cross-coupled pmos_lvt one l=20n nfin=1: about a third of the pull-up stack's strength (a
-*     20 nm stack of 4 fins drives about as 2 single fins), as the old nfin=2 against nfin=3 at
-*     l=40n and its "nfin=1 also worked"; a stack of two nfin=2 pairs cost 10 % of speed at every
-*     corner (its gates and junctions), which 0.3 fF of Cl would have had to give back.
+*   cross-coupled pmos_lvt one l=20n nfin=1: about half the pull-up stack's drive (a stack of
+*     two 4-fin 20 nm devices drives about as 2 single fins), between the old pair's 2/3 (nfin=2
+*     against nfin=3 at l=40n) and its 1/3 (nfin=1, which also worked); a pair of two-device
+*     nfin=2 stacks cost 10 % of speed at every corner (its gates and junctions), which Cl
+*     would have had to give back (0.45 fF tried: 3.65 against 4.12 GHz at tt 25 C, 0.37 V).
 *   footers nmos_rvt l=20n nfin=6 (+2 for rband0, +4 for rband1) per stage: the rvt threshold puts
-*     the needed vctrl (3-5 GHz) at 0.31-0.43 V over PVT, inside the detector's window; lvt nfin=6
+*     the needed vctrl (3-5 GHz) at 0.30-0.42 V over PVT, inside the detector's window; lvt nfin=6
 *     needed 0.27-0.36 V, below the window at ff 105 C. One 20 nm device: its current at vctrl in
 *     the window with few fins (speed, and small capacitance on vs_i); a stack would need twice
 *     the fins for the same current. Its flicker moves the frequency, and the FLL takes that
@@ -84,6 +89,25 @@
 *     3.9-4.3 GHz at ss 105 C (no 5 GHz point at ss in the fll bench) -> not kept.
 *   - this ring: stacked pull-ups, single 20 nm pull-downs and pair, junctions on every device;
 *     47 devices.
+*
+* Runs of this ring (signoff sim, one bench at one corner, schematic, 2026-12-20; the limits in
+*   brackets; tuning at both temperature ends, the others at the corner's own temperature):
+*   tuning ss -40 / 105 C: f_low 2.030 / 2.098 GHz (<= 3), f_high 5.199 / 5.218 GHz (>= 5),
+*     overlap 4.066 / 4.043 % (>= 3), fine gain 18.43 / 12.13 % (+-20), swing 101.0 / 99.2 %
+*     (>= 90), duty 51.99 / 52.38 % (45-55)
+*   tuning ff -40 / 105 C: f_low 2.796 / 2.881 GHz, f_high 7.158 / 7.199 GHz, overlap 4.085 /
+*     3.977 %, fine gain -14.13 / -17.97 %, swing 101.1 / 100.8 %, duty 51.62 / 54.70 %: the
+*     duty at 3.0 GHz at ff 105 C (vctrl 0.300 V, the most starved point) is 0.3 % inside its
+*     limit, against 51.4 % at worst for the l=40n ring; the stronger pull-up against the
+*     starved fall makes n0's edges less alike there
+*   TUNING_TT
+*   fll: ss 44.94 MHz at the least of 3.0 and 5.0 GHz and both modes (>= 30; 4 GHz: 105.2 /
+*     68.2 MHz low-noise / low-power), ff 146.4 MHz (4 GHz: 394.5 / 185.0 MHz); tt not run
+*   pushing: ss 0.1657 %/%, ff 0.1534 %/% (<= 0.2); tt not run
+*   model (estimates from .noise and impulse sensitivity): jitter low-noise 2.745 / 3.266 ps
+*     (<= 5), low-power 3.758 / 4.191 ps (<= 10) at tt / ss, against 2.75 / 3.26 and 3.89 /
+*     4.14 ps for the l=40n ring; power 2.405 / 1.707 mW at tt
+*   Every fll and tuning point started and settled in both bias modes at ss and ff.
 *
 .subckt ring4 vdd vss en vctrl rband0 rband1 p0 p1 p2 p3 n0 n1 n2 n3
 * stage 0
