@@ -42,12 +42,13 @@
 * Sizes
 *   pull-up pmos_lvt, a stack of two l=20n nfin=4 (up_i, un_i inside): the unstarved rising edge
 *     is set by this device, so its flicker reaches the frequency directly; two 20 nm gates of 4
-*     fins are 8 fin-gates of 20 nm against the old 6 (l=40n nfin=3), so no more flicker than
-*     before. nfin=3 stacks were too weak: with 0.25 fF (and a 1x20n nfin=2 pull-down) the ring
+*     fins are 8 fin-gates of 20 nm against the old 6 (l=40n nfin=3), a third more gate area;
+*     the model bench's jitter estimates stayed where they were (below). nfin=3 stacks were too weak: with 0.25 fF (and a 1x20n nfin=2 pull-down) the ring
 *     reached only 5.2 GHz at ss 105 C at vctrl 0.43 V and flattened there.
 *   pull-down nmos_lvt one l=20n nfin=3: in series with the starving footer, which sets the
 *     falling edge's current; this device is a switch in its linear region, its flicker mostly
-*     held off by the footer, and its minimum length keeps its drop and its gate load small. A
+*     held off by the footer (reasoned, not simulated apart), and its minimum length keeps its
+*     drop and its gate load small. A
 *     stack of two here (with the pull-up and pair stacked too, 0.5 fF) saturated at 3.9 GHz at
 *     ss 105 C: the FLL could not reach 5 GHz there (docs/failures/ring-stacked-everywhere.md).
 *   cross-coupled pmos_lvt one l=20n nfin=1: about half the pull-up stack's drive (a stack of
@@ -70,7 +71,8 @@
 *
 * Free-running frequency against vctrl (scratch deck: this ring with tspc_div2 on p0 and clk_buf
 *   into 20 fF, vctrl held, 4 ns from the start pattern, read over the last 2 ns; schematic,
-*   2026-12-20), GHz at vctrl 0.34 / 0.37 / 0.40 / 0.43 V, this ring against the l=40n ring:
+*   2026-12-20; not a bench of the project), GHz at vctrl 0.34 / 0.37 / 0.40 / 0.43 V, this ring
+*   against the l=40n ring (stop: under three edges in the last 2 ns):
 *     tt 25 C     2.46 / 4.12 / 6.00 / 7.64   against 2.37 / 3.94 / 5.86 / 7.61
 *     ss -40 C    stop / 2.07 / 3.90 / 5.79   against stop / 2.13 / 3.88 / 5.92
 *     ss 105 C    2.95 / 4.15 / 5.28 / 6.05   against 2.88 / 4.16 / 5.34 / 6.08
