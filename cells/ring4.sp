@@ -105,12 +105,13 @@
 *   tuning tt -40 / 105 C: f_low 2.373 / 2.446 GHz, f_high 6.072 / 6.110 GHz, overlap 4.036 /
 *     4.010 %, fine gain 1.03 / -2.89 %, swing 101.1 / 100.6 %, duty 51.78 / 53.22 %
 *   fll: ss 44.94 MHz at the least of 3.0 and 5.0 GHz and both modes (>= 30; 4 GHz: 105.2 /
-*     68.2 MHz low-noise / low-power), ff 146.4 MHz (4 GHz: 394.5 / 185.0 MHz); tt not run
-*   pushing: ss 0.1657 %/%, ff 0.1534 %/% (<= 0.2); tt not run
+*     68.2 MHz low-noise / low-power), ff 146.4 MHz (4 GHz: 394.5 / 185.0 MHz), tt 96.22 MHz
+*     (4 GHz: 219.5 / 117.1 MHz)
+*   pushing: tt 0.1389 %/%, ss 0.1657 %/%, ff 0.1534 %/% (<= 0.2)
 *   model (estimates from .noise and impulse sensitivity): jitter low-noise 2.745 / 3.266 ps
 *     (<= 5), low-power 3.758 / 4.191 ps (<= 10) at tt / ss, against 2.75 / 3.26 and 3.89 /
 *     4.14 ps for the l=40n ring; power 2.405 / 1.707 mW at tt
-*   Every fll and tuning point started in both bias modes at ss and ff (tuning also at tt). The
+*   Every fll and tuning point started in both bias modes at tt, ss and ff. The
 *     tuning bench named sweep points that still drifted by 0.20-0.77 % over their window (ff
 *     -40 C: five of bands 5-7; ff 105 C: band 0 fine 0; ss 105 C: three of bands 3-4; ss -40 C:
 *     none; tt: three at -40 C, six of bands 3-6 and the 3.0 GHz clock point at 105 C), none of
