@@ -14,7 +14,7 @@
 *   band0..band2      Csw MSBs, binary, band step 472 fF (about 11.8 % of Csw; band 0 fastest ..
 *                     band 7 slowest)
 *   fine0..fine9      Csw LSBs, binary, LSB 0.70 fF (about 0.0175 % of f, 0.7 MHz at 4 GHz)
-*   prop              proportional-path unit, 0.66 fF step (about 0.0175 % of f, 0.70 MHz at 4 GHz)
+*   prop              proportional-path unit, 0.5775 fF step (about 0.015 % of f, 0.60 MHz at 4 GHz)
 *   Direction: bit = 1 connects its capacitor: more Csw, LOWER frequency, for band, fine and prop.
 *
 * Topology
@@ -26,8 +26,24 @@
 *   Ns1 vs -> sw (gate g1), Ns2 sw -> vss (gate g2), Cfix sw -> vss;
 *   each bit: capacitor sw -> b_x and switch b_x -> vss (gate = bit). An off bit leaves b_x
 *   floating: its capacitor in series with the node's wire and junction load remains, so each
-*   capacitor is sized C = (s + sqrt(s^2 + 4 s Cp)) / 2 for a step s with Cp = 0.15 fF + 0.011
-*   fF/fin (the off switch's drain, 1.13 fF for nfin 100 measured at tt from 0 to 0.13 V).
+*   capacitor is sized C = (s + sqrt(s^2 + 4 s Cp)) / 2 for a step s with Cp = 0.15 fF (wire)
+*   + 0.011 fF/fin (the off switch's drain without junctions) + the drain junction below,
+*   0.01367 fF/fin + 0.033 fF: Cp = 0.183 fF + 0.0247 fF/fin.
+*
+* Junctions (the project's one rule: a diffusion is nfin x 27 nm wide and 34 nm long at an
+*   unshared end, 17 nm on the inside node of a series stack; area nfin * 27n * L, perimeter
+*   nfin * 27n + 2 L; asej/psej the source's, adej/pdej the drain's). Shared (17 nm): sw (Ns1's
+*   source and Ns2's drain, the vs -> sw -> vss stack), o1 and o2 (the NORs' pmos stacks), dx1,
+*   dx2, dx3 (the TSPC divider's stacks); every other end is unshared (34 nm: no drain is taken as
+*   merged with a neighbour's, the larger load). What they add, nmos_lvt at tt 25 C by ngspice's
+*   ac analysis of one device's drain at 0, 0.065 and 0.13 V (Simpson mean over the bank's swing):
+*   nfin 1: 0.0113 fF without, +0.047 fF at 34 nm, +0.030 fF at 17 nm; nfin 100: 1.128 fF, +1.400 /
+*   +1.362 fF; nfin 2048: 23.10 fF, +28.03 / +27.56 fF. So sw carries 62.0 fF more (Ns1 34.4, Ns2
+*   27.6 fF), each off bit's node about 0.0137 fF/fin + 0.033 fF more (bband2 +28 fF), every
+*   capacitor is resized for its step with the new Cp, and Cfix gives back the 62.0 fF at sw and
+*   the 57.7 fF that the off bits' series loads (C Cp / (C + Cp), all bits) add: the base
+*   capacitance, and so every band, stays where it was to first order. The gate drivers' and the
+*   TSPC's junctions add about 0.05 fF a fin-end on their own nodes (not sized for).
 *
 * Sizes (the FLL was scaled by 16 for noise: the detector current is ~1 mA in the low-noise mode,
 *   against 65 uA before; every capacitor and switch here is 16 times the earlier bank's, and
@@ -65,11 +81,13 @@
 *     time constants below 5 ps):
 *     band 512/1024/2048 (16x 32/64/128); fine0..9 1 2 3 6 12 24 48 96 192 384 (fine9 as 16x the
 *     earlier fine7 of the same capacitance share); prop 1.
-*   capacitors (ideal, cfac), from the step formula above for steps of 0.70 fF * 2^k (fine) and
-*     472 fF * 2^k (band): fine 0.835 1.555 2.972 5.808 11.475 22.807 45.468 90.790 181.434
-*     362.722 fF, band 477.71 955.28 1910.41 fF, prop 0.794 fF (0.66 fF step),
-*     Cfix 2446 fF (sets 4.0 GHz at band 2 fine 598 at tt 25 C; 2336 fF, the earlier 146 fF x 16,
-*     put fine 600 at 4.113 GHz).
+*   capacitors (ideal, cfac), from the step formula above (with the junctions' Cp) for steps of
+*     0.70 fF * 2^k (fine) and 472 fF * 2^k (band): fine 0.868 1.603 3.037 5.914 11.660 23.150
+*     46.128 92.083 183.992 367.810 fF, band 484.48 968.79 1937.41 fF, prop 0.740 fF (0.5775 fF
+*     step), Cfix 2326.3 fF (the 2446 fF that set 4.0 GHz at band 2 fine 598 at tt 25 C without
+*     junctions, less the 62.0 + 57.7 fF that they add; 2336 fF, the earlier 146 fF x 16, put
+*     fine 600 at 4.113 GHz). Without junctions the capacitors were fine 0.835 .. 362.722 fF,
+*     band 477.71 955.28 1910.41 fF, prop 0.794 fF.
 *   band step 472 fF (16x 29.5 fF) and fine range 1023 x 0.70 = 716 fF: the band step must span
 *     3-5 GHz across rfac*cfac from 0.855 to 1.155 while the fine range exceeds it by >= 3 % of
 *     the capacitance at 3 GHz (16x the earlier plan's 43 fF range would be 688 fF; the 0.70 fF
@@ -92,86 +110,93 @@
 *     515 (ss 105 C), band 4 fine 202 (ff -40 C). Low-power mode about 1 % slower at a code.
 *   - prop unit read from the bank's charge (benches/tuning_prop.sp): 0.794 fF gives
 *     0.0157-0.0191 % of Csw at tt 25 C, +0.042-0.043 ps, 0.68 MHz at 4 GHz (fine LSB 0.705 MHz).
+*   - prop step 0.66 -> 0.5775 fF (0.875 of it) with the junctions: the loop model's sweep of
+*     the prop step (model/loop.py design(), estimates) put the low-noise bandwidth with eq. (34)
+*     read as the one-sided S_phi at 6.148 / 6.266 / 6.249 MHz (tt / ss / ff, worst of eight
+*     seeds) on 0.66 fF, over 6 MHz, and both readings 12.5 % or more inside 2-6 MHz at every
+*     corner, mode and seed at 0.875 of the step.
 *   - 49 devices.
 *
 .subckt csw_bank vdd vss vs phi phib lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5
 + fine6 fine7 fine8 fine9 prop
-Ninp lpb lp vdd vdd pmos_lvt l=20n nfin=1
-Ninn lpb lp vss vss nmos_lvt l=20n nfin=1
+Ninp lpb lp vdd vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ninn lpb lp vss vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
 * divide phib by 2 for the low-power mode (TSPC)
-Nd1 dx1 q4 vdd vdd pmos_lvt l=20n nfin=1
-Nd2 dy1 phib dx1 vdd pmos_lvt l=20n nfin=1
-Nd3 dy1 q4 vss vss nmos_lvt l=20n nfin=1
-Nd4 dy2 phib vdd vdd pmos_lvt l=20n nfin=1
-Nd5 dy2 dy1 dx2 vss nmos_lvt l=20n nfin=1
-Nd6 dx2 phib vss vss nmos_lvt l=20n nfin=1
-Nd7 q4 dy2 vdd vdd pmos_lvt l=20n nfin=2
-Nd8 q4 phib dx3 vss nmos_lvt l=20n nfin=2
-Nd9 dx3 dy2 vss vss nmos_lvt l=20n nfin=2
+Nd1 dx1 q4 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
+Nd2 dy1 phib dx1 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
+Nd3 dy1 q4 vss vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Nd4 dy2 phib vdd vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Nd5 dy2 dy1 dx2 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
+Nd6 dx2 phib vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
+Nd7 q4 dy2 vdd vdd pmos_lvt l=20n nfin=2 adej=1.836e-15 pdej=1.22e-07 asej=1.836e-15 psej=1.22e-07
+Nd8 q4 phib dx3 vss nmos_lvt l=20n nfin=2 adej=1.836e-15 pdej=1.22e-07 asej=9.18e-16 psej=8.8e-08
+Nd9 dx3 dy2 vss vss nmos_lvt l=20n nfin=2 adej=9.18e-16 pdej=8.8e-08 asej=1.836e-15 psej=1.22e-07
 * clock select: phi (lp=0) or phib/2 (lp=1)
-Ntg1n ck lpb phi vss nmos_lvt l=20n nfin=4
-Ntg1p ck lp phi vdd pmos_lvt l=20n nfin=4
-Ntg2n ck lp q4 vss nmos_lvt l=20n nfin=4
-Ntg2p ck lpb q4 vdd pmos_lvt l=20n nfin=4
-Nckp ckb ck vdd vdd pmos_lvt l=20n nfin=4
-Nckn ckb ck vss vss nmos_lvt l=20n nfin=4
+Ntg1n ck lpb phi vss nmos_lvt l=20n nfin=4 adej=3.672e-15 pdej=1.76e-07 asej=3.672e-15 psej=1.76e-07
+Ntg1p ck lp phi vdd pmos_lvt l=20n nfin=4 adej=3.672e-15 pdej=1.76e-07 asej=3.672e-15 psej=1.76e-07
+Ntg2n ck lp q4 vss nmos_lvt l=20n nfin=4 adej=3.672e-15 pdej=1.76e-07 asej=3.672e-15 psej=1.76e-07
+Ntg2p ck lpb q4 vdd pmos_lvt l=20n nfin=4 adej=3.672e-15 pdej=1.76e-07 asej=3.672e-15 psej=1.76e-07
+Nckp ckb ck vdd vdd pmos_lvt l=20n nfin=4 adej=3.672e-15 pdej=1.76e-07 asej=3.672e-15 psej=1.76e-07
+Nckn ckb ck vss vss nmos_lvt l=20n nfin=4 adej=3.672e-15 pdej=1.76e-07 asej=3.672e-15 psej=1.76e-07
 * non-overlapping phases: p1 (charge from vs) and p2 (discharge to vss), each NOR reading the
 * other side's buffered switch gate
-Nn1a p1 ckb vss vss nmos_lvt l=20n nfin=6
-Nn1b p1 g2 vss vss nmos_lvt l=20n nfin=6
-Np1a o1 ckb vdd vdd pmos_lvt l=20n nfin=14
-Np1b p1 g2 o1 vdd pmos_lvt l=20n nfin=14
-Nn2a p2 ck vss vss nmos_lvt l=20n nfin=6
-Nn2b p2 g1 vss vss nmos_lvt l=20n nfin=6
-Np2a o2 ck vdd vdd pmos_lvt l=20n nfin=14
-Np2b p2 g1 o2 vdd pmos_lvt l=20n nfin=14
+Nn1a p1 ckb vss vss nmos_lvt l=20n nfin=6 adej=5.508e-15 pdej=2.3e-07 asej=5.508e-15 psej=2.3e-07
+Nn1b p1 g2 vss vss nmos_lvt l=20n nfin=6 adej=5.508e-15 pdej=2.3e-07 asej=5.508e-15 psej=2.3e-07
+Np1a o1 ckb vdd vdd pmos_lvt l=20n nfin=14 adej=6.426e-15 pdej=4.12e-07 asej=1.285e-14 psej=4.46e-07
+Np1b p1 g2 o1 vdd pmos_lvt l=20n nfin=14 adej=1.285e-14 pdej=4.46e-07 asej=6.426e-15 psej=4.12e-07
+Nn2a p2 ck vss vss nmos_lvt l=20n nfin=6 adej=5.508e-15 pdej=2.3e-07 asej=5.508e-15 psej=2.3e-07
+Nn2b p2 g1 vss vss nmos_lvt l=20n nfin=6 adej=5.508e-15 pdej=2.3e-07 asej=5.508e-15 psej=2.3e-07
+Np2a o2 ck vdd vdd pmos_lvt l=20n nfin=14 adej=6.426e-15 pdej=4.12e-07 asej=1.285e-14 psej=4.46e-07
+Np2b p2 g1 o2 vdd pmos_lvt l=20n nfin=14 adej=1.285e-14 pdej=4.46e-07 asej=6.426e-15 psej=4.12e-07
 * tapered gate drivers (two inverters each)
-Nb1ap p1b p1 vdd vdd pmos_lvt l=20n nfin=16
-Nb1an p1b p1 vss vss nmos_lvt l=20n nfin=12
-Nb1bp g1 p1b vdd vdd pmos_lvt l=20n nfin=128
-Nb1bn g1 p1b vss vss nmos_lvt l=20n nfin=96
-Nb2ap p2b p2 vdd vdd pmos_lvt l=20n nfin=16
-Nb2an p2b p2 vss vss nmos_lvt l=20n nfin=12
-Nb2bp g2 p2b vdd vdd pmos_lvt l=20n nfin=128
-Nb2bn g2 p2b vss vss nmos_lvt l=20n nfin=96
-Ns1 vs g1 sw vss nmos_lvt l=20n nfin=2560
-Ns2 sw g2 vss vss nmos_lvt l=20n nfin=2048
-Cfix sw vss {2446f*cfac}
-Cfine0 sw bfine0 {0.835f*cfac}
-Nbfine0 bfine0 fine0 vss vss nmos_lvt l=20n nfin=1
-Cfine1 sw bfine1 {1.555f*cfac}
-Nbfine1 bfine1 fine1 vss vss nmos_lvt l=20n nfin=2
-Cfine2 sw bfine2 {2.972f*cfac}
-Nbfine2 bfine2 fine2 vss vss nmos_lvt l=20n nfin=3
-Cfine3 sw bfine3 {5.808f*cfac}
-Nbfine3 bfine3 fine3 vss vss nmos_lvt l=20n nfin=6
-Cfine4 sw bfine4 {11.475f*cfac}
-Nbfine4 bfine4 fine4 vss vss nmos_lvt l=20n nfin=12
-Cfine5 sw bfine5 {22.807f*cfac}
-Nbfine5 bfine5 fine5 vss vss nmos_lvt l=20n nfin=24
-Cfine6 sw bfine6 {45.468f*cfac}
-Nbfine6 bfine6 fine6 vss vss nmos_lvt l=20n nfin=48
-Cfine7 sw bfine7 {90.790f*cfac}
-Nbfine7 bfine7 fine7 vss vss nmos_lvt l=20n nfin=96
-Cfine8 sw bfine8 {181.434f*cfac}
-Nbfine8 bfine8 fine8 vss vss nmos_lvt l=20n nfin=192
-Cfine9 sw bfine9 {362.722f*cfac}
-Nbfine9 bfine9 fine9 vss vss nmos_lvt l=20n nfin=384
-Cband0 sw bband0 {477.71f*cfac}
-Nbband0 bband0 band0 vss vss nmos_lvt l=20n nfin=512
-Cband1 sw bband1 {955.28f*cfac}
-Nbband1 bband1 band1 vss vss nmos_lvt l=20n nfin=1024
-Cband2 sw bband2 {1910.41f*cfac}
-Nbband2 bband2 band2 vss vss nmos_lvt l=20n nfin=2048
-* prop unit: 0.794 fF gives a 0.66 fF step (0.70 MHz at 4 GHz) through the off node's 0.161 fF;
-* the loop design sets this one value (C = (s + sqrt(s^2 + 4 s 0.161f)) / 2 for a step s). The
-* noise budget's loop model (model/loop.py design()) puts the bang-bang bandwidth at 3.4-4.2 MHz
-* at tt with a 0.70 MHz unit and tracking by prop alone, and keeps the colder ff corner (about
-* 1.3 times the bandwidth) under 6 MHz. The first unit, 0.523 fF (0.40 fF step, measured
-* 0.384 MHz at tt), gave 1.6-1.8 MHz, below the specification's 2 MHz; 0.866 fF (0.73 fF step)
-* measured 0.775 MHz at tt and 4.6-4.9 MHz, too near 6 MHz for ff (docs/failures).
-Cprop sw bprop {0.794f*cfac}
-Nbprop bprop prop vss vss nmos_lvt l=20n nfin=1
+Nb1ap p1b p1 vdd vdd pmos_lvt l=20n nfin=16 adej=1.469e-14 pdej=5e-07 asej=1.469e-14 psej=5e-07
+Nb1an p1b p1 vss vss nmos_lvt l=20n nfin=12 adej=1.102e-14 pdej=3.92e-07 asej=1.102e-14 psej=3.92e-07
+Nb1bp g1 p1b vdd vdd pmos_lvt l=20n nfin=128 adej=1.175e-13 pdej=3.524e-06 asej=1.175e-13 psej=3.524e-06
+Nb1bn g1 p1b vss vss nmos_lvt l=20n nfin=96 adej=8.813e-14 pdej=2.66e-06 asej=8.813e-14 psej=2.66e-06
+Nb2ap p2b p2 vdd vdd pmos_lvt l=20n nfin=16 adej=1.469e-14 pdej=5e-07 asej=1.469e-14 psej=5e-07
+Nb2an p2b p2 vss vss nmos_lvt l=20n nfin=12 adej=1.102e-14 pdej=3.92e-07 asej=1.102e-14 psej=3.92e-07
+Nb2bp g2 p2b vdd vdd pmos_lvt l=20n nfin=128 adej=1.175e-13 pdej=3.524e-06 asej=1.175e-13 psej=3.524e-06
+Nb2bn g2 p2b vss vss nmos_lvt l=20n nfin=96 adej=8.813e-14 pdej=2.66e-06 asej=8.813e-14 psej=2.66e-06
+Ns1 vs g1 sw vss nmos_lvt l=20n nfin=2560 adej=2.35e-12 pdej=6.919e-05 asej=1.175e-12 psej=6.915e-05
+Ns2 sw g2 vss vss nmos_lvt l=20n nfin=2048 adej=9.4e-13 pdej=5.533e-05 asej=1.88e-12 psej=5.536e-05
+Cfix sw vss {2326.3f*cfac}
+Cfine0 sw bfine0 {0.868f*cfac}
+Nbfine0 bfine0 fine0 vss vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Cfine1 sw bfine1 {1.603f*cfac}
+Nbfine1 bfine1 fine1 vss vss nmos_lvt l=20n nfin=2 adej=1.836e-15 pdej=1.22e-07 asej=1.836e-15 psej=1.22e-07
+Cfine2 sw bfine2 {3.037f*cfac}
+Nbfine2 bfine2 fine2 vss vss nmos_lvt l=20n nfin=3 adej=2.754e-15 pdej=1.49e-07 asej=2.754e-15 psej=1.49e-07
+Cfine3 sw bfine3 {5.914f*cfac}
+Nbfine3 bfine3 fine3 vss vss nmos_lvt l=20n nfin=6 adej=5.508e-15 pdej=2.3e-07 asej=5.508e-15 psej=2.3e-07
+Cfine4 sw bfine4 {11.660f*cfac}
+Nbfine4 bfine4 fine4 vss vss nmos_lvt l=20n nfin=12 adej=1.102e-14 pdej=3.92e-07 asej=1.102e-14 psej=3.92e-07
+Cfine5 sw bfine5 {23.150f*cfac}
+Nbfine5 bfine5 fine5 vss vss nmos_lvt l=20n nfin=24 adej=2.203e-14 pdej=7.16e-07 asej=2.203e-14 psej=7.16e-07
+Cfine6 sw bfine6 {46.128f*cfac}
+Nbfine6 bfine6 fine6 vss vss nmos_lvt l=20n nfin=48 adej=4.406e-14 pdej=1.364e-06 asej=4.406e-14 psej=1.364e-06
+Cfine7 sw bfine7 {92.083f*cfac}
+Nbfine7 bfine7 fine7 vss vss nmos_lvt l=20n nfin=96 adej=8.813e-14 pdej=2.66e-06 asej=8.813e-14 psej=2.66e-06
+Cfine8 sw bfine8 {183.992f*cfac}
+Nbfine8 bfine8 fine8 vss vss nmos_lvt l=20n nfin=192 adej=1.763e-13 pdej=5.252e-06 asej=1.763e-13 psej=5.252e-06
+Cfine9 sw bfine9 {367.810f*cfac}
+Nbfine9 bfine9 fine9 vss vss nmos_lvt l=20n nfin=384 adej=3.525e-13 pdej=1.044e-05 asej=3.525e-13 psej=1.044e-05
+Cband0 sw bband0 {484.48f*cfac}
+Nbband0 bband0 band0 vss vss nmos_lvt l=20n nfin=512 adej=4.7e-13 pdej=1.389e-05 asej=4.7e-13 psej=1.389e-05
+Cband1 sw bband1 {968.79f*cfac}
+Nbband1 bband1 band1 vss vss nmos_lvt l=20n nfin=1024 adej=9.4e-13 pdej=2.772e-05 asej=9.4e-13 psej=2.772e-05
+Cband2 sw bband2 {1937.41f*cfac}
+Nbband2 bband2 band2 vss vss nmos_lvt l=20n nfin=2048 adej=1.88e-12 pdej=5.536e-05 asej=1.88e-12 psej=5.536e-05
+* prop unit: 0.740 fF gives a 0.5775 fF step (about 0.60 MHz at 4 GHz) through the off node's
+* 0.208 fF (wire, drain and its junction); the loop design sets this one value (C = (s + sqrt(s^2
+* + 4 s 0.208f)) / 2 for a step s): 0.875 of the earlier 0.66 fF step, which put the low-noise
+* bandwidth with eq. (34) read as the one-sided S_phi over 6 MHz at every corner (model/loop.py
+* design(): both readings 12.5 % or more inside 2-6 MHz at 0.875, estimates). The first unit,
+* 0.523 fF (0.40 fF step, measured 0.384 MHz at tt), gave 1.6-1.8 MHz, below the specification's
+* 2 MHz; 0.866 fF (0.73 fF step) measured 0.775 MHz at tt and 4.6-4.9 MHz, too near 6 MHz for ff;
+* 0.794 fF (0.66 fF step, 0.680 MHz at tt) gave 6.15-6.27 MHz under the one-sided reading
+* (docs/failures).
+Cprop sw bprop {0.740f*cfac}
+Nbprop bprop prop vss vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
 Cw_lpb lpb vss {cwire}
 Cw_dx1 dx1 vss {cwire}
 Cw_dy1 dy1 vss {cwire}

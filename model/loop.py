@@ -252,11 +252,13 @@ class Gains:
 
 # The recommended gains (design() below gives the reasoning and the figures).
 DESIGN_GAINS = Gains(kp0=48, kp1=0, ki0=1023, ki1=4, gear_flips=4, gear0_cycles=500, dsm_en=1)
-# The prop unit that the recommended gains are designed for: DESIGN_PROP_SCALE times the committed
-# model/params' prop step at every corner and in both modes (the prop capacitor's step scaled, to
-# first order), 0.595 MHz at 4 GHz in the low-noise mode at tt (0.680 MHz committed; a period step
-# of prop_ps_for_mhz(0.595) = 0.0372 ps; see design()).
-DESIGN_PROP_SCALE = 0.875
+# The prop unit that the recommended gains are designed for: DESIGN_PROP_SCALE times model/params'
+# prop step at every corner and in both modes. 1.0: the cell (cells/csw_bank.sp) has the design's
+# step, 0.5775 fF, 0.875 of the earlier 0.66 fF that the sweep in design() chose, so the model runs
+# on the step that the tuning bench measured on it (model/params), not on a scaled one. The target
+# is 0.595 MHz at 4 GHz in the low-noise mode at tt (a period step of prop_ps_for_mhz(0.595) =
+# 0.0372 ps; see design()).
+DESIGN_PROP_SCALE = 1.0
 DESIGN_PROP_MHZ = 0.595
 
 
@@ -740,7 +742,7 @@ def worst_in_band(values, lo, hi):
 # ------------------------------------------------------------------------------------------------
 def design():
     """The tracking gains and the prop unit, from the DCO's measured figures and the noise budget.
-    Returns (DESIGN_GAINS, DESIGN_PROP_SCALE).
+    Returns (DESIGN_GAINS, DESIGN_PROP_SCALE); the scale is 1.0 (the cell has the chosen step).
 
     Reasoning. The bang-bang loop's bandwidth is f_u = K_PD N g_p / (2 pi T_ref) (eq. (40) in this
     model's terms: N g_p is the step in time that one decision makes a cycle), with K_PD = G /
@@ -781,10 +783,12 @@ def design():
         0.875  5.335 ss (+12.5 %)              2.320 tt (+16 %)
         0.850  5.138 ss (+16.8 %)              2.240 ff (+12 %)
       (the other two rows lie inside: low-noise printed 3.04 to 4.08, low-power one-sided 3.68
-      to 5.25 MHz over every scale). DESIGN_PROP_SCALE = 0.875: a prop step of 0.875 of the
-      committed one, 0.595 MHz at 4 GHz at tt (0.692 at ss, 0.503 at ff), about 0.58 fF of step
-      against 0.66 fF, leaves both readings 12.5 % or more inside 2-6 MHz at every corner, mode
-      and seed. The seeds spread the bandwidth by 4 to 11 % (max less min over the mean). No
+      to 5.25 MHz over every scale). A prop step of 0.875 of the 0.66 fF one, 0.595 MHz at 4 GHz
+      at tt (0.692 at ss, 0.503 at ff), about 0.58 fF of step, leaves both readings 12.5 % or
+      more inside 2-6 MHz at every corner, mode and seed. The cell now has it (0.5775 fF,
+      cells/csw_bank.sp, with the project's junction geometry) and model/params were made again
+      from the benches on it, so DESIGN_PROP_SCALE = 1.0: the model runs on the measured step.
+      The seeds spread the bandwidth by 4 to 11 % (max less min over the mean). No
       register is the better lever: the prop path is one bit (prop = !up, its step the
       capacitor's), kp1 = 1 adds a fine LSB (0.044 ps at tt, more than the whole prop step) and
       ki1 moves the bandwidth by 4 to 10 % a factor of 2.
