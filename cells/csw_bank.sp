@@ -42,8 +42,10 @@
 *   27.6 fF), each off bit's node about 0.0137 fF/fin + 0.033 fF more (bband2 +28 fF), every
 *   capacitor is resized for its step with the new Cp, and Cfix gives back the 62.0 fF at sw and
 *   the 57.7 fF that the off bits' series loads (C Cp / (C + Cp), all bits) add: the base
-*   capacitance, and so every band, stays where it was to first order. The gate drivers' and the
-*   TSPC's junctions add about 0.05 fF a fin-end on their own nodes (not sized for).
+*   capacitance, and so every band, stays where it was to first order. Ns1's drain adds about
+*   35 fF on vs (beside freq_det's ripple capacitor); the drivers' drains add about 3 fF on each
+*   of g1 and g2 (224 fins, against 108 and 86 fF of gate) and 0.05 to 0.3 fF on the small nodes
+*   (not sized for: the drivers were kept).
 *
 * Sizes (the FLL was scaled by 16 for noise: the detector current is ~1 mA in the low-noise mode,
 *   against 65 uA before; every capacitor and switch here is 16 times the earlier bank's, and

@@ -371,25 +371,187 @@ def test_preset_from_params_picks_the_inner_band():
     assert fine == round(code) and 0 <= fine <= loop.FINE_MAX
 
 
-def test_param_drift_reports_the_largest():
-    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+def drift_figures(p):
+    """A run's figures that agree with the params exactly (every compared figure there)."""
     band, fine = pll.preset_from_params(p)
-    fig = {"band": band, "fine": fine, "div_delay_ps": p["div_delay_ps"]}
+    fig = {"band": band, "fine": fine, "div_delay_ps": p["div_delay_ps"], "fll_own": {}}
     for lp in (0, 1):
         fig[f"lp{lp}"] = {"period_ps": p[f"t0_ps_lp{lp}_band{band}"] + fine * p[f"tfine_ps_lp{lp}_band{band}"],
                           "tfine_ps": p[f"tfine_ps_lp{lp}_band{band}"], "tprop_ps": p[f"tprop_ps_lp{lp}"],
+                          "tprop_charge_ps": p[f"tprop_ps_lp{lp}"],
                           "fll_bw_hz": p[f"fll_bw_hz_lp{lp}"], "jitter_ref_ps": p[f"jitter_ref_ps_lp{lp}"]}
+        fig["fll_own"][f"lp{lp}"] = {"bw_hz": p[f"fll_bw_hz_lp{lp}"]}
+    return fig
+
+
+def test_param_drift_reports_the_largest():
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    band = pll.preset_from_params(p)[0]
+    fig = drift_figures(p)
     assert pll.param_drift_pct(p, fig)[0] == pytest.approx(0.0, abs=1e-9)
     fig["lp1"]["jitter_ref_ps"] = p["jitter_ref_ps_lp1"] / 1.25   # committed 25 % above the measured
     fig["lp0"]["tfine_ps"] = p[f"tfine_ps_lp0_band{band}"] * 1.1  # committed 9.1 % below
     assert pll.param_drift_pct(p, fig)[0] == pytest.approx(25.0, rel=1e-9)
     fig["lp1"]["jitter_ref_ps"] = p["jitter_ref_ps_lp1"]
     assert pll.param_drift_pct(p, fig)[0] == pytest.approx(100 * 0.1 / 1.1, rel=1e-9)
-    # the prop step is listed, not compared
+    # the prop step of the copies' edges is listed, not compared
     fig["lp0"]["tprop_ps"] = p["tprop_ps_lp0"] * 3
     largest, table = pll.param_drift_pct(p, fig)
     assert largest == pytest.approx(100 * 0.1 / 1.1, rel=1e-9)
-    assert any(r[0] == "tprop lp0" and not r[4] and r[3] > 60 for r in table)
+    assert any(r[0] == "tprop lp0 (edges)" and not r[4] and r[3] > 60 for r in table)
+
+
+@pytest.mark.parametrize("lp", [0, 1])
+def test_param_drift_compares_the_prop_step_by_charge(lp):
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    fig = drift_figures(p)
+    # the committed step 12.5 % above the measured one (the earlier cell against the new one)
+    fig[f"lp{lp}"]["tprop_charge_ps"] = p[f"tprop_ps_lp{lp}"] / 1.125
+    largest, table = pll.param_drift_pct(p, fig)
+    assert largest == pytest.approx(12.5, rel=1e-9)
+    row = next(r for r in table if r[0] == f"tprop lp{lp} (charge)")
+    assert row[4] and row[1] == p[f"tprop_ps_lp{lp}"] and row[3] == pytest.approx(12.5, rel=1e-9)
+    # half the step (the edges' reading at ff): 100 %, whichever side
+    fig[f"lp{lp}"]["tprop_charge_ps"] = p[f"tprop_ps_lp{lp}"] * 2
+    assert pll.param_drift_pct(p, fig)[0] == pytest.approx(50.0, rel=1e-9)
+    fig[f"lp{lp}"]["tprop_charge_ps"] = p[f"tprop_ps_lp{lp}"] / 2
+    assert pll.param_drift_pct(p, fig)[0] == pytest.approx(100.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("lp", [0, 1])
+def test_param_drift_compares_the_fll_bandwidth(lp):
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    fig = drift_figures(p)
+    fig["fll_own"][f"lp{lp}"]["bw_hz"] = p[f"fll_bw_hz_lp{lp}"] * 1.25   # committed 20 % below
+    largest, table = pll.param_drift_pct(p, fig)
+    assert largest == pytest.approx(20.0, rel=1e-9)
+    assert next(r for r in table if r[0] == f"fll_bw lp{lp}")[4]
+    # the larger of two drifts, in both orders
+    fig["lp0"]["tprop_charge_ps"] = p["tprop_ps_lp0"] / 1.1
+    assert pll.param_drift_pct(p, fig)[0] == pytest.approx(20.0, rel=1e-9)
+    fig["fll_own"][f"lp{lp}"]["bw_hz"] = p[f"fll_bw_hz_lp{lp}"] * 1.05
+    assert pll.param_drift_pct(p, fig)[0] == pytest.approx(10.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda f: f["lp0"].pop("tprop_charge_ps"),
+    lambda f: f["lp1"].__setitem__("tprop_charge_ps", float("nan")),
+    lambda f: f["lp1"].__setitem__("tprop_charge_ps", -0.04),
+    lambda f: f["lp0"].__setitem__("tprop_charge_ps", None),
+    lambda f: f.pop("fll_own"),
+    lambda f: f["fll_own"].pop("lp1"),
+    lambda f: f["fll_own"]["lp0"].__setitem__("bw_hz", 0.0),
+    lambda f: f["fll_own"]["lp0"].__setitem__("bw_hz", "2e8"),
+])
+def test_param_drift_fails_without_a_compared_figure(spoil):
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    fig = drift_figures(p)
+    spoil(fig)
+    with pytest.raises(pll.BenchError):
+        pll.param_drift_pct(p, fig)
+
+
+def test_prop_share_from_log_known_answer():
+    # the tuning bench's log lines (tt -40 C, band 2 fine 0): the .meas results, then print's warning
+    text = ("q_a                 =   -4.80000e-12 from=  1.80145e-09 to=  7.20580e-09\n"
+            "q_b                 =   -4.80072e-12 from=  1.80145e-09 to=  7.20580e-09\n"
+            "Warning from checkvalid: vector q_a is not available or has zero length.\n")
+    assert pll.prop_share_from_log(text) == pytest.approx(1.5e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "q_a = -4.8e-12\nq_b = -4.79928e-12\n",           # prop 1 draws less: swapped
+    "q_a = -4.8e-12\nq_b = -4.8e-12\n",               # no step
+    "q_a = 4.8e-12\nq_b = 4.80072e-12\n",             # positive charges: the wrong sign
+    "q_a = -4.8e-12\n",                               # q_b missing
+    "",                                                # nothing printed
+    "q_a = -4.8e-12\nq_b = garbled\n",
+    "q_a = -4.8e-12\nq_b = -4.80072e-12\nq_b = -4.9e-12\n",   # twice
+    "q_a = nan\nq_b = -4.80072e-12\n",
+])
+def test_prop_share_from_log_refuses(text):
+    with pytest.raises(pll.BenchError):
+        pll.prop_share_from_log(text)
+
+
+def test_prop_deck_codes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/x/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/x/cells.spice")
+    text = pll.prop_deck(1, 5, 0b1000000011, 0.1351, 250e-12)
+    line = next(l for l in text.splitlines() if l.startswith(".param c_"))
+    values = dict(kv.split("=") for kv in line.split()[1:])
+    assert values["c_lp"] == "1" and (values["c_band0"], values["c_band1"], values["c_band2"]) == ("1", "0", "1")
+    assert [values[f"c_fine{i}"] for i in range(10)] == ["1", "1", "0", "0", "0", "0", "0", "0", "0", "1"]
+    assert float(values["vs_bank"]) == pytest.approx(0.1351, abs=0) and float(values["t_ck"]) == pytest.approx(250e-12, abs=0)
+    assert "c_prop" not in values      # each bank sets its own prop
+    assert '.include "/x/header.spice"' in text and '.include "/x/cells.spice"' in text and "@" not in text
+    for vs, period in ((0.0, 250e-12), (0.13, -1.0)):
+        with pytest.raises(pll.BenchError):
+            pll.prop_deck(0, 2, 512, vs, period)
+
+
+class FakeFit:
+    def __init__(self, bw, f0=4.0e9, step=-45e6, order=1):
+        self.bandwidth_hz, self.bw1_hz, self.f0_hz, self.step_hz, self.order = bw, bw, f0, step, order
+
+
+def fake_fll_bench(f_points, bw=(2.0e8, 1.2e8), fail=None):
+    """A stand-in for benches/fll.py: measure() returns the next frequency of f_points (lp 0's
+    point) and the bandwidths bw; the codes asked for are recorded."""
+    import types
+    import dco_closed
+    import fll_fit
+    asked = []
+
+    def measure(target, band, fine, start, notes):
+        asked.append((band, fine, dict(start["vs"])))
+        if fail:
+            raise fail
+        f = f_points[len(asked) - 1]
+        out = {lp: (FakeFit(bw[lp], f0=f), {"f": f}) for lp in (0, 1)}
+        return fine, fine + 64, out
+
+    dc = types.SimpleNamespace(START_VCTRL=0.371, START_VS={0: 0.134, 1: 0.160}, RUNS=[], BAND_STEP_LSB=674,
+                               predicted_code=lambda f, r, c: 2 * 674 + 600, split_code=dco_closed.split_code,
+                               BenchError=dco_closed.BenchError)
+    bench = types.SimpleNamespace(dc=dc, measure=measure, F_TOL=0.02, STEP_LSB=64, fll_fit=fll_fit)
+    return bench, asked
+
+
+def test_fll_bandwidth_own_known_answer(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RFAC", "1.0")
+    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
+    bench, asked = fake_fll_bench([4.03e9])
+    own = pll.fll_bandwidth_own(bench)
+    assert own["lp0"]["bw_hz"] == 2.0e8 and own["lp1"]["bw_hz"] == 1.2e8     # each mode its own, not swapped
+    assert asked == [(2, 600, {0: 0.134, 1: 0.160})]                          # the fll bench's code and start
+
+
+def test_fll_bandwidth_own_corrects_the_code_once(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RFAC", "1.0")
+    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
+    # 3 % fast: one more run at the code that the step's slope gives (more code, lower frequency)
+    bench, asked = fake_fll_bench([4.12e9, 4.01e9])
+    own = pll.fll_bandwidth_own(bench)
+    assert len(asked) == 2 and own["lp0"]["bw_hz"] == 2.0e8
+    slope = (1 / (4.12e9 - 45e6) - 1 / 4.12e9) / 64
+    code = 2 * 674 + 600 + (1 / 4e9 - 1 / 4.12e9) / slope
+    assert (asked[1][0] * 674 + asked[1][1]) == pytest.approx(code, abs=1.0) and asked[1][1] > 600
+    bench, asked = fake_fll_bench([4.12e9, 4.12e9])
+    with pytest.raises(pll.BenchError):
+        pll.fll_bandwidth_own(bench)
+
+
+def test_fll_bandwidth_own_fails_on_a_failed_fit(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RFAC", "1.0")
+    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
+    import fll_fit
+    bench, _ = fake_fll_bench([4.0e9], fail=fll_fit.FitError("the response does not settle"))
+    with pytest.raises(pll.BenchError):
+        pll.fll_bandwidth_own(bench)
+    bench, _ = fake_fll_bench([4.0e9], bw=(float("nan"), 1.2e8))
+    with pytest.raises(pll.BenchError):
+        pll.fll_bandwidth_own(bench)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -577,3 +739,17 @@ def test_run_self_adjust_boosts_where_a_run_first_exceeds_run_boost():
     assert none == []
     assert np.array_equal(es0[:boosts[0] + 1], es[:boosts[0] + 1])
     assert not np.array_equal(es0, es)
+
+
+def test_model_bench_without_params_writes_the_generators_inputs_and_fails(tmp_path, monkeypatch):
+    # the generator's first run: the DCO decks' figures go to model_figures.json, and the bench fails
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures = {"only": "the DCO decks (no committed params file)", "div_delay_ps": 193.0,
+               "lp0": {"jitter_ref_ps": 1.07}, "lp1": {"jitter_ref_ps": 1.28}}
+    monkeypatch.setattr(pll, "logic_power_w", lambda: (6.4e-4, {"power_w": 6.4e-4}))
+    monkeypatch.setattr(pll, "measure_blocks", lambda corner: json.loads(json.dumps(figures)))
+    with pytest.raises(pll.BenchError, match="missing"):
+        pll.main_model()
+    written = json.loads((tmp_path / "model_figures.json").read_text())
+    assert written["div_delay_ps"] == 193.0 and written["lp1"]["jitter_ref_ps"] == 1.28
