@@ -117,6 +117,19 @@
 *     read as the one-sided S_phi at 6.148 / 6.266 / 6.249 MHz (tt / ss / ff, worst of eight
 *     seeds) on 0.66 fF, over 6 MHz, and both readings 12.5 % or more inside 2-6 MHz at every
 *     corner, mode and seed at 0.875 of the step.
+*   - this bank (junctions, resized capacitors, Cfix 2326.3 fF, 0.5775 fF prop step), tuning bench
+*     (signoff sim, schematic, 2026-12-20) at tt, ss, ff, each at -40 and 105 C: f_low 2.03-2.87
+*     GHz (worst 2.871 at ff 105 C, limit 3.0), f_high 5.18-7.17 GHz (worst 5.183 at ss -40 C,
+*     limit 5.0), least band overlap 3.98-4.08 % (3.981 at ff 105 C), fine gain at 4 GHz
+*     -17.2 % (ff 105 C) to +18.8 % (ss -40 C) against typical; every sweep point in regulation
+*     (least headroom 52.0 mV, ff 105 C low-power mode). 4 GHz at band 2 fine 556 / 672 (tt -40 /
+*     105 C), band 1 fine 437 / 525 (ss), band 4 fine 197 / 342 (ff): within about 16 LSB
+*     (0.3 %) of the bank without junctions (598 at tt 25 C, 515 at ss 105 C, 202 at ff -40 C,
+*     tt's 25 C code interpolated here). Prop step at the 4 GHz band, low-noise mode:
+*     0.0370-0.0375 ps at tt, 0.0433-0.0442 at ss, 0.0294-0.0318 at ff (the earlier 0.794 fF gave
+*     0.0425 ps at tt, interpolated to 25 C). The span was not widened (2.7-5.5 GHz would need a
+*     larger band step and fine range, not tried); the fine gain's spread at ss -40 C is mostly the
+*     passives' (docs/failures/tuning-kdco-ss-cold.md), which this bank does not set.
 *   - 49 devices.
 *
 .subckt csw_bank vdd vss vs phi phib lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5
