@@ -84,7 +84,7 @@ BAND_GUESS = {"tt": 2, "ss": 1, "ff": 4}   # where the design puts 4 GHz by corn
 RBAND = 1
 FINE_A, FINE_B = 256, 768
 CODES_PER_BAND = 674       # band step 472 fF over the fine LSB 0.70 fF (cells/csw_bank.sp)
-PROP_LSB = 0.94            # the proportional unit in fine LSBs (0.66 fF over 0.70 fF,
+PROP_LSB = 0.825           # the proportional unit in fine LSBs (0.5775 fF over 0.70 fF,
                            # cells/csw_bank.sp): the preset runs hold prop = 1, the locked loop
                            # dithers it about 1/2, so the fine code for lock is PROP_LSB/2 higher
 # Loop filter (rtl/dlf.sv): five acquisition gears, each with half the gains of the one before,
