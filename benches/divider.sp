@@ -7,8 +7,9 @@
 * consecutive rising edges of fb and prints wrong_ratios.
 *
 * Clock: a sine source (rail to rail) shaped by two inverters, the second of the ring's stage size
-*   (lvt, l=40n, nfin=3, with the ring's 0.5 fF node capacitance): the divider's clk pin sees a
-*   transistor stage as its source impedance and real edges, as from the ring. The edges are
+*   (as cells/ring4.sp's stage: lvt, a pull-up stack of two l=20n nfin=4, a pull-down l=20n
+*   nfin=3, junctions by the cells' rule, with the ring's 0.5 fF node capacitance): the divider's
+*   clk pin sees a transistor stage as its source impedance and real edges, as from the ring. The edges are
 *   sharper than the starved ring's; tspc_div2's own input inverter restores the ring's slower
 *   edge in the top. The sine comes through 200 ohm (a driver's output resistance, as the loop
 *   bench drives its reference) onto the first gate and its wire load. With reltol 1e-3 a 200 ohm
@@ -48,10 +49,12 @@ Vdd vdd 0 {vdd}
 Vclk clks 0 sin({vdd/2} {vdd/2} {fin})
 Rclk clks clki 200
 Cw_clki clki 0 {cwire}
-Npd1 clkm clki vdd vdd pmos_lvt l=20n nfin=2
-Nnd1 clkm clki 0 0 nmos_lvt l=20n nfin=2
-Npd2 clk clkm vdd vdd pmos_lvt l=40n nfin=3
-Nnd2 clk clkm 0 0 nmos_lvt l=40n nfin=3
+Npd1 clkm clki vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Nnd1 clkm clki 0 0 nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=122e-9 pdej=122e-9
+Npd2a clk clkm pd2 vdd pmos_lvt l=20n nfin=4 asej=1.836e-15 adej=3.672e-15 psej=142e-9 pdej=176e-9
+Npd2b pd2 clkm vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=176e-9 pdej=142e-9
+Cw_pd2 pd2 0 {cwire}
+Nnd2 clk clkm 0 0 nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=149e-9 pdej=149e-9
 Cring clk 0 {0.5f*cfac}
 Cw_clkm clkm 0 {cwire}
 Cw_clk clk 0 {cwire}
