@@ -523,7 +523,7 @@ def load_fll_bench():
 
 def fll_bandwidth_own(bench=None):
     """The FLL's closed-loop bandwidth in both modes at the fll bench's 4 GHz point, by the fll
-    bench's own functions (its code from the design's prediction, its start, its step of 64 LSB,
+    bench's own functions (its code from the design's prediction, its start state, its step of 64 LSB,
     its fit, its one correction of the code and its rerun of an unsettled response), so that the
     figure is the one that model/params' fll_bw_hz holds when the cells and the params agree (the
     figure moves with the step's phase against the switching: docs/failures/fll-step-phase.md).
@@ -531,7 +531,9 @@ def fll_bandwidth_own(bench=None):
     fb = bench or load_fll_bench()
     dc = fb.dc
     rfac, cfac = float(env("SIGNOFF_RFAC")), float(env("SIGNOFF_CFAC"))
-    start = {"vctrl": dc.START_VCTRL, "vs": dict(dc.START_VS)}
+    # the fll bench's own start state (benches/fll.py main: vctrl by process and temperature, vs
+    # from the replica's operating point), so that its 4 GHz decks are the fll bench's to the letter
+    start = dc.start_state(env("SIGNOFF_PROCESS"), float(env("SIGNOFF_TEMP")), dc.bias_vsw())
     notes = []
     code = dc.predicted_code(FLL_TARGET_HZ, rfac, cfac)
     began, first = time.monotonic(), len(dc.RUNS)

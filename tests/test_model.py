@@ -550,32 +550,46 @@ def fake_fll_bench(f_points, bw=(2.0e8, 1.2e8), fail=None):
     asked = []
 
     def measure(target, band, fine, start, notes):
-        asked.append((band, fine, dict(start["vs"])))
+        asked.append((band, fine, dict(start["vs"]), start["vctrl"]))
         if fail:
             raise fail
         f = f_points[len(asked) - 1]
         out = {lp: (FakeFit(bw[lp], f0=f), {"f": f}) for lp in (0, 1)}
         return fine, fine + 64, out
 
-    dc = types.SimpleNamespace(START_VCTRL=0.371, START_VS={0: 0.134, 1: 0.160}, RUNS=[], BAND_STEP_LSB=674,
+    # the start state as the fll bench takes it: by process and temperature, vs from the replica's Vsw
+    dc = types.SimpleNamespace(RUNS=[], BAND_STEP_LSB=674, bias_vsw=lambda: {0: 0.121, 1: 0.147},
+                               start_state=lambda process, temp, vsw: {"vctrl": 0.39 if process == "ss" else 0.36,
+                                                                       "vs": {lp: v + 0.013 for lp, v in vsw.items()}},
                                predicted_code=lambda f, r, c: 2 * 674 + 600, split_code=dco_closed.split_code,
                                BenchError=dco_closed.BenchError)
     bench = types.SimpleNamespace(dc=dc, measure=measure, F_TOL=0.02, STEP_LSB=64, fll_fit=fll_fit)
     return bench, asked
 
 
-def test_fll_bandwidth_own_known_answer(monkeypatch):
+def fll_env(monkeypatch, process="tt", temp="25"):
     monkeypatch.setenv("SIGNOFF_RFAC", "1.0")
     monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+
+
+def test_fll_bandwidth_own_known_answer(monkeypatch):
+    fll_env(monkeypatch)
     bench, asked = fake_fll_bench([4.03e9])
     own = pll.fll_bandwidth_own(bench)
     assert own["lp0"]["bw_hz"] == 2.0e8 and own["lp1"]["bw_hz"] == 1.2e8     # each mode its own, not swapped
-    assert asked == [(2, 600, {0: 0.134, 1: 0.160})]                          # the fll bench's code and start
+    # the fll bench's code and its start state (the replica's Vsw + 13 mV, vctrl by process)
+    assert asked[0][:2] == (2, 600) and asked[0][3] == 0.36
+    assert asked[0][2] == pytest.approx({0: 0.134, 1: 0.160}, abs=1e-12)
+    fll_env(monkeypatch, process="ss", temp="105")
+    bench, asked = fake_fll_bench([4.03e9])
+    pll.fll_bandwidth_own(bench)
+    assert asked[0][3] == 0.39                                                # the corner's own start
 
 
 def test_fll_bandwidth_own_corrects_the_code_once(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_RFAC", "1.0")
-    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
+    fll_env(monkeypatch)
     # 3 % fast: one more run at the code that the step's slope gives (more code, lower frequency)
     bench, asked = fake_fll_bench([4.12e9, 4.01e9])
     own = pll.fll_bandwidth_own(bench)
@@ -589,8 +603,7 @@ def test_fll_bandwidth_own_corrects_the_code_once(monkeypatch):
 
 
 def test_fll_bandwidth_own_fails_on_a_failed_fit(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_RFAC", "1.0")
-    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
+    fll_env(monkeypatch)
     import fll_fit
     bench, _ = fake_fll_bench([4.0e9], fail=fll_fit.FitError("the response does not settle"))
     with pytest.raises(pll.BenchError):
