@@ -81,6 +81,8 @@ F_TARGET_HZ = 4e9
 # divider-delay reading.
 T_DCO_S = {0: 10e-9, 1: 18e-9}
 T_MEAS_S = {0: 5e-9, 1: 10e-9}
+# The loop bench's DCO-alone run at its preset (low-noise mode): longer, read from 9 ns on.
+LOOP_DCO_S, LOOP_MEAS_S = 14e-9, 9e-9
 T_FIT_S = {0: 2e-9, 1: 4e-9}
 TMAX_DCO_S = 3e-12         # largest step (TOOLS: 3 ps ran through the analog top at every corner)
 DF_LSB = 32                # fine step of copy c: 0.56 % of f, within the FLL's linear range
@@ -216,7 +218,7 @@ def wires(copy, nets):
     return [f"Cw_{n}_{copy} {n}_{copy} 0 {{cwire}}" for n in nets]
 
 
-def dco_deck(lp, band, fine):
+def dco_deck(lp, band, fine, tstop=None):
     codes = lambda c: " ".join(f"{p}_{c}" for p in CODE_PINS)   # noqa: E731
     wires_a = code_lines("a", band, fine, 0) + wires("a", ["vs", "vctrl", "phi", "phib", "fb", "f1", "f2", "f3",
                                                            "m1", "m2", "clk"]) + ["Cw_sgn sgn 0 {cwire}",
@@ -245,7 +247,7 @@ def dco_deck(lp, band, fine):
             *[f"i(vdd_{b})" for b in ("bias", "det", "csw", "ring", "div", "buf", "pfd")]]
     fields = header_fields() | {
         "LP_LEVEL": "{vdd}" if lp else "0", "CODES_A": codes("a"), "WIRES_A": "\n".join(wires_a),
-        "COPIES_BC": "\n".join(bc), "IC": "\n".join(ic), "TSTOP": f"{T_DCO_S[lp]:.4g}", "TMAX": f"{TMAX_DCO_S:.4g}",
+        "COPIES_BC": "\n".join(bc), "IC": "\n".join(ic), "TSTOP": f"{T_DCO_S[lp] if tstop is None else tstop:.4g}", "TMAX": f"{TMAX_DCO_S:.4g}",
         "SAVE": " ".join(save)}
     return fill("pll_dco.sp", fields)
 
@@ -275,19 +277,20 @@ def fit_slope(d):
     return float(coef[0]), se
 
 
-def analyse_dco(waves, lp, band, fine, vdd):
+def analyse_dco(waves, lp, band, fine, vdd, t_meas=None):
+    t_meas = T_MEAS_S[lp] if t_meas is None else t_meas
     t = waves["time"]
     edges = {c: rising_edges(t, waves[f"v(p0_{c})"], vdd / 2) for c in "abc"}
-    late = {c: block_periods(edges[c], T_MEAS_S[lp]) for c in "abc"}
+    late = {c: block_periods(edges[c], t_meas) for c in "abc"}
     # The code steps, from the copies' accumulated edge-time differences in the reading window
     # (edge n of copy b or c less edge n of copy a): their slope is the settled period difference.
     # A slope over ~20-30 edges resolves the prop step (~1e-4 of the period) where the per-period
     # differences scatter by as much as the step itself at ff (the time step's noise).
     n = min(len(edges[c]) for c in "abc")
     ea = edges["a"][:n]
-    keep = ea >= T_MEAS_S[lp]
+    keep = ea >= t_meas
     if keep.sum() < 12:
-        raise BenchError(f"lp{lp}: fewer than 12 edges after {T_MEAS_S[lp] * 1e9:.1f} ns")
+        raise BenchError(f"lp{lp}: fewer than 12 edges after {t_meas * 1e9:.1f} ns")
     amp_c, _ = fit_slope((edges["c"][:n] - ea)[keep])
     amp_b, prop_se = fit_slope((edges["b"][:n] - ea)[keep])
     p_a = float(np.mean(late["a"][1]))
@@ -298,7 +301,7 @@ def analyse_dco(waves, lp, band, fine, vdd):
     # a prop step not clear of zero (3 standard errors) cannot feed the loop model: recorded here,
     # judged in main_model once the figures are written
     resolved = bool(amp_b > 3 * prop_se)
-    window = t >= T_MEAS_S[lp]
+    window = t >= t_meas
     tw = t[window]
     cur = {}
     for b in ("bias", "det", "csw", "ring", "div", "buf", "pfd"):
@@ -962,7 +965,11 @@ def main_loop():
     finally:
         RUNS.extend(bench.RUNS)   # the transistor loop's ngspice runs, for model_runs.txt
     band, fine = res["band"], res["fine"]
-    dco = analyse_dco(finish_deck(start_deck("dco_lp0", dco_deck(0, band, fine)), T_DCO_S[0]), 0, band, fine, vdd)
+    # the DCO alone at the preset, read once its start has settled at every corner: at ss the
+    # period was still settling through the model bench's window from 5 ns (250.47 ps at 6-7 ns,
+    # 249.94 ps at 9-10 ns; docs/failures/loop-model-dco-start-ss.md)
+    dco = analyse_dco(finish_deck(start_deck("dco_lp0", dco_deck(0, band, fine, LOOP_DCO_S)), LOOP_DCO_S),
+                      0, band, fine, vdd, LOOP_MEAS_S)
     dco["tprop_ps"] = params["tprop_ps_lp0"]
     dco["fll_bw_hz"] = params["fll_bw_hz_lp0"]
     figures = {"band": band, "lp0": dco, "pfd_offset_ps": params["pfd_offset_ps"],
