@@ -37,73 +37,73 @@ block and each bench's cost.
 
 ## Results
 
-**Since the run below**, the model was repaired (the bandwidth under both readings of eq. (34),
-over eight seeds, the low-power mode's own ring figures, the logic's power from its routed
-netlist; "The model and the budget" and "The logic's layout" below give the figures of the
-model bench's run on commit 9843508) and the measurement modules' tests were extended. The
-analog cells, the benches' decks, the logic and the flow are as in the run below. A whole
-`.ci/run` was not run on this commit: its model bench ran at tt, ss and ff (every locked row
-met; the project's row bw_lownoise_l missed at every corner, on `signoff/pending`) and its loop
-bench at tt, ss and ff (`signoff sim ... loop --corner tt,ss,ff`: every row met, the same figures
-as the table below: held 319.5 / 321.2 / 321.3 ns, settled 80.5 / 78.8 / 78.7 ns, model
-agreement 8.2 / 0.9 / 4.7 %), and its 684 unit tests passed with the one listed miss.
-The table and the paragraphs after it are the run of 680a50a's; of its rows, the model's
-jitter, bandwidth, power and parameter rows now read as in the model's section.
-
 Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean
-clone of commit 680a50a, 2026-12-19 (`.ci/run` from 20:01:46 to 20:40:02 UTC, 38 minutes: the
-unit tests 1, the spec check 25, the four faults 12.5), on this machine's eight cores with an
-empty HOME and CI=true. 503 unit tests passed and the one listed miss stayed a miss. Its last
-line was **SIGNOFF PASS oscsampclk: 3 passed; not applicable: logic, liberty, arcs, reference,
-rebuilt, goals**: every row of the specification is met at every corner, and the four planted
-faults were each caught. The two stretch rows (they gate nothing) are measured and missed, and
-the budget's own check against its known optimum fails (both below; `signoff/pending` lists
-them). Copied from the run's `spec/table.md`:
+clone of commit ce3a2a5, 2026-12-20 (from 10:12 UTC; the spec check took 70 minutes), on this
+machine's eight cores with an empty HOME and CI=true: the design with junctions on every device,
+20 nm gates only, the split-CL detector, the 0.5775 fF prop step, the decision register and the
+new lock detector. 749 unit tests passed and the one listed miss stayed a miss. **The spec check
+failed 2 of its 45 items**, both comparisons of the model with the transistors, not the design's
+own figures: model_params at tt and ff (26.6 and 24.3 % against 10: the model bench measured the
+FLL's 4 GHz step from another start state than the fll bench, so the same bandwidth was read two
+ways) and model_agreement at ss (30.0 % against 20: the loop bench's DCO-alone run was read while
+its period still settled, docs/failures/loop-model-dco-start-ss.md). Both were mended after the
+run (commits a323dca and db317e8): the model bench on a323dca (`signoff sim ... model --corner
+tt,ss,ff`, schematic) read model_params 0.81 / 1.83 / 5.90 % at tt / ss / ff, and the loop
+model recomputed on the CI run's transistor figures with db317e8's DCO reading gave
+model_agreement 7.1 / 3.2 / 3.1 %. A whole `.ci/run` on the mended commits was not run in this
+session. Every other row of the table is as the run gave it. Copied from the run's
+`spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached with the FLL in regulation, lowest band at its slowest code (transistors) | at most 3 | 2.8708 | GHz | ff temp=105 | 2.0309 | 2.8708 | met on the schematic |
-| highest frequency reached with the FLL in regulation, highest band at its fastest code (transistors) | at least 5 | 5.1724 | GHz | ss temp=-40 | 5.1724 | 7.1828 | met on the schematic |
-| least overlap of adjacent bands, as a share of the frequency where they meet (transistors) | at least 3 | 3.989 | % | ff temp=105 | 3.989 | 4.053 | met on the schematic |
-| fine-code DCO gain at 4 GHz against the typical corner's (0.70 V, 25 C, nominal passives, simulated in the same run), before trim (transistors) | at least -20, at most 20 | 18.628 | % | ss temp=-40 | -17.244 | 18.628 | met on the schematic |
-| swing at the 20 fF ADC clock load at 5.0 GHz, as a share of the supply (transistors) | at least 90 | 99.168 | % | ss temp=105 | 99.168 | 101.23 | met on the schematic |
-| duty cycle at the 20 fF ADC clock load, at 3.0 and 5.0 GHz, the worst (transistors) | at least 45, at most 55 | 51.405 | % | ss temp=105 | 49.336 | 51.405 | met on the schematic |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute (transistors) | at most 0.2 | 0.16 | %/% | ss | 0.133 | 0.16 | met on the schematic |
-| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes (transistors) | at least 30 | 48.025 | MHz | ss | 48.025 | 137.39 | met on the schematic |
+| lowest frequency reached with the FLL in regulation, lowest band at its slowest code (transistors) | at most 3 | 2.8855 | GHz | ff temp=105 | 2.0348 | 2.8855 | met on the schematic |
+| highest frequency reached with the FLL in regulation, highest band at its fastest code (transistors) | at least 5 | 5.1787 | GHz | ss temp=-40 | 5.1787 | 7.1931 | met on the schematic |
+| least overlap of adjacent bands, as a share of the frequency where they meet (transistors) | at least 3 | 3.971 | % | ff temp=105 | 3.971 | 4.084 | met on the schematic |
+| fine-code DCO gain at 4 GHz against the typical corner's (0.70 V, 25 C, nominal passives, simulated in the same run), before trim (transistors) | at least -20, at most 20 | 18.539 | % | ss temp=-40 | -18.062 | 18.539 | met on the schematic |
+| swing at the 20 fF ADC clock load at 5.0 GHz, as a share of the supply (transistors) | at least 90 | 98.921 | % | ss temp=105 | 98.921 | 101.1 | met on the schematic |
+| duty cycle at the 20 fF ADC clock load, at 3.0 and 5.0 GHz, the worst (transistors) | at least 45, at most 55 | 54.664 | % | ff temp=105 | 51.775 | 54.664 | met on the schematic |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute (transistors) | at most 0.2 | 0.1685 | %/% | ss | 0.1334 | 0.1685 | met on the schematic |
+| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes (transistors) | at least 30 | 45.353 | MHz | ss | 45.353 | 154.42 | met on the schematic |
 | ratios 12 to 20 in steps of 2 that do not divide exactly, counted at 2.7 and 5.5 GHz input (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| input-referred offset of the bang-bang detector, 3 sigma over fixed seeds, 15 mV sigma threshold mismatch (transistors) | at most 8 | 4.1067 | ps | ss | 2.883 | 4.1067 | met on the schematic |
+| input-referred offset of the bang-bang detector, 3 sigma over fixed seeds, 15 mV sigma threshold mismatch (transistors) | at most 8 | 4.7912 | ps | ss | 2.9615 | 4.7912 | met on the schematic |
 | threshold-offset sigma that the mismatch run applied to every transistor (transistors) | at least 15 | 15 | mV | tt | 15 | 15 | met on the schematic |
 | mismatch samples, each with its own fixed seed (transistors) | at least 30 | 30 |  | tt | 30 | 30 | met on the schematic |
-| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-noise mode (model, estimate from .noise and impulse sensitivity) | at most 5 | 3.2618 | ps | ss | 2.3493 | 3.2618 | met on the schematic |
-| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-power mode (model, estimate from .noise and impulse sensitivity) | at most 10 | 4.282 | ps | ss | 3.3564 | 4.282 | met on the schematic |
-| bang-bang loop bandwidth in low-noise mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 3.745 | MHz | ff | 3.745 | 3.8384 | met on the schematic |
-| bang-bang loop bandwidth in low-power mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.7944 | MHz | ff | 2.7944 | 3.1033 | met on the schematic |
-| time to phase lock from the preset band, the worst of N = 12 to 20 (model, with the real logic) | at most 4 | 2.32 | us | tt | 1.808 | 2.32 | met on the schematic |
-| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 1.9113 | mW | tt | 1.9113 | 1.9113 | met on the schematic |
-| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.2091 | mW | tt | 1.2091 | 1.2091 | met on the schematic |
-| largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 | 2.124 | % | ff | 0.3431 | 2.124 | met on the schematic |
-| jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 | 114.58 | % | ff | 96.945 | 114.58 | missed on the schematic (stretch) |
-| lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 319.48 | ns | tt | 319.48 | 319.48 | met on the schematic |
-| time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 80.517 | ns | tt | 80.517 | 80.517 | met on the schematic |
-| lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 319.48 | ns | tt | 319.48 | 321.28 | met on the schematic |
-| time from the start, with the phase step, until the phase error stays in the lock window (transistors, logic co-simulated) | at most 1000 | 80.517 | ns | tt | 78.722 | 80.517 | met on the schematic |
-| the reference phase step that the run starts with (transistors) | at least 100 | 143.18 | ps | tt | 143.18 | 145.17 | met on the schematic |
+| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-noise mode (model, estimate from .noise and impulse sensitivity) | at most 5 | 3.8775 | ps | ss | 2.626 | 3.8775 | met on the schematic |
+| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-power mode (model, estimate from .noise and impulse sensitivity) | at most 10 | 4.8362 | ps | ss | 3.7558 | 4.8362 | met on the schematic |
+| bang-bang loop bandwidth in low-noise mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.9022 | MHz | ff | 2.9022 | 3.0322 | met on the schematic |
+| bang-bang loop bandwidth in low-power mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.242 | MHz | ff | 2.242 | 2.4111 | met on the schematic |
+| time to phase lock from the preset band, the worst of N = 12 to 20 (model, with the real logic) | at most 4 | 2.32 | us | tt | 2.32 | 2.32 | met on the schematic |
+| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 2.4896 | mW | tt | 2.4896 | 2.4896 | met on the schematic |
+| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.7812 | mW | tt | 1.7812 | 1.7812 | met on the schematic |
+| largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 | 26.569 | % | tt | 3.1223 | 26.569 | missed on the schematic |
+| jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 | 180.69 | % | ff | 165.8 | 180.69 | missed on the schematic (stretch) |
+| lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 303.44 | ns | tt | 303.44 | 303.44 | met on the schematic |
+| time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 96.562 | ns | tt | 96.562 | 96.562 | met on the schematic |
+| lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 303.44 | ns | tt | 303.44 | 336.25 | met on the schematic |
+| time from the start, with the phase step, until the phase error stays in the lock window (transistors, logic co-simulated) | at most 1000 | 96.562 | ns | tt | 63.75 | 96.562 | met on the schematic |
+| the reference phase step that the run starts with (transistors) | at least 100 | 142.32 | ps | ff | 142.32 | 144.96 | met on the schematic |
 | half-width of the lock window that settle_ns and held_ns use (transistors) | at most 25 | 25 | ps | tt | 25 | 25 | met on the schematic |
-| mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 6.717 | ps | ff | 3.793 | 6.717 | met on the schematic |
-| output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 65.075 | ppm | ss | 56.645 | 65.075 | met on the schematic |
-| largest relative difference between model and transistors in the response to the same reference phase step: time to the first zero crossing of the phase error, and peak frequency excursion (model against transistors) | at most 20 | 8.215 | % | tt | 0.914 | 8.215 | met on the schematic |
-| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed (transistors) | at most 30 | 63.438 | ps | ss | 55.764 | 63.438 | missed on the schematic (stretch) |
+| mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 5.6634 | ps | tt | 2.7284 | 5.6634 | met on the schematic |
+| output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 83.403 | ppm | tt | 53.938 | 83.403 | met on the schematic |
+| largest relative difference between model and transistors in the response to the same reference phase step: time to the first zero crossing of the phase error, and peak frequency excursion (model against transistors) | at most 20 | 30.014 | % | ss | 3.816 | 30.014 | missed on the schematic |
+| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed (transistors) | at most 30 | 15.04 | ps | ss | 8.123 | 15.04 | met on the schematic (stretch) |
 | failed checks of the self-checking SystemVerilog bench, its loops closed around the real-number models | at most 0 | 0 |  | tt | 0 | 0 | met |
 | cases that the self-checking bench ran | at least 8 | 11 |  | tt | 11 | 11 | met |
 | the case that asks for a frequency outside the bands ends with calibration failure flagged and no lock claimed | at least 1 | 1 |  | tt | 1 | 1 | met |
 | outputs of the logic that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | clock period that the flow times the logic at (the 250 MHz reference or faster) | at most 4 | 4 | ns | tt | 4 | 4 | met |
 | on-chip-variation derate, early and late, in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| worst setup slack of the routed logic at the kit's slow corner | at least 0 | 0.0233 | ns | tt | 0.0233 | 0.0233 | met |
-| worst hold slack of the routed logic at the kit's slow corner | at least 0 | 0.0454 | ns | tt | 0.0454 | 0.0454 | met |
-| worst setup slack of the routed logic at the kit's fast corner | at least 0 | 0.8045 | ns | tt | 0.8045 | 0.8045 | met |
-| worst hold slack of the routed logic at the kit's fast corner | at least 0 | 0.0179 | ns | tt | 0.0179 | 0.0179 | met |
+| worst setup slack of the routed logic at the kit's slow corner | at least 0 | 0.4794 | ns | tt | 0.4794 | 0.4794 | met |
+| worst hold slack of the routed logic at the kit's slow corner | at least 0 | 0.043 | ns | tt | 0.043 | 0.043 | met |
+| worst setup slack of the routed logic at the kit's fast corner | at least 0 | 0.6926 | ns | tt | 0.6926 | 0.6926 | met |
+| worst hold slack of the routed logic at the kit's fast corner | at least 0 | 0.0184 | ns | tt | 0.0184 | 0.0184 | met |
 | violations that the detailed router's checker reports on the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at -40 and 105 C (transistors, the project's own row) | at most 0.2 | 0.1916 | %/% | ss temp=-40 | 0.1195 | 0.1916 | met on the schematic |
+| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at -40 and 105 C (transistors, the project's own row) | at least 30 | 45.353 | MHz | ss temp=105 | 45.353 | 154.42 | met on the schematic |
+| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at -40 and 105 C (transistors, the project's own row) | at most 30 |  | ps |  |  |  | not measured (stretch) |
+| bang-bang loop bandwidth in low-noise mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 5.1198 | MHz | ff | 5.0144 | 5.1198 | met on the schematic |
+| bang-bang loop bandwidth in low-power mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 4.22 | MHz | ss | 3.9129 | 4.22 | met on the schematic |
+| inputs, outputs and timing endpoints of the routed logic that no constraint times (the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 Every figure marked "on the schematic" comes from the schematic netlists of the eight leaf cells
 in ngspice at the three corners (no layout: on ASAP7 nothing analog is drawn; wire loads of
@@ -116,31 +116,38 @@ corner's committed model parameters and the Icarus reset test; the flow's seven 
 logic, timed at the kit's slow and fast corners with its extracted parasitics (below). The rows
 of benches with no analog corner are filed under tt.
 
-The two stretch rows, measured and missed (they gate nothing; `signoff/pending` lists them):
+The stretch rows (they gate nothing; `signoff/pending` lists those missed):
 - **Supply ripple** (`benches/ripple.py`, transistors): 5 mV amplitude of 50 MHz on the analog
   top's supply, the loop locked from a locked preset at its tracking gains, the ADC clock's time
-  interval error against the reference's grid over two ripple periods: 60.9 ps (tt), 63.4 ps (ss)
-  and 55.8 ps (ff) peak-to-peak against 30 ps, of which the 50 MHz tone is 60.0, 59.8 and 53.3 ps.
-  No cycle slipped. This is deterministic jitter of a noiseless run, not random jitter. The FLL
-  removes the ring's supply sensitivity only well below its bandwidth (113 to 239 MHz in the
-  low-noise mode), so at 50 MHz a large share of it passes
-  (docs/failures/ripple-dj-supply-pushing.md); not redesigned yet.
-- **Self-adjustment** (model): the jitter that the noise self-adjustment holds is +96.9 % (ss) to
-  +114.6 % (ff) above its setpoint's: the setpoint, 144 of 256, stands for about half the jitter
+  interval error against the reference's grid over two ripple periods: **met**, 8.1 ps (tt),
+  15.0 ps (ss) and 11.4 ps (ff) peak-to-peak against 30 ps (60.9, 63.4 and 55.8 ps with CL all on
+  vss before: the detector's split CL, above). No cycle slipped. This is deterministic jitter of
+  a noiseless run, not random jitter. At the temperature ends (the project's stretch row
+  ripple_temp_ends): 15.3 ps at tt 105 C, 15.0 at ss 105 C, 11.4 at ff -40 C, 15.4 at ff 105 C,
+  but 86.2 ps at ss -40 C (a phase drift from a preset code 0.2 % off: the bench's second preset
+  run still settling there) and no figure at tt -40 C (the bench found no edge in its window;
+  cause not found).
+- **Self-adjustment** (model): the jitter that the noise self-adjustment holds is +165.8 % (ss) to
+  +180.7 % (ff) above its setpoint's: the setpoint, 144 of 256, stands for about half the jitter
   that either bias mode gives at the budget's estimated noise, and the rule rightly holds the
   low-noise mode there. The same model run showed that the rule, stepping on one window, stepped
   by chance with a phase kick of ns each time; the logic now asks for 6 windows in a row
   (docs/failures/self-adjust-setpoint-map.md, docs/failures/noise-adjust-spurious-steps.md).
 
 The planted faults (`tests/faults/`, each a `[[fault]]` of `signoff/oscsampclk.toml`, applied by
-signoff to a copy), each caught in the same run:
+signoff to a copy); the figures are those that their comments in the configuration give, from
+runs of each patched copy:
 
 | fault | the slip | caught by | figure |
 |---|---|---|---|
 | fault_logic | rtl/noise_adjust.sv steps the bias mode the wrong way round | logic_failures | 6 failed checks (at most 0) |
 | fault_circuit_model | cells/bias_r.sp's Rmida typed 937.5 ohm for 93.75 ohm (the detector's current falls to 0.4 mA) | jitter_lownoise (model) | 18.2 to 21.1 ps (at most 5) |
-| fault_circuit | cells/div23_cell.sp's hold stack with its two series gates swapped | divider_ratios | 3 wrong ratios at tt and ss (at most 0) |
+| fault_circuit | cells/div23_cell.sp's hold stack with its two series gates swapped | divider_ratios | 3 wrong ratios at ss (at most 0; 0 at tt on the cells with junctions: a signoff sim of the patched copy) |
 | fault_layout | flow/constraint.sdc's derates typed the wrong way round (1.05 early, 0.95 late) | flow_derate | -5 % measured (at least 5) |
+| fault_unconstrained | flow/constraint.sdc without sgn's input delay | flow_unconstrained (the project's row) | sgn and the decision register's D pin named by OpenSTA's check_setup on the globally routed logic, a count of 2 (at most 0), the worst setup slack unchanged |
+
+In the CI run of ce3a2a5, fault_logic's patched copy read 6 failed checks; the other four
+faults' runs (two of them the flow) had not ended when this was written.
 
 ![tuning curves, every band at the three corners and both temperatures](docs/tuning_curves.png)
 
@@ -193,25 +200,50 @@ failure notes on the repeat), sets every row at every corner beside the CI run o
   16 (R0 and Rsw / 16; Csw, the FLL's capacitors and every switch × 16): 1.02 mA of detector
   current at tt (0.61 mA in the low-power mode), Csw about 4 pF at 4 GHz, VR 0.12 V, Vsw 0.13 V.
   The block currents add to 1.75 mW (low-noise) and 1.06 mW (low-power) at tt (fll bench).
+- **A detector that does not turn the supply into frequency.** bias_r's current is (vdd less
+  its two gate-source voltages) over its resistors, so its Vsw, and the detector's vs with it,
+  follows the supply by a share of 0.29 to 0.32 V/V (0.33 to 0.34 in the low-power mode). With
+  the ripple capacitor CL all on vss, that share of every supply move had to be charged into CL
+  out of the switched-capacitor current, which the FLL reads as a frequency error: 60.9 / 63.4 /
+  55.8 ps of deterministic jitter from 5 mV of 50 MHz at tt / ss / ff against the 30 ps row.
+  freq_det now splits CL, 0.36 of it to vdd and 0.64 to vss, so that its plates move with vs
+  and need no charge (docs/failures/ripple-dj-supply-pushing.md). A supply-independent bias (a
+  beta multiplier) was tried and not kept: it took 1 to 4 ns to start and broke the tuning rows.
 - **The Csw bank.** 3 band bits (472 fF a band, about 11.8 % of Csw), a 10-bit fine code of
-  0.70 fF a step (0.705 MHz at 4 GHz, tt), and the prop unit (a 0.66 fF step, 0.68 to 0.69 MHz
-  at tt). The integral path adds a first-order delta-sigma of its 8 fraction bits to the fine
+  0.70 fF a step (0.705 MHz at 4 GHz, tt), and the prop unit (a 0.5775 fF step, 0.59 MHz at 4 GHz
+  at tt: 0.0370 ps of period in the committed parameters). Every switch's junctions load its
+  capacitor's off node, so every capacitor was resized for its step and the fixed part cut from
+  2446 to 2326 fF to keep the bands where they were. The integral path adds a first-order delta-sigma of its 8 fraction bits to the fine
   code, so its mean resolves 1/256 of an LSB.
 - **The tracking path, from the budget.** In a bang-bang loop whose decisions are set by the
   DCO's noise the bandwidth goes as the square of one decision's step over the DCO's wander a
   cycle (model/loop.py design(), after Section IV-B, eqs. (39) to (46)): a fine LSB added to
   the prop unit gave 11 to 14 MHz; the prop unit alone at 0.38 MHz gave 1.6 to 1.8 MHz; at
-  0.70 MHz it gives 3 to 5 MHz in both modes at every corner. Tracking: kp1 = 0, ki1 = 4/256 LSB
+  0.70 MHz it gave 3 to 5 MHz with eq. (34) read as printed but over 6 MHz in the low-noise mode
+  with it read as one-sided (below); at 0.59 MHz (0.875 of that step, from the loop model's
+  sweep) both readings lie inside 2 to 6 MHz in both modes at every corner. Tracking: kp1 = 0, ki1 = 4/256 LSB
   a cycle. Acquisition (register reset values, for a start from the band search with the fine
   code at mid-range): kp0 48, ki0 1023/256, each gear ending after 4 reversals or 500 cycles.
 - **Gear shift on measured conditions.** A gear ends after a number of reversals of the
   decision in it (the loop has turned) or a number of cycles; while locked, a run of 80 equal
   decisions (a phase step) sends the filter back to acquisition gear 2 without dropping lock.
-- **Lock detection.** Windows of 128 cycles: the longest run, the balance of ups and downs, the
-  integral code's spread over two windows and its distance from the ends of the fine range.
-  A 2 to 6 MHz loop, locked, holds one decision for up to 70 to 95 cycles (model), so the
-  run and balance limits (100 and 80 of 128) are set from the model; a 10 % frequency error
-  reads about 102 of 128.
+- **Lock detection.** Windows of 128 cycles: the longest run, the integral code's spread over
+  two windows and its distance from the ends of the fine range, and the balance of ups and downs
+  over the two windows together (at most 64 of 256, LOCK_BAL). A persistent bias of the
+  decisions is a phase that drifts, so while locked the balance is judged again over windows of
+  2048 cycles (DRIFT_WIN), and more than 256 (DRIFT_MAX) is a loss. At the reset values, with
+  the decisions driven one-sided into the logic (20 fixed seeds each): 75 % one-sided and more
+  never claimed lock in 4096 cycles (70 % claimed in 1 seed of 20); random decisions claim and
+  hold it; a held lock drops within 1093 to 2785 cycles on 60 % one-sided decisions, 465 to
+  1220 on 70 %, 128 to 568 on 85 % (tests/cases/ctrl_tb.sv;
+  docs/failures/lock-on-one-sided-decisions.md). The statistics read the decision and the
+  integral code from registers, one edge old.
+- **Recovery without reset.** en = 0 leaves FAIL (and clears cal_fail); a write of a new N
+  restarts the sequence; an integral within lock_edge of either end of the fine range for 256
+  cycles starts the band search again (a second with no lock between is a failure); skip_search
+  is read once; nsel is a register. The register port takes whole values only: NDIV 12 to 20
+  even, LOCK_EDGE up to 511, NOISE_SET and noise_hys that add to at most 255; run_boost 254 is
+  stored as 255 (never). The register map is in docs/datasheet.md (from rtl/regs.sv's header).
 - **Noise self-adjustment.** rtl/noise_adjust.sv counts equal decisions at the window's mean run
   length over 256 cycles (Section IV-B, eqs. (47) to (49)) and steps lp against a setpoint of
   144 ± 8, set between the noiseless loop's counts (110 to 129) and the counts at the budget's
@@ -223,19 +255,34 @@ failure notes on the repeat), sets every row at every corner beside the CI run o
   step still kicks the phase: the loop loses lock and re-acquires (about 3 ns of phase error in
   the real-number bench); moving the fine code with the mode is not built.
 - **The logic's timing and its cells.** Every register acts on the falling edge of the
-  reference, 2 ns after the rising edges that the detector compares, and takes the detector's
-  decision of that cycle, so the codes change half a cycle after the decision (the latency that
-  the loop model assumes). Every path from `sgn` therefore has 2 ns less the decision's 85 ps:
-  at the kit's slow corner the regular-threshold cells needed about twice that on the path into
-  the lock detector, and the flow maps onto the kit's super-low-threshold (SLVT) cells
-  (docs/failures/flow-rvt-half-cycle.md). That path stays the critical one (+23 ps of setup slack
-  at the slow corner; a larger repair margin in the flow ended at -3.7 ps,
-  docs/failures/flow-setup-margin.md).
+  reference, 2 ns after the rising edges that the detector compares. The detector's decision
+  `sgn` holds for the rest of the cycle only in lock (in the band search and in acquisition the
+  edges compared can lie up to a cycle apart), so it reaches one register, sgn_q, and one mux in
+  front of the fine and prop registers: the proportional step still acts half a cycle after its
+  decision, with both results computed ahead from registered state, and everything else (the
+  integral, the gears, the sequencer, the lock detector, the noise self-adjustment) reads sgn_q,
+  one edge later, which also gives a metastable decision a cycle to resolve. The loop model
+  carries the integral path's extra edge (model/loop.py's Dlf, bit-true to rtl/dlf.sv in a test).
+  Before, every path from `sgn` had 2 ns less the decision's 85 ps and the slow corner met it by
+  +23 ps on SLVT cells (docs/failures/flow-rvt-half-cycle.md, flow-setup-margin.md); now the
+  worst setup path at the slow corner has about +0.48 ns (below), still on SLVT cells (RVT and
+  LVT cells were not tried again).
+- **Gates and junctions.** Every gate is 20 nm (the kit's rule GATE.W.1): ring4's pull-ups are
+  stacks of two 20 nm devices (nfin 4; a third more gate area than the l=40n nfin 3 they
+  replace, for the flicker that sets the rising edge), its pull-downs and cross-coupled pair
+  single 20 nm devices; bbpfd's reset delay is an inverter of 8 series PMOS and 3 series NMOS at
+  20 nm, matched to the l=120n device it replaces (docs/failures/bbpfd-reset-delay-20nm.md,
+  ring-stacked-everywhere.md, ring-stacked-pulldown-saturates.md). Every device gives its source
+  and drain junctions (BSIM-CMG asej, adej, psej, pdej) by one rule: a diffusion nfin x 27 nm
+  wide, 34 nm long at an unshared end and 17 nm on a node that two devices share; each cell's
+  header says what they add.
 - **The transistor loop's settings.** The loop bench starts near lock (its preset is
   interpolated from two fine codes), so it sets the acquisition gains through the registers to a
   phase pull-in (kp0 14, ki0 256/256, 2 reversals or 24 cycles a gear) and judges lock over
-  16-cycle windows by the integral's spread (3 LSB) and its distance from the ends only: the run
-  is 400 ns, and the noiseless tracking loop holds one decision for up to 17 cycles. Tracking is
+  16-cycle windows by the integral's spread (3 LSB) and its distance from the ends only (its run
+  and balance limits set where they judge nothing, and the drift check at its reset window of
+  2048 cycles, none of which ends in the run): the run is 400 ns, and the noiseless tracking loop
+  holds one decision for up to 17 cycles. Tracking is
   the design's (kp1 0, ki1 4/256).
 
 ## How the figures were made, and what was not run
@@ -255,17 +302,21 @@ first zero crossing and the peak frequency excursion, against the transistors'.
 
 | corner | settled | held | static phase error | ratio error | zero crossing, transistors / model | peak excursion, transistors / model |
 |---|---|---|---|---|---|---|
-| tt | 80.5 ns | 319.5 ns | 6.2 ps | 63 ppm | 45.5 / 48.8 ns | 17.7 / 16.2 MHz |
-| ss | 78.8 ns | 321.2 ns | 3.8 ps | 65 ppm | 41.0 / 40.9 ns | 18.9 / 18.7 MHz |
-| ff | 78.7 ns | 321.3 ns | 6.7 ps | 57 ppm | 49.5 / 47.2 ns | 16.8 / 16.2 MHz |
+| tt | 96.6 ns | 303.4 ns | 5.7 ps | 83 ppm | 48.0 / 49.0 ns | 17.3 / 16.2 MHz |
+| ss | 91.9 ns | 308.1 ns | 2.7 ps | 54 ppm | 44.3 / 31.0 ns (42.9 with db317e8's DCO reading) | 18.4 / 23.0 MHz (18.7) |
+| ff | 63.8 ns | 336.3 ns | 5.3 ps | 55 ppm | 46.6 / 45.4 ns (45.2) | 16.6 / 16.0 MHz (16.2) |
+
+The CI run of ce3a2a5 (schematic netlists, no noise); the figures in brackets are the loop model
+recomputed after the run on the same transistor figures with the DCO-alone run of db317e8 (14 ns,
+read from 9 ns: at tt 44.6 ns and 17.0 MHz, 7.1 %), which no whole run has made yet.
 
 ![lock transient at the typical corner](docs/lock_transient_tt.png)
 
 The plot was made by `scripts/plot_lock.py` (`make plot`) from the typical-corner run of the
-loop bench in the CI run of 680a50a (schematic netlists, no noise): band 2, fine 598 preset, the logic acting
-first 18 ns in with the feedback 143 ps early. The acquisition gears pull the step in, the phase
-overshoots to +28 ps and stays inside ±25 ps from 80.5 ns; the lock flag rises at 276.5 ns (16-cycle
-windows judged by the integral code's spread), and the phase ends within a few ps of the
+loop bench in the CI run of ce3a2a5 (schematic netlists, no noise): band 2, fine 611 preset, the logic acting
+first 20.6 ns in with the feedback 143 ps early. The acquisition gears pull the step in, the phase
+overshoots to about +35 ps and stays inside ±25 ps from 96.6 ns; the lock flag rises at about 277 ns
+(16-cycle windows judged by the integral code's spread), and the phase ends within a few ps of the
 detector's offset (about +5 ps with the bench's edges: the offset bench). The static phase
 error is that offset, with no trim.
 
@@ -274,10 +325,11 @@ error is that offset, with no trim.
 ![phase noise by source, low-noise mode, typical corner](docs/phase_noise_lownoise.png)
 
 `docs/phase_noise_lownoise.png` and `docs/phase_noise_lowpower.png` were drawn by
-`model/budget.py --figures` from the typical corner's `model_figures.json` of the CI run of 680a50a;
-they are estimates. At tt the low-noise mode's 2.75 ps splits into the FLL (2.62 ps), the ring
-(0.59 ps) and the bang-bang quantisation (0.58 ps); the low-power mode's 3.88 ps into 3.69, 0.97
-and 0.71 ps. The budget's check against the paper's known optimum fails: eq. (34) as printed
+`model/budget.py --figures` from the typical corner's `model_figures.json` of the CI run of ce3a2a5;
+they are estimates. At tt the low-noise mode's 3.10 ps splits into the FLL (2.98 ps), the ring
+(0.57 ps) and the bang-bang quantisation (0.59 ps); the low-power mode's 4.30 ps into 4.17, 0.79
+and 0.74 ps (the smaller prop step's lower bandwidth lets more of the FLL's noise through than
+the 2.75 and 3.89 ps of the step before). The budget's check against the paper's known optimum fails: eq. (34) as printed
 has its minimum at Vsw 0.2803 V for VB 0.5 V, not 0.271 V, and no reading of the paper tried
 reproduces 0.271 V (docs/failures/budget-optimum.md); `make budget` says so and exits 1, and the
 check's test stands as a listed miss.
@@ -290,27 +342,30 @@ smaller reading gives the larger bandwidth: `model/budget.py` takes either readi
 specification's bandwidth rows use the printed one, and the project's rows bw_lownoise_l and
 bw_lowpower_l print the other (2 to 6 MHz, every corner). Each bandwidth is the loop model's over
 eight fixed seeds of 65,536 cycles (seeds 1 to 8), the row the seed nearest a limit, with the
-spread printed (5 to 8 % between seeds). The model bench (`signoff sim ... model --corner
-tt,ss,ff` on commit 9843508, schematic netlists; estimates):
+spread printed (5 to 8 % between seeds). The model bench in the CI run of ce3a2a5 (schematic
+netlists; estimates), with the prop step of 0.5775 fF:
 
 | corner | low-noise, as printed | low-noise, one-sided | low-power, as printed | low-power, one-sided |
 |---|---|---|---|---|
-| tt | 3.990 MHz | 6.148 MHz | 2.803 MHz | 4.799 MHz |
-| ss | 4.144 MHz | 6.266 MHz | 3.081 MHz | 5.263 MHz |
-| ff | 3.947 MHz | 6.249 MHz | 2.794 MHz | 4.806 MHz |
+| tt | 2.963 MHz | 5.119 MHz | 2.304 MHz | 3.997 MHz |
+| ss | 3.032 MHz | 5.014 MHz | 2.411 MHz | 4.220 MHz |
+| ff | 2.902 MHz | 5.120 MHz | 2.242 MHz | 3.913 MHz |
 
-The one-sided low-noise bandwidth is over 6 MHz at every corner (bw_lownoise_l on
-`signoff/pending`). The loop model's sweep of the prop step (`python3 model/loop.py sweep`, 0.85
-to 1.00 of it, eight seeds) puts both readings 12.5 % or more inside 2 to 6 MHz at every corner
-and mode at 0.875 of today's step (about 0.58 fF of csw_bank's step against 0.66 fF;
-docs/failures/model-bandwidth-two-readings.md); the cell is not changed yet. The same run: the
-low-noise jitter 2.75 / 3.26 / 2.35 ps and the low-power 3.89 / 4.14 / 3.41 ps at tt / ss / ff
-(the low-power mode now takes the ring's impulse sensitivity and noise at its own vctrl: 3.36 ps
-at tt before), power 2.40 / 1.70 mW at tt (the logic's 0.643 mW from its routed netlist, below),
-lock 2.32 us at the worst ratio, model parameters within 2.1 % of the committed ones. The loop
-model refuses a latency below zero or of a reference cycle or more with an error. The prop step
-and the FLL bandwidth are still taken from the committed parameters and left out of that
-comparison.
+With the step of 0.66 fF before (model bench on 9843508) the one-sided low-noise bandwidth read
+6.148 / 6.266 / 6.249 MHz, over the 6 MHz limit at every corner.
+
+Both readings now lie inside 2 to 6 MHz at every corner; the nearest limit is the low-power
+mode's 2.24 MHz at ff (12 % above 2). The loop model's sweep of the prop step (`python3
+model/loop.py sweep`, docs/failures/model-bandwidth-two-readings.md) chose 0.875 of the step
+before; the cell now has it and the model runs on the measured step. The same run: the low-noise
+jitter 3.09 / 3.88 / 2.63 ps and the low-power 4.30 / 4.84 / 3.76 ps at tt / ss / ff, power 2.49
+/ 1.78 mW at tt (the logic's 0.707 mW from its routed netlist, below), lock 2.32 us at the worst
+ratio. The model bench compares the prop step (read by charge at the preset) and the FLL's
+bandwidth (the fll bench's 4 GHz point) with the committed parameters too; in that run the FLL's
+point started from another state than the fll bench's and model_params failed at tt and ff
+(above); on a323dca, which starts it as the fll bench does, 0.81 / 1.83 / 5.90 % (signoff sim,
+not a whole run). The loop model refuses a latency below zero or of a reference cycle or more
+with an error.
 
 ### The logic's layout
 
@@ -318,7 +373,7 @@ comparison.
 with `flow/config.mk` and `flow/constraint.sdc`): synthesis by Yosys's slang front end onto the
 SLVT cells at the slow corner, floorplan at 40 % utilisation, placement, clock tree, global and
 detailed routing, fill, and the parasitics extracted from the routed wires; the repairs work at
-the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C) corners together, 20 ps beyond
+the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) corners together, 20 ps beyond
 zero for setup and hold. The constraints: the reference at 4 ns, 5 % on-chip-variation derate
 early and late on every delay, `sgn` arriving 20 to 85 ps after the rising edge, the register
 port within 1 ns of it, the codes settled 1 ns before the next rising edge, `reg_rdata` 200 ps
@@ -326,22 +381,29 @@ before it, `rst_n` asynchronous. `flow/sta.tcl` then times the routed logic at e
 only that corner's Liberty loaded, and measures the derate that the timing applied (the worst
 setup and hold paths' data-path delays against the same paths timed with every derate at 1).
 `benches/flow.py` (the `flow` bench) prints the figures from those reports and the detailed
-router's metrics; a missing report or an unparsed line stops it with no figure.
+router's metrics; a missing report or an unparsed line stops it with no figure. `flow/sta.tcl`
+also prints what no constraint times (OpenSTA's check_setup: inputs with no input delay,
+outputs with no output delay, unconstrained endpoints), which the bench counts as the project's
+row flow_unconstrained (at most 0): deleting sgn's input delay had moved the worst setup slack
+from +22.7 to +619 ps with nothing flagged, and that slip is now a planted fault
+(fault_unconstrained). `rst_n` has an input delay beside its false path, so that it is not
+counted.
 
-In the CI run of 680a50a (its flow bench's run; the same figures to the last digit as two runs
-before it on the same inputs):
+In the CI run of ce3a2a5 (its flow bench's run, 2308 s of wall time and 3394 s of CPU at two
+threads on the shared machine; the same figures to the last digit as a signoff sim of the same
+RTL at three threads before it):
 
 | corner | setup slack | hold slack | worst setup path | measured derate, late / early |
 |---|---|---|---|---|
-| slow (SS, 0.63 V, 100 C) | +0.0233 ns | +0.0454 ns | `sgn` into lock_detect's lock register | 1.0500 / 0.9500 |
-| fast (FF, 0.77 V, 25 C) | +0.8045 ns | +0.0179 ns | `reg_addr` into a register of regs | 1.0500 / 0.9500 |
+| slow (SS, 0.63 V, 100 C) | +0.4794 ns | +0.0430 ns | the reset synchroniser's register into a register of regs (run_max) | 1.0500 / 0.9500 |
+| fast (FF, 0.77 V, 0 C) | +0.6926 ns | +0.0184 ns | the reset synchroniser's register into a register of regs (lol_balance) | 1.0500 / 0.9500 |
 
-The period is 4 ns and the detailed router's checker counts 0 violations (from 1062 after its
-first pass to 0 after its fourth). The routed logic: 6564 cells in a die of 42.5 x 42.5 um (705
-um² of cells, 48 % of the core, with fill and taps; 505 registers, 46 clock buffers, 822
-buffers of the timing repairs), a clock tree with 39 ps of setup skew. The flow's own report of
-power (OpenSTA's default switching activity at 250 MHz) gives 0.95 mW at the slow corner, of
-which 0.36 mW is leakage of the SLVT cells at 100 C, and 0.86 mW at the fast.
+The period is 4 ns, the detailed router's checker counts 0 violations, and OpenSTA's check_setup
+names no untimed input, output or endpoint at either corner (flow_unconstrained 0). The path
+from `sgn` is no longer the worst (before the decision register: +23 ps at the slow corner). The
+routed logic's cell count, area and the flow's own power report were not read again for this
+run (the figures of the run of 680a50a, 6564 cells in 42.5 x 42.5 um and 0.95 mW at the slow
+corner by OpenSTA's default activity, are of the logic before; this die is 44.4 x 44.4 um).
 
 The power rows take the logic's power from the routed netlist with simulated activity
 (`scripts/logic_power.py`, `make logic-power`; before, an estimate of 0.153 mW from energies a
@@ -349,8 +411,9 @@ flip-flop and a gate: docs/failures/logic-power-by-eye.md): tb/tb.sv at the typi
 parameters (case phase_step, seed 1) dumps a VCD of the 240 reference cycles after lock first
 rises (locked tracking at N = 16, low-noise mode); the script writes it onto the routed
 netlist's pins and OpenSTA reads it with the kit's typical SLVT Liberty, the routed netlist, its
-SDC and extracted parasitics (`report_power`): 0.643 mW at tt (internal 0.384, switching 0.198,
-leakage 0.061 mW), an estimate from one window of simulated activity
+SDC and extracted parasitics (`report_power`): 0.707 mW at tt (internal 0.431, switching 0.213,
+leakage 0.063 mW; 0.643 mW for the logic before the decision register and the new lock
+detector), an estimate from one window of simulated activity
 (model/params/logic_power.txt, generated, with the digest of the rtl/ it was made from; the model
 bench refuses a file made from other RTL, so an RTL change needs `make logic-power`, about 14
 minutes of the flow at two threads).
@@ -364,22 +427,30 @@ green, M5 orange, M6 purple, M7 cyan).
 ### What was not run
 
 No analog layout exists (on ASAP7 nothing analog is drawn; doubled wire loads stand in, and
-`make wires2x` was last run on 78e073e, whose analog cells, benches and limits are those of
-680a50a; it was not run again). The logic's layout was not checked against the kit's design
-rules or by LVS outside the flow (the flow's `make lvs` fails as installed); the detailed
-router's own checker is the only rule check on it. The flow's power report uses OpenSTA's
-default activity, not a simulated one. The CI run above was on eight cores; a two-core machine
-of this kind was not tried. `signoff run --release` (the release bars) was not run on 680a50a.
-
-The runs before the one above: `.ci/run` on a clean clone of 9a5175f (the analog design, the
-model and the logic as in 680a50a, without the flow, the fourth fault and the datasheet) passed,
-2026-12-19 from 18:52 UTC, 41 minutes: 447 unit tests and the listed miss, SIGNOFF OPEN with the
-seven flow rows the only open items, the three faults caught, every other figure equal to the
-table above. The commit after 680a50a changes only documents: the README, a failure note's figures,
-docs/datasheet.md (written by `make datasheet` in the CI run's clone of 680a50a) and the five
-pictures drawn from that run.
+`make wires2x` was last run on 78e073e, before the cells had junctions, 20 nm gates only, the
+split CL and the smaller prop step; it was not run on these cells, so `docs/wires2x.md` speaks of
+the cells of then). The logic's layout was not checked against the kit's design rules or by LVS
+outside the flow (the flow's `make lvs` fails as installed); the detailed router's own checker is
+the only rule check on it. The flow's power report uses OpenSTA's default activity, not a
+simulated one. The CI run above was on eight cores; a two-core machine of this kind was not
+tried. `signoff run --release` (the release bars) was not run on this design. The tuning bench
+still holds vctrl and vs with behavioural sources for its first 1.5 ns (without them the cells'
+own start-up left band_overlap at 2.469 % at tt -40 C, docs/failures/tuning-start-kick.md). The
+bank's span was not widened (range 2.7 to 5.5 GHz and a fine-gain spread within 15 % at every
+corner are not reached: the margins are the table's), bias_r's low-power bypass switch was not
+resized, and no cascode was tried against the detector's pushing. RVT or LVT cells for the
+logic were not tried again with the decision register in place.
 
 ### Cost
+
+The CI run of ce3a2a5 took 70 minutes for the spec check alone on the eight cores (the unit tests
+4; the faults, two of them a flow run of 25 to 40 minutes each, after it), against 25 minutes for
+the design of 680a50a: the transistor loop at 20 to 28 one-core minutes a corner, the new rows at
+both temperature ends (pushing, fll and ripple run twice more at every corner, about 90 one-core
+minutes), the model bench's ring decks with the real loads (about 2.6 times their cost) and the
+flow at 38 minutes of wall time. CI's 30-minute aim is not met; the benches' CPU records in the
+table below are still those of the run of 680a50a (each bench's CPU time in its own records is not
+built yet).
 
 Each bench's own records in the CI run of 680a50a (`*_runs.txt`: the sum of the wall seconds of
 its ngspice runs, one thread each), in minutes; the divider, logic and flow benches keep no such
