@@ -146,8 +146,11 @@ runs of each patched copy:
 | fault_layout | flow/constraint.sdc's derates typed the wrong way round (1.05 early, 0.95 late) | flow_derate | -5 % measured (at least 5) |
 | fault_unconstrained | flow/constraint.sdc without sgn's input delay | flow_unconstrained (the project's row) | sgn and the decision register's D pin named by OpenSTA's check_setup on the globally routed logic, a count of 2 (at most 0), the worst setup slack unchanged |
 
-In the CI run of ce3a2a5, fault_logic's patched copy read 6 failed checks; the other four
-faults' runs (two of them the flow) had not ended when this was written.
+In the CI run of ce3a2a5: fault_logic's patched copy read 6 failed checks; fault_unconstrained's
+flow bench counted 2 untimed items (at most 0); fault_circuit_model's model bench stopped at tt
+and ss with no figure (on the patched copy the FLL's 4 GHz step is not above ten times its
+scatter before the step, so the bench fails, which fails its row); fault_circuit's and
+fault_layout's runs had not ended when this was written.
 
 ![tuning curves, every band at the three corners and both temperatures](docs/tuning_curves.png)
 
