@@ -42,7 +42,8 @@ clone of commit ce3a2a5, 2026-12-20 (from 10:12 UTC; the spec check took 70 minu
 machine's eight cores with an empty HOME and CI=true: the design with junctions on every device,
 20 nm gates only, the split-CL detector, the 0.5775 fF prop step, the decision register and the
 new lock detector. 749 unit tests passed and the one listed miss stayed a miss. **The spec check
-failed 2 of its 45 items**, both comparisons of the model with the transistors, not the design's
+failed 2 of its 45 items** (and one fault was not caught, below; the run's last line was SIGNOFF
+FAIL), both comparisons of the model with the transistors, not the design's
 own figures: model_params at tt and ff (26.6 and 24.3 % against 10: the model bench measured the
 FLL's 4 GHz step from another start state than the fll bench, so the same bandwidth was read two
 ways) and model_agreement at ss (30.0 % against 20: the loop bench's DCO-alone run was read while
@@ -146,11 +147,14 @@ runs of each patched copy:
 | fault_layout | flow/constraint.sdc's derates typed the wrong way round (1.05 early, 0.95 late) | flow_derate | -5 % measured (at least 5) |
 | fault_unconstrained | flow/constraint.sdc without sgn's input delay | flow_unconstrained (the project's row) | sgn and the decision register's D pin named by OpenSTA's check_setup on the globally routed logic, a count of 2 (at most 0), the worst setup slack unchanged |
 
-In the CI run of ce3a2a5: fault_logic's patched copy read 6 failed checks; fault_unconstrained's
-flow bench counted 2 untimed items (at most 0); fault_circuit_model's model bench stopped at tt
-and ss with no figure (on the patched copy the FLL's 4 GHz step is not above ten times its
-scatter before the step, so the bench fails, which fails its row); fault_circuit's and
-fault_layout's runs had not ended when this was written.
+In the CI run of ce3a2a5 (faults 4 of 5 caught; the run's last line SIGNOFF FAIL): fault_logic
+read 6 failed checks, fault_unconstrained 2 untimed items, fault_circuit and fault_layout were
+caught; **fault_circuit_model was not caught**: on the patched copy the model bench stopped at
+every corner before its jitter figure, because the FLL's 4 GHz step that it now measures for the
+parameter comparison was not above ten times its scatter before the step, and a bench that stops
+gives the row no value rather than a miss. Not mended yet: the comparison's FLL step starts from
+the patched replica's own Vsw since a323dca (not run on the patched copy), and the bench does not
+yet keep its jitter figures when only that comparison fails.
 
 ![tuning curves, every band at the three corners and both temperatures](docs/tuning_curves.png)
 
