@@ -125,6 +125,12 @@ class BenchError(RuntimeError):
     pass
 
 
+class FllFigureError(BenchError):
+    """The FLL's 4 GHz step ran but gave no bandwidth (a response that can't be fitted, a point
+    beyond tolerance after its correction, a bandwidth not positive): param_drift's figure only."""
+
+
+
 def env(name):
     value = os.environ.get(name)
     if not value:
@@ -548,12 +554,14 @@ def fll_bandwidth_own(bench=None):
             if abs(pre0["f"] / FLL_TARGET_HZ - 1) <= fb.F_TOL:
                 break
             if attempt == 1:
-                raise BenchError(f"the FLL's 4 GHz point: band {band} fine {base} gives {pre0['f'] / 1e9:.4f} GHz, "
+                raise FllFigureError(f"the FLL's 4 GHz point: band {band} fine {base} gives {pre0['f'] / 1e9:.4f} GHz, "
                                  f"beyond {fb.F_TOL:.0%}, after a correction")
             slope = (1 / (fit0.f0_hz + fit0.step_hz) - 1 / fit0.f0_hz) / fb.STEP_LSB
             notes.append(f"4.0 GHz: band {band} fine {base} gave {pre0['f'] / 1e9:.4f} GHz; run again")
             code = band * dc.BAND_STEP_LSB + base + (1 / FLL_TARGET_HZ - 1 / pre0["f"]) / slope
-    except (dc.BenchError, fb.fll_fit.FitError) as error:
+    except fb.fll_fit.FitError as error:
+        raise FllFigureError(f"the FLL's step at 4 GHz (benches/fll.py's decks): {error}")
+    except dc.BenchError as error:
         raise BenchError(f"the FLL's step at 4 GHz (benches/fll.py's decks): {error}")
     finally:
         points = sum(r[2] for r in dc.RUNS[first:]) if all(len(r) > 2 for r in dc.RUNS[first:]) else 0
@@ -562,7 +570,7 @@ def fll_bandwidth_own(bench=None):
     for lp in (0, 1):
         fit, pre = out[lp]
         if not (math.isfinite(fit.bandwidth_hz) and fit.bandwidth_hz > 0):
-            raise BenchError(f"the FLL's step at 4 GHz, lp{lp}: the bandwidth {fit.bandwidth_hz!r} is not a positive number")
+            raise FllFigureError(f"the FLL's step at 4 GHz, lp{lp}: the bandwidth {fit.bandwidth_hz!r} is not a positive number")
         own[f"lp{lp}"] = {"bw_hz": fit.bandwidth_hz, "order": fit.order, "bw1_hz": fit.bw1_hz, "band": band,
                           "fine": base, "stepped": stepped, "f_hz": pre["f"], "step_hz": fit.step_hz}
     return own
@@ -607,7 +615,15 @@ def measure_blocks(corner=None):
     # the prop step by charge at the preset (the tuning bench's method), one mode after the other
     for lp in (0, 1):
         dco[lp]["prop_share"], dco[lp]["tprop_charge_ps"] = measure_prop(lp, band, fine, dco[lp])
-    fll_own = fll_bandwidth_own()
+    # the FLL's figure at 4 GHz serves param_drift only (the budget and the loop model take the
+    # params' bandwidth): a response that can't be fitted leaves param_drift_pct unprinted, a failed
+    # row, and the jitter, bandwidth, lock and power rows are still printed (a failed simulation
+    # still stops the bench)
+    try:
+        fll_own = fll_bandwidth_own()
+    except FllFigureError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        fll_own = {"error": str(error)}
     # the ring's impulse sensitivity and noise in each mode, at that mode's own vctrl and frequency
     # (the low-noise mode's decks keep their names: ring_isf, ring_noise)
     ring = {}
@@ -707,6 +723,8 @@ def param_drift_pct(params, figures):
     band, fine = figures["band"], figures["fine"]
 
     def figure(value, name):
+        if name.startswith("FLL bandwidth") and own_fll.get("error"):
+            raise BenchError(f"param_drift: this run has no FLL bandwidth ({own_fll['error']}): the params can't be compared")
         if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) \
                 or not math.isfinite(value) or value <= 0:
             raise BenchError(f"param_drift: this run has no usable {name} ({value!r}): the params can't be compared")
@@ -887,7 +905,12 @@ def main_model():
         figures[f"lp{lp}"]["jitter_ref_ps"] = loop_figs[f"lp{lp}"]["jitter_ref_ps"]
     figures["loop_figures"] = {f"lp{lp}": {k: loop_figs[f"lp{lp}"][k] for k in ("tprop_ps", "tfine_ps", "t0_ps")}
                                for lp in (0, 1)}
-    drift, table = param_drift_pct(params, figures)
+    try:
+        drift, table = param_drift_pct(params, figures)
+    except BenchError as error:
+        # no figure for model_params, which then fails; the other rows are still printed
+        drift, table = None, []
+        print(f"model bench: param_drift_pct not printed: {error}", file=sys.stderr)
     figures["param_drift"] = table
     vdd = figures["vdd"]
     power = {lp: vdd * sum(figures[f"lp{lp}"]["currents_a"].values()) + logic_w for lp in (0, 1)}
@@ -913,7 +936,8 @@ def main_model():
     for name, a, b, pct, used in table:
         print(f"model bench: params against this run, {name}: {a:.6g} / {b:.6g} ({pct:.2f} %"
               + (")" if used else ", listed, not compared)"))
-    print(f"param_drift_pct = {drift:.4f}")
+    if drift is not None:
+        print(f"param_drift_pct = {drift:.4f}")
     try:
         print(f"adjust_dev_pct = {adjust_dev_pct(loop_figs):.4f}")
         figures["self_adjust"] = loop_figs["self_adjust"]

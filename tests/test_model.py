@@ -2,6 +2,7 @@
 (model/make_params.py), and the model bench's measurements (benches/pll.py)."""
 
 import json
+import re
 import math
 import shutil
 import subprocess
@@ -603,14 +604,68 @@ def test_fll_bandwidth_own_corrects_the_code_once(monkeypatch):
 
 
 def test_fll_bandwidth_own_fails_on_a_failed_fit(monkeypatch):
+    # a response that can't be fitted, or a bandwidth that is not a number: no figure (FllFigureError,
+    # which costs param_drift its figure only); a failed simulation stops the bench (BenchError)
     fll_env(monkeypatch)
+    import dco_closed
     import fll_fit
     bench, _ = fake_fll_bench([4.0e9], fail=fll_fit.FitError("the response does not settle"))
-    with pytest.raises(pll.BenchError):
+    with pytest.raises(pll.FllFigureError, match="does not settle"):
         pll.fll_bandwidth_own(bench)
     bench, _ = fake_fll_bench([4.0e9], bw=(float("nan"), 1.2e8))
-    with pytest.raises(pll.BenchError):
+    with pytest.raises(pll.FllFigureError, match="lp0"):
         pll.fll_bandwidth_own(bench)
+    bench, _ = fake_fll_bench([4.12e9, 4.12e9])
+    with pytest.raises(pll.FllFigureError, match="after a correction"):
+        pll.fll_bandwidth_own(bench)
+    bench, _ = fake_fll_bench([4.0e9], fail=dco_closed.BenchError("ngspice exited with 1"))
+    with pytest.raises(pll.BenchError, match="ngspice") as caught:
+        pll.fll_bandwidth_own(bench)
+    assert not isinstance(caught.value, pll.FllFigureError)
+
+
+def test_param_drift_fails_on_the_fll_bandwidths_error():
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    fig = drift_figures(p)
+    fig["fll_own"] = {"error": "the FLL's step at 4 GHz: not settled when stepped"}
+    with pytest.raises(pll.BenchError, match="not settled when stepped"):
+        pll.param_drift_pct(p, fig)
+
+
+def model_bench_run(monkeypatch, tmp_path, capsys, fll_own):
+    """main_model on a run's figures that agree with the params (drift_figures), the budget, the
+    loop model, the lock time and the self-adjustment stood in for: what it prints."""
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    figures = drift_figures(p)
+    figures |= {"vdd": 0.7, "fll_own": fll_own}
+    for lp in (0, 1):
+        figures[f"lp{lp}"] |= {"tprop_resolved": True, "currents_a": {"ring": 1e-3 * (2 - lp)}}
+    mode = {"jitter_linear_ps": 3.1, "bw_series_mhz": 2.9, "readings": {"one_sided": {"bw_series_mhz": 5.1}}}
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(pll, "params_path", lambda corner: CASES / "make_params/expected_tt.txt")
+    monkeypatch.setattr(pll, "logic_power_w", lambda: (7.0e-4, {"power_w": 7.0e-4}))
+    monkeypatch.setattr(pll, "measure_blocks", lambda corner: json.loads(json.dumps(figures)))
+    monkeypatch.setattr(pll, "budget_figures", lambda figs, prop_scale=None: {"lownoise": mode, "lowpower": mode})
+    monkeypatch.setattr(pll, "bandwidth_spread_lines", lambda res: [])
+    monkeypatch.setattr(pll, "lock_time_us", lambda corner: 2.5)
+    monkeypatch.setattr(pll, "adjust_dev_pct", lambda figs: figs.__setitem__("self_adjust", {}) or 10.0)
+    monkeypatch.setattr(loop, "DESIGN_PROP_SCALE", 1.0)
+    pll.main_model()
+    out = capsys.readouterr()
+    return dict(re.findall(r"^(\w+) = (\S+)$", out.out, flags=re.M)), out.err
+
+
+def test_model_bench_without_the_fll_figure_prints_every_row_but_model_params(monkeypatch, tmp_path, capsys):
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    whole = {f"lp{lp}": {"bw_hz": p[f"fll_bw_hz_lp{lp}"]} for lp in (0, 1)}
+    rows, _ = model_bench_run(monkeypatch, tmp_path, capsys, whole)
+    assert float(rows["param_drift_pct"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(rows["jitter_lownoise_ps"]) == pytest.approx(3.1, abs=1e-9)
+    rows, err = model_bench_run(monkeypatch, tmp_path, capsys, {"error": "the FLL's step at 4 GHz: not settled"})
+    assert "param_drift_pct" not in rows and "not settled" in err
+    assert {"jitter_lownoise_ps", "jitter_lowpower_ps", "bw_lownoise_mhz", "bw_lowpower_mhz", "lock_us",
+            "power_lownoise_mw", "power_lowpower_mw", "adjust_dev_pct"} <= set(rows)
 
 
 # ------------------------------------------------------------------------------------------------
