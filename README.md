@@ -123,8 +123,9 @@ The stretch rows (they gate nothing; `signoff/pending` lists those missed):
   interval error against the reference's grid over two ripple periods: **met**, 8.1 ps (tt),
   15.0 ps (ss) and 11.4 ps (ff) peak-to-peak against 30 ps (60.9, 63.4 and 55.8 ps with CL all on
   vss before: the detector's split CL, above). No cycle slipped. This is deterministic jitter of
-  a noiseless run, not random jitter. At the temperature ends (the project's stretch row
-  ripple_temp_ends): 15.3 ps at tt 105 C, 15.0 at ss 105 C, 11.4 at ff -40 C, 15.4 at ff 105 C,
+  a noiseless run, not random jitter. At the temperature ends (the CI run of ce3a2a5, then one
+  stretch row at both ends at every corner; now the stretch rows ripple_cold at tt and ss and
+  ripple_hot at tt and ff): 15.3 ps at tt 105 C, 15.0 at ss 105 C, 11.4 at ff -40 C, 15.4 at ff 105 C,
   but 86.2 ps at ss -40 C (a phase drift from a preset code 0.2 % off: the bench's second preset
   run still settling there) and no figure at tt -40 C (the bench found no edge in its window;
   cause not found).
