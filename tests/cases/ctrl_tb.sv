@@ -51,22 +51,8 @@
 `timescale 1ps/1ps
 module ctrl_tb;
   `include "check.svh"
-  logic clk = 1'b1, rst_n = 1'b1, sgn = 1'b0, prop, lp, en, lock, lol, cal_fail;
-  logic [2:0] band;
-  logic [9:0] fine;
-  logic [1:0] rband;
-  logic [3:0] nsel;
-  logic [15:0] rdata;
+  `include "ctrl_dut.svh"
   `include "loop_model.svh"
-
-  logic        we = 1'b0;
-  logic [4:0]  addr = '0;
-  logic [15:0] wdata = '0;
-  oscsampclk_ctrl dut (
-    .clk, .rst_n, .sgn, .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(rdata),
-    .band, .fine, .prop, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
-  );
-  always #2000 clk = ~clk;
 
   // settings loaded at the release of the reset (as benches/oscsampclk_cosim.sv does); the
   // defaults are the settings these cases were written for (the register reset values of

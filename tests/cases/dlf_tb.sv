@@ -55,27 +55,25 @@ module dlf_tb;
   logic [9:0] fine, integ, fine3, integ3, fine1, integ1, acc_code;
   logic prop, gear, prop3, gear3, prop1, gear1;
 
+  // the inputs of every instance: the same signals
+  `define DLF_INPUTS \
+    .clk_i(clk), .rst_ni(rst_n), .preset_i(preset), .run_i(run), .regear_i(regear), .boost_i(boost), \
+    .boost_gear_i(boost_gear), .up_i(up), .up_now_i(up), \
+    .fine_preset_i(fine_preset), .kp0_i(kp0), .kp1_i(kp1), .ki0_i(ki0), .ki1_i(ki1), \
+    .gear0_i(gear0), .gear_flips_i(gear_flips), .dsm_en_i(dsm)
   dlf dut (
-    .clk_i(clk), .rst_ni(rst_n), .preset_i(preset), .run_i(run), .regear_i(regear), .boost_i(boost),
-    .boost_gear_i(boost_gear), .up_i(up), .up_now_i(up),
-    .fine_preset_i(fine_preset), .kp0_i(kp0), .kp1_i(kp1), .ki0_i(ki0), .ki1_i(ki1),
-    .gear0_i(gear0), .gear_flips_i(gear_flips), .dsm_en_i(dsm),
+    `DLF_INPUTS,
     .fine_o(fine), .prop_o(prop), .integ_o(integ), .acc_code_o(acc_code), .gear_o(gear)
   );
   dlf #(.GEARS(3)) dut3 (
-    .clk_i(clk), .rst_ni(rst_n), .preset_i(preset), .run_i(run), .regear_i(regear), .boost_i(boost),
-    .boost_gear_i(boost_gear), .up_i(up), .up_now_i(up),
-    .fine_preset_i(fine_preset), .kp0_i(kp0), .kp1_i(kp1), .ki0_i(ki0), .ki1_i(ki1),
-    .gear0_i(gear0), .gear_flips_i(gear_flips), .dsm_en_i(dsm),
+    `DLF_INPUTS,
     .fine_o(fine3), .prop_o(prop3), .integ_o(integ3), .gear_o(gear3)
   );
   dlf #(.GEARS(1)) dut1 (
-    .clk_i(clk), .rst_ni(rst_n), .preset_i(preset), .run_i(run), .regear_i(regear), .boost_i(boost),
-    .boost_gear_i(boost_gear), .up_i(up), .up_now_i(up),
-    .fine_preset_i(fine_preset), .kp0_i(kp0), .kp1_i(kp1), .ki0_i(ki0), .ki1_i(ki1),
-    .gear0_i(gear0), .gear_flips_i(gear_flips), .dsm_en_i(dsm),
+    `DLF_INPUTS,
     .fine_o(fine1), .prop_o(prop1), .integ_o(integ1), .gear_o(gear1)
   );
+  `undef DLF_INPUTS
   always #2000 clk = ~clk;
 
   // ---- the header's equations, per instance, for model_random (written from the header, not

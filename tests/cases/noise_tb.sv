@@ -57,6 +57,13 @@ module noise_tb;
     end
   endtask
 
+  // one window (window_with), then the check that lp is want_lp and, unless want_cnt is -1, that
+  // the window's count is want_cnt
+  task automatic window_expect(input int n_equal, input bit want_lp, input int want_cnt, input string what);
+    window_with(n_equal);
+    check(lp == want_lp && (want_cnt < 0 || int'(cnt) == want_cnt), what);
+  endtask
+
   int    plags[7]  = '{0, 0, 0, 0, 0, 0, 1};
   int    plo[7]    = '{0, 0, 0, 0, 100, 249, 200};   // the first comparisons meet the alternating fill
   int    phi[7]    = '{3, 3, 3, 5, 156, 256, 210};
@@ -114,18 +121,12 @@ module noise_tb;
       check(lp == 1'b0, "load: lp = lp_init = 0");
       window_with(0);
       check(lp == 1'b1 && cnt == 9'd0, $sformatf("count 0 < 64 - 8: lp 0 -> 1 at the window's end (cnt %0d)", cnt));
-      window_with(256);
-      check(lp == 1'b1 && cnt == 9'd256, "the window after a step is discarded (count 256, lp holds 1)");
-      window_with(72);
-      check(lp == 1'b1 && cnt == 9'd72, "count 72 = set + hys: lp holds 1");
-      window_with(73);
-      check(lp == 1'b0 && cnt == 9'd73, "count 73 > set + hys: lp 1 -> 0");
-      window_with(0);
-      check(lp == 1'b0, "the window after a step is discarded (count 0, lp holds 0)");
-      window_with(56);
-      check(lp == 1'b0 && cnt == 9'd56, "count 56 = set - hys: lp holds 0");
-      window_with(55);
-      check(lp == 1'b1 && cnt == 9'd55, "count 55 < set - hys: lp 0 -> 1");
+      window_expect(256, 1'b1, 256, "the window after a step is discarded (count 256, lp holds 1)");
+      window_expect(72, 1'b1, 72, "count 72 = set + hys: lp holds 1");
+      window_expect(73, 1'b0, 73, "count 73 > set + hys: lp 1 -> 0");
+      window_expect(0, 1'b0, -1, "the window after a step is discarded (count 0, lp holds 0)");
+      window_expect(56, 1'b0, 56, "count 56 = set - hys: lp holds 0");
+      window_expect(55, 1'b1, 55, "count 55 < set - hys: lp 0 -> 1");
       for (int i = 0; i < 300; i++) edge_with(0, 0, 1'b0);
       check(lp == 1'b1, "run_i = 0: lp holds");
       lp_init = 1'b0;
@@ -142,57 +143,47 @@ module noise_tb;
       start(1);
       for (int w = 0; w < 3; w++) window_with(55);
       check(lp == 1'b0, "3 windows below set - hys: lp holds 0");
-      window_with(56);
-      check(lp == 1'b0 && cnt == 9'd56, "then one inside the band (56): lp holds 0");
+      window_expect(56, 1'b0, 56, "then one inside the band (56): lp holds 0");
       for (int w = 0; w < 3; w++) window_with(0);
       check(lp == 1'b0, "the count restarted: 3 windows below again, lp holds 0");
       for (int j = 0; j < 255; j++) edge_with(1, 0, !s[s.size() - 1]);
       check(lp == 1'b0, "the 4th window below: no step before its 256th comparison");
       edge_with(1, 0, !s[s.size() - 1]);
       check(lp == 1'b1 && cnt == 9'd0, "the 4th window in a row below set - hys: lp 0 -> 1 at its last edge");
-      window_with(256);
-      check(lp == 1'b1, "the window after the step is discarded (count 256, lp holds 1)");
+      window_expect(256, 1'b1, -1, "the window after the step is discarded (count 256, lp holds 1)");
       for (int w = 0; w < 3; w++) window_with(73);
       check(lp == 1'b1, "the discarded window does not count: 3 windows above set + hys, lp holds 1");
-      window_with(55);
-      check(lp == 1'b1 && cnt == 9'd55, "then one below set - hys (the other threshold): lp holds 1");
+      window_expect(55, 1'b1, 55, "then one below set - hys (the other threshold): lp holds 1");
       for (int w = 0; w < 3; w++) window_with(200);
       check(lp == 1'b1, "the count restarted: 3 windows above again, lp holds 1");
-      window_with(73);
-      check(lp == 1'b0 && cnt == 9'd73, "the 4th window in a row above set + hys: lp 1 -> 0");
-      window_with(0);
-      check(lp == 1'b0, "the window after the step is discarded (count 0, lp holds 0)");
+      window_expect(73, 1'b0, 73, "the 4th window in a row above set + hys: lp 1 -> 0");
+      window_expect(0, 1'b0, -1, "the window after the step is discarded (count 0, lp holds 0)");
       // a partial count does not survive run_i = 0 or load
       for (int w = 0; w < 3; w++) window_with(0);
       for (int i = 0; i < 10; i++) edge_with(0, 0, 1'b0);
       s.delete();
       for (int i = 0; i < 7; i++) edge_with(1, 0, i[0]);
-      window_with(0);
-      check(lp == 1'b0, "run_i = 0 after 3 windows below: the count cleared, one more holds lp 0");
+      window_expect(0, 1'b0, -1, "run_i = 0 after 3 windows below: the count cleared, one more holds lp 0");
       for (int w = 0; w < 2; w++) window_with(0);
       check(lp == 1'b0, "3 windows below since run_i rose: lp holds 0");
-      window_with(0);
-      check(lp == 1'b1, "the 4th since run_i rose: lp 0 -> 1");
+      window_expect(0, 1'b1, -1, "the 4th since run_i rose: lp 0 -> 1");
       lp_init = 1'b1;
       start(1);
       for (int w = 0; w < 3; w++) window_with(73);
       lp_init = 1'b1;
       start(1);
-      window_with(73);
-      check(lp == 1'b1, "load after 3 windows above: the count cleared, one more holds lp 1");
+      window_expect(73, 1'b1, -1, "load after 3 windows above: the count cleared, one more holds lp 1");
       for (int w = 0; w < 3; w++) window_with(73);
       check(lp == 1'b0, "the 4th since the load: lp 1 -> 0");
       // confirm 0 acts as 1; confirm 7 steps at the 7th window
       confirm = 3'd0; lp_init = 1'b0;
       start(1);
-      window_with(55);
-      check(lp == 1'b1, "confirm 0 acts as 1: one window below steps lp 0 -> 1");
+      window_expect(55, 1'b1, -1, "confirm 0 acts as 1: one window below steps lp 0 -> 1");
       confirm = 3'd7; lp_init = 1'b0;
       start(1);
       for (int w = 0; w < 6; w++) window_with(55);
       check(lp == 1'b0, "confirm 7: 6 windows below hold lp 0");
-      window_with(55);
-      check(lp == 1'b1, "confirm 7: the 7th steps lp 0 -> 1");
+      window_expect(55, 1'b1, -1, "confirm 7: the 7th steps lp 0 -> 1");
     end else begin
       $fatal(1, "noise_tb: no case %s", name);
     end

@@ -8,20 +8,7 @@
 `timescale 1ps/1ps
 module regs_tb;
   `include "check.svh"
-  logic clk = 1'b1, rst_n = 1'b1, sgn = 1'b0, prop, lp, en, lock, lol, cal_fail;
-  logic [2:0] band;
-  logic [9:0] fine;
-  logic [1:0] rband;
-  logic [3:0] nsel;
-  logic [15:0] rdata, wdata = '0;
-  logic [4:0] addr = '0;
-  logic we = 1'b0;
-
-  oscsampclk_ctrl dut (
-    .clk, .rst_n, .sgn, .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(rdata),
-    .band, .fine, .prop, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
-  );
-  always #2000 clk = ~clk;
+  `include "ctrl_dut.svh"
 
   task automatic write(input int a, input int d);
     @(posedge clk);
@@ -37,6 +24,19 @@ module regs_tb;
     addr = 5'(a);
     #1;
     v = int'(rdata);
+  endtask
+
+  // write d to a, read a back and check that it reads want; the check's line is what and the value
+  // read, in decimal (expect_dec: "what (v)") or in hex (expect_hex: "what (reads vvvv)")
+  task automatic expect_dec(input int a, input int d, input int want, input string what);
+    write(a, d);
+    rd(a);
+    check(v == want, $sformatf("%s (%0d)", what, v));
+  endtask
+  task automatic expect_hex(input int a, input int d, input int want, input string what);
+    write(a, d);
+    rd(a);
+    check(v == want, $sformatf("%s (reads %04x)", what, v));
   endtask
 
   int w, m;
@@ -83,14 +83,12 @@ module regs_tb;
       write(5'h01, 16);
       write(5'h01, ns[i]);
       rd(5'h01);
-      if (i < 5) begin
-        @(negedge clk); #1;                      // nsel is a register: one edge later
+      @(negedge clk); #1;                        // nsel is a register: one edge later
+      if (i < 5)
         check(v == ns[i] && nsel == 4'(nsels[i]),
               $sformatf("N %0d accepted, nsel %04b (%04b)", ns[i], nsel, 4'(nsels[i])));
-      end else begin
-        @(negedge clk); #1;
+      else
         check(v == 16 && nsel == 4'b0000, $sformatf("N %0d (0x%04x) refused (reads %0d)", ns[i], ns[i], v));
-      end
     end
     // BOOST: the two fields land where the map says and reach the logic (run_boost 0x55, boost_gear 3)
     write(5'h18, 16'h0355);
@@ -98,42 +96,23 @@ module regs_tb;
     check(v == 16'h0355 && dut.cfg_run_boost == 8'h55 && dut.cfg_boost_gear == 3'd3,
           $sformatf("BOOST 0x0355: reads %04x, run_boost %0d, boost_gear %0d", v, dut.cfg_run_boost, dut.cfg_boost_gear));
     // run_boost 254 is stored as 255 (a run saturates at 255); 253 is kept
-    write(5'h18, 16'h02FE);
-    rd(5'h18);
-    check(v == 16'h02FF, $sformatf("BOOST 0x02FE: run_boost 254 clamped to 255 (reads %04x)", v));
-    write(5'h18, 16'h02FD);
-    rd(5'h18);
-    check(v == 16'h02FD, $sformatf("BOOST 0x02FD: run_boost 253 kept (reads %04x)", v));
+    expect_hex(5'h18, 16'h02FE, 16'h02FF, "BOOST 0x02FE: run_boost 254 clamped to 255");
+    expect_hex(5'h18, 16'h02FD, 16'h02FD, "BOOST 0x02FD: run_boost 253 kept");
     // LOCK_EDGE: 511 taken, 512 and 0x8010 refused
     write(5'h10, 16);
-    write(5'h10, 511);
-    rd(5'h10);
-    check(v == 511, $sformatf("LOCK_EDGE 511 taken (%0d)", v));
-    write(5'h10, 512);
-    rd(5'h10);
-    check(v == 511, $sformatf("LOCK_EDGE 512 refused (%0d)", v));
-    write(5'h10, 16'h8010);
-    rd(5'h10);
-    check(v == 511, $sformatf("LOCK_EDGE 0x8010 refused (%0d)", v));
+    expect_dec(5'h10, 511, 511, "LOCK_EDGE 511 taken");
+    expect_dec(5'h10, 512, 511, "LOCK_EDGE 512 refused");
+    expect_dec(5'h10, 16'h8010, 511, "LOCK_EDGE 0x8010 refused");
     // NOISE_SET + noise_hys <= 255: with hys 8, 247 taken, 248 and 0x8090 refused; then a hys that
     // breaks it is refused whole (lag and confirm kept)
     write(5'h13, 16'h6008);                      // hys 8, lag 0, confirm 6
-    write(5'h12, 247);
-    rd(5'h12);
-    check(v == 247, $sformatf("NOISE_SET 247 with hys 8 taken (%0d)", v));
-    write(5'h12, 248);
-    rd(5'h12);
-    check(v == 247, $sformatf("NOISE_SET 248 with hys 8 refused (%0d)", v));
-    write(5'h12, 16'h8090);
-    rd(5'h12);
-    check(v == 247, $sformatf("NOISE_SET 0x8090 refused (%0d)", v));
-    write(5'h13, 16'h3109);                      // hys 9: 247 + 9 > 255
-    rd(5'h13);
-    check(v == 16'h6008, $sformatf("NOISE_CFG hys 9 with set 247 refused whole (reads %04x)", v));
+    expect_dec(5'h12, 247, 247, "NOISE_SET 247 with hys 8 taken");
+    expect_dec(5'h12, 248, 247, "NOISE_SET 248 with hys 8 refused");
+    expect_dec(5'h12, 16'h8090, 247, "NOISE_SET 0x8090 refused");
+    // hys 9: 247 + 9 > 255
+    expect_hex(5'h13, 16'h3109, 16'h6008, "NOISE_CFG hys 9 with set 247 refused whole");
     write(5'h12, 144);
-    write(5'h13, 16'h3109);
-    rd(5'h13);
-    check(v == 16'h3109, $sformatf("NOISE_CFG hys 9 with set 144 taken (reads %04x)", v));
+    expect_hex(5'h13, 16'h3109, 16'h3109, "NOISE_CFG hys 9 with set 144 taken");
     // DRIFT_WIN and DRIFT_MAX reach the lock detector
     write(5'h19, 1000);
     write(5'h1A, 77);
