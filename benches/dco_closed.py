@@ -14,7 +14,6 @@ fout = 2 VR / (Vsw R0 Csw), so the period is linear in the code; the design's li
 frequency, and the runs measure where it really lies.
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -25,6 +24,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco_measure as dm  # noqa: E402
+from bench_common import BenchError, env  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "dco_closed.sp"
@@ -66,17 +66,6 @@ VECTORS = ["v(p0)", "v(vctrl)", "v(vs)", "i(vi_bias)", "i(vi_det)", "i(vi_csw)",
 # block name in the records -> ammeter vector
 BLOCKS = {"bias_r": "i(vi_bias)", "freq_det": "i(vi_det)", "csw_bank": "i(vi_csw)", "ring4": "i(vi_ring)",
           "tspc_div2": "i(vi_div2)", "div23_cell": "i(vi_div23)", "clk_buf": "i(vi_buf)"}
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set: this bench runs under signoff")
-    return value
 
 
 def split_code(code, reach=END_REACH_LSB):

@@ -31,6 +31,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bench_common import run_logged  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = [ROOT / "model/rnm" / f for f in ("rnm_pkg.sv", "dco_rnm.sv", "div_rnm.sv", "pfd_rnm.sv")]
 TB = ROOT / "tb/tb.sv"
@@ -97,16 +100,9 @@ def build(out, sources, log):
 
 
 def simulate(vvp, args, log):
-    cmd = ["vvp", "-n", str(vvp), *args]
-    try:
-        done = subprocess.run(cmd, capture_output=True, text=True, timeout=SIM_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{' '.join(cmd)} ran past {SIM_MINUTES} minutes") from None
-    Path(log).write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        tail = "\n".join((done.stdout + done.stderr).splitlines()[-8:])
-        raise BenchError(f"{' '.join(cmd)} exited with {done.returncode}; see {log}:\n{tail}")
-    return done.stdout
+    """One vvp run (SIM_MINUTES at most), logged; a time-out or a non-zero exit raises BenchError
+    with the log's last 8 lines. Returns its stdout."""
+    return run_logged(["vvp", "-n", str(vvp), *args], log, SIM_MINUTES, BenchError, 8).stdout
 
 
 def build_reset_test(work, rtl_dir):

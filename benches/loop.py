@@ -25,7 +25,6 @@ ratio_error_ppm. Exits non-zero when a simulation fails, stops short, or a measu
 """
 
 import csv
-import os
 import re
 import subprocess
 import sys
@@ -36,6 +35,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import phase  # noqa: E402
+from bench_common import BenchError, env  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF_HZ = 250e6
@@ -128,17 +128,6 @@ FLAGS = ("lock", "lol", "cal_fail")
 # Nodes that the start state presets (hierarchical names inside the analog top).
 NODE_VCTRL = "xdut.vctrl"
 NODE_VS = "xdut.vs"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set: this bench runs under signoff")
-    return value
 
 
 def codes_of(band, fine, prop=1, lp=0, rband=RBAND):

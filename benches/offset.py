@@ -41,7 +41,6 @@ not converge.
 """
 
 import csv
-import os
 import re
 import resource
 import subprocess
@@ -50,6 +49,9 @@ import time
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bench_common import BenchError, env  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "offset.sp"
@@ -73,19 +75,8 @@ TMAX_S = 50e-12                # largest time step (the edges set the points; 20
 META_ERRORS_PS = (0.25, 0.5, 1.0, 2.0, 5.0, 10.0)   # seed-free time to decision, beyond each point
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 class NotConverged(BenchError):
     pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set: this bench runs under signoff")
-    return value
 
 
 # ----------------------------------------------------------------------------------------------

@@ -68,10 +68,12 @@ import numpy as np
 _trapz = getattr(np, "trapezoid", None) or np.trapz   # NumPy 2 renamed trapz
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from model import budget, loop  # noqa: E402
-
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(HERE))
+from model import budget, loop  # noqa: E402
+import bench_common  # noqa: E402
+
 F_TARGET_HZ = 4e9
 # The DCO runs, by mode: from the nominal start the FLL first pulls vctrl 35 mV (lp0) or 11 mV
 # (lp1) down while the ring and the switched capacitor start, then settles; the period is within
@@ -436,12 +438,19 @@ def analyse_noise(data_stem, isf):
 LOGIC_POWER = ROOT / "model/params/logic_power.txt"
 
 
-def load_logic_power_script():
-    """scripts/logic_power.py, the generator of model/params/logic_power.txt, for its reader."""
-    spec = importlib.util.spec_from_file_location("logic_power", ROOT / "scripts/logic_power.py")
+def load_script(name, path):
+    """A script of the project (not a package) as a module of the given name, loaded from its path:
+    scripts/logic_power.py as logic_power, benches/fll.py as fll_bench, benches/loop.py as
+    loop_bench (a module of its own name beside model/loop.py)."""
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def load_logic_power_script():
+    """scripts/logic_power.py, the generator of model/params/logic_power.txt, for its reader."""
+    return load_script("logic_power", ROOT / "scripts/logic_power.py")
 
 
 def logic_power_w(path=LOGIC_POWER, rtl_dir=ROOT / "rtl"):
@@ -497,22 +506,9 @@ def prop_deck(lp, band, fine, vs_v, period_s):
 def prop_share_from_log(text, name="prop deck"):
     """The prop unit's share of Csw from a tuning_prop.sp log: q_b / q_a - 1, where q_a and q_b are
     the charges (negative: drawn from vs) of the prop-0 and prop-1 banks. Each measure must be there
-    once, and the prop-1 bank must draw more."""
-    found = re.findall(r"(?m)^\s*(q_[ab])\s*=\s*(\S+)", text)
-    values = {}
-    for key, value in found:
-        if key in values:
-            raise BenchError(f"{name}: {key} printed twice")
-        try:
-            values[key] = float(value)
-        except ValueError:
-            raise BenchError(f"{name}: {key} = {value!r} is not a number")
-    if set(values) != {"q_a", "q_b"}:
-        raise BenchError(f"{name}: the charges q_a and q_b were not both printed (found {sorted(values)})")
-    q_a, q_b = values["q_a"], values["q_b"]
-    if not (math.isfinite(q_a) and math.isfinite(q_b) and q_a < 0 and q_b < q_a):
-        raise BenchError(f"{name}: the banks drew {q_a:.4g} and {q_b:.4g} C; prop 1 must draw more than prop 0")
-    return q_b / q_a - 1.0
+    once, and the prop-1 bank must draw more (bench_common.prop_share_from_log, the tuning bench's
+    reading); anything else raises this bench's BenchError."""
+    return bench_common.prop_share_from_log(text, name, BenchError)
 
 
 def measure_prop(lp, band, fine, dco):
@@ -524,10 +520,7 @@ def measure_prop(lp, band, fine, dco):
 
 def load_fll_bench():
     """benches/fll.py (with benches/dco_closed.py, dco_measure.py, fll_fit.py)."""
-    spec = importlib.util.spec_from_file_location("fll_bench", HERE / "fll.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("fll_bench", HERE / "fll.py")
 
 
 def fll_bandwidth_own(bench=None):
@@ -959,10 +952,7 @@ def write_runs():
 
 def load_loop_bench():
     """benches/loop.py, the transistor loop (a module of its own name beside model/loop.py)."""
-    spec = importlib.util.spec_from_file_location("loop_bench", HERE / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("loop_bench", HERE / "loop.py")
 
 
 def main_loop():

@@ -114,6 +114,29 @@ def check_latency(latency_ps, t_ref_ps):
     return latency_ps
 
 
+def read_key_values(path, error, garbled, repeated, keys=None):
+    """The `key value` lines of a text file ({key: value}, both strings), blank lines and `#`
+    comments passed over: model/params/<corner>.txt (read_params) and model/params/logic_power.txt
+    (scripts/logic_power.py). A line that is not two words, or whose key is not one of keys (when
+    given), raises error(garbled), a key seen before error(repeated), each message a str.format
+    template of where (path:line), raw (the line) and key. The caller checks that the file is there
+    and which keys are missing."""
+    values = {}
+    for lineno, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        parts = line.split()
+        where = f"{path}:{lineno}"
+        if len(parts) != 2 or (keys is not None and parts[0] not in keys):
+            raise error(garbled.format(where=where, raw=raw, key=parts[0]))
+        key, value = parts
+        if key in values:
+            raise error(repeated.format(where=where, raw=raw, key=key))
+        values[key] = value
+    return values
+
+
 def read_params(path):
     """model/params/<corner>.txt (PARAM_KEYS above): `key value` a line, `#` comments. A missing
     file, a garbled line, a repeated or missing key, or a value that is not a finite number (but for
@@ -121,18 +144,7 @@ def read_params(path):
     path = Path(path)
     if not path.exists():
         raise ParamsError(f"parameter file {path} is missing")
-    values = {}
-    for lineno, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("#"):
-            continue
-        parts = line.split()
-        if len(parts) != 2:
-            raise ParamsError(f"{path}:{lineno} is not `key value`: {raw!r}")
-        key, value = parts
-        if key in values:
-            raise ParamsError(f"{path}:{lineno} repeats key {key}")
-        values[key] = value
+    values = read_key_values(path, ParamsError, "{where} is not `key value`: {raw!r}", "{where} repeats key {key}")
     missing = [k for k in PARAM_KEYS if k not in values]
     if missing:
         raise ParamsError(f"{path} lacks {', '.join(missing[:5])}{' ...' if len(missing) > 5 else ''}")

@@ -45,6 +45,11 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from bench_common import run_logged  # noqa: E402
+from model.loop import read_key_values  # noqa: E402
+
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 RESULTS = "results/asap7/oscsampclk_ctrl/base"
 MODELS = [ROOT / "model/rnm" / f for f in ("rnm_pkg.sv", "dco_rnm.sv", "div_rnm.sv", "pfd_rnm.sv")]
@@ -221,17 +226,8 @@ def read_power_file(path):
     path = Path(path)
     if not path.is_file():
         raise PowerError(f"{path} is missing: run make logic-power")
-    values = {}
-    for lineno, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("#"):
-            continue
-        parts = line.split()
-        if len(parts) != 2 or parts[0] not in FILE_KEYS:
-            raise PowerError(f"{path}:{lineno} is not a `key value` line of {', '.join(FILE_KEYS)}: {raw!r}")
-        if parts[0] in values:
-            raise PowerError(f"{path}:{lineno} repeats {parts[0]}")
-        values[parts[0]] = parts[1]
+    values = read_key_values(path, PowerError, f"{{where}} is not a `key value` line of {', '.join(FILE_KEYS)}: {{raw!r}}",
+                             "{where} repeats {key}", keys=FILE_KEYS)
     missing = [k for k in FILE_KEYS if k not in values]
     if missing:
         raise PowerError(f"{path} lacks {', '.join(missing)}")
@@ -391,14 +387,9 @@ def pin_vcd(text, net_pins, ports, flops=None, top=("tb", "dut")):
 
 # ------------------------------------------------------------------------------------------------
 def run(cmd, log, minutes, cwd=None, env=None):
-    try:
-        done = subprocess.run(cmd, capture_output=True, text=True, timeout=minutes * 60, cwd=cwd, env=env)
-    except subprocess.TimeoutExpired:
-        raise PowerError(f"{' '.join(map(str, cmd))} ran past {minutes} minutes") from None
-    Path(log).write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        tail = "\n".join((done.stdout + done.stderr).splitlines()[-10:])
-        raise PowerError(f"{' '.join(map(str, cmd))} exited with {done.returncode}; see {log}:\n{tail}")
+    """One step's command (minutes at most), logged; a time-out or a non-zero exit raises
+    PowerError with the log's last 10 lines. Returns its stdout and stderr."""
+    done = run_logged(cmd, log, minutes, PowerError, 10, cwd=cwd, environ=env)
     return done.stdout + done.stderr
 
 

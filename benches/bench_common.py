@@ -1,0 +1,69 @@
+"""What several scripts of the project share, one definition each (not a bench of its own):
+
+- BenchError and env(): the failure of the benches dco_closed (with fll and pushing), loop (with
+  ripple) and offset, and their settings from signoff's environment ($SIGNOFF_*).
+- prop_share_from_log(): the prop unit's share of Csw from a log of benches/tuning_prop.sp (the
+  charges q_a and q_b of the prop-0 and prop-1 banks), for the model bench (benches/pll.py) and
+  the tuning bench, each failing with its own error class.
+- run_logged(): one command with a time-out, its output written to a log, a non-zero exit a
+  failure that quotes the log's last lines (the logic bench, benches/logic.py, and
+  scripts/logic_power.py, each with its own error class).
+
+Imported by name from benches/ (each user puts benches/ on sys.path, as for phase.py), so that a
+bench loaded by path with importlib (benches/pll.py loads benches/fll.py and benches/loop.py)
+finds the same module.
+"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: this bench runs under signoff")
+    return value
+
+
+def prop_share_from_log(text, name, error):
+    """The prop unit's share of Csw from a tuning_prop.sp log: q_b / q_a - 1, where q_a and q_b are
+    the charges (negative: drawn from vs) of the prop-0 and prop-1 banks. Each measure must be there
+    once, as a finite number, and the prop-1 bank must draw more; anything else raises error (the
+    caller's class) with name (the deck's) in front."""
+    found = re.findall(r"(?m)^\s*(q_[ab])\s*=\s*(\S+)", text)
+    values = {}
+    for key, value in found:
+        if key in values:
+            raise error(f"{name}: {key} printed twice")
+        try:
+            values[key] = float(value)
+        except ValueError:
+            raise error(f"{name}: {key} = {value!r} is not a number")
+    if set(values) != {"q_a", "q_b"}:
+        raise error(f"{name}: the charges q_a and q_b were not both printed (found {sorted(values)})")
+    q_a, q_b = values["q_a"], values["q_b"]
+    if not (math.isfinite(q_a) and math.isfinite(q_b) and q_a < 0 and q_b < q_a):
+        raise error(f"{name}: the banks drew {q_a:.4g} and {q_b:.4g} C; prop 1 must draw more than prop 0")
+    return q_b / q_a - 1.0
+
+
+def run_logged(cmd, log, minutes, error, tail_lines, cwd=None, environ=None):
+    """Run cmd (a list) for at most minutes, write its stdout and stderr to log and return the
+    finished process. A run past the time-out, or a non-zero exit (with the log's last tail_lines
+    lines), raises error (the caller's class)."""
+    try:
+        done = subprocess.run(cmd, capture_output=True, text=True, timeout=minutes * 60, cwd=cwd, env=environ)
+    except subprocess.TimeoutExpired:
+        raise error(f"{' '.join(map(str, cmd))} ran past {minutes} minutes") from None
+    Path(log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = "\n".join((done.stdout + done.stderr).splitlines()[-tail_lines:])
+        raise error(f"{' '.join(map(str, cmd))} exited with {done.returncode}; see {log}:\n{tail}")
+    return done
