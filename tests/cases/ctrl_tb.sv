@@ -196,18 +196,23 @@ module ctrl_tb;
   // lock through the alternating pattern from the loop's closing; returns the lock edge and notes
   // the first edge after which the loop filter is in its tracking gear (gear_rise; -1: none)
   int gear_rise;
+  // up to max_edges edges, until lock rises: returns the lock edge (-1: none) and notes gear_rise
+  task automatic tick_to_lock(input int max_edges, output int lock_edge);
+    lock_edge = -1; gear_rise = -1;
+    for (int i = 0; i < max_edges && lock_edge < 0; i++) begin
+      tick();
+      if (dut.gear === 1'b1 && gear_rise < 0) gear_rise = edge_n;
+      if (lock) lock_edge = edge_n;
+    end
+  endtask
+
   task automatic lock_alternating(output int lock_edge, output int run_edge);
     m_enable = 1'b0;
     pattern = P_ALT;
     c_skip = 1; c_settle = 0;
     restart();
     to_loop(run_edge);
-    lock_edge = -1; gear_rise = -1;
-    for (int i = 0; i < 2000 && lock_edge < 0; i++) begin
-      tick();
-      if (dut.gear === 1'b1 && gear_rise < 0) gear_rise = edge_n;
-      if (lock) lock_edge = edge_n;
-    end
+    tick_to_lock(2000, lock_edge);
   endtask
 
   int  settles[4] = '{0, 0, 3, 0};
@@ -372,12 +377,7 @@ module ctrl_tb;
       check(dut.gear === 1'b0 && dut.u_dlf.flips_q == 8'd0,
             "gear (tracking) falls at the re-acquisition edge; its decision, a change, is no reversal");
       e0 = edge_n;                         // the re-acquisition edge: gear 0's first
-      lock_edge = -1; gear_rise = -1;
-      for (int i = 0; i < 1000 && lock_edge < 0; i++) begin
-        tick();
-        if (dut.gear === 1'b1 && gear_rise < 0) gear_rise = edge_n;
-        if (lock) lock_edge = edge_n;
-      end
+      tick_to_lock(1000, lock_edge);
       check(gear_rise == e0 + 80, $sformatf("the schedule again from the re-acquisition edge: tracking from its 81st edge (edge %0d, from %0d)",
                                            gear_rise, e0));
       check(lock_edge == loss_edge + 256, $sformatf("lock again two windows after the loss: edge %0d (loss %0d)",
