@@ -506,8 +506,8 @@ def prop_deck(lp, band, fine, vs_v, period_s):
 def prop_share_from_log(text, name="prop deck"):
     """The prop unit's share of Csw from a tuning_prop.sp log: q_b / q_a - 1, where q_a and q_b are
     the charges (negative: drawn from vs) of the prop-0 and prop-1 banks. Each measure must be there
-    once, and the prop-1 bank must draw more (bench_common.prop_share_from_log, the tuning bench's
-    reading); anything else raises this bench's BenchError."""
+    once, and the prop-1 bank must draw more (bench_common.prop_share_from_log); anything else
+    raises this bench's BenchError."""
     return bench_common.prop_share_from_log(text, name, BenchError)
 
 
