@@ -51,22 +51,8 @@
 `timescale 1ps/1ps
 module ctrl_tb;
   `include "check.svh"
-  logic clk = 1'b1, rst_n = 1'b1, sgn = 1'b0, prop, lp, en, lock, lol, cal_fail;
-  logic [2:0] band;
-  logic [9:0] fine;
-  logic [1:0] rband;
-  logic [3:0] nsel;
-  logic [15:0] rdata;
+  `include "ctrl_dut.svh"
   `include "loop_model.svh"
-
-  logic        we = 1'b0;
-  logic [4:0]  addr = '0;
-  logic [15:0] wdata = '0;
-  oscsampclk_ctrl dut (
-    .clk, .rst_n, .sgn, .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(rdata),
-    .band, .fine, .prop, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
-  );
-  always #2000 clk = ~clk;
 
   // settings loaded at the release of the reset (as benches/oscsampclk_cosim.sv does); the
   // defaults are the settings these cases were written for (the register reset values of
@@ -210,18 +196,23 @@ module ctrl_tb;
   // lock through the alternating pattern from the loop's closing; returns the lock edge and notes
   // the first edge after which the loop filter is in its tracking gear (gear_rise; -1: none)
   int gear_rise;
+  // up to max_edges edges, until lock rises: returns the lock edge (-1: none) and notes gear_rise
+  task automatic tick_to_lock(input int max_edges, output int lock_edge);
+    lock_edge = -1; gear_rise = -1;
+    for (int i = 0; i < max_edges && lock_edge < 0; i++) begin
+      tick();
+      if (dut.gear === 1'b1 && gear_rise < 0) gear_rise = edge_n;
+      if (lock) lock_edge = edge_n;
+    end
+  endtask
+
   task automatic lock_alternating(output int lock_edge, output int run_edge);
     m_enable = 1'b0;
     pattern = P_ALT;
     c_skip = 1; c_settle = 0;
     restart();
     to_loop(run_edge);
-    lock_edge = -1; gear_rise = -1;
-    for (int i = 0; i < 2000 && lock_edge < 0; i++) begin
-      tick();
-      if (dut.gear === 1'b1 && gear_rise < 0) gear_rise = edge_n;
-      if (lock) lock_edge = edge_n;
-    end
+    tick_to_lock(2000, lock_edge);
   endtask
 
   int  settles[4] = '{0, 0, 3, 0};
@@ -386,12 +377,7 @@ module ctrl_tb;
       check(dut.gear === 1'b0 && dut.u_dlf.flips_q == 8'd0,
             "gear (tracking) falls at the re-acquisition edge; its decision, a change, is no reversal");
       e0 = edge_n;                         // the re-acquisition edge: gear 0's first
-      lock_edge = -1; gear_rise = -1;
-      for (int i = 0; i < 1000 && lock_edge < 0; i++) begin
-        tick();
-        if (dut.gear === 1'b1 && gear_rise < 0) gear_rise = edge_n;
-        if (lock) lock_edge = edge_n;
-      end
+      tick_to_lock(1000, lock_edge);
       check(gear_rise == e0 + 80, $sformatf("the schedule again from the re-acquisition edge: tracking from its 81st edge (edge %0d, from %0d)",
                                            gear_rise, e0));
       check(lock_edge == loss_edge + 256, $sformatf("lock again two windows after the loss: edge %0d (loss %0d)",
