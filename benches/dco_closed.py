@@ -16,15 +16,14 @@ frequency, and the runs measure where it really lies.
 
 import os
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco_measure as dm  # noqa: E402
+import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "dco_closed.sp"
@@ -111,8 +110,11 @@ def bias_vsw(name="bias_op"):
         f'.include "{env("SIGNOFF_NETLIST")}"', "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vlp lp 0 0",
         "X1 vdd 0 en lp vr vsw vgp vgn bias_r", ".control", "op", "print v(vsw)", f"alter vlp dc = {vdd}", "op",
         "print v(vsw)", ".endc", ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
+    try:
+        done = spice_run.ngspice(path, log, "2 operating points", cwd=folder)
+    except spice_run.RunError as error:
+        raise BenchError(f"the bias operating point failed: {error}")
+    RUNS.append((path.name, 2, 0, done.wall_s, done.cpu_s))
     values = re.findall(r"(?m)^v\(vsw\) = (\S+)", done.stdout)
     if done.returncode != 0 or len(values) != 2:
         raise BenchError(f"the bias operating point failed; see {log}")
@@ -218,7 +220,7 @@ def check_netlist(netlist_path):
         raise BenchError(f"csw_bank's fine ports are {fine}, and this deck wires fine0..fine{FINE_BITS - 1}")
 
 
-RUNS = []   # (deck, runs, time points, wall seconds) of every ngspice process, for the record
+RUNS = []   # (deck, runs, time points, wall seconds, CPU seconds) of every ngspice process, for the record
 
 
 class StepTooSmall(BenchError):
@@ -243,14 +245,14 @@ def simulate(name, title, param_lines, runs, stop_s):
                 header, netlist)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
-    began = time.monotonic()
     try:
         # no time-out of its own: each run is bound by its stop time, the bench by signoff's minutes
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
+        done = spice_run.ngspice(path, log, spice_run.simulated(stops), cwd=folder)
+    except spice_run.RunError as error:
         raise BenchError(f"ngspice could not start on {path.name}: {error}")
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    text = done.text
+    # recorded before it is judged: a failed run's seconds count too
+    RUNS.append((path.name, len(runs), 0, done.wall_s, done.cpu_s))
     if "Timestep too small" in text or "timestep too small" in text:
         raise StepTooSmall(f"ngspice stopped on a too small time step in {path.name}; see {log}")
     bad = [line for line in text.split("\n") if re.search(
@@ -274,7 +276,7 @@ def simulate(name, title, param_lines, runs, stop_s):
             raise BenchError(f"{data.name} stopped at {wave['time'][-1]:.4g} s of {stop_s:.4g} s; see {log}")
         waves.append(wave)
         points += len(table)
-    RUNS.append((path.name, len(runs), points, time.monotonic() - began))
+    RUNS[-1] = (path.name, len(runs), points, done.wall_s, done.cpu_s)
     return waves
 
 
@@ -289,7 +291,5 @@ def block_currents(wave, start, end):
 
 
 def write_runs(path):
-    with open(path, "w") as handle:
-        handle.write("deck runs time_points wall_s (one ngspice process a line, one thread each)\n")
-        for row in RUNS:
-            handle.write(f"{row[0]} {row[1]} {row[2]} {row[3]:.1f}\n")
+    spice_run.write_record(path, ["deck", "runs", "time_points"], RUNS,
+                           "one ngspice process a line, one thread each; cpu_s its user + system seconds")

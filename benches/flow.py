@@ -30,10 +30,12 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "flow/run.sh"
@@ -214,12 +216,18 @@ def figures(work):
     }
 
 
-def run_flow(work):
+def run_flow(work, record):
+    """flow/run.sh into work; its wall and CPU seconds (the script and every child it waited for:
+    Yosys, OpenROAD, OpenSTA) go into the record flow_runs.txt, also when it fails."""
     try:
-        done = subprocess.run(["bash", str(RUN), str(work)], capture_output=True, text=True,
-                              timeout=FLOW_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"flow/run.sh ran past {FLOW_MINUTES} minutes") from None
+        done = spice_run.run(["bash", str(RUN), str(work)], "flow/run.sh", bench="flow", about=f"the stock flow into {work}",
+                             timeout_s=FLOW_MINUTES * 60)
+    except spice_run.RunError as error:
+        if "ran past" in str(error):
+            raise BenchError(f"flow/run.sh ran past {FLOW_MINUTES} minutes") from None
+        raise BenchError(str(error)) from None
+    spice_run.write_record(record, ["run"], [("flow/run.sh", done.wall_s, done.cpu_s)],
+                           "the flow script and the children it waited for; cpu_s their user + system seconds")
     if done.returncode != 0:
         tail = "\n".join((done.stdout + done.stderr).splitlines()[-15:])
         raise BenchError(f"flow/run.sh exited with {done.returncode}:\n{tail}")
@@ -236,7 +244,7 @@ def main(argv=None):
     wall = time.time()
     try:
         if not args.reports_only:
-            run_flow(work)
+            run_flow(work, Path(signoff_dir or work) / "flow_runs.txt")
         corners, values = figures(work)
     except BenchError as error:
         print(f"flow: ERROR: {error}", file=sys.stderr)

@@ -25,11 +25,13 @@ reset_test.log there.
 import argparse
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = [ROOT / "model/rnm" / f for f in ("rnm_pkg.sv", "dco_rnm.sv", "div_rnm.sv", "pfd_rnm.sv")]
@@ -47,6 +49,26 @@ RESET_LINE = re.compile(r"^reset_unknown_outputs = (\d+)$")
 
 class BenchError(Exception):
     """A build or a run that gives no figure."""
+
+
+RUNS = []   # (run, wall seconds, CPU seconds) of every build and simulation, for logic_runs.txt
+
+
+def timed(cmd, name, log=None, about=None, timeout_s=None):
+    """One Icarus child, timed and recorded (its seconds count even when it fails)."""
+    try:
+        done = spice_run.run(cmd, name, log, bench="logic", about=about, timeout_s=timeout_s)
+    except spice_run.RunError as error:
+        if "ran past" in str(error):
+            raise BenchError(f"{' '.join(map(str, cmd))} ran past {timeout_s / 60:g} minutes") from None
+        raise BenchError(str(error)) from None
+    RUNS.append((name, done.wall_s, done.cpu_s))
+    return done
+
+
+def write_runs(work):
+    spice_run.write_record(Path(work) / "logic_runs.txt", ["run"], RUNS,
+                           "one Icarus build or run a line, one thread each; cpu_s its user + system seconds")
 
 
 def parse_closing(text):
@@ -90,7 +112,7 @@ def rtl_sources(rtl_dir):
 
 def build(out, sources, log):
     cmd = ["iverilog", "-g2012", "-o", str(out), *map(str, sources)]
-    done = subprocess.run(cmd, capture_output=True, text=True)
+    done = timed(cmd, f"{Path(out).name} (iverilog)", about=f"{len(sources)} sources")
     Path(log).write_text(" ".join(cmd) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0 or not Path(out).exists():
         raise BenchError(f"build failed ({' '.join(cmd)}):\n{done.stdout}{done.stderr}")
@@ -98,11 +120,8 @@ def build(out, sources, log):
 
 def simulate(vvp, args, log):
     cmd = ["vvp", "-n", str(vvp), *args]
-    try:
-        done = subprocess.run(cmd, capture_output=True, text=True, timeout=SIM_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{' '.join(cmd)} ran past {SIM_MINUTES} minutes") from None
-    Path(log).write_text(done.stdout + done.stderr)
+    done = timed(cmd, f"{Path(log).stem} (vvp)", log, about=" ".join([Path(vvp).name, *args]),
+                 timeout_s=SIM_MINUTES * 60)
     if done.returncode != 0:
         tail = "\n".join((done.stdout + done.stderr).splitlines()[-8:])
         raise BenchError(f"{' '.join(cmd)} exited with {done.returncode}; see {log}:\n{tail}")
@@ -153,6 +172,7 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     start = time.process_time()
     wall = time.time()
+    RUNS.clear()
     try:
         files, note = params_files(args.params)
         print(f"logic: {note}")
@@ -170,6 +190,9 @@ def main(argv=None):
     except BenchError as error:
         print(f"logic: ERROR: {error}", file=sys.stderr)
         return 1
+    finally:
+        if RUNS:
+            write_runs(work)
     for name, path, counts, missed in runs:
         print(f"logic: {name} ({shown(path)}): "
               f"checks {counts['checks']}, failures {counts['failures']}, cases {counts['cases']}, "

@@ -27,15 +27,14 @@ ratio_error_ppm. Exits non-zero when a simulation fails, stops short, or a measu
 import csv
 import os
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import phase  # noqa: E402
+import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF_HZ = 250e6
@@ -185,7 +184,7 @@ START_NODES = [".ic v(xdut.p0)=0 v(xdut.p1)={vdd} v(xdut.p2)=0 v(xdut.p3)={vdd} 
                "v(xdut.n0)={vdd} v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0"]
 
 
-RUNS = []   # (deck, time points, wall seconds) of every ngspice run, for the record
+RUNS = []   # (deck, time points, wall seconds, CPU seconds) of every ngspice run, for the record
 
 
 def run_ngspice(deck, name, stop_s):
@@ -209,17 +208,17 @@ class StepTooSmall(BenchError):
 
 def _run_once(deck, name, stop_s):
     folder = Path(env("SIGNOFF_DIR"))
-    began = time.monotonic()
     path, log, data = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.dat"
     data.unlink(missing_ok=True)
     path.write_text(deck.replace("@DATA@", str(data)))
     try:
         # no time-out of its own: each run is bound by its stop time, the bench by signoff's minutes
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
+        done = spice_run.ngspice(path, log, spice_run.simulated(stop_s), cwd=folder)
+    except spice_run.RunError as error:
         raise BenchError(f"ngspice could not start on {path.name}: {error}")
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    text = done.text
+    # recorded before it is judged: a failed run's seconds count too
+    RUNS.append((path.name, 0, done.wall_s, done.cpu_s))
     if "Timestep too small" in text:
         raise StepTooSmall(f"ngspice stopped on a too small time step in {path.name}; see {log}")
     bad = [line for line in text.split("\n") if re.search(
@@ -236,8 +235,15 @@ def _run_once(deck, name, stop_s):
     waves = {key.lower(): column for key, column in zip(names, columns)}
     if waves["time"][-1] < stop_s * 0.999:
         raise BenchError(f"{path.name} stopped at {waves['time'][-1]:.4g} s of {stop_s:.4g} s; see {log}")
-    RUNS.append((path.name, len(table), time.monotonic() - began))
+    RUNS[-1] = (path.name, len(table), done.wall_s, done.cpu_s)
     return waves
+
+
+def write_runs(path):
+    """A record of every ngspice run in RUNS (the loop bench's loop_runs.txt, the ripple bench's
+    ripple_runs.txt): time points 0 where a run failed before its data was read."""
+    spice_run.write_record(path, ["deck", "time_points"], RUNS,
+                           "one ngspice run a line, one thread each; cpu_s its user + system seconds")
 
 
 def control(vectors):
@@ -446,10 +452,7 @@ def main():
     info.write_text(f"corner {env('SIGNOFF_CORNER')}: band {band} fine {fine} rband {RBAND} vctrl {vctrl:.4f} V "
                     f"vs {vs:.4f} V kdco {kdco_hz / 1e6:.3f} MHz/LSB reference delay {delay * 1e9:.4f} ns "
                     f"first acting edge {act}\n")
-    with open(Path(env("SIGNOFF_DIR")) / "loop_runs.txt", "w") as handle:
-        handle.write("deck time_points wall_s (one ngspice run a line, one thread each)\n")
-        for row in RUNS:
-            handle.write(f"{row[0]} {row[1]} {row[2]:.1f}\n")
+    write_runs(Path(env("SIGNOFF_DIR")) / "loop_runs.txt")
 
     print(f"held_ns = {held * 1e9:.3f}")
     print(f"settle_ns = {settled * 1e9:.3f}" if settled is not None else "settle_ns = nan")

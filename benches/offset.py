@@ -43,13 +43,14 @@ not converge.
 import csv
 import os
 import re
-import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "offset.sp"
@@ -248,11 +249,13 @@ def run_blocks(name, blocks, devices, vdd, check=False):
         raise BenchError("the deck template has a placeholder that was not filled")
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
-    began = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    RUNS.append((name, len(blocks), time.monotonic() - began))
+    try:
+        done = spice_run.ngspice(path, log, f"{len(blocks)} transients, "
+                                 + spice_run.simulated([stop_of(len(b.delays)) for b in blocks]), cwd=folder)
+    except spice_run.RunError as error:
+        raise BenchError(f"ngspice could not start on {path.name}: {error}")
+    text = done.text
+    RUNS.append((name, len(blocks), done.wall_s, done.cpu_s))
     bad = [line for line in text.split("\n") if re.search(
         r"^\s*(Error|ERROR|Fatal)\b|failed!|simulation\(s\) aborted|Timestep too small|singular matrix|no such vector", line)]
     if done.returncode != 0 or bad:
@@ -405,12 +408,9 @@ def main():
             "# sgn's crossing of vdd/2 after the later of the two pin edges (ps)"]
     meta += [f"decision_{side}_{error:g} {pin:.4f} {t:.2f}" for side, error, pin, t in decision]
     (folder / "offset_meta.txt").write_text("\n".join(meta) + "\n")
-    with open(folder / "offset_runs.txt", "w") as handle:
-        handle.write("run transients wall_s\n")
-        for name, count, wall in RUNS:
-            handle.write(f"{name} {count} {wall:.1f}\n")
-        handle.write(f"total {sum(c for _, c, _ in RUNS)} {time.monotonic() - began:.1f}\n")
-        handle.write(f"ngspice one-core seconds (user + system) {ngspice_cpu_s():.1f}\n")
+    spice_run.write_record(folder / "offset_runs.txt", ["run", "transients"], RUNS,
+                           "one ngspice process a line, one thread each; cpu_s its user + system seconds",
+                           [f"transients {sum(r[1] for r in RUNS)}; bench wall seconds {time.monotonic() - began:.1f}"])
 
     print(f"offset_3sigma_ps = {three:.4f}")
     print(f"offset_mean_ps = {mean:.4f}")
@@ -419,13 +419,7 @@ def main():
     print(f"window_ps = {nom['window_ps']:.4f}")
     print(f"offset bench: skew of the drivers {skew:.2f} ps, {runs} runs for the seeds, draws' sigma "
           f"{np.std(applied, ddof=1) * 1e3:.2f} mV over {applied.size}; {time.monotonic() - began:.0f} s wall, "
-          f"{ngspice_cpu_s():.0f} s of one core in ngspice", file=sys.stderr)
-
-
-def ngspice_cpu_s():
-    """CPU seconds (user and system) of the ngspice runs that this bench waited for."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+          f"{sum(r[-1] for r in RUNS):.0f} s of one core in ngspice", file=sys.stderr)
 
 
 if __name__ == "__main__":

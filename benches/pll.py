@@ -72,6 +72,9 @@ sys.path.insert(0, str(ROOT))
 from model import budget, loop  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
+if str(HERE) not in sys.path:
+    sys.path.append(str(HERE))     # after the root: model/loop.py is not benches/loop.py
+import spice_run  # noqa: E402
 F_TARGET_HZ = 4e9
 # The DCO runs, by mode: from the nominal start the FLL first pulls vctrl 35 mV (lp0) or 11 mV
 # (lp1) down while the ring and the switched capacitor start, then settles; the period is within
@@ -152,28 +155,34 @@ def fill(template_name, fields):
     return text
 
 
-def start_deck(name, text):
+def start_deck(name, text, about=None):
+    """Start ngspice on one deck (two may run at once: each is timed by its own process).
+    about: the progress line's words for what it simulates."""
     folder = workdir()
     path, log, data = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.dat"
     data.unlink(missing_ok=True)
     path.write_text(text.replace("@DATA@", str(data)))
-    handle = open(log, "w")
-    proc = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, text=True)
-    STARTED.append(proc)
-    return {"name": name, "proc": proc, "log": log, "data": data, "path": path, "began": time.monotonic(), "handle": handle}
+    try:
+        run = spice_run.start_ngspice(path, log, about, cwd=folder)
+    except spice_run.RunError as error:
+        raise BenchError(f"ngspice could not start on {path.name}: {error}")
+    STARTED.append(run.proc)
+    return {"name": name, "proc": run.proc, "run": run, "log": log, "data": data, "path": path}
 
 
 def finish_deck(job, stop_s=None, wrdata=True):
-    job["proc"].wait()
-    job["handle"].close()
-    text = job["log"].read_text()
-    wall = time.monotonic() - job["began"]
+    try:
+        done = spice_run.finish(job["run"])
+    except spice_run.RunError as error:
+        raise BenchError(f"ngspice on {job['path'].name}: {error}")
+    text = done.text
+    wall, cpu = done.wall_s, done.cpu_s
     bad = [line for line in text.split("\n") if re.search(
         r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|singular matrix|no such vector|Timestep too small", line)]
     if job["proc"].returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {job['path'].name} (exit {job['proc'].returncode}): {bad[:2]}; see {job['log']}")
     if not wrdata:
-        RUNS.append((job["name"], 0, wall))
+        RUNS.append((job["name"], 0, wall, cpu))
         return text
     if not job["data"].exists():
         raise BenchError(f"ngspice wrote no data for {job['path'].name}; see {job['log']}")
@@ -186,7 +195,7 @@ def finish_deck(job, stop_s=None, wrdata=True):
     waves = {key.lower(): table[keep, i] for i, key in enumerate(names)}
     if stop_s is not None and waves["time"][-1] < stop_s * 0.999:
         raise BenchError(f"{job['path'].name} stopped at {waves['time'][-1]:.4g} s of {stop_s:.4g} s; see {job['log']}")
-    RUNS.append((job["name"], len(t), wall))
+    RUNS.append((job["name"], len(t), wall, cpu))
     return waves
 
 
@@ -517,7 +526,8 @@ def prop_share_from_log(text, name="prop deck"):
 
 def measure_prop(lp, band, fine, dco):
     """The prop step (ps) by charge at the preset, from copy a's vs and period in this mode."""
-    job = start_deck(f"prop_unit_lp{lp}", prop_deck(lp, band, fine, dco["vsw_v"], dco["period_ps"] * 1e-12))
+    job = start_deck(f"prop_unit_lp{lp}", prop_deck(lp, band, fine, dco["vsw_v"], dco["period_ps"] * 1e-12),
+                     "2 Csw banks switched, by charge")
     share = prop_share_from_log(finish_deck(job, wrdata=False), job["path"].name)
     return share, dco["period_ps"] * share
 
@@ -545,7 +555,7 @@ def fll_bandwidth_own(bench=None):
     start = dc.start_state(env("SIGNOFF_PROCESS"), float(env("SIGNOFF_TEMP")), dc.bias_vsw())
     notes = []
     code = dc.predicted_code(FLL_TARGET_HZ, rfac, cfac)
-    began, first = time.monotonic(), len(dc.RUNS)
+    began, began_cpu, first = time.monotonic(), time.process_time(), len(dc.RUNS)
     try:
         for attempt in range(2):
             band, fine = dc.split_code(code)
@@ -564,8 +574,11 @@ def fll_bandwidth_own(bench=None):
     except dc.BenchError as error:
         raise BenchError(f"the FLL's step at 4 GHz (benches/fll.py's decks): {error}")
     finally:
-        points = sum(r[2] for r in dc.RUNS[first:]) if all(len(r) > 2 for r in dc.RUNS[first:]) else 0
-        RUNS.append(("fll 4 GHz step (benches/fll.py's decks)", points, time.monotonic() - began))
+        # dco_closed's rows: (deck, runs, time points, wall s, CPU s); the CPU seconds of its ngspice
+        # runs and of this process's fits
+        rows = dc.RUNS[first:]
+        RUNS.append(("fll 4 GHz step (benches/fll.py's decks)", sum(r[2] for r in rows),
+                     time.monotonic() - began, sum(r[-1] for r in rows) + time.process_time() - began_cpu))
     own = {"notes": notes}
     for lp in (0, 1):
         fit, pre = out[lp]
@@ -596,7 +609,7 @@ def measure_blocks(corner=None):
         params = None
         preset_from = "the design's presets (cells/dco.sp header): no committed params file"
         print(f"model bench: {p.relative_to(ROOT)} is missing; measuring at {preset_from}", file=sys.stderr)
-    jobs = [start_deck(f"dco_lp{lp}", dco_deck(lp, band, fine)) for lp in (0, 1)]
+    jobs = [start_deck(f"dco_lp{lp}", dco_deck(lp, band, fine), spice_run.simulated(T_DCO_S[lp])) for lp in (0, 1)]
     dco = {}
     for lp, job in zip((0, 1), jobs):
         dco[lp] = analyse_dco(finish_deck(job, T_DCO_S[lp]), lp, band, fine, vdd)
@@ -630,8 +643,9 @@ def measure_blocks(corner=None):
     for lp in (0, 1):
         suffix = "" if lp == 0 else f"_lp{lp}"
         text, kicks, stop = isf_deck(dco[lp]["vctrl_v"], dco[lp]["f_hz"])
-        isf = analyse_isf(finish_deck(start_deck(f"ring_isf{suffix}", text), stop), kicks, vdd)
-        njob = start_deck(f"ring_noise{suffix}", noise_deck(dco[lp]["vctrl_v"], isf["snapshots"]))
+        isf = analyse_isf(finish_deck(start_deck(f"ring_isf{suffix}", text, spice_run.simulated(stop)), stop), kicks, vdd)
+        njob = start_deck(f"ring_noise{suffix}", noise_deck(dco[lp]["vctrl_v"], isf["snapshots"]),
+                          f".noise at {len(isf['snapshots'])} bias points")
         finish_deck(njob, wrdata=False)
         noise = analyse_noise(str(njob["data"]), isf)
         ring[lp] = {"f0_hz": isf["f0_hz"], "isf_theta": isf["isf_theta"], "isf_s_per_c": isf["isf_s_per_c"],
@@ -760,15 +774,16 @@ def lock_time_us(corner):
         raise BenchError(f"{', '.join(missing)} missing: tb/lock_time.sv needs the real-number models")
     sources = [str(p) for p in rnm] + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(tb)]
     vvp = workdir() / "lock_time.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources], capture_output=True, text=True)
+    try:
+        done = spice_run.run(["iverilog", "-g2012", "-o", str(vvp), *sources], "lock_time.vvp (iverilog)")
+        run = spice_run.run(["vvp", "-n", str(vvp), f"+params={params_path(corner)}", "+seed=1"], "lock_time (Icarus)",
+                            workdir() / "lock_time.log", cwd=workdir(), about="tb/lock_time.sv", timeout_s=600)
+    except spice_run.RunError as error:
+        raise BenchError(f"tb/lock_time.sv: {error}")
     if done.returncode != 0:
-        raise BenchError(f"iverilog failed on tb/lock_time.sv: {(done.stdout + done.stderr)[-600:]}")
-    began = time.monotonic()
-    run = subprocess.run(["vvp", "-n", str(vvp), f"+params={params_path(corner)}", "+seed=1"], capture_output=True,
-                         text=True, cwd=workdir(), timeout=600)
-    text = run.stdout + run.stderr
-    (workdir() / "lock_time.log").write_text(text)
-    RUNS.append(("lock_time (Icarus)", 0, time.monotonic() - began))
+        raise BenchError(f"iverilog failed on tb/lock_time.sv: {done.text[-600:]}")
+    text = run.text
+    RUNS.append(("lock_time (Icarus)", 0, run.wall_s, run.cpu_s))
     if run.returncode != 0 or re.search(r"(?i)\bfatal\b|\berror\b", text):
         raise BenchError(f"tb/lock_time.sv failed (see lock_time.log): {text[-400:]}")
     values = re.findall(r"^\s*lock_us\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", text, flags=re.M)
@@ -833,7 +848,7 @@ def adjust_dev_pct(figures, jitter="series", boost=True, cycles=ADJUST_CYCLES, c
     if jitter not in ("series", "sigma"):
         raise ValueError(f"jitter {jitter!r} is neither 'series' nor 'sigma'")
     key = "series_ps" if jitter == "series" else "sigma_ps"
-    began = time.monotonic()
+    began, began_cpu = time.monotonic(), time.process_time()
     models = [loop.LoopModel.from_figures(figures, lp) for lp in (0, 1)]
     maps = {lp: loop.count_map(models[lp], NOISE_LAG) for lp in (0, 1)}
     setpoint = {lp: loop.sigma_at_count([(p[key], p["count"]) for p in maps[lp]], NOISE_SET) for lp in (0, 1)}
@@ -861,7 +876,8 @@ def adjust_dev_pct(figures, jitter="series", boost=True, cycles=ADJUST_CYCLES, c
         "counts": [c[1] for c in counts[-10:]], "lags": [c[2] for c in counts[-10:]]}
     map_cycles = sum(loop.MAP_SETTLE + loop.NoiseAdjust.LAGS + loop.NoiseAdjust.N_BASE * loop.MAP_WINDOWS
                      for _ in loop.MAP_FACTORS) * 2
-    RUNS.append(("self_adjust (loop model, Python)", map_cycles + cycles, time.monotonic() - began))
+    RUNS.append(("self_adjust (loop model, Python)", map_cycles + cycles, time.monotonic() - began,
+                 time.process_time() - began_cpu))
     return 100 * (held - target) / target
 
 
@@ -892,7 +908,7 @@ def main_model():
         loop_figs[f"lp{lp}"]["tprop_ps"] = params[f"tprop_ps_lp{lp}"]
         loop_figs[f"lp{lp}"]["tfine_ps"] = params[f"tfine_ps_lp{lp}_band{band}"]
         loop_figs[f"lp{lp}"]["t0_ps"] = params[f"t0_ps_lp{lp}_band{band}"]
-    began = time.monotonic()
+    began, began_cpu = time.monotonic(), time.process_time()
     res = budget_figures(loop_figs)
     figures["model"] = res
     # the design's prop step: the params' (the cell's) when DESIGN_PROP_SCALE is 1, else scaled
@@ -900,7 +916,8 @@ def main_model():
     figures["model_with_design_prop"] = {"prop_scale": loop.DESIGN_PROP_SCALE,
                                          **(res if same else budget_figures(loop_figs, loop.DESIGN_PROP_SCALE))}
     RUNS.append((f"budget and loop model, 2 modes x 2 readings x {len(loop.BW_SEEDS)} seeds"
-                 + ("" if same else ", twice") + " (Python)", 0, time.monotonic() - began))
+                 + ("" if same else ", twice") + " (Python)", 0, time.monotonic() - began,
+                 time.process_time() - began_cpu))
     for lp in (0, 1):
         figures[f"lp{lp}"]["jitter_ref_ps"] = loop_figs[f"lp{lp}"]["jitter_ref_ps"]
     figures["loop_figures"] = {f"lp{lp}": {k: loop_figs[f"lp{lp}"][k] for k in ("tprop_ps", "tfine_ps", "t0_ps")}
@@ -947,14 +964,12 @@ def main_model():
 
 
 def write_runs():
-    """model_runs.txt: every simulation's one-core seconds (each ngspice and Icarus run uses one)."""
+    """model_runs.txt: every simulation's wall and CPU seconds (each ngspice and Icarus run uses one
+    thread; cpu_s is a child's user + system seconds, or this process's for the Python rows)."""
     if not os.environ.get("SIGNOFF_DIR"):
         return
-    with open(workdir() / "model_runs.txt", "w") as handle:
-        handle.write("run time_points wall_s (one run a line, one thread each)\n")
-        for row in RUNS:
-            handle.write(f"{row[0]} {row[1]} {row[2]:.1f}\n")
-        handle.write(f"one-core seconds {sum(r[2] for r in RUNS):.1f}\n")
+    spice_run.write_record(workdir() / "model_runs.txt", ["run", "time_points"], RUNS,
+                           "one run a line, one thread each; cpu_s its user + system seconds")
 
 
 def load_loop_bench():
@@ -992,7 +1007,8 @@ def main_loop():
     # the DCO alone at the preset, read once its start has settled at every corner: at ss the
     # period was still settling through the model bench's window from 5 ns (250.47 ps at 6-7 ns,
     # 249.94 ps at 9-10 ns; docs/failures/loop-model-dco-start-ss.md)
-    dco = analyse_dco(finish_deck(start_deck("dco_lp0", dco_deck(0, band, fine, LOOP_DCO_S)), LOOP_DCO_S),
+    dco = analyse_dco(finish_deck(start_deck("dco_lp0", dco_deck(0, band, fine, LOOP_DCO_S),
+                                             spice_run.simulated(LOOP_DCO_S)), LOOP_DCO_S),
                       0, band, fine, vdd, LOOP_MEAS_S)
     dco["tprop_ps"] = params["tprop_ps_lp0"]
     dco["fll_bw_hz"] = params["fll_bw_hz_lp0"]
@@ -1016,6 +1032,7 @@ def main(argv):
     if len(argv) != 1 or argv[0] not in ("model", "loop"):
         print("usage: pll.py model | loop", file=sys.stderr)
         return 2
+    spice_run.BENCH = argv[0]
     try:
         try:
             main_model() if argv[0] == "model" else main_loop()

@@ -104,11 +104,7 @@ def fine_codes(t, waves, times, vdd):
 def write_runs():
     """ripple_runs.txt: every ngspice run's time points and seconds (one thread each), also when
     the bench fails part way."""
-    with open(Path(env("SIGNOFF_DIR")) / "ripple_runs.txt", "w") as handle:
-        handle.write("deck time_points wall_s (one ngspice run a line, one thread each)\n")
-        for row in loop.RUNS:
-            handle.write(f"{row[0]} {row[1]} {row[2]:.1f}\n")
-        handle.write(f"one-core seconds {sum(row[2] for row in loop.RUNS):.1f}\n")
+    loop.write_runs(Path(env("SIGNOFF_DIR")) / "ripple_runs.txt")
 
 
 def main():

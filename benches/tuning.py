@@ -57,13 +57,15 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = Path(__file__).resolve().parent / "tuning.sp"
@@ -347,13 +349,12 @@ def simulate(a, setting):
     path, log, data = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.dat"
     data.unlink(missing_ok=True)
     path.write_text(deck(a, setting, data))
-    began = time.monotonic()
+    stop = RUN_S[a.kind] * setting.scale
     try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    except OSError as exc:
+        done = spice_run.ngspice(path, log, spice_run.simulated(stop), cwd=folder)
+    except spice_run.RunError as exc:
         raise BenchError(f"ngspice could not start on {path.name}: {exc}")
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    text = done.text
     bad = [line for line in text.split("\n") if re.search(
         r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|singular matrix|no such vector|Timestep too small", line)]
     if done.returncode != 0 or bad:
@@ -361,10 +362,9 @@ def simulate(a, setting):
     if not data.exists():
         raise BenchError(f"ngspice wrote no data for {path.name}; see {log}")
     waves = read_waves(data)
-    stop = RUN_S[a.kind] * setting.scale
     if waves["time"][-1] < stop * 0.999:
         raise BenchError(f"{path.name} stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s; see {log}")
-    RUNS.append((path.name, len(waves["time"]), time.monotonic() - began))
+    RUNS.append((path.name, len(waves["time"]), done.wall_s, done.cpu_s))
     try:
         a.result = measure(a, "xa", setting, waves, stop)
     except MeasureError as exc:
@@ -493,16 +493,17 @@ def prop_share(point, setting):
     for key, value in {"HEADER": setting.header, "NETLIST": env("SIGNOFF_NETLIST"), "CODES": codes}.items():
         text = text.replace(f"@{key}@", str(value))
     path.write_text(text)
-    began = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    out = done.stdout + done.stderr
-    log.write_text(out)
+    try:
+        done = spice_run.ngspice(path, log, "2 Csw banks switched, by charge", cwd=folder)
+    except spice_run.RunError as exc:
+        raise BenchError(f"the prop-unit run {path.name} failed: {exc}")
+    out = done.text
     values = dict(re.findall(r"(?m)^(q_[ab])\s*=\s*(\S+)", done.stdout))
     bad = [line for line in out.split("\n") if re.search(r"^\s*(Error|ERROR|Fatal)\b|failed!|simulation\(s\) aborted", line)]
     if done.returncode != 0 or bad or set(values) != {"q_a", "q_b"}:
         raise BenchError(f"the prop-unit run {path.name} failed: {bad[:2]}; see {log}")
     q_a, q_b = float(values["q_a"]), float(values["q_b"])
-    RUNS.append((path.name, 0, time.monotonic() - began))
+    RUNS.append((path.name, 0, done.wall_s, done.cpu_s))
     if not (q_a < 0 and q_b < q_a):
         raise BenchError(f"{path.name}: the banks drew {q_a:.4g} and {q_b:.4g} C; prop 1 must draw more than prop 0")
     return q_b / q_a - 1.0
@@ -525,8 +526,11 @@ def bias_points(setting):
         "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vlp lp 0 0", "X1 vdd 0 en lp vr vsw vgp vgn bias_r",
         # alter takes a number: the corner's supply is written in
         ".control", "op", "print v(vsw)", f"alter vlp dc = {setting.vdd}", "op", "print v(vsw)", ".endc", ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
+    try:
+        done = spice_run.ngspice(path, log, "2 operating points", cwd=folder)
+    except spice_run.RunError as exc:
+        raise BenchError(f"the bias operating point of {setting.which} failed: {exc}")
+    RUNS.append((path.name, 0, done.wall_s, done.cpu_s))
     values = re.findall(r"(?m)^v\(vsw\) = (\S+)", done.stdout)
     if done.returncode != 0 or len(values) != 2:
         raise BenchError(f"the bias operating point of {setting.which} failed; see {log}")
@@ -655,28 +659,27 @@ def main():
     duty = worst_duty([p.result["duty"] for p in clocks])
 
     write_records(folder, corner, points, typ, twins)
-    with open(folder / "tuning_runs.txt", "w") as handle:
-        handle.write("deck time_points wall_s (one ngspice run a line, one thread each)\n")
-        for row in RUNS:
-            handle.write(f"{row[0]} {row[1]} {row[2]:.1f}\n")
-        handle.write(f"one-core seconds {sum(r[2] for r in RUNS):.1f}; bench wall seconds {time.monotonic() - began:.1f}\n")
-        handle.write(f"4 GHz band {b4}; fine gain at 4 GHz {kdco_hz(F_KDCO_HZ, tf_c) / 1e6:.4f} MHz/LSB here, "
-                     f"{kdco_hz(F_KDCO_HZ, tf_t) / 1e6:.4f} MHz/LSB typical\n")
-        band, code = code_for(F_KDCO_HZ, {b4: ends[b4]})
-        w = code / FINE_MAX
-        a0, a1 = anchors
-        handle.write(f"4 GHz (lp 0, prop 0) at band {band} fine {code}: vctrl {a0.result['vctrl'] + w * (a1.result['vctrl'] - a0.result['vctrl']):.4f} V, "
-                     f"vs {a0.result['vs'] + w * (a1.result['vs'] - a0.result['vs']):.4f} V (interpolated from fine 0 and {FINE_MAX})\n")
-        every = [p for p in points if p.which == "corner"]
-        low = min(every, key=lambda p: p.result["margin_low"])
-        high = min(every, key=lambda p: p.result["margin_high"])
-        handle.write(f"least vctrl headroom: {low.result['margin_low'] * 1e3:.1f} mV above vs + 2kT/q at {low.name}, "
-                     f"{high.result['margin_high'] * 1e3:.1f} mV below vdd - VR - 2kT/q at {high.name}; "
-                     f"{len(regulated)} of {len(sweep)} sweep points in regulation\n")
-        for p, q in zip(anchors + lp1, twins):
-            handle.write(f"prop unit lp {p.lp} band {p.band} fine {p.fine}: {q.result['share'] * 100:.5f} % of Csw, "
-                         f"{(1 / q.result['f'] - 1 / p.result['f']) * 1e12:+.5f} ps, {(q.result['f'] - p.result['f']) / 1e6:+.4f} MHz "
-                         f"at {p.result['f'] / 1e9:.4f} GHz\n")
+    notes = [f"bench wall seconds {time.monotonic() - began:.1f}",
+             f"4 GHz band {b4}; fine gain at 4 GHz {kdco_hz(F_KDCO_HZ, tf_c) / 1e6:.4f} MHz/LSB here, "
+             f"{kdco_hz(F_KDCO_HZ, tf_t) / 1e6:.4f} MHz/LSB typical"]
+    band, code = code_for(F_KDCO_HZ, {b4: ends[b4]})
+    w = code / FINE_MAX
+    a0, a1 = anchors
+    notes.append(f"4 GHz (lp 0, prop 0) at band {band} fine {code}: vctrl {a0.result['vctrl'] + w * (a1.result['vctrl'] - a0.result['vctrl']):.4f} V, "
+                 f"vs {a0.result['vs'] + w * (a1.result['vs'] - a0.result['vs']):.4f} V (interpolated from fine 0 and {FINE_MAX})")
+    every = [p for p in points if p.which == "corner"]
+    low = min(every, key=lambda p: p.result["margin_low"])
+    high = min(every, key=lambda p: p.result["margin_high"])
+    notes.append(f"least vctrl headroom: {low.result['margin_low'] * 1e3:.1f} mV above vs + 2kT/q at {low.name}, "
+                 f"{high.result['margin_high'] * 1e3:.1f} mV below vdd - VR - 2kT/q at {high.name}; "
+                 f"{len(regulated)} of {len(sweep)} sweep points in regulation")
+    for p, q in zip(anchors + lp1, twins):
+        notes.append(f"prop unit lp {p.lp} band {p.band} fine {p.fine}: {q.result['share'] * 100:.5f} % of Csw, "
+                     f"{(1 / q.result['f'] - 1 / p.result['f']) * 1e12:+.5f} ps, {(q.result['f'] - p.result['f']) / 1e6:+.4f} MHz "
+                     f"at {p.result['f'] / 1e9:.4f} GHz")
+    spice_run.write_record(folder / "tuning_runs.txt", ["deck", "time_points"], RUNS,
+                           "one ngspice run a line, one thread each, up to TUNING_PARALLEL at once; cpu_s its "
+                           "user + system seconds", notes)
 
     print(f"f_low_ghz = {f_low / 1e9:.4f}")
     print(f"f_high_ghz = {f_high / 1e9:.4f}")

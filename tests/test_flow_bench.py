@@ -232,3 +232,22 @@ def test_main_prints_the_untimed_names(capsys):
     assert "unconstrained_count = 3" in out
     assert "flow: fast: untimed 3 (inputs: sgn, outputs: -, endpoints: sgn_q$_DFF_NN0_/D u_dlf.prop_q$_DFF_NN1_/D)" in out
     assert "flow: slow: untimed 0 (inputs: -, outputs: -, endpoints: -)" in out
+
+
+def test_the_flow_record_holds_the_script_and_its_children(tmp_path, monkeypatch, capsys):
+    # the stand-in spends a known CPU time in a child of its own: the record counts it
+    burn = f"{sys.executable} -c 'import time\nwhile time.process_time() < 0.3: pass'\n"
+    fake_run(tmp_path, monkeypatch, burn + f"cp -r {CASE}/. \"$1\"\n")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert flow.main(["--work", str(tmp_path / "work")]) == 0
+    lines = (tmp_path / "work/flow_runs.txt").read_text().splitlines()
+    assert lines[0].startswith("run wall_s cpu_s (") and lines[1].startswith("flow/run.sh ")
+    cpu = float(lines[1].split()[-1])
+    assert cpu >= 0.29 and lines[2] == f"total cpu_s {cpu:.1f} wall_s {float(lines[1].split()[-2]):.1f} runs 1"
+    captured = capsys.readouterr()
+    assert "flow bench: running flow/run.sh" in captured.err and "bench:" not in captured.out
+    # a failing flow leaves its record too, in the bench's folder when signoff runs it
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    fake_run(tmp_path, monkeypatch, "exit 3\n")
+    assert flow.main(["--work", str(tmp_path / "work2")]) == 1
+    assert "total cpu_s" in (tmp_path / "signoff/flow_runs.txt").read_text()

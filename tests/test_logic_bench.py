@@ -254,3 +254,23 @@ def test_parameter_files_chosen(tmp_path, monkeypatch):
         path.write_text("corner x\n")
     files, note = logic.params_files(None)
     assert files == corners and "committed" in note
+
+
+def test_the_record_holds_every_build_and_run_with_its_cpu_seconds(tmp_path, monkeypatch, capsys):
+    files = two_runs(tmp_path, monkeypatch, [("a", RUN_A), ("b", RUN_B)])
+    assert logic.main(["--params", *map(str, files)]) == 0
+    lines = (tmp_path / "work/logic_runs.txt").read_text().splitlines()
+    assert lines[0].startswith("run wall_s cpu_s (")
+    names = [line.rsplit(" ", 2)[0] for line in lines[1:-1]]
+    assert names == ["tb.vvp (iverilog)", "tb_a (vvp)", "tb_b (vvp)", "reset_test.vvp (iverilog)", "reset_test (vvp)"]
+    assert lines[-1].startswith("total cpu_s ") and lines[-1].endswith(" runs 5")
+    # the figures on stdout are as they were; the progress is on stderr
+    captured = capsys.readouterr()
+    assert "bench: running" not in captured.out and "logic bench: running tb_a (vvp)" in captured.err
+
+
+def test_a_failed_run_still_leaves_its_record(tmp_path, monkeypatch, capsys):
+    files = two_runs(tmp_path, monkeypatch, [("a", RUN_A), ("b", "tb: checks=150 failures=3 cases=8\n")])
+    assert logic.main(["--params", *map(str, files)]) != 0
+    text = (tmp_path / "work/logic_runs.txt").read_text()
+    assert "tb_b (vvp) " in text and "total cpu_s " in text
