@@ -806,17 +806,26 @@ def section_power(currents, modelled, spec, values):
 RECORD = {"loop": "model_runs.txt"}
 
 
-def read_runs(path):
-    """(one-core seconds, runs) of a bench's *_runs.txt: the sum of the last column (wall_s) of its
-    run lines. A run line has as many fields as the header has columns before its '(' (a run's name
-    may hold spaces: its fields are counted from the right), whole numbers in between; summary
-    lines (one-core seconds, total, notes) are not run lines. No run line fails."""
+def read_cost_record(path):
+    """(one-core seconds, runs, the column read) of a bench's *_runs.txt.
+
+    A record whose header's last two columns are wall_s cpu_s (benches/spice_run.py write_record)
+    gives the sum of its cpu_s column, each run's user + system seconds: every line from the header
+    to the line `total cpu_s X wall_s Y runs N` is a run line and must read (a name, which may hold
+    spaces, then whole numbers, then the two seconds), and the total line must agree with them;
+    lines after it are the bench's notes. An older record, whose last column is wall_s, gives the
+    sum of its wall seconds (one thread a run): a run line has as many fields as the header has
+    columns before its '(' (counted from the right), whole numbers in between; summary lines
+    (one-core seconds, total, notes) are not run lines. No run line fails."""
     lines = [l for l in _read(path, "a bench's record").splitlines() if l.strip()]
     if not lines:
         raise DatasheetError(f"{path} is empty")
     columns = lines[0].split("(")[0].split()
+    if len(columns) >= 3 and columns[-2:] == ["wall_s", "cpu_s"]:
+        return _read_cpu_record(path, columns, lines[1:])
     if len(columns) < 2 or columns[-1] != "wall_s":
-        raise DatasheetError(f"{path}: its first line must name the columns, the last wall_s: {lines[0]!r}")
+        raise DatasheetError(f"{path}: its first line must name the columns, the last wall_s (or wall_s cpu_s): "
+                             f"{lines[0]!r}")
     total, runs = 0.0, 0
     for line in lines[1:]:
         words = line.split()
@@ -834,7 +843,55 @@ def read_runs(path):
         runs += 1
     if not runs:
         raise DatasheetError(f"{path}: no run line")
-    return total, runs
+    return total, runs, "wall_s"
+
+
+def _seconds(path, line, word):
+    try:
+        value = float(word)
+    except ValueError:
+        raise DatasheetError(f"{path}: {line!r}: seconds {word!r} do not read") from None
+    if not math.isfinite(value) or value < 0:
+        raise DatasheetError(f"{path}: {line!r}: seconds {word}")
+    return value
+
+
+TOTAL_LINE = re.compile(r"^total cpu_s (\S+) wall_s (\S+) runs (\d+)$")
+
+
+def _read_cpu_record(path, columns, lines):
+    cpu = wall = 0.0
+    runs = 0
+    for line in lines:
+        words = line.split()
+        if words[0] == "total":
+            match = TOTAL_LINE.match(" ".join(words))
+            if not match:
+                raise DatasheetError(f"{path}: garbled total line {line!r}")
+            said_cpu, said_wall = _seconds(path, line, match[1]), _seconds(path, line, match[2])
+            slack = 0.05 * runs + 0.05     # each line is rounded to 0.1 s
+            if int(match[3]) != runs or abs(said_cpu - cpu) > slack or abs(said_wall - wall) > slack:
+                raise DatasheetError(f"{path}: the total line {line!r} disagrees with its {runs} run lines "
+                                     f"(cpu_s {cpu:.1f}, wall_s {wall:.1f})")
+            if not runs:
+                raise DatasheetError(f"{path}: no run line")
+            return cpu, runs, "cpu_s"
+        if len(words) < len(columns):
+            raise DatasheetError(f"{path}: {line!r} holds fewer fields than the columns {' '.join(columns)}")
+        tail = words[len(words) - len(columns) + 1:]
+        try:
+            [int(w) for w in tail[:-2]]
+        except ValueError:
+            raise DatasheetError(f"{path}: {line!r}: {' '.join(columns[1:-2])} must be whole numbers") from None
+        wall += _seconds(path, line, tail[-2])
+        cpu += _seconds(path, line, tail[-1])
+        runs += 1
+    raise DatasheetError(f"{path}: no total line `total cpu_s X wall_s Y runs N`: the record is cut short")
+
+
+def read_runs(path):
+    """(one-core seconds, runs) of a bench's record (read_cost_record)."""
+    return read_cost_record(path)[:2]
 
 
 def folder_wall(folder):
@@ -848,13 +905,15 @@ def folder_wall(folder):
 
 
 def bench_costs(spec_dir, label=""):
-    """[(label, bench, folder, one-core seconds or None, record name, wall seconds or None)]."""
+    """[(label, bench, folder, one-core seconds or None, record name, wall seconds or None, the
+    record's column read: cpu_s, wall_s or "")]."""
     out = []
     for bench_dir in sorted(p for p in Path(spec_dir).iterdir() if p.is_dir()) if Path(spec_dir).is_dir() else []:
         for folder in sorted(p for p in bench_dir.iterdir() if p.is_dir()):
             record = folder / RECORD.get(bench_dir.name, f"{bench_dir.name}_runs.txt")
-            seconds = read_runs(record)[0] if record.exists() else None
-            out.append((label, bench_dir.name, folder.name, seconds, record.name if record.exists() else "", folder_wall(folder)))
+            seconds, _, column = read_cost_record(record) if record.exists() else (None, 0, "")
+            out.append((label, bench_dir.name, folder.name, seconds, record.name if record.exists() else "",
+                        folder_wall(folder), column))
     return out
 
 
@@ -869,16 +928,19 @@ def section_cost(run, report):
                   [[name, c["status"], _num(c.get("seconds", 0), 4), f"{c.get('seconds', 0) / 60:.1f}"]
                    for name, c in report["checks"].items()])
     out += ["", "Each bench at each corner (its folder under spec/, or under faults/NAME/run/spec/ for a planted fault's "
-            "run): the one-core seconds that the bench's own record gives (the sum of its simulations' wall seconds, "
-            "one thread each; the offset bench's runs are batches; benches that keep no record are blank), and the "
-            "bench's wall time from its folder (from its command file, written as it starts, to its log, written "
-            "last). Benches ran side by side and shared the machine, so these are not CPU times of an idle machine.", ""]
-    rows = [[label, bench, folder, _num(sec, 5) if sec is not None else "", record or "no record",
+            "run): the one-core seconds that the bench's own record gives, and the bench's wall time from its folder "
+            "(from its command file, written as it starts, to its log, written last). The column `read` says which "
+            "seconds a record gave: cpu_s, the sum of its simulations' own CPU seconds (each child's user + system "
+            "time); wall_s, a record of before the cpu_s column, the sum of its simulations' wall seconds (one thread "
+            "each), which counts the time a run waited for a core as well. The offset bench's runs are batches; "
+            "benches that keep no record are blank. Benches ran side by side and shared the machine.", ""]
+    said = {"cpu_s": "CPU (cpu_s)", "wall_s": "wall (wall_s, older record)", "": ""}
+    rows = [[label, bench, folder, _num(sec, 5) if sec is not None else "", record or "no record", said[column],
              _num(wall, 5) if wall is not None else "", f"{wall / 60:.1f}" if wall is not None else ""]
-            for label, bench, folder, sec, record, wall in costs]
-    out += _table(["run", "bench", "corner", "one-core s (record)", "record", "wall s (folder)", "wall min"], rows)
+            for label, bench, folder, sec, record, wall, column in costs]
+    out += _table(["run", "bench", "corner", "one-core s (record)", "record", "read", "wall s (folder)", "wall min"], rows)
     sums = {}
-    for label, bench, _, sec, _, wall in costs:
+    for label, bench, _, sec, _, wall, _ in costs:
         key = (label, bench)
         a, b = sums.get(key, (0.0, 0.0))
         sums[key] = (a + (sec or 0.0), b + (wall or 0.0))
@@ -887,8 +949,10 @@ def section_cost(run, report):
                   [[l, b, f"{s / 60:.1f}", f"{w / 60:.1f}"] for (l, b), (s, w) in sums.items()])
     total_s = sum(s for s, _ in sums.values())
     total_w = sum(w for _, w in sums.values())
+    kinds = [c[6] for c in costs]
     out += ["", f"All benches: {total_s / 60:.1f} one-core minutes in their records, {total_w / 60:.1f} minutes of bench "
-            "wall time added over the folders (more than the run's wall time: benches ran at once)."]
+            "wall time added over the folders (more than the run's wall time: benches ran at once). "
+            f"{kinds.count('cpu_s')} records read as CPU seconds, {kinds.count('wall_s')} older ones as wall seconds."]
     return out + [""]
 
 

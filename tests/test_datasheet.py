@@ -221,7 +221,7 @@ def test_bench_records_and_folder_times(run_copy):
     folder = run_copy / "spec/blk/tt_temp_-40"
     os.utime(folder / "command.log.cmd", (1000.0, 1000.0))
     os.utime(folder / "command.log", (1150.0, 1150.0))
-    costs = {(label, bench, corner): (sec, wall) for label, bench, corner, sec, _, wall in d.bench_costs(run_copy / "spec", "spec")}
+    costs = {(label, bench, corner): (sec, wall) for label, bench, corner, sec, _, wall, _ in d.bench_costs(run_copy / "spec", "spec")}
     assert costs[("spec", "blk", "tt_temp_-40")] == (120.0, 150.0)
     assert costs[("spec", "blk", "tt_temp_105")] == (60.0, None)
     text = "\n".join(d.section_cost(run_copy, d.read_report(run_copy)))
@@ -452,3 +452,57 @@ def test_a_row_of_a_bench_with_no_cell_or_deck_has_no_source():
     bw = d.wires2x.Row("bw", "model.bw_lp0_mhz", "MHz", 1.0)
     assert d.source_of(bw, "loop bandwidth", {}) == "model, estimate"
     assert d.source_of(d.wires2x.Row("p", "model.power_lp0_mw", "mW", None, 9.0), "power", {}) == "model"
+
+
+# ---- records with the cpu_s column (benches/spice_run.py write_record) ----
+
+CPU_RECORD = ("deck runs time_points wall_s cpu_s (one ngspice process a line)\n"
+              "a b.sp 2 100 30.0 20.5\n"
+              "c.sp 1 0 10.0 4.5\n"
+              "total cpu_s 25.0 wall_s 40.0 runs 2\n"
+              "bench wall seconds 44.0\n"
+              "4 GHz band 2; a note of the bench 1 2\n")
+
+
+def test_a_record_with_cpu_s_gives_its_cpu_seconds_and_says_so(tmp_path):
+    path = tmp_path / "x_runs.txt"
+    path.write_text(CPU_RECORD)
+    # the cpu column, not the wall column (40) nor the two added (65); notes after the total are not runs
+    assert d.read_cost_record(path) == (25.0, 2, "cpu_s")
+    assert d.read_runs(path) == (25.0, 2)
+    # an older record without cpu_s is read as wall seconds, and says so
+    path.write_text("deck time_points wall_s (one ngspice run a line)\na.sp 100 30.0\nb.sp 7 12.0\n"
+                    "one-core seconds 42.0\n")
+    assert d.read_cost_record(path) == (42.0, 2, "wall_s")
+
+
+def test_bench_costs_and_the_cost_section_say_which_column_they_read(run_copy):
+    folder = run_copy / "spec/blk/tt"
+    folder.mkdir()
+    (folder / "blk_runs.txt").write_text(CPU_RECORD)
+    costs = {(c[1], c[2]): (c[3], c[6]) for c in d.bench_costs(run_copy / "spec", "spec")}
+    assert costs[("blk", "tt")] == (25.0, "cpu_s")
+    assert costs[("blk", "tt_temp_-40")] == (120.0, "wall_s")
+    assert costs[("fll", "tt")] == (None, "")                    # no record: blank, not a zero
+    text = "\n".join(d.section_cost(run_copy, d.read_report(run_copy)))
+    assert "| spec | blk | tt | 25 | blk_runs.txt | CPU (cpu_s) |" in text
+    assert "| spec | blk | tt_temp_-40 | 120 | blk_runs.txt | wall (wall_s, older record) |" in text
+    assert "1 records read as CPU seconds, 3 older ones as wall seconds" in text
+
+
+@pytest.mark.parametrize("body, message", [
+    (CPU_RECORD.replace("c.sp 1 0 10.0 4.5", "c.sp 1 0 10.0 n/a"), "do not read"),         # a cpu figure missing
+    (CPU_RECORD.replace("c.sp 1 0 10.0 4.5", "c.sp 1 0 10.0"), "fewer fields|whole numbers"),
+    (CPU_RECORD.replace("c.sp 1 0 10.0 4.5", "c.sp 1 0 10.0 -4.5"), "seconds"),
+    (CPU_RECORD.split("total")[0], "no total line"),                                     # cut short
+    (CPU_RECORD.replace("total cpu_s 25.0 wall_s 40.0 runs 2\n", ""), "fewer fields"),   # notes read as runs
+    (CPU_RECORD.replace("runs 2", "runs 3"), "disagrees"),
+    (CPU_RECORD.replace("total cpu_s 25.0", "total cpu_s 50.0"), "disagrees"),          # a run line lost
+    (CPU_RECORD.replace("total cpu_s 25.0", "total cpu 25.0"), "garbled total"),
+    ("deck wall_s cpu_s (x)\ntotal cpu_s 0.0 wall_s 0.0 runs 0\n", "no run line"),
+])
+def test_a_garbled_cpu_record_fails(tmp_path, body, message):
+    path = tmp_path / "x_runs.txt"
+    path.write_text(body)
+    with pytest.raises(d.DatasheetError, match=message):
+        d.read_cost_record(path)
