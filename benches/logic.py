@@ -120,7 +120,7 @@ def build(out, sources, log):
 
 def simulate(vvp, args, log):
     cmd = ["vvp", "-n", str(vvp), *args]
-    done = timed(cmd, f"{Path(log).stem} (vvp)", log, about=" ".join([Path(vvp).name, *args]),
+    done = timed(cmd, f"{Path(log).stem} (vvp)", log, about=", ".join([Path(vvp).name, *(a.lstrip("+").replace("=", " ") for a in args)]),
                  timeout_s=SIM_MINUTES * 60)
     if done.returncode != 0:
         tail = "\n".join((done.stdout + done.stderr).splitlines()[-8:])

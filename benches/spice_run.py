@@ -64,7 +64,9 @@ def simulated(stop_s):
 
 
 def say(bench, words):
-    print(f"{bench or BENCH} bench: {words}", file=sys.stderr, flush=True)
+    """A progress line on stderr. signoff keeps a command bench's stderr with its stdout in the
+    run's command.log, so no progress line holds '=': none may read as a figure `name = number`."""
+    print(f"{bench or BENCH} bench: {words.replace('=', ' ')}", file=sys.stderr, flush=True)
 
 
 def start(cmd, name, log=None, cwd=None, bench=None, about=None, env=None):

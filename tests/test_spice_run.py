@@ -82,6 +82,11 @@ def test_a_child_reaped_elsewhere_fails_and_writes_no_figure(tmp_path):
         spice_run.finish(job)
 
 
+def test_no_progress_line_reads_as_a_figure(capsys):
+    spice_run.say("t", "running x, +seed=1 +params=a.txt")
+    assert "=" not in capsys.readouterr().err
+
+
 def test_simulated_words():
     assert spice_run.simulated(400e-9) == "400 ns simulated"
     assert spice_run.simulated([10e-9, 14e-9, 0.5e-9]) == "24.5 ns simulated"

@@ -458,13 +458,19 @@ The CI run of ce3a2a5 took 70 minutes for the spec check alone on the eight core
 the design of 680a50a: the transistor loop at 20 to 28 one-core minutes a corner, the new rows at
 both temperature ends (pushing, fll and ripple run twice more at every corner, about 90 one-core
 minutes), the model bench's ring decks with the real loads (about 2.6 times their cost) and the
-flow at 38 minutes of wall time. CI's 30-minute aim is not met; the benches' CPU records in the
-table below are still those of the run of 680a50a (each bench's CPU time in its own records is not
-built yet).
+flow at 38 minutes of wall time. CI's 30-minute aim is not met; the benches' records in the
+table below are still those of the run of 680a50a. Every bench that runs ngspice, the logic bench
+(Icarus) and the flow bench (the flow script and the children it waited for) now records each
+run's own CPU seconds beside its wall seconds (the `cpu_s` column of its `*_runs.txt`, from the
+child's user + system time, and a `total cpu_s ... wall_s ...` line), and the datasheet's cost
+section reads that column where a record has it; no CI run has been made with it yet. One
+`signoff sim ... pushing --corner tt` on 8ca5dab (schematic, 2026-12-20, the machine at a load of
+about 10, the three temperatures of the tt corner at once): 271 s of CPU against 457 s of ngspice
+wall time at tt (277 / 462 s at -40 C, 270 / 451 s at 105 C), pushing_pct 0.1371 %/% as before.
 
 Each bench's own records in the CI run of 680a50a (`*_runs.txt`: the sum of the wall seconds of
-its ngspice runs, one thread each), in minutes; the divider, logic and flow benches keep no such
-record, and their figure is the bench's wall time (from its folder's first to its last file).
+its ngspice runs, one thread each), in minutes; the divider, logic and flow benches kept no such
+record then, and their figure is the bench's wall time (from its folder's first to its last file).
 The eight cores ran up to eight benches at once, several with two ngspice each, so these are
 wall times of runs that shared the machine, not CPU time of an idle one. The flow runs two
 threads: a `signoff sim` of it took 835 s of wall time and 1457 s of CPU.
@@ -525,6 +531,14 @@ matplotlib, pytest) before they run; `.ci/run` installs the same and calls `make
 | `make params` | the real-number models' parameters per corner from the last signoff run's block benches |
 | `make plot` | the lock-transient plot from a loop run (`RUN=` a run folder) |
 | `make unit`, `make lint`, `make test` | the unit tests, Verilator's lint, the whole sign-off (each signoff run's record: `build/runs/NAME.txt`) |
+
+`signoff sim signoff/oscsampclk.toml BENCH --corner tt` runs one bench while designing. The
+benches say on stderr which simulation starts (its deck and its simulated time) and when it ends
+(its wall and CPU seconds). signoff sim does not pass a command bench's stderr to the terminal,
+neither as it comes nor at the end (seen with a throwaway command bench, 2026-12-20; on a failure
+its one-line message quotes the bench's output and names the log): it keeps the
+bench's stdout and stderr in the run folder's `command.log`, written as the bench prints them, so
+`tail -f build/signoff/oscsampclk.sim.BENCH/spec/BENCH/CORNER/command.log` follows a run.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`).
 It judges every row of the specification at every corner; its last line is the verdict, and only
