@@ -527,7 +527,7 @@ def prop_share_from_log(text, name="prop deck"):
 def measure_prop(lp, band, fine, dco):
     """The prop step (ps) by charge at the preset, from copy a's vs and period in this mode."""
     job = start_deck(f"prop_unit_lp{lp}", prop_deck(lp, band, fine, dco["vsw_v"], dco["period_ps"] * 1e-12),
-                     "2 Csw banks switched, by charge")
+                     "2 Csw banks switched for 32 periods, " + spice_run.simulated(32 * dco["period_ps"] * 1e-12))
     share = prop_share_from_log(finish_deck(job, wrdata=False), job["path"].name)
     return share, dco["period_ps"] * share
 

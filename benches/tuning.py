@@ -494,7 +494,9 @@ def prop_share(point, setting):
         text = text.replace(f"@{key}@", str(value))
     path.write_text(text)
     try:
-        done = spice_run.ngspice(path, log, "2 Csw banks switched, by charge", cwd=folder)
+        # benches/tuning_prop.sp runs 32 periods of t_ck
+        done = spice_run.ngspice(path, log, "2 Csw banks switched for 32 periods, "
+                                 + spice_run.simulated(32 / point.result["f"]), cwd=folder)
     except spice_run.RunError as exc:
         raise BenchError(f"the prop-unit run {path.name} failed: {exc}")
     out = done.text
