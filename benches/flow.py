@@ -8,7 +8,9 @@ then reads:
     WORK/sta_slow.rpt, WORK/sta_fast.rpt   flow/sta.tcl's `sta: ...` lines at each corner
     WORK/logs/asap7/oscsampclk_ctrl/base/5_2_route.json
                                            the detailed router's metrics (its violation count)
---reports-only reads an existing WORK without running the flow. Figures (the limits' names,
+--reports-only reads an existing WORK without running the flow. A run of the flow leaves
+flow_runs.txt ($SIGNOFF_DIR, else WORK): its wall seconds and the CPU seconds of the script and
+every child it waited for (the flow uses two threads, so CPU may exceed wall). Figures (the limits' names,
 bench `flow`), all in ns where timed:
     period_ns            the clock period that both corners timed (they must agree)
     derate_pct           the least of the measured derates, early and late, at both corners:

@@ -19,7 +19,8 @@ A failing check is a figure (failures > 0). The script exits non-zero, printing 
 a build fails, a simulation exits non-zero (a model's range check or the bench's watchdog stops
 it), or a closing line is missing, repeated or garbled.
 Works in $SIGNOFF_DIR when signoff runs it, else in build/logic/. Logs: tb_<name>.log and
-reset_test.log there.
+reset_test.log there; logic_runs.txt holds every build's and run's wall and CPU seconds (also
+when the bench fails), and each one's start and end is said on stderr.
 """
 
 import argparse

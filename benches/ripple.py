@@ -102,7 +102,7 @@ def fine_codes(t, waves, times, vdd):
 
 
 def write_runs():
-    """ripple_runs.txt: every ngspice run's time points and seconds (one thread each), also when
+    """ripple_runs.txt: every ngspice run's time points, wall and CPU seconds (one thread each), also when
     the bench fails part way."""
     loop.write_runs(Path(env("SIGNOFF_DIR")) / "ripple_runs.txt")
 

@@ -47,7 +47,7 @@ FLL still settling: docs/failures/tuning-start-kick.md).
 
 Writes in $SIGNOFF_DIR: dco_table.csv (which,temp_c,lp,band,fine,prop,f_hz,vctrl_v; vctrl_v is
 the mean over the window), the points with their regulation margins and supply currents
-(tuning_points.csv), and the runs' one-core seconds, the prop steps, the 4 GHz code and the least
+(tuning_points.csv), and each run's wall and CPU seconds, the prop steps, the 4 GHz code and the least
 vctrl headroom (tuning_runs.txt). Exits non-zero when a simulation fails, stops short, or a
 measure finds nothing.
 """
