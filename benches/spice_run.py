@@ -70,8 +70,10 @@ def say(bench, words):
 
 
 def start(cmd, name, log=None, cwd=None, bench=None, about=None, env=None):
-    """Start cmd with its stdout and stderr in files of their own; say that it runs."""
-    out, err = tempfile.TemporaryFile(), tempfile.TemporaryFile()
+    """Start cmd with its stdout and stderr in files of their own (stdout straight into the log,
+    where one is given, so that the log grows as the child runs); say that it runs."""
+    out = open(log, "w+b") if log else tempfile.TemporaryFile()
+    err = tempfile.TemporaryFile()
     try:
         proc = subprocess.Popen([str(c) for c in cmd], cwd=cwd, stdout=out, stderr=err, env=env)
     except OSError as error:
@@ -113,18 +115,18 @@ def finish(job, timeout_s=None):
         proc.returncode = os.waitstatus_to_exitcode(status)   # reaped here: Popen must not wait again
         wall = time.monotonic() - job.began
         cpu = usage.ru_utime + usage.ru_stime
-        texts = []
+        raw = []
         for handle in (job._out, job._err):
             handle.seek(0)
-            texts.append(handle.read().decode("utf-8", errors="replace"))
+            raw.append(handle.read())
+        job._out.write(raw[1])          # the log: stdout, then stderr
+        texts = [b.decode("utf-8", errors="replace") for b in raw]
     finally:
         job._out.close()
         job._err.close()
     if not (cpu >= 0 and wall >= 0):
         raise RunError(f"{job.name}: figures that can't be right (wall {wall} s, cpu {cpu} s)")
     run = Run(job.name, texts[0] + texts[1], texts[0], texts[1], proc.returncode, wall, cpu)
-    if job.log is not None:
-        job.log.write_text(run.text)
     say(job.bench, f"{job.name} ended{'' if run.returncode == 0 else f' (exit {run.returncode})'}: "
                    f"{wall:.1f} s wall, {cpu:.1f} s CPU")
     return run

@@ -87,6 +87,18 @@ def test_no_progress_line_reads_as_a_figure(capsys):
     assert "=" not in capsys.readouterr().err
 
 
+def test_the_log_grows_while_the_child_runs(tmp_path):
+    log = tmp_path / "g.log"
+    body = "import sys, time\nprint('first', flush=True)\nprint('late', file=sys.stderr)\ntime.sleep(0.6)\n"
+    job = spice_run.start(child(tmp_path, "g.py", body), "g", log, bench="t")
+    deadline = __import__("time").monotonic() + 5
+    while "first" not in log.read_text() and __import__("time").monotonic() < deadline:
+        __import__("time").sleep(0.05)
+    assert log.read_text() == "first\n"                        # stdout as it comes; stderr at the end
+    run = spice_run.finish(job)
+    assert log.read_text() == run.text == "first\nlate\n"
+
+
 def test_simulated_words():
     assert spice_run.simulated(400e-9) == "400 ns simulated"
     assert spice_run.simulated([10e-9, 14e-9, 0.5e-9]) == "24.5 ns simulated"
