@@ -15,6 +15,12 @@ T_IN = 1 / F_IN
 EDGE = 15e-12
 
 
+def same_times(got, want, atol):
+    """The same number of times, each within atol (np.allclose alone passes an empty list or
+    broadcasts a single expected time over several)."""
+    return len(got) == len(want) and np.allclose(got, want, rtol=0, atol=atol)
+
+
 def square(t, starts, width, vdd=VDD, high=1.0):
     """Pulses of the given start times and width with linear edges of EDGE, heights high * vdd."""
     v = np.zeros_like(t)
@@ -47,7 +53,7 @@ def test_rising_edges_at_mid_supply():
     v = square(t, [0.3e-9, 1.1e-9], 0.4e-9)
     edges, runts = dc.rising_edges(t, v, VDD)
     assert runts == 0
-    assert np.allclose(edges, [0.3e-9 + EDGE / 2, 1.1e-9 + EDGE / 2], rtol=0, atol=0.05e-12)
+    assert same_times(edges, [0.3e-9 + EDGE / 2, 1.1e-9 + EDGE / 2], 0.05e-12)
 
 
 def test_a_ratio_of_16_reads_16():
@@ -194,7 +200,7 @@ def test_a_dip_that_turns_back_above_the_low_level_is_a_runt():
     v += np.interp(t, [700e-12, 720e-12], [0, VDD])
     edges, runts = dc.rising_edges(t, v, VDD)
     assert runts == 1
-    assert np.allclose(edges, [110e-12, 710e-12], rtol=0, atol=0.05e-12)
+    assert same_times(edges, [110e-12, 710e-12], 0.05e-12)
 
 
 def test_a_signal_that_starts_high_gives_its_later_rise_only():
@@ -202,7 +208,7 @@ def test_a_signal_that_starts_high_gives_its_later_rise_only():
     v = np.interp(t, [0, 200e-12, 220e-12, 600e-12, 640e-12], [VDD, VDD, 0, 0, VDD])
     edges, runts = dc.rising_edges(t, v, VDD)
     assert runts == 0
-    assert np.allclose(edges, [620e-12], rtol=0, atol=0.05e-12)
+    assert same_times(edges, [620e-12], 0.05e-12)
 
 
 def test_the_clock_needs_two_edges():
@@ -234,3 +240,138 @@ def test_read_run_takes_the_columns_by_the_header_and_the_stop_from_the_file(tmp
     t, clk, fb, stop = dc.read_run(path)
     assert list(t) == [0, 1e-12, 2e-12] and list(clk) == [0, 0.2, 0.4] and list(fb) == [0.1, 0.3, 0.5]
     assert stop == 9e-9
+
+
+# The levels at their exact values (a supply of 1 V, so that LOW, HIGH and vdd/2 are 0.2, 0.8 and
+# 0.5 V with no rounding), the edge taken from the last upward crossing, and the period rules'
+# reference values. Every expected value is typed in from the waveform's own corner points.
+
+V1 = 1.0
+
+
+def points(*corners):
+    """A waveform sampled every 1 ps, linear between corners (time in ps, volts): each corner is
+    itself a sample, so a level that a corner names is reached exactly."""
+    times = [c[0] for c in corners]
+    t = np.arange(times[0], times[-1] + 1) * 1e-12
+    return t, np.interp(t, np.array(times) * 1e-12, [c[1] for c in corners])
+
+
+def test_a_swing_that_reaches_the_levels_exactly_is_full():
+    # from exactly 0.2 V up to exactly 0.8 V, down to exactly 0.2 V, and up again: two edges at
+    # the 0.5 V crossings (halfway up each 40 ps ramp), no runt
+    t, v = points((0, 0.2), (100, 0.2), (140, 0.8), (300, 0.8), (340, 0.2), (500, 0.2), (540, 0.8), (700, 0.8))
+    assert v[0] == 0.2 and v[140] == 0.8 and v[340] == 0.2
+    edges, runts = dc.rising_edges(t, v, V1)
+    assert runts == 0
+    assert same_times(edges, [120e-12, 520e-12], 1e-16)
+
+
+def test_a_swing_just_short_of_a_level_is_a_runt():
+    # up to 0.79 V and back: a runt, no edge
+    t, v = points((0, 0.0), (100, 0.0), (140, 0.79), (200, 0.79), (240, 0.0), (300, 0.0))
+    edges, runts = dc.rising_edges(t, v, V1)
+    assert (len(edges), runts) == (0, 1)
+    # full high, down to 0.21 V and up again: a runt, and only the first rise is an edge
+    t, v = points((0, 0.0), (100, 0.0), (140, 1.0), (300, 1.0), (340, 0.21), (400, 0.21), (440, 1.0), (600, 1.0))
+    edges, runts = dc.rising_edges(t, v, V1)
+    assert runts == 1
+    assert same_times(edges, [120e-12], 1e-16)
+    # the same dip to 0.15 V is a full swing: two edges, the second at 0.5 V on its way up
+    # (0.35 V above 0.15 V on a rise of 0.85 V in 40 ps: 16.47 ps into the ramp)
+    t, v = points((0, 0.0), (100, 0.0), (140, 1.0), (300, 1.0), (340, 0.15), (400, 0.15), (440, 1.0), (600, 1.0))
+    edges, runts = dc.rising_edges(t, v, V1)
+    assert runts == 0
+    assert same_times(edges, [120e-12, 400e-12 + 0.35 / 0.85 * 40e-12], 1e-16)
+
+
+def test_a_start_exactly_at_the_low_level_counts_the_first_rise():
+    # the first sample at exactly 0.2 V, rising from it at once (0.3 V to go in 0.8 V over 40 ps)
+    t, v = points((0, 0.2), (40, 1.0), (200, 1.0))
+    edges, runts = dc.rising_edges(t, v, V1)
+    assert runts == 0
+    assert same_times(edges, [0.3 / 0.8 * 40e-12], 1e-16)
+    # starting at 0.21 V (between the levels), the first rise is not an edge: the low level was
+    # never seen
+    t, v = points((0, 0.21), (100, 0.21), (140, 1.0), (200, 1.0))
+    edges, runts = dc.rising_edges(t, v, V1)
+    assert (len(edges), runts) == (0, 0)
+
+
+def test_a_start_exactly_at_the_high_level_sees_a_dip_as_a_runt():
+    # the first sample at exactly 0.8 V, down to 0.4 V at once and back up to 1 V: a runt, and no
+    # edge (the low level was never reached)
+    t, v = points((0, 0.8), (20, 0.4), (40, 0.4), (60, 1.0), (200, 1.0))
+    edges, runts = dc.rising_edges(t, v, V1)
+    assert (len(edges), runts) == (0, 1)
+    # from 0.79 V the same dip is no runt: the signal had reached no full level yet
+    t, v = points((0, 0.79), (20, 0.4), (40, 0.4), (60, 1.0), (200, 1.0))
+    edges, runts = dc.rising_edges(t, v, V1)
+    assert (len(edges), runts) == (0, 0)
+
+
+def test_the_edge_is_the_last_upward_crossing_before_the_high_level():
+    # up past 0.5 V to 0.6 V at 120 ps, back to 0.4 V, then up to 1 V: the edge is the second
+    # crossing (0.4 to 1 V in 40 ps from 200 ps: 0.1 / 0.6 of the way), and the turn back is a runt
+    t, v = points((0, 0.0), (100, 0.0), (120, 0.6), (160, 0.6), (180, 0.4), (200, 0.4), (240, 1.0), (400, 1.0))
+    edges, runts = dc.rising_edges(t, v, V1)
+    assert runts == 1
+    assert same_times(edges, [200e-12 + 0.1 / 0.6 * 40e-12], 1e-16)
+    first = 100e-12 + 0.5 / 0.6 * 20e-12
+    assert abs(edges[0] - first) > 20e-12
+
+
+def test_two_points_are_too_few_and_three_are_enough():
+    with pytest.raises(dc.CountError, match="3 or more"):
+        dc.rising_edges([0.0, 1e-12], [0.0, 1.0], V1)
+    edges, runts = dc.rising_edges([0.0, 1e-12, 2e-12], [0.0, 0.0, 1.0], V1)
+    assert runts == 0 and same_times(edges, [1.5e-12], 1e-18)
+
+
+def test_a_repeated_time_is_refused():
+    with pytest.raises(dc.CountError, match="does not increase"):
+        dc.rising_edges([0.0, 1e-12, 1e-12, 2e-12], [0.0, 0.0, 1.0, 1.0], V1)
+
+
+def test_the_header_must_name_the_stop_column(tmp_path):
+    path = tmp_path / "div_n16_f5.5e9.txt"
+    rows = "0 0 0.1 9e-9\n1e-12 0.2 0.3 9e-9\n2e-12 0.4 0.5 9e-9\n"
+    for header in ("time v(clk) v(fb) tstop", "time v(clk) v(fb) v(stop)", "time v(clk) v(fb)",
+                   "time v(clk) v(fb) stop stop", "v(clk) time v(fb) stop"):
+        path.write_text(header + "\n" + rows)
+        with pytest.raises(dc.CountError, match="header"):
+            dc.read_run(path)
+
+
+@pytest.mark.parametrize("late, exact", [(0.019, True), (0.021, False)])
+def test_the_period_tolerance_is_2_percent_of_the_median_clock_period(late, exact):
+    # the clock stops for 9 input periods inside the first, left-out fb interval: its 117
+    # periods are 116 of T_IN and one of 9 T_IN, a median of T_IN (the tolerance 3.636 ps) and a
+    # mean of 1.068 T_IN (3.885 ps); a kept fb edge moved by 2.1 % of T_IN (3.818 ps) is wrong
+    t = np.arange(0, 16 * 8 * T_IN, 0.5e-12)
+    clk_starts = [k * T_IN for k in range(1, 126)]
+    del clk_starts[3:11]
+    clk = square(t, clk_starts, T_IN / 2)
+    starts = [T_IN + 30e-12 + k * 16 * T_IN for k in range(7)]
+    starts[4] += late * T_IN
+    result, why = dc.judge(t, clk, square(t, starts, T_IN), 16, VDD)
+    assert result is exact, why
+    if not exact:
+        assert "3.82 ps" in why and "181.8 ps" in why
+
+
+@pytest.mark.parametrize("moved, shift, exact, spread", [
+    (2, -0.025, True, "3.409"),     # the first kept period long by 2.5 %: 0.75 of it off the mean
+    (6, +0.025, True, "3.409"),     # the last kept period long by 2.5 %
+    (2, +0.025, True, "3.409"),     # the first one short
+    (2, -0.030, False, "4.09"),     # 3 %: 2.25 % off the mean, wrong
+    (6, +0.030, False, "4.09")])
+def test_the_period_spread_is_taken_about_the_mean_of_the_kept_periods(moved, shift, exact, spread):
+    # 7 fb edges, 5 kept, 4 periods: one end period off by d moves the mean by d / 4, so the
+    # spread about the mean is 0.75 d (d = 2.5 % of T_IN = 4.545 ps: 3.409 ps; 3 %: 4.091 ps)
+    t = np.arange(0, 16 * 8 * T_IN, 0.5e-12)
+    starts = [T_IN + 30e-12 + k * 16 * T_IN for k in range(7)]
+    starts[moved] += shift * T_IN
+    result, why = fb_from(starts, t)
+    assert result is exact, why
+    assert spread in why, why
