@@ -92,3 +92,49 @@ def test_code_for_period_by_hand(swap):
 def test_code_for_period_refuses(args):
     with pytest.raises(dm.MeasureError):
         dm.code_for_period(*args)
+
+
+# Inputs that must fail: repeated or non-finite edge times (outside the window too), two nominal
+# supplies, a period that does not move with the code; and the fewest periods at an odd minimum.
+
+E20 = 1e-9 + 250e-12 * np.arange(20)
+
+
+@pytest.mark.parametrize("edges", [np.insert(E20, 6, E20[5]),        # one edge written twice
+                                   np.r_[E20, np.nan],               # a NaN past the window
+                                   np.r_[E20, np.inf],               # an infinite time past it
+                                   np.r_[np.nan, E20]])              # a NaN before it
+def test_window_frequency_refuses_repeated_or_nonfinite_edges(edges):
+    with pytest.raises(dm.MeasureError, match="finite and increasing"):
+        dm.window_frequency(edges, E20[0], E20[-1], min_periods=0)
+
+
+def test_window_frequency_counts_the_even_periods_against_an_odd_minimum():
+    # 9 whole periods inside: 8 are taken, fewer than a minimum of 9; 10 are enough for 9
+    with pytest.raises(dm.MeasureError, match="only 9"):
+        dm.window_frequency(E20, E20[0], E20[9], min_periods=9)
+    f, periods, first, last = dm.window_frequency(E20, E20[0], E20[10], min_periods=9)
+    assert (periods, first, last) == (10, E20[0], E20[10])
+    assert f == pytest.approx(4e9, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("edges", [np.insert(E20, 6, E20[5]), np.r_[E20, np.nan],
+                                   np.r_[E20, np.inf], np.r_[E20[:3], E20[2], E20[3:]]])
+def test_blocks_refuse_repeated_or_nonfinite_edges(edges):
+    with pytest.raises(dm.MeasureError, match="can't make blocks"):
+        dm.block_frequencies(edges, 3)
+
+
+@pytest.mark.parametrize("supplies", [(1.0, 1.0, 1.01), (0.99, 1.0, 1.0), (1.0, 1.01, 1.0),
+                                      (1.0, 1.0, 1.0)])
+def test_pushing_refuses_a_nominal_supply_given_twice(supplies):
+    with pytest.raises(dm.MeasureError, match="below, at and above"):
+        dm.pushing_pct(supplies, [3.99e9, 4.0e9, 4.01e9])
+
+
+@pytest.mark.parametrize("args", [(0, 250e-12, 1023, 250e-12, 260e-12),     # the same period at both codes
+                                  (0, 250e-12, 1023, np.nan, 260e-12),      # a period not measured
+                                  (0, np.nan, 1023, 270e-12, 260e-12)])
+def test_code_for_period_refuses_a_flat_or_missing_period(args):
+    with pytest.raises(dm.MeasureError):
+        dm.code_for_period(*args)
