@@ -1,5 +1,6 @@
 """Tests of the divider bench's edge counting (benches/divider_count.py), without ngspice."""
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -375,3 +376,89 @@ def test_the_period_spread_is_taken_about_the_mean_of_the_kept_periods(moved, sh
     result, why = fb_from(starts, t)
     assert result is exact, why
     assert spread in why, why
+
+
+# The post as signoff runs it: a folder of wrdata files, one a ratio and frequency.
+
+DT_FILE = 2.5e-12      # a coarser step than the deck's, with the same 15 ps edges (6 points an edge)
+
+
+def write_run(path, n, f_in, clock_periods_per_fb=None, short=0.0):
+    """A wrdata file of ratio n at f_in: the clock, and fb one input period wide every
+    clock_periods_per_fb (n unless given) clock periods, 30 ps after a clock edge; its stop
+    column short seconds after its last sample."""
+    period = 1 / f_in
+    step = clock_periods_per_fb or n
+    cycles = step * 7 + 3
+    t = np.arange(0, cycles * period, DT_FILE)
+    clk = square(t, [k * period for k in range(1, cycles)], period / 2)
+    fb = square(t, [period + 30e-12 + k * step * period for k in range(7)], period)
+    rows = np.column_stack([t, clk, fb, np.full(t.size, t[-1] + short)])
+    np.savetxt(path, rows, fmt="%.9e", header="time v(clk) v(fb) stop", comments="")
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("divider")
+    for n in (12, 14, 16, 18, 20):
+        for f in ("2.7e9", "5.5e9"):
+            write_run(folder / f"div_n{n}_f{f}.txt", n, float(f))
+    return folder
+
+
+def post(folder, monkeypatch, capsys, vdd="0.7"):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    dc.main()
+    return capsys.readouterr().out.splitlines()
+
+
+def test_the_post_reads_every_ratio_at_both_frequencies(runs, monkeypatch, capsys):
+    lines = post(runs, monkeypatch, capsys)
+    assert lines[-1] == "wrong_ratios = 0"
+    verdicts = [line for line in lines if line.startswith("divider N ")]
+    assert len(verdicts) == 10 and all(": exact: " in line for line in verdicts), lines
+    assert "divider N 12 at 2.7 GHz: exact: 4 intervals of 12" in lines[0]
+
+
+@pytest.mark.parametrize("f", ["2.7e9", "5.5e9"])
+def test_the_post_counts_a_ratio_wrong_at_one_frequency(runs, tmp_path, monkeypatch, capsys, f):
+    for path in runs.iterdir():
+        (tmp_path / path.name).write_bytes(path.read_bytes())
+    write_run(tmp_path / f"div_n18_f{f}.txt", 18, float(f), clock_periods_per_fb=17)
+    lines = post(tmp_path, monkeypatch, capsys)
+    assert lines[-1] == "wrong_ratios = 1"
+    wrong = [line for line in lines if "WRONG" in line]
+    assert wrong == [f"divider N 18 at {float(f) / 1e9:g} GHz: WRONG: counts [17, 17, 17, 17], not all 18"]
+
+
+def test_the_post_fails_on_a_run_that_stops_short(runs, tmp_path, monkeypatch, capsys):
+    for path in runs.iterdir():
+        (tmp_path / path.name).write_bytes(path.read_bytes())
+    write_run(tmp_path / "div_n16_f2.7e9.txt", 16, 2.7e9, short=5e-12)
+    with pytest.raises(dc.CountError, match="before its stop"):
+        post(tmp_path, monkeypatch, capsys)
+
+
+def test_the_post_takes_the_supply_from_signoff(runs, monkeypatch, capsys):
+    # 0.7 V swings read at a supply of 1.5 V never pass 1.2 V: no clock edges, a failure
+    with pytest.raises(dc.CountError, match="fewer than 2 edges"):
+        post(runs, monkeypatch, capsys, vdd="1.5")
+
+
+def test_the_post_fails_without_a_file_or_its_folder(runs, tmp_path):
+    script = Path(__file__).resolve().parents[1] / "benches" / "divider_count.py"
+    for path in runs.iterdir():
+        if path.name != "div_n20_f5.5e9.txt":
+            (tmp_path / path.name).write_bytes(path.read_bytes())
+    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_VDD": "0.7"}
+    done = subprocess.run([sys.executable, str(script)], env=env | {"SIGNOFF_DIR": str(tmp_path)},
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "div_n20_f5.5e9.txt is missing" in done.stderr
+    assert "wrong_ratios" not in done.stdout
+    done = subprocess.run([sys.executable, str(script)], env=env | {"SIGNOFF_DIR": str(tmp_path / "none")},
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "not a folder" in done.stderr
+    done = subprocess.run([sys.executable, str(script)], env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(runs)},
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "SIGNOFF_VDD" in done.stderr
