@@ -141,12 +141,21 @@ def test_second_order_formula_limits():
     # zeta = 1/sqrt(2): Butterworth, f_3dB = wn / 2 pi; zeta = 0.1 peaks: f_3dB = 1.5428 wn / 2 pi
     assert abs(fll_fit.second_order_bandwidth_hz(1e9, 1 / math.sqrt(2)) * 2 * math.pi / 1e9 - 1) < 1e-9
     assert abs(fll_fit.second_order_bandwidth_hz(1e9, 0.1) * 2 * math.pi / 1e9 - 1.5428) < 1e-3
-    # the closed-form step response starts at 0 and ends at 1, with the integral's slope
+    # the closed-form step response against the one written here (the damped cosine) and its
+    # integral against this file's trapezoids: it starts at 0, ends at 1, and peaks at
+    # 1 + exp(-pi zeta / sqrt(1 - zeta^2)) = 1.2538 at pi / wd = 5.4546 ns
+    wn, zeta = 2 * math.pi * 100e6, 0.4
+    wd = wn * math.sqrt(1 - zeta * zeta)
     x = np.linspace(0, 80e-9, 8001)
-    g = fll_fit.second_order_step(x, 2 * math.pi * 100e6, 0.4)
-    G = fll_fit.second_order_integral(x, 2 * math.pi * 100e6, 0.4)
-    assert abs(g[0]) < 1e-12 and abs(g[-1] - 1) < 1e-6
-    assert np.max(np.abs(np.gradient(G, x) - g)[1:-1]) < 1e-3
+    g = fll_fit.second_order_step(x, wn, zeta)
+    written = 1 - np.exp(-zeta * wn * x) * (np.cos(wd * x) + zeta * wn / wd * np.sin(wd * x))
+    assert np.max(np.abs(g - written)) < 1e-12
+    assert g[0] == 0.0 and abs(g[-1] - 1) < 1e-6
+    assert float(fll_fit.second_order_step(5.4546e-9, wn, zeta)) == pytest.approx(1.2538, abs=2e-4)
+    G = fll_fit.second_order_integral(x, wn, zeta)
+    inside = x < 39e-9                                               # the trapezoids' span
+    assert np.max(np.abs(G - second(wn, zeta)(x))[inside]) < 1e-16   # 0.1 fs against up to 39 ns
+    assert G[0] == 0.0 and float(fll_fit.second_order_integral(-1e-9, wn, zeta)) == 0.0
 
 
 def test_delayed_response_takes_second_order():
@@ -164,7 +173,8 @@ def test_delayed_response_takes_second_order():
 def test_ramp_never_settles_fails():
     ramp = lambda x: 0.5 * np.maximum(x, 0) ** 2 / 5e-9       # g = x / 5 ns, without end
     a, b, f = blocks(edges_of(ramp, -5.6e6))
-    with pytest.raises(fll_fit.FitError):
+    # no tau within 30 times the record fits it: the search ends at its upper bound
+    with pytest.raises(fll_fit.FitError, match="ends at its bound"):
         fll_fit.fit_step(a, b, f, T0)
 
 
@@ -177,14 +187,16 @@ def test_slow_response_fails():
 
 def test_undamped_ringing_fails():
     a, b, f = blocks(edges_of(second(2 * math.pi * 150e6, 0.01), -5.6e6))
-    with pytest.raises(fll_fit.FitError):
+    # 1 / (zeta wn) = 106 ns: the fitted settling time is far beyond a third of the record
+    with pytest.raises(fll_fit.FitError, match="does not settle within the record"):
         fll_fit.fit_step(a, b, f, T0)
 
 
 def test_step_time_after_the_response_fails():
-    # told the step came 1 ns later than it did: the frequency moves "before the step"
+    # told the step came 1 ns later than it did: the frequency moves "before the step", and the
+    # response seen from the step's time looks instantaneous: the search for tau ends at its bound
     a, b, f = blocks(edges_of(first(1e-9), -5.6e6))
-    with pytest.raises(fll_fit.FitError, match="drift|bound"):
+    with pytest.raises(fll_fit.FitError, match="ends at its bound"):
         fll_fit.fit_step(a, b, f, T0 + 1e-9)
 
 
