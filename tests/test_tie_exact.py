@@ -220,3 +220,26 @@ def test_tone_limits_by_hand():
     for f in (-50e6, math.nan, math.inf):
         with pytest.raises(phase.MeasureError):
             tie.tone_pp(T, tone(T), f)
+
+
+@pytest.mark.parametrize("jump, fails", [(0.45, False), (-0.45, False), (0.55, True), (-0.55, True)])
+def test_a_phase_jump_of_under_or_over_half_a_grid_period(jump, fails):
+    # the interval into the edge at 57.013 ns (k 223, the 81st of the window's 160) becomes 1 + jump
+    # grids, none other changes: a late jump moves that edge and every later one by jump grids, an
+    # early one the edges before it (the window keeps the same 160 edges either way)
+    clk = clk_train(-37e-12)
+    d = jump * GRID
+    if jump > 0:
+        clk[223:] += d
+    else:
+        clk[:223] -= d
+    if fails:
+        with pytest.raises(phase.MeasureError, match="grid periods"):
+            tie.tie(clk, ref_train(), N, START, END)
+        return
+    times, values, off = tie.tie(clk, ref_train(), N, START, END)
+    assert len(times) == 160
+    # the TIE steps by d at the 81st edge, with the mean taken out: -d / 2 before, +d / 2 after;
+    # the offset moves by the 80 moved edges' share, |d| / 2
+    assert np.allclose(values[:80], -d / 2, rtol=0, atol=TOL) and np.allclose(values[80:], d / 2, rtol=0, atol=TOL)
+    assert off == pytest.approx(-37e-12 + abs(d) / 2, rel=0, abs=TOL)
