@@ -209,3 +209,23 @@ def test_drop_repeated_times_by_hand():
     assert list(t) == [0.0, 1.0, 2.0, 3.0] and list(a) == [0, 2, 3, 5] and list(b) == [9, 7, 6, 4]
     with pytest.raises(phase.MeasureError):
         phase.drop_repeated_times([0.0])
+
+
+def test_a_plateau_at_the_level_crosses_where_it_first_reaches_it():
+    # v reaches the level at 1 ns, stays there to 2 ns, goes on up: the rising edge is at 1 ns;
+    # coming down the same way, the falling edge is where it leaves the level, at 5 ns
+    t = [0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9]
+    v = [0.0, 0.5, 0.5, 1.0, 0.5, 0.5, 0.0]
+    assert phase.edges(t, v, 0.5) == pytest.approx([1e-9], rel=0, abs=FS)
+    assert phase.edges(t, v, 0.5, rising=False) == pytest.approx([5.0e-9], rel=0, abs=FS)
+
+
+def test_code_for_frequency_with_no_change_fails():
+    # two codes, one frequency: the period does not grow with the code
+    with pytest.raises(phase.MeasureError, match="does not grow"):
+        phase.code_for_frequency(64, 4e9, 192, 4e9, 4.1e9)
+
+
+def test_a_lock_flag_edge_1_ps_after_the_end_fails():
+    with pytest.raises(phase.MeasureError, match="after the run's end"):
+        phase.held_time(200e-9, 400e-9, [100e-9, 400.001e-9], [300e-9], True)
