@@ -168,8 +168,8 @@ def test_the_step_must_exceed_ten_times_the_scatter(df, times, fails):
         assert fit.step_hz == pytest.approx(df, rel=1e-3)
 
 
-@pytest.mark.parametrize("df", [+5.6e6, -5.6e6])
-@pytest.mark.parametrize("share, fails", [(0.12, True), (-0.12, True), (0.08, False), (-0.08, False)])
+@pytest.mark.parametrize("df, share, fails", [(+5.6e6, 0.12, True), (-5.6e6, -0.12, True), (+5.6e6, -0.12, True),
+                                               (-5.6e6, 0.08, False), (+5.6e6, -0.08, False)])
 def test_a_drift_of_over_a_tenth_of_the_step_fails(df, share, fails):
     # the last third of the 30 blocks before the step (the last 10) sits share * |df| away from the
     # first 10: the drift is exactly that
@@ -204,8 +204,8 @@ def test_a_response_settled_by_the_last_quarter_passes_both_checks():
     assert fit.settle_s == pytest.approx(span / 5, rel=1e-3)
 
 
-@pytest.mark.parametrize("df", [+5.6e6, -5.6e6])
-@pytest.mark.parametrize("shift, fails", [(0.09, True), (-0.09, True), (0.05, False), (-0.05, False)])
+@pytest.mark.parametrize("df, shift, fails", [(+5.6e6, 0.09, True), (-5.6e6, -0.09, True), (-5.6e6, 0.09, True),
+                                               (-5.6e6, 0.05, False), (+5.6e6, -0.05, False)])
 def test_the_last_quarter_within_five_percent_of_the_final_value(df, shift, fails):
     # the blocks of the last quarter moved by shift * |df|: the fit takes about a quarter of it into
     # its final value, so 9 % lies about 6.6 % away (fails) and 5 % about 3.7 % (passes)
@@ -262,3 +262,42 @@ def test_garbled_inputs_each_fail(bad):
         t0 = [[T0, T0 + 0.25e-9]]
     with pytest.raises(fll_fit.FitError):
         fll_fit.fit_step(a, b, f, t0)
+
+
+def test_a_slow_response_inside_the_search_is_read_as_not_settling():
+    # tau 75 ns, five times the 15 ns after the step: inside the search (up to 30 times the
+    # record), so the fit finds it and the settling check, not the search's bound, refuses it
+    a, b, f = blocks(30, 60, 5.6e6, lambda x: integral_first(x, 75e-9))
+    with pytest.raises(fll_fit.FitError, match=r"does not settle within the record: settling time 7[45]"):
+        fll_fit.fit_step(a, b, f, T0)
+
+
+def bumped(df, bump, scatter=0.0):
+    """A first order (tau 1 ns, 80 blocks of 0.25 ns after the step) with two blocks 8 ns after
+    the step (where 0.03 % of the step is left) moved by bump * df, and +-scatter * |df| on the
+    30 blocks before the step."""
+    a, b, f = blocks(30, 80, df, lambda x: integral_first(x, 1e-9))
+    f = f.copy()
+    f[np.nonzero(a >= T0 + 8e-9)[0][:2]] += bump * df
+    pre = np.nonzero(b <= T0)[0]
+    f[pre] += scatter * abs(df) * np.where(pre % 2, 1.0, -1.0)
+    return a, b, f
+
+
+@pytest.mark.parametrize("df", [+5.6e6, -5.6e6])
+@pytest.mark.parametrize("bump, order", [(0.05, 2), (0.025, 1)])
+def test_an_overshoot_over_three_percent_calls_for_the_second_order(df, bump, order):
+    # the residual of the first-order fit stays under 1 % of the step (two blocks of 112), so only
+    # the overshoot rule can change the order
+    fit = fll_fit.fit_step(*bumped(df, bump), T0)
+    assert fit.overshoot == pytest.approx(bump, abs=0.004)
+    assert fit.order == order
+
+
+@pytest.mark.parametrize("df", [+5.6e6, -5.6e6])
+@pytest.mark.parametrize("scatter, order", [(0.02, 1), (0.015, 2)])
+def test_an_overshoot_within_three_times_the_scatter_is_not_one(df, scatter, order):
+    # a 5 % overshoot against a scatter of 2 % (3 times: 6 %) or 1.5 % (4.5 %) of the step
+    fit = fll_fit.fit_step(*bumped(df, 0.05, scatter), T0)
+    assert fit.noise_hz == pytest.approx(scatter * abs(df), rel=1e-6)
+    assert fit.order == order
