@@ -118,13 +118,14 @@ def test_first_order_exact_answer_both_signs(df):
     tau = 1e-9
     a, b, f = blocks(30, 80, df, lambda x: integral_first(x, tau))
     fit = fll_fit.fit_step(a, b, f, T0)
+    # noiseless blocks of an exact first-order response: the search must land on it, to 1 ppm
     assert fit.order == 1
-    assert fit.tau_s == pytest.approx(tau, rel=1e-4)
-    assert fit.bandwidth_hz == pytest.approx(159.15494e6, rel=1e-4)      # 1 / (2 pi 1 ns)
+    assert fit.tau_s == pytest.approx(tau, rel=1e-6)
+    assert fit.bandwidth_hz == pytest.approx(159.1549431e6, rel=1e-6)      # 1 / (2 pi 1 ns)
     assert fit.bw1_hz == fit.bandwidth_hz
-    assert fit.step_hz == pytest.approx(df, rel=1e-5)
+    assert fit.step_hz == pytest.approx(df, rel=1e-6)
     assert fit.f0_hz == pytest.approx(F0, rel=0, abs=10.0)
-    assert fit.settle_s == pytest.approx(tau, rel=1e-4)
+    assert fit.settle_s == pytest.approx(tau, rel=1e-6)
     assert fit.noise_hz == 0.0 and fit.residual_hz < 1e-4 * abs(df)
     assert math.isnan(fit.wn_rad_s) and math.isnan(fit.zeta)
     # a first-order response never passes its final value: no overshoot, on either side
@@ -137,12 +138,13 @@ def test_second_order_exact_answer_both_signs(df):
     wn, zeta = 2 * math.pi * 200e6, 0.5
     a, b, f = blocks(30, 120, df, lambda x: integral_second(x, wn, zeta), spacing=0.1e-9, width=0.1e-9)
     fit = fll_fit.fit_step(a, b, f, T0)
+    # noiseless blocks of an exact second-order response: the search must land on it, to 1 ppm
     assert fit.order == 2
-    assert fit.zeta == pytest.approx(zeta, rel=2e-3)
-    assert fit.wn_rad_s == pytest.approx(wn, rel=2e-3)
-    assert fit.bandwidth_hz == pytest.approx(254.40393e6, rel=3e-3)
-    assert fit.step_hz == pytest.approx(df, rel=1e-3)
-    assert fit.settle_s == pytest.approx(1 / (zeta * wn), rel=3e-3)      # 1.59 ns
+    assert fit.zeta == pytest.approx(zeta, rel=1e-6)
+    assert fit.wn_rad_s == pytest.approx(wn, rel=1e-6)
+    assert fit.bandwidth_hz == pytest.approx(254.4039299e6, rel=1e-6)
+    assert fit.step_hz == pytest.approx(df, rel=1e-6)
+    assert fit.settle_s == pytest.approx(1 / (zeta * wn), rel=1e-6)      # 1.59 ns
     # beyond the first-order fit's final value (which the ringing pulls past the true one), in the
     # step's direction: positive, and under the true peak of 16.3 %
     assert 0.08 < fit.overshoot < 0.1630
@@ -262,6 +264,14 @@ def test_garbled_inputs_each_fail(bad):
         t0 = [[T0, T0 + 0.25e-9]]
     with pytest.raises(fll_fit.FitError):
         fll_fit.fit_step(a, b, f, t0)
+
+
+def test_a_zero_frequency_is_refused_as_such():
+    a, b, f = stair()
+    f = f.copy()
+    f[50] = 0.0
+    with pytest.raises(fll_fit.FitError, match="block frequencies must be positive"):
+        fll_fit.fit_step(a, b, f, T0)
 
 
 def test_a_slow_response_inside_the_search_is_read_as_not_settling():

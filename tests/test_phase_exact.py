@@ -229,3 +229,16 @@ def test_code_for_frequency_with_no_change_fails():
 def test_a_lock_flag_edge_1_ps_after_the_end_fails():
     with pytest.raises(phase.MeasureError, match="after the run's end"):
         phase.held_time(200e-9, 400e-9, [100e-9, 400.001e-9], [300e-9], True)
+
+
+def test_two_reference_edges_are_too_few():
+    ref = reference(2)
+    with pytest.raises(phase.MeasureError, match="too few edges to compare: 2 reference"):
+        phase.phase_errors(ref, ref + 1e-12, end=ref[-1] + TREF)
+
+
+def test_two_edges_are_too_few_for_a_frequency_and_three_are_enough():
+    e = np.array([1e-9, 1.25e-9, 1.5e-9])
+    assert phase.frequency(e, e[0], e[-1]) == pytest.approx(4e9, rel=1e-12)
+    with pytest.raises(phase.MeasureError, match="two periods at least"):
+        phase.frequency(e[:2], e[0], e[1])

@@ -217,8 +217,8 @@ def test_tone_limits_by_hand():
     t = 37e-9 + 3.5e-9 * np.arange(7)
     with pytest.raises(phase.MeasureError, match="8 at least are needed"):
         tie.tone_pp(t, tone(t), 50e6)
-    for f in (-50e6, math.nan, math.inf):
-        with pytest.raises(phase.MeasureError):
+    for f in (-50e6, 0.0, math.nan, math.inf):
+        with pytest.raises(phase.MeasureError, match="must be a positive number"):
             tie.tone_pp(T, tone(T), f)
 
 
