@@ -7,6 +7,11 @@
 - The reset test catches a register without a reset: tests/cases/reset_bug_band_q.patch (a
   deliberate test bug) is applied to a copy of rtl/ (git apply) and the reset test then counts unknown
   output bits; on rtl/ as it stands it counts none.
+- Known answers typed in: the three corner files in order and the seed 1; main with no --params
+  runs tt, ss and ff once each (vvp -n, the absolute path, +seed=1) and sums 1 + 2 + 0 failures,
+  takes the least cases (9) and flag (0); a relative --params path reaches vvp absolute; a build
+  that exits 0 and leaves no program, an empty rtl folder, a run past its ten minutes and no
+  parameter files at all fail; iverilog is called with -g2012.
 """
 
 import shutil
@@ -254,3 +259,151 @@ def test_parameter_files_chosen(tmp_path, monkeypatch):
         path.write_text("corner x\n")
     files, note = logic.params_files(None)
     assert files == corners and "committed" in note
+
+
+# ---- known answers typed in here, for the slips that the tests above let through ----
+
+def stand_in_tools(tmp_path, monkeypatch, outputs):
+    """vvp replaced by a script that logs its arguments and, for a bench run (+params=FILE),
+    prints outputs[stem of FILE] and exits 0; the reset test runs the real vvp."""
+    real = shutil.which("vvp")
+    if real is None:
+        pytest.fail("vvp is not on PATH: the reset test cannot run")
+    outs = tmp_path / "outs"
+    outs.mkdir()
+    for stem, text in outputs.items():
+        (outs / f"{stem}.out").write_text(text)
+    script = tmp_path / "bin" / "vvp"
+    script.parent.mkdir()
+    script.write_text(f"""#!/bin/sh
+printf '%s\n' "$*" >> {tmp_path / 'args.log'}
+for a in "$@"; do case "$a" in +params=*) f="${{a#+params=}}"; f="${{f##*/}}"; cat "{outs}/${{f%.txt}}.out"; exit 0;; esac; done
+exec {real} "$@"
+""")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    return tmp_path / "args.log"
+
+
+def test_corner_parameter_files_are_the_three_corners_in_order():
+    assert logic.CORNER_PARAMS == [ROOT / "model/params/tt.txt", ROOT / "model/params/ss.txt",
+                                   ROOT / "model/params/ff.txt"]
+    assert logic.TEST_PARAMS == ROOT / "tests/cases/params_test.txt"
+    assert logic.SEED == 1                                  # the bench's fixed seed, typed in
+
+
+def test_main_without_params_runs_every_committed_corner_once(tmp_path, monkeypatch, capsys):
+    # the committed model/params/{tt,ss,ff}.txt; three unequal runs: failures 1 + 2 + 0 = 3, the
+    # least cases 9 (ss), the flag 0 because ff did not flag
+    if not all(path.exists() for path in logic.CORNER_PARAMS):
+        pytest.fail("model/params/<corner>.txt are not all committed")
+    log = stand_in_tools(tmp_path, monkeypatch, {
+        "tt": "tb: checks=100 failures=1 cases=10 cal_fail_flagged=1\n",
+        "ss": "tb: missed case: lock_n20\ntb: checks=101 failures=2 cases=9 cal_fail_flagged=1\n",
+        "ff": "tb: checks=102 failures=0 cases=11 cal_fail_flagged=0\n"})
+    assert logic.main([]) == 0
+    out = capsys.readouterr().out
+    assert "every corner's committed model parameters" in out
+    assert "logic: tt (model/params/tt.txt): checks 100, failures 1, cases 10, cal_fail flagged 1\n" in out
+    assert "logic: ss (model/params/ss.txt): checks 101, failures 2, cases 9, cal_fail flagged 1; missed cases: lock_n20\n" in out
+    assert "logic: ff (model/params/ff.txt): checks 102, failures 0, cases 11, cal_fail flagged 0\n" in out
+    assert out.endswith("failures = 3\ncases = 9\ncal_fail_flagged = 0\nreset_unknown_outputs = 0\n")
+    runs = [line for line in log.read_text().splitlines() if "+params=" in line]
+    vvp = tmp_path / "work" / "tb.vvp"
+    assert sorted(runs) == sorted(f"-n {vvp} +params={ROOT}/model/params/{c}.txt +seed=1" for c in ("tt", "ss", "ff"))
+    for corner in ("tt", "ss", "ff"):                      # each run's log in $SIGNOFF_DIR
+        assert "cal_fail_flagged" in (tmp_path / "work" / f"tb_{corner}.log").read_text()
+    assert "reset_unknown_outputs = 0" in (tmp_path / "work" / "reset_test.log").read_text()
+
+
+def test_a_relative_parameter_file_is_given_to_vvp_as_an_absolute_path(tmp_path, monkeypatch, capsys):
+    log = stand_in_tools(tmp_path, monkeypatch, {"rel": "tb: checks=4 failures=0 cases=4 cal_fail_flagged=1\n"})
+    (tmp_path / "rel.txt").write_text("corner tt\n")
+    monkeypatch.chdir(tmp_path)
+    assert logic.main(["--params", "rel.txt"]) == 0
+    runs = [line for line in log.read_text().splitlines() if "+params=" in line]
+    assert runs == [f"-n {tmp_path / 'work' / 'tb.vvp'} +params={tmp_path / 'rel.txt'} +seed=1"]
+    assert f"logic: rel ({tmp_path / 'rel.txt'}): checks 4" in capsys.readouterr().out
+
+
+def test_shown_names_a_project_path_from_the_root_and_another_in_full(tmp_path):
+    assert logic.shown(ROOT / "model/params/ss.txt") == "model/params/ss.txt"
+    assert logic.shown(tmp_path / "x.txt") == str(tmp_path / "x.txt")
+
+
+def test_closing_line_with_as_many_failures_as_checks_is_read():
+    assert logic.parse_closing("tb: checks=7 failures=7 cases=3 cal_fail_flagged=0\n")["failures"] == 7
+    assert logic.parse_closing("tb: checks=0 failures=0 cases=0 cal_fail_flagged=0\n")["checks"] == 0
+
+
+@pytest.mark.parametrize("text, count", [("reset_unknown_outputs = 0\n", 0), ("reset_unknown_outputs = 12\n", 12),
+                                         ("x\n  reset_unknown_outputs = 105  \n", 105)])
+def test_reset_line_of_several_digits_is_read(text, count):
+    assert logic.parse_reset(text) == count
+
+
+@pytest.mark.parametrize("text", ["reset_unknown_outputs = 3 of 41\n", "reset_unknown_outputs = -1\n",
+                                  "reset_unknown_outputs = 2.5\n"])
+def test_reset_line_with_more_than_a_count_fails(text):
+    with pytest.raises(logic.BenchError, match="garbled"):
+        logic.parse_reset(text)
+
+
+def test_an_empty_rtl_folder_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(logic.BenchError, match="no SystemVerilog"):
+        logic.rtl_sources(tmp_path)
+    (tmp_path / "a.sv").write_text("module a; endmodule\n")
+    (tmp_path / "b.v").write_text("module b; endmodule\n")
+    assert logic.rtl_sources(tmp_path) == [tmp_path / "a.sv"]
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    assert logic.main(["--params", str(ROOT / "tests/cases/params_test.txt"), "--rtl", str(empty)]) != 0
+    assert "no SystemVerilog" in capsys.readouterr().err
+
+
+def stand_in_iverilog(tmp_path, monkeypatch, body):
+    script = tmp_path / "ivbin" / "iverilog"
+    script.parent.mkdir()
+    script.write_text("#!/bin/sh\nprintf '%s\\n' \"$*\" >> " + str(tmp_path / "iverilog.log") + "\n" + body)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:{__import__('os').environ['PATH']}")
+    return tmp_path / "iverilog.log"
+
+
+def test_build_calls_iverilog_for_systemverilog_2012(tmp_path, monkeypatch):
+    log = stand_in_iverilog(tmp_path, monkeypatch, 'touch "$3"\nexit 0\n')
+    logic.build(tmp_path / "x.vvp", [tmp_path / "a.sv", tmp_path / "b.sv"], tmp_path / "build.log")
+    assert log.read_text() == f"-g2012 -o {tmp_path / 'x.vvp'} {tmp_path / 'a.sv'} {tmp_path / 'b.sv'}\n"
+    assert (tmp_path / "build.log").read_text().startswith(f"iverilog -g2012 -o {tmp_path / 'x.vvp'} ")
+
+
+def test_a_build_that_exits_zero_but_leaves_no_program_fails(tmp_path, monkeypatch):
+    stand_in_iverilog(tmp_path, monkeypatch, "exit 0\n")
+    with pytest.raises(logic.BenchError, match="build failed"):
+        logic.build(tmp_path / "x.vvp", [tmp_path / "a.sv"], tmp_path / "build.log")
+
+
+def test_a_run_past_its_time_out_fails(tmp_path, monkeypatch):
+    seen = {}
+
+    def too_long(cmd, **kwargs):
+        seen.update(kwargs)
+        raise subprocess.TimeoutExpired(cmd, kwargs.get("timeout"))
+
+    monkeypatch.setattr(logic.subprocess, "run", too_long)
+    with pytest.raises(logic.BenchError, match="ran past 10 minutes"):
+        logic.simulate(tmp_path / "x.vvp", ["+seed=1"], tmp_path / "x.log")
+    assert seen["timeout"] == 600                            # ten minutes a run
+
+
+def test_no_parameter_files_at_all_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "CORNER_PARAMS", [tmp_path / f"{c}.txt" for c in ("tt", "ss", "ff")])
+    monkeypatch.setattr(logic, "TEST_PARAMS", tmp_path / "params_test.txt")
+    with pytest.raises(logic.BenchError, match="neither"):
+        logic.params_files(None)
+    with pytest.raises(logic.BenchError, match="but not ss.txt|but not .*ss.txt"):
+        (tmp_path / "tt.txt").write_text("corner tt\n")
+        (tmp_path / "ff.txt").write_text("corner ff\n")
+        logic.params_files(None)
