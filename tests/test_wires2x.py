@@ -1,6 +1,9 @@
 """Tests of scripts/wires2x.py's tables on the small values.csv files of tests/cases/wires2x/ (a
 configuration of two corners with a max, a min, a min+max, a zero-limit, a stretch, a tt-only row,
-a row missing at 2x, and rows of a no_corners bench and of no bench). Margins to 1e-9."""
+a row missing at 2x, and rows of a no_corners bench and of no bench). Margins to 1e-9. Further
+known answers on rows and values made in the tests: file order kept, base misses outside a row's
+corners not listed, a stretch row at its limit met, table cells escaped and at five digits, a
+configuration without rows or corners refused, only notes naming `make wires2x` listed."""
 
 import json
 import subprocess
@@ -369,3 +372,67 @@ def test_a_configuration_that_includes_itself_or_has_an_empty_reason_fails(tmp_p
     config.write_text('include = "limits.toml"\n[[bench]]\nname = "blk"\ncommand = "true"\nno_corners = " "\n')
     with pytest.raises(w.Wires2xError, match="empty no_corners"):
         w.read_spec(config, tmp_path)
+
+
+# ---- known answers typed in here, for the slips that the tests above let through ----
+
+def test_values_keep_the_file_order_and_equal_margins_pick_the_first_line(tmp_path, spec):
+    text = HEAD + "low,tt temp=105,2.5,GHz,configured\nlow,tt temp=-40,2.5,GHz,configured\nlow,tt temp=25,2.0,GHz,configured\n"
+    values = w.read_values(_write(tmp_path, text), spec)
+    assert values[("low", "tt")] == [(2.5, "temp=105"), (2.5, "temp=-40"), (2.0, "temp=25")]
+    row = next(r for r in spec.rows if r.name == "low")
+    assert w.worst(row, values[("low", "tt")])[:2] == (2.5, "temp=105")
+    x2 = HEAD + "low,tt cwire=3e-16 temp=-40,2.5,GHz,configured\nlow,tt temp=105 cwire=3e-16,2.5,GHz,configured\n"
+    assert w.read_values(_write(tmp_path, x2, "x2.csv"), spec, AT)[("low", "tt")] == [(2.5, "temp=-40"), (2.5, "temp=105")]
+
+
+def test_a_row_missed_in_the_base_run_outside_its_corners_is_not_listed():
+    power = w.Row("power", "blk.power_mw", "mW", max=10.0, corners=["tt"])
+    spec = small_spec([power])
+    base = {("power", "tt"): [(8.0, "")], ("power", "ss"): [(12.0, "")]}     # 12 > 10 at ss only
+    body, _ = w.tables(spec, base, {("power", "tt"): [(9.0, "")]})
+    assert "- none" in body.split("## Binding rows already missed in the base run")[1].split("##")[0]
+    base["power", "tt"] = [(10.5, "")]
+    body, _ = w.tables(spec, base, {("power", "tt"): [(9.0, "")]})
+    listed = body.split("## Binding rows already missed in the base run")[1].split("##")[0]
+    assert "- power at tt: 10.5 mW against max 10" in listed and "at ss" not in listed
+
+
+def test_a_stretch_row_at_its_limit_is_met_not_missed():
+    dream = w.Row("dream", "blk.dream_ps", "ps", max=1.0, stretch=True)
+    spec = small_spec([dream])
+    body, lines = w.tables(spec, {}, {("dream", "tt"): [(1.0, "")], ("dream", "ss"): [(1.25, "")]})
+    stretch = body.split("## Stretch rows missed at 2x")[1].split("##")[0]
+    assert "dream at ss: 1.25 ps" in stretch and "dream at tt" not in stretch
+    assert [l.status for l in lines] == ["met (stretch)", "missed (stretch)"]
+
+
+def test_table_cells_escape_a_bar_and_give_five_digits(tmp_path):
+    row = w.Row("r", "blk.r_ghz", "GHz", max=3.0)
+    spec = small_spec([row])
+    body, _ = w.tables(spec, {("r", "tt"): [(2.718281, "mode=a|b")]}, {("r", "tt"): [(1.2345678, "")]})
+    line = next(l for l in body.splitlines() if l.startswith("| r | ") and "| tt |" in l)
+    assert r"2.7183 (mode=a\|b)" in line and "| 1.2346 |" in line
+    assert "| 0.28172 (9.39 %) |" in line                 # 3 - 2.718281, in % of 3
+    assert "| 1.7654 (58.8 %) |" in line                  # 3 - 1.2345678
+    assert w._cell("a|b|c") == r"a\|b\|c" and w._num(123456.0) == "1.2346e+05" and w._num(None) == ""
+
+
+def test_a_configuration_without_corners_or_rows_fails(tmp_path):
+    (tmp_path / "rows.toml").write_text('[[spec]]\nname = "low"\nfigure = "blk.f_ghz"\nmax = 3.0\nunit = "GHz"\n')
+    with pytest.raises(w.Wires2xError, match="no \\[\\[spec\\]\\] rows or no \\[\\[corner\\]\\]"):
+        w.read_spec(tmp_path / "rows.toml", tmp_path)
+    (tmp_path / "corners.toml").write_text('[[corner]]\nname = "tt"\nparams = { cwire = 0.15e-15 }\n')
+    with pytest.raises(w.Wires2xError, match="no \\[\\[spec\\]\\] rows or no \\[\\[corner\\]\\]"):
+        w.read_spec(tmp_path / "corners.toml", tmp_path)
+    (tmp_path / "both.toml").write_text('include = ["rows.toml", "corners.toml"]\n')
+    spec = w.read_spec(tmp_path / "both.toml", tmp_path)
+    assert [r.name for r in spec.rows] == ["low"] and spec.corners == ["tt"] and spec.cwire == {"tt": 0.15e-15}
+
+
+def test_failure_notes_need_the_make_target_named(tmp_path):
+    notes = tmp_path / "docs" / "failures"
+    notes.mkdir(parents=True)
+    (notes / "a.md").write_text("# Doc only\n\nSee docs/wires2x.md and scripts/wires2x.py.\n")
+    (notes / "b.md").write_text("# Target\n\nRun again with make wires2x.\n")
+    assert w.failure_notes(tmp_path) == [("docs/failures/b.md", "Target")]
