@@ -1,4 +1,7 @@
-"""Tests of the offset bench's search and statistics (benches/offset.py), without ngspice."""
+"""Tests of the offset bench's search and statistics (benches/offset.py), without ngspice: the
+bisection, the seed searches, the statistics, the deck's lines and the reading of a run on inputs
+made here, the seeds, the sigma and the first draws typed in, and run_blocks with ngspice replaced
+by a stand-in that prints a hand-written run (a placeholder left in the deck, a failed run)."""
 
 import sys
 from pathlib import Path
@@ -308,3 +311,246 @@ def test_search_all_stops_searches_that_never_end(monkeypatch):
     with pytest.raises(offset.NotConverged, match="still open"):
         offset.search_all([Never()], ["Na"], 0.7, "x")
     assert len(calls) == 2 * offset.MAX_TESTS
+
+
+# ---- known answers typed in here, for the slips that the tests above let through ----
+
+def test_the_specification_s_samples_and_sigma_typed_in():
+    assert offset.SEEDS == tuple(k for k in range(1, 31)) and len(offset.SEEDS) == 30
+    assert offset.SEEDS[0] == 1 and offset.SEEDS[-1] == 30
+    assert offset.SIGMA_VT_V == 0.015
+
+
+def test_draws_are_numpy_s_default_generator_at_the_seed():
+    # the first draws of default_rng(1) and default_rng(30) at 15 mV (numpy 2.4.6, typed in), and
+    # the same from the generator made here
+    assert offset.draws(1, 4).tolist() == pytest.approx(
+        [0.00518376288097179, 0.012324272152517374, 0.004956556142750807, -0.019547358474065413], rel=1e-12)
+    assert offset.draws(30, 2).tolist() == pytest.approx([0.023619617147521952, 0.011149250800542286], rel=1e-12)
+    assert np.array_equal(offset.draws(17, 5), np.random.default_rng(17).normal(0.0, 0.015, 5))
+    assert offset.draws(1, 2, sigma_v=0.030).tolist() == pytest.approx([0.01036752576194358, 0.024648544305034748], rel=1e-12)
+
+
+def test_bisection_above_its_bracket_moves_out_by_the_first_width():
+    # mirror of the case below the bracket: 7 tests to [7.875, 8], the 8th at 8 decides False,
+    # the bracket moves to [8, 24] (16 wide, as at the start) and 7 more reach [8, 8.125]: 15
+    search = run_bisection(offset.Bisection(-8.0, 8.0, 0.125, max_tests=30), 8.05)
+    assert search.tests == 15 and (search.lo, search.hi) == (8.0, 8.125)
+    # [-2, 2] to 0.25: 4 tests to [1.75, 2], the 5th at 2 says False, the bracket moves to [2, 6]
+    # (4 wide), and 4 more reach [2, 2.25]: 9 tests
+    search = run_bisection(offset.Bisection(-2.0, 2.0, 0.25, max_tests=30), 2.1)
+    assert (search.lo, search.hi) == (2.0, 2.25) and search.tests == 4 + 1 + 4
+
+
+@pytest.mark.parametrize("lo, hi, resolution", [(1.0, 1.0, 0.125), (2.0, 1.0, 0.125), (-1.0, 1.0, 0.0), (-1.0, 1.0, -0.1)])
+def test_a_bisection_with_no_bracket_or_no_resolution_is_refused(lo, hi, resolution):
+    with pytest.raises(ValueError):
+        offset.Bisection(lo, hi, resolution)
+
+
+def test_device_names_are_the_osdi_instances_only():
+    netlist = """.subckt bbpfd vdd vss ref fb sgn sgnb
+Mold a b 0 0 nmos l=20n
+nlow a b 0 0 nmos_rvt l=20n nfin=1
+Xinv a b inv
+Cw_a a 0 {cwire}
+* Ncomment in a comment line
++ Ncontinued
+NP_up a b vdd vdd pmos_rvt l=20n nfin=2
+.ends bbpfd
+"""
+    assert offset.device_names(netlist) == ["nlow", "NP_up"]
+    with pytest.raises(offset.BenchError, match="no device lines"):
+        offset.device_names(".subckt bbpfd a b\nXa a b inv\n.ends\n")
+
+
+def test_a_preset_cycle_sits_about_the_bracket_s_middle_when_an_end_is_tested():
+    # the up search narrowed to [1, 1.25] with lo never tested: the next test is lo = 1 itself,
+    # its preset cycle 30 ps before the middle 1.125, not before 1
+    s = offset.SeedSearch("t", np.zeros(1), (1.0, 1.25), (5.0, 5.25))
+    block = s.block()
+    assert block.delays == [1.125 - 30.0, 1.0, 5.125 + 30.0, 5.0]
+
+
+def test_read_cycles_refuses_an_offset_it_set_but_did_not_read_back():
+    block = offset.Block("b", np.array([0.0123456]), [0.0])
+    values = {"b_end": offset.stop_of(1), "b_s0": 0.7, "b_r0": 1e-9, "b_f0": 1e-9}
+    offset.read_cycles(values, [block], ["Na"], 0.7)                 # not asked: read
+    with pytest.raises(offset.BenchError, match="delvtrand None"):
+        offset.read_cycles(values, [block], ["Na"], 0.7, check=True)
+
+
+def test_search_all_checks_the_offsets_in_its_first_run_only(monkeypatch):
+    latch = Latch(up=1.2, dn=0.4, skew=0.0)
+    checks = []
+
+    def run_blocks(name, blocks, devices, vdd, check=False):
+        checks.append(check)
+        return {b.label: latch.cycles(b.delays) for b in blocks}
+
+    monkeypatch.setattr(offset, "run_blocks", run_blocks)
+    s = offset.SeedSearch("t", np.zeros(1), (-4.0, 4.0), (-4.0, 4.0))
+    steps = offset.search_all([s], ["Na"], 0.7, "x")
+    assert steps == len(checks) >= 3 and checks == [True] + [False] * (steps - 1)
+    assert s.result()["offset_ps"] == pytest.approx(0.8, abs=0.07)
+
+
+TEMPLATE = """* test deck
+.include "@HEADER@"
+.include "@NETLIST@"
+Vdd vdd 0 @VDD@
+Vref ref 0 pwl(@REF_PWL@)
+Vfb fb 0 pwl(@FB_PWL@)
+.control
+@RUNS@
+.endc
+.end
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch, template, stdout, code=0):
+    """ngspice replaced: subprocess.run records the deck and prints stdout; the bench's
+    environment points at tmp_path."""
+    (tmp_path / "t.sp").write_text(template)
+    monkeypatch.setattr(offset, "TEMPLATE", tmp_path / "t.sp")
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", "/h/header.sp"), ("SIGNOFF_NETLIST", "/h/net.sp")):
+        monkeypatch.setenv(name, str(value))
+    decks = []
+
+    def run(cmd, **kwargs):
+        decks.append(Path(cmd[-1]).read_text())
+        assert cmd[:2] == ["ngspice", "-b"] and kwargs.get("cwd") == tmp_path
+        return __import__("subprocess").CompletedProcess(cmd, code, stdout, "")
+
+    monkeypatch.setattr(offset.subprocess, "run", run)
+    return decks
+
+
+GOOD_RUN = "b_end = 1.500000e-09\nb_s0 = 6.99e-01\nb_r0 = 5.150000e-10\nb_f0 = 5.170000e-10\n"
+
+
+def test_run_blocks_fills_the_deck_and_reads_the_run(tmp_path, monkeypatch):
+    decks = fake_ngspice(tmp_path, monkeypatch, TEMPLATE, GOOD_RUN)
+    block = offset.Block("b", np.array([0.002]), [2.0])
+    cycles = offset.run_blocks("r01", [block], ["Nn1"], 0.7)["b"]
+    assert cycles == [(True, pytest.approx(2.0, abs=1e-6), None)]
+    deck = decks[0]
+    assert '.include "/h/header.sp"' in deck and '.include "/h/net.sp"' in deck and "Vdd vdd 0 0.7\n" in deck
+    assert "alter @n.xdut.nn1[delvtrand]=2.000000e-03" in deck and "@RUNS@" not in deck
+    assert (tmp_path / "r01.sp").read_text() == deck and (tmp_path / "r01.log").read_text() == GOOD_RUN
+
+
+def test_run_blocks_refuses_a_placeholder_left_in_the_deck(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, TEMPLATE.replace("Vdd vdd 0 @VDD@", "Vdd vdd 0 @VDD@\nRx a b @RLOAD@"), GOOD_RUN)
+    with pytest.raises(offset.BenchError, match="placeholder"):
+        offset.run_blocks("r01", [offset.Block("b", np.zeros(1), [2.0])], ["Nn1"], 0.7)
+
+
+@pytest.mark.parametrize("stdout, code", [(GOOD_RUN, 1), (GOOD_RUN + "Error: no such vector b_s0\n", 0),
+                                          (GOOD_RUN + "doAnalyses: Timestep too small\n", 0),
+                                          (GOOD_RUN + "tran simulation(s) aborted\n", 0)])
+def test_run_blocks_fails_on_a_failed_ngspice_run(tmp_path, monkeypatch, stdout, code):
+    fake_ngspice(tmp_path, monkeypatch, TEMPLATE, stdout, code)
+    with pytest.raises(offset.BenchError, match="ngspice failed"):
+        offset.run_blocks("r01", [offset.Block("b", np.zeros(1), [2.0])], ["Nn1"], 0.7)
+
+
+def test_run_blocks_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(offset.BenchError, match="SIGNOFF_DIR"):
+        offset.run_blocks("r01", [offset.Block("b", np.zeros(1), [2.0])], ["Nn1"], 0.7)
+
+
+# ---- main, with the transients replaced by a latch whose points move with two devices' offsets ----
+
+NETLIST = """.subckt bbpfd vdd vss ref fb sgn sgnb
+Nn_a a ref vss vss nmos_rvt l=20n nfin=2
+Nn_b b fb vss vss nmos_rvt l=20n nfin=2
+Np_c c a vdd vdd pmos_rvt l=20n nfin=2
+.ends bbpfd
+"""
+
+
+def latch_bench(tmp_path, monkeypatch, meta_sgn=None):
+    """run_blocks replaced: each block a fresh latch (sgn 0 at the start of its transient) with
+    up = 6.4 + 100 o0 - 50 o1 + 30 o2 and dn = up - 2.1 (ps, o in V), the pins 13 ps after the
+    sources, and the time to decision 20 + 10 / error ps; meta_sgn forces one meta cycle's
+    decision. Returns the names of the runs and the blocks of each."""
+    (tmp_path / "net.sp").write_text(NETLIST)
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_NETLIST", tmp_path / "net.sp"),
+                        ("SIGNOFF_HEADER", "/h/header.sp"), ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    runs = []
+
+    def run_blocks(name, blocks, devices, vdd, check=False):
+        assert devices == ["Nn_a", "Nn_b", "Np_c"] and vdd == 0.7
+        runs.append((name, [(b.label, list(b.delays), list(b.offsets)) for b in blocks]))
+        out = {}
+        for b in blocks:
+            up = 6.4 + 100 * b.offsets[0] - 50 * b.offsets[1] + 30 * b.offsets[2]
+            cycles = Latch(up=up, dn=up - 2.1, skew=13.0).cycles(b.delays)
+            if b.label == "meta":
+                cycles = [(s, p, 20.0 + 10.0 / offset.META_ERRORS_PS[k // 4] if k in b.crossings else None)
+                          for k, (s, p, _) in enumerate(cycles)]
+                if meta_sgn is not None:
+                    cycles[meta_sgn] = (not cycles[meta_sgn][0],) + cycles[meta_sgn][1:]
+            out[b.label] = cycles
+        return out
+
+    monkeypatch.setattr(offset, "run_blocks", run_blocks)
+    return runs
+
+
+def test_main_known_offset_spread_and_files(tmp_path, monkeypatch, capsys):
+    runs = latch_bench(tmp_path, monkeypatch)
+    offset.main()
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # each seed's offset: 5.35 + 100 o0 - 50 o1 + 30 o2 ps, o from numpy's generator at that seed here
+    shifts, draws = [], {}
+    for seed in range(1, 31):
+        o = np.random.default_rng(seed).normal(0.0, 0.015, 3)
+        draws[f"seed{seed}"] = o.tolist()
+        shifts.append(100 * o[0] - 50 * o[1] + 30 * o[2])
+    assert float(out["offset_mean_ps"]) == pytest.approx(5.35 + np.mean(shifts), abs=0.125)
+    assert float(out["offset_3sigma_ps"]) == pytest.approx(3 * np.std(shifts, ddof=1), abs=0.3)
+    assert 4.0 < float(out["offset_3sigma_ps"]) < 6.5                 # 3 x 15 mV x 116 ps/V = 5.2 ps
+    assert float(out["window_ps"]) == pytest.approx(1.05, abs=0.125)
+    assert (out["sigma_vt_mv"], out["samples"]) == ("15", "30")
+    names = [name for name, _ in runs]
+    assert names[0] == "nominal01" and "meta" in names and names[-1].startswith("seeds")
+    # the first run of the seeds: each seed's offsets on every device, its up test at the
+    # seed-free up point (6.4 - 13 ps at the sources) and its dn test at the dn point (4.3 - 13)
+    first = dict((label, (delays, offsets)) for label, delays, offsets in runs[names.index("seeds01")][1])
+    assert sorted(first) == sorted(draws)
+    for label, (delays, offsets) in first.items():
+        assert offsets == pytest.approx(draws[label], rel=1e-12)
+        assert delays[1] == pytest.approx(-6.6, abs=0.125) and delays[0] == pytest.approx(-36.6, abs=0.125)
+        assert delays[3] == pytest.approx(-8.7, abs=0.125) and delays[2] == pytest.approx(21.3, abs=0.125)
+    with open(tmp_path / "offset_seeds.csv") as handle:
+        rows = list(__import__("csv").DictReader(handle))
+    assert [int(r["seed"]) for r in rows] == list(range(1, 31))
+    for r, shift in zip(rows, shifts):
+        assert float(r["offset_ps"]) == pytest.approx(5.35 + shift, abs=0.125)
+        assert float(r["up_ps"]) == pytest.approx(6.4 + shift, abs=0.125)
+        assert float(r["dn_ps"]) == pytest.approx(4.3 + shift, abs=0.125)
+        assert float(r["window_ps"]) == pytest.approx(1.05, abs=0.125)
+    meta = dict(line.split(" ", 1) for line in (tmp_path / "offset_meta.txt").read_text().splitlines()
+                if not line.startswith("#"))
+    assert meta["corner"] == "tt" and float(meta["pfd_meta_ps"]) == pytest.approx(1.05, abs=0.125)
+    assert float(meta["pfd_offset_ps"]) == pytest.approx(float(out["offset_mean_ps"]), abs=1e-4)
+    assert float(meta["nominal_up_ps"]) == pytest.approx(6.4, abs=0.125)
+    assert float(meta["nominal_dn_ps"]) == pytest.approx(4.3, abs=0.125)
+    # the time to decision beyond each point: the up side at up + error, the dn side at dn - error
+    for error in offset.META_ERRORS_PS:
+        pin, t = map(float, meta[f"decision_up_{error:g}"].split())
+        assert pin == pytest.approx(6.4 + error, abs=0.125) and t == pytest.approx(20 + 10 / error, abs=0.005)
+        pin, t = map(float, meta[f"decision_dn_{error:g}"].split())
+        assert pin == pytest.approx(4.3 - error, abs=0.125) and t == pytest.approx(20 + 10 / error, abs=0.005)
+
+
+@pytest.mark.parametrize("cycle", [0, 1, 2, 3, 23])
+def test_main_fails_when_a_seed_free_cycle_decides_otherwise(tmp_path, monkeypatch, capsys, cycle):
+    latch_bench(tmp_path, monkeypatch, meta_sgn=cycle)
+    with pytest.raises(offset.BenchError, match=f"seed-free: cycle {cycle} "):
+        offset.main()
+    assert not (tmp_path / "offset_seeds.csv").exists() and "offset_3sigma_ps" not in capsys.readouterr().out
