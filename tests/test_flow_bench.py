@@ -1,4 +1,10 @@
-"""benches/flow.py: the flow bench's report parsing, on hand-written inputs (tests/cases/flow)."""
+"""benches/flow.py: the flow bench's report parsing, on hand-written inputs (tests/cases/flow).
+
+No test runs the stock flow: flow/run.sh is replaced for every test by a script that fails, and
+the tests of main that run a flow give a stand-in that copies the case's reports. Known answers
+typed in: each failing-path count from its own line, lines out of their form (another corner, a
+negative or fractional count), an exponent and blank lines, a folder where a report belongs, the
+55-minute time-out, and $SIGNOFF_DIR/flow as the run folder under signoff."""
 
 import shutil
 import sys
@@ -11,6 +17,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 import flow  # noqa: E402
 
 CASE = ROOT / "tests/cases/flow/run"
+
+
+@pytest.fixture(autouse=True)
+def no_real_flow(tmp_path_factory, monkeypatch):
+    """No test runs the stock flow (14 minutes of two cores): flow/run.sh is replaced by a script
+    that fails, and a test that runs a flow puts its own stand-in (fake_run)."""
+    script = tmp_path_factory.mktemp("noflow") / "run.sh"
+    script.write_text("#!/bin/bash\necho 'the real flow was started by a test'\nexit 97\n")
+    monkeypatch.setattr(flow, "RUN", script)
 
 
 def report(corner="slow", period="4.0000", setup="0.5000", hold="0.0100", late="1.0500", early="0.9500",
@@ -232,3 +247,73 @@ def test_main_prints_the_untimed_names(capsys):
     assert "unconstrained_count = 3" in out
     assert "flow: fast: untimed 3 (inputs: sgn, outputs: -, endpoints: sgn_q$_DFF_NN0_/D u_dlf.prop_q$_DFF_NN1_/D)" in out
     assert "flow: slow: untimed 0 (inputs: -, outputs: -, endpoints: -)" in out
+
+
+# ---- known answers typed in here, for the slips that the tests above let through ----
+
+def test_failing_path_counts_are_read_each_from_its_own_line():
+    text = report().replace("sta: setup_paths_failing 0", "sta: setup_paths_failing 7").replace(
+        "sta: hold_paths_failing 0", "sta: hold_paths_failing 12")
+    timing = flow.parse_sta(text, "slow")
+    assert (timing["setup_paths_failing"], timing["hold_paths_failing"]) == (7, 12)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("sta: corner slow", "sta: corner typical"),
+    lambda t: t.replace("sta: corner slow", "sta: corner slow fast"),
+    lambda t: t.replace("sta: setup_paths_failing 0", "sta: setup_paths_failing -1"),
+    lambda t: t.replace("sta: hold_paths_failing 0", "sta: hold_paths_failing 1.5"),
+    lambda t: t.replace("sta: period_ns 4.0000", "sta: period_ns 4.0000 ns"),
+    lambda t: t.replace("sta: derate_late 1.0500 derate_early 0.9500", "sta: derate_late 1.0500"),
+])
+def test_a_line_out_of_its_form_is_garbled(edit):
+    with pytest.raises(flow.BenchError, match="garbled"):
+        flow.parse_sta(edit(report()), "slow")
+
+
+def test_an_exponent_and_a_blank_line_in_the_unconstrained_block_are_read():
+    text = report(setup="-2.5e-02", unconstrained=["", ONE_INPUT[0], ONE_INPUT[1], "   ", *TWO_OUTPUTS, ""])
+    timing = flow.parse_sta(text, "slow")
+    assert timing["setup_slack_ns"] == -0.025
+    assert timing["unconstrained"] == {"inputs": ["sgn"], "outputs": ["lock", "fine[3]"], "endpoints": []}
+
+
+def test_a_folder_where_a_report_belongs_is_a_missing_report(tmp_path):
+    work = tmp_path / "run"
+    shutil.copytree(CASE, work)
+    (work / "sta_slow.rpt").unlink()
+    (work / "sta_slow.rpt").mkdir()
+    with pytest.raises(flow.BenchError, match="missing report"):
+        flow.figures(work)
+
+
+def test_a_flow_past_its_time_out_fails(monkeypatch, tmp_path):
+    seen = {}
+
+    def too_long(cmd, **kwargs):
+        seen["cmd"], seen["timeout"] = cmd, kwargs.get("timeout")
+        raise flow.subprocess.TimeoutExpired(cmd, kwargs.get("timeout"))
+
+    monkeypatch.setattr(flow.subprocess, "run", too_long)
+    with pytest.raises(flow.BenchError, match="ran past 55 minutes"):
+        flow.run_flow(tmp_path / "w")
+    assert seen["timeout"] == 3300 and seen["cmd"] == ["bash", str(flow.RUN), str(tmp_path / "w")]
+
+
+def test_main_under_signoff_reads_its_folder_s_flow(tmp_path, monkeypatch, capsys):
+    shutil.copytree(CASE, tmp_path / "flow")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert flow.main(["--reports-only"]) == 0
+    out = capsys.readouterr().out
+    assert "setup_slack_slow_ns = 0.1234\n" in out and "hold_slack_fast_ns = -0.0020\n" in out
+    assert "flow: fast: setup +1.5000 ns (0 failing), hold -0.0020 ns (3 failing)" in out
+
+
+def test_main_without_reports_only_runs_the_flow_into_the_signoff_folder(tmp_path, monkeypatch, capsys):
+    script = tmp_path / "run.sh"
+    script.write_text(f"#!/bin/bash\necho \"$1\" > {tmp_path / 'arg.txt'}\nmkdir -p \"$1\"\ncp -r {CASE}/. \"$1\"\n")
+    monkeypatch.setattr(flow, "RUN", script)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "sd"))
+    assert flow.main([]) == 0
+    assert (tmp_path / "arg.txt").read_text().strip() == str(tmp_path / "sd" / "flow")
+    assert "route_violations = 2\n" in capsys.readouterr().out
