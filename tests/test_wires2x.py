@@ -436,3 +436,103 @@ def test_failure_notes_need_the_make_target_named(tmp_path):
     (notes / "a.md").write_text("# Doc only\n\nSee docs/wires2x.md and scripts/wires2x.py.\n")
     (notes / "b.md").write_text("# Target\n\nRun again with make wires2x.\n")
     assert w.failure_notes(tmp_path) == [("docs/failures/b.md", "Target")]
+
+
+def test_at_token_reads_a_setting_and_nothing_else():
+    assert w._at_token("cwire=3e-16") == ("cwire", 3e-16)
+    assert w._at_token("mode=fast") == ("mode", "fast")
+    assert w._at_token("temp") is None
+
+
+def test_command_refuses_a_configuration_with_no_corner_bearing_bench(spec):
+    only_lg = w.Spec(spec.rows, spec.corners, {"lg": "one run"}, spec.cwire)
+    with pytest.raises(w.Wires2xError, match="no \\[\\[bench\\]\\] without no_corners"):
+        w.sim_command(only_lg, "c.toml", 1, "o")
+
+
+def test_loop_gains_read_the_loop_bench_s_folders_only(tmp_path):
+    run = _run_folder(tmp_path / "run", {"tt": PRESET_TT})
+    other = run / "spec" / "ripple" / "ss"
+    other.mkdir(parents=True)
+    (other / "loop_preset.txt").write_text(PRESET_SS)
+    assert w.loop_gains(run) == {"tt": (2, 598, 0.705)}
+
+
+def test_loop_gains_need_the_gain_in_mhz_a_step(tmp_path):
+    run = _run_folder(tmp_path / "run", {"tt": PRESET_TT.replace("0.705 MHz/LSB", "0.705 GHz/LSB")})
+    with pytest.raises(w.Wires2xError, match="not a loop bench preset line"):
+        w.loop_gains(run)
+
+
+def test_an_unjudged_corner_of_the_base_run_says_not_run(spec):
+    body, _ = w.tables(spec, w.read_values(CASES / "base.csv", spec), w.read_values(CASES / "x2.csv", spec, AT))
+    assert ("| power | blk.power_mw | max 10 | mW | binding | ss | not run (row judged at tt only) |  | 12 | -2 (-20 %) "
+            "|  | missed (row judged at tt only) |") in body
+    assert body.endswith("\nno_corners of bench lg: one run covers every corner itself\n")
+
+
+def test_doc_says_when_the_tree_changed_during_the_run_and_reads_both_runs_gains(tmp_path):
+    args = _doc_args(tmp_path, "--base-commit", "def456", "--base-date", "2025-01-01 10:00 UTC")
+    record = tmp_path / "run.json"
+    provenance = json.loads(record.read_text())
+    # the base run's own folder: RUN/spec/values.csv and RUN/spec/loop/<corner>/loop_preset.txt
+    base = _run_folder(tmp_path / "base", {"tt": PRESET_TT})
+    (base / "spec" / "values.csv").write_text((CASES / "base.csv").read_text())
+    _run_folder(tmp_path / "run", {"tt": PRESET_TT.replace("kdco 0.705", "kdco 0.6345")})
+    args[args.index("--base") + 1] = str(base / "spec" / "values.csv")
+    assert w.main(args) == 1
+    doc = (tmp_path / "wires2x.md").read_text()
+    assert "The tree changed while it ran" not in doc
+    assert "| tt | 2 / 598 | 0.705 | 2 / 598 | 0.6345 | -10.0 % |" in doc
+    assert "| ss | no loop_preset.txt |  | no loop_preset.txt |  |  |" in doc
+    record.write_text(json.dumps(provenance | {"commit_end": "fed987"}))
+    assert w.main(args) == 1
+    assert "The tree changed while it ran: at its end fed987." in (tmp_path / "wires2x.md").read_text()
+
+
+def test_doc_refuses_a_garbled_record_of_the_run(tmp_path, capsys):
+    args = _doc_args(tmp_path, "--base-commit", "def456", "--base-date", "2025-01-01 10:00 UTC")
+    (tmp_path / "run.json").write_text('{"command": ')
+    assert w.main(args) == 2
+    assert "can't read the 2x run's record" in capsys.readouterr().err and not (tmp_path / "wires2x.md").exists()
+
+
+def _run_args(tmp_path):
+    return ["run", "--config", str(CONFIG), "--base", str(CASES / "base.csv"), "--base-commit", "def456",
+            "--base-date", "2025-01-01 10:00 UTC", "--out", str(tmp_path / "run"), "--doc", str(tmp_path / "d.md"), "-j", "2"]
+
+
+def test_run_must_start_at_the_project_s_root(tmp_path, monkeypatch, capsys):
+    def no_run(*args, **kwargs):
+        raise AssertionError(f"ran {args}")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(w.subprocess, "run", no_run)
+    assert w.main(_run_args(tmp_path)) == 2
+    assert "from the project's root" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("leaves_values", [True, False])
+def test_run_runs_signoff_sim_once_records_it_and_writes_the_doc(tmp_path, monkeypatch, capsys, leaves_values):
+    calls = []
+
+    def sim(command, **kwargs):
+        calls.append(command)
+        if leaves_values:
+            (tmp_path / "run" / "spec").mkdir(parents=True)
+            (tmp_path / "run" / "spec" / "values.csv").write_text((CASES / "x2.csv").read_text())
+        return subprocess.CompletedProcess(command, 0 if leaves_values else 3)
+
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(w, "tree_state", lambda root=ROOT: "abc123")
+    monkeypatch.setattr(w.subprocess, "run", sim)
+    code = w.main(_run_args(tmp_path))
+    assert calls == [["signoff", "sim", str(CONFIG), "blk", "other", "--corner", "tt,ss", "--at", "cwire=0.3e-15",
+                      "-j", "2", "--out", str(tmp_path / "run")]]
+    record = json.loads((tmp_path / "run.json").read_text())
+    assert record["exit"] == (0 if leaves_values else 3) and record["commit"] == record["commit_end"] == "abc123"
+    if leaves_values:
+        assert code == 1                                   # crashy has no figure at ss at 2x
+        assert "signoff sim exited 0" in (tmp_path / "d.md").read_text()
+    else:
+        assert code == 2 and "signoff sim exited 3 and left no" in capsys.readouterr().err
+        assert not (tmp_path / "d.md").exists()
