@@ -407,3 +407,42 @@ def test_no_parameter_files_at_all_fails(tmp_path, monkeypatch):
         (tmp_path / "tt.txt").write_text("corner tt\n")
         (tmp_path / "ff.txt").write_text("corner ff\n")
         logic.params_files(None)
+
+
+def test_a_crashed_run_shows_its_last_lines_and_logs_both_streams(tmp_path, monkeypatch, capsys):
+    script = tmp_path / "bin" / "vvp"
+    script.parent.mkdir()
+    lines = "".join(f"echo line{k}\n" for k in range(12))
+    script.write_text(f"#!/bin/sh\n{lines}echo 'FATAL: dco_rnm: code out of range' >&2\nexit 2\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:{__import__('os').environ['PATH']}")
+    with pytest.raises(logic.BenchError) as error:
+        logic.simulate(tmp_path / "x.vvp", [], tmp_path / "x.log")
+    text = str(error.value)
+    assert "exited with 2" in text and "FATAL: dco_rnm: code out of range" in text
+    assert "line11" in text and "line5" in text and "line4" not in text        # the last 8 lines
+    log = (tmp_path / "x.log").read_text()
+    assert log.startswith("line0\n") and log.endswith("FATAL: dco_rnm: code out of range\n")
+
+
+def test_a_failed_build_shows_the_compiler_s_words(tmp_path, monkeypatch):
+    stand_in_iverilog(tmp_path, monkeypatch, "echo 'broken.sv:1: syntax error' >&2\nexit 1\n")
+    with pytest.raises(logic.BenchError, match="broken.sv:1: syntax error"):
+        logic.build(tmp_path / "x.vvp", [tmp_path / "broken.sv"], tmp_path / "build.log")
+    assert "broken.sv:1: syntax error" in (tmp_path / "build.log").read_text()
+
+
+@pytest.mark.parametrize("jobs, workers", [(["--jobs", "3"], 3), (["--jobs", "0"], 1), ([], 1)])
+def test_jobs_sets_the_runs_at_a_time(tmp_path, monkeypatch, capsys, jobs, workers):
+    seen = []
+    real = logic.ThreadPoolExecutor
+
+    def pool(max_workers):
+        seen.append(max_workers)
+        return real(max_workers=max_workers)
+
+    files = two_runs(tmp_path, monkeypatch, [("a", RUN_A), ("b", RUN_B)])
+    monkeypatch.setattr(logic, "ThreadPoolExecutor", pool)
+    monkeypatch.setattr(logic, "run_reset_test", lambda work, rtl: 0)     # the reset test is tried above
+    assert logic.main([*jobs, "--params", *map(str, files)]) == 0
+    assert seen == [workers]
