@@ -265,6 +265,7 @@ def test_failing_path_counts_are_read_each_from_its_own_line():
     lambda t: t.replace("sta: hold_paths_failing 0", "sta: hold_paths_failing 1.5"),
     lambda t: t.replace("sta: period_ns 4.0000", "sta: period_ns 4.0000 ns"),
     lambda t: t.replace("sta: derate_late 1.0500 derate_early 0.9500", "sta: derate_late 1.0500"),
+    lambda t: t.replace("derate_early 0.9500", "derate_early 0.9500 0.9400"),
 ])
 def test_a_line_out_of_its_form_is_garbled(edit):
     with pytest.raises(flow.BenchError, match="garbled"):
@@ -317,3 +318,15 @@ def test_main_without_reports_only_runs_the_flow_into_the_signoff_folder(tmp_pat
     assert flow.main([]) == 0
     assert (tmp_path / "arg.txt").read_text().strip() == str(tmp_path / "sd" / "flow")
     assert "route_violations = 2\n" in capsys.readouterr().out
+
+
+def test_route_metrics_that_are_not_an_object_fail():
+    for text in ('"detailedroute__route__drc_errors"', '["detailedroute__route__drc_errors"]', "3"):
+        with pytest.raises(flow.BenchError, match="metrics hold no"):
+            flow.route_violations(text)
+    assert flow.route_violations('{"detailedroute__route__drc_errors": 0, "other": 5}') == 0
+
+
+def test_reports_only_prints_no_time_of_a_flow_it_did_not_run(capsys):
+    assert flow.main(["--work", str(CASE), "--reports-only"]) == 0
+    assert "s wall" not in capsys.readouterr().out

@@ -490,6 +490,7 @@ def latch_bench(tmp_path, monkeypatch, meta_sgn=None):
             up = 6.4 + 100 * b.offsets[0] - 50 * b.offsets[1] + 30 * b.offsets[2]
             cycles = Latch(up=up, dn=up - 2.1, skew=13.0).cycles(b.delays)
             if b.label == "meta":
+                assert b.crossings == tuple(range(1, 4 * len(offset.META_ERRORS_PS), 2))   # the tested cycles only
                 cycles = [(s, p, 20.0 + 10.0 / offset.META_ERRORS_PS[k // 4] if k in b.crossings else None)
                           for k, (s, p, _) in enumerate(cycles)]
                 if meta_sgn is not None:
@@ -518,6 +519,9 @@ def test_main_known_offset_spread_and_files(tmp_path, monkeypatch, capsys):
     assert (out["sigma_vt_mv"], out["samples"]) == ("15", "30")
     names = [name for name, _ in runs]
     assert names[0] == "nominal01" and "meta" in names and names[-1].startswith("seeds")
+    # the seed-free searches from +-24 ps to 0.25 ps: 48, 24, .., 0.1875 wide, 8 runs (both
+    # points inside the bracket, so both ends are tested by the bisection itself)
+    assert names[:names.index("meta")] == [f"nominal{k:02d}" for k in range(1, 9)]
     # the first run of the seeds: each seed's offsets on every device, its up test at the
     # seed-free up point (6.4 - 13 ps at the sources) and its dn test at the dn point (4.3 - 13)
     first = dict((label, (delays, offsets)) for label, delays, offsets in runs[names.index("seeds01")][1])
@@ -554,3 +558,24 @@ def test_main_fails_when_a_seed_free_cycle_decides_otherwise(tmp_path, monkeypat
     with pytest.raises(offset.BenchError, match=f"seed-free: cycle {cycle} "):
         offset.main()
     assert not (tmp_path / "offset_seeds.csv").exists() and "offset_3sigma_ps" not in capsys.readouterr().out
+
+
+def test_control_lines_read_the_offsets_back_only_when_asked():
+    block = offset.Block("s", np.array([0.012, -0.003]), [-30.0])
+    asked = offset.control_lines([block], ["Np_a", "Nn_b"], 0.7, check=True)
+    assert asked[-4:] == ["let s_v0 = @n.xdut.np_a[delvtrand]", "print s_v0",
+                          "let s_v1 = @n.xdut.nn_b[delvtrand]", "print s_v1"]
+    plain = offset.control_lines([block], ["Np_a", "Nn_b"], 0.7)
+    assert not any(line.startswith(("let s_v", "print s_v")) for line in plain)
+    assert "tran 1p 1.500000e-09 0 5.000e-11 uic" in plain         # from 0 V on every node (uic)
+
+
+def test_the_deck_s_sources_cover_the_longest_block(tmp_path, monkeypatch):
+    two = GOOD_RUN + "c_end = 3.500000e-09\n" + "".join(
+        f"c_s{k} = 0.0\nc_r{k} = {0.5 + k}e-9\nc_f{k} = {0.5 + k}e-9\n" for k in range(3))
+    decks = fake_ngspice(tmp_path, monkeypatch, TEMPLATE, two)
+    blocks = [offset.Block("b", np.zeros(1), [2.0]), offset.Block("c", np.zeros(1), [-30.0, 0.0, 1.0])]
+    results = offset.run_blocks("r01", blocks, ["Nn1"], 0.7)
+    assert [len(results["b"]), len(results["c"])] == [1, 3]
+    ref = decks[0].split("Vref ref 0 pwl(")[1].split(")")[0].split()
+    assert len(ref) == 2 * (1 + 4 * 3) and float(ref[-2]) == pytest.approx(3.03e-9, rel=1e-9)   # 3 cycles
