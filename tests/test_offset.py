@@ -579,3 +579,11 @@ def test_the_deck_s_sources_cover_the_longest_block(tmp_path, monkeypatch):
     assert [len(results["b"]), len(results["c"])] == [1, 3]
     ref = decks[0].split("Vref ref 0 pwl(")[1].split(")")[0].split()
     assert len(ref) == 2 * (1 + 4 * 3) and float(ref[-2]) == pytest.approx(3.03e-9, rel=1e-9)   # 3 cycles
+
+
+def test_offset_stats_of_an_odd_count_with_a_negative_mean():
+    # -1, -2, -6: mean -3, squares about it 4 + 1 + 9 = 14 over 3 - 1: sigma sqrt(7), 3 sigma 7.9373
+    mean, sigma, three = offset.offset_stats([-1.0, -2.0, -6.0])
+    assert mean == pytest.approx(-3.0, abs=1e-12) and sigma == pytest.approx(7 ** 0.5, abs=1e-12)
+    assert three == pytest.approx(7.937253933, abs=1e-8)
+    assert offset.offset_stats([-6.0, -1.0, -2.0])[2] == pytest.approx(three, abs=1e-12)
