@@ -249,7 +249,7 @@ def test_main_prints_the_untimed_names(capsys):
     assert "flow: slow: untimed 0 (inputs: -, outputs: -, endpoints: -)" in out
 
 
-# ---- known answers typed in here, for the slips that the tests above let through ----
+# ---- known answers typed in here, on inputs made in the tests ----
 
 def test_failing_path_counts_are_read_each_from_its_own_line():
     text = report().replace("sta: setup_paths_failing 0", "sta: setup_paths_failing 7").replace(

@@ -261,7 +261,7 @@ def test_parameter_files_chosen(tmp_path, monkeypatch):
     assert files == corners and "committed" in note
 
 
-# ---- known answers typed in here, for the slips that the tests above let through ----
+# ---- known answers typed in here, on inputs made in the tests ----
 
 def stand_in_tools(tmp_path, monkeypatch, outputs):
     """vvp replaced by a script that logs its arguments and, for a bench run (+params=FILE),

@@ -313,7 +313,7 @@ def test_search_all_stops_searches_that_never_end(monkeypatch):
     assert len(calls) == 2 * offset.MAX_TESTS
 
 
-# ---- known answers typed in here, for the slips that the tests above let through ----
+# ---- known answers typed in here, on inputs made in the tests ----
 
 def test_the_specification_s_samples_and_sigma_typed_in():
     assert offset.SEEDS == tuple(k for k in range(1, 31)) and len(offset.SEEDS) == 30

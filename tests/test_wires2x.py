@@ -374,7 +374,7 @@ def test_a_configuration_that_includes_itself_or_has_an_empty_reason_fails(tmp_p
         w.read_spec(config, tmp_path)
 
 
-# ---- known answers typed in here, for the slips that the tests above let through ----
+# ---- known answers typed in here, on inputs made in the tests ----
 
 def test_values_keep_the_file_order_and_equal_margins_pick_the_first_line(tmp_path, spec):
     text = HEAD + "low,tt temp=105,2.5,GHz,configured\nlow,tt temp=-40,2.5,GHz,configured\nlow,tt temp=25,2.0,GHz,configured\n"
