@@ -9,6 +9,7 @@ negative or fractional count), an exponent and blank lines, a folder where a rep
 import shutil
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -307,17 +308,37 @@ def test_a_folder_where_a_report_belongs_is_a_missing_report(tmp_path):
         flow.figures(work)
 
 
-def test_a_flow_past_its_time_out_fails(monkeypatch, tmp_path):
-    seen = {}
+def stalled_child(monkeypatch, runner):
+    """The shared runner (benches/spice_run.py) given a child that never ends and a clock that
+    moves only when it waits between its looks at the child: its own time-out path runs (the kill,
+    the progress line, RunError) in a moment. Returns what was seen: the command it was asked to
+    start, the child, and the clock."""
+    seen, clock = {}, [0.0]
+    real = runner.subprocess
 
-    def too_long(cmd, **kwargs):
-        seen["cmd"], seen["timeout"] = cmd, kwargs.get("timeout")
-        raise flow.subprocess.TimeoutExpired(cmd, kwargs.get("timeout"))
+    def popen(cmd, **kwargs):
+        seen["cmd"] = list(cmd)
+        seen["proc"] = real.Popen([sys.executable, "-c", "import time; time.sleep(120)"], **kwargs)
+        return seen["proc"]
 
-    monkeypatch.setattr(flow.subprocess, "run", too_long)
-    with pytest.raises(flow.BenchError, match="ran past 55 minutes"):
-        flow.run_flow(tmp_path / "w")
-    assert seen["timeout"] == 3300 and seen["cmd"] == ["bash", str(flow.RUN), str(tmp_path / "w")]
+    def sleep(seconds):
+        clock[0] += seconds
+
+    monkeypatch.setattr(runner, "subprocess", SimpleNamespace(Popen=popen))
+    monkeypatch.setattr(runner, "time", SimpleNamespace(monotonic=lambda: clock[0], sleep=sleep))
+    seen["clock"] = lambda: clock[0]
+    return seen
+
+
+def test_a_flow_past_its_time_out_fails(monkeypatch, tmp_path, capsys):
+    seen = stalled_child(monkeypatch, flow.spice_run)
+    with pytest.raises(flow.BenchError) as error:
+        flow.run_flow(tmp_path / "w", tmp_path / "flow_runs.txt")
+    assert str(error.value) == "flow/run.sh ran past 55 minutes"
+    assert seen["cmd"] == ["bash", str(flow.RUN), str(tmp_path / "w")]
+    assert 3300 < seen["clock"]() < 3300.3                   # 55 minutes: killed at its first look past them
+    assert seen["proc"].returncode == -9
+    assert "past its time-out of 3300 s" in capsys.readouterr().err
 
 
 def test_main_under_signoff_reads_its_folder_s_flow(tmp_path, monkeypatch, capsys):

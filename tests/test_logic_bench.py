@@ -18,6 +18,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -405,17 +406,37 @@ def test_a_build_that_exits_zero_but_leaves_no_program_fails(tmp_path, monkeypat
         logic.build(tmp_path / "x.vvp", [tmp_path / "a.sv"], tmp_path / "build.log")
 
 
-def test_a_run_past_its_time_out_fails(tmp_path, monkeypatch):
-    seen = {}
+def stalled_child(monkeypatch, runner):
+    """The shared runner (benches/spice_run.py) given a child that never ends and a clock that
+    moves only when it waits between its looks at the child: its own time-out path runs (the kill,
+    the progress line, RunError) in a moment. Returns what was seen: the command it was asked to
+    start, the child, and the clock."""
+    seen, clock = {}, [0.0]
+    real = runner.subprocess
 
-    def too_long(cmd, **kwargs):
-        seen.update(kwargs)
-        raise subprocess.TimeoutExpired(cmd, kwargs.get("timeout"))
+    def popen(cmd, **kwargs):
+        seen["cmd"] = list(cmd)
+        seen["proc"] = real.Popen([sys.executable, "-c", "import time; time.sleep(120)"], **kwargs)
+        return seen["proc"]
 
-    monkeypatch.setattr(logic.subprocess, "run", too_long)
-    with pytest.raises(logic.BenchError, match="ran past 10 minutes"):
+    def sleep(seconds):
+        clock[0] += seconds
+
+    monkeypatch.setattr(runner, "subprocess", SimpleNamespace(Popen=popen))
+    monkeypatch.setattr(runner, "time", SimpleNamespace(monotonic=lambda: clock[0], sleep=sleep))
+    seen["clock"] = lambda: clock[0]
+    return seen
+
+
+def test_a_run_past_its_time_out_fails(tmp_path, monkeypatch, capsys):
+    seen = stalled_child(monkeypatch, logic.spice_run)
+    with pytest.raises(logic.BenchError) as error:
         logic.simulate(tmp_path / "x.vvp", ["+seed=1"], tmp_path / "x.log")
-    assert seen["timeout"] == 600                            # ten minutes a run
+    assert str(error.value) == f"vvp -n {tmp_path / 'x.vvp'} +seed=1 ran past 10 minutes"
+    assert seen["cmd"] == ["vvp", "-n", str(tmp_path / "x.vvp"), "+seed=1"]
+    assert 600 < seen["clock"]() < 600.3                     # ten minutes a run: killed at its first look past them
+    assert seen["proc"].returncode == -9
+    assert "past its time-out of 600 s" in capsys.readouterr().err
 
 
 def test_no_parameter_files_at_all_fails(tmp_path, monkeypatch):

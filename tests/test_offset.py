@@ -5,6 +5,7 @@ by a stand-in that prints a hand-written run (a placeholder left in the deck, a 
 
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -409,20 +410,24 @@ Vfb fb 0 pwl(@FB_PWL@)
 
 
 def fake_ngspice(tmp_path, monkeypatch, template, stdout, code=0):
-    """ngspice replaced: subprocess.run records the deck and prints stdout; the bench's
-    environment points at tmp_path."""
+    """ngspice replaced where the shared runner (benches/spice_run.py) starts its child: the
+    ngspice -b command is recorded with its deck, and a Python child that prints stdout and exits
+    with code runs in its place, so the runner's own log, exit code and CPU seconds are the ones
+    the bench reads; the bench's environment points at tmp_path."""
     (tmp_path / "t.sp").write_text(template)
     monkeypatch.setattr(offset, "TEMPLATE", tmp_path / "t.sp")
     for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", "/h/header.sp"), ("SIGNOFF_NETLIST", "/h/net.sp")):
         monkeypatch.setenv(name, str(value))
     decks = []
+    real = offset.spice_run.subprocess
 
-    def run(cmd, **kwargs):
+    def popen(cmd, **kwargs):
         decks.append(Path(cmd[-1]).read_text())
-        assert cmd[:2] == ["ngspice", "-b"] and kwargs.get("cwd") == tmp_path
-        return __import__("subprocess").CompletedProcess(cmd, code, stdout, "")
+        assert cmd[:2] == ["ngspice", "-b"] and Path(kwargs.get("cwd")) == tmp_path
+        child = f"import sys; sys.stdout.write({stdout!r}); sys.exit({code})"
+        return real.Popen([sys.executable, "-c", child], **kwargs)
 
-    monkeypatch.setattr(offset.subprocess, "run", run)
+    monkeypatch.setattr(offset.spice_run, "subprocess", SimpleNamespace(Popen=popen))
     return decks
 
 
@@ -441,9 +446,10 @@ def test_run_blocks_fills_the_deck_and_reads_the_run(tmp_path, monkeypatch):
 
 
 def test_run_blocks_refuses_a_placeholder_left_in_the_deck(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, TEMPLATE.replace("Vdd vdd 0 @VDD@", "Vdd vdd 0 @VDD@\nRx a b @RLOAD@"), GOOD_RUN)
+    decks = fake_ngspice(tmp_path, monkeypatch, TEMPLATE.replace("Vdd vdd 0 @VDD@", "Vdd vdd 0 @VDD@\nRx a b @RLOAD@"), GOOD_RUN)
     with pytest.raises(offset.BenchError, match="placeholder"):
         offset.run_blocks("r01", [offset.Block("b", np.zeros(1), [2.0])], ["Nn1"], 0.7)
+    assert decks == []                                       # refused before ngspice starts
 
 
 @pytest.mark.parametrize("stdout, code", [(GOOD_RUN, 1), (GOOD_RUN + "Error: no such vector b_s0\n", 0),
@@ -451,8 +457,9 @@ def test_run_blocks_refuses_a_placeholder_left_in_the_deck(tmp_path, monkeypatch
                                           (GOOD_RUN + "tran simulation(s) aborted\n", 0)])
 def test_run_blocks_fails_on_a_failed_ngspice_run(tmp_path, monkeypatch, stdout, code):
     fake_ngspice(tmp_path, monkeypatch, TEMPLATE, stdout, code)
-    with pytest.raises(offset.BenchError, match="ngspice failed"):
+    with pytest.raises(offset.BenchError, match="ngspice failed") as error:
         offset.run_blocks("r01", [offset.Block("b", np.zeros(1), [2.0])], ["Nn1"], 0.7)
+    assert f"(exit {code})" in str(error.value)              # the child's exit code, through the runner
 
 
 def test_run_blocks_outside_signoff_fails(monkeypatch):
