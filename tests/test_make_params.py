@@ -247,3 +247,67 @@ def test_main_writes_a_file_that_the_model_reads_and_fails_on_a_missing_corner(t
     assert p["corner"] == "ss" and p["t0_ps_lp0_band7"] == pytest.approx(period(7, 0, 105), rel=1e-6, abs=0)
     assert make_params.main(["--corner", "ss", "--corner", "tt", "--build", str(build), "--out", str(out)]) == 1
     assert not (out / "tt.txt").exists()
+
+
+# ---- the prop step where 4 GHz lies past an end of its band, the typical rows off tt, folder names ----
+
+@pytest.mark.parametrize("shift, lp0, lp1", [
+    (20.0, 0.03, 0.04),     # band 3 starts at 255 ps at 25 C: 4 GHz (250 ps) lies below fine 0, the fine 0 step
+    (-20.0, 0.05, 0.08),    # band 3 ends at 235.46 ps: 4 GHz lies past fine 1023, the fine 1023 step
+])
+def test_the_prop_step_is_taken_at_the_nearer_end_when_4_ghz_is_outside_the_band(tmp_path, shift, lp0, lp1):
+    # every corner period of the one 25 C run moved by the same amount: the prop steps (differences) stay
+    # 0.03 / 0.05 ps (lp 0) and 0.04 / 0.08 ps (lp 1) at fine 0 / 1023, typed in from the table's rule above
+    build = tree(tmp_path, "tt", (25,), typical=False, bump={25: shift})
+    values, _, _ = make_params.generate("tt", build)
+    assert values["tprop_ps_lp0"] == pytest.approx(lp0, rel=1e-9, abs=0)
+    assert values["tprop_ps_lp1"] == pytest.approx(lp1, rel=1e-9, abs=0)
+    assert values["t0_ps_lp0_band3"] == pytest.approx(235.0 + shift, rel=1e-12, abs=0)
+
+
+def test_the_typical_rows_are_not_taken_off_tt_even_at_the_corners_temperature(tmp_path):
+    # typical rows at 105 C in an ss table: they are the tt corner's, so band 2 stays the ss run's
+    values, notes, _ = make_params.generate("ss", tree(tmp_path, "ss", (105,), typical=(105, 233.0, 253.0)))
+    assert values["t0_ps_lp0_band2"] == pytest.approx(190 + 30 + 0.8, rel=1e-12, abs=0)    # period(2, 0, 105)
+    assert values["tfine_ps_lp0_band2"] == pytest.approx(0.02, rel=1e-9, abs=0)
+    assert not any("typical rows" in n for n in notes)
+
+
+@pytest.mark.parametrize("name", ["ttx_temp_25", "tts", "ttff_temp_25"])
+def test_a_folder_of_another_corner_name_that_starts_with_the_corners_is_not_read(tmp_path, name):
+    # a run folder whose name begins with tt but is not tt's: its table is garbage and must not be read
+    build = tree(tmp_path, "tt", (25,), typical=False)
+    other = build / "oscsampclk/spec/tuning" / name
+    other.mkdir()
+    (other / "dco_table.csv").write_text("which,temp_c,lp,band,fine,prop,f_hz,vctrl_v\ncorner,25,0,0,0,0,oops,0\n")
+    (other / "header.spice").write_text(".temp 25\n")
+    values, _, sources = make_params.generate("tt", build)
+    assert values["t0_ps_lp0_band0"] == pytest.approx(190.0, rel=1e-12, abs=0)
+    assert not any(name in s for s in sources)
+
+
+def test_typed_in_known_answers_of_one_run(tmp_path):
+    # one run at 105 C (ss) with typed-in periods (the table holds 1e12 / period as f_hz): bands 0..7 at
+    # 200, 210, ..., 270 ps at fine 0 and 220.46, ..., 290.46 ps at fine 1023 (0.02 ps a code); lp 1 and
+    # prop rows at band 5 only (250 ps at fine 0: 4 GHz at code 0 exactly, so the prop step is fine 0's).
+    folder = tmp_path / "build/oscsampclk/spec/tuning/ss"
+    periods = {0: (200.0, 220.46), 1: (210.0, 230.46), 2: (220.0, 240.46), 3: (230.0, 250.46),
+               4: (240.0, 260.46), 5: (250.0, 270.46), 6: (260.0, 280.46), 7: (270.0, 290.46)}
+    rows = [("corner", 105, 0, b, c, 0, p) for b, (p0, p1) in periods.items() for c, p in ((0, p0), (FINE, p1))]
+    rows += [("corner", 105, 0, 5, 0, 1, 250.5), ("corner", 105, 0, 5, FINE, 1, 271.46),
+             ("corner", 105, 1, 5, 0, 0, 255.0), ("corner", 105, 1, 5, FINE, 0, 276.46),
+             ("corner", 105, 1, 5, 0, 1, 256.0), ("corner", 105, 1, 5, FINE, 1, 278.46)]
+    write_table(folder, rows, 105)
+    build = tree(tmp_path / "other", "ss", (), typical=False)        # the fll, offset and model folders
+    shutil.copytree(build / "oscsampclk/spec", tmp_path / "build/oscsampclk/spec", dirs_exist_ok=True)
+    values, _, _ = make_params.generate("ss", tmp_path / "build")
+    assert values["t0_ps_lp0_band0"] == pytest.approx(200.0, rel=1e-12, abs=0)
+    assert values["t0_ps_lp0_band7"] == pytest.approx(270.0, rel=1e-12, abs=0)
+    assert values["tfine_ps_lp0_band6"] == pytest.approx(0.02, rel=1e-9, abs=0)
+    assert values["tprop_ps_lp0"] == pytest.approx(0.5, rel=1e-9, abs=0)           # 250.5 - 250 at fine 0
+    assert values["tprop_ps_lp1"] == pytest.approx(1.0, rel=1e-9, abs=0)           # 256 - 255 at fine 0
+    assert values["t0_ps_lp1_band5"] == pytest.approx(255.0, rel=1e-12, abs=0)
+    assert values["tfine_ps_lp1_band5"] == pytest.approx(21.46 / FINE, rel=1e-9, abs=0)
+    # band 1 in lp 1: lp 0's ends times band 5's ratios 255/250 = 1.02 (fine 0) and 276.46/270.46 (fine 1023)
+    assert values["t0_ps_lp1_band1"] == pytest.approx(214.2, rel=1e-12, abs=0)
+    assert values["tfine_ps_lp1_band1"] == pytest.approx((230.46 * 276.46 / 270.46 - 214.2) / FINE, rel=1e-9, abs=0)
