@@ -452,3 +452,238 @@ def test_a_row_of_a_bench_with_no_cell_or_deck_has_no_source():
     bw = d.wires2x.Row("bw", "model.bw_lp0_mhz", "MHz", 1.0)
     assert d.source_of(bw, "loop bandwidth", {}) == "model, estimate"
     assert d.source_of(d.wires2x.Row("p", "model.power_lp0_mw", "mW", None, 9.0), "power", {}) == "model"
+
+
+# ---- markdown tables, the report's checks, the verdict's source ----
+
+def test_a_markdown_cell_keeps_its_escaped_pipe():
+    text = "| a | b |\n|---|---|\n| x \\| y | z |\n"
+    assert d.md_tables(text) == [(["a", "b"], [["x | y", "z"]])]
+
+
+def test_a_markdown_row_of_another_width_fails():
+    with pytest.raises(d.DatasheetError, match="3 cells where its header has 2"):
+        d.md_tables("| a | b |\n|---|---|\n| x | y | z |\n")
+
+
+@pytest.mark.parametrize("check", [{"items": []}, {"status": "pass"}, "pass"])
+def test_a_report_check_without_status_or_items_fails(tmp_path, check):
+    data = json.loads((RUN / "report.json").read_text())
+    data["checks"]["lock"] = check
+    (tmp_path / "report.json").write_text(json.dumps(data))
+    with pytest.raises(d.DatasheetError, match="no status or items"):
+        d.read_report(tmp_path)
+
+
+def test_a_verdict_of_another_run_names_the_record_first(tmp_path):
+    report = d.read_report(RUN)
+    log = tmp_path / "run.log"
+    log.write_text("SIGNOFF PASS ds_case: 3 passed\n")
+    with pytest.raises(d.DatasheetError, match="^the record says SIGNOFF PASS"):
+        d.run_verdict({"verdict": "SIGNOFF PASS ds_case: 3 passed"}, log, report)
+
+
+def test_a_model_row_said_to_be_an_estimate_is_one():
+    row = d.wires2x.Row("lock_range", "model.lock_range_mhz", "MHz", 1.0)
+    assert d.source_of(row, "lock range (model, an estimate)", {}) == "model, estimate"
+    assert d.source_of(row, "lock range (model)", {}) == "model"
+
+
+def test_the_first_line_names_the_files_changed_from_the_commit():
+    args = argparse.Namespace(commit="abc1234", date="D", command="C", run="R", changes=3)
+    assert "commit abc1234 (with 3 files changed from it), D" in d.first_line(args, "SIGNOFF PASS x")
+    args.changes = 0
+    assert "commit abc1234, D" in d.first_line(args, "SIGNOFF PASS x")
+
+
+# ---- what it is: the supply and temperature span of the corners ----
+
+def test_the_supply_spread_is_the_widest_corner_and_temperatures_are_sorted():
+    corners = [{"name": "ss", "process": "ss", "vdd": 0.665, "temp": 105},
+               {"name": "tt", "process": "tt", "vdd": 0.70, "temp": 25},
+               {"name": "ff", "process": "ff", "vdd": 0.721, "temp": -40}]       # +3 % here, -5 % at ss
+    spec = d.Spec(None, {}, corners, {}, temps=[0, 105, -40])
+    text = "\n".join(d.section_ip(spec))
+    assert "at 0.70 V ±5 % from -40 to 105 °C" in text                       # tt's supply, not ss's first
+    assert "temperatures reached: -40, 0, 25, 105 °C" in text
+
+
+# ---- pins, ports, registers ----
+
+def test_only_runs_from_zero_are_grouped():
+    assert d.grouped(["a5", "a1", "a2"]) == ["a5", "a1", "a2"]
+    assert d.grouped(["c0"]) == ["c0"]
+    assert d.grouped(["x0", "x1", "y0", "y1", "y2", "z"]) == ["x<0..1>", "y<0..2>", "z"]
+
+
+def test_the_subckt_is_found_by_its_whole_name(tmp_path):
+    path = tmp_path / "top.sp"
+    path.write_text(".subckt top_a p q\n.ends top_a\n.SUBCKT top vdd vss\n+ out\n.ends top\n")
+    assert d.subckt_pins(path, "top") == ["vdd", "vss", "out"]
+    assert d.subckt_pins(path, "top_a") == ["p", "q"]
+
+
+def test_a_registers_further_field_keeps_its_own_address(tmp_path):
+    path = tmp_path / "regs.sv"
+    path.write_text("// Register map\n"
+                    "//  addr name        bits    field          reset  meaning\n"
+                    "//  0x00 CTRL        [0]     en             1      bias on\n"
+                    "//  0x01 BAND        [2:0]   band           3      ring band\n"
+                    "//                   [4]     lp             0      bias mode\n"
+                    "module regs; endmodule\n")
+    assert d.register_map(path) == [["0x00", "CTRL", "0", "en", "1", "bias on"],
+                                     ["0x01", "BAND", "2:0", "band", "3", "ring band"],
+                                     ["0x01", "BAND", "4", "lp", "0", "bias mode"]]
+
+
+# ---- the rows table: a single value, a corner not judged, a negative limit, a margin of 0, layout ----
+
+def small_spec(rows, corners=("tt", "ss")):
+    infos = {r.name: d.RowInfo(r, f"about {r.name}", "", "schematic", {"Limit": d.signoff_limits(r)}) for r in rows}
+    return d.Spec(None, infos, [{"name": c} for c in corners], {}), list(infos.values())
+
+
+def by_corner(rows_out):
+    return {cells[2]: cells for cells in rows_out}
+
+
+def test_a_single_value_is_not_a_worst_of_one(lines):
+    assert lines[("jitter_lownoise", "tt")][3] == "2.5"
+    assert lines[("low", "tt")][3] == "3.2 (temp=-40), worst of 2"
+
+
+def test_a_corner_not_judged_with_a_value_is_shown_as_such():
+    spec, infos = small_spec([d.wires2x.Row("p", "blk.p", "mW", None, 2.0, False, ["tt"])])
+    out = by_corner(d.corner_lines(infos, {("p", "tt"): [(1.0, "")], ("p", "ss"): [(2.5, "")]}, {}, spec))
+    assert out["tt"][8] == "met"
+    assert out["ss"][8] == "missed (not judged at this corner)" and float(out["ss"][4]) == pytest.approx(-0.5)
+
+
+def test_the_margin_percent_of_a_negative_limit_keeps_the_margins_sign():
+    spec, infos = small_spec([d.wires2x.Row("spur", "blk.spur_dbc", "dBc", None, -40.0)])
+    values = {("spur", "tt"): [(-50.0, "")], ("spur", "ss"): [(-30.0, "")]}
+    out = by_corner(d.corner_lines(infos, values, {}, spec))
+    assert out["tt"][4:6] == ["10", "25 %"] and out["tt"][8] == "met"
+    assert out["ss"][4:6] == ["-10", "-25 %"] and out["ss"][8] == "missed"
+
+
+def test_a_value_on_its_limit_is_met():
+    spec, infos = small_spec([d.wires2x.Row("f", "blk.f", "GHz", 3.0, 5.0)])
+    out = by_corner(d.corner_lines(infos, {("f", "tt"): [(5.0, "")], ("f", "ss"): [(3.0, "")]}, {}, spec))
+    assert out["tt"][8] == "met" and out["ss"][8] == "met"
+    assert float(out["tt"][4]) == 0.0 and float(out["ss"][4]) == 0.0
+
+
+def test_a_row_on_an_extracted_netlist_says_so():
+    spec, infos = small_spec([d.wires2x.Row("f", "blk.f", "GHz", 3.0)], corners=("tt",))
+    values = {("f", "tt"): [(4.0, "")]}
+    assert d.corner_lines(infos, values, {"f": {"configured"}}, spec)[0][7] == "schematic"
+    assert d.corner_lines(infos, values, {"f": {"configured", "extracted"}}, spec)[0][7] == "extracted layout"
+
+
+def test_the_rows_section_gives_reports_pending_and_the_reasons_of_fewer_corners(spec):
+    table = d.read_table(RUN, spec)
+    values, netlists = d.read_values(RUN, spec)
+    pending = d.read_pending(CASES / "pending")
+    text = "\n".join(d.section_rows(table, values, netlists, spec, d.read_report(RUN), pending))
+    assert "| low | 3.2 | GHz | tt temp=-40 | missed on the schematic | fail (open: the low end misses at tt (3.2 GHz)) |" in text
+    assert "| dream | 1.5 | ps | tt | missed on the schematic (stretch) | stretch: a note, no item |" in text
+    assert "- power_lownoise at tt: the specification sets power at the typical corner" in text
+    assert "- logic_failures at tt: the logic bench simulates every corner itself" in text
+
+
+# ---- pending, what was not run, the files read ----
+
+def test_the_pending_list_reads_keys_and_reasons_and_skips_comments(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# a comment\n\n  # an indented comment\nx:spec:a   a reason with words\nown   not built\n")
+    assert d.read_pending(path) == {"x:spec:a": "a reason with words", "own": "not built"}
+    path.write_text("x:spec:a\n")
+    with pytest.raises(d.DatasheetError, match="a key and a reason"):
+        d.read_pending(path)
+
+
+def test_the_pending_section_gives_each_rows_status_in_this_run(spec):
+    table = d.read_table(RUN, spec)
+    text = "\n".join(d.section_pending(d.read_pending(CASES / "pending"), d.read_report(RUN), spec, table))
+    assert "| `ds_case:spec:low` | row of the specification | the low end misses at tt (3.2 GHz) | " \
+           "missed on the schematic; fail |" in text
+    assert "| `ds_case:spec:route_violations` | row of the specification | the flow is not built | not in this run's table |" in text
+    assert "| `datasheet` | the project's own | a part of the case not built |  |" in text
+
+
+def test_what_was_not_run_names_unmeasured_rows_and_own_parts(spec):
+    table = d.read_table(RUN, spec)
+    s = d.Spec(spec.spec, spec.rows, spec.corners, spec.benches, spec.temps, "ds_case", spec.includes)
+    text = "\n".join(d.section_not_run(d.read_report(RUN), table, s, d.read_pending(CASES / "pending")))
+    assert "- Rows with no figure in this run: flow_period (signoff/pending: the flow is not built)." in text
+    assert "- Rows of the configuration not in this run's table: route_violations." in text
+    assert "- Parts on signoff/pending (the project's own rows): datasheet (a part of the case not built)." in text
+    assert "ds_case:spec:low (" not in text
+    assert "- Check arcs, not applicable: no Liberty is given" in text
+
+
+def test_the_files_read_are_compared_with_the_runs_inputs(tmp_path):
+    (tmp_path / "same.txt").write_text("one\n")
+    (tmp_path / "moved.txt").write_text("two\n")
+    (tmp_path / "other.txt").write_text("three\n")
+    sha_one = "2c8b08da5ce60398e1f19af0e5dccc744df274b826abe585eaba68c525434806"     # sha256 of "one\n"
+    report = {"inputs": {"same.txt": sha_one, "moved.txt": sha_one}}
+    text = "\n".join(d.section_files(tmp_path, report, "0000000", ["same.txt", "moved.txt", "other.txt", "gone.txt"]))
+    assert "| same.txt | unchanged |" in text
+    assert "| moved.txt | CHANGED since the run |" in text
+    assert "| other.txt | not among its inputs |" in text
+    assert "| gone.txt | missing |  |" in text
+
+
+# ---- the doubled-wire-load section ----
+
+WIRES2X = """# doubled wire loads (a hand-written case)
+
+| | base run | 2x wires run |
+|---|---|---|
+| commit | abc1234 | def5678 |
+| date | D1 | D2 |
+
+## What failed at 2x
+
+- f at ss: a hand-written failure
+
+## Every row at every corner
+
+| Row | Figure | Limits | Unit | Kind | Corner | Base | Base margin | 2x | 2x margin | Moved | At 2x |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| f | blk.f | max 3 | GHz | binding | ss | 2.9 | 0.1 | 3.1 | -0.1 | -0.2 | missed |
+"""
+
+
+@pytest.mark.parametrize("commit, said", [("abc1234", "the commit of this datasheet's run"),
+                                          ("abc1234ffff", "the commit of this datasheet's run"),
+                                          ("fed9999", "not this datasheet's run")])
+def test_the_wires2x_section_says_whether_its_base_is_this_run(tmp_path, commit, said):
+    (tmp_path / "docs").mkdir()
+    (tmp_path / "docs" / "wires2x.md").write_text(WIRES2X)
+    text = "\n".join(d.section_wires2x(tmp_path, commit))
+    assert f"its base run is commit abc1234 (D1), {said}; its 2x run commit def5678 (D2)." in text
+    assert "| f | max 3 | GHz | ss | 2.9 | 0.1 | 3.1 | -0.1 | -0.2 | missed |" in text
+    assert "- f at ss: a hand-written failure" in text
+    assert "- (section missing)" in text                          # no `No figure at 2x` section
+
+
+# ---- cost: the loop bench's record, plots: the Makefile's recipe ----
+
+def test_the_loop_benchs_record_is_the_model_runs_file(tmp_path):
+    folder = tmp_path / "spec" / "loop" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model_runs.txt").write_text("deck time_points wall_s\nloop.sp 10 40.0\nmodel.sp 5 20.5\n")
+    (folder / "loop_runs.txt").write_text("deck time_points wall_s\nloop.sp 10 40.0\n")
+    assert d.bench_costs(tmp_path / "spec", "spec") == [("spec", "loop", "tt", 60.5, "model_runs.txt", None)]
+
+
+def test_a_plots_generator_is_on_the_makefiles_recipe_line(tmp_path):
+    (tmp_path / "docs").mkdir()
+    png = tmp_path / "docs" / "gain.png"
+    png.write_bytes(b"")
+    (tmp_path / "Makefile").write_text("docs/gain.png: scripts/data.py build/x.csv\n"
+                                       "\tpython3 scripts/draw.py build/x.csv docs/gain.png\n")
+    assert d.plot_generator(tmp_path, png) == ("scripts/draw.py", {})
