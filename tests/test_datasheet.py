@@ -687,3 +687,198 @@ def test_a_plots_generator_is_on_the_makefiles_recipe_line(tmp_path):
     (tmp_path / "Makefile").write_text("docs/gain.png: scripts/data.py build/x.csv\n"
                                        "\tpython3 scripts/draw.py build/x.csv docs/gain.png\n")
     assert d.plot_generator(tmp_path, png) == ("scripts/draw.py", {})
+
+
+# ---- more of each reader's rules ----
+
+def test_second_level_sections_hold_their_third_level_ones():
+    text = "# title\n## A\ntext\n### sub\nmore\n## B\nx\n"
+    assert d.md_sections(text) == {"A": "text\n### sub\nmore", "B": "x"}
+
+
+def test_a_line_of_empty_cells_is_no_separator():
+    assert d.md_tables("| a | b |\n|  |  |\n| c | d |\n") == []
+
+
+def test_a_report_without_a_verdict_fails(tmp_path):
+    data = json.loads((RUN / "report.json").read_text())
+    del data["verdict"]
+    (tmp_path / "report.json").write_text(json.dumps(data))
+    with pytest.raises(d.DatasheetError, match="no 'verdict'"):
+        d.read_report(tmp_path)
+
+
+def test_only_lines_that_begin_with_signoff_are_verdicts(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("SIGNOFF OPEN ds_case: x\nfaults: SIGNOFF PASS on the patched copy\n  SIGNOFF PASS indented\n")
+    assert d.logged_verdict(log) == "SIGNOFF OPEN ds_case: x"
+    with pytest.raises(d.DatasheetError, match="not a SIGNOFF line"):
+        d.run_verdict({"verdict": "SIGNOFF"}, None, d.read_report(RUN))
+
+
+def test_the_ports_paragraph_ends_at_a_bare_comment_line():
+    text = "// Ports\n//   clk   the clock\n//\n//   Notes   not a port\n"
+    assert d.port_comments(text) == {"clk": "the clock"}
+
+
+def test_inout_ports_are_read_and_a_port_line_that_does_not_read_fails(tmp_path):
+    path = tmp_path / "m.sv"
+    path.write_text("module m (\n  inout  wire         pad,\n  input  logic [7:0]  d\n);\nendmodule\n")
+    assert d.module_ports(path, "m") == [("inout", "1", "pad"), ("input", "[7:0]", "d")]
+    path.write_text("module m (\n  input logic clk, rst,\n  output logic q\n);\nendmodule\n")
+    with pytest.raises(d.DatasheetError, match="does not read"):
+        d.module_ports(path, "m")
+
+
+def test_an_empty_register_map_fails(tmp_path):
+    path = tmp_path / "regs.sv"
+    path.write_text("// Register map\nmodule regs; endmodule\n")
+    with pytest.raises(d.DatasheetError, match="empty"):
+        d.register_map(path)
+
+
+def test_the_pins_section_needs_the_bias_mode_field(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "cells" / "oscsampclk_analog.sp").write_text("* Ports\n*   vdd   supply\n*\n.subckt oscsampclk_analog vdd\n.ends\n")
+    (tmp_path / "rtl" / "oscsampclk_ctrl.sv").write_text("module oscsampclk_ctrl (\n  input logic clk\n);\nendmodule\n")
+    regs = "// Register map\n//  0x00 CTRL        [0]     {}             1      a bit\nmodule regs; endmodule\n"
+    (tmp_path / "rtl" / "regs.sv").write_text(regs.format("en"))
+    with pytest.raises(d.DatasheetError, match="no field lp"):
+        d.section_pins(tmp_path, {})
+    (tmp_path / "rtl" / "regs.sv").write_text(regs.format("lp"))
+    text = "\n".join(d.section_pins(tmp_path, {}))
+    assert "register CTRL at 0x00, bit 0, reset value 1" in text
+
+
+def test_the_modes_table_takes_the_mode_rows_and_both_detector_currents():
+    rows = [d.wires2x.Row("j0", "model.jitter_lownoise_ps", "ps", None, 5.0),
+            d.wires2x.Row("p1", "model.power_lowpower_mw", "mW", None, 9.0),
+            d.wires2x.Row("pt", "model.power_total_mw", "mW", None, 9.0),
+            d.wires2x.Row("jt", "blk.jitter_lownoise_ps", "ps", None, 5.0)]
+    spec, _ = small_spec(rows, corners=("tt",))
+    currents = {"tt": {"blocks": {"freq_det": {"lp0_ma": 0.75, "lp1_ma": 0.25}}}}
+    tables = d.md_tables("\n".join(d.modes_lines({("j0", "tt"): [(1.5, "")], ("p1", "tt"): [(2.5, "")],
+                                                   ("pt", "tt"): [(3.5, "")]}, spec, currents)))
+    (head, body), = tables
+    assert head[1:3] == ["j0 (ps, schematic)", "p1 (mW, schematic)"] and len(head) == 5
+    assert body == [["tt", "1.5", "2.5", "0.75", "0.25"]]
+
+
+def test_block_currents_need_their_comment_and_their_column_line(tmp_path):
+    with pytest.raises(d.DatasheetError, match="no `corner C, vdd V V`"):
+        d.read_block_currents(currents_file(tmp_path, "a 1 1\ntotal 1 1\n", head="corner tt, vdd 0.7 V\n"))
+    path = tmp_path / "block_currents.txt"
+    path.write_text("# corner tt, vdd 0.7 V\nname lp0_ma lp1_ma\na 1 1\ntotal 1 1\n")
+    with pytest.raises(d.DatasheetError, match="name the columns"):
+        d.read_block_currents(path)
+
+
+def test_the_power_section_names_missing_corners_and_the_power_rows(spec):
+    currents = {"tt": d.block_currents(RUN, spec)["tt"]}
+    values = {("power_lownoise", "tt"): [(1.8, "")]}
+    text = "\n".join(d.section_power(currents, d.model_power(RUN), spec, values))
+    assert "No block_currents.txt at ss (the fll bench at that corner left none)." in text
+    assert "The power rows in values.csv: power_lownoise at tt: 1.8 mW." in text
+
+
+@pytest.mark.parametrize("fig", [{"vdd": 0.7, "lp0": {"currents_a": {}}, "lp1": {"currents_a": {}}},
+                                 {"vdd": 0.7, "logic": {"power_w": 1e-5}, "lp0": {"currents_a": {"a": "x"}},
+                                  "lp1": {"currents_a": {}}}])
+def test_a_model_figures_file_without_its_power_terms_fails(tmp_path, fig):
+    folder = tmp_path / "spec/model/tt"
+    folder.mkdir(parents=True)
+    (folder / "model_figures.json").write_text(json.dumps(fig))
+    with pytest.raises(d.DatasheetError, match="currents_a or logic power_w"):
+        d.model_power(tmp_path)
+
+
+def test_run_records_need_numbers_in_their_columns(tmp_path):
+    path = tmp_path / "x_runs.txt"
+    path.write_text("wall_s\n3.0\n")
+    with pytest.raises(d.DatasheetError, match="name the columns"):
+        d.read_runs(path)
+    path.write_text("deck time_points wall_s\na.sp 100 3.0\nnote about 5.0\n")
+    assert d.read_runs(path) == (3.0, 1)
+    path.write_text("deck time_points wall_s\na.sp 100 nan\n")
+    with pytest.raises(d.DatasheetError, match="seconds"):
+        d.read_runs(path)
+
+
+def test_a_folder_with_run_log_has_a_wall_time(tmp_path):
+    (tmp_path / "run.log.cmd").write_text("x")
+    (tmp_path / "run.log").write_text("x")
+    os.utime(tmp_path / "run.log.cmd", (500.0, 500.0))
+    os.utime(tmp_path / "run.log", (530.0, 530.0))
+    assert d.folder_wall(tmp_path) == 30.0
+
+
+def test_cost_sums_keep_the_run_and_the_faults_apart(run_copy):
+    folder = run_copy / "spec/blk/tt_temp_-40"
+    os.utime(folder / "command.log.cmd", (1000.0, 1000.0))
+    os.utime(folder / "command.log", (1150.0, 1150.0))
+    text = "\n".join(d.section_cost(run_copy, d.read_report(run_copy)))
+    assert "| spec | blk | 3.0 | 2.5 |" in text                # 120 + 60 s; 150 s of wall
+    assert "| fault fault_a | blk | 4.0 | 0.0 |" in text       # 240 s
+
+
+def test_a_plots_generator_writes_into_the_plot_folder(tmp_path):
+    for folder in ("docs", "scripts"):
+        (tmp_path / folder).mkdir()
+    png = tmp_path / "docs" / "gain.png"
+    png.write_bytes(b"")
+    (tmp_path / "scripts" / "a.py").write_text('out = f"{folder}/{name}.png"\n')
+    (tmp_path / "scripts" / "b.py").write_text('out = "docs/gain.png"\n')
+    assert d.plot_generator(tmp_path, png) == ("scripts/b.py", {})
+
+
+def test_a_plots_caption_is_its_title_else_its_suptitle(tmp_path):
+    (tmp_path / "g.py").write_text('ax.set_title("another text")\ntitle = "the title"\n')
+    assert d.plot_caption(tmp_path, "g.py", {}) == "the title"
+    (tmp_path / "g.py").write_text('fig.suptitle("the whole figure")\n')
+    assert d.plot_caption(tmp_path, "g.py", {}) == "the whole figure"
+
+
+@pytest.mark.parametrize("note", ["bench x not run", "rows left out at ff", "no corner for the logic",
+                                  "figures taken as printed", "the layout not simulated", "typical in every run"])
+def test_what_was_not_run_quotes_signoffs_notes(spec, note):
+    report = d.read_report(RUN)
+    report["checks"]["spec"]["notes"] = [note, "a note of no such kind",
+                                         "row a: no layout extracted", "row b: no layout extracted"]
+    table = d.read_table(RUN, spec)
+    text = "\n".join(d.section_not_run(report, table, spec, {}))
+    assert f"- signoff's note on the spec check: {note}" in text
+    assert "a note of no such kind" not in text
+    assert "signoff's spec check notes it 2 times, e.g. \"row a: no layout extracted\"." in text
+
+
+def test_a_record_line_with_a_key_and_no_value_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(RECORD.replace("commit 9a5175f", "commit ") + "verdict V\n")
+    with pytest.raises(d.DatasheetError, match="unparsed"):
+        d.read_record(path)
+
+
+def test_the_pending_section_lists_the_planted_faults(spec):
+    table = d.read_table(RUN, spec)
+    report = d.read_report(RUN)
+    text = "\n".join(d.section_pending({}, report, spec, table))
+    assert "- nothing is pending" in text
+    assert "| fault_a | pass | caught by spec:low: 3.5 GHz |" in text
+    del report["checks"]["faults"]
+    assert "- the run has no faults check" in "\n".join(d.section_pending({}, report, spec, table))
+
+
+def test_a_wires2x_document_without_its_row_table_fails(tmp_path):
+    (tmp_path / "docs").mkdir()
+    (tmp_path / "docs" / "wires2x.md").write_text(WIRES2X.split("## Every row")[0])
+    with pytest.raises(d.DatasheetError, match="missing"):
+        d.section_wires2x(tmp_path, "abc1234")
+
+
+def test_the_block_diagram_is_the_readmes_first_fenced_block(tmp_path):
+    (tmp_path / "README.md").write_text("# x\n\n```\nref -> pfd\n```\n\ntext\n\n```sh\nmake test\n```\n")
+    assert d.section_diagram(tmp_path)[4:7] == ["```", "ref -> pfd", "```"]
+    (tmp_path / "README.md").write_text("# x\n")
+    with pytest.raises(d.DatasheetError, match="no fenced block"):
+        d.section_diagram(tmp_path)
