@@ -118,6 +118,8 @@ def read_table(path):
                              "fine": int(r["fine"]), "prop": int(r["prop"]), "f_hz": float(r["f_hz"])})
             except (ValueError, TypeError):
                 raise GenError(f"{path}:{i} is garbled: {r}")
+            if not math.isfinite(rows[-1]["f_hz"]):
+                raise GenError(f"{path}:{i} has a frequency that is not finite")
             if not rows[-1]["f_hz"] > 0:
                 raise GenError(f"{path}:{i} has a non-positive frequency")
             point = tuple(rows[-1][k] for k in ("which", "lp", "band", "fine", "prop"))

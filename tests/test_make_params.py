@@ -198,7 +198,7 @@ def first_row_of_band(text, band, fine=0, lp=0, prop=0):
     ("no lp 1 rows", lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("corner,-40,1,")) + "\n",
      "not one 4 GHz band"),
     ("a prop row missing", lambda t: t.replace(first_row_of_band(t, B4, FINE, 1, 1) + "\n", ""), "lacks"),
-    ("garbled code", lambda t: t.replace(first_row_of_band(t, 2), "corner,-40,0,2,zero,0,4e9,0.37"), "garbled"),
+    ("garbled code", lambda t: t.replace(first_row_of_band(t, 2), "corner,-40,0,2,zero,0,4e9,0.37"), "is garbled"),
     ("a column missing", lambda t: t.replace("which,temp_c,lp,", "which,temp_c,"), "lacks the columns"),
     ("no rows", lambda t: t.splitlines()[0] + "\n", "no row"),
 ])
@@ -218,7 +218,7 @@ def test_a_run_folder_without_its_temperature_fails(tmp_path, header):
         path.unlink()
     else:
         path.write_text("* test input\n" + ("* .temp 25\n" if header.startswith("commented") else "") + ".param vdd=0.7\n")
-    with pytest.raises(make_params.GenError, match="temp"):
+    with pytest.raises(make_params.GenError, match=r"the run folder's temperature is unknown|holds no \.temp"):
         make_params.generate("tt", build)
 
 
@@ -311,3 +311,76 @@ def test_typed_in_known_answers_of_one_run(tmp_path):
     # band 1 in lp 1: lp 0's ends times band 5's ratios 255/250 = 1.02 (fine 0) and 276.46/270.46 (fine 1023)
     assert values["t0_ps_lp1_band1"] == pytest.approx(214.2, rel=1e-12, abs=0)
     assert values["tfine_ps_lp1_band1"] == pytest.approx((230.46 * 276.46 / 270.46 - 214.2) / FINE, rel=1e-9, abs=0)
+
+
+# ---- more garbled inputs, the interpolation's ends, the typical rows' band, paths outside ----
+
+@pytest.mark.parametrize("name, edit, match", [
+    ("infinite frequency", lambda t: t.replace(first_row_of_band(t, 5), "corner,-40,0,5,0,0,inf,0.37"), "not finite"),
+    ("nan frequency", lambda t: t.replace(first_row_of_band(t, 5), "corner,-40,0,5,0,0,nan,0.37"), "not finite"),
+    ("empty frequency", lambda t: t.replace(first_row_of_band(t, 5), "corner,-40,0,5,0,0,,0.37"), "is garbled"),
+    ("no f_hz column", lambda t: t.replace(",f_hz,", ",freq,"), "lacks the columns"),
+])
+def test_more_garbled_tuning_tables_fail(tmp_path, name, edit, match):
+    build = tree(tmp_path, "tt", (-40, 105), typical=False)
+    damage_table(build, edit)
+    with pytest.raises(make_params.GenError, match=match):
+        make_params.generate("tt", build)
+
+
+@pytest.mark.parametrize("missing, match", [("tuning/tt_temp_25/dco_table.csv", "dco_table.csv is missing"),
+                                            ("model/tt/model_figures.json", "model_figures.json is missing")])
+def test_a_run_folder_without_its_file_fails(tmp_path, missing, match):
+    build = tree(tmp_path, "tt", (25,), typical=False)
+    (build / "oscsampclk/spec" / missing).unlink()
+    with pytest.raises(make_params.GenError, match=match):
+        make_params.generate("tt", build)
+
+
+@pytest.mark.parametrize("text, match", [("pfd_offset_ps nan\npfd_meta_ps 0.4\n", "not finite"),
+                                         ("pfd_offset_ps 1.25\npfd_meta_ps slow\n", "not a number")])
+def test_a_garbled_offset_figure_fails(tmp_path, text, match):
+    build = tree(tmp_path, "tt", (25,), typical=False)
+    (build / "oscsampclk/spec/offset/tt/offset_meta.txt").write_text(text)
+    with pytest.raises(make_params.GenError, match=match):
+        make_params.generate("tt", build)
+
+
+def test_comment_lines_of_a_figure_file_are_skipped(tmp_path):
+    build = tree(tmp_path, "tt", (25,), typical=False)
+    (build / "oscsampclk/spec/fll/tt/fll_bw.txt").write_text(
+        "# fll bench, a hand-written case\n#\n# fll_bw_hz_lp0 1e6 (a comment, not a figure)\n"
+        "fll_bw_hz_lp0 8e7\n\nfll_bw_hz_lp1 4e7\n")
+    values, _, _ = make_params.generate("tt", build)
+    assert values["fll_bw_hz_lp0"] == 8e7 and values["fll_bw_hz_lp1"] == 4e7
+
+
+def test_interpolation_at_a_run_and_between_runs_typed_in():
+    figs = [{"a": 1.0}, {"a": 3.0}, {"a": 7.0}]
+    assert make_params.interpolate(figs, [0, 25, 50], 25) == {"a": 3.0}          # on the middle run
+    assert make_params.interpolate(figs, [0, 25, 50], 0) == {"a": 1.0}           # on the coldest
+    assert make_params.interpolate(figs, [0, 25, 50], -1e-10) == {"a": 1.0}      # on it within 1e-9 C
+    assert make_params.interpolate(figs, [0, 25, 50], 50) == {"a": 7.0}          # on the hottest
+    # runs given out of order (50 C: 1, 0 C: 3, 25 C: 7): 40 C lies 15/25 of the way from 25 C's 7 to 50 C's 1
+    assert make_params.interpolate(figs, [50, 0, 25], 40) == {"a": pytest.approx(3.4, rel=1e-12)}
+    assert make_params.interpolate(figs, [0, 25, 50], -1) is None
+    assert make_params.interpolate(figs, [0, 25, 50], 51) is None
+
+
+def test_the_typical_rows_of_band_2_only_set_band_2(tmp_path):
+    # typical rows at band 5 too (other periods): band 2's figures are band 2's typical rows
+    build = tree(tmp_path, "tt", (25,), typical=(25, 233.0, 253.0))
+    damage_table(build, lambda t: t + f"typical,25,0,5,0,0,{1e12 / 300.0!r},0.37\n"
+                                      f"typical,25,0,5,{FINE},0,{1e12 / 330.0!r},0.37\n", folder="tuning/tt_temp_25")
+    values, _, _ = make_params.generate("tt", build)
+    assert values["t0_ps_lp0_band2"] == pytest.approx(233.0, rel=1e-12, abs=0)
+    assert values["tfine_ps_lp0_band2"] == pytest.approx(20.0 / FINE, rel=1e-9, abs=0)
+    assert values["t0_ps_lp0_band5"] == pytest.approx(265.0, rel=1e-12, abs=0)        # the corner rows' 190 + 75
+
+
+def test_a_run_folder_outside_the_project_is_named_by_its_folder(tmp_path, monkeypatch):
+    build = tree(tmp_path, "tt", (25,), typical=False)
+    monkeypatch.setattr(make_params, "ROOT", tmp_path / "project")
+    _, _, sources = make_params.generate("tt", build)
+    assert "tuning tuning/tt_temp_25 (a run folder outside the project) (at 25 C)" in sources
+    assert str(tmp_path) not in "; ".join(sources)
