@@ -339,7 +339,7 @@ def test_a_table_row_of_another_unit_or_twice_fails(tmp_path, run_copy, spec):
     table = run_copy / "spec" / "table.md"
     good = table.read_text()
     table.write_text(good.replace("| at most 3 | 3.2 | GHz |", "| at most 3 | 3.2 | MHz |"))
-    with pytest.raises(d.DatasheetError, match="unit"):
+    with pytest.raises(d.DatasheetError, match="unit .MHz. is not the configuration.s"):
         d.read_table(run_copy, spec)
     first = next(l for l in good.splitlines() if l.startswith("| lowest frequency"))
     table.write_text(good.rstrip("\n") + "\n" + first + "\n")                  # one row twice
@@ -733,7 +733,7 @@ def test_inout_ports_are_read_and_a_port_line_that_does_not_read_fails(tmp_path)
 def test_an_empty_register_map_fails(tmp_path):
     path = tmp_path / "regs.sv"
     path.write_text("// Register map\nmodule regs; endmodule\n")
-    with pytest.raises(d.DatasheetError, match="empty"):
+    with pytest.raises(d.DatasheetError, match="the register map in its header comment is empty"):
         d.register_map(path)
 
 
@@ -872,7 +872,7 @@ def test_the_pending_section_lists_the_planted_faults(spec):
 def test_a_wires2x_document_without_its_row_table_fails(tmp_path):
     (tmp_path / "docs").mkdir()
     (tmp_path / "docs" / "wires2x.md").write_text(WIRES2X.split("## Every row")[0])
-    with pytest.raises(d.DatasheetError, match="missing"):
+    with pytest.raises(d.DatasheetError, match="its table of every row at every corner is missing"):
         d.section_wires2x(tmp_path, "abc1234")
 
 
