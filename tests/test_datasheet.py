@@ -8,6 +8,7 @@ import argparse
 import json
 import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -882,3 +883,57 @@ def test_the_block_diagram_is_the_readmes_first_fenced_block(tmp_path):
     (tmp_path / "README.md").write_text("# x\n")
     with pytest.raises(d.DatasheetError, match="no fenced block"):
         d.section_diagram(tmp_path)
+
+
+# ---- tables written, the files against the run's commit, the rows table's cells ----
+
+def test_a_written_cell_escapes_its_pipe_and_reads_back():
+    lines = d._table(["a", "b"], [["x|y", "two\nlines"]])
+    assert lines[2] == "| x\\|y | two lines |"
+    assert d.md_tables("\n".join(lines)) == [(["a", "b"], [["x|y", "two lines"]])]
+
+
+def test_the_files_read_are_compared_with_the_runs_commit(tmp_path):
+    git = ["git", "-C", str(tmp_path), "-c", "user.name=case", "-c", "user.email=case@localhost"]
+    subprocess.run(git + ["init", "-q"], check=True)
+    (tmp_path / "kept.txt").write_text("one\n")
+    (tmp_path / "edited.txt").write_text("two\n")
+    subprocess.run(git + ["add", "kept.txt", "edited.txt"], check=True)
+    subprocess.run(git + ["commit", "-qm", "case"], check=True)
+    commit = subprocess.run(git + ["rev-parse", "HEAD"], check=True, capture_output=True, text=True).stdout.strip()
+    (tmp_path / "edited.txt").write_text("three\n")
+    (tmp_path / "new.txt").write_text("four\n")
+    text = "\n".join(d.section_files(tmp_path, {}, commit, ["kept.txt", "edited.txt", "new.txt"]))
+    assert "| kept.txt | not among its inputs | the same as at the run's commit |" in text
+    assert "| edited.txt | not among its inputs | CHANGED since the run's commit |" in text
+    assert "| new.txt | not among its inputs | not found at that commit |" in text
+
+
+def test_the_name_and_limit_are_on_a_rows_first_line_only_and_the_limit_is_the_tables():
+    spec, infos = small_spec([d.wires2x.Row("f", "blk.f", "GHz", 3.0)])
+    infos[0].table["Limit"] = "at least 3.0"                     # as the run's table.md writes it
+    out = d.corner_lines(infos, {("f", "tt"): [(4.0, "")], ("f", "ss"): [(3.5, "")]}, {}, spec)
+    assert out[0][:3] == ["f: about f", "at least 3.0", "tt"]
+    assert out[1][:3] == ["", "", "ss"]
+
+
+def test_a_row_without_a_limit_is_measured_with_no_margin():
+    spec, infos = small_spec([d.wires2x.Row("kdco", "blk.kdco", "MHz")], corners=("tt",))
+    cells = d.corner_lines(infos, {("kdco", "tt"): [(12.0, "")]}, {}, spec)[0]
+    assert cells[3:6] == ["12", "", ""] and cells[8] == "measured"
+
+
+def test_without_a_tt_process_the_first_corner_sets_the_nominal_supply():
+    corners = [{"name": "a", "process": "x", "vdd": 0.80, "temp": 25},
+               {"name": "b", "process": "y", "vdd": 0.76, "temp": 25}]
+    text = "\n".join(d.section_ip(d.Spec(None, {}, corners, {})))
+    assert "at 0.80 V ±5 % from 25 to 25 °C" in text
+
+
+def test_the_power_rows_quoted_are_the_model_benchs_only():
+    rows = [d.wires2x.Row("pm", "model.power_lownoise_mw", "mW", None, 9.0),
+            d.wires2x.Row("pb", "blk.power_ring_mw", "mW", None, 9.0)]
+    spec, _ = small_spec(rows, corners=("tt",))
+    values = {("pm", "tt"): [(1.5, "")], ("pb", "tt"): [(0.5, "")]}
+    text = "\n".join(d.section_power({}, d.model_power(RUN), spec, values))
+    assert "The power rows in values.csv: pm at tt: 1.5 mW." in text
