@@ -22,7 +22,8 @@ is read from its header.spice (.temp):
           4 GHz band (written so in a comment). The FLL's bandwidth comes from the fll bench only.
 A figure that none of these gives is not written and the generator fails: it never invents one.
 A tuning row (which, lp, band, fine, prop) or a figure file's key given twice fails too: the benches
-write each once, so a repeat is a garbled input, not a choice.
+write each once, so a repeat is a garbled input, not a choice. So does a tuning row whose frequency is not
+a finite positive number.
 The corner's temperature is the locked limits' corner definition (signoff/oscsampclk.limits.toml).
 """
 
