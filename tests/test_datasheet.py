@@ -8,6 +8,7 @@ import argparse
 import json
 import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -339,7 +340,7 @@ def test_a_table_row_of_another_unit_or_twice_fails(tmp_path, run_copy, spec):
     table = run_copy / "spec" / "table.md"
     good = table.read_text()
     table.write_text(good.replace("| at most 3 | 3.2 | GHz |", "| at most 3 | 3.2 | MHz |"))
-    with pytest.raises(d.DatasheetError, match="unit"):
+    with pytest.raises(d.DatasheetError, match="unit .MHz. is not the configuration.s"):
         d.read_table(run_copy, spec)
     first = next(l for l in good.splitlines() if l.startswith("| lowest frequency"))
     table.write_text(good.rstrip("\n") + "\n" + first + "\n")                  # one row twice
@@ -506,3 +507,487 @@ def test_a_garbled_cpu_record_fails(tmp_path, body, message):
     path.write_text(body)
     with pytest.raises(d.DatasheetError, match=message):
         d.read_cost_record(path)
+
+
+# ---- markdown tables, the report's checks, the verdict's source ----
+
+def test_a_markdown_cell_keeps_its_escaped_pipe():
+    text = "| a | b |\n|---|---|\n| x \\| y | z |\n"
+    assert d.md_tables(text) == [(["a", "b"], [["x | y", "z"]])]
+
+
+def test_a_markdown_row_of_another_width_fails():
+    with pytest.raises(d.DatasheetError, match="3 cells where its header has 2"):
+        d.md_tables("| a | b |\n|---|---|\n| x | y | z |\n")
+
+
+@pytest.mark.parametrize("check", [{"items": []}, {"status": "pass"}, "pass"])
+def test_a_report_check_without_status_or_items_fails(tmp_path, check):
+    data = json.loads((RUN / "report.json").read_text())
+    data["checks"]["lock"] = check
+    (tmp_path / "report.json").write_text(json.dumps(data))
+    with pytest.raises(d.DatasheetError, match="no status or items"):
+        d.read_report(tmp_path)
+
+
+def test_a_verdict_of_another_run_names_the_record_first(tmp_path):
+    report = d.read_report(RUN)
+    log = tmp_path / "run.log"
+    log.write_text("SIGNOFF PASS ds_case: 3 passed\n")
+    with pytest.raises(d.DatasheetError, match="^the record says SIGNOFF PASS"):
+        d.run_verdict({"verdict": "SIGNOFF PASS ds_case: 3 passed"}, log, report)
+
+
+def test_a_model_row_said_to_be_an_estimate_is_one():
+    row = d.wires2x.Row("lock_range", "model.lock_range_mhz", "MHz", 1.0)
+    assert d.source_of(row, "lock range (model, an estimate)", {}) == "model, estimate"
+    assert d.source_of(row, "lock range (model)", {}) == "model"
+
+
+def test_the_first_line_names_the_files_changed_from_the_commit():
+    args = argparse.Namespace(commit="abc1234", date="D", command="C", run="R", changes=3)
+    assert "commit abc1234 (with 3 files changed from it), D" in d.first_line(args, "SIGNOFF PASS x")
+    args.changes = 0
+    assert "commit abc1234, D" in d.first_line(args, "SIGNOFF PASS x")
+
+
+# ---- what it is: the supply and temperature span of the corners ----
+
+def test_the_supply_spread_is_the_widest_corner_and_temperatures_are_sorted():
+    corners = [{"name": "ss", "process": "ss", "vdd": 0.665, "temp": 105},
+               {"name": "tt", "process": "tt", "vdd": 0.70, "temp": 25},
+               {"name": "ff", "process": "ff", "vdd": 0.721, "temp": -40}]       # +3 % here, -5 % at ss
+    spec = d.Spec(None, {}, corners, {}, temps=[0, 105, -40])
+    text = "\n".join(d.section_ip(spec))
+    assert "at 0.70 V ±5 % from -40 to 105 °C" in text                       # tt's supply, not ss's first
+    assert "temperatures reached: -40, 0, 25, 105 °C" in text
+
+
+# ---- pins, ports, registers ----
+
+def test_only_runs_from_zero_are_grouped():
+    assert d.grouped(["a5", "a1", "a2"]) == ["a5", "a1", "a2"]
+    assert d.grouped(["c0"]) == ["c0"]
+    assert d.grouped(["x0", "x1", "y0", "y1", "y2", "z"]) == ["x<0..1>", "y<0..2>", "z"]
+
+
+def test_the_subckt_is_found_by_its_whole_name(tmp_path):
+    path = tmp_path / "top.sp"
+    path.write_text(".subckt top_a p q\n.ends top_a\n.SUBCKT top vdd vss\n+ out\n.ends top\n")
+    assert d.subckt_pins(path, "top") == ["vdd", "vss", "out"]
+    assert d.subckt_pins(path, "top_a") == ["p", "q"]
+
+
+def test_a_registers_further_field_keeps_its_own_address(tmp_path):
+    path = tmp_path / "regs.sv"
+    path.write_text("// Register map\n"
+                    "//  addr name        bits    field          reset  meaning\n"
+                    "//  0x00 CTRL        [0]     en             1      bias on\n"
+                    "//  0x01 BAND        [2:0]   band           3      ring band\n"
+                    "//                   [4]     lp             0      bias mode\n"
+                    "module regs; endmodule\n")
+    assert d.register_map(path) == [["0x00", "CTRL", "0", "en", "1", "bias on"],
+                                     ["0x01", "BAND", "2:0", "band", "3", "ring band"],
+                                     ["0x01", "BAND", "4", "lp", "0", "bias mode"]]
+
+
+# ---- the rows table: a single value, a corner not judged, a negative limit, a margin of 0, layout ----
+
+def small_spec(rows, corners=("tt", "ss")):
+    infos = {r.name: d.RowInfo(r, f"about {r.name}", "", "schematic", {"Limit": d.signoff_limits(r)}) for r in rows}
+    return d.Spec(None, infos, [{"name": c} for c in corners], {}), list(infos.values())
+
+
+def by_corner(rows_out):
+    return {cells[2]: cells for cells in rows_out}
+
+
+def test_a_single_value_is_not_a_worst_of_one(lines):
+    assert lines[("jitter_lownoise", "tt")][3] == "2.5"
+    assert lines[("low", "tt")][3] == "3.2 (temp=-40), worst of 2"
+
+
+def test_a_corner_not_judged_with_a_value_is_shown_as_such():
+    spec, infos = small_spec([d.wires2x.Row("p", "blk.p", "mW", None, 2.0, False, ["tt"])])
+    out = by_corner(d.corner_lines(infos, {("p", "tt"): [(1.0, "")], ("p", "ss"): [(2.5, "")]}, {}, spec))
+    assert out["tt"][8] == "met"
+    assert out["ss"][8] == "missed (not judged at this corner)" and float(out["ss"][4]) == pytest.approx(-0.5)
+
+
+def test_the_margin_percent_of_a_negative_limit_keeps_the_margins_sign():
+    spec, infos = small_spec([d.wires2x.Row("spur", "blk.spur_dbc", "dBc", None, -40.0)])
+    values = {("spur", "tt"): [(-50.0, "")], ("spur", "ss"): [(-30.0, "")]}
+    out = by_corner(d.corner_lines(infos, values, {}, spec))
+    assert out["tt"][4:6] == ["10", "25 %"] and out["tt"][8] == "met"
+    assert out["ss"][4:6] == ["-10", "-25 %"] and out["ss"][8] == "missed"
+
+
+def test_a_value_on_its_limit_is_met():
+    spec, infos = small_spec([d.wires2x.Row("f", "blk.f", "GHz", 3.0, 5.0)])
+    out = by_corner(d.corner_lines(infos, {("f", "tt"): [(5.0, "")], ("f", "ss"): [(3.0, "")]}, {}, spec))
+    assert out["tt"][8] == "met" and out["ss"][8] == "met"
+    assert float(out["tt"][4]) == 0.0 and float(out["ss"][4]) == 0.0
+
+
+def test_a_row_on_an_extracted_netlist_says_so():
+    spec, infos = small_spec([d.wires2x.Row("f", "blk.f", "GHz", 3.0)], corners=("tt",))
+    values = {("f", "tt"): [(4.0, "")]}
+    assert d.corner_lines(infos, values, {"f": {"configured"}}, spec)[0][7] == "schematic"
+    assert d.corner_lines(infos, values, {"f": {"configured", "extracted"}}, spec)[0][7] == "extracted layout"
+
+
+def test_the_rows_section_gives_reports_pending_and_the_reasons_of_fewer_corners(spec):
+    table = d.read_table(RUN, spec)
+    values, netlists = d.read_values(RUN, spec)
+    pending = d.read_pending(CASES / "pending")
+    text = "\n".join(d.section_rows(table, values, netlists, spec, d.read_report(RUN), pending))
+    assert "| low | 3.2 | GHz | tt temp=-40 | missed on the schematic | fail (open: the low end misses at tt (3.2 GHz)) |" in text
+    assert "| dream | 1.5 | ps | tt | missed on the schematic (stretch) | stretch: a note, no item |" in text
+    assert "- power_lownoise at tt: the specification sets power at the typical corner" in text
+    assert "- logic_failures at tt: the logic bench simulates every corner itself" in text
+
+
+# ---- pending, what was not run, the files read ----
+
+def test_the_pending_list_reads_keys_and_reasons_and_skips_comments(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# a comment\n\n  # an indented comment\nx:spec:a   a reason with words\nown   not built\n")
+    assert d.read_pending(path) == {"x:spec:a": "a reason with words", "own": "not built"}
+    path.write_text("x:spec:a\n")
+    with pytest.raises(d.DatasheetError, match="a key and a reason"):
+        d.read_pending(path)
+
+
+def test_the_pending_section_gives_each_rows_status_in_this_run(spec):
+    table = d.read_table(RUN, spec)
+    text = "\n".join(d.section_pending(d.read_pending(CASES / "pending"), d.read_report(RUN), spec, table))
+    assert "| `ds_case:spec:low` | row of the specification | the low end misses at tt (3.2 GHz) | " \
+           "missed on the schematic; fail |" in text
+    assert "| `ds_case:spec:route_violations` | row of the specification | the flow is not built | not in this run's table |" in text
+    assert "| `datasheet` | the project's own | a part of the case not built |  |" in text
+
+
+def test_what_was_not_run_names_unmeasured_rows_and_own_parts(spec):
+    table = d.read_table(RUN, spec)
+    s = d.Spec(spec.spec, spec.rows, spec.corners, spec.benches, spec.temps, "ds_case", spec.includes)
+    text = "\n".join(d.section_not_run(d.read_report(RUN), table, s, d.read_pending(CASES / "pending")))
+    assert "- Rows with no figure in this run: flow_period (signoff/pending: the flow is not built)." in text
+    assert "- Rows of the configuration not in this run's table: route_violations." in text
+    assert "- Parts on signoff/pending (the project's own rows): datasheet (a part of the case not built)." in text
+    assert "ds_case:spec:low (" not in text
+    assert "- Check arcs, not applicable: no Liberty is given" in text
+
+
+def test_the_files_read_are_compared_with_the_runs_inputs(tmp_path):
+    (tmp_path / "same.txt").write_text("one\n")
+    (tmp_path / "moved.txt").write_text("two\n")
+    (tmp_path / "other.txt").write_text("three\n")
+    sha_one = "2c8b08da5ce60398e1f19af0e5dccc744df274b826abe585eaba68c525434806"     # sha256 of "one\n"
+    report = {"inputs": {"same.txt": sha_one, "moved.txt": sha_one}}
+    text = "\n".join(d.section_files(tmp_path, report, "0000000", ["same.txt", "moved.txt", "other.txt", "gone.txt"]))
+    assert "| same.txt | unchanged |" in text
+    assert "| moved.txt | CHANGED since the run |" in text
+    assert "| other.txt | not among its inputs |" in text
+    assert "| gone.txt | missing |  |" in text
+
+
+# ---- the doubled-wire-load section ----
+
+WIRES2X = """# doubled wire loads (a hand-written case)
+
+| | base run | 2x wires run |
+|---|---|---|
+| commit | abc1234 | def5678 |
+| date | D1 | D2 |
+
+## What failed at 2x
+
+- f at ss: a hand-written failure
+
+## Every row at every corner
+
+| Row | Figure | Limits | Unit | Kind | Corner | Base | Base margin | 2x | 2x margin | Moved | At 2x |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| f | blk.f | max 3 | GHz | binding | ss | 2.9 | 0.1 | 3.1 | -0.1 | -0.2 | missed |
+"""
+
+
+@pytest.mark.parametrize("commit, said", [("abc1234", "the commit of this datasheet's run"),
+                                          ("abc1234ffff", "the commit of this datasheet's run"),
+                                          ("fed9999", "not this datasheet's run")])
+def test_the_wires2x_section_says_whether_its_base_is_this_run(tmp_path, commit, said):
+    (tmp_path / "docs").mkdir()
+    (tmp_path / "docs" / "wires2x.md").write_text(WIRES2X)
+    text = "\n".join(d.section_wires2x(tmp_path, commit))
+    assert f"its base run is commit abc1234 (D1), {said}; its 2x run commit def5678 (D2)." in text
+    assert "| f | max 3 | GHz | ss | 2.9 | 0.1 | 3.1 | -0.1 | -0.2 | missed |" in text
+    assert "- f at ss: a hand-written failure" in text
+    assert "- (section missing)" in text                          # no `No figure at 2x` section
+
+
+# ---- cost: the loop bench's record, plots: the Makefile's recipe ----
+
+def test_the_loop_benchs_record_is_the_model_runs_file(tmp_path):
+    folder = tmp_path / "spec" / "loop" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model_runs.txt").write_text("deck time_points wall_s\nloop.sp 10 40.0\nmodel.sp 5 20.5\n")
+    (folder / "loop_runs.txt").write_text("deck time_points wall_s\nloop.sp 10 40.0\n")
+    assert d.bench_costs(tmp_path / "spec", "spec") == [("spec", "loop", "tt", 60.5, "model_runs.txt", None, "wall_s")]
+
+
+def test_a_plots_generator_is_on_the_makefiles_recipe_line(tmp_path):
+    (tmp_path / "docs").mkdir()
+    png = tmp_path / "docs" / "gain.png"
+    png.write_bytes(b"")
+    (tmp_path / "Makefile").write_text("docs/gain.png: scripts/data.py build/x.csv\n"
+                                       "\tpython3 scripts/draw.py build/x.csv docs/gain.png\n")
+    assert d.plot_generator(tmp_path, png) == ("scripts/draw.py", {})
+
+
+# ---- more of each reader's rules ----
+
+def test_second_level_sections_hold_their_third_level_ones():
+    text = "# title\n## A\ntext\n### sub\nmore\n## B\nx\n"
+    assert d.md_sections(text) == {"A": "text\n### sub\nmore", "B": "x"}
+
+
+def test_a_line_of_empty_cells_is_no_separator():
+    assert d.md_tables("| a | b |\n|  |  |\n| c | d |\n") == []
+
+
+def test_a_report_without_a_verdict_fails(tmp_path):
+    data = json.loads((RUN / "report.json").read_text())
+    del data["verdict"]
+    (tmp_path / "report.json").write_text(json.dumps(data))
+    with pytest.raises(d.DatasheetError, match="no 'verdict'"):
+        d.read_report(tmp_path)
+
+
+def test_only_lines_that_begin_with_signoff_are_verdicts(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("SIGNOFF OPEN ds_case: x\nfaults: SIGNOFF PASS on the patched copy\n  SIGNOFF PASS indented\n")
+    assert d.logged_verdict(log) == "SIGNOFF OPEN ds_case: x"
+    with pytest.raises(d.DatasheetError, match="not a SIGNOFF line"):
+        d.run_verdict({"verdict": "SIGNOFF"}, None, d.read_report(RUN))
+
+
+def test_the_ports_paragraph_ends_at_a_bare_comment_line():
+    text = "// Ports\n//   clk   the clock\n//\n//   Notes   not a port\n"
+    assert d.port_comments(text) == {"clk": "the clock"}
+
+
+def test_inout_ports_are_read_and_a_port_line_that_does_not_read_fails(tmp_path):
+    path = tmp_path / "m.sv"
+    path.write_text("module m (\n  inout  wire         pad,\n  input  logic [7:0]  d\n);\nendmodule\n")
+    assert d.module_ports(path, "m") == [("inout", "1", "pad"), ("input", "[7:0]", "d")]
+    path.write_text("module m (\n  input logic clk, rst,\n  output logic q\n);\nendmodule\n")
+    with pytest.raises(d.DatasheetError, match="does not read"):
+        d.module_ports(path, "m")
+
+
+def test_an_empty_register_map_fails(tmp_path):
+    path = tmp_path / "regs.sv"
+    path.write_text("// Register map\nmodule regs; endmodule\n")
+    with pytest.raises(d.DatasheetError, match="the register map in its header comment is empty"):
+        d.register_map(path)
+
+
+def test_the_pins_section_needs_the_bias_mode_field(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "cells" / "oscsampclk_analog.sp").write_text("* Ports\n*   vdd   supply\n*\n.subckt oscsampclk_analog vdd\n.ends\n")
+    (tmp_path / "rtl" / "oscsampclk_ctrl.sv").write_text("module oscsampclk_ctrl (\n  input logic clk\n);\nendmodule\n")
+    regs = "// Register map\n//  0x00 CTRL        [0]     {}             1      a bit\nmodule regs; endmodule\n"
+    (tmp_path / "rtl" / "regs.sv").write_text(regs.format("en"))
+    with pytest.raises(d.DatasheetError, match="no field lp"):
+        d.section_pins(tmp_path, {})
+    (tmp_path / "rtl" / "regs.sv").write_text(regs.format("lp"))
+    text = "\n".join(d.section_pins(tmp_path, {}))
+    assert "register CTRL at 0x00, bit 0, reset value 1" in text
+
+
+def test_the_modes_table_takes_the_mode_rows_and_both_detector_currents():
+    rows = [d.wires2x.Row("j0", "model.jitter_lownoise_ps", "ps", None, 5.0),
+            d.wires2x.Row("p1", "model.power_lowpower_mw", "mW", None, 9.0),
+            d.wires2x.Row("pt", "model.power_total_mw", "mW", None, 9.0),
+            d.wires2x.Row("jt", "blk.jitter_lownoise_ps", "ps", None, 5.0)]
+    spec, _ = small_spec(rows, corners=("tt",))
+    currents = {"tt": {"blocks": {"freq_det": {"lp0_ma": 0.75, "lp1_ma": 0.25}}}}
+    tables = d.md_tables("\n".join(d.modes_lines({("j0", "tt"): [(1.5, "")], ("p1", "tt"): [(2.5, "")],
+                                                   ("pt", "tt"): [(3.5, "")]}, spec, currents)))
+    (head, body), = tables
+    assert head[1:3] == ["j0 (ps, schematic)", "p1 (mW, schematic)"] and len(head) == 5
+    assert body == [["tt", "1.5", "2.5", "0.75", "0.25"]]
+
+
+def test_block_currents_need_their_comment_and_their_column_line(tmp_path):
+    with pytest.raises(d.DatasheetError, match="no `corner C, vdd V V`"):
+        d.read_block_currents(currents_file(tmp_path, "a 1 1\ntotal 1 1\n", head="corner tt, vdd 0.7 V\n"))
+    path = tmp_path / "block_currents.txt"
+    path.write_text("# corner tt, vdd 0.7 V\nname lp0_ma lp1_ma\na 1 1\ntotal 1 1\n")
+    with pytest.raises(d.DatasheetError, match="name the columns"):
+        d.read_block_currents(path)
+
+
+def test_the_power_section_names_missing_corners_and_the_power_rows(spec):
+    currents = {"tt": d.block_currents(RUN, spec)["tt"]}
+    values = {("power_lownoise", "tt"): [(1.8, "")]}
+    text = "\n".join(d.section_power(currents, d.model_power(RUN), spec, values))
+    assert "No block_currents.txt at ss (the fll bench at that corner left none)." in text
+    assert "The power rows in values.csv: power_lownoise at tt: 1.8 mW." in text
+
+
+@pytest.mark.parametrize("fig", [{"vdd": 0.7, "lp0": {"currents_a": {}}, "lp1": {"currents_a": {}}},
+                                 {"vdd": 0.7, "logic": {"power_w": 1e-5}, "lp0": {"currents_a": {"a": "x"}},
+                                  "lp1": {"currents_a": {}}}])
+def test_a_model_figures_file_without_its_power_terms_fails(tmp_path, fig):
+    folder = tmp_path / "spec/model/tt"
+    folder.mkdir(parents=True)
+    (folder / "model_figures.json").write_text(json.dumps(fig))
+    with pytest.raises(d.DatasheetError, match="currents_a or logic power_w"):
+        d.model_power(tmp_path)
+
+
+def test_run_records_need_numbers_in_their_columns(tmp_path):
+    path = tmp_path / "x_runs.txt"
+    path.write_text("wall_s\n3.0\n")
+    with pytest.raises(d.DatasheetError, match="name the columns"):
+        d.read_runs(path)
+    path.write_text("deck time_points wall_s\na.sp 100 3.0\nnote about 5.0\n")
+    assert d.read_runs(path) == (3.0, 1)
+    path.write_text("deck time_points wall_s\na.sp 100 nan\n")
+    with pytest.raises(d.DatasheetError, match="seconds"):
+        d.read_runs(path)
+
+
+def test_a_folder_with_run_log_has_a_wall_time(tmp_path):
+    (tmp_path / "run.log.cmd").write_text("x")
+    (tmp_path / "run.log").write_text("x")
+    os.utime(tmp_path / "run.log.cmd", (500.0, 500.0))
+    os.utime(tmp_path / "run.log", (530.0, 530.0))
+    assert d.folder_wall(tmp_path) == 30.0
+
+
+def test_cost_sums_keep_the_run_and_the_faults_apart(run_copy):
+    folder = run_copy / "spec/blk/tt_temp_-40"
+    os.utime(folder / "command.log.cmd", (1000.0, 1000.0))
+    os.utime(folder / "command.log", (1150.0, 1150.0))
+    text = "\n".join(d.section_cost(run_copy, d.read_report(run_copy)))
+    assert "| spec | blk | 3.0 | 2.5 |" in text                # 120 + 60 s; 150 s of wall
+    assert "| fault fault_a | blk | 4.0 | 0.0 |" in text       # 240 s
+
+
+def test_a_plots_generator_writes_into_the_plot_folder(tmp_path):
+    for folder in ("docs", "scripts"):
+        (tmp_path / folder).mkdir()
+    png = tmp_path / "docs" / "gain.png"
+    png.write_bytes(b"")
+    (tmp_path / "scripts" / "a.py").write_text('out = f"{folder}/{name}.png"\n')
+    (tmp_path / "scripts" / "b.py").write_text('out = "docs/gain.png"\n')
+    assert d.plot_generator(tmp_path, png) == ("scripts/b.py", {})
+
+
+def test_a_plots_caption_is_its_title_else_its_suptitle(tmp_path):
+    (tmp_path / "g.py").write_text('ax.set_title("another text")\ntitle = "the title"\n')
+    assert d.plot_caption(tmp_path, "g.py", {}) == "the title"
+    (tmp_path / "g.py").write_text('fig.suptitle("the whole figure")\n')
+    assert d.plot_caption(tmp_path, "g.py", {}) == "the whole figure"
+
+
+@pytest.mark.parametrize("note", ["bench x not run", "rows left out at ff", "no corner for the logic",
+                                  "figures taken as printed", "the layout not simulated", "typical in every run"])
+def test_what_was_not_run_quotes_signoffs_notes(spec, note):
+    report = d.read_report(RUN)
+    report["checks"]["spec"]["notes"] = [note, "a note of no such kind",
+                                         "row a: no layout extracted", "row b: no layout extracted"]
+    table = d.read_table(RUN, spec)
+    text = "\n".join(d.section_not_run(report, table, spec, {}))
+    assert f"- signoff's note on the spec check: {note}" in text
+    assert "a note of no such kind" not in text
+    assert "signoff's spec check notes it 2 times, e.g. \"row a: no layout extracted\"." in text
+
+
+def test_a_record_line_with_a_key_and_no_value_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(RECORD.replace("commit 9a5175f", "commit ") + "verdict V\n")
+    with pytest.raises(d.DatasheetError, match="unparsed"):
+        d.read_record(path)
+
+
+def test_the_pending_section_lists_the_planted_faults(spec):
+    table = d.read_table(RUN, spec)
+    report = d.read_report(RUN)
+    text = "\n".join(d.section_pending({}, report, spec, table))
+    assert "- nothing is pending" in text
+    assert "| fault_a | pass | caught by spec:low: 3.5 GHz |" in text
+    del report["checks"]["faults"]
+    assert "- the run has no faults check" in "\n".join(d.section_pending({}, report, spec, table))
+
+
+def test_a_wires2x_document_without_its_row_table_fails(tmp_path):
+    (tmp_path / "docs").mkdir()
+    (tmp_path / "docs" / "wires2x.md").write_text(WIRES2X.split("## Every row")[0])
+    with pytest.raises(d.DatasheetError, match="its table of every row at every corner is missing"):
+        d.section_wires2x(tmp_path, "abc1234")
+
+
+def test_the_block_diagram_is_the_readmes_first_fenced_block(tmp_path):
+    (tmp_path / "README.md").write_text("# x\n\n```\nref -> pfd\n```\n\ntext\n\n```sh\nmake test\n```\n")
+    assert d.section_diagram(tmp_path)[4:7] == ["```", "ref -> pfd", "```"]
+    (tmp_path / "README.md").write_text("# x\n")
+    with pytest.raises(d.DatasheetError, match="no fenced block"):
+        d.section_diagram(tmp_path)
+
+
+# ---- tables written, the files against the run's commit, the rows table's cells ----
+
+def test_a_written_cell_escapes_its_pipe_and_reads_back():
+    lines = d._table(["a", "b"], [["x|y", "two\nlines"]])
+    assert lines[2] == "| x\\|y | two lines |"
+    assert d.md_tables("\n".join(lines)) == [(["a", "b"], [["x|y", "two lines"]])]
+
+
+def test_the_files_read_are_compared_with_the_runs_commit(tmp_path):
+    git = ["git", "-C", str(tmp_path), "-c", "user.name=case", "-c", "user.email=case@localhost"]
+    subprocess.run(git + ["init", "-q"], check=True)
+    (tmp_path / "kept.txt").write_text("one\n")
+    (tmp_path / "edited.txt").write_text("two\n")
+    subprocess.run(git + ["add", "kept.txt", "edited.txt"], check=True)
+    subprocess.run(git + ["commit", "-qm", "case"], check=True)
+    commit = subprocess.run(git + ["rev-parse", "HEAD"], check=True, capture_output=True, text=True).stdout.strip()
+    (tmp_path / "edited.txt").write_text("three\n")
+    (tmp_path / "new.txt").write_text("four\n")
+    text = "\n".join(d.section_files(tmp_path, {}, commit, ["kept.txt", "edited.txt", "new.txt"]))
+    assert "| kept.txt | not among its inputs | the same as at the run's commit |" in text
+    assert "| edited.txt | not among its inputs | CHANGED since the run's commit |" in text
+    assert "| new.txt | not among its inputs | not found at that commit |" in text
+
+
+def test_the_name_and_limit_are_on_a_rows_first_line_only_and_the_limit_is_the_tables():
+    spec, infos = small_spec([d.wires2x.Row("f", "blk.f", "GHz", 3.0)])
+    infos[0].table["Limit"] = "at least 3.0"                     # as the run's table.md writes it
+    out = d.corner_lines(infos, {("f", "tt"): [(4.0, "")], ("f", "ss"): [(3.5, "")]}, {}, spec)
+    assert out[0][:3] == ["f: about f", "at least 3.0", "tt"]
+    assert out[1][:3] == ["", "", "ss"]
+
+
+def test_a_row_without_a_limit_is_measured_with_no_margin():
+    spec, infos = small_spec([d.wires2x.Row("kdco", "blk.kdco", "MHz")], corners=("tt",))
+    cells = d.corner_lines(infos, {("kdco", "tt"): [(12.0, "")]}, {}, spec)[0]
+    assert cells[3:6] == ["12", "", ""] and cells[8] == "measured"
+
+
+def test_without_a_tt_process_the_first_corner_sets_the_nominal_supply():
+    corners = [{"name": "a", "process": "x", "vdd": 0.80, "temp": 25},
+               {"name": "b", "process": "y", "vdd": 0.76, "temp": 25}]
+    text = "\n".join(d.section_ip(d.Spec(None, {}, corners, {})))
+    assert "at 0.80 V ±5 % from 25 to 25 °C" in text
+
+
+def test_the_power_rows_quoted_are_the_model_benchs_only():
+    rows = [d.wires2x.Row("pm", "model.power_lownoise_mw", "mW", None, 9.0),
+            d.wires2x.Row("pb", "blk.power_ring_mw", "mW", None, 9.0)]
+    spec, _ = small_spec(rows, corners=("tt",))
+    values = {("pm", "tt"): [(1.5, "")], ("pb", "tt"): [(0.5, "")]}
+    text = "\n".join(d.section_power({}, d.model_power(RUN), spec, values))
+    assert "The power rows in values.csv: pm at tt: 1.5 mW." in text

@@ -198,7 +198,7 @@ def first_row_of_band(text, band, fine=0, lp=0, prop=0):
     ("no lp 1 rows", lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("corner,-40,1,")) + "\n",
      "not one 4 GHz band"),
     ("a prop row missing", lambda t: t.replace(first_row_of_band(t, B4, FINE, 1, 1) + "\n", ""), "lacks"),
-    ("garbled code", lambda t: t.replace(first_row_of_band(t, 2), "corner,-40,0,2,zero,0,4e9,0.37"), "garbled"),
+    ("garbled code", lambda t: t.replace(first_row_of_band(t, 2), "corner,-40,0,2,zero,0,4e9,0.37"), "is garbled"),
     ("a column missing", lambda t: t.replace("which,temp_c,lp,", "which,temp_c,"), "lacks the columns"),
     ("no rows", lambda t: t.splitlines()[0] + "\n", "no row"),
 ])
@@ -218,7 +218,7 @@ def test_a_run_folder_without_its_temperature_fails(tmp_path, header):
         path.unlink()
     else:
         path.write_text("* test input\n" + ("* .temp 25\n" if header.startswith("commented") else "") + ".param vdd=0.7\n")
-    with pytest.raises(make_params.GenError, match="temp"):
+    with pytest.raises(make_params.GenError, match=r"the run folder's temperature is unknown|holds no \.temp"):
         make_params.generate("tt", build)
 
 
@@ -247,3 +247,140 @@ def test_main_writes_a_file_that_the_model_reads_and_fails_on_a_missing_corner(t
     assert p["corner"] == "ss" and p["t0_ps_lp0_band7"] == pytest.approx(period(7, 0, 105), rel=1e-6, abs=0)
     assert make_params.main(["--corner", "ss", "--corner", "tt", "--build", str(build), "--out", str(out)]) == 1
     assert not (out / "tt.txt").exists()
+
+
+# ---- the prop step where 4 GHz lies past an end of its band, the typical rows off tt, folder names ----
+
+@pytest.mark.parametrize("shift, lp0, lp1", [
+    (20.0, 0.03, 0.04),     # band 3 starts at 255 ps at 25 C: 4 GHz (250 ps) lies below fine 0, the fine 0 step
+    (-20.0, 0.05, 0.08),    # band 3 ends at 235.46 ps: 4 GHz lies past fine 1023, the fine 1023 step
+])
+def test_the_prop_step_is_taken_at_the_nearer_end_when_4_ghz_is_outside_the_band(tmp_path, shift, lp0, lp1):
+    # every corner period of the one 25 C run moved by the same amount: the prop steps (differences) stay
+    # 0.03 / 0.05 ps (lp 0) and 0.04 / 0.08 ps (lp 1) at fine 0 / 1023, typed in from the table's rule above
+    build = tree(tmp_path, "tt", (25,), typical=False, bump={25: shift})
+    values, _, _ = make_params.generate("tt", build)
+    assert values["tprop_ps_lp0"] == pytest.approx(lp0, rel=1e-9, abs=0)
+    assert values["tprop_ps_lp1"] == pytest.approx(lp1, rel=1e-9, abs=0)
+    assert values["t0_ps_lp0_band3"] == pytest.approx(235.0 + shift, rel=1e-12, abs=0)
+
+
+def test_the_typical_rows_are_not_taken_off_tt_even_at_the_corners_temperature(tmp_path):
+    # typical rows at 105 C in an ss table: they are the tt corner's, so band 2 stays the ss run's
+    values, notes, _ = make_params.generate("ss", tree(tmp_path, "ss", (105,), typical=(105, 233.0, 253.0)))
+    assert values["t0_ps_lp0_band2"] == pytest.approx(190 + 30 + 0.8, rel=1e-12, abs=0)    # period(2, 0, 105)
+    assert values["tfine_ps_lp0_band2"] == pytest.approx(0.02, rel=1e-9, abs=0)
+    assert not any("typical rows" in n for n in notes)
+
+
+@pytest.mark.parametrize("name", ["ttx_temp_25", "tts", "ttff_temp_25"])
+def test_a_folder_of_another_corner_name_that_starts_with_the_corners_is_not_read(tmp_path, name):
+    # a run folder whose name begins with tt but is not tt's: its table is garbage and must not be read
+    build = tree(tmp_path, "tt", (25,), typical=False)
+    other = build / "oscsampclk/spec/tuning" / name
+    other.mkdir()
+    (other / "dco_table.csv").write_text("which,temp_c,lp,band,fine,prop,f_hz,vctrl_v\ncorner,25,0,0,0,0,oops,0\n")
+    (other / "header.spice").write_text(".temp 25\n")
+    values, _, sources = make_params.generate("tt", build)
+    assert values["t0_ps_lp0_band0"] == pytest.approx(190.0, rel=1e-12, abs=0)
+    assert not any(name in s for s in sources)
+
+
+def test_typed_in_known_answers_of_one_run(tmp_path):
+    # one run at 105 C (ss) with typed-in periods (the table holds 1e12 / period as f_hz): bands 0..7 at
+    # 200, 210, ..., 270 ps at fine 0 and 220.46, ..., 290.46 ps at fine 1023 (0.02 ps a code); lp 1 and
+    # prop rows at band 5 only (250 ps at fine 0: 4 GHz at code 0 exactly, so the prop step is fine 0's).
+    folder = tmp_path / "build/oscsampclk/spec/tuning/ss"
+    periods = {0: (200.0, 220.46), 1: (210.0, 230.46), 2: (220.0, 240.46), 3: (230.0, 250.46),
+               4: (240.0, 260.46), 5: (250.0, 270.46), 6: (260.0, 280.46), 7: (270.0, 290.46)}
+    rows = [("corner", 105, 0, b, c, 0, p) for b, (p0, p1) in periods.items() for c, p in ((0, p0), (FINE, p1))]
+    rows += [("corner", 105, 0, 5, 0, 1, 250.5), ("corner", 105, 0, 5, FINE, 1, 271.46),
+             ("corner", 105, 1, 5, 0, 0, 255.0), ("corner", 105, 1, 5, FINE, 0, 276.46),
+             ("corner", 105, 1, 5, 0, 1, 256.0), ("corner", 105, 1, 5, FINE, 1, 278.46)]
+    write_table(folder, rows, 105)
+    build = tree(tmp_path / "other", "ss", (), typical=False)        # the fll, offset and model folders
+    shutil.copytree(build / "oscsampclk/spec", tmp_path / "build/oscsampclk/spec", dirs_exist_ok=True)
+    values, _, _ = make_params.generate("ss", tmp_path / "build")
+    assert values["t0_ps_lp0_band0"] == pytest.approx(200.0, rel=1e-12, abs=0)
+    assert values["t0_ps_lp0_band7"] == pytest.approx(270.0, rel=1e-12, abs=0)
+    assert values["tfine_ps_lp0_band6"] == pytest.approx(0.02, rel=1e-9, abs=0)
+    assert values["tprop_ps_lp0"] == pytest.approx(0.5, rel=1e-9, abs=0)           # 250.5 - 250 at fine 0
+    assert values["tprop_ps_lp1"] == pytest.approx(1.0, rel=1e-9, abs=0)           # 256 - 255 at fine 0
+    assert values["t0_ps_lp1_band5"] == pytest.approx(255.0, rel=1e-12, abs=0)
+    assert values["tfine_ps_lp1_band5"] == pytest.approx(21.46 / FINE, rel=1e-9, abs=0)
+    # band 1 in lp 1: lp 0's ends times band 5's ratios 255/250 = 1.02 (fine 0) and 276.46/270.46 (fine 1023)
+    assert values["t0_ps_lp1_band1"] == pytest.approx(214.2, rel=1e-12, abs=0)
+    assert values["tfine_ps_lp1_band1"] == pytest.approx((230.46 * 276.46 / 270.46 - 214.2) / FINE, rel=1e-9, abs=0)
+
+
+# ---- more garbled inputs, the interpolation's ends, the typical rows' band, paths outside ----
+
+@pytest.mark.parametrize("name, edit, match", [
+    ("infinite frequency", lambda t: t.replace(first_row_of_band(t, 5), "corner,-40,0,5,0,0,inf,0.37"), "not finite"),
+    ("nan frequency", lambda t: t.replace(first_row_of_band(t, 5), "corner,-40,0,5,0,0,nan,0.37"), "not finite"),
+    ("empty frequency", lambda t: t.replace(first_row_of_band(t, 5), "corner,-40,0,5,0,0,,0.37"), "is garbled"),
+    ("no f_hz column", lambda t: t.replace(",f_hz,", ",freq,"), "lacks the columns"),
+])
+def test_more_garbled_tuning_tables_fail(tmp_path, name, edit, match):
+    build = tree(tmp_path, "tt", (-40, 105), typical=False)
+    damage_table(build, edit)
+    with pytest.raises(make_params.GenError, match=match):
+        make_params.generate("tt", build)
+
+
+@pytest.mark.parametrize("missing, match", [("tuning/tt_temp_25/dco_table.csv", "dco_table.csv is missing"),
+                                            ("model/tt/model_figures.json", "model_figures.json is missing")])
+def test_a_run_folder_without_its_file_fails(tmp_path, missing, match):
+    build = tree(tmp_path, "tt", (25,), typical=False)
+    (build / "oscsampclk/spec" / missing).unlink()
+    with pytest.raises(make_params.GenError, match=match):
+        make_params.generate("tt", build)
+
+
+@pytest.mark.parametrize("text, match", [("pfd_offset_ps nan\npfd_meta_ps 0.4\n", "not finite"),
+                                         ("pfd_offset_ps 1.25\npfd_meta_ps slow\n", "not a number")])
+def test_a_garbled_offset_figure_fails(tmp_path, text, match):
+    build = tree(tmp_path, "tt", (25,), typical=False)
+    (build / "oscsampclk/spec/offset/tt/offset_meta.txt").write_text(text)
+    with pytest.raises(make_params.GenError, match=match):
+        make_params.generate("tt", build)
+
+
+def test_comment_lines_of_a_figure_file_are_skipped(tmp_path):
+    build = tree(tmp_path, "tt", (25,), typical=False)
+    (build / "oscsampclk/spec/fll/tt/fll_bw.txt").write_text(
+        "# fll bench, a hand-written case\n#\n# fll_bw_hz_lp0 1e6 (a comment, not a figure)\n"
+        "fll_bw_hz_lp0 8e7\n\nfll_bw_hz_lp1 4e7\n")
+    values, _, _ = make_params.generate("tt", build)
+    assert values["fll_bw_hz_lp0"] == 8e7 and values["fll_bw_hz_lp1"] == 4e7
+
+
+def test_interpolation_at_a_run_and_between_runs_typed_in():
+    figs = [{"a": 1.0}, {"a": 3.0}, {"a": 7.0}]
+    assert make_params.interpolate(figs, [0, 25, 50], 25) == {"a": 3.0}          # on the middle run
+    assert make_params.interpolate(figs, [0, 25, 50], 0) == {"a": 1.0}           # on the coldest
+    assert make_params.interpolate(figs, [0, 25, 50], -1e-10) == {"a": 1.0}      # on it within 1e-9 C
+    assert make_params.interpolate(figs, [0, 25, 50], 50) == {"a": 7.0}          # on the hottest
+    # runs given out of order (50 C: 1, 0 C: 3, 25 C: 7): 40 C lies 15/25 of the way from 25 C's 7 to 50 C's 1
+    assert make_params.interpolate(figs, [50, 0, 25], 40) == {"a": pytest.approx(3.4, rel=1e-12)}
+    assert make_params.interpolate(figs, [0, 25, 50], -1) is None
+    assert make_params.interpolate(figs, [0, 25, 50], 51) is None
+
+
+def test_the_typical_rows_of_band_2_only_set_band_2(tmp_path):
+    # typical rows at band 5 too (other periods): band 2's figures are band 2's typical rows
+    build = tree(tmp_path, "tt", (25,), typical=(25, 233.0, 253.0))
+    damage_table(build, lambda t: t + f"typical,25,0,5,0,0,{1e12 / 300.0!r},0.37\n"
+                                      f"typical,25,0,5,{FINE},0,{1e12 / 330.0!r},0.37\n", folder="tuning/tt_temp_25")
+    values, _, _ = make_params.generate("tt", build)
+    assert values["t0_ps_lp0_band2"] == pytest.approx(233.0, rel=1e-12, abs=0)
+    assert values["tfine_ps_lp0_band2"] == pytest.approx(20.0 / FINE, rel=1e-9, abs=0)
+    assert values["t0_ps_lp0_band5"] == pytest.approx(265.0, rel=1e-12, abs=0)        # the corner rows' 190 + 75
+
+
+def test_a_run_folder_outside_the_project_is_named_by_its_folder(tmp_path, monkeypatch):
+    build = tree(tmp_path, "tt", (25,), typical=False)
+    monkeypatch.setattr(make_params, "ROOT", tmp_path / "project")
+    _, _, sources = make_params.generate("tt", build)
+    assert "tuning tuning/tt_temp_25 (a run folder outside the project) (at 25 C)" in sources
+    assert str(tmp_path) not in "; ".join(sources)
