@@ -561,11 +561,15 @@ logic's picture), Python 3 with NumPy, pytest and matplotlib.
     benches/    one bench a name as signoff/oscsampclk.toml lists them (tuning, pushing, fll,
                 divider, offset, logic, ripple, flow; pll.py serves model and loop, loop.py is the
                 transistor loop), their deck templates, phase.py and tie.py (the loop's and the
-                ripple's measurements), the d_cosim wrapper
+                ripple's measurements), spice_run.py (every bench's runner of ngspice, Icarus
+                and the flow script: the wall and CPU seconds, the log, the progress lines),
+                bench_common.py (the benches' shared error, environment and prop-share
+                reading), the d_cosim wrapper
     model/      budget.py (the noise budget), loop.py (the loop model), make_params.py and
                 params/ (its generated parameters per corner), rnm/ (real-number models)
     tb/         tb.sv (the self-checking bench), reset_test.sv, lock_time.sv
-    tests/      short tests of the measurement, model and logic code; cases/ (inputs written here);
+    tests/      short tests of the measurement, model and logic code; cases/ (inputs written here,
+                the logic's test benches and ctrl_dut.svh, the top that two of them include);
                 faults/ (the planted faults, patches that signoff applies to a copy)
     flow/       run.sh (the logic through the stock OpenROAD flow), config.mk and constraint.sdc
                 (its settings and timing constraints), sta.tcl (the routed logic's timing at the
