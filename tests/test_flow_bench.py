@@ -9,13 +9,13 @@ negative or fractional count), an exponent and blank lines, a folder where a rep
 import shutil
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import flow  # noqa: E402
+from runner_stubs import stalled_child  # noqa: E402
 
 CASE = ROOT / "tests/cases/flow/run"
 
@@ -306,28 +306,6 @@ def test_a_folder_where_a_report_belongs_is_a_missing_report(tmp_path):
     (work / "sta_slow.rpt").mkdir()
     with pytest.raises(flow.BenchError, match="missing report"):
         flow.figures(work)
-
-
-def stalled_child(monkeypatch, runner):
-    """The shared runner (benches/spice_run.py) given a child that never ends and a clock that
-    moves only when it waits between its looks at the child: its own time-out path runs (the kill,
-    the progress line, RunError) in a moment. Returns what was seen: the command it was asked to
-    start, the child, and the clock."""
-    seen, clock = {}, [0.0]
-    real = runner.subprocess
-
-    def popen(cmd, **kwargs):
-        seen["cmd"] = list(cmd)
-        seen["proc"] = real.Popen([sys.executable, "-c", "import time; time.sleep(120)"], **kwargs)
-        return seen["proc"]
-
-    def sleep(seconds):
-        clock[0] += seconds
-
-    monkeypatch.setattr(runner, "subprocess", SimpleNamespace(Popen=popen))
-    monkeypatch.setattr(runner, "time", SimpleNamespace(monotonic=lambda: clock[0], sleep=sleep))
-    seen["clock"] = lambda: clock[0]
-    return seen
 
 
 def test_a_flow_past_its_time_out_fails(monkeypatch, tmp_path, capsys):

@@ -18,13 +18,13 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import logic  # noqa: E402
+from runner_stubs import stalled_child  # noqa: E402
 
 GOOD = """tb: ---- case 1: cold_start_n12 ----
 tb: cold_start_n12   pass  N = 12: lock within 16.0 us (5.390 us)  (t = 5.4 us)
@@ -404,28 +404,6 @@ def test_a_build_that_exits_zero_but_leaves_no_program_fails(tmp_path, monkeypat
     stand_in_iverilog(tmp_path, monkeypatch, "exit 0\n")
     with pytest.raises(logic.BenchError, match="build failed"):
         logic.build(tmp_path / "x.vvp", [tmp_path / "a.sv"], tmp_path / "build.log")
-
-
-def stalled_child(monkeypatch, runner):
-    """The shared runner (benches/spice_run.py) given a child that never ends and a clock that
-    moves only when it waits between its looks at the child: its own time-out path runs (the kill,
-    the progress line, RunError) in a moment. Returns what was seen: the command it was asked to
-    start, the child, and the clock."""
-    seen, clock = {}, [0.0]
-    real = runner.subprocess
-
-    def popen(cmd, **kwargs):
-        seen["cmd"] = list(cmd)
-        seen["proc"] = real.Popen([sys.executable, "-c", "import time; time.sleep(120)"], **kwargs)
-        return seen["proc"]
-
-    def sleep(seconds):
-        clock[0] += seconds
-
-    monkeypatch.setattr(runner, "subprocess", SimpleNamespace(Popen=popen))
-    monkeypatch.setattr(runner, "time", SimpleNamespace(monotonic=lambda: clock[0], sleep=sleep))
-    seen["clock"] = lambda: clock[0]
-    return seen
 
 
 def test_a_run_past_its_time_out_fails(tmp_path, monkeypatch, capsys):
