@@ -868,3 +868,40 @@ def test_model_bench_without_params_writes_the_generators_inputs_and_fails(tmp_p
         pll.main_model()
     written = json.loads((tmp_path / "model_figures.json").read_text())
     assert written["div_delay_ps"] == 193.0 and written["lp1"]["jitter_ref_ps"] == 1.28
+
+
+def dco_waves(vdd=0.7, t_step=6e-9, stop=14e-9, dt=0.5e-12):
+    """Three DCO copies as the model bench's deck writes them: copy a at 252 ps a period before
+    t_step and 250 ps after, copy b (prop on) 0.05 ps longer, copy c (32 codes more) 0.64 ps longer
+    (0.02 ps a code); sines about vdd/2, whose crossings the bench reads; each block's supply 1 mA."""
+    t = np.arange(0.0, stop, dt)
+    waves = {"time": t}
+    for copy, extra in (("a", 0.0), ("b", 0.05e-12), ("c", 0.64e-12)):
+        period = np.where(t < t_step, 252e-12, 250e-12) + extra
+        phase = np.concatenate([[0.0], np.cumsum(2 * np.pi * dt / period[:-1])])
+        waves[f"v(p0_{copy})"] = vdd / 2 + 0.3 * np.sin(phase - np.pi / 2)
+    fb_phase = 2 * np.pi * t / 4e-9
+    waves["v(fb_a)"] = vdd / 2 + 0.3 * np.sin(fb_phase - np.pi / 2)
+    for block in ("bias", "det", "csw", "ring", "div", "buf", "pfd"):
+        waves[f"i(vdd_{block})"] = np.full_like(t, -1e-3)
+    waves["v(vctrl_a)"], waves["v(vs_a)"], waves["v(xdet_a.sp)"] = (np.full_like(t, v) for v in (0.37, 0.135, 0.55))
+    return waves
+
+
+def test_analyse_dco_reads_from_its_window_start():
+    waves = dco_waves()
+    # read from 9 ns (the loop bench's DCO-alone window): the settled 250 ps, the steps exact
+    late = pll.analyse_dco(waves, 0, 2, 512, 0.7, t_meas=9e-9)
+    assert late["period_ps"] == pytest.approx(250.0, abs=2e-3)
+    assert late["tfine_ps"] == pytest.approx(0.02, abs=2e-4) and late["tprop_ps"] == pytest.approx(0.05, abs=2e-3)
+    assert late["t0_ps"] == pytest.approx(250.0 - 512 * 0.02, abs=0.15)
+    assert late["currents_a"]["det"] == pytest.approx(1e-3, rel=1e-9) and late["vr_v"] == pytest.approx(0.15, abs=1e-9)
+    # the default window (5 ns for lp 0) starts before the step at 6 ns: a longer period than 250
+    early = pll.analyse_dco(waves, 0, 2, 512, 0.7)
+    assert early["period_ps"] > 250.2
+    # a window that starts so late that fewer than 12 edges remain (about 10 from 11.4 ns), or
+    # too few for two blocks of periods (2 from 13.5 ns), fails
+    with pytest.raises(pll.BenchError, match="fewer than 12 edges after 11.4 ns"):
+        pll.analyse_dco(waves, 0, 2, 512, 0.7, t_meas=11.4e-9)
+    with pytest.raises(pll.BenchError, match="too few edges after 13.5 ns"):
+        pll.analyse_dco(waves, 0, 2, 512, 0.7, t_meas=13.5e-9)
