@@ -616,6 +616,17 @@ def measure_blocks(corner=None):
         for lp in (0, 1):
             figures[f"lp{lp}"] = dco[lp] | {"fll_bw_hz": None, "fll_bw_from": None}
         return figures
+    # The ring's impulse sensitivity in each mode, at that mode's own vctrl and frequency (the
+    # low-noise mode's decks keep their names: ring_isf, ring_noise): both decks start here and run
+    # while the prop decks and the FLL's step run one after the other, three ngspice at most, one
+    # thread each (one after the other the bench took about 25 minutes of wall time a corner at ss,
+    # the ring's decks 6 and 8.5 of them, the FLL's step with its rerun 6: the fault
+    # fault_circuit_model runs the bench at the three corners one after the other)
+    isf_jobs = {}
+    for lp in (0, 1):
+        suffix = "" if lp == 0 else f"_lp{lp}"
+        text, kicks, stop = isf_deck(dco[lp]["vctrl_v"], dco[lp]["f_hz"])
+        isf_jobs[lp] = (suffix, start_deck(f"ring_isf{suffix}", text, spice_run.simulated(stop)), kicks, stop)
     # the prop step by charge at the preset (the tuning bench's method), one mode after the other
     for lp in (0, 1):
         dco[lp]["prop_share"], dco[lp]["tprop_charge_ps"] = measure_prop(lp, band, fine, dco[lp])
@@ -628,13 +639,11 @@ def measure_blocks(corner=None):
     except FllFigureError as error:
         print(f"model bench: {error}", file=sys.stderr)
         fll_own = {"error": str(error)}
-    # the ring's impulse sensitivity and noise in each mode, at that mode's own vctrl and frequency
-    # (the low-noise mode's decks keep their names: ring_isf, ring_noise)
+    # the ring's decks end, then each mode's .noise at the ISF's snapshots
     ring = {}
     for lp in (0, 1):
-        suffix = "" if lp == 0 else f"_lp{lp}"
-        text, kicks, stop = isf_deck(dco[lp]["vctrl_v"], dco[lp]["f_hz"])
-        isf = analyse_isf(finish_deck(start_deck(f"ring_isf{suffix}", text, spice_run.simulated(stop)), stop), kicks, vdd)
+        suffix, job, kicks, stop = isf_jobs[lp]
+        isf = analyse_isf(finish_deck(job, stop), kicks, vdd)
         njob = start_deck(f"ring_noise{suffix}", noise_deck(dco[lp]["vctrl_v"], isf["snapshots"]),
                           f".noise at {len(isf['snapshots'])} bias points")
         finish_deck(njob, wrdata=False)
