@@ -152,8 +152,14 @@ on the FLL's 4 GHz step (for the parameter comparison), which had not settled, b
 figure, and a bench that stops gives the row no value rather than a miss. The bench now prints
 every other row when only that step can't be fitted, and model_params, with no figure, fails
 (docs/failures/fault-circuit-model-fll-step.md); the model bench's time-out is 60 minutes (at ff
-the patched copy had not ended at 30). The CI run of 1a743c2's faults: not ended when this was
-written.
+the patched copy had not ended at 30). In the CI run of 1a743c2 (its
+last line SIGNOFF FAIL; 2:03:19 of wall time, a second CI run sharing the machine for its last
+50 minutes) four faults were caught (fault_logic, fault_circuit, fault_layout, and
+fault_unconstrained with a count of 2), and fault_circuit_model was stopped at 60 minutes: signoff
+runs a fault's corners one after the other, and the patched copy's model bench took 25 minutes at
+ss (jitter_lownoise_ps 25.09, caught there) and 30 at tt. The bench now runs the ring's two
+decks beside its prop and FLL decks; a whole `.ci/run` on that commit is the run named at the top
+of this section once it has been made.
 
 ![tuning curves, every band at the three corners and both temperatures](docs/tuning_curves.png)
 
