@@ -38,17 +38,18 @@ block and each bench's cost.
 ## Results
 
 Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean
-clone of commit 1a743c2, 2026-12-20 (from 14:25 UTC), on this machine's eight cores with an empty
-HOME and CI=true: the design with junctions on every device, 20 nm gates only, the split-CL
-detector, the 0.5775 fF prop step, the decision register and the new lock detector, with the
-model bench's and the loop bench's repairs of the run of ce3a2a5 (the model bench's FLL step
+clone of commit a80048a, 2026-12-20 (from 16:33 UTC; 1:39:27 of wall time and 37600 s of user CPU
+by GNU time), on this machine's eight cores with an empty HOME and CI=true: **SIGNOFF PASS**, the
+spec check 47 of 47 items in 3639 s and the faults 5 of 5 in 2084 s; 1117 unit tests passed and
+the one listed miss stayed a miss. The design: junctions on every device, 20 nm gates only, the
+split-CL detector, the 0.5775 fF prop step, the decision register and the new lock detector, with
+the model bench's and the loop bench's repairs of the run of ce3a2a5 (the model bench's FLL step
 from the fll bench's start state, the loop bench's DCO-alone run read once its period settled:
 docs/failures/loop-model-dco-start-ss.md) and the model bench printing its other rows when the
-FLL's step can't be fitted (docs/failures/fault-circuit-model-fll-step.md). The unit tests passed
-(the one listed miss stayed a miss) and **the spec check passed 47 of its 47 items** in 60
-minutes; every figure is as the run of ce3a2a5 gave it but model_params (5.90 % at ff, was 26.6 %
-at tt) and model_agreement (7.09 % at tt, was 30.0 % at ss). The faults and the run's last line
-are given under "The faults" below. Copied from the run's `spec/table.md`:
+FLL's step can't be fitted (docs/failures/fault-circuit-model-fll-step.md). Every figure is as
+the run of 1a743c2 gave it (the same values.csv to the digit) and as the run of ce3a2a5 gave it
+but model_params (5.90 % at ff, was 26.6 % at tt) and model_agreement (7.09 % at tt, was 30.0 %
+at ss). Copied from the run's `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -146,20 +147,15 @@ runs of each patched copy:
 | fault_layout | flow/constraint.sdc's derates typed the wrong way round (1.05 early, 0.95 late) | flow_derate | -5 % measured (at least 5) |
 | fault_unconstrained | flow/constraint.sdc without sgn's input delay | flow_unconstrained (the project's row) | sgn and the decision register's D pin named by OpenSTA's check_setup on the globally routed logic, a count of 2 (at most 0), the worst setup slack unchanged |
 
-In the CI run of ce3a2a5 (faults 4 of 5 caught; the run's last line SIGNOFF FAIL)
-fault_circuit_model was not caught: on the patched copy the model bench stopped at every corner
-on the FLL's 4 GHz step (for the parameter comparison), which had not settled, before its jitter
-figure, and a bench that stops gives the row no value rather than a miss. The bench now prints
-every other row when only that step can't be fitted, and model_params, with no figure, fails
-(docs/failures/fault-circuit-model-fll-step.md); the model bench's time-out is 60 minutes (at ff
-the patched copy had not ended at 30). In the CI run of 1a743c2 (its
-last line SIGNOFF FAIL; 2:03:19 of wall time, a second CI run sharing the machine for its last
-50 minutes) four faults were caught (fault_logic, fault_circuit, fault_layout, and
-fault_unconstrained with a count of 2), and fault_circuit_model was stopped at 60 minutes: signoff
-runs a fault's corners one after the other, and the patched copy's model bench took 25 minutes at
-ss (jitter_lownoise_ps 25.09, caught there) and 30 at tt. The bench now runs the ring's two
-decks beside its prop and FLL decks; a whole `.ci/run` on that commit is the run named at the top
-of this section once it has been made.
+In the CI run of a80048a all five were caught: fault_circuit_model read jitter_lownoise_ps 24.54
+at tt (the patched copy's corners run one after the other, 12, 10 and 11 minutes of wall time at
+tt, ss and ff). In the run of ce3a2a5 it was not caught: the model bench stopped at every corner
+on the FLL's 4 GHz step (for the parameter comparison), which had not settled on the patched copy,
+before its jitter figure; the bench now prints every other row when only that step can't be
+fitted (docs/failures/fault-circuit-model-fll-step.md). In the run of 1a743c2 the fault was
+stopped at 60 minutes (the bench then ran its decks one after the other, 25 minutes at ss and 30
+at tt with a second CI run sharing the machine); the bench now runs the ring's two decks beside
+its prop and FLL decks.
 
 ![tuning curves, every band at the three corners and both temperatures](docs/tuning_curves.png)
 
@@ -458,54 +454,40 @@ logic were not tried again with the decision register in place.
 
 ### Cost
 
-The CI run of ce3a2a5 took 70 minutes for the spec check alone on the eight cores (the unit tests
-4; the faults, two of them a flow run of 25 to 40 minutes each, after it), against 25 minutes for
-the design of 680a50a: the transistor loop at 20 to 28 one-core minutes a corner, the new rows at
-both temperature ends (pushing, fll and ripple run twice more at every corner, about 90 one-core
-minutes), the model bench's ring decks with the real loads (about 2.6 times their cost) and the
-flow at 38 minutes of wall time. CI's 30-minute aim is not met; the benches' records in the
-table below are still those of the run of 680a50a. Every bench that runs ngspice, the logic bench
-(Icarus) and the flow bench (the flow script and the children it waited for) now records each
-run's own CPU seconds beside its wall seconds (the `cpu_s` column of its `*_runs.txt`, from the
-child's user + system time, and a `total cpu_s ... wall_s ...` line), and the datasheet's cost
-section reads that column where a record has it; no CI run has been made with it yet. One
-`signoff sim ... pushing --corner tt` on 8ca5dab (schematic, 2026-12-20, the machine at a load of
-about 10, the three temperatures of the tt corner at once): 271 s of CPU against 457 s of ngspice
-wall time at tt (277 / 462 s at -40 C, 270 / 451 s at 105 C), pushing_pct 0.1371 %/% as before.
+Each bench's own record in `.ci/run` on a clean clone of a80048a (2026-12-20, from 16:33 UTC, the
+machine's eight cores shared with nothing else): the CPU seconds of its child processes (the
+`cpu_s` column and total line of each `*_runs.txt`, from os.wait4 on each child: ngspice, Icarus,
+the flow script and the tools it waited for), in minutes. The divider bench is a deck that signoff
+runs itself and keeps no record. The loop's column is its whole record (model_runs.txt: the
+transistor loop, its preset runs, the DCO alone and the model); the stretch row ripple_cold gave no
+figure at tt -40 C, where the bench stops early.
 
-Each bench's own records in the CI run of 680a50a (`*_runs.txt`: the sum of the wall seconds of
-its ngspice runs, one thread each), in minutes; the divider, logic and flow benches kept no such
-record then, and their figure is the bench's wall time (from its folder's first to its last file).
-The eight cores ran up to eight benches at once, several with two ngspice each, so these are
-wall times of runs that shared the machine, not CPU time of an idle one. The flow runs two
-threads: a `signoff sim` of it took 835 s of wall time and 1457 s of CPU.
+| bench | tt | ss | ff | temperature ends | sum |
+|---|---|---|---|---|---|
+| tuning (two temperatures a corner) | 8.0 + 7.5 | 9.2 + 8.6 | 8.3 + 7.7 | (in the corners) | 49.1 |
+| pushing | 4.4 | 4.2 | 4.9 | 4.8, 4.8 (tt), 4.8 (ss -40), 4.6 (ff 105) | 32.4 |
+| fll | 7.0 | 10.2 | 7.4 | 7.2, 9.5 (tt), 12.3 (ss -40), 9.5 (ff 105) | 63.0 |
+| offset | 4.2 | 4.4 | 5.2 | | 13.8 |
+| model | 17.8 | 14.9 | 21.9 | | 54.6 |
+| loop | 28.8 | 24.1 | 33.6 | | 86.5 |
+| ripple | 7.6 | 6.2 | 8.9 | 0.8, 7.0 (tt), 7.5 (ss -40), 7.6 (ff 105) | 45.6 |
+| logic (no corners) | 0.6 | | | | 0.6 |
+| flow (no corners, two threads, 34 minutes of wall time) | 55.8 | | | | 55.8 |
+| all but the divider | | | | | 401.4 |
 
-| bench | tt | ss | ff | sum |
-|---|---|---|---|---|
-| tuning (two temperatures a corner) | 4.6 + 4.4 | 5.5 + 5.2 | 4.8 + 4.7 | 29.1 |
-| pushing | 2.4 | 2.3 | 2.1 | 6.9 |
-| fll | 2.9 | 4.5 | 3.2 | 10.6 |
-| divider (wall) | 4.7 | 4.0 | 5.4 | 14.1 |
-| offset | 2.2 | 2.0 | 2.6 | 6.9 |
-| model | 4.6 | 4.0 | 5.1 | 13.6 |
-| loop | 13.7 | 11.8 | 17.0 | 42.5 |
-| ripple | 3.9 | 3.4 | 4.7 | 11.9 |
-| logic (no corners, wall) | 0.3 | | | 0.3 |
-| flow (no corners, wall, two threads) | 14.1 | | | 14.1 |
-| fault_circuit_model (the model bench on a patched copy) | 3.5 | 2.7 | 4.5 | 10.7 |
-| fault_circuit (the divider bench on a patched copy, wall) | 3.7 | 3.1 | 4.1 | 10.9 |
-| fault_layout (the flow bench on a patched copy, wall, two threads) | 12.4 | | | 12.4 |
-| fault_logic (the logic bench on a patched copy, wall) | 0.3 | | | 0.3 |
-| all | | | | 184.3 |
-
-On eight cores `.ci/run` took 38 minutes (the spec check 25, the faults 12.5), under CI's
-120-minute limit; the faults start when the spec check has ended. A two-core machine of this
-kind was not tried, and the CPU time of the whole run was not measured: the records, with the
-two flow runs counted at their two threads (about 24 and 21 minutes of CPU), add to about 200
-minutes, so on two cores the run would take about 100 minutes or more, near that limit; the
-loop (42.5), the tuning bench (29.1) and the two flow runs are where the cost lies. (The CI run
-of fc82a40, on a more loaded machine, recorded 309 minutes for the benches other than the
-flow's.)
+The spec check took 3639 s (61 minutes) of wall time, the unit tests 4. It is not bound by the
+CPU: the flow bench started 26 minutes into the check and ran its last 30 minutes nearly alone
+(the load average about 2), two threads of eight cores. The faults then run in parallel, each
+its corners one after the other: fault_circuit_model is three model-bench runs (in the spec
+check of this run the model bench took 11.8, 9.8 and 13.6 minutes of wall time at tt, ss and ff,
+from its first deck to its last line, with the ring's two decks beside the prop and FLL decks
+since 440d2d5; one after the other it had taken about 25 minutes a corner at ss on the patched
+copy), fault_layout and fault_unconstrained a flow each; the faults took 2084 s (35 minutes), the
+flows' 31 and 35 minutes the longest. The whole run took 99 minutes: CI's 30-minute aim is not met. A flow at 30 % utilisation and
+0.50 placement density (flow/run.sh on a copy, 2026-12-20, beside a CI run) was tried: its
+detailed router's first pass took 10:34 of CPU and left 1041 violations, against 11:47 and 1234
+at 40 % and 0.60. It was not kept and not run to the end. Not tried yet: starting the flow
+first, and giving it the machine's cores (NUM_CORES) when it runs last.
 
 The loop's cost: a 400 ns run at 263 (tt) to 364 (ff) time points a simulated ns. The deck sets
 `xtrtol=7`: with an XSPICE code model in a deck ngspice sets its truncation tolerance to 1 unless
