@@ -5,9 +5,9 @@
 - prop_share_from_log(): the prop unit's share of Csw from a log of benches/tuning_prop.sp (the
   charges q_a and q_b of the prop-0 and prop-1 banks), for the model bench (benches/pll.py),
   failing with the caller's error class.
-- run_logged(): one command with a time-out, its output written to a log, a non-zero exit a
-  failure that quotes the log's last lines (the logic bench, benches/logic.py, and
-  scripts/logic_power.py, each with its own error class).
+- run_logged(): one command with a time-out through the benches' runner (benches/spice_run.py),
+  its output written to a log, a non-zero exit a failure that quotes the log's last lines
+  (scripts/logic_power.py, with its own error class; the benches call spice_run themselves).
 
 Imported by name from benches/ (each user puts benches/ on sys.path, as for phase.py), so that a
 bench loaded by path with importlib (benches/pll.py loads benches/fll.py and benches/loop.py)
@@ -17,8 +17,11 @@ finds the same module.
 import math
 import os
 import re
-import subprocess
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice_run  # noqa: E402
 
 
 class BenchError(RuntimeError):
@@ -59,10 +62,11 @@ def run_logged(cmd, log, minutes, error, tail_lines, cwd=None, environ=None):
     finished process. A run past the time-out, or a non-zero exit (with the log's last tail_lines
     lines), raises error (the caller's class)."""
     try:
-        done = subprocess.run(cmd, capture_output=True, text=True, timeout=minutes * 60, cwd=cwd, env=environ)
-    except subprocess.TimeoutExpired:
+        done = spice_run.run(cmd, Path(str(cmd[0])).name, log, cwd=cwd, timeout_s=minutes * 60, env=environ)
+    except spice_run.TimedOut:
         raise error(f"{' '.join(map(str, cmd))} ran past {minutes} minutes") from None
-    Path(log).write_text(done.stdout + done.stderr)
+    except spice_run.RunError as failed:
+        raise error(str(failed)) from None
     if done.returncode != 0:
         tail = "\n".join((done.stdout + done.stderr).splitlines()[-tail_lines:])
         raise error(f"{' '.join(map(str, cmd))} exited with {done.returncode}; see {log}:\n{tail}")

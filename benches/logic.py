@@ -59,9 +59,9 @@ def timed(cmd, name, log=None, about=None, timeout_s=None):
     """One Icarus child, timed and recorded (its seconds count even when it fails)."""
     try:
         done = spice_run.run(cmd, name, log, bench="logic", about=about, timeout_s=timeout_s)
+    except spice_run.TimedOut:
+        raise BenchError(f"{' '.join(map(str, cmd))} ran past {timeout_s / 60:g} minutes") from None
     except spice_run.RunError as error:
-        if "ran past" in str(error):
-            raise BenchError(f"{' '.join(map(str, cmd))} ran past {timeout_s / 60:g} minutes") from None
         raise BenchError(str(error)) from None
     RUNS.append((name, done.wall_s, done.cpu_s))
     return done

@@ -35,6 +35,10 @@ class RunError(RuntimeError):
     """A child that could not start, ran past its time-out, or whose figures can't be read."""
 
 
+class TimedOut(RunError):
+    """A child killed at its time-out."""
+
+
 @dataclass
 class Run:
     name: str          # what the progress lines and the record call it (the deck's file name)
@@ -110,7 +114,7 @@ def finish(job, timeout_s=None):
             proc.returncode = -9
             say(job.bench, f"{job.name} stopped after {time.monotonic() - job.began:.1f} s wall: past its "
                            f"time-out of {timeout_s:.0f} s")
-            raise RunError(f"{job.name} ran past {timeout_s:.0f} s")
+            raise TimedOut(f"{job.name} ran past {timeout_s:.0f} s")
         status, usage = got
         proc.returncode = os.waitstatus_to_exitcode(status)   # reaped here: Popen must not wait again
         wall = time.monotonic() - job.began

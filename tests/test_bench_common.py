@@ -72,6 +72,8 @@ def test_run_logged(tmp_path):
     assert log.read_text().startswith("0\n1\n")
     with pytest.raises(OwnError, match="ran past 0.002 minutes"):
         bc.run_logged([sys.executable, "-c", "import time; time.sleep(5)"], tmp_path / "slow.log", 0.002, OwnError, 4)
+    with pytest.raises(OwnError, match="could not start"):                  # no such program: the caller's class
+        bc.run_logged([str(tmp_path / "no_such_program")], tmp_path / "none.log", 1, OwnError, 4)
     env = dict(os.environ, BENCH_COMMON_TEST="x7")
     done = bc.run_logged([sys.executable, "-c", "import os; print(os.environ['BENCH_COMMON_TEST'], os.getcwd())"],
                          log, 1, OwnError, 4, cwd=tmp_path, environ=env)

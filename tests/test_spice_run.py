@@ -68,9 +68,10 @@ def test_the_cpu_of_a_script_counts_the_children_it_waited_for(tmp_path):
 
 
 def test_a_child_that_cannot_start_or_runs_too_long_fails(tmp_path, capsys):
-    with pytest.raises(spice_run.RunError, match="could not start"):
+    with pytest.raises(spice_run.RunError, match="could not start") as info:
         spice_run.run([str(tmp_path / "no_such_program")], "x", bench="t")
-    with pytest.raises(spice_run.RunError, match="ran past"):
+    assert not isinstance(info.value, spice_run.TimedOut)          # a start that failed is no time-out
+    with pytest.raises(spice_run.TimedOut, match="long ran past 0 s"):
         spice_run.run(child(tmp_path, "s.py", SLEEP.format(s=30)), "long", bench="t", timeout_s=0.5)
     assert "long stopped after" in capsys.readouterr().err
 

@@ -49,7 +49,7 @@ def test_offset_and_tie_of_a_typed_pattern(offset, reduced):
     k = np.round((times - 1.3e-9 - offset) / GRID).astype(int)
     assert len(times) == 160
     # the edges in the window are the ideal ones with the pattern, in order, one grid apart
-    assert np.allclose(np.diff(k), 1)
+    assert np.array_equal(np.diff(k), np.ones(len(k) - 1, dtype=int))
     assert np.allclose(times, 1.3e-9 + offset + GRID * k + every_fifth(k), rtol=0, atol=TOL)
     # TIE: the pattern less its mean of 0.8 ps; offset: the grid's offset plus that mean, reduced
     assert np.allclose(values, every_fifth(k) - 0.8e-12, rtol=0, atol=TOL)
