@@ -3,8 +3,8 @@
 - BenchError and env(): the failure of the benches dco_closed (with fll and pushing), loop (with
   ripple) and offset, and their settings from signoff's environment ($SIGNOFF_*).
 - prop_share_from_log(): the prop unit's share of Csw from a log of benches/tuning_prop.sp (the
-  charges q_a and q_b of the prop-0 and prop-1 banks), for the model bench (benches/pll.py),
-  failing with the caller's error class.
+  charges q_a and q_b of the prop-0 and prop-1 banks), for the model and tuning benches
+  (benches/pll.py, benches/tuning.py), failing with the caller's error class.
 - run_logged(): one command with a time-out through the benches' runner (benches/spice_run.py),
   its output written to a log, a non-zero exit a failure that quotes the log's last lines
   (scripts/logic_power.py, with its own error class; the benches call spice_run themselves).

@@ -65,6 +65,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench_common  # noqa: E402
 import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -499,16 +500,12 @@ def prop_share(point, setting):
                                  + spice_run.simulated(32 / point.result["f"]), cwd=folder)
     except spice_run.RunError as exc:
         raise BenchError(f"the prop-unit run {path.name} failed: {exc}")
-    out = done.text
-    values = dict(re.findall(r"(?m)^(q_[ab])\s*=\s*(\S+)", done.stdout))
-    bad = [line for line in out.split("\n") if re.search(r"^\s*(Error|ERROR|Fatal)\b|failed!|simulation\(s\) aborted", line)]
-    if done.returncode != 0 or bad or set(values) != {"q_a", "q_b"}:
+    bad = [line for line in done.text.split("\n") if re.search(r"^\s*(Error|ERROR|Fatal)\b|failed!|simulation\(s\) aborted", line)]
+    if done.returncode != 0 or bad:
         raise BenchError(f"the prop-unit run {path.name} failed: {bad[:2]}; see {log}")
-    q_a, q_b = float(values["q_a"]), float(values["q_b"])
     RUNS.append((path.name, 0, done.wall_s, done.cpu_s))
-    if not (q_a < 0 and q_b < q_a):
-        raise BenchError(f"{path.name}: the banks drew {q_a:.4g} and {q_b:.4g} C; prop 1 must draw more than prop 0")
-    return q_b / q_a - 1.0
+    # the charges q_a and q_b, each once and finite, prop 1 drawing more (the model bench's reading)
+    return bench_common.prop_share_from_log(done.stdout, path.name, BenchError)
 
 
 def prop_twin(point, setting):
