@@ -218,18 +218,22 @@ def figures(work):
     }
 
 
+NOTE = "the flow script and the children it waited for; cpu_s their user + system seconds"
+
+
 def run_flow(work, record):
     """flow/run.sh into work; its wall and CPU seconds (the script and every child it waited for:
     Yosys, OpenROAD, OpenSTA) go into the record flow_runs.txt, also when it fails."""
     try:
         done = spice_run.run(["bash", str(RUN), str(work)], "flow/run.sh", bench="flow", about=f"the stock flow into {work}",
                              timeout_s=FLOW_MINUTES * 60)
+    except spice_run.TimedOut as stopped:
+        spice_run.write_record(record, ["run"], [("flow/run.sh (stopped at its time-out)", stopped.wall_s, stopped.cpu_s)],
+                               NOTE + f"; stopped at its time-out of {FLOW_MINUTES} minutes")
+        raise BenchError(f"flow/run.sh ran past {FLOW_MINUTES} minutes") from None
     except spice_run.RunError as error:
-        if "ran past" in str(error):
-            raise BenchError(f"flow/run.sh ran past {FLOW_MINUTES} minutes") from None
         raise BenchError(str(error)) from None
-    spice_run.write_record(record, ["run"], [("flow/run.sh", done.wall_s, done.cpu_s)],
-                           "the flow script and the children it waited for; cpu_s their user + system seconds")
+    spice_run.write_record(record, ["run"], [("flow/run.sh", done.wall_s, done.cpu_s)], NOTE)
     if done.returncode != 0:
         tail = "\n".join((done.stdout + done.stderr).splitlines()[-15:])
         raise BenchError(f"flow/run.sh exited with {done.returncode}:\n{tail}")

@@ -59,7 +59,8 @@ def timed(cmd, name, log=None, about=None, timeout_s=None):
     """One Icarus child, timed and recorded (its seconds count even when it fails)."""
     try:
         done = spice_run.run(cmd, name, log, bench="logic", about=about, timeout_s=timeout_s)
-    except spice_run.TimedOut:
+    except spice_run.TimedOut as stopped:
+        RUNS.append((f"{name} (stopped at its time-out)", stopped.wall_s, stopped.cpu_s))
         raise BenchError(f"{' '.join(map(str, cmd))} ran past {timeout_s / 60:g} minutes") from None
     except spice_run.RunError as error:
         raise BenchError(str(error)) from None

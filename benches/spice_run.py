@@ -36,7 +36,12 @@ class RunError(RuntimeError):
 
 
 class TimedOut(RunError):
-    """A child killed at its time-out."""
+    """A child killed at its time-out, with the seconds it had run (wall_s) and used (cpu_s: its
+    own and those of the descendants it had waited for), so that its record can still be written."""
+
+    def __init__(self, message, wall_s=None, cpu_s=None):
+        super().__init__(message)
+        self.wall_s, self.cpu_s = wall_s, cpu_s
 
 
 @dataclass
@@ -102,19 +107,52 @@ def _reap(pid, timeout_s, began):
         time.sleep(POLL_S)
 
 
+def descendants(pid):
+    """The process ids below pid (its children, theirs, ...), deepest first, from Linux's
+    /proc/PID/task/TID/children; a process that ends while it is read is left out."""
+    found, queue = [], [pid]
+    while queue:
+        parent = queue.pop(0)
+        try:
+            tasks = list(Path(f"/proc/{parent}/task").iterdir())
+        except OSError:
+            continue
+        for task in tasks:
+            try:
+                kids = [int(word) for word in (task / "children").read_text().split()]
+            except (OSError, ValueError):
+                continue
+            found += kids
+            queue += kids
+    return found[::-1]
+
+
+def _kill_tree(proc):
+    """SIGKILL every descendant of the child (deepest first: a flow script's OpenROAD must not live
+    on after the script), then the child itself."""
+    for pid in descendants(proc.pid):
+        try:
+            os.kill(pid, 9)
+        except OSError:
+            pass
+    proc.kill()
+
+
 def finish(job, timeout_s=None):
     """Wait for a started child; write its log; say how long it took. A child past timeout_s is
-    killed and raises RunError. Its exit code is returned, not judged: the bench judges it."""
+    killed with its descendants and raises TimedOut, which carries its wall and CPU seconds. Its
+    exit code is returned, not judged: the bench judges it."""
     proc = job.proc
     try:
         got = _reap(proc.pid, timeout_s, job.began)
         if got is None:
-            proc.kill()
-            _reap(proc.pid, None, job.began)
+            _kill_tree(proc)
+            _, usage = _reap(proc.pid, None, job.began)
             proc.returncode = -9
-            say(job.bench, f"{job.name} stopped after {time.monotonic() - job.began:.1f} s wall: past its "
+            wall, cpu = time.monotonic() - job.began, usage.ru_utime + usage.ru_stime
+            say(job.bench, f"{job.name} stopped after {wall:.1f} s wall, {cpu:.1f} s CPU: past its "
                            f"time-out of {timeout_s:.0f} s")
-            raise TimedOut(f"{job.name} ran past {timeout_s:.0f} s")
+            raise TimedOut(f"{job.name} ran past {timeout_s:.0f} s", wall, cpu)
         status, usage = got
         proc.returncode = os.waitstatus_to_exitcode(status)   # reaped here: Popen must not wait again
         wall = time.monotonic() - job.began

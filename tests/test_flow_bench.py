@@ -317,6 +317,11 @@ def test_a_flow_past_its_time_out_fails(monkeypatch, tmp_path, capsys):
     assert 3300 < seen["clock"]() < 3300.3                   # 55 minutes: killed at its first look past them
     assert seen["proc"].returncode == -9
     assert "past its time-out of 3300 s" in capsys.readouterr().err
+    lines = (tmp_path / "flow_runs.txt").read_text().splitlines()   # the record is written all the same
+    assert lines[0].startswith("run wall_s cpu_s (") and "stopped at its time-out of 55 minutes" in lines[0]
+    name, wall, cpu = lines[1].rsplit(maxsplit=2)
+    assert name == "flow/run.sh (stopped at its time-out)" and 3300 < float(wall) < 3300.3 and 0 <= float(cpu) < 5
+    assert lines[2].startswith("total cpu_s ")
 
 
 def test_main_under_signoff_reads_its_folder_s_flow(tmp_path, monkeypatch, capsys):

@@ -415,6 +415,8 @@ def test_a_run_past_its_time_out_fails(tmp_path, monkeypatch, capsys):
     assert 600 < seen["clock"]() < 600.3                     # ten minutes a run: killed at its first look past them
     assert seen["proc"].returncode == -9
     assert "past its time-out of 600 s" in capsys.readouterr().err
+    name, wall, cpu = logic.RUNS[-1]                         # the stopped run still counts in the record
+    assert name == "x (vvp) (stopped at its time-out)" and 600 < wall < 600.3 and 0 <= cpu < 5
 
 
 def test_no_parameter_files_at_all_fails(tmp_path, monkeypatch):

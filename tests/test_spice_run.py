@@ -76,6 +76,53 @@ def test_a_child_that_cannot_start_or_runs_too_long_fails(tmp_path, capsys):
     assert "long stopped after" in capsys.readouterr().err
 
 
+def test_a_child_past_its_time_out_is_killed_with_its_descendants_and_keeps_its_seconds(tmp_path):
+    # a script whose grandchild spends CPU and would outlive it (as a flow script's OpenROAD would)
+    marker = tmp_path / "grandchild.pid"
+    busy = child(tmp_path, "b.py", "import os, time\nopen(%r, 'w').write(str(os.getpid()))\n"
+                                   "while True: pass\n" % str(marker))
+    script = ["bash", "-c", f"{busy[0]} {busy[1]} & wait"]
+    with pytest.raises(spice_run.TimedOut) as info:
+        spice_run.run(script, "tree", bench="t", timeout_s=1.0)
+    assert 1.0 <= info.value.wall_s < 5
+    assert 0 <= info.value.cpu_s <= info.value.wall_s + 0.5
+    pid = int(marker.read_text())
+    deadline = __import__("time").monotonic() + 5
+    while Path(f"/proc/{pid}").exists() and __import__("time").monotonic() < deadline:
+        state = Path(f"/proc/{pid}/stat").read_text().split()[2] if Path(f"/proc/{pid}/stat").exists() else "X"
+        if state == "Z":                                          # killed, waiting to be reaped by init
+            break
+        __import__("time").sleep(0.05)
+    alive = Path(f"/proc/{pid}/stat").exists() and Path(f"/proc/{pid}/stat").read_text().split()[2] not in "ZX"
+    assert not alive
+
+
+def test_descendants_deepest_first_and_none_for_a_lone_child(tmp_path):
+    lone = spice_run.start(child(tmp_path, "s.py", SLEEP.format(s=5)), "lone", bench="t")
+    try:
+        assert spice_run.descendants(lone.proc.pid) == []
+    finally:
+        lone.proc.kill()
+        spice_run.finish(lone)
+    inner = child(tmp_path, "s2.py", SLEEP.format(s=5))
+    tree = spice_run.start(["bash", "-c", f"bash -c '{inner[0]} {inner[1]} & wait' & wait"], "tree", bench="t")
+    try:
+        deadline = __import__("time").monotonic() + 5
+        while len(spice_run.descendants(tree.proc.pid)) < 2 and __import__("time").monotonic() < deadline:
+            __import__("time").sleep(0.05)
+        found = spice_run.descendants(tree.proc.pid)
+        assert len(found) == 2
+        # deepest first: the first is a child of the second
+        parent = int(Path(f"/proc/{found[0]}/stat").read_text().rsplit(")", 1)[1].split()[1])
+        assert parent == found[1]
+    finally:
+        for pid in spice_run.descendants(tree.proc.pid):
+            __import__("os").kill(pid, 9)
+        tree.proc.kill()
+        spice_run.finish(tree)
+    assert spice_run.descendants(10 ** 9) == []                 # no such process: nothing, not an error
+
+
 def test_a_child_reaped_elsewhere_fails_and_writes_no_figure(tmp_path):
     job = spice_run.start(child(tmp_path, "s.py", SLEEP.format(s=0.1)), "gone", bench="t")
     job.proc.wait()                                             # its figures are gone with it
