@@ -114,13 +114,14 @@ def check_latency(latency_ps, t_ref_ps):
     return latency_ps
 
 
-def read_key_values(path, error, garbled, repeated, keys=None):
+def read_key_values(path, error, garbled, repeated, keys=None, more_words=False):
     """The `key value` lines of a text file ({key: value}, both strings), blank lines and `#`
-    comments passed over: model/params/<corner>.txt (read_params) and model/params/logic_power.txt
-    (scripts/logic_power.py). A line that is not two words, or whose key is not one of keys (when
-    given), raises error(garbled), a key seen before error(repeated), each message a str.format
-    template of where (path:line), raw (the line) and key. The caller checks that the file is there
-    and which keys are missing."""
+    comments passed over: model/params/<corner>.txt (read_params), model/params/logic_power.txt
+    (scripts/logic_power.py) and the benches' files that model/make_params.py reads. A line that is
+    not two words (with more_words: fewer than two; the words after the value are passed over), or
+    whose key is not one of keys (when given), raises error(garbled), a key seen before
+    error(repeated), each message a str.format template of where (path:line), raw (the line) and
+    key. The caller checks that the file is there and which keys are missing."""
     values = {}
     for lineno, raw in enumerate(Path(path).read_text().splitlines(), 1):
         line = raw.strip()
@@ -128,9 +129,9 @@ def read_key_values(path, error, garbled, repeated, keys=None):
             continue
         parts = line.split()
         where = f"{path}:{lineno}"
-        if len(parts) != 2 or (keys is not None and parts[0] not in keys):
+        if (len(parts) < 2 if more_words else len(parts) != 2) or (keys is not None and parts[0] not in keys):
             raise error(garbled.format(where=where, raw=raw, key=parts[0]))
-        key, value = parts
+        key, value = parts[:2]
         if key in values:
             raise error(repeated.format(where=where, raw=raw, key=key))
         values[key] = value

@@ -38,7 +38,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model.loop import BANDS, FINE_MAX, PARAM_KEYS  # noqa: E402
+from model.loop import BANDS, FINE_MAX, PARAM_KEYS, read_key_values  # noqa: E402
 
 F_4GHZ_HZ = 4e9
 
@@ -82,18 +82,10 @@ def run_folders(build, bench, corner):
 
 
 def read_keyvals(path):
-    out = {}
-    for lineno, raw in enumerate(Path(path).read_text().splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("#"):
-            continue
-        parts = line.split()
-        if len(parts) < 2:
-            raise GenError(f"{path}:{lineno} is not `key value ...`: {raw!r}")
-        if parts[0] in out:
-            raise GenError(f"{path}:{lineno} gives {parts[0]} twice")
-        out[parts[0]] = parts[1]
-    return out
+    """{key: its first value} of a bench's `key value ...` file (fll_bw.txt, offset_meta.txt), by
+    the project's one reader (model/loop.py read_key_values)."""
+    return read_key_values(path, GenError, "{where} is not `key value ...`: {raw!r}", "{where} gives {key} twice",
+                           more_words=True)
 
 
 def number(text, where):

@@ -96,6 +96,20 @@ def test_read_key_values(tmp_path):
         model_loop.read_key_values(path, OwnError, "g", "r", keys=("a", "b"))
 
 
+def test_read_key_values_with_more_words(tmp_path):
+    path = tmp_path / "meta.txt"
+    path.write_text("corner tt\ndecision_up_1 7.5230 57.65\n")
+    assert model_loop.read_key_values(path, OwnError, "g {where}", "r", more_words=True) == {"corner": "tt", "decision_up_1": "7.5230"}
+    with pytest.raises(OwnError, match="^g "):                    # without more_words: three words are garbled
+        model_loop.read_key_values(path, OwnError, "g {where}", "r")
+    path.write_text("corner tt\nlonely\n")
+    with pytest.raises(OwnError, match=rf"^g {re.escape(str(path))}:2$"):
+        model_loop.read_key_values(path, OwnError, "g {where}", "r", more_words=True)
+    path.write_text("a 1 x\na 2 y\n")
+    with pytest.raises(OwnError, match=rf"^r {re.escape(str(path))}:2 a$"):
+        model_loop.read_key_values(path, OwnError, "g", "r {where} {key}", more_words=True)
+
+
 def test_the_readers_keep_their_messages(tmp_path):
     path = tmp_path / "tt.txt"
     path.write_text("corner tt\ncorner tt\n")
