@@ -177,9 +177,14 @@ def fit_step(starts, ends, freqs, t0):
 
     tau_lo, tau_hi = max(float(np.min(width)) / 50, 1e-15), 30 * span_after
     tau, _ = _golden(cost1, tau_lo, tau_hi)
-    if not 1.05 * tau_lo < tau < tau_hi / 1.05:
-        raise FitError(f"the first-order fit ends at its bound (tau {tau * 1e9:.4g} ns): the blocks can't resolve "
+    if not 1.05 * tau_lo < tau:
+        raise FitError(f"the first-order fit ends at its lower bound (tau {tau * 1e9:.4g} ns): the blocks can't resolve "
                        f"the response")
+    if not tau < tau_hi / 1.05:
+        # slower than 30 times the record after the step: a drift that no step explains, or a
+        # response still moving at the end (the fll bench runs such a mode again, longer)
+        raise FitError(f"the first-order fit ends at its upper bound (tau {tau * 1e9:.4g} ns, 30 times the record "
+                       f"after the step): the response has not settled within the record")
     f0n, dfn, sse1 = _linear(shape1(tau), fn)
     f0, df = f0n * fs, dfn * fs
     pre = f[before]

@@ -225,3 +225,40 @@ def test_fll_row_figure_least_of_3_and_5_ghz():
     with pytest.raises(dc.BenchError):
         fll.row_figure(dict(values) | {(5e9, 0): float("nan")})
 
+
+
+def _fit_run_point(monkeypatch, first_errors):
+    """fll.run_point stood in: its first call gives each mode of first_errors its FitError (the
+    others a fit), every later call a fit for each mode asked. Returns the calls (modes, more_s)."""
+    calls, fit = [], object()
+
+    def run_point(target, band, fine, start, modes=fll.MODES, more_s=0.0, after_s=None):
+        calls.append((tuple(modes), more_s, after_s))
+        errors = first_errors if len(calls) == 1 else {}
+        return 100, 164, {m: (errors.get(m, fit), {"f": target}) for m in modes}
+
+    monkeypatch.setattr(fll, "run_point", run_point)
+    return calls, fit
+
+
+def test_a_response_not_settled_within_the_record_is_run_again_and_an_unresolved_one_fails(monkeypatch):
+    upper = fll.fll_fit.FitError("the first-order fit ends at its upper bound (tau 358.1 ns, 30 times the record "
+                                 "after the step): the response has not settled within the record")
+    calls, fit = _fit_run_point(monkeypatch, {1: upper})
+    notes = []
+    base, stepped, out = fll.measure(5e9, 0, 153, {"vctrl": 0.4, "vs": {0: 0.14, 1: 0.17}}, notes)
+    assert calls == [((0, 1), 0.0, None), ((1,), fll.RETRY_MORE_S, fll.T_AFTER_RETRY_S)]   # lp 1 alone, longer
+    assert out[0][0] is fit and out[1][0] is fit
+    assert len(notes) == 1 and notes[0].startswith("5.0 GHz lp 1: the first-order fit ends at its upper bound")
+    # the lower bound (a response faster than the blocks resolve) is no drift: it fails at once
+    lower = fll.fll_fit.FitError("the first-order fit ends at its lower bound (tau 0.001 ns): the blocks can't "
+                                 "resolve the response")
+    calls, _ = _fit_run_point(monkeypatch, {0: lower})
+    with pytest.raises(fll.fll_fit.FitError, match="lower bound"):
+        fll.measure(5e9, 0, 153, {"vctrl": 0.4, "vs": {0: 0.14, 1: 0.17}}, [])
+    assert calls == [((0, 1), 0.0, None)]
+    # a second failure of the same mode fails
+    calls, _ = _fit_run_point(monkeypatch, {1: upper})
+    monkeypatch.setattr(fll, "run_point", lambda *a, **k: (calls.append(a) or (100, 164, {m: (upper, {}) for m in k.get("modes", a[4] if len(a) > 4 else fll.MODES)})))
+    with pytest.raises(fll.fll_fit.FitError, match="upper bound"):
+        fll.measure(5e9, 0, 153, {"vctrl": 0.4, "vs": {0: 0.14, 1: 0.17}}, [])

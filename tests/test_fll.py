@@ -174,7 +174,7 @@ def test_ramp_never_settles_fails():
     ramp = lambda x: 0.5 * np.maximum(x, 0) ** 2 / 5e-9       # g = x / 5 ns, without end
     a, b, f = blocks(edges_of(ramp, -5.6e6))
     # no tau within 30 times the record fits it: the search ends at its upper bound
-    with pytest.raises(fll_fit.FitError, match="ends at its bound"):
+    with pytest.raises(fll_fit.FitError, match="ends at its upper bound .*has not settled within the record"):
         fll_fit.fit_step(a, b, f, T0)
 
 
@@ -194,9 +194,9 @@ def test_undamped_ringing_fails():
 
 def test_step_time_after_the_response_fails():
     # told the step came 1 ns later than it did: the frequency moves "before the step", and the
-    # response seen from the step's time looks instantaneous: the search for tau ends at its bound
+    # response seen from the step's time looks instantaneous: the search for tau ends at its lower bound
     a, b, f = blocks(edges_of(first(1e-9), -5.6e6))
-    with pytest.raises(fll_fit.FitError, match="ends at its bound"):
+    with pytest.raises(fll_fit.FitError, match="ends at its lower bound .*can't resolve"):
         fll_fit.fit_step(a, b, f, T0 + 1e-9)
 
 

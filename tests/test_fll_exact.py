@@ -224,7 +224,7 @@ def test_the_last_quarter_within_five_percent_of_the_final_value(df, shift, fail
 def test_a_step_faster_than_the_blocks_ends_at_the_bound():
     # tau a thousandth of the block width: the search for tau ends at its lower bound (width / 50)
     a, b, f = blocks(30, 60, -5.6e6, lambda x: integral_first(x, 0.25e-12), spacing=0.1e-9, width=0.25e-9)
-    with pytest.raises(fll_fit.FitError, match="ends at its bound"):
+    with pytest.raises(fll_fit.FitError, match="ends at its lower bound"):
         fll_fit.fit_step(a, b, f, T0)
 
 
