@@ -83,7 +83,9 @@ def run_folders(build, bench, corner):
 
 def read_keyvals(path):
     """{key: its first value} of a bench's `key value ...` file (fll_bw.txt, offset_meta.txt), by
-    the project's one reader (model/loop.py read_key_values)."""
+    the project's one reader (model/loop.py read_key_values). A missing file fails, naming it."""
+    if not Path(path).is_file():
+        raise GenError(f"{path} is missing: its bench's run folder holds no figures")
     return read_key_values(path, GenError, "{where} is not `key value ...`: {raw!r}", "{where} gives {key} twice",
                            more_words=True)
 

@@ -239,6 +239,15 @@ def test_a_garbled_figure_file_fails(tmp_path, bench, name, text, match):
         make_params.generate("tt", build)
 
 
+@pytest.mark.parametrize("bench, name", [("fll", "fll_bw.txt"), ("offset", "offset_meta.txt")])
+def test_a_run_folder_without_its_figure_file_fails_naming_it(tmp_path, bench, name):
+    # a bench that stopped before it wrote its figures leaves its folder without the file
+    build = tree(tmp_path, "tt", (25,), typical=False)
+    (build / "oscsampclk/spec" / bench / "tt" / name).unlink()
+    with pytest.raises(make_params.GenError, match=rf"{name} is missing"):
+        make_params.generate("tt", build)
+
+
 def test_main_writes_a_file_that_the_model_reads_and_fails_on_a_missing_corner(tmp_path):
     build = tree(tmp_path, "ss", (105,), typical=False)
     out = tmp_path / "params"
