@@ -14,6 +14,7 @@ fout = 2 VR / (Vsw R0 Csw), so the period is linear in the code; the design's li
 frequency, and the runs measure where it really lies.
 """
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -282,3 +283,16 @@ def block_currents(wave, start, end):
 def write_runs(path):
     spice_run.write_record(path, ["deck", "runs", "time_points"], RUNS,
                            "one ngspice process a line, one thread each; cpu_s its user + system seconds")
+
+
+def failed(bench, error, record):
+    """A bench's end on an error: says so on stderr, keeps the record of the runs made so far in
+    the run folder (record: its file name), and returns the exit code 1."""
+    print(f"{bench} bench failed: {error}", file=sys.stderr)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if RUNS and folder:
+        try:
+            write_runs(Path(folder) / record)
+        except (OSError, spice_run.RunError) as also:
+            print(f"{bench} bench: its record {record} could not be written either: {also}", file=sys.stderr)
+    return 1

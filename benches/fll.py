@@ -254,5 +254,4 @@ if __name__ == "__main__":
     try:
         main()
     except (dc.BenchError, dm.MeasureError, fll_fit.FitError, OSError, ValueError, KeyError) as error:
-        print(f"fll bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        sys.exit(dc.failed("fll", error, "fll_runs.txt"))

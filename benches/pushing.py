@@ -108,5 +108,4 @@ if __name__ == "__main__":
     try:
         main()
     except (dc.BenchError, dm.MeasureError, OSError, ValueError, KeyError) as error:
-        print(f"pushing bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        sys.exit(dc.failed("pushing", error, "pushing_runs.txt"))

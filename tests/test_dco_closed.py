@@ -262,3 +262,16 @@ def test_a_response_not_settled_within_the_record_is_run_again_and_an_unresolved
     monkeypatch.setattr(fll, "run_point", lambda *a, **k: (calls.append(a) or (100, 164, {m: (upper, {}) for m in k.get("modes", a[4] if len(a) > 4 else fll.MODES)})))
     with pytest.raises(fll.fll_fit.FitError, match="upper bound"):
         fll.measure(5e9, 0, 153, {"vctrl": 0.4, "vs": {0: 0.14, 1: 0.17}}, [])
+
+
+def test_a_failed_bench_keeps_the_record_of_its_runs(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(dc, "RUNS", [("a.sp", 2, 100, 30.0, 20.5)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dc.failed("fll", "the fit failed", "fll_runs.txt") == 1
+    assert capsys.readouterr().err == "fll bench failed: the fit failed\n"
+    lines = (tmp_path / "fll_runs.txt").read_text().splitlines()
+    assert lines[1] == "a.sp 2 100 30.0 20.5" and lines[2] == "total cpu_s 20.5 wall_s 30.0 runs 1"
+    # no run made yet: no record, the same exit
+    monkeypatch.setattr(dc, "RUNS", [])
+    assert dc.failed("pushing", "no start", "pushing_runs.txt") == 1
+    assert not (tmp_path / "pushing_runs.txt").exists()
