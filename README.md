@@ -166,40 +166,46 @@ FLL sets it (no code in between was simulated).
 
 ## Doubled wire loads (make wires2x)
 
-**Not repeated on the cells of this design** (junctions, 20 nm gates, the split CL, the smaller
-prop step, the decision register): what follows is the repeat of the cells of 78e073e.
-
 On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wires2x`
-repeated every corner-bearing bench at tt, ss and ff with cwire 0.3 fF (`--at cwire=0.3e-15`) on
-commit 78e073e (2026-12-19, 15:28 to 16:44 UTC, 76 minutes at -j 5, the same benches and cells as
-fc82a40); `docs/wires2x.md`, written by `scripts/wires2x.py` (by `make wires2x` at the end of
-that run, then once more from the same run by the script's `doc` mode, which adds the list of
-failure notes on the repeat), sets every row at every corner beside the CI run of fc82a40. In short (schematic netlists, both runs):
+repeated every corner-bearing bench at tt, ss and ff, with their -40 and 105 C points, with cwire
+0.3 fF (`--at cwire=0.3e-15`) on commit eca986d (2026-12-20, 20:06 to 21:13 UTC, 67 minutes at
+-j 8; the cells of the CI run of a80048a); `docs/wires2x.md`, written by `scripts/wires2x.py` (by
+`make wires2x` at the end of that run, then once more from the same run by the script's `doc`
+mode, which adds the list of failure notes on the repeat), sets every row at every corner beside
+the CI run of a80048a. In short (schematic netlists, both runs):
 
-- **Held with margin:** range, band overlap, swing, duty, jitter (estimates), bang-bang
-  bandwidth, lock time, power, the offset (4.92 ps at ss against 8), and the transistor loop's
-  lock at every corner (held 303 to 346 ns, settled by 54 to 97 ns). The Csw bank sets the
-  frequency, so the wires barely move it: f_high at ss fell 1.1 % (to 5.118 GHz), and the loop
-  bench's measured fine gain at the preset moved -1.6 to +0.3 % (the table at the end of
-  docs/wires2x.md); the loop's gains, register values, were not changed.
-- **Thinner:** kdco_spread at ss -40 C went from 18.6 % to 19.3 % of its 20 %; pushing at ss from
-  0.160 to 0.183 %/% of 0.2; the model's parameter drift to 6.3 % of 10 % at ss (the committed
-  parameters are the wires-as-set ones).
-- **Failed at 2x, and what was done:**
-  - divider_ratios read 5 at every corner: every count was exact, but the start-up at 5.5 GHz
-    took longer than the bench's runs of 4N + 7 input cycles allowed for three counted intervals.
-    The runs are now 5N + 7 cycles (commit 6e840c9, docs/failures/divider-start-wires2x.md);
-    with them `signoff sim signoff/oscsampclk.toml divider --corner tt,ss,ff` read 0 wrong ratios
-    at every corner both with the wires as set and with `--at cwire=0.3e-15` (runs outside the
-    project, 2026-12-19). `make wires2x` was not run again after the change.
-  - fll_bandwidth has no figure at 2x: at ss the fll bench stopped on a fit that could not
-    resolve the 5 GHz step (the low-power mode still drifting), and signoff keeps no fll figure
-    of that run at any corner (the bench itself printed 86.1 MHz at tt and 140.7 MHz at ff). Not
-    redesigned (docs/failures/fll-fit-ss-wires2x.md).
-  - model_agreement at ss read 39.3 % against 20 %: the transistor loop locked, but from a preset
-    about 0.26 % off 4 GHz, with a 41.9 MHz peak excursion against 18.9 MHz with the wires as
-    set. Not redesigned (docs/failures/loop-model-ss-wires2x.md).
-- **Stretch rows:** ripple 61.0 to 85.8 ps (55.8 to 63.4 as set), self-adjustment +99 to +112 %.
+- **Held, with the margins at 2x:** range (range_high 5.140 GHz at ss 105 C, 2.8 % above 5.0;
+  range_low 2.880 GHz at ff 105 C), band overlap (3.94 % at least), swing, duty (54.36 % at ff
+  105 C, limit 55), pushing (0.177 %/% at ss; 0.190 at ss -40 C, limit 0.2), the divider (no
+  wrong ratio), the offset (5.75 ps at ss against 8), jitter (3.75 and 4.43 ps at ss, estimates),
+  the bang-bang bandwidth in both readings, lock time, power, and the transistor loop at every
+  corner (held 291 to 329 ns, settled by 71 to 109 ns, static phase error 2.1 to 5.7 ps, ratio 47
+  to 69 ppm). kdco_spread at ss -40 C went from 18.54 % to 19.37 % of its 20 %.
+- **Failed at 2x:**
+  - model_params read 16.3, 20.5 and 16.6 % (limit 10) at tt, ss and ff: the prop unit's step
+    (its off node's wire load is in series with its 0.74 fF capacitor) fell by 12 to 14 % and the
+    FLL's bandwidth moved by up to 21 %, against parameters made with the wires as set. Made
+    again from the 2x runs by model/make_params.py, the parameters agree with the same 2x figures
+    within 1.75 % (tt) and 3.52 % (ff); not at ss, where the fll run failed
+    (docs/failures/model-params-wires2x.md).
+  - model_agreement at ss read 51.1 % (limit 20): the doubled wires moved the preset from fine 530 to
+    511, so the loop's first code change (511 -> 526) was a major carry of the binary fine bank,
+    and a carry whose bits switch off and on while Csw charges from vs (phase p1) draws a charge
+    packet of the switched-off capacitance: a one-cycle dip of about 49 MHz (closed-DCO scratch
+    decks at ss 105 C, both wire loads alike), which the model does not have. A trial bank whose
+    bits change only while Csw is discharged removed the dip and was not put in the product: it
+    moves every bench's figures. Tracking across a carry was not run
+    (docs/failures/loop-model-ss-wires2x.md).
+  - fll_bandwidth and fll_hot have no figure: at ss 105 C the 5 GHz point's low-power response
+    could not be fitted, and signoff keeps no figure of a row with a failed point. The bench now
+    runs a response slower than its record again, longer; run so (`signoff sim ... fll --corner
+    ss --at cwire=0.3e-15` on d2c5dc2), it failed again on a tail of about 15 MHz after the
+    step; ss -40 C read 44.69 MHz. Not redesigned: a wider bank span would put 5 GHz lower in the
+    top band's range (docs/failures/fll-fit-ss-wires2x.md).
+- **Stretch rows:** ripple 8.18 (tt), 27.02 (ss) and 7.69 ps (ff); at -40 C 8.16 ps at tt (the
+  ring started there with the doubled wires) and 169.5 ps at ss; at 105 C no figure (at ff 105 C
+  the run did not start locked: 14.69 ps of phase error at the first acting edge, against
+  +-10 ps; tt 105 C read 17.22 ps); self-adjustment +157 to +175 %.
 
 ## The design in short
 
@@ -437,10 +443,8 @@ green, M5 orange, M6 purple, M7 cyan).
 
 ### What was not run
 
-No analog layout exists (on ASAP7 nothing analog is drawn; doubled wire loads stand in, and
-`make wires2x` was last run on 78e073e, before the cells had junctions, 20 nm gates only, the
-split CL and the smaller prop step; it was not run on these cells, so `docs/wires2x.md` speaks of
-the cells of then). The logic's layout was not checked against the kit's design rules or by LVS
+No analog layout exists (on ASAP7 nothing analog is drawn; doubled wire loads stand in: `make
+wires2x` on eca986d, above). The logic's layout was not checked against the kit's design rules or by LVS
 outside the flow (the flow's `make lvs` fails as installed); the detailed router's own checker is
 the only rule check on it. The flow's power report uses OpenSTA's default activity, not a
 simulated one. The CI run above was on eight cores; a two-core machine of this kind was not

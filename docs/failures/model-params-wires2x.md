@@ -36,12 +36,13 @@ gave no bandwidth (docs/failures/fll-fit-ss-wires2x.md). So the model follows th
 is characterised on that circuit's netlist, as it would be on an extracted layout; what does not
 hold at 2x is the committed parameter set, made with the wires as set.
 
-**Redesign:** not made. The prop step's 14 % is the floating off node's series residue; a bank
-whose off bits do not float (each off bit's capacitor shorted to sw, so that it holds no charge
-and its node's wire load no longer sets its step) would take the prop step's dependence on the
-wire load away, and with it most of this drift. It moves every bench's figures and was not tried
-in the product here; a trial of such a bank on the fine bits' major carry is in
-docs/failures/loop-model-ss-wires2x.md.
+**Redesign:** not made. A small capacitor switched at its bottom plate has a step that follows
+that node's load whether the node floats when the bit is off (C^2 / (C + Cp), the bank as it is)
+or is tied to sw (C - Cp: the tie-switch trial in docs/failures/loop-model-ss-wires2x.md, which
+found the same). A prop step taken as the difference of two larger capacitors, one switched on
+as the other switches off, would cancel Cp to first order; it was not tried. The committed
+parameters stay the wires-as-set ones; on an extracted layout they would be made again from its
+netlist.
 
 **Found on the way:** model/make_params.py failed with a Python traceback (FileNotFoundError)
 where the fll run folder held no fll_bw.txt; it now says which file is missing and exits 1.
