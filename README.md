@@ -126,8 +126,12 @@ The stretch rows (they gate nothing; `signoff/pending` lists those missed):
   stretch row at both ends at every corner; now the stretch rows ripple_cold at tt and ss and
   ripple_hot at tt and ff): 15.3 ps at tt 105 C, 15.0 at ss 105 C, 11.4 at ff -40 C, 15.4 at ff 105 C,
   but 86.2 ps at ss -40 C (a phase drift from a preset code 0.2 % off: the bench's second preset
-  run still settling there) and no figure at tt -40 C (the bench found no edge in its window;
-  cause not found).
+  run still settling there) and no figure at tt -40 C: the bench's first preset run, started
+  from vctrl 0.35 V, put ring4 in a latched state of its own (every p_i equal to its n_i, the
+  stages alternately high and low; the common mode sees four inversions), which is stable at every
+  corner and temperature tried and which only some 20 ns of en low leaves
+  (docs/failures/ripple-cold-ring-start.md; signoff/pending ring_latch). The product started
+  from its own power-up at the corners tried; no recovery from the latch is built yet.
 - **Self-adjustment** (model): the jitter that the noise self-adjustment holds is +165.8 % (ss) to
   +180.7 % (ff) above its setpoint's: the setpoint, 144 of 256, stands for about half the jitter
   that either bias mode gives at the budget's estimated noise, and the rule rightly holds the
@@ -454,7 +458,10 @@ own start-up left band_overlap at 2.469 % at tt -40 C, docs/failures/tuning-star
 bank's span was not widened (range 2.7 to 5.5 GHz and a fine-gain spread within 15 % at every
 corner are not reached: the margins are the table's), bias_r's low-power bypass switch was not
 resized, and no cascode was tried against the detector's pushing. RVT or LVT cells for the
-logic were not tried again with the decision register in place.
+logic were not tried again with the decision register in place. Two weaknesses found by runs are
+not repaired (signoff/pending): ring4's latched state (above), and the charge packet that a major
+carry of the fine bank draws when it falls in the charging phase (about 40 ps of phase at
+4 GHz; docs/failures/loop-model-ss-wires2x.md).
 
 ### Cost
 
