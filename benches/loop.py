@@ -371,6 +371,27 @@ def measured_step(times, errors, ref_edges, index):
     return -error
 
 
+RUNNING_TOL = 0.05         # the preset-phase run's ADC clock within 5 % of N times the reference
+
+
+def check_running(waves, vdd, since_s, name):
+    """The ADC clock of a preset-phase run (the codes held at the preset) runs at N times the
+    reference, within RUNNING_TOL, from since_s to the end: a stopped or latched ring fails here,
+    where its divider's stray feedback edges could otherwise still place the reference
+    (docs/failures/ripple-cold-ring-start.md). Returns the frequency."""
+    t, v = phase.checked(waves["time"], waves["v(clk_adc)"])      # a garbled wave fails here
+    above = v >= vdd / 2
+    edges = phase.edges(t, v, vdd / 2) if np.any(~above[:-1] & above[1:]) else np.array([])
+    edges = edges[edges >= since_s]
+    if len(edges) < 3:
+        raise BenchError(f"{name}: {len(edges)} ADC clock edges after {since_s * 1e9:.1f} ns: the ring does not run")
+    f = (len(edges) - 1) / (edges[-1] - edges[0])
+    if abs(f / F_TARGET_HZ - 1) > RUNNING_TOL:
+        raise BenchError(f"{name}: the ADC clock runs at {f / 1e9:.4f} GHz after {since_s * 1e9:.1f} ns, not within "
+                         f"{RUNNING_TOL * 100:.0f} % of {F_TARGET_HZ / 1e9:.1f} GHz: the preset does not hold the ring there")
+    return f
+
+
 def main():
     vdd = float(env("SIGNOFF_VDD"))
     band, fine, vctrl, vs, slope = calibrate()
@@ -381,6 +402,7 @@ def main():
     hold_run = loop_deck(band, fine, start_state(vctrl, vs), REF_START_S, 255, T_PHASE_S,
                          f"oscsampclk preset phase, band {band} fine {fine}")
     held_start = run_ngspice(hold_run, "preset_phase", T_PHASE_S)
+    check_running(held_start, vdd, FB_SETTLED_S, "the preset-phase run")
     fb = phase.edges(held_start["time"], held_start["v(fb)"], vdd / 2)
     # The reference edge `act`, the first the loop acts on, STEP_PS after a feedback edge of that
     # start: the reference steps late, the feedback leads. (With the feedback lagging, a detector

@@ -117,6 +117,7 @@ def main():
                           f"oscsampclk preset phase with supply ripple, band {band} fine {fine}",
                           logic=LOGIC, supply=SUPPLY_RIPPLE, more_probes=probes)
     held_start = loop.run_ngspice(held, "ripple_preset_phase", loop.T_PHASE_S)
+    loop.check_running(held_start, vdd, loop.FB_SETTLED_S, "the preset-phase run")
     fb = phase.edges(held_start["time"], held_start["v(fb)"], vdd / 2)
     # The reference's edge at the detector comes REF_LAG after its source's pulse starts (half its
     # 30 ps rise and the 200 ohm into the input's load: 15 ps at tt); read from this run's own

@@ -92,3 +92,40 @@ def test_loop_deck_loads_sgn_with_a_logic_input(monkeypatch, tmp_path):
     assert all("l=20n" in g and "nfin=3" in g for g in gates)
     assert {g[3] for g in gates} == {"vdd_lgc", "0"} and "Vdd_lgc vdd_lgc 0 {vdd}" in deck
     assert any(line.startswith("Aclk [ref rst_src sgn]") for line in deck)
+
+
+def clock_waves(f_hz, stop_s=24e-9, vdd=0.7, stray=()):
+    """A preset-phase run's waves: the ADC clock a square wave of f_hz (0 Hz: held low), with
+    stray single edges at the given times."""
+    import numpy as np
+    t = np.arange(0, stop_s, 1e-12)
+    clk = np.zeros_like(t) if f_hz == 0 else vdd * ((t * f_hz) % 1.0 < 0.5)
+    for at in stray:
+        clk = np.where((t >= at) & (t < at + 20e-12), vdd, clk)
+    return {"time": t, "v(clk_adc)": clk}
+
+
+def test_check_running_known_answers_and_a_stopped_ring():
+    assert loop.check_running(clock_waves(4.0e9), 0.7, 10e-9, "x") == pytest.approx(4.0e9, rel=1e-3, abs=0)
+    assert loop.check_running(clock_waves(4.15e9), 0.7, 10e-9, "x") == pytest.approx(4.15e9, rel=1e-3, abs=0)
+    for f in (3.7e9, 4.3e9, 2.0e9, 8.0e9):                    # 7.5 % off either way, half, twice
+        with pytest.raises(loop.BenchError, match="not within 5 % of 4.0 GHz"):
+            loop.check_running(clock_waves(f), 0.7, 10e-9, "the preset-phase run")
+    with pytest.raises(loop.BenchError, match="0 ADC clock edges after 10.0 ns: the ring does not run"):
+        loop.check_running(clock_waves(0), 0.7, 10e-9, "x")
+    # a latched ring with a few stray edges (as its divider's start-up leaves them) is no clock
+    with pytest.raises(loop.BenchError, match="not within 5 %"):
+        loop.check_running(clock_waves(0, stray=(12e-9, 16e-9, 20e-9)), 0.7, 10e-9, "x")
+    # edges before since_s do not count
+    early = clock_waves(4.0e9, stop_s=9e-9)
+    with pytest.raises(loop.BenchError, match="0 ADC clock edges"):
+        loop.check_running(early, 0.7, 10e-9, "x")
+
+
+def test_check_running_refuses_a_garbled_wave():
+    waves = clock_waves(4.0e9)
+    waves["v(clk_adc)"][5000] = float("nan")
+    with pytest.raises(loop.phase.MeasureError):
+        loop.check_running(waves, 0.7, 10e-9, "x")
+    with pytest.raises(KeyError):
+        loop.check_running({"time": waves["time"]}, 0.7, 10e-9, "x")

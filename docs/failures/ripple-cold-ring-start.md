@@ -156,3 +156,10 @@ cell was changed; the recovery in the logic was not built or simulated; whether 
 put the running ring into the latch was not simulated. benches/loop.py keeps its own start: its
 rows are met, and its decks have the same 1 ns of en low at the start (the co-simulated logic's
 outputs reach their drivers about 1 ns after time zero).
+
+**Kept from this:** the loop and ripple benches' preset-phase runs now check that the ADC clock
+runs within 5 % of 4 GHz after 10 ns (benches/loop.py check_running) before the reference is
+placed from the feedback's edges: a latched ring, whose divider's stray start-up edges could
+still place it, stops the bench there. Every preset-phase run of the CI run of a80048a and of the
+doubled-wire run of eca986d reads 3.980 to 4.001 GHz by that check (their data read again,
+2026-12-20).
