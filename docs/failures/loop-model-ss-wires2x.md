@@ -27,17 +27,17 @@ below the carry at 512, so the loop's first integral step was a major carry.
 
 **Runs.** These are scratch decks of the DCO with its FLL closed, built the way the fll bench
 builds its decks (the DCO-closed template filled by benches/dco_closed.py, with the loads as in
-the top). Settings: ss 105 C, 0.665 V, band 1, low-noise mode, prop 1, rband 1. One fine-code
-step through the logic's 1 kohm driver with a 20 ps edge, then 12 ns of record (14 ns for the
-runs with a 14 ns step). Schematic, 2026-12-20, one thread each, 45-110 s of one core a run
-(25 runs, 27 one-core minutes in all). The frequency is the mean over 4-cycle blocks of p0's
-rising edges. "Before" is the last block that ends before the step. "After" is the mean of the
-blocks in the last 4 ns. "Deepest" is the lowest block after the step, given against "after".
-"4 ns" is the window from the step, also against "after". The Csw node sw is charged from vs in
-phase p1 and held at vss in phase p2; the phase column gives where the code lines changed.
-"vs kick" is the change of vs at the end of p1 (the point where the cycle's charge has been
-drawn) from the cycle before the step to the step's cycle; settled cycles differ by 0.2 mV or
-less.
+the top). Settings: ss 105 C, 0.665 V, band 1, low-noise mode (the low-power mode where named),
+prop 1, rband 1. One fine-code step through the logic's 1 kohm driver with a 20 ps edge, then 12
+ns of record (14 ns for the runs with a 14 ns step). Schematic, 2026-12-20, one thread each,
+45-114 s of one core a run (30 runs, 34 one-core minutes in all). The frequency is the mean over
+4-cycle blocks of p0's rising edges. "Before" is the last block that ends before the step. "After"
+is the mean of the blocks in the last 4 ns. "Deepest" is the lowest block after the step, given
+against "after". "4 ns" is the window from the step, also against "after". The Csw node sw is
+charged from vs in phase p1 and held at vss in phase p2; the phase column gives where the code
+lines changed. "vs kick" is the change of vs at the end of p1 (the point where the cycle's charge
+has been drawn) from the cycle before the step to the step's cycle; settled cycles differ by 0.2
+mV or less.
 
 | run | cwire | step | phase at the step | before | after | deepest | 4 ns | vctrl low (4-cycle) | vs kick |
 |---|---|---|---|---|---|---|---|---|---|
@@ -52,12 +52,13 @@ less.
 | c30_511 | 0.3 fF | 511 -> 526 at 10.000 ns | p2 | 4.00319 (drifting) | 3.98860 | -0.13 | +7.0 | 0.37556 -> 0.37515 | -0.01 |
 | c30_530 | 0.3 fF | 530 -> 545 at 10.000 ns | end of p2 | 3.98750 (drifting) | 3.97357 | -0.11 | +6.5 | 0.37513 -> 0.37474 | +0.06 |
 
-The runs named c and lat start from the fll bench's start state at ss 105 C (vctrl 0.368 V, vs
-0.141 V); those named s, latS and tie start at the operating point of their wire load (vctrl
-0.3752 V and vs 0.14155 V at 0.3 fF, 0.3662 V and 0.14125 V at 0.15 fF). The 0.3 fF runs that
-step near 10 ns were still falling by 3-6 MHz a ns at the step (the closed DCO's start transient
-is slower at 0.3 fF), so their steps are not read. The runs with a 14 ns step were flat to
-0.17 MHz a ns before it. The decks are scratch decks and are not kept in the repository.
+The runs named c, b8, lat, lp1 and latlp1 start from the fll bench's start state at ss 105 C
+(vctrl 0.368 V, vs 0.141 V, 0.174 V in the low-power mode); those named s, latS and tie start at
+the operating point of their wire load (vctrl 0.3752 V and vs 0.14155 V at 0.3 fF, 0.3662 V and
+0.14125 V at 0.15 fF). The 0.3 fF runs that step near 10 ns were still falling by 3-6 MHz a ns at
+the step (the closed DCO's start transient is slower at 0.3 fF), so their steps are not read. The
+runs with a 14 ns step were flat to 0.17 MHz a ns before it. The decks are scratch decks and are
+not kept in the repository.
 
 The frequency lost to the dip, in cycles of fout from the step to the end of the record
 (non-overlapping 4-cycle blocks against "after"):
@@ -97,6 +98,11 @@ the same p1, while sw is connected to vs:
     differs by 0.056 cycles, what the 0.24 ns between the two step times gives at 236 MHz.
 - A step whose bits change in p2 (sw held at vss) draws nothing extra at either wire load: -0.1
   to -0.2 MHz, no vs kick.
+- The low-power mode takes the same packet against half the charge a cycle (0.13 pC). At 0.15 fF,
+  511 -> 526, with the steps at 16.000, 16.330 and 16.670 ns (lp1_511_*):
+  - in p1 (16.000 ns, sw 164 mV): deepest -73.5 MHz, -63.4 MHz over 4 ns, vs kick -2.46 mV, and
+    0.34 cycles lost beyond the step's own response (0.39 predicted);
+  - in p2: -0.04 MHz both times.
 - The non-carry 530 -> 545 switches off only 13.3 fF (an excess of 1.9 fC) and on 24.0 fF (a vs
   kick of 0.16 mV expected). Even in p1 it gives no dip (-0.07 and -0.20 MHz; vs -0.11 and
   -0.14 mV).
@@ -178,6 +184,9 @@ deck, the same 0.3 fF steps and one 0.15 fF step were run with each.
      - lat30_530: -> 3.97385 GHz, -0.11 MHz.
      - lat15_511: 4.01553 -> 4.00365 GHz, step -11.89 MHz, -0.09 MHz.
      - Cycles lost -0.045, -0.043 and -0.036 (the step's own response, as in p2).
+   - Low-power mode, 0.15 fF, code lines changed in p1 at 16.000 and 16.150 ns (sw 167 and
+     171 mV; latlp1_511_*): 3.98305 -> 3.97064 GHz, step -12.41 and -12.40 MHz, deepest -0.04 MHz,
+     no vs kick (the bank as it is: -73.5 MHz in p1).
    - With a settled start at 0.3 fF (step at 14.000 ns): 511 -> 526 -12.18 MHz and 530 -> 545
      -11.55 MHz (latS30_511, latS30_530; the bank as it is: -12.28 and -11.71), deepest -0.14 and
      -0.18 MHz. Fine 511 read 4.00126 GHz before the step, against 4.00110 GHz.
@@ -195,7 +204,7 @@ deck, the same 0.3 fF steps and one 0.15 fF step were run with each.
 
 **Not done.**
 - The bank was not changed: the re-timed bits remain a trial, with no header, no tests and no
-  bench run at other corners, temperatures or in the low-power mode.
+  bench run at other corners or temperatures (only the scratch runs above, at ss 105 C).
 - The loop bench was not rerun with either trial bank. The loop's phase at its code change was
   not recorded. The model does not represent the packet. A model of it (a change that switches
   bits both off and on, falling in p1, draws the switched-off capacitance times vs once more) was
