@@ -8,8 +8,11 @@
 #   flow/run.sh [WORK]     WORK: the run's folder (default build/flow); emptied first
 #
 # Every ORFS folder (logs, reports, results, objects) lies under WORK; WORK/sta_slow.rpt and
-# WORK/sta_fast.rpt are the timing reports that benches/flow.py reads. NUM_CORES (default: the machine's core count, nproc) is the
-# flow's thread count. Exits non-zero when a step of the flow or the timing fails.
+# WORK/sta_fast.rpt are the timing reports that benches/flow.py reads. NUM_CORES is the flow's
+# thread count; its default is the cores this process may run on (nproc without OMP_NUM_THREADS
+# and OMP_THREAD_LIMIT, which signoff sets to 1 for a command bench and nproc would obey: the
+# flow then takes more threads than the one core signoff counts for it). Exits non-zero when a
+# step of the flow or the timing fails.
 set -euo pipefail
 here="$(cd "$(dirname "$0")" && pwd)"
 work="$(realpath -m "${1:-$here/../build/flow}")"
@@ -17,7 +20,7 @@ flow_home="${FLOW_HOME:-/opt/orfs/flow}"
 export TMPDIR=/tmp            # Yosys's abc writes its temporary files there
 rm -rf "$work" && mkdir -p "$work"
 orfs=(make -f "$flow_home/Makefile" -C "$flow_home" DESIGN_CONFIG="$here/config.mk"
-      WORK_HOME="$work" NUM_CORES="${NUM_CORES:-$(nproc)}")
+      WORK_HOME="$work" NUM_CORES="${NUM_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}")
 "${orfs[@]}" finish > "$work/flow.log" 2>&1 || { tail -30 "$work/flow.log"; echo "flow: the stock flow failed; see $work/flow.log"; exit 1; }
 results="$work/results/asap7/oscsampclk_ctrl/base"
 for corner in slow fast; do

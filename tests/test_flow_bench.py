@@ -353,3 +353,22 @@ def test_route_metrics_that_are_not_an_object_fail():
 def test_reports_only_prints_no_time_of_a_flow_it_did_not_run(capsys):
     assert flow.main(["--work", str(CASE), "--reports-only"]) == 0
     assert "s wall" not in capsys.readouterr().out
+
+
+def test_the_flow_takes_every_core_it_may_run_on_whatever_omp_num_threads_says(tmp_path):
+    # a stand-in of the stock flow's Makefile: its finish target prints the NUM_CORES it was given
+    # and fails, so flow/run.sh stops and shows it (the real flow is not run)
+    home = tmp_path / "orfs"
+    home.mkdir()
+    (home / "Makefile").write_text("finish:\n\t@echo NUM_CORES=$(NUM_CORES)\n\t@false\n")
+    env = {"PATH": __import__("os").environ["PATH"], "FLOW_HOME": str(home), "OMP_NUM_THREADS": "1",
+           "OMP_THREAD_LIMIT": "1"}
+    done = __import__("subprocess").run(["bash", str(ROOT / "flow/run.sh"), str(tmp_path / "w")], env=env,
+                                        capture_output=True, text=True)
+    assert done.returncode == 1 and "flow: the stock flow failed" in done.stdout
+    cores = len(__import__("os").sched_getaffinity(0))
+    assert f"NUM_CORES={cores}\n" in done.stdout
+    # a NUM_CORES given is taken as it is
+    done = __import__("subprocess").run(["bash", str(ROOT / "flow/run.sh"), str(tmp_path / "w")],
+                                        env=env | {"NUM_CORES": "3"}, capture_output=True, text=True)
+    assert "NUM_CORES=3\n" in done.stdout
