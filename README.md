@@ -38,18 +38,13 @@ block and each bench's cost.
 ## Results
 
 Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean
-clone of commit a80048a, 2026-12-20 (from 16:33 UTC; 1:39:27 of wall time and 37600 s of user CPU
+clone of commit 3cab047, 2026-12-20 (from 22:49 UTC; 1:47:36 of wall time and 40496 s of user CPU
 by GNU time), on this machine's eight cores with an empty HOME and CI=true: **SIGNOFF PASS**, the
-spec check 47 of 47 items in 3639 s and the faults 5 of 5 in 2084 s; 1117 unit tests passed and
-the one listed miss stayed a miss. The design: junctions on every device, 20 nm gates only, the
-split-CL detector, the 0.5775 fF prop step, the decision register and the new lock detector, with
-the model bench's and the loop bench's repairs of the run of ce3a2a5 (the model bench's FLL step
-from the fll bench's start state, the loop bench's DCO-alone run read once its period settled:
-docs/failures/loop-model-dco-start-ss.md) and the model bench printing its other rows when the
-FLL's step can't be fitted (docs/failures/fault-circuit-model-fll-step.md). Every figure is as
-the run of 1a743c2 gave it (the same values.csv to the digit) and as the run of ce3a2a5 gave it
-but model_params (5.90 % at ff, was 26.6 % at tt) and model_agreement (7.09 % at tt, was 30.0 %
-at ss). Copied from the run's `spec/table.md`:
+spec check 47 of 47 items in 3677 s and the faults 5 of 5 in 2545 s; 1127 unit tests passed and
+the one listed miss stayed a miss. The cells are those of a80048a's run; since then the benches'
+preset-phase runs check that the ring runs, the FLL fit's two bounds are two errors, and the flow
+runs on eight threads. Every figure of the specification's and the project's rows is as the run of
+a80048a gave it (the same values.csv to the digit), and as the run of 1a743c2 did. Copied from the run's `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -442,7 +437,7 @@ minutes of the flow at two threads).
 ![the routed logic: M1 to M7 and the die area](docs/routed_logic.png)
 
 `docs/routed_logic.png` was drawn by `scripts/plot_layout.py` (`make plot-layout`) from the
-flow bench's `6_final.gds` in the same CI run (routing layers only; M1 grey, M2 blue, M3 red, M4
+flow bench's `6_final.gds` in the CI run of a80048a, whose routed database the run above repeats to the byte (routing layers only; M1 grey, M2 blue, M3 red, M4
 green, M5 orange, M6 purple, M7 cyan).
 
 ### What was not run
@@ -465,40 +460,44 @@ carry of the fine bank draws when it falls in the charging phase (about 40 ps of
 
 ### Cost
 
-Each bench's own record in `.ci/run` on a clean clone of a80048a (2026-12-20, from 16:33 UTC, the
+Each bench's own record in `.ci/run` on a clean clone of 3cab047 (2026-12-20, from 22:49 UTC, the
 machine's eight cores shared with nothing else): the CPU seconds of its child processes (the
 `cpu_s` column and total line of each `*_runs.txt`, from os.wait4 on each child: ngspice, Icarus,
 the flow script and the tools it waited for), in minutes. The divider bench is a deck that signoff
 runs itself and keeps no record. The loop's column is its whole record (model_runs.txt: the
 transistor loop, its preset runs, the DCO alone and the model); the stretch row ripple_cold gave no
-figure at tt -40 C, where the bench stops early.
+figure at tt -40 C, where the bench stops early (ring4's latched state: above).
 
 | bench | tt | ss | ff | temperature ends | sum |
 |---|---|---|---|---|---|
-| tuning (two temperatures a corner) | 8.0 + 7.5 | 9.2 + 8.6 | 8.3 + 7.7 | (in the corners) | 49.1 |
-| pushing | 4.4 | 4.2 | 4.9 | 4.8, 4.8 (tt), 4.8 (ss -40), 4.6 (ff 105) | 32.4 |
-| fll | 7.0 | 10.2 | 7.4 | 7.2, 9.5 (tt), 12.3 (ss -40), 9.5 (ff 105) | 63.0 |
-| offset | 4.2 | 4.4 | 5.2 | | 13.8 |
-| model | 17.8 | 14.9 | 21.9 | | 54.6 |
-| loop | 28.8 | 24.1 | 33.6 | | 86.5 |
-| ripple | 7.6 | 6.2 | 8.9 | 0.8, 7.0 (tt), 7.5 (ss -40), 7.6 (ff 105) | 45.6 |
-| logic (no corners) | 0.6 | | | | 0.6 |
-| flow (no corners, two threads, 34 minutes of wall time) | 55.8 | | | | 55.8 |
-| all but the divider | | | | | 401.4 |
+| tuning (two temperatures a corner) | 9.1 + 8.2 | 10.4 + 9.6 | 9.3 + 8.7 | (in the corners) | 55.4 |
+| pushing | 5.1 | 4.7 | 5.3 | 4.7, 4.9 (tt), 4.8 (ss -40), 4.8 (ff 105) | 34.4 |
+| fll | 6.9 | 10.6 | 7.9 | 7.5, 9.2 (tt), 13.0 (ss -40), 9.4 (ff 105) | 64.6 |
+| offset | 4.7 | 4.3 | 5.3 |  | 14.4 |
+| model | 19.8 | 16.6 | 23.7 |  | 60.2 |
+| loop | 30.1 | 24.7 | 33.8 |  | 88.6 |
+| ripple | 8.1 | 6.7 | 8.5 | 0.8, 7.4 (tt), 7.8 (ss -40), 8.3 (ff 105) | 47.6 |
+| logic (no corners) | 0.4 |  |  |  | 0.4 |
+| flow (no corners, eight threads, 21.5 minutes of wall time) | 58.9 |  |  |  | 58.9 |
+| all but the divider | | | | | 424.4 |
 
-The spec check took 3639 s (61 minutes) of wall time, the unit tests 4. It is not bound by the
-CPU: the flow bench started 26 minutes into the check and ran its last 30 minutes nearly alone
-(the load average about 2), two threads of eight cores. The faults then run in parallel, each
-its corners one after the other: fault_circuit_model is three model-bench runs (in the spec
-check of this run the model bench took 11.8, 9.8 and 13.6 minutes of wall time at tt, ss and ff,
-from its first deck to its last line, with the ring's two decks beside the prop and FLL decks
-since 440d2d5; one after the other it had taken about 25 minutes a corner at ss on the patched
-copy), fault_layout and fault_unconstrained a flow each; the faults took 2084 s (35 minutes), the
-flows' 31 and 35 minutes the longest. The whole run took 99 minutes: CI's 30-minute aim is not met. A flow at 30 % utilisation and
-0.50 placement density (flow/run.sh on a copy, 2026-12-20, beside a CI run) was tried: its
-detailed router's first pass took 10:34 of CPU and left 1041 violations, against 11:47 and 1234
-at 40 % and 0.60. It was not kept and not run to the end. Not tried yet: starting the flow
-first, and giving it the machine's cores (NUM_CORES) when it runs last.
+The spec check took 3677 s (61 minutes) of wall time, the unit tests 4. The flow now runs on the
+machine's eight cores (flow/run.sh: nproc with signoff's OMP_NUM_THREADS=1 taken out; it was two
+threads): its detailed router took 11:46 of wall time at 363 % of a core, against 23:07 at 182 %
+in the run of a80048a, and the whole flow 21.5 minutes against 34, every step's database the same
+to the byte. signoff starts the flow bench after the rows before it (it is the last bench of the
+specification's rows), 28 minutes into the check here, and the loop bench's three 400 ns runs
+(25 to 34 one-core minutes each) end the check. The faults then run in parallel, each its
+corners one after the other: fault_circuit_model is three model-bench runs, fault_layout and
+fault_unconstrained a flow each; the faults took 2545 s (42 minutes), against 2084 s in the run of
+a80048a with the flows at two threads: the two flows at eight threads each beside the model bench's
+three corners made the fault stage longer, not shorter (not taken apart by a run). The whole run
+took 108 minutes (99 in the run of a80048a): CI's 30-minute aim is not met, and the flow's threads
+did not bring it nearer. The total is about 425 one-core minutes for the spec check and some 190 for the faults,
+against 8 cores: the aim needs the benches' own cost cut, not their order. A flow at 30 %
+utilisation and 0.50 placement density (flow/run.sh on a copy, 2026-12-20, beside a CI run) was
+tried: its detailed router's first pass took 10:34 of CPU and left 1041 violations, against
+11:47 and 1234 at 40 % and 0.60. It was not kept and not run to the end.
 
 The loop's cost: a 400 ns run at 263 (tt) to 364 (ff) time points a simulated ns. The deck sets
 `xtrtol=7`: with an XSPICE code model in a deck ngspice sets its truncation tolerance to 1 unless
