@@ -49,7 +49,7 @@ def test_env(monkeypatch):
 
 
 def test_prop_share_known_answer_and_the_callers_class():
-    assert bc.prop_share_from_log("q_a = -2e-12\nq_b = -2.0004e-12\n", "d", OwnError) == pytest.approx(2e-4, rel=1e-9)
+    assert bc.prop_share_from_log("q_a = -2e-12\nq_b = -2.0004e-12\n", "d", OwnError) == pytest.approx(2e-4, rel=1e-9, abs=0)
     with pytest.raises(OwnError, match="^deck.sp: the banks drew"):
         bc.prop_share_from_log("q_a = -2.0004e-12\nq_b = -2e-12\n", "deck.sp", OwnError)   # swapped
     with pytest.raises(OwnError):

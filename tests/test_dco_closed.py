@@ -227,14 +227,15 @@ def test_fll_row_figure_least_of_3_and_5_ghz():
 
 
 
-def _fit_run_point(monkeypatch, first_errors):
-    """fll.run_point stood in: its first call gives each mode of first_errors its FitError (the
-    others a fit), every later call a fit for each mode asked. Returns the calls (modes, more_s)."""
+def _fit_run_point(monkeypatch, first_errors, every_call=False):
+    """fll.run_point stood in: its first call (every call, with every_call) gives each mode of
+    first_errors its FitError (the others a fit), a later call a fit for each mode asked. Returns
+    the calls (modes, more_s, after_s) and the fit."""
     calls, fit = [], object()
 
     def run_point(target, band, fine, start, modes=fll.MODES, more_s=0.0, after_s=None):
         calls.append((tuple(modes), more_s, after_s))
-        errors = first_errors if len(calls) == 1 else {}
+        errors = first_errors if every_call or len(calls) == 1 else {}
         return 100, 164, {m: (errors.get(m, fit), {"f": target}) for m in modes}
 
     monkeypatch.setattr(fll, "run_point", run_point)
@@ -258,10 +259,10 @@ def test_a_response_not_settled_within_the_record_is_run_again_and_an_unresolved
         fll.measure(5e9, 0, 153, {"vctrl": 0.4, "vs": {0: 0.14, 1: 0.17}}, [])
     assert calls == [((0, 1), 0.0, None)]
     # a second failure of the same mode fails
-    calls, _ = _fit_run_point(monkeypatch, {1: upper})
-    monkeypatch.setattr(fll, "run_point", lambda *a, **k: (calls.append(a) or (100, 164, {m: (upper, {}) for m in k.get("modes", a[4] if len(a) > 4 else fll.MODES)})))
+    calls, _ = _fit_run_point(monkeypatch, {1: upper}, every_call=True)
     with pytest.raises(fll.fll_fit.FitError, match="upper bound"):
         fll.measure(5e9, 0, 153, {"vctrl": 0.4, "vs": {0: 0.14, 1: 0.17}}, [])
+    assert calls == [((0, 1), 0.0, None), ((1,), fll.RETRY_MORE_S, fll.T_AFTER_RETRY_S)]   # once again, no more
 
 
 def test_a_failed_bench_keeps_the_record_of_its_runs(tmp_path, monkeypatch, capsys):
