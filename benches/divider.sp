@@ -1,10 +1,13 @@
 * divider: every ratio N = 12..20 of the feedback divider, counted edge by edge at 2.7 and 5.5 GHz
 *
 * The divider (cells/divider.sp: tspc_div2 and three div23_cell) driven and loaded as in the top
-* (cells/oscsampclk_analog.sp), one transient for each ratio and input frequency. The control
-* section writes the divider's clock pin and fb, per run, to div_n<N>_f<frequency>.txt in the run
-* folder; benches/divider_count.py (the bench's post) counts the input's rising edges between
-* consecutive rising edges of fb and prints wrong_ratios.
+* (cells/oscsampclk_analog.sp), one transient for each ratio and input frequency. This is the
+* deck template of benches/divider.py, which fills its @...@ fields (the corner's header and
+* cells, the project's root, the input frequency, the ratio code, the stop time and the data
+* file), one deck and one ngspice run for each ratio and frequency. The control section writes
+* the divider's clock pin and fb to div_n<N>_f<frequency>.txt in the run folder;
+* benches/divider_count.py counts the input's rising edges between consecutive rising edges of
+* fb.
 *
 * Clock: a sine source (rail to rail) shaped by two inverters, the second of the ring's stage size
 *   (as cells/ring4.sp's stage: lvt, a pull-up stack of two l=20n nfin=4, a pull-down l=20n
@@ -27,10 +30,12 @@
 *   start, and the period after it is either short or already N (tt and ss, all ratios), so the
 *   third edge comes at most N + 6 input cycles after the start. With every wire load doubled
 *   (make wires2x) at 5.5 GHz the glitch came at 0.7 input cycles and the next edge at 13.9, then
-*   every period was N, at every ratio: the third edge at N + 14 (docs/failures). Each run lasts
-*   5 N + 7 input cycles (it was 4 N + 7, which left only two counted intervals there);
-*   benches/divider_count.py leaves out the first two fb edges and counts the intervals after them
-*   (three at least).
+*   every period was N, at every ratio: the third edge at N + 14 (docs/failures). A run lasts
+*   5 N + 7 input cycles at 5.5 GHz (4 N + 7 left only two counted intervals there) and 4 N + 7
+*   at 2.7 GHz, where the doubled wire loads did not delay the start (runs of 4 N + 7 counted
+*   every ratio exact at 2.7 GHz at tt, ss and ff with them); benches/divider.py sets the run
+*   lengths. benches/divider_count.py leaves out the first two fb edges and counts the intervals
+*   after them (three at least).
 *
 * Ratio codes (cells/divider.sp): N  nsel3 nsel2 nsel1 nsel0
 *                                  12    1     0     1     0
@@ -38,12 +43,15 @@
 *                                  16    0     0     0     0
 *                                  18    0     0     0     1
 *                                  20    0     0     1     0
-.include ../cells/divider.sp
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@ROOT@/cells/divider.sp"
 * chgtol 0.1 fC (the small dynamic nodes carry about a fC), as the loop deck; reltol 1e-4 and a
 * 10 ps largest step: with reltol 1e-3 (trapezoidal or gear, 3 to 20 ps steps) or 3e-4, runs at ff
 * and tt stopped on "timestep too small" at the clock's shaping inverters (docs/failures)
 .options chgtol=1e-16 reltol=1e-4
-.param fin=2.7e9 ns0=0 ns1=0 ns2=0 ns3=0
+* the input frequency and the ratio code of this run (benches/divider.py)
+.param fin=@FIN@ ns0=@NS0@ ns1=@NS1@ ns2=@NS2@ ns3=@NS3@
 Vdd vdd 0 {vdd}
 * clock source and its shaping stages
 Vclk clks 0 sin({vdd/2} {vdd/2} {fin})
@@ -94,49 +102,9 @@ Cw_xb xb 0 {cwire}
 .control
 set wr_singlescale
 set wr_vecnames
-foreach f 2.7e9 5.5e9
-  alterparam fin = $f
-  * N = 12
-  alterparam ns3 = 1
-  alterparam ns2 = 0
-  alterparam ns1 = 1
-  alterparam ns0 = 0
-  reset
-  let tstop = (5 * 12 + 7) / $f
-  tran 1p $&tstop 0 10p uic
-  let stop = 0 * time + tstop
-  wrdata div_n12_f{$f}.txt v(clk) v(fb) stop
-  * N = 14
-  alterparam ns0 = 1
-  reset
-  let tstop = (5 * 14 + 7) / $f
-  tran 1p $&tstop 0 10p uic
-  let stop = 0 * time + tstop
-  wrdata div_n14_f{$f}.txt v(clk) v(fb) stop
-  * N = 16
-  alterparam ns3 = 0
-  alterparam ns1 = 0
-  alterparam ns0 = 0
-  reset
-  let tstop = (5 * 16 + 7) / $f
-  tran 1p $&tstop 0 10p uic
-  let stop = 0 * time + tstop
-  wrdata div_n16_f{$f}.txt v(clk) v(fb) stop
-  * N = 18
-  alterparam ns0 = 1
-  reset
-  let tstop = (5 * 18 + 7) / $f
-  tran 1p $&tstop 0 10p uic
-  let stop = 0 * time + tstop
-  wrdata div_n18_f{$f}.txt v(clk) v(fb) stop
-  * N = 20
-  alterparam ns1 = 1
-  alterparam ns0 = 0
-  reset
-  let tstop = (5 * 20 + 7) / $f
-  tran 1p $&tstop 0 10p uic
-  let stop = 0 * time + tstop
-  wrdata div_n20_f{$f}.txt v(clk) v(fb) stop
-end
+tran 1p @TSTOP@ 0 10p uic
+let stop = 0 * time + @TSTOP@
+wrdata @DATA@ v(clk) v(fb) stop
+quit
 .endc
 .end

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Post of bench divider: count the input's edges between the divider's feedback edges.
+"""The divider bench's count: the input's edges between the divider's feedback edges.
 
-benches/divider.sp writes, for each ratio N and input frequency, the divider's clock pin and fb
-against time to div_n<N>_f<frequency>.txt in $SIGNOFF_DIR (ngspice wrdata with one time column and
-a header line: time v(clk) v(fb) stop, where stop is the run's stop time).
+The runs of benches/divider.py (one ngspice run of the deck template benches/divider.sp for each
+ratio N and input frequency) write the divider's clock pin and fb against time to
+div_n<N>_f<frequency>.txt in $SIGNOFF_DIR (ngspice wrdata with one time column and a header line:
+time v(clk) v(fb) stop, where stop is the run's stop time). The bench calls count_all(); run as a
+script, this module counts the files of a run folder ($SIGNOFF_DIR) alone.
 
 Edges: a rising edge of a signal is its last crossing of vdd/2 upward (linear between points)
 before it rises above HIGH * vdd, counted once the signal has been below LOW * vdd. An excursion
@@ -134,11 +136,11 @@ def wrong_ratios(verdicts):
     return wrong
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def count_all(folder, vdd):
+    """Judge every run's file in folder (a line for each on stdout); the count of wrong ratios."""
+    folder = Path(folder)
     if not folder.is_dir():
-        raise CountError("$SIGNOFF_DIR is not a folder: this post runs under signoff")
+        raise CountError(f"{folder} is not a folder: the divider's runs write their files there")
     verdicts = {}
     for n in RATIOS:
         for f in FREQUENCIES:
@@ -146,7 +148,15 @@ def main():
             exact, why = judge(t, clk, fb, n, vdd, stop)
             print(f"divider N {n} at {float(f) / 1e9:g} GHz: {'exact' if exact else 'WRONG'}: {why}")
             verdicts.setdefault(n, []).append((f, exact))
-    print(f"wrong_ratios = {wrong_ratios(verdicts)}")
+    return wrong_ratios(verdicts)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not folder or not Path(folder).is_dir():
+        raise CountError("$SIGNOFF_DIR is not a folder: this count runs under signoff")
+    print(f"wrong_ratios = {count_all(folder, vdd)}")
 
 
 if __name__ == "__main__":
