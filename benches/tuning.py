@@ -45,6 +45,14 @@ edges of p0 in the last 2 or 3 ns of a run, a multiple of 4 periods in the low-n
 of that window differ by more than SETTLE_TOL is named on stderr and in tuning_points.csv (the
 FLL still settling: docs/failures/tuning-start-kick.md).
 
+Time step: the sweep's points other than the 4 GHz band's two ends (the kinds in SWEEP_KINDS,
+which give the range and the band overlap from their frequencies alone) run with a largest step of
+TMAX_SWEEP_S (5 ps), about 27 % fewer time points than at 3 ps. The 4 GHz band's ends and the
+typical corner's (the fine gain), the low-power mode's points and the output clock's (duty and
+swing) keep TMAX_S (3 ps): with 5 ps there too the fine gain moved by 0.28 points at ss -40 C
+(docs/failures/tuning-time-step.md). With the sweep at 5 ps every figure stayed within a tenth of
+its margin at tt, ss and ff, -40 and 105 C (the configuration's comment on this bench has them).
+
 Writes in $SIGNOFF_DIR: dco_table.csv (which,temp_c,lp,band,fine,prop,f_hz,vctrl_v; vctrl_v is
 the mean over the window), the points with their regulation margins and supply currents
 (tuning_points.csv), and each run's wall and CPU seconds, the prop steps, the 4 GHz code and the least
@@ -82,6 +90,12 @@ TYPICAL = {"process": "tt", "vdd": 0.70, "temp": 25.0, "rfac": 1.0, "cfac": 1.0}
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
 
 TMAX_S = 3e-12             # largest time step (83 a period at 4 GHz, 48 at 6.3 GHz; the loop bench's)
+TMAX_SWEEP_S = 5e-12       # ... of the sweep's points other than the 4 GHz band's ends (kinds in
+                           # SWEEP_KINDS: range and overlap, read from frequencies alone); the 4 GHz
+                           # band's points (the fine gain against the typical corner's, the prop
+                           # unit, the low-power mode), the typical corner's and the output clock's
+                           # (duty and swing) keep TMAX_S
+SWEEP_KINDS = ("sweep", "sweep_slow")
 WINDOW_S = 2.0e-9          # frequencies are read over the last 2 ns of a run (8 to 12 periods),
 WINDOW_LONG_S = 3.0e-9     # or 3 ns below SLOW_HZ and at the 4 GHz band's points (the low-power
                            # mode's pattern is 4 periods; those points' figures are the most exact)
@@ -330,12 +344,17 @@ def off_bit_ic(point, instance, temp_c):
     return ".ic " + " ".join(nodes) if nodes else "* no Csw bit is off"
 
 
+def tmax_of(point):
+    """The largest time step of a point's run (TMAX_SWEEP_S for the kinds in SWEEP_KINDS)."""
+    return TMAX_SWEEP_S if point.kind in SWEEP_KINDS else TMAX_S
+
+
 def deck(a, setting, data):
     text = TEMPLATE.read_text()
     params = " ".join(f"c_{name}={level}" for name, level in bits(a).items()) + f" vc0={a.vc:.5f} vs0={a.vs:.5f}"
     fields = {"HEADER": setting.header, "NETLIST": env("SIGNOFF_NETLIST"), "ROOT": ROOT, "CODES_A": params,
               "VC_A": f"{a.vc:.5f}", "VS_A": f"{a.vs:.5f}", "IC_A": off_bit_ic(a, "xa", setting.temp),
-              "TSTOP": f"{RUN_S[a.kind] * setting.scale:.4g}", "TMAX": f"{TMAX_S:.4g}", "DATA": data}
+              "TSTOP": f"{RUN_S[a.kind] * setting.scale:.4g}", "TMAX": f"{tmax_of(a):.4g}", "DATA": data}
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
     if re.search(r"@[A-Z_]+@", re.sub(r"(?m)^\*.*$", "", text)):
