@@ -905,3 +905,125 @@ def test_analyse_dco_reads_from_its_window_start():
         pll.analyse_dco(waves, 0, 2, 512, 0.7, t_meas=11.4e-9)
     with pytest.raises(pll.BenchError, match="too few edges after 13.5 ns"):
         pll.analyse_dco(waves, 0, 2, 512, 0.7, t_meas=13.5e-9)
+
+
+def test_analyse_dco_without_copy_b_reads_no_prop_step():
+    # the model bench's deck: copies a and c only (MODEL_COPIES); the fine step still exact
+    waves = {k: v for k, v in dco_waves().items() if k != "v(p0_b)"}
+    two = pll.analyse_dco(waves, 0, 2, 512, 0.7, t_meas=9e-9)
+    assert two["tfine_ps"] == pytest.approx(0.02, abs=2e-4) and two["period_ps"] == pytest.approx(250.0, abs=2e-3)
+    assert two["tprop_ps"] is None and two["tprop_resolved"] is None and two["prop_mhz"] is None
+    # copy c missing: no fine step, and the reading fails
+    with pytest.raises(KeyError):
+        pll.analyse_dco({k: v for k, v in waves.items() if k != "v(p0_c)"}, 0, 2, 512, 0.7, t_meas=9e-9)
+
+
+def test_param_drift_lists_no_edge_reading_without_copy_b():
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    fig = drift_figures(p)
+    for lp in (0, 1):
+        fig[f"lp{lp}"]["tprop_ps"] = None
+    largest, table = pll.param_drift_pct(p, fig)
+    assert largest == pytest.approx(0.0, abs=1e-9)
+    assert not any("(edges)" in r[0] for r in table)
+    assert any(r[0] == "tprop lp1 (charge)" and r[4] for r in table)
+
+
+@pytest.fixture
+def deck_env(monkeypatch, tmp_path):
+    for key, value in {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_DIR": str(tmp_path),
+                       "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "25"}.items():
+        monkeypatch.setenv(key, value)
+
+
+def test_dco_deck_copies(deck_env):
+    two = pll.dco_deck(1, 2, 600, copies=("c",))
+    three = pll.dco_deck(1, 2, 600)
+    assert three == pll.dco_deck(1, 2, 600, copies=pll.MODEL_COPIES) and set(pll.MODEL_COPIES) == {"b", "c"}
+    for text, want in ((two, "ac"), (three, "abc")):
+        rings = re.findall(r"(?m)^Xring_(\w) ", text)
+        assert "".join(sorted(rings)) == want
+        assert len(re.findall(r"(?m)^\.ic ", text)) == len(want)
+        assert re.search(r"(?m)^\.save .*v\(p0_c\)", text)
+        assert bool(re.search(r"v\(p0_b\)", text)) == ("b" in want)
+    # copy c's fine code is DF_LSB above copy a's: 600 = 0b1001011000, 632 = 0b1001111000 (bit 5)
+    assert re.search(r"(?m)^Vfine5_c_drv fine5_c_drv 0 \{vdd\}", two)
+    assert re.search(r"(?m)^Vfine5_a_drv fine5_a_drv 0 \{0\}", two)
+    for bad in (("b",), (), ("c", "d")):
+        with pytest.raises(pll.BenchError, match="copies"):
+            pll.dco_deck(1, 2, 600, copies=bad)
+
+
+@pytest.mark.parametrize("f_hz", [4.0e9, 3.9615e9, 4.79e9])
+def test_isf_kicks_tile_the_cycle_at_the_modes_frequency(deck_env, f_hz):
+    text, times, stop = pll.isf_deck(0.367, f_hz)
+    assert len(times) == pll.KICKS == 12
+    # each kick KICK_EVERY_CYCLES periods and 1/KICKS of a period after the one before: the phases
+    # (cycles after the first kick) are j / KICKS exactly, at any frequency
+    phases = ((np.array(times) - times[0]) * f_hz) % 1.0
+    assert np.allclose(np.sort(phases), np.arange(pll.KICKS) / pll.KICKS, atol=1e-6)
+    gaps = np.diff(times) * f_hz
+    assert np.allclose(gaps, pll.KICK_EVERY_CYCLES + 1 / pll.KICKS, atol=1e-6)
+    assert stop == pytest.approx(pll.KICK_START_S + pll.KICKS * 3 / f_hz + 1.5 / f_hz, rel=1e-12)
+    # every kick is in the deck's current source, 4 aC each (a triangle of 2 ps)
+    pwl = np.array(re.search(r"pwl\(([^)]*)\)", text).group(1).split(), float).reshape(-1, 2)
+    assert np.allclose(pwl[2::3, 0] - pwl[1::3, 0] + 0 * pwl[1::3, 0], pll.KICK_WIDTH_S / 2, rtol=1e-3)
+    charge = np.trapezoid(pwl[:, 1], pwl[:, 0]) if hasattr(np, "trapezoid") else np.trapz(pwl[:, 1], pwl[:, 0])
+    assert charge == pytest.approx(pll.KICKS * pll.KICK_Q_C, rel=1e-4)
+
+
+@pytest.mark.parametrize("f_hz", [0.0, -4e9, float("nan")])
+def test_isf_deck_refuses_a_frequency_that_is_not_positive(deck_env, f_hz):
+    with pytest.raises(pll.BenchError, match="positive frequency"):
+        pll.isf_deck(0.367, f_hz)
+
+
+def test_run_together_returns_in_order():
+    import threading
+    import time as _time
+    seen = []
+    lock = threading.Lock()
+
+    def task(name, delay):
+        def go():
+            _time.sleep(delay)
+            with lock:
+                seen.append(name)
+            return name
+        return go
+    # the slow one first: the results keep the tasks' order, not the order they end in
+    assert pll.run_together([task("a", 0.2), task("b", 0.0), task("c", 0.1)]) == ["a", "b", "c"]
+    assert seen == ["b", "c", "a"]
+
+
+@pytest.mark.parametrize("order", ["fails first", "fails last"])
+def test_run_together_stops_the_others_on_a_failure(monkeypatch, order):
+    import threading
+    release = threading.Event()
+    stopped = []
+
+    def fake_stop():
+        stopped.append(True)
+        release.set()          # the others' runs end as stop_started ends them
+    monkeypatch.setattr(pll, "stop_started", fake_stop)
+
+    def slow():
+        assert release.wait(5), "not stopped"
+        raise pll.BenchError("ngspice failed on slow.sp (exit -15)")
+
+    def bad():
+        raise pll.BenchError("ngspice failed on bad.sp")
+    tasks = [bad, slow] if order == "fails first" else [slow, bad]
+    with pytest.raises(pll.BenchError, match="bad.sp"):
+        pll.run_together(tasks)
+    assert stopped == [True]
+
+
+def test_start_deck_starts_nothing_once_stopping(deck_env, monkeypatch):
+    started = []
+    monkeypatch.setattr(pll.spice_run, "start_ngspice", lambda *a, **k: started.append(a))
+    monkeypatch.setattr(pll, "STOPPING", __import__("threading").Event())
+    pll.STOPPING.set()
+    with pytest.raises(pll.BenchError, match="stopping"):
+        pll.start_deck("x", "* deck\n.end\n")
+    assert started == []

@@ -2,10 +2,12 @@
 benches/pll.py): tspc_div2's q and qb carry the product's loads, and a deck that holds vctrl says
 so and prints the held level."""
 
+import math
 import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,3 +60,51 @@ def test_held_decks_print_the_held_level(signoff_env):
     snap = {node: 0.35 for node in ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")}
     noise = pll.noise_deck(0.371, [snap])
     assert "echo held_vctrl = 0.37100" in noise and "A held bias point" in noise
+
+
+def ring_waves(f_hz, kick_times, h_of_theta, q_c, vdd=0.7, dt=0.5e-12, stop=None):
+    """Two rings as the kick deck writes them: every node a sine about vdd/2 whose rising crossing
+    comes at its delay after p1's (p1 at phase 0); the kicked ring's edges later, from one period
+    after each kick on, by h(theta) q, theta the kick's phase after p1's last rising edge."""
+    stop = stop or kick_times[-1] + 4 / f_hz
+    t = np.arange(0.0, stop, dt)
+    delays = {"p1": 0.0, "p2": 0.125, "p3": 0.25, "n0": 0.375, "p0": 0.875, "n1": 0.5, "n2": 0.625, "n3": 0.75}
+    shift = np.zeros_like(t)
+    for tk in kick_times:
+        theta = (tk + pll.KICK_WIDTH_S / 2) * f_hz % 1.0
+        shift[t >= tk + 1 / f_hz] += h_of_theta(theta) * q_c
+    waves = {"time": t}
+    for node, d in delays.items():
+        waves[f"v({node}_r)"] = vdd / 2 + 0.3 * np.sin(2 * np.pi * (f_hz * t - d))
+    waves["v(p0_k)"] = vdd / 2 + 0.3 * np.sin(2 * np.pi * (f_hz * (t - shift) - delays["p0"]))
+    return waves
+
+
+@pytest.mark.parametrize("f_hz", [4.0e9, 3.9615e9])
+def test_analyse_isf_known_answer(signoff_env, f_hz):
+    _, kicks, stop = pll.isf_deck(0.367, f_hz)
+    h = lambda theta: 20e3 * math.sin(2 * math.pi * theta) + 3e3   # noqa: E731  (s/C)
+    waves = ring_waves(f_hz, kicks, h, pll.KICK_Q_C, stop=stop)
+    isf = pll.analyse_isf(waves, kicks, 0.7)
+    assert isf["f0_hz"] == pytest.approx(f_hz, rel=1e-5)
+    theta = np.array(isf["isf_theta"])
+    want = ((np.array(kicks) + pll.KICK_WIDTH_S / 2) * f_hz) % 1.0
+    assert np.allclose(theta, want, atol=2e-4)
+    # the phases tile the cycle (the kicks' schedule), and each kick's reading is h(theta): a
+    # factor of 2 or a swapped sign fails by far
+    assert np.allclose(np.sort(theta) - np.sort(theta)[0], np.arange(pll.KICKS) / pll.KICKS, atol=1e-3)
+    assert np.allclose(isf["isf_s_per_c"], [h(x) for x in theta], rtol=0, atol=150.0)
+    assert isf["delays"]["p0"] == pytest.approx(0.875, abs=1e-3) and isf["delays"]["n0"] == pytest.approx(0.375, abs=1e-3)
+
+
+def test_analyse_isf_refuses_a_drifting_or_short_run(signoff_env):
+    f_hz = 4.0e9
+    _, kicks, stop = pll.isf_deck(0.367, f_hz)
+    # a kicked ring that drifts from the reference by more than 0.2 period
+    waves = ring_waves(f_hz, kicks, lambda theta: 3e6, pll.KICK_Q_C, stop=stop)
+    with pytest.raises(pll.BenchError, match="drifted"):
+        pll.analyse_isf(waves, kicks, 0.7)
+    # a run that stops before the last kick's reading
+    short = ring_waves(f_hz, kicks, lambda theta: 1e4, pll.KICK_Q_C, stop=kicks[-1] + 1.5 / f_hz)
+    with pytest.raises(pll.BenchError, match="2.3 periods after"):
+        pll.analyse_isf(short, kicks, 0.7)
