@@ -1027,3 +1027,83 @@ def test_start_deck_starts_nothing_once_stopping(deck_env, monkeypatch):
     with pytest.raises(pll.BenchError, match="stopping"):
         pll.start_deck("x", "* deck\n.end\n")
     assert started == []
+
+
+def test_param_drift_limit_is_the_locked_rows():
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff/oscsampclk.limits.toml").read_text())
+    row = [r for r in limits["spec"] if r["name"] == "model_params"]
+    assert len(row) == 1 and row[0]["figure"] == "model.param_drift_pct"
+    assert pll.PARAM_DRIFT_MAX_PCT == row[0]["max"] == 10.0
+
+
+def dco0_figures(p):
+    """The low-noise DCO run's figures that agree with the params exactly."""
+    band, fine = pll.preset_from_params(p)
+    fig = drift_figures(p)
+    return band, fine, fig["lp0"] | {"div_delay_ps": p["div_delay_ps"]}
+
+
+def test_fll_skip_reason_known_answers():
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    band, fine, d0 = dco0_figures(p)
+    assert pll.fll_skip_reason(p, band, fine, d0) is None
+    # the period 16 % short of the params' (the circuit-model fault read 215 ps for 250): skipped
+    period = d0["period_ps"]
+    assert "period lp0" in pll.fll_skip_reason(p, band, fine, d0 | {"period_ps": period / 1.16})
+    # 9.9 % is within the row's 10 %: the step runs
+    assert pll.fll_skip_reason(p, band, fine, d0 | {"period_ps": period / 1.099}) is None
+    # the wander 3 times the params' (above the limit, as a swapped ratio would also be)
+    reason = pll.fll_skip_reason(p, band, fine, d0 | {"jitter_ref_ps": 3 * p["jitter_ref_ps_lp0"]})
+    assert "jitter_ref lp0" in reason and "66.7 %" in reason
+    # two rows over the limit, unequal, in both orders: the reason names the larger
+    for big, small in (("div_delay_ps", "period_ps"), ("period_ps", "div_delay_ps")):
+        fig = dict(d0)
+        fig[big] = d0[big] / 1.5
+        fig[small] = d0[small] / 1.2
+        assert pll.fll_skip_reason(p, band, fine, fig).split(" reads ")[0].endswith(
+            "period lp0" if big == "period_ps" else "div_delay")
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), 0.0, -250.0])
+def test_fll_skip_reason_decides_nothing_on_a_garbled_figure(value):
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    band, fine, d0 = dco0_figures(p)
+    # the jitter row far over the limit, but the period garbled: no skip (param_drift judges it)
+    fig = d0 | {"period_ps": value, "jitter_ref_ps": 3 * p["jitter_ref_ps_lp0"]}
+    assert pll.fll_skip_reason(p, band, fine, fig) is None
+
+
+def test_fll_figure_runs_the_step_only_where_it_can_matter(monkeypatch):
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    band, fine, d0 = dco0_figures(p)
+    calls = []
+    monkeypatch.setattr(pll, "fll_bandwidth_own", lambda: calls.append(1) or {"lp0": {"bw_hz": 2e8}})
+    assert pll.fll_figure(p, band, fine, d0) == {"lp0": {"bw_hz": 2e8}} and calls == [1]
+    skipped = pll.fll_figure(p, band, fine, d0 | {"period_ps": d0["period_ps"] / 1.16})
+    assert "not run" in skipped["skipped"] and calls == [1]
+
+    def unsettled():
+        raise pll.FllFigureError("not settled when stepped")
+    monkeypatch.setattr(pll, "fll_bandwidth_own", unsettled)
+    assert pll.fll_figure(p, band, fine, d0) == {"error": "not settled when stepped"}
+
+    def failed():
+        raise pll.BenchError("ngspice failed on fll_4000mhz.sp")
+    monkeypatch.setattr(pll, "fll_bandwidth_own", failed)
+    with pytest.raises(pll.BenchError, match="ngspice failed"):
+        pll.fll_figure(p, band, fine, d0)
+
+
+def test_param_drift_without_the_fll_step_reads_the_other_rows():
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    fig = drift_figures(p)
+    fig["fll_own"] = {"skipped": "the low-noise DCO run's period lp0 reads ..."}
+    fig["lp0"]["period_ps"] /= 1.16                       # committed 16 % above the measured
+    largest, table = pll.param_drift_pct(p, fig)
+    assert largest == pytest.approx(16.0, rel=1e-9)
+    assert not any(r[0].startswith("fll_bw") for r in table)
+    # skipped, yet every other row within the limit: the comparison can't be made
+    fig["lp0"]["period_ps"] *= 1.16
+    with pytest.raises(pll.BenchError, match="not run"):
+        pll.param_drift_pct(p, fig)

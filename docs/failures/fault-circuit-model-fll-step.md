@@ -18,3 +18,10 @@ correction, a bandwidth that is not a positive number) now costs param_drift_pct
 the bench says why on stderr and prints every other row, and model_params, with no figure, fails.
 A failed simulation still stops the bench. Tests: tests/test_model.py (the model bench without the
 FLL's figure prints every row but model_params; the FLL step's errors sorted by kind).
+
+**Since (2026-12-21):** the FLL's step runs after the low-noise DCO run and is not run where that
+run's period, 32-code step, wander or divider delay already differs from the params by more than
+model_params's limit (benches/pll.py fll_skip_reason): on the patched copy the wander differs by
+67 % (tt, ff) and the 32-code step by 68 % (ss), so param_drift_pct prints the largest of the
+other rows (67.0, 68.5 and 67.2 %) and model_params fails with a figure; the unsettled step and
+its rerun (about 400 one-core seconds a corner) are not run.
