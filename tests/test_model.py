@@ -905,3 +905,205 @@ def test_analyse_dco_reads_from_its_window_start():
         pll.analyse_dco(waves, 0, 2, 512, 0.7, t_meas=11.4e-9)
     with pytest.raises(pll.BenchError, match="too few edges after 13.5 ns"):
         pll.analyse_dco(waves, 0, 2, 512, 0.7, t_meas=13.5e-9)
+
+
+def test_analyse_dco_without_copy_b_reads_no_prop_step():
+    # the model bench's deck: copies a and c only (MODEL_COPIES); the fine step still exact
+    waves = {k: v for k, v in dco_waves().items() if k != "v(p0_b)"}
+    two = pll.analyse_dco(waves, 0, 2, 512, 0.7, t_meas=9e-9)
+    assert two["tfine_ps"] == pytest.approx(0.02, abs=2e-4) and two["period_ps"] == pytest.approx(250.0, abs=2e-3)
+    assert two["tprop_ps"] is None and two["tprop_resolved"] is None and two["prop_mhz"] is None
+    # copy c missing: no fine step, and the reading fails
+    with pytest.raises(KeyError):
+        pll.analyse_dco({k: v for k, v in waves.items() if k != "v(p0_c)"}, 0, 2, 512, 0.7, t_meas=9e-9)
+
+
+def test_param_drift_lists_no_edge_reading_without_copy_b():
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    fig = drift_figures(p)
+    for lp in (0, 1):
+        fig[f"lp{lp}"]["tprop_ps"] = None
+    largest, table = pll.param_drift_pct(p, fig)
+    assert largest == pytest.approx(0.0, abs=1e-9)
+    assert not any("(edges)" in r[0] for r in table)
+    assert any(r[0] == "tprop lp1 (charge)" and r[4] for r in table)
+
+
+@pytest.fixture
+def deck_env(monkeypatch, tmp_path):
+    for key, value in {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_DIR": str(tmp_path),
+                       "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "25"}.items():
+        monkeypatch.setenv(key, value)
+
+
+def test_dco_deck_copies(deck_env):
+    two = pll.dco_deck(1, 2, 600, copies=("c",))
+    three = pll.dco_deck(1, 2, 600)
+    assert three == pll.dco_deck(1, 2, 600, copies=pll.MODEL_COPIES) and set(pll.MODEL_COPIES) == {"b", "c"}
+    for text, want in ((two, "ac"), (three, "abc")):
+        rings = re.findall(r"(?m)^Xring_(\w) ", text)
+        assert "".join(sorted(rings)) == want
+        assert len(re.findall(r"(?m)^\.ic ", text)) == len(want)
+        assert re.search(r"(?m)^\.save .*v\(p0_c\)", text)
+        assert bool(re.search(r"v\(p0_b\)", text)) == ("b" in want)
+    # copy c's fine code is DF_LSB above copy a's: 600 = 0b1001011000, 632 = 0b1001111000 (bit 5)
+    assert re.search(r"(?m)^Vfine5_c_drv fine5_c_drv 0 \{vdd\}", two)
+    assert re.search(r"(?m)^Vfine5_a_drv fine5_a_drv 0 \{0\}", two)
+    for bad in (("b",), (), ("c", "d")):
+        with pytest.raises(pll.BenchError, match="copies"):
+            pll.dco_deck(1, 2, 600, copies=bad)
+
+
+@pytest.mark.parametrize("f_hz", [4.0e9, 3.9615e9, 4.79e9])
+def test_isf_kicks_tile_the_cycle_at_the_modes_frequency(deck_env, f_hz):
+    text, times, stop = pll.isf_deck(0.367, f_hz)
+    assert len(times) == pll.KICKS == 12
+    # each kick KICK_EVERY_CYCLES periods and 1/KICKS of a period after the one before: the phases
+    # (cycles after the first kick) are j / KICKS exactly, at any frequency
+    phases = ((np.array(times) - times[0]) * f_hz) % 1.0
+    assert np.allclose(np.sort(phases), np.arange(pll.KICKS) / pll.KICKS, atol=1e-6)
+    gaps = np.diff(times) * f_hz
+    assert np.allclose(gaps, pll.KICK_EVERY_CYCLES + 1 / pll.KICKS, atol=1e-6)
+    assert stop == pytest.approx(pll.KICK_START_S + pll.KICKS * 3 / f_hz + 1.5 / f_hz, rel=1e-12)
+    # every kick is in the deck's current source, 4 aC each (a triangle of 2 ps)
+    pwl = np.array(re.search(r"pwl\(([^)]*)\)", text).group(1).split(), float).reshape(-1, 2)
+    assert np.allclose(pwl[2::3, 0] - pwl[1::3, 0] + 0 * pwl[1::3, 0], pll.KICK_WIDTH_S / 2, rtol=1e-3)
+    charge = np.trapezoid(pwl[:, 1], pwl[:, 0]) if hasattr(np, "trapezoid") else np.trapz(pwl[:, 1], pwl[:, 0])
+    assert charge == pytest.approx(pll.KICKS * pll.KICK_Q_C, rel=1e-4)
+
+
+@pytest.mark.parametrize("f_hz", [0.0, -4e9, float("nan")])
+def test_isf_deck_refuses_a_frequency_that_is_not_positive(deck_env, f_hz):
+    with pytest.raises(pll.BenchError, match="positive frequency"):
+        pll.isf_deck(0.367, f_hz)
+
+
+def test_run_together_returns_in_order():
+    import threading
+    import time as _time
+    seen = []
+    lock = threading.Lock()
+
+    def task(name, delay):
+        def go():
+            _time.sleep(delay)
+            with lock:
+                seen.append(name)
+            return name
+        return go
+    # the slow one first: the results keep the tasks' order, not the order they end in
+    assert pll.run_together([task("a", 0.2), task("b", 0.0), task("c", 0.1)]) == ["a", "b", "c"]
+    assert seen == ["b", "c", "a"]
+
+
+@pytest.mark.parametrize("order", ["fails first", "fails last"])
+def test_run_together_stops_the_others_on_a_failure(monkeypatch, order):
+    import threading
+    release = threading.Event()
+    stopped = []
+
+    def fake_stop():
+        stopped.append(True)
+        release.set()          # the others' runs end as stop_started ends them
+    monkeypatch.setattr(pll, "stop_started", fake_stop)
+
+    def slow():
+        assert release.wait(5), "not stopped"
+        raise pll.BenchError("ngspice failed on slow.sp (exit -15)")
+
+    def bad():
+        raise pll.BenchError("ngspice failed on bad.sp")
+    tasks = [bad, slow] if order == "fails first" else [slow, bad]
+    with pytest.raises(pll.BenchError, match="bad.sp"):
+        pll.run_together(tasks)
+    assert stopped == [True]
+
+
+def test_start_deck_starts_nothing_once_stopping(deck_env, monkeypatch):
+    started = []
+    monkeypatch.setattr(pll.spice_run, "start_ngspice", lambda *a, **k: started.append(a))
+    monkeypatch.setattr(pll, "STOPPING", __import__("threading").Event())
+    pll.STOPPING.set()
+    with pytest.raises(pll.BenchError, match="stopping"):
+        pll.start_deck("x", "* deck\n.end\n")
+    assert started == []
+
+
+def test_param_drift_limit_is_the_locked_rows():
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff/oscsampclk.limits.toml").read_text())
+    row = [r for r in limits["spec"] if r["name"] == "model_params"]
+    assert len(row) == 1 and row[0]["figure"] == "model.param_drift_pct"
+    assert pll.PARAM_DRIFT_MAX_PCT == row[0]["max"] == 10.0
+
+
+def dco0_figures(p):
+    """The low-noise DCO run's figures that agree with the params exactly."""
+    band, fine = pll.preset_from_params(p)
+    fig = drift_figures(p)
+    return band, fine, fig["lp0"] | {"div_delay_ps": p["div_delay_ps"]}
+
+
+def test_fll_skip_reason_known_answers():
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    band, fine, d0 = dco0_figures(p)
+    assert pll.fll_skip_reason(p, band, fine, d0) is None
+    # the period 16 % short of the params' (the circuit-model fault read 215 ps for 250): skipped
+    period = d0["period_ps"]
+    assert "period lp0" in pll.fll_skip_reason(p, band, fine, d0 | {"period_ps": period / 1.16})
+    # 9.9 % is within the row's 10 %: the step runs
+    assert pll.fll_skip_reason(p, band, fine, d0 | {"period_ps": period / 1.099}) is None
+    # the wander 3 times the params' (above the limit, as a swapped ratio would also be)
+    reason = pll.fll_skip_reason(p, band, fine, d0 | {"jitter_ref_ps": 3 * p["jitter_ref_ps_lp0"]})
+    assert "jitter_ref lp0" in reason and "66.7 %" in reason
+    # two rows over the limit, unequal, in both orders: the reason names the larger
+    for big, small in (("div_delay_ps", "period_ps"), ("period_ps", "div_delay_ps")):
+        fig = dict(d0)
+        fig[big] = d0[big] / 1.5
+        fig[small] = d0[small] / 1.2
+        assert pll.fll_skip_reason(p, band, fine, fig).split(" reads ")[0].endswith(
+            "period lp0" if big == "period_ps" else "div_delay")
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), 0.0, -250.0])
+def test_fll_skip_reason_decides_nothing_on_a_garbled_figure(value):
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    band, fine, d0 = dco0_figures(p)
+    # the jitter row far over the limit, but the period garbled: no skip (param_drift judges it)
+    fig = d0 | {"period_ps": value, "jitter_ref_ps": 3 * p["jitter_ref_ps_lp0"]}
+    assert pll.fll_skip_reason(p, band, fine, fig) is None
+
+
+def test_fll_figure_runs_the_step_only_where_it_can_matter(monkeypatch):
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    band, fine, d0 = dco0_figures(p)
+    calls = []
+    monkeypatch.setattr(pll, "fll_bandwidth_own", lambda: calls.append(1) or {"lp0": {"bw_hz": 2e8}})
+    assert pll.fll_figure(p, band, fine, d0) == {"lp0": {"bw_hz": 2e8}} and calls == [1]
+    skipped = pll.fll_figure(p, band, fine, d0 | {"period_ps": d0["period_ps"] / 1.16})
+    assert "not run" in skipped["skipped"] and calls == [1]
+
+    def unsettled():
+        raise pll.FllFigureError("not settled when stepped")
+    monkeypatch.setattr(pll, "fll_bandwidth_own", unsettled)
+    assert pll.fll_figure(p, band, fine, d0) == {"error": "not settled when stepped"}
+
+    def failed():
+        raise pll.BenchError("ngspice failed on fll_4000mhz.sp")
+    monkeypatch.setattr(pll, "fll_bandwidth_own", failed)
+    with pytest.raises(pll.BenchError, match="ngspice failed"):
+        pll.fll_figure(p, band, fine, d0)
+
+
+def test_param_drift_without_the_fll_step_reads_the_other_rows():
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    fig = drift_figures(p)
+    fig["fll_own"] = {"skipped": "the low-noise DCO run's period lp0 reads ..."}
+    fig["lp0"]["period_ps"] /= 1.16                       # committed 16 % above the measured
+    largest, table = pll.param_drift_pct(p, fig)
+    assert largest == pytest.approx(16.0, rel=1e-9)
+    assert not any(r[0].startswith("fll_bw") for r in table)
+    # skipped, yet every other row within the limit: the comparison can't be made
+    fig["lp0"]["period_ps"] *= 1.16
+    with pytest.raises(pll.BenchError, match="not run"):
+        pll.param_drift_pct(p, fig)
