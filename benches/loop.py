@@ -10,9 +10,10 @@ eight leaf cells), then the levels above from cells/ (dco.sp, divider.sp, oscsam
    the period linear in Csw, so the code for 4 GHz is interpolated in 1/f, and the band moves when
    that code falls outside the fine range; the control voltage and the switched-capacitor node are
    interpolated the same way.
-2. Preset phase. The loop deck itself, its logic holding the preset codes, from the preset start:
-   the times of the feedback edges that this start gives. The loop run repeats the same start
-   with another reference delay, so its feedback edges fall at those times until the loop closes.
+2. Preset phase. The loop deck itself, its logic holding the preset codes, from the preset start,
+   22 ns: the times of the feedback edges that this start gives. The loop run repeats the same
+   start with another reference delay, so its feedback edges fall at those times until the loop
+   closes. Also the ADC clock's period at the preset (prop 1) from 12 ns, for the record only.
 3. Loop. The same deck with the logic closing the loop after the reference edge LOGIC["hold"];
    the reference (250 MHz, 30 ps edges, 200 ohm source) is placed so that this edge comes
    STEP_PS after the feedback edge of step 2 that it is compared with, so the loop starts from a
@@ -22,6 +23,12 @@ eight leaf cells), then the levels above from cells/ (dco.sp, divider.sp, oscsam
 
 Prints (the specification's loop rows): held_ns settle_ns step_ps window_ps static_phase_error_ps
 ratio_error_ppm. Exits non-zero when a simulation fails, stops short, or a measure finds nothing.
+
+Runs: two preset runs of 14 ns (3 ps largest step, analog top alone), the 22 ns preset-phase run
+and the 400 ns loop run (5 ps, logic co-simulated); benches/pll.py loop adds the DCO alone at the
+preset (14 ns, three copies). Tried and not kept: the preset runs from a start nearer their
+settled state (docs/failures/loop-preset-start.md), the model's DCO from these runs
+(docs/failures/loop-model-dco-from-loop-runs.md).
 """
 
 import csv
@@ -45,14 +52,21 @@ NSEL = {"nsel0": 0, "nsel1": 0, "nsel2": 0, "nsel3": 0}   # chain ratio 8, N = 1
 STEP_PS = 130.0            # reference phase step the run starts with (the row asks for >= 100)
 WINDOW_PS = 25.0           # lock window half-width (the row asks for <= 25)
 T_CAL_S = 14e-9            # static-code runs: the FLL settles from the rough start by 8 ns (tt); the
-                           # frequency is read over the second half, an even number of periods
-T_PHASE_S = 24e-9          # preset-phase run: long enough to hold a feedback edge after FB_SETTLED_S
-                           # and after the edge at which the logic first acts (FIRST_ACT)
+                           # frequency is read over the second half, an even number of periods. From
+                           # the settled vctrl and vs, or after a code step in one run, it took as long
+                           # (docs/failures/loop-preset-start.md)
+T_PHASE_S = 22e-9          # preset-phase run: long enough to hold the first feedback edge after the
+                           # reference's placement allows (REF_START_S + first_act_edge() T_REF_S less
+                           # the step: 16.87 ns here, 17.0 ns in benches/ripple.py), which comes within
+                           # a feedback period, at most 21.2 ns with the clock RUNNING_TOL slow (20.42,
+                           # 19.73 and 19.61 ns at tt, ss and ff). A 22 ns run at tt gave the 24 ns
+                           # run's feedback and ADC clock edges to the last digit, 8 s of one core less
 T_LOOP_S = 400e-9          # loop run: the loop must settle by 150 ns to hold 250 ns (it settled at
-                           # 79 to 81 ns at tt, ss and ff); the lock flag rises about 4 16-cycle
-                           # windows after the loop first acts at 18 to 21 ns (277 ns at tt). The loop
-                           # deck costs 1.8 to 2.8 s of one core a simulated ns (ss to ff) with a
-                           # 5 ps step, so the run is not much longer than the rows need
+                           # 96.6, 91.9 and 63.8 ns at tt, ss and ff in the CI run of 3cab047: held
+                           # 303.4 to 336.3 ns); the lock flag rises about 4 16-cycle windows after the
+                           # loop first acts at 18 to 21 ns (277 ns at tt). The loop deck costs 3.4 s
+                           # of one core a simulated ns at tt (263 to 364 time points a ns, tt to ff)
+                           # with a 5 ps step, so the run is not much longer than the rows need
 REF_START_S = 1e-9         # the reference's first edge comes at this time or later, after the logic's
                            # reset pulse (0.35 ns)
 HELD_MIN_FOR_FIGURES_S = 20e-9   # a held window shorter than this gives no static or ratio error
@@ -61,13 +75,21 @@ CODE_READ_S = 2.5e-9       # codes read this long after each compared reference 
 FB_SETTLED_S = 10e-9       # preset-phase run: the feedback edge that the reference is placed from
                            # is the first after this (at tt the feedback period was 3920 ps from
                            # 6.2 to 10.2 ns, 4001 ps after: the FLL still settling from the preset)
+PERIOD_FROM_S = 12e-9      # preset-phase run: the ADC clock's mean period at the preset codes (prop 1)
+                           # from here to the run's end, for the record (loop_preset.txt) beside the DCO
+                           # alone's (benches/pll.py loop), which the model takes
+                           # (docs/failures/loop-model-dco-from-loop-runs.md): from 12 ns the FLL has
+                           # settled from the preset start within 0.05 ps (4 ns blocks at tt and ff)
 TMAX_CAL_S = 3e-12         # largest time step, preset runs (83 a cycle at 4 GHz; 4 ps and 5 ps stopped on
                            # "timestep too small" in ff preset runs, 3 ps and 2.5 ps ran through)
 TMAX_LOOP_S = 5e-12        # largest time step, loop and preset-phase runs: 50 a cycle at 4 GHz. With
                            # xtrtol = 7 (below) a 24 ns loop deck at tt took 40 s at 5 ps, 46 s at 4 ps
                            # and 55 s at 3 ps, against 104 s at 3 ps with the trtol of 1 that XSPICE
                            # sets by itself; feedback edges moved by at most 2 ps (start-up) and
-                           # 0.5 ps (settled) between those runs (docs/failures)
+                           # 0.5 ps (settled) between those runs (docs/failures). 7 ps cost 11 % less in
+                           # the 400 ns run at tt and moved the static phase error by 1.05 ps and the
+                           # ratio error by 34 ppm, the DCO's period by 294 ppm at ff
+                           # (docs/failures/loop-timestep-7ps.md)
 XTRTOL = 7                 # trtol with XSPICE code models present: ngspice's analog default
 FINE_BITS, BAND_BITS = 10, 3
 FINE_MAX = 2 ** FINE_BITS - 1
@@ -374,6 +396,14 @@ def measured_step(times, errors, ref_edges, index):
 RUNNING_TOL = 0.05         # the preset-phase run's ADC clock within 5 % of N times the reference
 
 
+def preset_period(clk_edges, start, end):
+    """The ADC clock's mean period (s) over [start, end] of a preset-phase run (the codes held at
+    the preset, prop 1): an even number of whole periods (the switched capacitor's ripple repeats
+    every two periods of the output), phase.frequency's checks (a missing or extra edge, edges that
+    do not reach the window's ends, times that are not finite or do not increase) fail."""
+    return 1 / phase.frequency(clk_edges, start, end)
+
+
 def check_running(waves, vdd, since_s, name):
     """The ADC clock of a preset-phase run (the codes held at the preset) runs at N times the
     reference, within RUNNING_TOL, from since_s to the end: a stopped or latched ring fails here,
@@ -403,6 +433,10 @@ def main():
                          f"oscsampclk preset phase, band {band} fine {fine}")
     held_start = run_ngspice(hold_run, "preset_phase", T_PHASE_S)
     check_running(held_start, vdd, FB_SETTLED_S, "the preset-phase run")
+    # the DCO's period at the preset in the loop's own deck, for the record (the loop model takes the
+    # DCO alone's: benches/pll.py loop)
+    period = preset_period(phase.edges(held_start["time"], held_start["v(clk_adc)"], vdd / 2), PERIOD_FROM_S,
+                           T_PHASE_S)
     fb = phase.edges(held_start["time"], held_start["v(fb)"], vdd / 2)
     # The reference edge `act`, the first the loop acts on, STEP_PS after a feedback edge of that
     # start: the reference steps late, the feedback leads. (With the feedback lagging, a detector
@@ -462,7 +496,9 @@ def main():
     info = Path(env("SIGNOFF_DIR")) / "loop_preset.txt"
     info.write_text(f"corner {env('SIGNOFF_CORNER')}: band {band} fine {fine} rband {RBAND} vctrl {vctrl:.4f} V "
                     f"vs {vs:.4f} V kdco {kdco_hz / 1e6:.3f} MHz/LSB reference delay {delay * 1e9:.4f} ns "
-                    f"first acting edge {act}\n")
+                    f"first acting edge {act}\n"
+                    f"preset-phase run: ADC clock period {period * 1e12:.4f} ps at the preset (prop 1) from "
+                    f"{PERIOD_FROM_S * 1e9:.0f} to {T_PHASE_S * 1e9:.0f} ns; preset runs: {slope * 1e12:.5f} ps a fine LSB\n")
     write_runs(Path(env("SIGNOFF_DIR")) / "loop_runs.txt")
 
     print(f"held_ns = {held * 1e9:.3f}")
@@ -477,6 +513,7 @@ def main():
     zero_s = phase.first_zero_crossing(times, errors)
     peak_hz = phase.peak_frequency_excursion(fb_edges, N_DIV, F_REF_HZ, ref_edges[act], t[-1])
     return {"band": band, "fine": fine, "vctrl": vctrl, "vs": vs, "kdco_hz": kdco_hz, "step_ps": step * 1e12,
+            "period_prop1_ps": period * 1e12, "tfine_ps": slope * 1e12,
             "zero_cross_ns": zero_s * 1e9, "peak_freq_mhz": peak_hz / 1e6, "act": act}
 
 

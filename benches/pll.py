@@ -1007,6 +1007,7 @@ def main_loop():
     dco = analyse_dco(finish_deck(start_deck("dco_lp0", dco_deck(0, band, fine, LOOP_DCO_S),
                                              spice_run.simulated(LOOP_DCO_S)), LOOP_DCO_S),
                       0, band, fine, vdd, LOOP_MEAS_S)
+    alone_prop1_ps = dco["period_ps"] + dco["tprop_ps"]      # copy b, prop 1: for the record only
     dco["tprop_ps"] = params["tprop_ps_lp0"]
     dco["fll_bw_hz"] = params["fll_bw_hz_lp0"]
     figures = {"band": band, "lp0": dco, "pfd_offset_ps": params["pfd_offset_ps"],
@@ -1021,7 +1022,10 @@ def main_loop():
         f"model:       first zero crossing {zero_ns:.3f} ns, peak excursion {peak_mhz:.3f} MHz\n"
         f"step {res['step_ps']:.2f} ps, band {band} fine {fine}, DCO {dco['period_ps']:.3f} ps at the preset, "
         f"{dco['tfine_ps']:.5f} ps a fine LSB; prop {dco['tprop_ps']:.5f} ps and FLL {dco['fll_bw_hz'] / 1e6:.1f} MHz "
-        f"from {p.relative_to(ROOT)}\n")
+        f"from {p.relative_to(ROOT)}\n"
+        f"at the preset with prop 1: the DCO alone {alone_prop1_ps:.4f} ps (copy b), the loop's own deck "
+        f"{res['period_prop1_ps']:.4f} ps (the preset-phase run; not the model's: "
+        f"docs/failures/loop-model-dco-from-loop-runs.md)\n")
     print(f"model_error_pct = {err:.3f}")
 
 

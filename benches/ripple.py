@@ -9,9 +9,9 @@ the same ngspice runs); what differs is the supply, the logic's gains and the st
 1. Preset (benches/loop.py calibrate): the analog top with its codes held, on the clean supply, at
    two fine codes of a band: the band, fine code, control voltage and switched-capacitor node for
    4 GHz at N = 16.
-2. Preset phase: the loop deck with the rippled supply, its logic holding the preset codes: the
-   times of the feedback edges that this start gives (the loop run repeats it until the loop
-   closes).
+2. Preset phase: the loop deck with the rippled supply, its logic holding the preset codes, 22 ns
+   (loop.T_PHASE_S): the times of the feedback edges that this start gives (the loop run repeats
+   it until the loop closes).
 3. Ripple run: the same deck with the logic closing the loop after the reference edge
    loop.LOGIC["hold"]. The reference is placed so that the edge the logic first acts on comes
    START_LEAD_PS after its feedback edge of step 2: a phase error of a few ps (the feedback
@@ -44,9 +44,10 @@ Prints dj_pp_ps (the specification's ripple row) and tone_pp_ps. Writes ripple_e
 (time_ns, tie_ps), ripple_preset.txt and ripple_runs.txt in $SIGNOFF_DIR. Exits non-zero when a
 simulation fails, stops short, or a measure finds nothing.
 
-Runs (signoff sim, one corner at a time): the first acting edge at -1.9, -2.5 and -2.4 ps at tt,
-ss and ff; dj_pp_ps 60.9, 63.4 and 55.8 against the row's 30, tone_pp_ps 60.0, 59.8 and 53.3, no
-cycle slip (docs/failures/ripple-dj-supply-pushing.md).
+Runs: two preset runs of 14 ns (3 ps largest step), the preset-phase run and the ripple run of 79
+to 81 ns (5 ps), one thread each, one after the other. With CL all on vss (before the split of
+docs/failures/ripple-dj-supply-pushing.md) dj_pp_ps read 60.9, 63.4 and 55.8 at tt, ss and ff;
+with the split, 8.123, 15.04 and 11.41 (the CI run of 3cab047).
 """
 
 import csv

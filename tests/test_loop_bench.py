@@ -129,3 +129,57 @@ def test_check_running_refuses_a_garbled_wave():
         loop.check_running(waves, 0.7, 10e-9, "x")
     with pytest.raises(KeyError):
         loop.check_running({"time": waves["time"]}, 0.7, 10e-9, "x")
+
+
+def alternating_edges(p_even, p_odd, start=0.3e-9, count=97):
+    """Edge times whose periods alternate p_even, p_odd (the switched capacitor's ripple, which
+    repeats every two periods of the output)."""
+    import numpy as np
+    periods = np.resize([p_even, p_odd], count - 1)
+    return start + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_preset_period_known_answers():
+    # 249 / 251 ps alternating: the mean of the pair, 250 ps, over an even number of periods
+    edges = alternating_edges(249e-12, 251e-12)
+    assert loop.preset_period(edges, 12e-9, edges[-1]) == pytest.approx(250e-12, rel=1e-9, abs=0)
+    # an odd count in the window drops the last edge: still the pair's mean, not biased to 249
+    assert loop.preset_period(edges, 12e-9, edges[-2]) == pytest.approx(250e-12, rel=1e-9, abs=0)
+    # a slower clock reads longer (a factor of 2 in the period is caught, not halved)
+    slow = alternating_edges(499e-12, 501e-12, count=49)
+    assert loop.preset_period(slow, 12e-9, slow[-1]) == pytest.approx(500e-12, rel=1e-9, abs=0)
+    # the window counts: a clock that runs at 252 ps before 12 ns and 250 ps after reads 250
+    import numpy as np
+    early = np.arange(0.3e-9, 12e-9, 252e-12)
+    late = early[-1] + np.arange(1, 50) * 250e-12
+    both = np.concatenate([early, late])
+    assert loop.preset_period(both, late[0], both[-1]) == pytest.approx(250e-12, rel=1e-9, abs=0)
+
+
+def test_preset_period_refuses_missing_and_garbled_edges():
+    import numpy as np
+    edges = alternating_edges(249e-12, 251e-12)
+    with pytest.raises(loop.phase.MeasureError, match="missing or extra edge"):
+        loop.preset_period(np.delete(edges, 70), 12e-9, edges[-1])
+    with pytest.raises(loop.phase.MeasureError, match="do not reach"):
+        loop.preset_period(edges[edges < 18e-9], 12e-9, 24e-9)
+    spoilt = edges.copy()
+    spoilt[60] = np.nan
+    with pytest.raises(loop.phase.MeasureError, match="not finite"):
+        loop.preset_period(spoilt, 12e-9, edges[-1])
+    with pytest.raises(loop.phase.MeasureError):
+        loop.preset_period(edges[:2], 12e-9, edges[-1])
+
+
+def test_preset_phase_run_holds_the_placing_feedback_edge():
+    """The preset-phase run must reach the first feedback edge after the earliest time the
+    reference's placement allows (loop bench: the step before the first acting edge; ripple bench:
+    a few ps before it, plus the reference's lag), with the clock up to RUNNING_TOL slow."""
+    import ripple
+    act = loop.first_act_edge(loop.LOGIC["hold"])
+    earliest = max(loop.FB_SETTLED_S, loop.REF_START_S + act * loop.T_REF_S - loop.STEP_PS * 1e-12,
+                   loop.REF_START_S + act * loop.T_REF_S + ripple.REF_LAG_MAX_S - ripple.START_LEAD_PS * 1e-12)
+    latest_edge = earliest + (1 + loop.RUNNING_TOL) * loop.T_REF_S
+    assert latest_edge + 0.5e-9 <= loop.T_PHASE_S
+    # and the run is not much longer than that: at most two ns past the latest edge
+    assert loop.T_PHASE_S - latest_edge < 2e-9
