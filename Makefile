@@ -3,8 +3,9 @@
 #   make blocks CORNER=ff      the block benches: tuning, pushing, fll, divider, offset
 #   make model CORNER=tt       the block figures at one corner, then the loop model and the budget
 #   make budget MODE=lownoise  the noise budget by source, and its phase-noise plot (or lowpower)
-#   make logic                 the self-checking SystemVerilog bench and the Icarus reset test, then
-#                              the logic through the kit's stock OpenROAD flow (flow/run.sh)
+#   make logic                 the self-checking SystemVerilog bench and the Icarus reset test, the
+#                              constraints checked on the flow's synthesised netlist, then the logic
+#                              through the kit's stock OpenROAD flow (flow/run.sh)
 #   make logic-power           the logic's power for the power rows (model/params/logic_power.txt): the
 #                              flow, a VCD of the logic's bench at tt, OpenSTA's report_power
 #   make params                the model parameters per corner from the last signoff run's benches
@@ -67,6 +68,7 @@ budget: deps cosim
 # kit's slow and fast corners); both are benches with no analog corner.
 logic: deps
 	signoff sim $(CONFIG) logic --corner tt
+	signoff sim $(CONFIG) constraints --corner tt
 	signoff sim $(CONFIG) flow --corner tt
 
 # The logic's power for the model bench's power rows (model/params/logic_power.txt, committed, made

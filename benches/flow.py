@@ -23,7 +23,11 @@ bench `flow`), all in ns where timed:
                          path reaches (OpenSTA's check_setup -verbose between each report's
                          `sta: unconstrained begin` and `end` lines; an input with no input delay
                          leaves every slack as it was, since its paths are unclocked); 0 when
-                         everything is timed. The names are printed.
+                         everything is timed. The names are printed. No row reads this count: the
+                         row flow_unconstrained reads the constraints bench's, the same block on
+                         the flow's synthesised netlist (benches/constraints.py, which shares
+                         parse_unconstrained and unconstrained_count); this one is printed so that
+                         the routed logic's check can be compared with it.
 A missing report, a missing or repeated `sta:` line, a line that does not parse, or a metric that
 is not there stops the bench with no figure (exit 1); so does a failing flow.
 """

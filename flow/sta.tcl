@@ -22,6 +22,8 @@
 # startpoint arrival) of the worst setup path and of the worst hold path, as timed, divided by the
 # same path's delay timed again with every derate set to 1. Full reports of the worst paths follow.
 
+source [file join [file dirname [file normalize [info script]]] unconstrained.tcl]
+
 set results $::env(FLOW_RESULTS)
 set corner  $::env(STA_CORNER)
 
@@ -91,16 +93,11 @@ puts "sta: hold_slack_ns [ns [lindex $hold 0]]"
 puts "sta: setup_paths_failing [failing max]"
 puts "sta: hold_paths_failing [failing min]"
 
-# What nothing times: an input with no input delay starts no timed path (its paths are unclocked),
-# so the registers it reaches look timed by their other paths and no slack shows it; check_setup
-# names such inputs, the outputs with no output delay and the endpoints that no constrained path
-# reaches. benches/flow.py counts them (flow_unconstrained, at most 0).
-sta::redirect_string_begin
-check_setup -verbose -no_input_delay -no_output_delay -unconstrained_endpoints
-set unchecked [string trimright [sta::redirect_string_end] "\n"]
-puts "sta: unconstrained begin"
-if {$unchecked ne ""} { puts $unchecked }
-puts "sta: unconstrained end"
+# What nothing times (flow/unconstrained.tcl, the same block as the constraints bench's on the
+# synthesised netlist): inputs with no input delay, outputs with no output delay and endpoints
+# that no constrained path reaches. benches/flow.py counts them and prints the count; the row
+# flow_unconstrained reads the constraints bench's count (benches/constraints.py).
+report_unconstrained
 
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -digits 2
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -digits 2

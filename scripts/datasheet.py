@@ -37,7 +37,8 @@ Source of a figure, by the bench that prints it: "model" for the model bench (th
 the noise budget on block figures that the same bench measured), "model, estimate" for its rows of
 random jitter or phase noise and for the bang-bang bandwidths, whose detector gain G/sqrt(2 pi
 sigma^2) takes sigma from the estimated noise; "schematic" for the transistor benches (the
-schematic netlists in ngspice); "logic" for the logic bench; "flow" for the flow bench.
+schematic netlists in ngspice); "logic" for the logic bench; "flow" for the flow bench;
+"constraints" for the constraints bench (the flow's synthesised netlist checked against its SDC).
 
 Exits 2, writing nothing, on a missing or garbled input: a missing report.json, table.md or
 values.csv, a line of values.csv that does not read, a run that left checks out (--only), a
@@ -223,12 +224,12 @@ def source_of(row, about, benches):
     if bench == "model":
         noisy = ESTIMATE.search(f"{row.name} {quantity} {about}") or quantity.startswith("bw_")
         return "model, estimate" if noisy else "model"
-    if bench in ("logic", "flow"):
+    if bench in ("logic", "flow", "constraints"):
         return bench
     table = benches.get(bench)
     if table is not None and (table.get("cell") or table.get("deck")):
         return "schematic"
-    raise DatasheetError(f"row {row.name}: bench {bench!r} is none of model, logic and flow, and no transistor "
+    raise DatasheetError(f"row {row.name}: bench {bench!r} is none of model, logic, flow and constraints, and no transistor "
                          "bench of the configuration (a [[bench]] with cell or deck)")
 
 

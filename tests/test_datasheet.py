@@ -110,6 +110,11 @@ def test_bang_bang_bandwidth_of_the_model_is_an_estimate():
         d.source_of(d.wires2x.Row("x", "nobench.x", ""), "", {})
 
 
+def test_the_constraints_bench_is_its_own_source():
+    row = d.wires2x.Row("flow_unconstrained", "constraints.unconstrained_count", "", None, 0.0)
+    assert d.source_of(row, "inputs, outputs and endpoints that no constraint times", {}) == "constraints"
+
+
 # ---- the whole document ----
 
 def test_document_in_order_with_the_run_named(tmp_path):
