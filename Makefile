@@ -72,7 +72,7 @@ logic: deps
 	signoff sim $(CONFIG) flow --corner tt
 
 # The logic's power for the model bench's power rows (model/params/logic_power.txt, committed, made
-# by scripts/logic_power.py): the flow (flow/run.sh into build/flow, about 14 minutes at two
+# by scripts/logic_power.py): the flow (flow/run.sh into build/flow, about 23 minutes at two
 # threads), a VCD of tb/tb.sv over a window of locked tracking at tt, then OpenSTA's report_power
 # on the routed netlist with the kit's typical Liberty. Rerun it whenever rtl/ changes: the model
 # bench refuses a file made from another rtl/. FLOW=DIR reads a finished flow run instead.

@@ -26,7 +26,8 @@ export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
 # A small block: about 40 % of the core in cells leaves the router room and the hold buffers
-# space; 2 um of margin for the pins.
+# space; 2 um of margin for the pins. A density of 0.50 at the adjustment of 0.50 left the
+# detailed router more violations than 0.60 (docs/failures/flow-router-time.md).
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
@@ -36,3 +37,23 @@ export PLACE_DENSITY     = 0.60
 # extracted parasitics (which the repairs before routing only estimate) keeps both above zero.
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
+
+# The global router's settings: flow/fastroute.tcl (in place of the platform's, which hard-codes a
+# layer adjustment of 0.25) with the adjustment stated here; the layers stay the platform's. At
+# 0.70 the global router spreads the routes onto M4 to M7 and leaves M2 and M3, where the pins
+# are, room: the detailed router took 11:47 of its iterations at two threads against 19:45 at
+# 0.25 and 17:22 at 0.50, every slack as large or larger and 0 violations; at 0.80 the global
+# route ended congested (GRT-0116) and the flow stopped there (docs/failures/flow-router-time.md).
+# The global route used about half of M2 to M4 as it saw them at 0.70: logic that grows much may
+# need a smaller adjustment, and the flow says so by failing, not by a worse layout.
+export FASTROUTE_TCL            = $(FLOW_SRC)/fastroute.tcl
+export ROUTING_LAYER_ADJUSTMENT = 0.70
+
+# What no bench reads is not made: no report of metrics at each step (report_metrics; the
+# router's own metrics, 5_2_route.json, stay), no IR-drop analysis of the power grid in the final
+# report (the platform names VDD and VSS), and no images of the layout at its end
+# (flow/final_report_end.tcl).
+export SKIP_REPORT_METRICS   = 1
+export PWR_NETS_VOLTAGES     =
+export GND_NETS_VOLTAGES     =
+export POST_FINAL_REPORT_TCL = $(FLOW_SRC)/final_report_end.tcl
