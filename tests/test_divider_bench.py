@@ -134,8 +134,12 @@ def bench(tmp_path, monkeypatch, capsys, wrong=None, log_text="", skip=None):
 
 
 def test_the_bench_counts_every_run_and_keeps_its_record(tmp_path, monkeypatch, capsys):
+    # one run at a time, so that the order of the starts is the bench's own (with three at once the
+    # stand-in's threads append in whichever order the scheduler gives)
+    monkeypatch.setattr(divider, "PARALLEL", 1)
     folder, started, lines = bench(tmp_path, monkeypatch, capsys)
     assert lines[-1] == "wrong_ratios = 0"
+    assert started == [f"div_n{n}_f{f}.sp" for n, f in divider.runs()]
     assert len(started) == 10 and started[0] == "div_n20_f5.5e9.sp"
     assert sum(": exact: " in line for line in lines) == 10
     # N = 12 at 2.7 GHz: 55 cycles, kept edges from cycle 15 on: three intervals

@@ -980,19 +980,24 @@ def test_isf_deck_refuses_a_frequency_that_is_not_positive(deck_env, f_hz):
 
 def test_run_together_returns_in_order():
     import threading
-    import time as _time
     seen = []
     lock = threading.Lock()
+    b_done, c_done = threading.Event(), threading.Event()
 
-    def task(name, delay):
+    def task(name, wait_for=None, done=None):
         def go():
-            _time.sleep(delay)
+            if wait_for is not None:
+                assert wait_for.wait(5), f"{name} was not let go"
             with lock:
                 seen.append(name)
+            if done is not None:
+                done.set()
             return name
         return go
-    # the slow one first: the results keep the tasks' order, not the order they end in
-    assert pll.run_together([task("a", 0.2), task("b", 0.0), task("c", 0.1)]) == ["a", "b", "c"]
+    # the first task ends last (it waits for c, c for b): the results keep the tasks' order, not
+    # the order they end in, and the three ran at once (else a would wait for ever)
+    tasks = [task("a", wait_for=c_done), task("b", done=b_done), task("c", wait_for=b_done, done=c_done)]
+    assert pll.run_together(tasks) == ["a", "b", "c"]
     assert seen == ["b", "c", "a"]
 
 
