@@ -38,37 +38,26 @@ block and each bench's cost.
 ## Results
 
 Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean
-clone of commit 3cab047, 2026-12-20 (from 22:49 UTC; 1:47:36 of wall time and 40496 s of user CPU
+clone of commit 6fc962f, 2026-12-21 (from 08:04 UTC; 1:20:03 of wall time and 30978 s of user CPU
 by GNU time), on this machine's eight cores with an empty HOME and CI=true: **SIGNOFF PASS**, the
-spec check 47 of 47 items in 3677 s and the faults 5 of 5 in 2545 s; 1127 unit tests passed and
-the one listed miss stayed a miss. The cells are those of a80048a's run; since then the benches'
-preset-phase runs check that the ring runs, the FLL fit's two bounds are two errors, and the flow
-runs on eight threads. Every figure of the specification's and the project's rows is as the run of
-a80048a gave it (the same values.csv to the digit), and as the run of 1a743c2 did. Copied from the run's `spec/table.md`:
+spec check 47 of 47 items in 3274 s and the faults 5 of 5 in 1258 s; 1191 unit tests passed and
+the one listed miss stayed a miss. The cells and the logic are those of 3cab047's run; the benches
+changed for their cost (below, "Cost"). Against the run of 3cab047, the figures that moved: the
+flow's slacks (the global router's layer adjustment: setup +0.5117 / +0.7175 ns and hold +0.0464
+/ +0.0186 ns at the slow / fast corner, against +0.4794 / +0.6926 and +0.0430 / +0.0184), the
+jitter estimates (the ring's impulse sensitivity from 12 kicks that now cover its whole cycle in
+both modes: low-power 4.406 / 4.913 / 3.805 ps at tt / ss / ff against 4.304 / 4.836 / 3.756, the
+old deck's low-power kicks having sampled 0.17 to 0.58 of the cycle only; low-noise 3.101 / 3.873
+/ 2.626 against 3.095 / 3.878 / 2.626), and the tuning bench's rows but kdco_spread (its sweep points now at a
+5 ps largest step; every figure at every corner within a tenth of its margin, the rows' worst:
+range_low 2.8857 GHz at ff 105 C against 2.8855, range_high 5.1768 GHz at ss -40 C against
+5.1787, band_overlap 3.947 % at ff 105 C against 3.971, clock_swing 98.909 % at ss 105 C against
+98.921, clock_duty 54.665 % at ff 105 C against 54.664). Every other figure at every corner and
+point is as before to the printed digit (the two datasheets' tables, compared row by row). Copied from the run's
+`spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached with the FLL in regulation, lowest band at its slowest code (transistors) | at most 3 | 2.8855 | GHz | ff temp=105 | 2.0348 | 2.8855 | met on the schematic |
-| highest frequency reached with the FLL in regulation, highest band at its fastest code (transistors) | at least 5 | 5.1787 | GHz | ss temp=-40 | 5.1787 | 7.1931 | met on the schematic |
-| least overlap of adjacent bands, as a share of the frequency where they meet (transistors) | at least 3 | 3.971 | % | ff temp=105 | 3.971 | 4.084 | met on the schematic |
-| fine-code DCO gain at 4 GHz against the typical corner's (0.70 V, 25 C, nominal passives, simulated in the same run), before trim (transistors) | at least -20, at most 20 | 18.539 | % | ss temp=-40 | -18.062 | 18.539 | met on the schematic |
-| swing at the 20 fF ADC clock load at 5.0 GHz, as a share of the supply (transistors) | at least 90 | 98.921 | % | ss temp=105 | 98.921 | 101.1 | met on the schematic |
-| duty cycle at the 20 fF ADC clock load, at 3.0 and 5.0 GHz, the worst (transistors) | at least 45, at most 55 | 54.664 | % | ff temp=105 | 51.775 | 54.664 | met on the schematic |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute (transistors) | at most 0.2 | 0.1685 | %/% | ss | 0.1334 | 0.1685 | met on the schematic |
-| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes (transistors) | at least 30 | 45.353 | MHz | ss | 45.353 | 154.42 | met on the schematic |
-| ratios 12 to 20 in steps of 2 that do not divide exactly, counted at 2.7 and 5.5 GHz input (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| input-referred offset of the bang-bang detector, 3 sigma over fixed seeds, 15 mV sigma threshold mismatch (transistors) | at most 8 | 4.7912 | ps | ss | 2.9615 | 4.7912 | met on the schematic |
-| threshold-offset sigma that the mismatch run applied to every transistor (transistors) | at least 15 | 15 | mV | tt | 15 | 15 | met on the schematic |
-| mismatch samples, each with its own fixed seed (transistors) | at least 30 | 30 |  | tt | 30 | 30 | met on the schematic |
-| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-noise mode (model, estimate from .noise and impulse sensitivity) | at most 5 | 3.8775 | ps | ss | 2.626 | 3.8775 | met on the schematic |
-| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-power mode (model, estimate from .noise and impulse sensitivity) | at most 10 | 4.8362 | ps | ss | 3.7558 | 4.8362 | met on the schematic |
-| bang-bang loop bandwidth in low-noise mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.9022 | MHz | ff | 2.9022 | 3.0322 | met on the schematic |
-| bang-bang loop bandwidth in low-power mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.242 | MHz | ff | 2.242 | 2.4111 | met on the schematic |
-| time to phase lock from the preset band, the worst of N = 12 to 20 (model, with the real logic) | at most 4 | 2.32 | us | tt | 2.32 | 2.32 | met on the schematic |
-| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 2.4896 | mW | tt | 2.4896 | 2.4896 | met on the schematic |
-| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.7812 | mW | tt | 1.7812 | 1.7812 | met on the schematic |
-| largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 | 5.9027 | % | ff | 0.8077 | 5.9027 | met on the schematic |
-| jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 | 180.69 | % | ff | 165.8 | 180.69 | missed on the schematic (stretch) |
 | lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 303.44 | ns | tt | 303.44 | 303.44 | met on the schematic |
 | time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 96.562 | ns | tt | 96.562 | 96.562 | met on the schematic |
 | lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 303.44 | ns | tt | 303.44 | 336.25 | met on the schematic |
@@ -85,20 +74,41 @@ a80048a gave it (the same values.csv to the digit), and as the run of 1a743c2 di
 | outputs of the logic that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | clock period that the flow times the logic at (the 250 MHz reference or faster) | at most 4 | 4 | ns | tt | 4 | 4 | met |
 | on-chip-variation derate, early and late, in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| worst setup slack of the routed logic at the kit's slow corner | at least 0 | 0.4794 | ns | tt | 0.4794 | 0.4794 | met |
-| worst hold slack of the routed logic at the kit's slow corner | at least 0 | 0.043 | ns | tt | 0.043 | 0.043 | met |
-| worst setup slack of the routed logic at the kit's fast corner | at least 0 | 0.6926 | ns | tt | 0.6926 | 0.6926 | met |
-| worst hold slack of the routed logic at the kit's fast corner | at least 0 | 0.0184 | ns | tt | 0.0184 | 0.0184 | met |
+| worst setup slack of the routed logic at the kit's slow corner | at least 0 | 0.5117 | ns | tt | 0.5117 | 0.5117 | met |
+| worst hold slack of the routed logic at the kit's slow corner | at least 0 | 0.0464 | ns | tt | 0.0464 | 0.0464 | met |
+| worst setup slack of the routed logic at the kit's fast corner | at least 0 | 0.7175 | ns | tt | 0.7175 | 0.7175 | met |
+| worst hold slack of the routed logic at the kit's fast corner | at least 0 | 0.0186 | ns | tt | 0.0186 | 0.0186 | met |
 | violations that the detailed router's checker reports on the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at -40 C (transistors, the project's own row) | at most 0.2 | 0.1916 | %/% | ss temp=-40 | 0.1536 | 0.1916 | met on the schematic |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at 105 C (transistors, the project's own row) | at most 0.2 | 0.1257 | %/% | tt temp=105 | 0.1195 | 0.1257 | met on the schematic |
+| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-noise mode (model, estimate from .noise and impulse sensitivity) | at most 5 | 3.8725 | ps | ss | 2.6256 | 3.8725 | met on the schematic |
+| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-power mode (model, estimate from .noise and impulse sensitivity) | at most 10 | 4.9133 | ps | ss | 3.8052 | 4.9133 | met on the schematic |
+| bang-bang loop bandwidth in low-noise mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.9022 | MHz | ff | 2.9022 | 3.0322 | met on the schematic |
+| bang-bang loop bandwidth in low-power mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.242 | MHz | ff | 2.242 | 2.4111 | met on the schematic |
+| time to phase lock from the preset band, the worst of N = 12 to 20 (model, with the real logic) | at most 4 | 2.32 | us | tt | 2.32 | 2.32 | met on the schematic |
+| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 2.4896 | mW | tt | 2.4896 | 2.4896 | met on the schematic |
+| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.7812 | mW | tt | 1.7812 | 1.7812 | met on the schematic |
+| largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 | 5.9027 | % | ff | 0.8077 | 5.9027 | met on the schematic |
+| jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 | 180.69 | % | ff | 165.8 | 180.69 | missed on the schematic (stretch) |
+| lowest frequency reached with the FLL in regulation, lowest band at its slowest code (transistors) | at most 3 | 2.8857 | GHz | ff temp=105 | 2.0354 | 2.8857 | met on the schematic |
+| highest frequency reached with the FLL in regulation, highest band at its fastest code (transistors) | at least 5 | 5.1768 | GHz | ss temp=-40 | 5.1768 | 7.1931 | met on the schematic |
+| least overlap of adjacent bands, as a share of the frequency where they meet (transistors) | at least 3 | 3.947 | % | ff temp=105 | 3.947 | 4.093 | met on the schematic |
+| fine-code DCO gain at 4 GHz against the typical corner's (0.70 V, 25 C, nominal passives, simulated in the same run), before trim (transistors) | at least -20, at most 20 | 18.539 | % | ss temp=-40 | -18.062 | 18.539 | met on the schematic |
+| swing at the 20 fF ADC clock load at 5.0 GHz, as a share of the supply (transistors) | at least 90 | 98.909 | % | ss temp=105 | 98.909 | 101.19 | met on the schematic |
+| duty cycle at the 20 fF ADC clock load, at 3.0 and 5.0 GHz, the worst (transistors) | at least 45, at most 55 | 54.665 | % | ff temp=105 | 51.799 | 54.665 | met on the schematic |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute (transistors) | at most 0.2 | 0.1685 | %/% | ss | 0.1334 | 0.1685 | met on the schematic |
+| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes (transistors) | at least 30 | 45.353 | MHz | ss | 45.353 | 154.42 | met on the schematic |
+| ratios 12 to 20 in steps of 2 that do not divide exactly, counted at 2.7 and 5.5 GHz input (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| input-referred offset of the bang-bang detector, 3 sigma over fixed seeds, 15 mV sigma threshold mismatch (transistors) | at most 8 | 4.7912 | ps | ss | 2.9615 | 4.7912 | met on the schematic |
+| threshold-offset sigma that the mismatch run applied to every transistor (transistors) | at least 15 | 15 | mV | tt | 15 | 15 | met on the schematic |
+| mismatch samples, each with its own fixed seed (transistors) | at least 30 | 30 |  | tt | 30 | 30 | met on the schematic |
 | closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at -40 C (transistors, the project's own row) | at least 30 | 53.379 | MHz | ss temp=-40 | 53.379 | 100.85 | met on the schematic |
 | closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at 105 C (transistors, the project's own row) | at least 30 | 87.926 | MHz | tt temp=105 | 87.926 | 101.52 | met on the schematic |
 | deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at -40 C (transistors, the project's own row) | at most 30 |  | ps |  |  |  | not measured (stretch) |
 | deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at 105 C (transistors, the project's own row) | at most 30 | 15.396 | ps | ff temp=105 | 15.31 | 15.396 | met on the schematic (stretch) |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at -40 C (transistors, the project's own row) | at most 0.2 | 0.1916 | %/% | ss temp=-40 | 0.1536 | 0.1916 | met on the schematic |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at 105 C (transistors, the project's own row) | at most 0.2 | 0.1257 | %/% | tt temp=105 | 0.1195 | 0.1257 | met on the schematic |
 | bang-bang loop bandwidth in low-noise mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 5.1198 | MHz | ff | 5.0144 | 5.1198 | met on the schematic |
 | bang-bang loop bandwidth in low-power mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 4.22 | MHz | ss | 3.9129 | 4.22 | met on the schematic |
-| inputs, outputs and timing endpoints of the routed logic that no constraint times (the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| inputs, outputs and timing endpoints of the logic, as synthesised by the flow, that no constraint times (the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 Every figure marked "on the schematic" comes from the schematic netlists of the eight leaf cells
 in ngspice at the three corners (no layout: on ASAP7 nothing analog is drawn; wire loads of
@@ -141,12 +151,13 @@ runs of each patched copy:
 | fault | the slip | caught by | figure |
 |---|---|---|---|
 | fault_logic | rtl/noise_adjust.sv steps the bias mode the wrong way round | logic_failures | 6 failed checks (at most 0) |
-| fault_circuit_model | cells/bias_r.sp's Rmida typed 937.5 ohm for 93.75 ohm (the detector's current falls to 0.4 mA) | jitter_lownoise (model) | 24.5 ps at tt, 25.1 at ss (at most 5; a signoff sim of the patched copy with the FLL step in the bench) |
+| fault_circuit_model | cells/bias_r.sp's Rmida typed 937.5 ohm for 93.75 ohm (the detector's current falls to 0.4 mA) | jitter_lownoise (model) | 21.6 to 25.1 ps at the three corners, 25.10 at ss (at most 5), in the CI run of 6fc962f; model_params 67 to 69 % there too |
 | fault_circuit | cells/div23_cell.sp's hold stack with its two series gates swapped | divider_ratios | 3 wrong ratios at ss (at most 0; 0 at tt on the cells with junctions: a signoff sim of the patched copy) |
 | fault_layout | flow/constraint.sdc's derates typed the wrong way round (1.05 early, 0.95 late) | flow_derate | -5 % measured (at least 5) |
-| fault_unconstrained | flow/constraint.sdc without sgn's input delay | flow_unconstrained (the project's row) | sgn and the decision register's D pin named by OpenSTA's check_setup on the globally routed logic, a count of 2 (at most 0), the worst setup slack unchanged |
+| fault_unconstrained | flow/constraint.sdc without sgn's input delay | flow_unconstrained (the project's row, bench constraints) | sgn and the decision register's D pin (`sgn_q$_DFF_NN0_/D`) named by OpenSTA's check_setup on the flow's synthesised netlist, a count of 2 (at most 0): in the CI run of 6fc962f, as on the routed logic's final SDC with the same two lines deleted |
 
-In the CI run of a80048a all five were caught: fault_circuit_model read jitter_lownoise_ps 24.54
+In the CI run of 6fc962f all five were caught in 21.0 minutes (the figures above). In the CI run
+of a80048a all five were caught too: fault_circuit_model read jitter_lownoise_ps 24.54
 at tt (the patched copy's corners run one after the other, 12, 10 and 11 minutes of wall time at
 tt, ss and ff). In the run of ce3a2a5 it was not caught: the model bench stopped at every corner
 on the FLL's 4 GHz step (for the parameter comparison), which had not settled on the patched copy,
@@ -341,11 +352,11 @@ error is that offset, with no trim.
 ![phase noise by source, low-noise mode, typical corner](docs/phase_noise_lownoise.png)
 
 `docs/phase_noise_lownoise.png` and `docs/phase_noise_lowpower.png` were drawn by
-`model/budget.py --figures` from the typical corner's `model_figures.json` of the CI run of ce3a2a5;
-they are estimates. At tt the low-noise mode's 3.10 ps splits into the FLL (2.98 ps), the ring
-(0.57 ps) and the bang-bang quantisation (0.59 ps); the low-power mode's 4.30 ps into 4.17, 0.79
-and 0.74 ps (the smaller prop step's lower bandwidth lets more of the FLL's noise through than
-the 2.75 and 3.89 ps of the step before). The budget's check against the paper's known optimum fails: eq. (34) as printed
+`model/budget.py --figures` from the typical corner's `model_figures.json` of the CI run of 6fc962f;
+they are estimates. At tt the low-noise mode's 3.10 ps splits into the FLL (2.99 ps), the ring
+(0.59 ps) and the bang-bang quantisation (0.59 ps); the low-power mode's 4.41 ps into 4.22, 1.04
+and 0.75 ps (the ring's share in the low-power mode rose from 0.79 ps in the run of ce3a2a5 when
+its impulse sensitivity came to be read over the whole cycle: "Cost", below). The budget's check against the paper's known optimum fails: eq. (34) as printed
 has its minimum at Vsw 0.2803 V for VB 0.5 V, not 0.271 V, and no reading of the paper tried
 reproduces 0.271 V (docs/failures/budget-optimum.md); `make budget` says so and exits 1, and the
 check's test stands as a listed miss.
@@ -388,7 +399,10 @@ with an error.
 `flow/run.sh` takes `rtl/*.sv` through the kit's stock OpenROAD flow for asap7 (`$FLOW_HOME`,
 with `flow/config.mk` and `flow/constraint.sdc`): synthesis by Yosys's slang front end onto the
 SLVT cells at the slow corner, floorplan at 40 % utilisation, placement, clock tree, global and
-detailed routing, fill, and the parasitics extracted from the routed wires; the repairs work at
+detailed routing (the global router's layer adjustment 0.70 from flow/fastroute.tcl, in place
+of the platform's 0.25: above, "Cost"), fill, and the parasitics extracted from the routed wires;
+the metrics reports of each step, the IR-drop analysis and the layout images are not made; the
+repairs work at
 the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) corners together, 20 ps beyond
 zero for setup and hold. The constraints: the reference at 4 ns, 5 % on-chip-variation derate
 early and late on every delay, `sgn` arriving 20 to 85 ps after the rising edge, the register
@@ -399,20 +413,21 @@ setup and hold paths' data-path delays against the same paths timed with every d
 `benches/flow.py` (the `flow` bench) prints the figures from those reports and the detailed
 router's metrics; a missing report or an unparsed line stops it with no figure. `flow/sta.tcl`
 also prints what no constraint times (OpenSTA's check_setup: inputs with no input delay,
-outputs with no output delay, unconstrained endpoints), which the bench counts as the project's
-row flow_unconstrained (at most 0): deleting sgn's input delay had moved the worst setup slack
-from +22.7 to +619 ps with nothing flagged, and that slip is now a planted fault
+outputs with no output delay, unconstrained endpoints, flow/unconstrained.tcl), which the flow
+bench prints; the project's row flow_unconstrained (at most 0) reads the same check made by the
+`constraints` bench on the flow's synthesised netlist with the same SDC (`flow/run.sh
+--constraints`, about a minute of one core): deleting sgn's input delay had moved the worst setup
+slack from +22.7 to +619 ps with nothing flagged, and that slip is now a planted fault
 (fault_unconstrained). `rst_n` has an input delay beside its false path, so that it is not
 counted.
 
-In the CI run of ce3a2a5 (its flow bench's run, 2308 s of wall time and 3394 s of CPU at two
-threads on the shared machine; the same figures to the last digit as a signoff sim of the same
-RTL at three threads before it):
+In the CI run of 6fc962f (its flow bench's run, 1211 s of wall time and 2751 s of CPU at eight
+threads beside the other benches):
 
 | corner | setup slack | hold slack | worst setup path | measured derate, late / early |
 |---|---|---|---|---|
-| slow (SS, 0.63 V, 100 C) | +0.4794 ns | +0.0430 ns | the reset synchroniser's register into a register of regs (run_max) | 1.0500 / 0.9500 |
-| fast (FF, 0.77 V, 0 C) | +0.6926 ns | +0.0184 ns | the reset synchroniser's register into a register of regs (lol_balance) | 1.0500 / 0.9500 |
+| slow (SS, 0.63 V, 100 C) | +0.5117 ns | +0.0464 ns | reg_wdata[1] into a register of regs (noise_set_o[6]) | 1.0500 / 0.9500 |
+| fast (FF, 0.77 V, 0 C) | +0.7175 ns | +0.0186 ns | the same path | 1.0500 / 0.9500 |
 
 The period is 4 ns, the detailed router's checker counts 0 violations, and OpenSTA's check_setup
 names no untimed input, output or endpoint at either corner (flow_unconstrained 0). The path
@@ -437,7 +452,7 @@ minutes of the flow at two threads).
 ![the routed logic: M1 to M7 and the die area](docs/routed_logic.png)
 
 `docs/routed_logic.png` was drawn by `scripts/plot_layout.py` (`make plot-layout`) from the
-flow bench's `6_final.gds` in the CI run of a80048a, whose routed database the run above repeats to the byte (routing layers only; M1 grey, M2 blue, M3 red, M4
+flow bench's `6_final.gds` in the CI run of 6fc962f, the run above (routing layers only; M1 grey, M2 blue, M3 red, M4
 green, M5 orange, M6 purple, M7 cyan).
 
 ### What was not run
@@ -460,44 +475,85 @@ carry of the fine bank draws when it falls in the charging phase (about 40 ps of
 
 ### Cost
 
-Each bench's own record in `.ci/run` on a clean clone of 3cab047 (2026-12-20, from 22:49 UTC, the
+Each bench's own record in `.ci/run` on a clean clone of 6fc962f (2026-12-21, from 08:04 UTC, the
 machine's eight cores shared with nothing else): the CPU seconds of its child processes (the
 `cpu_s` column and total line of each `*_runs.txt`, from os.wait4 on each child: ngspice, Icarus,
-the flow script and the tools it waited for), in minutes. The divider bench is a deck that signoff
-runs itself and keeps no record. The loop's column is its whole record (model_runs.txt: the
-transistor loop, its preset runs, the DCO alone and the model); the stretch row ripple_cold gave no
-figure at tt -40 C, where the bench stops early (ring4's latched state: above).
+the flow script and the tools it waited for), in one-core minutes, as docs/datasheet.md lists
+them run by run. The loop's column is its whole record (the transistor loop, its preset runs, the
+DCO alone and the model); the stretch row ripple_cold gives no figure at tt -40 C, where the bench
+stops early (ring4's latched state: above). The run of 3cab047's figures are in brackets.
 
 | bench | tt | ss | ff | temperature ends | sum |
 |---|---|---|---|---|---|
-| tuning (two temperatures a corner) | 9.1 + 8.2 | 10.4 + 9.6 | 9.3 + 8.7 | (in the corners) | 55.4 |
-| pushing | 5.1 | 4.7 | 5.3 | 4.7, 4.9 (tt), 4.8 (ss -40), 4.8 (ff 105) | 34.4 |
-| fll | 6.9 | 10.6 | 7.9 | 7.5, 9.2 (tt), 13.0 (ss -40), 9.4 (ff 105) | 64.6 |
-| offset | 4.7 | 4.3 | 5.3 |  | 14.4 |
-| model | 19.8 | 16.6 | 23.7 |  | 60.2 |
-| loop | 30.1 | 24.7 | 33.8 |  | 88.6 |
-| ripple | 8.1 | 6.7 | 8.5 | 0.8, 7.4 (tt), 7.8 (ss -40), 8.3 (ff 105) | 47.6 |
-| logic (no corners) | 0.4 |  |  |  | 0.4 |
-| flow (no corners, eight threads, 21.5 minutes of wall time) | 58.9 |  |  |  | 58.9 |
-| all but the divider | | | | | 424.4 |
+| tuning (two temperatures a corner, -40 + 105 C) | 6.8 + 6.4 | 9.4 + 8.6 | 8.8 + 7.9 | (in the corners) | 48.0 (55.4) |
+| pushing | 4.9 | 4.5 | 5.2 | 5.0, 4.6 (tt), 4.9 (ss -40), 4.7 (ff 105) | 33.9 (34.4) |
+| fll | 7.6 | 10.8 | 8.5 | 7.9, 10.0 (tt), 12.9 (ss -40), 10.0 (ff 105) | 67.7 (64.6) |
+| offset | 4.9 | 4.7 | 5.2 |  | 14.7 (14.4) |
+| divider (a command bench now, three ngspice at once) | 7.6 | 6.1 | 9.0 |  | 22.7 (no record) |
+| model | 15.7 | 12.0 | 16.5 |  | 44.2 (60.2) |
+| loop | 29.6 | 24.5 | 34.5 |  | 88.5 (88.6) |
+| ripple | 8.3 | 7.1 | 9.2 | 0.6, 7.5 (tt), 7.7 (ss -40), 8.1 (ff 105) | 48.4 (47.6) |
+| logic (no corners) | 0.7 |  |  |  | 0.7 (0.4) |
+| constraints (no corners) | 0.9 |  |  |  | 0.9 (new) |
+| flow (no corners, eight threads, 20.2 minutes of wall time) | 45.9 |  |  |  | 45.9 (58.9) |
+| the spec check | | | | | 415.5 (424.4 and the divider's) |
+| fault_circuit (divider) | 7.3 | 6.0 | 5.5 |  | 18.9 |
+| fault_circuit_model (model) | 9.7 | 9.8 | 16.7 |  | 36.1 |
+| fault_layout (flow, 13.0 minutes of wall time) | 42.5 |  |  |  | 42.5 |
+| fault_logic, fault_unconstrained | 0.9 + 0.9 |  |  |  | 1.8 |
+| the faults | | | | | 99.3 (about 199) |
 
-The spec check took 3677 s (61 minutes) of wall time, the unit tests 4. The flow now runs on the
-machine's eight cores (flow/run.sh: nproc with signoff's OMP_NUM_THREADS=1 taken out; it was two
-threads): its detailed router took 11:46 of wall time at 363 % of a core, against 23:07 at 182 %
-in the run of a80048a, and the whole flow 21.5 minutes against 34, every step's database the same
-to the byte. signoff starts the flow bench after the rows before it (it is the last bench of the
-specification's rows), 28 minutes into the check here, and the loop bench's three 400 ns runs
-(25 to 34 one-core minutes each) end the check. The faults then run in parallel, each its
-corners one after the other: fault_circuit_model is three model-bench runs, fault_layout and
-fault_unconstrained a flow each; the faults took 2545 s (42 minutes), against 2084 s in the run of
-a80048a with the flows at two threads: the two flows at eight threads each beside the model bench's
-three corners made the fault stage longer, not shorter (not taken apart by a run). The whole run
-took 108 minutes (99 in the run of a80048a): CI's 30-minute aim is not met, and the flow's threads
-did not bring it nearer. The total is about 425 one-core minutes for the spec check and some 190 for the faults,
-against 8 cores: the aim needs the benches' own cost cut, not their order. A flow at 30 %
-utilisation and 0.50 placement density (flow/run.sh on a copy, 2026-12-20, beside a CI run) was
-tried: its detailed router's first pass took 10:34 of CPU and left 1041 violations, against
-11:47 and 1234 at 40 % and 0.60. It was not kept and not run to the end.
+The spec check took 3274 s (54.6 minutes; 3677 s in the run of 3cab047), the faults 1258 s (21.0
+minutes; 2545 s), the unit tests 256 s, the whole `.ci/run` 1:20:03 of wall time and 30978 s of
+user CPU by GNU time (1:47:36 and 40496 s). What changed, each change's figures within a tenth of
+its margin at every corner and point where it is run:
+- **Order.** The specification's rows stand longest bench first (the loop, the logic and its flow,
+  the model, then the block benches), and the project's temperature-end rows fll, ripple, pushing
+  in that order, since signoff starts the runs in the rows' order: the loop's three runs start
+  first and no longer end the check.
+- **flow_unconstrained on its own bench.** The row reads bench constraints: the stock flow's
+  synthesis alone (`flow/run.sh --constraints`, the same settings) and OpenSTA's check_setup on
+  that netlist with flow/constraint.sdc at both corners (flow/constraints.tcl; the block that
+  flow/sta.tcl prints too, flow/unconstrained.tcl), about a minute of one core, so that
+  fault_unconstrained no longer reruns the flow. On this design it names what the routed logic's
+  check names: nothing with the SDC as committed, and `sgn` and `sgn_q$_DFF_NN0_/D` with the
+  fault's patch (and on the routed logic's final SDC with the same two lines deleted).
+- **The flow.** Its own global-router script (flow/fastroute.tcl) with a layer adjustment of 0.70
+  in place of the platform's 0.25: at two threads the detailed router's iterations took 11:47
+  against 19:45, the whole flow 1362 s against 1995 s, 0 violations, every slack as large or larger
+  (trials at 0.50, 0.50 with density 0.50, and 0.80, which congested: docs/failures/flow-router-time.md).
+  The metrics reports at each step, the final report's IR-drop analysis and its layout images are
+  not made (no bench reads them; 6_final.gds, which the routed-logic picture reads, is). The
+  routed netlist changed; model/params/logic_power.txt was not made again (it carries the digest
+  of rtl/ only; scripts/logic_power.py on the new flow's netlist read 0.645 mW against 0.640 on
+  the old one's, in a helper's run, against the committed 0.707 mW of an older flow run).
+- **The model bench.** The ring's impulse sensitivity from 12 kicks, each three periods and a
+  twelfth of the mode's own period after the last (about 11.4 ns in place of 17.4; the old 0.75 ns
+  spacing was three periods at 4 GHz only, and in the low-power mode it sampled 0.17 to 0.58 of the
+  cycle: docs/failures/model-isf-kick-phases.md); the decks in three threads (each mode's DCO, ISF
+  and .noise, the prop decks, the FLL's step), at most three ngspice at once; the FLL's step not
+  run where the low-noise DCO run already puts param_drift over model_params's limit (the patched
+  copy of fault_circuit_model: the row then reads that run's largest difference, 67 to 69 %, with
+  a line that says so). Dropping a DCO copy or shortening the low-power deck moved the bandwidth
+  rows by more than a tenth of their margins (docs/failures/model-bench-dco-decks.md) and was not
+  kept.
+- **The divider** is a command bench (benches/divider.py) that runs the deck template's ten runs
+  three ngspice at a time, longest first, with a record; its 2.7 GHz runs are 4 N + 7 input
+  cycles (5 N + 7 at 5.5 GHz). fault_circuit read 3 wrong ratios at ss as before.
+- **Tuning.** The sweep's 14 points other than the 4 GHz band's ends run at a 5 ps largest step;
+  the fine gain's, low-power, typical and clock points keep 3 ps (docs/failures/tuning-time-step.md).
+- **Not kept:** a 5 ps step in the pushing and fll benches and stepping the fll bench sooner
+  (docs/failures/pushing-time-step.md, fll-time-step.md); a 7 ps step in the loop deck, the
+  preset runs started nearer their settled state, and the loop model's DCO figures from the
+  loop's own runs (model_agreement moved by 2.8 points at ff; docs/failures/loop-timestep-7ps.md,
+  loop-preset-start.md, loop-model-dco-from-loop-runs.md). The preset-phase run is 22 ns in place
+  of 24 (the same edges to the digit at tt).
+
+**Not met:** CI's aims of 75 minutes of wall time (80 here), 460 one-core minutes for the spec
+check and the faults together (515 here) and a fault stage of at most 20 minutes (21.0 here; the
+patched model bench's three corners added to 32.6 minutes of bench wall time, ff alone 15.3). The
+loop (88.5), the fll bench (67.7) and the two flows (88.4 one-core minutes with their threads) are
+the largest items left.
 
 The loop's cost: a 400 ns run at 263 (tt) to 364 (ff) time points a simulated ns. The deck sets
 `xtrtol=7`: with an XSPICE code model in a deck ngspice sets its truncation tolerance to 1 unless
@@ -555,8 +611,8 @@ logic's picture), Python 3 with NumPy, pytest and matplotlib.
                 and oscsampclk_analog.sp are the levels above, included by the decks
     rtl/        the logic: oscsampclk_ctrl, startup_seq, dlf, lock_detect, regs, noise_adjust
     benches/    one bench a name as signoff/oscsampclk.toml lists them (tuning, pushing, fll,
-                divider, offset, logic, ripple, flow; pll.py serves model and loop, loop.py is the
-                transistor loop), their deck templates, phase.py and tie.py (the loop's and the
+                divider, offset, logic, ripple, flow, constraints; pll.py serves model and loop,
+                loop.py is the transistor loop), their deck templates, phase.py and tie.py (the loop's and the
                 ripple's measurements), spice_run.py (every bench's runner of ngspice, Icarus
                 and the flow script: the wall and CPU seconds, the log, the progress lines),
                 bench_common.py (the benches' shared error, environment and prop-share
@@ -567,9 +623,13 @@ logic's picture), Python 3 with NumPy, pytest and matplotlib.
     tests/      short tests of the measurement, model and logic code; cases/ (inputs written here,
                 the logic's test benches and ctrl_dut.svh, the top that two of them include);
                 faults/ (the planted faults, patches that signoff applies to a copy)
-    flow/       run.sh (the logic through the stock OpenROAD flow), config.mk and constraint.sdc
-                (its settings and timing constraints), sta.tcl (the routed logic's timing at the
-                slow and the fast corner)
+    flow/       run.sh (the logic through the stock OpenROAD flow; --constraints: its synthesis
+                alone and the constraints check), config.mk and constraint.sdc (its settings and
+                timing constraints), fastroute.tcl (the global router's layer adjustment),
+                final_report_end.tcl (the final report without its pictures), sta.tcl (the
+                routed logic's timing at the slow and the fast corner), constraints.tcl and
+                unconstrained.tcl (OpenSTA's check_setup on the synthesised netlist, and the
+                block of it that both scripts print)
     signoff/    the configuration, the locked limits copy, pending
     scripts/    plot_lock.py, plot_tuning.py and plot_layout.py (the lock-transient, tuning-curve
                 and routed-logic pictures from a named run), wires2x.py (make wires2x and
