@@ -107,22 +107,9 @@ NOTE = "the constraints script (synthesis, then the check at both corners) and t
 
 def run_check(work, record):
     """flow/run.sh --constraints into work; its wall and CPU seconds go into the record
-    constraints_runs.txt, also when it fails or runs past its time-out."""
-    try:
-        done = spice_run.run(["bash", str(RUN), "--constraints", str(work)], "flow/run.sh --constraints",
-                             bench="constraints", about=f"the stock flow's synthesis and the check into {work}",
-                             timeout_s=CHECK_MINUTES * 60)
-    except spice_run.TimedOut as stopped:
-        spice_run.write_record(record, ["run"], [("flow/run.sh --constraints (stopped at its time-out)",
-                                                  stopped.wall_s, stopped.cpu_s)],
-                               NOTE + f"; stopped at its time-out of {CHECK_MINUTES} minutes")
-        raise BenchError(f"flow/run.sh --constraints ran past {CHECK_MINUTES} minutes") from None
-    except spice_run.RunError as error:
-        raise BenchError(str(error)) from None
-    spice_run.write_record(record, ["run"], [("flow/run.sh --constraints", done.wall_s, done.cpu_s)], NOTE)
-    if done.returncode != 0:
-        tail = "\n".join((done.stdout + done.stderr).splitlines()[-15:])
-        raise BenchError(f"flow/run.sh --constraints exited with {done.returncode}:\n{tail}")
+    constraints_runs.txt, also when it fails or runs past its time-out (flow.run_script)."""
+    flow.run_script(["bash", str(RUN), "--constraints", str(work)], "flow/run.sh --constraints", "constraints",
+                    f"the stock flow's synthesis and the check into {work}", CHECK_MINUTES, record, NOTE)
 
 
 def main(argv=None):

@@ -225,22 +225,30 @@ def figures(work):
 NOTE = "the flow script and the children it waited for; cpu_s their user + system seconds"
 
 
+def run_script(argv, name, bench, about, minutes, record, note):
+    """One run of a flow script (argv) under the shared runner, with a time-out of minutes: its
+    wall and CPU seconds (the script and every child it waited for) go into the record, also when
+    it fails or runs past its time-out. A time-out, a run that can't start or a non-zero exit
+    raises BenchError (the last lines of its output with the exit)."""
+    try:
+        done = spice_run.run(argv, name, bench=bench, about=about, timeout_s=minutes * 60)
+    except spice_run.TimedOut as stopped:
+        spice_run.write_record(record, ["run"], [(f"{name} (stopped at its time-out)", stopped.wall_s, stopped.cpu_s)],
+                               note + f"; stopped at its time-out of {minutes} minutes")
+        raise BenchError(f"{name} ran past {minutes} minutes") from None
+    except spice_run.RunError as error:
+        raise BenchError(str(error)) from None
+    spice_run.write_record(record, ["run"], [(name, done.wall_s, done.cpu_s)], note)
+    if done.returncode != 0:
+        tail = "\n".join((done.stdout + done.stderr).splitlines()[-15:])
+        raise BenchError(f"{name} exited with {done.returncode}:\n{tail}")
+
+
 def run_flow(work, record):
     """flow/run.sh into work; its wall and CPU seconds (the script and every child it waited for:
     Yosys, OpenROAD, OpenSTA) go into the record flow_runs.txt, also when it fails."""
-    try:
-        done = spice_run.run(["bash", str(RUN), str(work)], "flow/run.sh", bench="flow", about=f"the stock flow into {work}",
-                             timeout_s=FLOW_MINUTES * 60)
-    except spice_run.TimedOut as stopped:
-        spice_run.write_record(record, ["run"], [("flow/run.sh (stopped at its time-out)", stopped.wall_s, stopped.cpu_s)],
-                               NOTE + f"; stopped at its time-out of {FLOW_MINUTES} minutes")
-        raise BenchError(f"flow/run.sh ran past {FLOW_MINUTES} minutes") from None
-    except spice_run.RunError as error:
-        raise BenchError(str(error)) from None
-    spice_run.write_record(record, ["run"], [("flow/run.sh", done.wall_s, done.cpu_s)], NOTE)
-    if done.returncode != 0:
-        tail = "\n".join((done.stdout + done.stderr).splitlines()[-15:])
-        raise BenchError(f"flow/run.sh exited with {done.returncode}:\n{tail}")
+    run_script(["bash", str(RUN), str(work)], "flow/run.sh", "flow", f"the stock flow into {work}", FLOW_MINUTES,
+               record, NOTE)
 
 
 def main(argv=None):

@@ -964,12 +964,12 @@ def test_isf_kicks_tile_the_cycle_at_the_modes_frequency(deck_env, f_hz):
     assert np.allclose(np.sort(phases), np.arange(pll.KICKS) / pll.KICKS, atol=1e-6)
     gaps = np.diff(times) * f_hz
     assert np.allclose(gaps, pll.KICK_EVERY_CYCLES + 1 / pll.KICKS, atol=1e-6)
-    assert stop == pytest.approx(pll.KICK_START_S + pll.KICKS * 3 / f_hz + 1.5 / f_hz, rel=1e-12)
+    assert stop == pytest.approx(pll.KICK_START_S + pll.KICKS * 3 / f_hz + 1.5 / f_hz, rel=1e-12, abs=0)
     # every kick is in the deck's current source, 4 aC each (a triangle of 2 ps)
     pwl = np.array(re.search(r"pwl\(([^)]*)\)", text).group(1).split(), float).reshape(-1, 2)
-    assert np.allclose(pwl[2::3, 0] - pwl[1::3, 0] + 0 * pwl[1::3, 0], pll.KICK_WIDTH_S / 2, rtol=1e-3)
+    assert np.allclose(pwl[2::3, 0] - pwl[1::3, 0], pll.KICK_WIDTH_S / 2, rtol=1e-3, atol=0)
     charge = np.trapezoid(pwl[:, 1], pwl[:, 0]) if hasattr(np, "trapezoid") else np.trapz(pwl[:, 1], pwl[:, 0])
-    assert charge == pytest.approx(pll.KICKS * pll.KICK_Q_C, rel=1e-4)
+    assert charge == pytest.approx(pll.KICKS * pll.KICK_Q_C, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("f_hz", [0.0, -4e9, float("nan")])

@@ -585,7 +585,7 @@ def test_the_deck_s_sources_cover_the_longest_block(tmp_path, monkeypatch):
     results = offset.run_blocks("r01", blocks, ["Nn1"], 0.7)
     assert [len(results["b"]), len(results["c"])] == [1, 3]
     ref = decks[0].split("Vref ref 0 pwl(")[1].split(")")[0].split()
-    assert len(ref) == 2 * (1 + 4 * 3) and float(ref[-2]) == pytest.approx(3.03e-9, rel=1e-9)   # 3 cycles
+    assert len(ref) == 2 * (1 + 4 * 3) and float(ref[-2]) == pytest.approx(3.03e-9, rel=1e-9, abs=0)   # 3 cycles
 
 
 def test_offset_stats_of_an_odd_count_with_a_negative_mean():
