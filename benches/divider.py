@@ -7,11 +7,12 @@ benches/divider.sp (the divider of cells/divider.sp, tspc_div2 and its three div
 a sine through 200 ohm and two shaping inverters and loaded by the gates of csw_bank's clock
 inputs and bbpfd's fb input; $SIGNOFF_HEADER, $SIGNOFF_NETLIST) once for each ratio and input
 frequency, 10 decks, and runs each in its own ngspice, PARALLEL at a time (one thread each), the
-longest first. Each run lasts run_cycles(N) = 5 N + 7 input cycles from 0 V (uic): room for three
-counted intervals after a start-up edge as late as N + 7 cycles
-(docs/failures/divider-start-wires2x.md), at reltol 1e-4 with a 10 ps largest step
-(docs/failures/block-bench-timestep-reltol.md). The runs are the same transients that the deck
-ran one after the other in one ngspice before; only their order and their processes differ.
+longest first. Each run lasts run_cycles(N, f) input cycles from 0 V (uic), 5 N + 7 at 5.5 GHz
+and 4 N + 7 at 2.7 GHz: room for three counted intervals after the latest start-up edge seen at
+each frequency (docs/failures/divider-start-wires2x.md), at reltol 1e-4 with a 10 ps largest step
+(docs/failures/block-bench-timestep-reltol.md). The runs are the transients that the deck ran one
+after the other in one ngspice before, the 2.7 GHz ones shortened from 5 N + 7 cycles; their order
+and their processes differ.
 
 benches/divider_count.py counts the input's rising edges between consecutive rising edges of fb
 in each run's data file (div_n<N>_f<frequency>.txt) and prints a line for each run. Prints

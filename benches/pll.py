@@ -302,8 +302,9 @@ def wires(copy, nets):
 
 def dco_deck(lp, band, fine, tstop=None, copies=("b", "c")):
     """pll_dco.sp in mode lp at (band, fine): copy a and the given copies of "b" (prop 1) and "c"
-    (fine + DF_LSB). The model bench runs a and c only (MODEL_COPIES: no row reads copy b's prop
-    step); the loop bench's DCO-alone run keeps all three."""
+    (fine + DF_LSB). Both benches run all three (the model bench's MODEL_COPIES, the loop bench's
+    DCO-alone run by default); a deck without copy b was tried in the model bench and not kept
+    (docs/failures/model-bench-dco-decks.md)."""
     if "c" not in copies or not set(copies) <= {"b", "c"}:
         raise BenchError(f"the DCO deck's copies {copies!r}: copy c (the fine step) and at most b beside it")
     codes = lambda c: " ".join(f"{p}_{c}" for p in CODE_PINS)   # noqa: E731
@@ -369,7 +370,7 @@ def fit_slope(d):
 def analyse_dco(waves, lp, band, fine, vdd, t_meas=None):
     t_meas = T_MEAS_S[lp] if t_meas is None else t_meas
     t = waves["time"]
-    # copy b (prop 1) is there in the loop bench's deck only (dco_deck's copies)
+    # copy b (prop 1) is in every deck that the benches run now; a deck without it (dco_deck's copies) gives no prop step
     copies = "abc" if "v(p0_b)" in waves else "ac"
     edges = {c: rising_edges(t, waves[f"v(p0_{c})"], vdd / 2) for c in copies}
     late = {c: block_periods(edges[c], t_meas) for c in copies}
