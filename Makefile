@@ -108,9 +108,12 @@ lint:
 	verilator --lint-only -Wall --top-module oscsampclk_ctrl $(RTL)
 
 # Short tests of the measurement, model and logic code, then the whole sign-off, then what is
-# not met yet.
+# not met yet. The unit tests run in TEST_WORKERS processes (pytest-xdist; default: one a core):
+# each test writes only under its own temporary folder, and the longest (the logic's sequencer
+# cases in Icarus, about 36 s each) bound the run: 4:16 on one process in the CI run of 6fc962f.
+TEST_WORKERS ?= auto
 unit: deps cosim
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Each signoff run's record (commit, date, command, verdict) goes to build/runs/NAME.txt, which

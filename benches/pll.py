@@ -44,7 +44,8 @@ this run's own readings of the gains go to param_drift), the lock time from tb/l
 the corner's params file, the params file against this run's figures (param_drift_pct: the
 period, the 32-code step, the prop step by charge, the FLL's bandwidth, the wander and the
 divider's delay), and the noise self-adjustment's rule in the loop model (a stretch row).
-The bandwidth: from the loop model's time series over loop.BW_SEEDS (eight fixed seeds), the
+The bandwidth: from the loop model's time series over loop.BW_SEEDS (eight fixed seeds; the 32
+runs of both modes and readings in MODEL_WORKERS processes once the decks have ended), the
 worst seed against the rows' 2 to 6 MHz standing for the corner, under both readings of eq. (34)
 (model/budget.py READINGS): "printed" (the expression as L, the budget's: the specification's
 rows) and "one_sided" (the expression as S_phi, L = S_phi / 2: the project's own rows
@@ -65,6 +66,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import signal
 import subprocess
@@ -95,6 +97,9 @@ F_TARGET_HZ = 4e9
 # divider-delay reading. (A low-power run cut to 14 ns and read from 9 ns was tried and not kept:
 # docs/failures/model-bench-dco-decks.md.)
 T_DCO_S = {0: 10e-9, 1: 18e-9}
+# Processes of the loop model's seeds (budget_figures): as many as the decks' threads, which have
+# ended by then; the figures are those of one process (model/loop.py seed_bandwidths_of).
+MODEL_WORKERS = 3
 T_MEAS_S = {0: 5e-9, 1: 10e-9}
 # The loop bench's DCO-alone run at its preset (low-noise mode): longer, read from 9 ns on.
 LOOP_DCO_S, LOOP_MEAS_S = 14e-9, 9e-9
@@ -825,6 +830,13 @@ def measure_blocks(corner=None):
     return figures
 
 
+def children_cpu_s():
+    """User + system seconds of this process's children that have ended and been waited for
+    (the loop model's worker processes, once their pool has shut down)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def budget_figures(figures, prop_scale=None):
     """The budget and the loop model in both modes on the measured figures (with prop_scale: the
     prop step of both modes times it, what the recommended prop unit would give: the capacitor's
@@ -839,14 +851,25 @@ def budget_figures(figures, prop_scale=None):
         for lp in (0, 1):
             figures[f"lp{lp}"]["tprop_ps"] *= prop_scale
     lo, hi = loop.BW_LIMITS_MHZ
+    # The budgets and the loop models first, mode by mode as before (each mode's printed reading
+    # sets its own mode's jitter_ref_ps); then every model's seeds at once in MODEL_WORKERS
+    # processes (no ngspice runs then); then the figures.
+    budgets = []
     for mode, lp in budget.MODES.items():
-        readings = {}
         for reading in budget.READINGS:
             res = budget.budget_for_mode(mode, figures, reading=reading)
             fig = json.loads(json.dumps(figures))
             fig[f"lp{lp}"]["jitter_ref_ps"] = res["per_cycle_wander_s"] * 1e12
-            model = loop.LoopModel.from_figures(fig, lp)
-            seeds = loop.seed_bandwidths(model)
+            budgets.append((mode, reading, res, loop.LoopModel.from_figures(fig, lp)))
+        printed = next(b[2] for b in budgets if b[0] == mode and b[1] == "printed")
+        figures[f"lp{lp}"]["jitter_ref_ps"] = printed["per_cycle_wander_s"] * 1e12
+    all_seeds = loop.seed_bandwidths_of([b[3] for b in budgets], workers=MODEL_WORKERS)
+    by_mode = {}
+    for (mode, reading, res, _), seeds in zip(budgets, all_seeds):
+        by_mode.setdefault(mode, []).append((reading, res, seeds))
+    for mode, lp in budget.MODES.items():
+        readings = {}
+        for reading, res, seeds in by_mode[mode]:
             bws = [r["bw_hz"] / 1e6 for r in seeds]
             worst = next(r for r in seeds if r["bw_hz"] / 1e6 == loop.worst_in_band(bws, lo, hi))
             readings[reading] = {
@@ -861,7 +884,6 @@ def budget_figures(figures, prop_scale=None):
                 "bw_min_mhz": min(bws), "bw_mean_mhz": float(np.mean(bws)), "bw_max_mhz": max(bws),
                 "bw_spread_pct": 100 * (max(bws) - min(bws)) / float(np.mean(bws))}
         out[mode] = {**readings["printed"], "readings": readings}
-        figures[f"lp{lp}"]["jitter_ref_ps"] = readings["printed"]["jitter_ref_ps"]
     return out
 
 
@@ -1072,7 +1094,7 @@ def main_model():
         loop_figs[f"lp{lp}"]["tprop_ps"] = params[f"tprop_ps_lp{lp}"]
         loop_figs[f"lp{lp}"]["tfine_ps"] = params[f"tfine_ps_lp{lp}_band{band}"]
         loop_figs[f"lp{lp}"]["t0_ps"] = params[f"t0_ps_lp{lp}_band{band}"]
-    began, began_cpu = time.monotonic(), time.process_time()
+    began, began_cpu = time.monotonic(), time.process_time() + children_cpu_s()
     res = budget_figures(loop_figs)
     figures["model"] = res
     # the design's prop step: the params' (the cell's) when DESIGN_PROP_SCALE is 1, else scaled
@@ -1080,8 +1102,8 @@ def main_model():
     figures["model_with_design_prop"] = {"prop_scale": loop.DESIGN_PROP_SCALE,
                                          **(res if same else budget_figures(loop_figs, loop.DESIGN_PROP_SCALE))}
     RUNS.append((f"budget and loop model, 2 modes x 2 readings x {len(loop.BW_SEEDS)} seeds"
-                 + ("" if same else ", twice") + " (Python)", 0, time.monotonic() - began,
-                 time.process_time() - began_cpu))
+                 + ("" if same else ", twice") + f" (Python, {MODEL_WORKERS} processes)", 0, time.monotonic() - began,
+                 time.process_time() + children_cpu_s() - began_cpu))
     for lp in (0, 1):
         figures[f"lp{lp}"]["jitter_ref_ps"] = loop_figs[f"lp{lp}"]["jitter_ref_ps"]
     figures["loop_figures"] = {f"lp{lp}": {k: loop_figs[f"lp{lp}"][k] for k in ("tprop_ps", "tfine_ps", "t0_ps")}

@@ -65,8 +65,10 @@ design(): the tracking gains. See its docstring for the reasoning and the number
 """
 
 import math
+import multiprocessing
 import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -752,15 +754,30 @@ BW_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 BW_LIMITS_MHZ = (2.0, 6.0)
 
 
+def seed_bandwidth(model, seed):
+    """bandwidth_from_series on one locked run (locked_run) of one seed: a dict with the seed,
+    bw_hz, sigma_s, g and the run's series jitter (s)."""
+    e = locked_run(model, seed=seed)
+    bw, sigma, g = bandwidth_from_series(model, e)
+    return {"seed": seed, "bw_hz": bw, "sigma_s": sigma, "g": g, "series_jitter_s": series_jitter(e)}
+
+
 def seed_bandwidths(model, seeds=BW_SEEDS):
-    """bandwidth_from_series on a locked run (locked_run) for each seed: a list of dicts with the
-    seed, bw_hz, sigma_s, g and the run's series jitter (s)."""
-    out = []
-    for seed in seeds:
-        e = locked_run(model, seed=seed)
-        bw, sigma, g = bandwidth_from_series(model, e)
-        out.append({"seed": seed, "bw_hz": bw, "sigma_s": sigma, "g": g, "series_jitter_s": series_jitter(e)})
-    return out
+    """seed_bandwidth for each seed, in the seeds' order."""
+    return [seed_bandwidth(model, seed) for seed in seeds]
+
+
+def seed_bandwidths_of(models, seeds=BW_SEEDS, workers=1):
+    """seed_bandwidths for each of models (a list), with the model-seed runs spread over workers
+    processes (forked: each run depends only on its model and seed, so the figures are those of
+    the runs one after the other, in the same order). workers 1 runs them here."""
+    jobs = [(i, seed) for i in range(len(models)) for seed in seeds]
+    if workers <= 1 or len(jobs) <= 1:
+        done = [seed_bandwidth(models[i], seed) for i, seed in jobs]
+    else:
+        with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork")) as pool:
+            done = list(pool.map(seed_bandwidth, [models[i] for i, _ in jobs], [seed for _, seed in jobs]))
+    return [done[i * len(seeds):(i + 1) * len(seeds)] for i in range(len(models))]
 
 
 def band_margin(value, lo, hi):

@@ -187,10 +187,10 @@ def test_bench_bandwidth_is_the_worst_seed(monkeypatch):
     for order in (1, -1):
         values = {1: 3.0, 2: 5.7, 3: 2.2, 4: 4.0}      # 5.7: 5.3 % from 6; 2.2: 10 % from 2
 
-        def fake(model, seeds=loop.BW_SEEDS):
-            return [{"seed": s, "bw_hz": v * 1e6, "sigma_s": 3e-12, "g": 2.0,
-                     "series_jitter_s": 2e-12} for s, v in list(values.items())[::order]]
-        monkeypatch.setattr(loop, "seed_bandwidths", fake)
+        def fake(models, seeds=loop.BW_SEEDS, workers=1):
+            return [[{"seed": s, "bw_hz": v * 1e6, "sigma_s": 3e-12, "g": 2.0,
+                      "series_jitter_s": 2e-12} for s, v in list(values.items())[::order]] for _ in models]
+        monkeypatch.setattr(loop, "seed_bandwidths_of", fake)
         out = pll.budget_figures(synthetic_figures())
         for mode in ("lownoise", "lowpower"):
             for reading in ("printed", "one_sided"):
@@ -230,3 +230,17 @@ def test_seed_bandwidths_repeat_and_differ():
     assert [r["seed"] for r in a] == [1, 2]
     assert a[1]["bw_hz"] == b[0]["bw_hz"] and a[0]["bw_hz"] != a[1]["bw_hz"]
     assert all(1e6 < r["bw_hz"] < 2e7 for r in a)
+
+
+def test_seed_bandwidths_of_many_processes_equal_one():
+    # two models (another jitter), two seeds each: in two processes the same figures in the same
+    # order as one after the other here, and as seed_bandwidths of each model
+    gains = loop.Gains(kp0=0, kp1=0, ki0=0, ki1=4, gear_flips=0, gear0_cycles=0)
+    models = [loop.LoopModel(t0_ps=[200.0] * 8, tfine_ps=[0.05] * 8, tprop_ps=0.0425, fll_bw_hz=2e8, offset_ps=0.0,
+                             meta_ps=0.0, jitter_ref_ps=j, gains=gains) for j in (1.07, 2.5)]
+    one = loop.seed_bandwidths_of(models, seeds=(3, 1), workers=1)
+    two = loop.seed_bandwidths_of(models, seeds=(3, 1), workers=2)
+    assert one == two
+    assert [[r["seed"] for r in rows] for rows in two] == [[3, 1], [3, 1]]
+    assert two[1] == loop.seed_bandwidths(models[1], seeds=(3, 1))
+    assert two[0][0]["bw_hz"] != two[1][0]["bw_hz"]
