@@ -25,7 +25,7 @@ Prints (the specification's loop rows): held_ns settle_ns step_ps window_ps stat
 ratio_error_ppm. Exits non-zero when a simulation fails, stops short, or a measure finds nothing.
 
 Runs: two preset runs of 14 ns (3 ps largest step, analog top alone), the 22 ns preset-phase run
-and the 400 ns loop run (5 ps, logic co-simulated); benches/pll.py loop adds the DCO alone at the
+and the 380 ns loop run (5 ps, logic co-simulated); benches/pll.py loop adds the DCO alone at the
 preset (14 ns, three copies). Tried and not kept: the preset runs from a start nearer their
 settled state (docs/failures/loop-preset-start.md), the model's DCO from these runs
 (docs/failures/loop-model-dco-from-loop-runs.md).
@@ -61,12 +61,17 @@ T_PHASE_S = 22e-9          # preset-phase run: long enough to hold the first fee
                            # a feedback period, at most 21.2 ns with the clock RUNNING_TOL slow (20.42,
                            # 19.73 and 19.61 ns at tt, ss and ff). A 22 ns run at tt gave the 24 ns
                            # run's feedback and ADC clock edges to the last digit, 8 s of one core less
-T_LOOP_S = 400e-9          # loop run: the loop must settle by 150 ns to hold 250 ns (it settled at
-                           # 96.6, 91.9 and 63.8 ns at tt, ss and ff in the CI run of 3cab047: held
-                           # 303.4 to 336.3 ns); the lock flag rises about 4 16-cycle windows after the
-                           # loop first acts at 18 to 21 ns (277 ns at tt). The loop deck costs 3.4 s
-                           # of one core a simulated ns at tt (263 to 364 time points a ns, tt to ff)
-                           # with a 5 ps step, so the run is not much longer than the rows need
+T_LOOP_S = 380e-9          # loop run: the loop must settle by 130 ns to hold 250 ns (it settled at
+                           # 96.6, 91.9 and 63.8 ns at tt, ss and ff in the CI runs of 3cab047 and
+                           # 6fc962f); the lock flag rises about 4 16-cycle windows after the loop first
+                           # acts at 18 to 21 ns (275.6, 274.9 and 274.8 ns in the run of 6fc962f). The
+                           # loop deck costs 3.4 to 4.1 s of one core a simulated ns (tt to ff; 263 to
+                           # 364 time points a ns) with a 5 ps step. That run's 400 ns data cut at 380 ns
+                           # (the same steps up to there: the stop time sets none of them) read held
+                           # 283.4 / 288.1 / 316.3 ns (303.4 / 308.1 / 336.3 at 400), static phase error
+                           # 6.18 / 2.79 / 5.25 ps (5.66 / 2.73 / 5.33) and ratio error 86.5 / 62.9 /
+                           # 50.4 ppm (83.4 / 53.9 / 55.4) at tt / ss / ff; cut at 370 ns the static
+                           # error at tt read 6.53 ps, more than a tenth of its margin from 5.66
 REF_START_S = 1e-9         # the reference's first edge comes at this time or later, after the logic's
                            # reset pulse (0.35 ns)
 HELD_MIN_FOR_FIGURES_S = 20e-9   # a held window shorter than this gives no static or ratio error
@@ -120,7 +125,7 @@ PROP_LSB = 0.825           # the proportional unit in fine LSBs (0.5775 fF over 
 # of 130 to 150 ps and 0.8 to 1.25 times the DCO gain with kp0 14 (and ki1 16/256 in that model;
 # 4/256 since, from the budget); one shift from pull-in to
 # tracking gains did not settle (rtl/dlf.sv). On transistors (CI run): settled at 78.7 to 80.5 ns.
-# Lock in this run: 16-cycle windows (two good windows must fit the 400 ns run; the design's reset
+# Lock in this run: 16-cycle windows (two good windows must fit the 380 ns run; the design's reset
 # value is 128), judged by the integral code's spread over two windows (at most 3 LSB) and its
 # distance from the ends (16 LSB); the run and balance limits judge nothing here (run_max 64 lies
 # above any run of the 100-cycle run's tracking, balance 32 equals the pair's 32 decisions): the
