@@ -26,7 +26,7 @@ ratio_error_ppm. Exits non-zero when a simulation fails, stops short, or a measu
 
 Runs: two preset runs of 14 ns (3 ps largest step, analog top alone), the 22 ns preset-phase run
 and the 380 ns loop run (5 ps, logic co-simulated); benches/pll.py loop adds the DCO alone at the
-preset (14 ns, three copies). Tried and not kept: the preset runs from a start nearer their
+preset (14 ns, copies a and c). Tried and not kept: the preset runs from a start nearer their
 settled state (docs/failures/loop-preset-start.md), the model's DCO from these runs
 (docs/failures/loop-model-dco-from-loop-runs.md).
 """

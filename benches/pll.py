@@ -103,6 +103,13 @@ MODEL_WORKERS = 3
 T_MEAS_S = {0: 5e-9, 1: 10e-9}
 # The loop bench's DCO-alone run at its preset (low-noise mode): longer, read from 9 ns on.
 LOOP_DCO_S, LOOP_MEAS_S = 14e-9, 9e-9
+# Its copies beside a: c alone (the fine step; the loop model takes the prop unit from the params).
+# Copy b served only a record line. On the CI run of 6fc962f's presets (2026-12-21, this machine
+# loaded to about 11 runs), a deck of a and c read model_error_pct 5.829 / 3.124 / 2.273 % at
+# tt / ss / ff against 7.092 / 3.185 / 3.091 % with three copies (the fine step 1.7 % larger at tt
+# and 3.0 % at ff, the period within 140 ppm: the copies share the time steps), in 96 / 81 / 111 s
+# of one core against 153 / 138 / 215 s.
+LOOP_COPIES = ("c",)
 T_FIT_S = {0: 2e-9, 1: 4e-9}
 TMAX_DCO_S = 3e-12         # largest step (TOOLS: 3 ps ran through the analog top at every corner)
 DF_LSB = 32                # fine step of copy c: 0.56 % of f, within the FLL's linear range
@@ -307,9 +314,9 @@ def wires(copy, nets):
 
 def dco_deck(lp, band, fine, tstop=None, copies=("b", "c")):
     """pll_dco.sp in mode lp at (band, fine): copy a and the given copies of "b" (prop 1) and "c"
-    (fine + DF_LSB). Both benches run all three (the model bench's MODEL_COPIES, the loop bench's
-    DCO-alone run by default); a deck without copy b was tried in the model bench and not kept
-    (docs/failures/model-bench-dco-decks.md)."""
+    (fine + DF_LSB). The model bench runs all three (MODEL_COPIES: a deck without copy b was tried
+    there and not kept, docs/failures/model-bench-dco-decks.md); the loop bench's DCO-alone run
+    takes a and c (LOOP_COPIES)."""
     if "c" not in copies or not set(copies) <= {"b", "c"}:
         raise BenchError(f"the DCO deck's copies {copies!r}: copy c (the fine step) and at most b beside it")
     codes = lambda c: " ".join(f"{p}_{c}" for p in CODE_PINS)   # noqa: E731
@@ -375,7 +382,7 @@ def fit_slope(d):
 def analyse_dco(waves, lp, band, fine, vdd, t_meas=None):
     t_meas = T_MEAS_S[lp] if t_meas is None else t_meas
     t = waves["time"]
-    # copy b (prop 1) is in every deck that the benches run now; a deck without it (dco_deck's copies) gives no prop step
+    # copy b (prop 1) is in the model bench's decks; the loop bench's deck has none and gives no prop step
     copies = "abc" if "v(p0_b)" in waves else "ac"
     edges = {c: rising_edges(t, waves[f"v(p0_{c})"], vdd / 2) for c in copies}
     late = {c: block_periods(edges[c], t_meas) for c in copies}
@@ -1190,10 +1197,9 @@ def main_loop():
     # the DCO alone at the preset, read once its start has settled at every corner: at ss the
     # period was still settling through the model bench's window from 5 ns (250.47 ps at 6-7 ns,
     # 249.94 ps at 9-10 ns; docs/failures/loop-model-dco-start-ss.md)
-    dco = analyse_dco(finish_deck(start_deck("dco_lp0", dco_deck(0, band, fine, LOOP_DCO_S),
+    dco = analyse_dco(finish_deck(start_deck("dco_lp0", dco_deck(0, band, fine, LOOP_DCO_S, LOOP_COPIES),
                                              spice_run.simulated(LOOP_DCO_S)), LOOP_DCO_S),
                       0, band, fine, vdd, LOOP_MEAS_S)
-    alone_prop1_ps = dco["period_ps"] + dco["tprop_ps"]      # copy b, prop 1: for the record only
     dco["tprop_ps"] = params["tprop_ps_lp0"]
     dco["fll_bw_hz"] = params["fll_bw_hz_lp0"]
     figures = {"band": band, "lp0": dco, "pfd_offset_ps": params["pfd_offset_ps"],
@@ -1209,9 +1215,8 @@ def main_loop():
         f"step {res['step_ps']:.2f} ps, band {band} fine {fine}, DCO {dco['period_ps']:.3f} ps at the preset, "
         f"{dco['tfine_ps']:.5f} ps a fine LSB; prop {dco['tprop_ps']:.5f} ps and FLL {dco['fll_bw_hz'] / 1e6:.1f} MHz "
         f"from {p.relative_to(ROOT)}\n"
-        f"at the preset with prop 1: the DCO alone {alone_prop1_ps:.4f} ps (copy b), the loop's own deck "
-        f"{res['period_prop1_ps']:.4f} ps (the preset-phase run; not the model's: "
-        f"docs/failures/loop-model-dco-from-loop-runs.md)\n")
+        f"at the preset with prop 1: the loop's own deck {res['period_prop1_ps']:.4f} ps (the preset-phase run; "
+        f"not the model's: docs/failures/loop-model-dco-from-loop-runs.md)\n")
     print(f"model_error_pct = {err:.3f}")
 
 
