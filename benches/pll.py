@@ -18,7 +18,8 @@ Decks (templates beside this script, filled here):
   pll_ring_isf.sp   the ring alone, vctrl held at the value of each mode's run (once a mode), two
                     copies from one start, one kicked 12 times by 4 aC at node p1, 3 periods and
                     1/12 of a period of that mode's DCO apart, so that the kicks' phases tile the
-                    cycle (about 11.4 ns): the impulse sensitivity.
+                    cycle (about 11.4 ns): the impulse sensitivity. The low-power mode's in two
+                    decks of six kicks each (ring_isf_lp1_a, _b: about 6.9 ns each), the same phases.
   pll_ring_noise.sp the ring's eight nodes held at two instants of the cycle of the unkicked ring:
                     .noise of each node's current, 16 bias points over the cycle (once a mode).
   tuning_prop.sp    per bias mode, the prop unit's share of Csw from the charge that two Csw banks
@@ -28,9 +29,10 @@ Decks (templates beside this script, filled here):
   dco_closed.sp     the fll bench's 4 GHz point (benches/fll.py's code, start and step, both modes
                     in one deck: 20 and 28 ns): the FLL's bandwidth, for param_drift.
 Three threads run the decks, one ngspice each at a time (run_together): the low-noise mode's DCO,
-ring ISF, .noise and then both modes' prop decks; the low-power mode's DCO, ring ISF and .noise;
-and the FLL's step once the low-noise DCO run has ended. Each thread's runs are the decks above,
-unchanged by the order: the figures are those of the decks one after the other. The FLL's step
+ring ISF and .noise; the low-power mode's DCO, the first deck of its ring ISF and its .noise; and
+the FLL's step once the low-noise DCO run has ended, both modes' prop decks and the second deck
+of the low-power ISF. Each thread's runs are the decks above, unchanged by the order: the figures
+are those of the decks one after the other. The FLL's step
 is not run where that DCO run already differs from the params by more than model_params's limit
 (its period, 32-code step, wander or divider delay: fll_skip_reason): param_drift_pct then prints
 the largest of the other rows, over the limit whatever the FLL's figure.
@@ -134,6 +136,9 @@ KICK_Q_C = 4e-18           # 4 aC: ~0.5 % of a node's swing charge (~1 fF x 0.7 
 KICK_WIDTH_S = 2e-12
 KICK_EVERY_CYCLES = 3      # periods between kicks: the shift is read 2.3 periods after each
 KICK_START_S = 2e-9        # the rings settle from their static start first
+# The low-power mode's kicks in two decks (benches/pll.py measure_blocks: run side by side), the
+# same phases as in one deck of twelve (isf_deck); the low-noise mode's twelve stay in one deck.
+ISF_LP1_PARTS = (range(0, KICKS // 2), range(KICKS // 2, KICKS))
 TMAX_ISF_S = 2e-12
 SNAPSHOT_PHASES = (0.0, 1 / 16)   # instants (cycles after a p1 rising edge) of the noise bias points
 NOISE_SWEEP = "dec 5 1e4 1e10"
@@ -435,19 +440,25 @@ def analyse_dco(waves, lp, band, fine, vdd, t_meas=None):
 
 # ------------------------------------------------------------------------------------------------
 # The ring: kicks and noise
-def isf_deck(vctrl, f_guess_hz):
+def isf_deck(vctrl, f_guess_hz, kicks=None):
+    """The ISF deck with the kicks j of `kicks` (all KICKS by default), the k-th of them at
+    KICK_START_S + k KICK_EVERY_CYCLES periods + j / KICKS of a period: kick j has the same phase
+    in its cycle in any deck that holds it. Returns (deck, kick times, stop time)."""
+    kicks = list(range(KICKS)) if kicks is None else list(kicks)
+    if not kicks or any(not 0 <= j < KICKS for j in kicks) or len(set(kicks)) != len(kicks):
+        raise BenchError(f"the ring's kicks must be distinct numbers from 0 to {KICKS - 1} ({kicks!r})")
     pwl = ["0 0"]
     times = []
     if not (f_guess_hz > 0 and math.isfinite(f_guess_hz)):
         raise BenchError(f"the ring's kicks need a positive frequency ({f_guess_hz!r} Hz)")
     every = KICK_EVERY_CYCLES / f_guess_hz
-    for j in range(KICKS):
+    for k, j in enumerate(kicks):
         # spread the kicks' phases over the cycle: each a 1/KICKS of a period later in its cycle
-        t0 = KICK_START_S + j * every + (j / KICKS) / f_guess_hz
+        t0 = KICK_START_S + k * every + (j / KICKS) / f_guess_hz
         times.append(t0)
         peak = 2 * KICK_Q_C / KICK_WIDTH_S
         pwl += [f"{t0:.6e} 0", f"{t0 + KICK_WIDTH_S / 2:.6e} {peak:.6e}", f"{t0 + KICK_WIDTH_S:.6e} 0"]
-    stop = KICK_START_S + KICKS * every + 1.5 / f_guess_hz
+    stop = KICK_START_S + len(kicks) * every + 1.5 / f_guess_hz
     save = ["v(p0_r)", "v(p0_k)", *[f"v({n}_r)" for n in ("p1", "p2", "p3", "n0", "n1", "n2", "n3")]]
     fields = header_fields() | {"KICK_NODE": KICK_NODE, "KICK_AC": f"{KICK_Q_C * 1e18:.1f}", "KICK_WIDTH": f"{KICK_WIDTH_S:.1e}",
                                 "KICK_EVERY": f"{every:.4e}", "VCTRL": f"{vctrl:.5f}",
@@ -496,6 +507,18 @@ def analyse_isf(waves, kick_times, vdd):
         snaps.append({node: float(np.interp(ts, t, waves[f"v({node}_r)"]))
                       for node in ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")})
     return {"f0_hz": 1 / period, "isf_theta": theta, "isf_s_per_c": h, "delays": delays, "snapshots": snaps}
+
+
+def merge_isf(parts):
+    """The ISF of decks that each held some of the kicks (analyse_isf's results, in the order of
+    their kicks): every kick's phase and ISF in that order; the frequency, the node delays and the
+    noise snapshots of the unkicked ring from the first deck."""
+    if not parts:
+        raise BenchError("no ISF deck to merge")
+    out = dict(parts[0])
+    out["isf_theta"] = [x for part in parts for x in part["isf_theta"]]
+    out["isf_s_per_c"] = [x for part in parts for x in part["isf_s_per_c"]]
+    return out
 
 
 def noise_deck(vctrl, snapshots):
@@ -764,13 +787,18 @@ def measure_blocks(corner=None):
             figures[f"lp{lp}"] = dco[lp] | {"fll_bw_hz": None, "fll_bw_from": None}
         return figures
 
-    def ring_mode(lp, d):
-        """The ring's impulse sensitivity at the mode's own vctrl and frequency (copy a's), then its
-        .noise at the ISF's snapshots (the low-noise mode's decks keep their names: ring_isf,
-        ring_noise)."""
+    def isf_part(lp, d, kicks=None, tag=""):
+        """The ring's impulse sensitivity at the mode's own vctrl and frequency (copy a's), from
+        the kicks given (all by default) in one deck (the low-noise mode's keeps its name, ring_isf)."""
+        suffix = ("" if lp == 0 else f"_lp{lp}") + tag
+        text, times, stop = isf_deck(d["vctrl_v"], d["f_hz"], kicks)
+        return analyse_isf(finish_deck(start_deck(f"ring_isf{suffix}", text, spice_run.simulated(stop)), stop), times, vdd)
+
+    def ring_mode(lp, d, isf=None):
+        """The ring's ISF (isf_part's, or the merged parts given), then its .noise at the ISF's
+        snapshots (the low-noise mode's deck keeps its name, ring_noise)."""
         suffix = "" if lp == 0 else f"_lp{lp}"
-        text, kicks, stop = isf_deck(d["vctrl_v"], d["f_hz"])
-        isf = analyse_isf(finish_deck(start_deck(f"ring_isf{suffix}", text, spice_run.simulated(stop)), stop), kicks, vdd)
+        isf = isf_part(lp, d) if isf is None else isf
         njob = start_deck(f"ring_noise{suffix}", noise_deck(d["vctrl_v"], isf["snapshots"]),
                           f".noise at {len(isf['snapshots'])} bias points")
         finish_deck(njob, wrdata=False)
@@ -793,31 +821,41 @@ def measure_blocks(corner=None):
         done[lp].set_result(d)
         return d
 
+    # The low-power mode's ISF in two decks of six kicks each (ISF_LP1_PARTS), one in its own
+    # thread and one in the third: its DCO run is the longer (18 ns against 10), so its one deck of
+    # twelve kicks after it held the bench's end.
+    lp1_part_b = Future()
+
     def chain_lp1():
         d = dco_published(1)
-        return d, ring_mode(1, d)
+        first = isf_part(1, d, ISF_LP1_PARTS[0], "_a")
+        return d, ring_mode(1, d, merge_isf([first, lp1_part_b.result()]))
 
     def chain_lp0():
-        # the low-noise DCO run is the shorter (10 ns against 18), so this chain also runs both
-        # modes' prop decks
         d = dco_published(0)
-        ring = ring_mode(0, d)
-        prop_mode(0, d)
-        prop_mode(1, done[1].result())
-        return d, ring
+        return d, ring_mode(0, d)
 
-    def fll_step():
+    def chain_third():
         # the FLL's figure at 4 GHz serves param_drift only (the budget and the loop model take the
         # params' bandwidth); it starts once the low-noise DCO run shows whether param_drift can
-        # still be met (fll_figure)
-        return fll_figure(params, band, fine, done[0].result())
+        # still be met (fll_figure). Then both modes' prop decks and the low-power ISF's second deck.
+        try:
+            fll = fll_figure(params, band, fine, done[0].result())
+            prop_mode(0, done[0].result())
+            prop_mode(1, done[1].result())
+            lp1_part_b.set_result(isf_part(1, done[1].result(), ISF_LP1_PARTS[1], "_b"))
+        except BaseException as error:
+            if not lp1_part_b.done():
+                lp1_part_b.set_exception(error)
+            raise
+        return fll
 
-    # Three threads of decks, one ngspice each at a time: each mode's DCO, ring ISF and .noise (the
-    # low-noise thread then both prop decks), and the FLL's step (benches/fll.py's decks) after the
-    # low-noise DCO run. Before, the DCO decks ran first, then the ring's decks beside the prop
-    # decks and the FLL's step one after the other, so that on a copy of the circuit-model fault
-    # the FLL's step, run again unsettled (126 ns in all), held the bench's end.
-    (dco0, ring0), (dco1, ring1), fll_own = run_together([chain_lp0, chain_lp1, fll_step])
+    # Three threads of decks, one ngspice each at a time: each mode's DCO, ring ISF (the low-power
+    # mode's first half) and .noise; and the FLL's step (benches/fll.py's decks) after the
+    # low-noise DCO run, both prop decks and the low-power ISF's second half. On a copy of the
+    # circuit-model fault, where the FLL's step is not run, the low-power DCO and its ISF of twelve
+    # kicks in one thread held the end (516 s of 548 at ff in the CI run of 6fc962f).
+    (dco0, ring0), (dco1, ring1), fll_own = run_together([chain_lp0, chain_lp1, chain_third])
     dco, ring = {0: dco0, 1: dco1}, {0: ring0, 1: ring1}
     figures = {"corner": corner, "temp_c": temp_c, "temp_k": temp_c + 273.15, "vdd": vdd, "band": band,
                "fine": fine, "preset_from": preset_from,

@@ -108,3 +108,32 @@ def test_analyse_isf_refuses_a_drifting_or_short_run(signoff_env):
     short = ring_waves(f_hz, kicks, lambda theta: 1e4, pll.KICK_Q_C, stop=kicks[-1] + 1.5 / f_hz)
     with pytest.raises(pll.BenchError, match="2.3 periods after"):
         pll.analyse_isf(short, kicks, 0.7)
+
+
+@pytest.mark.parametrize("f_hz", [4.0e9, 3.9615e9])
+def test_isf_in_two_decks_reads_the_one_deck_answer(signoff_env, f_hz):
+    # the low-power mode's two decks of six kicks: each kick j at the phase it has in the deck of
+    # twelve, the merged ISF in kick order, h(theta) at each, and every phase of the cycle once
+    h = lambda theta: 20e3 * math.sin(2 * math.pi * theta) + 3e3   # noqa: E731  (s/C)
+    _, all_kicks, all_stop = pll.isf_deck(0.367, f_hz)
+    one = pll.analyse_isf(ring_waves(f_hz, all_kicks, h, pll.KICK_Q_C, stop=all_stop), all_kicks, 0.7)
+    parts = []
+    for kicks in pll.ISF_LP1_PARTS:
+        _, times, stop = pll.isf_deck(0.367, f_hz, kicks)
+        assert len(times) == pll.KICKS // 2 and stop < all_stop * 0.7
+        parts.append(pll.analyse_isf(ring_waves(f_hz, times, h, pll.KICK_Q_C, stop=stop), times, 0.7))
+    merged = pll.merge_isf(parts)
+    assert np.allclose(merged["isf_theta"], one["isf_theta"], rtol=0, atol=2e-4)
+    assert np.allclose(merged["isf_s_per_c"], one["isf_s_per_c"], rtol=0, atol=150.0)
+    assert merged["snapshots"] == parts[0]["snapshots"] and merged["f0_hz"] == parts[0]["f0_hz"]
+    # the second deck holds the one deck's last six phases, not its first six
+    assert np.allclose(parts[1]["isf_theta"], one["isf_theta"][6:], rtol=0, atol=2e-4)
+    assert not np.allclose(parts[1]["isf_theta"], one["isf_theta"][:6], rtol=0, atol=2e-2)
+
+
+def test_isf_deck_refuses_bad_kicks(signoff_env):
+    for kicks in ([], [12], [-1], [3, 3]):
+        with pytest.raises(pll.BenchError, match="kicks"):
+            pll.isf_deck(0.367, 4e9, kicks)
+    with pytest.raises(pll.BenchError, match="no ISF deck"):
+        pll.merge_isf([])
