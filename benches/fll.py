@@ -16,10 +16,17 @@ p0's rising edges as the mean over every run of BLOCK_CYCLES whole periods (one 
 mode), and benches/fll_fit.py fits the loop's step response to those block means (first order, or second order where the response overshoots or lags as a
 second pole makes it) for the -3 dB bandwidth. A response that the fit finds unsettled (drifting
 before the step, or not settled by the end) is run once more, that mode alone, with a longer
-settling and record.
+settling and record; a mode found drifting before its step settles that much longer from the
+start at the points after it (in place of a run and its rerun there).
 
-Codes: 4 GHz first, at the design's code for this corner (dco_closed.predicted_code); its
-low-noise run gives the period there and the period per LSB (the step), and the codes of 3.0
+Off the corner's own temperature (the locked limits' corner: tt 25, ss 105, ff -40 C) the 4 GHz
+point's low-power run stops at its step (TO_STEP_4GHZ): its bandwidth is read only from the
+corner's own folder (model/make_params.py), and the later points take only what lies before
+the step (vs, the block currents).
+
+Codes: 4 GHz first, at the design's code for this corner (dco_closed.predicted_code) shifted
+above 25 C by process (first_code, CODE_SHIFT_105_LSB: the design's line ignores temperature);
+its low-noise run gives the period there and the period per LSB (the step), and the codes of 3.0
 and 5.0 GHz follow on the FLL's straight line of period against Csw (code in LSBs across the
 bands, the band step a design value). A point whose frequency lies more than F_TOL from its
 target is run once more at the code that its own step's slope puts there. The start state of
@@ -30,15 +37,17 @@ estimate off the end of the lowest or highest band by a little is placed at the 
 fine range (dco_closed.split_code), and corrected from there.
 
 Prints bw_mhz = the least of the four bandwidths at 3.0 and 5.0 GHz. Writes fll_bw.txt
-(fll_bw_hz_lp0, fll_bw_hz_lp1: 4 GHz), block_currents.txt (every block's mean supply current at
-the 4 GHz point before the step, both modes), fll_record.txt (every fit) and fll_runs.txt (the
-runs' cost). Exits non-zero when a simulation fails, stops short, or a fit can't be made (a
-response that does not settle within the run fails).
+(fll_bw_hz_lp0, fll_bw_hz_lp1: 4 GHz; lp1 at the corner's own temperature only),
+block_currents.txt (every block's mean supply current at the 4 GHz point before the step, both
+modes), fll_record.txt (every fit) and fll_runs.txt (the runs' cost). Exits non-zero when a
+simulation fails, stops short, or a fit can't be made (a response that does not settle within the
+run fails).
 """
 
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -76,10 +85,45 @@ T_PRE_S = 3.5e-9             # blocks read before the step (10 periods at 3 GHz)
 T_AFTER_S = {0: 10e-9, 1: 12e-9}  # record after the step: at least 3 settling times of the fit
                              # (fll_fit), which were 0.8-1.5 ns at tt; a response that the checks
                              # find unsettled is run once more with RETRY_MORE_S more before and
-                             # T_AFTER_RETRY_S after the step
+                             # T_AFTER_RETRY_S after the step, also when it drifted before the step:
+                             # at ss 105 C 5 GHz the low-power retry's waves cut to 12 ns after the
+                             # step failed the tail check (docs/failures/fll-bench-cost.md)
 RETRY_MORE_S = 6e-9
 T_AFTER_RETRY_S = 20e-9
 MODES = (0, 1)
+# The 4 GHz code's shift at 105 C from the design's line, by process: the ring runs faster hot at a
+# given code (band 2 fine 568 read 3.9963, 4.0305 and 4.0822 GHz at tt -40, 25 and 105 C, band 4
+# fine 189 4.0161 and 4.1097 GHz at ff -40 and 105 C: the CI run of 6fc962f), and at 105 C the line
+# landed over F_TOL from 4 GHz at tt and ff, so that point ran twice. The shifts are the bench's own
+# correction there (code 2032.6 at tt, 3072.98 at ff, against the line's 1948.0 and 2917.09), so the
+# first run is the one that the correction ran. None below 25 C (the line read within 0.1 to 0.8 %
+# at tt -40 and 25 C, ff -40 C and ss -40 C), none at ss (4.066 GHz at 105 C, inside F_TOL; a shift
+# there would move the point at which the specification row's least figure is measured).
+CODE_SHIFT_105_LSB = {"tt": 84.6, "ff": 155.9}
+# Off the corner's own temperature (tt 25, ss 105, ff -40 C) the 4 GHz point's low-power run stops
+# at its step: its bandwidth goes only to fll_bw.txt, which model/make_params.py reads from the
+# corner's own folder alone, and what the later points take from it (vs, the block currents) lies
+# before the step (no step there judges its drift either). The low-noise run keeps its step: its
+# size is the period per LSB that places 3.0 GHz.
+TO_STEP_4GHZ = (1,)
+LIMITS = dc.ROOT / "signoff" / "oscsampclk.limits.toml"
+
+
+def first_code(target, rfac, cfac, process, temp_c):
+    """The code of the first run at target (the 4 GHz point): the design's line
+    (dco_closed.predicted_code, which ignores temperature) plus CODE_SHIFT_105_LSB[process] in
+    proportion to the temperature above 25 C (none at or below 25 C)."""
+    share = min(max((temp_c - 25.0) / 80.0, 0.0), 1.0)
+    return dc.predicted_code(target, rfac, cfac) + CODE_SHIFT_105_LSB.get(process, 0.0) * share
+
+
+def corner_own_temperature(corner, limits=LIMITS):
+    """The corner's own temperature (C) in the locked limits' corner definitions."""
+    try:
+        corners = {c["name"]: c for c in tomllib.loads(Path(limits).read_text())["corner"]}
+        return float(corners[corner]["temp"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise dc.BenchError(f"{limits} gives no temperature of corner {corner!r}: {error!r}")
 
 
 def step_codes(fine):
@@ -94,30 +138,41 @@ def step_codes(fine):
     return base, base + STEP_LSB
 
 
-def run_point(target, band, fine, start, modes=MODES, more_s=0.0, after_s=None):
+def run_point(target, band, fine, start, modes=MODES, more_s=None, after_s=None, retry=False):
     """The given modes at one code: the codes, and {mode: (fit, state before the step)}, where a
-    mode whose fit failed holds its FitError in place of the fit."""
+    mode whose fit failed holds its FitError in place of the fit. more_s: {mode: settling added to
+    T_STEP_S} (none by default); after_s: the record after the step, one for every mode or
+    {mode: seconds} (T_AFTER_S by default), where 0 stops the run at its step (its fit is None);
+    retry: the deck is a rerun (its name ends in _retry)."""
     vdd = float(dc.env("SIGNOFF_VDD"))
+    more_s = {mode: (more_s or {}).get(mode, 0.0) for mode in modes}
+    if not isinstance(after_s, dict):
+        after_s = {mode: after_s for mode in modes}
+    after_s = {mode: T_AFTER_S[mode] if after_s.get(mode) is None else after_s[mode] for mode in modes}
     base, stepped = step_codes(fine)
     runs, stops = [], []
     for mode in modes:
         codes = [dc.levels(band, base, lp=mode), dc.levels(band, stepped, lp=mode)]
-        assign = dc.code_params(codes, [T_STEP_S[mode] + more_s]) | {"ic_vctrl": f"{start['vctrl']:.5f}",
-                                                                     "ic_vs": f"{start['vs'][mode]:.5f}"}
+        assign = dc.code_params(codes, [T_STEP_S[mode] + more_s[mode]]) | {"ic_vctrl": f"{start['vctrl']:.5f}",
+                                                                            "ic_vs": f"{start['vs'][mode]:.5f}"}
         runs.append((assign, f"lp{mode}"))
-        stops.append(T_STEP_S[mode] + more_s + (after_s or T_AFTER_S[mode]))
-    name = f"fll_{target / 1e6:.0f}mhz_b{band}_f{base}" + ("_retry" if more_s else "")
+        stops.append(T_STEP_S[mode] + more_s[mode] + after_s[mode])
+    name = f"fll_{target / 1e6:.0f}mhz_b{band}_f{base}" + ("_retry" if retry else "")
+    longer = "".join(f", lp {m} settled {(T_STEP_S[m] + more_s[m]) * 1e9:.0f} ns" for m in modes if more_s[m])
+    longer += "".join(f", lp {m} stopped at its step" for m in modes if not after_s[m])
     waves = dc.simulate(name, f"fll bench: {target / 1e9:.1f} GHz, band {band} fine {base} -> {stepped}, "
-                        f"lp {' and '.join(str(m) for m in modes)}", dc.params([dc.levels(band, base)]), runs, stops)
+                        f"lp {' and '.join(str(m) for m in modes)}{longer}", dc.params([dc.levels(band, base)]), runs, stops)
     out = {}
     for mode, wave in zip(modes, waves):
-        t_step = T_STEP_S[mode] + more_s
+        t_step = T_STEP_S[mode] + more_s[mode]
         edges = dc.ring_edges(wave, vdd)
-        a, b, f = dm.block_frequencies(edges[edges >= t_step - T_PRE_S], BLOCK_CYCLES)
-        try:
-            fit = fll_fit.fit_step(a, b, f, t_step + dc.T_EDGE_S / 2)    # the code line's edge at mid-swing
-        except fll_fit.FitError as error:
-            fit = error
+        fit = None
+        if after_s[mode]:
+            a, b, f = dm.block_frequencies(edges[edges >= t_step - T_PRE_S], BLOCK_CYCLES)
+            try:
+                fit = fll_fit.fit_step(a, b, f, t_step + dc.T_EDGE_S / 2)    # the code line's edge at mid-swing
+            except fll_fit.FitError as error:
+                fit = error
         # before the step: the blocks' window in whole periods, for the currents and the start state
         f_pre, _, first, last = dm.window_frequency(edges, t_step - T_PRE_S, t_step)
         pre = {"f": f_pre, "vctrl": dm.mean_over(wave["time"], wave["v(vctrl)"], first, last),
@@ -140,11 +195,21 @@ def row_figure(bandwidths):
     return min(values)
 
 
-def measure(target, band, fine, start, notes):
-    """run_point; a mode whose response the fit finds unsettled (drifting before the step, its
-    blocks there scattered beyond the step's tenth, or not settled by the end) is run once more with a longer settling and record; any other failure of
-    the fit, or a second one, fails."""
-    base, stepped, out = run_point(target, band, fine, start)
+def unsettled_before_the_step(error):
+    """True when a FitError says that the response was not settled when stepped: a drift before
+    the step, or blocks there scattered beyond a tenth of the step (fll_fit's words)."""
+    return bool(re.search(r"drifts by .* before the step|scatter before it", str(error)))
+
+
+def measure(target, band, fine, start, notes, longer=(), unsettled=None, to_step=()):
+    """run_point, the modes in longer settling RETRY_MORE_S more before the step from the start and
+    the modes in to_step stopping at their step (no fit: None); a mode whose response the fit finds
+    unsettled (drifting before the step, its blocks there scattered beyond the step's tenth, or not
+    settled by the end) is run once more with RETRY_MORE_S more settling than it had and a record
+    of T_AFTER_RETRY_S; any other failure of the fit, or a second one, fails. A mode found
+    unsettled before its step is added to the set unsettled (when given)."""
+    more = {mode: RETRY_MORE_S if mode in longer else 0.0 for mode in MODES}
+    base, stepped, out = run_point(target, band, fine, start, MODES, more, {mode: 0.0 for mode in to_step})
     again = []
     for mode in MODES:
         fit = out[mode][0]
@@ -154,11 +219,14 @@ def measure(target, band, fine, start, notes):
             # at 10 ns), or not settled by the end
             if not re.search(r"settle|drift|scatter before", str(fit)):
                 raise fit
+            if unsettled is not None and unsettled_before_the_step(fit):
+                unsettled.add(mode)
             notes.append(f"{target / 1e9:.1f} GHz lp {mode}: {fit}; run again with {RETRY_MORE_S * 1e9:.0f} ns "
                          f"more before the step and {T_AFTER_RETRY_S * 1e9:.0f} ns after it")
             again.append(mode)
     if again:
-        out |= run_point(target, band, fine, start, tuple(again), RETRY_MORE_S, T_AFTER_RETRY_S)[2]
+        out |= run_point(target, band, fine, start, tuple(again), {m: more[m] + RETRY_MORE_S for m in again},
+                         T_AFTER_RETRY_S, retry=True)[2]
     for mode in MODES:
         if isinstance(out[mode][0], fll_fit.FitError):
             raise out[mode][0]
@@ -171,13 +239,24 @@ def main():
     notes, results = [], {}
     start = dc.start_state(dc.env("SIGNOFF_PROCESS"), float(dc.env("SIGNOFF_TEMP")), dc.bias_vsw())
     line = None               # (code, period, period per LSB, vctrl, vctrl per hertz)
+    unsettled = set()         # modes found unsettled before their step at a point run so far
+    own = corner_own_temperature(dc.env("SIGNOFF_CORNER")) == float(dc.env("SIGNOFF_TEMP"))
     for target in TARGETS_HZ:
-        code = dc.predicted_code(target, rfac, cfac) if line is None else line[0] + (1 / target - line[1]) / line[2]
+        code = (first_code(target, rfac, cfac, dc.env("SIGNOFF_PROCESS"), float(dc.env("SIGNOFF_TEMP")))
+                if line is None else line[0] + (1 / target - line[1]) / line[2])
         if line is not None:
             start = {"vctrl": min(max(line[3] + line[4] * (target - 1 / line[1]), 0.25), 0.50), "vs": start["vs"]}
+        # a mode that was not settled when stepped at an earlier point settles RETRY_MORE_S longer
+        # here from the start, in place of a run and its rerun from scratch (at ss -40 C the low-noise
+        # mode drifted before its step at 4.0, 3.0 and 5.0 GHz alike)
+        longer = tuple(sorted(unsettled))
+        for mode in longer:
+            notes.append(f"{target / 1e9:.1f} GHz lp {mode}: settled {(T_STEP_S[mode] + RETRY_MORE_S) * 1e9:.0f} ns "
+                         f"before the step, as this mode was not settled when stepped at an earlier point")
         for attempt in range(2):
             band, fine = dc.split_code(code)
-            base, stepped, out = measure(target, band, fine, start, notes)
+            base, stepped, out = measure(target, band, fine, start, notes, longer, unsettled,
+                                         TO_STEP_4GHZ if target == TARGETS_HZ[0] and not own else ())
             fit0, pre0 = out[0]
             f_point = pre0["f"]
             if abs(f_point / target - 1) <= F_TOL:
@@ -194,6 +273,11 @@ def main():
         results[target] = (band, base, stepped, out)
         for mode in MODES:
             fit, pre = out[mode]
+            if fit is None:
+                notes.append(f"{target / 1e9:.1f} GHz lp {mode}: band {band} fine {base}, {pre['f'] / 1e9:.5f} GHz, "
+                             f"vctrl {pre['vctrl']:.4f} V, vs {pre['vs']:.4f} V before the step; run to its step only "
+                             f"(its bandwidth here is read at the corner's own temperature alone)")
+                continue
             notes.append(
                 f"{target / 1e9:.1f} GHz lp {mode}: band {band} fine {base} -> {stepped}, {pre['f'] / 1e9:.5f} GHz before "
                 f"the step, step {fit.step_hz / 1e6:+.3f} MHz, order {fit.order}, bandwidth {fit.bandwidth_hz / 1e6:.2f} MHz "
@@ -219,19 +303,22 @@ def main():
                 line[4] = (pre0["vctrl"] - vctrl4) / (pre0["f"] - 1 / period4)
     for target, (band, base, stepped, out) in results.items():
         for mode in MODES:
-            if out[mode][0].step_hz >= 0:
+            if out[mode][0] is not None and out[mode][0].step_hz >= 0:
                 raise dc.BenchError(f"{target / 1e9:.1f} GHz lp {mode}: more Csw raised the frequency")
-    worst = row_figure({(t, m): results[t][3][m][0].bandwidth_hz for t in results for m in MODES})
-    fits4 = {m: results[4.0e9][3][m][0] for m in MODES}
+    worst = row_figure({(t, m): results[t][3][m][0].bandwidth_hz for t in results for m in MODES
+                        if results[t][3][m][0] is not None})
+    fits4 = {m: results[4.0e9][3][m][0] for m in MODES if results[4.0e9][3][m][0] is not None}
     (folder / "fll_bw.txt").write_text(
         f"# FLL closed-loop -3 dB bandwidth at 4 GHz, corner {dc.env('SIGNOFF_CORNER')} (benches/fll.py, transistors:\n"
         f"# a {STEP_LSB}-LSB fine step, benches/fll_fit.py's fit of the given order; the figure moves with the\n"
         f"# step's phase against the Csw switching, docs/failures/fll-step-phase.md); the first-order figure\n"
         f"# 1 / (2 pi tau), step time fixed, is in the comments\n"
+        + "".join(f"# lp{m}: run to its step only at {dc.env('SIGNOFF_TEMP')} C (model/make_params.py reads this "
+                  f"file at the corner's own temperature alone)\n" for m in MODES if m not in fits4)
         + "".join(f"# lp{m}: order {fits4[m].order}, first order {fits4[m].bw1_hz:.6g} Hz"
                   + (f", wn {fits4[m].wn_rad_s:.6g} rad/s, zeta {fits4[m].zeta:.4f}" if fits4[m].order == 2 else "") + "\n"
-                  for m in MODES)
-        + "".join(f"fll_bw_hz_lp{m} {fits4[m].bandwidth_hz:.6g}\n" for m in MODES))
+                  for m in fits4)
+        + "".join(f"fll_bw_hz_lp{m} {fits4[m].bandwidth_hz:.6g}\n" for m in fits4))
     with open(folder / "block_currents.txt", "w") as handle:
         band, base, _, out = results[4.0e9]
         handle.write(f"# mean supply current of each block (mA, into the block), 4 GHz point (band {band} fine {base}), "

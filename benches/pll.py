@@ -616,10 +616,11 @@ def load_fll_bench():
 
 def fll_bandwidth_own(bench=None):
     """The FLL's closed-loop bandwidth in both modes at the fll bench's 4 GHz point, by the fll
-    bench's own functions (its code from the design's prediction, its start state, its step of 64 LSB,
-    its fit, its one correction of the code and its rerun of an unsettled response), so that the
-    figure is the one that model/params' fll_bw_hz holds when the cells and the params agree (the
-    figure moves with the step's phase against the switching: docs/failures/fll-step-phase.md).
+    bench's own functions (its first code, the design's prediction with its shift above 25 C, its
+    start state, its step of 64 LSB, its fit, its one correction of the code and its rerun of an
+    unsettled response), so that the figure is the one that model/params' fll_bw_hz holds when the
+    cells and the params agree (the figure moves with the step's phase against the switching:
+    docs/failures/fll-step-phase.md).
     Returns {"lp0": {...}, "lp1": {...}, "notes": [...]}."""
     fb = bench or load_fll_bench()
     dc = fb.dc
@@ -628,7 +629,7 @@ def fll_bandwidth_own(bench=None):
     # from the replica's operating point), so that its 4 GHz decks are the fll bench's to the letter
     start = dc.start_state(env("SIGNOFF_PROCESS"), float(env("SIGNOFF_TEMP")), dc.bias_vsw())
     notes = []
-    code = dc.predicted_code(FLL_TARGET_HZ, rfac, cfac)
+    code = fb.first_code(FLL_TARGET_HZ, rfac, cfac, env("SIGNOFF_PROCESS"), float(env("SIGNOFF_TEMP")))
     # thread_time: this thread's CPU (the bench's other threads run beside it)
     began, began_cpu, first = time.monotonic(), time.thread_time(), len(dc.RUNS)
     try:

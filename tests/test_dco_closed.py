@@ -230,11 +230,11 @@ def test_fll_row_figure_least_of_3_and_5_ghz():
 def _fit_run_point(monkeypatch, first_errors, every_call=False):
     """fll.run_point stood in: its first call (every call, with every_call) gives each mode of
     first_errors its FitError (the others a fit), a later call a fit for each mode asked. Returns
-    the calls (modes, more_s, after_s) and the fit."""
+    the calls (modes, more_s, after_s, retry) and the fit."""
     calls, fit = [], object()
 
-    def run_point(target, band, fine, start, modes=fll.MODES, more_s=0.0, after_s=None):
-        calls.append((tuple(modes), more_s, after_s))
+    def run_point(target, band, fine, start, modes=fll.MODES, more_s=None, after_s=None, retry=False):
+        calls.append((tuple(modes), more_s, after_s, retry))
         errors = first_errors if every_call or len(calls) == 1 else {}
         return 100, 164, {m: (errors.get(m, fit), {"f": target}) for m in modes}
 
@@ -242,27 +242,129 @@ def _fit_run_point(monkeypatch, first_errors, every_call=False):
     return calls, fit
 
 
+FIRST = ((0, 1), {0: 0.0, 1: 0.0}, {}, False)          # measure's first call: both modes, as set
+START = {"vctrl": 0.4, "vs": {0: 0.14, 1: 0.17}}
+
+
 def test_a_response_not_settled_within_the_record_is_run_again_and_an_unresolved_one_fails(monkeypatch):
     upper = fll.fll_fit.FitError("the first-order fit ends at its upper bound (tau 358.1 ns, 30 times the record "
                                  "after the step): the response has not settled within the record")
     calls, fit = _fit_run_point(monkeypatch, {1: upper})
-    notes = []
-    base, stepped, out = fll.measure(5e9, 0, 153, {"vctrl": 0.4, "vs": {0: 0.14, 1: 0.17}}, notes)
-    assert calls == [((0, 1), 0.0, None), ((1,), fll.RETRY_MORE_S, fll.T_AFTER_RETRY_S)]   # lp 1 alone, longer
+    notes, unsettled = [], set()
+    base, stepped, out = fll.measure(5e9, 0, 153, START, notes, unsettled=unsettled)
+    assert calls == [FIRST, ((1,), {1: fll.RETRY_MORE_S}, fll.T_AFTER_RETRY_S, True)]   # lp 1 alone, longer
     assert out[0][0] is fit and out[1][0] is fit
     assert len(notes) == 1 and notes[0].startswith("5.0 GHz lp 1: the first-order fit ends at its upper bound")
+    assert unsettled == set()                         # unsettled at the end, not before the step
     # the lower bound (a response faster than the blocks resolve) is no drift: it fails at once
     lower = fll.fll_fit.FitError("the first-order fit ends at its lower bound (tau 0.001 ns): the blocks can't "
                                  "resolve the response")
     calls, _ = _fit_run_point(monkeypatch, {0: lower})
     with pytest.raises(fll.fll_fit.FitError, match="lower bound"):
-        fll.measure(5e9, 0, 153, {"vctrl": 0.4, "vs": {0: 0.14, 1: 0.17}}, [])
-    assert calls == [((0, 1), 0.0, None)]
+        fll.measure(5e9, 0, 153, START, [])
+    assert calls == [FIRST]
     # a second failure of the same mode fails
     calls, _ = _fit_run_point(monkeypatch, {1: upper}, every_call=True)
     with pytest.raises(fll.fll_fit.FitError, match="upper bound"):
-        fll.measure(5e9, 0, 153, {"vctrl": 0.4, "vs": {0: 0.14, 1: 0.17}}, [])
-    assert calls == [((0, 1), 0.0, None), ((1,), fll.RETRY_MORE_S, fll.T_AFTER_RETRY_S)]   # once again, no more
+        fll.measure(5e9, 0, 153, START, [])
+    assert calls == [FIRST, ((1,), {1: fll.RETRY_MORE_S}, fll.T_AFTER_RETRY_S, True)]   # once again, no more
+
+
+# fll_fit's own words for a response not settled when stepped, and for one not settled at the end
+DRIFT = "the frequency drifts by -8.929e+06 Hz before the step, over 10% of the step (-5.805e+07 Hz): not settled when stepped"
+SCATTER = "the step (-7.314e+07 Hz) is not above 10 times the scatter before it (8.1e+06 Hz)"
+TAIL = "the last quarter lies 4.595e+06 Hz from the fitted final value, over 5% of the step: the response has not settled"
+SLOW = "the response does not settle within the record: settling time 5.2 ns against 12 ns after the step"
+
+
+def test_unsettled_before_the_step_is_told_from_unsettled_at_the_end():
+    assert fll.unsettled_before_the_step(fll.fll_fit.FitError(DRIFT))
+    assert fll.unsettled_before_the_step(fll.fll_fit.FitError(SCATTER))
+    assert not fll.unsettled_before_the_step(fll.fll_fit.FitError(TAIL))
+    assert not fll.unsettled_before_the_step(fll.fll_fit.FitError(SLOW))
+
+
+def test_a_mode_unsettled_before_its_step_is_noted_and_a_longer_mode_settles_longer_from_the_start(monkeypatch):
+    calls, _ = _fit_run_point(monkeypatch, {0: fll.fll_fit.FitError(DRIFT)})
+    unsettled = set()
+    fll.measure(4e9, 1, 447, START, [], unsettled=unsettled)
+    assert unsettled == {0}
+    assert calls[1] == ((0,), {0: fll.RETRY_MORE_S}, fll.T_AFTER_RETRY_S, True)
+    # at a later point that mode settles RETRY_MORE_S longer at once, the other as set
+    calls, _ = _fit_run_point(monkeypatch, {})
+    fll.measure(3e9, 3, 661, START, [], longer=(0,), unsettled=unsettled)
+    assert calls == [((0, 1), {0: fll.RETRY_MORE_S, 1: 0.0}, {}, False)]
+    # and should it still drift, its rerun adds RETRY_MORE_S to what it had
+    calls, _ = _fit_run_point(monkeypatch, {0: fll.fll_fit.FitError(SCATTER)})
+    fll.measure(5e9, 0, 128, START, [], longer=(0,))
+    assert calls[1] == ((0,), {0: 2 * fll.RETRY_MORE_S}, fll.T_AFTER_RETRY_S, True)
+    # a mode run to its step only asks for no record after it
+    calls, _ = _fit_run_point(monkeypatch, {})
+    fll.measure(4e9, 2, 653, START, [], to_step=(1,))
+    assert calls == [((0, 1), {0: 0.0, 1: 0.0}, {1: 0.0}, False)]
+
+
+def test_the_first_code_shifts_above_25_c_by_process():
+    tt, ff, ss = (1.0, 1.0), (0.90, 0.95), (1.10, 1.05)
+    # 105 C: the codes that the bench's own correction ran in the CI run of 6fc962f
+    code = fll.first_code(4e9, *tt, "tt", 105.0)
+    assert code == pytest.approx(dc.predicted_code(4e9, *tt) + 84.6, abs=1e-9)
+    assert fll.step_codes(dc.split_code(code)[1])[0] == 653 and dc.split_code(code)[0] == 2
+    code = fll.first_code(4e9, *ff, "ff", 105.0)
+    assert dc.split_code(code)[0] == 4 and fll.step_codes(dc.split_code(code)[1])[0] == 319
+    # in proportion above 25 C: half the shift at 65 C; more capacitance hot (the ring runs faster)
+    assert fll.first_code(4e9, *tt, "tt", 65.0) - dc.predicted_code(4e9, *tt) == pytest.approx(42.3, abs=1e-9)
+    # none at or below 25 C, none at ss: the design's line as it was
+    for process, rc, temp in (("tt", tt, 25.0), ("tt", tt, -40.0), ("ff", ff, -40.0), ("ss", ss, 105.0), ("ss", ss, -40.0)):
+        assert fll.first_code(4e9, *rc, process, temp) == dc.predicted_code(4e9, *rc)
+
+
+def test_the_corner_own_temperature_from_the_limits(tmp_path):
+    assert [fll.corner_own_temperature(c) for c in ("tt", "ss", "ff")] == [25.0, 105.0, -40.0]
+    with pytest.raises(dc.BenchError, match="no temperature of corner 'sf'"):
+        fll.corner_own_temperature("sf")
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[corner]\nname = tt\n")
+    with pytest.raises(dc.BenchError):
+        fll.corner_own_temperature("tt", garbled)
+    no_temp = tmp_path / "no_temp.toml"
+    no_temp.write_text('[[corner]]\nname = "tt"\nvdd = 0.7\n')
+    with pytest.raises(dc.BenchError):
+        fll.corner_own_temperature("tt", no_temp)
+    with pytest.raises(dc.BenchError):
+        fll.corner_own_temperature("tt", tmp_path / "missing.toml")
+
+
+def square_wave(stop_s, f_hz, vdd, step=2e-12):
+    """A run's waves as dco_closed.simulate returns them: p0 a square wave at f_hz, the rest flat."""
+    t = np.arange(0.0, stop_s + step / 2, step)
+    wave = {"time": t, "v(p0)": np.where((t * f_hz) % 1.0 < 0.5, vdd, 0.0), "v(vctrl)": np.full_like(t, 0.37),
+            "v(vs)": np.full_like(t, 0.134)}
+    return wave | {vector: np.full_like(t, 1e-4) for vector in dc.BLOCKS.values()}
+
+
+def test_run_point_stops_a_mode_at_its_step_and_settles_a_mode_longer(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    asked = []
+
+    def simulate(name, title, param_lines, runs, stops):
+        asked.append((name, runs, stops))
+        return [square_wave(stop, 4e9, 0.7) for stop in stops]
+
+    monkeypatch.setattr(dc, "simulate", simulate)
+    start = {"vctrl": 0.37, "vs": {0: 0.134, 1: 0.16}}
+    base, stepped, out = fll.run_point(4e9, 2, 685, start, fll.MODES, {0: fll.RETRY_MORE_S}, {1: 0.0})
+    name, runs, stops = asked[0]
+    assert (base, stepped) == (653, 717) and name == "fll_4000mhz_b2_f653"
+    assert stops == pytest.approx([fll.T_STEP_S[0] + fll.RETRY_MORE_S + fll.T_AFTER_S[0], fll.T_STEP_S[1]], abs=1e-15)
+    # the step stays in the low-power run's code sequence, at its time: the run stops there
+    assert float(runs[0][0]["t_s1"]) == pytest.approx(fll.T_STEP_S[0] + fll.RETRY_MORE_S, abs=1e-15)
+    assert float(runs[1][0]["t_s1"]) == pytest.approx(fll.T_STEP_S[1], abs=1e-15)
+    assert out[1][0] is None and out[1][1]["f"] == pytest.approx(4e9, rel=1e-3)
+    assert isinstance(out[0][0], fll.fll_fit.FitError)      # no step in a square wave: the fit says so
+    fll.run_point(4e9, 2, 685, start, (0,), {0: fll.RETRY_MORE_S}, fll.T_AFTER_RETRY_S, retry=True)
+    assert asked[1][0] == "fll_4000mhz_b2_f653_retry"
+    assert asked[1][2] == pytest.approx([fll.T_STEP_S[0] + fll.RETRY_MORE_S + fll.T_AFTER_RETRY_S], abs=1e-15)
 
 
 def test_a_failed_bench_keeps_the_record_of_its_runs(tmp_path, monkeypatch, capsys):
@@ -276,3 +378,55 @@ def test_a_failed_bench_keeps_the_record_of_its_runs(tmp_path, monkeypatch, caps
     monkeypatch.setattr(dc, "RUNS", [])
     assert dc.failed("pushing", "no start", "pushing_runs.txt") == 1
     assert not (tmp_path / "pushing_runs.txt").exists()
+
+
+class _Fit:
+    """A stand-in for fll_fit.StepFit: a first-order fit of the given bandwidth."""
+    def __init__(self, bw, f0):
+        self.order, self.bandwidth_hz, self.bw1_hz, self.f0_hz, self.step_hz = 1, bw, bw, f0, -0.011 * f0
+        self.tau_s, self.wn_rad_s, self.zeta = 1 / (2 * np.pi * bw), float("nan"), float("nan")
+        self.overshoot, self.residual_hz, self.noise_hz = 0.0, 1e5, 1e5
+
+
+def _main_with(monkeypatch, tmp_path, temp, drift_at_4ghz=()):
+    """fll.main with measure and the runs stood in, at tt and temp; returns the measure calls
+    (target, longer, to_step), the printed figure's line and fll_bw.txt."""
+    for key, value in {"SIGNOFF_RFAC": "1.0", "SIGNOFF_CFAC": "1.0", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt",
+                       "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": "0.7"}.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setattr(dc, "bias_vsw", lambda: {0: 0.132, 1: 0.158})
+    monkeypatch.setattr(dc, "RUNS", [])
+    calls = []
+    bws = {(4e9, 0): 215e6, (4e9, 1): 114e6, (3e9, 0): 245e6, (3e9, 1): 158e6, (5e9, 0): 148e6, (5e9, 1): 98.6e6}
+
+    def measure(target, band, fine, start, notes, longer=(), unsettled=None, to_step=()):
+        calls.append((target, tuple(longer), tuple(to_step)))
+        if target == 4e9:
+            unsettled |= set(drift_at_4ghz)
+        pre = {"f": target * 1.005, "vctrl": 0.37 + (target - 4e9) * 1e-11, "vs": 0.134,
+               "currents": {block: 1e-4 for block in dc.BLOCKS}}
+        base = fll.step_codes(fine)[0]
+        return base, base + 64, {m: (None if m in to_step else _Fit(bws[(target, m)], target), pre) for m in fll.MODES}
+
+    monkeypatch.setattr(fll, "measure", measure)
+    fll.main()
+    return calls, (tmp_path / "fll_bw.txt").read_text()
+
+
+def test_main_runs_the_4ghz_low_power_run_to_its_step_off_the_corners_own_temperature(monkeypatch, tmp_path, capsys):
+    calls, bw = _main_with(monkeypatch, tmp_path, "105")
+    assert [c[0] for c in calls] == [4e9, 3e9, 5e9] and calls[0][2] == (1,) and calls[1][2] == calls[2][2] == ()
+    assert "fll_bw_hz_lp0 2.15e+08" in bw and "fll_bw_hz_lp1" not in bw.replace("# lp1", "")
+    assert capsys.readouterr().out == "bw_mhz = 98.600\n"          # the least of 3 and 5 GHz, both modes
+    calls, bw = _main_with(monkeypatch, tmp_path, "25")
+    assert all(c[2] == () for c in calls)                            # at its own temperature: every step
+    assert "fll_bw_hz_lp0 2.15e+08" in bw and "fll_bw_hz_lp1 1.14e+08" in bw
+
+
+def test_main_settles_a_mode_longer_after_it_was_unsettled_before_its_step(monkeypatch, tmp_path):
+    calls, _ = _main_with(monkeypatch, tmp_path, "-40", drift_at_4ghz=(0,))
+    assert [c[1] for c in calls] == [(), (0,), (0,)]
+    calls, _ = _main_with(monkeypatch, tmp_path, "-40")
+    assert [c[1] for c in calls] == [(), (), ()]
+    record = (tmp_path / "fll_record.txt").read_text()
+    assert "4.0 GHz lp 1: band 2 fine 568, 4.02000 GHz" in record and "run to its step only" in record

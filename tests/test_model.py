@@ -562,9 +562,10 @@ def fake_fll_bench(f_points, bw=(2.0e8, 1.2e8), fail=None):
     dc = types.SimpleNamespace(RUNS=[], BAND_STEP_LSB=674, bias_vsw=lambda: {0: 0.121, 1: 0.147},
                                start_state=lambda process, temp, vsw: {"vctrl": 0.39 if process == "ss" else 0.36,
                                                                        "vs": {lp: v + 0.013 for lp, v in vsw.items()}},
-                               predicted_code=lambda f, r, c: 2 * 674 + 600, split_code=dco_closed.split_code,
+                               split_code=dco_closed.split_code,
                                BenchError=dco_closed.BenchError)
-    bench = types.SimpleNamespace(dc=dc, measure=measure, F_TOL=0.02, STEP_LSB=64, fll_fit=fll_fit)
+    bench = types.SimpleNamespace(dc=dc, measure=measure, F_TOL=0.02, STEP_LSB=64, fll_fit=fll_fit,
+                                  first_code=lambda f, r, c, process, temp: 2 * 674 + 600)
     return bench, asked
 
 
