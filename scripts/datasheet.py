@@ -724,13 +724,16 @@ def read_block_currents(path):
 
 
 def block_currents(run, spec):
-    """{corner: read_block_currents()} of the run's fll bench folders; a folder's corner and supply
-    must be the configuration's."""
+    """{corner: read_block_currents()} of the run's fll bench folders at each corner's own
+    temperature (the folder named as the corner; those of the project's temperature points, such
+    as tt_temp_105, are left out); a folder's corner and supply must be the configuration's."""
     vdd = {c["name"]: c["vdd"] for c in spec.corners}
     found = {}
     for path in sorted(Path(run).glob("spec/fll/*/block_currents.txt")):
+        if path.parent.name not in vdd:
+            continue
         data = read_block_currents(path)
-        if data["corner"] != path.parent.name.split("_")[0] or data["corner"] not in vdd:
+        if data["corner"] != path.parent.name:
             raise DatasheetError(f"{path}: corner {data['corner']} in a folder {path.parent.name}")
         if not math.isclose(data["vdd"], vdd[data["corner"]], rel_tol=1e-3):
             raise DatasheetError(f"{path}: vdd {data['vdd']} V, the corner's is {vdd[data['corner']]} V")

@@ -211,6 +211,21 @@ def test_block_power_at_the_corners_supply(tmp_path, spec):
     assert "| tt | 0 | 1.8 | 0.05 | 1.85 |" in text
 
 
+def test_block_currents_are_the_corners_own_temperature(run_copy, spec):
+    # a temperature point's folder of the same corner, other currents, sorted after tt's own and
+    # before it: the corner's own folder is read either way
+    own = (run_copy / "spec/fll/tt/block_currents.txt").read_text()
+    hot = own.replace("total 2.5 1.6", "total 5.0 3.2").replace("bias_r 1.0 0.6", "bias_r 3.5 2.2")
+    assert hot != own
+    for name in ("tt_temp_105", "t_temp_-40"):
+        folder = run_copy / "spec/fll" / name
+        folder.mkdir()
+        (folder / "block_currents.txt").write_text(hot)
+    currents = d.block_currents(run_copy, spec)
+    assert currents["tt"] == d.read_block_currents(run_copy / "spec/fll/tt/block_currents.txt")
+    assert sorted(currents) == ["ss", "tt"]
+
+
 def test_block_currents_whose_total_disagrees_fail(tmp_path):
     path = tmp_path / "block_currents.txt"
     path.write_text((RUN / "spec/fll/tt/block_currents.txt").read_text().replace("total 2.5 1.6", "total 2.5 3.2"))
