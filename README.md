@@ -308,7 +308,7 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   phase pull-in (kp0 14, ki0 256/256, 2 reversals or 24 cycles a gear) and judges lock over
   16-cycle windows by the integral's spread (3 LSB) and its distance from the ends only (its run
   and balance limits set where they judge nothing, and the drift check at its reset window of
-  2048 cycles, none of which ends in the run): the run is 400 ns, and the noiseless tracking loop
+  2048 cycles, none of which ends in the run): the run is 380 ns, and the noiseless tracking loop
   holds one decision for up to 17 cycles. Tracking is
   the design's (kp1 0, ki1 4/256).
 
@@ -319,7 +319,7 @@ the CI run of a80048a. In short (schematic netlists, both runs):
 `benches/pll.py loop` at each corner: the preset codes for N = 16 from the DCO at two fine codes
 (the FLL makes the period linear in Csw; the fine code is set half a prop unit higher, since the
 locked loop dithers prop about 1/2); the loop deck with the logic holding the preset, for the
-feedback edges it gives; then the same deck for 400 ns with the reference placed so that the
+feedback edges it gives; then the same deck for 380 ns with the reference placed so that the
 edge the logic first acts on comes 130 ps after a feedback edge (the step read there was 143 to
 145 ps). The phase error at the detector's inputs is read once a reference cycle, each reference
 edge paired with its own feedback edge (a gap, an extra edge or a cycle slip fails the bench);
@@ -555,7 +555,7 @@ patched model bench's three corners added to 32.6 minutes of bench wall time, ff
 loop (88.5), the fll bench (67.7) and the two flows (88.4 one-core minutes with their threads) are
 the largest items left.
 
-The loop's cost: a 400 ns run at 263 (tt) to 364 (ff) time points a simulated ns. The deck sets
+The loop's cost: a 380 ns run at 263 (tt) to 364 (ff) time points a simulated ns. The deck sets
 `xtrtol=7`: with an XSPICE code model in a deck ngspice sets its truncation tolerance to 1 unless
 that variable is set, which had doubled the time points (docs/failures/xspice-trtol-loop-cost.md);
 with it the largest step is 5 ps (50 a cycle at 4 GHz).
