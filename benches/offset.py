@@ -12,15 +12,16 @@ The drivers of the bench carry no mismatch: the offset is the detector's alone.
 
 Decision. A transient is a train of 1 ns cycles, ref and fb rising once a cycle (30 ps source
 edges); sgn is read at ref's falling edge, 500 ps after the rising edges (the logic reads it there,
-2 ns after them, at 250 MHz). The detector's latch holds its last decision where the mutex does not
+2 ns after them, at 250 MHz). A transient stops at the end of that edge in its last cycle. The detector's latch holds its last decision where the mutex does not
 resolve, so the switching point depends on the decision before:
   up: a cycle with fb 30 ps early sets sgn = 0, then the tested cycle; the least fb delay that
       gives sgn = 1 is the up point;
   dn: a cycle with fb 30 ps late sets sgn = 1, then the tested cycle; the greatest fb delay that
       gives sgn = 0 is the dn point.
-Each is found by bisection on the source delay (Bisection) to RESOLUTION_PS or better; the delay
-at the pins (fb's crossing of vdd/2 less ref's) is measured in every tested cycle, and a point is
-the mean of the pin delays of the last failing and the last passing test.
+Each is found by bisection on the source delay (Bisection), the seed-free points to
+NOMINAL_RESOLUTION_PS and each seed's to SEED_RESOLUTION_PS or better; the delay at the pins (fb's
+crossing of vdd/2 less ref's) is measured in every tested cycle, and a point is the mean of the pin
+delays of the last failing and the last passing test.
   offset = (up + dn) / 2       (the point that the bang-bang loop dithers about)
   window = (up - dn) / 2       (half-width of the zone that keeps the previous decision)
 The points are referred to the pins at vdd/2, so they hold the difference of the two inputs'
@@ -66,8 +67,13 @@ NOMINAL_HALF_PS = 24.0         # seed-free bracket about a zero source delay (th
 SEED_HALF_PS = 4.0             # each seed's bracket about the seed-free points (3 sigma of the
                                # 1.1-1.4 ps spread seen at tt and ss; a seed outside widens its own
                                # bracket, at the cost of its own extra runs)
-RESOLUTION_PS = 0.25           # a search stops when its bracket is this narrow: the point is its
-                               # middle, within 0.125 ps (a resolution better than 0.2 ps)
+NOMINAL_RESOLUTION_PS = 0.25   # a search stops when its bracket is this narrow: the point is its
+                               # middle, within 0.125 ps; the seed-free search (eight 4.5 ns runs of
+                               # one transient, about 2 s each) sets every seed's bracket and the meta
+SEED_RESOLUTION_PS = 0.5       # each seed's searches: every point within 0.25 ps, below a tenth of
+                               # pfd_offset's margin at every corner (0.32 ps at ss); four runs of
+                               # 30 transients from the +-SEED_HALF_PS bracket, against five at
+                               # 0.25 ps (3 sigma moved by 0.03-0.04 ps: docs/failures/block-bench-cost.md)
 MAX_TESTS = 16                 # a search that needs more has not converged: the bench fails
 TMAX_S = 50e-12                # largest time step (the edges set the points; 20 ps changed a
                                # point by less than 0.01 ps)
@@ -177,7 +183,9 @@ def train(delays_ps, vdd):
 
 
 def stop_of(cycles):
-    return T_START_S + cycles * T_CYCLE_S
+    """A transient's stop: the end of ref's falling edge in its last cycle, where that cycle's sgn
+    is read at the start of the edge (the half cycle after it was simulated and never read)."""
+    return T_START_S + (cycles - 1) * T_CYCLE_S + T_CYCLE_S / 2 + T_EDGE_S
 
 
 class Block:
@@ -288,10 +296,10 @@ def read_cycles(values, blocks, devices, vdd, check=False, log="the log"):
 class SeedSearch:
     """The up and dn searches of one sample."""
 
-    def __init__(self, label, offsets, up_bracket, dn_bracket):
+    def __init__(self, label, offsets, up_bracket, dn_bracket, resolution=NOMINAL_RESOLUTION_PS):
         self.label, self.offsets = label, offsets
-        self.up = Bisection(*up_bracket, RESOLUTION_PS)
-        self.dn = Bisection(*dn_bracket, RESOLUTION_PS)
+        self.up = Bisection(*up_bracket, resolution)
+        self.dn = Bisection(*dn_bracket, resolution)
 
     @property
     def done(self):
@@ -368,7 +376,7 @@ def main():
     # the seeds, each from a bracket about the seed-free points
     searches = [SeedSearch(f"seed{seed}", draws(seed, len(devices)),
                            (up_src - SEED_HALF_PS, up_src + SEED_HALF_PS),
-                           (dn_src - SEED_HALF_PS, dn_src + SEED_HALF_PS)) for seed in SEEDS]
+                           (dn_src - SEED_HALF_PS, dn_src + SEED_HALF_PS), SEED_RESOLUTION_PS) for seed in SEEDS]
     runs = search_all(searches, devices, vdd, "seeds")
     rows = [(seed, s.result()) for seed, s in zip(SEEDS, searches)]
     mean, sigma, three = offset_stats([r["offset_ps"] for _, r in rows])
@@ -392,7 +400,8 @@ def main():
             f"nominal_offset_ps {nom['offset_ps']:.4f}",
             f"nominal_up_ps {nom['up_ps']:.4f}",
             f"nominal_dn_ps {nom['dn_ps']:.4f}",
-            f"resolution_ps {RESOLUTION_PS}",
+            f"resolution_ps {NOMINAL_RESOLUTION_PS}",
+            f"seed_resolution_ps {SEED_RESOLUTION_PS}",
             "# seed-free time to decision: side, error beyond the point (ps), pin delay (ps),",
             "# sgn's crossing of vdd/2 after the later of the two pin edges (ps)"]
     meta += [f"decision_{side}_{error:g} {pin:.4f} {t:.2f}" for side, error, pin, t in decision]

@@ -35,12 +35,14 @@ SPAN_LSB = 128               # the two codes of the interpolation lie this far e
                              # predicted fine code (about 2.2 % of f each way)
 T_CAL_S = 10e-9              # code runs: the FLL settles to ~0.1 % in ~6 ns from the preset start
 T_CAL_READ_S = 6e-9          # (cells/dco.sp); 0.1 % is 6 LSB, well inside "about 4 GHz"
-T_PUSH_S = 24e-9             # supply runs: at tt the frequency over 6-8 ns was still 230 ppm below
+T_PUSH_S = 20e-9             # supply runs: at tt the frequency over 6-8 ns was still 230 ppm below
 T_PUSH_READ_S = 8e-9         # its mean over 8-38 ns; from 8 ns it wanders by +-60 ppm over 2 ns
                              # windows about that mean, and with a reading over 8-16 ns the figure
                              # moved by up to 7 % between runs whose cells differed by 0.07 fF of
-                             # the prop unit (tt 0.1317-0.1343, ff 0.1402-0.1502 %/%); 16 ns hold 64
-                             # periods
+                             # the prop unit (tt 0.1317-0.1343, ff 0.1402-0.1502 %/%); 12 ns hold 48
+                             # periods. Read over 8-20 ns, every point's figure lay within a quarter
+                             # of a tenth of its row's margin of the 8-24 ns reading; over 8-18 ns
+                             # the ff -40 C figure did not (docs/failures/block-bench-cost.md)
 
 
 def calibrate(vdd, rfac, cfac):

@@ -92,6 +92,28 @@ def test_seed_search_gives_offset_and_window_with_their_signs():
     assert abs(mirror["window_ps"] - 1.05) <= 0.07
 
 
+def test_a_seed_search_stops_at_the_seeds_resolution():
+    # the bench's seed bracket, +-4 ps about the seed-free points 6.0 (up) and 4.0 (dn), at 0.5 ps:
+    # 8 / 0.5 = 2^4 widths, so 4 tests a side; up 6.4 lies in [6.0, 6.5] and dn 4.3 in [4.0, 4.5],
+    # so the points read 6.25 and 4.25 (pins 13 ps later), offset 5.25 + 13 and window 1.0
+    assert offset.SEED_RESOLUTION_PS == 0.5 and offset.NOMINAL_RESOLUTION_PS == 0.25
+    latch = Latch(up=19.4, dn=17.3, skew=13.0)
+    s = offset.SeedSearch("t", np.zeros(3), (2.0, 10.0), (0.0, 8.0), offset.SEED_RESOLUTION_PS)
+    runs = 0
+    while not s.done:
+        s.record(latch.cycles(s.block().delays))
+        runs += 1
+    result = s.result()
+    assert runs == 4 and result["tests"] == 8
+    assert result["up_ps"] == pytest.approx(19.25, abs=1e-9) and result["dn_ps"] == pytest.approx(17.25, abs=1e-9)
+    assert result["offset_ps"] == pytest.approx(18.25, abs=1e-9) and result["window_ps"] == pytest.approx(1.0, abs=1e-9)
+    # the default (the seed-free search's) resolution takes one test more a side
+    fine = offset.SeedSearch("t", np.zeros(3), (2.0, 10.0), (0.0, 8.0))
+    while not fine.done:
+        fine.record(latch.cycles(fine.block().delays))
+    assert fine.result()["tests"] == 10
+
+
 def test_seed_search_refuses_a_preset_that_did_not_set_the_latch():
     s = offset.SeedSearch("t", np.zeros(3), (-8.0, 8.0), (-8.0, 8.0))
     block = s.block()
@@ -230,7 +252,10 @@ def test_train_edges_by_hand():
     assert [p[0] for p in r[5:9]] == pytest.approx([1.5e-9, 1.53e-9, 2.0e-9, 2.03e-9], rel=1e-9, abs=0)
     assert [p[0] for p in f[1:5]] == pytest.approx([0.47e-9, 0.50e-9, 0.97e-9, 1.0e-9], rel=1e-9, abs=0)
     assert [p[0] for p in f[5:9]] == pytest.approx([1.5025e-9, 1.5325e-9, 2.0025e-9, 2.0325e-9], rel=1e-9, abs=0)
-    assert offset.stop_of(2) == pytest.approx(2.5e-9, rel=1e-12, abs=0)
+    # a transient stops at the end of ref's fall in its last cycle: 0.5 + 1 + 0.5 + 0.03 ns
+    assert offset.stop_of(2) == pytest.approx(2.03e-9, rel=1e-12, abs=0)
+    assert offset.stop_of(4) == pytest.approx(4.03e-9, rel=1e-12, abs=0)
+    assert offset.stop_of(2) > r[8][0] - 1e-18       # the last cycle's read and its ref fall lie inside
 
 
 def test_control_lines_by_hand():
@@ -238,7 +263,7 @@ def test_control_lines_by_hand():
     lines = offset.control_lines([block], ["Np_a", "Nn_b"], 0.7)
     assert "alter @n.xdut.np_a[delvtrand]=1.200000e-02" in lines
     assert "alter @n.xdut.nn_b[delvtrand]=-3.000000e-03" in lines
-    assert any(l.startswith("tran 1p 2.500000e-09 ") for l in lines)
+    assert any(l.startswith("tran 1p 2.030000e-09 ") for l in lines)
     assert "meas tran seed4_s1 find v(sgn) at=2.000000e-09" in lines            # 0.5 ns after the edge
     assert "meas tran seed4_r1 when v(ref)=0.35000 rise=1 from=1.300000e-09" in lines
     assert "meas tran seed4_f0 when v(fb)=0.35000 rise=1 from=3.000000e-10" in lines
@@ -519,7 +544,8 @@ def test_main_known_offset_spread_and_files(tmp_path, monkeypatch, capsys):
         o = np.random.default_rng(seed).normal(0.0, 0.015, 3)
         draws[f"seed{seed}"] = o.tolist()
         shifts.append(100 * o[0] - 50 * o[1] + 30 * o[2])
-    assert float(out["offset_mean_ps"]) == pytest.approx(5.35 + np.mean(shifts), abs=0.125)
+    # each seed's points to SEED_RESOLUTION_PS (0.5 ps): within 0.25 ps
+    assert float(out["offset_mean_ps"]) == pytest.approx(5.35 + np.mean(shifts), abs=0.25)
     assert float(out["offset_3sigma_ps"]) == pytest.approx(3 * np.std(shifts, ddof=1), abs=0.3)
     assert 4.0 < float(out["offset_3sigma_ps"]) < 6.5                 # 3 x 15 mV x 116 ps/V = 5.2 ps
     assert float(out["window_ps"]) == pytest.approx(1.05, abs=0.125)
@@ -529,6 +555,9 @@ def test_main_known_offset_spread_and_files(tmp_path, monkeypatch, capsys):
     # the seed-free searches from +-24 ps to 0.25 ps: 48, 24, .., 0.1875 wide, 8 runs (both
     # points inside the bracket, so both ends are tested by the bisection itself)
     assert names[:names.index("meta")] == [f"nominal{k:02d}" for k in range(1, 9)]
+    # the seeds from +-4 ps to 0.5 ps: 4 runs where both points lie inside, more for a seed outside
+    assert names[names.index("meta") + 1:names.index("meta") + 5] == [f"seeds{k:02d}" for k in range(1, 5)]
+    assert all(len(blocks) == 30 for name, blocks in runs if name in ("seeds01", "seeds04"))
     # the first run of the seeds: each seed's offsets on every device, its up test at the
     # seed-free up point (6.4 - 13 ps at the sources) and its dn test at the dn point (4.3 - 13)
     first = dict((label, (delays, offsets)) for label, delays, offsets in runs[names.index("seeds01")][1])
@@ -541,10 +570,10 @@ def test_main_known_offset_spread_and_files(tmp_path, monkeypatch, capsys):
         rows = list(__import__("csv").DictReader(handle))
     assert [int(r["seed"]) for r in rows] == list(range(1, 31))
     for r, shift in zip(rows, shifts):
-        assert float(r["offset_ps"]) == pytest.approx(5.35 + shift, abs=0.125)
-        assert float(r["up_ps"]) == pytest.approx(6.4 + shift, abs=0.125)
-        assert float(r["dn_ps"]) == pytest.approx(4.3 + shift, abs=0.125)
-        assert float(r["window_ps"]) == pytest.approx(1.05, abs=0.125)
+        assert float(r["offset_ps"]) == pytest.approx(5.35 + shift, abs=0.25)
+        assert float(r["up_ps"]) == pytest.approx(6.4 + shift, abs=0.25)
+        assert float(r["dn_ps"]) == pytest.approx(4.3 + shift, abs=0.25)
+        assert float(r["window_ps"]) == pytest.approx(1.05, abs=0.5)
     meta = dict(line.split(" ", 1) for line in (tmp_path / "offset_meta.txt").read_text().splitlines()
                 if not line.startswith("#"))
     assert meta["corner"] == "tt" and float(meta["pfd_meta_ps"]) == pytest.approx(1.05, abs=0.125)
@@ -574,7 +603,7 @@ def test_control_lines_read_the_offsets_back_only_when_asked():
                           "let s_v1 = @n.xdut.nn_b[delvtrand]", "print s_v1"]
     plain = offset.control_lines([block], ["Np_a", "Nn_b"], 0.7)
     assert not any(line.startswith(("let s_v", "print s_v")) for line in plain)
-    assert "tran 1p 1.500000e-09 0 5.000e-11 uic" in plain         # from 0 V on every node (uic)
+    assert "tran 1p 1.030000e-09 0 5.000e-11 uic" in plain         # from 0 V on every node (uic)
 
 
 def test_the_deck_s_sources_cover_the_longest_block(tmp_path, monkeypatch):

@@ -116,3 +116,16 @@ def test_drop_repeated_times():
     assert list(t) == [0, 1, 2] and list(x) == [5, 7, 8]
     with pytest.raises(dm.MeasureError):
         dm.drop_repeated_times([0, 2, 1], [1, 2, 3])
+
+
+def test_the_supply_runs_window_reads_46_whole_periods_at_4_ghz():
+    # benches/pushing.py reads each supply run over [T_PUSH_READ_S, T_PUSH_S] = [8, 20] ns: a clean
+    # 4 GHz clock with its first edge at 0.11 ns gives 47 edges there, 46 whole periods (even), the
+    # frequency to 1 ppm; the run stops at T_PUSH_S, so a reading beyond it finds nothing more
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import pushing
+    assert (pushing.T_PUSH_READ_S, pushing.T_PUSH_S) == (8e-9, 20e-9)
+    t, v = clock(250e-12, stop=pushing.T_PUSH_S)
+    f, periods, first, last = dm.window_frequency(dm.rising_edges(t, v, 0.35), pushing.T_PUSH_READ_S, pushing.T_PUSH_S)
+    assert periods == 46 and f == pytest.approx(4e9, rel=1e-6)
+    assert first == pytest.approx(8.11e-9, abs=0.01e-12) and last == pytest.approx(19.61e-9, abs=0.01e-12)

@@ -1,0 +1,77 @@
+# Pushing, offset, tuning and divider benches: simulated time that no figure reads
+
+**Seen:** in the CI run of 6fc962f (2026-12-21) these benches took 48.0 (tuning, six points),
+33.9 (pushing, seven points), 22.7 (divider, three) and 14.7 (offset, three) one-core minutes,
+and the fault fault_circuit 18.9 more (the divider bench on a patched copy at tt, ss and ff).
+Their records show where the runs simulate more than their readings use:
+- pushing: each supply run lasts 24 ns and is read over 8-24 ns. Over 8-24 ns the two halves of
+  the window differ by up to 0.0083 %/% (ff -40 C: 0.1376 and 0.1293); the longer window buys
+  less than that scatter.
+- offset: every seed's searches run to 0.25 ps (five runs of 30 transients), where the point
+  within 0.25 ps is below a tenth of pfd_offset's margin at every corner (0.32 ps at ss, 0.44
+  at tt, 0.50 at ff). Every transient also ran half a cycle (0.5 ns) past its last reading of sgn.
+- tuning: its runs are read to their last picosecond; the prop unit's decks (four a point, 90 s
+  of the 480) feed the record (dco_table.csv's prop-1 rows) and not a row.
+- divider: at 5.5 GHz the runs of 5 N + 7 input cycles counted four intervals at every corner
+  (three are needed); the last needed fb edge came by 4 N + 6.05 input cycles (ss, N = 14 and 18),
+  and with every wire load doubled by 4 N + 13.91 (tt; docs/failures/divider-start-wires2x.md).
+
+**Cause:** run lengths and resolutions set with room that the records now show is not needed.
+
+**Tried:** each change at every point where the bench runs for a row, against the CI run of
+6fc962f (the same benches and cells; "before" is that run's record). The runs "after" are
+`signoff sim` of copies of this worktree (2026-12-21, this machine shared with other projects'
+runs at a load of 6 to 14 on 8 cores, two ngspice of these at a time): their CPU seconds run
+above or below CI's with the load, so the time points (pushing) and the simulated time (offset)
+are the measure of the cost, and the saving is CI's CPU seconds in that ratio.
+
+Pushing, T_PUSH_S 24 to 20 ns (the supply runs read over 8-20 ns, 48 periods). First read from
+CI's own waveforms (the same runs cut at the new end): 8-16, 8-17 and 8-18 ns moved the ff -40 C
+figure by 0.64, 1.05 and 1.05 tenths of its margin, 8-19 ns by 0.72, 8-20 and 8-21 ns by at most
+0.25 at every point; a window starting before 8 ns moved the ss -40 C figure by 3 to 33 tenths.
+Then run at 20 ns (the supply runs' CPU seconds and time points; the figure in %/%, its move and
+a tenth of its row's margin):
+
+| bench | point | cpu s before (supply runs) | cpu s after (supply runs) | figure before | figure after |
+|---|---|---|---|---|---|
+| pushing | tt | 292 (218, 24816 points) | 237 (194, 20742 points) | 0.1371 | 0.1371 (+0.0000; 0.0063) |
+| pushing | tt -40 C | 300 (228, 24982 points) | 173 (120, 20882 points) | 0.1536 | 0.1529 (-0.0007; 0.0046) |
+| pushing | tt 105 C | 277 (215, 24615 points) | 256 (188, 20548 points) | 0.1257 | 0.1262 (+0.0005; 0.0074) |
+| pushing | ss (105 C) | 270 (208, 24383 points) | 158 (112, 20340 points) | 0.1685 | 0.1688 (+0.0003; 0.0032) |
+| pushing | ss -40 C | 296 (228, 24732 points) | 218 (164, 20660 points) | 0.1916 | 0.1914 (-0.0002; 0.0008) |
+| pushing | ff (-40 C) | 312 (246, 25685 points) | 219 (164, 21425 points) | 0.1334 | 0.1348 (+0.0014; 0.0067) |
+| pushing | ff 105 C | 285 (220, 25048 points) | 195 (138, 20948 points) | 0.1195 | 0.1175 (-0.0020; 0.0081) |
+
+The supply runs hold 16.4 % fewer time points at every point; at CI's 1563 s of supply runs that
+is 257 s, 4.3 one-core minutes over the seven points. The code runs are unchanged (the same
+codes and start states to the digit in every record).
+
+Offset, each seed's searches to SEED_RESOLUTION_PS = 0.5 ps (the seed-free search stays at
+0.25 ps, so its points, the meta run and every seed's bracket are CI's), and every transient
+stopped at the end of ref's falling edge in its last cycle (4.03 ns in place of 4.5 for a seed's
+four cycles). Read first from CI's logs (the first four of its five seed runs are the searches
+at 0.5 ps): tt 3.6008, ss 4.7527, ff 2.9928 ps; at 1.0 ps (an end that CI never tested taken
+as agreeing with its bracket) tt 3.770, ss 4.963, ff 2.976, half a tenth of the margin at tt and
+ss, not tried further. Then run (the ngspice CPU seconds and simulated nanoseconds; 3 sigma in
+ps, its move and a tenth of the margin):
+
+| bench | point | cpu s before (simulated) | cpu s after (simulated) | figure before | figure after |
+|---|---|---|---|---|---|
+| offset | tt | 291 (735.5 ns) | 211 (539.9 ns) | 3.5676 | 3.6008 (+0.0332; 0.443) |
+| offset | ss | 280 (762.5 ns) | 175 (560.0 ns) | 4.7912 | 4.7527 (-0.0385; 0.321) |
+| offset | ff | 310 (735.5 ns) | 269 (539.9 ns) | 2.9615 | 2.9928 (+0.0313; 0.504) |
+
+The seed-free points and the meta run's decisions read the same to the digit as CI's
+(offset_meta.txt differs in pfd_offset_ps and pfd_offset_sigma_ps only: tt 5.8868, ss 5.4668,
+ff 5.9044 ps mean against 5.8857, 5.4348, 5.8792), so the shorter transients change nothing
+that is read. sigma_vt_mv (15) and samples (30) are the same. 26.6 % less simulated time; at CI's
+881 s that is 234 s, 3.9 one-core minutes over the three corners.
+
+Tuning, the prop unit's decks over 16 periods of t_ck (read over the last 12) in place of 32
+(the last 24), by hand on CI's 24 decks: 7 to 12 s of CPU a deck against 15 to 29. The shares
+moved by 0.00 to 4.0 % (ff -40 C lp 1 fine 1023: 0.01084 against 0.01129 % of Csw). The charges
+come from the .meas lines, six digits, so a share of about 1.5e-4 is read to about 2.5 % over 24
+periods and 5 % over 12; and benches/tuning_prop.sp is the model bench's deck too. Not kept.
+
+**Kept:** T_PUSH_S = 20 ns (benches/pushing.py); SEED_RESOLUTION_PS = 0.5 and the transients'
+stop at the last cycle's ref fall (benches/offset.py). Tuning unchanged.
