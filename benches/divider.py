@@ -7,12 +7,14 @@ benches/divider.sp (the divider of cells/divider.sp, tspc_div2 and its three div
 a sine through 200 ohm and two shaping inverters and loaded by the gates of csw_bank's clock
 inputs and bbpfd's fb input; $SIGNOFF_HEADER, $SIGNOFF_NETLIST) once for each ratio and input
 frequency, 10 decks, and runs each in its own ngspice, PARALLEL at a time (one thread each), the
-longest first. Each run lasts run_cycles(N, f) input cycles from 0 V (uic), 5 N + 7 at 5.5 GHz
-and 4 N + 7 at 2.7 GHz: room for three counted intervals after the latest start-up edge seen at
-each frequency (docs/failures/divider-start-wires2x.md), at reltol 1e-4 with a 10 ps largest step
-(docs/failures/block-bench-timestep-reltol.md). The runs are the transients that the deck ran one
-after the other in one ngspice before, the 2.7 GHz ones shortened from 5 N + 7 cycles; their order
-and their processes differ.
+longest first. Each run lasts run_cycles(N, f) = 4 N + 7 input cycles from 0 V (uic): room for
+three counted intervals after the start-up edges seen with the bench's wire loads, at reltol 1e-4
+with a 10 ps largest step (docs/failures/block-bench-timestep-reltol.md). A run that counts fewer
+than three intervals (a later start-up: with every wire load doubled at 5.5 GHz it came 6 to 12
+input cycles later, docs/failures/divider-start-wires2x.md) is run once more for 5 N + 7 cycles,
+and that run is counted. The runs are the transients that the deck ran one after the other in one
+ngspice before, shortened from 5 N + 7 cycles (docs/failures/block-bench-cost.md); their order and
+their processes differ.
 
 benches/divider_count.py counts the input's rising edges between consecutive rising edges of fb
 in each run's data file (div_n<N>_f<frequency>.txt) and prints a line for each run. Prints
@@ -40,28 +42,33 @@ CODES = {12: (1, 0, 1, 0), 14: (1, 0, 1, 1), 16: (0, 0, 0, 0), 18: (0, 0, 0, 1),
 PARALLEL = int(os.environ.get("DIVIDER_PARALLEL", "3"))   # ngspice runs at once, one thread each
 # Input cycles a run lasts, (a, b) for a N + b at each input frequency: the start from 0 V, then
 # divider_count.MIN_INTERVALS (three) counted intervals of N cycles, and room for the last edge
-# to reach its far level (run_cycles()).
-RUN_CYCLES = {"2.7e9": (4, 7), "5.5e9": (5, 7)}
+# to reach its far level (run_cycles()); LONG_CYCLES for the second run of one that counted fewer.
+RUN_CYCLES = {"2.7e9": (4, 7), "5.5e9": (4, 7)}
+LONG_CYCLES = (5, 7)
 
 
-def run_cycles(n, f_text):
-    """Input cycles a run of ratio n at the input frequency f_text lasts. At 5.5 GHz 5 N + 7: with
-    every wire load doubled the start-up edge (the second fb edge, after the glitch) came 13.9
-    input cycles after the start, so the fourth edge after it, the last counted, came at 4 N + 14.
-    At 2.7 GHz 4 N + 7: there the start-up edge came 2.8 to 5.9 cycles after the start and the
-    next N after it, with the wire loads as set and doubled, at tt, ss and ff (runs of 4 N + 7
-    counted every ratio exact there: docs/failures/divider-start-wires2x.md), so the last counted
-    edge comes by 4 N + 6."""
+def run_cycles(n, f_text, long=False):
+    """Input cycles a run of ratio n at the input frequency f_text lasts: 4 N + 7 at both (long:
+    5 N + 7). With the bench's wire loads the start-up edge (the second fb edge, after the glitch)
+    came 2.7 to 4.8 input cycles after the start at 2.7 GHz and 3.8 to 6.0 at 5.5 GHz, and the
+    third edge at most N + 6.1, at tt, ss and ff, so the last counted edge comes by 4 N + 6.1
+    (with it at 5.5 GHz, ss, N = 14 and 18, runs of 4 N + 7 counted three intervals of every ratio:
+    docs/failures/block-bench-cost.md). With every wire load doubled the start-up edge came 9.9
+    to 18.1 input cycles after the start at 5.5 GHz (tt, ss and ff), the last counted edge by
+    4 N + 18.2 (ss, N = 18): a run that counts fewer than three intervals is run again for
+    5 N + 7, room for a start-up edge as late as N + 7 cycles (4.9 input cycles to spare at the
+    least, ss N = 12). At 2.7 GHz the doubled loads did not delay the start: the last counted edge
+    by 4 N + 5.8 (docs/failures/divider-start-wires2x.md, docs/failures/block-bench-cost.md)."""
     if f_text not in RUN_CYCLES:
         raise BenchError(f"no run length for the input frequency {f_text}")
-    a, b = RUN_CYCLES[f_text]
+    a, b = LONG_CYCLES if long else RUN_CYCLES[f_text]
     return a * n + b
 
 
-def stop_s(n, f_text):
+def stop_s(n, f_text, long=False):
     """A run's stop time, as the deck writes it (six significant digits, as ngspice's $&tstop gave
     it when the deck computed it itself)."""
-    return float(f"{run_cycles(n, f_text) / float(f_text):.6g}")
+    return float(f"{run_cycles(n, f_text, long) / float(f_text):.6g}")
 
 
 def runs():
@@ -76,10 +83,10 @@ def data_name(n, f_text):
     return f"div_n{n}_f{f_text}.txt"
 
 
-def deck(n, f_text, header, netlist, template=TEMPLATE):
+def deck(n, f_text, header, netlist, template=TEMPLATE, long=False):
     """The deck of one run: the template with every field filled; a field left over is an error."""
     ns3, ns2, ns1, ns0 = CODES[n]
-    stop = f"{stop_s(n, f_text):.6g}"
+    stop = f"{stop_s(n, f_text, long):.6g}"
     fields = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "FIN": f_text, "NS0": ns0, "NS1": ns1,
               "NS2": ns2, "NS3": ns3, "TSTOP": stop, "DATA": data_name(n, f_text)}
     text = Path(template).read_text()
@@ -100,14 +107,15 @@ def check_log(name, done, log):
         raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {bad[:2]}; see {log}")
 
 
-def simulate(n, f_text, folder, header, netlist):
-    """Write and run the deck of one run; (deck name, time points, wall s, CPU s)."""
-    name = f"div_n{n}_f{f_text}"
+def simulate(n, f_text, folder, header, netlist, long=False):
+    """Write and run the deck of one run (long: its second run, which writes the same data file);
+    (deck name, time points, wall s, CPU s)."""
+    name = f"div_n{n}_f{f_text}" + ("_long" if long else "")
     path, log, data = folder / f"{name}.sp", folder / f"{name}.log", folder / data_name(n, f_text)
     data.unlink(missing_ok=True)
-    path.write_text(deck(n, f_text, header, netlist))
+    path.write_text(deck(n, f_text, header, netlist, long=long))
     try:
-        done = spice_run.ngspice(path, log, spice_run.simulated(stop_s(n, f_text)), cwd=folder)
+        done = spice_run.ngspice(path, log, spice_run.simulated(stop_s(n, f_text, long)), cwd=folder)
     except spice_run.RunError as error:
         raise BenchError(f"ngspice could not start on {path.name}: {error}")
     record = [path.name, 0, done.wall_s, done.cpu_s]
@@ -123,6 +131,12 @@ def simulate(n, f_text, folder, header, netlist):
 RUNS = []   # [deck, time points, wall seconds, CPU seconds] of every ngspice run, for the record
 
 
+def too_short(folder, n, f_text, vdd):
+    """Whether a run's data file holds fewer fb intervals than the count needs."""
+    t, _, fb, _ = divider_count.read_run(folder / data_name(n, f_text))
+    return divider_count.counted_intervals(t, fb, vdd) < divider_count.MIN_INTERVALS
+
+
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -132,6 +146,13 @@ def main():
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
             for job in [pool.submit(simulate, n, f, folder, header, netlist) for n, f in runs()]:
+                job.result()
+            again = [(n, f) for n, f in runs() if too_short(folder, n, f, vdd)]
+            for n, f in again:
+                print(f"divider bench: N {n} at {float(f) / 1e9:g} GHz counted fewer than "
+                      f"{divider_count.MIN_INTERVALS} intervals in {run_cycles(n, f)} input cycles: run again for "
+                      f"{run_cycles(n, f, long=True)}", file=sys.stderr)
+            for job in [pool.submit(simulate, n, f, folder, header, netlist, True) for n, f in again]:
                 job.result()
     finally:
         if RUNS:

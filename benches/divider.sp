@@ -29,13 +29,13 @@
 *   settle (within the first input cycle), the second comes 3.7 to 5.9 input cycles after the
 *   start, and the period after it is either short or already N (tt and ss, all ratios), so the
 *   third edge comes at most N + 6 input cycles after the start. With every wire load doubled
-*   (make wires2x) at 5.5 GHz the glitch came at 0.7 input cycles and the next edge at 13.9, then
-*   every period was N, at every ratio: the third edge at N + 14 (docs/failures). A run lasts
-*   5 N + 7 input cycles at 5.5 GHz (4 N + 7 left only two counted intervals there) and 4 N + 7
-*   at 2.7 GHz, where the doubled wire loads did not delay the start (runs of 4 N + 7 counted
-*   every ratio exact at 2.7 GHz at tt, ss and ff with them); benches/divider.py sets the run
-*   lengths. benches/divider_count.py leaves out the first two fb edges and counts the intervals
-*   after them (three at least).
+*   (make wires2x) at 5.5 GHz the glitch came at 0.7 to 0.8 input cycles and the next edge 9.9
+*   to 18.1 cycles in (tt, ss and ff, by the ratio), then every period was N (docs/failures).
+*   A run lasts 4 N + 7 input cycles, and one that counts fewer than three intervals (there, with
+*   the doubled wire loads at 5.5 GHz) is run again for 5 N + 7; at 2.7 GHz the doubled loads did not
+*   delay the start (runs of 4 N + 7 counted every ratio exact at 2.7 GHz at tt, ss and ff with
+*   them); benches/divider.py sets the run lengths. benches/divider_count.py leaves out the first
+*   two fb edges and counts the intervals after them (three at least).
 *
 * Ratio codes (cells/divider.sp): N  nsel3 nsel2 nsel1 nsel0
 *                                  12    1     0     1     0

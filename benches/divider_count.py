@@ -76,6 +76,13 @@ def rising_edges(t, v, vdd):
     return np.array(edges, dtype=float), runts
 
 
+def counted_intervals(t, fb, vdd):
+    """The number of fb intervals that judge() counts: those between the full-swing rising edges
+    after the first SKIP_EDGES (0 when there are too few edges)."""
+    fb_edges, _ = rising_edges(t, fb, vdd)
+    return max(fb_edges.size - SKIP_EDGES - 1, 0)
+
+
 def count_intervals(clk_edges, fb_edges):
     """Clock rising edges in (a, b] for each pair of consecutive fb rising edges a, b."""
     clk_edges, fb_edges = np.asarray(clk_edges, dtype=float), np.asarray(fb_edges, dtype=float)

@@ -175,6 +175,19 @@ def test_three_intervals_after_the_start_are_enough_and_two_are_not():
     assert not exact and "only 2" in why
 
 
+def test_counted_intervals_are_those_after_the_first_two_edges():
+    # 6 and 5 fb edges: 3 and 2 intervals after the two left out; a runt is no edge; 2 edges or
+    # none give 0, never a negative count
+    for periods, want in ((6, 3), (5, 2), (2, 0), (1, 0)):
+        t, _, fb = train(16, periods=periods)
+        assert dc.counted_intervals(t, fb, VDD) == want
+    t, _, fb = train(16, periods=6, runt_at=3)
+    assert dc.counted_intervals(t, fb, VDD) == 3
+    assert dc.counted_intervals(t, np.zeros_like(t), VDD) == 0
+    with pytest.raises(dc.CountError):
+        dc.counted_intervals(t[:2], fb[:2], VDD)
+
+
 @pytest.mark.parametrize("late, exact", [(0.01, True), (0.03, False), (-0.03, False)])
 def test_the_period_may_move_by_2_percent_of_an_input_period(late, exact):
     # one kept fb edge moved by late * T_IN: two periods move by +-late * T_IN, the mean stays

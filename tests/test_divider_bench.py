@@ -20,21 +20,30 @@ import spice_run  # noqa: E402
 def test_run_lengths_are_known_answers():
     assert divider.run_cycles(12, "2.7e9") == 55
     assert divider.run_cycles(20, "2.7e9") == 87
-    assert divider.run_cycles(12, "5.5e9") == 67
-    assert divider.run_cycles(20, "5.5e9") == 107
+    assert divider.run_cycles(12, "5.5e9") == 55
+    assert divider.run_cycles(20, "5.5e9") == 87
+    # a second run, of a run that counted fewer than three intervals: 5 N + 7
+    assert divider.run_cycles(12, "5.5e9", long=True) == 67
+    assert divider.run_cycles(20, "2.7e9", long=True) == 107
     # six significant digits, as the deck's own $&tstop gave them
-    assert divider.stop_s(12, "5.5e9") == pytest.approx(67 / 5.5e9, rel=1e-5)
+    assert divider.stop_s(12, "5.5e9") == pytest.approx(55 / 5.5e9, rel=1e-5)
+    assert divider.stop_s(12, "5.5e9", long=True) == pytest.approx(67 / 5.5e9, rel=1e-5)
     assert f"{divider.stop_s(12, '2.7e9'):.6g}" == "2.03704e-08"
     with pytest.raises(divider.BenchError, match="no run length"):
         divider.run_cycles(12, "4e9")
 
 
 def test_every_run_holds_three_intervals_after_the_latest_start_seen():
-    # the start-up edge at most 5.9 input cycles in at 2.7 GHz, 13.9 at 5.5 GHz (the note's
-    # figures): the fourth edge after it must lie inside the run, with a cycle to spare
+    # with the bench's wire loads the last counted edge came by 4 N + 6.05 input cycles (5.5 GHz,
+    # ss): a first run holds it with most of a cycle to spare; with every wire load doubled the
+    # last counted edge reached its full swing at most 4 N + latest[N] input cycles in at 5.5 GHz
+    # (tt, ss, ff; the start-up edge 9.9 to 18.1 cycles in): the second run holds it with a cycle
+    # to spare
+    latest = {12: 14.13, 14: 15.99, 16: 10.13, 18: 18.13, 20: 14.14}
     for n in divider_count.RATIOS:
-        assert divider.run_cycles(n, "2.7e9") >= 5.9 + 4 * n + 1
-        assert divider.run_cycles(n, "5.5e9") >= 13.9 + 4 * n + 1
+        for f in divider_count.FREQUENCIES:
+            assert divider.run_cycles(n, f) >= 4 * n + 6.05 + 0.9
+            assert divider.run_cycles(n, f, long=True) >= latest[n] + 4 * n + 1
 
 
 def test_ratio_codes_are_those_of_cells_divider():
@@ -53,7 +62,7 @@ def test_runs_are_every_ratio_at_both_frequencies_longest_first():
     runs = divider.runs()
     assert sorted(runs) == sorted((n, f) for n in divider_count.RATIOS for f in divider_count.FREQUENCIES)
     cycles = [divider.run_cycles(*run) for run in runs]
-    assert cycles == sorted(cycles, reverse=True) and runs[0] == (20, "5.5e9") and runs[-1] == (12, "2.7e9")
+    assert cycles == sorted(cycles, reverse=True) and runs[0] == (20, "2.7e9") and runs[-1] == (12, "5.5e9")
 
 
 def test_the_deck_fills_every_field_with_the_run_s_code():
@@ -62,8 +71,11 @@ def test_the_deck_fills_every_field_with_the_run_s_code():
     assert f'.include "{ROOT}/cells/divider.sp"' in text
     # N = 20: nsel3 0, nsel2 0, nsel1 1, nsel0 0
     assert ".param fin=5.5e9 ns0=0 ns1=1 ns2=0 ns3=0" in text
-    assert "tran 1p 1.94545e-08 0 10p uic" in text
-    assert "let stop = 0 * time + 1.94545e-08" in text and "wrdata div_n20_f5.5e9.txt v(clk) v(fb) stop" in text
+    assert "tran 1p 1.58182e-08 0 10p uic" in text
+    assert "let stop = 0 * time + 1.58182e-08" in text and "wrdata div_n20_f5.5e9.txt v(clk) v(fb) stop" in text
+    # the second run writes the same data file, for 5 N + 7 cycles
+    long = divider.deck(20, "5.5e9", "/h/header.spice", "/n/cells.spice", long=True)
+    assert "tran 1p 1.94545e-08 0 10p uic" in long and "wrdata div_n20_f5.5e9.txt v(clk) v(fb) stop" in long
     assert not re.search(r"@[A-Z0-9_]+@", text)
     text = divider.deck(14, "2.7e9", "h", "n")
     assert ".param fin=2.7e9 ns0=1 ns1=1 ns2=0 ns3=1" in text and "tran 1p 2.33333e-08 0 10p uic" in text
@@ -94,9 +106,10 @@ def wave(t, rises, width, vdd):
     return v * vdd
 
 
-def fake_data(deck_text, folder, vdd, wrong=None):
+def fake_data(deck_text, folder, vdd, wrong=None, start=None):
     """The data file that the deck names: the clock at fin and fb every N clock cycles (or every
-    wrong[N] cycles), starting with a glitch and a start-up edge, up to the deck's stop time."""
+    wrong[N] cycles), starting with a glitch and a start-up edge (3 input cycles in, or start[fin
+    text] cycles), up to the deck's stop time."""
     fin = float(re.search(r"\.param fin=(\S+)", deck_text)[1])
     code = tuple(int(re.search(rf"ns{k}=(\d)", deck_text)[1]) for k in (3, 2, 1, 0))
     n = {v: k for k, v in divider.CODES.items()}[code]
@@ -106,13 +119,14 @@ def fake_data(deck_text, folder, vdd, wrong=None):
     t = np.arange(0, stop + DT / 2, DT)
     clk = wave(t, [k * period for k in range(1, int(stop * fin) + 1)], period / 2, vdd)
     step = (wrong or {}).get(n, n)
-    fb_rises = [0.2 * period, 3.0 * period] + [3.0 * period + k * step * period for k in range(1, 40)]
+    first = (start or {}).get(re.search(r"\.param fin=(\S+)", deck_text)[1], 3.0)
+    fb_rises = [0.2 * period, first * period] + [first * period + k * step * period for k in range(1, 40)]
     fb = wave(t, [r for r in fb_rises if r < stop - 2 * period], 2 * period, vdd)
     rows = np.column_stack([t, clk, fb, np.full(t.size, t[-1])])
     np.savetxt(folder / data, rows, fmt="%.9e", header="time v(clk) v(fb) stop", comments="")
 
 
-def bench(tmp_path, monkeypatch, capsys, wrong=None, log_text="", skip=None):
+def bench(tmp_path, monkeypatch, capsys, wrong=None, log_text="", skip=None, start=None):
     folder = tmp_path / "run"
     folder.mkdir()
     for key, value in {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice",
@@ -124,7 +138,7 @@ def bench(tmp_path, monkeypatch, capsys, wrong=None, log_text="", skip=None):
         text = Path(path).read_text()
         started.append(Path(path).name)
         if skip is None or skip not in Path(path).name:
-            fake_data(text, Path(cwd), 0.7, wrong)
+            fake_data(text, Path(cwd), 0.7, wrong, start)
         return spice_run.Run(Path(path).name, log_text, log_text, "", 0, 1.0, 2.0)
 
     monkeypatch.setattr(divider.spice_run, "ngspice", ngspice)
@@ -140,7 +154,7 @@ def test_the_bench_counts_every_run_and_keeps_its_record(tmp_path, monkeypatch, 
     folder, started, lines = bench(tmp_path, monkeypatch, capsys)
     assert lines[-1] == "wrong_ratios = 0"
     assert started == [f"div_n{n}_f{f}.sp" for n, f in divider.runs()]
-    assert len(started) == 10 and started[0] == "div_n20_f5.5e9.sp"
+    assert len(started) == 10 and started[0] == "div_n20_f2.7e9.sp"
     assert sum(": exact: " in line for line in lines) == 10
     # N = 12 at 2.7 GHz: 55 cycles, kept edges from cycle 15 on: three intervals
     assert "divider N 12 at 2.7 GHz: exact: 3 intervals of 12" in "\n".join(lines)
@@ -162,3 +176,22 @@ def test_the_bench_fails_on_a_too_small_step_with_exit_code_0(tmp_path, monkeypa
 def test_the_bench_fails_on_a_missing_data_file(tmp_path, monkeypatch, capsys):
     with pytest.raises(divider_count.CountError, match="div_n18_f2.7e9.txt is missing"):
         bench(tmp_path, monkeypatch, capsys, skip="n18_f2.7e9")
+
+
+def test_a_run_that_counts_too_few_intervals_is_run_again_for_5n_7(tmp_path, monkeypatch, capsys):
+    # the start-up edge 10 input cycles in at 5.5 GHz: in 4 N + 7 cycles the fourth edge after it
+    # (10 + 4 N) lies past the stand-in's last edge (before stop - 2 cycles), so two intervals;
+    # every 5.5 GHz run is run again for 5 N + 7, which holds three, and the ratios are exact
+    monkeypatch.setattr(divider, "PARALLEL", 1)
+    folder, started, lines = bench(tmp_path, monkeypatch, capsys, start={"5.5e9": 10.0})
+    assert lines[-1] == "wrong_ratios = 0"
+    assert started == [f"div_n{n}_f{f}.sp" for n, f in divider.runs()] + \
+        [f"div_n{n}_f5.5e9_long.sp" for n, f in divider.runs() if f == "5.5e9"]
+    assert "divider N 20 at 5.5 GHz: exact: 3 intervals of 20" in "\n".join(lines)
+    assert divider_count.read_run(folder / "div_n20_f5.5e9.txt")[3] == pytest.approx(107 / 5.5e9, rel=1e-5)
+    assert (folder / "divider_runs.txt").read_text().splitlines()[-1].startswith("total cpu_s 30.0 wall_s 15.0 runs 15")
+    # a start-up later still: the second run too counts two intervals, and every ratio is wrong
+    (tmp_path / "late").mkdir()
+    folder, started, lines = bench(tmp_path / "late", monkeypatch, capsys, start={"5.5e9": 30.0})
+    assert lines[-1] == "wrong_ratios = 5" and len(started) == 15
+    assert "divider N 20 at 5.5 GHz: WRONG: only 2 full intervals" in "\n".join(lines)

@@ -13,8 +13,9 @@ Their records show where the runs simulate more than their readings use:
 - tuning: its runs are read to their last picosecond; the prop unit's decks (four a point, 90 s
   of the 480) feed the record (dco_table.csv's prop-1 rows) and not a row.
 - divider: at 5.5 GHz the runs of 5 N + 7 input cycles counted four intervals at every corner
-  (three are needed); the last needed fb edge came by 4 N + 6.05 input cycles (ss, N = 14 and 18),
-  and with every wire load doubled by 4 N + 13.91 (tt; docs/failures/divider-start-wires2x.md).
+  (three are needed): the last counted fb edge reached its full swing by 4 N + 6.05 input cycles
+  (ss, N = 14 and 18; 4 N + 4.79 at 2.7 GHz). The 5 N + 7 is there for every wire load doubled,
+  where the start-up edge comes later (docs/failures/divider-start-wires2x.md).
 
 **Cause:** run lengths and resolutions set with room that the records now show is not needed.
 
@@ -25,7 +26,7 @@ runs at a load of 6 to 14 on 8 cores, two ngspice of these at a time): their CPU
 above or below CI's with the load, so the time points (pushing) and the simulated time (offset)
 are the measure of the cost, and the saving is CI's CPU seconds in that ratio.
 
-Pushing, T_PUSH_S 24 to 20 ns (the supply runs read over 8-20 ns, 48 periods). First read from
+Pushing, T_PUSH_S 24 to 20 ns (the supply runs read over 8-20 ns, 46 whole periods). First read from
 CI's own waveforms (the same runs cut at the new end): 8-16, 8-17 and 8-18 ns moved the ff -40 C
 figure by 0.64, 1.05 and 1.05 tenths of its margin, 8-19 ns by 0.72, 8-20 and 8-21 ns by at most
 0.25 at every point; a window starting before 8 ns moved the ss -40 C figure by 3 to 33 tenths.
@@ -42,8 +43,8 @@ a tenth of its row's margin):
 | pushing | ff (-40 C) | 312 (246, 25685 points) | 219 (164, 21425 points) | 0.1334 | 0.1348 (+0.0014; 0.0067) |
 | pushing | ff 105 C | 285 (220, 25048 points) | 195 (138, 20948 points) | 0.1195 | 0.1175 (-0.0020; 0.0081) |
 
-The supply runs hold 16.4 % fewer time points at every point; at CI's 1563 s of supply runs that
-is 257 s, 4.3 one-core minutes over the seven points. The code runs are unchanged (the same
+The supply runs hold 16.4 to 16.6 % fewer time points at every point; at CI's 1563 s of supply
+runs that is 258 s, 4.3 one-core minutes over the seven points. The code runs are unchanged (the same
 codes and start states to the digit in every record).
 
 Offset, each seed's searches to SEED_RESOLUTION_PS = 0.5 ps (the seed-free search stays at
@@ -72,6 +73,40 @@ Tuning, the prop unit's decks over 16 periods of t_ck (read over the last 12) in
 moved by 0.00 to 4.0 % (ff -40 C lp 1 fine 1023: 0.01084 against 0.01129 % of Csw). The charges
 come from the .meas lines, six digits, so a share of about 1.5e-4 is read to about 2.5 % over 24
 periods and 5 % over 12; and benches/tuning_prop.sp is the model bench's deck too. Not kept.
+The tuning bench's other runs were left as they are: each is read up to its stop, the sweep's
+points still drift by up to 0.62 % over their windows (tuning_points.csv of CI, ff -40 C band 7
+fine 1023), so a shorter run reads another frequency, and the 3 ps points keep their step
+(docs/failures/tuning-time-step.md).
+
+Divider, every run 4 N + 7 input cycles, and a run that counts fewer than three intervals run
+once more for 5 N + 7 (benches/divider.py). A fixed 4 N + 15 at 5.5 GHz (room for the start-up
+that docs/failures/divider-start-wires2x.md saw at tt) was read first and not tried: the bench at
+5 N + 7 with every wire load doubled (`--at cwire=0.3e-15`, DIVIDER_PARALLEL=1, wrong_ratios 0 at
+tt, ss and ff) put the start-up edge at 5.5 GHz 9.9 to 18.1 input cycles after the start and the
+last counted edge by 4 N + 18.13 (ss, N = 18), past 4 N + 15; at 2.7 GHz by 4 N + 5.75. CI's
+waveforms cut at 4 N + 7 counted three intervals of N at every ratio, frequency and corner, and
+wrong_ratios 0 at tt, ss and ff, and 3 on the patched copy at ss (16, 18 and 20 at 2.7 GHz) and
+0 at tt and ff, as CI. The doubled-load waveforms cut at 4 N + 7 counted fewer than three
+intervals at every 5.5 GHz ratio: there those five run again, and their second runs are the
+doubled-load runs of 5 N + 7 above, wrong_ratios 0. Then run (DIVIDER_PARALLEL=1; the ngspice CPU seconds and time points of
+the 5.5 GHz runs, the 2.7 GHz runs being the same decks as CI's):
+
+| bench | point | cpu s before (5.5 GHz runs) | cpu s after (5.5 GHz runs) | figure before | figure after |
+|---|---|---|---|---|---|
+| divider | tt | 454 (248, 38431 points) | 389 (186, 31392 points) | 0 | 0 (every 5.5 GHz run 3 intervals of N, none run again) |
+| divider | ss | 367 (190, 32316 points) | 341 (153, 26382 points) | 0 | 0 (the same) |
+| divider | ff | 539 (285, 44743 points) | 484 (226, 36568 points) | 0 | 0 (the same) |
+| fault_circuit | ss | 361 (185, 32318 points) | 388 (173, 26393 points) | 3 | 3 (16, 18, 20 at 2.7 GHz, counts [8, 16, 8, 16] at 16, as CI) |
+| fault_circuit | tt | 440 (229, 38420 points) | 368 (164, 31381 points) | 0 | 0 |
+| fault_circuit | ff | 332 (178, 44831 points) | 389 (183, 36639 points) | 0 | 0 |
+
+The 5.5 GHz runs hold 18.3 to 18.4 % fewer time points; at CI's 723 s of them for the bench and
+591 s for the fault that is 132 and 108 s, 4.0 one-core minutes. With every wire load doubled
+the bench now makes fifteen runs in place of ten: the five short 5.5 GHz runs add about 510
+one-core seconds over the three corners (0.82 of those runs' 624 s).
 
 **Kept:** T_PUSH_S = 20 ns (benches/pushing.py); SEED_RESOLUTION_PS = 0.5 and the transients'
-stop at the last cycle's ref fall (benches/offset.py). Tuning unchanged.
+stop at the last cycle's ref fall (benches/offset.py); runs of 4 N + 7 with a second run of
+5 N + 7 for one that counts too few intervals (benches/divider.py). Tuning unchanged. In all,
+about 12.2 one-core minutes less a CI run at CI's seconds: pushing 4.3, offset 3.9, divider 2.2
+and fault_circuit 1.8.
