@@ -33,6 +33,15 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
+# One site of room on each side of every cell in detailed placement (and in the placement repairs
+# of the tree and the global route step after it): no two cells abut, so the pin access of the
+# global route step solves each cell's access points nearly alone, 44 s of CPU in place of 208 s
+# at two threads, and the detailed router's 0th iteration left 977 violations in place of 1153
+# (its iterations 21:08 of CPU against 21:59 in a run beside it); 0 violations, the setup slacks
+# 3.1 ps (slow) and 2.8 ps (fast) smaller, hold 0.5 ps larger (slow) and 0.9 ps smaller (fast)
+# than the unpadded layout's (docs/failures/flow-cpu.md, 2026-12-21).
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Hold repaired to 20 ps beyond zero and setup to 20 ps, so that the final timing with the
 # extracted parasitics (which the repairs before routing only estimate) keeps both above zero.
 export HOLD_SLACK_MARGIN  = 20
@@ -48,6 +57,17 @@ export SETUP_SLACK_MARGIN = 20
 # need a smaller adjustment, and the flow says so by failing, not by a worse layout.
 export FASTROUTE_TCL            = $(FLOW_SRC)/fastroute.tcl
 export ROUTING_LAYER_ADJUSTMENT = 0.70
+
+# The detailed router takes the access points to the cells' pins from the database, where the
+# global route step's pin_access left them (and brought them up to date for the cells that its
+# repairs added or moved), in place of finding them all again (-no_pin_access): the same routed
+# wires and parasitics to the byte (6_final.spef, every slack the same) without the router's own
+# pin access: 232 s of CPU at two threads on the unpadded layout, 36 s on the padded one above
+# (docs/failures/flow-cpu.md, 2026-12-21). The other arguments are those the stock flow passes
+# when DETAILED_ROUTE_ARGS is not set (which replaces them all): its end iteration (the stock 64),
+# verbosity 1 and a DRC report every 5 iterations.
+export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 \
+                             -drc_report_iter_step 5 -no_pin_access
 
 # What no bench reads is not made: no report of metrics at each step (report_metrics; the
 # router's own metrics, 5_2_route.json, stay), no IR-drop analysis of the power grid in the final

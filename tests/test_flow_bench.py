@@ -372,3 +372,15 @@ def test_the_flow_takes_every_core_it_may_run_on_whatever_omp_num_threads_says(t
     done = __import__("subprocess").run(["bash", str(ROOT / "flow/run.sh"), str(tmp_path / "w")],
                                         env=env | {"NUM_CORES": "3"}, capture_output=True, text=True)
     assert "NUM_CORES=3\n" in done.stdout
+
+
+def test_the_flow_s_openmp_threads_sleep_while_they_wait(tmp_path):
+    # the stand-in Makefile's finish target prints the wait policy that the flow's tools are given
+    home = tmp_path / "orfs"
+    home.mkdir()
+    (home / "Makefile").write_text("finish:\n\t@echo OMP_WAIT_POLICY=$$OMP_WAIT_POLICY\n\t@false\n")
+    env = {"PATH": __import__("os").environ["PATH"], "FLOW_HOME": str(home), "NUM_CORES": "2"}
+    for given in ({}, {"OMP_WAIT_POLICY": "ACTIVE"}):
+        done = __import__("subprocess").run(["bash", str(ROOT / "flow/run.sh"), str(tmp_path / "w")],
+                                            env=env | given, capture_output=True, text=True)
+        assert done.returncode == 1 and "OMP_WAIT_POLICY=PASSIVE\n" in done.stdout
