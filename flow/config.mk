@@ -37,7 +37,7 @@ export PLACE_DENSITY     = 0.60
 # of the tree and the global route step after it): no two cells abut, so the pin access of the
 # global route step solves each cell's access points nearly alone, 44 s of CPU in place of 208 s
 # at two threads, and the detailed router's 0th iteration left 977 violations in place of 1153
-# (its iterations 21:08 of CPU against 21:59 in a run beside it); 0 violations, the setup slacks
+# (its iterations 21:07 of CPU against 21:57 in a run beside it); 0 violations, the setup slacks
 # 3.1 ps (slow) and 2.8 ps (fast) smaller, hold 0.5 ps larger (slow) and 0.9 ps smaller (fast)
 # than the unpadded layout's (docs/failures/flow-cpu.md, 2026-12-21).
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

@@ -35,10 +35,11 @@ export TMPDIR=/tmp            # Yosys's abc writes its temporary files there
 # OpenMP threads that wait for work sleep in place of spinning. OpenROAD's parallel steps wait
 # at a barrier after every short loop (global placement most), and a spinning thread burns a core
 # for nothing, which on a machine loaded by other runs also slows the threads that work. The
-# same databases to the byte; global placement (steps 3_1 to 3_3 from one floorplan, eight
-# threads, this machine with 4 to 7 other runs, 2026-12-21, commit 45151ea) took 87 and 90 s of
+# same databases to the byte; global placement (steps 3_1 and 3_3 from one floorplan, eight
+# threads, this machine with 4 to 7 other runs, 2026-12-21, commit 45151ea) took 87 and 88 s of
 # CPU against 584 and 620 s spinning, and the whole flow at eight threads 2304 s of CPU and 12.3
-# minutes against 3208 s and 22.6 (docs/failures/flow-cpu.md).
+# minutes against 3208 s and 22.6 (a run each, the second at a heavier load;
+# docs/failures/flow-cpu.md).
 export OMP_WAIT_POLICY=PASSIVE
 rm -rf "$work" && mkdir -p "$work"
 orfs=(make -f "$flow_home/Makefile" -C "$flow_home" DESIGN_CONFIG="$here/config.mk"
