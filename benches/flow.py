@@ -47,7 +47,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "flow/run.sh"
 ROUTE_METRICS = "logs/asap7/oscsampclk_ctrl/base/5_2_route.json"
 ROUTE_KEY = "detailedroute__route__drc_errors"
-FLOW_MINUTES = 55   # the flow's time-out, inside the bench's 60 minutes (a run: 23 minutes at two threads)
+FLOW_MINUTES = 55   # the flow's time-out, inside the bench's 60 minutes (a run: 21 minutes at two threads, 11 at eight; 2026-12-21)
 
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 # Each `sta:` line by its first word, and its whole form.

@@ -8,7 +8,7 @@ writes model/params/logic_power.txt (a generated file, committed), which the mod
 Steps (`make logic-power` runs them all, the flow first):
   1. the routed logic: flow/run.sh's results (DIR/results/asap7/oscsampclk_ctrl/base: 6_final.v,
      6_final.sdc, 6_final.spef), from the run in DIR (default build/flow). Without --flow the
-     script runs flow/run.sh into build/flow itself (about 23 minutes at two threads; it now runs at the machine's core count).
+     script runs flow/run.sh into build/flow itself (about 21 minutes at two threads, 11 at eight; it now runs at the machine's core count).
   2. the activity: tb/tb.sv around the real-number models of model/rnm, built as benches/logic.py
      builds it (iverilog -g2012, the models, rtl/*.sv, the bench) with one more top module
      (WINDOW_SV below) that dumps the logic (tb.dut) to a VCD over a fixed window of locked

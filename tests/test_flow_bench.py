@@ -22,7 +22,7 @@ CASE = ROOT / "tests/cases/flow/run"
 
 @pytest.fixture(autouse=True)
 def no_real_flow(tmp_path_factory, monkeypatch):
-    """No test runs the stock flow (23 minutes of two cores): flow/run.sh is replaced by a script
+    """No test runs the stock flow (21 minutes of two cores): flow/run.sh is replaced by a script
     that fails, and a test that runs a flow puts its own stand-in (fake_run)."""
     script = tmp_path_factory.mktemp("noflow") / "run.sh"
     script.write_text("#!/bin/bash\necho 'the real flow was started by a test'\nexit 97\n")
