@@ -38,35 +38,42 @@ block and each bench's cost.
 ## Results
 
 Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean
-clone of commit 6fc962f, 2026-12-21 (from 08:04 UTC; 1:20:03 of wall time and 30978 s of user CPU
+clone of commit 14e63d6, 2026-12-21 (from 13:16 UTC; 1:05:42 of wall time and 26438 s of user CPU
 by GNU time), on this machine's eight cores with an empty HOME and CI=true: **SIGNOFF PASS**, the
-spec check 47 of 47 items in 3274 s and the faults 5 of 5 in 1258 s; 1191 unit tests passed and
+spec check 47 of 47 items in 2682 s and the faults 5 of 5 in 1132 s; 1208 unit tests passed and
 the one listed miss stayed a miss. The cells and the logic are those of 3cab047's run; the benches
-changed for their cost (below, "Cost"). Against the run of 3cab047, the figures that moved: the
-flow's slacks (the global router's layer adjustment: setup +0.5117 / +0.7175 ns and hold +0.0464
-/ +0.0186 ns at the slow / fast corner, against +0.4794 / +0.6926 and +0.0430 / +0.0184), the
-jitter estimates (the ring's impulse sensitivity from 12 kicks that now cover its whole cycle in
-both modes: low-power 4.406 / 4.913 / 3.805 ps at tt / ss / ff against 4.304 / 4.836 / 3.756, the
-old deck's low-power kicks having sampled 0.17 to 0.58 of the cycle only; low-noise 3.101 / 3.873
-/ 2.626 against 3.095 / 3.878 / 2.626), and the tuning bench's rows but kdco_spread (its sweep points now at a
-5 ps largest step; every figure at every corner within a tenth of its margin, the rows' worst:
-range_low 2.8857 GHz at ff 105 C against 2.8855, range_high 5.1768 GHz at ss -40 C against
-5.1787, band_overlap 3.947 % at ff 105 C against 3.971, clock_swing 98.909 % at ss 105 C against
-98.921, clock_duty 54.665 % at ff 105 C against 54.664). Every other figure at every corner and
-point is as before to the printed digit (the two datasheets' tables, compared row by row). Copied from the run's
+and the flow changed for their cost (below, "Cost"). Against the CI run of 6fc962f, the figures
+that moved (from `spec/values.csv` of both runs, row by row; every other figure at every corner
+and point is as before to the printed digit):
+- the loop's held time, 20 ns less at each corner (283.44 / 288.13 / 316.25 ns at tt / ss / ff),
+  since the loop run is 380 ns in place of 400; over the shorter held window the static phase
+  error read 6.1848 / 2.7915 / 5.2523 ps (5.6634 / 2.7284 / 5.3348) and the ratio error 86.522 /
+  62.942 / 50.440 ppm (83.403 / 53.938 / 55.443);
+- model_agreement 5.829 / 3.124 / 2.273 % (7.092 / 3.185 / 3.091): the DCO alone at the preset
+  now has copies a and c only;
+- jitter_lowpower 4.3902 / 4.906 / 3.798 ps (4.4058 / 4.9133 / 3.8052): its ISF from two decks of
+  six kicks;
+- the flow's slacks (one site of padding beside every cell: setup +0.5086 / +0.7147 ns and hold
+  +0.0469 / +0.0177 ns at the slow / fast corner, against +0.5117 / +0.7175 and +0.0464 /
+  +0.0186) and the power rows, 2.4105 / 1.7021 mW at tt (2.4896 / 1.7812), with the logic's power
+  made again on that routed netlist (0.6283 mW against 0.7074);
+- the pushing rows (supply runs of 20 ns: the worst 0.1688 %/% at ss against 0.1685, 0.1914 at
+  ss -40 C against 0.1916, every point within a tenth of its margin) and pfd_offset (the seeds'
+  search to 0.5 ps: 3.6008 / 4.7527 / 2.9928 ps against 3.5676 / 4.7912 / 2.9615).
+Only the held time moved by more than a tenth of its margin. Copied from the run's
 `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 303.44 | ns | tt | 303.44 | 303.44 | met on the schematic |
+| lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 283.44 | ns | tt | 283.44 | 283.44 | met on the schematic |
 | time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 96.562 | ns | tt | 96.562 | 96.562 | met on the schematic |
-| lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 303.44 | ns | tt | 303.44 | 336.25 | met on the schematic |
+| lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 283.44 | ns | tt | 283.44 | 316.25 | met on the schematic |
 | time from the start, with the phase step, until the phase error stays in the lock window (transistors, logic co-simulated) | at most 1000 | 96.562 | ns | tt | 63.75 | 96.562 | met on the schematic |
 | the reference phase step that the run starts with (transistors) | at least 100 | 142.32 | ps | ff | 142.32 | 144.96 | met on the schematic |
 | half-width of the lock window that settle_ns and held_ns use (transistors) | at most 25 | 25 | ps | tt | 25 | 25 | met on the schematic |
-| mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 5.6634 | ps | tt | 2.7284 | 5.6634 | met on the schematic |
-| output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 83.403 | ppm | tt | 53.938 | 83.403 | met on the schematic |
-| largest relative difference between model and transistors in the response to the same reference phase step: time to the first zero crossing of the phase error, and peak frequency excursion (model against transistors) | at most 20 | 7.092 | % | tt | 3.091 | 7.092 | met on the schematic |
+| mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 6.1848 | ps | tt | 2.7915 | 6.1848 | met on the schematic |
+| output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 86.522 | ppm | tt | 50.44 | 86.522 | met on the schematic |
+| largest relative difference between model and transistors in the response to the same reference phase step: time to the first zero crossing of the phase error, and peak frequency excursion (model against transistors) | at most 20 | 5.829 | % | tt | 2.273 | 5.829 | met on the schematic |
 | deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed (transistors) | at most 30 | 15.04 | ps | ss | 8.123 | 15.04 | met on the schematic (stretch) |
 | failed checks of the self-checking SystemVerilog bench, its loops closed around the real-number models | at most 0 | 0 |  | tt | 0 | 0 | met |
 | cases that the self-checking bench ran | at least 8 | 11 |  | tt | 11 | 11 | met |
@@ -74,18 +81,18 @@ point is as before to the printed digit (the two datasheets' tables, compared ro
 | outputs of the logic that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | clock period that the flow times the logic at (the 250 MHz reference or faster) | at most 4 | 4 | ns | tt | 4 | 4 | met |
 | on-chip-variation derate, early and late, in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| worst setup slack of the routed logic at the kit's slow corner | at least 0 | 0.5117 | ns | tt | 0.5117 | 0.5117 | met |
-| worst hold slack of the routed logic at the kit's slow corner | at least 0 | 0.0464 | ns | tt | 0.0464 | 0.0464 | met |
-| worst setup slack of the routed logic at the kit's fast corner | at least 0 | 0.7175 | ns | tt | 0.7175 | 0.7175 | met |
-| worst hold slack of the routed logic at the kit's fast corner | at least 0 | 0.0186 | ns | tt | 0.0186 | 0.0186 | met |
+| worst setup slack of the routed logic at the kit's slow corner | at least 0 | 0.5086 | ns | tt | 0.5086 | 0.5086 | met |
+| worst hold slack of the routed logic at the kit's slow corner | at least 0 | 0.0469 | ns | tt | 0.0469 | 0.0469 | met |
+| worst setup slack of the routed logic at the kit's fast corner | at least 0 | 0.7147 | ns | tt | 0.7147 | 0.7147 | met |
+| worst hold slack of the routed logic at the kit's fast corner | at least 0 | 0.0177 | ns | tt | 0.0177 | 0.0177 | met |
 | violations that the detailed router's checker reports on the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | integrated jitter 100 kHz to 100 MHz at 4 GHz, low-noise mode (model, estimate from .noise and impulse sensitivity) | at most 5 | 3.8725 | ps | ss | 2.6256 | 3.8725 | met on the schematic |
-| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-power mode (model, estimate from .noise and impulse sensitivity) | at most 10 | 4.9133 | ps | ss | 3.8052 | 4.9133 | met on the schematic |
+| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-power mode (model, estimate from .noise and impulse sensitivity) | at most 10 | 4.906 | ps | ss | 3.798 | 4.906 | met on the schematic |
 | bang-bang loop bandwidth in low-noise mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.9022 | MHz | ff | 2.9022 | 3.0322 | met on the schematic |
 | bang-bang loop bandwidth in low-power mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.242 | MHz | ff | 2.242 | 2.4111 | met on the schematic |
 | time to phase lock from the preset band, the worst of N = 12 to 20 (model, with the real logic) | at most 4 | 2.32 | us | tt | 2.32 | 2.32 | met on the schematic |
-| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 2.4896 | mW | tt | 2.4896 | 2.4896 | met on the schematic |
-| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.7812 | mW | tt | 1.7812 | 1.7812 | met on the schematic |
+| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 2.4105 | mW | tt | 2.4105 | 2.4105 | met on the schematic |
+| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.7021 | mW | tt | 1.7021 | 1.7021 | met on the schematic |
 | largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 | 5.9027 | % | ff | 0.8077 | 5.9027 | met on the schematic |
 | jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 | 180.69 | % | ff | 165.8 | 180.69 | missed on the schematic (stretch) |
 | lowest frequency reached with the FLL in regulation, lowest band at its slowest code (transistors) | at most 3 | 2.8857 | GHz | ff temp=105 | 2.0354 | 2.8857 | met on the schematic |
@@ -94,18 +101,18 @@ point is as before to the printed digit (the two datasheets' tables, compared ro
 | fine-code DCO gain at 4 GHz against the typical corner's (0.70 V, 25 C, nominal passives, simulated in the same run), before trim (transistors) | at least -20, at most 20 | 18.539 | % | ss temp=-40 | -18.062 | 18.539 | met on the schematic |
 | swing at the 20 fF ADC clock load at 5.0 GHz, as a share of the supply (transistors) | at least 90 | 98.909 | % | ss temp=105 | 98.909 | 101.19 | met on the schematic |
 | duty cycle at the 20 fF ADC clock load, at 3.0 and 5.0 GHz, the worst (transistors) | at least 45, at most 55 | 54.665 | % | ff temp=105 | 51.799 | 54.665 | met on the schematic |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute (transistors) | at most 0.2 | 0.1685 | %/% | ss | 0.1334 | 0.1685 | met on the schematic |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute (transistors) | at most 0.2 | 0.1688 | %/% | ss | 0.1348 | 0.1688 | met on the schematic |
 | closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes (transistors) | at least 30 | 45.353 | MHz | ss | 45.353 | 154.42 | met on the schematic |
 | ratios 12 to 20 in steps of 2 that do not divide exactly, counted at 2.7 and 5.5 GHz input (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| input-referred offset of the bang-bang detector, 3 sigma over fixed seeds, 15 mV sigma threshold mismatch (transistors) | at most 8 | 4.7912 | ps | ss | 2.9615 | 4.7912 | met on the schematic |
+| input-referred offset of the bang-bang detector, 3 sigma over fixed seeds, 15 mV sigma threshold mismatch (transistors) | at most 8 | 4.7527 | ps | ss | 2.9928 | 4.7527 | met on the schematic |
 | threshold-offset sigma that the mismatch run applied to every transistor (transistors) | at least 15 | 15 | mV | tt | 15 | 15 | met on the schematic |
 | mismatch samples, each with its own fixed seed (transistors) | at least 30 | 30 |  | tt | 30 | 30 | met on the schematic |
 | closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at -40 C (transistors, the project's own row) | at least 30 | 53.379 | MHz | ss temp=-40 | 53.379 | 100.85 | met on the schematic |
 | closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at 105 C (transistors, the project's own row) | at least 30 | 87.926 | MHz | tt temp=105 | 87.926 | 101.52 | met on the schematic |
 | deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at -40 C (transistors, the project's own row) | at most 30 |  | ps |  |  |  | not measured (stretch) |
 | deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at 105 C (transistors, the project's own row) | at most 30 | 15.396 | ps | ff temp=105 | 15.31 | 15.396 | met on the schematic (stretch) |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at -40 C (transistors, the project's own row) | at most 0.2 | 0.1916 | %/% | ss temp=-40 | 0.1536 | 0.1916 | met on the schematic |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at 105 C (transistors, the project's own row) | at most 0.2 | 0.1257 | %/% | tt temp=105 | 0.1195 | 0.1257 | met on the schematic |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at -40 C (transistors, the project's own row) | at most 0.2 | 0.1914 | %/% | ss temp=-40 | 0.1529 | 0.1914 | met on the schematic |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at 105 C (transistors, the project's own row) | at most 0.2 | 0.1262 | %/% | tt temp=105 | 0.1175 | 0.1262 | met on the schematic |
 | bang-bang loop bandwidth in low-noise mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 5.1198 | MHz | ff | 5.0144 | 5.1198 | met on the schematic |
 | bang-bang loop bandwidth in low-power mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 4.22 | MHz | ss | 3.9129 | 4.22 | met on the schematic |
 | inputs, outputs and timing endpoints of the logic, as synthesised by the flow, that no constraint times (the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -151,12 +158,14 @@ runs of each patched copy:
 | fault | the slip | caught by | figure |
 |---|---|---|---|
 | fault_logic | rtl/noise_adjust.sv steps the bias mode the wrong way round | logic_failures | 6 failed checks (at most 0) |
-| fault_circuit_model | cells/bias_r.sp's Rmida typed 937.5 ohm for 93.75 ohm (the detector's current falls to 0.4 mA) | jitter_lownoise (model) | 21.6 to 25.1 ps at the three corners, 25.10 at ss (at most 5), in the CI run of 6fc962f; model_params 67 to 69 % there too |
+| fault_circuit_model | cells/bias_r.sp's Rmida typed 937.5 ohm for 93.75 ohm (the detector's current falls to 0.4 mA) | jitter_lownoise (model) | 21.6 to 25.1 ps at the three corners, 25.10 at ss (at most 5), in the CI runs of 6fc962f and 14e63d6; model_params 67 to 69 % there too |
 | fault_circuit | cells/div23_cell.sp's hold stack with its two series gates swapped | divider_ratios | 3 wrong ratios at ss (at most 0; 0 at tt on the cells with junctions: a signoff sim of the patched copy) |
 | fault_layout | flow/constraint.sdc's derates typed the wrong way round (1.05 early, 0.95 late) | flow_derate | -5 % measured (at least 5) |
-| fault_unconstrained | flow/constraint.sdc without sgn's input delay | flow_unconstrained (the project's row, bench constraints) | sgn and the decision register's D pin (`sgn_q$_DFF_NN0_/D`) named by OpenSTA's check_setup on the flow's synthesised netlist, a count of 2 (at most 0): in the CI run of 6fc962f, as on the routed logic's final SDC with the same two lines deleted |
+| fault_unconstrained | flow/constraint.sdc without sgn's input delay | flow_unconstrained (the project's row, bench constraints) | sgn and the decision register's D pin (`sgn_q$_DFF_NN0_/D`) named by OpenSTA's check_setup on the flow's synthesised netlist, a count of 2 (at most 0): in the CI runs of 6fc962f and 14e63d6, as on the routed logic's final SDC with the same two lines deleted |
 
-In the CI run of 6fc962f all five were caught in 21.0 minutes (the figures above). In the CI run
+In the CI run of 14e63d6 all five were caught in 18.9 minutes (the figures above; the patched
+model bench's corners one after the other, 5.0, 6.9 and 6.9 minutes at ss, tt and ff, the
+longest of the five), as in the CI run of 6fc962f in 21.0 minutes. In the CI run
 of a80048a all five were caught too: fault_circuit_model read jitter_lownoise_ps 24.54
 at tt (the patched copy's corners run one after the other, 12, 10 and 11 minutes of wall time at
 tt, ss and ff). In the run of ce3a2a5 it was not caught: the model bench stopped at every corner
@@ -329,20 +338,19 @@ first zero crossing and the peak frequency excursion, against the transistors'.
 
 | corner | settled | held | static phase error | ratio error | zero crossing, transistors / model | peak excursion, transistors / model |
 |---|---|---|---|---|---|---|
-| tt | 96.6 ns | 303.4 ns | 5.7 ps | 83 ppm | 48.0 / 49.0 ns | 17.3 / 16.2 MHz |
-| ss | 91.9 ns | 308.1 ns | 2.7 ps | 54 ppm | 44.3 / 31.0 ns (42.9 with db317e8's DCO reading) | 18.4 / 23.0 MHz (18.7) |
-| ff | 63.8 ns | 336.3 ns | 5.3 ps | 55 ppm | 46.6 / 45.4 ns (45.2) | 16.6 / 16.0 MHz (16.2) |
+| tt | 96.6 ns | 283.4 ns | 6.2 ps | 87 ppm | 48.0 / 45.2 ns | 17.3 / 16.9 MHz |
+| ss | 91.9 ns | 288.1 ns | 2.8 ps | 63 ppm | 44.3 / 43.0 ns | 18.4 / 18.7 MHz |
+| ff | 63.8 ns | 316.3 ns | 5.3 ps | 50 ppm | 46.6 / 45.5 ns | 16.6 / 16.7 MHz |
 
-The CI run of ce3a2a5 (schematic netlists, no noise); the figures in brackets are the loop model
-recomputed after the run on the same transistor figures with the DCO-alone run of db317e8 (14 ns,
-read from 9 ns: at tt 44.6 ns and 17.0 MHz, 7.1 %), which no whole run has made yet.
+The CI run of 14e63d6 (schematic netlists, no noise; the loop run 380 ns, the DCO alone at the
+preset with copies a and c, 14 ns read from 9 ns).
 
 ![lock transient at the typical corner](docs/lock_transient_tt.png)
 
 The plot was made by `scripts/plot_lock.py` (`make plot`) from the typical-corner run of the
-loop bench in the CI run of ce3a2a5 (schematic netlists, no noise): band 2, fine 611 preset, the logic acting
+loop bench in the CI run of 14e63d6 (schematic netlists, no noise): band 2, fine 611 preset, the logic acting
 first 20.6 ns in with the feedback 143 ps early. The acquisition gears pull the step in, the phase
-overshoots to about +35 ps and stays inside ±25 ps from 96.6 ns; the lock flag rises at about 277 ns
+overshoots to about +35 ps and stays inside ±25 ps from 96.6 ns; the lock flag rises at about 276 ns
 (16-cycle windows judged by the integral code's spread), and the phase ends within a few ps of the
 detector's offset (about +5 ps with the bench's edges: the offset bench). The static phase
 error is that offset, with no trim.
@@ -352,11 +360,12 @@ error is that offset, with no trim.
 ![phase noise by source, low-noise mode, typical corner](docs/phase_noise_lownoise.png)
 
 `docs/phase_noise_lownoise.png` and `docs/phase_noise_lowpower.png` were drawn by
-`model/budget.py --figures` from the typical corner's `model_figures.json` of the CI run of 6fc962f;
-they are estimates. At tt the low-noise mode's 3.10 ps splits into the FLL (2.99 ps), the ring
-(0.59 ps) and the bang-bang quantisation (0.59 ps); the low-power mode's 4.41 ps into 4.22, 1.04
-and 0.75 ps (the ring's share in the low-power mode rose from 0.79 ps in the run of ce3a2a5 when
-its impulse sensitivity came to be read over the whole cycle: "Cost", below). The budget's check against the paper's known optimum fails: eq. (34) as printed
+`model/budget.py` (`make budget`) from the typical corner's `model_figures.json` of the CI run of
+14e63d6; they are estimates. At tt the low-noise mode's 3.10 ps splits into the FLL (2.99 ps), the
+ring (0.59 ps) and the bang-bang quantisation (0.59 ps); the low-power mode's 4.39 ps into 4.21,
+1.00 and 0.75 ps (the ring's share in the low-power mode rose from 0.79 ps in the run of ce3a2a5
+when its impulse sensitivity came to be read over the whole cycle, and read 1.04 ps in the run of
+6fc962f from one deck of twelve kicks). The budget's check against the paper's known optimum fails: eq. (34) as printed
 has its minimum at Vsw 0.2803 V for VB 0.5 V, not 0.271 V, and no reading of the paper tried
 reproduces 0.271 V (docs/failures/budget-optimum.md); `make budget` says so and exits 1, and the
 check's test stands as a listed miss.
@@ -400,7 +409,9 @@ with an error.
 with `flow/config.mk` and `flow/constraint.sdc`): synthesis by Yosys's slang front end onto the
 SLVT cells at the slow corner, floorplan at 40 % utilisation, placement, clock tree, global and
 detailed routing (the global router's layer adjustment 0.70 from flow/fastroute.tcl, in place
-of the platform's 0.25: above, "Cost"), fill, and the parasitics extracted from the routed wires;
+of the platform's 0.25, one site of padding beside every cell in detailed placement, the
+detailed router on the access points that the global route step found, and OpenMP threads that
+sleep while they wait: above, "Cost"), fill, and the parasitics extracted from the routed wires;
 the metrics reports of each step, the IR-drop analysis and the layout images are not made; the
 repairs work at
 the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) corners together, 20 ps beyond
@@ -421,19 +432,20 @@ slack from +22.7 to +619 ps with nothing flagged, and that slip is now a planted
 (fault_unconstrained). `rst_n` has an input delay beside its false path, so that it is not
 counted.
 
-In the CI run of 6fc962f (its flow bench's run, 1211 s of wall time and 2751 s of CPU at eight
+In the CI run of 14e63d6 (its flow bench's run, 972 s of wall time and 2062 s of CPU at eight
 threads beside the other benches):
 
-| corner | setup slack | hold slack | worst setup path | measured derate, late / early |
-|---|---|---|---|---|
-| slow (SS, 0.63 V, 100 C) | +0.5117 ns | +0.0464 ns | reg_wdata[1] into a register of regs (noise_set_o[6]) | 1.0500 / 0.9500 |
-| fast (FF, 0.77 V, 0 C) | +0.7175 ns | +0.0186 ns | the same path | 1.0500 / 0.9500 |
+| corner | setup slack | hold slack | measured derate, late / early |
+|---|---|---|---|
+| slow (SS, 0.63 V, 100 C) | +0.5086 ns | +0.0469 ns | 1.0500 / 0.9500 |
+| fast (FF, 0.77 V, 0 C) | +0.7147 ns | +0.0177 ns | 1.0500 / 0.9500 |
 
 The period is 4 ns, the detailed router's checker counts 0 violations, and OpenSTA's check_setup
-names no untimed input, output or endpoint at either corner (flow_unconstrained 0). The path
-from `sgn` is no longer the worst (before the decision register: +23 ps at the slow corner). The
-routed logic's cell count, area and the flow's own power report were not read again for this
-run (the figures of the run of 680a50a, 6564 cells in 42.5 x 42.5 um and 0.95 mW at the slow
+names no untimed input, output or endpoint at either corner (flow_unconstrained 0). The worst
+setup path was not read again for this run (in the run of 6fc962f it was reg_wdata[1] into a
+register of regs at both corners; the path from `sgn` before the decision register had +23 ps at
+the slow corner). The routed logic's cell count, area and the flow's own power report were not
+read again for this run (the figures of the run of 680a50a, 6564 cells in 42.5 x 42.5 um and 0.95 mW at the slow
 corner by OpenSTA's default activity, are of the logic before; this die is 44.4 x 44.4 um).
 
 The power rows take the logic's power from the routed netlist with simulated activity
@@ -442,17 +454,19 @@ flip-flop and a gate: docs/failures/logic-power-by-eye.md): tb/tb.sv at the typi
 parameters (case phase_step, seed 1) dumps a VCD of the 240 reference cycles after lock first
 rises (locked tracking at N = 16, low-noise mode); the script writes it onto the routed
 netlist's pins and OpenSTA reads it with the kit's typical SLVT Liberty, the routed netlist, its
-SDC and extracted parasitics (`report_power`): 0.707 mW at tt (internal 0.431, switching 0.213,
-leakage 0.063 mW; 0.643 mW for the logic before the decision register and the new lock
-detector), an estimate from one window of simulated activity
+SDC and extracted parasitics (`report_power`): 0.628 mW at tt (internal 0.384, switching 0.182,
+leakage 0.063 mW), on the routed netlist of the flow's present settings (made by `make
+logic-power` on 2026-12-21 at commit b120892 of the same RTL; 0.707 mW on an older flow's
+netlist, 0.643 mW for the logic before the decision register and the new lock detector), an
+estimate from one window of simulated activity
 (model/params/logic_power.txt, generated, with the digest of the rtl/ it was made from; the model
-bench refuses a file made from other RTL, so an RTL change needs `make logic-power`, about 14
-minutes of the flow at two threads).
+bench refuses a file made from other RTL, so an RTL change needs `make logic-power`, about 11
+minutes of the flow at eight threads).
 
 ![the routed logic: M1 to M7 and the die area](docs/routed_logic.png)
 
 `docs/routed_logic.png` was drawn by `scripts/plot_layout.py` (`make plot-layout`) from the
-flow bench's `6_final.gds` in the CI run of 6fc962f, the run above (routing layers only; M1 grey, M2 blue, M3 red, M4
+flow bench's `6_final.gds` in the CI run of 14e63d6, the run above (routing layers only; M1 grey, M2 blue, M3 red, M4
 green, M5 orange, M6 purple, M7 cyan).
 
 ### What was not run
@@ -475,85 +489,83 @@ carry of the fine bank draws when it falls in the charging phase (about 40 ps of
 
 ### Cost
 
-Each bench's own record in `.ci/run` on a clean clone of 6fc962f (2026-12-21, from 08:04 UTC, the
+Each bench's own record in `.ci/run` on a clean clone of 14e63d6 (2026-12-21, from 13:16 UTC, the
 machine's eight cores shared with nothing else): the CPU seconds of its child processes (the
 `cpu_s` column and total line of each `*_runs.txt`, from os.wait4 on each child: ngspice, Icarus,
-the flow script and the tools it waited for), in one-core minutes, as docs/datasheet.md lists
-them run by run. The loop's column is its whole record (the transistor loop, its preset runs, the
-DCO alone and the model); the stretch row ripple_cold gives no figure at tt -40 C, where the bench
-stops early (ring4's latched state: above). The run of 3cab047's figures are in brackets.
+the flow script and the tools it waited for, and the model bench's Python processes), in one-core
+minutes, as docs/datasheet.md lists them run by run. The loop's column is its whole record (the
+transistor loop, its preset runs, the DCO alone and the model); the stretch row ripple_cold gives
+no figure at tt -40 C, where the bench stops early (ring4's latched state: above). The CI run of
+6fc962f's figures are in brackets. A deck's CPU seconds grow with the machine's load: the flow's
+passive wait (below) left the other benches' runs less contended too, so part of each bench's
+drop is that.
 
 | bench | tt | ss | ff | temperature ends | sum |
 |---|---|---|---|---|---|
-| tuning (two temperatures a corner, -40 + 105 C) | 6.8 + 6.4 | 9.4 + 8.6 | 8.8 + 7.9 | (in the corners) | 48.0 (55.4) |
-| pushing | 4.9 | 4.5 | 5.2 | 5.0, 4.6 (tt), 4.9 (ss -40), 4.7 (ff 105) | 33.9 (34.4) |
-| fll | 7.6 | 10.8 | 8.5 | 7.9, 10.0 (tt), 12.9 (ss -40), 10.0 (ff 105) | 67.7 (64.6) |
-| offset | 4.9 | 4.7 | 5.2 |  | 14.7 (14.4) |
-| divider (a command bench now, three ngspice at once) | 7.6 | 6.1 | 9.0 |  | 22.7 (no record) |
-| model | 15.7 | 12.0 | 16.5 |  | 44.2 (60.2) |
-| loop | 29.6 | 24.5 | 34.5 |  | 88.5 (88.6) |
-| ripple | 8.3 | 7.1 | 9.2 | 0.6, 7.5 (tt), 7.7 (ss -40), 8.1 (ff 105) | 48.4 (47.6) |
-| logic (no corners) | 0.7 |  |  |  | 0.7 (0.4) |
-| constraints (no corners) | 0.9 |  |  |  | 0.9 (new) |
-| flow (no corners, eight threads, 20.2 minutes of wall time) | 45.9 |  |  |  | 45.9 (58.9) |
-| the spec check | | | | | 415.5 (424.4 and the divider's) |
-| fault_circuit (divider) | 7.3 | 6.0 | 5.5 |  | 18.9 |
-| fault_circuit_model (model) | 9.7 | 9.8 | 16.7 |  | 36.1 |
-| fault_layout (flow, 13.0 minutes of wall time) | 42.5 |  |  |  | 42.5 |
-| fault_logic, fault_unconstrained | 0.9 + 0.9 |  |  |  | 1.8 |
-| the faults | | | | | 99.3 (about 199) |
+| tuning (two temperatures a corner, -40 + 105 C) | 8.1 + 7.3 | 8.6 + 7.3 | 7.1 + 6.6 | (in the corners) | 45.1 (48.0) |
+| pushing | 3.1 | 2.7 | 3.0 | 4.2, 4.1 (tt), 4.3 (ss -40), 4.4 (ff 105) | 25.8 (33.9) |
+| fll | 5.2 | 7.7 | 5.9 | 5.7, 5.6 (tt), 8.5 (ss -40), 6.0 (ff 105) | 44.7 (67.7) |
+| offset | 2.8 | 2.5 | 2.9 |  | 8.2 (14.7) |
+| divider | 4.3 | 4.2 | 5.7 |  | 14.3 (22.7) |
+| model | 15.5 | 13.8 | 19.6 |  | 48.9 (44.2) |
+| loop | 24.5 | 20.9 | 28.4 |  | 73.8 (88.5) |
+| ripple | 7.8 | 6.2 | 8.7 | 0.4, 6.7 (tt), 7.5 (ss -40), 7.8 (ff 105) | 45.2 (48.4) |
+| logic (no corners) | 0.6 |  |  |  | 0.6 (0.7) |
+| constraints (no corners) | 1.0 |  |  |  | 1.0 (0.9) |
+| flow (no corners, eight threads, 16.2 minutes of wall time) | 34.4 |  |  |  | 34.4 (45.9) |
+| the spec check | | | | | 341.8 (415.5) |
+| fault_circuit (divider) | 7.1 | 6.2 | 8.0 |  | 21.2 (18.9) |
+| fault_circuit_model (model) | 12.5 | 11.2 | 16.3 |  | 40.0 (36.1) |
+| fault_layout (flow, 12.4 minutes of wall time) | 33.3 |  |  |  | 33.3 (42.5) |
+| fault_logic, fault_unconstrained | 0.9 + 0.9 |  |  |  | 1.8 (1.8) |
+| the faults | | | | | 96.3 (99.3) |
 
-The spec check took 3274 s (54.6 minutes; 3677 s in the run of 3cab047), the faults 1258 s (21.0
-minutes; 2545 s), the unit tests 256 s, the whole `.ci/run` 1:20:03 of wall time and 30978 s of
-user CPU by GNU time (1:47:36 and 40496 s). What changed, each change's figures within a tenth of
-its margin at every corner and point where it is run:
-- **Order.** The specification's rows stand longest bench first (the loop, the logic and its flow,
-  the model, then the block benches), and the project's temperature-end rows fll, ripple, pushing
-  in that order, since signoff starts the runs in the rows' order: the loop's three runs start
-  first and no longer end the check.
-- **flow_unconstrained on its own bench.** The row reads bench constraints: the stock flow's
-  synthesis alone (`flow/run.sh --constraints`, the same settings) and OpenSTA's check_setup on
-  that netlist with flow/constraint.sdc at both corners (flow/constraints.tcl; the block that
-  flow/sta.tcl prints too, flow/unconstrained.tcl), about a minute of one core, so that
-  fault_unconstrained no longer reruns the flow. On this design it names what the routed logic's
-  check names: nothing with the SDC as committed, and `sgn` and `sgn_q$_DFF_NN0_/D` with the
-  fault's patch (and on the routed logic's final SDC with the same two lines deleted).
-- **The flow.** Its own global-router script (flow/fastroute.tcl) with a layer adjustment of 0.70
-  in place of the platform's 0.25: at two threads the detailed router's iterations took 11:47
-  against 19:45, the whole flow 1362 s against 1995 s, 0 violations, every slack as large or larger
-  (trials at 0.50, 0.50 with density 0.50, and 0.80, which congested: docs/failures/flow-router-time.md).
-  The metrics reports at each step, the final report's IR-drop analysis and its layout images are
-  not made (no bench reads them; 6_final.gds, which the routed-logic picture reads, is). The
-  routed netlist changed; model/params/logic_power.txt was not made again (it carries the digest
-  of rtl/ only; scripts/logic_power.py on the new flow's netlist read 0.645 mW against 0.640 on
-  the old one's, in a helper's run, against the committed 0.707 mW of an older flow run).
-- **The model bench.** The ring's impulse sensitivity from 12 kicks, each three periods and a
-  twelfth of the mode's own period after the last (about 11.4 ns in place of 17.4; the old 0.75 ns
-  spacing was three periods at 4 GHz only, and in the low-power mode it sampled 0.17 to 0.58 of the
-  cycle: docs/failures/model-isf-kick-phases.md); the decks in three threads (each mode's DCO, ISF
-  and .noise, the prop decks, the FLL's step), at most three ngspice at once; the FLL's step not
-  run where the low-noise DCO run already puts param_drift over model_params's limit (the patched
-  copy of fault_circuit_model: the row then reads that run's largest difference, 67 to 69 %, with
-  a line that says so). Dropping a DCO copy or shortening the low-power deck moved the bandwidth
-  rows by more than a tenth of their margins (docs/failures/model-bench-dco-decks.md) and was not
-  kept.
-- **The divider** is a command bench (benches/divider.py) that runs the deck template's ten runs
-  three ngspice at a time, longest first, with a record; its 2.7 GHz runs are 4 N + 7 input
-  cycles (5 N + 7 at 5.5 GHz). fault_circuit read 3 wrong ratios at ss as before.
-- **Tuning.** The sweep's 14 points other than the 4 GHz band's ends run at a 5 ps largest step;
-  the fine gain's, low-power, typical and clock points keep 3 ps (docs/failures/tuning-time-step.md).
-- **Not kept:** a 5 ps step in the pushing and fll benches and stepping the fll bench sooner
-  (docs/failures/pushing-time-step.md, fll-time-step.md); a 7 ps step in the loop deck, the
-  preset runs started nearer their settled state, and the loop model's DCO figures from the
-  loop's own runs (model_agreement moved by 2.8 points at ff; docs/failures/loop-timestep-7ps.md,
-  loop-preset-start.md, loop-model-dco-from-loop-runs.md). The preset-phase run is 22 ns in place
-  of 24 (the same edges to the digit at tt).
+The spec check took 2682 s (44.7 minutes; 3274 s in the run of 6fc962f), the faults 1132 s (18.9
+minutes; 1258 s), the unit tests 91 s (256 s), the whole `.ci/run` 1:05:42 of wall time and 26438
+s of user CPU by GNU time (1:20:03 and 30978 s). The spec check and the faults together: 438.1
+one-core minutes (514.8). What changed, each change's figures within a tenth of their margins at
+every corner and point where it is run, but the loop's held time (the run's length):
+- **The unit tests** run in one process a core (pytest-xdist; make unit's TEST_WORKERS).
+- **The flow** (docs/failures/flow-cpu.md): OpenMP threads sleep while they wait
+  (OMP_WAIT_POLICY=PASSIVE from flow/run.sh: global placement at eight threads on a loaded machine
+  took 87-90 s of CPU against 584-620 s spinning, the databases the same to the byte); one site of
+  padding beside every cell in detailed placement (the global route step's pin access 35-44 s of
+  CPU against 208 s); the detailed router on the access points that the global route step found
+  (the same wires). The padding changed the routed netlist (427 hold buffers against 451), hence
+  the slacks above and model/params/logic_power.txt, made again (0.6283 mW).
+- **The model bench:** the loop model's 32 seed runs in three processes once the decks have
+  ended (the same figures to the byte: model/loop.py seed_bandwidths_of); the low-power ISF in
+  two decks of six kicks, the second in the third thread, so that the low-power DCO run and a
+  deck of twelve kicks after it no longer end the bench (on the fault's patched copy, where the
+  FLL's step is not run, they were 516 s of 548 at ff). That costs 30 to 38 % more CPU for the
+  low-power ISF (249 / 180 / 298 one-core seconds at tt / ss / ff against 191 / 130 / 219: two
+  settling starts) and moved jitter_lowpower by at most 0.016 ps; the bandwidth
+  rows do not read the ISF (scaled by 1.01 on the tt figures, they did not move in their fourth
+  digit).
+- **The loop:** the run 380 ns in place of 400 (held 20 ns less: still 33 ns over the row's 250 at
+  tt; the static phase and ratio errors read from the CI run of 6fc962f's data cut at 380 ns first,
+  the same figures as this run's); the DCO alone at the preset with copies a and c (copy b served a
+  record line only; model_agreement 5.829 / 3.124 / 2.273 % against 7.092 / 3.185 / 3.091).
+- **The fll bench** (docs/failures/fll-bench-cost.md): the first 4 GHz code has a temperature term
+  (at 105 C the point ran twice before); a mode found drifting before its step settles 6 ns
+  longer at the later points in place of a rerun of each; the 4 GHz low-power run stops at its
+  step at the points away from a corner's own temperature (its bandwidth served only fll_bw.txt,
+  which make params reads at a corner's own temperature). bw_mhz the same to the digit at all
+  seven points.
+- **Pushing, offset, divider** (docs/failures/block-bench-cost.md): pushing's supply runs 20 ns in
+  place of 24; the offset's seeds searched to 0.5 ps (the seed-free search stays at 0.25 ps) and
+  every transient stopped at its last reading; every divider run 4 N + 7 input cycles, a run that
+  counts fewer than three intervals run once more at 5 N + 7 (none was at the three corners;
+  fault_circuit read 3 wrong ratios at ss as before).
+- **Not kept:** the ripple bench's reference placed inside its run, a shorter settling window and
+  shorter preset runs (the figure moved by more than a tenth of its margin at ff 105 C or the
+  preset code moved: docs/failures/ripple-bench-cost.md); tuning's prop decks over 16 periods
+  (docs/failures/block-bench-cost.md); shorter records after the fll bench's steps
+  (docs/failures/fll-bench-cost.md); a loop run of 370 ns (the static phase error at tt moved by
+  more than a tenth of its margin, on the data of the CI run of 6fc962f).
 
-**Not met:** CI's aims of 75 minutes of wall time (80 here), 460 one-core minutes for the spec
-check and the faults together (515 here) and a fault stage of at most 20 minutes (21.0 here; the
-patched model bench's three corners added to 32.6 minutes of bench wall time, ff alone 15.3). The
-loop (88.5), the fll bench (67.7) and the two flows (88.4 one-core minutes with their threads) are
-the largest items left.
+CI's aims are met in this run: 1:05:42 of wall time against 75 minutes, 438 one-core minutes for
+the spec check and the faults against 460, and a fault stage of 18.9 minutes against 20.
 
 The loop's cost: a 380 ns run at 263 (tt) to 364 (ff) time points a simulated ns. The deck sets
 `xtrtol=7`: with an XSPICE code model in a deck ngspice sets its truncation tolerance to 1 unless
@@ -568,7 +580,8 @@ Two commands do all the set-up on a fresh machine of this kind:
     make test            # the unit tests, then signoff run on every configuration, then signoff/pending
 
 Both install the Python packages that the project imports (`requirements.txt`: NumPy,
-matplotlib, pytest) before they run; `.ci/run` installs the same and calls `make test`.
+matplotlib, pytest, pytest-xdist, which runs the unit tests in one process a core) before they
+run; `.ci/run` installs the same and calls `make test`.
 
 | target | what it runs |
 |---|---|
@@ -603,7 +616,7 @@ Icarus Verilog 13 (the logic co-simulated in ngspice through `d_cosim`, and the 
 Verilator (lint), Yosys (the logic's flip-flop and gate count for its power estimate),
 OpenROAD-flow-scripts with its asap7 platform in `$FLOW_HOME` (Yosys with its built-in slang
 front end, OpenROAD, OpenSTA, KLayout: the logic's flow), the klayout Python module (the routed
-logic's picture), Python 3 with NumPy, pytest and matplotlib.
+logic's picture), Python 3 with NumPy, pytest (with pytest-xdist) and matplotlib.
 
 ## Tree
 
