@@ -9,7 +9,10 @@
 * Ports
 *   vdd, vss   supply and ground
 *   en         1 = bias on; 0 opens the replica, pulls vgp to vdd and vgn to vss (detector off)
-*   lp         1 = low-power mode: R0r, Rmid and Rsw doubled, current halved, VR and Vsw kept
+*   lp         1 = low-power mode: R0r, Rmid and Rsw doubled; the current falls to 0.60x, not
+*              0.5x, and VR and Vsw are not kept: 0.120 / 0.129 V and 0.132 / 0.158 V in
+*              lp=0 / lp=1 (tt 25 C operating point, Sizes below); their ratio, and so the
+*              frequency, is what the doubled resistors keep
 *   vr         node vdd - VR (the top of the PMOS diode), for probing
 *   vsw        node Vsw (the top of Rsw), for probing
 *   vgp, vgn   gates of the detector's PMOS and NMOS

@@ -12,10 +12,15 @@
 *   Cac 5 fF, Rfb 100 k (ideal, cfac/rfac): time constant 0.5 ns, a few periods at 3 GHz; Cac is
 *     ten times the inverter's input so the coupling loses < 10 % of the swing.
 *   inverter 1 lvt nfin 2/2 (self-biased), inverter 2 PMOS 3 / NMOS 10, inverter 3 nfin 12/12.
-*     The skew of inverter 2 sets the duty: 3/3 gave 41.9-47.7 %, 2/5 48.1-48.8 %, 2/7 48.7-49.4 %;
-*     3/10 with the 12-fin output gives 48.6-52.7 % from 2.0 to 7.6 GHz over all corners, and
-*     98.5-101 % swing at 20 fF (the 8-fin output gave 92 % at 4.8 GHz ss 105 C); those sweeps
-*     were before the junctions.
+*     The skew of inverter 2 sets the duty. Sweeps on an ideal source before the junctions (no
+*     longer the cell's figures): 3/3 gave 41.9-47.7 %, 2/5 48.1-48.8 %, 2/7 48.7-49.4 %, 3/10
+*     with the 12-fin output 48.6-52.7 % from 2.0 to 7.6 GHz over all corners and 98.5-101 %
+*     swing at 20 fF (the 8-fin output gave 92 % at 4.8 GHz ss 105 C). On the ring, with the
+*     junctions, the tuning bench (the worst of its 3.0 and 5.0 GHz points; `.ci/run` on a clean
+*     clone of 14e63d6, 2026-12-21, schematic, the four-stage ring of then) read 51.80 to
+*     54.67 % over tt, ss and ff at -40 and 105 C, the worst at ff 105 C (3.0 GHz, the ring's
+*     most starved point), against 45-55 %: the ring's n0 has a starved fall and an unstarved
+*     rise, so the mean that the self-biased input sits at is not its 50 % point.
 *   every gate l=20n (the kit's GATE.W.1).
 *
 * Junctions (every device; asej adej psej pdej, BSIM-CMG)

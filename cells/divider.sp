@@ -27,12 +27,13 @@
 * not the ripple delay of the chain. The modout inverter of cell0 (nfin=3) drives the detector's
 * fb input (two nfin=2 gates) directly; no buffer is added.
 *
-* Start state for a fast, clean start (all cells at the start of a cycle, clk low):
-*   q=0 qb=vdd; tspc_div2 with its stage-1 and stage-2 nodes high (xd2.x=xd2.y=vdd in the work
-*   copy that these figures were measured with; the committed tspc_div2 header names its own);
-*   f1=f2=f3=0, m1=m2=0, fb=0, and in each of xc0, xc1, xc2: x1=x2=y1=y2=mob=vdd.
-*   From this state the first fb rising edge follows the 15th clk rising edge and fb then rises
-*   once every N clk periods (checked at N=16, tt, 5.5 GHz).
+* Start: no bench sets a start state on the divider's nodes; they start at 0 V with the run
+*   (uic). The divider bench (benches/divider.sp, every node from 0 V but the supply) finds the
+*   first fb edge a glitch within the first input cycle, the second 3.7 to 5.9 input cycles
+*   after the start and every period N from the third edge on, at most N + 6 input cycles in
+*   (tt and ss, all ratios; that deck's header has the doubled-wire figures). A start state with
+*   the TSPC's stage-1 and stage-2 nodes high was measured on an early work copy of tspc_div2
+*   (first fb edge after the 15th clk rising edge, N = 16, tt, 5.5 GHz) and is not used.
 .subckt divider vdd vss clk n0 n1 n2 n3 q qb fb
 Xd2 vdd vss clk q qb tspc_div2
 Xc0 vdd vss q m1 n0 vss f1 fb div23_cell

@@ -64,8 +64,10 @@
 *     0.13 V, the middle of 0.10-0.17 V over corners in the low-noise mode): a preset vs starts
 *     within 0.29 x (vs - 0.13 V) of where it was set, and a start with no .ic on vs at about
 *     0.36 x 0.13 V (docs/failures/cl-supply-plate-uic-start.md). An operating point ignores it.
-*   pull-down nmos_lvt nfin 16 and its inverter nfin 2: static; 16 fins empty the 16 pF C1 in
-*     about as long as nfin 4 emptied 1 pF (nfin 4 kept: 4x longer).
+*   pull-down nmos_lvt nfin 16 and its inverter nfin 2: static (en = 0 empties C1 and holds
+*     vctrl at vss). 16 fins are four times the earlier cell's nfin 4 for sixteen times its
+*     1 pF, so C1 empties in about four times as long as it did there (sixteen times with
+*     nfin 4 kept); reasoned from the ratio, the discharge time not simulated apart.
 *
 * Junctions: every device carries its source/drain junction geometry by the project's rule (a
 *   diffusion nfin x 27 nm wide, 34 nm long at an unshared end, 17 nm on a node shared with a

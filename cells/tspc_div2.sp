@@ -15,8 +15,11 @@
 *     (divide by 1) and the FLL locked at half frequency (1.378 GHz instead of 2.829 GHz).
 *   stage 1 lvt nfin 2/1, stage 2 nfin 2, clocked NMOS nmos_rvt nfin 3 and 5 (less conduction on a
 *     slow low level), output stage nfin 4 and qb inverter nfin 4: they drive csw_bank's TG mux,
-*     its lp divider and the 2/3 chain; divided correctly from 2.0 to 7.4 GHz over all corners
-*     (before the junctions; not swept again since).
+*     its lp divider and the 2/3 chain. With the junctions the tuning bench, whose FLL runs on
+*     this cell's phi, regulated every point from 2.035 GHz (ss -40 C) to 7.193 GHz (ff 105 C)
+*     over tt, ss and ff at -40 and 105 C (`.ci/run` on a clean clone of 14e63d6, 2026-12-21,
+*     schematic), and the divider bench counted N exactly at 2.7 and 5.5 GHz at tt, ss and ff;
+*     a sweep of this cell alone over frequency was not run again after the junctions.
 *   every gate l=20n (the kit's GATE.W.1).
 *
 * Junctions (every device; asej adej psej pdej, BSIM-CMG)
