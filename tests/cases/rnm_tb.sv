@@ -28,7 +28,8 @@ module rnm_tb;
   logic       ref_clk = 1'b0, fb_drv = 1'b0;
   string      test;
 
-  dco_rnm u_dco (.en, .lp, .band, .fine, .prop, .rband, .clk_o(dco_clk));
+  logic       latch = 1'b0;
+  dco_rnm u_dco (.en, .lp, .band, .fine, .prop, .rband, .latch, .clk_o(dco_clk));
   div_rnm u_div (.clk_i(dco_clk), .nsel, .fb_o(fb));
   pfd_rnm u_pfd (.ref_i(ref_clk), .fb_i(fb_drv), .sgn_o(sgn));
 
