@@ -341,13 +341,16 @@ def loop_deck(band, fine, start, delay, hold, stop_s, title, logic=None, supply=
               f".model tobits adc_bridge(in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1p fall_delay=1p)",
               f".model tolevels dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={0.5 * vdd:.4f} t_rise=20p t_fall=20p)",
               f'.model logic d_cosim(simulation="ivlng" sim_args=["./cosim.vvp" {" ".join(chr(34) + a + chr(34) for a in args)}])',
-              "Aclk [ref rst_src sgn] [dclk drst dsgn] tobits",
+              # fb, the divider's output, into the logic's watchdog (rtl/fb_watch.sv): one more bit
+              # of the input vector (benches/oscsampclk_cosim.sv's inputs clk rst_n sgn fb)
+              "Aclk [ref rst_src sgn fb] [dclk drst dsgn dfb] tobits",
               # sgn into the logic's input: the bridge reads the level and loads nothing, so the
               # input stage of a kit buffer stands for the logic's input pin (BUFx2_ASAP7_75t_R: 0.53
               # fF in the kit's TT Liberty; pmos_rvt and nmos_rvt nfin 3, as the kit's x1 stages), on
               # a supply of its own (the logic's, which benches/ripple.py leaves clean)
               *SGN_LOAD,
-              f"Alogic [dclk drst dsgn] [{' '.join(digital)}] logic",
+              *FB_LOAD,
+              f"Alogic [dclk drst dsgn dfb] [{' '.join(digital)}] logic",
               f"Alevels [{' '.join(digital)}] [{' '.join(analog)}] tolevels",
               *[f"R{flag} {flag} 0 1meg" for flag in FLAGS]]
     lines += start
@@ -357,6 +360,13 @@ def loop_deck(band, fine, start, delay, hold, stop_s, title, logic=None, supply=
     lines.append(control(probes))
     return "\n".join(lines)
 
+
+# fb into the logic's input the same way: the input stage of a kit buffer on the logic's supply
+# (BUFx2_ASAP7_75t_R's first stage, as for sgn), the load that the logic's fb pin puts on the
+# divider's output beside the detector
+FB_LOAD = ["Nfb_p fb_in fb vdd_lgc vdd_lgc pmos_rvt l=20n nfin=3",
+           "Nfb_n fb_in fb 0 0 nmos_rvt l=20n nfin=3",
+           "Cw_fb_in fb_in 0 {cwire}"]
 
 SGN_LOAD = ["Vdd_lgc vdd_lgc 0 {vdd}",
             "Nsgn_p sgn_in sgn vdd_lgc vdd_lgc pmos_rvt l=20n nfin=3",

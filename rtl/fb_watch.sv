@@ -14,7 +14,11 @@
 // flip-flops synchronise the code (s1, s2), a third (s3) holds the sample of the edge before;
 // s2 != s3 says that at least one fb edge came in that reference cycle. quiet counts the edges in a
 // row with no change while run_i (the bias on) is 1, and is held at 0 while it is 0, so it starts
-// from 0 at every bias-on. stop_o = quiet >= max(quiet_i, 4).
+// from 0 at every bias-on. stop_o = quiet >= max(quiet_i, 4). Counted from the last fb rising
+// edge (the first falling edge of clk after it is edge 1): s1 takes the code at edge 1, s2 at 2,
+// the change is seen at edge 3 (quiet 0), quiet reaches quiet_i at edge 3 + quiet_i, and the
+// sequencer takes en to 0 at edge 4 + quiet_i (12 at the reset value 8; tests/cases/ctrl_tb.sv
+// wdog_exact).
 // Aliasing: the sampled code stands still only when fb gives a multiple of 4 edges in every
 // reference cycle, at 1 GHz and above; fb reaches at most about 600 MHz (7.2 GHz over N = 12), and
 // the model parameters' fastest code (band 0, fine 0 at N = 12) gives 508 MHz at tt. The slowest:

@@ -74,8 +74,9 @@
 // wd_tries_o = wd_tries_i (0: no restart at all) goes to FAIL with wd_fail = 1 and en = 0 (a DCO
 // that stops at every start is not started for ever) in place of a restart. OFF and FAIL are not
 // watched (no DCO is expected to run; FAIL's codes are frozen). On the real-number loop (tb/tb.sv
-// wdog_states, Icarus, model parameters tt and ss, seed 1) en fell at most 11 (ss) and 12 (tt)
-// edges after the DCO model was latched, in every watched state and with either held decision.
+// wdog_states, Icarus, model parameters tt, ss and ff, seed 1, 2026-12-21) en fell at most 12
+// (tt) and 11 (ss, ff) edges after the DCO model was latched, in every watched state and with
+// either held decision, and stayed 0 for 8 edges.
 // Why: with the decisions held as a stopped DCO leaves them (sgn constant for 100 000 edges from
 // each state, at the reset values) the logic without the watchdog raised cal_fail after 705
 // edges in the band search, 1020 in acquisition, 1131 to 1176 when locked and 26 935 to 38 180 in

@@ -150,6 +150,18 @@ module tb;
   always @(posedge lock) lock_rises++;
   always @(posedge lol)  lol_rises++;
   always @(negedge ref_clk) if (rst_n === 1'b1 && dut.wd_event === 1'b1) wd_events++;
+  // the longest run of one decision read while the DCO runs (en 1, the model not latched, the
+  // decision not held), by the sequencer's state: what a watchdog on the decisions alone would
+  // have to tell from a stop (printed at the end, not a check)
+  int run_now = 0;
+  int run_max[8];   // 2-state: 0 at time 0
+  logic sgn_last = 1'b0;
+  always @(negedge ref_clk)
+    if (rst_n === 1'b1 && en === 1'b1 && !sgn_hold && !u_dco.latched && u_dco.running) begin
+      run_now = (sgn_dut === sgn_last) ? run_now + 1 : 1;
+      sgn_last = sgn_dut;
+      if (run_now > run_max[dut.u_seq.state_q]) run_max[dut.u_seq.state_q] = run_now;
+    end else run_now = 0;
   always @(posedge ref_clk)
     if (watch_known && (^{band, fine, prop, rband, lp, en, lock, lol, cal_fail, nsel, reg_rdata}) === 1'bx)
       unknown_cycles++;
@@ -825,6 +837,8 @@ module tb;
     if (only == "" || only == "wdog_fail")      case_wdog_fail();
     if (only == "" || only == "wdog_band_ends") case_wdog_band_ends();
     cal_fail_flagged = (oob_missed == 0 && (only == "" || only.substr(0, 10) == "out_of_band")) ? 1 : 0;
+    $display("tb: longest run of one decision with the DCO running: SETTLE %0d WAIT %0d COUNT %0d PRESET %0d ACQ %0d LOCKED %0d FAIL %0d",
+             run_max[1], run_max[2], run_max[3], run_max[4], run_max[5], run_max[6], run_max[7]);
     foreach (missed[i]) $display("tb: missed case: %s", missed[i]);
     $display("tb: checks=%0d failures=%0d cases=%0d cal_fail_flagged=%0d", checks, failures, cases, cal_fail_flagged);
     $finish;
