@@ -11,8 +11,8 @@
 // Why fb is an input: a latched ring gives no edges, and the decisions alone cannot say so in
 // time: the band search reads frequency from long runs of one decision, which a slow DCO and a
 // stopped one both give (rtl/fb_watch.sv). Without the check the logic, its decisions held as a
-// stopped DCO leaves them, raised cal_fail with the wrong cause after 705 to 38 180 edges and never
-// took the bias off. fb is the one signal of another clock domain: it clocks only fb_watch's 2-bit
+// stopped DCO leaves them, raised cal_fail with the wrong cause after 576 to 38 649 edges and never
+// took the bias off (rtl/startup_seq.sv: tb/tb.sv +only=wdog_blind, tt). fb is the one signal of another clock domain: it clocks only fb_watch's 2-bit
 // Gray counter, which two flip-flops synchronise into the reference domain (flow/constraint.sdc:
 // the clock fb, asynchronous to ref).
 //

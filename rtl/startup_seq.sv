@@ -77,10 +77,13 @@
 // wdog_states, Icarus, model parameters tt, ss and ff, seed 1, 2026-12-21) en fell at most 12
 // (tt) and 11 (ss, ff) edges after the DCO model was latched, in every watched state and with
 // either held decision, and stayed 0 for 8 edges.
-// Why: with the decisions held as a stopped DCO leaves them (sgn constant for 100 000 edges from
-// each state, at the reset values) the logic without the watchdog raised cal_fail after 705
-// edges in the band search, 1020 in acquisition, 1131 to 1176 when locked and 26 935 to 38 180 in
-// acquisition's tracking gear, and never took the bias off: a latched ring stayed latched.
+// Why: with the decisions held as a stopped DCO leaves them and the watchdog blind (tb/tb.sv
+// +only=wdog_blind: fb from a free-running clock, sgn held at 0 and at 1 from each state, the
+// register reset values, HOLD 255 for PRESET; Icarus, model parameters tt, seed 1, 2026-12-21)
+// the logic raised cal_fail, whose cause is the target out of reach, after 576 to 704 edges in
+// the band search and SETTLE, 1275 in PRESET, 1020 to 1022 in acquisition, 1112 to 1159 when
+// locked and 26 474 to 38 649 in acquisition's tracking gear, and never took the bias off: a
+// latched ring would have stayed latched.
 // Outputs are registers (en_o, band_o, cal_fail_o, wd_fail_o, wd_tries_o) or decodes of the state
 // register (wd_event_o: of the state and stop_i).
 `timescale 1ps/1ps

@@ -51,7 +51,10 @@
 // In every case the watchdog's stops are counted (dut's wd_event); every case but 12 to 14 must
 // see none (checked at the end of each case).
 // +only=NAME runs one case (while designing; the logic bench runs all); +trace prints the codes
-// and the phase every 32 reference cycles.
+// and the phase every 32 reference cycles. +only=wdog_blind (not in the bench's run): the logic
+// as it was before its watchdog, for the record: the watchdog's fb input fed from a free-running
+// 250 MHz clock (so it never acts) and the decision held from each state of wdog_states, as a
+// stopped DCO leaves it: the edges until cal_fail (at most BLIND_EDGES) and how many with en low.
 // Checks of every lock: lock within its limit, output frequency N x 250 MHz within PPM_MAX over
 // the held window (mean frequency from the DCO model's edge times), the phase error within
 // +-WINDOW_PS of the detector's offset over the held window, lock held, no lol; after a band
@@ -111,9 +114,12 @@ module tb;
   logic        dco_latch = 1'b0;          // a rising edge latches the DCO model (stops it until en falls)
   logic        sgn_hold = 1'b0, sgn_held = 1'b0, sgn_dut;
   assign sgn_dut = sgn_hold ? sgn_held : sgn;   // the decision held as a stopped DCO leaves it
+  logic        fb_blind = 1'b0, blind_clk = 1'b0, fb_dut;
+  always #2000 blind_clk = ~blind_clk;          // 250 MHz, free-running (+only=wdog_blind)
+  assign fb_dut = fb_blind ? blind_clk : fb;
 
   oscsampclk_ctrl dut (
-    .clk(ref_clk), .rst_n, .sgn(sgn_dut), .fb, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .clk(ref_clk), .rst_n, .sgn(sgn_dut), .fb(fb_dut), .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .band, .fine, .prop, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
   );
   dco_rnm u_dco (.en, .lp, .band, .fine, .prop, .rband, .latch(dco_latch), .clk_o(dco_clk));
@@ -691,6 +697,44 @@ module tb;
     end_case();
   endtask
 
+  localparam int BLIND_EDGES = 40000;
+  task automatic case_wdog_blind();
+    int sts[7] = '{S_SETTLE, S_WAIT, S_COUNT, S_PRESET, S_ACQ, S_ACQ, S_LOCKED};
+    int gs[7]  = '{-1, -1, -1, -1, 0, 1, -1};
+    int n_fail, n_off;
+    bit found;
+    begin_case("wdog_blind");
+    for (int i = 0; i < 7; i++)
+      for (int v = 0; v < 2; v++) begin
+        sgn_hold = 1'b0;
+        fb_blind = 1'b0;
+        apply_reset();
+        if (sts[i] == S_PRESET) reg_write(A_HOLD, 255);
+        configure(16, 1'b0, 1'b0, 0, 512, 1'b0);
+        wait_state(sts[i], gs[i], LOCK_LIMIT_PS, found);
+        if (!found) begin
+          $display("tb: wdog_blind: %s not reached", state_name(sts[i], gs[i]));
+          continue;
+        end
+        fb_blind = 1'b1;   // (the DCO model runs on: the logic sees only the held sgn and fb)
+        sgn_held = 1'(v);
+        sgn_hold = 1'b1;
+        n_fail = -1;
+        n_off = 0;
+        for (int k = 1; k <= BLIND_EDGES && n_fail < 0; k++) begin
+          @(negedge ref_clk);
+          #(10.0);
+          if (en === 1'b0) n_off++;
+          if (cal_fail === 1'b1) n_fail = k;
+        end
+        $display("tb: wdog_blind: stopped in %s, sgn held at %0d: cal_fail after %0d edges (-1: not within %0d), en low at %0d edges",
+                 state_name(sts[i], gs[i]), v, n_fail, BLIND_EDGES, n_off);
+        sgn_hold = 1'b0;
+        fb_blind = 1'b0;
+      end
+    end_case();
+  endtask
+
   task automatic case_wdog_relock();
     int sts[3] = '{S_COUNT, S_ACQ, S_LOCKED};
     int to_off, off_len, v, rises;
@@ -836,6 +880,7 @@ module tb;
     if (only == "" || only == "wdog_relock")    case_wdog_relock();
     if (only == "" || only == "wdog_fail")      case_wdog_fail();
     if (only == "" || only == "wdog_band_ends") case_wdog_band_ends();
+    if (only == "wdog_blind")                   case_wdog_blind();
     cal_fail_flagged = (oob_missed == 0 && (only == "" || only.substr(0, 10) == "out_of_band")) ? 1 : 0;
     $display("tb: longest run of one decision with the DCO running: SETTLE %0d WAIT %0d COUNT %0d PRESET %0d ACQ %0d LOCKED %0d FAIL %0d",
              run_max[1], run_max[2], run_max[3], run_max[4], run_max[5], run_max[6], run_max[7]);
