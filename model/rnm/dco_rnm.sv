@@ -24,7 +24,8 @@
 // pulsed again by the bench.
 // Checks: en unknown longer than START_GRACE_PS from time 0 (the logic not reset) or going
 // unknown later stops the simulation; so does an unknown (x/z) lp, band, fine, prop, rband or
-// latch at an output cycle, and a period or target outside [PERIOD_MIN_PS, PERIOD_MAX_PS].
+// latch at an output cycle, an unknown latch at any time (a stopped ring reads no codes), and a
+// period or target outside [PERIOD_MIN_PS, PERIOD_MAX_PS].
 // Outputs: clk_o, the DCO clock (rising edge at the start of each cycle, high for half of it);
 // period_ps (the noiseless lagged period) and target_ps and edges (rising edges since time 0)
 // are readable by a bench.
@@ -72,7 +73,9 @@ module dco_rnm #(
     return t;
   endfunction
 
-  always @(posedge latch) if (en === 1'b1) begin
+  always @(latch) if ($isunknown(latch))
+    $fatal(1, "dco_rnm: unknown code at %0t: latch=%b", $realtime, latch);
+  always @(posedge latch) if (latch === 1'b1 && en === 1'b1) begin
     latched = 1'b1;
     latches++;
   end
