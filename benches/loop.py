@@ -342,7 +342,11 @@ def loop_deck(band, fine, start, delay, hold, stop_s, title, logic=None, supply=
               f".model tolevels dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={0.5 * vdd:.4f} t_rise=20p t_fall=20p)",
               f'.model logic d_cosim(simulation="ivlng" sim_args=["./cosim.vvp" {" ".join(chr(34) + a + chr(34) for a in args)}])',
               # fb, the divider's output, into the logic's watchdog (rtl/fb_watch.sv): one more bit
-              # of the input vector (benches/oscsampclk_cosim.sv's inputs clk rst_n sgn fb)
+              # of the input vector (benches/oscsampclk_cosim.sv's inputs clk rst_n sgn fb). Its cost
+              # (signoff sim loop, schematic, tt, 2026-12-21): 194 more input events to the logic in
+              # the 380 ns loop run (fb's crossings of vdd/2; ref's are 188) and no more time points
+              # (99 306, 261 a ns, against 263 a ns in the CI run of 14e63d6); the bench 1854 s of
+              # one core (30.9 minutes; the configuration's comment: 31.8 before)
               "Aclk [ref rst_src sgn fb] [dclk drst dsgn dfb] tobits",
               # sgn into the logic's input: the bridge reads the level and loads nothing, so the
               # input stage of a kit buffer stands for the logic's input pin (BUFx2_ASAP7_75t_R: 0.53
