@@ -102,7 +102,7 @@ FINE_EDGE = 128            # keep the preset this far from either end of the fin
                            # then has 128 LSB, about 90 MHz, of room either way)
 R_CODE_OHM = 1000          # source impedance of every code line (the logic's output driver)
 
-# Design values of the DCO (cells/csw_bank.sp and cells/ring4.sp headers): where the typical
+# Design values of the DCO (cells/csw_bank.sp and cells/ring5.sp headers): where the typical
 # corner puts 4 GHz, the ring's range band for it, and the two fine codes the preset measures.
 BAND_GUESS = {"tt": 2, "ss": 1, "ff": 4}   # where the design puts 4 GHz by corner (cells/dco.sp);
                            # a start for the search below, which moves the band when the code
@@ -194,10 +194,10 @@ def start_state(vctrl, vs):
     return [f".ic v({NODE_VCTRL})={vctrl:.5f} v({NODE_VS})={vs:.5f}"] + START_NODES
 
 
-# Ring start state (cells/ring4.sp): one static pattern of the eight phases, so the ring starts
-# oscillating at once instead of resting at its metastable point.
-START_NODES = [".ic v(xdut.p0)=0 v(xdut.p1)={vdd} v(xdut.p2)=0 v(xdut.p3)={vdd} "
-               "v(xdut.n0)={vdd} v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0"]
+# Ring start state (cells/ring5.sp): one static pattern of the ten phases with one stage in
+# transition, so the ring starts oscillating at once instead of from its metastable point.
+START_NODES = [".ic v(xdut.p0)=0 v(xdut.p1)={vdd} v(xdut.p2)=0 v(xdut.p3)={vdd} v(xdut.p4)=0 "
+               "v(xdut.n0)={vdd} v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0 v(xdut.n4)={vdd}"]
 
 
 RUNS = []   # (deck, time points, wall seconds, CPU seconds) of every ngspice run, for the record

@@ -1,6 +1,6 @@
 * tuning: one operating point of the DCO with its FLL closed (deck template of benches/tuning.py)
 *
-* The DCO (cells/dco.sp: bias_r, freq_det, csw_bank, ring4) with its real loads: p0 clocks the
+* The DCO (cells/dco.sp: bias_r, freq_det, csw_bank, ring5) with its real loads: p0 clocks the
 * divider (cells/divider.sp: tspc_div2, whose q (phi) and qb (phib) switch the Csw bank and whose
 * q clocks the chain of three 2/3 cells; ratio 16, nsel0..3 low through the logic's 1 kohm; fb
 * loaded by the gates of bbpfd's fb flip-flop, Np_xb and Nn_ub1, nfin 2 each, as benches/divider.sp
@@ -98,7 +98,7 @@ Cw_fine9 fine9 0 {cwire}
 Cw_prop prop 0 {cwire}
 * the DCO, the divider and its fb load, the output buffer and the ADC's clock load
 Xdco vdd_dco 0 en lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
-+ prop rband0 rband1 phi phib p0 p1 p2 p3 n0 n1 n2 n3 vctrl vs dco
++ prop rband0 rband1 phi phib p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vctrl vs dco
 Vnsel nsel_drv 0 0
 Rnsel nsel_drv nsel 1k
 Cw_nsel nsel 0 {cwire}
@@ -125,8 +125,8 @@ Vdd_dco vdd_dco 0 {vdd}
 Vdd_div vdd_div 0 {vdd}
 Vdd_buf vdd_buf 0 {vdd}
 Xa vdd_dco vdd_div vdd_buf tuning_dut @CODES_A@
-.ic v(xa.vctrl)=@VC_A@ v(xa.vs)=@VS_A@ v(xa.p0)=0 v(xa.p1)={vdd} v(xa.p2)=0 v(xa.p3)={vdd}
-+ v(xa.n0)={vdd} v(xa.n1)=0 v(xa.n2)={vdd} v(xa.n3)=0
+.ic v(xa.vctrl)=@VC_A@ v(xa.vs)=@VS_A@ v(xa.p0)=0 v(xa.p1)={vdd} v(xa.p2)=0 v(xa.p3)={vdd} v(xa.p4)=0
++ v(xa.n0)={vdd} v(xa.n1)=0 v(xa.n2)={vdd} v(xa.n3)=0 v(xa.n4)={vdd}
 @IC_A@
 
 .tran 1p @TSTOP@ 0 @TMAX@ uic

@@ -1,5 +1,5 @@
 // dco_rnm: real-number model of the SC-FLL-linearised DCO (cells/dco.sp: bias_r, freq_det,
-// csw_bank, ring4), for the logic's bench.
+// csw_bank, ring5), for the logic's bench.
 //
 // Period from the tuning table of the corner's parameter file (rnm_pkg; keys of the design's
 // parameter format):
