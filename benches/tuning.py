@@ -351,7 +351,7 @@ def tmax_of(point):
 
 def deck(a, setting, data):
     text = TEMPLATE.read_text()
-    params = " ".join(f"c_{name}={level}" for name, level in bits(a).items()) + f" vc0={a.vc:.5f} vs0={a.vs:.5f}"
+    params = " ".join(f"c_{name}={level}" for name, level in bits(a).items())
     fields = {"HEADER": setting.header, "NETLIST": env("SIGNOFF_NETLIST"), "ROOT": ROOT, "CODES_A": params,
               "VC_A": f"{a.vc:.5f}", "VS_A": f"{a.vs:.5f}", "IC_A": off_bit_ic(a, "xa", setting.temp),
               "TSTOP": f"{RUN_S[a.kind] * setting.scale:.4g}", "TMAX": f"{tmax_of(a):.4g}", "DATA": data}

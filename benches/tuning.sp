@@ -10,24 +10,20 @@
 * benches/tuning.py fills the @...@ fields, one deck a run:
 *   @HEADER@ @NETLIST@   the corner's (or the typical corner's) models, .temp, parameters; the cells
 *   @ROOT@               the project's root, for the levels above the leaf cells
-*   @CODES_A@            instance parameters: c_lp c_band0..2 c_fine0..9 c_prop (0/1), vc0 and vs0
-*                        (the preset of vctrl and vs, the FLL's two state nodes, from the bench's
-*                        estimate of this operating point)
-*   @VC_A@ @VS_A@        the same presets, for the .ic lines
+*   @CODES_A@            instance parameters: c_lp c_band0..2 c_fine0..9 c_prop (0/1)
+*   @VC_A@ @VS_A@        the preset of vctrl and vs, the FLL's two state nodes, for the .ic lines
+*                        (the bench's estimate of this operating point)
 *   @IC_A@               .ic of the off Csw bits' floating nodes (see below)
 *   @TSTOP@ @TMAX@       run length and largest time step
 *   @DATA@               the data file
 *
-* Start: the ring's phases in one static pattern with one stage in transition, vctrl and vs at
-* their preset (uic). Every other node starts at 0 V; the bias and the big switches then settle in
-* ~100 ps, and with it their kick would move vctrl by 30-40 mV. So the two state nodes are held at
-* their preset through 1 ohm until 0.3 ns, the hold is released with a 0.1 ns time constant and
-* removed at 1.5 ns, before any measurement window (the earliest starts at 2.5 ns). This hold is a
-* behavioural source on the FLL's state nodes, a stimulus of this measurement deck and not part
-* of the IP; a start without it (the cells' own start-up from .ic, vctrl above its estimate by
-* the pull that the runs before read, or a DC operating point from .ic without uic) left the
-* sweep's points drifting by up to 6 % over their windows at tt -40 C and missed the band overlap
-* (docs/failures/tuning-start-kick.md, "Without the hold"). The floating
+* Start: the cells' own start-up from .ic (uic): vctrl and vs at their preset, the ring's ten
+* phases in one static pattern with one stage in transition (cells/ring5.sp has no stable DC state,
+* so the pattern only makes the start quicker), every other node at 0 V. No source acts on the
+* FLL's state nodes: the bias and the big switches settle in the first ~100 ps and kick vctrl by
+* some tens of mV, and the FLL takes that back within the run before its window
+* (docs/failures/tuning-start-kick.md: with ring4 a hold through 1 ohm for the first 1.5 ns stood
+* in for this start, and is gone with ring5). The floating
 * node of each off Csw bit starts where its switch's leakage balances (slightly below 0 V, as
 * the bench computes), not at 0 V, from which it drifted by 0.7 mV/ns at tt 105 C (the 1.9 pF of
 * band 2 off: about 1.3 uA drawn through the bank, 0.2 % of the detector's current).
@@ -40,7 +36,7 @@
 
 .subckt tuning_dut vdd_dco vdd_div vdd_buf params: c_en=1 c_lp=0 c_rband0=1 c_rband1=0
 + c_band0=0 c_band1=0 c_band2=0 c_fine0=0 c_fine1=0 c_fine2=0 c_fine3=0 c_fine4=0 c_fine5=0
-+ c_fine6=0 c_fine7=0 c_fine8=0 c_fine9=0 c_prop=0 vc0=0.37 vs0=0.134
++ c_fine6=0 c_fine7=0 c_fine8=0 c_fine9=0 c_prop=0
 * code lines through the logic's 1 kohm output
 Ven en_drv 0 {c_en*vdd}
 Vlp lp_drv 0 {c_lp*vdd}
@@ -114,9 +110,6 @@ Cw_vs vs 0 {cwire}
 Cw_fb fb 0 {cwire}
 Cw_xb xb 0 {cwire}
 Cw_clk_adc clk_adc 0 {cwire}
-* preset hold of the FLL's state nodes (see the start above)
-Bhold_vctrl vctrl 0 I=(v(vctrl)-{vc0})*(time<0.3n ? 1 : (time<1.5n ? exp(-(time-0.3n)/0.1n) : 0))
-Bhold_vs vs 0 I=(v(vs)-{vs0})*(time<0.3n ? 1 : (time<1.5n ? exp(-(time-0.3n)/0.1n) : 0))
 .ends tuning_dut
 
 * supplies: the DCO, the divider, the output buffer with the fb gate load (one each, so that
