@@ -103,10 +103,15 @@ SETTLE_TOL = 2e-3          # the window's halves must agree within 0.2 %
 # Run lengths by kind of point. The ring moves ~1.4 % of f per mV of vctrl, so even a preset within
 # 1 mV starts 1 % off, and the FLL takes that back with a time constant of 1 to 2 ns (longer at ss,
 # below SLOW_HZ, and in the low-power mode with half the detector's gm): a 4.5 ns run reads within
-# ~0.4 % (the sweep's figures have margins of 2 % and more); the 4 GHz band's points, which set the
-# fine gain and the model's parameters, run 7 ns and are read over their last 3 ns.
-RUN_S = {"anchor": 7.0e-9, "lp1": 8.5e-9, "sweep": 4.5e-9, "sweep_slow": 6.0e-9,
-         "clock": 4.5e-9, "clock_slow": 6.0e-9, "typical": 5.5e-9}
+# ~0.4 % (the sweep's figures have margins of 2 % and more). The fine gain's four points (the
+# 4 GHz band's ends, which also set the model's parameters, and the typical corner's) run 12 and
+# 10 ns: the start's kick of vctrl (36-40 mV down in the first 0.2 ns, no hold on the FLL's state
+# nodes) leaves an overshoot and a tail of 1.5-2 ns that 7 and 5.5 ns runs still read 0.45-0.57 %
+# fast, and the fine gain, a difference of two periods, by points (kdco_dev_pct 22.2 against
+# 18.5 % at ss -40 C; docs/failures/tuning-start-kick.md). Their windows then start at 9 ns (12 ns
+# at ss) and 8 ns, where the traces there were within 0.01-0.05 % of their settled frequency.
+RUN_S = {"anchor": 12.0e-9, "lp1": 8.5e-9, "sweep": 4.5e-9, "sweep_slow": 6.0e-9,
+         "clock": 4.5e-9, "clock_slow": 6.0e-9, "typical": 10.0e-9}
 LONG_WINDOW = ("anchor", "lp1", "sweep_slow", "clock_slow")
 RUN_SCALE = {"ss": 1.3}     # the FLL settles slower at the slow corner (a time constant of ~2 ns at
                             # ss -40 C against ~1 ns at tt): its runs are 1.3 times as long

@@ -50,3 +50,45 @@ The hold stays, stated in the deck's header as a stimulus of this measurement de
 for lack of time: runs long enough for the cells' own start-up at the cold corners (the FLL's
 time constant is about 2 ns at tt and ss -40 C), whose cost the bench's record would have to
 carry.
+
+## Without the hold, ring5 (2026-12-21; the hold removed, not restored)
+
+With ring5 (no stable DC state) the hold was taken out of benches/tuning.sp: every run starts from
+the cells' own start-up, vctrl and vs preset by `.ic`, the ring's ten phases in one static
+pattern, `uic`. The same ring with the hold (a copy of the commit before, the same cells) gave
+the reference figures.
+
+**Seen (signoff sim, schematic, 2026-12-21), without the hold against with it:**
+- tt 105 C: range_low 2.47 against 2.4546 GHz (+0.6 %), range_high 5.92 against 6.1101 GHz
+  (-3.1 %), band_overlap 4.008 against 4.049 %, kdco_spread -3.065 against -3.12 %, clock_swing
+  100.627 against 100.563 %, clock_duty 53.114 against 53.05 %; 21 points named as not settled
+  (up to +3.00 %, band 1 fine 1023) against 8 (up to +0.66 %).
+- ss -40 C: range_low 2.0221 against 2.0358 GHz (-0.7 %), range_high 5.3421 against 5.209 GHz
+  (+2.6 %), band_overlap 4.02 against 4.121 %, kdco_spread 22.246 against 18.523 % (the row's
+  limit is 20: a met row missed), clock_swing 100.814 against 100.818 %, clock_duty 52.429
+  against 52.474 %; 17 points not settled (up to -2.47 %), the typical corner's two points of
+  the fine gain among them (-0.34 and -0.43 %, after their second run).
+@FF105@
+
+**Cause (two of those decks run again for 14 ns, scratch, schematic, 2026-12-21):** the start
+itself, not the ring. In the first 0.2 ns the bias and the detector's large devices settle and
+pull vctrl down by 36-40 mV (from its preset 0.3806 to 0.3447 V at the typical corner's band 2
+fine 0; from 0.4164 to 0.3762 V at ss -40 C band 1 fine 0), as with ring4. The FLL answers with
+an overshoot (0.3757 V at 3 ns against 0.3737-0.3747 V settled; 0.4108 against 0.4038 V at
+ss -40 C) and a tail of about 1.5-2 ns. The frequency over 1 ns windows:
+- typical, band 2 fine 0: 4.5198 GHz at 3-4 ns, 4.4914 at 5-6, 4.4854 at 7-8, 4.4851 at 13-14;
+  the bench's 5.5 ns run reads 4.5105 GHz over 3.5-5.5 ns, 0.57 % above the settled frequency;
+- ss -40 C, band 1 fine 0 (the 4 GHz band's end): 4.843 GHz at 2-3 ns, 4.743 at 3-4, 4.505 at
+  5-6, 4.428 at 7-8, 4.412 at 10-11, 4.4116 at 12-13; the bench's 9.1 ns run reads 4.4317 GHz
+  over 6.1-9.1 ns, 0.45 % above.
+The runs' lengths (benches/tuning.py RUN_S: 4.5 to 8.5 ns, 1.3 times at ss) were set for the held
+start, which reads within 0.16 % from 2 ns. A second run "from its own end state" starts with the
+same kick, so it does not help. The fine gain is a difference of two periods about 16 % apart: a
+0.4-0.6 % error at each end moves kdco_dev_pct by points.
+
+**Fix (not made here):** runs long enough for the start's tail: from the traces, a window
+starting at about 7 ns at tt 25 C and 10 ns at ss -40 C reads within 0.01-0.05 % of the settled
+frequency, about twice the bench's simulated time now (9 one-core minutes a point), which CI's
+wall time has to carry; or a start whose bias begins at its operating point (an `.ic` of every
+node did not hold it under `uic`, above). The hold is not restored. Until then the tuning rows
+read the start's tail, and kdco_spread at ss -40 C is missed.
