@@ -110,7 +110,10 @@ SETTLE_TOL = 2e-3          # the window's halves must agree within 0.2 %
 # fast, and the fine gain, a difference of two periods, by points (kdco_dev_pct 22.2 against
 # 18.5 % at ss -40 C; docs/failures/tuning-start-kick.md). Their windows then start at 9 ns (12 ns
 # at ss) and 8 ns, where the traces there were within 0.01-0.05 % of their settled frequency.
-RUN_S = {"anchor": 12.0e-9, "lp1": 8.5e-9, "sweep": 4.5e-9, "sweep_slow": 6.0e-9,
+# The sweep's points run 9 and 10.5 ns for the same tail (from 4.5 and 6 ns): at 4.5 ns the band
+# overlap read 2.631 % at tt -40 C against the row's 3 % (band_overlap missed; 4.05-4.12 % with the
+# hold).
+RUN_S = {"anchor": 12.0e-9, "lp1": 8.5e-9, "sweep": 9.0e-9, "sweep_slow": 10.5e-9,
          "clock": 4.5e-9, "clock_slow": 6.0e-9, "typical": 10.0e-9}
 LONG_WINDOW = ("anchor", "lp1", "sweep_slow", "clock_slow")
 RUN_SCALE = {"ss": 1.3}     # the FLL settles slower at the slow corner (a time constant of ~2 ns at

@@ -115,7 +115,28 @@
 *
 * Runs of this ring (signoff sim, one bench at one corner, schematic, 2026-12-21; the limits in
 *   brackets):
-@RUNS@
+*   tuning, the bench still with ring4's hold on the FLL's state nodes (the deck of the commit
+*   that brought this ring in, before the hold was removed), against the CI run of 14e63d6 on
+*   ring4 (docs/datasheet.md) where it gives the point:
+*     tt 105 C: f_low 2.4546 GHz (<= 3; ring4's header 2.446), f_high 6.1101 GHz (>= 5; 6.110),
+*       overlap 4.049 % (>= 3), fine gain -3.12 % (+-20), swing 100.56 % (>= 90), duty 53.05 %
+*     ss -40 C: f_low 2.0358, f_high 5.209 GHz (CI 5.1787), overlap 4.121 % (CI 4.046), fine gain
+*       18.523 % (CI 18.539), swing 100.82 %, duty 52.47 %
+*     ff 105 C: f_low 2.8839 GHz (CI 2.8855), f_high 7.1859 GHz, overlap 4.024 %, fine gain
+*       -18.19 %, swing 100.88 %, duty 54.305 % (CI 54.665: 0.36 points more margin)
+*     the slowest point (ff 105 C band 7 fine 1023) at vctrl 0.301 V, 62 mV above the window's
+*     bottom (vs + 2kT/q); the fastest (ss -40 C band 0 fine 0) 119 mV below its top; every sweep
+*     point in regulation at the three.
+*   tuning without the hold: see docs/failures/tuning-start-kick.md ("Without the hold, ring5")
+@TUNING_NOHOLD@
+*   fll (bw_mhz, the least of 3.0 and 5.0 GHz in both modes; >= 30): tt 100.876 MHz (CI 98.643;
+*     4 GHz 181.2 / 117.6 MHz low-noise / low-power), ss 44.526 MHz (CI 45.353; 4 GHz 102.8 /
+*     67.8), ff 157.547 MHz (4 GHz 408.8 / 160.8), each at the corner's own temperature
+*   pushing (<= 0.2 %/%): tt 0.1400 (CI 0.1371), ss 0.1621 (CI 0.1688)@PUSH_FF@
+*   ring5's supply current at 4 GHz (the fll bench's block currents, lp 0 / lp 1): tt 0.0505 /
+*     0.0501 mA, ss 0.0435 / 0.0432 mA, ff -40 C 0.0612 / 0.0606 mA, against ring4's 0.0483, 0.0422
+*     and 0.0573 mA in lp 0 (the CI run's block powers over the supply): 3-7 % more
+*   model bench (jitter estimates, power): not run on this ring yet.
 *
 .subckt ring5 vdd vss en vctrl rband0 rband1 p0 p1 p2 p3 p4 n0 n1 n2 n3 n4
 * stage 0

@@ -228,6 +228,10 @@ def test_off_bit_ic_names_every_off_bit():
     assert tuning.off_bit_ic(full, "xb", 25.0).startswith("*")
 
 
+def body_lines(text):
+    return [line for line in re.sub(r"\n\+", " ", text).split("\n") if line and not line.startswith("*")]
+
+
 def test_deck_fills_every_field(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     setting = tuning.Setting("corner", tmp_path / "header.spice", 0.7, 25.0, 1.0, 1.0)
@@ -236,7 +240,14 @@ def test_deck_fills_every_field(monkeypatch, tmp_path):
     assert not re.search(r"@[A-Z_]+@", "\n".join(line for line in text.split("\n") if not line.startswith("*")))
     assert "\nXa vdd_dco vdd_div vdd_buf tuning_dut" in text
     # 600 = 512 + 64 + 16 + 8; band 2
-    assert "c_band0=0 c_band1=1 c_band2=0" in text and "vc0=0.37300 vs0=0.13400" in text
+    assert "c_band0=0 c_band1=1 c_band2=0" in text
+    # the FLL's state nodes start from their preset by .ic only: no source acts on them
+    assert ".ic v(xa.vctrl)=0.37300 v(xa.vs)=0.13400 " in text
+    assert not [line for line in body_lines(text) if line[0] in "BbVvIiRr" and re.search(r"\b(vctrl|vs)\b", line)]
+    # the ring's ten phases in one static pattern with one stage in transition (cells/ring5.sp)
+    ic = re.sub(r"\n\+", " ", text)
+    for node, level in (("p0", "0"), ("p3", "{vdd}"), ("p4", "0"), ("n0", "{vdd}"), ("n4", "{vdd}")):
+        assert f"v(xa.{node})={level}" in ic
     # tspc_div2 is loaded by the whole divider, as the product connects it
     body = [line for line in text.split("\n") if line and not line.startswith("*")]
     assert "Xdiv vdd_div 0 p0 nsel nsel nsel nsel phi phib fb divider" in body

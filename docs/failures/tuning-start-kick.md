@@ -68,7 +68,10 @@ the reference figures.
   limit is 20: a met row missed), clock_swing 100.814 against 100.818 %, clock_duty 52.429
   against 52.474 %; 17 points not settled (up to -2.47 %), the typical corner's two points of
   the fine gain among them (-0.34 and -0.43 %, after their second run).
-@FF105@
+- ff 105 C: range_low 2.8918 against 2.8839 GHz (+0.3 %), range_high 7.0159 against 7.1859 GHz
+  (-2.4 %), band_overlap 3.994 against 4.024 %, kdco_spread -16.822 against -18.192 %,
+  clock_swing 100.927 against 100.881 %, clock_duty 54.345 against 54.305 %; 17 points not
+  settled (up to +1.95 %).
 
 **Cause (two of those decks run again for 14 ns, scratch, schematic, 2026-12-21):** the start
 itself, not the ring. In the first 0.2 ns the bias and the detector's large devices settle and
@@ -86,9 +89,19 @@ start, which reads within 0.16 % from 2 ns. A second run "from its own end state
 same kick, so it does not help. The fine gain is a difference of two periods about 16 % apart: a
 0.4-0.6 % error at each end moves kdco_dev_pct by points.
 
-**Fix (not made here):** runs long enough for the start's tail: from the traces, a window
-starting at about 7 ns at tt 25 C and 10 ns at ss -40 C reads within 0.01-0.05 % of the settled
-frequency, about twice the bench's simulated time now (9 one-core minutes a point), which CI's
-wall time has to carry; or a start whose bias begins at its operating point (an `.ic` of every
-node did not hold it under `uic`, above). The hold is not restored. Until then the tuning rows
-read the start's tail, and kdco_spread at ss -40 C is missed.
+**Kept:** the fine gain's four points (the 4 GHz band's two ends and the typical corner's two)
+run 12 and 10 ns in place of 7 and 5.5 ns (benches/tuning.py RUN_S; 15.6 ns at ss), so that
+their windows start after the tail. At ss -40 C (signoff sim, schematic, 2026-12-21, one ngspice
+at a time) kdco_spread read 18.376 % against 18.523 % with the hold (and 18.539 % in the CI run of
+14e63d6 on ring4), the other figures as without the hold (range_low 2.0234, range_high 5.3483
+GHz, band_overlap 3.924 %, clock_swing 100.825 %, clock_duty 52.422 %), 703 one-core seconds
+against 552 with the hold. With the sweep still at 4.5 and 6 ns, tt -40 C read band_overlap 2.631 % against the row's 3 %
+(a met row missed; 16 sweep points drifting by up to -4.16 %), range_high 6.203 GHz, 617
+one-core seconds. So the sweep's points run 9 and 10.5 ns too (11.7 and 13.65 ns at ss): at
+tt -40 C band_overlap 4.096 %, range_low 2.3699 GHz, range_high 6.0785 GHz (6.0747 in the CI run
+of 14e63d6 on ring4, with the hold), kdco_spread 1.642 %, clock_swing 101.178 %, clock_duty
+52.183 %, only the two output-clock points (3.0 and 5.0 GHz, 4.5 ns runs) still named as drifting
+(-3.56 and -1.97 %), 735 one-core seconds (signoff sim, schematic, 2026-12-21). The output
+clock's runs were not lengthened here. A start whose bias begins at its operating point would
+spare the longer runs; an `.ic` of every node did not hold it under `uic` (above). The hold is
+not restored.
