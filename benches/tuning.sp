@@ -22,9 +22,10 @@
 * so the pattern only makes the start quicker), every other node at 0 V. No source acts on the
 * FLL's state nodes: the bias and the big switches settle in the first ~200 ps and kick vctrl down
 * by 36-40 mV, and the FLL answers with an overshoot and a tail of 1.5-2 ns (ss -40 C). The fine
-* gain's four points run long enough for it (benches/tuning.py RUN_S); the sweep's shorter runs
-* still read it, up to 3 % off their settled frequency (docs/failures/tuning-start-kick.md, "Without
-* the hold, ring5"). With ring4 a hold through 1 ohm for the first 1.5 ns stood in for this start;
+* gain's and the sweep's points run long enough for it (benches/tuning.py RUN_S); the output
+* clock's 4.5 and 6 ns runs still read it, up to 3.6 % off their settled frequency at tt -40 C
+* (docs/failures/tuning-start-kick.md, "Without the hold, ring5"). With ring4 a hold through 1 ohm
+* for the first 1.5 ns stood in for this start;
 * it is gone with ring5. The floating
 * node of each off Csw bit starts where its switch's leakage balances (slightly below 0 V, as
 * the bench computes), not at 0 V, from which it drifted by 0.7 mV/ns at tt 105 C (the 1.9 pF of

@@ -128,11 +128,24 @@
 *     bottom (vs + 2kT/q); the fastest (ss -40 C band 0 fine 0) 119 mV below its top; every sweep
 *     point in regulation at the three.
 *   tuning without the hold: see docs/failures/tuning-start-kick.md ("Without the hold, ring5")
-@TUNING_NOHOLD@
+*   tuning as committed (no hold; the sweep's points 9 and 10.5 ns, the fine gain's 12 and 10 ns,
+*   1.3 times at ss):
+*     tt -40 C: f_low 2.3699 GHz, f_high 6.0785 GHz (CI 6.0747), overlap 4.096 % (CI 3.991),
+*       fine gain 1.642 %, swing 101.18 %, duty 52.18 %
+*     ss -40 C: f_low 2.0346 GHz, f_high 5.2247 GHz (CI 5.1787), overlap 4.089 % (CI 4.046), fine
+*       gain 18.376 % (CI 18.539), swing 100.75 %, duty 52.54 %
+*     ff 105 C: f_low 2.8826 GHz (CI 2.8855), f_high 7.2067 GHz, overlap 4.019 %, fine gain
+*       -17.533 %, swing 100.84 %, duty 54.308 % (CI 54.665); the slowest point (band 7 fine 1023)
+*       at vctrl 0.3007 V, 62 mV above the window's bottom
+*     one-core seconds (tuning_runs.txt): tt -40 C 735, ss -40 C 892, ff 105 C 735 (with the hold
+*       330-552 s at the three points above)
+*     not run with it: tt 105 C, ss 105 C, ff -40 C (tt 105 C ran without the hold at the runs'
+*     old lengths only: docs/failures/tuning-start-kick.md)
 *   fll (bw_mhz, the least of 3.0 and 5.0 GHz in both modes; >= 30): tt 100.876 MHz (CI 98.643;
 *     4 GHz 181.2 / 117.6 MHz low-noise / low-power), ss 44.526 MHz (CI 45.353; 4 GHz 102.8 /
 *     67.8), ff 157.547 MHz (4 GHz 408.8 / 160.8), each at the corner's own temperature
-*   pushing (<= 0.2 %/%): tt 0.1400 (CI 0.1371), ss 0.1621 (CI 0.1688)@PUSH_FF@
+*   pushing (<= 0.2 %/%): tt 0.1400 (CI 0.1371), ss 0.1621 (CI 0.1688), ff 0.1393 (CI 0.1348), each at the corner's
+*     own temperature
 *   ring5's supply current at 4 GHz (the fll bench's block currents, lp 0 / lp 1): tt 0.0505 /
 *     0.0501 mA, ss 0.0435 / 0.0432 mA, ff -40 C 0.0612 / 0.0606 mA, against ring4's 0.0483, 0.0422
 *     and 0.0573 mA in lp 0 (the CI run's block powers over the supply): 3-7 % more

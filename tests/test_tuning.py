@@ -253,14 +253,14 @@ def test_deck_fills_every_field(monkeypatch, tmp_path):
     assert "Xdiv vdd_div 0 p0 nsel nsel nsel nsel phi phib fb divider" in body
     assert not [line for line in body if line.lower().startswith("xd2 ") or line.lower().startswith("xc0 ")]
     assert "c_fine3=1 c_fine4=1 c_fine5=0 c_fine6=1 c_fine7=0 c_fine8=0 c_fine9=1" in text
-    assert ".tran 1p 4.5e-09 0 5e-12 uic" in text
+    assert ".tran 1p 9e-09 0 5e-12 uic" in text      # the sweep's 9 ns run, 5 ps step
     # the 4 GHz band's ends, the low-power mode, the typical corner and the output clock keep 3 ps
-    for kind, stop in (("anchor", "7e-09"), ("lp1", "8.5e-09"), ("typical", "5.5e-09"), ("clock", "4.5e-09"),
+    for kind, stop in (("anchor", "1.2e-08"), ("lp1", "8.5e-09"), ("typical", "1e-08"), ("clock", "4.5e-09"),
                        ("clock_slow", "6e-09")):
         text = tuning.deck(tuning.Point("corner", 0, 2, 600, 0, kind, 0.373, 0.134), setting, tmp_path / "x.dat")
         assert f".tran 1p {stop} 0 3e-12 uic" in text, kind
     text = tuning.deck(tuning.Point("corner", 0, 2, 600, 0, "sweep_slow", 0.373, 0.134), setting, tmp_path / "x.dat")
-    assert ".tran 1p 6e-09 0 5e-12 uic" in text
+    assert ".tran 1p 1.05e-08 0 5e-12 uic" in text
 
 
 def test_prop_twin_adds_the_share_to_the_period(monkeypatch):
