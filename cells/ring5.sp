@@ -149,7 +149,12 @@
 *   ring5's supply current at 4 GHz (the fll bench's block currents, lp 0 / lp 1): tt 0.0505 /
 *     0.0501 mA, ss 0.0435 / 0.0432 mA, ff -40 C 0.0612 / 0.0606 mA, against ring4's 0.0483, 0.0422
 *     and 0.0573 mA in lp 0 (the CI run's block powers over the supply): 3-7 % more
-*   model bench (jitter estimates, power): not run on this ring yet.
+*   model bench at tt (estimates from .noise and impulse sensitivity): jitter low-noise 3.1097 ps
+*     (<= 5; CI 3.101), low-power 4.3557 ps (<= 10; CI 4.3902); power 2.4035 / 1.7039 mW; bw
+*     2.9713 / 2.2816 MHz, bw_l 5.0306 / 3.9838 MHz; 1125 one-core seconds. Its model_params row
+*     read 18.79 % (<= 10: fll_bw lp0 181.2 against the committed 215.3 MHz, parameters of ring4)
+*     and self_adjust 163.5 % (+-25), both missed until model/params are made again on ring5;
+*     self_adjust's cause was not looked at.
 *
 .subckt ring5 vdd vss en vctrl rband0 rband1 p0 p1 p2 p3 p4 n0 n1 n2 n3 n4
 * stage 0
