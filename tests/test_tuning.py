@@ -228,6 +228,10 @@ def test_off_bit_ic_names_every_off_bit():
     assert tuning.off_bit_ic(full, "xb", 25.0).startswith("*")
 
 
+def body_lines(text):
+    return [line for line in re.sub(r"\n\+", " ", text).split("\n") if line and not line.startswith("*")]
+
+
 def test_deck_fills_every_field(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     setting = tuning.Setting("corner", tmp_path / "header.spice", 0.7, 25.0, 1.0, 1.0)
@@ -236,20 +240,27 @@ def test_deck_fills_every_field(monkeypatch, tmp_path):
     assert not re.search(r"@[A-Z_]+@", "\n".join(line for line in text.split("\n") if not line.startswith("*")))
     assert "\nXa vdd_dco vdd_div vdd_buf tuning_dut" in text
     # 600 = 512 + 64 + 16 + 8; band 2
-    assert "c_band0=0 c_band1=1 c_band2=0" in text and "vc0=0.37300 vs0=0.13400" in text
+    assert "c_band0=0 c_band1=1 c_band2=0" in text
+    # the FLL's state nodes start from their preset by .ic only: no source acts on them
+    assert ".ic v(xa.vctrl)=0.37300 v(xa.vs)=0.13400 " in text
+    assert not [line for line in body_lines(text) if line[0] in "BbVvIiRr" and re.search(r"\b(vctrl|vs)\b", line)]
+    # the ring's ten phases in one static pattern with one stage in transition (cells/ring5.sp)
+    ic = re.sub(r"\n\+", " ", text)
+    for node, level in (("p0", "0"), ("p3", "{vdd}"), ("p4", "0"), ("n0", "{vdd}"), ("n4", "{vdd}")):
+        assert f"v(xa.{node})={level}" in ic
     # tspc_div2 is loaded by the whole divider, as the product connects it
     body = [line for line in text.split("\n") if line and not line.startswith("*")]
     assert "Xdiv vdd_div 0 p0 nsel nsel nsel nsel phi phib fb divider" in body
     assert not [line for line in body if line.lower().startswith("xd2 ") or line.lower().startswith("xc0 ")]
     assert "c_fine3=1 c_fine4=1 c_fine5=0 c_fine6=1 c_fine7=0 c_fine8=0 c_fine9=1" in text
-    assert ".tran 1p 4.5e-09 0 5e-12 uic" in text
+    assert ".tran 1p 9e-09 0 5e-12 uic" in text      # the sweep's 9 ns run, 5 ps step
     # the 4 GHz band's ends, the low-power mode, the typical corner and the output clock keep 3 ps
-    for kind, stop in (("anchor", "7e-09"), ("lp1", "8.5e-09"), ("typical", "5.5e-09"), ("clock", "4.5e-09"),
+    for kind, stop in (("anchor", "1.2e-08"), ("lp1", "8.5e-09"), ("typical", "1e-08"), ("clock", "4.5e-09"),
                        ("clock_slow", "6e-09")):
         text = tuning.deck(tuning.Point("corner", 0, 2, 600, 0, kind, 0.373, 0.134), setting, tmp_path / "x.dat")
         assert f".tran 1p {stop} 0 3e-12 uic" in text, kind
     text = tuning.deck(tuning.Point("corner", 0, 2, 600, 0, "sweep_slow", 0.373, 0.134), setting, tmp_path / "x.dat")
-    assert ".tran 1p 6e-09 0 5e-12 uic" in text
+    assert ".tran 1p 1.05e-08 0 5e-12 uic" in text
 
 
 def test_prop_twin_adds_the_share_to_the_period(monkeypatch):

@@ -50,3 +50,58 @@ The hold stays, stated in the deck's header as a stimulus of this measurement de
 for lack of time: runs long enough for the cells' own start-up at the cold corners (the FLL's
 time constant is about 2 ns at tt and ss -40 C), whose cost the bench's record would have to
 carry.
+
+## Without the hold, ring5 (2026-12-21; the hold removed, not restored)
+
+With ring5 (no stable DC state) the hold was taken out of benches/tuning.sp: every run starts from
+the cells' own start-up, vctrl and vs preset by `.ic`, the ring's ten phases in one static
+pattern, `uic`. The same ring with the hold (a copy of the commit before, the same cells) gave
+the reference figures.
+
+**Seen (signoff sim, schematic, 2026-12-21), without the hold against with it:**
+- tt 105 C: range_low 2.47 against 2.4546 GHz (+0.6 %), range_high 5.92 against 6.1101 GHz
+  (-3.1 %), band_overlap 4.008 against 4.049 %, kdco_spread -3.065 against -3.12 %, clock_swing
+  100.627 against 100.563 %, clock_duty 53.114 against 53.05 %; 21 points named as not settled
+  (up to +3.00 %, band 1 fine 1023) against 8 (up to +0.66 %).
+- ss -40 C: range_low 2.0221 against 2.0358 GHz (-0.7 %), range_high 5.3421 against 5.209 GHz
+  (+2.6 %), band_overlap 4.02 against 4.121 %, kdco_spread 22.246 against 18.523 % (the row's
+  limit is 20: a met row missed), clock_swing 100.814 against 100.818 %, clock_duty 52.429
+  against 52.474 %; 17 points not settled (up to -2.47 %), the typical corner's two points of
+  the fine gain among them (-0.34 and -0.43 %, after their second run).
+- ff 105 C: range_low 2.8918 against 2.8839 GHz (+0.3 %), range_high 7.0159 against 7.1859 GHz
+  (-2.4 %), band_overlap 3.994 against 4.024 %, kdco_spread -16.822 against -18.192 %,
+  clock_swing 100.927 against 100.881 %, clock_duty 54.345 against 54.305 %; 17 points not
+  settled (up to +1.95 %).
+
+**Cause (two of those decks run again for 14 ns, scratch, schematic, 2026-12-21):** the start
+itself, not the ring. In the first 0.2 ns the bias and the detector's large devices settle and
+pull vctrl down by 36-40 mV (from its preset 0.3806 to 0.3447 V at the typical corner's band 2
+fine 0; from 0.4164 to 0.3762 V at ss -40 C band 1 fine 0), as with ring4. The FLL answers with
+an overshoot (0.3757 V at 3 ns against 0.3737-0.3747 V settled; 0.4108 against 0.4038 V at
+ss -40 C) and a tail of about 1.5-2 ns. The frequency over 1 ns windows:
+- typical, band 2 fine 0: 4.5198 GHz at 3-4 ns, 4.4914 at 5-6, 4.4854 at 7-8, 4.4851 at 13-14;
+  the bench's 5.5 ns run reads 4.5105 GHz over 3.5-5.5 ns, 0.57 % above the settled frequency;
+- ss -40 C, band 1 fine 0 (the 4 GHz band's end): 4.843 GHz at 2-3 ns, 4.743 at 3-4, 4.505 at
+  5-6, 4.428 at 7-8, 4.412 at 10-11, 4.4116 at 12-13; the bench's 9.1 ns run reads 4.4317 GHz
+  over 6.1-9.1 ns, 0.45 % above.
+The runs' lengths (benches/tuning.py RUN_S: 4.5 to 8.5 ns, 1.3 times at ss) were set for the held
+start, which reads within 0.16 % from 2 ns. A second run "from its own end state" starts with the
+same kick, so it does not help. The fine gain is a difference of two periods about 16 % apart: a
+0.4-0.6 % error at each end moves kdco_dev_pct by points.
+
+**Kept:** the fine gain's four points (the 4 GHz band's two ends and the typical corner's two)
+run 12 and 10 ns in place of 7 and 5.5 ns (benches/tuning.py RUN_S; 15.6 ns at ss), so that
+their windows start after the tail. At ss -40 C (signoff sim, schematic, 2026-12-21, one ngspice
+at a time) kdco_spread read 18.376 % against 18.523 % with the hold (and 18.539 % in the CI run of
+14e63d6 on ring4), the other figures as without the hold (range_low 2.0234, range_high 5.3483
+GHz, band_overlap 3.924 %, clock_swing 100.825 %, clock_duty 52.422 %), 703 one-core seconds
+against 552 with the hold. With the sweep still at 4.5 and 6 ns, tt -40 C read band_overlap 2.631 % against the row's 3 %
+(a met row missed; 16 sweep points drifting by up to -4.16 %), range_high 6.203 GHz, 617
+one-core seconds. So the sweep's points run 9 and 10.5 ns too (11.7 and 13.65 ns at ss): at
+tt -40 C band_overlap 4.096 %, range_low 2.3699 GHz, range_high 6.0785 GHz (6.0747 in the CI run
+of 14e63d6 on ring4, with the hold), kdco_spread 1.642 %, clock_swing 101.178 %, clock_duty
+52.183 %, only the two output-clock points (3.0 and 5.0 GHz, 4.5 ns runs) still named as drifting
+(-3.56 and -1.97 %), 735 one-core seconds (signoff sim, schematic, 2026-12-21). The output
+clock's runs were not lengthened here. A start whose bias begins at its operating point would
+spare the longer runs; an `.ic` of every node did not hold it under `uic` (above). The hold is
+not restored.
