@@ -27,7 +27,8 @@ Measurement (measure_case), on the ADC clock clk_adc: its rising edges at half t
 (v(clk_adc) crossing v(vdd_s) / 2 upward, interpolated). A settled frequency (settled_frequency)
 is the mean over the largest even number of whole periods inside a stretch: at vdd, the last
 T_READ_S before the step (T_SETTLED_S after the last en rise), for every case at vdd (the same
-code and supply; the latched run too); after the step, the step case's last T_READ_S. (A case's
+code and supply; the latched run too); after the step, the step case's last T_READ_S. A reading
+whose two halves differ by more than SETTLED_DRIFT is not settled, and the bench fails. (A case's
 own window end is not settled: at tt the power-up case's clock read 4.26 GHz over its last ns,
 6.4 % above the 4.00 GHz that the clock settles at.) Each period's frequency (1 / the period,
 edge to edge) is within TOL of it or not; the open interval from the last edge to the window's end counts as a period too, out of
@@ -68,10 +69,13 @@ T_RAMP_S = 0.5e-9                     # the supply's ramp at power-up
 T_EN_S = 0.6e-9                       # en rises after the ramp
 T_WINDOW_S = 11e-9                    # a case's window: the limit and 1 ns to show that it stays
 T_LIMIT_S = 10e-9                     # the clock must run within TOL within this time
-T_SETTLED_S = 16e-9                   # from the last en rise to the step: at tt the FLL's 1 ns means
-                                      # were within 0.1 % of their end value 7 ns after a 2 ns en low,
-                                      # and 12 ns after a 32 ns one still 0.5 % high
+T_SETTLED_S = 20e-9                   # from the last en rise to the step: with ring5 at ss -40 C the
+                                      # clock read 4.155 and 4.044 GHz over the two halves of the 2 ns
+                                      # 14-16 ns after the 32 ns en low (signoff sim, schematic,
+                                      # 2026-12-21), still falling from a 4.27 GHz overshoot
 T_READ_S = 2e-9                       # a settled frequency: 2 ns (8 periods at 4 GHz)
+SETTLED_DRIFT = 0.01                  # the two halves of a settled frequency's reading agree within 1 %
+                                      # (a fifth of TOL), or the bench can't judge and fails
 TOL = 0.05
 MIN_GOOD_PERIODS = 2
 EN_LOW_S = (2e-9, 8e-9, 32e-9)
@@ -299,13 +303,28 @@ def figures(cases, limit_s=T_LIMIT_S):
     return (max(times) if times else None), misses
 
 
+def checked_settled(edges, start_s, end_s, drift=SETTLED_DRIFT):
+    """settled_frequency over [start_s, end_s] (None when the clock does not run there); a clock
+    that runs there with the two halves' readings more than drift apart raises StartupError."""
+    f = settled_frequency(edges, start_s, end_s)
+    if f is None:
+        return None
+    middle = 0.5 * (start_s + end_s)
+    halves = [settled_frequency(edges, start_s, middle), settled_frequency(edges, middle, end_s)]
+    if None in halves or abs(halves[1] / halves[0] - 1) > drift:
+        words = ", ".join("none" if h is None else f"{h / 1e9:.5f} GHz" for h in halves)
+        raise StartupError(f"the clock is not settled over {start_s * 1e9:.1f}-{end_s * 1e9:.1f} ns (its halves read "
+                           f"{words}, more than {drift:.0%} apart): no settled frequency to judge the cases by")
+    return f
+
+
 def judge(chain_edges, latched_edges):
     """(cases, settled frequency at vdd, after the step): every case of CASES measured, those at
     vdd (the latched run too) against the chained run's reading over REFERENCE_S, the step case
     against its own window's last T_READ_S."""
-    f_vdd = settled_frequency(chain_edges, *REFERENCE_S)
     _, _, step_end = next(c for c in CHAIN_CASES if c[0] == STEP_CASE)
-    f_step = settled_frequency(chain_edges, step_end - T_READ_S, step_end)
+    f_vdd = checked_settled(chain_edges, *REFERENCE_S)
+    f_step = checked_settled(chain_edges, step_end - T_READ_S, step_end)
     cases = [measure_case(name, chain_edges, event, end, f_step if name == STEP_CASE else f_vdd)
              for name, event, end in CHAIN_CASES]
     cases += [measure_case(name, latched_edges, event, end, f_vdd) for name, event, end in LATCHED_CASES]

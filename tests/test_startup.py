@@ -100,6 +100,18 @@ def test_judge_uses_the_settled_frequencies_of_vdd_and_after_the_step():
     assert su.figures(cases)[1] == 1
 
 
+def test_an_unsettled_reading_fails():
+    # 4.2 GHz over the first half of the reading, 4.0 GHz over the second: 5 % apart
+    a, b = su.REFERENCE_S
+    first = a - 1e-9 + np.arange(int(2e-9 * 4.2e9)) / 4.2e9
+    second = first[-1] + 1 / 4e9 + np.arange(int(2.5e-9 * 4e9)) / 4e9
+    edges = np.r_[first, second]
+    with pytest.raises(su.StartupError, match="not settled"):
+        su.checked_settled(edges, a, b)
+    assert su.checked_settled(edges, b - 1e-9, b + 1e-9) == pytest.approx(4e9, rel=1e-6)
+    assert su.checked_settled(np.array([]), a, b) is None
+
+
 def test_a_clock_that_starts_and_stops_has_no_time():
     # runs from 1 ns to 6 ns, then stops: nothing in the last ns
     case = case_of(1e-9 + 250e-12 * np.arange(20), 250e-12)
@@ -189,7 +201,7 @@ def test_the_schedule_windows():
     for name, event, end in su.CASES:
         assert end - event == pytest.approx(su.T_WINDOW_S)
     assert su.EN_TIMES_S["t_r3"] - su.EN_TIMES_S["t_f3"] == pytest.approx(32e-9)
-    # the settled frequency at vdd: the 2 ns before the step, 16 ns after the last en rise
-    assert su.REFERENCE_S[1] == su.T_STEP_S == pytest.approx(su.EN_TIMES_S["t_r3"] + 16e-9)
+    # the settled frequency at vdd: the 2 ns before the step, 20 ns after the last en rise
+    assert su.REFERENCE_S[1] == su.T_STEP_S == pytest.approx(su.EN_TIMES_S["t_r3"] + 20e-9)
     assert su.REFERENCE_S[1] - su.REFERENCE_S[0] == pytest.approx(2e-9)
-    assert su.CHAIN_STOP_S == pytest.approx(102e-9)
+    assert su.CHAIN_STOP_S == pytest.approx(106e-9)
