@@ -14,19 +14,25 @@
 *   @VC_A@ @VS_A@        the preset of vctrl and vs, the FLL's two state nodes, for the .ic lines
 *                        (the bench's estimate of this operating point)
 *   @IC_A@               .ic of the off Csw bits' floating nodes (see below)
+*   @IC_START@           .ic of the supplies, the code lines and the nodes of bias_r and freq_det
+*                        at their operating point (see below)
 *   @TSTOP@ @TMAX@       run length and largest time step
 *   @DATA@               the data file
 *
-* Start: the cells' own start-up from .ic (uic): vctrl and vs at their preset, the ring's ten
-* phases in one static pattern with one stage in transition (cells/ring5.sp has no stable DC state,
-* so the pattern only makes the start quicker), every other node at 0 V. No source acts on the
-* FLL's state nodes: the bias and the big switches settle in the first ~200 ps and kick vctrl down
-* by 36-40 mV, and the FLL answers with an overshoot and a tail of 1.5-2 ns (ss -40 C). The fine
-* gain's and the sweep's points run long enough for it (benches/tuning.py RUN_S); the output
-* clock's 4.5 and 6 ns runs still read it, up to 3.6 % off their settled frequency at tt -40 C
-* (docs/failures/tuning-start-kick.md, "Without the hold, ring5"). With ring4 a hold through 1 ohm
-* for the first 1.5 ns stood in for this start;
-* it is gone with ring5. The floating
+* Start: the cells' own start-up from .ic (uic), powered and biased: vctrl and vs at their preset
+* (vs's .ic set below it by freq_det's CLb, which keeps its own ic of vs at 0.13 V: the bench's
+* vs_ic), the ring's ten phases in one static pattern with one stage in transition (cells/ring5.sp
+* has no stable DC state, so the pattern only makes the start quicker), the supply nodes at vdd,
+* every code line (driver and line) at its level, and the nodes of bias_r and freq_det (vr, vsw,
+* vgp, vgn and their internal nodes) at their operating point in the point's mode, from a DC run
+* of the two cells at this corner and temperature (benches/tuning.py bias_points, start_ic); every
+* other node at 0 V. No source acts on the FLL's state nodes. Under uic ngspice starts every
+* capacitor, the devices' own too, from the .ic voltages and 0 V elsewhere, the supply nodes
+* included: without those lines the code lines charged through 1 kohm into the bias cell's large
+* gates, the bias came up in the wrong mode for ~0.2 ns and pulled vctrl down by 36-40 mV, and the
+* FLL's tail needed the sweep's runs twice as long (docs/failures/tuning-start-kick.md, "The bias
+* started at its operating point"). With ring4 a hold through 1 ohm for the first 1.5 ns stood in for this
+* start; it is gone with ring5. The floating
 * node of each off Csw bit starts where its switch's leakage balances (slightly below 0 V, as
 * the bench computes), not at 0 V, from which it drifted by 0.7 mV/ns at tt 105 C (the 1.9 pF of
 * band 2 off: about 1.3 uA drawn through the bank, 0.2 % of the detector's current).
@@ -124,6 +130,7 @@ Xa vdd_dco vdd_div vdd_buf tuning_dut @CODES_A@
 .ic v(xa.vctrl)=@VC_A@ v(xa.vs)=@VS_A@ v(xa.p0)=0 v(xa.p1)={vdd} v(xa.p2)=0 v(xa.p3)={vdd} v(xa.p4)=0
 + v(xa.n0)={vdd} v(xa.n1)=0 v(xa.n2)={vdd} v(xa.n3)=0 v(xa.n4)={vdd}
 @IC_A@
+@IC_START@
 
 .tran 1p @TSTOP@ 0 @TMAX@ uic
 .save v(xa.p0) v(xa.clk_adc) v(xa.vctrl) v(xa.vs) v(xa.xdco.xdet.sp) v(xa.xdco.vsw) i(vdd_dco) i(vdd_div) i(vdd_buf)
