@@ -128,8 +128,8 @@
 *     bottom (vs + 2kT/q); the fastest (ss -40 C band 0 fine 0) 119 mV below its top; every sweep
 *     point in regulation at the three.
 *   tuning without the hold: see docs/failures/tuning-start-kick.md ("Without the hold, ring5")
-*   tuning as committed (no hold; the sweep's points 9 and 10.5 ns, the fine gain's 12 and 10 ns,
-*   1.3 times at ss):
+*   tuning with the long runs (no hold, the bias from 0 V; the sweep's points 9 and 10.5 ns, the
+*   fine gain's 12 and 10 ns, 1.3 times at ss):
 *     tt -40 C: f_low 2.3699 GHz, f_high 6.0785 GHz (CI 6.0747), overlap 4.096 % (CI 3.991),
 *       fine gain 1.642 %, swing 101.18 %, duty 52.18 %
 *     ss -40 C: f_low 2.0346 GHz, f_high 5.2247 GHz (CI 5.1787), overlap 4.089 % (CI 4.046), fine
@@ -141,6 +141,14 @@
 *       330-552 s at the three points above)
 *     not run with it: tt 105 C, ss 105 C, ff -40 C (tt 105 C ran without the hold at the runs'
 *     old lengths only: docs/failures/tuning-start-kick.md)
+*   tuning as committed (the supplies, the code lines and bias_r's and freq_det's nodes started at
+*   their operating point by .ic; the sweep's points 4.5 and 6 ns, the fine gain's 12 and 10 ns):
+*     ff 105 C: f_low 2.8837 GHz, f_high 7.1938 GHz, overlap 4.004 %, fine gain -17.593 %,
+*       swing 100.86 %, duty 54.291 %; 592 one-core seconds
+*     ss -40 C: f_low 2.0325 GHz, f_high 5.2206 GHz, overlap 4.090 %, fine gain 18.421 %,
+*       swing 100.828 %, duty 52.468 %; 681 one-core seconds
+*     tt -40 C not run at these lengths (docs/failures/tuning-start-kick.md, "The bias started at
+*       its operating point")
 *   fll (bw_mhz, the least of 3.0 and 5.0 GHz in both modes; >= 30): tt 100.876 MHz (CI 98.643;
 *     4 GHz 181.2 / 117.6 MHz low-noise / low-power), ss 44.526 MHz (CI 45.353; 4 GHz 102.8 /
 *     67.8), ff 157.547 MHz (4 GHz 408.8 / 160.8), each at the corner's own temperature
