@@ -499,16 +499,21 @@ wires2x` on eca986d, above). The logic's layout was not checked against the kit'
 outside the flow (the flow's `make lvs` fails as installed); the detailed router's own checker is
 the only rule check on it. The flow's power report uses OpenSTA's default activity, not a
 simulated one. The CI run above was on eight cores; a two-core machine of this kind was not
-tried. `signoff run --release` (the release bars) was not run on this design. The tuning bench
-still holds vctrl and vs with behavioural sources for its first 1.5 ns (without them the cells'
-own start-up left band_overlap at 2.469 % at tt -40 C, docs/failures/tuning-start-kick.md). The
-bank's span was not widened (range 2.7 to 5.5 GHz and a fine-gain spread within 15 % at every
+tried. `signoff run --release` (the release bars) was not run on this design. The tuning bench starts
+every run from an initial condition only (the supplies, the code lines and the bias cells' nodes
+at their operating point, vctrl, vs and the ring's ten phases; docs/failures/tuning-start-kick.md),
+with no hold on the FLL's state nodes; the other benches that start from `.ic` with uic (fll,
+pushing, ripple, loop) were not checked for the start that this bench had (supplies, code lines
+and bias nodes from 0 V under uic). The bank's span was not widened (range 2.7 to 5.5 GHz and a fine-gain spread within 15 % at every
 corner are not reached: the margins are the table's), bias_r's low-power bypass switch was not
 resized, and no cascode was tried against the detector's pushing. RVT or LVT cells for the
-logic were not tried again with the decision register in place. Two weaknesses found by runs are
-not repaired (signoff/pending): ring4's latched state (above), and the charge packet that a major
-carry of the fine bank draws when it falls in the charging phase (about 40 ps of phase at
-4 GHz; docs/failures/loop-model-ss-wires2x.md).
+logic were not tried again with the decision register in place. Doubled wire loads were not
+repeated on ring5 (`docs/wires2x.md` is of ring4). Found by runs and not repaired
+(signoff/pending): the FLL's slow start from vctrl at 0 V (a start-up bench with the FLL closed,
+written and run at five points, is not in the configuration yet), and the charge packet that a
+major carry of the fine bank draws when it falls in the charging phase (about 40 ps of phase at
+4 GHz; docs/failures/loop-model-ss-wires2x.md; a bank retimed bit by bit was tried and split a
+carry at the end of the charging phase).
 
 ### Cost
 
