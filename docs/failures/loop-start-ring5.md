@@ -6,7 +6,13 @@ again on ring5). Every row was met at every corner and point but the loop's at t
 read 1145.8 ps against the intended 142 (142.57 at ff, 145.06 at ss), the phase error was still
 outside the lock window at the end of the 380 ns run, so held_ns read 0 and settle_ns, the static
 phase error and the ratio error had no figure (lock_typical, settle_typical, lock_corners,
-settle_corners, static_phase, ratio). The spec check took 3305 s.
+settle_corners, static_phase, ratio): SIGNOFF FAIL. The spec check took 3305 s, the faults (5 of
+5 caught) 1206 s, the whole `.ci/run` 1:17:14 of wall time by GNU time, past the 75 minutes that
+CI keeps to (the spec check and the faults 419.2 + 97.4 one-core minutes against 341.8 + 96.3 in
+the CI run of 14e63d6: the tuning bench 55.4 against 45.1 with its fine-gain points 12 and 10 ns
+long, the loop 89.1 against 73.8, fll 60.4 against 44.7, ripple 54.6 against 45.2 with its tt -40 C
+point run through, the model 56.7 against 48.9). So the branch below also needs its cost cut
+before it can be merged.
 
 **Cause:** the loop bench places the reference from the feedback edges of its preset-phase run,
 which is the loop deck itself with the reference started at 1.014 ns (REF_START_S); the loop run
@@ -22,9 +28,8 @@ ring4 the same bench repeated its start at the three corners (the CI run of 14e6
 
 **Not fixed here.** Two repairs suggest themselves: the preset-phase run's reference started
 after the divider's start-up has ended (so that the two runs are the same deck until the
-divider runs N), or the divider started from a state of its own by .ic. Neither was run: a loop
-run at tt takes about 35 minutes of one core and the CI run about 77 minutes, more than was
-left. The product went back to the tree of 5e18376 (ring4, whose CI run, that of 14e63d6,
+divider runs N), or the divider started from a state of its own by .ic. The first was started on the branch (REF_START_S 6 ns, the preset-phase run 27 ns) as a
+signoff sim of the loop at tt; the CI run (77 minutes) could not be repeated in the time left. The product went back to the tree of 5e18376 (ring4, whose CI run, that of 14e63d6,
 passed); ring5, the watchdog, the tuning bench's start and the parameters made again stand on
 the branch ring5-watchdog, to be merged with the repair.
 
