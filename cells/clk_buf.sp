@@ -17,7 +17,7 @@
 *     with the 12-fin output 48.6-52.7 % from 2.0 to 7.6 GHz over all corners and 98.5-101 %
 *     swing at 20 fF (the 8-fin output gave 92 % at 4.8 GHz ss 105 C). On the ring, with the
 *     junctions, the tuning bench (the worst of its 3.0 and 5.0 GHz points; `.ci/run` on a clean
-*     clone of 14e63d6, 2026-12-21, schematic, the four-stage ring of then) read 51.80 to
+*     clone of 14e63d6, 2026-12-21, schematic, on ring4) read 51.80 to
 *     54.67 % over tt, ss and ff at -40 and 105 C, the worst at ff 105 C (3.0 GHz, the ring's
 *     most starved point), against 45-55 %: the ring's n0 has a starved fall and an unstarved
 *     rise, so the mean that the self-biased input sits at is not its 50 % point.
