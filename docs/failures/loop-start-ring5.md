@@ -28,8 +28,12 @@ ring4 the same bench repeated its start at the three corners (the CI run of 14e6
 
 **Not fixed here.** Two repairs suggest themselves: the preset-phase run's reference started
 after the divider's start-up has ended (so that the two runs are the same deck until the
-divider runs N), or the divider started from a state of its own by .ic. The first was started on the branch (REF_START_S 6 ns, the preset-phase run 27 ns) as a
-signoff sim of the loop at tt; the CI run (77 minutes) could not be repeated in the time left. The product went back to the tree of 5e18376 (ring4, whose CI run, that of 14e63d6,
+divider runs N), or the divider started from a state of its own by .ic. The first is on the branch below (REF_START_S 6 ns in place of 1, the preset-phase run 27 ns
+in place of 22): `signoff sim signoff/oscsampclk.toml loop --corner tt` with it (schematic,
+2026-12-21, ring5) read a step of 143.064 ps, held 312.454 ns, settle 67.546 ns, static phase
+error 5.0581 ps, ratio error 33.893 ppm and model_agreement 4.064 %, every row met, in 25.4
+one-core minutes; ss, ff and the ripple bench (which takes the same two constants) were not run
+with it, and the CI run (77 minutes) could not be repeated in the time left. The product went back to the tree of 5e18376 (ring4, whose CI run, that of 14e63d6,
 passed); ring5, the watchdog, the tuning bench's start and the parameters made again stand on
 the branch ring5-watchdog, to be merged with the repair.
 
