@@ -6,36 +6,38 @@ again on ring5). Every row was met at every corner and point but the loop's at t
 read 1145.8 ps against the intended 142 (142.57 at ff, 145.06 at ss), the phase error was still
 outside the lock window at the end of the 380 ns run, so held_ns read 0 and settle_ns, the static
 phase error and the ratio error had no figure (lock_typical, settle_typical, lock_corners,
-settle_corners, static_phase, ratio): SIGNOFF FAIL. The spec check took 3305 s, the faults (5 of
-5 caught) 1206 s, the whole `.ci/run` 1:17:14 of wall time by GNU time, past the 75 minutes that
-CI keeps to (the spec check and the faults 419.2 + 97.4 one-core minutes against 341.8 + 96.3 in
-the CI run of 14e63d6: the tuning bench 55.4 against 45.1 with its fine-gain points 12 and 10 ns
-long, the loop 89.1 against 73.8, fll 60.4 against 44.7, ripple 54.6 against 45.2 with its tt -40 C
+settle_corners, static_phase, ratio): SIGNOFF FAIL. The spec check took 3305 s, the faults (5 of 5
+caught) 1206 s, the whole `.ci/run` 1:17:14 of wall time by GNU time, past the 75 minutes that CI
+keeps to (the spec check and the faults 419.2 + 97.4 one-core minutes against 341.8 + 96.3 in the
+CI run of 14e63d6: the tuning bench 55.4 against 45.1 with its fine-gain points 12 and 10 ns long,
+the loop 89.1 against 73.8, fll 60.4 against 44.7, ripple 54.6 against 45.2 with its tt -40 C
 point run through, the model 56.7 against 48.9). So the branch below also needs its cost cut
 before it can be merged.
 
 **Cause:** the loop bench places the reference from the feedback edges of its preset-phase run,
 which is the loop deck itself with the reference started at 1.014 ns (REF_START_S); the loop run
 repeats that start with the reference started later (4.544 ns here). At tt on ring5 the two runs
-gave the same first three fb edges (0.0681, 0.4925, 1.1376 / 1.1382 ns), then the fourth at
-4.4325 ns in the preset-phase run and at 3.3821 ns in the loop run: 1.05 ns, four DCO periods,
-apart; every later edge kept that offset. The logic acts at no edge before 3 ns in either run,
-and its wrapper drives the preset codes from time zero, so the runs differ before 3.38 ns only
-in the reference's first edge (1.014 ns) and the time steps it brings. The divider is still in
-its start-up there (its second interval, 3.29 ns in one run and 2.24 ns in the other, is the
-irregular one of cells/divider.sp's start from 0 V), and that start took a different count. On
-ring4 the same bench repeated its start at the three corners (the CI run of 14e63d6).
+gave the same first three fb edges (0.0681, 0.4925, 1.1376 / 1.1382 ns), then the fourth at 4.4325
+ns in the preset-phase run and at 3.3821 ns in the loop run: 1.05 ns, four DCO periods, apart;
+every later edge kept that offset. The logic acts at no edge before 3 ns in either run, and its
+wrapper drives the preset codes from time zero, so the runs differ before 3.38 ns only in the
+reference's first edge (1.014 ns) and the time steps it brings. The divider is still in its start-
+up there (its second interval, 3.29 ns in one run and 2.24 ns in the other, is the irregular one
+of cells/divider.sp's start from 0 V), and that start took a different count. On ring4 the same
+bench gave the intended step at the three corners (143.46, 144.96 and 142.32 ps at tt, ss and ff
+in the CI run of 14e63d6).
 
-**Not fixed here.** Two repairs suggest themselves: the preset-phase run's reference started
-after the divider's start-up has ended (so that the two runs are the same deck until the
-divider runs N), or the divider started from a state of its own by .ic. The first is on the branch below (REF_START_S 6 ns in place of 1, the preset-phase run 27 ns
-in place of 22): `signoff sim signoff/oscsampclk.toml loop --corner tt` with it (schematic,
-2026-12-21, ring5) read a step of 143.064 ps, held 312.454 ns, settle 67.546 ns, static phase
-error 5.0581 ps, ratio error 33.893 ppm and model_agreement 4.064 %, every row met, in 25.4
-one-core minutes; ss, ff and the ripple bench (which takes the same two constants) were not run
-with it, and the CI run (77 minutes) could not be repeated in the time left. The product went back to the tree of 5e18376 (ring4, whose CI run, that of 14e63d6,
-passed); ring5, the watchdog, the tuning bench's start and the parameters made again stand on
-the branch ring5-watchdog, to be merged with the repair.
+**Not fixed here.** Two repairs suggest themselves: the preset-phase run's reference started after
+the divider's start-up has ended (so that the two runs are the same deck until the divider runs
+N), or the divider started from a state of its own by .ic. The first is on the branch
+ring5-watchdog (REF_START_S 6 ns in place of 1, the preset-phase run 27 ns in place of 22):
+`signoff sim signoff/oscsampclk.toml loop --corner tt` with it (schematic, 2026-12-21, ring5) read
+a step of 143.064 ps, held 312.454 ns, settle 67.546 ns, static phase error 5.0581 ps, ratio error
+33.893 ppm and model_agreement 4.064 %, every row met, in 25.4 one-core minutes; ss, ff and the
+ripple bench (which takes the same two constants) were not run with it, and the CI run (77
+minutes) could not be repeated in the time left. The product went back to the tree of 5e18376
+(ring4, whose CI run, that of 14e63d6, passed); ring5, the watchdog, the tuning bench's start and
+the parameters made again stand on the branch ring5-watchdog, to be merged with the repair.
 
 **The rest of that run** (its spec/values.csv against the CI run of 14e63d6's, schematic):
 range_high 5.2206 GHz at ss -40 C (5.1768), range_low 2.8837 at ff 105 C (2.8857), band_overlap
@@ -43,7 +45,7 @@ range_high 5.2206 GHz at ss -40 C (5.1768), range_low 2.8837 at ff 105 C (2.8857
 105 C (54.665), pushing 0.1621 %/% at ss (0.1688) and 0.1872 at ss -40 C (0.1914), fll_bandwidth
 44.526 MHz at ss (45.353), jitter_lownoise 3.6731 ps at ss (3.8725; estimates), jitter_lowpower
 4.7943 at ss (4.906), model_params 3.6457 % at ff, model_agreement 4.654 % at ss (the tt figure,
-2.322 %, from a loop that never settled), the flow's slacks +0.5609 / +0.7364 ns setup and
-+0.0475 / +0.0150 ns hold at the slow / fast corner (615 flip-flops with the watchdog), 15
-logic cases with no failure, ripple 14.139 ps at ss, 10.957 at tt -40 C and 63.517 at ss -40 C
-(the stretch rows).
+2.322 %, from a loop that never settled), the flow's slacks +0.5609 / +0.7364 ns setup and +0.0475
+/ +0.0150 ns hold at the slow / fast corner (615 flip-flops with the watchdog), 15 logic cases
+with no failure, ripple 14.139 ps at ss, 10.957 at tt -40 C and 63.517 at ss -40 C (the stretch
+rows).
