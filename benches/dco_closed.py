@@ -1,7 +1,7 @@
 """The DCO with its FLL closed, on transistors: the deck and the runs that the pushing and fll
 benches share.
 
-The deck is benches/dco_closed.sp: bias_r, freq_det, csw_bank and ring4 connected as cells/dco.sp
+The deck is benches/dco_closed.sp: bias_r, freq_det, csw_bank and ring5 connected as cells/dco.sp
 connects them, each on its own supply ammeter, loaded as in the top (tspc_div2 on p0 making
 phi/phib, the divider's three div23_cell after it, clk_buf on n0 into 20 fF). This module fills its fields (the
 corner's header and cells, the code levels, the start state) and writes its .control section: one
@@ -36,7 +36,7 @@ BAND_STEP_LSB = 674          # band step 472 fF over the fine LSB 0.70 fF
 FINE_SHARE = 1.75e-4         # period added by one fine LSB, as a share of the period at 4 GHz
 CODE_4GHZ_TT = 2 * BAND_STEP_LSB + 600   # band 2 fine 600 gives 4 GHz at tt (cells/dco.sp)
 FINE_EDGE = 48               # a preset keeps this many LSB from either end of the fine range
-RBAND = 1                    # the ring's range band used everywhere (cells/ring4.sp: the default)
+RBAND = 1                    # the ring's range band used everywhere (cells/ring5.sp: the default)
 # start state at 4 GHz, tt (cells/dco.sp): the FLL's capacitors; the low-power mode's vs is higher
 START_VCTRL = 0.371
 START_VS = {0: 0.134, 1: 0.160}
@@ -64,7 +64,7 @@ CODE_PINS = ["en", "lp", "rband0", "rband1", *[f"band{i}" for i in range(BAND_BI
 VECTORS = ["v(p0)", "v(vctrl)", "v(vs)", "i(vi_bias)", "i(vi_det)", "i(vi_csw)", "i(vi_ring)",
            "i(vi_div2)", "i(vi_div23)", "i(vi_buf)"]
 # block name in the records -> ammeter vector
-BLOCKS = {"bias_r": "i(vi_bias)", "freq_det": "i(vi_det)", "csw_bank": "i(vi_csw)", "ring4": "i(vi_ring)",
+BLOCKS = {"bias_r": "i(vi_bias)", "freq_det": "i(vi_det)", "csw_bank": "i(vi_csw)", "ring5": "i(vi_ring)",
           "tspc_div2": "i(vi_div2)", "div23_cell": "i(vi_div23)", "clk_buf": "i(vi_buf)"}
 
 

@@ -1,7 +1,7 @@
 * @TITLE@
 * DCO with its FLL closed (template of the pushing and fll benches; benches/dco_closed.py fills
 * the @...@ fields and writes the control section).
-*   The four leaf cells of cells/dco.sp (bias_r, freq_det, csw_bank, ring4), connected as dco.sp
+*   The four leaf cells of cells/dco.sp (bias_r, freq_det, csw_bank, ring5), connected as dco.sp
 *   connects them (tests/test_dco_closed.py compares the two), each fed through its own 0 V
 *   ammeter so that the bench reads every block's supply current. Loads as in the top: tspc_div2
 *   on p0 makes phi/phib for csw_bank, and its q clocks the divider's chain of three div23_cell as
@@ -107,7 +107,7 @@ Rprop prop_drv prop 1k
 Xbias vdd_bias 0 en lp vr vsw vgp vgn bias_r
 Xdet vdd_det 0 en lp vgp vgn vs vctrl freq_det
 Xcsw vdd_csw 0 vs phi phib lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop csw_bank
-Xring vdd_ring 0 en vctrl rband0 rband1 p0 p1 p2 p3 n0 n1 n2 n3 ring4
+Xring vdd_ring 0 en vctrl rband0 rband1 p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 ring5
 Cw_vr vr 0 {cwire}
 Cw_vsw vsw 0 {cwire}
 Cw_vgp vgp 0 {cwire}
@@ -128,7 +128,7 @@ Xbuf vdd_buf 0 n0 clk_adc clk_buf
 * the ADC's input, not the IP's: not scaled by cfac
 Cadc clk_adc 0 20f
 
-* ---- wire loads of this level's nets (ring4 carries its phases' own) ----
+* ---- wire loads of this level's nets (ring5 carries its phases' own) ----
 Cw_phi phi 0 {cwire}
 Cw_phib phib 0 {cwire}
 Cw_vctrl vctrl 0 {cwire}
@@ -163,7 +163,8 @@ Cw_prop prop 0 {cwire}
 * ---- start: the FLL's two capacitors at the operating point, the ring in one static pattern
 * (one stage in transition starts it: cells/dco.sp); every other node from 0 V (uic) ----
 .ic v(vctrl)={ic_vctrl} v(vs)={ic_vs}
-.ic v(p0)=0 v(p1)={vdd*sup} v(p2)=0 v(p3)={vdd*sup} v(n0)={vdd*sup} v(n1)=0 v(n2)={vdd*sup} v(n3)=0
+.ic v(p0)=0 v(p1)={vdd*sup} v(p2)=0 v(p3)={vdd*sup} v(p4)=0
++ v(n0)={vdd*sup} v(n1)=0 v(n2)={vdd*sup} v(n3)=0 v(n4)={vdd*sup}
 
 * ---- probes: .save keeps only what the bench reads ----
 .save v(p0) v(vctrl) v(vs) i(vi_bias) i(vi_det) i(vi_csw) i(vi_ring) i(vi_div2) i(vi_div23) i(vi_buf)

@@ -10,7 +10,7 @@
 * fb.
 *
 * Clock: a sine source (rail to rail) shaped by two inverters, the second of the ring's stage size
-*   (as cells/ring4.sp's stage: lvt, a pull-up stack of two l=20n nfin=4, a pull-down l=20n
+*   (as cells/ring5.sp's stage: lvt, a pull-up stack of two l=20n nfin=4, a pull-down l=20n
 *   nfin=3, junctions by the cells' rule, with the ring's 0.5 fF node capacitance): the divider's
 *   clk pin sees a transistor stage as its source impedance and real edges, as from the ring. The edges are
 *   sharper than the starved ring's; tspc_div2's own input inverter restores the ring's slower

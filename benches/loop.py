@@ -102,7 +102,7 @@ FINE_EDGE = 128            # keep the preset this far from either end of the fin
                            # then has 128 LSB, about 90 MHz, of room either way)
 R_CODE_OHM = 1000          # source impedance of every code line (the logic's output driver)
 
-# Design values of the DCO (cells/csw_bank.sp and cells/ring4.sp headers): where the typical
+# Design values of the DCO (cells/csw_bank.sp and cells/ring5.sp headers): where the typical
 # corner puts 4 GHz, the ring's range band for it, and the two fine codes the preset measures.
 BAND_GUESS = {"tt": 2, "ss": 1, "ff": 4}   # where the design puts 4 GHz by corner (cells/dco.sp);
                            # a start for the search below, which moves the band when the code
@@ -194,10 +194,10 @@ def start_state(vctrl, vs):
     return [f".ic v({NODE_VCTRL})={vctrl:.5f} v({NODE_VS})={vs:.5f}"] + START_NODES
 
 
-# Ring start state (cells/ring4.sp): one static pattern of the eight phases, so the ring starts
-# oscillating at once instead of resting at its metastable point.
-START_NODES = [".ic v(xdut.p0)=0 v(xdut.p1)={vdd} v(xdut.p2)=0 v(xdut.p3)={vdd} "
-               "v(xdut.n0)={vdd} v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0"]
+# Ring start state (cells/ring5.sp): one static pattern of the ten phases with one stage in
+# transition, so the ring starts oscillating at once instead of from its metastable point.
+START_NODES = [".ic v(xdut.p0)=0 v(xdut.p1)={vdd} v(xdut.p2)=0 v(xdut.p3)={vdd} v(xdut.p4)=0 "
+               "v(xdut.n0)={vdd} v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0 v(xdut.n4)={vdd}"]
 
 
 RUNS = []   # (deck, time points, wall seconds, CPU seconds) of every ngspice run, for the record
@@ -341,13 +341,20 @@ def loop_deck(band, fine, start, delay, hold, stop_s, title, logic=None, supply=
               f".model tobits adc_bridge(in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1p fall_delay=1p)",
               f".model tolevels dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={0.5 * vdd:.4f} t_rise=20p t_fall=20p)",
               f'.model logic d_cosim(simulation="ivlng" sim_args=["./cosim.vvp" {" ".join(chr(34) + a + chr(34) for a in args)}])',
-              "Aclk [ref rst_src sgn] [dclk drst dsgn] tobits",
+              # fb, the divider's output, into the logic's watchdog (rtl/fb_watch.sv): one more bit
+              # of the input vector (benches/oscsampclk_cosim.sv's inputs clk rst_n sgn fb). Its cost
+              # (signoff sim loop, schematic, tt, 2026-12-21): 194 more input events to the logic in
+              # the 380 ns loop run (fb's crossings of vdd/2; ref's are 188) and no more time points
+              # (99 306, 261 a ns, against 263 a ns in the CI run of 14e63d6); the bench 1854 s of
+              # one core (30.9 minutes; the configuration's comment: 31.8 before)
+              "Aclk [ref rst_src sgn fb] [dclk drst dsgn dfb] tobits",
               # sgn into the logic's input: the bridge reads the level and loads nothing, so the
               # input stage of a kit buffer stands for the logic's input pin (BUFx2_ASAP7_75t_R: 0.53
               # fF in the kit's TT Liberty; pmos_rvt and nmos_rvt nfin 3, as the kit's x1 stages), on
               # a supply of its own (the logic's, which benches/ripple.py leaves clean)
               *SGN_LOAD,
-              f"Alogic [dclk drst dsgn] [{' '.join(digital)}] logic",
+              *FB_LOAD,
+              f"Alogic [dclk drst dsgn dfb] [{' '.join(digital)}] logic",
               f"Alevels [{' '.join(digital)}] [{' '.join(analog)}] tolevels",
               *[f"R{flag} {flag} 0 1meg" for flag in FLAGS]]
     lines += start
@@ -357,6 +364,13 @@ def loop_deck(band, fine, start, delay, hold, stop_s, title, logic=None, supply=
     lines.append(control(probes))
     return "\n".join(lines)
 
+
+# fb into the logic's input the same way: the input stage of a kit buffer on the logic's supply
+# (BUFx2_ASAP7_75t_R's first stage, as for sgn), the load that the logic's fb pin puts on the
+# divider's output beside the detector
+FB_LOAD = ["Nfb_p fb_in fb vdd_lgc vdd_lgc pmos_rvt l=20n nfin=3",
+           "Nfb_n fb_in fb 0 0 nmos_rvt l=20n nfin=3",
+           "Cw_fb_in fb_in 0 {cwire}"]
 
 SGN_LOAD = ["Vdd_lgc vdd_lgc 0 {vdd}",
             "Nsgn_p sgn_in sgn vdd_lgc vdd_lgc pmos_rvt l=20n nfin=3",

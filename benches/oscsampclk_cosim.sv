@@ -1,7 +1,7 @@
 // oscsampclk_cosim: the logic as ngspice's d_cosim runs it in Icarus inside the transistor loop.
 //
 // d_cosim passes one input vector and one output vector, bit by bit in port order, so every port
-// here is one bit: inputs clk rst_n sgn; outputs en lp rband0 rband1 band0 band1 band2
+// here is one bit: inputs clk rst_n sgn fb; outputs en lp rband0 rband1 band0 band1 band2
 // fine0 .. fine9 prop lock lol cal_fail nsel0 nsel1 nsel2 nsel3. The register port of
 // oscsampclk_ctrl is tied off (no writes). Not synthesised: a bench wrapper around the
 // synthesisable oscsampclk_ctrl.
@@ -14,7 +14,10 @@
 // there are no defaults here, so the settings stand in one place, the loop bench. A plusarg that
 // is missing, is not a decimal integer, or lies outside its range stops the simulation ($fatal)
 // before time advances. The band search is skipped (skip_search = 1) and the bias is enabled
-// (en = 1); the search settings keep their reset values (rtl/regs.sv) and do not act.
+// (en = 1); the search settings keep their reset values (rtl/regs.sv) and do not act. fb, the
+// divider's output, feeds the watchdog's feedback-edge check (rtl/fb_watch.sv), whose settings
+// (WDOG: wd_off 8, wd_tries 3, wd_quiet 8) keep their reset values: in a run whose ring runs it
+// never acts.
 //   plusarg      range            register field (rtl/regs.sv)
 //   band         0..7             band_preset
 //   fine         0..1023          fine_preset
@@ -53,7 +56,7 @@
 // below).
 `timescale 1ps/1ps
 module oscsampclk_cosim (
-  input  logic clk, rst_n, sgn,
+  input  logic clk, rst_n, sgn, fb,
   output logic en, lp, rband0, rband1, band0, band1, band2,
   output logic fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8, fine9,
   output logic prop, lock, lol, cal_fail, nsel0, nsel1, nsel2, nsel3
@@ -160,7 +163,7 @@ module oscsampclk_cosim (
   logic [3:0] dut_nsel;
   logic       dut_prop, dut_lp, dut_en, dut_lock, dut_lol, dut_cal_fail;
   oscsampclk_ctrl dut (
-    .clk, .rst_n, .sgn,
+    .clk, .rst_n, .sgn, .fb,
     .reg_we(1'b0), .reg_addr(5'd0), .reg_wdata(16'd0), .reg_rdata,
     .band(dut_band), .fine(dut_fine), .prop(dut_prop), .rband(dut_rband), .lp(dut_lp), .en(dut_en),
     .lock(dut_lock), .lol(dut_lol), .cal_fail(dut_cal_fail), .nsel(dut_nsel)

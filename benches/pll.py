@@ -20,8 +20,8 @@ Decks (templates beside this script, filled here):
                     1/12 of a period of that mode's DCO apart, so that the kicks' phases tile the
                     cycle (about 11.4 ns): the impulse sensitivity. The low-power mode's in two
                     decks of six kicks each (ring_isf_lp1_a, _b: about 6.9 ns each), the same phases.
-  pll_ring_noise.sp the ring's eight nodes held at two instants of the cycle of the unkicked ring:
-                    .noise of each node's current, 16 bias points over the cycle (once a mode).
+  pll_ring_noise.sp the ring's ten nodes held at two instants of the cycle of the unkicked ring:
+                    .noise of each node's current, 20 bias points over the cycle (once a mode).
   tuning_prop.sp    per bias mode, the prop unit's share of Csw from the charge that two Csw banks
                     (prop 0 and 1, the preset code) draw from copy a's vs when switched at copy a's
                     frequency (32 clock periods): the tuning bench's reading of the prop step,
@@ -125,6 +125,11 @@ NOMINAL_VCTRL_V = 0.37     # the design's operating point at 4 GHz (cells/dco.sp
 NOMINAL_VS_V = {0: 0.135, 1: 0.160}   # for every corner, by mode: the FLL settles from it
 RBAND = 1
 KICK_NODE = "p1_k"
+# The ring's ten phases (cells/ring5.sp) and its start pattern for the decks' .ic: one stage in
+# transition starts it
+RING_NODES = ("p0", "p1", "p2", "p3", "p4", "n0", "n1", "n2", "n3", "n4")
+RING_START = {"p0": "0", "p1": "{vdd}", "p2": "0", "p3": "{vdd}", "p4": "0",
+              "n0": "{vdd}", "n1": "0", "n2": "{vdd}", "n3": "0", "n4": "{vdd}"}
 # 12 kicks, each KICK_EVERY_CYCLES periods of the mode's own DCO frequency after the one before and
 # 1/KICKS of a period later in its cycle, so that their phases tile the cycle at every corner and
 # mode. (20 kicks 0.75 ns apart tiled it at 4 GHz only: in the low-power mode at 3.96 GHz, tt,
@@ -336,8 +341,7 @@ def dco_deck(lp, band, fine, tstop=None, copies=("b", "c")):
         bc += [f"Xbias_{copy} vdd 0 en lp vr_{copy} vsw_{copy} vgp_{copy} vgn_{copy} bias_r",
                f"Xdet_{copy} vdd 0 en lp vgp_{copy} vgn_{copy} vs_{copy} vctrl_{copy} freq_det",
                f"Xcsw_{copy} vdd 0 vs_{copy} phi_{copy} phib_{copy} lp {codes(copy)} csw_bank",
-               f"Xring_{copy} vdd 0 en vctrl_{copy} rb0_{copy} rb1_{copy} p0_{copy} p1_{copy} p2_{copy} p3_{copy} "
-               f"n0_{copy} n1_{copy} n2_{copy} n3_{copy} ring4",
+               f"Xring_{copy} vdd 0 en vctrl_{copy} rb0_{copy} rb1_{copy} " + " ".join(f"{n}_{copy}" for n in RING_NODES) + " ring5",
                f"Xd2_{copy} vdd 0 p0_{copy} phi_{copy} phib_{copy} tspc_div2",
                # the chain's first cell, q's load (its modulus input low: it divides by 2)
                f"Xc0_{copy} vdd 0 phi_{copy} 0 0 0 f1_{copy} fb_{copy} div23_cell",
@@ -348,8 +352,7 @@ def dco_deck(lp, band, fine, tstop=None, copies=("b", "c")):
     ic = []
     for copy in ("a", *sorted(copies)):
         ic.append(f".ic v(vctrl_{copy})={NOMINAL_VCTRL_V} v(vs_{copy})={NOMINAL_VS_V[lp]} "
-                  f"v(p0_{copy})=0 v(p1_{copy})={{vdd}} v(p2_{copy})=0 v(p3_{copy})={{vdd}} "
-                  f"v(n0_{copy})={{vdd}} v(n1_{copy})=0 v(n2_{copy})={{vdd}} v(n3_{copy})=0")
+                  + " ".join(f"v({n}_{copy})={level}" for n, level in RING_START.items()))
     save = ["v(p0_a)", *[f"v(p0_{c})" for c in sorted(copies)], "v(fb_a)", "v(vctrl_a)", "v(vs_a)", "v(xdet_a.sp)", "v(p1_a)",
             *[f"i(vdd_{b})" for b in ("bias", "det", "csw", "ring", "div", "buf", "pfd")]]
     fields = header_fields() | {
@@ -459,7 +462,7 @@ def isf_deck(vctrl, f_guess_hz, kicks=None):
         peak = 2 * KICK_Q_C / KICK_WIDTH_S
         pwl += [f"{t0:.6e} 0", f"{t0 + KICK_WIDTH_S / 2:.6e} {peak:.6e}", f"{t0 + KICK_WIDTH_S:.6e} 0"]
     stop = KICK_START_S + len(kicks) * every + 1.5 / f_guess_hz
-    save = ["v(p0_r)", "v(p0_k)", *[f"v({n}_r)" for n in ("p1", "p2", "p3", "n0", "n1", "n2", "n3")]]
+    save = ["v(p0_r)", "v(p0_k)", *[f"v({n}_r)" for n in RING_NODES if n != "p0"]]
     fields = header_fields() | {"KICK_NODE": KICK_NODE, "KICK_AC": f"{KICK_Q_C * 1e18:.1f}", "KICK_WIDTH": f"{KICK_WIDTH_S:.1e}",
                                 "KICK_EVERY": f"{every:.4e}", "VCTRL": f"{vctrl:.5f}",
                                 "RB0": "{vdd}" if RBAND & 1 else "0", "RB1": "{vdd}" if RBAND & 2 else "0",
@@ -496,7 +499,7 @@ def analyse_isf(waves, kick_times, vdd):
     # every node's delay after p1 (cycles), from the reference ring's rising edges
     ref_edge = e_p1[e_p1 > KICK_START_S][0]
     delays = {}
-    for node in ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"):
+    for node in RING_NODES:
         en = rising_edges(t, waves[f"v({node}_r)"], vdd / 2)
         en = en[en >= ref_edge - 1e-15]
         delays[node] = float(((en[0] - ref_edge) / period) % 1.0)
@@ -505,7 +508,7 @@ def analyse_isf(waves, kick_times, vdd):
     for phase in SNAPSHOT_PHASES:
         ts = ref_edge + phase * period
         snaps.append({node: float(np.interp(ts, t, waves[f"v({node}_r)"]))
-                      for node in ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")})
+                      for node in RING_NODES})
     return {"f0_hz": 1 / period, "isf_theta": theta, "isf_s_per_c": h, "delays": delays, "snapshots": snaps}
 
 
@@ -538,7 +541,7 @@ def noise_deck(vctrl, snapshots):
 
 
 def analyse_noise(data_stem, isf):
-    nodes = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
+    nodes = RING_NODES
     theta, white, flicker, freqs = [], [], [], None
     for s, phase in enumerate(SNAPSHOT_PHASES):
         for node in nodes:

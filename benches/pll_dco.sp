@@ -1,6 +1,6 @@
 * pll_dco: the DCO at 4 GHz in one bias mode, three copies from one start (a template:
 * benches/pll.py fills its fields). Copy a: the preset code (fine F, prop 0) with every block
-* on its own supply source (bias_r, freq_det, csw_bank, ring4, the divider, clk_buf, bbpfd), for
+* on its own supply source (bias_r, freq_det, csw_bank, ring5, the divider, clk_buf, bbpfd), for
 * the supply currents and the frequency at F; copy b: fine F, prop 1 (the prop unit, from the
 * period difference b - a); copy c: fine F + DF, prop 0 (the fine gain, and the FLL's step
 * response from the difference c - a, since both start from the same state). Each copy has its
@@ -38,7 +38,7 @@ Cw_vgn vgn 0 {cwire}
 * copy a: every block on its own supply
 Xdet_a vdd_det 0 en lp vgp vgn vs_a vctrl_a freq_det
 Xcsw_a vdd_csw 0 vs_a phi_a phib_a lp @CODES_A@ csw_bank
-Xring_a vdd_ring 0 en vctrl_a rb0_a rb1_a p0_a p1_a p2_a p3_a n0_a n1_a n2_a n3_a ring4
+Xring_a vdd_ring 0 en vctrl_a rb0_a rb1_a p0_a p1_a p2_a p3_a p4_a n0_a n1_a n2_a n3_a n4_a ring5
 Xd2_a vdd_div 0 p0_a phi_a phib_a tspc_div2
 Xc0_a vdd_div 0 phi_a m1_a 0 0 f1_a fb_a div23_cell
 Xc1_a vdd_div 0 f1_a m2_a 0 0 f2_a m1_a div23_cell

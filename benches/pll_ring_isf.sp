@@ -26,7 +26,7 @@ Vrb0_drv rb0_drv 0 @RB0@
 Rrb0 rb0_drv rb0 1000
 Vrb1_drv rb1_drv 0 @RB1@
 Rrb1 rb1_drv rb1 1000
-Xring_r vdd 0 en vctrl rb0 rb1 p0_r p1_r p2_r p3_r n0_r n1_r n2_r n3_r ring4
+Xring_r vdd 0 en vctrl rb0 rb1 p0_r p1_r p2_r p3_r p4_r n0_r n1_r n2_r n3_r n4_r ring5
 Xd2_r vdd 0 p0_r q_r qb_r tspc_div2
 Xbuf_r vdd 0 n0_r clk_r clk_buf
 Cadc_r clk_r 0 20f
@@ -60,7 +60,7 @@ Cw_ckb_r ckb_r 0 {cwire}
 Cw_nor2_r nor2_r 0 {cwire}
 Cw_nor1_r nor1_r 0 {cwire}
 Cw_q4x_r q4x_r 0 {cwire}
-Xring_k vdd 0 en vctrl rb0 rb1 p0_k p1_k p2_k p3_k n0_k n1_k n2_k n3_k ring4
+Xring_k vdd 0 en vctrl rb0 rb1 p0_k p1_k p2_k p3_k p4_k n0_k n1_k n2_k n3_k n4_k ring5
 Xd2_k vdd 0 p0_k q_k qb_k tspc_div2
 Xbuf_k vdd 0 n0_k clk_k clk_buf
 Cadc_k clk_k 0 20f
@@ -105,8 +105,10 @@ Cw_qb_k qb_k 0 {cwire}
 Cw_clk_k clk_k 0 {cwire}
 * the kicks: current into the node (a stimulus of this measurement, not part of the IP)
 Ikick 0 @KICK_NODE@ pwl(@KICK_PWL@)
-.ic v(p0_r)=0 v(p1_r)={vdd} v(p2_r)=0 v(p3_r)={vdd} v(n0_r)={vdd} v(n1_r)=0 v(n2_r)={vdd} v(n3_r)=0
-.ic v(p0_k)=0 v(p1_k)={vdd} v(p2_k)=0 v(p3_k)={vdd} v(n0_k)={vdd} v(n1_k)=0 v(n2_k)={vdd} v(n3_k)=0
+.ic v(p0_r)=0 v(p1_r)={vdd} v(p2_r)=0 v(p3_r)={vdd} v(p4_r)=0
++ v(n0_r)={vdd} v(n1_r)=0 v(n2_r)={vdd} v(n3_r)=0 v(n4_r)={vdd}
+.ic v(p0_k)=0 v(p1_k)={vdd} v(p2_k)=0 v(p3_k)={vdd} v(p4_k)=0
++ v(n0_k)={vdd} v(n1_k)=0 v(n2_k)={vdd} v(n3_k)=0 v(n4_k)={vdd}
 .tran 0.1p @TSTOP@ 0 @TMAX@ uic
 * the unkicked ring's time for 20 periods at the held vctrl, printed as held_ring_t (tt 25 C at
 * 0.373 V: 4.8535 ns, 4.121 GHz, in a run of this deck alone on 2026-12-20, schematic)

@@ -34,8 +34,11 @@ Figures (the specification's tuning rows):
 A point of the 4 GHz band or of the typical reference (the fine gain's four points) whose window
 has not settled (its halves differ by more than SETTLE_TOL) is run once more, preset from where it
 ended (its first figures stay in tuning_points.csv); the others are named on stderr with their
-drift, up to about 0.5 % (a run from its own end state drifted as much: the start's kick, not the
-preset, sets it; at ss, where the FLL is slowest, every run is 1.3 times as long).
+drift (at ss, where the FLL is slowest, every run is 1.3 times as long).
+Start: every run starts by .ic only (uic), powered and biased: the supplies, the code lines and
+the nodes of bias_r and freq_det at their operating point in the run's mode (a DC run of the two
+cells at this setting, bias_points; start_ic), vctrl and vs at their estimate (vs_ic), the ring's
+phases in a static pattern (benches/tuning.sp); no source acts on the FLL's state nodes.
 A point is in regulation when vctrl lies inside the detector's window: at least 2 kT/q above vs
 (the detector's NMOS saturated) and 2 kT/q below its PMOS's source vdd - VR (the paper's 4 kT/q
 of headroom for the two devices: Jang et al., Section III, eq. (33)); a frequency read with vctrl
@@ -103,10 +106,18 @@ SETTLE_TOL = 2e-3          # the window's halves must agree within 0.2 %
 # Run lengths by kind of point. The ring moves ~1.4 % of f per mV of vctrl, so even a preset within
 # 1 mV starts 1 % off, and the FLL takes that back with a time constant of 1 to 2 ns (longer at ss,
 # below SLOW_HZ, and in the low-power mode with half the detector's gm): a 4.5 ns run reads within
-# ~0.4 % (the sweep's figures have margins of 2 % and more); the 4 GHz band's points, which set the
-# fine gain and the model's parameters, run 7 ns and are read over their last 3 ns.
-RUN_S = {"anchor": 7.0e-9, "lp1": 8.5e-9, "sweep": 4.5e-9, "sweep_slow": 6.0e-9,
-         "clock": 4.5e-9, "clock_slow": 6.0e-9, "typical": 5.5e-9}
+# ~0.4 % (the sweep's figures have margins of 2 % and more). With the bias started at its
+# operating point (start_ic) the start no longer kicks vctrl (36-40 mV down in the first 0.2 ns
+# when the bias came up from 0 V), and the sweep's points are back at 4.5 and 6 ns (from 9 and
+# 10.5): at tt -40, ss -40 and ff 105 C range_low, range_high and band_overlap stayed within a tenth
+# of their margins of the 9/10.5 ns runs' (docs/failures/tuning-start-kick.md). The fine gain's
+# four points (the 4 GHz band's ends, which also set the model's parameters, and the typical
+# corner's) stay at 12 and 10 ns: the fine gain is a difference of two periods about 16 % apart,
+# and at 7 and 5.5 ns the typical corner's two points still read 0.03 and 0.07 % off their 10 ns
+# frequencies (settled by SETTLE_TOL), which moved kdco_dev_pct by 0.47 to 0.69 points (-18.132
+# against -17.593 % at ff 105 C, where a tenth of the margin is 0.25).
+RUN_S = {"anchor": 12.0e-9, "lp1": 8.5e-9, "sweep": 4.5e-9, "sweep_slow": 6.0e-9,
+         "clock": 4.5e-9, "clock_slow": 6.0e-9, "typical": 10.0e-9}
 LONG_WINDOW = ("anchor", "lp1", "sweep_slow", "clock_slow")
 RUN_SCALE = {"ss": 1.3}     # the FLL settles slower at the slow corner (a time constant of ~2 ns at
                             # ss -40 C against ~1 ns at tt): its runs are 1.3 times as long
@@ -123,6 +134,7 @@ VCTRL_4G_TT_V = ((-40.0, 0.3875), (25.0, 0.373), (105.0, 0.347))
 VCTRL_PROCESS_V = {"tt": 0.0, "ss": 0.021, "ff": -0.0095}
 VCTRL_SLOPE_V_PER_HZ = 0.0155e-9
 VS_ABOVE_VSW_V = 0.0024    # vs sits this far above the replica's Vsw (tt, both modes)
+CLB_SHARE, CLB_VS_V = 0.36, 0.13   # freq_det's CLb (5.76 of 16 pF, to vdd) and its own ic (vs at 0.13 V)
 
 
 class BenchError(RuntimeError):
@@ -321,6 +333,7 @@ class Setting:
     rfac: float
     cfac: float
     scale: float = 1.0          # run lengths, times RUN_S
+    op: dict = field(default_factory=dict)   # bias_points(): {lp: {node: volts}}, the start's .ic
 
 
 RUNS = []
@@ -344,6 +357,35 @@ def off_bit_ic(point, instance, temp_c):
     return ".ic " + " ".join(nodes) if nodes else "* no Csw bit is off"
 
 
+def start_ic(point, instance, setting):
+    """The .ic line that starts a run powered and biased: the three supply nodes at vdd, every code line
+    (the driver's node and the line behind its 1 kohm) and the bank's lp inverter at its level, and
+    the nodes of bias_r and freq_det at their operating point in the point's mode (setting.op).
+    Under uic ngspice starts every capacitor, the devices' own too, from the node voltages that
+    .ic gives and 0 V elsewhere, the supply nodes included: without these lines the code lines
+    charge through 1 kohm into the bias cell's large gates, the bias comes up from 0 V in the
+    wrong mode for ~0.2 ns, and the detector pulls vctrl down by 36-40 mV
+    (docs/failures/tuning-start-kick.md)."""
+    op = setting.op.get(point.lp) if setting.op else None
+    if not op or any(name not in op for name in OP_NODES):
+        raise BenchError(f"no operating point of bias_r and freq_det for {setting.which} lp {point.lp}")
+    vdd = setting.vdd
+    supplies = " ".join(f"v({node})={vdd:.4f}" for node in ("vdd_dco", "vdd_div", "vdd_buf"))
+    levels = dict(bits(point)) | {"nsel": 0}
+    codes = " ".join(f"v({instance}.{name}{end})={level * vdd:.4f}"
+                     for name, level in levels.items() for end in ("_drv", ""))
+    bank = f"v({instance}.xdco.xcsw.lpb)={(1 - point.lp) * vdd:.4f}"
+    bias = " ".join(f"v({instance}.{OP_NODES[name]})={op[name]:.5f}" for name in OP_NODES)
+    return f".ic {supplies} {codes} {bank} {bias}"     # one line: the template names its fields in comments
+
+
+def vs_ic(vs):
+    """The .ic of vs that starts it at vs: freq_det's CLb (CLB_SHARE of CL, to vdd) keeps its own
+    ic (vs at CLB_VS_V) under uic and shares its charge with CLa at the first step, so vs starts at
+    (1 - s) x + s CLB_VS_V for an .ic of x."""
+    return (vs - CLB_SHARE * CLB_VS_V) / (1.0 - CLB_SHARE)
+
+
 def tmax_of(point):
     """The largest time step of a point's run (TMAX_SWEEP_S for the kinds in SWEEP_KINDS)."""
     return TMAX_SWEEP_S if point.kind in SWEEP_KINDS else TMAX_S
@@ -351,9 +393,10 @@ def tmax_of(point):
 
 def deck(a, setting, data):
     text = TEMPLATE.read_text()
-    params = " ".join(f"c_{name}={level}" for name, level in bits(a).items()) + f" vc0={a.vc:.5f} vs0={a.vs:.5f}"
+    params = " ".join(f"c_{name}={level}" for name, level in bits(a).items())
     fields = {"HEADER": setting.header, "NETLIST": env("SIGNOFF_NETLIST"), "ROOT": ROOT, "CODES_A": params,
-              "VC_A": f"{a.vc:.5f}", "VS_A": f"{a.vs:.5f}", "IC_A": off_bit_ic(a, "xa", setting.temp),
+              "VC_A": f"{a.vc:.5f}", "VS_A": f"{vs_ic(a.vs):.5f}", "IC_A": off_bit_ic(a, "xa", setting.temp),
+              "IC_START": start_ic(a, "xa", setting),
               "TSTOP": f"{RUN_S[a.kind] * setting.scale:.4g}", "TMAX": f"{tmax_of(a):.4g}", "DATA": data}
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
@@ -452,6 +495,12 @@ def c_nominal(band, fine):
     return C_REF_FF + BAND_FF * (band - 2) + LSB_FF * (fine - 600)
 
 
+def vctrl_4g(process, temp_c):
+    """The first estimate of vctrl at 4 GHz (at the ring's edges) at a process and temperature."""
+    temps, volts = zip(*VCTRL_4G_TT_V)
+    return float(np.polyval(np.polyfit(temps, volts, 2), temp_c)) + VCTRL_PROCESS_V.get(process, 0.0)
+
+
 class Estimate:
     """Period linear in the nominal Csw (from the lp 0 prop 0 points); vctrl (at the ring's edges)
     interpolated in f between the two nearest points seen; vs from the points seen, per mode."""
@@ -461,8 +510,7 @@ class Estimate:
         self.t_fit = None
         self.seen = []
         self.scale = 1.0
-        temps, volts = zip(*VCTRL_4G_TT_V)
-        self.vc_4g = float(np.polyval(np.polyfit(temps, volts, 2), temp_c)) + VCTRL_PROCESS_V.get(process, 0.0)
+        self.vc_4g = vctrl_4g(process, temp_c)
 
     def learn(self, points):
         done = [p for p in points if p.result and p.lp == 0 and p.prop == 0]
@@ -535,24 +583,53 @@ def prop_twin(point, setting):
     return twin
 
 
-def bias_points(setting):
-    """Vsw of the replica in both modes, from the operating point of bias_r alone (a DC run)."""
+# The nodes of bias_r and freq_det that the operating point gives to each run's .ic (start_ic), by
+# their names in the operating point's deck (bias_r as x1, freq_det as x2) and in the tuning deck
+OP_NODES = {"vr": "xdco.vr", "vsw": "xdco.vsw", "vgp": "xdco.vgp", "vgn": "xdco.vgn",
+            "x1.r1": "xdco.xbias.r1", "x1.m1": "xdco.xbias.m1", "x1.m2": "xdco.xbias.m2",
+            "x1.h1": "xdco.xbias.h1", "x1.h2": "xdco.xbias.h2", "x1.enb": "xdco.xbias.enb",
+            "x1.lpb": "xdco.xbias.lpb", "x2.m0": "xdco.xdet.m0", "x2.sp": "xdco.xdet.sp",
+            "x2.enb": "xdco.xdet.enb"}
+OP_VS_V = 0.13             # vs held at the middle of its range in the operating point (it sets only
+                           # Nm1's current into the source that holds vs, none of the nodes read)
+
+
+def bias_points(setting, vctrl):
+    """The operating point of bias_r and freq_det in both modes (a DC run: en high, lp 0 and 1;
+    vctrl held at this setting's estimate and vs at OP_VS_V by sources, the ring and the bank
+    left out): {lp: {node: volts}} for the nodes in OP_NODES. vsw sets the estimate of vs; the
+    others start each run at its operating point (start_ic)."""
     folder = Path(env("SIGNOFF_DIR"))
     path, log = folder / f"{setting.which}_bias_op.sp", folder / f"{setting.which}_bias_op.log"
+    probes = "print " + " ".join(f"v({node})" for node in OP_NODES)
     path.write_text("\n".join([
-        f"* bias_r operating point, {setting.which}", f'.include "{setting.header}"', f'.include "{env("SIGNOFF_NETLIST")}"',
-        "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vlp lp 0 0", "X1 vdd 0 en lp vr vsw vgp vgn bias_r",
+        f"* bias_r and freq_det operating point, {setting.which}", f'.include "{setting.header}"',
+        f'.include "{env("SIGNOFF_NETLIST")}"', "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vlp lp 0 0",
+        f"Vvc vctrl 0 {vctrl:.5f}", f"Vvs vs 0 {OP_VS_V}",
+        "X1 vdd 0 en lp vr vsw vgp vgn bias_r", "X2 vdd 0 en lp vgp vgn vs vctrl freq_det",
         # alter takes a number: the corner's supply is written in
-        ".control", "op", "print v(vsw)", f"alter vlp dc = {setting.vdd}", "op", "print v(vsw)", ".endc", ".end", ""]))
+        ".control", "op", probes, f"alter vlp dc = {setting.vdd}", "op", probes, ".endc", ".end", ""]))
     try:
         done = spice_run.ngspice(path, log, "2 operating points", cwd=folder)
     except spice_run.RunError as exc:
         raise BenchError(f"the bias operating point of {setting.which} failed: {exc}")
     RUNS.append((path.name, 0, done.wall_s, done.cpu_s))
-    values = re.findall(r"(?m)^v\(vsw\) = (\S+)", done.stdout)
-    if done.returncode != 0 or len(values) != 2:
-        raise BenchError(f"the bias operating point of {setting.which} failed; see {log}")
-    return {0: float(values[0]), 1: float(values[1])}
+    return read_op(done.stdout, done.returncode, f"the bias operating point of {setting.which} (see {log})")
+
+
+def read_op(stdout, returncode, what):
+    """{lp: {node: volts}} from the two operating points' printed lines (lp 0 first): every node of
+    OP_NODES once in each, finite."""
+    values = {}
+    for name, value in re.findall(r"(?m)^v\((\S+)\) = (\S+)\s*$", stdout):
+        values.setdefault(name, []).append(value)
+    try:
+        got = {name: [float(x) for x in values.get(name, [])] for name in OP_NODES}
+    except ValueError:
+        raise BenchError(f"{what} printed a value that is not a number")
+    if returncode != 0 or any(len(v) != 2 or not all(math.isfinite(x) for x in v) for v in got.values()):
+        raise BenchError(f"{what} failed or did not print every node twice")
+    return {lp: {name: v[lp] for name, v in got.items()} for lp in (0, 1)}
 
 
 def band_for_4ghz(est):
@@ -598,8 +675,10 @@ def main():
     folder = Path(env("SIGNOFF_DIR"))
     corner, typical = corner_setting(), typical_setting()
     began = time.monotonic()
-    est_t = Estimate(bias_points(typical), TYPICAL["process"], typical.temp)
-    est_c = Estimate(bias_points(corner), env("SIGNOFF_PROCESS"), corner.temp)
+    typical.op = bias_points(typical, vctrl_4g(TYPICAL["process"], typical.temp))
+    corner.op = bias_points(corner, vctrl_4g(env("SIGNOFF_PROCESS"), corner.temp))
+    est_t = Estimate({lp: op["vsw"] for lp, op in typical.op.items()}, TYPICAL["process"], typical.temp)
+    est_c = Estimate({lp: op["vsw"] for lp, op in corner.op.items()}, env("SIGNOFF_PROCESS"), corner.temp)
     est_c.scale = corner.rfac * corner.cfac
 
     # 1. The typical reference (band 2 at fine 0 and FINE_MAX), and the corner's estimated 4 GHz

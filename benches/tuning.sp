@@ -1,6 +1,6 @@
 * tuning: one operating point of the DCO with its FLL closed (deck template of benches/tuning.py)
 *
-* The DCO (cells/dco.sp: bias_r, freq_det, csw_bank, ring4) with its real loads: p0 clocks the
+* The DCO (cells/dco.sp: bias_r, freq_det, csw_bank, ring5) with its real loads: p0 clocks the
 * divider (cells/divider.sp: tspc_div2, whose q (phi) and qb (phib) switch the Csw bank and whose
 * q clocks the chain of three 2/3 cells; ratio 16, nsel0..3 low through the logic's 1 kohm; fb
 * loaded by the gates of bbpfd's fb flip-flop, Np_xb and Nn_ub1, nfin 2 each, as benches/divider.sp
@@ -10,24 +10,29 @@
 * benches/tuning.py fills the @...@ fields, one deck a run:
 *   @HEADER@ @NETLIST@   the corner's (or the typical corner's) models, .temp, parameters; the cells
 *   @ROOT@               the project's root, for the levels above the leaf cells
-*   @CODES_A@            instance parameters: c_lp c_band0..2 c_fine0..9 c_prop (0/1), vc0 and vs0
-*                        (the preset of vctrl and vs, the FLL's two state nodes, from the bench's
-*                        estimate of this operating point)
-*   @VC_A@ @VS_A@        the same presets, for the .ic lines
+*   @CODES_A@            instance parameters: c_lp c_band0..2 c_fine0..9 c_prop (0/1)
+*   @VC_A@ @VS_A@        the preset of vctrl and vs, the FLL's two state nodes, for the .ic lines
+*                        (the bench's estimate of this operating point)
 *   @IC_A@               .ic of the off Csw bits' floating nodes (see below)
+*   @IC_START@           .ic of the supplies, the code lines and the nodes of bias_r and freq_det
+*                        at their operating point (see below)
 *   @TSTOP@ @TMAX@       run length and largest time step
 *   @DATA@               the data file
 *
-* Start: the ring's phases in one static pattern with one stage in transition, vctrl and vs at
-* their preset (uic). Every other node starts at 0 V; the bias and the big switches then settle in
-* ~100 ps, and with it their kick would move vctrl by 30-40 mV. So the two state nodes are held at
-* their preset through 1 ohm until 0.3 ns, the hold is released with a 0.1 ns time constant and
-* removed at 1.5 ns, before any measurement window (the earliest starts at 2.5 ns). This hold is a
-* behavioural source on the FLL's state nodes, a stimulus of this measurement deck and not part
-* of the IP; a start without it (the cells' own start-up from .ic, vctrl above its estimate by
-* the pull that the runs before read, or a DC operating point from .ic without uic) left the
-* sweep's points drifting by up to 6 % over their windows at tt -40 C and missed the band overlap
-* (docs/failures/tuning-start-kick.md, "Without the hold"). The floating
+* Start: the cells' own start-up from .ic (uic), powered and biased: vctrl and vs at their preset
+* (vs's .ic set below it by freq_det's CLb, which keeps its own ic of vs at 0.13 V: the bench's
+* vs_ic), the ring's ten phases in one static pattern with one stage in transition (cells/ring5.sp
+* has no stable DC state, so the pattern only makes the start quicker), the supply nodes at vdd,
+* every code line (driver and line) at its level, and the nodes of bias_r and freq_det (vr, vsw,
+* vgp, vgn and their internal nodes) at their operating point in the point's mode, from a DC run
+* of the two cells at this corner and temperature (benches/tuning.py bias_points, start_ic); every
+* other node at 0 V. No source acts on the FLL's state nodes. Under uic ngspice starts every
+* capacitor, the devices' own too, from the .ic voltages and 0 V elsewhere, the supply nodes
+* included: without those lines the code lines charged through 1 kohm into the bias cell's large
+* gates, the bias came up in the wrong mode for ~0.2 ns and pulled vctrl down by 36-40 mV, and the
+* FLL's tail needed the sweep's runs twice as long (docs/failures/tuning-start-kick.md, "The bias
+* started at its operating point"). With ring4 a hold through 1 ohm for the first 1.5 ns stood in for this
+* start; it is gone with ring5. The floating
 * node of each off Csw bit starts where its switch's leakage balances (slightly below 0 V, as
 * the bench computes), not at 0 V, from which it drifted by 0.7 mV/ns at tt 105 C (the 1.9 pF of
 * band 2 off: about 1.3 uA drawn through the bank, 0.2 % of the detector's current).
@@ -40,7 +45,7 @@
 
 .subckt tuning_dut vdd_dco vdd_div vdd_buf params: c_en=1 c_lp=0 c_rband0=1 c_rband1=0
 + c_band0=0 c_band1=0 c_band2=0 c_fine0=0 c_fine1=0 c_fine2=0 c_fine3=0 c_fine4=0 c_fine5=0
-+ c_fine6=0 c_fine7=0 c_fine8=0 c_fine9=0 c_prop=0 vc0=0.37 vs0=0.134
++ c_fine6=0 c_fine7=0 c_fine8=0 c_fine9=0 c_prop=0
 * code lines through the logic's 1 kohm output
 Ven en_drv 0 {c_en*vdd}
 Vlp lp_drv 0 {c_lp*vdd}
@@ -98,7 +103,7 @@ Cw_fine9 fine9 0 {cwire}
 Cw_prop prop 0 {cwire}
 * the DCO, the divider and its fb load, the output buffer and the ADC's clock load
 Xdco vdd_dco 0 en lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
-+ prop rband0 rband1 phi phib p0 p1 p2 p3 n0 n1 n2 n3 vctrl vs dco
++ prop rband0 rband1 phi phib p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vctrl vs dco
 Vnsel nsel_drv 0 0
 Rnsel nsel_drv nsel 1k
 Cw_nsel nsel 0 {cwire}
@@ -114,9 +119,6 @@ Cw_vs vs 0 {cwire}
 Cw_fb fb 0 {cwire}
 Cw_xb xb 0 {cwire}
 Cw_clk_adc clk_adc 0 {cwire}
-* preset hold of the FLL's state nodes (see the start above)
-Bhold_vctrl vctrl 0 I=(v(vctrl)-{vc0})*(time<0.3n ? 1 : (time<1.5n ? exp(-(time-0.3n)/0.1n) : 0))
-Bhold_vs vs 0 I=(v(vs)-{vs0})*(time<0.3n ? 1 : (time<1.5n ? exp(-(time-0.3n)/0.1n) : 0))
 .ends tuning_dut
 
 * supplies: the DCO, the divider, the output buffer with the fb gate load (one each, so that
@@ -125,9 +127,10 @@ Vdd_dco vdd_dco 0 {vdd}
 Vdd_div vdd_div 0 {vdd}
 Vdd_buf vdd_buf 0 {vdd}
 Xa vdd_dco vdd_div vdd_buf tuning_dut @CODES_A@
-.ic v(xa.vctrl)=@VC_A@ v(xa.vs)=@VS_A@ v(xa.p0)=0 v(xa.p1)={vdd} v(xa.p2)=0 v(xa.p3)={vdd}
-+ v(xa.n0)={vdd} v(xa.n1)=0 v(xa.n2)={vdd} v(xa.n3)=0
+.ic v(xa.vctrl)=@VC_A@ v(xa.vs)=@VS_A@ v(xa.p0)=0 v(xa.p1)={vdd} v(xa.p2)=0 v(xa.p3)={vdd} v(xa.p4)=0
++ v(xa.n0)={vdd} v(xa.n1)=0 v(xa.n2)={vdd} v(xa.n3)=0 v(xa.n4)={vdd}
 @IC_A@
+@IC_START@
 
 .tran 1p @TSTOP@ 0 @TMAX@ uic
 .save v(xa.p0) v(xa.clk_adc) v(xa.vctrl) v(xa.vs) v(xa.xdco.xdet.sp) v(xa.xdco.vsw) i(vdd_dco) i(vdd_div) i(vdd_buf)

@@ -11,7 +11,7 @@
 *   lp         1 = low-power mode: R0 doubled (PMOS switch opens)
 *   vgp, vgn   from bias_r
 *   vs         switched-capacitor node to csw_bank (ripple capacitor CL here, split CLa/CLb)
-*   vctrl      control voltage to ring4 (integrating capacitor C1 here)
+*   vctrl      control voltage to ring5 (integrating capacitor C1 here)
 *
 * Topology: R0a + R0b - Nm2 (PMOS) - vctrl - Nm1 (NMOS) - vs, C1 on vctrl, CL on vs split
 *   between vss (CLa) and vdd (CLb); a pull-down on vctrl for en = 0.
@@ -88,7 +88,7 @@
 *     (docs/failures/fll-step-phase.md).
 *   - CL all on vss: the ripple bench (5 mV of 50 MHz, loop closed) read 60.9 / 63.4 / 55.8 ps
 *     at tt / ss / ff against the 30 ps row; with the supply ripple on bias_r and freq_det alone
-*     (DCO with the FLL closed, tt) 48.8 ps of the DCO's 59.9 ps, on ring4 alone 9.4 ps, with an
+*     (DCO with the FLL closed, tt) 48.8 ps of the DCO's 59.9 ps, on ring4 (the ring of then) alone 9.4 ps, with an
 *     ideal current sink in place of the bias 12.2 ps: the bias following the supply, as above
 *     (docs/failures/ripple-dj-supply-pushing.md).
 *   - CL split 0.30 to vdd through 5 ohm (earlier trial, not kept): 16.7 / 14.8 / 16.2 ps at

@@ -20,12 +20,12 @@
 .subckt oscsampclk_analog vdd vss ref fb sgn clk_adc en lp rband0 rband1 band0 band1 band2
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop nsel0 nsel1 nsel2 nsel3
 Xdco vdd vss en lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop
-+ rband0 rband1 phi phib p0 p1 p2 p3 n0 n1 n2 n3 vctrl vs dco
++ rband0 rband1 phi phib p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vctrl vs dco
 Xdiv vdd vss p0 nsel0 nsel1 nsel2 nsel3 phi phib fb divider
 Xpfd vdd vss ref fb sgn sgnb bbpfd
 Xbuf vdd vss n0 clk_adc clk_buf
 Cadc clk_adc vss 20f
-* wire loads on the nets of this level; ring4 carries its own phases' wire loads
+* wire loads on the nets of this level; ring5 carries its own phases' wire loads
 Cw_phi phi vss {cwire}
 Cw_phib phib vss {cwire}
 Cw_sgnb sgnb vss {cwire}

@@ -9,6 +9,18 @@ create_clock -name ref -period $period_ps [get_ports clk]
 set_clock_uncertainty 20 [get_clocks ref]
 set_clock_transition 20 [get_clocks ref]
 
+# fb: the divider's output (cells/oscsampclk_analog.sp), which clocks only the watchdog's 2-bit Gray
+# counter (rtl/fb_watch.sv) on its rising edge. Its fastest: the DCO's fastest over the least N,
+# about 7.2 GHz / 12 = 600 MHz (the model parameters' fastest code gives 508 MHz at tt, tb/tb.sv
+# wdog_band_ends); timed at 625 MHz (1600 ps), above it. It is asynchronous to ref: the counter's
+# code crosses into ref's domain only through two flip-flops (one bit changes an fb edge), so no
+# path between the two clocks is timed; the reset's release into fb's domain (rst_ni, from ref's
+# synchroniser) is asynchronous to fb as well, which the Gray counter tolerates.
+create_clock -name fb -period 1600 [get_ports fb]
+set_clock_uncertainty 20 [get_clocks fb]
+set_clock_transition 20 [get_clocks fb]
+set_clock_groups -asynchronous -group [get_clocks ref] -group [get_clocks fb]
+
 # On-chip variation: 5 % early and late on every cell and net delay, data and clock paths.
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

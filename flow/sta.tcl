@@ -79,10 +79,15 @@ proc path_delay {kind from to} {
   return [expr {[$path arrival] - [[$path start_path] arrival]}]
 }
 
+# The reference ref is the logic's clock; fb (the divider's output) clocks only the watchdog's
+# 2-bit Gray counter and is asynchronous to ref (flow/constraint.sdc): the period printed is ref's,
+# and the slacks below are every path group's, fb's own paths too.
 set clocks [all_clocks]
-if {[llength $clocks] != 1} { error "sta: [llength $clocks] clocks, not one" }
+if {[llength $clocks] != 2 || [llength [get_clocks -quiet ref]] != 1 || [llength [get_clocks -quiet fb]] != 1} {
+  error "sta: clocks [get_full_name $clocks], not ref and fb"
+}
 # OpenSTA gives the period in the Liberty's time unit, ps for asap7 (as the SDC is written).
-set period [get_property [lindex $clocks 0] period]
+set period [get_property [get_clocks ref] period]
 
 set setup [worst_end max]
 set hold  [worst_end min]

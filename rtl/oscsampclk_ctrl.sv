@@ -4,7 +4,17 @@
 // (bias on, FLL settle, binary band search, preset, phase lock, noise search; cal_fail);
 // dlf (gear-shifting loop filter, bit for bit as its header says); lock_detect (lock and loss of
 // lock from window statistics; its run length feeds the sequencer's boost: a long run while
-// locked re-enters a loop-filter gear, rtl/startup_seq.sv); noise_adjust (the detector's statistics step lp).
+// locked re-enters a loop-filter gear, rtl/startup_seq.sv); noise_adjust (the detector's statistics step lp);
+// fb_watch (the watchdog's feedback-edge check: a DCO that gives no fb edge for WDOG.wd_quiet
+// reference cycles while the bias is on is stopped, en = 0 for WDOG.wd_off cycles, and started
+// again by the sequencer, rtl/startup_seq.sv).
+// Why fb is an input: a latched ring gives no edges, and the decisions alone cannot say so in
+// time: the band search reads frequency from long runs of one decision, which a slow DCO and a
+// stopped one both give (rtl/fb_watch.sv). Without the check the logic, its decisions held as a
+// stopped DCO leaves them, raised cal_fail with the wrong cause after 576 to 38 649 edges and never
+// took the bias off (rtl/startup_seq.sv: tb/tb.sv +only=wdog_blind, tt). fb is the one signal of another clock domain: it clocks only fb_watch's 2-bit
+// Gray counter, which two flip-flops synchronise into the reference domain (flow/constraint.sdc:
+// the clock fb, asynchronous to ref).
 //
 // Timing: every register of the logic runs on the FALLING edge of clk, 2 ns after the rising
 // edges that the bang-bang detector compares. The detector's decision sgn (1 = the feedback lags:
@@ -30,6 +40,8 @@
 //   clk        reference, 250 MHz; the falling edge is the active edge
 //   rst_n      asynchronous reset, active low (synchronised release inside)
 //   sgn        bang-bang detector's decision, 1 = feedback lags (the DCO is slow or late)
+//   fb         the divider's output (cells/oscsampclk_analog.sp's fb), 120 to 600 MHz over the
+//              bands; asynchronous to clk: read only by the watchdog's edge check
 //   reg_we     register write enable, sampled at the falling edge of clk
 //   reg_addr   register address (5 bits; map in rtl/regs.sv)
 //   reg_wdata  register write data (16 bits)
@@ -43,7 +55,8 @@
 //   lock       phase lock claimed (rtl/lock_detect.sv)
 //   lol        loss of lock: set at a loss, cleared at the next lock or reset
 //   cal_fail   no band brings the target within the fine range: high until en = 0, a new N or
-//              reset; no lock claimed
+//              reset; no lock claimed (a FAIL of the watchdog, the DCO stopped after WDOG.wd_tries
+//              restarts, leaves cal_fail at 0 and sets STATUS.wd_fail, rtl/regs.sv)
 //   nsel       divider ratio select: chain ratio N/2 = 8 + 4 nsel2 + 2 nsel1 + nsel0 with nsel3 = 0,
 //              4 + 2 nsel1 + nsel0 with nsel3 = 1 (N = 12 -> 1010, 14 -> 1011, 16 -> 0000,
 //              18 -> 0001, 20 -> 0010)
@@ -52,6 +65,7 @@ module oscsampclk_ctrl (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        sgn,
+  input  logic        fb,
   input  logic        reg_we,
   input  logic [4:0]  reg_addr,
   input  logic [15:0] reg_wdata,
@@ -103,6 +117,10 @@ module oscsampclk_ctrl (
   logic [2:0]        cfg_noise_lag, cfg_noise_confirm;
   logic [12:0]       cfg_drift_win, cfg_drift_max;
   logic              cfg_n_new;
+  logic [7:0]        cfg_wd_off;
+  logic [3:0]        cfg_wd_tries, cfg_wd_quiet;
+  logic              wd_stop, wd_fail, wd_event;
+  logic [3:0]        wd_tries;
 
   // between the blocks
   logic              seq_preset, seq_run, seq_regear, seq_boost, seq_lock_run, seq_noise_run;
@@ -157,6 +175,9 @@ module oscsampclk_ctrl (
     .boost_gear_o  (cfg_boost_gear),
     .drift_win_o   (cfg_drift_win),
     .drift_max_o   (cfg_drift_max),
+    .wd_off_o      (cfg_wd_off),
+    .wd_tries_o    (cfg_wd_tries),
+    .wd_quiet_o    (cfg_wd_quiet),
     .n_new_o       (cfg_n_new),
     .lock_i        (lock),
     .lol_i         (lol),
@@ -169,7 +190,20 @@ module oscsampclk_ctrl (
     .fine_i        (fine),
     .integ_i       (acc_code),
     .noise_cnt_i   (noise_cnt),
-    .noise_lag_i   (noise_lag)
+    .noise_lag_i   (noise_lag),
+    .wd_fail_i     (wd_fail),
+    .wd_event_i    (wd_event),
+    .wd_tries_i    (wd_tries)
+  );
+
+  // the watchdog's feedback-edge check (fb's domain ends inside it)
+  fb_watch u_fbw (
+    .clk_i         (clk),
+    .rst_ni        (rst_ni),
+    .fb_i          (fb),
+    .run_i         (en),
+    .quiet_i       (cfg_wd_quiet),
+    .stop_o        (wd_stop)
   );
 
   // the integral code for the statistics, one edge old: the lock detector, the noise search and
@@ -201,6 +235,9 @@ module oscsampclk_ctrl (
     .integ_i       (integ_q),
     .run_len_i     (run_len),
     .run_boost_i   (cfg_run_boost),
+    .stop_i        (wd_stop),
+    .wd_off_i      (cfg_wd_off),
+    .wd_tries_i    (cfg_wd_tries),
     .en_o          (en),
     .band_o        (band),
     .preset_o      (seq_preset),
@@ -212,6 +249,9 @@ module oscsampclk_ctrl (
     .noise_run_o   (seq_noise_run),
     .pre_loop_o    (seq_pre_loop),
     .cal_fail_o    (cal_fail),
+    .wd_fail_o     (wd_fail),
+    .wd_event_o    (wd_event),
+    .wd_tries_o    (wd_tries),
     .state_o       (seq_state)
   );
 

@@ -69,7 +69,9 @@
 //                   [14:12] noise_confirm  6      complete windows in a row beyond one threshold
 //                                                 before a mode step, 1..7; 0 acts as 1
 //  0x14 STATUS      (read only) [0] lock [1] lol [2] cal_fail [3] lp [4] gear [7:5] state
-//                               (rtl/startup_seq.sv) [10:8] band [11] prop
+//                               (rtl/startup_seq.sv) [10:8] band [11] prop [12] wd_fail (FAIL
+//                               because the DCO stopped after wd_tries restarts; cal_fail is 0
+//                               then) [13] wd_seen (WDOG_CNT's count is not 0)
 //  0x15 FINE        (read only) [9:0] fine code at the output
 //  0x16 INTEG       (read only) [9:0] integral code (acc >> FRAC_W, rtl/dlf.sv)
 //  0x17 NOISE_CNT   (read only) [8:0] noise count of the last complete window, [14:12] its lag
@@ -84,6 +86,20 @@
 //                                                 judgment; rtl/lock_detect.sv)
 //  0x1A DRIFT_MAX   [12:0]  drift_max      256    |ups - downs| within a drift window above which a
 //                                                 held lock is lost (256 of 2048: 56 % one-sided)
+//  0x1B WDOG        [7:0]   wd_off         8      the watchdog (rtl/fb_watch.sv, rtl/startup_seq.sv):
+//                                                 reference cycles of en = 0 after a stopped DCO is
+//                                                 seen, then the sequence starts again (values
+//                                                 below 8 act as 8)
+//                   [11:8]  wd_tries       3      restarts before a stop is a FAIL (wd_fail; the
+//                                                 count clears when lock is claimed, at en = 0, at a
+//                                                 new N; 0: the first stop is a FAIL)
+//                   [15:12] wd_quiet       8      reference cycles in a row with no feedback edge
+//                                                 that mean a stopped DCO (values below 4 act as 4)
+//  0x1C WDOG_CNT    (read only) [7:0] stops the watchdog acted on since reset or the last write
+//                               to WDOG_CNT (saturating at 255; a write of any value clears it,
+//                               a stop at the write's edge counts 1) [11:8] restarts since the
+//                               last lock, bias-on, new N or reset (rtl/startup_seq.sv's
+//                               wd_tries_o)
 // The loop filter's settings are the noise budget's design (model/loop.py design() and
 // DESIGN_GAINS; estimates from the model bench's figures, not tried on transistors):
 // - tracking (rtl/dlf.sv's gear GEARS): kp1 = 0 and ki1 = 4/256 LSB a cycle. The bang-bang
@@ -221,6 +237,9 @@ module regs #(
   output logic [2:0]        boost_gear_o,
   output logic [12:0]       drift_win_o,
   output logic [12:0]       drift_max_o,
+  output logic [7:0]        wd_off_o,
+  output logic [3:0]        wd_tries_o,
+  output logic [3:0]        wd_quiet_o,
   output logic              n_new_o,        // an accepted NDIV write that changes N (this edge)
   // status
   input  logic              lock_i,
@@ -234,7 +253,10 @@ module regs #(
   input  logic [FINE_W-1:0] fine_i,
   input  logic [FINE_W-1:0] integ_i,
   input  logic [8:0]        noise_cnt_i,
-  input  logic [2:0]        noise_lag_i
+  input  logic [2:0]        noise_lag_i,
+  input  logic              wd_fail_i,
+  input  logic              wd_event_i,     // the watchdog acts at this edge (rtl/startup_seq.sv)
+  input  logic [3:0]        wd_tries_i
 );
   localparam logic [4:0] A_CTRL = 5'h00, A_NDIV = 5'h01, A_PRESET = 5'h02, A_KP = 5'h03,
                          A_KI0 = 5'h04, A_KI1 = 5'h05, A_GEAR0 = 5'h06, A_GEARFLIPS = 5'h07,
@@ -243,7 +265,8 @@ module regs #(
                          A_LOCK_SPREAD = 5'h0F, A_LOCK_EDGE = 5'h10, A_LOCK_WIN = 5'h11,
                          A_NOISE_SET = 5'h12, A_NOISE_CFG = 5'h13, A_STATUS = 5'h14,
                          A_FINE = 5'h15, A_INTEG = 5'h16, A_NOISE_CNT = 5'h17,
-                         A_BOOST = 5'h18, A_DRIFT_WIN = 5'h19, A_DRIFT_MAX = 5'h1A;
+                         A_BOOST = 5'h18, A_DRIFT_WIN = 5'h19, A_DRIFT_MAX = 5'h1A,
+                         A_WDOG = 5'h1B, A_WDOG_CNT = 5'h1C;
 
   logic              en_q, skip_search_q, dsm_en_q, noise_en_q, lp_q;
   logic [1:0]        rband_q;
@@ -259,6 +282,9 @@ module regs #(
   logic [2:0]        noise_lag_q, noise_confirm_q, boost_gear_q;
   logic [7:0]        run_boost_q;
   logic [12:0]       drift_win_q, drift_max_q;
+  logic [7:0]        wd_off_q, wd_cnt_q;
+  logic [3:0]        wd_tries_q, wd_quiet_q;
+  logic              wd_clear;
   logic              n_ok, noise_set_ok, noise_cfg_ok, lock_edge_ok;
 
   // whole values: N is 12, 14, 16, 18 or 20 (every other value of the 16 bits is refused)
@@ -270,6 +296,15 @@ module regs #(
   // lock_edge <= 511: a larger margin leaves no code at which lock can be claimed
   assign lock_edge_ok = (wdata_i <= 16'd511);
   assign n_new_o      = we_i && (addr_i == A_NDIV) && n_ok && (wdata_i[4:0] != n_q);
+  assign wd_clear     = we_i && (addr_i == A_WDOG_CNT);
+
+  // the watchdog's count of stops: saturating, cleared by a write to WDOG_CNT (a stop at that edge
+  // counts 1)
+  always_ff @(negedge clk_i or negedge rst_ni) begin
+    if (!rst_ni)                         wd_cnt_q <= '0;
+    else if (wd_clear)                   wd_cnt_q <= {7'd0, wd_event_i};
+    else if (wd_event_i && wd_cnt_q != '1) wd_cnt_q <= wd_cnt_q + 8'd1;
+  end
 
   always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -309,6 +344,9 @@ module regs #(
       boost_gear_q  <= 3'd2;
       drift_win_q   <= 13'd2048;
       drift_max_q   <= 13'd256;
+      wd_off_q      <= 8'd8;
+      wd_tries_q    <= 4'd3;
+      wd_quiet_q    <= 4'd8;
     end else if (we_i) begin
       case (addr_i)
         A_CTRL: begin
@@ -365,6 +403,11 @@ module regs #(
         end
         A_DRIFT_WIN:   drift_win_q  <= wdata_i[12:0];
         A_DRIFT_MAX:   drift_max_q  <= wdata_i[12:0];
+        A_WDOG: begin
+          wd_off_q   <= wdata_i[7:0];
+          wd_tries_q <= wdata_i[11:8];
+          wd_quiet_q <= wdata_i[15:12];
+        end
         default: ;   // read-only and unmapped addresses
       endcase
     end
@@ -393,13 +436,16 @@ module regs #(
       A_LOCK_WIN:    rdata_o[7:0] = lock_win_q;
       A_NOISE_SET:   rdata_o[8:0] = noise_set_q;
       A_NOISE_CFG:   rdata_o[14:0] = {noise_confirm_q, 1'b0, noise_lag_q, noise_hys_q};
-      A_STATUS:      rdata_o[11:0] = {prop_i, band_i, state_i, gear_i, lp_i, cal_fail_i, lol_i, lock_i};
+      A_STATUS:      rdata_o[13:0] = {wd_cnt_q != '0, wd_fail_i, prop_i, band_i, state_i, gear_i, lp_i,
+                                      cal_fail_i, lol_i, lock_i};
       A_FINE:        rdata_o[FINE_W-1:0] = fine_i;
       A_INTEG:       rdata_o[FINE_W-1:0] = integ_i;
       A_NOISE_CNT:   rdata_o[14:0] = {noise_lag_i, 3'b000, noise_cnt_i};
       A_BOOST:       rdata_o[10:0] = {boost_gear_q, run_boost_q};
       A_DRIFT_WIN:   rdata_o[12:0] = drift_win_q;
       A_DRIFT_MAX:   rdata_o[12:0] = drift_max_q;
+      A_WDOG:        rdata_o = {wd_quiet_q, wd_tries_q, wd_off_q};
+      A_WDOG_CNT:    rdata_o[11:0] = {wd_tries_i, wd_cnt_q};
       default:       rdata_o = '0;
     endcase
   end
@@ -440,4 +486,7 @@ module regs #(
   assign boost_gear_o  = boost_gear_q;
   assign drift_win_o   = drift_win_q;
   assign drift_max_o   = drift_max_q;
+  assign wd_off_o      = wd_off_q;
+  assign wd_tries_o    = wd_tries_q;
+  assign wd_quiet_o    = wd_quiet_q;
 endmodule

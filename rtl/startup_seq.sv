@@ -2,7 +2,8 @@
 //
 // States (state_o, 3 bits; all eight codes are states):
 //   0 OFF     bias off (en = 0): the reset state, and whenever en_i = 0 (FAIL too); for one edge
-//             with the bias kept on after a restart (restart_i: a new N)
+//             with the bias kept on after a restart (restart_i: a new N); for max(wd_off_i, 8)
+//             edges with the bias off after a watchdog stop (below)
 //   1 SETTLE  bias on, FLL settle for settle_i cycles (0: no SETTLE edge); codes: the first trial's
 //             (band 4, fine mid-code 512) or, with skip_search_i, the preset (band_preset_i,
 //             fine_preset_i). skip_search_i is read once, at the edge that leaves OFF (skip_q):
@@ -13,8 +14,11 @@
 //             the loop's first update comes exactly that many cycles after the codes were loaded
 //   5 ACQ     loop closed (dlf run), lock detector running
 //   6 LOCKED  lock claimed; the noise search runs (noise_adjust)
-//   7 FAIL    cal_fail = 1: codes frozen, no lock detection, no lock claimed; left by en_i = 0
-//             (to OFF, cal_fail cleared: en back to 1 starts again), by restart_i, or by reset
+//   7 FAIL    codes frozen, no lock detection, no lock claimed; its cause: cal_fail = 1 (the target
+//             out of reach: the band search's end check, a second re-search) or wd_fail = 1 (the
+//             DCO stopped once more after wd_tries_i watchdog restarts; en = 0 then); left by
+//             en_i = 0 (to OFF, both causes cleared: en back to 1 starts again), by restart_i, or
+//             by reset
 // Each state's duration counts active edges (falling edges of clk) at which the state stands.
 //
 // Band search (binary, on the Csw MSBs; band 0 fastest .. band 7 slowest). A trial sets a band and
@@ -59,7 +63,29 @@
 // boosts in fewer than 1 in 1000 of the model's locked windows; with 96 (above every locked run of
 // the model) the step's run at ff ended unboosted below 97 and the held window saw 31 and 39 ps
 // (tb/tb.sv phase_step, seeds 3 and 4).
-// Outputs are registers (en_o, band_o, cal_fail_o) or decodes of the state register.
+// Watchdog: stop_i (rtl/fb_watch.sv: no feedback edge for a few reference cycles while the bias
+// is on) in any state from SETTLE to LOCKED stops the DCO and starts it again: at that edge
+// (wd_event_o = 1) en goes to 0 and the state to OFF, held there with en = 0 for off_len =
+// max(wd_off_i, 8) edges in all (en is 0 for exactly off_len reference cycles: the ring's latch
+// falls with its bias), then the sequence starts again as from reset with en_i = 1 (SETTLE, the
+// band search or the preset as skip_search_i says; the codes found before are not kept: the stop
+// may have come in the search). wd_tries_o counts these restarts; it clears when lock is claimed
+// (ACQ -> LOCKED: the restart worked), at en_i = 0, at restart_i and at reset. A stop with
+// wd_tries_o = wd_tries_i (0: no restart at all) goes to FAIL with wd_fail = 1 and en = 0 (a DCO
+// that stops at every start is not started for ever) in place of a restart. OFF and FAIL are not
+// watched (no DCO is expected to run; FAIL's codes are frozen). On the real-number loop (tb/tb.sv
+// wdog_states, Icarus, model parameters tt, ss and ff, seed 1, 2026-12-21) en fell at most 12
+// (tt) and 11 (ss, ff) edges after the DCO model was latched, in every watched state and with
+// either held decision, and stayed 0 for 8 edges.
+// Why: with the decisions held as a stopped DCO leaves them and the watchdog blind (tb/tb.sv
+// +only=wdog_blind: fb from a free-running clock, sgn held at 0 and at 1 from each state, the
+// register reset values, HOLD 255 for PRESET; Icarus, model parameters tt, seed 1, 2026-12-21)
+// the logic raised cal_fail, whose cause is the target out of reach, after 576 to 704 edges in
+// the band search and SETTLE, 1275 in PRESET, 1020 to 1022 in acquisition, 1112 to 1159 when
+// locked and 26 474 to 38 649 in acquisition's tracking gear, and never took the bias off: a
+// latched ring would have stayed latched.
+// Outputs are registers (en_o, band_o, cal_fail_o, wd_fail_o, wd_tries_o) or decodes of the state
+// register (wd_event_o: of the state and stop_i).
 `timescale 1ps/1ps
 module startup_seq #(
   parameter int FINE_W = 10,
@@ -84,6 +110,9 @@ module startup_seq #(
   input  logic [FINE_W-1:0] integ_i,        // integral code, registered (one edge old)
   input  logic [7:0]        run_len_i,      // run of equal decisions up to this edge (lock_detect)
   input  logic [7:0]        run_boost_i,    // a longer run, locked, boosts the loop filter
+  input  logic              stop_i,         // the watchdog: no feedback edge (rtl/fb_watch.sv)
+  input  logic [7:0]        wd_off_i,       // edges of en = 0 after a stop (below 8 act as 8)
+  input  logic [3:0]        wd_tries_i,     // restarts before a stop is a FAIL
   output logic              en_o,
   output logic [BAND_W-1:0] band_o,
   output logic              preset_o,       // dlf: load fine_o
@@ -95,6 +124,9 @@ module startup_seq #(
   output logic              noise_run_o,    // noise search running
   output logic              pre_loop_o,     // before the loop first closes (noise_adjust loads lp)
   output logic              cal_fail_o,
+  output logic              wd_fail_o,      // FAIL because the DCO stopped after wd_tries_i restarts
+  output logic              wd_event_o,     // the watchdog acts at this edge (a restart or the FAIL)
+  output logic [3:0]        wd_tries_o,     // restarts since the last lock, bias-on, new N or reset
   output logic [2:0]        state_o
 );
   typedef enum logic [2:0] {
@@ -117,6 +149,10 @@ module startup_seq #(
   logic [BAND_W-1:0] res_q, res_d, tgt_band_q, tgt_band_d, band_q, band_d;
   logic [FINE_W-1:0] tgt_fine_q, tgt_fine_d;
   logic              en_q, en_d, fail_q, fail_d, skip_q, skip_d, resrch_q, resrch_d;
+  logic              woff_q, woff_d, wdfail_q, wdfail_d;
+  logic [3:0]        tries_q, tries_d;
+  logic [7:0]        off_len;
+  logic              watched, wd_fire;
 
   logic [9:0]        cnt_next;
   logic [7:0]        ones_now, wait_len, win_len, hold_len;
@@ -133,6 +169,9 @@ module startup_seq #(
   assign bit_now  = BAND_MSB >> trial_q;                              // trials 0..2: bit 2, 1, 0
   assign c_band   = slow ? res_q : ((res_q == BAND_MAX) ? res_q : res_q + 1'b1);
   assign near_end = (integ_i <= edge_i) || (integ_i >= FINE_MAX - edge_i);
+  assign off_len  = (wd_off_i < 8'd8) ? 8'd8 : wd_off_i;
+  assign watched  = (state_q != S_OFF) && (state_q != S_FAIL);
+  assign wd_fire  = stop_i && watched;
 
   always_comb begin
     state_d    = state_q;
@@ -146,12 +185,22 @@ module startup_seq #(
     fail_d     = fail_q;
     skip_d     = skip_q;
     resrch_d   = resrch_q;
+    woff_d     = woff_q;
+    wdfail_d   = wdfail_q;
+    tries_d    = tries_q;
     case (state_q)
       S_OFF: begin
-        cnt_d    = '0;
         fail_d   = 1'b0;
         resrch_d = 1'b0;
-        if (en_i) begin
+        if (woff_q) begin
+          // after a watchdog stop: en held at 0 for off_len edges (cnt counts them from 0)
+          en_d = 1'b0;
+          if (cnt_next >= 10'(off_len - 8'd1)) begin
+            cnt_d  = '0;
+            woff_d = 1'b0;
+          end
+        end else if (en_i) begin
+          cnt_d   = '0;
           en_d    = 1'b1;
           trial_d = '0;
           res_d   = '0;
@@ -167,6 +216,8 @@ module startup_seq #(
           if (settle_i != '0)      state_d = S_SETTLE;
           else if (skip_search_i)  state_d = S_PRESET;
           else                     state_d = S_WAIT;
+        end else begin
+          cnt_d = '0;
         end
       end
       S_SETTLE: begin
@@ -257,7 +308,10 @@ module startup_seq #(
         end
         if (lock_i) resrch_d = 1'b0;
         if (state_d == state_q) begin
-          if (state_q == S_ACQ && lock_i)     state_d = S_LOCKED;
+          if (state_q == S_ACQ && lock_i) begin
+            state_d = S_LOCKED;
+            tries_d = '0;     // a lock claimed: the restarts worked
+          end
           if (state_q == S_LOCKED && !lock_i) state_d = S_ACQ;
         end
       end
@@ -270,18 +324,42 @@ module startup_seq #(
         fail_d  = 1'b1;
       end
     endcase
+    // the watchdog: a stopped DCO while watched -> en 0 for off_len edges and a new start, or FAIL
+    if (wd_fire) begin
+      cnt_d    = '0;
+      en_d     = 1'b0;
+      resrch_d = 1'b0;
+      if (tries_q >= wd_tries_i) begin
+        state_d  = S_FAIL;
+        fail_d   = 1'b1;
+        wdfail_d = 1'b1;
+      end else begin
+        state_d  = S_OFF;
+        woff_d   = 1'b1;
+        tries_d  = tries_q + 4'd1;
+      end
+    end
     // a new N: OFF for one edge with the bias kept on, then the sequence from its start
     if (restart_i && state_q != S_OFF) begin
-      state_d = S_OFF;
-      cnt_d   = '0;
-      fail_d  = 1'b0;
+      state_d  = S_OFF;
+      cnt_d    = '0;
+      fail_d   = 1'b0;
+      wdfail_d = 1'b0;
+      tries_d  = '0;
+      if (wd_fire) begin   // a stop at the same edge: its en = 0 pulse first, then the new N's start
+        woff_d = 1'b1;
+        tries_d = 4'd1;
+      end
     end
-    // bias off: back to OFF from any state (FAIL too: cal_fail clears in OFF)
+    // bias off: back to OFF from any state (FAIL too: cal_fail and wd_fail clear in OFF)
     if (!en_i) begin
-      en_d    = 1'b0;
-      state_d = S_OFF;
-      cnt_d   = '0;
-      fail_d  = 1'b0;
+      en_d     = 1'b0;
+      state_d  = S_OFF;
+      cnt_d    = '0;
+      fail_d   = 1'b0;
+      woff_d   = 1'b0;
+      wdfail_d = 1'b0;
+      tries_d  = '0;
     end
   end
 
@@ -304,6 +382,9 @@ module startup_seq #(
       fail_q     <= 1'b0;
       skip_q     <= 1'b0;
       resrch_q   <= 1'b0;
+      woff_q     <= 1'b0;
+      wdfail_q   <= 1'b0;
+      tries_q    <= '0;
     end else begin
       state_q    <= state_d;
       cnt_q      <= cnt_d;
@@ -317,6 +398,9 @@ module startup_seq #(
       fail_q     <= fail_d;
       skip_q     <= skip_d;
       resrch_q   <= resrch_d;
+      woff_q     <= woff_d;
+      wdfail_q   <= wdfail_d;
+      tries_q    <= tries_d;
     end
   end
 
@@ -330,6 +414,9 @@ module startup_seq #(
   assign lock_run_o  = run_o;
   assign noise_run_o = (state_q == S_LOCKED);
   assign pre_loop_o  = (state_q == S_OFF) || preset_o;
-  assign cal_fail_o  = fail_q;
+  assign cal_fail_o  = fail_q && !wdfail_q;
+  assign wd_fail_o   = wdfail_q;
+  assign wd_event_o  = wd_fire;
+  assign wd_tries_o  = tries_q;
   assign state_o     = state_q;
 endmodule

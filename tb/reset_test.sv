@@ -5,7 +5,7 @@
 // 10 ns (three full cycles with their falling edges at 4, 8 and 12 ns while rst_n is low, so
 // registers of either clock edge see a clock edge in reset even where they miss the level that
 // is low from time 0); rst_n rises at 13 ns, between a falling and a rising edge.
-// Inputs at known levels throughout: sgn = 0, reg_we = 0, reg_addr = 0, reg_wdata = 0.
+// Inputs at known levels throughout: sgn = 0, fb = 0, reg_we = 0, reg_addr = 0, reg_wdata = 0.
 // Samples: just before the release (12.9 ns) and one clock cycle after it (17 ns, after the
 // rising edge at 14 ns and the falling edge at 16 ns). An output bit counts once if it is
 // unknown at either sample.
@@ -23,7 +23,7 @@ module reset_test;
   logic        prop, lp, en, lock, lol, cal_fail;
 
   oscsampclk_ctrl dut (
-    .clk, .rst_n, .sgn, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .clk, .rst_n, .sgn, .fb(1'b0), .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .band, .fine, .prop, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
   );
 

@@ -30,8 +30,31 @@
 //                      +dco_t0_scale= would) so that the fastest code of either mode is 10 %
 //                      slower than N = 20 asks: cal_fail must rise and lock must never be claimed
 //  11 out_of_band_n12  the same at the slow end: the slowest code 10 % faster than N = 12 asks
+//  12 wdog_states      the watchdog (rtl/fb_watch.sv, rtl/startup_seq.sv): from each state that
+//                      runs with en = 1 (SETTLE, WAIT, COUNT, PRESET with HOLD 255, ACQ in an
+//                      acquisition gear, ACQ in the tracking gear, LOCKED) the DCO model latched
+//                      (its input latch) and the decision held at 0 and at 1, as a stopped DCO
+//                      leaves it: en must fall within WD_LIMIT_EDGES edges of the stop and stay
+//                      low for at least 8 edges (14 stops at N = 16)
+//  13 wdog_relock      the DCO model latched in the band search (COUNT), in acquisition and while
+//                      locked, each from a reset (the detector's own decisions): en pulsed low,
+//                      the ring starts again and the loop locks with no register written;
+//                      WDOG_CNT counts the stop and its restart count clears at the lock
+//  14 wdog_fail        the DCO latched again at every start: after WDOG.wd_tries (3) restarts the
+//                      fourth stop is a FAIL with STATUS.wd_fail = 1, cal_fail 0, en 0; en written
+//                      0 clears it
+//  15 wdog_band_ends   the watchdog never acts in normal operation: at N = 12 and 20, lp 0 and 1,
+//                      every band at fine 0 and 1023 with the codes held (skip_search, SETTLE
+//                      1023: the fastest and the slowest feedback of the corner's table), and a
+//                      lock from the preset band's mid-code to a target near each end (the
+//                      periods scaled so that the target sits at fine WD_END_LSB or 1023 minus it)
+// In every case the watchdog's stops are counted (dut's wd_event); every case but 12 to 14 must
+// see none (checked at the end of each case).
 // +only=NAME runs one case (while designing; the logic bench runs all); +trace prints the codes
-// and the phase every 32 reference cycles.
+// and the phase every 32 reference cycles. +only=wdog_blind (not in the bench's run): the logic
+// as it was before its watchdog, for the record: the watchdog's fb input fed from a free-running
+// 250 MHz clock (so it never acts) and the decision held from each state of wdog_states, as a
+// stopped DCO leaves it: the edges until cal_fail (at most BLIND_EDGES) and how many with en low.
 // Checks of every lock: lock within its limit, output frequency N x 250 MHz within PPM_MAX over
 // the held window (mean frequency from the DCO model's edge times), the phase error within
 // +-WINDOW_PS of the detector's offset over the held window, lock held, no lol; after a band
@@ -71,7 +94,11 @@ module tb;
                                                // rule, 16 us for 4 windows (seeds 1 to 12: 3.12 and 6.11 to
                                                // 10.21 us)
   localparam int  BAND_MARGIN_LSB = 16;        // lock_detect's margin from the ends (LOCK_EDGE reset value)
-  localparam real WATCHDOG_PS     = 400.0e6;
+  localparam real WATCHDOG_PS     = 800.0e6;   // the cases' simulated time: about 410 us at tt
+  localparam int  WD_LIMIT_EDGES  = 600;       // a stopped DCO's bias off within this many edges
+  localparam int  WD_OFF_MIN      = 8;         // and off for at least this many
+  localparam int  WD_END_LSB      = 40;        // targets this far inside the ends of a band (above
+                                               // LOCK_EDGE 16, so that lock can be claimed)
 
   // ---- the logic and the models ----
   logic        ref_clk = 1'b0, rst_n = 1'b1, sgn;
@@ -84,14 +111,22 @@ module tb;
   logic [3:0]  nsel;
   logic        prop, lp, en, lock, lol, cal_fail;
   logic        dco_clk, fb;
+  logic        dco_latch = 1'b0;          // a rising edge latches the DCO model (stops it until en falls)
+  logic        sgn_hold = 1'b0, sgn_held = 1'b0, sgn_dut;
+  assign sgn_dut = sgn_hold ? sgn_held : sgn;   // the decision held as a stopped DCO leaves it
+  logic        fb_blind = 1'b0, blind_clk = 1'b0, fb_dut;
+  always #2000 blind_clk = ~blind_clk;          // 250 MHz, free-running (+only=wdog_blind)
+  assign fb_dut = fb_blind ? blind_clk : fb;
 
   oscsampclk_ctrl dut (
-    .clk(ref_clk), .rst_n, .sgn, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .clk(ref_clk), .rst_n, .sgn(sgn_dut), .fb(fb_dut), .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .band, .fine, .prop, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
   );
-  dco_rnm u_dco (.en, .lp, .band, .fine, .prop, .rband, .clk_o(dco_clk));
+  dco_rnm u_dco (.en, .lp, .band, .fine, .prop, .rband, .latch(dco_latch), .clk_o(dco_clk));
   div_rnm u_div (.clk_i(dco_clk), .nsel, .fb_o(fb));
-  pfd_rnm u_pfd (.ref_i(ref_clk), .fb_i(fb), .sgn_o(sgn));
+  // a stopped DCO leaves the detector's reference edge waiting for a feedback edge through the
+  // watchdog's stop and restart (about 100 ns): its range check at 1 us
+  pfd_rnm #(.D_MAX_PS(1.0e6)) u_pfd (.ref_i(ref_clk), .fb_i(fb), .sgn_o(sgn));
 
   // ---- the reference: 250 MHz, edges at absolute times, shifted by ref_shift_ps ----
   real    ref_shift_ps = 0.0;
@@ -111,6 +146,7 @@ module tb;
   string case_name = "";
   string missed[$];
   int    lock_rises = 0, lol_rises = 0, unknown_cycles = 0;
+  int    wd_events = 0, wd_expected = 0;   // the watchdog's stops in this case; the case's own
   bit    watch_known = 1'b0;
   real   offset_ps;
   real   noise_high = NOISE_HIGH;
@@ -119,6 +155,19 @@ module tb;
 
   always @(posedge lock) lock_rises++;
   always @(posedge lol)  lol_rises++;
+  always @(negedge ref_clk) if (rst_n === 1'b1 && dut.wd_event === 1'b1) wd_events++;
+  // the longest run of one decision read while the DCO runs (en 1, the model not latched, the
+  // decision not held), by the sequencer's state: what a watchdog on the decisions alone would
+  // have to tell from a stop (printed at the end, not a check)
+  int run_now = 0;
+  int run_max[8];   // 2-state: 0 at time 0
+  logic sgn_last = 1'b0;
+  always @(negedge ref_clk)
+    if (rst_n === 1'b1 && en === 1'b1 && !sgn_hold && !u_dco.latched && u_dco.running) begin
+      run_now = (sgn_dut === sgn_last) ? run_now + 1 : 1;
+      sgn_last = sgn_dut;
+      if (run_now > run_max[dut.u_seq.state_q]) run_max[dut.u_seq.state_q] = run_now;
+    end else run_now = 0;
   always @(posedge ref_clk)
     if (watch_known && (^{band, fine, prop, rband, lp, en, lock, lol, cal_fail, nsel, reg_rdata}) === 1'bx)
       unknown_cycles++;
@@ -159,10 +208,15 @@ module tb;
     u_dco.t0_scale = 1.0;
     u_dco.offset_ps = 0.0;
     u_dco.jitter_scale = 1.0;
+    wd_events = 0;
+    wd_expected = 0;
+    sgn_hold = 1'b0;
     $display("tb: ---- case %0d: %s ----", cases, name);
   endtask
 
   task automatic end_case();
+    if (wd_expected == 0)
+      check(wd_events == 0, $sformatf("the watchdog never acted (%0d stops)", wd_events));
     check(unknown_cycles == 0, $sformatf("outputs known at every reference edge (%0d unknown)", unknown_cycles));
     unknown_cycles = 0;
     if (case_failures != 0) missed.push_back(case_name);
@@ -555,6 +609,255 @@ module tb;
     end_case();
   endtask
 
+  // ---- the watchdog ----
+  localparam int A_SETTLE = 'h08, A_HOLD = 'h09, A_WDOG_CNT = 'h1C;
+  localparam int S_SETTLE = 1, S_WAIT = 2, S_COUNT = 3, S_PRESET = 4, S_ACQ = 5, S_LOCKED = 6;
+
+  // the DCO model latched at the next falling edge of the reference
+  task automatic latch_dco();
+    @(negedge ref_clk);
+    #(100.0) dco_latch = 1'b1;
+    #(100.0) dco_latch = 1'b0;
+  endtask
+
+  // from now, the edges until en falls (-1 past the limit) and how long it stays low (edges)
+  task automatic wait_bias_pulse(output int to_off, output int off_len);
+    to_off = -1;
+    off_len = 0;
+    for (int k = 1; k <= WD_LIMIT_EDGES; k++) begin
+      @(negedge ref_clk);
+      #(10.0);
+      if (en === 1'b0) begin to_off = k; break; end
+    end
+    if (to_off < 0) return;
+    while (en === 1'b0 && off_len < 4096) begin
+      @(negedge ref_clk);
+      #(10.0);
+      off_len++;
+    end
+  endtask
+
+  // wait (at most limit_ps) for the sequencer's state st (and, in ACQ, the loop filter's gear g:
+  // 0 acquisition, 1 tracking; -1 either)
+  task automatic wait_state(int st, int g, real limit_ps, output bit found);
+    real t0;
+    t0 = $realtime;
+    found = 1'b0;
+    while ($realtime - t0 < limit_ps) begin
+      @(negedge ref_clk);
+      #(10.0);
+      if (dut.u_seq.state_q == st && (g < 0 || dut.gear == g)) begin found = 1'b1; break; end
+    end
+  endtask
+
+  function automatic string state_name(int st, int g);
+    case (st)
+      S_SETTLE: return "SETTLE";
+      S_WAIT:   return "WAIT";
+      S_COUNT:  return "COUNT";
+      S_PRESET: return "PRESET";
+      S_ACQ:    return g == 0 ? "ACQ (acquisition gear)" : "ACQ (tracking gear)";
+      S_LOCKED: return "LOCKED";
+      default:  return "?";
+    endcase
+  endfunction
+
+  task automatic case_wdog_states();
+    int sts[7] = '{S_SETTLE, S_WAIT, S_COUNT, S_PRESET, S_ACQ, S_ACQ, S_LOCKED};
+    int gs[7]  = '{-1, -1, -1, -1, 0, 1, -1};
+    int to_off, off_len, worst_to, least_off;
+    bit found;
+    begin_case("wdog_states");
+    wd_expected = 14;
+    worst_to = 0;
+    least_off = 1 << 30;
+    for (int i = 0; i < 7; i++) begin
+      for (int v = 0; v < 2; v++) begin
+        sgn_hold = 1'b0;
+        apply_reset();
+        if (sts[i] == S_PRESET) reg_write(A_HOLD, 255);   // PRESET long enough to stop the DCO in it
+        configure(16, 1'b0, 1'b0, 0, 512, 1'b0);
+        wait_state(sts[i], gs[i], LOCK_LIMIT_PS, found);
+        check(found, $sformatf("%s reached", state_name(sts[i], gs[i])));
+        if (!found) continue;
+        latch_dco();
+        sgn_held = 1'(v);
+        sgn_hold = 1'b1;
+        wait_bias_pulse(to_off, off_len);
+        check(to_off > 0 && off_len >= WD_OFF_MIN,
+              $sformatf("stopped in %s, sgn held at %0d: en low %0d edges after the stop, for %0d edges",
+                        state_name(sts[i], gs[i]), v, to_off, off_len));
+        if (to_off > worst_to) worst_to = to_off;
+        if (off_len < least_off) least_off = off_len;
+        sgn_hold = 1'b0;
+      end
+    end
+    check(wd_events == 14, $sformatf("14 stops, one each (%0d)", wd_events));
+    $display("tb: wdog_states: en low at most %0d edges after a stop, for at least %0d edges", worst_to, least_off);
+    end_case();
+  endtask
+
+  localparam int BLIND_EDGES = 40000;
+  task automatic case_wdog_blind();
+    int sts[7] = '{S_SETTLE, S_WAIT, S_COUNT, S_PRESET, S_ACQ, S_ACQ, S_LOCKED};
+    int gs[7]  = '{-1, -1, -1, -1, 0, 1, -1};
+    int n_fail, n_off;
+    bit found;
+    begin_case("wdog_blind");
+    for (int i = 0; i < 7; i++)
+      for (int v = 0; v < 2; v++) begin
+        sgn_hold = 1'b0;
+        fb_blind = 1'b0;
+        apply_reset();
+        if (sts[i] == S_PRESET) reg_write(A_HOLD, 255);
+        configure(16, 1'b0, 1'b0, 0, 512, 1'b0);
+        wait_state(sts[i], gs[i], LOCK_LIMIT_PS, found);
+        if (!found) begin
+          $display("tb: wdog_blind: %s not reached", state_name(sts[i], gs[i]));
+          continue;
+        end
+        fb_blind = 1'b1;   // (the DCO model runs on: the logic sees only the held sgn and fb)
+        sgn_held = 1'(v);
+        sgn_hold = 1'b1;
+        n_fail = -1;
+        n_off = 0;
+        for (int k = 1; k <= BLIND_EDGES && n_fail < 0; k++) begin
+          @(negedge ref_clk);
+          #(10.0);
+          if (en === 1'b0) n_off++;
+          if (cal_fail === 1'b1) n_fail = k;
+        end
+        $display("tb: wdog_blind: stopped in %s, sgn held at %0d: cal_fail after %0d edges (-1: not within %0d), en low at %0d edges",
+                 state_name(sts[i], gs[i]), v, n_fail, BLIND_EDGES, n_off);
+        sgn_hold = 1'b0;
+        fb_blind = 1'b0;
+      end
+    end_case();
+  endtask
+
+  task automatic case_wdog_relock();
+    int sts[3] = '{S_COUNT, S_ACQ, S_LOCKED};
+    int to_off, off_len, v, rises;
+    bit found;
+    begin_case("wdog_relock");
+    wd_expected = 3;
+    for (int i = 0; i < 3; i++) begin
+      apply_reset();   // (clears WDOG_CNT)
+      configure(16, 1'b0, 1'b0, 0, 512, 1'b0);
+      wait_state(sts[i], -1, LOCK_LIMIT_PS, found);
+      check(found, $sformatf("%s reached", state_name(sts[i], 0)));
+      if (!found) continue;
+      rises = lock_rises;
+      latch_dco();
+      wait_bias_pulse(to_off, off_len);
+      check(to_off > 0 && off_len >= WD_OFF_MIN,
+            $sformatf("stopped in %s: en low %0d edges after the stop, for %0d edges",
+                      state_name(sts[i], 0), to_off, off_len));
+      // (in LOCKED the lock falls with the restart; then it must rise again)
+      expect_lock(LOCK_LIMIT_PS, 16, $sformatf("after the stop in %s, no register written", state_name(sts[i], 0)));
+      reg_read(A_WDOG_CNT, v);
+      check(v[7:0] == 1 && v[11:8] == 0,
+            $sformatf("WDOG_CNT counts the stop, its restart count cleared by the lock (reads %h)", v));
+    end
+    reg_read(A_STATUS, v);
+    check(v[13] === 1'b1 && v[12] === 1'b0, $sformatf("STATUS: wd_seen 1, wd_fail 0 (%h)", v));
+    reg_write(A_WDOG_CNT, 0);
+    reg_read(A_WDOG_CNT, v);
+    check(v == 0, $sformatf("a write to WDOG_CNT clears it (%h)", v));
+    check(wd_events == 3, $sformatf("3 stops (%0d)", wd_events));
+    end_case();
+  endtask
+
+  // the DCO model latched again at every start while keep_latched is 1
+  bit keep_latched = 1'b0;
+  always @(posedge en) if (keep_latched) begin
+    #(20000.0) dco_latch = 1'b1;   // 5 reference cycles after the bias comes on
+    #(100.0) dco_latch = 1'b0;
+  end
+
+  task automatic case_wdog_fail();
+    real t0;
+    int  v, st, rises;
+    bit  failed;
+    begin_case("wdog_fail");
+    wd_expected = 4;
+    apply_reset();
+    rises = lock_rises;
+    configure(16, 1'b0, 1'b0, 0, 512, 1'b0);
+    keep_latched = 1'b1;
+    latch_dco();
+    t0 = $realtime;
+    failed = 1'b0;
+    while ($realtime - t0 < 4.0e6) begin
+      @(negedge ref_clk);
+      #(10.0);
+      if (dut.u_seq.state_q == 3'd7) begin failed = 1'b1; break; end
+    end
+    keep_latched = 1'b0;
+    repeat (20) @(negedge ref_clk);
+    reg_read(A_STATUS, st);
+    reg_read(A_WDOG_CNT, v);
+    check(failed && st[12] === 1'b1 && cal_fail === 1'b0 && en === 1'b0,
+          $sformatf("FAIL on the watchdog's cause: STATUS.wd_fail 1, cal_fail 0, en 0 (%0.3f us; STATUS %h)",
+                    ($realtime - t0) * 1e-6, st));
+    check(v[7:0] == 4 && v[11:8] == 3, $sformatf("WDOG_CNT: 4 stops, 3 restarts (reads %h)", v));
+    check(lock_rises == rises, "no lock claimed");
+    check(wd_events == 4, $sformatf("4 stops (%0d)", wd_events));
+    configure(16, 1'b0, 1'b0, 0, 512, 1'b0);   // en 0, then 1: the cause cleared, a new start
+    reg_read(A_STATUS, st);
+    check(st[12] === 1'b0, $sformatf("en written 0 clears wd_fail (STATUS %h)", st));
+    expect_lock(LOCK_LIMIT_PS, 16, "started again by the host");
+    end_case();
+  endtask
+
+  task automatic case_wdog_band_ends();
+    int  ns[2] = '{12, 20};
+    real s_want, t_want, tprop, code;
+    int  v, fine_end, ends_locked;
+    real t_lock, ppm, dev;
+    bit  held;
+    begin_case("wdog_band_ends");
+    ends_locked = 0;
+    for (int ni = 0; ni < 2; ni++)
+      for (int l = 0; l < 2; l++) begin
+        // (a) the codes held at each end of every band (SETTLE 1023 cycles, of which 300 watched)
+        apply_reset();
+        reg_write(A_SETTLE, 1023);
+        for (int b = 0; b < 8; b++)
+          for (int e = 0; e < 2; e++) begin
+            fine_end = e ? 1023 : 0;
+            configure(ns[ni], 1'(l), 1'b1, b, fine_end, 1'b0);
+            repeat (300) @(negedge ref_clk);
+            check(dut.u_seq.state_q == S_SETTLE && band == 3'(b) && fine == 10'(fine_end) && wd_events == 0,
+                  $sformatf("N = %0d lp %0d band %0d fine %0d held (DCO %0.3f GHz, fb %0.1f MHz): no stop",
+                            ns[ni], l, b, fine_end, 1.0e3 / u_dco.period_ps, 1.0e6 / (u_dco.period_ps * ns[ni])));
+          end
+        // (b) a lock from band b's mid-code to a target WD_END_LSB inside each end
+        apply_reset();
+        for (int b = 0; b < 8; b++)
+          for (int e = 0; e < 2; e++) begin
+            code = e ? 1023 - WD_END_LSB : WD_END_LSB;
+            tprop = real_in($sformatf("tprop_ps_lp%0d", l), 0.0, 1.0);
+            u_dco.t0_scale = 1.0;
+            t_want = TREF_PS / ns[ni];
+            s_want = t_want / (t0_of(l, b) + code * tfine_of(l, b) + 0.5 * tprop);
+            u_dco.t0_scale = s_want;
+            configure(ns[ni], 1'(l), 1'b1, b, 512, 1'b0);
+            wait_lock(LOCK_LIMIT_PS, t_lock);
+            if (t_lock >= 0.0) hold(HOLD_PS / 4, ns[ni], ppm, dev, held);
+            check(t_lock >= 0.0 && held && wd_events == 0 && ppm <= PPM_MAX && ppm >= -PPM_MAX,
+                  $sformatf("N = %0d lp %0d band %0d target at fine %0.0f: locked (%0.3f us, fine %0d, %0.1f ppm), no stop",
+                            ns[ni], l, b, code, t_lock * 1e-6, fine, ppm));
+            if (t_lock >= 0.0 && held) ends_locked++;
+          end
+        u_dco.t0_scale = 1.0;
+      end
+    reg_read(A_WDOG_CNT, v);
+    check(v == 0, $sformatf("WDOG_CNT reads 0 (%h)", v));
+    $display("tb: wdog_band_ends: %0d of 64 band-end targets locked", ends_locked);
+    end_case();
+  endtask
+
   initial begin
     string corner;
     offset_ps = real_in("pfd_offset_ps", -100.0, 100.0);
@@ -573,7 +876,14 @@ module tb;
     if (only == "" || only == "reset_locked")   case_reset_locked();
     if (only == "" || only == "out_of_band_n20") case_out_of_band(20);
     if (only == "" || only == "out_of_band_n12") case_out_of_band(12);
+    if (only == "" || only == "wdog_states")    case_wdog_states();
+    if (only == "" || only == "wdog_relock")    case_wdog_relock();
+    if (only == "" || only == "wdog_fail")      case_wdog_fail();
+    if (only == "" || only == "wdog_band_ends") case_wdog_band_ends();
+    if (only == "wdog_blind")                   case_wdog_blind();
     cal_fail_flagged = (oob_missed == 0 && (only == "" || only.substr(0, 10) == "out_of_band")) ? 1 : 0;
+    $display("tb: longest run of one decision with the DCO running: SETTLE %0d WAIT %0d COUNT %0d PRESET %0d ACQ %0d LOCKED %0d FAIL %0d",
+             run_max[1], run_max[2], run_max[3], run_max[4], run_max[5], run_max[6], run_max[7]);
     foreach (missed[i]) $display("tb: missed case: %s", missed[i]);
     $display("tb: checks=%0d failures=%0d cases=%0d cal_fail_flagged=%0d", checks, failures, cases, cal_fail_flagged);
     $finish;

@@ -189,7 +189,7 @@ def test_netlist_fine_width_checked(tmp_path):
     with pytest.raises(dc.BenchError):
         dc.check_netlist(old)
     none = tmp_path / "none.spice"
-    none.write_text(".subckt ring4 vdd vss\n.ends\n")
+    none.write_text(".subckt ring5 vdd vss\n.ends\n")
     with pytest.raises(dc.BenchError):
         dc.check_netlist(none)
 

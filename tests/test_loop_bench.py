@@ -91,7 +91,11 @@ def test_loop_deck_loads_sgn_with_a_logic_input(monkeypatch, tmp_path):
     assert sorted(g[5] for g in gates) == ["nmos_rvt", "pmos_rvt"]
     assert all("l=20n" in g and "nfin=3" in g for g in gates)
     assert {g[3] for g in gates} == {"vdd_lgc", "0"} and "Vdd_lgc vdd_lgc 0 {vdd}" in deck
-    assert any(line.startswith("Aclk [ref rst_src sgn]") for line in deck)
+    assert any(line.startswith("Aclk [ref rst_src sgn fb] [dclk drst dsgn dfb]") for line in deck)
+    assert any(line.startswith("Alogic [dclk drst dsgn dfb] [") for line in deck)
+    fb_gates = [line.split() for line in deck if line[:1] in "Nn" and len(line.split()) > 5 and line.split()[2] == "fb"]
+    assert sorted(g[5] for g in fb_gates) == ["nmos_rvt", "pmos_rvt"]
+    assert all("l=20n" in g and "nfin=3" in g for g in fb_gates) and {g[3] for g in fb_gates} == {"vdd_lgc", "0"}
 
 
 def clock_waves(f_hz, stop_s=24e-9, vdd=0.7, stray=()):

@@ -45,7 +45,7 @@ def test_isf_deck_loads_q_and_qb_as_the_product(signoff_env):
         assert any(re.match(rf"Nfbp_{copy} xb_{copy} fb_{copy} vdd vdd pmos_rvt", line) for line in lines)
         # no load device drains into one of the ring's phases (a stand-in output named p1 or p2
         # once shorted them and stopped the ring)
-        phases = {f"{n}_{copy}" for n in ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")}
+        phases = {f"{n}_{copy}" for n in pll.RING_NODES}
         drains = {line.split()[1] for line in lines if line[0] in "Nn"}
         assert not drains & phases, sorted(drains & phases)
 
@@ -57,7 +57,7 @@ def test_held_decks_print_the_held_level(signoff_env):
     # the control section computes nothing from the measure (a .meas result is no vector there)
     assert "held_ring_f" not in text
     assert "A held bias point" in text
-    snap = {node: 0.35 for node in ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")}
+    snap = {node: 0.35 for node in pll.RING_NODES}
     noise = pll.noise_deck(0.371, [snap])
     assert "echo held_vctrl = 0.37100" in noise and "A held bias point" in noise
 
@@ -68,7 +68,9 @@ def ring_waves(f_hz, kick_times, h_of_theta, q_c, vdd=0.7, dt=0.5e-12, stop=None
     after each kick on, by h(theta) q, theta the kick's phase after p1's last rising edge."""
     stop = stop or kick_times[-1] + 4 / f_hz
     t = np.arange(0.0, stop, dt)
-    delays = {"p1": 0.0, "p2": 0.125, "p3": 0.25, "n0": 0.375, "p0": 0.875, "n1": 0.5, "n2": 0.625, "n3": 0.75}
+    # ten phases, n_i half a period after p_i (cells/ring5.sp)
+    delays = {"p1": 0.0, "p2": 0.6, "p3": 0.2, "p4": 0.8, "p0": 0.4,
+              "n1": 0.5, "n2": 0.1, "n3": 0.7, "n4": 0.3, "n0": 0.9}
     shift = np.zeros_like(t)
     for tk in kick_times:
         theta = (tk + pll.KICK_WIDTH_S / 2) * f_hz % 1.0
@@ -94,7 +96,8 @@ def test_analyse_isf_known_answer(signoff_env, f_hz):
     # factor of 2 or a swapped sign fails by far
     assert np.allclose(np.sort(theta) - np.sort(theta)[0], np.arange(pll.KICKS) / pll.KICKS, atol=1e-3)
     assert np.allclose(isf["isf_s_per_c"], [h(x) for x in theta], rtol=0, atol=150.0)
-    assert isf["delays"]["p0"] == pytest.approx(0.875, abs=1e-3) and isf["delays"]["n0"] == pytest.approx(0.375, abs=1e-3)
+    assert isf["delays"]["p0"] == pytest.approx(0.4, abs=1e-3) and isf["delays"]["n0"] == pytest.approx(0.9, abs=1e-3)
+    assert set(isf["delays"]) == set(pll.RING_NODES) and isf["delays"]["p4"] == pytest.approx(0.8, abs=1e-3)
 
 
 def test_analyse_isf_refuses_a_drifting_or_short_run(signoff_env):

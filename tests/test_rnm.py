@@ -178,6 +178,27 @@ def test_out_of_range_real_stops(sim):
     assert "left its range" in done.stdout and "no_stop" not in done.stdout
 
 
+def test_latch_stops_the_ring_until_the_en_pulse(sim):
+    """A latch pulse at 20 ns stops the ring at its next cycle (at most one edge after it) until
+    en falls (40 ns); en back at 60 ns starts it again: about 20 ns / 0.25 ns edges each side at
+    band 2 (4.1 to 4.5 GHz), a factor of 2 caught either way."""
+    done = sim("latch", band=2, fine=512, prop=1, lp=0)
+    got = {key: float(values(done, key)[0][0])
+           for key in ("edges_before", "edges_latched", "edges_after", "latches", "last_before_ps")}
+    period = period_closed_form(2, 512, 1, 0)
+    assert got["latches"] == 1
+    assert got["edges_latched"] <= 1 and got["last_before_ps"] <= 20000.0 + 1.5 * period
+    assert 0.75 * 20000.0 / period <= got["edges_before"] <= 20000.0 / period + 1
+    # the restart begins at 1.5 times the period (the model's START_RATIO) and settles with the lag
+    assert 0.6 * 20000.0 / period <= got["edges_after"] <= 20000.0 / period + 1
+
+
+def test_unknown_latch_stops(sim):
+    done = sim("x_latch")
+    assert done.returncode != 0
+    assert "unknown code" in done.stdout and "no_stop" not in done.stdout
+
+
 def test_unknown_code_stops(sim):
     done = sim("x_code")
     assert done.returncode != 0

@@ -30,7 +30,8 @@ DLF_CASES = ["acc_top", "acc_bottom", "dsm_average", "gear0_exact", "gear_flips"
              "gear_init", "regear", "boost", "preset", "model_random"]
 CTRL_CASES = ["hold_exact", "search_sweep", "cal_fail_fast", "cal_fail_slow", "cal_fail_acq", "lock_9of10",
               "lock_random", "lock_alt", "lock_steady", "lol_run", "lol_balance", "lol_end", "lol_model", "boost_run", "boost_short", "boost_locked",
-              "resrch_fail", "fail_exit", "restart_n", "skip_once", "lock_bias_claim", "lock_bias_hold"]
+              "resrch_fail", "fail_exit", "restart_n", "skip_once", "lock_bias_claim", "lock_bias_hold",
+              "wdog_exact"]
 NOISE_CASES = ["count_exact", "decision", "confirm"]
 
 # The wrapper's plusargs and their ranges (its header); N must also be even.
@@ -49,7 +50,7 @@ GOOD = {"band": 5, "fine": 700, "rband": 2, "lp": 1, "noise": 0, "noise_set": 99
         "ki1": 50, "gear0": 20, "gear_flips": 6, "run_max": 11, "run_lol": 40, "balance": 9,
         "lol_balance": 50, "wander": 7, "lock_edge": 17, "lock_win": 100, "run_boost": 77,
         "boost_gear": 3}
-PORTS = ("clk rst_n sgn en lp rband0 rband1 band0 band1 band2 "
+PORTS = ("clk rst_n sgn fb en lp rband0 rband1 band0 band1 band2 "
          + " ".join(f"fine{i}" for i in range(10)) + " prop lock lol cal_fail nsel0 nsel1 nsel2 nsel3").split()
 
 
@@ -161,7 +162,7 @@ def test_register_map_matches_header(build):
     reads = {int(a): int(v) for a, v in re.findall(r"(?m)^REG (\d+) (\d+)$", text)}
     masks = {int(a): int(v) for a, v in re.findall(r"(?m)^MASK (\d+) (\d+)$", text)}
     fields = register_map()
-    assert len(fields) == 23 and len(reads) == 32, (fields, reads)
+    assert len(fields) == 24 and len(reads) == 32, (fields, reads)
     for addr, items in fields.items():
         want_reset = sum(reset << lsb for lsb, msb, name, reset in items)
         want_mask = sum(((1 << (msb - lsb + 1)) - 1) << lsb for lsb, msb, name, reset in items)
@@ -169,7 +170,7 @@ def test_register_map_matches_header(build):
             assert reset < (1 << (msb - lsb + 1)), f"{name}: reset {reset} does not fit [{msb}:{lsb}]"
         assert reads[addr] == want_reset, f"0x{addr:02X}: reads {reads[addr]} after reset, header {want_reset}"
         assert masks[addr] == want_mask, f"0x{addr:02X}: a write sets {masks[addr]:#x}, header {want_mask:#x}"
-    for addr in range(0x1B, 0x20):
+    for addr in range(0x1C, 0x20):   # WDOG_CNT (0x1C, read only) reads 0 after reset, as the unmapped
         assert reads[addr] == 0
 
 

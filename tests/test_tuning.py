@@ -228,23 +228,94 @@ def test_off_bit_ic_names_every_off_bit():
     assert tuning.off_bit_ic(full, "xb", 25.0).startswith("*")
 
 
+def body_lines(text):
+    return [line for line in re.sub(r"\n\+", " ", text).split("\n") if line and not line.startswith("*")]
+
+
+def op_points():
+    """An operating point of both modes with a distinct value at every node (lp 1 higher by 1 mV)."""
+    return {lp: {name: 0.1 + 0.01 * i + 0.001 * lp for i, name in enumerate(tuning.OP_NODES)} for lp in (0, 1)}
+
+
+def op_stdout(points):
+    return "\n".join(f"v({name}) = {value:.6e}" for lp in (0, 1) for name, value in points[lp].items()) + "\n"
+
+
+def test_read_op_reads_both_modes_in_order():
+    points = op_points()
+    got = tuning.read_op("Doing analysis at TEMP = 25\n" + op_stdout(points), 0, "op")
+    for lp in (0, 1):
+        for name in tuning.OP_NODES:
+            assert got[lp][name] == pytest.approx(points[lp][name], rel=1e-6, abs=0)
+    assert got[1]["vsw"] - got[0]["vsw"] == pytest.approx(1e-3, rel=1e-4)
+
+
+def test_read_op_fails_on_a_missing_node_a_garbled_value_or_an_error():
+    text = op_stdout(op_points())
+    with pytest.raises(tuning.BenchError):
+        tuning.read_op("\n".join(line for line in text.split("\n") if not line.startswith("v(x2.sp)")), 0, "op")
+    with pytest.raises(tuning.BenchError):
+        tuning.read_op(text.replace("v(vgn) = ", "v(vgn) = nan", 1), 0, "op")
+    with pytest.raises(tuning.BenchError):
+        tuning.read_op(text, 1, "op")
+    with pytest.raises(tuning.BenchError):
+        tuning.read_op(text + "v(vr) = 0.5\n", 0, "op")         # a node printed three times
+
+
+def test_start_ic_names_supplies_codes_and_the_bias_of_the_mode():
+    setting = tuning.Setting("corner", Path("h"), 0.7, 25.0, 1.0, 1.0, op=op_points())
+    line = tuning.start_ic(tuning.Point("corner", 1, 2, 600, 0, "lp1"), "xa", setting)
+    assert line.startswith(".ic ") and "\n" not in line
+    for node in ("vdd_dco", "vdd_div", "vdd_buf"):
+        assert f"v({node})=0.7000" in line
+    # band 2 fine 600 (512 + 64 + 16 + 8), lp 1, en high, rband 1: lines and their drivers
+    for name, level in (("en", 0.7), ("lp", 0.7), ("rband0", 0.7), ("rband1", 0), ("band1", 0.7), ("band0", 0),
+                        ("fine9", 0.7), ("fine0", 0), ("fine3", 0.7), ("prop", 0), ("nsel", 0)):
+        assert f"v(xa.{name})={level:.4f}" in line and f"v(xa.{name}_drv)={level:.4f}" in line, name
+    assert "v(xa.xdco.xcsw.lpb)=0.0000" in line
+    # the low-power mode's operating point, not the low-noise one's
+    assert f"v(xa.xdco.vsw)={op_points()[1]['vsw']:.5f}" in line
+    assert f"v(xa.xdco.xdet.sp)={op_points()[1]['x2.sp']:.5f}" in line
+    assert line.count("v(xa.xdco.") == len(tuning.OP_NODES) + 1
+    with pytest.raises(tuning.BenchError):
+        tuning.start_ic(tuning.Point("corner", 0, 2, 600, 0, "sweep"), "xa",
+                        tuning.Setting("corner", Path("h"), 0.7, 25.0, 1.0, 1.0))
+
+
+def test_vs_ic_lands_the_start_on_the_preset():
+    # CLa (0.64 of CL) at the .ic, CLb (0.36) at its own 0.13 V: the shared charge gives the preset
+    for vs in (0.099, 0.13, 0.16):
+        x = tuning.vs_ic(vs)
+        assert 0.64 * x + 0.36 * 0.13 == pytest.approx(vs, abs=1e-12)
+    assert tuning.vs_ic(0.099) == pytest.approx(0.08156, abs=1e-5)
+
+
 def test_deck_fills_every_field(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    setting = tuning.Setting("corner", tmp_path / "header.spice", 0.7, 25.0, 1.0, 1.0)
+    setting = tuning.Setting("corner", tmp_path / "header.spice", 0.7, 25.0, 1.0, 1.0, op=op_points())
     a = tuning.Point("corner", 0, 2, 600, 0, "sweep", 0.373, 0.134)
     text = tuning.deck(a, setting, tmp_path / "x.dat")
     assert not re.search(r"@[A-Z_]+@", "\n".join(line for line in text.split("\n") if not line.startswith("*")))
     assert "\nXa vdd_dco vdd_div vdd_buf tuning_dut" in text
     # 600 = 512 + 64 + 16 + 8; band 2
-    assert "c_band0=0 c_band1=1 c_band2=0" in text and "vc0=0.37300 vs0=0.13400" in text
+    assert "c_band0=0 c_band1=1 c_band2=0" in text
+    # the FLL's state nodes start from their preset by .ic only: no source acts on them
+    # vs's .ic is lower than its preset by CLb's own ic (0.64 x + 0.36 x 0.13 V = 0.134 V)
+    assert ".ic v(xa.vctrl)=0.37300 v(xa.vs)=0.13625 " in text
+    assert "\n.ic v(vdd_dco)=0.7000 v(vdd_div)=0.7000 v(vdd_buf)=0.7000 " in text
+    assert not [line for line in body_lines(text) if line[0] in "BbVvIiRr" and re.search(r"\b(vctrl|vs)\b", line)]
+    # the ring's ten phases in one static pattern with one stage in transition (cells/ring5.sp)
+    ic = re.sub(r"\n\+", " ", text)
+    for node, level in (("p0", "0"), ("p3", "{vdd}"), ("p4", "0"), ("n0", "{vdd}"), ("n4", "{vdd}")):
+        assert f"v(xa.{node})={level}" in ic
     # tspc_div2 is loaded by the whole divider, as the product connects it
     body = [line for line in text.split("\n") if line and not line.startswith("*")]
     assert "Xdiv vdd_div 0 p0 nsel nsel nsel nsel phi phib fb divider" in body
     assert not [line for line in body if line.lower().startswith("xd2 ") or line.lower().startswith("xc0 ")]
     assert "c_fine3=1 c_fine4=1 c_fine5=0 c_fine6=1 c_fine7=0 c_fine8=0 c_fine9=1" in text
-    assert ".tran 1p 4.5e-09 0 5e-12 uic" in text
+    assert ".tran 1p 4.5e-09 0 5e-12 uic" in text      # the sweep's 4.5 ns run, 5 ps step
     # the 4 GHz band's ends, the low-power mode, the typical corner and the output clock keep 3 ps
-    for kind, stop in (("anchor", "7e-09"), ("lp1", "8.5e-09"), ("typical", "5.5e-09"), ("clock", "4.5e-09"),
+    for kind, stop in (("anchor", "1.2e-08"), ("lp1", "8.5e-09"), ("typical", "1e-08"), ("clock", "4.5e-09"),
                        ("clock_slow", "6e-09")):
         text = tuning.deck(tuning.Point("corner", 0, 2, 600, 0, kind, 0.373, 0.134), setting, tmp_path / "x.dat")
         assert f".tran 1p {stop} 0 3e-12 uic" in text, kind

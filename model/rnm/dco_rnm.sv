@@ -1,5 +1,5 @@
 // dco_rnm: real-number model of the SC-FLL-linearised DCO (cells/dco.sp: bias_r, freq_det,
-// csw_bank, ring4), for the logic's bench.
+// csw_bank, ring5), for the logic's bench.
 //
 // Period from the tuning table of the corner's parameter file (rnm_pkg; keys of the design's
 // parameter format):
@@ -18,9 +18,14 @@
 // edge times, jitter_ref_ps_lp<lp> * jitter_scale rms accumulated over one reference period
 // (4 ns): each output cycle adds a normal draw of jitter_ref * sqrt(T / 4000 ps) rms to its own
 // length (seed: plusarg +seed=N, required). jitter_scale is 1 unless a bench writes it.
+// Latch: a rising edge of latch (a bench's input: the ring latched, as a latched ring stops)
+// stops the ring at its next cycle (output low) until en falls; the next rise of en starts it as
+// above. While latch is 1 nothing more happens; a latch that should hold across a restart is
+// pulsed again by the bench.
 // Checks: en unknown longer than START_GRACE_PS from time 0 (the logic not reset) or going
-// unknown later stops the simulation; so does an unknown (x/z) lp, band, fine, prop or rband at
-// an output cycle, and a period or target outside [PERIOD_MIN_PS, PERIOD_MAX_PS].
+// unknown later stops the simulation; so does an unknown (x/z) lp, band, fine, prop, rband or
+// latch at an output cycle, an unknown latch at any time (a stopped ring reads no codes), and a
+// period or target outside [PERIOD_MIN_PS, PERIOD_MAX_PS].
 // Outputs: clk_o, the DCO clock (rising edge at the start of each cycle, high for half of it);
 // period_ps (the noiseless lagged period) and target_ps and edges (rising edges since time 0)
 // are readable by a bench.
@@ -38,6 +43,7 @@ module dco_rnm #(
   input  logic       prop,
   input  logic [1:0] rband,   // the ring's range band: the FLL regulates the period, so the
                               // table does not depend on it; it is checked for x/z only
+  input  logic       latch,   // a rising edge stops the ring until en falls (a latched ring)
   output logic       clk_o
 );
   import rnm_pkg::*;
@@ -50,6 +56,8 @@ module dco_rnm #(
   real target_ps   = 0.0;
   longint edges    = 0;
   bit  running     = 1'b0;
+  bit  latched     = 1'b0;
+  longint latches  = 0;       // rising edges of latch that stopped the ring
   int  seed;
 
   // the period that the codes ask for; an unknown code or a period outside its range stops the
@@ -57,13 +65,21 @@ module dco_rnm #(
   function real target();   // static: Icarus calls a static function faster
     real t;
     // (reduction xor: Icarus 13's $isunknown of a concatenation is 1 even for known bits)
-    if ((^{en, lp, band, fine, prop, rband}) === 1'bx)
-      $fatal(1, "dco_rnm: unknown code at %0t: en=%b lp=%b band=%b fine=%b prop=%b rband=%b",
-             $realtime, en, lp, band, fine, prop, rband);
+    if ((^{en, lp, band, fine, prop, rband, latch}) === 1'bx)
+      $fatal(1, "dco_rnm: unknown code at %0t: en=%b lp=%b band=%b fine=%b prop=%b rband=%b latch=%b",
+             $realtime, en, lp, band, fine, prop, rband, latch);
     t = (t0[lp][band] + fine * tfine[lp][band] + (prop ? tprop[lp] : 0.0)) * t0_scale + offset_ps;
     if (!(t >= PERIOD_MIN_PS && t <= PERIOD_MAX_PS)) void'(check("dco_rnm.target_ps", t, PERIOD_MIN_PS, PERIOD_MAX_PS));
     return t;
   endfunction
+
+  always @(latch) if ($isunknown(latch))
+    $fatal(1, "dco_rnm: unknown code at %0t: latch=%b", $realtime, latch);
+  always @(posedge latch) if (latch === 1'b1 && en === 1'b1) begin
+    latched = 1'b1;
+    latches++;
+  end
+  always @(negedge en) latched = 1'b0;
 
   initial begin
     real scale_arg, t, t_rise;
@@ -84,9 +100,10 @@ module dco_rnm #(
     // before the logic's first reset its outputs are unknown: en may stay so for START_GRACE_PS
     for (int i = 0; i < 100 && $isunknown(en); i++) #(START_GRACE_PS / 100.0);
     forever begin
-      if (en !== 1'b1 || !running) begin   // stopped: wait for en, then start slow
+      if (en !== 1'b1 || !running || latched) begin   // stopped: wait for en, then start slow
         clk_o = 1'b0;
-        wait (en !== 1'b0);
+        running = 1'b0;
+        wait (!latched && en !== 1'b0);
         if (en !== 1'b1) $fatal(1, "dco_rnm: en unknown (%b) at %0t", en, $realtime);
         period_ps = check("dco_rnm.period_ps", START_RATIO * target(), PERIOD_MIN_PS, 2.0 * PERIOD_MAX_PS);
         running = 1'b1;

@@ -1,5 +1,6 @@
 // cosim_tb: drives benches/oscsampclk_cosim.sv as d_cosim would (clk, rst_n with a real reset
-// pulse, sgn = 1) with the plusargs that tests/test_rtl.py gives it. Prints "FIELD <plusarg>
+// pulse, sgn = 1, fb toggling every 1.9 ns as a running DCO's divider) with the plusargs that
+// tests/test_rtl.py gives it. Prints "FIELD <plusarg>
 // <register value>" for every loaded register (the test compares them with the plusargs) and
 // checks the timeline of the wrapper's header: the logic's own outputs (w.dut_*) with en at edge 3
 // and the preset at edge 4; the wrapper's outputs at the preset (en 1, band, fine, prop 1, lp,
@@ -8,7 +9,8 @@
 `timescale 1ps/1ps
 module cosim_tb;
   `include "check.svh"
-  logic clk = 1'b1, rst_n = 1'b1, sgn = 1'b1;
+  logic clk = 1'b1, rst_n = 1'b1, sgn = 1'b1, fb = 1'b0;
+  always #1900 fb = ~fb;
   logic en, lp, rband0, rband1, band0, band1, band2, prop, lock, lol, cal_fail;
   logic fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8, fine9;
   logic nsel0, nsel1, nsel2, nsel3;
@@ -16,7 +18,7 @@ module cosim_tb;
   wire [2:0] band = {band2, band1, band0};
   wire [3:0] nsel = {nsel3, nsel2, nsel1, nsel0};
 
-  oscsampclk_cosim w (.clk, .rst_n, .sgn, .en, .lp, .rband0, .rband1, .band0, .band1, .band2,
+  oscsampclk_cosim w (.clk, .rst_n, .sgn, .fb, .en, .lp, .rband0, .rband1, .band0, .band1, .band2,
     .fine0, .fine1, .fine2, .fine3, .fine4, .fine5, .fine6, .fine7, .fine8, .fine9,
     .prop, .lock, .lol, .cal_fail, .nsel0, .nsel1, .nsel2, .nsel3);
   always #2000 clk = ~clk;

@@ -48,6 +48,14 @@
 //   boost_short    locked, runs of exactly run_boost (40): no boost, the tracking gear throughout
 //   boost_locked   run_boost 0 (every edge's run exceeds it): no boost before lock (the schedule of
 //                  lock_alt: tracking from the loop's 81st edge), a boost at every edge once locked
+//   wdog_exact     the watchdog edge by edge (fb of ctrl_dut.svh stopped by fb_stop in SETTLE):
+//                  en falls at the (4 + quiet)th edge after the last fb rising edge (the first
+//                  edge after it counted 1: two synchroniser stages, the change seen at the third,
+//                  quiet edges with none, then the sequencer's edge), for wd_quiet 8, 5 and 2 (acts as 4); en stays 0 for
+//                  exactly wd_off edges (8; 20; 3 acts as 8) in OFF, then SETTLE again;
+//                  WDOG_CNT counts the stops and the restarts; the fourth stop with wd_tries 3 is
+//                  FAIL with STATUS.wd_fail 1, cal_fail 0, en 0; en written 0 clears wd_fail and
+//                  the restarts, not the count; a write to WDOG_CNT clears the count
 `timescale 1ps/1ps
 module ctrl_tb;
   `include "check.svh"
@@ -610,6 +618,67 @@ module ctrl_tb;
                  b_share / 10, e0, n_first, n_loss);
         check(n_loss == 0 && n_first <= 4096, $sformatf("%0d %% one-sided: the held lock drops within 4096 edges in 20 of 20 seeds (at most %0d)",
                                                        b_share / 10, n_first));
+      end
+    end else if (name == "wdog_exact") begin
+      m_enable = 1'b0; pattern = P_CONST1;
+      c_skip = 1; c_settle = 1023; c_hold = 2;
+      restart();
+      run_edges(10);
+      for (int t = 0; t < 4; t++) begin
+        int quiet, off, want_off, fb_edge, off_edge, n_off, st, v;
+        quiet = (t == 0) ? 8 : (t == 1) ? 5 : (t == 2) ? 2 : 8;
+        off = (t == 0) ? 8 : (t == 1) ? 20 : (t == 2) ? 3 : 8;
+        want_off = (off < 8) ? 8 : off;
+        reg_write(5'h1B, (quiet << 12) | (3 << 8) | off);
+        run_edges(20);
+        check(dut.u_seq.state_q == 3'd1 && en === 1'b1, $sformatf("stop %0d: SETTLE, en 1 before the stop", t + 1));
+        // stop fb just after one of its rising edges; count the edges from that rising edge
+        @(posedge fb);
+        #1 fb_stop = 1'b1;
+        fb_edge = edge_n;
+        off_edge = -1;
+        for (int i = 0; i < 40 && off_edge < 0; i++) begin
+          tick();
+          if (en === 1'b0) off_edge = edge_n - fb_edge;
+        end
+        if (t < 3) begin
+          check(off_edge == 4 + ((quiet < 4) ? 4 : quiet),
+                $sformatf("stop %0d, wd_quiet %0d: en falls at edge %0d after the last fb edge (%0d)",
+                          t + 1, quiet, off_edge, 4 + ((quiet < 4) ? 4 : quiet)));
+          fb_stop = 1'b0;   // fb toggles again once en is back (ctrl_dut.svh)
+          n_off = 1;
+          ok = 1'b1;
+          while (en === 1'b0 && n_off < 100) begin
+            if (dut.u_seq.state_q != 3'd0) ok = 1'b0;
+            tick();
+            if (en === 1'b0) n_off++;
+          end
+          check(ok && n_off == want_off, $sformatf("stop %0d, wd_off %0d: en 0 for %0d edges (%0d), in OFF",
+                                                   t + 1, off, n_off, want_off));
+          tick();
+          check(dut.u_seq.state_q == 3'd1, "then SETTLE again (skip_search: the preset's start)");
+          addr = 5'h1C; #1 v = int'(rdata);
+          check(v == ((t + 1) << 8 | (t + 1)), $sformatf("WDOG_CNT: %0d stops, %0d restarts (reads %04x)", t + 1, t + 1, v));
+        end else begin
+          check(off_edge == 12, $sformatf("stop 4: en falls at edge %0d after the last fb edge (12)", off_edge));
+          tick();
+          addr = 5'h14; #1 st = int'(rdata);
+          addr = 5'h1C; #1 v = int'(rdata);
+          check(dut.u_seq.state_q == 3'd7 && st[12] == 1'b1 && st[2] == 1'b0 && cal_fail === 1'b0 && en === 1'b0,
+                $sformatf("stop 4 with wd_tries 3: FAIL, STATUS.wd_fail 1, cal_fail 0, en 0 (STATUS %04x)", st));
+          check(v == 16'h0304 && st[13] == 1'b1, $sformatf("WDOG_CNT: 4 stops, 3 restarts (reads %04x), STATUS.wd_seen 1", v));
+          fb_stop = 1'b0;
+          reg_write(5'h00, 16'h0024);   // en 0 (dsm, rband 1)
+          tick();
+          addr = 5'h14; #1 st = int'(rdata);
+          addr = 5'h1C; #1 v = int'(rdata);
+          check(dut.u_seq.state_q == 3'd0 && st[12] == 1'b0 && v == 16'h0004,
+                $sformatf("en written 0: OFF, wd_fail 0, restarts cleared, the count kept (WDOG_CNT %04x)", v));
+          reg_write(5'h1C, 16'h0000);
+          addr = 5'h1C; #1 v = int'(rdata);
+          addr = 5'h14; #1 st = int'(rdata);
+          check(v == 0 && st[13] == 1'b0, $sformatf("a write to WDOG_CNT clears it (%04x), wd_seen 0", v));
+        end
       end
     end else begin
       $fatal(1, "ctrl_tb: no case %s", name);

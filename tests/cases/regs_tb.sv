@@ -55,12 +55,13 @@ module regs_tb;
           "after reset: nsel 0000 (N 16), rband 1, en 0, lp 0");
     write(0, 16'h0000);                          // en = 0: the sequencer stays off
     for (int a = 0; a < 32; a++) begin
-      if (a >= 5'h14 && a != 5'h18 && a != 5'h19 && a != 5'h1A) begin   // 0x18..0x1A are read-write
+      if (a >= 5'h14 && (a < 5'h18 || a > 5'h1B)) begin   // 0x18..0x1B are read-write
         rd(a);
         w = v;
         write(a, 16'hFFFF);
         rd(a);
         if (a <= 5'h17) check(v == w, $sformatf("read-only 0x%02x unchanged by a write (%0d)", a, v));
+        else if (a == 5'h1C) check(v == 0, $sformatf("WDOG_CNT (read only, a write clears it) reads 0 (%0d)", v));
         else check(v == 0, $sformatf("unmapped 0x%02x reads 0 after a write", a));
       end else if (a != 5'h01) begin
         // the bits that a write of one bit each sets, every field at 0 before each

@@ -16,6 +16,12 @@
 //               negative), 200 pairs: `ones K` (decisions 1 read at each reference's falling
 //               edge) of `pairs 200`
 //   x_code      the DCO with band unknown after 20 ns (must stop)
+//   x_latch     the DCO with latch unknown after 20 ns (must stop)
+//   latch       band 2 fine 512, noise off: latch pulsed at 20 ns, en low from 40 to 60 ns, then
+//               up to 80 ns: `edges_before K` (rising edges up to 20 ns), `edges_latched K`
+//               (after the pulse, the en pulse included: 20 to 60 ns), `edges_after K`
+//               (60 to 80 ns), `latches K` (the model's count), `last_before_ps T` (the last
+//               edge before 60 ns)
 //   range       the DCO's target pushed past its range by offset_ps after 20 ns (must stop)
 `timescale 1ps/1fs
 module rnm_tb;
@@ -28,7 +34,8 @@ module rnm_tb;
   logic       ref_clk = 1'b0, fb_drv = 1'b0;
   string      test;
 
-  dco_rnm u_dco (.en, .lp, .band, .fine, .prop, .rband, .clk_o(dco_clk));
+  logic       latch = 1'b0;
+  dco_rnm u_dco (.en, .lp, .band, .fine, .prop, .rband, .latch, .clk_o(dco_clk));
   div_rnm u_div (.clk_i(dco_clk), .nsel, .fb_o(fb));
   pfd_rnm u_pfd (.ref_i(ref_clk), .fb_i(fb_drv), .sgn_o(sgn));
 
@@ -43,6 +50,8 @@ module rnm_tb;
   endtask
 
   real t_first, t_step;
+  real t_rise_last = -1.0;
+  always @(posedge dco_clk) t_rise_last = $realtime;
 
   initial begin
     if (!$value$plusargs("test=%s", test)) $fatal(1, "rnm_tb: plusarg +test= is missing");
@@ -127,6 +136,33 @@ module rnm_tb;
       band = 3'bx0x;
       #(20000.0);
       $display("no_stop");
+    end else if (test == "x_latch") begin
+      en = 1'b1;
+      #(20000.0);
+      latch = 1'bx;
+      #(20000.0);
+      $display("no_stop");
+    end else if (test == "latch") begin
+      int n0, n1;
+      real t_last;
+      band = 3'd2; fine = 10'd512; prop = 1'b1; lp = 1'b0;
+      u_dco.jitter_scale = 0.0;
+      en = 1'b1;
+      #(20000.0 - $realtime);
+      n0 = int'(u_dco.edges);
+      latch = 1'b1;
+      #(100.0) latch = 1'b0;
+      #(40000.0 - $realtime) en = 1'b0;
+      #(60000.0 - $realtime);
+      n1 = int'(u_dco.edges);
+      t_last = t_rise_last;
+      en = 1'b1;
+      #(80000.0 - $realtime);
+      $display("edges_before %0d", n0);
+      $display("edges_latched %0d", n1 - n0);
+      $display("edges_after %0d", int'(u_dco.edges) - n1);
+      $display("latches %0d", int'(u_dco.latches));
+      $display("last_before_ps %0.3f", t_last);
     end else if (test == "range") begin
       en = 1'b1;
       #(20000.0);

@@ -1,0 +1,68 @@
+// fb_watch: the feedback-edge check of the oscsampclk logic's watchdog: it tells a stopped DCO
+// from a running one in a few reference cycles, in every state of the sequencer.
+//
+// Why the feedback edges and not the detector's decision: the band search reads frequency from
+// sgn (rtl/startup_seq.sv: with a frequency error the detector says mostly one thing), so a DCO
+// that is legitimately slow or fast in the search and early acquisition gives long runs of equal
+// sgn, and a stopped one gives the same runs; no run length tells them apart before the search's
+// own verdicts. The divider's output fb (cells/oscsampclk_analog.sp's port fb) gives an edge every
+// N DCO cycles as long as the ring runs, whatever its frequency, so its absence is the stop itself.
+//
+// fb domain: a 2-bit Gray counter clocked by the rising edge of fb (00, 01, 11, 10, 00 ...), one
+// bit changing an edge, so a sample taken in the middle of a change reads the old or the new code,
+// never a third. Reference domain (the falling edge of clk, as every register of the logic): two
+// flip-flops synchronise the code (s1, s2), a third (s3) holds the sample of the edge before;
+// s2 != s3 says that at least one fb edge came in that reference cycle. quiet counts the edges in a
+// row with no change while run_i (the bias on) is 1, and is held at 0 while it is 0, so it starts
+// from 0 at every bias-on. stop_o = quiet >= max(quiet_i, 4). Counted from the last fb rising
+// edge (the first falling edge of clk after it is edge 1): s1 takes the code at edge 1, s2 at 2,
+// the change is seen at edge 3 (quiet 0), quiet reaches quiet_i at edge 3 + quiet_i, and the
+// sequencer takes en to 0 at edge 4 + quiet_i (12 at the reset value 8; tests/cases/ctrl_tb.sv
+// wdog_exact).
+// Aliasing: the sampled code stands still only when fb gives a multiple of 4 edges in every
+// reference cycle, at 1 GHz and above; fb reaches at most about 600 MHz (7.2 GHz over N = 12), and
+// the model parameters' fastest code (band 0, fine 0 at N = 12) gives 508 MHz at tt. The slowest:
+// band 7 at fine 1023 over N = 20, 120 MHz at tt (8.3 ns, about 2 reference cycles between fb
+// edges; 3 at the DCO model's start at 1.5 times its period), against quiet's reset value 8
+// (rtl/regs.sv: WDOG.quiet): a running DCO is taken for stopped only below 250 MHz / 8 = 31 MHz of
+// fb (625 MHz of DCO at N = 20). The start: quiet counts from the edge at which en rises, so the
+// ring must give its first fb edge within quiet cycles of the bias coming on; the real-number
+// model starts at once (model/rnm/dco_rnm.sv), and the transistor loop bench starts its ring from
+// a static pattern with the bias on (benches/loop.py); a start from the bias off was not simulated
+// on transistors.
+// Reset: rst_ni (asynchronous assert) clears the counter and the synchroniser; the counter's
+// release is asynchronous to fb, which a Gray counter tolerates (its first edge may be lost).
+`timescale 1ps/1ps
+module fb_watch (
+  input  logic       clk_i,     // reference; the falling edge is the active edge
+  input  logic       rst_ni,
+  input  logic       fb_i,      // the divider's output (fb domain)
+  input  logic       run_i,     // the bias is on (en): count; 0 holds quiet at 0
+  input  logic [3:0] quiet_i,   // edges with no fb edge that mean a stopped DCO (below 4 act as 4)
+  output logic       stop_o
+);
+  logic [1:0] gray_q;
+  always_ff @(posedge fb_i or negedge rst_ni) begin
+    if (!rst_ni) gray_q <= 2'b00;
+    else         gray_q <= {gray_q[0], ~gray_q[1]};
+  end
+
+  logic [1:0] s1_q, s2_q, s3_q;
+  logic [3:0] quiet_q, quiet_len;
+  assign quiet_len = (quiet_i < 4'd4) ? 4'd4 : quiet_i;
+  always_ff @(negedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      s1_q    <= 2'b00;
+      s2_q    <= 2'b00;
+      s3_q    <= 2'b00;
+      quiet_q <= '0;
+    end else begin
+      s1_q <= gray_q;
+      s2_q <= s1_q;
+      s3_q <= s2_q;
+      if (!run_i || s2_q != s3_q) quiet_q <= '0;
+      else if (quiet_q != '1)     quiet_q <= quiet_q + 4'd1;
+    end
+  end
+  assign stop_o = run_i && (quiet_q >= quiet_len);
+endmodule

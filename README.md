@@ -2,8 +2,8 @@
 
 oscsampclk is a 3.0 to 5.0 GHz sampling-clock PLL for a time-interleaved ADC, pre-layout on the
 ASAP7 predictive FinFET models (0.70 V ±5 %, -40 to 105 °C). Its reference is 250 MHz and its
-ratio N runs from 12 to 20 in steps of 2. The oscillator is a four-stage pseudo-differential
-ring whose frequency is set by a switched-capacitor frequency-locked loop (FLL): the current
+ratio N runs from 12 to 20 in steps of 2. The oscillator is a five-stage pseudo-differential
+ring (with no stable DC state: it cannot latch) whose frequency is set by a switched-capacitor frequency-locked loop (FLL): the current
 VR/R0 through a resistor is balanced against the current Csw·Vsw·fout/2 that a capacitor bank
 switched at fout/2 draws, so fout = 2·VR/(Vsw·R0·Csw) follows R0 and Csw, not thresholds or
 supply. The FLL carries about 1 mA in the low-noise mode and 0.6 mA in the low-power mode, sized
@@ -20,11 +20,12 @@ block and each bench's cost.
  ref 250 MHz ─┬──────────────────────────────────► clk of the logic (acts on its falling edge)
               │        ┌────────┐ sgn
               └───────►│ bbpfd  ├──────────────► oscsampclk_ctrl (SystemVerilog, co-simulated)
-        fb ───────────►│        │                 start-up and band search · gear-shifting DLF ·
-        ▲              └────────┘                 lock/LOL · registers · noise self-adjustment
+        fb ──┬────────►│        │             ┌──► start-up and band search · gear-shifting DLF ·
+        ▲    │         └────────┘             │    lock/LOL · registers · noise self-adjustment ·
+        │    └────────────────────────────────┘    watchdog on fb's edges
         │                                          │ band<3> fine<10> prop rband<2> lp en nsel<4>
-        │   ┌────────┐ vgp vgn ┌──────────┐ vctrl ┌────▼───┐ p0..p3 n0..n3 ┌─────────┐
-        │   │ bias_r ├────────►│ freq_det ├──────►│ ring4  ├──────────────►│ clk_buf ├─► clk_adc
+        │   ┌────────┐ vgp vgn ┌──────────┐ vctrl ┌────▼───┐ p0..p4 n0..n4 ┌─────────┐
+        │   │ bias_r ├────────►│ freq_det ├──────►│ ring5  ├──────────────►│ clk_buf ├─► clk_adc
         │   └────────┘         └────┬─────┘       └────┬───┘               └─────────┘  (20 fF)
         │                        vs │  ▲ I_F           │ p0
         │                      ┌────▼──┴──┐  phi phib ┌─▼──────────┐
@@ -303,7 +304,29 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   +23 ps on SLVT cells (docs/failures/flow-rvt-half-cycle.md, flow-setup-margin.md); now the
   worst setup path at the slow corner has about +0.48 ns (below), still on SLVT cells (RVT and
   LVT cells were not tried again).
-- **Gates and junctions.** Every gate is 20 nm (the kit's rule GATE.W.1): ring4's pull-ups are
+- **A ring that cannot latch.** The earlier ring of four stages closed crossed at the end
+  (ring4) gave its common mode four inversions: a latched state (every p_i equal to its n_i, the
+  stages alternately high and low) was stable at every corner, temperature and vctrl, and the
+  FLL answers a stopped ring by raising vctrl to about 0.69 V, where it is deepest
+  (docs/failures/ripple-cold-ring-start.md). ring5 closes two rings of five of the same stages
+  each on itself, with the PMOS pair between p_i and n_i: both the common and the differential
+  mode see five inversions, so no DC state is stable; Cl is 0.2 fF (from 0.5) to give back the
+  fifth stage's delay (docs/failures/ring-five-stage.md). In scratch decks it ran from all nodes
+  at 0 V, all at vdd and the old latched pattern at vctrl 0.69 V at tt, ss and ff at -40 and
+  105 C (42 starts). A start-up bench with the FLL closed was written and run at five points
+  but is not in the configuration yet: the FLL's own start from vctrl at 0 V is too slow for a
+  clock within 5 % in 10 ns (signoff/pending).
+- **A watchdog on the feedback edges.** A DCO that stops gives the detector a constant decision,
+  which a slow one in the band search also gives for up to 700 edges
+  (docs/failures/watchdog-decision-runs.md), so the logic watches fb itself: a 2-bit Gray
+  counter clocked by fb, synchronised into the reference domain (rtl/fb_watch.sv). With no fb
+  edge for WDOG.wd_quiet (8) reference cycles in any state from SETTLE to LOCKED the sequencer
+  holds en low for WDOG.wd_off (8) cycles and starts again from the beginning, WDOG.wd_tries (3)
+  times, then stops in FAIL with STATUS.wd_fail; WDOG_CNT counts the stops. The real-number
+  bench stops the DCO model in every state and both polarities of the decision (en low within
+  10 to 12 edges), relocks with no host write, and never saw the watchdog fire at either end of
+  every band in both modes.
+- **Gates and junctions.** Every gate is 20 nm (the kit's rule GATE.W.1): ring5's pull-ups are
   stacks of two 20 nm devices (nfin 4; a third more gate area than the l=40n nfin 3 they
   replace, for the flicker that sets the rising edge), its pull-downs and cross-coupled pair
   single 20 nm devices; bbpfd's reset delay is an inverter of 8 series PMOS and 3 series NMOS at
@@ -476,16 +499,21 @@ wires2x` on eca986d, above). The logic's layout was not checked against the kit'
 outside the flow (the flow's `make lvs` fails as installed); the detailed router's own checker is
 the only rule check on it. The flow's power report uses OpenSTA's default activity, not a
 simulated one. The CI run above was on eight cores; a two-core machine of this kind was not
-tried. `signoff run --release` (the release bars) was not run on this design. The tuning bench
-still holds vctrl and vs with behavioural sources for its first 1.5 ns (without them the cells'
-own start-up left band_overlap at 2.469 % at tt -40 C, docs/failures/tuning-start-kick.md). The
-bank's span was not widened (range 2.7 to 5.5 GHz and a fine-gain spread within 15 % at every
+tried. `signoff run --release` (the release bars) was not run on this design. The tuning bench starts
+every run from an initial condition only (the supplies, the code lines and the bias cells' nodes
+at their operating point, vctrl, vs and the ring's ten phases; docs/failures/tuning-start-kick.md),
+with no hold on the FLL's state nodes; the other benches that start from `.ic` with uic (fll,
+pushing, ripple, loop) were not checked for the start that this bench had (supplies, code lines
+and bias nodes from 0 V under uic). The bank's span was not widened (range 2.7 to 5.5 GHz and a fine-gain spread within 15 % at every
 corner are not reached: the margins are the table's), bias_r's low-power bypass switch was not
 resized, and no cascode was tried against the detector's pushing. RVT or LVT cells for the
-logic were not tried again with the decision register in place. Two weaknesses found by runs are
-not repaired (signoff/pending): ring4's latched state (above), and the charge packet that a major
-carry of the fine bank draws when it falls in the charging phase (about 40 ps of phase at
-4 GHz; docs/failures/loop-model-ss-wires2x.md).
+logic were not tried again with the decision register in place. Doubled wire loads were not
+repeated on ring5 (`docs/wires2x.md` is of ring4). Found by runs and not repaired
+(signoff/pending): the FLL's slow start from vctrl at 0 V (a start-up bench with the FLL closed,
+written and run at five points, is not in the configuration yet), and the charge packet that a
+major carry of the fine bank draws when it falls in the charging phase (about 40 ps of phase at
+4 GHz; docs/failures/loop-model-ss-wires2x.md; a bank retimed bit by bit was tried and split a
+carry at the end of the charging phase).
 
 ### Cost
 
