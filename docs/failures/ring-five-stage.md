@@ -25,16 +25,18 @@ At 0.47 V, ss 105 C: 5.31 / 6.10 / 6.58 GHz at Cl 0.5 / 0.3 / 0.2 fF.
 **Cause:** a fifth stage adds a fifth delay to the period at the same stage delay: 4/5 of the
 frequency at a given vctrl, about 17 % less as run. With Cl 0.5 fF the fastest band (5.18 GHz at
 ss -40 C, about 5.2 at ss 105 C) would need vctrl near the detector's window's top (about
-0.47 V at ss 105 C), where the ring's gain has fallen. Cl 0.3 fF still ran 2-6 % slower than
+0.47 V at ss 105 C), where the ring's gain has fallen. Cl 0.3 fF still ran 3-9 % slower than
 ring4 at every point, so every vctrl that the FLL and the benches' presets (benches/tuning.py,
 dco_closed.py, loop.py) expect would have moved by 5-10 mV.
 
-**Kept:** Cl 0.2 fF a node: the frequency against vctrl within 4 % of ring4's at every corner
-(2-4 % faster at ss and tt, 1-4 % slower at ff), so the presets stay where they were. The footer
-width was not changed: a wider footer moves the vctrl needed at every point, the slowest point at
-ff 105 C (band 7, fine 1023) toward the window's bottom. The junction load on each ring node
-(about 0.17 fF, cells/ring5.sp) now outweighs the ideal Cl; what the ring's noise does with the
-smaller node capacitance is in the model bench's figures, when run (cells/ring5.sp's runs).
+**Kept:** Cl 0.2 fF a node: the frequency against vctrl within 6 % of ring4's at every point of
+the table (0-2 % faster at tt, 1-6 % faster at ss, 0.5-4 % slower at ff), so the presets stay
+where they were. The footer width was not changed: a wider footer moves the vctrl needed at every
+point, the slowest point at ff 105 C (band 7, fine 1023) toward the window's bottom. The junction
+load on each ring node (about 0.17 fF, cells/ring5.sp) is now nearly as large as the ideal Cl.
+What the ring's noise does with the smaller node capacitance is in the model bench's figures
+(cells/ring5.sp's runs: at tt the jitter estimates 3.1097 ps in the low-noise mode and 4.3557 ps
+in the low-power mode, against 3.101 and 4.3902 ps on ring4 in the CI run of 14e63d6).
 
 **Start (same decks):** from every node at 0 V, every ring and stack node at vdd, and ring4's
 latched pattern (p_i = n_i, alternating; exact and with 10 mV of offset) at vctrl 0.69 V, and the
