@@ -40,9 +40,9 @@ LOCKED, long in the search) still leaves the search and early acquisition slower
 and any threshold is a guess about runs that the model's noise and the target set.
 
 ## What was kept
-A feedback-edge check (rtl/fb_watch.sv): the divider's output fb clocks a 2-bit Gray counter,
-two flip-flops synchronise it into the reference domain, and WDOG.wd_quiet (8) reference cycles
-with no change mean a stopped DCO. It does not depend on the decisions, so it is the same in
-every state: tb/tb.sv wdog_states (tt, ss, ff) took en low 11 to 12 edges after the stop in
-every state with either held decision, and wdog_band_ends saw no stop at either end of every
-band, both bias modes, N = 12 and 20.
+A feedback-edge check (rtl/fb_watch.sv): the divider's output fb clocks a 2-bit Gray counter, two
+flip-flops synchronise it into the reference domain, and WDOG.wd_quiet (8) reference cycles with
+no change mean a stopped DCO. It does not depend on the decisions, so it is the same in every
+state: tb/tb.sv wdog_states (tt, ss, ff) took en low at most 12 (tt) and 11 (ss, ff) edges after
+the stop in every state with either held decision, and wdog_band_ends saw no stop at either end of
+every band, both bias modes, N = 12 and 20.
