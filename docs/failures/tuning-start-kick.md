@@ -13,15 +13,15 @@ replica and the 3200-fin detector devices then settle in ~100 ps, and in that ti
 NMOS pulls ~1 mA out of the 16 pF on vctrl. A DC operating point with the ring held by `.ic`
 (no `uic`) did not converge.
 
-**Fix:** the bench deck (benches/tuning.sp) holds vctrl and vs at their preset through 1 ohm
-until 0.3 ns and releases them with a 0.1 ns time constant, gone at 1.5 ns; the preset of vctrl is
-its value at the ring's edges (the mean is lower by ~2 mV: the detector's current pulses dip it at
-each charge event, and a flat vctrl at the mean ran the ring 2.4 % slow). With a preset within a
-few mV the frequency reads within 0.16 % from 2 ns and within 0.05 % from 3-4 ns (tt 25 C).
-Holding vs at its mean is itself a small kick at low frequency (its ripple is +-11 mV at
-2.4 GHz); holding vctrl only, or longer, or through 20 ohm, was tried and was no better. Below
-3.4 GHz and in the low-power mode (half the detector's gm) the FLL rings for longer: those runs
-are 7 and 9 ns long, read over their last 3 ns.
+**Fix (with ring4; the hold was taken out with ring5, below):** the bench deck (benches/tuning.sp)
+held vctrl and vs at their preset through 1 ohm until 0.3 ns and released them with a 0.1 ns time
+constant, gone at 1.5 ns; the preset of vctrl was its value at the ring's edges (the mean is lower
+by ~2 mV: the detector's current pulses dip it at each charge event, and a flat vctrl at the mean
+ran the ring 2.4 % slow). With a preset within a few mV the frequency read within 0.16 % from 2 ns
+and within 0.05 % from 3-4 ns (tt 25 C). Holding vs at its mean is itself a small kick at low
+frequency (its ripple is +-11 mV at 2.4 GHz); holding vctrl only, or longer, or through 20 ohm,
+was tried and was no better. Below 3.4 GHz and in the low-power mode (half the detector's gm) the
+FLL rings for longer: those runs were 7 and 9 ns long then, read over their last 3 ns.
 
 ## Without the hold (tried 2026-12-20, not kept)
 
@@ -46,10 +46,10 @@ with the divider's whole chain loading tspc_div2 (schematic, tuning bench):
    before): the FLL's switched-capacitor node and vs do not start on their cycle from a DC point,
    and a shunt on every node is not a part of the cells either.
 
-The hold stays, stated in the deck's header as a stimulus of this measurement deck. Not tried
-for lack of time: runs long enough for the cells' own start-up at the cold corners (the FLL's
-time constant is about 2 ns at tt and ss -40 C), whose cost the bench's record would have to
-carry.
+The hold stayed (until ring5, below), stated in the deck's header as a stimulus of this
+measurement deck. Not tried for lack of time: runs long enough for the cells' own start-up at the
+cold corners (the FLL's time constant is about 2 ns at tt and ss -40 C), whose cost the bench's
+record would have to carry.
 
 ## Without the hold, ring5 (2026-12-21; the hold removed, not restored)
 
@@ -89,22 +89,22 @@ start, which reads within 0.16 % from 2 ns. A second run "from its own end state
 same kick, so it does not help. The fine gain is a difference of two periods about 16 % apart: a
 0.4-0.6 % error at each end moves kdco_dev_pct by points.
 
-**Kept:** the fine gain's four points (the 4 GHz band's two ends and the typical corner's two)
-run 12 and 10 ns in place of 7 and 5.5 ns (benches/tuning.py RUN_S; 15.6 ns at ss), so that
-their windows start after the tail. At ss -40 C (signoff sim, schematic, 2026-12-21, one ngspice
-at a time) kdco_spread read 18.376 % against 18.523 % with the hold (and 18.539 % in the CI run of
-14e63d6 on ring4), the other figures as without the hold (range_low 2.0234, range_high 5.3483
-GHz, band_overlap 3.924 %, clock_swing 100.825 %, clock_duty 52.422 %), 703 one-core seconds
-against 552 with the hold. With the sweep still at 4.5 and 6 ns, tt -40 C read band_overlap 2.631 % against the row's 3 %
-(a met row missed; 16 sweep points drifting by up to -4.16 %), range_high 6.203 GHz, 617
-one-core seconds. So the sweep's points run 9 and 10.5 ns too (11.7 and 13.65 ns at ss): at
-tt -40 C band_overlap 4.096 %, range_low 2.3699 GHz, range_high 6.0785 GHz (6.0747 in the CI run
-of 14e63d6 on ring4, with the hold), kdco_spread 1.642 %, clock_swing 101.178 %, clock_duty
-52.183 %, only the two output-clock points (3.0 and 5.0 GHz, 4.5 ns runs) still named as drifting
-(-3.56 and -1.97 %), 735 one-core seconds (signoff sim, schematic, 2026-12-21). The output
-clock's runs were not lengthened here. A start whose bias begins at its operating point would
-spare the longer runs; an `.ic` of every node did not hold it under `uic` (above). The hold is
-not restored.
+**Kept:** the fine gain's four points (the 4 GHz band's two ends and the typical corner's two) run
+12 and 10 ns in place of 7 and 5.5 ns (benches/tuning.py RUN_S; 15.6 ns at ss), so that their
+windows start after the tail. At ss -40 C (signoff sim, schematic, 2026-12-21, one ngspice at a
+time) kdco_spread read 18.376 % against 18.523 % with the hold (and 18.539 % in the CI run of
+14e63d6 on ring4), the other figures as without the hold (range_low 2.0234, range_high 5.3483 GHz,
+band_overlap 3.924 %, clock_swing 100.825 %, clock_duty 52.422 %), 703 one-core seconds against
+552 with the hold. With the sweep still at 4.5 and 6 ns, tt -40 C read band_overlap 2.631 %
+against the row's 3 % (a met row missed; 16 sweep points drifting by up to -4.16 %), range_high
+6.203 GHz, 617 one-core seconds. So the sweep's points ran 9 and 10.5 ns too (11.7 and 13.65 ns at
+ss; back at 4.5 and 6 ns once the bias started at its operating point, below): at tt -40 C
+band_overlap 4.096 %, range_low 2.3699 GHz, range_high 6.0785 GHz (6.0747 in the CI run of 14e63d6
+on ring4, with the hold), kdco_spread 1.642 %, clock_swing 101.178 %, clock_duty 52.183 %, only
+the two output-clock points (3.0 and 5.0 GHz, 4.5 ns runs) still named as drifting (-3.56 and
+-1.97 %), 735 one-core seconds (signoff sim, schematic, 2026-12-21). The output clock's runs were
+not lengthened here. A start whose bias begins at its operating point would spare the longer runs;
+an `.ic` of every node did not hold it under `uic` (above). The hold is not restored.
 
 ## The bias started at its operating point (2026-12-21; kept)
 
