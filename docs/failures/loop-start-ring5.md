@@ -11,8 +11,8 @@ caught) 1206 s, the whole `.ci/run` 1:17:14 of wall time by GNU time, past the 7
 keeps to (the spec check and the faults 419.2 + 97.4 one-core minutes against 341.8 + 96.3 in the
 CI run of 14e63d6: the tuning bench 55.4 against 45.1 with its fine-gain points 12 and 10 ns long,
 the loop 89.1 against 73.8, fll 60.4 against 44.7, ripple 54.6 against 45.2 with its tt -40 C
-point run through, the model 56.7 against 48.9). So the branch below also needs its cost cut
-before it can be merged.
+point run through, the model 56.7 against 48.9). So ring5 with these benches also needs its cost
+cut before CI keeps to its 75 minutes.
 
 **Cause:** the loop bench places the reference from the feedback edges of its preset-phase run,
 which is the loop deck itself with the reference started at 1.014 ns (REF_START_S); the loop run
@@ -29,7 +29,7 @@ in the CI run of 14e63d6).
 
 **Not fixed here.** Two repairs suggest themselves: the preset-phase run's reference started after
 the divider's start-up has ended (so that the two runs are the same deck until the divider runs
-N), or the divider started from a state of its own by .ic. The first is on the branch
+N), or the divider started from a state of its own by .ic. The first was made on the branch
 ring5-watchdog (REF_START_S 6 ns in place of 1, the preset-phase run 27 ns in place of 22):
 `signoff sim signoff/oscsampclk.toml loop --corner tt` with it (schematic, 2026-12-21, ring5) read
 a step of 143.064 ps, held 312.454 ns, settle 67.546 ns, static phase error 5.0581 ps, ratio error
@@ -37,7 +37,11 @@ a step of 143.064 ps, held 312.454 ns, settle 67.546 ns, static phase error 5.05
 ripple bench (which takes the same two constants) were not run with it, and the CI run (77
 minutes) could not be repeated in the time left. The product went back to the tree of 5e18376
 (ring4, whose CI run, that of 14e63d6, passed); ring5, the watchdog, the tuning bench's start and
-the parameters made again stand on the branch ring5-watchdog, to be merged with the repair.
+the parameters made again stood on the branch ring5-watchdog, to be merged with the repair. They
+came back into the product without it (commit 2679878: benches/loop.py still starts the reference
+at 1 ns and runs the preset-phase run for 22 ns), and that branch, with the repair and its run, is
+not in this repository. The product is again that of the CI run of 3cefae6 (the README, a comment
+in cells/clk_buf.sp and the failure notes differ), whose loop at tt missed as above.
 
 **The rest of that run** (its spec/values.csv against the CI run of 14e63d6's, schematic):
 range_high 5.2206 GHz at ss -40 C (5.1768), range_low 2.8837 at ff 105 C (2.8857), band_overlap
