@@ -22,8 +22,8 @@ bit 9) at twenty phases of phi.
 | ff -40 C | 1.575 MHz | not recorded |
 | tt | one step split the carry: a 97.8 MHz dip | not recorded |
 
-- ff -40 C: the trial took 1.575 MHz for the bench's own scatter (0.61 MHz rms). That was not
-  tested: 1.575 MHz is 2.6 times that rms, and once the tt runs had shown a split carry, a split
+- ff -40 C: the trial took 1.575 MHz for the bench's own scatter (0.61 MHz rms). The records show
+  no test of that: 1.575 MHz is 2.6 times that rms, and once the tt runs had shown a split carry, a split
   at ff -40 C was not ruled out either.
 - tt: one step arrived at the end of p1 and split the carry over two switching periods. For one
   period the bank held 1023, a word that is neither 511 nor 512, and the clock dipped by 97.8 MHz.
@@ -32,10 +32,10 @@ bit 9) at twenty phases of phi.
 reaches the bits inside those apertures is taken by some bits in one period and by the others in
 the next, so for one period the bank can hold a word that is neither the old nor the new one. At a
 major carry that word is hundreds of LSB away from both. In lock the logic's update lands at a
-fixed phase of phi, so the phase at which the split happens is not random there. Retiming each
-bit is not enough: the word must be taken whole. The trial also makes every bench that holds the
-bank dearer to run (92 more devices, switching at fout/2). How much dearer, bench by bench, is not
-recorded.
+fixed phase of phi (fout is N times the reference); where that phase falls against the latches'
+apertures was not run. Retiming each bit is not enough: the word must be taken whole. The trial
+also makes every bench that holds the bank dearer to run (92 more devices, clocked at fout/2).
+How much dearer, bench by bench, is not recorded.
 
 **Not kept** (signoff sim, schematic, 2026-12-21). Neither the retimed bank nor the carry bench is
 in the product, and the bank (cells/csw_bank.sp, 49 devices) still draws the packet. **Not built:**
@@ -46,5 +46,5 @@ slave in one p2. Tracking across a carry with the loop locked was not run.
 Its figures are the records of these runs as the project's pending list keeps them
 (bank_carry_packet) and as the trial's closing account gives them. Those records do not give:
 the bank as it is at ff -40 C and at tt, the temperature of the tt runs, how the bench reads its
-figure over the twenty phases, the phase of the splitting step, the runs' cost, and the retimed
+figure over the twenty phases, the splitting step's exact time, the runs' cost, and the retimed
 bank's power.
