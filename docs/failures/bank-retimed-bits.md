@@ -23,8 +23,8 @@ bit 9) at twenty phases of phi.
 | tt | one step split the carry: a 97.8 MHz dip | not recorded |
 
 - ff -40 C: the trial took 1.575 MHz for the bench's own scatter (0.61 MHz rms). The records show
-  no test of that: 1.575 MHz is 2.6 times that rms, and once the tt runs had shown a split carry, a split
-  at ff -40 C was not ruled out either.
+  no test of that: 1.575 MHz is 2.6 times that rms, and once the tt runs had shown a split carry,
+  a split at ff -40 C was not ruled out either.
 - tt: one step arrived at the end of p1 and split the carry over two switching periods. For one
   period the bank held 1023, a word that is neither 511 nor 512, and the clock dipped by 97.8 MHz.
 
