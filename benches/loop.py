@@ -11,15 +11,21 @@ eight leaf cells), then the levels above from cells/ (dco.sp, divider.sp, oscsam
    that code falls outside the fine range; the control voltage and the switched-capacitor node are
    interpolated the same way.
 2. Preset phase. The loop deck itself, its logic holding the preset codes, from the preset start,
-   22 ns: the times of the feedback edges that this start gives. The loop run repeats the same
-   start with another reference delay, so its feedback edges fall at those times until the loop
-   closes. Also the ADC clock's period at the preset (prop 1) from 12 ns, for the record only.
+   22 ns: the times of the feedback edges that this start gives. Also the ADC clock's period at
+   the preset (prop 1) from 12 ns, for the record only.
 3. Loop. The same deck with the logic closing the loop after the reference edge LOGIC["hold"];
    the reference (250 MHz, 30 ps edges, 200 ohm source) is placed so that this edge comes
    STEP_PS after the feedback edge of step 2 that it is compared with, so the loop starts from a
-   reference phase step of STEP_PS, the feedback leading. The phase error at the detector's
-   inputs is measured once a reference cycle; settling, holding, static phase error and ratio
-   error follow benches/phase.py.
+   reference phase step of STEP_PS, the feedback leading. The placement is one stretched period:
+   the reference's edges before that edge come at the same times as in step 2, whose reference
+   stops there (reference_source), and the period that ends at it is longer by up to one feedback
+   period, so the two runs are the same deck, source for source and time step for time step,
+   until the loop run's edge there: the feedback edge it is placed from is the loop run's own,
+   and the divider's start-up from 0 V (cells/divider.sp) is one and the same run in both,
+   whatever tie it holds (docs/failures/loop-start-ring5.md). The bench checks that: the loop
+   run's feedback edges before its source starts the first acting edge must be step 2's
+   (REPEAT_TOL_S). The phase error at the detector's inputs is measured once a reference cycle;
+   settling, holding, static phase error and ratio error follow benches/phase.py.
 
 Prints (the specification's loop rows): held_ns settle_ns step_ps window_ps static_phase_error_ps
 ratio_error_ppm. Exits non-zero when a simulation fails, stops short, or a measure finds nothing.
@@ -72,8 +78,17 @@ T_LOOP_S = 380e-9          # loop run: the loop must settle by 130 ns to hold 25
                            # 6.18 / 2.79 / 5.25 ps (5.66 / 2.73 / 5.33) and ratio error 86.5 / 62.9 /
                            # 50.4 ppm (83.4 / 53.9 / 55.4) at tt / ss / ff; cut at 370 ns the static
                            # error at tt read 6.53 ps, more than a tenth of its margin from 5.66
-REF_START_S = 1e-9         # the reference's first edge comes at this time or later, after the logic's
-                           # reset pulse (0.35 ns)
+REF_START_S = 1e-9         # the reference's first edge starts here in every run, after the logic's
+                           # reset pulse (0.35 ns); the loop run's placement stretches one later period,
+                           # where the preset-phase run's reference stops
+REF_EDGE_S = 30e-12        # the reference source's rise and fall times
+REPEAT_TOL_S = 0.1e-12     # the loop run's feedback edges before its source starts the first acting edge
+                           # lie within this of the preset-phase run's: the same deck up to there, so the
+                           # same times to the digit. With the preset-phase run's reference running on
+                           # unstretched (a first trial), the
+                           # feedback edges up to its own edge `act` were the same to the digit, and the
+                           # one after it, which placed the reference, moved 2.16 ps at ff (signoff sim,
+                           # 2026-12-21): the steps taken at the reference edge that one run alone had
 HELD_MIN_FOR_FIGURES_S = 20e-9   # a held window shorter than this gives no static or ratio error
 CODE_READ_S = 2.5e-9       # codes read this long after each compared reference edge: the logic updates
                            # them at the falling edge 2 ns after it (the record for the plot)
@@ -311,9 +326,52 @@ def calibrate():
     raise BenchError("no band holds 4 GHz within the fine range")
 
 
-def loop_deck(band, fine, start, delay, hold, stop_s, title, logic=None, supply=SUPPLY, more_probes=()):
+def reference_edges(act, stretch, stop_s):
+    """The times (s) at which the reference source's rising edges start: every T_REF_S from
+    REF_START_S, with the period that ends at edge `act` (counted from 0) longer by stretch (0 up to
+    one period), the edges from `act` on that much later; the last edge starts before stop_s.
+    stretch None: the edges before `act` alone (the reference stops low after edge act - 1)."""
+    if stretch is not None and not 0 <= stretch <= T_REF_S:
+        raise BenchError(f"a reference period stretched by {stretch * 1e12:.1f} ps: it must lie within one period")
+    if act < 1:
+        raise BenchError(f"the stretched period must end at an edge after the first, not at edge {act}")
+    edges = []
+    k = 0
+    while True:
+        if stretch is None and k >= act:
+            return edges
+        start = REF_START_S + k * T_REF_S + (stretch if k >= act else 0.0)
+        if start >= stop_s:
+            return edges
+        edges.append(start)
+        k += 1
+
+
+def reference_source(act, stretch, stop_s):
+    """The reference source Vref (ref_src to ground): 0 to vdd pulses of REF_EDGE_S ramps and half a
+    period high, their rising edges starting at reference_edges(act, stretch, stop_s); a
+    piecewise-linear source, written point by point, so that the preset-phase run (stretch None: no
+    edge from `act` on) and the loop run with the same act hold the same points up to the loop
+    run's edge `act`. ngspice sets a
+    PWL source's breakpoints one point ahead as time advances, so a later point sets no earlier
+    time step."""
+    points = ["0 0"]
+    high = T_REF_S / 2 - REF_EDGE_S
+    for rise in reference_edges(act, stretch, stop_s):
+        points += [f"{rise:.6e} 0", f"{rise + REF_EDGE_S:.6e} {{vdd}}", f"{rise + REF_EDGE_S + high:.6e} {{vdd}}",
+                   f"{rise + 2 * REF_EDGE_S + high:.6e} 0"]
+    lines = ["Vref ref_src 0 pwl("]
+    for i in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[i:i + 8]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def loop_deck(band, fine, start, act, stretch, hold, stop_s, title, logic=None, supply=SUPPLY, more_probes=()):
     """The whole analog top with the logic co-simulated, preset to band and fine; the logic holds
-    the preset for hold reference cycles after it has loaded it, then closes the loop. logic (the
+    the preset for hold reference cycles after it has loaded it, then closes the loop. The
+    reference's period that ends at its edge act is stretched by stretch (reference_source): the
+    preset-phase run passes the loop run's act and None (its reference stops there). logic (the
     logic's settings, LOGIC when None), supply (the analog top's supply line) and more_probes (vectors
     written besides the loop's own) are for benches/ripple.py; the loop bench leaves them."""
     vdd = float(env("SIGNOFF_VDD"))
@@ -329,7 +387,7 @@ def loop_deck(band, fine, start, delay, hold, stop_s, title, logic=None, supply=
     digital = [f"d{pin}" for pin in LOGIC_OUTPUTS]
     analog = [pin if pin in FLAGS else f"{pin}_drv" for pin in LOGIC_OUTPUTS]
     lines = [deck_head(title, supply)]
-    lines += [f"Vref ref_src 0 pulse(0 {{vdd}} {delay:.6e} 30p 30p {T_REF_S / 2 - 30e-12:.6e} {T_REF_S:.6e})",
+    lines += [reference_source(act, stretch, stop_s),
               "Rref ref_src ref 200",
               # rst_n high, then a reset pulse: the logic's registers reset on rst_n's falling edge,
               # so a level held low from time zero, with no edge and no clock, would leave them unknown
@@ -387,6 +445,42 @@ def flag_edges(t, flag, level, rising):
         return list(phase.edges(t, flag, level, rising))
     except phase.MeasureError:
         return []
+
+
+def place_reference(fb_preset, act, lead_s, lag_s=0.0):
+    """The stretch of the reference's period before its edge `act` (reference_source) and the
+    feedback edge it is placed from: edge `act`, whose source starts at REF_START_S + act T_REF_S +
+    stretch and reaches the detector lag_s later, comes lead_s after the first feedback edge of the
+    preset-phase run (fb_preset) after FB_SETTLED_S for which the stretch is 0 or more. A stretch
+    of more than one period (a missing feedback edge) fails, as does a run with no such edge."""
+    unstretched = REF_START_S + act * T_REF_S + lag_s
+    fb = np.asarray(fb_preset)
+    fb = fb[(fb > FB_SETTLED_S) & (fb + lead_s >= unstretched)]
+    if len(fb) == 0:
+        raise BenchError(f"no feedback edge after {max(FB_SETTLED_S, unstretched - lead_s) * 1e9:.2f} ns in the "
+                         "preset-phase run")
+    stretch = float(fb[0] + lead_s - unstretched)
+    if stretch > T_REF_S:
+        raise BenchError(f"the feedback edge that places the reference comes {stretch * 1e9:.3f} ns after the "
+                         "unstretched edge: more than a period (a feedback edge is missing)")
+    return stretch, float(fb[0])
+
+
+def check_repeated_start(fb_preset, fb_loop, t_act):
+    """The loop run repeats the preset-phase run up to the time its reference source starts the
+    edge the loop first acts on (t_act; the decks differ from there): the same feedback edges
+    before it, each within REPEAT_TOL_S. Returns the largest difference (s); a missing, extra or
+    moved edge fails (the start did not repeat, so the step would not be the one placed)."""
+    before_a = np.asarray(fb_preset)[np.asarray(fb_preset) < t_act - 2 * REPEAT_TOL_S]
+    before_b = np.asarray(fb_loop)[np.asarray(fb_loop) < t_act - 2 * REPEAT_TOL_S]
+    if len(before_a) == 0 or len(before_a) != len(before_b):
+        raise BenchError(f"the loop run gives {len(before_b)} feedback edges before the first acting edge's start at "
+                         f"{t_act * 1e9:.4f} ns, the preset-phase run {len(before_a)}: the start did not repeat")
+    worst = float(np.max(np.abs(before_a - before_b)))
+    if worst > REPEAT_TOL_S:
+        raise BenchError(f"a feedback edge before the first acting edge moved {worst * 1e12:.3f} ps from the "
+                         "preset-phase run's: the start did not repeat")
+    return worst
 
 
 def first_act_edge(hold):
@@ -447,8 +541,9 @@ def main():
     kdco_hz = F_TARGET_HZ ** 2 * slope        # |df/dcode| at 4 GHz
     act = first_act_edge(LOGIC["hold"])
     # The feedback edges that the preset start gives: the loop deck itself, its logic holding the
-    # preset, so that the loop run repeats this start exactly until the loop closes.
-    hold_run = loop_deck(band, fine, start_state(vctrl, vs), REF_START_S, 255, T_PHASE_S,
+    # preset, its reference stopped after edge act - 1, so that the loop run repeats this start
+    # exactly until its reference edge `act`.
+    hold_run = loop_deck(band, fine, start_state(vctrl, vs), act, None, 255, T_PHASE_S,
                          f"oscsampclk preset phase, band {band} fine {fine}")
     held_start = run_ngspice(hold_run, "preset_phase", T_PHASE_S)
     check_running(held_start, vdd, FB_SETTLED_S, "the preset-phase run")
@@ -456,21 +551,15 @@ def main():
     # DCO alone's: benches/pll.py loop)
     period = preset_period(phase.edges(held_start["time"], held_start["v(clk_adc)"], vdd / 2), PERIOD_FROM_S,
                            T_PHASE_S)
-    fb = phase.edges(held_start["time"], held_start["v(fb)"], vdd / 2)
+    fb_preset = phase.edges(held_start["time"], held_start["v(fb)"], vdd / 2)
     # The reference edge `act`, the first the loop acts on, STEP_PS after a feedback edge of that
     # start: the reference steps late, the feedback leads. (With the feedback lagging, a detector
     # edge left from the divider's start-up could pair each feedback edge with the next reference
-    # edge: see docs/failures.) The first reference edge must come at REF_START_S or later, after
-    # the logic's reset pulse and the divider's start-up edges, so the feedback edge is the first
-    # after both FB_SETTLED_S and the time that leaves room for the edges before `act`.
-    earliest = max(FB_SETTLED_S, REF_START_S + act * T_REF_S - STEP_PS * 1e-12)
-    fb = fb[fb > earliest]
-    if len(fb) == 0:
-        raise BenchError(f"no feedback edge after {earliest * 1e9:.2f} ns in the preset-phase run")
-    delay = fb[0] + STEP_PS * 1e-12 - act * T_REF_S
-    if delay < REF_START_S:
-        raise BenchError(f"the reference would start at {delay * 1e9:.3f} ns, before {REF_START_S * 1e9:.1f} ns")
-    deck = loop_deck(band, fine, start_state(vctrl, vs), delay, LOGIC["hold"], T_LOOP_S,
+    # edge: see docs/failures.) The edges before `act` keep their times; the period that ends at
+    # `act` is stretched (0 up to a feedback period) to place it, so the feedback edge is the first
+    # after FB_SETTLED_S whose edge `act` comes no earlier than the unstretched one.
+    stretch, fb_edge = place_reference(fb_preset, act, STEP_PS * 1e-12)
+    deck = loop_deck(band, fine, start_state(vctrl, vs), act, stretch, LOGIC["hold"], T_LOOP_S,
                      f"oscsampclk closed loop, N = {N_DIV}, reference phase step {STEP_PS} ps")
     waves = run_ngspice(deck, "loop", T_LOOP_S)
 
@@ -479,8 +568,10 @@ def main():
     fb_edges = phase.edges(t, waves["v(fb)"], vdd / 2)
     if len(ref_edges) <= act:
         raise BenchError("the loop run holds fewer reference edges than the logic needs to act")
+    repeat_ps = check_repeated_start(fb_preset, fb_edges, reference_edges(act, stretch, T_LOOP_S)[act]) * 1e12
     # compared from the edge the loop acts on first; the edges before it are the start-up's
-    times, errors = phase.phase_errors(ref_edges, fb_edges, end=t[-1], skip_before=ref_edges[act])
+    # (the reference edges from `act` on: the period before it is the stretched one)
+    times, errors = phase.phase_errors(ref_edges[act:], fb_edges, end=t[-1], skip_before=ref_edges[act])
     step = measured_step(times, errors, ref_edges, act)
     lock = waves["v(lock)"]
     if np.any(waves["v(cal_fail)"] > vdd / 2):
@@ -514,8 +605,10 @@ def main():
             out.writerow([f"{row[0]:.4f}", f"{row[1]:.3f}", int(row[2]), int(row[3]), int(row[4])])
     info = Path(env("SIGNOFF_DIR")) / "loop_preset.txt"
     info.write_text(f"corner {env('SIGNOFF_CORNER')}: band {band} fine {fine} rband {RBAND} vctrl {vctrl:.4f} V "
-                    f"vs {vs:.4f} V kdco {kdco_hz / 1e6:.3f} MHz/LSB reference delay {delay * 1e9:.4f} ns "
-                    f"first acting edge {act}\n"
+                    f"vs {vs:.4f} V kdco {kdco_hz / 1e6:.3f} MHz/LSB reference from {REF_START_S * 1e9:.1f} ns, "
+                    f"its period before the first acting edge {act} stretched by {stretch * 1e12:.3f} ps (placed "
+                    f"from the feedback edge at {fb_edge * 1e9:.4f} ns); feedback edges before that edge "
+                    f"within {repeat_ps:.4f} ps of the preset-phase run's\n"
                     f"preset-phase run: ADC clock period {period * 1e12:.4f} ps at the preset (prop 1) from "
                     f"{PERIOD_FROM_S * 1e9:.0f} to {T_PHASE_S * 1e9:.0f} ns; preset runs: {slope * 1e12:.5f} ps a fine LSB\n")
     write_runs(Path(env("SIGNOFF_DIR")) / "loop_runs.txt")

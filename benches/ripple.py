@@ -14,7 +14,10 @@ the same ngspice runs); what differs is the supply, the logic's gains and the st
    it until the loop closes).
 3. Ripple run: the same deck with the logic closing the loop after the reference edge
    loop.LOGIC["hold"]. The reference is placed so that the edge the logic first acts on comes
-   START_LEAD_PS after its feedback edge of step 2: a phase error of a few ps (the feedback
+   START_LEAD_PS after its feedback edge of step 2, by one stretched period before it (the edges
+   before keep step 2's times, and step 2's reference stops there: benches/loop.py
+   reference_source, so the two runs are the same deck up to that edge and the divider's start-up
+   repeats): a phase error of a few ps (the feedback
    leading, which keeps the detector's pairing right whatever edges the divider's start-up left;
    docs/failures/pfd-pairing-after-startup.md), not a step to pull in. The logic starts at its
    tracking gains: gear 0's gains equal the tracking gear's (kp0 = kp1, ki0 = ki1 of
@@ -114,33 +117,30 @@ def main():
     band, fine, vctrl, vs, slope = loop.calibrate()
     act = loop.first_act_edge(LOGIC["hold"])
     probes = ["v(vdd)"]
-    held = loop.loop_deck(band, fine, loop.start_state(vctrl, vs), loop.REF_START_S, 255, loop.T_PHASE_S,
+    held = loop.loop_deck(band, fine, loop.start_state(vctrl, vs), act, None, 255, loop.T_PHASE_S,
                           f"oscsampclk preset phase with supply ripple, band {band} fine {fine}",
                           logic=LOGIC, supply=SUPPLY_RIPPLE, more_probes=probes)
     held_start = loop.run_ngspice(held, "ripple_preset_phase", loop.T_PHASE_S)
     loop.check_running(held_start, vdd, loop.FB_SETTLED_S, "the preset-phase run")
-    fb = phase.edges(held_start["time"], held_start["v(fb)"], vdd / 2)
+    fb_preset = phase.edges(held_start["time"], held_start["v(fb)"], vdd / 2)
     # The reference's edge at the detector comes REF_LAG after its source's pulse starts (half its
     # 30 ps rise and the 200 ohm into the input's load: 15 ps at tt); read from this run's own
     # reference edges, so that the edge `act` lands START_LEAD_PS after its feedback edge and not
     # that lag later (the loop bench's 130 ps step reads 143 to 145 ps for it).
     ref = phase.edges(held_start["time"], held_start["v(ref)"], vdd / 2)
-    lag = float(np.mean(ref - (loop.REF_START_S + loop.T_REF_S * np.arange(len(ref)))))
+    sources = np.asarray(loop.reference_edges(act, None, loop.T_PHASE_S))
+    if len(ref) != len(sources):
+        raise BenchError(f"the preset-phase run holds {len(ref)} reference edges, its source {len(sources)}")
+    lag = float(np.mean(ref - sources))
     if not 0 <= lag < REF_LAG_MAX_S:
         raise BenchError(f"the reference's edges come {lag * 1e12:.1f} ps after its source's pulses start")
-    # as in the loop bench: the feedback edge that the edge `act` is placed from is the first after
-    # the FLL has settled from the preset start and after room for the reference edges before it
-    lead = START_LEAD_PS * 1e-12
-    earliest = max(loop.FB_SETTLED_S, loop.REF_START_S + act * loop.T_REF_S + lag - lead)
-    fb = fb[fb > earliest]
-    if len(fb) == 0:
-        raise BenchError(f"no feedback edge after {earliest * 1e9:.2f} ns in the preset-phase run")
-    delay = fb[0] + lead - lag - act * loop.T_REF_S
-    if delay < loop.REF_START_S:
-        raise BenchError(f"the reference would start at {delay * 1e9:.3f} ns, before {loop.REF_START_S * 1e9:.1f} ns")
-    t_act = delay + lag + act * loop.T_REF_S
+    # as in the loop bench: the edges before `act` keep the preset-phase run's times and the period
+    # that ends at `act` is stretched to place it from the first feedback edge after the FLL has
+    # settled from the preset start for which the stretch is 0 or more (loop.place_reference)
+    stretch, fb_edge = loop.place_reference(fb_preset, act, START_LEAD_PS * 1e-12, lag)
+    t_act = loop.REF_START_S + act * loop.T_REF_S + stretch + lag
     stop = t_act + SETTLE_S + MEASURE_S + TAIL_S
-    deck = loop.loop_deck(band, fine, loop.start_state(vctrl, vs), delay, LOGIC["hold"], stop,
+    deck = loop.loop_deck(band, fine, loop.start_state(vctrl, vs), act, stretch, LOGIC["hold"], stop,
                           f"oscsampclk locked loop, N = {loop.N_DIV}, {RIPPLE_V * 1e3:g} mV of "
                           f"{RIPPLE_HZ / 1e6:g} MHz supply ripple",
                           logic=LOGIC, supply=SUPPLY_RIPPLE, more_probes=probes)
@@ -151,6 +151,9 @@ def main():
     fb_edges = phase.edges(t, waves["v(fb)"], vdd / 2)
     if len(ref_edges) <= act:
         raise BenchError("the ripple run holds fewer reference edges than the logic needs to act")
+    # (compared up to the start of the source's edge `act`, where the two decks part: its feedback
+    # edge comes START_LEAD_PS after the edge reaches the detector, so after that)
+    repeat_ps = loop.check_repeated_start(fb_preset, fb_edges, loop.reference_edges(act, stretch, stop)[act]) * 1e12
     start = ref_edges[act] + SETTLE_S
     end = start + MEASURE_S
     amplitude = check_supply(t, waves["v(vdd)"], vdd, start, end)
@@ -172,7 +175,8 @@ def main():
         raise BenchError(f"the fine code moved {drift} LSB from the preset {fine}: the logic did not run at its "
                          f"tracking gains")
     try:
-        at, errors = phase.phase_errors(ref_edges, fb_edges, end=t[-1], skip_before=t_first)
+        # (the reference edges from `act` on: the period before it is the stretched one)
+        at, errors = phase.phase_errors(ref_edges[act:], fb_edges, end=t[-1], skip_before=t_first)
     except phase.MeasureError as error:
         # a cycle slip or a lost feedback edge is a measured outcome (the loop lost lock); the
         # output's edges, and so the TIE above, are still there
@@ -198,7 +202,10 @@ def main():
     (folder / "ripple_preset.txt").write_text(
         f"corner {env('SIGNOFF_CORNER')}: band {band} fine {fine} rband {loop.RBAND} vctrl {vctrl:.4f} V vs {vs:.4f} V "
         f"kdco {loop.F_TARGET_HZ ** 2 * slope / 1e6:.3f} MHz/LSB\n"
-        f"reference delay {delay * 1e9:.4f} ns (its edges {lag * 1e12:.2f} ps later at the detector), first acting edge {act} at {ref_edges[act] * 1e9:.4f} ns, "
+        f"reference from {loop.REF_START_S * 1e9:.1f} ns (its edges {lag * 1e12:.2f} ps later at the detector), its period "
+        f"before the first acting edge {act} stretched by {stretch * 1e12:.3f} ps (placed from the feedback edge at "
+        f"{fb_edge * 1e9:.4f} ns), first acting edge at {ref_edges[act] * 1e9:.4f} ns; feedback edges before its source's start within "
+        f"{repeat_ps:.4f} ps of the preset-phase run's; "
         f"phase error there {first * 1e12:.3f} ps\n"
         f"gains kp0 {LOGIC['kp0']} kp1 {LOGIC['kp1']} ki0 {LOGIC['ki0']} ki1 {LOGIC['ki1']} (1/256 LSB); fine code "
         f"{int(codes.min())} to {int(codes.max())} over the run\n"

@@ -32,7 +32,7 @@
 *   mode four: "every p_i equal to its n_i, the stages alternately high and low" was a stable DC
 *   state of ring4 at every corner (docs/failures/ripple-cold-ring-start.md). What the pair does
 *   here: it couples p_i to n_i so that the two rings run locked, and in every run below they ran
-*   in antiphase (p0 against n0 correlation -0.93 to -0.998 over the last 2 ns); that they cannot
+*   in antiphase (p0 against n0 correlation -0.93 to -0.996 over the last 2 ns); that they cannot
 *   lock in phase is not shown, only that they did not in these starts.
 *
 * Every gate is 20 nm (the kit's rule GATE.W.1): a longer channel is a series stack of 20 nm
@@ -68,8 +68,9 @@
 *   band switches nmos_lvt nfin=8/16, enable nmos_lvt nfin=24: a few mV drop at 130 uA.
 *   Cl 0.2 fF per node (ideal, cfac): five stages of ring4's 0.5 fF ran about 17 % slower at a
 *     given vctrl (3.41 GHz at tt 25 C, 0.37 V, against ring4's 4.12); with 0.2 fF the frequency
-*     against vctrl is within 4 % of ring4's at every corner (table below), so the FLL finds each
-*     frequency within a few mV of where it found it with ring4. 0.3 fF was 2-6 % slower than
+*     against vctrl is within 6 % of ring4's at every point of the table below (up to 5.6 % faster
+*     at ss -40 C), so the FLL finds each frequency within a few mV of where it found it with
+*     ring4. 0.3 fF was 3-9 % slower than
 *     ring4 (table below): every vctrl the FLL needs 5-10 mV higher than with ring4, and at
 *     ss 105 C the fastest band's 5.2 GHz near 0.415 V against the window's top near 0.47 V.
 *
@@ -110,7 +111,7 @@
 *     (docs/failures/ripple-cold-ring-start.md); pairs of other sizes and an NMOS pair moved
 *     where the latch holds but none removed it at 0.45 V and above.
 *   - five of ring4's stages, no end crossing, Cl 0.5 fF: no stable DC state, but about 17 %
-*     slower at a given vctrl (table above) -> Cl 0.3 fF: still 2-6 % slower than ring4 -> Cl
+*     slower at a given vctrl (table above) -> Cl 0.3 fF: still 3-9 % slower than ring4 -> Cl
 *     0.2 fF (this cell). The trials are in docs/failures/ring-five-stage.md.
 *
 * Runs of this ring (signoff sim, one bench at one corner, schematic, 2026-12-21; the limits in
@@ -120,9 +121,9 @@
 *   ring4 (docs/datasheet.md) where it gives the point:
 *     tt 105 C: f_low 2.4546 GHz (<= 3; ring4's header 2.446), f_high 6.1101 GHz (>= 5; 6.110),
 *       overlap 4.049 % (>= 3), fine gain -3.12 % (+-20), swing 100.56 % (>= 90), duty 53.05 %
-*     ss -40 C: f_low 2.0358, f_high 5.209 GHz (CI 5.1787), overlap 4.121 % (CI 4.046), fine gain
+*     ss -40 C: f_low 2.0358, f_high 5.209 GHz (CI 5.1768), overlap 4.121 % (CI 4.046), fine gain
 *       18.523 % (CI 18.539), swing 100.82 %, duty 52.47 %
-*     ff 105 C: f_low 2.8839 GHz (CI 2.8855), f_high 7.1859 GHz, overlap 4.024 %, fine gain
+*     ff 105 C: f_low 2.8839 GHz (CI 2.8857), f_high 7.1859 GHz, overlap 4.024 %, fine gain
 *       -18.19 %, swing 100.88 %, duty 54.305 % (CI 54.665: 0.36 points more margin)
 *     the slowest point (ff 105 C band 7 fine 1023) at vctrl 0.301 V, 62 mV above the window's
 *     bottom (vs + 2kT/q); the fastest (ss -40 C band 0 fine 0) 119 mV below its top; every sweep
@@ -132,9 +133,9 @@
 *   fine gain's 12 and 10 ns, 1.3 times at ss):
 *     tt -40 C: f_low 2.3699 GHz, f_high 6.0785 GHz (CI 6.0747), overlap 4.096 % (CI 3.991),
 *       fine gain 1.642 %, swing 101.18 %, duty 52.18 %
-*     ss -40 C: f_low 2.0346 GHz, f_high 5.2247 GHz (CI 5.1787), overlap 4.089 % (CI 4.046), fine
+*     ss -40 C: f_low 2.0346 GHz, f_high 5.2247 GHz (CI 5.1768), overlap 4.089 % (CI 4.046), fine
 *       gain 18.376 % (CI 18.539), swing 100.75 %, duty 52.54 %
-*     ff 105 C: f_low 2.8826 GHz (CI 2.8855), f_high 7.2067 GHz, overlap 4.019 %, fine gain
+*     ff 105 C: f_low 2.8826 GHz (CI 2.8857), f_high 7.2067 GHz, overlap 4.019 %, fine gain
 *       -17.533 %, swing 100.84 %, duty 54.308 % (CI 54.665); the slowest point (band 7 fine 1023)
 *       at vctrl 0.3007 V, 62 mV above the window's bottom
 *     one-core seconds (tuning_runs.txt): tt -40 C 735, ss -40 C 892, ff 105 C 735 (with the hold

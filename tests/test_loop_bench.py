@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -86,7 +87,7 @@ def test_loop_deck_loads_sgn_with_a_logic_input(monkeypatch, tmp_path):
     for key, value in {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_VDD": "0.7",
                        "SIGNOFF_DIR": str(tmp_path)}.items():
         monkeypatch.setenv(key, value)
-    deck = loop.loop_deck(2, 100, [], 1e-9, 2, 1e-8, "t").split("\n")
+    deck = loop.loop_deck(2, 100, [], 4, 0.0, 2, 1e-8, "t").split("\n")
     gates = [line.split() for line in deck if line[:1] in "Nn" and len(line.split()) > 5 and line.split()[2] == "sgn"]
     assert sorted(g[5] for g in gates) == ["nmos_rvt", "pmos_rvt"]
     assert all("l=20n" in g and "nfin=3" in g for g in gates)
@@ -187,3 +188,102 @@ def test_preset_phase_run_holds_the_placing_feedback_edge():
     assert latest_edge + 0.5e-9 <= loop.T_PHASE_S
     # and the run is not much longer than that: at most two ns past the latest edge
     assert loop.T_PHASE_S - latest_edge < 2e-9
+
+
+# ---- the reference's placement: one stretched period, the edges before it unmoved ----
+
+def test_reference_edges_keep_their_times_before_the_stretched_period():
+    plain = loop.reference_edges(4, 0.0, 40e-9)
+    stretched = loop.reference_edges(4, 1.3e-9, 40e-9)
+    assert plain[:4] == stretched[:4]
+    assert plain[0] == pytest.approx(loop.REF_START_S, abs=1e-18)
+    assert np.allclose(np.diff(plain), loop.T_REF_S, rtol=0, atol=1e-18)
+    # edge 4 and every later edge 1.3 ns later; the periods around the stretched one are T_REF_S
+    assert stretched[4] - stretched[3] == pytest.approx(loop.T_REF_S + 1.3e-9, abs=1e-18)
+    assert np.allclose(np.array(stretched[4:9]) - np.array(plain[4:9]), 1.3e-9, rtol=0, atol=1e-18)
+    assert np.allclose(np.diff(stretched[4:]), loop.T_REF_S, rtol=0, atol=1e-18)
+    # the last edge starts before the stop time, none after
+    assert plain[-1] < 40e-9 <= plain[-1] + loop.T_REF_S
+
+
+def test_reference_edges_refuse_a_stretch_outside_one_period_or_at_the_first_edge():
+    with pytest.raises(loop.BenchError, match="within one period"):
+        loop.reference_edges(4, -1e-12, 40e-9)
+    with pytest.raises(loop.BenchError, match="within one period"):
+        loop.reference_edges(4, loop.T_REF_S * 1.01, 40e-9)
+    with pytest.raises(loop.BenchError, match="after the first"):
+        loop.reference_edges(0, 0.0, 40e-9)
+
+
+def test_reference_edges_stop_before_the_acting_edge_for_the_preset_phase_run():
+    edges = loop.reference_edges(4, None, 40e-9)
+    assert len(edges) == 4 and edges == loop.reference_edges(4, 1e-9, 40e-9)[:4]
+    source = loop.reference_source(4, None, 40e-9)
+    points = " ".join(line[2:] for line in source.split("\n")[1:-1]).split()
+    # (0, 0), 4 points a pulse for 4 pulses, the last one back at 0
+    assert len(points) == 2 + 8 * 4 and points[-1] == "0"
+
+
+def test_reference_source_is_the_same_up_to_the_stretched_period():
+    a = loop.reference_source(4, None, 100e-9)
+    b = loop.reference_source(4, 2.2e-9, 100e-9)
+    assert a.startswith("Vref ref_src 0 pwl(") and a.endswith("+ )")
+    pa = " ".join(line[2:] for line in a.split("\n")[1:-1]).split()
+    pb = " ".join(line[2:] for line in b.split("\n")[1:-1]).split()
+    # 4 points a period after the (0, 0) point: the first 4 periods hold the same points, and the
+    # preset-phase run's source ends there
+    assert pa == pb[:2 + 8 * 4] and len(pb) > len(pa)
+    times = [float(x) for x in pa[0::2]]
+    levels = pa[1::2]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    # a pulse: 0 at its start, vdd 30 ps later, vdd until half a period, 0 30 ps after that
+    assert levels[1:5] == ["0", "{vdd}", "{vdd}", "0"]
+    assert times[2] - times[1] == pytest.approx(30e-12, abs=1e-17)
+    assert times[4] - times[1] == pytest.approx(loop.T_REF_S / 2 + 30e-12, abs=1e-17)
+
+
+def test_place_reference_takes_the_first_feedback_edge_that_needs_no_shortened_period():
+    act = 4
+    unstretched = loop.REF_START_S + act * loop.T_REF_S            # 17 ns
+    fb = np.array([0.07e-9, 3.4e-9, 7.3e-9, 11.2e-9, 15.1e-9, 19.0e-9, 22.9e-9])
+    stretch, edge = loop.place_reference(fb, act, 130e-12)
+    assert edge == pytest.approx(19.0e-9) and stretch == pytest.approx(19.0e-9 + 130e-12 - unstretched)
+    # an edge just late enough with the lead is taken (the stretch then 0 or just above)
+    fb2 = np.array([12e-9, unstretched - 130e-12, 20e-9])
+    stretch, edge = loop.place_reference(fb2, act, 130e-12)
+    assert edge == pytest.approx(unstretched - 130e-12) and stretch == pytest.approx(0, abs=1e-18)
+    # the lag at the detector moves the placement by its own amount
+    stretch_lag, _ = loop.place_reference(fb, act, 3e-12, 15e-12)
+    stretch_nolag, _ = loop.place_reference(fb, act, 3e-12)
+    assert stretch_nolag - stretch_lag == pytest.approx(15e-12, abs=1e-18)
+
+
+def test_place_reference_fails_without_an_edge_or_with_a_gap():
+    with pytest.raises(loop.BenchError, match="no feedback edge"):
+        loop.place_reference(np.array([1e-9, 5e-9]), 4, 130e-12)
+    # the first edge late enough lies more than a period past the unstretched edge: an edge is missing
+    with pytest.raises(loop.BenchError, match="more than a period"):
+        loop.place_reference(np.array([11e-9, 22e-9]), 4, 130e-12)
+
+
+def test_check_repeated_start_passes_equal_edges_and_fails_a_moved_missing_or_extra_one():
+    a = np.array([0.07e-9, 3.4e-9, 7.3e-9, 11.2e-9, 15.1e-9, 18.87e-9, 22.9e-9])
+    t_act = 19.0e-9
+    b = a.copy()
+    b[5] += 0.04e-12                     # within the tolerance
+    b[6] += 30e-12                       # after the acting edge: not compared
+    assert loop.check_repeated_start(a, b, t_act) == pytest.approx(0.04e-12, abs=1e-17)
+    moved = a.copy()
+    moved[3] += 1.05e-9                  # four DCO periods (the failure of the run of 3cefae6)
+    with pytest.raises(loop.BenchError, match="did not repeat"):
+        loop.check_repeated_start(a, moved, t_act)
+    with pytest.raises(loop.BenchError, match="did not repeat"):
+        loop.check_repeated_start(a, np.delete(a, 2), t_act)
+    with pytest.raises(loop.BenchError, match="did not repeat"):
+        loop.check_repeated_start(np.delete(a, 2), a, t_act)
+    slightly = a.copy()
+    slightly[1] += 0.25e-12
+    with pytest.raises(loop.BenchError, match="moved 0.250 ps"):
+        loop.check_repeated_start(a, slightly, t_act)
+    with pytest.raises(loop.BenchError):
+        loop.check_repeated_start(np.array([]), np.array([]), t_act)

@@ -318,15 +318,15 @@ def test_ripple_deck_lines(tmp_path, monkeypatch):
     if not (ROOT / "build/cosim/oscsampclk_cosim.vvp").exists():
         pytest.fail("build/cosim/oscsampclk_cosim.vvp is missing: make cosim builds it")
     start = loop.start_state(0.3, 0.1)
-    plain = loop.loop_deck(2, 300, start, 1e-9, 1, 1e-8, "x")
-    rippled = loop.loop_deck(2, 300, start, 1e-9, 1, 1e-8, "x", logic=ripple.LOGIC, supply=ripple.SUPPLY_RIPPLE,
+    plain = loop.loop_deck(2, 300, start, 4, 0.0, 1, 1e-8, "x")
+    rippled = loop.loop_deck(2, 300, start, 4, 0.0, 1, 1e-8, "x", logic=ripple.LOGIC, supply=ripple.SUPPLY_RIPPLE,
                              more_probes=["v(vdd)"])
     assert "\nVdd vdd 0 {vdd}\n" in plain and "sin(" not in plain
     assert f"\n{ripple.SUPPLY_RIPPLE}\n" in rippled and "\nVdd vdd 0 {vdd}\n" not in rippled
     assert rippled.count("\nVdd ") == 1
     assert '"+kp0=0"' in rippled and '"+ki0=4"' in rippled and '"+kp0=14"' in plain
     # the reference and the code drivers stay at the clean level
-    assert "Vref ref_src 0 pulse(0 {vdd}" in rippled
+    assert "Vref ref_src 0 pwl(" in rippled and "{vdd}" in rippled.split("Vref ref_src 0 pwl(")[1][:400]
     assert "out_high=0.7000" in rippled
     assert "wrdata @DATA@" in rippled and "v(vdd)" in rippled.split(".save", 1)[1].split("\n", 1)[0]
 

@@ -353,7 +353,14 @@ the CI run of a80048a. In short (schematic netlists, both runs):
 locked loop dithers prop about 1/2); the loop deck with the logic holding the preset, for the
 feedback edges it gives; then the same deck for 380 ns with the reference placed so that the
 edge the logic first acts on comes 130 ps after a feedback edge (the step read there was 143 to
-145 ps). The phase error at the detector's inputs is read once a reference cycle, each reference
+145 ps). What makes that start repeat: the placement is one stretched reference period. In both
+runs the reference's edges start at 1 ns and come every 4 ns up to the period before the first
+acting edge, which the loop run alone lengthens (by up to one feedback period), so the two runs
+are the same deck, source point for source point and time step for time step, until the
+preset-phase run's own edge there. The divider's start-up from 0 V, whose count can turn on a
+near-tie (`docs/failures/loop-start-ring5.md`), is over by then and is the same run in both; the
+bench fails when a feedback edge before the first acting edge differs from the preset-phase run's
+by more than 2 ps. The phase error at the detector's inputs is read once a reference cycle, each reference
 edge paired with its own feedback edge (a gap, an extra edge or a cycle slip fails the bench);
 a cycle is settled when every later error lies within ±25 ps (`benches/phase.py` and its tests).
 Then the DCO alone at the loop's preset, and the loop model on the same step: the time to the

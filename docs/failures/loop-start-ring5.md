@@ -27,7 +27,7 @@ of cells/divider.sp's start from 0 V), and that start took a different count. On
 bench gave the intended step at the three corners (143.46, 144.96 and 142.32 ps at tt, ss and ff
 in the CI run of 14e63d6).
 
-**Not fixed here.** Two repairs suggest themselves: the preset-phase run's reference started after
+**Not fixed in that run.** Two repairs suggest themselves: the preset-phase run's reference started after
 the divider's start-up has ended (so that the two runs are the same deck until the divider runs
 N), or the divider started from a state of its own by .ic. The first was made on the branch
 ring5-watchdog (REF_START_S 6 ns in place of 1, the preset-phase run 27 ns in place of 22):
@@ -42,6 +42,40 @@ came back into the product without it (commit 2679878: benches/loop.py still sta
 at 1 ns and runs the preset-phase run for 22 ns), and that branch, with the repair and its run, is
 not in this repository. The product is again that of the CI run of 3cefae6 (the README, a comment
 in cells/clk_buf.sp and the failure notes differ), whose loop at tt missed as above.
+
+**Fix (benches/loop.py reference_source, place_reference, check_repeated_start; benches/ripple.py
+takes them):** the placement is one stretched reference period, and the preset-phase run's
+reference stops where the loop run's stretch begins. In both runs the reference's edges start at
+1 ns and come every 4 ns up to edge act - 1 (the logic's first acting edge is edge act = 4); the
+preset-phase run has no edge after that, and the loop run's period before edge act is longer by 0
+to one feedback period, so that edge comes STEP_PS after a feedback edge. The two decks hold the
+same source points up to the loop run's edge act (a piecewise-linear source written point by
+point; ngspice sets its breakpoints one point ahead), so they are the same run up to there, the
+divider's start-up and its tie included, and the feedback edge that places the reference is the
+loop run's own. The bench fails when a feedback edge before the start of the source's edge act
+differs by more than 0.1 ps from the preset-phase run's. Why in the bench and not a divider reset
+released by the reference: the bench's two runs must be one deck up to the first acting edge
+whatever the divider does, and a reset in the product would change every divider figure and need
+the cells and their benches again; the product's start from 0 V is the start-up bench's.
+
+Trials on the way (signoff sim, schematic, ring5, 2026-12-21, this machine):
+- the preset-phase run's reference running on unstretched: the feedback edges up to its edge act
+  were the loop run's to the digit at ff, and the one after it, which placed the reference,
+  moved 2.16 ps (the time steps at the reference edge that one run alone had), a step of about
+  147 ps; the reference now stops there;
+- the check compared the edges up to edge act at the detector: in the ripple bench, whose
+  reference is placed 3 ps after the feedback edge, the placing edge comes after the source's
+  edge starts (the runs part there) and moved 0.109 ps at tt; the check now stops at the
+  source's start.
+
+With the fix, `signoff sim signoff/oscsampclk.toml loop --corner tt,ss,ff -j 3` (schematic,
+2026-12-21): the step read 145.061 / 145.056 / 145.071 ps at tt / ss / ff, every feedback edge
+before the source's edge act the preset-phase run's to the digit (0.0000 ps); settled 64.547 /
+119.871 / 111.729 ns, held 315.453 / 260.129 / 268.271 ns, static phase error 4.6768 / 2.1280 /
+9.7815 ps, ratio error 43.520 / 71.899 / 36.789 ppm, model_agreement 3.488 / 11.965 / 8.025 %:
+every row met. The loop run took 543.5 / 453.9 / 628.9 s of one core (99 232 / 87 697 / 109 458
+time points), the bench's ngspice runs 11.0 / 9.3 / 12.7 one-core minutes on this machine
+(model_runs.txt).
 
 **The rest of that run** (its spec/values.csv against the CI run of 14e63d6's, schematic):
 range_high 5.2206 GHz at ss -40 C (5.1768), range_low 2.8837 at ff 105 C (2.8857), band_overlap
