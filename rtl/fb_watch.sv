@@ -12,24 +12,42 @@
 // bit changing an edge, so a sample taken in the middle of a change reads the old or the new code,
 // never a third. Reference domain (the falling edge of clk, as every register of the logic): two
 // flip-flops synchronise the code (s1, s2), a third (s3) holds the sample of the edge before;
-// s2 != s3 says that at least one fb edge came in that reference cycle. quiet counts the edges in a
-// row with no change while run_i (the bias on) is 1, and is held at 0 while it is 0, so it starts
-// from 0 at every bias-on. stop_o = quiet >= max(quiet_i, 4). Counted from the last fb rising
-// edge (the first falling edge of clk after it is edge 1): s1 takes the code at edge 1, s2 at 2,
-// the change is seen at edge 3 (quiet 0), quiet reaches quiet_i at edge 3 + quiet_i, and the
-// sequencer takes en to 0 at edge 4 + quiet_i (12 at the reset value 8; tests/cases/ctrl_tb.sv
-// wdog_exact).
+// s2 != s3 says that fb rose at least once before the s1 sample of two edges earlier. While run_i
+// (en, the bias on) is 0 everything below is held at its start (quiet 0, age 0, first 1).
+// Steady state: quiet counts the edges in a row with no change; stop_o = quiet >= max(quiet_i, 4).
+// Counted from the last fb rising edge (the first falling edge of clk after it is edge 1): s1
+// takes the code at edge 1, s2 at 2, the change is seen at edge 3 (quiet 0), quiet reaches quiet_i
+// at edge 3 + quiet_i, and the sequencer takes en to 0 at edge 4 + quiet_i (12 at the reset value
+// 8; tests/cases/ctrl_tb.sv wdog_exact): a DCO is taken for stopped after max(quiet_i, 4)
+// reference cycles in a row with no fb rising edge.
+// Start allowance (from the falling edge of clk at which en rises, edge 0): the first fb rising
+// edge must come within 2 * max(quiet_i, 4) reference cycles, 64 ns at the reset value 8
+// (WDOG.wd_quiet, rtl/regs.sv). How: age holds quiet at 0 for edges 1 and 2 (their s2 != s3
+// would tell of fb edges sampled at edge 0 or before, while the bias was off), so a change seen
+// at edge m >= 3 is an fb rise sampled at edge m - 2 >= 1; and until the first change is seen
+// (first = 1) the limit is doubled: quiet reaches 2 * quiet_i at edge 2 + 2 * quiet_i (18), so an
+// fb rise sampled at edge 2 * quiet_i (16, 64 ns) or before keeps the DCO running and one after it
+// is a stop (en to 0 at edge 3 + 2 * quiet_i, 19: tests/cases/ctrl_tb.sv wdog_start; tb/tb.sv
+// wdog_start on the real-number loop). An fb rise within a flip-flop's setup time of the edge
+// may be sampled at the next, and en itself rises a clock-to-output delay after edge 0.
+// Why twice the steady limit: the first fb edge waits for the ring to start from the bias off and
+// then for up to N = 20 DCO cycles of the divider at the FLL's slow start, which the steady limit
+// (a running DCO's fb period, at most about 2 reference cycles) need not cover; at the start the
+// limit counts quiet from edge 3, so the allowance is the whole 2 * quiet_i cycles from edge 0.
+// The start-up bench's worst first fb edge after en rises, which the allowance must exceed twice
+// over: not measured on this design yet (the bench is being rebuilt; its earlier runs on the
+// slow FLL gave no ADC clock edge for 5 to 10 ns after power-up, then up to N slow DCO cycles
+// before fb rises).
 // Aliasing: the sampled code stands still only when fb gives a multiple of 4 edges in every
 // reference cycle, at 1 GHz and above; fb reaches at most about 600 MHz (7.2 GHz over N = 12), and
 // the model parameters' fastest code (band 0, fine 0 at N = 12) gives 508 MHz at tt. The slowest:
 // band 7 at fine 1023 over N = 20, 120 MHz at tt (8.3 ns, about 2 reference cycles between fb
 // edges; 3 at the DCO model's start at 1.5 times its period), against quiet's reset value 8
 // (rtl/regs.sv: WDOG.quiet): a running DCO is taken for stopped only below 250 MHz / 8 = 31 MHz of
-// fb (625 MHz of DCO at N = 20). The start: quiet counts from the edge at which en rises, so the
-// ring must give its first fb edge within quiet cycles of the bias coming on; the real-number
-// model starts at once (model/rnm/dco_rnm.sv), and the transistor loop bench starts its ring from
-// a static pattern with the bias on (benches/loop.py); a start from the bias off was not simulated
-// on transistors.
+// fb (625 MHz of DCO at N = 20). The real-number model starts at once (model/rnm/dco_rnm.sv;
+// tb/tb.sv delays its start to place the first fb edge), and the transistor loop bench starts its
+// ring from a static pattern with the bias on (benches/loop.py); a start from the bias off was not
+// simulated on transistors.
 // Reset: rst_ni (asynchronous assert) clears the counter and the synchroniser; the counter's
 // release is asynchronous to fb, which a Gray counter tolerates (its first edge may be lost).
 `timescale 1ps/1ps
@@ -38,7 +56,8 @@ module fb_watch (
   input  logic       rst_ni,
   input  logic       fb_i,      // the divider's output (fb domain)
   input  logic       run_i,     // the bias is on (en): count; 0 holds quiet at 0
-  input  logic [3:0] quiet_i,   // edges with no fb edge that mean a stopped DCO (below 4 act as 4)
+  input  logic [3:0] quiet_i,   // edges with no fb edge that mean a stopped DCO (below 4 act as 4;
+                                //   twice that from en's rise to the first fb edge)
   output logic       stop_o
 );
   logic [1:0] gray_q;
@@ -48,21 +67,42 @@ module fb_watch (
   end
 
   logic [1:0] s1_q, s2_q, s3_q;
-  logic [3:0] quiet_q, quiet_len;
+  logic [1:0] age_q;       // edges since run_i rose, saturating at 2
+  logic       first_q;     // no fb edge seen yet since run_i rose: the start allowance applies
+  logic [4:0] quiet_q, limit;
+  logic [3:0] quiet_len;
+  logic       seen;
   assign quiet_len = (quiet_i < 4'd4) ? 4'd4 : quiet_i;
+  assign limit     = first_q ? {quiet_len, 1'b0} : {1'b0, quiet_len};
+  // a change of the synchronised code, counted from the third edge after run_i rose: only the
+  // samples taken after en rose (s1 at the first edge on) reach s2 != s3 from then
+  assign seen      = (age_q == 2'd2) && (s2_q != s3_q);
   always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       s1_q    <= 2'b00;
       s2_q    <= 2'b00;
       s3_q    <= 2'b00;
+      age_q   <= 2'd0;
+      first_q <= 1'b1;
       quiet_q <= '0;
     end else begin
       s1_q <= gray_q;
       s2_q <= s1_q;
       s3_q <= s2_q;
-      if (!run_i || s2_q != s3_q) quiet_q <= '0;
-      else if (quiet_q != '1)     quiet_q <= quiet_q + 4'd1;
+      if (!run_i) begin
+        age_q   <= 2'd0;
+        first_q <= 1'b1;
+        quiet_q <= '0;
+      end else begin
+        if (age_q != 2'd2) age_q <= age_q + 2'd1;
+        if (seen) begin
+          quiet_q <= '0;
+          first_q <= 1'b0;
+        end else if (age_q == 2'd2 && quiet_q != '1) begin
+          quiet_q <= quiet_q + 5'd1;
+        end
+      end
     end
   end
-  assign stop_o = run_i && (quiet_q >= quiet_len);
+  assign stop_o = run_i && (quiet_q >= limit);
 endmodule

@@ -33,7 +33,10 @@
 //   lock claim (the count restarts at each window's end); drift_win_i = 0 judges no drift.
 // A loss clears lock_o, sets lol_o and restarts the windows (two good windows to lock again);
 // lol_o falls at the next lock, or in reset. run_o = run including this edge's input (the
-// sequencer's boost, rtl/startup_seq.sv). run_i = 0 clears the statistics and lock_o (lol_o holds).
+// sequencer's boost, rtl/startup_seq.sv). run_i = 0 clears the statistics and lock_o; lol_o holds,
+// but is set when drop_i is 1 (the sequencer left the loop states with lock claimed while the bias
+// was set: a watchdog stop, a new N, a band re-search, a FAIL; rtl/startup_seq.sv), so a claimed
+// lock is never dropped with lol at 0 but by the host's bias off or by reset.
 //
 // Figures (tests/cases/ctrl_tb.sv, cases lock_bias_claim and lock_bias_hold, Icarus, 2026-12-20:
 // decisions driven straight into oscsampclk_ctrl, every register at its reset value but
@@ -65,6 +68,7 @@ module lock_detect #(
   input  logic              clk_i,
   input  logic              rst_ni,
   input  logic              run_i,          // loop closed; 0 clears the statistics and lock_o
+  input  logic              drop_i,         // the sequencer dropped a claimed lock (sets lol_o)
   input  logic              up_i,           // detector decision of the previous edge (registered)
   input  logic [FINE_W-1:0] integ_i,        // integral code after the previous edge (registered)
   input  logic [7:0]        win_i,          // window length, cycles
@@ -156,6 +160,7 @@ module lock_detect #(
       lock_q    <= 1'b0;
       dcnt_q    <= '0;
       dsum_q    <= '0;
+      if (drop_i) lol_q <= 1'b1;
     end else begin
       last_q <= up_i;
       have_q <= 1'b1;

@@ -6,8 +6,9 @@
 // lock from window statistics; its run length feeds the sequencer's boost: a long run while
 // locked re-enters a loop-filter gear, rtl/startup_seq.sv); noise_adjust (the detector's statistics step lp);
 // fb_watch (the watchdog's feedback-edge check: a DCO that gives no fb edge for WDOG.wd_quiet
-// reference cycles while the bias is on is stopped, en = 0 for WDOG.wd_off cycles, and started
-// again by the sequencer, rtl/startup_seq.sv).
+// reference cycles while the bias is on, or no first edge within 2 x WDOG.wd_quiet cycles of en's
+// rise (64 ns at the reset value), is stopped, en = 0 for WDOG.wd_off cycles, and started again by
+// the sequencer, rtl/startup_seq.sv).
 // Why fb is an input: a latched ring gives no edges, and the decisions alone cannot say so in
 // time: the band search reads frequency from long runs of one decision, which a slow DCO and a
 // stopped one both give (rtl/fb_watch.sv). Without the check the logic, its decisions held as a
@@ -53,10 +54,13 @@
 //   lp         bias mode, 1 = low power (about 0.6 mA of detector current), 0 = low noise (1 mA)
 //   en         bias enable
 //   lock       phase lock claimed (rtl/lock_detect.sv)
-//   lol        loss of lock: set at a loss, cleared at the next lock or reset
-//   cal_fail   no band brings the target within the fine range: high until en = 0, a new N or
-//              reset; no lock claimed (a FAIL of the watchdog, the DCO stopped after WDOG.wd_tries
-//              restarts, leaves cal_fail at 0 and sets STATUS.wd_fail, rtl/regs.sv)
+//   lol        loss of lock: set at a loss, and whenever the sequencer drops a claimed lock while
+//              CTRL.en is 1 (a watchdog stop, a new N, a band re-search, a FAIL); cleared at the
+//              next lock or reset
+//   cal_fail   the sequencer is in FAIL, whatever the cause: high until en = 0, a new N or reset;
+//              no lock claimed. STATUS gives the cause (rtl/regs.sv): reach_fail, no band brings
+//              the target within the fine range; wd_fail, the DCO stopped after WDOG.wd_tries
+//              watchdog restarts (en 0), or stopped in a FAIL of the first cause (en 0, both set)
 //   nsel       divider ratio select: chain ratio N/2 = 8 + 4 nsel2 + 2 nsel1 + nsel0 with nsel3 = 0,
 //              4 + 2 nsel1 + nsel0 with nsel3 = 1 (N = 12 -> 1010, 14 -> 1011, 16 -> 0000,
 //              18 -> 0001, 20 -> 0010)
@@ -119,7 +123,7 @@ module oscsampclk_ctrl (
   logic              cfg_n_new;
   logic [7:0]        cfg_wd_off;
   logic [3:0]        cfg_wd_tries, cfg_wd_quiet;
-  logic              wd_stop, wd_fail, wd_event;
+  logic              wd_stop, wd_fail, wd_event, reach_fail, lock_drop;
   logic [3:0]        wd_tries;
 
   // between the blocks
@@ -182,6 +186,7 @@ module oscsampclk_ctrl (
     .lock_i        (lock),
     .lol_i         (lol),
     .cal_fail_i    (cal_fail),
+    .reach_fail_i  (reach_fail),
     .lp_i          (lp),
     .gear_i        (gear),
     .state_i       (seq_state),
@@ -249,7 +254,9 @@ module oscsampclk_ctrl (
     .noise_run_o   (seq_noise_run),
     .pre_loop_o    (seq_pre_loop),
     .cal_fail_o    (cal_fail),
+    .reach_fail_o  (reach_fail),
     .wd_fail_o     (wd_fail),
+    .lock_drop_o   (lock_drop),
     .wd_event_o    (wd_event),
     .wd_tries_o    (wd_tries),
     .state_o       (seq_state)
@@ -284,6 +291,7 @@ module oscsampclk_ctrl (
     .clk_i         (clk),
     .rst_ni        (rst_ni),
     .run_i         (seq_lock_run),
+    .drop_i        (lock_drop),
     .up_i          (sgn_q),
     .integ_i       (integ_q),
     .win_i         (cfg_lock_win),

@@ -68,10 +68,12 @@
 //                                                 window's mean run length (rtl/noise_adjust.sv)
 //                   [14:12] noise_confirm  6      complete windows in a row beyond one threshold
 //                                                 before a mode step, 1..7; 0 acts as 1
-//  0x14 STATUS      (read only) [0] lock [1] lol [2] cal_fail [3] lp [4] gear [7:5] state
-//                               (rtl/startup_seq.sv) [10:8] band [11] prop [12] wd_fail (FAIL
-//                               because the DCO stopped after wd_tries restarts; cal_fail is 0
-//                               then) [13] wd_seen (WDOG_CNT's count is not 0)
+//  0x14 STATUS      (read only) [0] lock [1] lol [2] cal_fail (FAIL, whatever the cause: the
+//                               pin) [3] lp [4] gear [7:5] state (rtl/startup_seq.sv) [10:8] band
+//                               [11] prop [12] wd_fail (a cause of FAIL: the DCO stopped after
+//                               wd_tries restarts, or in a FAIL of the target out of reach; en 0)
+//                               [13] wd_seen (WDOG_CNT's count is not 0) [14] reach_fail (a cause
+//                               of FAIL: no band brings the target within the fine range)
 //  0x15 FINE        (read only) [9:0] fine code at the output
 //  0x16 INTEG       (read only) [9:0] integral code (acc >> FRAC_W, rtl/dlf.sv)
 //  0x17 NOISE_CNT   (read only) [8:0] noise count of the last complete window, [14:12] its lag
@@ -94,7 +96,10 @@
 //                                                 count clears when lock is claimed, at en = 0, at a
 //                                                 new N; 0: the first stop is a FAIL)
 //                   [15:12] wd_quiet       8      reference cycles in a row with no feedback edge
-//                                                 that mean a stopped DCO (values below 4 act as 4)
+//                                                 that mean a stopped DCO (values below 4 act as 4);
+//                                                 the start allowance is twice it: the first fb
+//                                                 rise must come within 2 wd_quiet cycles (64 ns)
+//                                                 of the clock edge at which en rises (rtl/fb_watch.sv)
 //  0x1C WDOG_CNT    (read only) [7:0] stops the watchdog acted on since reset or the last write
 //                               to WDOG_CNT (saturating at 255; a write of any value clears it,
 //                               a stop at the write's edge counts 1) [11:8] restarts since the
@@ -245,6 +250,7 @@ module regs #(
   input  logic              lock_i,
   input  logic              lol_i,
   input  logic              cal_fail_i,
+  input  logic              reach_fail_i,
   input  logic              lp_i,
   input  logic              gear_i,
   input  logic [2:0]        state_i,
@@ -436,8 +442,8 @@ module regs #(
       A_LOCK_WIN:    rdata_o[7:0] = lock_win_q;
       A_NOISE_SET:   rdata_o[8:0] = noise_set_q;
       A_NOISE_CFG:   rdata_o[14:0] = {noise_confirm_q, 1'b0, noise_lag_q, noise_hys_q};
-      A_STATUS:      rdata_o[13:0] = {wd_cnt_q != '0, wd_fail_i, prop_i, band_i, state_i, gear_i, lp_i,
-                                      cal_fail_i, lol_i, lock_i};
+      A_STATUS:      rdata_o[14:0] = {reach_fail_i, wd_cnt_q != '0, wd_fail_i, prop_i, band_i, state_i,
+                                      gear_i, lp_i, cal_fail_i, lol_i, lock_i};
       A_FINE:        rdata_o[FINE_W-1:0] = fine_i;
       A_INTEG:       rdata_o[FINE_W-1:0] = integ_i;
       A_NOISE_CNT:   rdata_o[14:0] = {noise_lag_i, 3'b000, noise_cnt_i};

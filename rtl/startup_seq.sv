@@ -14,9 +14,11 @@
 //             the loop's first update comes exactly that many cycles after the codes were loaded
 //   5 ACQ     loop closed (dlf run), lock detector running
 //   6 LOCKED  lock claimed; the noise search runs (noise_adjust)
-//   7 FAIL    codes frozen, no lock detection, no lock claimed; its cause: cal_fail = 1 (the target
-//             out of reach: the band search's end check, a second re-search) or wd_fail = 1 (the
-//             DCO stopped once more after wd_tries_i watchdog restarts; en = 0 then); left by
+//   7 FAIL    codes frozen, no lock detection, no lock claimed; cal_fail = 1 in every FAIL (the
+//             pin), its cause apart: reach_fail = 1 (the target out of reach: the band search's
+//             end check, a second re-search; en stays 1, the ring runs at the frozen codes and is
+//             watched) or wd_fail = 1 (the DCO stopped once more after wd_tries_i watchdog
+//             restarts, or stopped in a FAIL of the target out of reach; en = 0 then); left by
 //             en_i = 0 (to OFF, both causes cleared: en back to 1 starts again), by restart_i, or
 //             by reset
 // Each state's duration counts active edges (falling edges of clk) at which the state stands.
@@ -72,9 +74,18 @@
 // may have come in the search). wd_tries_o counts these restarts; it clears when lock is claimed
 // (ACQ -> LOCKED: the restart worked), at en_i = 0, at restart_i and at reset. A stop with
 // wd_tries_o = wd_tries_i (0: no restart at all) goes to FAIL with wd_fail = 1 and en = 0 (a DCO
-// that stops at every start is not started for ever) in place of a restart. OFF and FAIL are not
-// watched (no DCO is expected to run; FAIL's codes are frozen). On the real-number loop (tb/tb.sv
-// wdog_states, Icarus, model parameters tt, ss and ff, seed 1, 2026-12-21) en fell at most 12
+// that stops at every start is not started for ever) in place of a restart. In a FAIL of the
+// target out of reach (reach_fail, en = 1: the ring runs at the frozen codes and clocks the ADC)
+// a stop takes en to 0 and sets wd_fail too, FAIL kept (no restart: the host's en = 0 and 1
+// starts again; tb/tb.sv wdog_cal_fail). OFF is not watched (en is 0 there but for the one edge
+// after restart_i, and 8 after a stop), nor a watchdog FAIL (en = 0). cal_fail = 1 in every FAIL,
+// so a FAIL shows on the pin whatever its cause; STATUS's reach_fail and wd_fail tell the cause.
+// Lock dropped: whenever the sequence leaves ACQ or LOCKED with lock_i = 1 while en_i = 1 (a
+// watchdog stop, restart_i, a band re-search, a FAIL), lock_drop_o is 1 at the next edge and the
+// lock detector raises lol there as it clears lock (tb/tb.sv wdog_lol): a claimed lock never
+// falls silently while the host has the bias set; en_i = 0 (the host's bias off) drops it and
+// leaves lol as it was. Before, a stop while locked took lock to 0 with lol left at 0.
+// On the real-number loop (tb/tb.sv wdog_states, Icarus, model parameters tt, ss and ff, seed 1, 2026-12-21) en fell at most 12
 // (tt) and 11 (ss, ff) edges after the DCO model was latched, in every watched state and with
 // either held decision, and stayed 0 for 8 edges.
 // Why: with the decisions held as a stopped DCO leaves them and the watchdog blind (tb/tb.sv
@@ -84,8 +95,8 @@
 // the band search and SETTLE, 1275 in PRESET, 1020 to 1022 in acquisition, 1112 to 1159 when
 // locked and 26 474 to 38 649 in acquisition's tracking gear, and never took the bias off: a
 // latched ring would have stayed latched.
-// Outputs are registers (en_o, band_o, cal_fail_o, wd_fail_o, wd_tries_o) or decodes of the state
-// register (wd_event_o: of the state and stop_i).
+// Outputs are registers (en_o, band_o, reach_fail_o, wd_fail_o, lock_drop_o, wd_tries_o), the OR
+// of two (cal_fail_o) or decodes of the state register (wd_event_o: of the state and stop_i).
 `timescale 1ps/1ps
 module startup_seq #(
   parameter int FINE_W = 10,
@@ -123,8 +134,11 @@ module startup_seq #(
   output logic              lock_run_o,     // lock detector running
   output logic              noise_run_o,    // noise search running
   output logic              pre_loop_o,     // before the loop first closes (noise_adjust loads lp)
-  output logic              cal_fail_o,
-  output logic              wd_fail_o,      // FAIL because the DCO stopped after wd_tries_i restarts
+  output logic              cal_fail_o,     // FAIL, whatever its cause (the pin cal_fail)
+  output logic              reach_fail_o,   // its cause: the target out of reach
+  output logic              wd_fail_o,      // its cause: the DCO stopped after wd_tries_i restarts,
+                                            //   or in a FAIL of the target out of reach
+  output logic              lock_drop_o,    // a claimed lock was dropped at the edge before (lol)
   output logic              wd_event_o,     // the watchdog acts at this edge (a restart or the FAIL)
   output logic [3:0]        wd_tries_o,     // restarts since the last lock, bias-on, new N or reset
   output logic [2:0]        state_o
@@ -148,8 +162,8 @@ module startup_seq #(
   logic [2:0]        trial_q, trial_d;
   logic [BAND_W-1:0] res_q, res_d, tgt_band_q, tgt_band_d, band_q, band_d;
   logic [FINE_W-1:0] tgt_fine_q, tgt_fine_d;
-  logic              en_q, en_d, fail_q, fail_d, skip_q, skip_d, resrch_q, resrch_d;
-  logic              woff_q, woff_d, wdfail_q, wdfail_d;
+  logic              en_q, en_d, reach_q, reach_d, skip_q, skip_d, resrch_q, resrch_d;
+  logic              woff_q, woff_d, wdfail_q, wdfail_d, drop_q, drop_d;
   logic [3:0]        tries_q, tries_d;
   logic [7:0]        off_len;
   logic              watched, wd_fire;
@@ -170,7 +184,7 @@ module startup_seq #(
   assign c_band   = slow ? res_q : ((res_q == BAND_MAX) ? res_q : res_q + 1'b1);
   assign near_end = (integ_i <= edge_i) || (integ_i >= FINE_MAX - edge_i);
   assign off_len  = (wd_off_i < 8'd8) ? 8'd8 : wd_off_i;
-  assign watched  = (state_q != S_OFF) && (state_q != S_FAIL);
+  assign watched  = (state_q != S_OFF);   // FAIL too (stop_i needs en = 1: a cal_fail FAIL)
   assign wd_fire  = stop_i && watched;
 
   always_comb begin
@@ -182,7 +196,7 @@ module startup_seq #(
     tgt_band_d = tgt_band_q;
     tgt_fine_d = tgt_fine_q;
     en_d       = en_q;
-    fail_d     = fail_q;
+    reach_d    = reach_q;
     skip_d     = skip_q;
     resrch_d   = resrch_q;
     woff_d     = woff_q;
@@ -190,7 +204,7 @@ module startup_seq #(
     tries_d    = tries_q;
     case (state_q)
       S_OFF: begin
-        fail_d   = 1'b0;
+        reach_d  = 1'b0;
         resrch_d = 1'b0;
         if (woff_q) begin
           // after a watchdog stop: en held at 0 for off_len edges (cnt counts them from 0)
@@ -267,14 +281,14 @@ module startup_seq #(
             // band 0 must be fast at its margin code, band 7 slow at its
             if ((tgt_band_q == '0) ? slow : !slow) begin
               state_d = S_FAIL;
-              fail_d  = 1'b1;
+              reach_d = 1'b1;
             end else begin
               tgt_fine_d = FINE_MID;
               state_d    = S_PRESET;
             end
           end else begin
             state_d = S_FAIL;   // no other trial exists
-            fail_d  = 1'b1;
+            reach_d = 1'b1;
           end
         end
       end
@@ -291,7 +305,7 @@ module startup_seq #(
             cnt_d = '0;
             if (resrch_q) begin
               state_d = S_FAIL;
-              fail_d  = 1'b1;
+              reach_d = 1'b1;
             end else begin
               // the band search again from its first trial
               resrch_d   = 1'b1;
@@ -316,12 +330,11 @@ module startup_seq #(
         end
       end
       S_FAIL: begin
-        cnt_d  = '0;
-        fail_d = 1'b1;
+        cnt_d  = '0;   // both causes held
       end
       default: begin
         state_d = S_FAIL;
-        fail_d  = 1'b1;
+        reach_d = 1'b1;
       end
     endcase
     // the watchdog: a stopped DCO while watched -> en 0 for off_len edges and a new start, or FAIL
@@ -329,12 +342,14 @@ module startup_seq #(
       cnt_d    = '0;
       en_d     = 1'b0;
       resrch_d = 1'b0;
-      if (tries_q >= wd_tries_i) begin
+      if (state_q == S_FAIL) begin
+        wdfail_d = 1'b1;   // a cal_fail FAIL's DCO stopped: the bias off, FAIL kept, both causes
+      end else if (tries_q >= wd_tries_i) begin
         state_d  = S_FAIL;
-        fail_d   = 1'b1;
         wdfail_d = 1'b1;
       end else begin
         state_d  = S_OFF;
+        reach_d  = 1'b0;   // (a search's FAIL at the same edge gives way to the restart)
         woff_d   = 1'b1;
         tries_d  = tries_q + 4'd1;
       end
@@ -343,7 +358,7 @@ module startup_seq #(
     if (restart_i && state_q != S_OFF) begin
       state_d  = S_OFF;
       cnt_d    = '0;
-      fail_d   = 1'b0;
+      reach_d  = 1'b0;
       wdfail_d = 1'b0;
       tries_d  = '0;
       if (wd_fire) begin   // a stop at the same edge: its en = 0 pulse first, then the new N's start
@@ -356,11 +371,15 @@ module startup_seq #(
       en_d     = 1'b0;
       state_d  = S_OFF;
       cnt_d    = '0;
-      fail_d   = 1'b0;
+      reach_d  = 1'b0;
       woff_d   = 1'b0;
       wdfail_d = 1'b0;
       tries_d  = '0;
     end
+    // a claimed lock dropped by the sequencer while the bias is set (a watchdog stop, a new N, a
+    // band re-search, a FAIL): the lock detector raises lol at the next edge (rtl/lock_detect.sv)
+    drop_d = lock_i && (state_q == S_ACQ || state_q == S_LOCKED) && en_i &&
+             !(state_d == S_ACQ || state_d == S_LOCKED);
   end
 
   // the band output loads with the fine preset (the same edges)
@@ -379,12 +398,13 @@ module startup_seq #(
       tgt_fine_q <= FINE_MID;
       band_q     <= BAND_RESET;
       en_q       <= 1'b0;
-      fail_q     <= 1'b0;
+      reach_q    <= 1'b0;
       skip_q     <= 1'b0;
       resrch_q   <= 1'b0;
       woff_q     <= 1'b0;
       wdfail_q   <= 1'b0;
       tries_q    <= '0;
+      drop_q     <= 1'b0;
     end else begin
       state_q    <= state_d;
       cnt_q      <= cnt_d;
@@ -395,12 +415,13 @@ module startup_seq #(
       tgt_fine_q <= tgt_fine_d;
       band_q     <= band_d;
       en_q       <= en_d;
-      fail_q     <= fail_d;
+      reach_q    <= reach_d;
       skip_q     <= skip_d;
       resrch_q   <= resrch_d;
       woff_q     <= woff_d;
       wdfail_q   <= wdfail_d;
       tries_q    <= tries_d;
+      drop_q     <= drop_d;
     end
   end
 
@@ -414,8 +435,10 @@ module startup_seq #(
   assign lock_run_o  = run_o;
   assign noise_run_o = (state_q == S_LOCKED);
   assign pre_loop_o  = (state_q == S_OFF) || preset_o;
-  assign cal_fail_o  = fail_q && !wdfail_q;
+  assign cal_fail_o  = reach_q || wdfail_q;   // every FAIL; the causes apart below
+  assign reach_fail_o = reach_q;
   assign wd_fail_o   = wdfail_q;
+  assign lock_drop_o = drop_q;
   assign wd_event_o  = wd_fire;
   assign wd_tries_o  = tries_q;
   assign state_o     = state_q;

@@ -41,15 +41,30 @@
 //                      the ring starts again and the loop locks with no register written;
 //                      WDOG_CNT counts the stop and its restart count clears at the lock
 //  14 wdog_fail        the DCO latched again at every start: after WDOG.wd_tries (3) restarts the
-//                      fourth stop is a FAIL with STATUS.wd_fail = 1, cal_fail 0, en 0; en written
-//                      0 clears it
+//                      fourth stop is a FAIL with STATUS.wd_fail = 1, reach_fail 0, the pin
+//                      cal_fail 1, en 0; en written 0 clears it
 //  15 wdog_band_ends   the watchdog never acts in normal operation: at N = 12 and 20, lp 0 and 1,
 //                      every band at fine 0 and 1023 with the codes held (skip_search, SETTLE
 //                      1023: the fastest and the slowest feedback of the corner's table), and a
 //                      lock from the preset band's mid-code to a target near each end (the
 //                      periods scaled so that the target sits at fine WD_END_LSB or 1023 minus it)
-// In every case the watchdog's stops are counted (dut's wd_event); every case but 12 to 14 must
-// see none (checked at the end of each case).
+//  16 wdog_start       the start allowance (2 x WDOG.wd_quiet = 16 reference cycles, 64 ns, from
+//                      the clock edge at which en rises, rtl/fb_watch.sv): the DCO model's start
+//                      delayed by START_LATE_PS at every rise of en, at N = 20 (the most DCO
+//                      cycles before fb's first edge): a first fb rise 24 ns or more after en
+//                      (where a 24 ns allowance failed) and one just inside 64 ns each lock with no
+//                      stop; one beyond 64 ns at every start ends in four stops and FAIL
+//                      (wd_fail, cal_fail on the pin), and the host's restart with the DCO on time
+//                      locks
+//  17 wdog_lol         a claimed lock dropped by the sequencer raises lol: the DCO latched while
+//                      locked (a watchdog restart), then, locked again, a new N written with the
+//                      bias kept on (a restart of the sequence); lol falls at each new lock
+//  18 wdog_cal_fail    a FAIL of the target out of reach (out_of_band_n20's scaling) is watched:
+//                      cal_fail with STATUS.reach_fail and en 1, then the DCO model latched: en 0
+//                      within WD_LIMIT_EDGES, FAIL kept with wd_fail set too, no restart; the host's
+//                      en 0 and 1 with the periods back locks
+// In every case the watchdog's stops are counted (dut's wd_event); every case but 12 to 14 and
+// 16 to 18 must see none but the stops they cause (checked at the end of each case).
 // +only=NAME runs one case (while designing; the logic bench runs all); +trace prints the codes
 // and the phase every 32 reference cycles. +only=wdog_blind (not in the bench's run): the logic
 // as it was before its watchdog, for the record: the watchdog's fb input fed from a free-running
@@ -99,6 +114,12 @@ module tb;
   localparam int  WD_OFF_MIN      = 8;         // and off for at least this many
   localparam int  WD_END_LSB      = 40;        // targets this far inside the ends of a band (above
                                                // LOCK_EDGE 16, so that lock can be claimed)
+  localparam real WD_START_PS     = 2 * 8 * TREF_PS;   // the start allowance at WDOG's reset value
+  localparam real START_EARLY_PS  = 24.0e3;    // the DCO's start after en rises: a first fb edge
+                                               // from 24 ns on (past the previous 24 ns allowance)
+  localparam real START_INSIDE_PS = 54.0e3;    // first fb edge from 54 ns on: inside 64 ns by the
+                                               // start's N = 20 DCO cycles (about 6 ns at 1.5 x)
+  localparam real START_LATE_PS   = 68.0e3;    // first fb edge from 68 ns on: 4 ns beyond
 
   // ---- the logic and the models ----
   logic        ref_clk = 1'b0, rst_n = 1'b1, sgn;
@@ -122,7 +143,29 @@ module tb;
     .clk(ref_clk), .rst_n, .sgn(sgn_dut), .fb(fb_dut), .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .band, .fine, .prop, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
   );
-  dco_rnm u_dco (.en, .lp, .band, .fine, .prop, .rband, .latch(dco_latch), .clk_o(dco_clk));
+  // the DCO model's bias: en, its rise delayed by start_delay_ps (wdog_start; 0: en itself)
+  real  start_delay_ps = 0.0;
+  logic en_dco;
+  real  t_en_rise = -1.0, t_fb_first = -1.0;   // the last rise of en, and fb's first rise after it
+  real  fb_firsts[$];                         // each start's t_fb_first at en's fall (-1: none)
+  always @(en) if (en !== 1'b1 || start_delay_ps == 0.0) en_dco = en;
+  always @(posedge en) begin
+    t_en_rise = $realtime;
+    t_fb_first = -1.0;
+  end
+  always @(negedge en) if (t_en_rise >= 0.0) fb_firsts.push_back(t_fb_first);
+  always @(posedge fb) if (en === 1'b1 && t_en_rise >= 0.0 && t_fb_first < 0.0) t_fb_first = $realtime - t_en_rise;
+  initial forever begin
+    real t_go;
+    @(posedge en);
+    t_go = $realtime + start_delay_ps;
+    while (start_delay_ps > 0.0 && en === 1'b1 && $realtime < t_go) begin
+      #(t_go - $realtime);
+      if (t_en_rise + start_delay_ps > t_go) t_go = t_en_rise + start_delay_ps;   // en rose again
+    end
+    if (start_delay_ps > 0.0 && en === 1'b1) en_dco = 1'b1;
+  end
+  dco_rnm u_dco (.en(en_dco), .lp, .band, .fine, .prop, .rband, .latch(dco_latch), .clk_o(dco_clk));
   div_rnm u_div (.clk_i(dco_clk), .nsel, .fb_o(fb));
   // a stopped DCO leaves the detector's reference edge waiting for a feedback edge through the
   // watchdog's stop and restart (about 100 ns): its range check at 1 us
@@ -797,15 +840,15 @@ module tb;
     repeat (20) @(negedge ref_clk);
     reg_read(A_STATUS, st);
     reg_read(A_WDOG_CNT, v);
-    check(failed && st[12] === 1'b1 && cal_fail === 1'b0 && en === 1'b0,
-          $sformatf("FAIL on the watchdog's cause: STATUS.wd_fail 1, cal_fail 0, en 0 (%0.3f us; STATUS %h)",
+    check(failed && st[12] === 1'b1 && st[14] === 1'b0 && st[2] === 1'b1 && cal_fail === 1'b1 && en === 1'b0,
+          $sformatf("FAIL on the watchdog's cause: STATUS.wd_fail 1, reach_fail 0, cal_fail 1 on the pin, en 0 (%0.3f us; STATUS %h)",
                     ($realtime - t0) * 1e-6, st));
     check(v[7:0] == 4 && v[11:8] == 3, $sformatf("WDOG_CNT: 4 stops, 3 restarts (reads %h)", v));
     check(lock_rises == rises, "no lock claimed");
     check(wd_events == 4, $sformatf("4 stops (%0d)", wd_events));
     configure(16, 1'b0, 1'b0, 0, 512, 1'b0);   // en 0, then 1: the cause cleared, a new start
     reg_read(A_STATUS, st);
-    check(st[12] === 1'b0, $sformatf("en written 0 clears wd_fail (STATUS %h)", st));
+    check(st[12] === 1'b0 && st[2] === 1'b0, $sformatf("en written 0 clears wd_fail and cal_fail (STATUS %h)", st));
     expect_lock(LOCK_LIMIT_PS, 16, "started again by the host");
     end_case();
   endtask
@@ -858,6 +901,137 @@ module tb;
     end_case();
   endtask
 
+  // the start allowance: the DCO model's start delayed at every rise of en
+  task automatic case_wdog_start();
+    real delays[2] = '{START_EARLY_PS, START_INSIDE_PS};
+    real t0, first_min;
+    int  v, st, rises, n;
+    bit  failed;
+    begin_case("wdog_start");
+    wd_expected = 4;
+    for (int i = 0; i < 2; i++) begin
+      apply_reset();
+      start_delay_ps = delays[i];
+      configure(20, 1'b0, 1'b0, 0, 512, 1'b0);
+      expect_lock(LOCK_LIMIT_PS, 20, $sformatf("DCO started %0.0f ns after en", delays[i] * 1e-3));
+      // (the start that locked: en has not fallen since configure raised it)
+      check(wd_events == 0 && t_fb_first >= delays[i] && t_fb_first <= WD_START_PS - TREF_PS,
+            $sformatf("first fb rise %0.3f ns after en's rise (from %0.0f ns on, at least a reference cycle inside the %0.0f ns allowance): no stop (%0d)",
+                      t_fb_first * 1e-3, delays[i] * 1e-3, WD_START_PS * 1e-3, wd_events));
+    end
+    // beyond the allowance at every start: four stops, FAIL
+    apply_reset();
+    rises = lock_rises;
+    start_delay_ps = START_LATE_PS;
+    fb_firsts.delete();
+    configure(20, 1'b0, 1'b0, 0, 512, 1'b0);
+    t0 = $realtime;
+    failed = 1'b0;
+    while ($realtime - t0 < 4.0e6) begin
+      @(negedge ref_clk);
+      #(10.0);
+      if (dut.u_seq.state_q == 3'd7) begin failed = 1'b1; break; end
+    end
+    repeat (20) @(negedge ref_clk);
+    reg_read(A_STATUS, st);
+    reg_read(A_WDOG_CNT, v);
+    // the first fb rise of each start that ended (the one before configure's en 0 included)
+    first_min = 1.0e12;
+    n = 0;
+    foreach (fb_firsts[k]) begin
+      if (fb_firsts[k] >= 0.0 && fb_firsts[k] < first_min) first_min = fb_firsts[k];
+      n++;
+    end
+    check(failed && st[12] === 1'b1 && st[14] === 1'b0 && cal_fail === 1'b1 && en === 1'b0 && v[7:0] == 4,
+          $sformatf("DCO started %0.0f ns after en at every start: 4 stops (%0d), FAIL with wd_fail, cal_fail 1, en 0 (STATUS %h; earliest first fb rise of %0d starts %0.3f ns, or none)",
+                    START_LATE_PS * 1e-3, v[7:0], st, n, first_min < 1.0e12 ? first_min * 1e-3 : -1.0));
+    check(first_min >= WD_START_PS, $sformatf("no start's first fb rise within the allowance (earliest %0.3f ns)",
+                                                 first_min < 1.0e12 ? first_min * 1e-3 : -1.0));
+    check(lock_rises == rises, "no lock claimed");
+    start_delay_ps = 0.0;
+    configure(20, 1'b0, 1'b0, 0, 512, 1'b0);
+    expect_lock(LOCK_LIMIT_PS, 20, "the DCO on time again, started by the host");
+    check(wd_events == 4, $sformatf("4 stops in all (%0d)", wd_events));
+    end_case();
+  endtask
+
+  // a claimed lock dropped by the sequencer raises lol
+  localparam int A_NDIV_W = 'h01;
+  task automatic case_wdog_lol();
+    int to_off, off_len, st;
+    bit lol_at_drop;
+    begin_case("wdog_lol");
+    wd_expected = 1;
+    start_and_lock(16, 1'b0, 1'b0, "N = 16");
+    check(lol === 1'b0, "locked, lol 0");
+    latch_dco();
+    lol_at_drop = 1'b0;
+    for (int k = 0; k < WD_LIMIT_EDGES && lock === 1'b1; k++) @(negedge ref_clk);
+    #(10.0);
+    @(negedge ref_clk);
+    #(10.0);
+    lol_at_drop = (lock === 1'b0 && lol === 1'b1);
+    reg_read(A_STATUS, st);
+    check(lol_at_drop && st[1] === 1'b1, $sformatf("DCO latched while locked: the restart drops lock and raises lol (STATUS %h)", st));
+    wait_bias_pulse(to_off, off_len);
+    expect_lock(LOCK_LIMIT_PS, 16, "after the restart, no register written");
+    check(lol === 1'b0, "lol falls at the new lock");
+    reg_write(A_NDIV_W, 18);   // a new N with the bias kept on: the sequence restarts
+    repeat (3) @(negedge ref_clk);
+    #(10.0);
+    check(lock === 1'b0 && lol === 1'b1, $sformatf("a new N while locked: lock dropped with lol raised (lock %b lol %b)", lock, lol));
+    expect_lock(LOCK_LIMIT_PS, 18, "N 16 -> 18 with the bias kept on");
+    check(lol === 1'b0, "lol falls at the lock at N = 18");
+    end_case();
+  endtask
+
+  // a FAIL of the target out of reach, watched
+  task automatic case_wdog_cal_fail();
+    real t0, edge_ps, s0, s1;
+    int  st, to_off, n_on;
+    bit  failed;
+    begin_case("wdog_cal_fail");
+    wd_expected = 1;
+    s0 = t0_of(0, 0);
+    s1 = t0_of(1, 0);
+    edge_ps = s0 < s1 ? s0 : s1;
+    u_dco.t0_scale = 1.10 * (TREF_PS / 20) / edge_ps;
+    apply_reset();
+    configure(20, 1'b0, 1'b0, 0, 512, 1'b0);
+    t0 = $realtime;
+    failed = 1'b0;
+    while ($realtime - t0 < LOCK_LIMIT_PS) begin
+      @(negedge ref_clk);
+      if (cal_fail === 1'b1) begin failed = 1'b1; break; end
+    end
+    repeat (20) @(negedge ref_clk);
+    reg_read(A_STATUS, st);
+    check(failed && st[14] === 1'b1 && st[12] === 1'b0 && en === 1'b1 && wd_events == 0,
+          $sformatf("out of reach: cal_fail, STATUS.reach_fail 1, wd_fail 0, en 1, no stop (STATUS %h)", st));
+    latch_dco();
+    to_off = -1;
+    for (int k = 1; k <= WD_LIMIT_EDGES && to_off < 0; k++) begin
+      @(negedge ref_clk);
+      #(10.0);
+      if (en === 1'b0) to_off = k;
+    end
+    n_on = 0;
+    repeat (100) begin
+      @(negedge ref_clk);
+      #(10.0);
+      if (en !== 1'b0) n_on++;
+    end
+    reg_read(A_STATUS, st);
+    check(to_off > 0 && n_on == 0 && dut.u_seq.state_q == 3'd7 && cal_fail === 1'b1 && st[14] === 1'b1 && st[12] === 1'b1,
+          $sformatf("the DCO stopped in that FAIL: en 0 %0d edges after the stop and kept 0 (%0d edges not), FAIL kept, reach_fail and wd_fail (STATUS %h)",
+                    to_off, n_on, st));
+    check(wd_events == 1, $sformatf("one stop, no restart (%0d)", wd_events));
+    u_dco.t0_scale = 1.0;
+    configure(20, 1'b0, 1'b0, 0, 512, 1'b0);
+    expect_lock(LOCK_LIMIT_PS, 20, "the periods back, started by the host");
+    end_case();
+  endtask
+
   initial begin
     string corner;
     offset_ps = real_in("pfd_offset_ps", -100.0, 100.0);
@@ -880,6 +1054,9 @@ module tb;
     if (only == "" || only == "wdog_relock")    case_wdog_relock();
     if (only == "" || only == "wdog_fail")      case_wdog_fail();
     if (only == "" || only == "wdog_band_ends") case_wdog_band_ends();
+    if (only == "" || only == "wdog_start")     case_wdog_start();
+    if (only == "" || only == "wdog_lol")       case_wdog_lol();
+    if (only == "" || only == "wdog_cal_fail")  case_wdog_cal_fail();
     if (only == "wdog_blind")                   case_wdog_blind();
     cal_fail_flagged = (oob_missed == 0 && (only == "" || only.substr(0, 10) == "out_of_band")) ? 1 : 0;
     $display("tb: longest run of one decision with the DCO running: SETTLE %0d WAIT %0d COUNT %0d PRESET %0d ACQ %0d LOCKED %0d FAIL %0d",

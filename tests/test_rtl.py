@@ -31,7 +31,7 @@ DLF_CASES = ["acc_top", "acc_bottom", "dsm_average", "gear0_exact", "gear_flips"
 CTRL_CASES = ["hold_exact", "search_sweep", "cal_fail_fast", "cal_fail_slow", "cal_fail_acq", "lock_9of10",
               "lock_random", "lock_alt", "lock_steady", "lol_run", "lol_balance", "lol_end", "lol_model", "boost_run", "boost_short", "boost_locked",
               "resrch_fail", "fail_exit", "restart_n", "skip_once", "lock_bias_claim", "lock_bias_hold",
-              "wdog_exact"]
+              "wdog_exact", "wdog_start"]
 NOISE_CASES = ["count_exact", "decision", "confirm"]
 
 # The wrapper's plusargs and their ranges (its header); N must also be even.

@@ -54,8 +54,14 @@
 //                  quiet edges with none, then the sequencer's edge), for wd_quiet 8, 5 and 2 (acts as 4); en stays 0 for
 //                  exactly wd_off edges (8; 20; 3 acts as 8) in OFF, then SETTLE again;
 //                  WDOG_CNT counts the stops and the restarts; the fourth stop with wd_tries 3 is
-//                  FAIL with STATUS.wd_fail 1, cal_fail 0, en 0; en written 0 clears wd_fail and
-//                  the restarts, not the count; a write to WDOG_CNT clears the count
+//                  FAIL with STATUS.wd_fail 1, reach_fail 0, cal_fail 1, en 0; en written 0 clears
+//                  wd_fail, cal_fail and the restarts, not the count; a write to WDOG_CNT clears
+//                  the count
+//   wdog_start     the start allowance edge by edge (fb forced low, en written 0 then 1; edge 0 the
+//                  one at which en rises): a first fb rise sampled at edge 16 (2 x wd_quiet) keeps
+//                  the DCO running (no stop in 40 edges); one sampled at edge 17 is a stop, en 0
+//                  at edge 19; an fb rise sampled at edge 0 (the bias still off) does not count:
+//                  en 0 at edge 19 too
 `timescale 1ps/1ps
 module ctrl_tb;
   `include "check.svh"
@@ -546,6 +552,7 @@ module ctrl_tb;
       check(!lock && dut.u_seq.state_q == 3'd4 && en === 1'b1 && nsel == 4'b0001,
             $sformatf("lock falls, nsel 0001 (the edge after the write); the sequence starts again (search skipped, settle 0: PRESET; state %0d)",
                       dut.u_seq.state_q));
+      check(lol === 1'b1, "lol rises as the restart drops the lock");
       run_edges(1000);
       check(lock && !cal_fail, "locked again, no cal_fail");
     end else if (name == "skip_once") begin
@@ -664,21 +671,61 @@ module ctrl_tb;
           tick();
           addr = 5'h14; #1 st = int'(rdata);
           addr = 5'h1C; #1 v = int'(rdata);
-          check(dut.u_seq.state_q == 3'd7 && st[12] == 1'b1 && st[2] == 1'b0 && cal_fail === 1'b0 && en === 1'b0,
-                $sformatf("stop 4 with wd_tries 3: FAIL, STATUS.wd_fail 1, cal_fail 0, en 0 (STATUS %04x)", st));
+          check(dut.u_seq.state_q == 3'd7 && st[12] == 1'b1 && st[14] == 1'b0 && st[2] == 1'b1 &&
+                cal_fail === 1'b1 && en === 1'b0,
+                $sformatf("stop 4 with wd_tries 3: FAIL, STATUS.wd_fail 1, reach_fail 0, cal_fail 1 (pin and STATUS), en 0 (STATUS %04x)", st));
           check(v == 16'h0304 && st[13] == 1'b1, $sformatf("WDOG_CNT: 4 stops, 3 restarts (reads %04x), STATUS.wd_seen 1", v));
           fb_stop = 1'b0;
           reg_write(5'h00, 16'h0024);   // en 0 (dsm, rband 1)
           tick();
           addr = 5'h14; #1 st = int'(rdata);
           addr = 5'h1C; #1 v = int'(rdata);
-          check(dut.u_seq.state_q == 3'd0 && st[12] == 1'b0 && v == 16'h0004,
-                $sformatf("en written 0: OFF, wd_fail 0, restarts cleared, the count kept (WDOG_CNT %04x)", v));
+          check(dut.u_seq.state_q == 3'd0 && st[12] == 1'b0 && cal_fail === 1'b0 && v == 16'h0004,
+                $sformatf("en written 0: OFF, wd_fail 0, cal_fail 0, restarts cleared, the count kept (WDOG_CNT %04x)", v));
           reg_write(5'h1C, 16'h0000);
           addr = 5'h1C; #1 v = int'(rdata);
           addr = 5'h14; #1 st = int'(rdata);
           check(v == 0 && st[13] == 1'b0, $sformatf("a write to WDOG_CNT clears it (%04x), wd_seen 0", v));
         end
+      end
+    end else if (name == "wdog_start") begin
+      m_enable = 1'b0; pattern = P_CONST1;
+      c_skip = 1; c_settle = 1023; c_hold = 2;
+      restart();
+      run_edges(10);
+      for (int t = 0; t < 3; t++) begin
+        int at, e0, off_edge, want;
+        string what;
+        at = (t == 0) ? 16 : (t == 1) ? 17 : 0;   // the edge (after en's rise) that samples the rise
+        want = (t == 0) ? -1 : 19;
+        force fb = 1'b0;
+        reg_write(5'h00, 16'h0026);   // en 0 (skip_search, dsm, rband 1)
+        run_edges(12);
+        check(en === 1'b0 && dut.u_seq.state_q == 3'd0, $sformatf("start %0d: en 0, OFF", t + 1));
+        reg_write(5'h00, 16'h0027);   // en 1
+        e0 = -1;
+        for (int i = 0; i < 4 && e0 < 0; i++) begin
+          if (t == 2 && i == 0) #(2000) force fb = 1'b1;   // before the edge that raises en
+          tick();
+          if (en === 1'b1) e0 = edge_n;
+        end
+        check(e0 > 0, $sformatf("start %0d: en rises", t + 1));
+        if (t < 2) begin
+          while (edge_n < e0 + at - 1) tick();
+          #(2000) force fb = 1'b1;    // mid-cycle: sampled at edge e0 + at
+          #(500) release fb;          // then ctrl_dut.svh's fb toggles on (a running DCO)
+        end
+        off_edge = -1;
+        for (int i = 0; i < 40 && off_edge < 0; i++) begin
+          tick();
+          if (en === 1'b0) off_edge = edge_n - e0;
+        end
+        if (t == 2) release fb;
+        if (t == 0) what = $sformatf("first fb rise sampled at edge %0d after en's rise: no stop (en 0 at edge %0d, -1: none)", at, off_edge);
+        else if (t == 1) what = $sformatf("first fb rise sampled at edge %0d: a stop, en 0 at edge %0d (%0d)", at, off_edge, want);
+        else what = $sformatf("an fb rise sampled at edge 0 (bias off) and none after: en 0 at edge %0d (%0d)", off_edge, want);
+        check(off_edge == want, what);
+        run_edges(20);
       end
     end else begin
       $fatal(1, "ctrl_tb: no case %s", name);
