@@ -16,6 +16,7 @@
 #                              from RUN_DIR (a tuning bench's folders) into docs/tuning_curves.png or PNG
 #   make plot-layout           the routed logic's PNG (docs/routed_logic.png) from make logic's flow run
 #   make datasheet             docs/datasheet.md from the last signoff run that make test left
+#   make datasheet-logic       only the logic's ports and register map in docs/datasheet.md, from rtl/ now
 #   make test                  the unit tests, then signoff run on every configuration, then pending
 SHELL  := /bin/bash
 CORNER ?= tt
@@ -28,7 +29,7 @@ DEPS   := build/.deps
 BLOCKS := tuning pushing fll divider offset
 
 .PHONY: all deps cosim loop blocks model budget logic logic-power params wires2x unit lint test plot \
-        plot-tuning plot-layout datasheet clean
+        plot-tuning plot-layout datasheet datasheet-logic clean
 
 all: cosim
 
@@ -155,6 +156,11 @@ plot-layout:
 datasheet: deps
 	$(PYTHON) scripts/datasheet.py --run build/signoff/oscsampclk --record $(RUN_RECORD) \
 	  --out docs/datasheet.md
+
+# The logic's ports and register map in docs/datasheet.md made again from rtl/ as it stands (no
+# run needed; a line under the datasheet's first says so and names the commit), the rest kept.
+datasheet-logic: deps
+	$(PYTHON) scripts/datasheet.py --logic-from-tree --out docs/datasheet.md
 
 clean:
 	rm -rf build/cosim build/signoff build/.deps

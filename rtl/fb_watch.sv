@@ -27,17 +27,24 @@
 // at edge m >= 3 is an fb rise sampled at edge m - 2 >= 1; and until the first change is seen
 // (first = 1) the limit is doubled: quiet reaches 2 * quiet_i at edge 2 + 2 * quiet_i (18), so an
 // fb rise sampled at edge 2 * quiet_i (16, 64 ns) or before keeps the DCO running and one after it
-// is a stop (en to 0 at edge 3 + 2 * quiet_i, 19: tests/cases/ctrl_tb.sv wdog_start; tb/tb.sv
-// wdog_start on the real-number loop). An fb rise within a flip-flop's setup time of the edge
-// may be sampled at the next, and en itself rises a clock-to-output delay after edge 0.
+// is a stop (en to 0 at edge 3 + 2 * quiet_i, 19: tests/cases/ctrl_tb.sv wdog_start). An fb rise
+// within a flip-flop's setup time of the edge may be sampled at the next, and en itself rises a
+// clock-to-output delay after edge 0. On the real-number loop (tb/tb.sv wdog_start, N = 20, the
+// register reset values, model parameters tt, ss, ff, seed 1, 2026-12-21) first fb rises 25.6 to
+// 28.4 ns and 57.9 to 59.3 ns after en locked with no stop; with the DCO started 68 ns after en at
+// every start (first fb rises 68.5 ns or later, or none before the stop) four stops, then FAIL.
 // Why twice the steady limit: the first fb edge waits for the ring to start from the bias off and
 // then for up to N = 20 DCO cycles of the divider at the FLL's slow start, which the steady limit
-// (a running DCO's fb period, at most about 2 reference cycles) need not cover; at the start the
-// limit counts quiet from edge 3, so the allowance is the whole 2 * quiet_i cycles from edge 0.
+// (a running DCO's fb period, at most about 2 reference cycles) need not cover.
 // The start-up bench's worst first fb edge after en rises, which the allowance must exceed twice
 // over: not measured on this design yet (the bench is being rebuilt; its earlier runs on the
 // slow FLL gave no ADC clock edge for 5 to 10 ns after power-up, then up to N slow DCO cycles
 // before fb rises).
+// History: quiet counted from edge 1 with the steady limit alone, so the first fb rise had to be
+// sampled by edge quiet_i - 2 (24 ns at 8), against the quiet_i cycles (32 ns) this header then
+// stated; tb/tb.sv wdog_start on that logic (Icarus, tt, seed 1, 2026-12-21) ended in four stops
+// and wd_fail with the DCO started 24 ns after en (its first fb rise 26.6 ns after en), where this
+// logic locks (first fb rise 25.6 to 28.4 ns at tt, ss, ff; docs/failures/watchdog-start-allowance.md).
 // Aliasing: the sampled code stands still only when fb gives a multiple of 4 edges in every
 // reference cycle, at 1 GHz and above; fb reaches at most about 600 MHz (7.2 GHz over N = 12), and
 // the model parameters' fastest code (band 0, fine 0 at N = 12) gives 508 MHz at tt. The slowest:

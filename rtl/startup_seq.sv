@@ -85,9 +85,15 @@
 // lock detector raises lol there as it clears lock (tb/tb.sv wdog_lol): a claimed lock never
 // falls silently while the host has the bias set; en_i = 0 (the host's bias off) drops it and
 // leaves lol as it was. Before, a stop while locked took lock to 0 with lol left at 0.
-// On the real-number loop (tb/tb.sv wdog_states, Icarus, model parameters tt, ss and ff, seed 1, 2026-12-21) en fell at most 12
-// (tt) and 11 (ss, ff) edges after the DCO model was latched, in every watched state and with
-// either held decision, and stayed 0 for 8 edges.
+// On the real-number loop (tb/tb.sv, Icarus, model parameters tt, ss and ff, seed 1, the
+// register reset values; signoff sim of the logic bench, 2026-12-21, 482 checks a corner, none
+// failed): wdog_states, en fell 10 to 12 edges after the DCO model was latched in every watched
+// state with either held decision, but 18 at ss in SETTLE with sgn held at 0 (latched before its
+// start's first fb edge was seen: the start allowance's doubled limit, 19 at most), and stayed 0
+// for 8 edges; wdog_cal_fail, en fell 11 edges after the latch in the FAIL of the target out of
+// reach and stayed 0 for the 100 edges watched, FAIL kept with both causes; wdog_lol, lol rose
+// with the fall of lock at a stop while locked and at a new N written while locked, and fell at
+// each new lock; wdog_fail, the fourth stop a FAIL with cal_fail 1 on the pin.
 // Why: with the decisions held as a stopped DCO leaves them and the watchdog blind (tb/tb.sv
 // +only=wdog_blind: fb from a free-running clock, sgn held at 0 and at 1 from each state, the
 // register reset values, HOLD 255 for PRESET; Icarus, model parameters tt, seed 1, 2026-12-21)

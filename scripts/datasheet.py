@@ -5,6 +5,14 @@
         --record build/runs/oscsampclk.txt
     python3 scripts/datasheet.py --run RUN --out OUT --commit HASH --date DATE \
         --command "signoff run signoff/oscsampclk.toml" --log FILE
+    python3 scripts/datasheet.py --logic-from-tree --out docs/datasheet.md
+
+--logic-from-tree makes again, in an existing datasheet, only what the logic's files say (the
+subsections "The logic" and "Register map" of "Pins and modes", from rtl/oscsampclk_ctrl.sv and
+rtl/regs.sv as they stand) and adds, under the first line, one line that says so and names the
+tree's commit (and how many files differed from it); every other section stays the run's that the
+first line names. It needs no run folder. It exits 2, writing nothing, when the datasheet has no
+such subsections or the files do not read.
 
 The record (written by make test beside its signoff run) gives the run's commit, date, command
 and the last line that signoff printed; without it, --commit, --date, --command and --log (the
@@ -496,20 +504,14 @@ def section_pins(root, run_info):
     sp = root / "cells" / "oscsampclk_analog.sp"
     pins = subckt_pins(sp, "oscsampclk_analog")
     sp_ports = [line.strip() for line in comment_block(_read(sp, "the analog top"), "Ports", "*")]
-    sv = root / "rtl" / "oscsampclk_ctrl.sv"
-    ports = module_ports(sv, "oscsampclk_ctrl")
-    meanings = port_comments(_read(sv, "the logic's top"))
     regs = register_map(root / "rtl" / "regs.sv")
     out = ["## Pins and modes", "",
            "### The analog top", "",
            f"`.subckt oscsampclk_analog` in cells/oscsampclk_analog.sp, {len(pins)} pins in order: "
            + " ".join(f"`{p}`" for p in grouped(pins)) + ". Its header's Ports paragraph:", "", "```"]
     out += sp_ports or ["(cells/oscsampclk_analog.sp has no Ports paragraph)"]
-    out += ["```", "", "### The logic", "",
-            "`module oscsampclk_ctrl` in rtl/oscsampclk_ctrl.sv; each port's meaning from its header's Ports paragraph:", ""]
-    out += _table(["port", "direction", "width", "meaning"],
-                  [[f"`{name}`", direction, width, meanings.get(name, "(not in the header's Ports paragraph)")]
-                   for direction, width, name in ports])
+    out += ["```", ""]
+    out += logic_lines(root)
     lp = next((r for r in regs if r[3] == "lp"), None)
     if lp is None:
         raise DatasheetError("rtl/regs.sv's register map has no field lp (the bias mode)")
@@ -520,10 +522,73 @@ def section_pins(root, run_info):
             "- `lp = 0`: low-noise mode.",
             "- `lp = 1`: low-power mode.", ""]
     out += run_info.get("modes", [])
-    out += ["### Register map", "",
-            "From the header comment of rtl/regs.sv (5-bit address, 16-bit data, written on the falling edge of clk):", ""]
-    out += _table(["address", "register", "bits", "field", "reset", "meaning"], regs)
+    out += register_lines(root)
     return out + [""]
+
+
+def logic_lines(root):
+    """The subsection "The logic": oscsampclk_ctrl's ports and their meanings (rtl/oscsampclk_ctrl.sv)."""
+    sv = Path(root) / "rtl" / "oscsampclk_ctrl.sv"
+    ports = module_ports(sv, "oscsampclk_ctrl")
+    meanings = port_comments(_read(sv, "the logic's top"))
+    out = ["### The logic", "",
+           "`module oscsampclk_ctrl` in rtl/oscsampclk_ctrl.sv; each port's meaning from its header's Ports paragraph:", ""]
+    out += _table(["port", "direction", "width", "meaning"],
+                  [[f"`{name}`", direction, width, meanings.get(name, "(not in the header's Ports paragraph)")]
+                   for direction, width, name in ports])
+    return out + [""]
+
+
+def register_lines(root):
+    """The subsection "Register map" (rtl/regs.sv's header comment)."""
+    regs = register_map(Path(root) / "rtl" / "regs.sv")
+    out = ["### Register map", "",
+           "From the header comment of rtl/regs.sv (5-bit address, 16-bit data, written on the falling edge of clk):", ""]
+    return out + _table(["address", "register", "bits", "field", "reset", "meaning"], regs)
+
+
+LOGIC_NOTE = "The logic's ports and register map (Pins and modes: The logic, Register map) were made again by"
+
+
+def tree_commit(root):
+    """(commit, files that differ from it) of the tree at root, by git; ("none", 0) without git."""
+    try:
+        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--verify", "-q", "HEAD"],
+                              capture_output=True, text=True, timeout=30)
+        status = subprocess.run(["git", "-C", str(root), "status", "--porcelain"],
+                                capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return "none", 0
+    commit = head.stdout.strip() if head.returncode == 0 and head.stdout.strip() else "none"
+    changed = len([line for line in status.stdout.splitlines() if line.strip()]) if status.returncode == 0 else 0
+    return commit, changed
+
+
+def _subsection(lines, title):
+    """(start, end) of the lines of subsection `### title` up to the next heading."""
+    start = next((i for i, line in enumerate(lines) if line.strip() == f"### {title}"), None)
+    if start is None:
+        raise DatasheetError(f"the datasheet has no subsection `### {title}`")
+    end = next((i for i in range(start + 1, len(lines)) if lines[i].startswith("#")), len(lines))
+    return start, end
+
+
+def logic_from_tree(text, root, commit, changed, date):
+    """The datasheet text with its subsections The logic and Register map made again from the tree
+    and the note line under the first line (a previous note replaced)."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("Generated by"):
+        raise DatasheetError("the datasheet does not begin with its `Generated by` line")
+    for title, new in (("Register map", register_lines(root) + [""]), ("The logic", logic_lines(root))):
+        start, end = _subsection(lines, title)
+        lines[start:end] = new
+    lines = [line for line in lines if not line.startswith(LOGIC_NOTE)]
+    note = (f"{LOGIC_NOTE} {SCRIPT} --logic-from-tree from rtl/oscsampclk_ctrl.sv and rtl/regs.sv at commit "
+            f"{commit}{f' ({changed} files changed from it)' if changed else ''}, {date}; every other section is the "
+            "run's named above.")
+    lines = [lines[0], "", note, ""] + lines[1:]
+    out = "\n".join(lines).rstrip("\n") + "\n"
+    return re.sub(r"\n{3,}", "\n\n", out)
 
 
 def modes_lines(values, spec, currents):
@@ -1195,7 +1260,9 @@ def build(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--run", required=True, help="the whole signoff run's folder (build/signoff/oscsampclk)")
+    parser.add_argument("--run", help="the whole signoff run's folder (build/signoff/oscsampclk)")
+    parser.add_argument("--logic-from-tree", action="store_true",
+                        help="make again only the logic's ports and register map in the datasheet --out")
     parser.add_argument("--out", required=True, help="the datasheet to write (docs/datasheet.md)")
     parser.add_argument("--record", help="the run's record (build/runs/NAME.txt from make test): "
                         "commit, date and command, and the verdict it printed")
@@ -1207,6 +1274,20 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--root", default=str(ROOT), help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
+    if args.logic_from_tree:
+        try:
+            commit, changed = tree_commit(args.root)
+            date = args.date or subprocess.run(["date", "-u", "+%Y-%m-%dT%H:%M:%SZ"], capture_output=True,
+                                               text=True).stdout.strip()
+            text = logic_from_tree(_read(Path(args.out), "the datasheet"), args.root, commit, changed, date)
+        except DatasheetError as exc:
+            print(f"datasheet: {exc}", file=sys.stderr)
+            return 2
+        Path(args.out).write_text(text)
+        print(f"wrote {args.out}: the logic's ports and register map from the tree at {commit}")
+        return 0
+    if not args.run:
+        parser.error("--run is required (or --logic-from-tree)")
     try:
         text = build(args)
     except (DatasheetError, wires2x.Wires2xError) as exc:

@@ -320,12 +320,26 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   which a slow one in the band search also gives for up to 700 edges
   (docs/failures/watchdog-decision-runs.md), so the logic watches fb itself: a 2-bit Gray
   counter clocked by fb, synchronised into the reference domain (rtl/fb_watch.sv). With no fb
-  edge for WDOG.wd_quiet (8) reference cycles in any state from SETTLE to LOCKED the sequencer
-  holds en low for WDOG.wd_off (8) cycles and starts again from the beginning, WDOG.wd_tries (3)
-  times, then stops in FAIL with STATUS.wd_fail; WDOG_CNT counts the stops. The real-number
-  bench stops the DCO model in every state and both polarities of the decision (en low within
-  10 to 12 edges), relocks with no host write, and never saw the watchdog fire at either end of
-  every band in both modes.
+  edge for WDOG.wd_quiet (8) reference cycles in any state from SETTLE to LOCKED, or no first fb
+  edge within 2 x WDOG.wd_quiet cycles (64 ns) of the clock edge at which en rises (the start
+  allowance, exact to the edge), the sequencer holds en low for WDOG.wd_off (8) cycles and starts
+  again from the beginning, WDOG.wd_tries (3) times, then stops in FAIL with STATUS.wd_fail;
+  WDOG_CNT counts the stops. cal_fail is high in every FAIL (STATUS.reach_fail, the target out
+  of reach, and STATUS.wd_fail give the cause); a FAIL of the target out of reach keeps the ring
+  running and is watched too (a stop there takes en low and sets wd_fail as well). Whenever the
+  sequencer drops a claimed lock with CTRL.en set (a stop, a new N, a re-search, a FAIL), lol
+  rises. The real-number bench (tb/tb.sv, Icarus, model parameters tt, ss, ff, seed 1, the
+  register reset values; signoff sim of the logic bench, 2026-12-21: 482 checks a corner, none
+  failed, 18 cases) stops the DCO model in every state and both polarities of the decision (en
+  low within 10 to 12 edges, 18 for a stop before the start's first fb edge), relocks with no
+  host write, never saw the watchdog fire at either end of every band in both modes, locks with
+  the DCO's start delayed to a first fb edge 25.6 to 28.4 ns and 57.9 to 59.3 ns after en, and
+  ends in four stops and FAIL with it 68.5 ns or later (wdog_start); lol rises at a stop while
+  locked and at a new N (wdog_lol); the FAIL of the target out of reach is left by its stop with
+  en low and both causes set (wdog_cal_fail). The earlier logic allowed the first fb edge only
+  24 ns and left lol and cal_fail at 0 in those cases
+  (docs/failures/watchdog-start-allowance.md). The start-up bench's worst first fb edge, which
+  the allowance must exceed twice over, is not measured yet.
 - **Gates and junctions.** Every gate is 20 nm (the kit's rule GATE.W.1): ring5's pull-ups are
   stacks of two 20 nm devices (nfin 4; a third more gate area than the l=40n nfin 3 they
   replace, for the flicker that sets the rising edge), its pull-downs and cross-coupled pair
