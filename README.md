@@ -477,6 +477,13 @@ threads beside the other benches):
 | slow (SS, 0.63 V, 100 C) | +0.5086 ns | +0.0469 ns | 1.0500 / 0.9500 |
 | fast (FF, 0.77 V, 0 C) | +0.7147 ns | +0.0177 ns | 1.0500 / 0.9500 |
 
+With the watchdog's repairs (the start allowance, lol at every drop of a claimed lock, cal_fail
+in every FAIL; `signoff sim signoff/oscsampclk.toml flow --corner tt`, NUM_CORES=2, 2026-12-21,
+531 s of wall time and 883 s of CPU) the routed logic holds 620 flip-flops (615 before) and
+meets every row: setup +0.6054 / +0.7637 ns and hold +0.0466 / +0.0156 ns at the slow / fast
+corner (+0.5609 / +0.7364 and +0.0475 / +0.0150 on the logic before the repairs), 0 route
+violations, derate 5 %; the constraints bench on its synthesised netlist names nothing untimed.
+
 The period is 4 ns, the detailed router's checker counts 0 violations, and OpenSTA's check_setup
 names no untimed input, output or endpoint at either corner (flow_unconstrained 0). The worst
 setup path was not read again for this run (in the run of 6fc962f it was reg_wdata[1] into a
@@ -498,7 +505,11 @@ netlist, 0.643 mW for the logic before the decision register and the new lock de
 estimate from one window of simulated activity
 (model/params/logic_power.txt, generated, with the digest of the rtl/ it was made from; the model
 bench refuses a file made from other RTL, so an RTL change needs `make logic-power`, about 11
-minutes of the flow at eight threads).
+minutes of the flow at eight threads). Made again for the watchdog's repairs on the routed
+netlist of the flow run above (model/params/logic_power.txt, 2026-12-21): 0.7261 mW (internal
+0.4433, switching 0.2145, leakage 0.0683 mW) against 0.6780 mW for the logic with the first
+watchdog, an estimate from the same window of simulated activity; the model bench's power rows
+were not run again on it.
 
 ![the routed logic: M1 to M7 and the die area](docs/routed_logic.png)
 
