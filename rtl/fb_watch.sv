@@ -44,7 +44,8 @@
 // sampled by edge quiet_i - 2 (24 ns at 8), against the quiet_i cycles (32 ns) this header then
 // stated; tb/tb.sv wdog_start on that logic (Icarus, tt, seed 1, 2026-12-21) ended in four stops
 // and wd_fail with the DCO started 24 ns after en (its first fb rise 26.6 ns after en), where this
-// logic locks (first fb rise 25.6 to 28.4 ns at tt, ss, ff; docs/failures/watchdog-start-allowance.md).
+// logic locks (first fb rise 25.6 to 28.4 ns at tt, ss, ff;
+// docs/failures/watchdog-start-allowance.md).
 // Aliasing: the sampled code stands still only when fb gives a multiple of 4 edges in every
 // reference cycle, at 1 GHz and above; fb reaches at most about 600 MHz (7.2 GHz over N = 12), and
 // the model parameters' fastest code (band 0, fine 0 at N = 12) gives 508 MHz at tt. The slowest:

@@ -77,9 +77,10 @@
 // that stops at every start is not started for ever) in place of a restart. In a FAIL of the
 // target out of reach (reach_fail, en = 1: the ring runs at the frozen codes and clocks the ADC)
 // a stop takes en to 0 and sets wd_fail too, FAIL kept (no restart: the host's en = 0 and 1
-// starts again; tb/tb.sv wdog_cal_fail). OFF is not watched (en is 0 there but for the one edge
-// after restart_i, and 8 after a stop), nor a watchdog FAIL (en = 0). cal_fail = 1 in every FAIL,
-// so a FAIL shows on the pin whatever its cause; STATUS's reach_fail and wd_fail tell the cause.
+// starts again; tb/tb.sv wdog_cal_fail). OFF is not watched (en is 0 there, but at the one edge
+// of OFF after restart_i, which keeps the bias on), nor is a watchdog FAIL (en = 0 there).
+// cal_fail = 1 in every FAIL, so a FAIL shows on the pin whatever its cause; STATUS's reach_fail
+// and wd_fail tell the cause.
 // Lock dropped: whenever the sequence leaves ACQ or LOCKED with lock_i = 1 while en_i = 1 (a
 // watchdog stop, restart_i, a band re-search, a FAIL), lock_drop_o is 1 at the next edge and the
 // lock detector raises lol there as it clears lock (tb/tb.sv wdog_lol): a claimed lock never
