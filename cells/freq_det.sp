@@ -7,14 +7,18 @@
 *
 * Ports
 *   vdd, vss   supply and ground
-*   en         1 = run; 0 pulls vctrl to vss (the ring stops)
+*   en         1 = run; 0 holds vctrl near its operating point (the ring stops; see Hold)
 *   lp         1 = low-power mode: R0 doubled (PMOS switch opens)
 *   vgp, vgn   from bias_r
 *   vs         switched-capacitor node to csw_bank (ripple capacitor CL here, split CLa/CLb)
 *   vctrl      control voltage to ring5 (integrating capacitor C1 here)
 *
 * Topology: R0a + R0b - Nm2 (PMOS) - vctrl - Nm1 (NMOS) - vs, C1 on vctrl, CL on vs split
-*   between vss (CLa) and vdd (CLb); a pull-down on vctrl for en = 0.
+*   between vss (CLa) and vdd (CLb); a hold of vctrl for en = 0 and a precharge at power-up (Hold).
+*
+* Hold (first cut; its figures and sizes are being written): while en is low vctrl keeps its
+*   charge and a replica of the ring's footer holds it through a transmission gate; at power-up
+*   and while en is low a comparator and a pull-up bring vctrl to the replica's level.
 *
 * Sizes (16 times the earlier 65 uA detector: resistors / 16, devices and capacitors x 16, so
 *   every node voltage, the loop's time constants and its bandwidth stay where they were and the
@@ -115,11 +119,47 @@ R0b m0 sp {106.25*rfac}
 Nlp0 sp lp m0 vdd pmos_lvt l=20n nfin=640 asej=5.875e-13 adej=2.938e-13 psej=1.735e-05 pdej=1.731e-05
 Nm2 vctrl vgp sp vdd pmos_slvt l=20n nfin=3200 asej=1.469e-12 adej=2.938e-12 psej=8.643e-05 pdej=8.647e-05
 Nm1 vctrl vgn vs vss nmos_slvt l=20n nfin=3200 asej=2.938e-12 adej=1.469e-12 psej=8.647e-05 pdej=8.643e-05
-Npd vctrl enb vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=7.344e-15 psej=5e-07 pdej=4.66e-07
+* hold of vctrl while en is low: a replica of the ring's footer (nmos_rvt at 2.5 uA a fin) through
+* a transmission gate; its feed switched on by en low
+Nrsw rf en vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Rrep rf vhold {2.09k*rfac}
+Nrep vhold vhold vss vss nmos_rvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06
+Ntgn vctrl enb vhold vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+Ntgp vctrl en vhold vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+* power-on pulse: por rises through Rpor into Cpor; pc = NAND(por, en) is high at power-up and
+* while en is low
+Rpor vdd por {70k*rfac}
+Cpor por vss {100f*cfac}
+Npcp1 pc por vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Npcp2 pc en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Npcn1 pc por x1 vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.22e-07
+Npcn2 x1 en vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=8.8e-08
+Npcbp pcb pc vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Npcbn pcb pc vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+* precharge of vctrl: a comparator (Ncmp, a footer replica at 2 uA a fin, loaded by Rcmp while pc is
+* high) and a pull-up Npc, on while pc is high and vctrl is below the comparator's trip
+Nrcmp rc pcb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Rcmp rc cmp {21.9k*rfac}
+Ncmp cmp vctrl vss vss nmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Npgp1 pcg cmp vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Npgp2 pcg pc vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Npgn1 pcg cmp x2 vss nmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1.96e-07 pdej=2.3e-07
+Npgn2 x2 pc vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=2.754e-15 psej=2.3e-07 pdej=1.96e-07
+Npc vctrl pcg vdd vdd pmos_rvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06
 C1 vctrl vss {16p*cfac}
 CLa vs vss {10.24p*cfac}
 CLb vs vdd {5.76p*cfac} ic={0.13-vdd}
 Cw_enb enb vss {cwire}
 Cw_m0 m0 vss {cwire}
 Cw_sp sp vss {cwire}
+Cw_rf rf vss {cwire}
+Cw_vhold vhold vss {cwire}
+Cw_por por vss {cwire}
+Cw_pc pc vss {cwire}
+Cw_x1 x1 vss {cwire}
+Cw_pcb pcb vss {cwire}
+Cw_rc rc vss {cwire}
+Cw_cmp cmp vss {cwire}
+Cw_pcg pcg vss {cwire}
+Cw_x2 x2 vss {cwire}
 .ends
