@@ -7,18 +7,22 @@
 *
 * Ports
 *   vdd, vss   supply and ground
-*   en         1 = run; 0 holds vctrl near its operating point (the ring stops; see Hold)
+*   en         1 = run; 0 = off (bias_r and the ring stop): vctrl is held near its operating
+*              point (Hold, below), not pulled to vss
 *   lp         1 = low-power mode: R0 doubled (PMOS switch opens)
 *   vgp, vgn   from bias_r
 *   vs         switched-capacitor node to csw_bank (ripple capacitor CL here, split CLa/CLb)
 *   vctrl      control voltage to ring5 (integrating capacitor C1 here)
 *
 * Topology: R0a + R0b - Nm2 (PMOS) - vctrl - Nm1 (NMOS) - vs, C1 on vctrl, CL on vs split
-*   between vss (CLa) and vdd (CLb); a hold of vctrl for en = 0 and a precharge at power-up (Hold).
-*
-* Hold (first cut; its figures and sizes are being written): while en is low vctrl keeps its
-*   charge and a replica of the ring's footer holds it through a transmission gate; at power-up
-*   and while en is low a comparator and a pull-up bring vctrl to the replica's level.
+*   between vss (CLa) and vdd (CLb). Around vctrl, for en = 0 and power-up only (Hold, below):
+*   a replica of the ring's footer (Nrep, fed by Rrep through Nrsw) on vctrl through a
+*   transmission gate (Ntgn/Ntgp) while en is low; pe, high while en is low and about 1.4 ns
+*   after it rises (enb through Nenf and Rend/Cend), loads two comparators on vctrl (Ncmp, Ncmp2:
+*   replicas of the footer at two currents) that switch a pull-up (Npc) below the lower trip and a
+*   pull-down (Npd2) above the upper one, a window around the replica's level; pa, high for about
+*   5 ns after power-up (Rpor/Cpor), switches a third (Ncmpu) that turns the pull-up on below a
+*   trip under every code's vctrl.
 *
 * Sizes (16 times the earlier 65 uA detector: resistors / 16, devices and capacitors x 16, so
 *   every node voltage, the loop's time constants and its bandwidth stay where they were and the
@@ -68,17 +72,109 @@
 *     0.13 V, the middle of 0.10-0.17 V over corners in the low-noise mode): a preset vs starts
 *     within 0.29 x (vs - 0.13 V) of where it was set, and a start with no .ic on vs at about
 *     0.36 x 0.13 V (docs/failures/cl-supply-plate-uic-start.md). An operating point ignores it.
-*   pull-down nmos_lvt nfin 16 and its inverter nfin 2: static (en = 0 empties C1 and holds
-*     vctrl at vss). 16 fins are four times the earlier cell's nfin 4 for sixteen times its
-*     1 pF, so C1 empties in about four times as long as it did there (sixteen times with
-*     nfin 4 kept); reasoned from the ratio, the discharge time not simulated apart.
+*
+* Hold and precharge (en = 0 and power-up). Figures: scratch runs of the startup bench of commit
+*   5e0c0c3 on these cells and scratch decks on its circuit (schematic, 2026-12-21; the table is in
+*   the design history below, every trial in docs/failures/fll-fast-start.md)
+*   Why: the earlier pull-down (nmos_lvt nfin 16, gate enb) emptied C1 while en was low (0.366 to
+*     0.004 V over 32 ns at tt). After en rose the detector's NMOS stayed on while the bank was
+*     idle, so vs followed vctrl and the reference current charged C1 and CL together, 44 mV/ns
+*     at tt and 32 at ss -40 C: the ADC clock was within 5 % of settled 9.4 ns after power-up at
+*     tt and 14.9 ns at ss -40 C, after a 7 to 9 % overshoot. With vctrl alone held at its
+*     operating point by an ideal source the clock was within 5 % in 1.62 ns at tt and 1.32 ns at
+*     ss -40 C; held 20 mV off, in 1.8 to 3.2 ns. Near 4 GHz ring5 moves about 60 GHz/V, so 5 % of
+*     the clock is about 3 mV of vctrl: a start is as quick as vctrl is near its own point.
+*   vctrl at en = 0: nothing pulls it to vss. bias_r pulls vgp to vdd and vgn to vss, so Nm2 and
+*     Nm1 are off, and the ring's footers are gates only: C1 keeps the charge of the code that ran,
+*     which no replica knows (vctrl spans 0.30 to 0.42 V over code and corner). The replica holds
+*     it over long lows against the detector's leakage (Nm2, 3200 fins of slvt with its gate at
+*     vdd, about 26 nA a fin at ff 105 C, DC at Vgs 0). Over the bench's en lows of 2 to 32 ns
+*     vctrl moved by -13 to +39 mV (+39 at ff 105 C, where the replica sits 21 mV high and the
+*     leakage adds the rest); the starts after them took 0.27 to 2.83 ns (table below).
+*   vs at en = 0: Nm1 is off, so vs keeps its charge (CL) too: from a running DCO, at the en rise
+*     it lay within +4 to -69 mV of its value 0.05 ns before the en fall (the bank's ripple is
+*     about 25 mV; the largest falls at ff 105 C and ff -40 C, the smallest, 3 mV, at tt 25 C).
+*     After a power-up with en low nothing charges vs (0.04 to
+*     0.07 V), and at the en rise Nm1 charges CL from C1: without the en delay (below) vctrl fell
+*     by 39 mV (ss -40 C) and 85 mV (ff 105 C). vs is not held: bias_r, which sets vs = Vsw
+*     (0.099 to 0.174 V over corners), is off, and a fixed level would be 30 to 40 mV off at
+*     ss -40 and ff 105 C and draw current through every en low; the precharge kept on after the
+*     en rise covers that start instead, and from a running DCO vs is found where it was.
+*   Nrep nmos_rvt nfin 64 (the ring's footer type), a diode fed by Rrep 2.09 kohm (rfac) through
+*     Nrsw (pmos_lvt nfin 32, gate en): about 2.5 uA a fin (160 uA at tt), the density at which
+*     one nmos_rvt diode's Vgs lies within -8 to +3 mV of ring5's 4 GHz vctrl (its header's table)
+*     at tt 25, ss -40, ss 105, ff -40 and ff 105 C with an ideal current (DC sweep of 0.25 to
+*     16 uA a fin). From the resistor the current follows vdd - Vgs and rfac (0.81 times at ss,
+*     1.23 at ff), and the replica sits at (DC operating point, en low; the bench's settled vctrl
+*     in brackets): tt 25 C 0.3614 V (0.3667), tt -40 C 0.3741 (0.3837), tt 105 C 0.3517 (0.3408),
+*     ss -40 C 0.3805 (0.3975), ss 105 C 0.3586 (0.3634), ff -40 C 0.3689 (0.3727), ff 105 C
+*     0.3465 (0.3251): -17 to +21 mV. It pulls vctrl up by its feed only (160 uA, 10 mV/ns on
+*     C1) and down by a diode's current, which grows fast above its level: a hold, not a
+*     precharge. 64 fins so that the leakage moves its level little; Nrsw of nfin 4 limited the
+*     feed and put the replica 26 mV low at tt (0.341 V).
+*   Ntgn nmos_lvt / Ntgp pmos_lvt nfin 16 (gates enb / en): the transmission gate, on for en = 0.
+*   Nenf pmos_lvt nfin 16, Rend 20 kohm, Cend 100 fF (rfac, cfac), inverters nfin 2: enbd rises
+*     with enb at once (Nenf; of nfin 2 it reached only 0.23 V in the bench's 0.6 ns of en low at
+*     power-up) and falls through Rend, so pe is high while en is low and for about 1.4 ns after
+*     it rises, while bias_r restarts (about 0.1 ns) and Nm1 charges vs from vctrl. With pe ending
+*     at the en rise, the start from the bias off (en rising 20 ns after the supply) took 4.693 ns
+*     at ss -40 C; with it ending about 0.7 ns later (Rend 10 kohm), 3.509 ns; with this cell
+*     3.557 ns (table below). On enb, not on en: the logic's en line carries no
+*     RC. Under uic (every other bench's start, en high from t = 0) enbd starts at 0 V: pe is low.
+*   Rpor 70 kohm, Cpor 100 fF (rfac, cfac), inverter nfin 2: pa is high about 5 ns after the supply
+*     comes up, for a power-up with en high from the start (en rising with the supply).
+*   Ncmp nmos_rvt nfin 8 (gate vctrl), Rcmp 21.9 kohm (rfac) from Nrcmp (pmos_lvt nfin 2, gate
+*     end): the window's lower trip, where Ncmp sinks 0.35 V / 21.9 kohm = 16 uA, 2 uA a fin,
+*     about 12 mV below the replica's density (0.354 against 0.366 V at tt in the DC sweep), so
+*     that the pull-up's overshoot lands near the replica's level: the precharge ended at 0.366 to
+*     0.368 V at tt (0.3667 settled), 0.403 at ss -40 C (0.3975), 0.322 at ff 105 C (0.3251). 8 fins
+*     and 21.9 kohm, not 2 and 87.5, so that cmp moves in about 20 ps: with those and a NAND of
+*     nfin 2 on Npc's gate the loop took about 95 ps and vctrl overshot to 0.388 V at tt (the first
+*     periods at 5.4 GHz, 3.639 ns to within 5 %).
+*   Ncmp2 nmos_rvt nfin 8, Rcmp2 9.7 kohm (rfac) from Nrcmp2 (pmos_lvt nfin 4): the upper trip, at
+*     36 uA, 4.5 uA a fin, about 30 to 40 mV above the lower one.
+*   Ncmpu nmos_rvt nfin 64, Rcmpu 21.9 kohm (rfac) from vdd, Nswu nmos_lvt nfin 4 (gate pa) in its
+*     source: the power-up trip, 0.25 uA a fin (0.28 V at tt, 0.228 at ff 105 C, 0.321 at ss -40 C
+*     in the DC sweep), below every vctrl that the tuning bench's band ends need at each corner
+*     (the least 0.3007 V, ff 105 C band 7 fine 1023), so that a bench started by .ic under uic,
+*     whose por starts at 0 V, is not moved: only a vctrl far below any code's (a real power-up)
+*     is pulled up. Switched by pa's sharp edge: a PMOS load switch on por itself (tried) drew its
+*     16 uA until por had risen, 7 to 9 ns, and the fll bench read freq_det's current 5.4 uA high
+*     over its 6.5-10 ns window at tt.
+*   Npgp/Npgn pcg = not ((pe and cmp) or (pa and cmpu)), PMOS nfin 12 (two in series), NMOS nfin 6:
+*     drives Npc's 256 fins; with PMOS of nfin 6 it rose too slowly and vctrl overshot to 0.374 V
+*     at tt (2.501 ns). Npdp/Npdn pdg = not (cmp2 or end), nfin 6.
+*   Npc pmos_rvt nfin 256 (gate pcg): the pull-up, about 25 uA a fin at tt (DC, Vds 0.33 V), so
+*     vctrl reaches the trip about 1.3 ns after power-up at tt with the detector's 1 mA (Nm1
+*     charges CL as well). rvt, not lvt: 0.67 nA a fin off at ff 105 C against 4.2. A stack of two
+*     pmos_lvt nfin 128 reached 0.236 V only at 2 ns (5.511 ns to within 5 % at tt).
+*   Npd2 nmos_rvt nfin 128 (gate pdg): the pull-down, while pe is high and vctrl is above the
+*     upper trip: it clips vctrl from above in an en low (the latched ring's 0.69 V).
+*   With en high and the power-on pulse over (por at vdd, end high): pe and pa low, Nrsw, Nrcmp,
+*     Nrcmp2 and Nswu off, Npc's gate at vdd, Npd2's at vss, the transmission gate off (vhold
+*     falls to about 0.04 V). Static current into vctrl against the cell with the pull-down (DC
+*     operating point, bias on, vctrl forced to 0.30, 0.37 and 0.42 V, vs to 0.13 V): +4 nA at
+*     tt 25 C, +0.09 to +0.10 uA at ss 105 C, +0.16 to +0.18 uA at ff 105 C, none at ff and ss
+*     -40 C, at most 0.018 % of the detector's 1 mA; the current into vs the same to the printed
+*     digits. The hold adds 7.2 fF on vctrl (Junctions, below).
+*   Weaknesses: the window and the replica follow each corner's 4 GHz vctrl, not the code's own:
+*     a code whose vctrl lies below the window is pulled to its lower edge while pe is high, and a
+*     long en low leaves vctrl at the replica's level, up to 21 mV off (only each corner's 4 GHz
+*     code was run). The power-on pulse is an RC: a supply that ramps slower than about 5 ns with
+*     en high gets the power-up trip late. A power-up with en high from the start reaches only the
+*     power-up trip and the FLL does the rest (2.6 to 6.1 ns, below).
 *
 * Junctions: every device carries its source/drain junction geometry by the project's rule (a
 *   diffusion nfin x 27 nm wide, 34 nm long at an unshared end, 17 nm on a node shared with a
 *   neighbour of the same type: area nfin*27n*L, perimeter nfin*27n + 2L). Shared here: sp (Nm2's
-*   source with Nlp0's drain) and vctrl between Nm1 and Npd. At tt 25 C (operating point, ngspice
-*   show cjst/cjdt) they add 80 fF on vctrl (Nm2 40.6, Nm1 39.6; 0.5 % of C1), 43 fF on vs (Nm1's
-*   source; 0.3 % of CL), 51 fF on sp and 8.5 fF on m0; 0.26 fF or less on each small device.
+*   source with Nlp0's drain), vctrl between Nm1 and Npd2 (as between Nm1 and the earlier
+*   pull-down), and the inside nodes of the gates' series stacks (x2, x3, y1, y2). At tt 25 C
+*   (operating point, ngspice show cjst/cjdt) they add 80 fF on vctrl from Nm2 and Nm1 (40.6 and
+*   39.6; 0.5 % of C1) and 5.3 fF from the hold's drains (en high, vctrl 0.37 V: Npc 3.28, Npd2
+*   1.60, Ntgn and Ntgp 0.23 each), beside 1.9 fF of the comparators' gates on vctrl (ngspice's
+*   cggi: Ncmp and Ncmp2 0.19 each, Ncmpu 1.52): 7.2 fF, 0.045 % of C1; 43 fF
+*   on vs (Nm1's source; 0.3 % of CL), 51 fF on sp and 8.5 fF on m0; 0.26 fF or less on each
+*   small device.
 *
 * Design history
 *   - earlier cells, C1 1.5 pF / CL 2 pF: step responses (fine +32 LSB) tt 5 GHz hp 57.5 MHz;
@@ -110,6 +206,51 @@
 *     row met, within 0.05 % of the figures before (range_low 2.871 GHz at ff 105 C, range_high
 *     5.174 GHz at ss -40 C, kdco_spread 18.64 % at ss -40 C).
 *   - 6 devices.
+*   - the pull-down replaced by the hold and the precharge (Hold, above): 36 devices. The startup
+*     bench of commit 5e0c0c3 on this cell (its benches/startup.py and startup.sp run outside the
+*     configuration on these cells: the DCO with its FLL closed, the divider and clk_buf on 20 fF,
+*     the corner's first 4 GHz code; power-up from every node at 0 V with the supply ramped over
+*     0.5 ns and en rising at 0.6 ns, en low for 2, 8 and 32 ns from a running DCO, a 5 % supply
+*     step, and the ring's latched pattern at vctrl 0.69 V with en high from t = 0; ns from each
+*     event until the ADC clock stays within 5 % of settled, the limit 10 ns; schematic,
+*     2026-12-21; 16.9 one-core minutes for the seven points):
+*       point      power-up  en low 2 ns  8 ns   32 ns  supply step  latched
+*       tt 25 C    1.832     0.274        1.016  1.820  0.053        6.413
+*       tt -40 C   2.738     1.000        1.689  2.278  0.134        6.314
+*       tt 105 C   3.176     0.354        1.517  1.965  0.165        6.183
+*       ss -40 C   4.160     0.678        1.998  2.831  0.079        none
+*       ss 105 C   4.001     0.436        0.916  2.631  0.201        none
+*       ff -40 C   2.618     0.924        0.439  1.573  0.101        4.013
+*       ff 105 C   2.896     1.499        1.443  2.107  0.126        4.105
+*     With the pull-down (the same bench, 2026-12-21, its failure note of then): power-up none
+*     (not within 5 % in 11 ns) at tt, tt -40 and ff -40 C, 10.322 ns at ss 105 C; en low 32 ns
+*     9.304 at tt, 10.328 at tt -40 C. "none" here: the latched start with en high from t = 0 is
+*     the FLL's alone, as before (vctrl still about 0.37-0.40 V and the clock over 5 % fast at
+*     11 ns at ss); the watchdog's restart of a stopped ring, the latched pattern at 0.69 V with
+*     en low for 32 ns first, ran within 5 % in 1.763 ns at ss 105 C (scratch deck): the window
+*     pulled vctrl to 0.375 V within 2 ns of en low. Scratch decks on the bench's circuit (10 ns
+*     from the event, judged against their own last 2 ns): en rising with the supply (from t = 0)
+*     3.908 / 3.395 / 4.344 ns at tt 25 / -40 / 105 C, 4.434 / 6.124 at ss -40 / 105 C, 2.646 /
+*     3.548 at ff -40 / 105 C (with the pull-down such a start waits for the FLL from 0 V, as the
+*     power-up above); en rising 20 ns after the supply (the start from the bias off) 2.479 /
+*     2.201 / 2.928 ns at tt 25 / -40 / 105 C, 3.557 / 4.054 at ss -40 / 105 C, 0.951 / 2.114 at
+*     ff -40 / 105 C.
+*     fll bench at tt (signoff sim, bw_mhz; the cell with the pull-down in brackets, the same day):
+*     100.820 MHz at tt 25 C (100.876), 103.300 at tt -40 C (97.389), 83.304 at tt 105 C
+*     (83.627); at 4 GHz low-noise / low-power 188.21 / 118.69 MHz (181.21 / 117.60), 4.03257 GHz
+*     before the step (4.03300), vctrl 0.3671 V and vs 0.1340 V (the same): the per-mode figures
+*     move by a few % with the step's phase in the bank's cycle (docs/failures/fll-step-phase.md),
+*     the least of them by 0.06 % at tt. freq_det's current over the 4 GHz window (6.5-10 ns of a
+*     start under uic) read 1.02950 / 0.61546 mA against 1.02551 / 0.61405: the power-on RC's
+*     charging current ((vdd - por) / Rpor, about 3 uA at 8 ns and 1.4 uA at 14 ns), which only a
+*     start this recent draws. 9.5 one-core minutes (8.7 before).
+*     tuning bench at tt (signoff sim; the cell with the pull-down in brackets): tt -40 C f_low
+*     2.3703 GHz (2.3686), f_high 6.0603 (6.0642), overlap 4.095 % (4.106), fine gain 1.712 %
+*     (1.827), swing 101.16 % (101.13), duty 52.134 % (52.140); tt 105 C f_low 2.4487 (2.4479),
+*     f_high 6.1211 (6.1200), overlap 4.017 (3.995), fine gain -2.614 (-2.585), swing 100.64
+*     (100.60), duty 52.988 (52.989): frequencies within 0.07 %, every row met as before; 7.5
+*     one-core minutes (6.8 before). Not run on this cell: fll and tuning at ss and ff, pushing,
+*     ripple, loop, model, offset.
 *
 .subckt freq_det vdd vss en lp vgp vgn vs vctrl
 Ninp enb en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -121,31 +262,52 @@ Nm2 vctrl vgp sp vdd pmos_slvt l=20n nfin=3200 asej=1.469e-12 adej=2.938e-12 pse
 Nm1 vctrl vgn vs vss nmos_slvt l=20n nfin=3200 asej=2.938e-12 adej=1.469e-12 psej=8.647e-05 pdej=8.643e-05
 * hold of vctrl while en is low: a replica of the ring's footer (nmos_rvt at 2.5 uA a fin) through
 * a transmission gate; its feed switched on by en low
-Nrsw rf en vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nrsw rf en vdd vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 Rrep rf vhold {2.09k*rfac}
 Nrep vhold vhold vss vss nmos_rvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06
 Ntgn vctrl enb vhold vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
 Ntgp vctrl en vhold vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
-* power-on pulse: por rises through Rpor into Cpor; pc = NAND(por, en) is high at power-up and
-* while en is low
+* en delayed: enbd follows enb at once when en falls (Nenf) and through Rend/Cend when it rises;
+* end = not enbd, pe = not end: pe is high while en is low and about 1.4 ns after it rises
+Nenf enbd en vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
+Rend enb enbd {20k*rfac}
+Cend enbd vss {100f*cfac}
+Nendp end enbd vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nendn end enbd vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Npep pe end vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Npen pe end vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+* power-on pulse: por rises through Rpor into Cpor; pa = not por, high about 5 ns after power-up
 Rpor vdd por {70k*rfac}
 Cpor por vss {100f*cfac}
-Npcp1 pc por vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Npcp2 pc en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Npcn1 pc por x1 vss nmos_lvt l=20n nfin=2 asej=9.18e-16 adej=1.836e-15 psej=8.8e-08 pdej=1.22e-07
-Npcn2 x1 en vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=8.8e-08
-Npcbp pcb pc vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Npcbn pcb pc vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-* precharge of vctrl: a comparator (Ncmp, a footer replica at 2 uA a fin, loaded by Rcmp while pc is
-* high) and a pull-up Npc, on while pc is high and vctrl is below the comparator's trip
-Nrcmp rc pcb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Npap pa por vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Npan pa por vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+* window comparators on vctrl, loaded while pe is high: Ncmp (2 uA a fin) trips low, Ncmp2 (4.5 uA
+* a fin) high; the power-up comparator Ncmpu (0.25 uA a fin), switched on by pa (Nswu)
+Nrcmp rc end vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Rcmp rc cmp {21.9k*rfac}
 Ncmp cmp vctrl vss vss nmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Npgp1 pcg cmp vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
-Npgp2 pcg pc vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
-Npgn1 pcg cmp x2 vss nmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1.96e-07 pdej=2.3e-07
-Npgn2 x2 pc vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=2.754e-15 psej=2.3e-07 pdej=1.96e-07
+Nrcmp2 rc2 end vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Rcmp2 rc2 cmp2 {9.7k*rfac}
+Ncmp2 cmp2 vctrl vss vss nmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Rcmpu vdd cmpu {21.9k*rfac}
+Ncmpu cmpu vctrl swu vss nmos_rvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06
+Nswu swu pa vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+* pull-up Npc, gate pcg = not ((pe and cmp) or (pa and cmpu)); pull-down Npd2, gate pdg =
+* not (cmp2 or end)
+Npgp1 y2 pe vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=5.508e-15 psej=3.92e-07 pdej=3.58e-07
+Npgp2 y2 cmp vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=5.508e-15 psej=3.92e-07 pdej=3.58e-07
+Npgp3 pcg pa y2 vdd pmos_lvt l=20n nfin=12 asej=5.508e-15 adej=1.102e-14 psej=3.58e-07 pdej=3.92e-07
+Npgp4 pcg cmpu y2 vdd pmos_lvt l=20n nfin=12 asej=5.508e-15 adej=1.102e-14 psej=3.58e-07 pdej=3.92e-07
+Npgn1 pcg pe x2 vss nmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1.96e-07 pdej=2.3e-07
+Npgn2 x2 cmp vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=2.754e-15 psej=2.3e-07 pdej=1.96e-07
+Npgn3 pcg pa x3 vss nmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1.96e-07 pdej=2.3e-07
+Npgn4 x3 cmpu vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=2.754e-15 psej=2.3e-07 pdej=1.96e-07
 Npc vctrl pcg vdd vdd pmos_rvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06
+Npdp1 y1 cmp2 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=2.754e-15 psej=2.3e-07 pdej=1.96e-07
+Npdp2 pdg end y1 vdd pmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1.96e-07 pdej=2.3e-07
+Npdn1 pdg cmp2 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Npdn2 pdg end vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Npd2 vctrl pdg vss vss nmos_rvt l=20n nfin=128 asej=1.175e-13 adej=5.875e-14 psej=3.524e-06 pdej=3.49e-06
 C1 vctrl vss {16p*cfac}
 CLa vs vss {10.24p*cfac}
 CLb vs vdd {5.76p*cfac} ic={0.13-vdd}
@@ -154,12 +316,21 @@ Cw_m0 m0 vss {cwire}
 Cw_sp sp vss {cwire}
 Cw_rf rf vss {cwire}
 Cw_vhold vhold vss {cwire}
+Cw_enbd enbd vss {cwire}
+Cw_end end vss {cwire}
+Cw_pe pe vss {cwire}
 Cw_por por vss {cwire}
-Cw_pc pc vss {cwire}
-Cw_x1 x1 vss {cwire}
-Cw_pcb pcb vss {cwire}
+Cw_pa pa vss {cwire}
 Cw_rc rc vss {cwire}
 Cw_cmp cmp vss {cwire}
-Cw_pcg pcg vss {cwire}
+Cw_rc2 rc2 vss {cwire}
+Cw_cmp2 cmp2 vss {cwire}
+Cw_swu swu vss {cwire}
+Cw_cmpu cmpu vss {cwire}
+Cw_y2 y2 vss {cwire}
 Cw_x2 x2 vss {cwire}
+Cw_x3 x3 vss {cwire}
+Cw_pcg pcg vss {cwire}
+Cw_y1 y1 vss {cwire}
+Cw_pdg pdg vss {cwire}
 .ends

@@ -314,8 +314,22 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   fifth stage's delay (docs/failures/ring-five-stage.md). In scratch decks it ran from all nodes
   at 0 V, all at vdd and the old latched pattern at vctrl 0.69 V at tt, ss and ff at -40 and
   105 C (42 starts). A start-up bench with the FLL closed was written and run at five points
-  but is not in the configuration yet: the FLL's own start from vctrl at 0 V is too slow for a
-  clock within 5 % in 10 ns (signoff/pending).
+  but is not in the configuration yet (signoff/pending); the FLL's slow start from vctrl at 0 V
+  that it found is repaired in freq_det (next item).
+- **An FLL that starts in nanoseconds.** freq_det's pull-down emptied C1 while en was low, and
+  from vctrl at 0 V the FLL took 9.4 ns (tt) and 14.9 ns (ss -40 C) to bring the clock within 5 %
+  after power-up. Now nothing pulls vctrl down: while en is low C1 keeps the running code's
+  charge and a replica of the ring's footer (nmos_rvt at 2.5 uA a fin) holds it through a
+  transmission gate; while en is low and for about 1.4 ns after it rises two comparators on vctrl
+  switch a pull-up below and a pull-down above a window around the replica's level, and for about
+  5 ns after power-up a third pulls vctrl up to a trip below every code's vctrl. With en high and
+  the power-on pulse over all of it is off (at most 0.18 uA into vctrl, ff 105 C). In scratch runs
+  of the start-up bench on the schematic (2026-12-21) at tt, ss and ff at their own temperatures
+  and at -40 and 105 C, the power-up took 1.8 to 4.2 ns, en low for 2, 8 and 32 ns 0.27 to
+  2.83 ns, a power-up with en high from the start 2.6 to 6.1 ns; the start from the ring's latched
+  pattern at vctrl 0.69 V with en high is still the FLL's alone and misses at ss -40 and ss 105 C,
+  while the watchdog's restart of it (en low first) took 1.8 ns at ss 105 C
+  (docs/failures/fll-fast-start.md; freq_det's header has the table).
 - **A watchdog on the feedback edges.** A DCO that stops gives the detector a constant decision,
   which a slow one in the band search also gives for up to 700 edges
   (docs/failures/watchdog-decision-runs.md), so the logic watches fb itself: a 2-bit Gray
@@ -508,11 +522,12 @@ and bias nodes from 0 V under uic). The bank's span was not widened (range 2.7 t
 corner are not reached: the margins are the table's), bias_r's low-power bypass switch was not
 resized, and no cascode was tried against the detector's pushing. RVT or LVT cells for the
 logic were not tried again with the decision register in place. Doubled wire loads were not
-repeated on ring5 (`docs/wires2x.md` is of ring4). Found by runs and not repaired
-(signoff/pending): the FLL's slow start from vctrl at 0 V (a start-up bench with the FLL closed,
-written and run at five points, is not in the configuration yet), and the charge packet that a
-major carry of the fine bank draws when it falls in the charging phase (about 40 ps of phase at
-4 GHz; docs/failures/loop-model-ss-wires2x.md; a bank retimed bit by bit was tried and split a
+repeated on ring5 (`docs/wires2x.md` is of ring4). freq_det's hold and precharge were measured
+by scratch runs of the start-up bench (not in the configuration) at the 4 GHz code of each
+corner only, and since then by the fll and tuning benches at tt alone (their other corners, and
+the pushing, ripple, loop and model benches, were not run on it). Found by runs and not
+repaired (signoff/pending): the charge packet that a major carry of the fine bank draws when it
+falls in the charging phase (about 40 ps of phase at 4 GHz; docs/failures/loop-model-ss-wires2x.md; a bank retimed bit by bit was tried and split a
 carry at the end of the charging phase).
 
 ### Cost
