@@ -227,8 +227,10 @@
 *     9.304 at tt, 10.328 at tt -40 C. "none" here: the latched start with en high from t = 0 is
 *     the FLL's alone, as before (vctrl still about 0.37-0.40 V and the clock over 5 % fast at
 *     11 ns at ss); the watchdog's restart of a stopped ring, the latched pattern at 0.69 V with
-*     en low for 32 ns first, ran within 5 % in 1.763 ns at ss 105 C (scratch deck): the window
-*     pulled vctrl to 0.375 V within 2 ns of en low. Scratch decks on the bench's circuit (10 ns
+*     en low for 32 ns first, ran within 5 % in 0.549 / 4.116 / 1.763 ns at tt 25 / ss -40 /
+*     ss 105 C (scratch decks, 11 ns after the en rise): the window pulled vctrl from 0.69 V to
+*     0.375 V within 2 ns of en low at ss 105 C (at ss -40 C vs stayed at 0.139 V against 0.099
+*     settled, and the clock overshot to 5.1 GHz). Scratch decks on the bench's circuit (10 ns
 *     from the event, judged against their own last 2 ns): en rising with the supply (from t = 0)
 *     3.908 / 3.395 / 4.344 ns at tt 25 / -40 / 105 C, 4.434 / 6.124 at ss -40 / 105 C, 2.646 /
 *     3.548 at ff -40 / 105 C (with the pull-down such a start waits for the FLL from 0 V, as the

@@ -328,7 +328,8 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   and at -40 and 105 C, the power-up took 1.8 to 4.2 ns, en low for 2, 8 and 32 ns 0.27 to
   2.83 ns, a power-up with en high from the start 2.6 to 6.1 ns; the start from the ring's latched
   pattern at vctrl 0.69 V with en high is still the FLL's alone and misses at ss -40 and ss 105 C,
-  while the watchdog's restart of it (en low first) took 1.8 ns at ss 105 C
+  while the watchdog's restart of it (en low for 32 ns first) took 0.5 to 4.1 ns at tt, ss -40
+  and ss 105 C
   (docs/failures/fll-fast-start.md; freq_det's header has the table).
 - **A watchdog on the feedback edges.** A DCO that stops gives the detector a constant decision,
   which a slow one in the band search also gives for up to 700 edges

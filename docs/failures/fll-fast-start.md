@@ -106,7 +106,7 @@ Schematic, 2026-12-21.
    within 5 % of the bench's settled 4.02797 GHz from 9.614 ns, 0.4 ns inside the limit (the
    clock 4.5 % fast over 9-11 ns). Not kept: ten devices more for a start that ring5, which has
    no stable DC state, does not reach after power-up (a ring that stops later gets the watchdog's
-   en low, whose window restarts it in 1.763 ns at ss 105 C), and a trip low enough to do better
+   en low, whose window restarts it in 1.763 ns at ss 105 C and 4.116 ns at ss -40 C), and a trip low enough to do better
    would move the presets of the benches started under uic (the band tops' vctrl, up to about
    0.42 V). Not run at ss -40 C.
 
