@@ -251,8 +251,12 @@
 *     (1.827), swing 101.16 % (101.13), duty 52.134 % (52.140); tt 105 C f_low 2.4487 (2.4479),
 *     f_high 6.1211 (6.1200), overlap 4.017 (3.995), fine gain -2.614 (-2.585), swing 100.64
 *     (100.60), duty 52.988 (52.989): frequencies within 0.07 %, every row met as before; 7.5
-*     one-core minutes (6.8 before). Not run on this cell: fll and tuning at ss and ff, pushing,
-*     ripple, loop, model, offset.
+*     one-core minutes (6.8 before).
+*     pushing bench at tt (signoff sim, the same day; the cell with the pull-down in brackets):
+*     0.1340 / 0.1516 / 0.1188 %/% at tt 25 / -40 / 105 C (0.1400 / 0.1576 / 0.1191); at tt 25 C
+*     the slopes below and above vdd read 0.1340 and 0.1294 (0.1324 and 0.1400), and the 4 GHz
+*     clock at vdd over 8.2-19.7 ns 4.000559 GHz (3.999628); 5.7 one-core minutes. Not run on this
+*     cell: fll, tuning and pushing at ss and ff, ripple, loop, model, offset.
 *
 .subckt freq_det vdd vss en lp vgp vgn vs vctrl
 Ninp enb en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07

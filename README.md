@@ -525,8 +525,8 @@ resized, and no cascode was tried against the detector's pushing. RVT or LVT cel
 logic were not tried again with the decision register in place. Doubled wire loads were not
 repeated on ring5 (`docs/wires2x.md` is of ring4). freq_det's hold and precharge were measured
 by scratch runs of the start-up bench (not in the configuration) at the 4 GHz code of each
-corner only, and since then by the fll and tuning benches at tt alone (their other corners, and
-the pushing, ripple, loop and model benches, were not run on it). Found by runs and not
+corner only, and since then by the fll, tuning and pushing benches at tt alone (their other
+corners, and the ripple, loop and model benches, were not run on it). Found by runs and not
 repaired (signoff/pending): the charge packet that a major carry of the fine bank draws when it
 falls in the charging phase (about 40 ps of phase at 4 GHz; docs/failures/loop-model-ss-wires2x.md; a bank retimed bit by bit was tried and split a
 carry at the end of the charging phase).
