@@ -1,0 +1,433 @@
+#!/usr/bin/env python3
+"""Bench startup: does the ADC clock start, and how soon, after power-up, after en low, from the
+ring's latched pattern and through a supply step, with the FLL closed, at one corner.
+
+Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR. Its deck is benches/startup.sp,
+whose circuit is benches/dco_closed.sp's (the DCO's four leaf cells, tspc_div2 and the divider's
+three div23_cell on p0, clk_buf on n0 into 20 fF), copied in from that deck's own lines, so that
+the ring's cell and its phase nodes are named in one place: that deck's Xring line (ring_of()).
+Nothing in the IP is a behavioural source: the bench's sources are the supply, en and the static
+code lines (from the logic's supply through 1 kohm). Low-noise mode (lp 0), prop 1, rband 1, the
+code the corner's first 4 GHz code (benches/fll.py first_code, split by dco_closed.split_code).
+
+Two ngspice runs, one after the other, largest step TMAX_S:
+1. startup_chain (CHAIN_STOP_S): every node from 0 V (uic, no .ic), the supply ramped from 0 to
+   vdd over T_RAMP_S, en rising at T_EN_S; then en low for 2, 8 and 32 ns (EN_LOW_S), each low
+   stretch after the window of the case before it; the supply at vdd for T_SETTLED_S after the
+   last en rise, whose last T_READ_S give the settled frequency at vdd; then the supply stepped
+   from vdd to STEP_SHARE * vdd over T_SEDGE_S while the clock runs.
+2. startup_latched (T_WINDOW_S): the supply at vdd and en high from time zero, the ring's phases
+   in its latched pattern (p_i = n_i, vdd at even stage index, 0 at odd), vctrl at LATCH_VCTRL_V
+   and vs at LATCH_VS_V, every other node from 0 V (uic).
+
+Cases (CASES), each a window of T_WINDOW_S from its event: the power-up (from the start of the
+supply ramp), each en rise, the latched start (time zero) and the supply step.
+
+Measurement (measure_case), on the ADC clock clk_adc: its rising edges at half the supply
+(v(clk_adc) crossing v(vdd_s) / 2 upward, interpolated). A settled frequency (settled_frequency)
+is the mean over the largest even number of whole periods inside a stretch: at vdd, the last
+T_READ_S before the step (T_SETTLED_S after the last en rise), for every case at vdd (the same
+code and supply; the latched run too); after the step, the step case's last T_READ_S. A reading
+whose two halves differ by more than SETTLED_DRIFT is not settled, and the bench fails. (A case's
+own window end is not settled: at tt the power-up case's clock read 4.26 GHz over its last ns,
+6.4 % above the 4.00 GHz that the clock settles at.) Each period's frequency (1 / the period,
+edge to edge) is within TOL of it or not; the open interval from the last edge to the window's end counts as a period too, out of
+tolerance when longer than 1 / ((1 - TOL) f). The case's time is from the event to the first edge
+after which every period to the window's end lies within TOL (at least MIN_GOOD_PERIODS of them).
+A case whose clock is outside the tolerance at the window's end (or has no edge there), or whose
+settled frequency could not be read (fewer than two whole periods in its stretch), has no time.
+
+Prints t_run_ns = the worst time of the cases that ran, and no_start = the number of cases that
+did not run within T_LIMIT_S (never, or later). Writes startup_cases.txt (every case's figures)
+and startup_runs.txt (the runs' cost). Exits non-zero when a simulation fails, stops short, or
+writes a missing or garbled waveform file, and when no case ran at all (no time to print).
+"""
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dco_closed as dc  # noqa: E402
+import dco_measure as dm  # noqa: E402
+import fll  # noqa: E402
+import spice_run  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "benches" / "startup.sp"
+CIRCUIT = dc.TEMPLATE                 # benches/dco_closed.sp: the circuit, and the ring's line in it
+CIRCUIT_FROM = "* ---- the DCO"       # the circuit's lines in that deck: from this line
+CIRCUIT_TO = "* ---- start"           # to the one before this
+
+F_TARGET_HZ = 4e9
+TMAX_S = dc.TMAX_S                    # 3 ps, as the pushing and fll benches run this circuit
+T_EDGE_S = dc.T_EDGE_S                # en's edges (the logic's driver, 20 ps)
+T_RAMP_S = 0.5e-9                     # the supply's ramp at power-up
+T_EN_S = 0.6e-9                       # en rises after the ramp
+T_WINDOW_S = 11e-9                    # a case's window: the limit and 1 ns to show that it stays
+T_LIMIT_S = 10e-9                     # the clock must run within TOL within this time
+T_SETTLED_S = 20e-9                   # from the last en rise to the step: with ring5 at ss -40 C the
+                                      # clock read 4.155 and 4.044 GHz over the two halves of the 2 ns
+                                      # 14-16 ns after the 32 ns en low (signoff sim, schematic,
+                                      # 2026-12-21), still falling from a 4.27 GHz overshoot
+T_READ_S = 2e-9                       # a settled frequency: 2 ns (8 periods at 4 GHz)
+SETTLED_DRIFT = 0.01                  # the two halves of a settled frequency's reading agree within 1 %
+                                      # (a fifth of TOL), or the bench can't judge and fails
+TOL = 0.05
+MIN_GOOD_PERIODS = 2
+EN_LOW_S = (2e-9, 8e-9, 32e-9)
+STEP_SHARE = 0.95                     # the supply step: vdd to 0.95 vdd (0.70 -> 0.665 V at tt)
+T_SEDGE_S = 50e-12                    # the step's edge
+T_NEVER_S = 1.0                       # an event time past any run's end
+# The latched state as the FLL leaves a stopped ring4: vctrl 0.69 V and vs 0.19 V in the CI run of
+# a80048a at tt -40 C at 14 ns (docs/failures/ripple-cold-ring-start.md)
+LATCH_VCTRL_V = 0.69
+LATCH_VS_V = 0.19
+
+
+def _chain():
+    """(en times, step time, stop, cases): the chained run's schedule. A case is
+    (name, event time, window end); each en-low stretch begins at the end of the window before."""
+    cases = [("power_up", 0.0, T_WINDOW_S)]
+    t, en = T_WINDOW_S, {}
+    for k, low in enumerate(EN_LOW_S, 1):
+        en[f"t_f{k}"], en[f"t_r{k}"] = t, t + low
+        cases.append((f"en_low_{low * 1e9:.0f}ns", t + low, t + low + T_WINDOW_S))
+        t += low + T_WINDOW_S
+    t = en[f"t_r{len(EN_LOW_S)}"] + T_SETTLED_S
+    cases.append(("supply_step", t, t + T_WINDOW_S))
+    return en, t, t + T_WINDOW_S, cases
+
+
+EN_TIMES_S, T_STEP_S, CHAIN_STOP_S, CHAIN_CASES = _chain()
+STEP_CASE = "supply_step"
+REFERENCE_S = (T_STEP_S - T_READ_S, T_STEP_S)    # the settled frequency at vdd
+LATCHED_CASES = [("latched", 0.0, T_WINDOW_S)]
+CASES = CHAIN_CASES + LATCHED_CASES
+
+
+class StartupError(dc.BenchError):
+    pass
+
+
+# ---- the deck ----
+
+def circuit_section(path=CIRCUIT):
+    """The circuit's lines of benches/dco_closed.sp (from CIRCUIT_FROM to before CIRCUIT_TO)."""
+    lines = Path(path).read_text().split("\n")
+    starts = [i for i, line in enumerate(lines) if line.startswith(CIRCUIT_FROM)]
+    ends = [i for i, line in enumerate(lines) if line.startswith(CIRCUIT_TO)]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] <= starts[0]:
+        raise StartupError(f"{path} has no one section from {CIRCUIT_FROM!r} to {CIRCUIT_TO!r}")
+    section = "\n".join(lines[starts[0]:ends[0]]).rstrip()
+    if re.search(r"(?im)@[A-Z]+@|^\s*\.(ic|control|tran)\b", section):
+        raise StartupError(f"the circuit section of {path} holds a field, an .ic or a control line")
+    return section
+
+
+def ring_of(section):
+    """(cell, p nodes, n nodes) of the ring instance Xring in a circuit section: the nodes p0..pK
+    and n0..nK in order, the cell its last word."""
+    found = [re.sub(r"\s+", " ", line.strip()) for line in re.sub(r"\n\+", " ", section).split("\n")
+             if re.match(r"(?i)xring\s", line)]
+    if len(found) != 1:
+        raise StartupError(f"the circuit holds {len(found)} Xring lines, not one")
+    words = found[0].split()
+    cell = words[-1]
+    p = [w for w in words[1:-1] if re.fullmatch(r"p\d+", w)]
+    n = [w for w in words[1:-1] if re.fullmatch(r"n\d+", w)]
+    stages = len(p)
+    if stages < 3 or p != [f"p{i}" for i in range(stages)] or n != [f"n{i}" for i in range(stages)]:
+        raise StartupError(f"Xring's phases {p} {n} are not p0..pK and n0..nK")
+    return cell, p, n
+
+
+def latched_pattern(p, n, vdd):
+    """{node: volts}: p_i = n_i, vdd at even stage index, 0 at odd."""
+    out = {}
+    for i, (a, b) in enumerate(zip(p, n)):
+        out[a] = out[b] = vdd if i % 2 == 0 else 0.0
+    return out
+
+
+def check_ring_cell(netlist_path, cell, stages):
+    """The listed cells must hold the ring's cell with two phase ports a stage."""
+    text = re.sub(r"\n\+", " ", Path(netlist_path).read_text())
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", text)
+    if not match:
+        raise StartupError(f"{netlist_path} holds no {cell}: list it in the bench's cells")
+    phases = [w for w in match[1].split() if re.fullmatch(r"[pn]\d+", w, re.I)]
+    if len(phases) != 2 * stages:
+        raise StartupError(f"{cell}'s phase ports are {phases}; the deck wires {stages} stages")
+
+
+def params(code, sup0, en0, en_times, t_step):
+    """The .param lines: start levels, the event times and the static code levels."""
+    times = {"t_en": T_EN_S, **en_times}
+    values = {"sup0": sup0, "en0": en0, "t_ramp": T_RAMP_S, "t_edge": T_EDGE_S, "t_step": t_step,
+              "t_sedge": T_SEDGE_S, "sup_step": STEP_SHARE, **times}
+    order = [times[k] for k in ("t_en", "t_f1", "t_r1", "t_f2", "t_r2", "t_f3", "t_r3")]
+    if any(b - a <= 2 * T_EDGE_S for a, b in zip(order, order[1:])):
+        raise StartupError(f"en's times must increase by more than two edges: {order}")
+    lines = [".param " + " ".join(f"{k}={v:.9g}" for k, v in values.items())]
+    pins = [pin for pin in dc.CODE_PINS if pin != "en"]
+    lines.append(".param " + " ".join(f"c_{pin}={code[pin]}" for pin in pins))
+    return "\n".join(lines)
+
+
+def vectors(p, n):
+    return ["v(clk_adc)", "v(vdd_s)", "v(en)", "v(vctrl)", "v(vs)", *[f"v({x})" for x in p + n]]
+
+
+def control(data, stop_s, names):
+    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+                      f"tran 1p {stop_s:.6g} 0 {TMAX_S:.3g} uic", f"wrdata {data} {' '.join(names)}",
+                      "quit", ".endc"])
+
+
+def fill(fields, template=TEMPLATE):
+    """The deck: the template with its fields filled; a field left over is an error."""
+    text = Path(template).read_text()
+    for key, value in fields.items():
+        if key not in text:
+            raise StartupError(f"the template {template} has no field {key}")
+        text = text.replace(key, value)
+    if re.search(r"@[A-Z]+@", text):
+        raise StartupError(f"the template {template} has a field this bench does not fill")
+    return text
+
+
+# ---- reading and measuring ----
+
+def read_wave(path, names, stop_s):
+    """{vector: array} from an ngspice wrdata file (wr_singlescale, wr_vecnames): every vector
+    there, finite, the times increasing (repeated times dropped) and reaching stop_s."""
+    path = Path(path)
+    if not path.exists():
+        raise StartupError(f"no waveform file {path.name}")
+    try:
+        header = path.read_text().split("\n", 1)[0].split()
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise StartupError(f"{path.name} is garbled: {error}")
+    if table.shape[0] < 10 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise StartupError(f"{path.name} is garbled or holds too few rows")
+    try:
+        columns = dm.drop_repeated_times(table[:, 0], *[table[:, i] for i in range(1, table.shape[1])])
+    except dm.MeasureError as error:
+        raise StartupError(f"{path.name}: {error}")
+    wave = {key.lower(): column for key, column in zip(header, columns)}
+    missing = [v for v in ["time", *names] if v not in wave]
+    if missing:
+        raise StartupError(f"{path.name} lacks {missing}")
+    if wave["time"][-1] < stop_s * 0.999:
+        raise StartupError(f"{path.name} stopped at {wave['time'][-1]:.4g} s of {stop_s:.4g} s")
+    return wave
+
+
+def clock_edges(t, v, vsup):
+    """Rising crossings of v through vsup / 2 (interpolated); none is an empty array."""
+    t, v = dm.checked(t, v)
+    _, vsup = dm.checked(t, vsup)
+    d = v - 0.5 * vsup
+    idx = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+    return t[idx] + (-d[idx]) * (t[idx + 1] - t[idx]) / (d[idx + 1] - d[idx])
+
+
+@dataclass
+class Case:
+    name: str
+    event_s: float
+    end_s: float
+    t_run_s: float | None      # None: never ran
+    f_hz: float | None         # the settled frequency it was judged against
+    note: str
+
+
+def _edge_times(edges):
+    e = np.asarray(edges, dtype=float)
+    if e.ndim != 1 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+        raise dm.MeasureError("edge times must be finite and increasing")
+    return e
+
+
+def settled_frequency(edges, start_s, end_s):
+    """The mean frequency over the largest even number of whole periods inside [start_s, end_s];
+    None with fewer than two."""
+    e = _edge_times(edges)
+    if not end_s > start_s:
+        raise dm.MeasureError(f"an empty stretch {start_s:.4g} to {end_s:.4g} s")
+    e = e[(e >= start_s) & (e <= end_s)]
+    periods = len(e) - 1
+    periods -= periods % 2
+    return periods / (e[periods] - e[0]) if periods >= 2 else None
+
+
+def measure_case(name, edges, event_s, end_s, f_hz, tol=TOL):
+    """The case's time from its event against the settled frequency f_hz (None: it could not be
+    read, and the case never ran); see the module's docstring."""
+    e = _edge_times(edges)
+    if not end_s > event_s:
+        raise dm.MeasureError(f"an empty window {event_s:.4g} to {end_s:.4g} s")
+    if f_hz is None:
+        return Case(name, event_s, end_s, None, None, "no time: no settled frequency to judge it by")
+    if not (np.isfinite(f_hz) and f_hz > 0):
+        raise dm.MeasureError(f"a settled frequency of {f_hz!r} Hz")
+    f = float(f_hz)
+    e = e[(e >= event_s) & (e <= end_s)]
+    if len(e) == 0:
+        return Case(name, event_s, end_s, None, f, "no time: no edge in the window")
+    ok = np.abs(1.0 / (np.diff(e) * f) - 1.0) <= tol
+    tail = end_s - e[-1]
+    if tail > 1.0 / ((1.0 - tol) * f):
+        return Case(name, event_s, end_s, None, f, f"no time: no edge over the last {tail * 1e9:.3f} ns")
+    bad = np.nonzero(~ok)[0]
+    first = int(bad[-1]) + 1 if len(bad) else 0
+    if len(ok) - first < MIN_GOOD_PERIODS:
+        return Case(name, event_s, end_s, None, f, f"no time: {len(ok) - first} periods within "
+                    f"{tol:.0%} at the window's end")
+    return Case(name, event_s, end_s, float(e[first] - event_s), f,
+                f"{len(ok) - first} periods within {tol:.0%} to the end, {len(bad)} outside before them")
+
+
+def figures(cases, limit_s=T_LIMIT_S):
+    """(t_run_s or None, no_start): the worst time of the cases that ran, and the count of cases
+    that did not run within limit_s."""
+    if not cases:
+        raise dm.MeasureError("no cases")
+    times = [c.t_run_s for c in cases if c.t_run_s is not None]
+    misses = sum(1 for c in cases if c.t_run_s is None or c.t_run_s > limit_s)
+    return (max(times) if times else None), misses
+
+
+def checked_settled(edges, start_s, end_s, drift=SETTLED_DRIFT):
+    """settled_frequency over [start_s, end_s] (None when the clock does not run there); a clock
+    that runs there with the two halves' readings more than drift apart raises StartupError."""
+    f = settled_frequency(edges, start_s, end_s)
+    if f is None:
+        return None
+    middle = 0.5 * (start_s + end_s)
+    halves = [settled_frequency(edges, start_s, middle), settled_frequency(edges, middle, end_s)]
+    if None in halves or abs(halves[1] / halves[0] - 1) > drift:
+        words = ", ".join("none" if h is None else f"{h / 1e9:.5f} GHz" for h in halves)
+        raise StartupError(f"the clock is not settled over {start_s * 1e9:.1f}-{end_s * 1e9:.1f} ns (its halves read "
+                           f"{words}, more than {drift:.0%} apart): no settled frequency to judge the cases by")
+    return f
+
+
+def judge(chain_edges, latched_edges):
+    """(cases, settled frequency at vdd, after the step): every case of CASES measured, those at
+    vdd (the latched run too) against the chained run's reading over REFERENCE_S, the step case
+    against its own window's last T_READ_S."""
+    _, _, step_end = next(c for c in CHAIN_CASES if c[0] == STEP_CASE)
+    f_vdd = checked_settled(chain_edges, *REFERENCE_S)
+    f_step = checked_settled(chain_edges, step_end - T_READ_S, step_end)
+    cases = [measure_case(name, chain_edges, event, end, f_step if name == STEP_CASE else f_vdd)
+             for name, event, end in CHAIN_CASES]
+    cases += [measure_case(name, latched_edges, event, end, f_vdd) for name, event, end in LATCHED_CASES]
+    return cases, f_vdd, f_step
+
+
+def diagnostics(wave, p, n, end_s, read_s=T_READ_S):
+    """Record words: vctrl and vs over the window's last read_s, and the largest |p_i - n_i|
+    there (near 0 when the ring sits in its latched common mode)."""
+    t = wave["time"]
+    keep = (t >= end_s - read_s) & (t <= end_s)
+    spread = max(float(np.max(np.abs(wave[f"v({a})"][keep] - wave[f"v({b})"][keep]))) for a, b in zip(p, n))
+    return (f"vctrl {dm.mean_over(t, wave['v(vctrl)'], end_s - read_s, end_s):.4f} V, "
+            f"vs {dm.mean_over(t, wave['v(vs)'], end_s - read_s, end_s):.4f} V, largest |p_i - n_i| {spread:.3f} V")
+
+
+# ---- the runs ----
+
+def run_deck(name, title, fields, names, stop_s):
+    """Write and run one deck; its waves (read_wave). Fails on any ngspice error."""
+    folder = Path(dc.env("SIGNOFF_DIR"))
+    data = folder / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    path.write_text(fill({"@TITLE@": title, **fields, "@CONTROL@": control(data.name, stop_s, names)}))
+    try:
+        done = spice_run.ngspice(path, log, spice_run.simulated(stop_s), cwd=folder)
+    except spice_run.RunError as error:
+        raise StartupError(f"ngspice could not start on {path.name}: {error}")
+    dc.RUNS.append((path.name, 1, 0, done.wall_s, done.cpu_s))
+    text = done.text
+    if re.search(r"(?i)timestep too small", text):
+        raise StartupError(f"ngspice stopped on a too small time step in {path.name}; see {log}")
+    bad = [line for line in text.split("\n") if re.search(
+        r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|singular matrix|no such vector", line)]
+    if done.returncode != 0 or bad:
+        raise StartupError(f"ngspice failed on {path.name} (exit {done.returncode}): {bad[:2]}; see {log}")
+    wave = read_wave(data, names, stop_s)
+    dc.RUNS[-1] = (path.name, 1, len(wave["time"]), done.wall_s, done.cpu_s)
+    return wave
+
+
+def main():
+    vdd = float(dc.env("SIGNOFF_VDD"))
+    rfac, cfac = float(dc.env("SIGNOFF_RFAC")), float(dc.env("SIGNOFF_CFAC"))
+    process, temp = dc.env("SIGNOFF_PROCESS"), float(dc.env("SIGNOFF_TEMP"))
+    folder = Path(dc.env("SIGNOFF_DIR"))
+    header, netlist = dc.env("SIGNOFF_HEADER"), dc.env("SIGNOFF_NETLIST")
+    section = circuit_section()
+    cell, p, n = ring_of(section)
+    dc.check_netlist(netlist)
+    check_ring_cell(netlist, cell, len(p))
+    band, fine = dc.split_code(fll.first_code(F_TARGET_HZ, rfac, cfac, process, temp))
+    code = dc.levels(band, fine)
+    names = vectors(p, n)
+    save = " ".join(names)
+    base = {"@HEADER@": header, "@NETLIST@": netlist, "@DCO@": section, "@SAVE@": save}
+    never = {k: T_NEVER_S * (i + 1) for i, k in enumerate(("t_f1", "t_r1", "t_f2", "t_r2", "t_f3", "t_r3"))}
+
+    chain = run_deck("startup_chain", f"startup bench: power-up, en low {', '.join(f'{x * 1e9:.0f}' for x in EN_LOW_S)} "
+                     f"ns, supply step to {STEP_SHARE} vdd; {cell}, band {band} fine {fine}",
+                     base | {"@PARAMS@": params(code, 0, 0, EN_TIMES_S, T_STEP_S),
+                             "@IC@": "* none: every node from 0 V (uic)"}, names, CHAIN_STOP_S)
+    pattern = latched_pattern(p, n, vdd)
+    ic = [f".ic v(vctrl)={LATCH_VCTRL_V} v(vs)={LATCH_VS_V}",
+          ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in pattern.items())]
+    latched = run_deck("startup_latched", f"startup bench: from {cell}'s latched pattern, vctrl {LATCH_VCTRL_V} V; "
+                       f"band {band} fine {fine}",
+                       base | {"@PARAMS@": params(code, 1, 1, never, T_NEVER_S * 7), "@IC@": "\n".join(ic)},
+                       names, T_WINDOW_S)
+
+    edges = {"chain": clock_edges(chain["time"], chain["v(clk_adc)"], chain["v(vdd_s)"]),
+             "latched": clock_edges(latched["time"], latched["v(clk_adc)"], latched["v(vdd_s)"])}
+    cases, f_vdd, f_step = judge(edges["chain"], edges["latched"])
+    waves = {name: chain for name, _, _ in CHAIN_CASES} | {name: latched for name, _, _ in LATCHED_CASES}
+    lines = []
+    for case in cases:
+        run = "never" if case.t_run_s is None else f"{case.t_run_s * 1e9:.3f}"
+        f = "none" if case.f_hz is None else f"{case.f_hz / 1e9:.5f}"
+        lines.append(f"{case.name} {case.event_s * 1e9:.3f} {case.end_s * 1e9:.3f} {run} {f} "
+                     f"({case.note}; {diagnostics(waves[case.name], p, n, case.end_s)})")
+    worst, misses = figures(cases)
+    a, b = REFERENCE_S
+    halves = [settled_frequency(edges["chain"], a, (a + b) / 2), settled_frequency(edges["chain"], (a + b) / 2, b)]
+    words = lambda f: "none" if f is None else f"{f / 1e9:.5f} GHz"  # noqa: E731
+    (folder / "startup_cases.txt").write_text(
+        f"# startup bench, corner {dc.env('SIGNOFF_CORNER')}, vdd {vdd} V, temp {temp:g} C, {cell}, band {band} "
+        f"fine {fine}, lp 0, prop 1, rband {dc.RBAND}; ADC clock within {TOL:.0%} of its settled frequency, "
+        f"limit {T_LIMIT_S * 1e9:.0f} ns\n"
+        f"# settled at vdd over {a * 1e9:.1f}-{b * 1e9:.1f} ns: {words(f_vdd)} (its halves {words(halves[0])}, "
+        f"{words(halves[1])}); after the step to {STEP_SHARE} vdd, over the step case's last "
+        f"{T_READ_S * 1e9:.0f} ns: {words(f_step)}\n"
+        "# case event_ns end_ns t_run_ns settled_ghz (notes)\n" + "\n".join(lines) + "\n"
+        + f"t_run_ns {'none' if worst is None else f'{worst * 1e9:.3f}'}\nno_start {misses}\n")
+    dc.write_runs(folder / "startup_runs.txt")
+    print(f"no_start = {misses}")
+    if worst is None:
+        raise StartupError("no case ran: no time to print")
+    print(f"t_run_ns = {worst * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (dc.BenchError, dm.MeasureError, OSError, ValueError, KeyError) as error:
+        sys.exit(dc.failed("startup", error, "startup_runs.txt"))

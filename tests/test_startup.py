@@ -1,0 +1,207 @@
+"""Tests of the startup bench's measurement and deck (benches/startup.py), on synthetic clocks
+with known answers: times to 1 ps, frequencies to 1 ppm, unless a test says otherwise."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import dco_measure as dm  # noqa: E402
+import startup as su  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "startup"
+VDD = 0.7
+EDGE = 20e-12
+
+
+def trapezoid(t, rises, period):
+    """A clock of the given rising-edge starts (each EDGE long, mid-swing EDGE / 2 later), high
+    for half of period after each."""
+    v = np.zeros_like(t)
+    for r in rises:
+        x = t - r
+        v = np.maximum(v, np.where((x >= 0) & (x < EDGE), x / EDGE,
+                                   np.where((x >= EDGE) & (x < period / 2), 1.0,
+                                            np.where((x >= period / 2) & (x < period / 2 + EDGE),
+                                                     1 - (x - period / 2) / EDGE, 0.0))))
+    return VDD * v
+
+
+def edges_of(rises, period, stop=11e-9):
+    t = np.arange(0, stop, 1e-12)
+    return su.clock_edges(t, trapezoid(t, rises, period), np.full_like(t, VDD))
+
+
+def case_of(rises, period, event=0.0, end=11e-9, stop=None, f=4e9):
+    return su.measure_case("x", edges_of(rises, period, stop or end), event, end, f)
+
+
+def test_known_start_time():
+    # 4 GHz from 3.2 ns: the first mid-swing crossing at 3.21 ns
+    rises = 3.2e-9 + 250e-12 * np.arange(40)
+    case = case_of(rises, 250e-12)
+    assert case.t_run_s == pytest.approx(3.21e-9, abs=1e-12)
+    assert case.f_hz == 4e9
+    # judged against half or twice its frequency it never runs
+    assert case_of(rises, 250e-12, f=2e9).t_run_s is None and case_of(rises, 250e-12, f=8e9).t_run_s is None
+    # from an event at 2 ns the same clock has run 1.21 ns later
+    later = case_of(rises, 250e-12, event=2e-9, end=13e-9, stop=13e-9)
+    assert later.t_run_s == pytest.approx(1.21e-9, abs=1e-12)
+
+
+def test_slow_start_counts_until_the_settled_frequency():
+    # 2 GHz until 4 ns (a factor of 2 off), then 4 GHz: time to the first 4 GHz period's edge
+    slow = 0.5e-9 + 500e-12 * np.arange(8)                  # 0.5 .. 4.0 ns
+    fast = 4.25e-9 + 250e-12 * np.arange(30)               # the period after 4.0 ns is 250 ps
+    case = case_of(np.r_[slow, fast], 250e-12)
+    assert case.t_run_s == pytest.approx(4.01e-9, abs=1e-12)
+    # 4.9 % off for two periods is inside, 5.1 % off outside
+    inside = np.cumsum(np.r_[0.5e-9, np.full(3, 250e-12), 250e-12 / 1.049, 250e-12 / 1.049, np.full(40, 250e-12)])
+    assert case_of(inside, 240e-12).t_run_s == pytest.approx(0.51e-9, abs=1e-12)
+    outside = np.cumsum(np.r_[0.5e-9, np.full(3, 250e-12), 250e-12 / 1.051, 250e-12 / 1.051, np.full(40, 250e-12)])
+    assert case_of(outside, 240e-12).t_run_s == pytest.approx(outside[5] + 10e-12, abs=1e-12)
+
+
+def test_a_clock_that_never_starts_has_no_time():
+    case = case_of([], 250e-12)
+    assert case.t_run_s is None and "no time" in case.note
+    assert su.settled_frequency(edges_of([], 250e-12), 9e-9, 11e-9) is None
+    none = su.measure_case("x", edges_of(3e-9 + 250e-12 * np.arange(40), 250e-12), 0, 11e-9, None)
+    assert none.t_run_s is None and "no settled frequency" in none.note
+    with pytest.raises(dm.MeasureError):
+        su.measure_case("x", [], 0, 11e-9, float("nan"))
+
+
+def test_settled_frequency_even_whole_periods():
+    # alternating 245 / 255 ps periods (the fout/2 pattern): an even count averages them to 4 GHz
+    e = 1e-9 + np.r_[0.0, np.cumsum(np.tile([245e-12, 255e-12], 20))]
+    assert su.settled_frequency(e, 2e-9, 4e-9) == pytest.approx(4e9, rel=1e-6)
+    assert su.settled_frequency(e, 2e-9, 2.3e-9) is None                 # one period
+    with pytest.raises(dm.MeasureError):
+        su.settled_frequency(e[::-1], 2e-9, 4e-9)
+
+
+def test_judge_uses_the_settled_frequencies_of_vdd_and_after_the_step():
+    # the chain's clock at 4 GHz from 0.5 ns on; 3.8 GHz after the step; the latched run dead
+    t_step = su.T_STEP_S
+    before = 0.5e-9 + 250e-12 * np.arange(int((t_step - 0.5e-9) / 250e-12))
+    after = before[-1] + 250e-12 + 1 / 3.8e9 * np.arange(int((su.CHAIN_STOP_S - before[-1]) * 3.8e9))
+    chain = np.r_[before, after] + 10e-12
+    cases, f_vdd, f_step = su.judge(chain, np.array([]))
+    assert f_vdd == pytest.approx(4e9, rel=1e-6) and f_step == pytest.approx(3.8e9, rel=1e-6)
+    by = {c.name: c for c in cases}
+    assert by["power_up"].t_run_s == pytest.approx(0.51e-9, abs=1e-12)
+    assert by["latched"].t_run_s is None
+    assert by["supply_step"].f_hz == pytest.approx(3.8e9, rel=1e-6)
+    assert by["supply_step"].t_run_s < 0.3e-9       # 5 % of 4 GHz holds 3.8 GHz: it runs from its first edge
+    assert su.figures(cases)[1] == 1
+
+
+def test_an_unsettled_reading_fails():
+    # 4.2 GHz over the first half of the reading, 4.0 GHz over the second: 5 % apart
+    a, b = su.REFERENCE_S
+    first = a - 1e-9 + np.arange(int(2e-9 * 4.2e9)) / 4.2e9
+    second = first[-1] + 1 / 4e9 + np.arange(int(2.5e-9 * 4e9)) / 4e9
+    edges = np.r_[first, second]
+    with pytest.raises(su.StartupError, match="not settled"):
+        su.checked_settled(edges, a, b)
+    assert su.checked_settled(edges, b - 1e-9, b + 1e-9) == pytest.approx(4e9, rel=1e-6)
+    assert su.checked_settled(np.array([]), a, b) is None
+
+
+def test_a_clock_that_starts_and_stops_has_no_time():
+    # runs from 1 ns to 6 ns, then stops: nothing in the last ns
+    case = case_of(1e-9 + 250e-12 * np.arange(20), 250e-12)
+    assert case.t_run_s is None and "no time" in case.note
+    # stops 0.4 ns before the window's end: still periods in the last ns, but the open one is too long
+    late = case_of(1e-9 + 250e-12 * np.arange(39), 250e-12)        # last rise 10.5 ns
+    assert late.t_run_s is None and "no edge" in late.note
+
+
+def test_edges_at_half_a_ramping_supply():
+    # the supply steps from 0.7 to 0.665 V at 5 ns: the level follows it
+    t = np.arange(0, 2e-9, 1e-12)
+    v = 0.665 * np.clip((t - 1e-9) / 100e-12, 0, 1)
+    edges = su.clock_edges(t, v, np.full_like(t, 0.665))
+    assert edges == pytest.approx([1.05e-9], abs=0.01e-12)
+    assert len(su.clock_edges(t, np.zeros_like(t), np.full_like(t, 0.7))) == 0
+    with pytest.raises(dm.MeasureError):
+        su.clock_edges(t[::-1], v, np.full_like(t, 0.7))
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_figures_pick_the_worst_and_count_misses(order):
+    cases = [su.Case("a", 0, 11e-9, 1.5e-9, 4e9, ""), su.Case("b", 0, 11e-9, 10.5e-9, 4e9, ""),
+             su.Case("c", 0, 11e-9, 3.0e-9, 4e9, "")]
+    worst, misses = su.figures([cases[i] for i in order])
+    assert worst == pytest.approx(10.5e-9) and misses == 1
+    never = su.Case("d", 0, 11e-9, None, None, "")
+    worst, misses = su.figures([cases[0], never, cases[2]])
+    assert worst == pytest.approx(3.0e-9) and misses == 1
+    assert su.figures([never, never]) == (None, 2)
+    with pytest.raises(dm.MeasureError):
+        su.figures([])
+
+
+def test_read_wave_fails_on_missing_garbled_or_short_files(tmp_path):
+    with pytest.raises(su.StartupError, match="no waveform"):
+        su.read_wave(tmp_path / "none.dat", ["v(clk_adc)"], 1e-9)
+    with pytest.raises(su.StartupError, match="garbled"):
+        su.read_wave(CASES / "garbled.dat", ["v(clk_adc)"], 1e-12)
+    with pytest.raises(su.StartupError, match="stopped at"):
+        su.read_wave(CASES / "short.dat", ["v(clk_adc)"], 11e-9)
+    with pytest.raises(su.StartupError, match="lacks"):
+        su.read_wave(CASES / "short.dat", ["v(vctrl)"], 5e-9)
+    wave = su.read_wave(CASES / "short.dat", ["v(clk_adc)", "v(vdd_s)"], 5e-9)
+    assert wave["time"][-1] == pytest.approx(5e-9) and np.all(wave["v(vdd_s)"] == 0.7)
+
+
+def test_ring_and_latched_pattern_from_the_deck():
+    cell, p, n = su.ring_of(su.circuit_section())
+    assert cell.startswith("ring") and len(p) == len(n) >= 4
+    four = su.ring_of("Xring vdd_ring 0 en vctrl rband0 rband1 p0 p1 p2 p3 n0 n1 n2 n3 ring4")
+    assert four == ("ring4", ["p0", "p1", "p2", "p3"], ["n0", "n1", "n2", "n3"])
+    five = su.ring_of("Xring vdd_ring 0 en vctrl rband0 rband1 p0 p1 p2 p3 p4\n+ n0 n1 n2 n3 n4 ring5")
+    assert five[0] == "ring5" and five[1][-1] == "p4" and five[2][-1] == "n4"
+    pattern = su.latched_pattern(*five[1:], 0.7)
+    assert [pattern[f"p{i}"] for i in range(5)] == [0.7, 0.0, 0.7, 0.0, 0.7]
+    assert all(pattern[f"p{i}"] == pattern[f"n{i}"] for i in range(5))
+    with pytest.raises(su.StartupError):
+        su.ring_of("Xring vdd 0 en vctrl p0 p2 p1 n0 n1 n2 ring3")     # phases out of order
+    with pytest.raises(su.StartupError):
+        su.ring_of("Xbuf vdd 0 n0 clk clk_buf")                         # no ring
+
+
+def test_the_circuit_is_dco_closed_and_the_deck_fills(tmp_path):
+    section = su.circuit_section()
+    for name in ("Xbias", "Xdet", "Xcsw", "Xring", "Xd2", "Xbuf", "Cadc"):
+        assert f"\n{name} " in "\n" + section
+    bad = tmp_path / "bad.sp"
+    bad.write_text("* ---- the DCO\nX1 a b c\n.ic v(a)=0\n* ---- start\n")
+    with pytest.raises(su.StartupError):
+        su.circuit_section(bad)
+    cell, p, n = su.ring_of(section)
+    code = {pin: 0 for pin in su.dc.CODE_PINS}
+    deck = su.fill({"@TITLE@": "t", "@HEADER@": "h", "@NETLIST@": "n", "@DCO@": section,
+                    "@PARAMS@": su.params(code, 0, 0, su.EN_TIMES_S, su.T_STEP_S), "@IC@": "",
+                    "@SAVE@": " ".join(su.vectors(p, n)), "@CONTROL@": su.control("x.dat", 1e-9, ["v(en)"])})
+    assert "@" not in deck.replace("@...@", "") and "Xring" in deck
+    with pytest.raises(su.StartupError):
+        su.fill({"@TITLE@": "t"})                                       # fields left over
+    with pytest.raises(su.StartupError):
+        su.params(code, 0, 0, {**su.EN_TIMES_S, "t_r1": su.EN_TIMES_S["t_f1"]}, su.T_STEP_S)
+
+
+def test_the_schedule_windows():
+    names = [c[0] for c in su.CASES]
+    assert names == ["power_up", "en_low_2ns", "en_low_8ns", "en_low_32ns", "supply_step", "latched"]
+    for name, event, end in su.CASES:
+        assert end - event == pytest.approx(su.T_WINDOW_S)
+    assert su.EN_TIMES_S["t_r3"] - su.EN_TIMES_S["t_f3"] == pytest.approx(32e-9)
+    # the settled frequency at vdd: the 2 ns before the step, 20 ns after the last en rise
+    assert su.REFERENCE_S[1] == su.T_STEP_S == pytest.approx(su.EN_TIMES_S["t_r3"] + 20e-9)
+    assert su.REFERENCE_S[1] - su.REFERENCE_S[0] == pytest.approx(2e-9)
+    assert su.CHAIN_STOP_S == pytest.approx(106e-9)

@@ -1,0 +1,75 @@
+# The ADC clock is not within 5 % of its settled frequency 10 ns after power-up: vctrl climbs from 0 V at the detector's slew
+
+**Bench:** benches/startup.py (the DCO with its FLL closed on benches/dco_closed.sp's circuit, no
+behavioural source in the IP, the corner's first 4 GHz code; cases: power-up from every node at
+0 V, en low for 2, 8 and 32 ns, the ring's latched pattern with vctrl at 0.69 V, a 5 % supply
+step). A case's time runs from its event (the power-up's from the start of the supply ramp, 0.6
+ns before en rises) until the ADC clock's period-by-period frequency stays within 5 % of the
+settled frequency; the rows want every case within 10 ns.
+
+## ring4 (signoff sim, schematic, 2026-12-21, tt, the bench of commit 65b4f6f: the settled frequency at vdd read 14-16 ns after the 32 ns en low's end)
+
+| case | power-up | en low 2 ns | 8 ns | 32 ns | supply step | latched |
+|---|---|---|---|---|---|---|
+| time (ns) | none | 3.116 | 7.022 | 8.792 | 0.235 | none |
+
+Settled 4.00816 GHz at vdd, 3.97843 GHz after the step; no_start 2, t_run_ns 8.792; 212.8 one-core
+seconds. The latched start stayed latched (vctrl 0.692 V, every |p_i - n_i| 0.000 V at 10-11 ns):
+the check that the latch of docs/failures/ripple-cold-ring-start.md would have failed.
+
+## ring5 (signoff sim, schematic, 2026-12-21, one point at a time; the bench as committed)
+
+| point | power-up | en low 2 ns | 8 ns | 32 ns | supply step | latched | settled at vdd / after the step (GHz) | t_run_ns | no_start | one-core s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 25 C (band 2 fine 600) | none | 3.466 | 7.662 | 9.304 | 0.235 | 6.418 | 4.01060 / 3.98129 | 9.304 | 1 | 369.0 |
+| ss 105 C (band 1 fine 507) | 10.322 | 3.846 | 5.740 | 8.596 | 0.224 | none | 4.02796 / 3.99135 | 10.322 | 2 | 332.5 |
+| ff -40 C (band 4 fine 221) | none | 3.889 | 6.762 | 7.992 | 0.247 | 4.022 | 3.99554 / 3.96572 | 7.992 | 1 | 411.5 |
+| tt -40 C (band 2 fine 600) | none | 4.488 | 8.479 | 10.328 | 0.104 | 6.325 | 3.97779 / 3.94335 | 10.328 | 2 | 367.0 |
+| ff 105 C (band 4 fine 377) | 6.077 | 2.700 | 4.090 | 5.019 | 0.247 | 4.108 | 3.99698 / 3.97406 | 6.077 | 0 | 337.2 |
+
+Times in ns from each case's event; "none": not within 5 % by the window's end (11 ns). The
+rows' limits: t_run_ns at most 10, no_start at most 0. Met at ff 105 C only. Misses: the power-up
+at tt, tt -40 C and ff -40 C (not within 5 % by 11 ns) and at ss 105 C (10.322 ns), the 32 ns en
+low at tt -40 C (10.328 ns), the latched start at ss 105 C. The latched start ran at every other
+point (4.0 to 6.4 ns), the ring's phases in antiphase at the window's end (largest |p_i - n_i|
+0.66 to 0.72 V). Not run with this schedule: ss -40 C and tt 105 C. An earlier schedule (the
+settled frequency read 16 ns after the last en rise; the first 91 ns the same run) gave at
+ss -40 C: power-up none, en low 2 ns 5.761, 8 ns 10.141, 32 ns none, latched 10.169 ns; at tt
+105 C every case within 7.780 ns (no_start 0).
+
+## Cause of the misses at power-up and after the long en low
+
+With en low, and at power-up, vctrl sits near 0 V (freq_det pulls it down while en is low: at tt
+from 0.367 V to 0.004 V over the 32 ns). After en rises the FLL charges vctrl at about 35 to 50 mV
+a ns, and the ring gives no clock edge until vctrl reaches about 0.33 to 0.35 V (1 ns means of the
+ADC clock, ring5, the runs above): the first edges came 7 ns after the power-up at tt 105 C, 8 ns
+at tt and 9 ns at ss 105 C, and none within the 11 ns window at tt and ss -40 C (vctrl 0.35 and
+0.31 V at 10 ns); after the 32 ns en low 6 to 7 ns after en at tt 105 C, tt and ss 105 C, 8 ns
+at tt -40 C and 11 ns at ss -40 C. The FLL then overshoots, by 6 to 10 % (tt: 4.26 GHz
+at 10-11 ns after power-up and 4.40 GHz at 8-9 ns after the 32 ns en low, against 4.01 GHz
+settled), and comes within 5 % one to two ns after that. So the time is set by the detector's
+slew of vctrl from 0 V and by the overshoot, not by the ring: with ring5 the latched start from
+vctrl 0.69 V runs (the ring has no stable DC state), and the 2 ns en low, which leaves vctrl
+near its operating point, runs within 2.7 to 4.5 ns at the five points (5.8 ns at ss -40 C in
+the earlier schedule). At ss 105 C the latched start
+misses the other way: the ring runs at once, 7 GHz at vctrl 0.64 V, and the FLL brings vctrl
+down from 0.69 V too slowly (4.26 GHz at 10-11 ns, 5.8 % above the 4.028 GHz settled).
+
+## Bench trials not kept
+
+- The settled frequency of each case read over its own window's last ns: at tt with ring4 the
+  power-up case read 9.657 ns against its own 4.2595 GHz, a clock still 6.3 % above the 4.008 GHz
+  it settles at. Not kept: a case's window end is not settled where the FLL is still
+  overshooting. Kept: one settled frequency at vdd for every case at vdd (the latched run's too),
+  read over the 2 ns before the supply step, and the step case's own after the step.
+- That reading 16 ns after the last en rise: with ring5 at ss -40 C its two halves read 4.155
+  and 4.044 GHz (still falling from a 4.27 GHz overshoot after the 32 ns en low). Kept: 20 ns,
+  and a reading whose halves differ by more than 1 % fails the bench.
+
+## Not done
+
+No fix is made: the product change would be a start of vctrl nearer its operating point when en
+rises (a preset of the FLL's capacitor by the cells, or the logic holding en low for less time
+than vctrl takes to decay), which is a change to freq_det or the logic and moves other benches'
+figures. The en-low stretches are not cheaper a ns than the running ones (334 against 343 time
+points a ns at tt at the 3 ps largest step); they are 40 % of the chained run's points.
