@@ -1,48 +1,73 @@
 #!/usr/bin/env python3
 """Bench startup: does the ADC clock start, and how soon, after power-up, after en low, from the
-ring's latched pattern and through a supply step, with the FLL closed, at one corner.
+ring's latched pattern, from the bias off and through a supply step, with the FLL closed, at one
+corner; and does the divider's output fb give its first edge within the watchdog's quiet time
+after each en rise.
 
 Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR. Its deck is benches/startup.sp,
 whose circuit is benches/dco_closed.sp's (the DCO's four leaf cells, tspc_div2 and the divider's
-three div23_cell on p0, clk_buf on n0 into 20 fF), copied in from that deck's own lines, so that
-the ring's cell and its phase nodes are named in one place: that deck's Xring line (ring_of()).
-Nothing in the IP is a behavioural source: the bench's sources are the supply, en and the static
-code lines (from the logic's supply through 1 kohm). Low-noise mode (lp 0), prop 1, rband 1, the
-code the corner's first 4 GHz code (benches/fll.py first_code, split by dco_closed.split_code).
+three div23_cell on p0 as cells/divider.sp connects them, fb their output, clk_buf on n0 into
+20 fF), copied in from that deck's own lines, so that the ring's cell and its phase nodes are named
+in one place: that deck's Xring line (ring_of()). Nothing in the IP is a behavioural source: the
+bench's sources are the supply, en and the static code lines (from the logic's supply through
+1 kohm). Low-noise mode (lp 0), prop 1, rband 1, the code the corner's first 4 GHz code
+(benches/fll.py first_code, split by dco_closed.split_code), the divider at N = 16.
 
-Two ngspice runs, one after the other, largest step TMAX_S:
+Three ngspice runs, largest step TMAX_S, PARALLEL (2) at a time (the chain in one thread, the
+latched and the bias-off runs one after the other in the other):
 1. startup_chain (CHAIN_STOP_S): every node from 0 V (uic, no .ic), the supply ramped from 0 to
    vdd over T_RAMP_S, en rising at T_EN_S; then en low for 2, 8 and 32 ns (EN_LOW_S), each low
    stretch after the window of the case before it; the supply at vdd for T_SETTLED_S after the
    last en rise, whose last T_READ_S give the settled frequency at vdd; then the supply stepped
    from vdd to STEP_SHARE * vdd over T_SEDGE_S while the clock runs.
-2. startup_latched (T_WINDOW_S): the supply at vdd and en high from time zero, the ring's phases
-   in its latched pattern (p_i = n_i, vdd at even stage index, 0 at odd), vctrl at LATCH_VCTRL_V
-   and vs at LATCH_VS_V, every other node from 0 V (uic).
+2. startup_latched (WINDOW_S["latched"]): the supply at vdd and en high from time zero, the ring's
+   phases in its latched pattern (p_i = n_i, vdd at even stage index, 0 at odd), vctrl at
+   LATCH_VCTRL_V and vs at LATCH_VS_V, every other node from 0 V (uic).
+3. startup_bias_off (T_OFF_S + WINDOW_S["bias_off"]): the supply and the code lines at their
+   levels from time zero with en low (the bias off), the FLL's capacitors empty (vctrl and vs at
+   0 V, as a long stretch of en low leaves them: freq_det's pull-down holds vctrl at vss) and the
+   ring's phases all at vdd (its state with en low: cells/ring5.sp), every other node from 0 V
+   (uic); en rises at T_OFF_S. (An operating point of the circuit with en low, which would give
+   that state, did not converge: gmin and source stepping failed, tt, 2026-12-21.)
 
-Cases (CASES), each a window of T_WINDOW_S from its event: the power-up (from the start of the
-supply ramp), each en rise, the latched start (time zero) and the supply step.
+Cases (CASES), each a window from its event (WINDOW_S, sized from the simulated ns: the
+configuration's comment gives the cost): the power-up (from the start of the supply ramp), each
+en rise, the latched start (time zero), the start from the bias off (its en rise) and the supply
+step.
 
 Measurement (measure_case), on the ADC clock clk_adc: its rising edges at half the supply
 (v(clk_adc) crossing v(vdd_s) / 2 upward, interpolated). A settled frequency (settled_frequency)
 is the mean over the largest even number of whole periods inside a stretch: at vdd, the last
 T_READ_S before the step (T_SETTLED_S after the last en rise), for every case at vdd (the same
-code and supply; the latched run too); after the step, the step case's last T_READ_S. A reading
-whose two halves differ by more than SETTLED_DRIFT is not settled, and the bench fails. (A case's
-own window end is not settled: at tt the power-up case's clock read 4.26 GHz over its last ns,
-6.4 % above the 4.00 GHz that the clock settles at.) Each period's frequency (1 / the period,
-edge to edge) is within TOL of it or not; the open interval from the last edge to the window's end counts as a period too, out of
+code and supply; the latched and bias-off runs too); after the step, the step case's last
+T_READ_S. A reference reading whose two halves differ by more than SETTLED_DRIFT is not settled,
+and the bench fails. Each period's frequency (1 / the period, edge to edge) is within TOL of it or
+not; the open interval from the last edge to the window's end counts as a period too, out of
 tolerance when longer than 1 / ((1 - TOL) f). The case's time is from the event to the first edge
 after which every period to the window's end lies within TOL (at least MIN_GOOD_PERIODS of them).
-A case whose clock is outside the tolerance at the window's end (or has no edge there), or whose
-settled frequency could not be read (fewer than two whole periods in its stretch), has no time.
+A case whose clock is outside the tolerance at the window's end (or has no edge there), whose
+settled frequency could not be read (fewer than two whole periods in its stretch), or whose own
+window's last T_READ_S still drifts (its halves more than SETTLED_DRIFT apart: end_settled, so
+that a window shorter than a slow start cannot pass it) has no time.
 
-Prints t_run_ns = the worst time of the cases that ran, and no_start = the number of cases that
-did not run within T_LIMIT_S (never, or later). Writes startup_cases.txt (every case's figures)
-and startup_runs.txt (the runs' cost). Exits non-zero when a simulation fails, stops short, or
-writes a missing or garbled waveform file, and when no case ran at all (no time to print).
+The watchdog's allowance (rtl/fb_watch.sv, rtl/regs.sv WDOG.wd_quiet): after en rises the ring
+must give its first fb edge within wd_quiet reference cycles (8 of REF_PERIOD_S, 32 ns at the
+reset value, read from rtl/regs.sv by wd_quiet_reset). For every case with an en rise (power-up,
+the three en-low cases, the bias-off start) the bench finds fb's first rising edge (at half the
+supply) after the start of en's rising edge (the_first_fb_edge).
+
+Prints no_start = the number of cases that did not run within T_LIMIT_S (never, later, or not
+within their window), t_run_ns = the worst time of the cases that ran, and t_fb_ns = the latest
+first fb edge after an en rise (ns from the start of en's edge) with t_fb_allow_ns = the
+watchdog's allowance. A figure that can't be made is not printed, and its row fails for want of
+it: t_run_ns when no case ran, t_fb_ns when a case with an en rise gave no fb edge in its window
+(startup_cases.txt says which). Writes startup_cases.txt (every case's figures) and
+startup_runs.txt (the runs' cost). Exits non-zero when a simulation fails, stops short, or writes a
+missing or garbled waveform file, and when the reference reading at vdd is not settled.
 """
 
+import concurrent.futures
+import os
 import re
 import sys
 from dataclasses import dataclass
@@ -61,56 +86,83 @@ TEMPLATE = ROOT / "benches" / "startup.sp"
 CIRCUIT = dc.TEMPLATE                 # benches/dco_closed.sp: the circuit, and the ring's line in it
 CIRCUIT_FROM = "* ---- the DCO"       # the circuit's lines in that deck: from this line
 CIRCUIT_TO = "* ---- start"           # to the one before this
+REGS = ROOT / "rtl" / "regs.sv"       # the watchdog's register and its reset values
 
 F_TARGET_HZ = 4e9
 TMAX_S = dc.TMAX_S                    # 3 ps, as the pushing and fll benches run this circuit
 T_EDGE_S = dc.T_EDGE_S                # en's edges (the logic's driver, 20 ps)
 T_RAMP_S = 0.5e-9                     # the supply's ramp at power-up
 T_EN_S = 0.6e-9                       # en rises after the ramp
-T_WINDOW_S = 11e-9                    # a case's window: the limit and 1 ns to show that it stays
 T_LIMIT_S = 10e-9                     # the clock must run within TOL within this time
+# Each case's window from its event: the time the case's clock has to run within TOL and to show
+# it over its last T_READ_S. A window shorter than T_LIMIT_S makes the case's test stricter, never
+# looser: a case not settled at its window's end has no time.
+WINDOW_S = {"power_up": 8e-9, "en_low_2ns": 8e-9, "en_low_8ns": 8e-9, "en_low_32ns": 8e-9,
+            "supply_step": 4e-9, "latched": 8e-9, "bias_off": 8e-9}
 T_SETTLED_S = 20e-9                   # from the last en rise to the step: with ring5 at ss -40 C the
                                       # clock read 4.155 and 4.044 GHz over the two halves of the 2 ns
                                       # 14-16 ns after the 32 ns en low (signoff sim, schematic,
                                       # 2026-12-21), still falling from a 4.27 GHz overshoot
 T_READ_S = 2e-9                       # a settled frequency: 2 ns (8 periods at 4 GHz)
 SETTLED_DRIFT = 0.01                  # the two halves of a settled frequency's reading agree within 1 %
-                                      # (a fifth of TOL), or the bench can't judge and fails
+                                      # (a fifth of TOL), or the reading is not settled
 TOL = 0.05
 MIN_GOOD_PERIODS = 2
 EN_LOW_S = (2e-9, 8e-9, 32e-9)
 STEP_SHARE = 0.95                     # the supply step: vdd to 0.95 vdd (0.70 -> 0.665 V at tt)
 T_SEDGE_S = 50e-12                    # the step's edge
+T_OFF_S = 0.5e-9                      # the bias-off run: en rises after this
 T_NEVER_S = 1.0                       # an event time past any run's end
 # The latched state as the FLL leaves a stopped ring4: vctrl 0.69 V and vs 0.19 V in the CI run of
 # a80048a at tt -40 C at 14 ns (docs/failures/ripple-cold-ring-start.md)
 LATCH_VCTRL_V = 0.69
 LATCH_VS_V = 0.19
+REF_PERIOD_S = 4e-9                   # the reference (250 MHz): the logic's clock
+PARALLEL = int(os.environ.get("STARTUP_PARALLEL", "2"))   # ngspice runs at once, one thread each
+
+
+def wd_quiet_reset(path=REGS):
+    """WDOG.wd_quiet's reset value (reference cycles) from rtl/regs.sv: the one reset assignment
+    `wd_quiet_q <= 4'dN;`."""
+    try:
+        found = re.findall(r"\bwd_quiet_q\s*<=\s*4'd(\d+)\s*;", Path(path).read_text())
+    except OSError as error:
+        raise StartupError(f"the watchdog's register can't be read: {error}")
+    if len(found) != 1:
+        raise StartupError(f"{path} holds {len(found)} reset values of wd_quiet_q, not one")
+    quiet = int(found[0])
+    return max(quiet, 4)                # values below 4 act as 4 (rtl/fb_watch.sv)
 
 
 def _chain():
     """(en times, step time, stop, cases): the chained run's schedule. A case is
-    (name, event time, window end); each en-low stretch begins at the end of the window before."""
-    cases = [("power_up", 0.0, T_WINDOW_S)]
-    t, en = T_WINDOW_S, {}
+    (name, event time, window end, en rise or None); each en-low stretch begins at the end of the
+    window before."""
+    cases = [("power_up", 0.0, WINDOW_S["power_up"], T_EN_S)]
+    t, en = WINDOW_S["power_up"], {}
     for k, low in enumerate(EN_LOW_S, 1):
+        name = f"en_low_{low * 1e9:.0f}ns"
         en[f"t_f{k}"], en[f"t_r{k}"] = t, t + low
-        cases.append((f"en_low_{low * 1e9:.0f}ns", t + low, t + low + T_WINDOW_S))
-        t += low + T_WINDOW_S
+        cases.append((name, t + low, t + low + WINDOW_S[name], t + low))
+        t += low + WINDOW_S[name]
     t = en[f"t_r{len(EN_LOW_S)}"] + T_SETTLED_S
-    cases.append(("supply_step", t, t + T_WINDOW_S))
-    return en, t, t + T_WINDOW_S, cases
+    if t < cases[-1][2]:
+        raise StartupError("the settled stretch ends before the last en-low case's window")
+    cases.append(("supply_step", t, t + WINDOW_S["supply_step"], None))
+    return en, t, t + WINDOW_S["supply_step"], cases
+
+
+class StartupError(dc.BenchError):
+    pass
 
 
 EN_TIMES_S, T_STEP_S, CHAIN_STOP_S, CHAIN_CASES = _chain()
 STEP_CASE = "supply_step"
 REFERENCE_S = (T_STEP_S - T_READ_S, T_STEP_S)    # the settled frequency at vdd
-LATCHED_CASES = [("latched", 0.0, T_WINDOW_S)]
-CASES = CHAIN_CASES + LATCHED_CASES
-
-
-class StartupError(dc.BenchError):
-    pass
+LATCHED_CASES = [("latched", 0.0, WINDOW_S["latched"], None)]
+BIAS_OFF_STOP_S = T_OFF_S + WINDOW_S["bias_off"]
+BIAS_OFF_CASES = [("bias_off", T_OFF_S, BIAS_OFF_STOP_S, T_OFF_S)]
+CASES = CHAIN_CASES + LATCHED_CASES + BIAS_OFF_CASES
 
 
 # ---- the deck ----
@@ -164,9 +216,9 @@ def check_ring_cell(netlist_path, cell, stages):
         raise StartupError(f"{cell}'s phase ports are {phases}; the deck wires {stages} stages")
 
 
-def params(code, sup0, en0, en_times, t_step):
+def params(code, sup0, en0, en_times, t_step, t_en=T_EN_S):
     """The .param lines: start levels, the event times and the static code levels."""
-    times = {"t_en": T_EN_S, **en_times}
+    times = {"t_en": t_en, **en_times}
     values = {"sup0": sup0, "en0": en0, "t_ramp": T_RAMP_S, "t_edge": T_EDGE_S, "t_step": t_step,
               "t_sedge": T_SEDGE_S, "sup_step": STEP_SHARE, **times}
     order = [times[k] for k in ("t_en", "t_f1", "t_r1", "t_f2", "t_r2", "t_f3", "t_r3")]
@@ -179,7 +231,7 @@ def params(code, sup0, en0, en_times, t_step):
 
 
 def vectors(p, n):
-    return ["v(clk_adc)", "v(vdd_s)", "v(en)", "v(vctrl)", "v(vs)", *[f"v({x})" for x in p + n]]
+    return ["v(clk_adc)", "v(fb)", "v(vdd_s)", "v(en)", "v(vctrl)", "v(vs)", *[f"v({x})" for x in p + n]]
 
 
 def control(data, stop_s, names):
@@ -245,6 +297,8 @@ class Case:
     t_run_s: float | None      # None: never ran
     f_hz: float | None         # the settled frequency it was judged against
     note: str
+    en_rise_s: float | None = None   # the start of en's rising edge (None: no en rise in the case)
+    first_fb_s: float | None = None  # fb's first rising edge after it, from the start of the edge
 
 
 def _edge_times(edges):
@@ -293,6 +347,46 @@ def measure_case(name, edges, event_s, end_s, f_hz, tol=TOL):
                 f"{len(ok) - first} periods within {tol:.0%} to the end, {len(bad)} outside before them")
 
 
+def halves(edges, start_s, end_s):
+    """The settled frequencies of the two halves of [start_s, end_s] (each None with fewer than two
+    whole periods)."""
+    middle = 0.5 * (start_s + end_s)
+    return settled_frequency(edges, start_s, middle), settled_frequency(edges, middle, end_s)
+
+
+def drifts(pair, drift=SETTLED_DRIFT):
+    """True when a pair of half readings is missing one or differs by more than drift."""
+    return None in pair or abs(pair[1] / pair[0] - 1) > drift
+
+
+def _words(pair):
+    return ", ".join("none" if h is None else f"{h / 1e9:.5f} GHz" for h in pair)
+
+
+def end_settled(case, edges, read_s=T_READ_S, drift=SETTLED_DRIFT):
+    """The case as it is when the two halves of its window's last read_s agree within drift;
+    otherwise a case with no time (a clock still drifting at its window's end may leave TOL after
+    it, so a window shorter than the start cannot pass it). A case with no time stays as it is."""
+    if case.t_run_s is None:
+        return case
+    pair = halves(edges, case.end_s - read_s, case.end_s)
+    if not drifts(pair, drift):
+        return case
+    return Case(case.name, case.event_s, case.end_s, None, case.f_hz,
+                f"no time: not settled at its window's end (its last {read_s * 1e9:.0f} ns's halves read "
+                f"{_words(pair)}, more than {drift:.0%} apart)", case.en_rise_s, case.first_fb_s)
+
+
+def the_first_fb_edge(fb_edges, en_rise_s, end_s):
+    """fb's first rising edge after en_rise_s and up to end_s, in seconds from en_rise_s; None when
+    there is none."""
+    e = _edge_times(fb_edges)
+    if not end_s > en_rise_s:
+        raise dm.MeasureError(f"an empty window {en_rise_s:.4g} to {end_s:.4g} s")
+    after = e[(e > en_rise_s) & (e <= end_s)]
+    return float(after[0] - en_rise_s) if len(after) else None
+
+
 def figures(cases, limit_s=T_LIMIT_S):
     """(t_run_s or None, no_start): the worst time of the cases that ran, and the count of cases
     that did not run within limit_s."""
@@ -303,31 +397,50 @@ def figures(cases, limit_s=T_LIMIT_S):
     return (max(times) if times else None), misses
 
 
+def fb_figure(cases):
+    """(t_fb_s or None, names): the latest first fb edge of the cases with an en rise, and the
+    names of those with no fb edge in their window (t_fb_s is None when there is any)."""
+    rising = [c for c in cases if c.en_rise_s is not None]
+    if not rising:
+        raise dm.MeasureError("no case with an en rise")
+    missing = [c.name for c in rising if c.first_fb_s is None]
+    return (None if missing else max(c.first_fb_s for c in rising)), missing
+
+
 def checked_settled(edges, start_s, end_s, drift=SETTLED_DRIFT):
     """settled_frequency over [start_s, end_s] (None when the clock does not run there); a clock
     that runs there with the two halves' readings more than drift apart raises StartupError."""
     f = settled_frequency(edges, start_s, end_s)
     if f is None:
         return None
-    middle = 0.5 * (start_s + end_s)
-    halves = [settled_frequency(edges, start_s, middle), settled_frequency(edges, middle, end_s)]
-    if None in halves or abs(halves[1] / halves[0] - 1) > drift:
-        words = ", ".join("none" if h is None else f"{h / 1e9:.5f} GHz" for h in halves)
+    pair = halves(edges, start_s, end_s)
+    if drifts(pair, drift):
         raise StartupError(f"the clock is not settled over {start_s * 1e9:.1f}-{end_s * 1e9:.1f} ns (its halves read "
-                           f"{words}, more than {drift:.0%} apart): no settled frequency to judge the cases by")
+                           f"{_words(pair)}, more than {drift:.0%} apart): no settled frequency to judge the cases by")
     return f
 
 
-def judge(chain_edges, latched_edges):
+def judge(edges, fb_edges):
     """(cases, settled frequency at vdd, after the step): every case of CASES measured, those at
-    vdd (the latched run too) against the chained run's reading over REFERENCE_S, the step case
-    against its own window's last T_READ_S."""
-    _, _, step_end = next(c for c in CHAIN_CASES if c[0] == STEP_CASE)
-    f_vdd = checked_settled(chain_edges, *REFERENCE_S)
-    f_step = checked_settled(chain_edges, step_end - T_READ_S, step_end)
-    cases = [measure_case(name, chain_edges, event, end, f_step if name == STEP_CASE else f_vdd)
-             for name, event, end in CHAIN_CASES]
-    cases += [measure_case(name, latched_edges, event, end, f_vdd) for name, event, end in LATCHED_CASES]
+    vdd (the latched and bias-off runs too) against the chained run's reading over REFERENCE_S,
+    the step case against its own window's last T_READ_S (None, and the case no time, when that
+    reading drifts), each then held to end_settled; and each case with an en rise given its first
+    fb edge. edges, fb_edges: {run: edge times} of the ADC clock and of fb for the runs "chain",
+    "latched" and "bias_off"."""
+    f_vdd = checked_settled(edges["chain"], *REFERENCE_S)
+    _, _, step_end, _ = next(c for c in CHAIN_CASES if c[0] == STEP_CASE)
+    step_read = (step_end - T_READ_S, step_end)
+    f_step = settled_frequency(edges["chain"], *step_read)
+    if f_step is not None and drifts(halves(edges["chain"], *step_read)):
+        f_step = None
+    cases = []
+    for run, group in (("chain", CHAIN_CASES), ("latched", LATCHED_CASES), ("bias_off", BIAS_OFF_CASES)):
+        for name, event, end, rise in group:
+            case = measure_case(name, edges[run], event, end, f_step if name == STEP_CASE else f_vdd)
+            case.en_rise_s = rise
+            if rise is not None:
+                case.first_fb_s = the_first_fb_edge(fb_edges[run], rise, end)
+            cases.append(end_settled(case, edges[run]))
     return cases, f_vdd, f_step
 
 
@@ -344,7 +457,9 @@ def diagnostics(wave, p, n, end_s, read_s=T_READ_S):
 # ---- the runs ----
 
 def run_deck(name, title, fields, names, stop_s):
-    """Write and run one deck; its waves (read_wave). Fails on any ngspice error."""
+    """Write and run one deck; its waves (read_wave). Fails on any ngspice error. Its record line
+    (dc.RUNS) is written once it has ended, its time points once its waves are read (two decks may
+    run at once, each in a thread of its own)."""
     folder = Path(dc.env("SIGNOFF_DIR"))
     data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
@@ -354,7 +469,8 @@ def run_deck(name, title, fields, names, stop_s):
         done = spice_run.ngspice(path, log, spice_run.simulated(stop_s), cwd=folder)
     except spice_run.RunError as error:
         raise StartupError(f"ngspice could not start on {path.name}: {error}")
-    dc.RUNS.append((path.name, 1, 0, done.wall_s, done.cpu_s))
+    record = [path.name, 1, 0, done.wall_s, done.cpu_s]
+    dc.RUNS.append(record)      # a list: its time points are filled in below
     text = done.text
     if re.search(r"(?i)timestep too small", text):
         raise StartupError(f"ngspice stopped on a too small time step in {path.name}; see {log}")
@@ -363,8 +479,49 @@ def run_deck(name, title, fields, names, stop_s):
     if done.returncode != 0 or bad:
         raise StartupError(f"ngspice failed on {path.name} (exit {done.returncode}): {bad[:2]}; see {log}")
     wave = read_wave(data, names, stop_s)
-    dc.RUNS[-1] = (path.name, 1, len(wave["time"]), done.wall_s, done.cpu_s)
+    record[2] = len(wave["time"])
     return wave
+
+
+def decks(code, band, fine, cell, p, n, vdd):
+    """{run: (deck name, title, fields, stop)} of the three runs."""
+    never = {k: T_NEVER_S * (i + 1) for i, k in enumerate(("t_f1", "t_r1", "t_f2", "t_r2", "t_f3", "t_r3"))}
+    pattern = latched_pattern(p, n, vdd)
+    latched_ic = [f".ic v(vctrl)={LATCH_VCTRL_V} v(vs)={LATCH_VS_V}",
+                  ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in pattern.items())]
+    off_ic = [".ic v(vctrl)=0 v(vs)=0",
+              ".ic " + " ".join(f"v({node})={vdd:.6g}" for node in p + n)]
+    which = f"{cell}, band {band} fine {fine}"
+    return {
+        "chain": ("startup_chain", f"startup bench: power-up, en low {', '.join(f'{x * 1e9:.0f}' for x in EN_LOW_S)} "
+                  f"ns, supply step to {STEP_SHARE} vdd; {which}",
+                  {"@PARAMS@": params(code, 0, 0, EN_TIMES_S, T_STEP_S),
+                   "@IC@": "* none: every node from 0 V (uic)"}, CHAIN_STOP_S),
+        "latched": ("startup_latched", f"startup bench: from {cell}'s latched pattern, vctrl {LATCH_VCTRL_V} V; {which}",
+                    {"@PARAMS@": params(code, 1, 1, never, T_NEVER_S * 7), "@IC@": "\n".join(latched_ic)},
+                    WINDOW_S["latched"]),
+        "bias_off": ("startup_bias_off", f"startup bench: from the bias off (en low, vctrl and vs at 0 V), en rising "
+                     f"at {T_OFF_S * 1e9:g} ns; {which}",
+                     {"@PARAMS@": params(code, 1, 0, never, T_NEVER_S * 7, t_en=T_OFF_S), "@IC@": "\n".join(off_ic)},
+                     BIAS_OFF_STOP_S),
+    }
+
+
+def run_all(runs, base, names, parallel=PARALLEL):
+    """{run: waves}: the chain in one thread, the other runs one after the other in the second
+    (parallel 1: all one after the other)."""
+    def one(run):
+        name, title, fields, stop = runs[run]
+        return run_deck(name, title, base | fields, names, stop)
+
+    def rest():
+        return {run: one(run) for run in runs if run != "chain"}
+
+    if parallel < 2:
+        return {"chain": one("chain"), **rest()}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        chain, others = pool.submit(one, "chain"), pool.submit(rest)
+        return {"chain": chain.result(), **others.result()}
 
 
 def main():
@@ -377,53 +534,53 @@ def main():
     cell, p, n = ring_of(section)
     dc.check_netlist(netlist)
     check_ring_cell(netlist, cell, len(p))
+    allow_s = wd_quiet_reset() * REF_PERIOD_S
     band, fine = dc.split_code(fll.first_code(F_TARGET_HZ, rfac, cfac, process, temp))
     code = dc.levels(band, fine)
     names = vectors(p, n)
-    save = " ".join(names)
-    base = {"@HEADER@": header, "@NETLIST@": netlist, "@DCO@": section, "@SAVE@": save}
-    never = {k: T_NEVER_S * (i + 1) for i, k in enumerate(("t_f1", "t_r1", "t_f2", "t_r2", "t_f3", "t_r3"))}
+    base = {"@HEADER@": header, "@NETLIST@": netlist, "@DCO@": section, "@SAVE@": " ".join(names)}
 
-    chain = run_deck("startup_chain", f"startup bench: power-up, en low {', '.join(f'{x * 1e9:.0f}' for x in EN_LOW_S)} "
-                     f"ns, supply step to {STEP_SHARE} vdd; {cell}, band {band} fine {fine}",
-                     base | {"@PARAMS@": params(code, 0, 0, EN_TIMES_S, T_STEP_S),
-                             "@IC@": "* none: every node from 0 V (uic)"}, names, CHAIN_STOP_S)
-    pattern = latched_pattern(p, n, vdd)
-    ic = [f".ic v(vctrl)={LATCH_VCTRL_V} v(vs)={LATCH_VS_V}",
-          ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in pattern.items())]
-    latched = run_deck("startup_latched", f"startup bench: from {cell}'s latched pattern, vctrl {LATCH_VCTRL_V} V; "
-                       f"band {band} fine {fine}",
-                       base | {"@PARAMS@": params(code, 1, 1, never, T_NEVER_S * 7), "@IC@": "\n".join(ic)},
-                       names, T_WINDOW_S)
-
-    edges = {"chain": clock_edges(chain["time"], chain["v(clk_adc)"], chain["v(vdd_s)"]),
-             "latched": clock_edges(latched["time"], latched["v(clk_adc)"], latched["v(vdd_s)"])}
-    cases, f_vdd, f_step = judge(edges["chain"], edges["latched"])
-    waves = {name: chain for name, _, _ in CHAIN_CASES} | {name: latched for name, _, _ in LATCHED_CASES}
+    waves = run_all(decks(code, band, fine, cell, p, n, vdd), base, names)
+    edges = {run: clock_edges(w["time"], w["v(clk_adc)"], w["v(vdd_s)"]) for run, w in waves.items()}
+    fb_edges = {run: clock_edges(w["time"], w["v(fb)"], w["v(vdd_s)"]) for run, w in waves.items()}
+    cases, f_vdd, f_step = judge(edges, fb_edges)
+    run_of = {c[0]: run for run, group in (("chain", CHAIN_CASES), ("latched", LATCHED_CASES),
+                                           ("bias_off", BIAS_OFF_CASES)) for c in group}
     lines = []
     for case in cases:
         run = "never" if case.t_run_s is None else f"{case.t_run_s * 1e9:.3f}"
         f = "none" if case.f_hz is None else f"{case.f_hz / 1e9:.5f}"
-        lines.append(f"{case.name} {case.event_s * 1e9:.3f} {case.end_s * 1e9:.3f} {run} {f} "
-                     f"({case.note}; {diagnostics(waves[case.name], p, n, case.end_s)})")
+        fb = "-" if case.en_rise_s is None else ("none" if case.first_fb_s is None else f"{case.first_fb_s * 1e9:.3f}")
+        lines.append(f"{case.name} {case.event_s * 1e9:.3f} {case.end_s * 1e9:.3f} {run} {fb} {f} "
+                     f"({case.note}; {diagnostics(waves[run_of[case.name]], p, n, case.end_s)})")
     worst, misses = figures(cases)
+    t_fb, no_fb = fb_figure(cases)
     a, b = REFERENCE_S
-    halves = [settled_frequency(edges["chain"], a, (a + b) / 2), settled_frequency(edges["chain"], (a + b) / 2, b)]
+    ref_halves = halves(edges["chain"], a, b)
     words = lambda f: "none" if f is None else f"{f / 1e9:.5f} GHz"  # noqa: E731
     (folder / "startup_cases.txt").write_text(
         f"# startup bench, corner {dc.env('SIGNOFF_CORNER')}, vdd {vdd} V, temp {temp:g} C, {cell}, band {band} "
-        f"fine {fine}, lp 0, prop 1, rband {dc.RBAND}; ADC clock within {TOL:.0%} of its settled frequency, "
-        f"limit {T_LIMIT_S * 1e9:.0f} ns\n"
-        f"# settled at vdd over {a * 1e9:.1f}-{b * 1e9:.1f} ns: {words(f_vdd)} (its halves {words(halves[0])}, "
-        f"{words(halves[1])}); after the step to {STEP_SHARE} vdd, over the step case's last "
-        f"{T_READ_S * 1e9:.0f} ns: {words(f_step)}\n"
-        "# case event_ns end_ns t_run_ns settled_ghz (notes)\n" + "\n".join(lines) + "\n"
-        + f"t_run_ns {'none' if worst is None else f'{worst * 1e9:.3f}'}\nno_start {misses}\n")
+        f"fine {fine}, lp 0, prop 1, rband {dc.RBAND}, N 16; ADC clock within {TOL:.0%} of its settled frequency, "
+        f"limit {T_LIMIT_S * 1e9:.0f} ns; fb's first edge after en rises within {allow_s * 1e9:g} ns "
+        f"(WDOG.wd_quiet {wd_quiet_reset()} reference cycles)\n"
+        f"# settled at vdd over {a * 1e9:.1f}-{b * 1e9:.1f} ns: {words(f_vdd)} (its halves {_words(ref_halves)}); "
+        f"after the step to {STEP_SHARE} vdd, over the step case's last {T_READ_S * 1e9:.0f} ns: {words(f_step)}\n"
+        "# case event_ns end_ns t_run_ns first_fb_ns settled_ghz (notes)\n" + "\n".join(lines) + "\n"
+        + f"t_run_ns {'none' if worst is None else f'{worst * 1e9:.3f}'}\nno_start {misses}\n"
+        + f"t_fb_ns {'none' if t_fb is None else f'{t_fb * 1e9:.3f}'}"
+        + (f" (no fb edge in the window of {', '.join(no_fb)})" if no_fb else "") + "\n")
     dc.write_runs(folder / "startup_runs.txt")
     print(f"no_start = {misses}")
     if worst is None:
-        raise StartupError("no case ran: no time to print")
-    print(f"t_run_ns = {worst * 1e9:.3f}")
+        spice_run.say("startup", "no case ran: t_run_ns not printed, its rows fail for want of it")
+    else:
+        print(f"t_run_ns = {worst * 1e9:.3f}")
+    print(f"t_fb_allow_ns = {allow_s * 1e9:.3f}")
+    if t_fb is None:
+        spice_run.say("startup", f"no fb edge in the window of {', '.join(no_fb)}: t_fb_ns not printed, "
+                                 "its rows fail for want of it")
+    else:
+        print(f"t_fb_ns = {t_fb * 1e9:.3f}")
 
 
 if __name__ == "__main__":

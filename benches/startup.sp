@@ -4,8 +4,9 @@
 *   The circuit is benches/dco_closed.sp's, copied in (the DCO field below) by benches/startup.py from the
 *   lines of that deck between "* ---- the DCO" and "* ---- start" (the four leaf cells of
 *   cells/dco.sp on their own supply ammeters, tspc_div2 on p0 and the divider's three div23_cell,
-*   clk_buf on n0 into 20 fF), so that both decks hold one circuit; the ring's cell and its phase
-*   nodes are read from that copy's Xring line. Nothing in the IP is replaced: the sources below
+*   clk_buf on n0 into 20 fF; fb, the divider's output, is the watchdog's input), so that both
+*   decks hold one circuit; the ring's cell and its phase nodes are read from that copy's Xring
+*   line. Nothing in the IP is replaced: the sources below
 *   (the supply, en and the static code lines) are the bench's, outside the IP.
 *   Supply: one source for the DCO and its loads, ramped from sup0 * vdd (0: every node from 0 V)
 *   to vdd over t_ramp, stepped to sup_step * vdd at t_step over t_sedge (the code lines stay on
@@ -74,7 +75,8 @@ Rprop prop_drv prop 1k
 
 @DCO@
 
-* ---- start: none (every node from 0 V under uic), or the ring's nodes and the FLL's state ----
+* ---- start: none (every node from 0 V under uic), or the ring's nodes and the FLL's state (the
+* latched pattern, or the bias off: vctrl and vs at 0 V, the ring's phases at vdd) ----
 @IC@
 
 * ---- probes: .save keeps only what the bench reads ----

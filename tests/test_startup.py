@@ -84,20 +84,79 @@ def test_settled_frequency_even_whole_periods():
         su.settled_frequency(e[::-1], 2e-9, 4e-9)
 
 
+def _clock(start, stop, f):
+    return start + np.arange(int((stop - start) * f) + 1) / f
+
+
 def test_judge_uses_the_settled_frequencies_of_vdd_and_after_the_step():
-    # the chain's clock at 4 GHz from 0.5 ns on; 3.8 GHz after the step; the latched run dead
+    # the chain's clock at 4 GHz from 0.5 ns on; 3.8 GHz after the step; the latched run dead; the
+    # bias-off run at 4 GHz from 2 ns; fb an edge every 16 periods
     t_step = su.T_STEP_S
     before = 0.5e-9 + 250e-12 * np.arange(int((t_step - 0.5e-9) / 250e-12))
     after = before[-1] + 250e-12 + 1 / 3.8e9 * np.arange(int((su.CHAIN_STOP_S - before[-1]) * 3.8e9))
     chain = np.r_[before, after] + 10e-12
-    cases, f_vdd, f_step = su.judge(chain, np.array([]))
+    off = _clock(2e-9, su.BIAS_OFF_STOP_S, 4e9)
+    edges = {"chain": chain, "latched": np.array([]), "bias_off": off}
+    fb = {"chain": chain[::16], "latched": np.array([]), "bias_off": off[::16]}
+    cases, f_vdd, f_step = su.judge(edges, fb)
     assert f_vdd == pytest.approx(4e9, rel=1e-6) and f_step == pytest.approx(3.8e9, rel=1e-6)
     by = {c.name: c for c in cases}
     assert by["power_up"].t_run_s == pytest.approx(0.51e-9, abs=1e-12)
     assert by["latched"].t_run_s is None
     assert by["supply_step"].f_hz == pytest.approx(3.8e9, rel=1e-6)
     assert by["supply_step"].t_run_s < 0.3e-9       # 5 % of 4 GHz holds 3.8 GHz: it runs from its first edge
+    assert by["bias_off"].t_run_s == pytest.approx(2e-9 - su.T_OFF_S, abs=1e-12)
     assert su.figures(cases)[1] == 1
+    # fb: the power-up's first edge 0.51 ns from the start of the ramp, the en rise at 0.6 ns: the
+    # next one, 16 periods later; the bias-off run's first at 2 ns, 1.5 ns after its en rise
+    assert by["power_up"].first_fb_s == pytest.approx(0.51e-9 + 16 * 250e-12 - su.T_EN_S, abs=1e-12)
+    assert by["bias_off"].first_fb_s == pytest.approx(2e-9 - su.T_OFF_S, abs=1e-12)
+    assert by["latched"].first_fb_s is None and by["latched"].en_rise_s is None
+    t_fb, missing = su.fb_figure(cases)
+    assert missing == [] and t_fb == max(c.first_fb_s for c in cases if c.en_rise_s is not None)
+    # a bias-off run whose fb never moves: no figure, and the case named
+    t_fb, missing = su.fb_figure(su.judge(edges, {**fb, "bias_off": np.array([])})[0])
+    assert t_fb is None and missing == ["bias_off"]
+
+
+def test_a_window_that_ends_drifting_has_no_time():
+    # within 5 % of 4 GHz over the whole window, but 3 % faster over its last ns than the ns before:
+    # its time would be 0.5 ns; its end is not settled, so it has none
+    e = 0.5e-9 + np.r_[0, np.cumsum(np.r_[np.full(26, 250e-12), np.full(4, 1 / 4.12e9)])]      # to 7.47 ns
+    case = su.measure_case("x", e, 0, 7.5e-9, 4e9)
+    assert case.t_run_s == pytest.approx(0.5e-9, abs=1e-12)
+    held = su.end_settled(case, e)
+    assert held.t_run_s is None and "not settled" in held.note
+    # 0.5 % apart is settled
+    ok = 0.5e-9 + np.r_[0, np.cumsum(np.r_[np.full(26, 250e-12), np.full(4, 1 / 4.02e9)])]
+    assert su.end_settled(su.measure_case("x", ok, 0, 7.5e-9, 4e9), ok).t_run_s == pytest.approx(0.5e-9, abs=1e-12)
+    # a case with no time stays as it is
+    none = su.Case("x", 0, 8e-9, None, 4e9, "no time: no edge in the window")
+    assert su.end_settled(none, np.array([])) is none
+
+
+def test_first_fb_edge_after_en_rises():
+    fb = np.array([1e-9, 3e-9, 7e-9])
+    assert su.the_first_fb_edge(fb, 2e-9, 10e-9) == pytest.approx(1e-9)
+    assert su.the_first_fb_edge(fb, 3e-9, 10e-9) == pytest.approx(4e-9)      # an edge at the rise is before it
+    assert su.the_first_fb_edge(fb, 7.5e-9, 10e-9) is None
+    assert su.the_first_fb_edge(fb, 2e-9, 2.5e-9) is None                    # past the window
+    with pytest.raises(dm.MeasureError):
+        su.the_first_fb_edge(fb[::-1], 0, 10e-9)
+    with pytest.raises(dm.MeasureError):
+        su.fb_figure([su.Case("x", 0, 8e-9, 1e-9, 4e9, "")])               # no case with an en rise
+
+
+def test_the_watchdog_allowance_from_the_register_file(tmp_path):
+    assert su.wd_quiet_reset() == 8 and su.wd_quiet_reset() * su.REF_PERIOD_S == pytest.approx(32e-9)
+    regs = tmp_path / "regs.sv"
+    regs.write_text("      wd_quiet_q    <= 4'd2;\n      wd_quiet_q <= wdata_i[15:12];\n")
+    assert su.wd_quiet_reset(regs) == 4                                    # below 4 acts as 4
+    regs.write_text("      wd_quiet_q <= wdata_i[15:12];\n")
+    with pytest.raises(su.StartupError):
+        su.wd_quiet_reset(regs)
+    with pytest.raises(su.StartupError):
+        su.wd_quiet_reset(tmp_path / "none.sv")
 
 
 def test_an_unsettled_reading_fails():
@@ -197,11 +256,36 @@ def test_the_circuit_is_dco_closed_and_the_deck_fills(tmp_path):
 
 def test_the_schedule_windows():
     names = [c[0] for c in su.CASES]
-    assert names == ["power_up", "en_low_2ns", "en_low_8ns", "en_low_32ns", "supply_step", "latched"]
-    for name, event, end in su.CASES:
-        assert end - event == pytest.approx(su.T_WINDOW_S)
+    assert names == ["power_up", "en_low_2ns", "en_low_8ns", "en_low_32ns", "supply_step", "latched", "bias_off"]
+    for name, event, end, rise in su.CASES:
+        assert end - event == pytest.approx(su.WINDOW_S[name])
+        assert rise is None or event <= rise < end
+    rises = {c[0]: c[3] for c in su.CASES}
+    assert rises["power_up"] == su.T_EN_S and rises["bias_off"] == su.T_OFF_S
+    assert rises["latched"] is None and rises["supply_step"] is None
     assert su.EN_TIMES_S["t_r3"] - su.EN_TIMES_S["t_f3"] == pytest.approx(32e-9)
-    # the settled frequency at vdd: the 2 ns before the step, 20 ns after the last en rise
-    assert su.REFERENCE_S[1] == su.T_STEP_S == pytest.approx(su.EN_TIMES_S["t_r3"] + 20e-9)
+    # each en-low stretch starts where the window before it ends
+    assert su.EN_TIMES_S["t_f1"] == pytest.approx(su.WINDOW_S["power_up"])
+    assert su.EN_TIMES_S["t_f2"] == pytest.approx(su.EN_TIMES_S["t_r1"] + su.WINDOW_S["en_low_2ns"])
+    # the settled frequency at vdd: the last 2 ns before the step, T_SETTLED_S after the last en rise
+    assert su.REFERENCE_S[1] == su.T_STEP_S == pytest.approx(su.EN_TIMES_S["t_r3"] + su.T_SETTLED_S)
     assert su.REFERENCE_S[1] - su.REFERENCE_S[0] == pytest.approx(2e-9)
-    assert su.CHAIN_STOP_S == pytest.approx(106e-9)
+    assert su.CHAIN_STOP_S == pytest.approx(su.T_STEP_S + su.WINDOW_S["supply_step"])
+
+
+def test_the_three_decks_fill(tmp_path):
+    section = su.circuit_section()
+    cell, p, n = su.ring_of(section)
+    code = {pin: 0 for pin in su.dc.CODE_PINS}
+    runs = su.decks(code, 2, 600, cell, p, n, 0.7)
+    assert list(runs) == ["chain", "latched", "bias_off"]
+    base = {"@HEADER@": "h", "@NETLIST@": "n", "@DCO@": section, "@SAVE@": " ".join(su.vectors(p, n))}
+    for run, (name, title, fields, stop) in runs.items():
+        deck = su.fill({"@TITLE@": title, **base, **fields, "@CONTROL@": su.control("x.dat", stop, ["v(fb)"])})
+        assert "Xc0 " in deck and " fb " in deck and f"tran 1p {stop:.6g} 0 3e-12 uic" in deck
+    off = runs["bias_off"][2]
+    assert "sup0=1 en0=0" in off["@PARAMS@"] and f"t_en={su.T_OFF_S:.9g}" in off["@PARAMS@"]
+    assert ".ic v(vctrl)=0 v(vs)=0" in off["@IC@"] and all(f"v({x})=0.7" in off["@IC@"] for x in p + n)
+    assert "sup0=0 en0=0" in runs["chain"][2]["@PARAMS@"] and ".ic" not in runs["chain"][2]["@IC@"]
+    assert "v(fb)" in su.vectors(p, n)
+    assert runs["bias_off"][3] == pytest.approx(su.T_OFF_S + su.WINDOW_S["bias_off"])
