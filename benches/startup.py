@@ -23,12 +23,16 @@ latched and the bias-off runs one after the other in the other):
 2. startup_latched (WINDOW_S["latched"]): the supply at vdd and en high from time zero, the ring's
    phases in its latched pattern (p_i = n_i, vdd at even stage index, 0 at odd), vctrl at
    LATCH_VCTRL_V and vs at LATCH_VS_V, every other node from 0 V (uic).
-3. startup_bias_off (T_OFF_S + WINDOW_S["bias_off"]): the supply and the code lines at their
-   levels from time zero with en low (the bias off), the FLL's capacitors empty (vctrl and vs at
-   0 V, as a long stretch of en low leaves them: freq_det's pull-down holds vctrl at vss) and the
-   ring's phases all at vdd (its state with en low: cells/ring5.sp), every other node from 0 V
-   (uic); en rises at T_OFF_S. (An operating point of the circuit with en low, which would give
-   that state, did not converge: gmin and source stepping failed, tt, 2026-12-21.)
+3. startup_bias_off (T_OFF_S + WINDOW_S["bias_off"]): the power-up's start (every node from 0 V,
+   uic, the supply ramped over T_RAMP_S) with en held low until T_OFF_S, so that en rises on a DCO
+   whose supply, bias cell, ring (its phases at vdd with en low: cells/ring5.sp) and divider have
+   settled with the bias off, and whose FLL's capacitors are empty (vctrl and vs at 0 V, as a long
+   stretch of en low leaves them: freq_det's pull-down holds vctrl at vss). Two other starts were
+   tried for it (tt, 2026-12-21, schematic): an operating point of the circuit with en low did not
+   converge (gmin and source stepping failed), and a uic start with the supply at vdd from time
+   zero and the ring's phases at vdd by .ic left tspc_div2's output phi floating at 0.36 V, half
+   the supply, with its clock p0 high, and the three div23_cell then toggled fb every 1.245 ns by
+   themselves with the ring stopped (docs/failures/startup-vctrl-slew.md).
 
 Cases (CASES), each a window from its event (WINDOW_S, sized from the simulated ns: the
 configuration's comment gives the cost): the power-up (from the start of the supply ramp), each
@@ -111,7 +115,9 @@ MIN_GOOD_PERIODS = 2
 EN_LOW_S = (2e-9, 8e-9, 32e-9)
 STEP_SHARE = 0.95                     # the supply step: vdd to 0.95 vdd (0.70 -> 0.665 V at tt)
 T_SEDGE_S = 50e-12                    # the step's edge
-T_OFF_S = 0.5e-9                      # the bias-off run: en rises after this
+T_OFF_S = 2e-9                        # the bias-off run: en rises after this, 1.5 ns after the
+                                      # supply's ramp (the chained run's fb gave its one edge of the
+                                      # divider's own start 0.13 ns after the ramp, at tt)
 T_NEVER_S = 1.0                       # an event time past any run's end
 # The latched state as the FLL leaves a stopped ring4: vctrl 0.69 V and vs 0.19 V in the CI run of
 # a80048a at tt -40 C at 14 ns (docs/failures/ripple-cold-ring-start.md)
@@ -119,6 +125,8 @@ LATCH_VCTRL_V = 0.69
 LATCH_VS_V = 0.19
 REF_PERIOD_S = 4e-9                   # the reference (250 MHz): the logic's clock
 PARALLEL = int(os.environ.get("STARTUP_PARALLEL", "2"))   # ngspice runs at once, one thread each
+SWING_LOW, SWING_HIGH = 0.25, 0.75    # a full swing of p0 or fb: from below a quarter of the supply to
+                                      # above three quarters (swing_edges)
 
 
 def wd_quiet_reset(path=REGS):
@@ -377,13 +385,42 @@ def end_settled(case, edges, read_s=T_READ_S, drift=SETTLED_DRIFT):
                 f"{_words(pair)}, more than {drift:.0%} apart)", case.en_rise_s, case.first_fb_s)
 
 
-def the_first_fb_edge(fb_edges, en_rise_s, end_s):
-    """fb's first rising edge after en_rise_s and up to end_s, in seconds from en_rise_s; None when
-    there is none."""
-    e = _edge_times(fb_edges)
+def swing_edges(t, v, vsup, low=SWING_LOW, high=SWING_HIGH):
+    """Rising edges of a full swing: each upward crossing of vsup / 2 (interpolated) in a rise from
+    below low * vsup to above high * vsup, with no fall back below vsup / 2 between. A node that
+    hovers about half the supply (p0 while the ring is starved, fb while the divider's dynamic
+    nodes settle from their uic start) gives none until it swings."""
+    t, v = dm.checked(t, v)
+    _, vsup = dm.checked(t, vsup)
+    x = v / vsup
+    out, armed, pending = [], False, None
+    for i in range(len(x)):
+        if x[i] < low:
+            armed, pending = True, None
+        elif pending is not None and x[i] > high:
+            out.append(pending)
+            armed, pending = False, None
+        elif armed and pending is None and i and x[i - 1] < 0.5 <= x[i]:
+            a, b = x[i - 1] - 0.5, x[i] - 0.5
+            pending = t[i - 1] + (-a) * (t[i] - t[i - 1]) / (b - a)
+        elif pending is not None and x[i] < 0.5:
+            pending = None
+    return np.array(out)
+
+
+def the_first_fb_edge(fb_edges, ring_edges, en_rise_s, end_s):
+    """fb's first rising edge after the ring's first rising edge after en_rise_s, up to end_s, in
+    seconds from en_rise_s; None when there is none. Taking only an fb edge that follows the ring's
+    own first edge leaves out the divider's edges from its own start, which the ring did not make
+    (at power-up fb rose 0.026 ns after en rose, 6.8 ns before the ring's first edge: signoff sim,
+    tt, 2026-12-21)."""
+    e, r = _edge_times(fb_edges), _edge_times(ring_edges)
     if not end_s > en_rise_s:
         raise dm.MeasureError(f"an empty window {en_rise_s:.4g} to {end_s:.4g} s")
-    after = e[(e > en_rise_s) & (e <= end_s)]
+    ring = r[(r > en_rise_s) & (r <= end_s)]
+    if not len(ring):
+        return None
+    after = e[(e > ring[0]) & (e <= end_s)]
     return float(after[0] - en_rise_s) if len(after) else None
 
 
@@ -420,13 +457,13 @@ def checked_settled(edges, start_s, end_s, drift=SETTLED_DRIFT):
     return f
 
 
-def judge(edges, fb_edges):
+def judge(edges, fb_edges, ring_edges):
     """(cases, settled frequency at vdd, after the step): every case of CASES measured, those at
     vdd (the latched and bias-off runs too) against the chained run's reading over REFERENCE_S,
     the step case against its own window's last T_READ_S (None, and the case no time, when that
     reading drifts), each then held to end_settled; and each case with an en rise given its first
-    fb edge. edges, fb_edges: {run: edge times} of the ADC clock and of fb for the runs "chain",
-    "latched" and "bias_off"."""
+    fb edge (the_first_fb_edge). edges, fb_edges, ring_edges: {run: edge times} of the ADC clock,
+    of fb and of the ring's p0 (swing_edges) for the runs "chain", "latched" and "bias_off"."""
     f_vdd = checked_settled(edges["chain"], *REFERENCE_S)
     _, _, step_end, _ = next(c for c in CHAIN_CASES if c[0] == STEP_CASE)
     step_read = (step_end - T_READ_S, step_end)
@@ -439,7 +476,7 @@ def judge(edges, fb_edges):
             case = measure_case(name, edges[run], event, end, f_step if name == STEP_CASE else f_vdd)
             case.en_rise_s = rise
             if rise is not None:
-                case.first_fb_s = the_first_fb_edge(fb_edges[run], rise, end)
+                case.first_fb_s = the_first_fb_edge(fb_edges[run], ring_edges[run], rise, end)
             cases.append(end_settled(case, edges[run]))
     return cases, f_vdd, f_step
 
@@ -489,8 +526,6 @@ def decks(code, band, fine, cell, p, n, vdd):
     pattern = latched_pattern(p, n, vdd)
     latched_ic = [f".ic v(vctrl)={LATCH_VCTRL_V} v(vs)={LATCH_VS_V}",
                   ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in pattern.items())]
-    off_ic = [".ic v(vctrl)=0 v(vs)=0",
-              ".ic " + " ".join(f"v({node})={vdd:.6g}" for node in p + n)]
     which = f"{cell}, band {band} fine {fine}"
     return {
         "chain": ("startup_chain", f"startup bench: power-up, en low {', '.join(f'{x * 1e9:.0f}' for x in EN_LOW_S)} "
@@ -500,10 +535,10 @@ def decks(code, band, fine, cell, p, n, vdd):
         "latched": ("startup_latched", f"startup bench: from {cell}'s latched pattern, vctrl {LATCH_VCTRL_V} V; {which}",
                     {"@PARAMS@": params(code, 1, 1, never, T_NEVER_S * 7), "@IC@": "\n".join(latched_ic)},
                     WINDOW_S["latched"]),
-        "bias_off": ("startup_bias_off", f"startup bench: from the bias off (en low, vctrl and vs at 0 V), en rising "
-                     f"at {T_OFF_S * 1e9:g} ns; {which}",
-                     {"@PARAMS@": params(code, 1, 0, never, T_NEVER_S * 7, t_en=T_OFF_S), "@IC@": "\n".join(off_ic)},
-                     BIAS_OFF_STOP_S),
+        "bias_off": ("startup_bias_off", f"startup bench: from the bias off (the power-up with en low until "
+                     f"{T_OFF_S * 1e9:g} ns); {which}",
+                     {"@PARAMS@": params(code, 0, 0, never, T_NEVER_S * 7, t_en=T_OFF_S),
+                      "@IC@": "* none: every node from 0 V (uic), en low until t_en"}, BIAS_OFF_STOP_S),
     }
 
 
@@ -542,8 +577,9 @@ def main():
 
     waves = run_all(decks(code, band, fine, cell, p, n, vdd), base, names)
     edges = {run: clock_edges(w["time"], w["v(clk_adc)"], w["v(vdd_s)"]) for run, w in waves.items()}
-    fb_edges = {run: clock_edges(w["time"], w["v(fb)"], w["v(vdd_s)"]) for run, w in waves.items()}
-    cases, f_vdd, f_step = judge(edges, fb_edges)
+    fb_edges = {run: swing_edges(w["time"], w["v(fb)"], w["v(vdd_s)"]) for run, w in waves.items()}
+    ring_edges = {run: swing_edges(w["time"], w["v(p0)"], w["v(vdd_s)"]) for run, w in waves.items()}
+    cases, f_vdd, f_step = judge(edges, fb_edges, ring_edges)
     run_of = {c[0]: run for run, group in (("chain", CHAIN_CASES), ("latched", LATCHED_CASES),
                                            ("bias_off", BIAS_OFF_CASES)) for c in group}
     lines = []

@@ -90,32 +90,34 @@ def _clock(start, stop, f):
 
 def test_judge_uses_the_settled_frequencies_of_vdd_and_after_the_step():
     # the chain's clock at 4 GHz from 0.5 ns on; 3.8 GHz after the step; the latched run dead; the
-    # bias-off run at 4 GHz from 2 ns; fb an edge every 16 periods
+    # bias-off run at 4 GHz from 1.5 ns after its en rise; fb an edge every 16 periods; the ring's
+    # edges those of the clock
     t_step = su.T_STEP_S
     before = 0.5e-9 + 250e-12 * np.arange(int((t_step - 0.5e-9) / 250e-12))
     after = before[-1] + 250e-12 + 1 / 3.8e9 * np.arange(int((su.CHAIN_STOP_S - before[-1]) * 3.8e9))
     chain = np.r_[before, after] + 10e-12
-    off = _clock(2e-9, su.BIAS_OFF_STOP_S, 4e9)
+    off = _clock(su.T_OFF_S + 1.5e-9, su.BIAS_OFF_STOP_S, 4e9)
     edges = {"chain": chain, "latched": np.array([]), "bias_off": off}
     fb = {"chain": chain[::16], "latched": np.array([]), "bias_off": off[::16]}
-    cases, f_vdd, f_step = su.judge(edges, fb)
+    cases, f_vdd, f_step = su.judge(edges, fb, edges)
     assert f_vdd == pytest.approx(4e9, rel=1e-6) and f_step == pytest.approx(3.8e9, rel=1e-6)
     by = {c.name: c for c in cases}
     assert by["power_up"].t_run_s == pytest.approx(0.51e-9, abs=1e-12)
     assert by["latched"].t_run_s is None
     assert by["supply_step"].f_hz == pytest.approx(3.8e9, rel=1e-6)
     assert by["supply_step"].t_run_s < 0.3e-9       # 5 % of 4 GHz holds 3.8 GHz: it runs from its first edge
-    assert by["bias_off"].t_run_s == pytest.approx(2e-9 - su.T_OFF_S, abs=1e-12)
+    assert by["bias_off"].t_run_s == pytest.approx(1.5e-9, abs=1e-12)
     assert su.figures(cases)[1] == 1
-    # fb: the power-up's first edge 0.51 ns from the start of the ramp, the en rise at 0.6 ns: the
-    # next one, 16 periods later; the bias-off run's first at 2 ns, 1.5 ns after its en rise
+    # fb: the power-up's first edge 0.51 ns from the start of the ramp, before the en rise at 0.6 ns:
+    # the next one, 16 periods later; the bias-off run's first is its ring's first edge, 1.5 ns after
+    # its en rise, and not after it: the next, 16 periods later
     assert by["power_up"].first_fb_s == pytest.approx(0.51e-9 + 16 * 250e-12 - su.T_EN_S, abs=1e-12)
-    assert by["bias_off"].first_fb_s == pytest.approx(2e-9 - su.T_OFF_S, abs=1e-12)
+    assert by["bias_off"].first_fb_s == pytest.approx(1.5e-9 + 16 * 250e-12, abs=1e-12)
     assert by["latched"].first_fb_s is None and by["latched"].en_rise_s is None
     t_fb, missing = su.fb_figure(cases)
     assert missing == [] and t_fb == max(c.first_fb_s for c in cases if c.en_rise_s is not None)
     # a bias-off run whose fb never moves: no figure, and the case named
-    t_fb, missing = su.fb_figure(su.judge(edges, {**fb, "bias_off": np.array([])})[0])
+    t_fb, missing = su.fb_figure(su.judge(edges, {**fb, "bias_off": np.array([])}, edges)[0])
     assert t_fb is None and missing == ["bias_off"]
 
 
@@ -137,12 +139,14 @@ def test_a_window_that_ends_drifting_has_no_time():
 
 def test_first_fb_edge_after_en_rises():
     fb = np.array([1e-9, 3e-9, 7e-9])
-    assert su.the_first_fb_edge(fb, 2e-9, 10e-9) == pytest.approx(1e-9)
-    assert su.the_first_fb_edge(fb, 3e-9, 10e-9) == pytest.approx(4e-9)      # an edge at the rise is before it
-    assert su.the_first_fb_edge(fb, 7.5e-9, 10e-9) is None
-    assert su.the_first_fb_edge(fb, 2e-9, 2.5e-9) is None                    # past the window
+    ring = np.arange(1, 40) * 0.25e-9                                      # running from 0.25 ns
+    assert su.the_first_fb_edge(fb, ring, 2e-9, 10e-9) == pytest.approx(1e-9)
+    assert su.the_first_fb_edge(fb, ring, 3e-9, 10e-9) == pytest.approx(4e-9)  # an edge at the rise is before it
+    assert su.the_first_fb_edge(fb, ring, 7.5e-9, 10e-9) is None
+    assert su.the_first_fb_edge(fb, ring, 2e-9, 2.5e-9) is None              # past the window
+    assert su.the_first_fb_edge(fb, np.array([6e-9]), 2e-9, 10e-9) == pytest.approx(5e-9)  # after the ring's start
     with pytest.raises(dm.MeasureError):
-        su.the_first_fb_edge(fb[::-1], 0, 10e-9)
+        su.the_first_fb_edge(fb[::-1], ring, 0, 10e-9)
     with pytest.raises(dm.MeasureError):
         su.fb_figure([su.Case("x", 0, 8e-9, 1e-9, 4e9, "")])               # no case with an en rise
 
@@ -284,8 +288,27 @@ def test_the_three_decks_fill(tmp_path):
         deck = su.fill({"@TITLE@": title, **base, **fields, "@CONTROL@": su.control("x.dat", stop, ["v(fb)"])})
         assert "Xc0 " in deck and " fb " in deck and f"tran 1p {stop:.6g} 0 3e-12 uic" in deck
     off = runs["bias_off"][2]
-    assert "sup0=1 en0=0" in off["@PARAMS@"] and f"t_en={su.T_OFF_S:.9g}" in off["@PARAMS@"]
-    assert ".ic v(vctrl)=0 v(vs)=0" in off["@IC@"] and all(f"v({x})=0.7" in off["@IC@"] for x in p + n)
+    assert "sup0=0 en0=0" in off["@PARAMS@"] and f"t_en={su.T_OFF_S:.9g}" in off["@PARAMS@"]
+    assert ".ic" not in off["@IC@"] and su.T_OFF_S > su.T_RAMP_S + 1e-9
     assert "sup0=0 en0=0" in runs["chain"][2]["@PARAMS@"] and ".ic" not in runs["chain"][2]["@IC@"]
     assert "v(fb)" in su.vectors(p, n)
     assert runs["bias_off"][3] == pytest.approx(su.T_OFF_S + su.WINDOW_S["bias_off"])
+
+
+def test_full_swing_edges_and_the_ring_before_fb():
+    t = np.arange(0, 3e-9, 1e-12)
+    sup = np.full_like(t, 0.7)
+    # a node hovering about half the supply (0.30 to 0.40 V) gives no edge; one full swing gives one
+    hover = 0.35 + 0.05 * np.sin(2 * np.pi * 4e9 * t)
+    assert len(su.swing_edges(t, hover, sup)) == 0
+    assert len(su.clock_edges(t, hover, sup)) > 0            # the plain crossing would count them
+    full = np.where(t < 1e-9, 0.0, np.clip((t - 1e-9) / 100e-12, 0, 1) * 0.7)
+    assert su.swing_edges(t, full, sup) == pytest.approx([1.05e-9], abs=0.01e-12)
+    # up to 0.5 V (0.71 of the supply) and back to 0: no full swing
+    bump = np.where(t < 1e-9, 0.0, 0.5 * np.exp(-((t - 1.5e-9) / 0.2e-9) ** 2))
+    assert len(su.swing_edges(t, bump, sup)) == 0
+    # fb's edge before the ring's first is not counted; the next one is, from en's rise
+    fb = np.array([0.626e-9, 11.0e-9, 15.0e-9])
+    ring = np.array([7.46e-9, 7.71e-9])
+    assert su.the_first_fb_edge(fb, ring, 0.6e-9, 20e-9) == pytest.approx(10.4e-9)
+    assert su.the_first_fb_edge(fb, np.array([]), 0.6e-9, 20e-9) is None
