@@ -73,3 +73,46 @@ rises (a preset of the FLL's capacitor by the cells, or the logic holding en low
 than vctrl takes to decay), which is a change to freq_det or the logic and moves other benches'
 figures. The en-low stretches are not cheaper a ns than the running ones (334 against 343 time
 points a ns at tt at the 3 ps largest step); they are 40 % of the chained run's points.
+
+## The bench with a window a case, the bias-off start and fb's first edge (signoff sim, schematic, 2026-12-21, tt 25 C, ring5, the circuit of this note)
+
+The bench as it is now (benches/startup.py): three runs, two at a time (the chain: power-up, en low
+for 2, 8 and 32 ns, the settled reading 20 ns after the last en rise, the 5 % supply step; the
+latched start; the start from the bias off, en rising 2 ns after the start of the supply's ramp),
+a window of 8 ns a case (4 ns for the step), each window's last 2 ns held to the halves check, and
+fb's first edge after each en rise counted from the ring's own first edge. Band 2 fine 600; settled
+4.01007 GHz at vdd (halves 4.00987 / 4.00975), 3.98876 GHz after the step.
+
+| case | power-up | en low 2 ns | 8 ns | 32 ns | supply step | latched | bias off |
+|---|---|---|---|---|---|---|---|
+| time (ns) | none | 4.346 | none (halves 4.403 / 4.254 GHz) | none (halves none / 3.662 GHz) | 0.217 | none (halves 4.199 / 4.012 GHz) | none |
+| first fb edge after en (ns) | none by 8 ns | 3.557 | 7.501 | none by 8 ns | - | - | 7.680 |
+
+no_start 5, t_run_ns 4.346; t_fb_ns not printed (no fb edge within the 8 ns windows of the
+power-up and the 32 ns en low), so its rows fail for want of it. vctrl at the windows' ends
+0.2867 V (power-up) and 0.3159 V (bias off), against 0.365-0.371 V where the clock runs. 98.9
+one-core seconds (the chain 78.9, 30514 time points; the latched run 11.2, 2933; the bias-off run
+8.8, 3381), against 369.0 at tt with the schedule above (35729 to 36790 time points in its chain,
+on a machine more loaded: a time point cost 2.7 ms of one core here, about 9 ms there). The 8 ns
+en low is now a miss where the 11 ns window of the schedule above gave 7.662 ns: at 8 ns the FLL
+is still in its overshoot (4.40 GHz), which the halves check refuses; the latched start likewise.
+
+## Bench trials not kept
+
+- The bias-off start from an operating point of the circuit with en low: ngspice's operating
+  point did not converge (dynamic and true gmin stepping and source stepping failed, then
+  "Transient op failed, timestep too small"; tt, scratch deck of the chained run's circuit).
+- The bias-off start by uic with the supply and the code lines at their levels from time zero, en
+  low, vctrl and vs at 0 V and the ring's ten phases at vdd by .ic (tt, signoff sim, 2026-12-21):
+  tspc_div2's output phi settled at 0.36 V (half the supply) with its clock p0 high, and the
+  divider's three div23_cell then toggled fb every 1.245 ns by themselves (fb's full swings at
+  0.064, 0.46, 1.086, 2.327, 3.571, 4.815, 6.06 and 7.306 ns) with the ring stopped until 7.9 ns;
+  counted from en's rise at 0.5 ns that run read a first fb edge of 0.586 ns. Not kept: the
+  divider's own start made those edges, not the ring. Kept: the bias-off run starts as the
+  power-up does (the supply ramped, every node from 0 V) with en low until 2 ns, and fb's first
+  edge counts only after the ring's own first full swing of p0 (at power-up fb swung 0.026 ns
+  after en rose, 6.8 ns before the ring's first edge). The divider's toggling with phi at half
+  the supply is not a state that the product's starts reached in these runs (with en low after
+  running, fb stayed at 0 V in the chained run); a watchdog that reads fb would take such a
+  divider for a running DCO. tspc_div2 holds q on a floating node while its clock is high;
+  whether a long stop can leave it at half the supply was not simulated.
