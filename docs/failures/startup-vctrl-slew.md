@@ -89,7 +89,15 @@ fb's first edge after each en rise counted from the ring's own first edge. Band 
 | first fb edge after en (ns) | none by 8 ns | 3.557 | 7.501 | none by 8 ns | - | - | 7.680 |
 
 no_start 5, t_run_ns 4.346; t_fb_ns not printed (no fb edge within the 8 ns windows of the
-power-up and the 32 ns en low), so its rows fail for want of it. vctrl at the windows' ends
+power-up and the 32 ns en low), so its rows fail for want of it.
+
+At ss -40 C (the same bench, band 1 fine 507, settled 3.95123 GHz at vdd, halves 3.95218 /
+3.95052, 3.90689 GHz after the step): every case but the supply step (0.050 ns) missed, no_start 6;
+the power-up, the 32 ns en low and the bias-off start gave no clock edge at all within 8 ns
+(vctrl 0.1887, 0.2515 and 0.2094 V at their windows' ends), the 2 ns en low and the latched start
+were not within 5 % at 8 ns, the 8 ns en low's last 2 ns read 2.588 / 3.825 GHz; fb's first
+edge 4.438 ns after the 2 ns en low, none within 8 ns after the other three en rises; t_fb_ns not
+printed. 97.6 one-core seconds (36537 time points). vctrl at the windows' ends
 0.2867 V (power-up) and 0.3159 V (bias off), against 0.365-0.371 V where the clock runs. 98.9
 one-core seconds (the chain 78.9, 30514 time points; the latched run 11.2, 2933; the bias-off run
 8.8, 3381), against 369.0 at tt with the schedule above (35729 to 36790 time points in its chain,
