@@ -26,8 +26,8 @@ latched and the bias-off runs one after the other in the other):
 3. startup_bias_off (T_OFF_S + WINDOW_S["bias_off"]): the power-up's start (every node from 0 V,
    uic, the supply ramped over T_RAMP_S) with en held low until T_OFF_S, so that en rises on a DCO
    whose supply, bias cell, ring (its phases at vdd with en low: cells/ring5.sp) and divider have
-   settled with the bias off, and whose FLL's capacitors are empty (vctrl and vs at 0 V, as a long
-   stretch of en low leaves them: freq_det's pull-down holds vctrl at vss). Two other starts were
+   settled with the bias off, and whose vctrl is where freq_det brings it with en low (its hold and
+   its power-up precharge: cells/freq_det.sp), not where a running FLL left it. Two other starts were
    tried for it (tt, 2026-12-21, schematic): an operating point of the circuit with en low did not
    converge (gmin and source stepping failed), and a uic start with the supply at vdd from time
    zero and the ring's phases at vdd by .ic left tspc_div2's output phi floating at 0.36 V, half
