@@ -93,7 +93,15 @@ CIRCUIT_TO = "* ---- start"           # to the one before this
 REGS = ROOT / "rtl" / "regs.sv"       # the watchdog's register and its reset values
 
 F_TARGET_HZ = 4e9
-TMAX_S = dc.TMAX_S                    # 3 ps, as the pushing and fll benches run this circuit
+TMAX_S = 5e-12                        # 50 a cycle at 4 GHz (dco_closed's 3 ps not kept here): with
+                                      # the fast start, the same decks at 3 and 5 ps (8 ns windows;
+                                      # signoff sim and scratch runs, schematic, 2026-12-21) gave every
+                                      # case's time within 8 ps at tt and 7 ps at ss -40 C, the settled
+                                      # frequency within 0.015 %, 34-35 % fewer time points and 23 %
+                                      # less CPU; fb's first edge the same within 6 ps at ss -40 C,
+                                      # and at tt up to 3.4 ns apart (t_fb_ns 4.432 against 3.848: one
+                                      # fb period is 4 ns, and where the divider's count stood when
+                                      # the ring stopped moved with the step)
 T_EDGE_S = dc.T_EDGE_S                # en's edges (the logic's driver, 20 ps)
 T_RAMP_S = 0.5e-9                     # the supply's ramp at power-up
 T_EN_S = 0.6e-9                       # en rises after the ramp
@@ -101,12 +109,21 @@ T_LIMIT_S = 10e-9                     # the clock must run within TOL within thi
 # Each case's window from its event: the time the case's clock has to run within TOL and to show
 # it over its last T_READ_S. A window shorter than T_LIMIT_S makes the case's test stricter, never
 # looser: a case not settled at its window's end has no time.
-WINDOW_S = {"power_up": 8e-9, "en_low_2ns": 8e-9, "en_low_8ns": 8e-9, "en_low_32ns": 8e-9,
-            "supply_step": 4e-9, "latched": 8e-9, "bias_off": 8e-9}
-T_SETTLED_S = 20e-9                   # from the last en rise to the step: with ring5 at ss -40 C the
-                                      # clock read 4.155 and 4.044 GHz over the two halves of the 2 ns
-                                      # 14-16 ns after the 32 ns en low (signoff sim, schematic,
-                                      # 2026-12-21), still falling from a 4.27 GHz overshoot
+WINDOW_S = {"power_up": 8e-9, "en_low_2ns": 7e-9, "en_low_8ns": 7e-9, "en_low_32ns": 7e-9,
+            "supply_step": 3e-9, "latched": 12e-9, "bias_off": 7e-9}
+# Sized on the runs with the fast start (freq_det's hold and precharge; signoff sim, schematic,
+# 2026-12-21, 8 ns windows): the halves of each window's last 2 ns, at ss -40 C (the slowest) the
+# power-up 2.53 / 0.90 % from the settled frequency at 7 ns and 0.90 / 0.24 % at 8, the 32 ns en
+# low -0.89 / +0.28 % at 6 ns and +0.28 / +0.34 % at 7, the bias-off start -1.76 / -0.18 % at 6
+# and -0.18 / +0.14 % at 7 (tt: every en rise within 0.4 % by 6 ns); the latched start, which the
+# FLL brings down from vctrl 0.69 V, +4.73 / +0.02 % at tt at 8 ns and +80.6 / +58.7 % at ss -40 C
+# (so its window is the limit and a reading); fb's first edge after en by 3.848 ns (tt) and 1.974
+# ns (ss -40 C); the supply step within 5 % from 0.13-0.20 ns.
+T_SETTLED_S = 10e-9                   # from the last en rise to the step: with the fast start the
+                                      # halves read +0.343 / +0.191 % of the 20 ns reading at 8 ns and
+                                      # +0.093 / +0.047 % at 10 ns at ss -40 C, -0.019 / -0.007 % at
+                                      # 10 ns at tt (signoff sim, schematic, 2026-12-21); with the slow
+                                      # start they had read 4.155 and 4.044 GHz at 16 ns at ss -40 C
 T_READ_S = 2e-9                       # a settled frequency: 2 ns (8 periods at 4 GHz)
 SETTLED_DRIFT = 0.01                  # the two halves of a settled frequency's reading agree within 1 %
                                       # (a fifth of TOL), or the reading is not settled

@@ -286,7 +286,7 @@ def test_the_three_decks_fill(tmp_path):
     base = {"@HEADER@": "h", "@NETLIST@": "n", "@DCO@": section, "@SAVE@": " ".join(su.vectors(p, n))}
     for run, (name, title, fields, stop) in runs.items():
         deck = su.fill({"@TITLE@": title, **base, **fields, "@CONTROL@": su.control("x.dat", stop, ["v(fb)"])})
-        assert "Xc0 " in deck and " fb " in deck and f"tran 1p {stop:.6g} 0 3e-12 uic" in deck
+        assert "Xc0 " in deck and " fb " in deck and f"tran 1p {stop:.6g} 0 {su.TMAX_S:.3g} uic" in deck
     off = runs["bias_off"][2]
     assert "sup0=0 en0=0" in off["@PARAMS@"] and f"t_en={su.T_OFF_S:.9g}" in off["@PARAMS@"]
     assert ".ic" not in off["@IC@"] and su.T_OFF_S > su.T_RAMP_S + 1e-9
