@@ -112,16 +112,15 @@ T_LIMIT_S = 10e-9                     # the clock must run within TOL within thi
 WINDOW_S = {"power_up": 8e-9, "en_low_2ns": 7e-9, "en_low_8ns": 7e-9, "en_low_32ns": 7e-9,
             "supply_step": 3e-9, "latched": 12e-9, "bias_off": 9e-9}
 # Sized on the runs with the fast start (freq_det's hold and precharge; signoff sim, schematic,
-# 2026-12-21, 8 ns windows): the halves of each window's last 2 ns, at ss -40 C (the slowest) the
-# power-up 2.53 / 0.90 % from the settled frequency at 7 ns and 0.90 / 0.24 % at 8, the 32 ns en
-# low -0.89 / +0.28 % at 6 ns and +0.28 / +0.34 % at 7, the bias-off start -1.76 / -0.18 % at 6
-# and -0.18 / +0.14 % at 7 (tt: every en rise within 0.4 % by 6 ns); with these windows at ss 105 C
-# (5 ps) the bias-off start -1.80 / -0.66 % at 7 ns, 1.16 % apart, and so a window of 9 ns for it
-# (at 8 ns the power-up there -0.34 / -0.11 %, the en rises after running within 0.33 % at 7 ns);
-# the latched start, which the
-# FLL brings down from vctrl 0.69 V, +4.73 / +0.02 % at tt at 8 ns and +80.6 / +58.7 % at ss -40 C
-# (so its window is the limit and a reading); fb's first edge after en by 3.848 ns (tt) and 1.974
-# ns (ss -40 C); the supply step within 5 % from 0.13-0.20 ns.
+# 2026-12-21): the halves of each window's last 2 ns against the settled frequency. With 8 ns
+# windows at ss -40 C: the power-up 2.53 / 0.90 % at 7 ns and 0.90 / 0.24 % at 8, the 32 ns en low
+# -0.89 / +0.28 % at 6 ns and +0.28 / +0.34 % at 7, the bias-off start -1.76 / -0.18 % at 6 and
+# -0.18 / +0.14 % at 7 (at tt every en rise within 0.4 % by 6 ns). With these windows at ss 105 C
+# (5 ps): the bias-off start -1.80 / -0.66 % at 7 ns, 1.16 % apart, so its window is 9 ns; the
+# power-up -0.34 / -0.11 % at 8 ns, the en rises after running within 0.33 % at 7 ns. The latched
+# start, which the FLL brings down from vctrl 0.69 V: +4.73 / +0.02 % at tt at 8 ns and +80.6 /
+# +58.7 % at ss -40 C, so its window is the limit and a reading. fb's first edge after en by 3.848
+# ns (tt) and 1.974 ns (ss -40 C); the supply step within 5 % from 0.13-0.20 ns.
 T_SETTLED_S = 10e-9                   # from the last en rise to the step: with the fast start the
                                       # halves read +0.343 / +0.191 % of the 20 ns reading at 8 ns and
                                       # +0.093 / +0.047 % at 10 ns at ss -40 C, -0.019 / -0.007 % at

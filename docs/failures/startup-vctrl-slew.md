@@ -124,3 +124,48 @@ is still in its overshoot (4.40 GHz), which the halves check refuses; the latche
   running, fb stayed at 0 V in the chained run); a watchdog that reads fb would take such a
   divider for a running DCO. tspc_div2 holds q on a floating node while its clock is high;
   whether a long stop can leave it at half the supply was not simulated.
+
+## With freq_det's hold and precharge (the fast start; signoff sim, schematic, 2026-12-21, ring5)
+
+freq_det now holds vctrl near its operating point while en is low (a replica of the ring's footer
+through a transmission gate, the charge kept) and precharges it at power-up (a comparator and a
+pull-up), in place of the pull to 0 V (cells/freq_det.sp). The bench as committed: windows of 8 ns
+(power-up), 7 ns (each en rise after running), 9 ns (the bias off), 12 ns (the latched start), 3 ns
+(the step), the reference 10 ns after the last en rise, a 5 ps largest step; the seven points of
+its rows one after the other (`signoff sim ... startup -j 1`), two ngspice at a time. Times in ns
+from each case's event to a clock within 5 % for good; fb: the first edge after en rises, in ns
+from en's edge; "none": not within 5 % and settled by the window's end.
+
+| point (band, fine) | power-up | en low 2 ns | 8 ns | 32 ns | step | latched | bias off | fb's first edge, worst | settled at vdd (GHz) | no_start | one-core s | time points |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 25 C (2, 600) | 1.568 | 1.294 | 2.003 | 2.426 | 0.160 | 6.429 | 2.435 | 4.236 | 4.00777 | 0 | 88.4 | 22653 |
+| ss 105 C (1, 507) | 3.414 | 0.369 | 0.231 | 1.510 | 0.133 | none | 4.385 | 4.771 | 4.02592 | 1 | 81.0 | 21314 |
+| ff -40 C (4, 221) | 1.699 | 1.261 | 1.488 | 1.537 | 0.037 | 4.029 | 1.744 | 3.688 | 3.99544 | 0 | 105.5 | 24231 |
+| tt -40 C (2, 600) | 2.953 | 1.249 | 2.106 | 2.348 | 0.138 | 6.328 | 2.485 | 4.213 | 3.97659 | 0 | 85.7 | 23005 |
+| ss -40 C (1, 507) | 4.600 | 1.389 | 2.612 | 3.164 | 0.016 | none | 3.693 | 4.112 | 3.95279 | 1 | 82.9 | 22256 |
+| tt 105 C (2, 685) | 2.860 | 0.295 | 0.182 | 0.836 | 0.024 | 6.437 | 1.252 | 4.220 | 4.00564 | 0 | 84.7 | 22174 |
+| ff 105 C (4, 377) | 2.844 | 0.230 | 0.606 | 1.578 | 0.080 | 4.113 | 1.321 | 4.477 | 3.99664 | 0 | 85.3 | 23174 |
+
+Every start from the bias off or with en low runs within 4.600 ns (the power-up at ss -40 C), and
+fb's first edge comes within 4.771 ns of en's rise (the power-up at ss 105 C) against the
+watchdog's 32 ns (WDOG.wd_quiet, 8 reference cycles). startup_time, startup_fb and their cold and
+hot rows are met at every point; startup_misses misses at ss 105 C and startup_misses_cold at ss
+-40 C, on the latched start alone: there the FLL brings vctrl down from 0.69 V too slowly, the
+clock still 6.5 / 3.3 % (ss 105 C) and 8.5 / 3.2 % (ss -40 C) above its settled frequency over the
+two halves of the window's last 2 ns, 10-12 ns after the start. The hold and the precharge act
+while en is low and at power-up, not on a vctrl that is too high with en high. The 613.5
+one-core seconds of the seven points are 10.2 one-core minutes (1.35 to 1.76 a point; the machine
+shared with other runs), against 4.3 to 6.9 a point with the earlier schedule.
+
+Before the windows were cut, with the same decks (8 ns windows, the reference 20 ns after the last
+en rise) at 3 ps and at 5 ps: at tt t_run_ns 2.436 / 2.435 and every case's time within 8 ps,
+the settled frequency 4.01070 / 4.01105 GHz, 37194 / 24499 time points, 128.6 / 99.0 one-core
+seconds; fb's first edge up to 3.4 ns apart (t_fb_ns 3.848 / 4.432: one fb period is 4 ns, and
+where the divider's count stood when the ring stopped moved with the step); at ss -40 C every
+case's time within 7 ps and fb's first edges within 6 ps, 36930 / 24153 time points, 120.6 / 92.9
+one-core seconds. The latched start at 8 ns was not settled at tt (halves +4.73 / +0.02 %) nor
+within 5 % at ss -40 C (+80.6 / +58.7 %): its window is the limit and a reading.
+
+Trial not kept: the bias-off start with a 7 ns window (with the windows above otherwise, 5 ps): at
+ss 105 C its last 2 ns's halves read 3.95363 / 3.99932 GHz, 1.16 % apart, and the case had no time
+(no_start 2); at 9 ns it runs in 4.385 ns.
