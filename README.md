@@ -315,9 +315,11 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   at 0 V, all at vdd and the old latched pattern at vctrl 0.69 V at tt, ss and ff at -40 and
   105 C (42 starts). The start-up bench (benches/startup.py: the FLL closed, power-up, en low
   for 2, 8 and 32 ns, the latched pattern, the bias off, a 5 % supply step, and fb's first edge
-  after each en rise against the watchdog's quiet time) is in the configuration; at tt its rows
-  miss on the FLL's own start from vctrl at 0 V, too slow for a clock within 5 % in its window
-  (signoff/pending).
+  after each en rise against the watchdog's quiet time) is in the configuration. With freq_det
+  holding vctrl near its operating point while en is low and precharging it at power-up (signoff
+  sim at its seven points, schematic): every start from the bias off or with en low within 4.600
+  ns, fb's first edge within 4.771 ns of en against the watchdog's 32 ns; the latched start
+  (vctrl 0.69 V) is not settled by 12 ns at ss 105 C and ss -40 C (signoff/pending).
 - **A watchdog on the feedback edges.** A DCO that stops gives the detector a constant decision,
   which a slow one in the band search also gives for up to 700 edges
   (docs/failures/watchdog-decision-runs.md), so the logic watches fb itself: a 2-bit Gray
@@ -511,8 +513,8 @@ corner are not reached: the margins are the table's), bias_r's low-power bypass 
 resized, and no cascode was tried against the detector's pushing. RVT or LVT cells for the
 logic were not tried again with the decision register in place. Doubled wire loads were not
 repeated on ring5 (`docs/wires2x.md` is of ring4). Found by runs and not repaired
-(signoff/pending): the FLL's slow start from vctrl at 0 V (the start-up bench's rows miss on it
-at tt; its other points not run), and the charge packet that a
+(signoff/pending): the FLL's slow pull of vctrl down from 0.69 V (the start-up bench's latched
+start at ss 105 C and ss -40 C), and the charge packet that a
 major carry of the fine bank draws when it falls in the charging phase (about 40 ps of phase at
 4 GHz; docs/failures/loop-model-ss-wires2x.md; a bank retimed bit by bit was tried and split a
 carry at the end of the charging phase).
