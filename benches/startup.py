@@ -101,7 +101,10 @@ TMAX_S = 5e-12                        # 50 a cycle at 4 GHz (dco_closed's 3 ps n
                                       # less CPU; fb's first edge the same within 6 ps at ss -40 C,
                                       # and at tt up to 3.4 ns apart (t_fb_ns 4.432 against 3.848: one
                                       # fb period is 4 ns, and where the divider's count stood when
-                                      # the ring stopped moved with the step)
+                                      # the ring stopped moved with the step); every run at the
+                                      # seven points went through at 5 ps, ff -40 and 105 C too
+                                      # (the loop bench's decks had stopped on "timestep too small"
+                                      # at 4 and 5 ps in ff runs)
 T_EDGE_S = dc.T_EDGE_S                # en's edges (the logic's driver, 20 ps)
 T_RAMP_S = 0.5e-9                     # the supply's ramp at power-up
 T_EN_S = 0.6e-9                       # en rises after the ramp

@@ -76,11 +76,11 @@ points a ns at tt at the 3 ps largest step); they are 40 % of the chained run's 
 
 ## The bench with a window a case, the bias-off start and fb's first edge (signoff sim, schematic, 2026-12-21, tt 25 C, ring5, the circuit of this note)
 
-The bench as it is now (benches/startup.py): three runs, two at a time (the chain: power-up, en low
-for 2, 8 and 32 ns, the settled reading 20 ns after the last en rise, the 5 % supply step; the
-latched start; the start from the bias off, en rising 2 ns after the start of the supply's ramp),
-a window of 8 ns a case (4 ns for the step), each window's last 2 ns held to the halves check, and
-fb's first edge after each en rise counted from the ring's own first edge. Band 2 fine 600; settled
+The bench then (benches/startup.py with 8 ns windows at 3 ps): three runs, two at a time (the
+chain: power-up, en low for 2, 8 and 32 ns, the settled reading 20 ns after the last en rise, the
+5 % supply step; the latched start; the start from the bias off, en rising 2 ns after the start of
+the supply's ramp), a window of 8 ns a case (4 ns for the step), each window's last 2 ns held to
+the halves check, and fb's first edge after each en rise counted from the ring's own first edge. Band 2 fine 600; settled
 4.01007 GHz at vdd (halves 4.00987 / 4.00975), 3.98876 GHz after the step.
 
 | case | power-up | en low 2 ns | 8 ns | 32 ns | supply step | latched | bias off |
