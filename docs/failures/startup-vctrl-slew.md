@@ -17,7 +17,7 @@ Settled 4.00816 GHz at vdd, 3.97843 GHz after the step; no_start 2, t_run_ns 8.7
 seconds. The latched start stayed latched (vctrl 0.692 V, every |p_i - n_i| 0.000 V at 10-11 ns):
 the check that the latch of docs/failures/ripple-cold-ring-start.md would have failed.
 
-## ring5 (signoff sim, schematic, 2026-12-21, one point at a time; the bench as committed)
+## ring5 (signoff sim, schematic, 2026-12-21, one point at a time; the bench of commit 5e0c0c3)
 
 | point | power-up | en low 2 ns | 8 ns | 32 ns | supply step | latched | settled at vdd / after the step (GHz) | t_run_ns | no_start | one-core s |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -66,15 +66,15 @@ down from 0.69 V too slowly (4.26 GHz at 10-11 ns, 5.8 % above the 4.028 GHz set
   and 4.044 GHz (still falling from a 4.27 GHz overshoot after the 32 ns en low). Kept: 20 ns,
   and a reading whose halves differ by more than 1 % fails the bench.
 
-## Not done
+## Not done then
 
-No fix is made: the product change would be a start of vctrl nearer its operating point when en
+No fix was made then (the fix since: the last section): the product change would be a start of vctrl nearer its operating point when en
 rises (a preset of the FLL's capacitor by the cells, or the logic holding en low for less time
 than vctrl takes to decay), which is a change to freq_det or the logic and moves other benches'
 figures. The en-low stretches are not cheaper a ns than the running ones (334 against 343 time
 points a ns at tt at the 3 ps largest step); they are 40 % of the chained run's points.
 
-## The bench with a window a case, the bias-off start and fb's first edge (signoff sim, schematic, 2026-12-21, tt 25 C, ring5, the circuit of this note)
+## The bench with a window a case, the bias-off start and fb's first edge (signoff sim, schematic, 2026-12-21, tt 25 C and ss -40 C, ring5, freq_det with its pull to 0 V)
 
 The bench then (benches/startup.py with 8 ns windows at 3 ps): three runs, two at a time (the
 chain: power-up, en low for 2, 8 and 32 ns, the settled reading 20 ns after the last en rise, the
@@ -105,7 +105,7 @@ on a machine more loaded: a time point cost 2.7 ms of one core here, about 9 ms 
 en low is now a miss where the 11 ns window of the schedule above gave 7.662 ns: at 8 ns the FLL
 is still in its overshoot (4.40 GHz), which the halves check refuses; the latched start likewise.
 
-## Bench trials not kept
+## Bench trials not kept (the bias-off start)
 
 - The bias-off start from an operating point of the circuit with en low: ngspice's operating
   point did not converge (dynamic and true gmin stepping and source stepping failed, then
@@ -169,3 +169,6 @@ within 5 % at ss -40 C (+80.6 / +58.7 %): its window is the limit and a reading.
 Trial not kept: the bias-off start with a 7 ns window (with the windows above otherwise, 5 ps): at
 ss 105 C its last 2 ns's halves read 3.95363 / 3.99932 GHz, 1.16 % apart, and the case had no time
 (no_start 2); at 9 ns it runs in 4.385 ns.
+
+Not run on this freq_det: every other bench (tuning, pushing, fll, offset, divider, model, loop,
+ripple), whose circuits hold freq_det too; the start-up bench with every wire load doubled.
