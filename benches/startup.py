@@ -57,8 +57,11 @@ that a window shorter than a slow start cannot pass it) has no time.
 The watchdog's allowance (rtl/fb_watch.sv, rtl/regs.sv WDOG.wd_quiet): after en rises the ring
 must give its first fb edge within wd_quiet reference cycles (8 of REF_PERIOD_S, 32 ns at the
 reset value, read from rtl/regs.sv by wd_quiet_reset). For every case with an en rise (power-up,
-the three en-low cases, the bias-off start) the bench finds fb's first rising edge (at half the
-supply) after the start of en's rising edge (the_first_fb_edge).
+the three en-low cases, the bias-off start) the bench finds fb's first rising edge after the
+ring's own first rising edge after the start of en's rising edge, both full swings (swing_edges:
+from below a quarter of the supply to above three quarters, timed at half the supply), and gives
+it from the start of en's edge (the_first_fb_edge): an fb edge of the divider's own start, before
+the ring runs, does not count.
 
 Prints no_start = the number of cases that did not run within T_LIMIT_S (never, later, or not
 within their window), t_run_ns = the worst time of the cases that ran, and t_fb_ns = the latest
