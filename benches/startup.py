@@ -116,7 +116,7 @@ T_LIMIT_S = 10e-9                     # the clock must run within TOL within thi
 # it over its last T_READ_S. A window shorter than T_LIMIT_S makes the case's test stricter, never
 # looser: a case not settled at its window's end has no time.
 WINDOW_S = {"power_up": 8e-9, "en_low_2ns": 7e-9, "en_low_8ns": 7e-9, "en_low_32ns": 7e-9,
-            "supply_step": 3e-9, "latched": 12e-9, "bias_off": 9e-9}
+            "supply_step": 6e-9, "latched": 12e-9, "bias_off": 9e-9}
 # Sized on the runs with the fast start (freq_det's hold and precharge; signoff sim, schematic,
 # 2026-12-21): the halves of each window's last 2 ns against the settled frequency. With 8 ns
 # windows at ss -40 C: the power-up 2.53 / 0.90 % at 7 ns and 0.90 / 0.24 % at 8, the 32 ns en low
@@ -126,7 +126,11 @@ WINDOW_S = {"power_up": 8e-9, "en_low_2ns": 7e-9, "en_low_8ns": 7e-9, "en_low_32
 # power-up -0.34 / -0.11 % at 8 ns, the en rises after running within 0.33 % at 7 ns. The latched
 # start, which the FLL brings down from vctrl 0.69 V: +4.73 / +0.02 % at tt at 8 ns and +80.6 /
 # +58.7 % at ss -40 C, so its window is the limit and a reading. fb's first edge after en by 3.848
-# ns (tt) and 1.974 ns (ss -40 C); the supply step within 5 % from 0.13-0.20 ns.
+# ns (tt) and 1.974 ns (ss -40 C); the supply step within 5 % from 0.13-0.20 ns. With freq_det's
+# hold as built (its two comparators on vctrl) the clock rose after the step to 0.95 vdd, by 1.6 %
+# at ff -40 C, and fell back through its level before the step: a 3 ns window's last 2 ns read
+# 4.0259 / 3.9712 GHz there, 1.37 % apart, and the step case had no settled frequency, so its
+# window is 6 ns.
 T_SETTLED_S = 10e-9                   # from the last en rise to the step: with the fast start the
                                       # halves read +0.343 / +0.191 % of the 20 ns reading at 8 ns and
                                       # +0.093 / +0.047 % at 10 ns at ss -40 C, -0.019 / -0.007 % at

@@ -332,7 +332,9 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   while the watchdog's restart of it (en low for 32 ns first) took 0.5 to 4.1 ns at tt, ss -40
   and ss 105 C
   (docs/failures/fll-fast-start.md; freq_det's header has the table). The start-up bench as
-  committed ran at its seven points on this freq_det (docs/failures/startup-vctrl-slew.md).
+  committed, at its seven points (signoff sim): every start from the bias off or with en low
+  within 4.486 ns, fb's first edge within 4.853 ns of en against the watchdog's 32 ns, the
+  latched start not settled by 12 ns at ss 105 C and ss -40 C (docs/failures/startup-vctrl-slew.md).
 - **A watchdog on the feedback edges.** A DCO that stops gives the detector a constant decision,
   which a slow one in the band search also gives for up to 700 edges
   (docs/failures/watchdog-decision-runs.md), so the logic watches fb itself: a 2-bit Gray

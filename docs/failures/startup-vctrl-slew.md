@@ -125,7 +125,7 @@ is still in its overshoot (4.40 GHz), which the halves check refuses; the latche
   divider for a running DCO. tspc_div2 holds q on a floating node while its clock is high;
   whether a long stop can leave it at half the supply was not simulated.
 
-## With freq_det's hold and precharge (the fast start; signoff sim, schematic, 2026-12-21, ring5)
+## With freq_det's first hold and precharge (a transmission gate to a footer replica, a precharge comparator; signoff sim, schematic, 2026-12-21, ring5)
 
 freq_det now holds vctrl near its operating point while en is low (a replica of the ring's footer
 through a transmission gate, the charge kept) and precharges it at power-up (a comparator and a
@@ -170,5 +170,40 @@ Trial not kept: the bias-off start with a 7 ns window (with the windows above ot
 ss 105 C its last 2 ns's halves read 3.95363 / 3.99932 GHz, 1.16 % apart, and the case had no time
 (no_start 2); at 9 ns it runs in 4.385 ns.
 
-Not run on this freq_det: every other bench (tuning, pushing, fll, offset, divider, model, loop,
-ripple), whose circuits hold freq_det too; the start-up bench with every wire load doubled.
+
+## With freq_det's hold as built (its two comparators on vctrl; signoff sim, schematic, 2026-12-21, ring5)
+
+freq_det's hold as built (cells/freq_det.sp: a window of two comparators on vctrl, a pull-up below
+and a pull-down above a replica's level, while en is low and about 1.4 ns after it rises; a
+power-up comparator for about 5 ns after the supply). The bench as committed (the windows above,
+the step's now 6 ns), the seven points one after the other (`signoff sim ... startup -j 1`):
+
+| point | power-up | en low 2 ns | 8 ns | 32 ns | step | latched | bias off | fb's first edge, worst | settled at vdd / after the step (GHz) | no_start | one-core s | time points |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 25 C | 1.831 | 0.276 | 1.285 | 1.859 | 0.113 | 6.427 | 2.477 | 4.294 | 4.01103 / 3.98116 | 0 | 89.6 | 23317 |
+| ss 105 C | 4.001 | 0.222 | 0.943 | 0.641 | 0.047 | none | 4.486 | 4.853 | 4.02733 / 3.98671 | 1 | 82.0 | 21921 |
+| ff -40 C | 1.465 | 0.731 | 1.538 | 1.379 | 0.148 | 4.001 | 0.676 | 3.661 | 3.99687 / 3.96695 | 0 | 107.6 | 24994 |
+| tt -40 C | 2.502 | 0.482 | 1.651 | 1.002 | 0.013 | 6.335 | 2.496 | 4.202 | 3.97785 / 3.94429 | 0 | 103.5 | 23758 |
+| ss -40 C | 4.158 | 0.364 | 1.911 | 2.698 | 0.074 | none | 3.664 | 3.652 | 3.95371 / 3.90912 | 1 | 95.7 | 22946 |
+| tt 105 C | 3.174 | 0.354 | 1.518 | 1.977 | 0.188 | 6.436 | 1.819 | 4.275 | 4.00594 / 3.98086 | 0 | 90.0 | 22873 |
+| ff 105 C | 3.159 | 1.961 | 1.913 | 1.390 | 0.123 | 4.113 | 0.870 | 3.569 | 4.00076 / 3.97451 | 0 | 94.1 | 23794 |
+
+Every start from the bias off or with en low runs within 4.486 ns (the bias-off start at ss
+105 C), fb's first edge comes within 4.853 ns of en's rise (the power-up at ss 105 C) against the
+watchdog's 32 ns; startup_time, startup_fb and their cold and hot rows are met at every point.
+The latched start with en high is still the FLL's alone: at ss 105 C and ss -40 C its last 2 ns's
+halves read 4.28827 / 4.15837 GHz (+6.5 / +3.3 % of the settled 4.02733) and 4.29972 / 4.08780
+GHz (+8.8 / +3.4 % of 3.95371), so startup_misses misses at ss 105 C and startup_misses_cold at
+ss -40 C (no_start 1 there). 662.5 one-core seconds for the seven points, 11.0 one-core minutes
+(1.37 to 1.79 a point; the machine shared with other runs).
+
+Trial not kept: the step's window of 3 ns. On this freq_det the clock rose after the step to 0.95
+vdd (by 1.6 % at ff -40 C, 1 ns readings 3.985, 4.037, 4.065, 4.026, 3.991, 3.971 GHz from the
+step on) where on the first cut it fell (3.989, 3.958, 3.961, 3.966 GHz), and the 3 ns window's
+last 2 ns read 4.0259 / 3.9712 GHz at ff -40 C, 1.37 % apart: no settled frequency after the step,
+no time for the step case, no_start 1 there (every other case at the seven points the same to
+the digit as in the table; 76.6 to 100.1 one-core seconds a point). At 6 ns the step case runs within 0.013 to 0.188 ns at every point.
+
+Not run by this bench's runs on freq_det's hold: every other bench (tuning, pushing, fll, offset,
+divider, model, loop, ripple), whose circuits hold freq_det too; the start-up bench with every
+wire load doubled.
