@@ -528,8 +528,8 @@ corner are not reached: the margins are the table's), bias_r's low-power bypass 
 resized, and no cascode was tried against the detector's pushing. RVT or LVT cells for the
 logic were not tried again with the decision register in place. Doubled wire loads were not
 repeated on ring5 (`docs/wires2x.md` is of ring4). freq_det's hold and precharge were measured
-by the start-up bench at its seven points (signoff sim), and since then by the fll and tuning
-benches at tt alone (their other corners, and the pushing, ripple, loop and model benches, were
+by the start-up bench at its seven points (signoff sim), and since then by the fll, tuning and
+pushing benches at tt alone (their other corners, and the ripple, loop and model benches, were
 not run on it). Found by runs and not repaired (signoff/pending): the FLL's slow pull of vctrl
 down from 0.69 V with en high (the start-up bench's latched start at ss 105 C and ss -40 C), and
 the charge packet that a major carry of the fine bank draws when it falls in the charging phase
