@@ -313,9 +313,10 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   mode see five inversions, so no DC state is stable; Cl is 0.2 fF (from 0.5) to give back the
   fifth stage's delay (docs/failures/ring-five-stage.md). In scratch decks it ran from all nodes
   at 0 V, all at vdd and the old latched pattern at vctrl 0.69 V at tt, ss and ff at -40 and
-  105 C (42 starts). A start-up bench with the FLL closed was written and run at five points
-  but is not in the configuration yet (signoff/pending); the FLL's slow start from vctrl at 0 V
-  that it found is repaired in freq_det (next item).
+  105 C (42 starts). The start-up bench (benches/startup.py: the FLL closed, power-up, en low
+  for 2, 8 and 32 ns, the latched pattern, the bias off, a 5 % supply step, and fb's first edge
+  after each en rise against the watchdog's quiet time) is in the configuration; the FLL's slow
+  start from vctrl at 0 V that it found is repaired in freq_det (next item).
 - **An FLL that starts in nanoseconds.** freq_det's pull-down emptied C1 while en was low, and
   from vctrl at 0 V the FLL took 9.4 ns (tt) and 14.9 ns (ss -40 C) to bring the clock within 5 %
   after power-up. Now nothing pulls vctrl down: while en is low C1 keeps the running code's
@@ -330,7 +331,10 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   pattern at vctrl 0.69 V with en high is still the FLL's alone and misses at ss -40 and ss 105 C,
   while the watchdog's restart of it (en low for 32 ns first) took 0.5 to 4.1 ns at tt, ss -40
   and ss 105 C
-  (docs/failures/fll-fast-start.md; freq_det's header has the table).
+  (docs/failures/fll-fast-start.md; freq_det's header has the table). The start-up bench as
+  committed, at its seven points (signoff sim): every start from the bias off or with en low
+  within 4.486 ns, fb's first edge within 4.853 ns of en against the watchdog's 32 ns, the
+  latched start not settled by 12 ns at ss 105 C and ss -40 C (docs/failures/startup-vctrl-slew.md).
 - **A watchdog on the feedback edges.** A DCO that stops gives the detector a constant decision,
   which a slow one in the band search also gives for up to 700 edges
   (docs/failures/watchdog-decision-runs.md), so the logic watches fb itself: a 2-bit Gray
@@ -556,11 +560,12 @@ corner are not reached: the margins are the table's), bias_r's low-power bypass 
 resized, and no cascode was tried against the detector's pushing. RVT or LVT cells for the
 logic were not tried again with the decision register in place. Doubled wire loads were not
 repeated on ring5 (`docs/wires2x.md` is of ring4). freq_det's hold and precharge were measured
-by scratch runs of the start-up bench (not in the configuration) at the 4 GHz code of each
-corner only, and since then by the fll, tuning and pushing benches at tt alone (their other
-corners, and the ripple, loop and model benches, were not run on it). Found by runs and not
-repaired (signoff/pending): the charge packet that a major carry of the fine bank draws when it
-falls in the charging phase (about 40 ps of phase at 4 GHz; docs/failures/loop-model-ss-wires2x.md; a bank retimed bit by bit was tried and split a
+by the start-up bench at its seven points (signoff sim), and since then by the fll, tuning and
+pushing benches at tt alone (their other corners, and the ripple, loop and model benches, were
+not run on it). Found by runs and not repaired (signoff/pending): the FLL's slow pull of vctrl
+down from 0.69 V with en high (the start-up bench's latched start at ss 105 C and ss -40 C), and
+the charge packet that a major carry of the fine bank draws when it falls in the charging phase
+(about 40 ps of phase at 4 GHz; docs/failures/loop-model-ss-wires2x.md; a bank retimed bit by bit was tried and split a
 carry at the end of the charging phase).
 
 ### Cost
