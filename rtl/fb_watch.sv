@@ -37,9 +37,10 @@
 // then for up to N = 20 DCO cycles of the divider at the FLL's slow start, which the steady limit
 // (a running DCO's fb period, at most about 2 reference cycles) need not cover.
 // The start-up bench's worst first fb edge after en rises, which the allowance must exceed twice
-// over: not measured on this design yet (the bench is being rebuilt; its earlier runs on the
-// slow FLL gave no ADC clock edge for 5 to 10 ns after power-up, then up to N slow DCO cycles
-// before fb rises).
+// over: 4.853 ns (ss 105 C; 3.569 to 4.853 ns over its seven points, N = 16, freq_det's hold and
+// power-up precharge; benches/startup.py t_fb_ns, signoff sim, schematic, 2026-12-21), against
+// the 64 ns allowed (its earlier runs on the slow FLL gave no ADC clock edge for 5 to 10 ns after
+// power-up, then up to N slow DCO cycles before fb rises).
 // History: quiet counted from edge 1 with the steady limit alone, so the first fb rise had to be
 // sampled by edge quiet_i - 2 (24 ns at 8), against the quiet_i cycles (32 ns) this header then
 // stated; tb/tb.sv wdog_start on that logic (Icarus, tt, seed 1, 2026-12-21) ended in four stops
@@ -54,8 +55,8 @@
 // (rtl/regs.sv: WDOG.quiet): a running DCO is taken for stopped only below 250 MHz / 8 = 31 MHz of
 // fb (625 MHz of DCO at N = 20). The real-number model starts at once (model/rnm/dco_rnm.sv;
 // tb/tb.sv delays its start to place the first fb edge), and the transistor loop bench starts its
-// ring from a static pattern with the bias on (benches/loop.py); a start from the bias off was not
-// simulated on transistors.
+// ring from a static pattern with the bias on (benches/loop.py); the start from the bias off on
+// transistors is the start-up bench's (benches/startup.py: the DCO and divider alone, no logic).
 // Reset: rst_ni (asynchronous assert) clears the counter and the synchroniser; the counter's
 // release is asynchronous to fb, which a Gray counter tolerates (its first edge may be lost).
 `timescale 1ps/1ps
