@@ -112,12 +112,16 @@ SETTLE_TOL = 2e-3          # the window's halves must agree within 0.2 %
 # 10.5): at tt -40, ss -40 and ff 105 C range_low, range_high and band_overlap stayed within a tenth
 # of their margins of the 9/10.5 ns runs' (docs/failures/tuning-start-kick.md). The fine gain's
 # four points (the 4 GHz band's ends, which also set the model's parameters, and the typical
-# corner's) stay at 12 and 10 ns: the fine gain is a difference of two periods about 16 % apart,
-# and at 7 and 5.5 ns the typical corner's two points still read 0.03 and 0.07 % off their 10 ns
-# frequencies (settled by SETTLE_TOL), which moved kdco_dev_pct by 0.47 to 0.69 points (-18.132
-# against -17.593 % at ff 105 C, where a tenth of the margin is 0.25).
-RUN_S = {"anchor": 12.0e-9, "lp1": 8.5e-9, "sweep": 4.5e-9, "sweep_slow": 6.0e-9,
-         "clock": 4.5e-9, "clock_slow": 6.0e-9, "typical": 10.0e-9}
+# corner's) run 9 ns (11.7 ns at ss): the fine gain is a difference of two periods about 16 %
+# apart, and at 7 and 5.5 ns the typical corner's two points still read 0.03 and 0.07 % off their
+# 10 ns frequencies (settled by SETTLE_TOL), which moved kdco_dev_pct by 0.35 to 0.74 points
+# (-18.132 against -17.593 % at ff 105 C, where a tenth of the margin is 0.24). At 9 ns (from 12
+# and 10) the 12/10 ns runs' waves cut there moved kdco_dev_pct by -0.135 to +0.058 points at the
+# six points, 0.002 at ss -40 C (a tenth of its margin 0.158), +0.055 at ff 105 C (failure note
+# "The DCO's uic start kicked vctrl by 30-40 mV and the FLL took 6 ns to settle",
+# section "The fine gain's points cut to 9 ns").
+RUN_S = {"anchor": 9.0e-9, "lp1": 8.5e-9, "sweep": 4.5e-9, "sweep_slow": 6.0e-9,
+         "clock": 4.5e-9, "clock_slow": 6.0e-9, "typical": 9.0e-9}
 LONG_WINDOW = ("anchor", "lp1", "sweep_slow", "clock_slow")
 RUN_SCALE = {"ss": 1.3}     # the FLL settles slower at the slow corner (a time constant of ~2 ns at
                             # ss -40 C against ~1 ns at tt): its runs are 1.3 times as long

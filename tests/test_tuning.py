@@ -315,7 +315,7 @@ def test_deck_fills_every_field(monkeypatch, tmp_path):
     assert "c_fine3=1 c_fine4=1 c_fine5=0 c_fine6=1 c_fine7=0 c_fine8=0 c_fine9=1" in text
     assert ".tran 1p 4.5e-09 0 5e-12 uic" in text      # the sweep's 4.5 ns run, 5 ps step
     # the 4 GHz band's ends, the low-power mode, the typical corner and the output clock keep 3 ps
-    for kind, stop in (("anchor", "1.2e-08"), ("lp1", "8.5e-09"), ("typical", "1e-08"), ("clock", "4.5e-09"),
+    for kind, stop in (("anchor", "9e-09"), ("lp1", "8.5e-09"), ("typical", "9e-09"), ("clock", "4.5e-09"),
                        ("clock_slow", "6e-09")):
         text = tuning.deck(tuning.Point("corner", 0, 2, 600, 0, kind, 0.373, 0.134), setting, tmp_path / "x.dat")
         assert f".tran 1p {stop} 0 3e-12 uic" in text, kind

@@ -169,3 +169,58 @@ of the section above, a tenth of each row's margin in brackets):**
      14.9).
    - tt -40 C not run with these lengths (its sweep and clock figures are those of 1., where
      they ran at these lengths; its fine gain has the widest margin of the three, a tenth 1.84).
+
+## The fine gain's points cut to 9 ns (2026-12-21; kept)
+
+**Asked:** the fine gain's four points (the corner's 4 GHz band at fine 0 and 1023, kind
+"anchor"; the typical corner's band 2 at fine 0 and 1023, kind "typical") ran 12 and 10 ns
+(15.6 ns for the anchors at ss), lengthened while the start kicked vctrl. With the start powered
+and biased by `.ic` (the section above), do shorter runs give the same figures?
+
+**How:** the four runs at each of the six points that CI runs (tt, ss and ff at -40 and 105 C) at
+12 and 10 ns, their waveforms kept (a copy of the bench in a scratch folder, its first step
+only: signoff sim, schematic, 2026-12-21, one ngspice at a time), then read as the bench reads
+them (benches/tuning.py settled_frequency over the last 3 ns of an anchor and the last 2 ns of a
+typical run) with the run cut at each shorter length. A run stopped earlier is the longer run's
+first part: the cut waves gave the figures of the runs of section 1 above at 7 and 5.5 ns to the
+last digit (kdco_spread 1.091, 18.341 and -18.132 % at tt -40, ss -40 and ff 105 C), and the
+typical points at 5.5 ns 4.486164 and 3.729596 GHz, as those runs read.
+
+**kdco_dev_pct's move** from its 12/10 ns figure, by anchor/typical length in ns (a tenth of the
+row's margin in the second column; "u": a window not settled, which would run again):
+
+| point | 12/10 ns | tenth | 7/5.5 | 7/10 | 12/5.5 | 8/9 | 8.5/9 | **9/9** | 9/8 | 10/10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 1.827 | 1.817 | -0.735 | -0.149 | -0.587 | -0.117 | -0.098 | **-0.086** | -0.164 | -0.072 |
+| tt 105 C | -2.585 | 1.741 | -0.351 | +0.212 | -0.561 | +0.033 | -0.002 | **-0.029** | -0.104 | -0.008 |
+| ss -40 C | 18.421 | 0.158 | -0.080 | +0.606 | -0.682 | +0.158 | +0.037 | **+0.002** | -0.089 | +0.007 |
+| ss 105 C | 13.090 | 0.691 | -0.484 | +0.169 | -0.652 | +0.104 | +0.078 | **+0.058** | -0.029 | +0.000 |
+| ff -40 C | -13.486 | 0.651 | -0.431 | +0.068 | -0.499 | -0.086 | -0.135 | **-0.135** | -0.201 | -0.020 |
+| ff 105 C | -17.593 | 0.241 | -0.539 | -0.065 | -0.475 | +0.003 | +0.032 | **+0.055** | -0.008 | +0.087 |
+
+No window was unsettled at any of these lengths. So the old lengths (7 and 5.5 ns) do not give
+the same figures, and chiefly for the typical points: at 5.5 ns they still read +0.028 and
+-0.074 % off their 10 ns frequencies, which alone moves the fine gain by 0.5 to 0.7 points at
+every corner; the anchors at 7 ns move it by up to 0.61 (ss -40 C, 7/10 ns). The typical band 2
+fine 1023 still rises by 1.1e-4 of its frequency from 8 to 9 ns and by 1.2e-5 from 9 to 10 ns.
+An anchor at 8 ns moves ss -40 C by +0.158 against a tenth of 0.158 (not kept).
+
+**Kept:** 9 ns for both kinds (11.7 ns for the anchors at ss; benches/tuning.py RUN_S). The
+bench then run through at the worst points of its rows (signoff sim, schematic, 2026-12-21, one
+ngspice at a time, TUNING_PARALLEL=1), against the bench as committed before (a tenth of each
+row's margin in brackets):
+- ss -40 C: range_low 2.0325 GHz against 2.0325, range_high 5.2100 against 5.2206 (0.022),
+  band_overlap 4.117 against 4.090 % (0.109), kdco_spread 18.423 against 18.421 % (0.158),
+  clock_swing 100.817 against 100.828 %, clock_duty 52.480 against 52.468 % (0.253); no point
+  named as drifting; 50941 time points against 54272 (3331 fewer), 227 one-core seconds.
+- ff 105 C: range_low 2.8834 against 2.8837 GHz (0.0116), range_high 7.1935 against 7.1938,
+  band_overlap 4.012 against 4.004 % (0.100), kdco_spread -17.538 against -17.593 % (0.241),
+  clock_swing 100.843 against 100.860 %, clock_duty 54.294 against 54.291 % (0.071); 40244 time
+  points against 43014 (2770 fewer), 199 one-core seconds.
+The sweep's and the clock's figures move too, though their runs are as before: each sweep point
+starts from the estimate learnt from the points before it (the anchors first), and a 4.5 or 6 ns
+sweep run still drifts by up to a few tenths of a percent over its window, so a preset a fraction
+of a mV away reads another frequency (range_high at ss -40 C by half a tenth of its margin).
+Over the six points the four runs hold 17744 time points fewer (2766, 2732, 3331, 3324, 2821
+and 2770 at tt -40, tt 105, ss -40, ss 105, ff -40 and ff 105 C), about 6 % of the bench's; at
+that share of the 55.4 one-core minutes of the CI run of 3cefae6, about 3.4 one-core minutes.
