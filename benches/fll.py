@@ -17,7 +17,9 @@ mode), and benches/fll_fit.py fits the loop's step response to those block means
 second pole makes it) for the -3 dB bandwidth. A response that the fit finds unsettled (drifting
 before the step, or not settled by the end) is run once more, that mode alone, with a longer
 settling and record; a mode found drifting before its step settles that much longer from the
-start at the points after it (in place of a run and its rerun there).
+start at the points after it (in place of a run and its rerun there). The responses that the
+bench's own runs found unsettled at a point (RERUN_AT_ONCE: ss 105 and -40 C on ring5) run at once
+as their rerun would.
 
 Off the corner's own temperature (the locked limits' corner: tt 25, ss 105, ff -40 C) the 4 GHz
 point's low-power run stops at its step (TO_STEP_4GHZ): its bandwidth is read only from the
@@ -106,6 +108,23 @@ CODE_SHIFT_105_LSB = {"tt": 84.6, "ff": 155.9}
 # before the step (no step there judges its drift either). The low-noise run keeps its step: its
 # size is the period per LSB that places 3.0 GHz.
 TO_STEP_4GHZ = (1,)
+# Responses that the bench's first run finds unsettled at a point on ring5, by (process, temperature)
+# and target: {mode: "before"} for a response not settled when stepped (drifting, or scattered
+# beyond the step's tenth, before it), {mode: "end"} for one not settled by the end of its record.
+# Such a mode runs at once as its rerun would (RETRY_MORE_S more settling than it has, and
+# T_AFTER_RETRY_S after the step), so that the first run is the deck that the rerun ran and its
+# figures are the same; a mode marked "before" also counts as not settled when stepped, so that the
+# later points settle it longer as they did after the rerun. The runs (fll bench as committed,
+# signoff sim, schematic, 2026-12-21, one ngspice at a time; fll_record.txt of each point): at
+# ss 105 C the 5 GHz point in both modes (lp 0: its step within ten times the scatter before it;
+# lp 1: a drift of 12.9 MHz before a step of -80 MHz), rerun for 94.7 one-core seconds after a
+# first run of 58.6; at ss -40 C the 4 GHz low-noise run (a drift of -8.1 MHz before a step of
+# -57 MHz; 44.0 s, its rerun 45.5 s) and the 5 GHz low-power run (settling time 4.63 ns against
+# 12 ns after the step; 69.8 s, its rerun 51.9 s). ring4 reran the 5 GHz point at ss 105 C and
+# the 4 GHz low-noise run at ss -40 C too (failure note "The fll bench's runs made twice or thrown
+# away: 10 of its 68 one-core minutes"). At tt, ff and the other temperatures nothing was rerun.
+RERUN_AT_ONCE = {("ss", 105.0): {5.0e9: {0: "before", 1: "before"}},
+                 ("ss", -40.0): {4.0e9: {0: "before"}, 5.0e9: {1: "end"}}}
 LIMITS = dc.ROOT / "signoff" / "oscsampclk.limits.toml"
 
 
@@ -201,15 +220,29 @@ def unsettled_before_the_step(error):
     return bool(re.search(r"drifts by .* before the step|scatter before it", str(error)))
 
 
-def measure(target, band, fine, start, notes, longer=(), unsettled=None, to_step=()):
+def measure(target, band, fine, start, notes, longer=(), unsettled=None, to_step=(), at_once=None):
     """run_point, the modes in longer settling RETRY_MORE_S more before the step from the start and
-    the modes in to_step stopping at their step (no fit: None); a mode whose response the fit finds
-    unsettled (drifting before the step, its blocks there scattered beyond the step's tenth, or not
+    the modes in to_step stopping at their step (no fit: None); the modes of at_once ({mode:
+    "before" or "end"}, RERUN_AT_ONCE's) run as their rerun would, RETRY_MORE_S more settling and a
+    record of T_AFTER_RETRY_S, those marked "before" added to unsettled (when given); a mode whose
+    response the fit finds unsettled (drifting before the step, its blocks there scattered beyond the step's tenth, or not
     settled by the end) is run once more with RETRY_MORE_S more settling than it had and a record
     of T_AFTER_RETRY_S; any other failure of the fit, or a second one, fails. A mode found
     unsettled before its step is added to the set unsettled (when given)."""
-    more = {mode: RETRY_MORE_S if mode in longer else 0.0 for mode in MODES}
-    base, stepped, out = run_point(target, band, fine, start, MODES, more, {mode: 0.0 for mode in to_step})
+    at_once = at_once or {}
+    if set(at_once) & set(to_step) or not set(at_once.values()) <= {"before", "end"}:
+        raise dc.BenchError(f"{target / 1e9:.1f} GHz: a mode run at once as its rerun must be "
+                            f"stepped and marked 'before' or 'end' ({at_once!r})")
+    more = {mode: (RETRY_MORE_S if mode in longer else 0.0) + (RETRY_MORE_S if mode in at_once else 0.0)
+            for mode in MODES}
+    after = {mode: 0.0 for mode in to_step} | {mode: T_AFTER_RETRY_S for mode in at_once}
+    for mode, when in sorted(at_once.items()):
+        notes.append(f"{target / 1e9:.1f} GHz lp {mode}: run at once as its rerun ({more[mode] * 1e9:.0f} ns more before "
+                     f"the step, {T_AFTER_RETRY_S * 1e9:.0f} ns after it): its first run here was not settled "
+                     + ("when stepped" if when == "before" else "by the end of its record"))
+        if when == "before" and unsettled is not None:
+            unsettled.add(mode)
+    base, stepped, out = run_point(target, band, fine, start, MODES, more, after)
     again = []
     for mode in MODES:
         fit = out[mode][0]
@@ -256,7 +289,8 @@ def main():
         for attempt in range(2):
             band, fine = dc.split_code(code)
             base, stepped, out = measure(target, band, fine, start, notes, longer, unsettled,
-                                         TO_STEP_4GHZ if target == TARGETS_HZ[0] and not own else ())
+                                         TO_STEP_4GHZ if target == TARGETS_HZ[0] and not own else (),
+                                         RERUN_AT_ONCE.get((dc.env("SIGNOFF_PROCESS"), float(dc.env("SIGNOFF_TEMP"))), {}).get(target))
             fit0, pre0 = out[0]
             f_point = pre0["f"]
             if abs(f_point / target - 1) <= F_TOL:

@@ -304,6 +304,45 @@ def test_a_mode_unsettled_before_its_step_is_noted_and_a_longer_mode_settles_lon
     assert calls == [((0, 1), {0: 0.0, 1: 0.0}, {1: 0.0}, False)]
 
 
+def test_a_mode_run_at_once_as_its_rerun_is_the_reruns_deck(monkeypatch):
+    # ss -40 C, 4 GHz: the low-noise run as its rerun was (6 ns more, 20 ns after), the low-power
+    # run to its step as before; the low-noise mode counts as not settled when stepped
+    calls, _ = _fit_run_point(monkeypatch, {})
+    notes, unsettled = [], set()
+    fll.measure(4e9, 1, 447, START, notes, unsettled=unsettled, to_step=(1,), at_once={0: "before"})
+    assert calls == [((0, 1), {0: fll.RETRY_MORE_S, 1: 0.0}, {1: 0.0, 0: fll.T_AFTER_RETRY_S}, False)]
+    assert unsettled == {0} and "4.0 GHz lp 0: run at once as its rerun (6 ns more" in notes[0]
+    # ss -40 C, 5 GHz: lp 0 longer from the earlier point, lp 1 as its rerun; unsettled at the end
+    # is no reason to settle longer later
+    calls, _ = _fit_run_point(monkeypatch, {})
+    unsettled = set()
+    fll.measure(5e9, 0, 132, START, [], longer=(0,), unsettled=unsettled, at_once={1: "end"})
+    assert calls == [((0, 1), {0: fll.RETRY_MORE_S, 1: fll.RETRY_MORE_S}, {1: fll.T_AFTER_RETRY_S}, False)]
+    assert unsettled == set()
+    # still unsettled: run again as any other, with RETRY_MORE_S more than it had
+    calls, _ = _fit_run_point(monkeypatch, {1: fll.fll_fit.FitError(DRIFT)})
+    fll.measure(5e9, 0, 173, START, [], at_once={0: "before", 1: "before"})
+    assert calls[1] == ((1,), {1: 2 * fll.RETRY_MORE_S}, fll.T_AFTER_RETRY_S, True)
+    # a mode both stopped at its step and run as its rerun, or an unknown mark, fails
+    for bad in ({"to_step": (0,), "at_once": {0: "before"}}, {"at_once": {1: "later"}}):
+        with pytest.raises(dc.BenchError):
+            fll.measure(4e9, 1, 447, START, [], **bad)
+
+
+def test_main_runs_at_once_what_ring5_reran_and_nothing_elsewhere(monkeypatch, tmp_path):
+    got = []
+    calls, _ = _main_with(monkeypatch, tmp_path, "-40", process="ss", at_once_calls=got)
+    assert [c[0] for c in calls] == [4e9, 3e9, 5e9]
+    assert got == [{0: "before"}, None, {1: "end"}]
+    got = []
+    _main_with(monkeypatch, tmp_path, "105", process="ss", at_once_calls=got)
+    assert got == [None, None, {0: "before", 1: "before"}]
+    for process, temp in (("tt", "25"), ("tt", "-40"), ("tt", "105"), ("ff", "-40"), ("ff", "105")):
+        got = []
+        _main_with(monkeypatch, tmp_path, temp, process=process, at_once_calls=got)
+        assert got == [None, None, None], (process, temp)
+
+
 def test_the_first_code_shifts_above_25_c_by_process():
     tt, ff, ss = (1.0, 1.0), (0.90, 0.95), (1.10, 1.05)
     # 105 C: the codes that the bench's own correction ran in the CI run of 6fc962f
@@ -388,19 +427,22 @@ class _Fit:
         self.overshoot, self.residual_hz, self.noise_hz = 0.0, 1e5, 1e5
 
 
-def _main_with(monkeypatch, tmp_path, temp, drift_at_4ghz=()):
-    """fll.main with measure and the runs stood in, at tt and temp; returns the measure calls
-    (target, longer, to_step), the printed figure's line and fll_bw.txt."""
-    for key, value in {"SIGNOFF_RFAC": "1.0", "SIGNOFF_CFAC": "1.0", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt",
-                       "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": "0.7"}.items():
+def _main_with(monkeypatch, tmp_path, temp, drift_at_4ghz=(), process="tt", at_once_calls=None):
+    """fll.main with measure and the runs stood in, at process (tt) and temp; returns the measure
+    calls (target, longer, to_step), the printed figure's line and fll_bw.txt; at_once_calls, when
+    given, gets each call's at_once."""
+    for key, value in {"SIGNOFF_RFAC": "1.0", "SIGNOFF_CFAC": "1.0", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": process,
+                       "SIGNOFF_PROCESS": process, "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": "0.7"}.items():
         monkeypatch.setenv(key, value)
     monkeypatch.setattr(dc, "bias_vsw", lambda: {0: 0.132, 1: 0.158})
     monkeypatch.setattr(dc, "RUNS", [])
     calls = []
     bws = {(4e9, 0): 215e6, (4e9, 1): 114e6, (3e9, 0): 245e6, (3e9, 1): 158e6, (5e9, 0): 148e6, (5e9, 1): 98.6e6}
 
-    def measure(target, band, fine, start, notes, longer=(), unsettled=None, to_step=()):
+    def measure(target, band, fine, start, notes, longer=(), unsettled=None, to_step=(), at_once=None):
         calls.append((target, tuple(longer), tuple(to_step)))
+        if at_once_calls is not None:
+            at_once_calls.append(at_once)
         if target == 4e9:
             unsettled |= set(drift_at_4ghz)
         pre = {"f": target * 1.005, "vctrl": 0.37 + (target - 4e9) * 1e-11, "vs": 0.134,

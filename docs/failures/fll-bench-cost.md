@@ -76,3 +76,43 @@ bw_mhz as in CI. What is left of the 833 s can't be known before a run: the 5 GH
 ss 105 C and the 4 GHz low-noise run at ss -40 C are the first of their kind to drift (the 4 and
 3 GHz points at ss 105 C drifted by at most 0.05 of their steps; ff 3 GHz by 0.07 without a
 rerun), and the other cuts above move a figure or leave a fit at the edge of its checks.
+
+## On ring5 (2026-12-21): the reruns known before a run, run at once
+
+**Seen:** the fll bench as committed (ring5, the code's temperature term of ring4) at the seven
+points that CI runs (`signoff sim signoff/oscsampclk.toml fll --corner tt` and the same for ss
+and ff, each running that corner's own temperature and its project rows' ends; schematic,
+2026-12-21, one ngspice at a time, the machine shared with other runs; fll_record.txt and
+fll_runs.txt of each point). No point ran its 4 GHz code twice: the first run read 3.99865 GHz at
+tt -40 C, 4.03300 at tt, 4.02415 at tt 105 C, 4.07247 at ss (105 C), 4.01583 at ff (-40 C) and
+4.02864 at ff 105 C, inside F_TOL (2 %); at ss -40 C the first run was inside F_TOL too (its
+rerun read 4.00125). The reruns were of responses not settled:
+
+| point | decks (runs) | rerun | time points | CPU s | bw_mhz |
+|---|---|---|---|---|---|
+| tt -40 C | 3 (6) | none | 46193 | 170.7 | 97.389 |
+| tt | 3 (6) | none | 49875 | 180.4 | 100.876 |
+| tt 105 C | 3 (6) | none | 45335 | 157.7 | 83.627 |
+| ss (105 C) | 4 (8) | 5 GHz, both modes (lp 0: the step within ten times the scatter before it; lp 1: a drift of 12.9 MHz before a step of -80 MHz) | 75394 | 260.6 | 44.526 |
+| ss -40 C | 5 (8) | 4 GHz lp 0 (a drift of -8.1 MHz before a step of -57 MHz), 5 GHz lp 1 (settling time 4.63 ns against 12 ns after the step) | 76370 | 279.3 | 57.936 |
+| ff (-40 C) | 3 (6) | none | 51530 | 197.7 | 157.547 |
+| ff 105 C | 3 (6) | none | 45948 | 163.4 | 102.598 |
+| all | 24 (46) | | 390645 | 1409.8 | |
+
+The two ss points are those that ring4 reran (above; the 5 GHz low-power run at ss -40 C is new
+on ring5). A rerun is the same deck with RETRY_MORE_S more settling and T_AFTER_RETRY_S after the
+step, from the same start: what the first run adds is thrown away.
+
+**Kept:** benches/fll.py RERUN_AT_ONCE names those responses by process, temperature and target,
+and each runs at once as its rerun would (in the same deck as the point's other mode); a mode
+that was not settled when stepped still counts so for the later points (ss -40 C: 3.0 and 5.0 GHz
+low-noise runs settle 6 ns longer, as before). Run again at ss and ss -40 C (signoff sim, the same
+day, the same machine): every fit line of fll_record.txt, block_currents.txt and fll_bw.txt the
+same to the last digit as the bench's before (bw_mhz 44.526 and 57.936), the decks' time points
+those of the reruns (26514 at ss 5 GHz; 17926 at ss -40 C 4 GHz, the rerun's lp 0 run and the
+first run's lp 1 run to its step in one deck; 23384 at 5 GHz); ss 59012 time points against
+75394 (215.6 against 260.6 CPU s), ss -40 C 59810 against 76370 (215.8 against 279.3). 32942 time
+points fewer, 8.4 % of the bench's over the seven points: about 5.1 of the 60.4 one-core minutes
+of the CI run of 3cefae6 at its rates. A response that the table does not name and that does not
+settle is still run again, as before.
+
