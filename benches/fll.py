@@ -94,14 +94,19 @@ RETRY_MORE_S = 6e-9
 T_AFTER_RETRY_S = 20e-9
 MODES = (0, 1)
 # The 4 GHz code's shift at 105 C from the design's line, by process: the ring runs faster hot at a
-# given code (band 2 fine 568 read 3.9963, 4.0305 and 4.0822 GHz at tt -40, 25 and 105 C, band 4
-# fine 189 4.0161 and 4.1097 GHz at ff -40 and 105 C: the CI run of 6fc962f), and at 105 C the line
-# landed over F_TOL from 4 GHz at tt and ff, so that point ran twice. The shifts are the bench's own
-# correction there (code 2032.6 at tt, 3072.98 at ff, against the line's 1948.0 and 2917.09), so the
-# first run is the one that the correction ran. None below 25 C (the line read within 0.1 to 0.8 %
-# at tt -40 and 25 C, ff -40 C and ss -40 C), none at ss (4.066 GHz at 105 C, inside F_TOL; a shift
-# there would move the point at which the specification row's least figure is measured).
-CODE_SHIFT_105_LSB = {"tt": 84.6, "ff": 155.9}
+# given code, and at 105 C the line lands over F_TOL from 4 GHz at tt and ff, so that point would
+# run twice. The shifts are the bench's own correction there, so that the first run is the one that
+# the correction would run. Fitted on ring4 (the CI run of 6fc962f: band 2 fine 568 read 3.9963,
+# 4.0305 and 4.0822 GHz at tt -40, 25 and 105 C; shifts 84.6 at tt and 155.9 at ff), then on
+# ring5 from the bench's own runs (signoff sim of the fll bench as committed, schematic,
+# 2026-12-21, fll_record.txt): at tt 105 C band 2 fine 653 read 4.02415 GHz with a step of
+# -44.215 MHz, whose correction lies at code 2035.78 against the line's 1948.0 (87.8: fine 656);
+# at ff 105 C band 4 fine 319 read 4.02864 GHz with a step of -36.943 MHz, correction at 3064.51
+# against 2917.09 (147.4: fine 319, the deck that ran). None below 25 C (on ring5 the line read
+# 3.99865, 4.03300 and 4.01583 GHz at tt -40, tt 25 and ff -40 C, and ss -40 C's first run was
+# inside F_TOL), none at ss (4.07247 GHz at 105 C, inside F_TOL; a shift there would move the
+# point at which the specification row's least figure is measured).
+CODE_SHIFT_105_LSB = {"tt": 87.8, "ff": 147.4}
 # Off the corner's own temperature (tt 25, ss 105, ff -40 C) the 4 GHz point's low-power run stops
 # at its step: its bandwidth goes only to fll_bw.txt, which model/make_params.py reads from the
 # corner's own folder alone, and what the later points take from it (vs, the block currents) lies

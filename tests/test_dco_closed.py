@@ -345,14 +345,14 @@ def test_main_runs_at_once_what_ring5_reran_and_nothing_elsewhere(monkeypatch, t
 
 def test_the_first_code_shifts_above_25_c_by_process():
     tt, ff, ss = (1.0, 1.0), (0.90, 0.95), (1.10, 1.05)
-    # 105 C: the codes that the bench's own correction ran in the CI run of 6fc962f
+    # 105 C: the codes of the bench's own correction on ring5 (fine 656 at tt, 319 at ff)
     code = fll.first_code(4e9, *tt, "tt", 105.0)
-    assert code == pytest.approx(dc.predicted_code(4e9, *tt) + 84.6, abs=1e-9)
-    assert fll.step_codes(dc.split_code(code)[1])[0] == 653 and dc.split_code(code)[0] == 2
+    assert code == pytest.approx(dc.predicted_code(4e9, *tt) + 87.8, abs=1e-9)
+    assert fll.step_codes(dc.split_code(code)[1])[0] == 656 and dc.split_code(code)[0] == 2
     code = fll.first_code(4e9, *ff, "ff", 105.0)
     assert dc.split_code(code)[0] == 4 and fll.step_codes(dc.split_code(code)[1])[0] == 319
     # in proportion above 25 C: half the shift at 65 C; more capacitance hot (the ring runs faster)
-    assert fll.first_code(4e9, *tt, "tt", 65.0) - dc.predicted_code(4e9, *tt) == pytest.approx(42.3, abs=1e-9)
+    assert fll.first_code(4e9, *tt, "tt", 65.0) - dc.predicted_code(4e9, *tt) == pytest.approx(43.9, abs=1e-9)
     # none at or below 25 C, none at ss: the design's line as it was
     for process, rc, temp in (("tt", tt, 25.0), ("tt", tt, -40.0), ("ff", ff, -40.0), ("ss", ss, 105.0), ("ss", ss, -40.0)):
         assert fll.first_code(4e9, *rc, process, temp) == dc.predicted_code(4e9, *rc)

@@ -116,3 +116,15 @@ points fewer, 8.4 % of the bench's over the seven points: about 5.1 of the 60.4 
 of the CI run of 3cefae6 at its rates. A response that the table does not name and that does not
 settle is still run again, as before.
 
+**The code's temperature term refitted on ring5** (CODE_SHIFT_105_LSB, from the same runs; the
+bench's own correction from the first run at 105 C: its frequency and its step's period per LSB):
+tt 87.8 LSB in place of ring4's 84.6 (band 2 fine 653 read 4.02415 GHz with a step of -44.215 MHz:
+correction at code 2035.78 against the line's 1948.0, fine 656), ff 147.4 in place of 155.9 (band
+4 fine 319 read 4.02864 GHz with a step of -36.943 MHz: correction at 3064.51 against 2917.09,
+which the step's bit places at fine 319 again, the deck that ran). With ring4's shifts no point
+ran twice; the refit moves tt 105 C by three LSB. Run at tt 105 C (signoff sim, the same day):
+band 2 fine 656 read 4.02193 GHz (inside F_TOL, no rerun), bw_mhz 83.446 against 83.627 (a tenth
+of the row's margin is 5.4 MHz), the 3.0 and 5.0 GHz codes fine 573 and band 1 fine 160 (565 and
+161), 45371 time points against 45335 and 162.2 one-core seconds against 157.7: no time saved,
+the table now the bench's own correction on these cells. ff 105 C runs the deck it ran (not run
+again).
