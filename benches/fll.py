@@ -103,9 +103,9 @@ MODES = (0, 1)
 # -44.215 MHz, whose correction lies at code 2035.78 against the line's 1948.0 (87.8: fine 656);
 # at ff 105 C band 4 fine 319 read 4.02864 GHz with a step of -36.943 MHz, correction at 3064.51
 # against 2917.09 (147.4: fine 319, the deck that ran). None below 25 C (on ring5 the line read
-# 3.99865, 4.03300 and 4.01583 GHz at tt -40, tt 25 and ff -40 C, and ss -40 C's first run was
-# inside F_TOL), none at ss (4.07247 GHz at 105 C, inside F_TOL; a shift there would move the
-# point at which the specification row's least figure is measured).
+# 3.99865, 4.03300 and 4.01583 GHz at tt -40, tt 25 and ff -40 C, and 4.00125 at ss -40 C in the
+# low-noise run kept there), none at ss (4.07247 GHz at 105 C, inside F_TOL; a shift there would
+# move the point at which the specification row's least figure is measured).
 CODE_SHIFT_105_LSB = {"tt": 87.8, "ff": 147.4}
 # Off the corner's own temperature (tt 25, ss 105, ff -40 C) the 4 GHz point's low-power run stops
 # at its step: its bandwidth goes only to fll_bw.txt, which model/make_params.py reads from the
@@ -230,10 +230,10 @@ def measure(target, band, fine, start, notes, longer=(), unsettled=None, to_step
     the modes in to_step stopping at their step (no fit: None); the modes of at_once ({mode:
     "before" or "end"}, RERUN_AT_ONCE's) run as their rerun would, RETRY_MORE_S more settling and a
     record of T_AFTER_RETRY_S, those marked "before" added to unsettled (when given); a mode whose
-    response the fit finds unsettled (drifting before the step, its blocks there scattered beyond the step's tenth, or not
-    settled by the end) is run once more with RETRY_MORE_S more settling than it had and a record
-    of T_AFTER_RETRY_S; any other failure of the fit, or a second one, fails. A mode found
-    unsettled before its step is added to the set unsettled (when given)."""
+    response the fit finds unsettled (drifting before the step, its blocks there scattered beyond
+    the step's tenth, or not settled by the end) is run once more with RETRY_MORE_S more settling
+    than it had and a record of T_AFTER_RETRY_S; any other failure of the fit, or a second one,
+    fails. A mode found unsettled before its step is added to the set unsettled (when given)."""
     at_once = at_once or {}
     if set(at_once) & set(to_step) or not set(at_once.values()) <= {"before", "end"}:
         raise dc.BenchError(f"{target / 1e9:.1f} GHz: a mode run at once as its rerun must be "

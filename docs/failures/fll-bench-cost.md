@@ -85,8 +85,8 @@ and ff, each running that corner's own temperature and its project rows' ends; s
 2026-12-21, one ngspice at a time, the machine shared with other runs; fll_record.txt and
 fll_runs.txt of each point). No point ran its 4 GHz code twice: the first run read 3.99865 GHz at
 tt -40 C, 4.03300 at tt, 4.02415 at tt 105 C, 4.07247 at ss (105 C), 4.01583 at ff (-40 C) and
-4.02864 at ff 105 C, inside F_TOL (2 %); at ss -40 C the first run was inside F_TOL too (its
-rerun read 4.00125). The reruns were of responses not settled:
+4.02864 at ff 105 C, inside F_TOL (2 %), and at ss -40 C 4.00125 GHz in the low-noise run
+that the bench kept (its rerun; F_TOL is judged on that run). The reruns were of responses not settled:
 
 | point | decks (runs) | rerun | time points | CPU s | bw_mhz |
 |---|---|---|---|---|---|
