@@ -206,21 +206,29 @@ fine 1023 still rises by 1.1e-4 of its frequency from 8 to 9 ns and by 1.2e-5 fr
 An anchor at 8 ns moves ss -40 C by +0.158 against a tenth of 0.158 (not kept).
 
 **Kept:** 9 ns for both kinds (11.7 ns for the anchors at ss; benches/tuning.py RUN_S). The
-bench then run through at the worst points of its rows (signoff sim, schematic, 2026-12-21, one
-ngspice at a time, TUNING_PARALLEL=1), against the bench as committed before (a tenth of each
-row's margin in brackets):
-- ss -40 C: range_low 2.0325 GHz against 2.0325, range_high 5.2100 against 5.2206 (0.022),
-  band_overlap 4.117 against 4.090 % (0.109), kdco_spread 18.423 against 18.421 % (0.158),
-  clock_swing 100.817 against 100.828 %, clock_duty 52.480 against 52.468 % (0.253); no point
-  named as drifting; 50941 time points against 54272 (3331 fewer), 227 one-core seconds.
-- ff 105 C: range_low 2.8834 against 2.8837 GHz (0.0116), range_high 7.1935 against 7.1938,
-  band_overlap 4.012 against 4.004 % (0.100), kdco_spread -17.538 against -17.593 % (0.241),
-  clock_swing 100.843 against 100.860 %, clock_duty 54.294 against 54.291 % (0.071); 40244 time
-  points against 43014 (2770 fewer), 199 one-core seconds.
-The sweep's and the clock's figures move too, though their runs are as before: each sweep point
-starts from the estimate learnt from the points before it (the anchors first), and a 4.5 or 6 ns
-sweep run still drifts by up to a few tenths of a percent over its window, so a preset a fraction
-of a mV away reads another frequency (range_high at ss -40 C by half a tenth of its margin).
+bench then run through at the worst points of its rows, and the bench as committed before at the
+same points (signoff sim, schematic, 2026-12-21, one ngspice at a time, TUNING_PARALLEL=1, the
+machine shared with other runs), after against before (a tenth of each row's margin in brackets):
+
+| point | range_low GHz | range_high GHz | band_overlap % | kdco_spread % | clock_swing % | clock_duty % | time points | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| ss -40 C | 2.0325 / 2.0324 (0.097) | 5.2100 / 5.2222 (0.022) | 4.117 / 4.120 (0.112) | 18.423 / 18.421 (0.158) | 100.817 / 100.924 (1.09) | 52.480 / 52.468 (0.253) | 50941 / 54261 | 227.4 / 239.4 |
+| ss 105 C | 2.1034 / 2.1035 (0.090) | 5.2558 / 5.2667 (0.027) | 3.982 / 3.962 (0.096) | 13.149 / 13.090 (0.691) | 98.990 / 98.993 (0.90) | 52.953 / 52.941 (0.206) | 49003 / 52261 | 208.9 / 236.0 |
+| ff 105 C | 2.8834 / 2.8831 (0.0117) | 7.1935 / 7.1922 (0.219) | 4.012 / 4.004 (0.100) | -17.538 / -17.593 (0.241) | 100.843 / 100.793 (1.08) | 54.294 / 54.293 (0.071) | 40244 / 42978 | 199.4 / 203.8 |
+
+Every figure within a tenth of its margin; the largest share of a tenth is range_high's (0.55 at
+ss -40 C, 0.41 at ss 105 C), and no point was named as drifting or run again. The sweep's and the
+clock's figures move though their runs are as before: each sweep point starts from the estimate
+learnt from the points before it (the anchors first), and a 4.5 or 6 ns sweep run still drifts
+by up to a few tenths of a percent over its window, so a preset a fraction of a mV away reads
+another frequency. For the same reason the figures at TUNING_PARALLEL=2 (CI's: the sweep's
+presets learnt two points at a time) differ from these by as much again (ss -40 C before:
+range_high 5.2206, band_overlap 4.090, clock_swing 100.828 % at 2 against 5.2222, 4.120 and
+100.924 at 1); the fine gain's four points are the same decks at either setting. CI's own
+figures with this change were not run.
+
 Over the six points the four runs hold 17744 time points fewer (2766, 2732, 3331, 3324, 2821
-and 2770 at tt -40, tt 105, ss -40, ss 105, ff -40 and ff 105 C), about 6 % of the bench's; at
-that share of the 55.4 one-core minutes of the CI run of 3cefae6, about 3.4 one-core minutes.
+and 2770 at tt -40, tt 105, ss -40, ss 105, ff -40 and ff 105 C, from their waves; the bench run
+through held 3320, 3258 and 2734 fewer at ss -40, ss 105 and ff 105 C), about 6 % of the bench's
+time points; at that share of the 55.4 one-core minutes of the CI run of 3cefae6, about 3.4
+one-core minutes.
