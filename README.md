@@ -595,6 +595,25 @@ every corner and point where it is run, but the loop's held time (the run's leng
 CI's aims are met in this run: 1:05:42 of wall time against 75 minutes, 438 one-core minutes for
 the spec check and the faults against 460, and a fault stage of 18.9 minutes against 20.
 
+On ring5 the CI run of 3cefae6 took 1:17:14 and 419.2 + 97.4 one-core minutes (failure note "On
+ring5 the loop at tt started 1.0 ns off its phase step, and the product went back to ring4"). Cut
+since, each shown by `signoff sim` of one bench at one point at a time (schematic, 2026-12-21,
+one ngspice at a time), every figure within a tenth of its margin at the points where it is
+worst; CI was not run with them:
+- **Tuning:** the fine gain's four points run 9 ns (from 12 and 10); 17744 time points fewer over
+  the six points, about 3.4 one-core minutes at CI's rates (failure note "The DCO's uic start
+  kicked vctrl by 30-40 mV and the FLL took 6 ns to settle", section "The fine gain's points cut
+  to 9 ns").
+- **fll:** the responses that the bench's own ring5 runs found unsettled at ss 105 and -40 C run
+  at once as their rerun (every fit the same to its last digit), 32942 time points fewer, about
+  5.1 one-core minutes; the first 4 GHz code's temperature term refitted on ring5 (no point ran
+  its code twice with ring4's, so no time; failure note "The fll bench's runs made twice or thrown
+  away: 10 of its 68 one-core minutes", section "On ring5 (2026-12-21): the reruns known before a
+  run, run at once").
+- **Not cut:** pushing (nothing run twice or unread at its seven points), divider and offset
+  (ring5 is in neither deck); the model bench's FLL step is the fll bench's 4 GHz deck at the
+  corner's own temperature, which no ring5 run repeated.
+
 The loop's cost: a 380 ns run at 263 (tt) to 364 (ff) time points a simulated ns. The deck sets
 `xtrtol=7`: with an XSPICE code model in a deck ngspice sets its truncation tolerance to 1 unless
 that variable is set, which had doubled the time points (docs/failures/xspice-trtol-loop-cost.md);
