@@ -16,7 +16,9 @@ Points (lp 0, prop 0 unless named):
   switched at that point's frequency from its vs). The FLL makes the period linear in Csw, so the
   prop-1 rows of dco_table.csv are that point's period times (1 + share), with its vctrl: derived,
   not a closed-loop prop-1 run, whose frequency difference of 1e-4 scattered by 15 to 35 % with
-  the time grid (docs/failures/tuning-prop-step-noise.md);
+  the time grid (docs/failures/tuning-prop-step-noise.md). These lp 1 and prop-1 rows feed
+  model/make_params.py alone, which reads ss at 105 C and ff at -40 C (their own temperatures):
+  at ss -40 C and ff 105 C they are not run (params_read_here);
 - 3.0 and 5.0 GHz, codes interpolated in period from the sweep, for the output clock;
 - the typical corner (TT models, 0.70 V, 25 C, rfac = cfac = 1, the same cells and wire load) at
   fine 0 and 1023 of its 4 GHz band, simulated here with its own header, for the fine gain.
@@ -70,6 +72,7 @@ import os
 import re
 import sys
 import time
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -81,6 +84,7 @@ import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = Path(__file__).resolve().parent / "tuning.sp"
+LIMITS = ROOT / "signoff" / "oscsampclk.limits.toml"
 PROP_TEMPLATE = Path(__file__).resolve().parent / "tuning_prop.sp"
 
 FINE_BITS, BAND_BITS = 10, 3
@@ -659,6 +663,28 @@ def four_ghz_band(points):
     return None if found is None else found[0]
 
 
+def params_read_here(corner, temp_c, limits=LIMITS):
+    """True where model/make_params.py reads this run's low-power and prop-1 rows: it takes the run
+    at the corner's own temperature (the locked limits' corner) where the tuning rows run there (ss
+    at 105 C, ff at -40 C), and interpolates between the rows' temperatures where they do not (tt
+    at 25 C: both ends read). Elsewhere (ss -40 C, ff 105 C) those rows are a record no figure or
+    parameter reads, and their runs (the low-power mode's two points and the four prop decks)
+    are not made. A limits file that can't be read, or a corner it does not name, fails."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+        own = {c["name"]: float(c["temp"]) for c in data["corner"]}[corner]
+        temps = set()
+        for row in data.get("spec", []):
+            if str(row.get("figure", "")).startswith("tuning."):
+                at = row.get("at", {}).get("temp", own)
+                temps |= {float(t) for t in (at if isinstance(at, list) else [at])}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise BenchError(f"{limits} gives no corner temperature or tuning rows for {corner!r}: {error!r}")
+    if not temps:
+        raise BenchError(f"{limits} holds no tuning row")
+    return own not in temps or math.isclose(temp_c, own, abs_tol=1e-9)
+
+
 def corner_setting():
     return Setting("corner", Path(env("SIGNOFF_HEADER")), float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP")),
                    float(env("SIGNOFF_RFAC")), float(env("SIGNOFF_CFAC")), RUN_SCALE.get(env("SIGNOFF_PROCESS"), 1.0))
@@ -705,8 +731,9 @@ def main():
         if four_ghz_band(points) != b4:
             raise BenchError("no band of this corner holds 4 GHz within its fine range")
 
-    # 2. The low-power mode at the same codes.
-    lp1 = [est_c.preset(Point("corner", 1, b4, c, 0, "lp1")) for c in (0, FINE_MAX)]
+    # 2. The low-power mode at the same codes (where make_params reads them: params_read_here).
+    record = params_read_here(env("SIGNOFF_CORNER"), corner.temp)
+    lp1 = [est_c.preset(Point("corner", 1, b4, c, 0, "lp1")) for c in (0, FINE_MAX)] if record else []
     # 3. The rest of the sweep, nearest to 4 GHz first (each estimate leans on the points nearest it).
     done = {(p.band, p.fine) for p in points if p.lp == 0 and p.prop == 0}
     rest = [Point("corner", 0, b, c, 0, "sweep") for b in range(BANDS) for c in (0, FINE_MAX) if (b, c) not in done]
@@ -714,7 +741,7 @@ def main():
     run_all([(p, corner) for p in lp1])
     points += lp1
     # the prop unit at the four points: its share of Csw, and the prop-1 rows derived from it
-    twins = [prop_twin(p, corner) for p in anchors + lp1]
+    twins = [prop_twin(p, corner) for p in anchors + lp1] if record else []
     while rest:
         batch, rest = rest[:PARALLEL], rest[PARALLEL:]
         run_all([(est_c.preset(p), corner) for p in batch])
@@ -774,6 +801,9 @@ def main():
     notes.append(f"least vctrl headroom: {low.result['margin_low'] * 1e3:.1f} mV above vs + 2kT/q at {low.name}, "
                  f"{high.result['margin_high'] * 1e3:.1f} mV below vdd - VR - 2kT/q at {high.name}; "
                  f"{len(regulated)} of {len(sweep)} sweep points in regulation")
+    if not record:
+        notes.append("no low-power or prop-unit runs here: model/make_params.py reads this corner's run at its own "
+                     "temperature (params_read_here)")
     for p, q in zip(anchors + lp1, twins):
         notes.append(f"prop unit lp {p.lp} band {p.band} fine {p.fine}: {q.result['share'] * 100:.5f} % of Csw, "
                      f"{(1 / q.result['f'] - 1 / p.result['f']) * 1e12:+.5f} ps, {(q.result['f'] - p.result['f']) / 1e6:+.4f} MHz "

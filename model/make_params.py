@@ -201,6 +201,11 @@ def generate(corner, build=ROOT / "build/signoff"):
     tun = run_folders(build, "tuning", corner)
     if tun:
         figs, temps, tnotes = [], [], []
+        # the run at the corner's own temperature alone where there is one: the tuning bench makes
+        # no low-power or prop-unit rows at the other end there (benches/tuning.py params_read_here)
+        at = [run_temp(folder) for folder in tun]
+        if any(math.isclose(t, temp, abs_tol=1e-9) for t in at):
+            tun = [f for f, t in zip(tun, at) if math.isclose(t, temp, abs_tol=1e-9)]
         for folder in tun:
             table = folder / "dco_table.csv"
             if not table.exists():

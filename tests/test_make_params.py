@@ -10,6 +10,7 @@ The frequencies are written to full double precision, so the answers hold to ~1e
 
 import json
 import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -393,3 +394,22 @@ def test_a_run_folder_outside_the_project_is_named_by_its_folder(tmp_path, monke
     _, _, sources = make_params.generate("tt", build)
     assert "tuning tuning/tt_temp_25 (a run folder outside the project) (at 25 C)" in sources
     assert str(tmp_path) not in "; ".join(sources)
+
+
+def test_at_a_corner_run_at_its_own_temperature_the_other_end_is_not_read(tmp_path):
+    # ss runs the tuning bench at 105 C (its own) and -40 C; the -40 C run has no lp 1 or prop rows
+    # (benches/tuning.py params_read_here), and make_params takes the 105 C run alone
+    build = tree(tmp_path, "ss", (-40, 105), typical=False)
+    damage_table(build, lambda t: "\n".join(l for l in t.splitlines()
+                                            if not (l.startswith("corner,-40,1,") or re.match(r"corner,-40,0,\d,\d+,1,", l)))
+                 + "\n", folder="tuning/ss_temp_-40")
+    values, _, sources = make_params.generate("ss", build)
+    assert values["t0_ps_lp0_band0"] == pytest.approx(period(0, 0, 105), rel=1e-12, abs=0)
+    assert any("ss_temp_105" in s and "(at 105 C)" in s for s in sources)
+    assert not any("ss_temp_-40" in s for s in sources)
+    # tt has no run at its own temperature (25 C): both ends are read, and a table without lp 1
+    # rows at either fails as before
+    build = tree(tmp_path / "tt", "tt", (-40, 105), typical=False)
+    damage_table(build, lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("corner,-40,1,")) + "\n")
+    with pytest.raises(make_params.GenError, match="not one 4 GHz band"):
+        make_params.generate("tt", build)

@@ -332,3 +332,22 @@ def test_prop_twin_adds_the_share_to_the_period(monkeypatch):
     assert (1 / twin.result["f"] - 1 / point.result["f"]) == pytest.approx(0.05e-12, rel=1e-9, abs=0)
     assert (twin.lp, twin.band, twin.fine, twin.prop) == (1, 2, 1023, 1)
     assert twin.result["vctrl"] == point.result["vctrl"]
+
+
+def test_params_read_here_from_the_locked_limits(tmp_path):
+    # make_params reads ss at 105 C and ff at -40 C (their own temperatures, where the tuning rows
+    # run), and tt at both ends (its own 25 C is between them)
+    got = {(c, t): tuning.params_read_here(c, t) for c in ("tt", "ss", "ff") for t in (-40.0, 105.0)}
+    assert got == {("tt", -40.0): True, ("tt", 105.0): True, ("ss", -40.0): False, ("ss", 105.0): True,
+                   ("ff", -40.0): True, ("ff", 105.0): False}
+    assert tuning.params_read_here("tt", 25.0)
+    with pytest.raises(tuning.BenchError, match="'sf'"):
+        tuning.params_read_here("sf", 25.0)
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[corner]\nname = tt\n")
+    with pytest.raises(tuning.BenchError):
+        tuning.params_read_here("tt", 25.0, garbled)
+    no_rows = tmp_path / "no_rows.toml"
+    no_rows.write_text('[[corner]]\nname = "ss"\ntemp = 105\n')
+    with pytest.raises(tuning.BenchError, match="no tuning row"):
+        tuning.params_read_here("ss", -40.0, no_rows)

@@ -603,7 +603,11 @@ worst; CI was not run with them:
 - **Tuning:** the fine gain's four points run 9 ns (from 12 and 10); 17744 time points fewer over
   the six points, about 3.4 one-core minutes at CI's rates (failure note "The DCO's uic start
   kicked vctrl by 30-40 mV and the FLL took 6 ns to settle", section "The fine gain's points cut
-  to 9 ns").
+  to 9 ns"). No low-power points or prop-unit decks at ss -40 and ff 105 C, whose rows make
+  params does not read: about 4.9 one-core minutes (failure note "Pushing, offset, tuning and
+  divider benches: simulated time that no figure reads", section "Tuning on ring5: the low-power
+  and prop-unit runs where no parameter reads them"). range_high at ss -40 C reads 5.2019 to
+  5.2222 GHz with its point's preset within 2.2 mV: that point is not settled in its run.
 - **fll:** the responses that the bench's own ring5 runs found unsettled at ss 105 and -40 C run
   at once as their rerun (every fit the same to its last digit), 32942 time points fewer, about
   5.1 one-core minutes; the first 4 GHz code's temperature term refitted on ring5 (no point ran

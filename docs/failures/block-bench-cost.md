@@ -110,3 +110,42 @@ stop at the last cycle's ref fall (benches/offset.py); runs of 4 N + 7 with a se
 5 N + 7 for one that counts too few intervals (benches/divider.py). Tuning unchanged. In all,
 about 12.2 one-core minutes less a CI run at CI's seconds: pushing 4.3, offset 3.9, divider 2.2
 and fault_circuit 1.8.
+
+## Tuning on ring5: the low-power and prop-unit runs where no parameter reads them (2026-12-21; kept)
+
+**Seen:** the tuning bench's lp 1 points (the 4 GHz band's two ends in the low-power mode, 8.5 ns,
+11.05 ns at ss) and its four prop-unit decks give no figure: they are dco_table.csv's lp 1 and
+prop-1 rows, which model/make_params.py alone reads. make_params takes the run at the corner's
+own temperature where there is one (ss at 105 C, ff at -40 C) and interpolates between the two
+temperatures only at tt (25 C, between -40 and 105); yet it parsed the other end's table as well,
+so those rows had to be there. At ss -40 C and ff 105 C they were 60.9 and 56.6 of the bench's
+227.4 and 199.4 one-core seconds (27 and 28 %; the fine gain's points at 9 ns, TUNING_PARALLEL=1).
+
+**Kept:** benches/tuning.py params_read_here (from the locked limits: the corners' temperatures
+and the tuning rows' `at`) leaves the lp 1 points and the prop-unit decks out where make_params
+does not read them (ss -40 C, ff 105 C), and model/make_params.py reads a corner's run at its own
+temperature alone where there is one (tests/test_make_params.py, tests/test_tuning.py). Run
+(signoff sim, schematic, 2026-12-21, one ngspice at a time, TUNING_PARALLEL=1; against the bench
+with the fine gain at 9 ns, and against the bench before both cuts, a tenth of each margin of
+the latter in brackets):
+
+| point | range_low GHz | range_high GHz | band_overlap % | kdco_spread % | clock_swing % | clock_duty % | time points | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| ss -40 C | 2.0324 / 2.0325 / 2.0324 (0.097) | 5.2019 / 5.2100 / 5.2222 (0.022) | 4.088 / 4.117 / 4.120 (0.112) | 18.423 / 18.423 / 18.421 (0.158) | 100.898 / 100.817 / 100.924 (1.09) | 52.482 / 52.480 / 52.468 (0.253) | 43364 / 50941 / 54261 | 166.1 / 227.4 / 239.4 |
+| ff 105 C | 2.8837 / 2.8834 / 2.8831 (0.0117) | 7.1901 / 7.1935 / 7.1922 (0.219) | 4.020 / 4.012 / 4.004 (0.100) | -17.538 / -17.538 / -17.593 (0.241) | 100.839 / 100.843 / 100.793 (1.08) | 54.290 / 54.294 / 54.293 (0.071) | 34388 / 40244 / 42978 | 147.4 / 199.4 / 203.8 |
+
+Every figure within a tenth of its margin, but range_high at ss -40 C moved by 0.91 of a tenth
+(5.2019 against 5.2222 GHz). Its point (band 0 fine 0, a 5.85 ns run) is not settled: the three
+runs started it at vctrl 0.41584, 0.41728 and 0.41895 V for a reading at its edges of 0.41647,
+0.41659 and 0.41674 V, and read 5.2019, 5.2100 and 5.2222 GHz (drifting +0.134, +0.051 and
+-0.017 % over its window): about 6.5 MHz a mV of preset. The cut only moves that preset (the
+sweep's presets are learnt from every point run before, the lp 1 points among them); the
+figure's own scatter with the preset is that large: the two presets within 0.7 mV of its
+settled vctrl (0.63 mV low, 0.69 mV high) read 5.2019 and 5.2100 GHz, the one 2.2 mV high before
+both cuts 5.2222. Not repaired here (a longer run of the
+range's two end points would settle it). CI's figures with this change (TUNING_PARALLEL=2) were
+not run.
+
+At ss -40 C 61.3 and at ff 105 C 52.0 one-core seconds less, 27 and 26 % of the bench there: at
+the 55.4 one-core minutes of the CI run of 3cefae6 over six points (about 9.2 a point), about 4.9
+one-core minutes. ss -40 C's and ff 105 C's dco_table.csv now hold no lp 1 or prop-1 rows.
