@@ -12,8 +12,10 @@ is read from its header.spice (.temp):
           0 and 1023 (lp 0, prop 0) -> t0, tfine; at the 4 GHz band also prop 1 and lp 1 -> tprop
           of both modes and lp 1's t0, tfine there. Other bands' lp 1 figures: lp 0's times lp 1's
           period ratio at the 4 GHz band (fine 0 and 1023, linear in the code), written so.
-          Where the tuning bench ran at two temperatures around the corner's, both are read and
-          the figures interpolated linearly in temperature to the corner's (written so).
+          Where the tuning bench ran at the corner's own temperature, that run alone is read (at
+          the other end there it makes no lp 1 or prop rows: benches/tuning.py params_read_here);
+          where it ran at two temperatures around the corner's, both are read and the figures
+          interpolated linearly in temperature to the corner's (written so).
   fll     fll_bw.txt (fll_bw_hz_lp0, fll_bw_hz_lp1)
   offset  offset_meta.txt (pfd_offset_ps, pfd_meta_ps)
   model   model_figures.json (benches/pll.py): jitter_ref_ps per mode (the noise budget's DCO

@@ -615,8 +615,10 @@ worst; CI was not run with them:
   away: 10 of its 68 one-core minutes", section "On ring5 (2026-12-21): the reruns known before a
   run, run at once").
 - **Not cut:** pushing (nothing run twice or unread at its seven points), divider and offset
-  (ring5 is in neither deck); the model bench's FLL step is the fll bench's 4 GHz deck at the
-  corner's own temperature, which no ring5 run repeated.
+  (ring5 is in neither deck); the model bench (at tt, signoff sim on one core: 422.0 one-core
+  seconds, the ISF decks 198.8, the DCO decks 128.8, the FLL's step 64.2, the prop decks 17.5,
+  the Python 12.3; every deck feeds a row, and its FLL step, the fll bench's 4 GHz deck at the
+  corner's own temperature, ran once as in that bench).
 
 The loop's cost: a 380 ns run at 263 (tt) to 364 (ff) time points a simulated ns. The deck sets
 `xtrtol=7`: with an XSPICE code model in a deck ngspice sets its truncation tolerance to 1 unless
