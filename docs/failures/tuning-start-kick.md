@@ -216,6 +216,15 @@ machine shared with other runs), after against before (a tenth of each row's mar
 | ss 105 C | 2.1034 / 2.1035 (0.090) | 5.2558 / 5.2667 (0.027) | 3.982 / 3.962 (0.096) | 13.149 / 13.090 (0.691) | 98.990 / 98.993 (0.90) | 52.953 / 52.941 (0.206) | 49003 / 52261 | 208.9 / 236.0 |
 | ff 105 C | 2.8834 / 2.8831 (0.0117) | 7.1935 / 7.1922 (0.219) | 4.012 / 4.004 (0.100) | -17.538 / -17.593 (0.241) | 100.843 / 100.793 (1.08) | 54.294 / 54.293 (0.071) | 40244 / 42978 | 199.4 / 203.8 |
 
+With this cut and the next (no low-power or prop-unit runs at ss -40 and ff 105 C; tt -40 C
+keeps them), at tt -40 C against the bench before (the same conditions): range_low 2.3699 against
+2.3696 GHz (0.063), range_high 6.0706 against 6.0670 (0.107), band_overlap 4.107 against 4.126 %
+(0.113), kdco_spread 1.741 against 1.827 % (1.82), clock_swing 101.220 against 101.106 % (1.11),
+clock_duty 52.141 against 52.148 % (0.285); 41416 time points against 44052, 205.8 one-core
+seconds against 220.6; the sweep's points named as drifting were those of the bench before
+(band 0 fine 1023 -0.28 against -0.41 %, lp 1 band 2 fine 1023 -0.37 against -0.41 %) and band 4
+fine 1023 (-0.21 %).
+
 Every figure within a tenth of its margin; the largest share of a tenth is range_high's (0.55 at
 ss -40 C, 0.41 at ss 105 C), and no point was named as drifting or run again. The sweep's and the
 clock's figures move though their runs are as before: each sweep point starts from the estimate
