@@ -12,8 +12,10 @@ is read from its header.spice (.temp):
           0 and 1023 (lp 0, prop 0) -> t0, tfine; at the 4 GHz band also prop 1 and lp 1 -> tprop
           of both modes and lp 1's t0, tfine there. Other bands' lp 1 figures: lp 0's times lp 1's
           period ratio at the 4 GHz band (fine 0 and 1023, linear in the code), written so.
-          Where the tuning bench ran at two temperatures around the corner's, both are read and
-          the figures interpolated linearly in temperature to the corner's (written so).
+          Where the tuning bench ran at the corner's own temperature, that run alone is read (at
+          the other end there it makes no lp 1 or prop rows: benches/tuning.py params_read_here);
+          where it ran at two temperatures around the corner's, both are read and the figures
+          interpolated linearly in temperature to the corner's (written so).
   fll     fll_bw.txt (fll_bw_hz_lp0, fll_bw_hz_lp1)
   offset  offset_meta.txt (pfd_offset_ps, pfd_meta_ps)
   model   model_figures.json (benches/pll.py): jitter_ref_ps per mode (the noise budget's DCO
@@ -201,6 +203,11 @@ def generate(corner, build=ROOT / "build/signoff"):
     tun = run_folders(build, "tuning", corner)
     if tun:
         figs, temps, tnotes = [], [], []
+        # the run at the corner's own temperature alone where there is one: the tuning bench makes
+        # no low-power or prop-unit rows at the other end there (benches/tuning.py params_read_here)
+        at = [run_temp(folder) for folder in tun]
+        if any(math.isclose(t, temp, abs_tol=1e-9) for t in at):
+            tun = [f for f, t in zip(tun, at) if math.isclose(t, temp, abs_tol=1e-9)]
         for folder in tun:
             table = folder / "dco_table.csv"
             if not table.exists():

@@ -169,3 +169,75 @@ of the section above, a tenth of each row's margin in brackets):**
      14.9).
    - tt -40 C not run with these lengths (its sweep and clock figures are those of 1., where
      they ran at these lengths; its fine gain has the widest margin of the three, a tenth 1.84).
+
+## The fine gain's points cut to 9 ns (2026-12-21; kept)
+
+**Asked:** the fine gain's four points (the corner's 4 GHz band at fine 0 and 1023, kind
+"anchor"; the typical corner's band 2 at fine 0 and 1023, kind "typical") ran 12 and 10 ns
+(15.6 ns for the anchors at ss), lengthened while the start kicked vctrl. With the start powered
+and biased by `.ic` (the section above), do shorter runs give the same figures?
+
+**How:** the four runs at each of the six points that CI runs (tt, ss and ff at -40 and 105 C) at
+12 and 10 ns, their waveforms kept (a copy of the bench in a scratch folder, its first step
+only: signoff sim, schematic, 2026-12-21, one ngspice at a time), then read as the bench reads
+them (benches/tuning.py settled_frequency over the last 3 ns of an anchor and the last 2 ns of a
+typical run) with the run cut at each shorter length. A run stopped earlier is the longer run's
+first part: the cut waves gave the figures of the runs of section 1 above at 7 and 5.5 ns to the
+last digit (kdco_spread 1.091, 18.341 and -18.132 % at tt -40, ss -40 and ff 105 C), and the
+typical points at 5.5 ns 4.486164 and 3.729596 GHz, as those runs read.
+
+**kdco_dev_pct's move** from its 12/10 ns figure, by anchor/typical length in ns (a tenth of the
+row's margin in the second column; "u": a window not settled, which would run again):
+
+| point | 12/10 ns | tenth | 7/5.5 | 7/10 | 12/5.5 | 8/9 | 8.5/9 | **9/9** | 9/8 | 10/10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 1.827 | 1.817 | -0.735 | -0.149 | -0.587 | -0.117 | -0.098 | **-0.086** | -0.164 | -0.072 |
+| tt 105 C | -2.585 | 1.741 | -0.351 | +0.212 | -0.561 | +0.033 | -0.002 | **-0.029** | -0.104 | -0.008 |
+| ss -40 C | 18.421 | 0.158 | -0.080 | +0.606 | -0.682 | +0.158 | +0.037 | **+0.002** | -0.089 | +0.007 |
+| ss 105 C | 13.090 | 0.691 | -0.484 | +0.169 | -0.652 | +0.104 | +0.078 | **+0.058** | -0.029 | +0.000 |
+| ff -40 C | -13.486 | 0.651 | -0.431 | +0.068 | -0.499 | -0.086 | -0.135 | **-0.135** | -0.201 | -0.020 |
+| ff 105 C | -17.593 | 0.241 | -0.539 | -0.065 | -0.475 | +0.003 | +0.032 | **+0.055** | -0.008 | +0.087 |
+
+No window was unsettled at any of these lengths. So the old lengths (7 and 5.5 ns) do not give
+the same figures, and chiefly for the typical points: at 5.5 ns they still read +0.028 and
+-0.074 % off their 10 ns frequencies, which alone moves the fine gain by 0.5 to 0.7 points at
+every corner; the anchors at 7 ns move it by up to 0.61 (ss -40 C, 7/10 ns). The typical band 2
+fine 1023 still rises by 1.1e-4 of its frequency from 8 to 9 ns and by 1.2e-5 from 9 to 10 ns.
+An anchor at 8 ns moves ss -40 C by +0.158 against a tenth of 0.158 (not kept).
+
+**Kept:** 9 ns for both kinds (11.7 ns for the anchors at ss; benches/tuning.py RUN_S). The
+bench then run through at the worst points of its rows, and the bench as committed before at the
+same points (signoff sim, schematic, 2026-12-21, one ngspice at a time, TUNING_PARALLEL=1, the
+machine shared with other runs), after against before (a tenth of each row's margin in brackets):
+
+| point | range_low GHz | range_high GHz | band_overlap % | kdco_spread % | clock_swing % | clock_duty % | time points | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| ss -40 C | 2.0325 / 2.0324 (0.097) | 5.2100 / 5.2222 (0.022) | 4.117 / 4.120 (0.112) | 18.423 / 18.421 (0.158) | 100.817 / 100.924 (1.09) | 52.480 / 52.468 (0.253) | 50941 / 54261 | 227.4 / 239.4 |
+| ss 105 C | 2.1034 / 2.1035 (0.090) | 5.2558 / 5.2667 (0.027) | 3.982 / 3.962 (0.096) | 13.149 / 13.090 (0.691) | 98.990 / 98.993 (0.90) | 52.953 / 52.941 (0.206) | 49003 / 52261 | 208.9 / 236.0 |
+| ff 105 C | 2.8834 / 2.8831 (0.0117) | 7.1935 / 7.1922 (0.219) | 4.012 / 4.004 (0.100) | -17.538 / -17.593 (0.241) | 100.843 / 100.793 (1.08) | 54.294 / 54.293 (0.071) | 40244 / 42978 | 199.4 / 203.8 |
+
+With this cut and the next (no low-power or prop-unit runs at ss -40 and ff 105 C; tt -40 C
+keeps them), at tt -40 C against the bench before (the same conditions): range_low 2.3699 against
+2.3696 GHz (0.063), range_high 6.0706 against 6.0670 (0.107), band_overlap 4.107 against 4.126 %
+(0.113), kdco_spread 1.741 against 1.827 % (1.82), clock_swing 101.220 against 101.106 % (1.11),
+clock_duty 52.141 against 52.148 % (0.285); 41416 time points against 44052, 205.8 one-core
+seconds against 220.6; the sweep's points named as drifting were those of the bench before
+(band 0 fine 1023 -0.28 against -0.41 %, lp 1 band 2 fine 1023 -0.37 against -0.41 %) and band 4
+fine 1023 (-0.21 %).
+
+Every figure within a tenth of its margin; the largest share of a tenth is range_high's (0.55 at
+ss -40 C, 0.41 at ss 105 C), and no point was named as drifting or run again. The sweep's and the
+clock's figures move though their runs are as before: each sweep point starts from the estimate
+learnt from the points before it (the anchors first), and a 4.5 or 6 ns sweep run still drifts
+by up to a few tenths of a percent over its window, so a preset a fraction of a mV away reads
+another frequency. For the same reason the figures at TUNING_PARALLEL=2 (CI's: the sweep's
+presets learnt two points at a time) differ from these by as much again (ss -40 C before:
+range_high 5.2206, band_overlap 4.090, clock_swing 100.828 % at 2 against 5.2222, 4.120 and
+100.924 at 1); the fine gain's four points are the same decks at either setting. CI's own
+figures with this change were not run.
+
+Over the six points the four runs hold 17744 time points fewer (2766, 2732, 3331, 3324, 2821
+and 2770 at tt -40, tt 105, ss -40, ss 105, ff -40 and ff 105 C, from their waves; the bench run
+through held 3320, 3258 and 2734 fewer at ss -40, ss 105 and ff 105 C), about 6 % of the bench's
+time points; at that share of the 55.4 one-core minutes of the CI run of 3cefae6, about 3.4
+one-core minutes.
