@@ -295,6 +295,12 @@ Ncmp cmp vctrl vss vss nmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=
 Nrcmp2 rc2 end vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Rcmp2 rc2 cmp2 {9.7k*rfac}
 Ncmp2 cmp2 vctrl vss vss nmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+* rail comparator Nhc (about 22 uA a fin at tt, en high or low): cmph falls when vctrl is far above
+* every code's vctrl and turns the pull-down on
+Rh1 vdd cmph {100k*rfac}
+Nhsw rh2 pdg vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Rh2 rh2 cmph {47k*rfac}
+Nhc cmph vctrl vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Rcmpu vdd cmpu {21.9k*rfac}
 Ncmpu cmpu vctrl swu vss nmos_rvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06
 Nswu swu pa vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
@@ -311,8 +317,10 @@ Npgn4 x3 cmpu vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=2.754e-15 psej=2
 Npc vctrl pcg vdd vdd pmos_rvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06
 Npdp1 y1 cmp2 vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=2.754e-15 psej=2.3e-07 pdej=1.96e-07
 Npdp2 pdg end y1 vdd pmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1.96e-07 pdej=2.3e-07
-Npdn1 pdg cmp2 vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
-Npdn2 pdg end vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Npdp3 pdg cmph vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Npdn1 pdg cmp2 z1 vss nmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1.96e-07 pdej=2.3e-07
+Npdn2 pdg end z1 vss nmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1.96e-07 pdej=2.3e-07
+Npdn3 z1 cmph vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=5.508e-15 psej=3.92e-07 pdej=3.58e-07
 Npd2 vctrl pdg vss vss nmos_rvt l=20n nfin=128 asej=1.175e-13 adej=5.875e-14 psej=3.524e-06 pdej=3.49e-06
 C1 vctrl vss {16p*cfac}
 CLa vs vss {10.24p*cfac}
@@ -339,4 +347,7 @@ Cw_x3 x3 vss {cwire}
 Cw_pcg pcg vss {cwire}
 Cw_y1 y1 vss {cwire}
 Cw_pdg pdg vss {cwire}
+Cw_cmph cmph vss {cwire}
+Cw_rh2 rh2 vss {cwire}
+Cw_z1 z1 vss {cwire}
 .ends
