@@ -22,7 +22,10 @@
 *   replicas of the footer at two currents) that switch a pull-up (Npc) below the lower trip and a
 *   pull-down (Npd2) above the upper one, a window around the replica's level; pa, high for about
 *   5 ns after power-up (Rpor/Cpor), switches a third (Ncmpu) that turns the pull-up on below a
-*   trip under every code's vctrl.
+*   trip under every code's vctrl. A fourth, the rail comparator (Nhc on Rh1, Rh2 switched in by
+*   Nhsw while it is off: a hysteresis), acts en high or low: it turns the same pull-down on when
+*   vctrl rises above a trip over every code's vctrl (the ring started near the rail) and off
+*   again once vctrl has fallen to about the corner's 4 GHz vctrl.
 *
 * Sizes (16 times the earlier 65 uA detector: resistors / 16, devices and capacitors x 16, so
 *   every node voltage, the loop's time constants and its bandwidth stay where they were and the
@@ -149,7 +152,47 @@
 *     charges CL as well). rvt, not lvt: 0.67 nA a fin off at ff 105 C against 4.2. A stack of two
 *     pmos_lvt nfin 128 reached 0.236 V only at 2 ns (5.511 ns to within 5 % at tt).
 *   Npd2 nmos_rvt nfin 128 (gate pdg): the pull-down, while pe is high and vctrl is above the
-*     upper trip: it clips vctrl from above in an en low (the latched ring's 0.69 V).
+*     upper trip (it clips vctrl from above in an en low: the latched ring's 0.69 V), and while
+*     the rail comparator is on, en high or low.
+*   Rail comparator (the latched start with en high: the ring at about 7 GHz from vctrl 0.69 V,
+*     which the detector alone brought down in 6.2 to 6.4 ns at tt and not within 12 ns at ss;
+*     figures from the DC and transient scratch decks named in the design history):
+*     Nhc nmos_rvt nfin 1 (gate vctrl, the footers' type, so that its trip follows the vctrl that
+*     each corner needs) loaded by Rh1 100 kohm (rfac) and Rh2 47 kohm (rfac) through Nhsw
+*     (pmos_lvt nfin 2, gate pdg): with the pull-down off the load is 32 kohm, and cmph falls
+*     through the OR-AND-invert's threshold (pdg through 0.35 V, rising) at vctrl 0.500 / 0.498 /
+*     0.499 V at tt 25 / -40 / 105 C, 0.512 / 0.514 at ss -40 / 105 C, 0.486 / 0.487 at ff -40 /
+*     105 C; with the pull-down on, Nhsw opens, the load is Rh1 alone and the pull-down stays on
+*     until vctrl is down to 0.389 / 0.397 / 0.378, 0.407 / 0.390 and 0.389 / 0.370 V (the
+*     comparator and its gate alone with end high, vctrl ramped 0.3 to 0.7 V and back over 20 ns,
+*     a scratch deck), 10 to 45 mV above the startup bench's settled vctrl at those points
+*     (0.3667, 0.3837, 0.3408, 0.3975, 0.3634, 0.3727, 0.3251 V), so the detector climbs the
+*     last mV. The upper trip lies 66 mV or more above the band tops' vctrl (up to about 0.42 V
+*     over the corners; the tuning bench at tt on this cell read at most 0.4102 V, band 0 fine 0
+*     at -40 C, against a trip of 0.498 V there) and above the window's top near 0.47 V at ss
+*     105 C. One load of 32 kohm without the hysteresis (trip 0.48 to 0.51 V): the
+*     comparator turned the pull-down off at its trip and let go gradually, vctrl fell from 0.69
+*     to 0.49 V in 1 ns and the detector took the rest: the latched start 7.030 ns at ss -40 C and
+*     8.240 at ss 105 C; 28 kohm (trip about 0.52 V) 7.691 ns at ss -40 C; 16 kohm (trip 0.58 to
+*     0.64 V) 10.300 / 10.884 ns at ss -40 / 105 C. Nhc of nfin 1: its static current is Id of
+*     one fin at the vctrl of the code (below); nfin 1 on 32 kohm switches cmph in tens of ps.
+*   Ccm 5 fF (ideal, cfac) from cmph to vdd with ic = 0 (read only by a transient with uic): the
+*     hysteresis makes the comparator bistable between its two trips, and under uic cmph starts
+*     at 0 V, the on state; a bench preset inside the band then kept the pull-down on: the tuning
+*     bench's deck of tt 105 C band 0 fine 0 with vctrl preset at 0.45 V (scratch) fell to
+*     0.351 V at 1 ns against 0.436 V with the cell before. With Ccm charged to 0 V across it,
+*     cmph starts at vdd (off) and that deck follows the cell before within 0.1 mV over its
+*     4.5 ns. In a power-up Ccm moves cmph with the supply (off); an operating point ignores it
+*     and may land in either state inside the band (a DC operating point of the comparator and its
+*     gate at vctrl 0.42 V gave the on state at 25 and 105 C); the tuning bench's operating point
+*     holds vctrl by a source and gives the runs only freq_det's m0, sp and enb.
+*   Npdp3 pmos_lvt nfin 6 (gate cmph) beside the series pair and Npdn3 nmos_lvt nfin 24 under the
+*     parallel pair: pdg = not ((cmp2 or end) and cmph), so the pull-down is on while the window
+*     asks for it as before or while cmph is low. Npdn3 of four times the width so that pdg falls
+*     as fast as through the single device of before: of nfin 12 the window's pull-down let go
+*     later in the 1.4 ns after the en rise, vctrl lay up to 1.3 mV (ss -40 C) and 2.5 mV (ss
+*     105 C) off the cell before's after a 32 ns en low, and that start took 2.952 / 0.417 ns at
+*     ss -40 / 105 C against 2.698 / 0.641 (the startup bench; nfin 24: 2.696 / 0.649).
 *   With en high and the power-on pulse over (por at vdd, end high): pe and pa low, Nrsw, Nrcmp,
 *     Nrcmp2 and Nswu off, Npc's gate at vdd, Npd2's at vss, the transmission gate off (vhold
 *     falls to about 0.04 V). Static current into vctrl against the cell with the pull-down (DC
@@ -162,13 +205,19 @@
 *     long en low leaves vctrl at the replica's level, up to 21 mV off (only each corner's 4 GHz
 *     code was run). The power-on pulse is an RC: a supply that ramps slower than about 5 ns with
 *     en high gets the power-up trip late. A power-up with en high from the start reaches only the
-*     power-up trip and the FLL does the rest (2.6 to 6.1 ns, below).
+*     power-up trip and the FLL does the rest (2.6 to 6.1 ns, below). The rail comparator's trip
+*     is a fixed current density of one fin, not the code's vctrl: a code that needed 0.47 V or
+*     more (none of the tuning bench's at tt) would be pulled down to the release and climb back
+*     again, and a step or overshoot of vctrl above the trip in regulation has the same effect;
+*     its margin over the band tops at ss and ff was read from the DC sweeps only (the tuning
+*     bench was run at tt alone). Its release lies above each corner's 4 GHz vctrl but below a
+*     band top's, so a latched start on a fast code ends in the detector's climb.
 *
 * Junctions: every device carries its source/drain junction geometry by the project's rule (a
 *   diffusion nfin x 27 nm wide, 34 nm long at an unshared end, 17 nm on a node shared with a
 *   neighbour of the same type: area nfin*27n*L, perimeter nfin*27n + 2L). Shared here: sp (Nm2's
 *   source with Nlp0's drain), vctrl between Nm1 and Npd2 (as between Nm1 and the earlier
-*   pull-down), and the inside nodes of the gates' series stacks (x2, x3, y1, y2). At tt 25 C
+*   pull-down), and the inside nodes of the gates' series stacks (x2, x3, y1, y2, z1). At tt 25 C
 *   (operating point, ngspice show cjst/cjdt) they add 80 fF on vctrl from Nm2 and Nm1 (40.6 and
 *   39.6; 0.5 % of C1) and 5.3 fF from the hold's drains (en high, vctrl 0.37 V: Npc 3.28, Npd2
 *   1.60, Ntgn and Ntgp 0.23 each), beside 1.9 fF of the comparators' gates on vctrl (ngspice's
@@ -295,12 +344,14 @@ Ncmp cmp vctrl vss vss nmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=
 Nrcmp2 rc2 end vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Rcmp2 rc2 cmp2 {9.7k*rfac}
 Ncmp2 cmp2 vctrl vss vss nmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-* rail comparator Nhc (about 22 uA a fin at tt, en high or low): cmph falls when vctrl is far above
-* every code's vctrl and turns the pull-down on
-Rh1 vdd cmph {100k*rfac}
+* rail comparator Nhc on Rh1, and Rh2 through Nhsw while the pull-down is off (a hysteresis), en
+* high or low: cmph falls when vctrl is far above every code's vctrl and turns the pull-down on;
+* Ccm (ic 0) starts cmph at vdd, off, under uic
+Rh1 vdd cmph {50k*rfac}
+Ccm cmph vdd {1f*cfac} ic=0
 Nhsw rh2 pdg vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Rh2 rh2 cmph {47k*rfac}
-Nhc cmph vctrl vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Rh2 rh2 cmph {23.5k*rfac}
+Nhc cmph vctrl vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Rcmpu vdd cmpu {21.9k*rfac}
 Ncmpu cmpu vctrl swu vss nmos_rvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06
 Nswu swu pa vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
@@ -320,7 +371,7 @@ Npdp2 pdg end y1 vdd pmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1.
 Npdp3 pdg cmph vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
 Npdn1 pdg cmp2 z1 vss nmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1.96e-07 pdej=2.3e-07
 Npdn2 pdg end z1 vss nmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1.96e-07 pdej=2.3e-07
-Npdn3 z1 cmph vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=5.508e-15 psej=3.92e-07 pdej=3.58e-07
+Npdn3 z1 cmph vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=1.102e-14 psej=7.16e-07 pdej=6.82e-07
 Npd2 vctrl pdg vss vss nmos_rvt l=20n nfin=128 asej=1.175e-13 adej=5.875e-14 psej=3.524e-06 pdej=3.49e-06
 C1 vctrl vss {16p*cfac}
 CLa vs vss {10.24p*cfac}

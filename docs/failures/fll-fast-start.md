@@ -110,11 +110,65 @@ Schematic, 2026-12-21.
    would move the presets of the benches started under uic (the band tops' vctrl, up to about
    0.42 V). Not run at ss -40 C.
 
+## The latched start with en high: a rail comparator on vctrl
+
+**Seen:** from the ring's latched pattern with vctrl at 0.69 V and en high from t = 0 (the
+supply at vdd), the ring ran at once at about 7 GHz and the detector alone brought vctrl down:
+within 5 % of the settled clock in 6.413 ns at tt 25 C, 4.013 / 4.105 ns at ff -40 / 105 C, and
+not within 12 ns at ss -40 and ss 105 C (the kept cell of trial 6, its table in freq_det's
+header). The window's pull-down acts only while en is low and about 1.4 ns after it rises, and
+the detector's net pull on C1 (16 pF) is its bank's excess current, about 25 to 50 mV/ns.
+
+**Cause:** nothing but the detector pulls vctrl down with en high, and a trip inside the range of
+the codes' vctrl (up to about 0.42 V, the band tops) would move the benches' presets.
+
+Every run below: the latched run of the startup bench (benches/startup.py and startup.sp as the
+start-up bench stands on its own branch, copied to a scratch folder and run outside the
+configuration on copies of the cells; 12 ns from t = 0, judged against the settled frequency that
+the same bench's chain run read on the cell of trial 6 at that point: 3.95157 GHz at ss -40 C,
+4.02797 at ss 105 C, 4.01066 at tt 25 C), or DC scratch decks of the comparator and its gate
+alone; schematic, 2026-12-21.
+
+8. **A rail comparator with one load (not kept).** Nhc nmos_rvt nfin 1 (gate vctrl) on a resistor
+   from vdd; its output cmph added to the pull-down's gate, pdg = not ((cmp2 or end) and cmph),
+   so that the pull-down Npd2 is on while cmph is low, en high or low. 16 kohm: the trip (pdg
+   through 0.35 V, DC sweep) 0.584 to 0.644 V over tt, ss -40, ff -40 and ff 105 C; vctrl 0.611 V
+   at 1 ns, and the latched start 10.300 ns at ss -40 C, 10.884 at ss 105 C. 32 kohm: trip 0.478
+   to 0.507 V (tt 25 / -40 / 105 C 0.494 / 0.492 / 0.493, ss -40 C 0.507, ff -40 / 105 C 0.479 /
+   0.478; ss 105 C not read); vctrl 0.492 V at 1 ns, 0.471 at 2 ns, 0.412 at 5 ns at ss -40 C,
+   and the latched start 7.030 ns at ss -40 C, 8.240 at ss 105 C. 28 kohm: 7.691 ns at ss -40 C.
+   **Cause:** one fin of nmos_rvt changes its current only about twofold between 0.47 and
+   0.55 V, so the pull-down weakens gradually as vctrl nears the trip and lets go there; the
+   detector then has the last 90 to 130 mV at its own rate. A trip lower than about 0.47 V would
+   reach the band tops (ff 105 C's was 0.438 V at 44 kohm).
+9. **The rail comparator with a hysteresis.** The load split into Rh1 100 kohm and Rh2 47 kohm,
+   Rh2 switched in by Nhsw (pmos_lvt nfin 2, gate pdg) while the pull-down is off: off, 32 kohm;
+   on, Rh1 alone, so the pull-down stays on at full drive until vctrl is down to about each
+   corner's 4 GHz vctrl. With Npdn3 of nfin 12: trip up 0.471 to 0.504 V, down 0.365 to
+   0.406 V (DC sweeps); latched start 4.781 ns at ss -40 C (vctrl 0.481 V at 1 ns, 0.379 at
+   2 ns, below the release by the gate's delay, 0.395 at 5 ns), 4.040 at ss 105 C, 3.728 at
+   tt 25 C, and 2.751 to 4.781 ns over the startup bench's seven points. **Not kept as
+   it stood, two faults:** (a) the pull-down's gate now falls through a stack of two, and the
+   window's pull-down let go later in the 1.4 ns after an en rise: after the 32 ns en low vctrl
+   lay up to 1.3 / 2.5 mV off the cell before's at ss -40 / 105 C, and that start took 2.952 /
+   0.417 ns against 2.698 / 0.641 (the supply step at ss 105 C 0.107 against 0.047, at ff 105 C
+   0.179 against 0.123, the 32 ns en low there 1.199 against 1.390); with Npdn3 of nfin 24,
+   2.696 / 0.649 ns at ss -40 / 105 C. (b) The hysteresis is a latch between the trips, and
+   under uic cmph starts at 0 V, its on state: the tuning bench's deck of tt 105 C band 0 fine 0
+   run with vctrl preset at 0.45 V (inside the band; scratch) fell to 0.351 V at 1 ns against
+   0.436 V with the cell before. At the bench's own preset (0.3853 V) it did not latch, but pdg
+   rose to 0.32 V for about 50 ps (vctrl 0.3 mV lower; the tuning bench at tt on that cell read
+   f_high 6.0704 GHz at -40 C against 6.0603 and its 105 C band 0 fine 0 point unsettled, 0.29 %
+   drift against 0.14 %, every row met). Fix: Ccm 5 fF from cmph to vdd with ic = 0, so that a
+   uic start begins off; that 0.45 V deck then followed the cell before within 0.1 mV.
+10. **Kept (cells/freq_det.sp; its header has the sizes, their reasons and the table of its
+   runs):** trial 9 with Npdn3 of nfin 24 and Ccm.
+
 ## Not done
 
 vs is not held while en is low: from a running DCO it keeps its charge (Nm1 is off), and only the
 start from the bias off finds it low, which the window kept on after the en rise covers. The
 replica follows the 4 GHz vctrl of each corner, not the code's own; only the corner's 4 GHz code
-was run. The latched start from vctrl 0.69 V with en high from t = 0 is the FLL's alone, as
-before: a ring that stops after power-up is the watchdog's (en low for 32 ns), and that start is
-the window's (freq_det's header).
+was run. The latched start from vctrl 0.69 V with en high from t = 0 is the rail comparator's
+(trial 10); a ring that stops after power-up is also the watchdog's (en low for 32 ns), and that
+start is the window's (freq_det's header).
