@@ -157,35 +157,37 @@
 *   Rail comparator (the latched start with en high: the ring at about 7 GHz from vctrl 0.69 V,
 *     which the detector alone brought down in 6.2 to 6.4 ns at tt and not within 12 ns at ss;
 *     figures from the DC and transient scratch decks named in the design history):
-*     Nhc nmos_rvt nfin 1 (gate vctrl, the footers' type, so that its trip follows the vctrl that
-*     each corner needs) loaded by Rh1 100 kohm (rfac) and Rh2 47 kohm (rfac) through Nhsw
-*     (pmos_lvt nfin 2, gate pdg): with the pull-down off the load is 32 kohm, and cmph falls
-*     through the OR-AND-invert's threshold (pdg through 0.35 V, rising) at vctrl 0.500 / 0.498 /
-*     0.499 V at tt 25 / -40 / 105 C, 0.512 / 0.514 at ss -40 / 105 C, 0.486 / 0.487 at ff -40 /
+*     Nhc nmos_rvt nfin 2 (gate vctrl, the footers' type, so that its trip follows the vctrl that
+*     each corner needs) loaded by Rh1 50 kohm (rfac) and Rh2 23.5 kohm (rfac) through Nhsw
+*     (pmos_lvt nfin 2, gate pdg): with the pull-down off the load is 16 kohm, and cmph falls
+*     through the OR-AND-invert's threshold (pdg through 0.35 V, rising) at vctrl 0.489 / 0.490 /
+*     0.485 V at tt 25 / -40 / 105 C, 0.502 / 0.498 at ss -40 / 105 C, 0.479 / 0.474 at ff -40 /
 *     105 C; with the pull-down on, Nhsw opens, the load is Rh1 alone and the pull-down stays on
-*     until vctrl is down to 0.389 / 0.397 / 0.378, 0.407 / 0.390 and 0.389 / 0.370 V (the
+*     until vctrl is down to 0.392 / 0.400 / 0.381, 0.411 / 0.393 and 0.392 / 0.372 V (the
 *     comparator and its gate alone with end high, vctrl ramped 0.3 to 0.7 V and back over 20 ns,
-*     a scratch deck), 10 to 45 mV above the startup bench's settled vctrl at those points
+*     a scratch deck), 13 to 47 mV above the startup bench's settled vctrl at those points
 *     (0.3667, 0.3837, 0.3408, 0.3975, 0.3634, 0.3727, 0.3251 V), so the detector climbs the
-*     last mV. The upper trip lies 66 mV or more above the band tops' vctrl (up to about 0.42 V
+*     last mV. The upper trip lies 54 mV or more above the band tops' vctrl (up to about 0.42 V
 *     over the corners; the tuning bench at tt on this cell read at most 0.4102 V, band 0 fine 0
-*     at -40 C, against a trip of 0.498 V there) and above the window's top near 0.47 V at ss
-*     105 C. One load of 32 kohm without the hysteresis (trip 0.48 to 0.51 V): the
-*     comparator turned the pull-down off at its trip and let go gradually, vctrl fell from 0.69
-*     to 0.49 V in 1 ns and the detector took the rest: the latched start 7.030 ns at ss -40 C and
-*     8.240 at ss 105 C; 28 kohm (trip about 0.52 V) 7.691 ns at ss -40 C; 16 kohm (trip 0.58 to
-*     0.64 V) 10.300 / 10.884 ns at ss -40 / 105 C. Nhc of nfin 1: its static current is Id of
-*     one fin at the vctrl of the code (below); nfin 1 on 32 kohm switches cmph in tens of ps.
-*   Ccm 5 fF (ideal, cfac) from cmph to vdd with ic = 0 (read only by a transient with uic): the
+*     at -40 C, against a trip of 0.490 V there) and above the window's top near 0.47 V at ss
+*     105 C. Without the hysteresis (one load) the comparator turned the pull-down off
+*     gradually near its trip and the detector took the last 90 to 130 mV: at best 7.030 ns at
+*     ss -40 C (trip about 0.51 V); with it, Nhc of nfin 1 on 100 / 47 kohm (the same trips, half
+*     the current) released late through Rh1 into cmph's capacitance and vctrl undershot to
+*     0.366 V at ss -40 C (release 0.407): 5.172 ns there, 4.667 at ss 105 C, against 4.691 and
+*     1.635 with nfin 2 on 50 / 23.5 kohm (the failure note of the FLL's fast start, trials 8-10).
+*   Ccm 1 fF (ideal, cfac) from cmph to vdd with ic = 0 (read only by a transient with uic): the
 *     hysteresis makes the comparator bistable between its two trips, and under uic cmph starts
 *     at 0 V, the on state; a bench preset inside the band then kept the pull-down on: the tuning
 *     bench's deck of tt 105 C band 0 fine 0 with vctrl preset at 0.45 V (scratch) fell to
 *     0.351 V at 1 ns against 0.436 V with the cell before. With Ccm charged to 0 V across it,
-*     cmph starts at vdd (off) and that deck follows the cell before within 0.1 mV over its
-*     4.5 ns. In a power-up Ccm moves cmph with the supply (off); an operating point ignores it
-*     and may land in either state inside the band (a DC operating point of the comparator and its
-*     gate at vctrl 0.42 V gave the on state at 25 and 105 C); the tuning bench's operating point
-*     holds vctrl by a source and gives the runs only freq_det's m0, sp and enb.
+*     cmph starts near vdd (off) and that deck follows the cell before within 0.1 mV over its
+*     4.5 ns. 5 fF did the same but slowed the release (cmph rising through Rh1): vctrl undershot
+*     to 0.328 / 0.320 V and the latched start took 5.597 / 5.771 ns at ss -40 / 105 C. In a
+*     power-up Ccm moves cmph with the supply (off); an operating point ignores it and may land
+*     in either state inside the band (a DC operating point of the comparator and its gate at
+*     vctrl 0.42 V gave the on state at 25 and 105 C); the tuning bench's operating point holds
+*     vctrl by a source and gives the runs only freq_det's m0, sp and enb.
 *   Npdp3 pmos_lvt nfin 6 (gate cmph) beside the series pair and Npdn3 nmos_lvt nfin 24 under the
 *     parallel pair: pdg = not ((cmp2 or end) and cmph), so the pull-down is on while the window
 *     asks for it as before or while cmph is low. Npdn3 of four times the width so that pdg falls
@@ -200,13 +202,26 @@
 *     tt 25 C, +0.09 to +0.10 uA at ss 105 C, +0.16 to +0.18 uA at ff 105 C, none at ff and ss
 *     -40 C, at most 0.018 % of the detector's 1 mA; the current into vs the same to the printed
 *     digits. The hold adds 7.2 fF on vctrl (Junctions, below).
+*   The rail comparator with en high, in regulation (off: cmph high, pdg within 4 mV of vss):
+*     nothing of it flows into vctrl but Nhc's gate current. bias_r and freq_det in a DC
+*     operating point (en high, lp 0, vctrl forced to 0.30 and 0.37 V, vs to 0.13 V) against the
+*     cell before: the current into vctrl and into vs the same to the print's resolution (at
+*     most 14 nA apart, on currents of 0.05 to 3 mA), the supply current higher by 1.2 / 6.1 uA
+*     at tt 25 C, 0.4 / 4.4 at tt -40 C, 2.6 / 9.6 at tt 105 C, 0.25 / 2.9 at ss -40 C, 1.7 / 6.2
+*     at ss 105 C, 0.7 / 6.4 at ff -40 C, 3.8 / 14.8 uA at ff 105 C (Nhc's drain current through
+*     Rh1 || Rh2, and at 105 C Npdp3 a little on with cmph below vdd), at most 1.5 % of the
+*     detector's 1 mA. At 0.42 V these operating points land in the on state (the band, above);
+*     the comparator and its gate alone, off, gave 12.1 uA at tt -40 C, 8.7 at ss -40 C, 16.4 at
+*     ff -40 C ((vdd - cmph) / 16 kohm). The fll
+*     bench read freq_det's current at 4 GHz (vctrl 0.367 V, tt 25 C) 6.1 uA above the cell
+*     before's in the low-noise mode, 5.4 uA in the low-power mode (design history).
 *   Weaknesses: the window and the replica follow each corner's 4 GHz vctrl, not the code's own:
 *     a code whose vctrl lies below the window is pulled to its lower edge while pe is high, and a
 *     long en low leaves vctrl at the replica's level, up to 21 mV off (only each corner's 4 GHz
 *     code was run). The power-on pulse is an RC: a supply that ramps slower than about 5 ns with
 *     en high gets the power-up trip late. A power-up with en high from the start reaches only the
 *     power-up trip and the FLL does the rest (2.6 to 6.1 ns, below). The rail comparator's trip
-*     is a fixed current density of one fin, not the code's vctrl: a code that needed 0.47 V or
+*     is a fixed current density of Nhc, not the code's vctrl: a code that needed 0.47 V or
 *     more (none of the tuning bench's at tt) would be pulled down to the release and climb back
 *     again, and a step or overshoot of vctrl above the trip in regulation has the same effect;
 *     its margin over the band tops at ss and ff was read from the DC sweeps only (the tuning
@@ -306,6 +321,46 @@
 *     the slopes below and above vdd read 0.1340 and 0.1294 (0.1324 and 0.1400), and the 4 GHz
 *     clock at vdd over 8.2-19.7 ns 4.000559 GHz (3.999628); 5.7 one-core minutes. Not run on this
 *     cell: fll, tuning and pushing at ss and ff, ripple, loop, model, offset.
+*   - the rail comparator (Nhc, Rh1, Rh2, Nhsw, Ccm; Npdp3 and Npdn3 in the pull-down's gate):
+*     40 devices. The startup bench as it stands on its own branch (benches/startup.py and
+*     startup.sp copied to a scratch folder and run outside the configuration on these cells,
+*     the runs one after the other; its cases as above, en low at 8-10, 17-25 and 32-64 ns, the
+*     supply step at 74 ns, and the start from the bias off, en rising at 2 ns; schematic,
+*     2026-12-21; 11.0 one-core minutes for the seven points), against the same bench's runs on
+*     the cell before (in brackets where they differ by more than 0.01 ns):
+*       point     power-up     en low 2 ns  8 ns         32 ns        step         latched      bias off
+*       tt 25 C   1.831        0.280        1.285        1.859        0.111        3.609 (6.427) 2.477
+*       tt -40 C  2.502        0.481        1.651        1.002        0.003 (.013) 3.484 (6.335) 2.496
+*       tt 105 C  3.175        0.354        1.519        2.008 (1.977) 0.226 (.188) 3.431 (6.436) 1.819
+*       ss -40 C  4.158        0.365        1.912        2.952 (2.698) 0.071       4.691 (none) 3.665
+*       ss 105 C  4.001        0.222        0.944        0.650        0.086 (.047) 1.635 (none) 4.486
+*       ff -40 C  1.466        0.467 (.731) 1.290 (1.538) 1.382       0.149        2.638 (4.001) 0.676
+*       ff 105 C  2.895 (3.159) 1.960       1.916        1.177 (1.390) 0.155 (.123) 2.843 (4.113) 0.870
+*     fb's first edge after each en rise within 0.04 ns of before (t_fb_ns 3.573 to 4.853 ns
+*     against the watchdog's 32 ns). vctrl against the cell before's over the bench's chain run:
+*     within 0.3 mV but in the 1.4 ns after an en rise (+2.2 mV at ff -40 C after the 8 ns en
+*     low, -1.3 mV at ss -40 C after the 32 ns one) and during the 32 ns en low at 105 C (1.6 to
+*     2.1 mV lower at its end: about 1 nA more out of C1; pdg rests 1 to 4 mV above vss through
+*     the new stack, a likely cause, not isolated); within 2.2 mV everywhere. The cases that
+*     moved are those whose clock ends near the 5 % edge, where a mV moves the last period out
+*     of or into the tolerance; every case within 4.7 ns, every fb edge within 4.9 ns.
+*     fll bench at tt (signoff sim, this cell): bw_mhz 100.575 MHz at tt 25 C (100.820
+*     before), 100.113 at tt -40 C (103.300), 83.969 at tt 105 C (83.304); at 4 GHz 4.03277 GHz
+*     before the step (4.03257), vctrl 0.3671 V and vs 0.1340 V (the same), low-noise / low-power
+*     180.85 / 115.38 MHz (188.21 / 118.69; first order 113.94 / 71.24 against 116.99 / 72.19),
+*     within the spread of the fit with the step's phase (docs/failures/fll-step-phase.md);
+*     freq_det's current over the 4 GHz window 1.03561 / 0.62090 mA (1.02950 / 0.61546), +6.1 /
+*     +5.4 uA: the rail comparator's own (above). 10.1 one-core minutes.
+*     tuning bench at tt (signoff sim, this cell): tt -40 C f_low 2.3711 GHz
+*     (2.3703 before), f_high 6.0663 (6.0603), overlap 4.160 % (4.095), fine gain 1.639 % (1.712),
+*     swing 101.17 % (101.16), duty 52.147 % (52.134); tt 105 C f_low 2.4494 (2.4487), f_high
+*     6.1225 (6.1211), overlap 3.975 (4.017), fine gain -2.630 (-2.614), swing 100.60 (100.64),
+*     duty 52.992 (52.988): every row met; every point's vctrl within 0.08 mV of before, its
+*     frequency within 0.154 % (tt -40 C band 1 fine 0, whose run before drifted by 0.165 %
+*     itself); three points of the -40 C run unsettled against two before, none at 105 C; the
+*     highest vctrl 0.4101 V (-40 C) and 0.3858 V (105 C). 7.7 one-core minutes.
+*     Not run on this cell: pushing, ripple, loop, model, offset, and fll and tuning at ss and
+*     ff (the rail comparator's margin at ss and ff is from the DC sweeps alone).
 *
 .subckt freq_det vdd vss en lp vgp vgn vs vctrl
 Ninp enb en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07

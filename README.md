@@ -326,10 +326,13 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   the power-on pulse over all of it is off (at most 0.18 uA into vctrl, ff 105 C). In scratch runs
   of the start-up bench on the schematic (2026-12-21) at tt, ss and ff at their own temperatures
   and at -40 and 105 C, the power-up took 1.8 to 4.2 ns, en low for 2, 8 and 32 ns 0.27 to
-  2.83 ns, a power-up with en high from the start 2.6 to 6.1 ns; the start from the ring's latched
-  pattern at vctrl 0.69 V with en high is still the FLL's alone and misses at ss -40 and ss 105 C,
-  while the watchdog's restart of it (en low for 32 ns first) took 0.5 to 4.1 ns at tt, ss -40
-  and ss 105 C
+  2.83 ns, a power-up with en high from the start 2.6 to 6.1 ns; the watchdog's restart of a
+  latched ring (en low for 32 ns first) took 0.5 to 4.1 ns at tt, ss -40 and ss 105 C. A fourth
+  comparator with a hysteresis, en high or low, turns the pull-down on above about 0.47-0.50 V
+  (over every code's vctrl) and off again near the corner's 4 GHz vctrl: the start from the
+  ring's latched pattern at vctrl 0.69 V with en high took 1.6 to 4.7 ns at the seven points
+  (6.2-6.4 ns at tt and none within 12 ns at ss before); its current is 0.3 to 12 uA from the
+  supply in regulation, none into vctrl but a gate's
   (docs/failures/fll-fast-start.md; freq_det's header has the table).
 - **A watchdog on the feedback edges.** A DCO that stops gives the detector a constant decision,
   which a slow one in the band search also gives for up to 700 edges

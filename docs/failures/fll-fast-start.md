@@ -159,10 +159,17 @@ alone; schematic, 2026-12-21.
    0.436 V with the cell before. At the bench's own preset (0.3853 V) it did not latch, but pdg
    rose to 0.32 V for about 50 ps (vctrl 0.3 mV lower; the tuning bench at tt on that cell read
    f_high 6.0704 GHz at -40 C against 6.0603 and its 105 C band 0 fine 0 point unsettled, 0.29 %
-   drift against 0.14 %, every row met). Fix: Ccm 5 fF from cmph to vdd with ic = 0, so that a
-   uic start begins off; that 0.45 V deck then followed the cell before within 0.1 mV.
+   drift against 0.14 %, every row met). Fix: a capacitor Ccm from cmph to vdd with ic = 0, so
+   that a uic start begins off; with 5 fF that 0.45 V deck followed the cell before within
+   0.1 mV, but cmph then rose slowly through Rh1 at the release, vctrl undershot to 0.328 /
+   0.320 V and the latched start took 5.597 / 5.771 ns at ss -40 / 105 C; with 1 fF the deck
+   still followed within 0.1 mV, and the latched start took 5.172 / 4.667 ns (undershoot to
+   0.366 V at ss -40 C).
 10. **Kept (cells/freq_det.sp; its header has the sizes, their reasons and the table of its
-   runs):** trial 9 with Npdn3 of nfin 24 and Ccm.
+   runs):** trial 9 with Npdn3 of nfin 24, Ccm 1 fF, and Nhc of nfin 2 on Rh1 50 kohm and Rh2
+   23.5 kohm (the same trips, twice the current, half the release's time constant): latched
+   start 4.691 ns at ss -40 C, 1.635 at ss 105 C (latched runs alone); the 0.45 V tuning deck
+   within 0.1 mV of the cell before.
 
 ## Not done
 
