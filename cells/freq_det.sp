@@ -236,7 +236,9 @@
 *   (operating point, ngspice show cjst/cjdt) they add 80 fF on vctrl from Nm2 and Nm1 (40.6 and
 *   39.6; 0.5 % of C1) and 5.3 fF from the hold's drains (en high, vctrl 0.37 V: Npc 3.28, Npd2
 *   1.60, Ntgn and Ntgp 0.23 each), beside 1.9 fF of the comparators' gates on vctrl (ngspice's
-*   cggi: Ncmp and Ncmp2 0.19 each, Ncmpu 1.52): 7.2 fF, 0.045 % of C1; 43 fF
+*   cggi: Ncmp and Ncmp2 0.19 each, Ncmpu 1.52): 7.2 fF, 0.045 % of C1, read before the rail
+*   comparator, whose Nhc adds a gate of 2 fins on vctrl (not read, about 0.05 fF at the
+*   others' 0.024 fF a fin); 43 fF
 *   on vs (Nm1's source; 0.3 % of CL), 51 fF on sp and 8.5 fF on m0; 0.26 fF or less on each
 *   small device.
 *
