@@ -327,14 +327,19 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   the power-on pulse over all of it is off (at most 0.18 uA into vctrl, ff 105 C). In scratch runs
   of the start-up bench on the schematic (2026-12-21) at tt, ss and ff at their own temperatures
   and at -40 and 105 C, the power-up took 1.8 to 4.2 ns, en low for 2, 8 and 32 ns 0.27 to
-  2.83 ns, a power-up with en high from the start 2.6 to 6.1 ns; the start from the ring's latched
-  pattern at vctrl 0.69 V with en high is still the FLL's alone and misses at ss -40 and ss 105 C,
-  while the watchdog's restart of it (en low for 32 ns first) took 0.5 to 4.1 ns at tt, ss -40
-  and ss 105 C
+  2.83 ns, a power-up with en high from the start 2.6 to 6.1 ns; the watchdog's restart of a
+  latched ring (en low for 32 ns first) took 0.5 to 4.1 ns at tt, ss -40 and ss 105 C. A fourth
+  comparator with a hysteresis, en high or low, turns the pull-down on above about 0.47-0.50 V
+  (over every code's vctrl) and off again near the corner's 4 GHz vctrl: the start from the
+  ring's latched pattern at vctrl 0.69 V with en high took 1.6 to 4.7 ns at the seven points
+  (6.2-6.4 ns at tt and none within 12 ns at ss before); its current is 0.3 to 12 uA from the
+  supply in regulation, none into vctrl but a gate's
   (docs/failures/fll-fast-start.md; freq_det's header has the table). The start-up bench as
-  committed, at its seven points (signoff sim): every start from the bias off or with en low
-  within 4.486 ns, fb's first edge within 4.853 ns of en against the watchdog's 32 ns, the
-  latched start not settled by 12 ns at ss 105 C and ss -40 C (docs/failures/startup-vctrl-slew.md).
+  committed (`signoff sim signoff/oscsampclk.toml startup --corner tt,ss,ff`, schematic,
+  2026-12-21, tt, ss and ff at -40 C, their own temperature and 105 C): every case within 5 % of
+  settled in at most 4.691 ns (ss -40 C), no start that did not run, fb's first edge within
+  4.853 ns of en (ss 105 C) against the watchdog's 32 ns (docs/failures/startup-vctrl-slew.md
+  has the slow start it replaced).
 - **A watchdog on the feedback edges.** A DCO that stops gives the detector a constant decision,
   which a slow one in the band search also gives for up to 700 edges
   (docs/failures/watchdog-decision-runs.md), so the logic watches fb itself: a 2-bit Gray
@@ -559,11 +564,10 @@ and bias nodes from 0 V under uic). The bank's span was not widened (range 2.7 t
 corner are not reached: the margins are the table's), bias_r's low-power bypass switch was not
 resized, and no cascode was tried against the detector's pushing. RVT or LVT cells for the
 logic were not tried again with the decision register in place. Doubled wire loads were not
-repeated on ring5 (`docs/wires2x.md` is of ring4). freq_det's hold and precharge were measured
-by the start-up bench at its seven points (signoff sim), and since then by the fll, tuning and
-pushing benches at tt alone (their other corners, and the ripple, loop and model benches, were
-not run on it). Found by runs and not repaired (signoff/pending): the FLL's slow pull of vctrl
-down from 0.69 V with en high (the start-up bench's latched start at ss 105 C and ss -40 C), and
+repeated on ring5 (`docs/wires2x.md` is of ring4), nor on freq_det's hold, precharge and rail
+comparator; the rail comparator's trip (0.474 to 0.502 V, DC sweeps) stands about 55 mV above the
+highest vctrl that the tuning bench's points needed at ss (0.419 V at ss -40 C), and no run looked
+for an overshoot of vctrl to it in acquisition. Found by runs and not repaired (signoff/pending):
 the charge packet that a major carry of the fine bank draws when it falls in the charging phase
 (about 40 ps of phase at 4 GHz; docs/failures/loop-model-ss-wires2x.md; a bank retimed bit by bit was tried and split a
 carry at the end of the charging phase).
