@@ -50,7 +50,7 @@
 //   band       Csw MSBs (csw_bank band0..band2): band 0 fastest .. band 7 slowest
 //   fine       Csw fine code (csw_bank fine0..fine9), 1 = more capacitance = lower frequency
 //   prop       Csw proportional unit (csw_bank prop), 1 = more capacitance
-//   rband      ring range band (ring4 rband0..rband1)
+//   rband      ring range band (ring5 rband0..rband1)
 //   lp         bias mode, 1 = low power (about 0.6 mA of detector current), 0 = low noise (1 mA)
 //   en         bias enable
 //   lock       phase lock claimed (rtl/lock_detect.sv)

@@ -18,7 +18,7 @@
 //                   [2]     dsm_en         1      delta-sigma of the integral fraction (rtl/dlf.sv)
 //                   [3]     noise_en       1      noise self-adjustment of lp once locked
 //                   [4]     lp             0      bias mode until the noise search steps it (1 = low power)
-//                   [6:5]   rband          1      ring range band (cells/ring4.sp)
+//                   [6:5]   rband          1      ring range band (cells/ring5.sp)
 //  0x01 NDIV        [4:0]   n              16     ratio N: a write of the whole 16-bit value 12, 14, 16,
 //                                                 18 or 20 is taken, any other value is refused (N
 //                                                 kept); drives nsel through a register

@@ -354,7 +354,7 @@ def section_ip(spec):
     spread = max(abs(c["vdd"] - typical["vdd"]) for c in corners) / typical["vdd"] * 100
     return ["## What it is", "",
             "oscsampclk is a 3.0 to 5.0 GHz sampling-clock PLL for a time-interleaved ADC: a 250 MHz reference, "
-            "an integer ratio N of 12 to 20 in steps of 2 (3.0 to 5.0 GHz in 0.5 GHz steps), a four-stage "
+            "an integer ratio N of 12 to 20 in steps of 2 (3.0 to 5.0 GHz in 0.5 GHz steps), a five-stage "
             "pseudo-differential ring DCO linearised by a switched-capacitor frequency-locked loop (FLL) so that "
             "fout = 2·VR/(Vsw·R0·Csw) follows R0 and Csw rather than thresholds and supply, and a bang-bang "
             "phase loop (a flip-flop detector and a gear-shifting digital loop filter in SystemVerilog) that "
