@@ -39,83 +39,113 @@ block and each bench's cost.
 ## Results
 
 Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean
-clone of commit 14e63d6, 2026-12-21 (from 13:16 UTC; 1:05:42 of wall time and 26438 s of user CPU
+clone of commit 34fdf18, 2026-12-22 (from 01:05 UTC; 37:00.89 of wall time and 14934 s of user CPU
 by GNU time), on this machine's eight cores with an empty HOME and CI=true: **SIGNOFF PASS**, the
-spec check 47 of 47 items in 2682 s and the faults 5 of 5 in 1132 s; 1208 unit tests passed and
-the one listed miss stayed a miss. The cells and the logic are those of 3cab047's run; the benches
-and the flow changed for their cost (below, "Cost"). Against the CI run of 6fc962f, the figures
-that moved (from `spec/values.csv` of both runs, row by row; every other figure at every corner
-and point is as before to the printed digit):
-- the loop's held time, 20 ns less at each corner (283.44 / 288.13 / 316.25 ns at tt / ss / ff),
-  since the loop run is 380 ns in place of 400; over the shorter held window the static phase
-  error read 6.1848 / 2.7915 / 5.2523 ps (5.6634 / 2.7284 / 5.3348) and the ratio error 86.522 /
-  62.942 / 50.440 ppm (83.403 / 53.938 / 55.443);
-- model_agreement 5.829 / 3.124 / 2.273 % (7.092 / 3.185 / 3.091): the DCO alone at the preset
-  now has copies a and c only;
-- jitter_lowpower 4.3902 / 4.906 / 3.798 ps (4.4058 / 4.9133 / 3.8052): its ISF from two decks of
-  six kicks;
-- the flow's slacks (one site of padding beside every cell: setup +0.5086 / +0.7147 ns and hold
-  +0.0469 / +0.0177 ns at the slow / fast corner, against +0.5117 / +0.7175 and +0.0464 /
-  +0.0186) and the power rows, 2.4105 / 1.7021 mW at tt (2.4896 / 1.7812), with the logic's power
-  made again on that routed netlist (0.6283 mW against 0.7074);
-- the pushing rows (supply runs of 20 ns: the worst 0.1688 %/% at ss against 0.1685, 0.1914 at
-  ss -40 C against 0.1916, every point within a tenth of its margin) and pfd_offset (the seeds'
-  search to 0.5 ps: 3.6008 / 4.7527 / 2.9928 ps against 3.5676 / 4.7912 / 2.9615).
-Only the held time moved by more than a tenth of its margin. Copied from the run's
-`spec/table.md`:
+spec check 56 of 56 items in 1599 s and the faults 5 of 5 in 576 s; 1249 unit tests passed and
+the one listed miss stayed a miss. This machine takes about 0.5 of the CPU time a time point of
+the machine of the last CI run before (that of 14e63d6: the loop deck at tt 7.0 ms of one core
+a time point here, on ring5, against 12.9 ms there, 3.4 s a simulated ns at 263 points a ns), so
+this run's minutes are compared with that run's only at that ratio (Cost, below).
+
+Against the CI run of 14e63d6 (ring4, the logic before the watchdog; its figures in brackets),
+the product changed in these parts, and these figures moved with them (both runs' tables, row by
+row; every figure in the table below is this run's):
+- **ring5** (five pseudo-differential stages with no stable DC state, in place of ring4, which
+  could latch) and the loop and ripple benches' reference placed by one stretched period, so that
+  the loop run repeats its preset-phase run's start (The closed loop on transistors, below): the
+  step 145.062 / 145.062 / 145.067 ps at tt / ss / ff (143.46 / 144.96 / 142.32), settled
+  65.347 / 63.345 / 100.842 ns and held 314.653 / 316.655 / 279.158 ns (96.6 / 91.9 / 63.8 and
+  283.44 / 288.13 / 316.25), static phase error 6.2397 / 3.813 / 7.5288 ps, ratio error 35.277 /
+  53.661 / 89.228 ppm; the tuning rows range_high 5.2001 GHz at ss -40 C (5.1768), range_low
+  2.8846 GHz at ff 105 C (2.8857), kdco_spread 18.37 % at ss -40 C (18.539), clock_duty
+  54.294 % at ff 105 C (54.665), pushing 0.1629 %/% at ss (0.1688) and 0.1904 at ss -40 C (0.1914),
+  fll_bandwidth 44.462 MHz at ss (45.353); the ripple rows met at every point, ss -40 C
+  included (14.181 ps; 86.2 ps on ring4 in the CI run of a80048a, and no figure at tt -40 C, where
+  ring4 latched: 10.978 ps now).
+- **The watchdog on fb and its repairs** (the start allowance, lol at every drop of a claimed lock,
+  cal_fail in every FAIL): 18 logic cases (11) with no failure, 620 flip-flops (573), setup
+  +0.6054 / +0.7637 ns and hold +0.0466 / +0.0156 ns at the slow / fast corner (+0.5086 / +0.7147 and
+  +0.0469 / +0.0177), the logic's power 0.7261 mW (0.6283) and the power rows 2.509 / 1.8067 mW at
+  tt (2.4105 / 1.7021). After this run the logic's power was made again for rtl/'s digest (two
+  comments changed) on the same routed netlist, its activity now from this run's model parameters:
+  0.7402 mW, and the power rows 2.5231 / 1.8208 mW at tt (`signoff sim ... model --corner tt` on
+  the final tree, 2026-12-22, every other figure of that bench this run's to the digit).
+- **freq_det's hold, precharge and rail comparator** (an FLL that starts in nanoseconds) and the
+  start-up bench back in the configuration with its rows of the project's own, every one met: the
+  worst start 4.486 ns at ss, 4.691 ns at ss -40 C, 3.432 ns at tt 105 C (at most 10), no
+  start that did not run, fb's first edge within 4.853 ns of en (at most 32, the watchdog's
+  quiet time); with the slow start before (ring5 and ring4 at tt) the power-up did not run within
+  11 ns.
+- **The model parameters made again** (model/make_params.py) from the block benches of `.ci/run`
+  on a clean clone of 9b90e78 (the product of this run but for those parameters, 2026-12-22,
+  SIGNOFF PASS, 39:46): model_params 3.4833 / 1.5765 / 2.4433 % at tt / ss / ff (0.8077 to
+  5.9027; 9.8989 % at ff in that run, where the FLL's bandwidths had moved by -7.2 and +11.0 %
+  with freq_det), model_agreement 10.87 / 11.889 / 8.791 % (5.829 / 3.124 / 2.273), jitter_lownoise
+  3.1415 / 3.6386 / 2.5974 ps and jitter_lowpower 4.3599 / 4.7454 / 3.828 ps (estimates; 3.101 / 3.8725 /
+  2.6256 and 4.3902 / 4.906 / 3.798), lock_time 2.832 us at tt (2.32).
+Copied from the run's `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 283.44 | ns | tt | 283.44 | 283.44 | met on the schematic |
-| time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 96.562 | ns | tt | 96.562 | 96.562 | met on the schematic |
-| lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 283.44 | ns | tt | 283.44 | 316.25 | met on the schematic |
-| time from the start, with the phase step, until the phase error stays in the lock window (transistors, logic co-simulated) | at most 1000 | 96.562 | ns | tt | 63.75 | 96.562 | met on the schematic |
-| the reference phase step that the run starts with (transistors) | at least 100 | 142.32 | ps | ff | 142.32 | 144.96 | met on the schematic |
+| lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 314.65 | ns | tt | 314.65 | 314.65 | met on the schematic |
+| time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 65.347 | ns | tt | 65.347 | 65.347 | met on the schematic |
+| lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 279.16 | ns | ff | 279.16 | 316.65 | met on the schematic |
+| time from the start, with the phase step, until the phase error stays in the lock window (transistors, logic co-simulated) | at most 1000 | 100.84 | ns | ff | 63.345 | 100.84 | met on the schematic |
+| the reference phase step that the run starts with (transistors) | at least 100 | 145.06 | ps | tt | 145.06 | 145.07 | met on the schematic |
 | half-width of the lock window that settle_ns and held_ns use (transistors) | at most 25 | 25 | ps | tt | 25 | 25 | met on the schematic |
-| mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 6.1848 | ps | tt | 2.7915 | 6.1848 | met on the schematic |
-| output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 86.522 | ppm | tt | 50.44 | 86.522 | met on the schematic |
-| largest relative difference between model and transistors in the response to the same reference phase step: time to the first zero crossing of the phase error, and peak frequency excursion (model against transistors) | at most 20 | 5.829 | % | tt | 2.273 | 5.829 | met on the schematic |
-| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed (transistors) | at most 30 | 15.04 | ps | ss | 8.123 | 15.04 | met on the schematic (stretch) |
+| mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 7.5288 | ps | ff | 3.813 | 7.5288 | met on the schematic |
+| output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 89.228 | ppm | ff | 35.277 | 89.228 | met on the schematic |
+| largest relative difference between model and transistors in the response to the same reference phase step: time to the first zero crossing of the phase error, and peak frequency excursion (model against transistors) | at most 20 | 11.889 | % | ss | 8.791 | 11.889 | met on the schematic |
+| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed (transistors) | at most 30 | 13.67 | ps | ss | 8.066 | 13.67 | met on the schematic (stretch) |
 | failed checks of the self-checking SystemVerilog bench, its loops closed around the real-number models | at most 0 | 0 |  | tt | 0 | 0 | met |
-| cases that the self-checking bench ran | at least 8 | 11 |  | tt | 11 | 11 | met |
+| cases that the self-checking bench ran | at least 8 | 18 |  | tt | 18 | 18 | met |
 | the case that asks for a frequency outside the bands ends with calibration failure flagged and no lock claimed | at least 1 | 1 |  | tt | 1 | 1 | met |
 | outputs of the logic that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | clock period that the flow times the logic at (the 250 MHz reference or faster) | at most 4 | 4 | ns | tt | 4 | 4 | met |
 | on-chip-variation derate, early and late, in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| worst setup slack of the routed logic at the kit's slow corner | at least 0 | 0.5086 | ns | tt | 0.5086 | 0.5086 | met |
-| worst hold slack of the routed logic at the kit's slow corner | at least 0 | 0.0469 | ns | tt | 0.0469 | 0.0469 | met |
-| worst setup slack of the routed logic at the kit's fast corner | at least 0 | 0.7147 | ns | tt | 0.7147 | 0.7147 | met |
-| worst hold slack of the routed logic at the kit's fast corner | at least 0 | 0.0177 | ns | tt | 0.0177 | 0.0177 | met |
+| worst setup slack of the routed logic at the kit's slow corner | at least 0 | 0.6054 | ns | tt | 0.6054 | 0.6054 | met |
+| worst hold slack of the routed logic at the kit's slow corner | at least 0 | 0.0466 | ns | tt | 0.0466 | 0.0466 | met |
+| worst setup slack of the routed logic at the kit's fast corner | at least 0 | 0.7637 | ns | tt | 0.7637 | 0.7637 | met |
+| worst hold slack of the routed logic at the kit's fast corner | at least 0 | 0.0156 | ns | tt | 0.0156 | 0.0156 | met |
 | violations that the detailed router's checker reports on the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-noise mode (model, estimate from .noise and impulse sensitivity) | at most 5 | 3.8725 | ps | ss | 2.6256 | 3.8725 | met on the schematic |
-| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-power mode (model, estimate from .noise and impulse sensitivity) | at most 10 | 4.906 | ps | ss | 3.798 | 4.906 | met on the schematic |
-| bang-bang loop bandwidth in low-noise mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.9022 | MHz | ff | 2.9022 | 3.0322 | met on the schematic |
-| bang-bang loop bandwidth in low-power mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.242 | MHz | ff | 2.242 | 2.4111 | met on the schematic |
-| time to phase lock from the preset band, the worst of N = 12 to 20 (model, with the real logic) | at most 4 | 2.32 | us | tt | 2.32 | 2.32 | met on the schematic |
-| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 2.4105 | mW | tt | 2.4105 | 2.4105 | met on the schematic |
-| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.7021 | mW | tt | 1.7021 | 1.7021 | met on the schematic |
-| largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 | 5.9027 | % | ff | 0.8077 | 5.9027 | met on the schematic |
-| jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 | 180.69 | % | ff | 165.8 | 180.69 | missed on the schematic (stretch) |
-| lowest frequency reached with the FLL in regulation, lowest band at its slowest code (transistors) | at most 3 | 2.8857 | GHz | ff temp=105 | 2.0354 | 2.8857 | met on the schematic |
-| highest frequency reached with the FLL in regulation, highest band at its fastest code (transistors) | at least 5 | 5.1768 | GHz | ss temp=-40 | 5.1768 | 7.1931 | met on the schematic |
-| least overlap of adjacent bands, as a share of the frequency where they meet (transistors) | at least 3 | 3.947 | % | ff temp=105 | 3.947 | 4.093 | met on the schematic |
-| fine-code DCO gain at 4 GHz against the typical corner's (0.70 V, 25 C, nominal passives, simulated in the same run), before trim (transistors) | at least -20, at most 20 | 18.539 | % | ss temp=-40 | -18.062 | 18.539 | met on the schematic |
-| swing at the 20 fF ADC clock load at 5.0 GHz, as a share of the supply (transistors) | at least 90 | 98.909 | % | ss temp=105 | 98.909 | 101.19 | met on the schematic |
-| duty cycle at the 20 fF ADC clock load, at 3.0 and 5.0 GHz, the worst (transistors) | at least 45, at most 55 | 54.665 | % | ff temp=105 | 51.799 | 54.665 | met on the schematic |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute (transistors) | at most 0.2 | 0.1688 | %/% | ss | 0.1348 | 0.1688 | met on the schematic |
-| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes (transistors) | at least 30 | 45.353 | MHz | ss | 45.353 | 154.42 | met on the schematic |
+| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-noise mode (model, estimate from .noise and impulse sensitivity) | at most 5 | 3.6386 | ps | ss | 2.5974 | 3.6386 | met on the schematic |
+| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-power mode (model, estimate from .noise and impulse sensitivity) | at most 10 | 4.7454 | ps | ss | 3.828 | 4.7454 | met on the schematic |
+| bang-bang loop bandwidth in low-noise mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.9257 | MHz | tt | 2.9257 | 3.0133 | met on the schematic |
+| bang-bang loop bandwidth in low-power mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.1908 | MHz | ff | 2.1908 | 2.4985 | met on the schematic |
+| time to phase lock from the preset band, the worst of N = 12 to 20 (model, with the real logic) | at most 4 | 2.832 | us | tt | 2.32 | 2.832 | met on the schematic |
+| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 2.509 | mW | tt | 2.509 | 2.509 | met on the schematic |
+| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.8067 | mW | tt | 1.8067 | 1.8067 | met on the schematic |
+| largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 | 3.4833 | % | tt | 1.5765 | 3.4833 | met on the schematic |
+| jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 | 175.96 | % | tt | 160.77 | 175.96 | missed on the schematic (stretch) |
+| lowest frequency reached with the FLL in regulation, lowest band at its slowest code (transistors) | at most 3 | 2.8846 | GHz | ff temp=105 | 2.0333 | 2.8846 | met on the schematic |
+| highest frequency reached with the FLL in regulation, highest band at its fastest code (transistors) | at least 5 | 5.2001 | GHz | ss temp=-40 | 5.2001 | 7.1889 | met on the schematic |
+| least overlap of adjacent bands, as a share of the frequency where they meet (transistors) | at least 3 | 3.964 | % | ss temp=105 | 3.964 | 4.103 | met on the schematic |
+| fine-code DCO gain at 4 GHz against the typical corner's (0.70 V, 25 C, nominal passives, simulated in the same run), before trim (transistors) | at least -20, at most 20 | 18.37 | % | ss temp=-40 | -17.606 | 18.37 | met on the schematic |
+| swing at the 20 fF ADC clock load at 5.0 GHz, as a share of the supply (transistors) | at least 90 | 98.968 | % | ss temp=105 | 98.968 | 101.29 | met on the schematic |
+| duty cycle at the 20 fF ADC clock load, at 3.0 and 5.0 GHz, the worst (transistors) | at least 45, at most 55 | 54.294 | % | ff temp=105 | 51.885 | 54.294 | met on the schematic |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute (transistors) | at most 0.2 | 0.1629 | %/% | ss | 0.1386 | 0.1629 | met on the schematic |
+| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes (transistors) | at least 30 | 44.462 | MHz | ss | 44.462 | 147.35 | met on the schematic |
 | ratios 12 to 20 in steps of 2 that do not divide exactly, counted at 2.7 and 5.5 GHz input (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | input-referred offset of the bang-bang detector, 3 sigma over fixed seeds, 15 mV sigma threshold mismatch (transistors) | at most 8 | 4.7527 | ps | ss | 2.9928 | 4.7527 | met on the schematic |
 | threshold-offset sigma that the mismatch run applied to every transistor (transistors) | at least 15 | 15 | mV | tt | 15 | 15 | met on the schematic |
 | mismatch samples, each with its own fixed seed (transistors) | at least 30 | 30 |  | tt | 30 | 30 | met on the schematic |
-| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at -40 C (transistors, the project's own row) | at least 30 | 53.379 | MHz | ss temp=-40 | 53.379 | 100.85 | met on the schematic |
-| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at 105 C (transistors, the project's own row) | at least 30 | 87.926 | MHz | tt temp=105 | 87.926 | 101.52 | met on the schematic |
-| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at -40 C (transistors, the project's own row) | at most 30 |  | ps |  |  |  | not measured (stretch) |
-| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at 105 C (transistors, the project's own row) | at most 30 | 15.396 | ps | ff temp=105 | 15.31 | 15.396 | met on the schematic (stretch) |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at -40 C (transistors, the project's own row) | at most 0.2 | 0.1914 | %/% | ss temp=-40 | 0.1529 | 0.1914 | met on the schematic |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at 105 C (transistors, the project's own row) | at most 0.2 | 0.1262 | %/% | tt temp=105 | 0.1175 | 0.1262 | met on the schematic |
-| bang-bang loop bandwidth in low-noise mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 5.1198 | MHz | ff | 5.0144 | 5.1198 | met on the schematic |
-| bang-bang loop bandwidth in low-power mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 4.22 | MHz | ss | 3.9129 | 4.22 | met on the schematic |
+| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at -40 C (transistors, the project's own row) | at least 30 | 55.174 | MHz | ss temp=-40 | 55.174 | 100.11 | met on the schematic |
+| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at 105 C (transistors, the project's own row) | at least 30 | 84.161 | MHz | tt temp=105 | 84.161 | 100.94 | met on the schematic |
+| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at -40 C (transistors, the project's own row) | at most 30 | 14.181 | ps | ss temp=-40 | 10.978 | 14.181 | met on the schematic (stretch) |
+| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at 105 C (transistors, the project's own row) | at most 30 | 11.582 | ps | tt temp=105 | 9.958 | 11.582 | met on the schematic (stretch) |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at -40 C (transistors, the project's own row) | at most 0.2 | 0.1904 | %/% | ss temp=-40 | 0.1565 | 0.1904 | met on the schematic |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at 105 C (transistors, the project's own row) | at most 0.2 | 0.1192 | %/% | tt temp=105 | 0.1086 | 0.1192 | met on the schematic |
+| worst time from power-up, an en rise after 2, 8 or 32 ns low or from the bias off, the ring's latched pattern or a 5 % supply step until the ADC clock stays within 5 % of its settled frequency, FLL closed (transistors, the project's own row) | at most 10 | 4.486 | ns | ss | 2.638 | 4.486 | met on the schematic |
+| start-up cases whose ADC clock is not within 5 % of its settled frequency within 10 ns and by the end of its window, settled there, FLL closed (transistors, the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| worst start-up time of the ADC clock (startup_time's cases), at -40 C (transistors, the project's own row) | at most 10 | 4.691 | ns | ss temp=-40 | 3.484 | 4.691 | met on the schematic |
+| start-up cases missed within 10 ns (startup_misses's cases), at -40 C (transistors, the project's own row) | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | met on the schematic |
+| worst start-up time of the ADC clock (startup_time's cases), at 105 C (transistors, the project's own row) | at most 10 | 3.432 | ns | tt temp=105 | 2.894 | 3.432 | met on the schematic |
+| start-up cases missed within 10 ns (startup_misses's cases), at 105 C (transistors, the project's own row) | at most 0 | 0 |  | tt temp=105 | 0 | 0 | met on the schematic |
+| latest first edge of the divider's output fb after en rises (power-up, en low for 2, 8 and 32 ns, the bias off), from en's edge, against the watchdog's quiet time of 8 reference cycles, FLL closed (transistors, the project's own row) | at most 32 | 4.853 | ns | ss | 3.658 | 4.853 | met on the schematic |
+| latest first fb edge after en rises (startup_fb's cases), at -40 C (transistors, the project's own row) | at most 32 | 4.199 | ns | tt temp=-40 | 3.645 | 4.199 | met on the schematic |
+| latest first fb edge after en rises (startup_fb's cases), at 105 C (transistors, the project's own row) | at most 32 | 4.276 | ns | tt temp=105 | 3.617 | 4.276 | met on the schematic |
+| bang-bang loop bandwidth in low-noise mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 5.0828 | MHz | ss | 5.0198 | 5.0828 | met on the schematic |
+| bang-bang loop bandwidth in low-power mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 4.2019 | MHz | ss | 3.8711 | 4.2019 | met on the schematic |
 | inputs, outputs and timing endpoints of the logic, as synthesised by the flow, that no constraint times (the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 Every figure marked "on the schematic" comes from the schematic netlists of the eight leaf cells
@@ -132,55 +162,41 @@ of benches with no analog corner are filed under tt.
 The stretch rows (they gate nothing; `signoff/pending` lists those missed):
 - **Supply ripple** (`benches/ripple.py`, transistors): 5 mV amplitude of 50 MHz on the analog
   top's supply, the loop locked from a locked preset at its tracking gains, the ADC clock's time
-  interval error against the reference's grid over two ripple periods: **met**, 8.1 ps (tt),
-  15.0 ps (ss) and 11.4 ps (ff) peak-to-peak against 30 ps (60.9, 63.4 and 55.8 ps with CL all on
-  vss before: the detector's split CL, above). No cycle slipped. This is deterministic jitter of
-  a noiseless run, not random jitter. At the temperature ends (the CI run of ce3a2a5, then one
-  stretch row at both ends at every corner; now the stretch rows ripple_cold at tt and ss and
-  ripple_hot at tt and ff): 15.3 ps at tt 105 C, 15.0 at ss 105 C, 11.4 at ff -40 C, 15.4 at ff 105 C,
-  but 86.2 ps at ss -40 C (a phase drift from a preset code 0.2 % off: the bench's second preset
-  run still settling there) and no figure at tt -40 C: the bench's first preset run, started
-  from vctrl 0.35 V, put ring4 in a latched state of its own (every p_i equal to its n_i, the
-  stages alternately high and low; the common mode sees four inversions), which is stable at every
-  corner and temperature tried and which only some 20 ns of en low leaves
-  (docs/failures/ripple-cold-ring-start.md; signoff/pending ring_latch). The product started
-  from its own power-up at the corners tried; no recovery from the latch is built yet.
-- **Self-adjustment** (model): the jitter that the noise self-adjustment holds is +165.8 % (ss) to
-  +180.7 % (ff) above its setpoint's: the setpoint, 144 of 256, stands for about half the jitter
+  interval error against the reference's grid over two ripple periods: **met** at every point,
+  8.066 ps (tt), 13.67 ps (ss) and 8.445 ps (ff) peak-to-peak against 30 ps, and at the
+  temperature ends 10.978 ps at tt -40 C, 14.181 at ss -40 C, 11.582 at tt 105 C and 9.958 at
+  ff 105 C (the stretch rows ripple_cold and ripple_hot). This is deterministic jitter of a
+  noiseless run, not random jitter. On ring4 (the CI run of 14e63d6) ss -40 C read 86.2 ps (a
+  phase drift from a preset code 0.2 % off) and tt -40 C gave no figure: the bench's first preset
+  run put ring4 in its latched state (docs/failures/ripple-cold-ring-start.md); ring5 has none,
+  and on ring5 before freq_det's hold and the stretched reference period ss -40 C read 63.517 ps
+  (signoff sim, 2026-12-21). Which of the changes since took the drift away was not isolated.
+- **Self-adjustment** (model): the jitter that the noise self-adjustment holds is +160.8 % (ss) to
+  +176.0 % (tt) above its setpoint's: the setpoint, 144 of 256, stands for about half the jitter
   that either bias mode gives at the budget's estimated noise, and the rule rightly holds the
   low-noise mode there. The same model run showed that the rule, stepping on one window, stepped
   by chance with a phase kick of ns each time; the logic now asks for 6 windows in a row
   (docs/failures/self-adjust-setpoint-map.md, docs/failures/noise-adjust-spurious-steps.md).
 
 **The faults.** The planted faults (`tests/faults/`, each a `[[fault]]` of `signoff/oscsampclk.toml`, applied by
-signoff to a copy); the figures are those that their comments in the configuration give, from
-runs of each patched copy:
+signoff to a copy); the figures are this run's, as its report gives them:
 
 | fault | the slip | caught by | figure |
 |---|---|---|---|
-| fault_logic | rtl/noise_adjust.sv steps the bias mode the wrong way round | logic_failures | 6 failed checks (at most 0) |
-| fault_circuit_model | cells/bias_r.sp's Rmida typed 937.5 ohm for 93.75 ohm (the detector's current falls to 0.4 mA) | jitter_lownoise (model) | 21.6 to 25.1 ps at the three corners, 25.10 at ss (at most 5), in the CI runs of 6fc962f and 14e63d6; model_params 67 to 69 % there too |
-| fault_circuit | cells/div23_cell.sp's hold stack with its two series gates swapped | divider_ratios | 3 wrong ratios at ss (at most 0; 0 at tt on the cells with junctions: a signoff sim of the patched copy) |
-| fault_layout | flow/constraint.sdc's derates typed the wrong way round (1.05 early, 0.95 late) | flow_derate | -5 % measured (at least 5) |
-| fault_unconstrained | flow/constraint.sdc without sgn's input delay | flow_unconstrained (the project's row, bench constraints) | sgn and the decision register's D pin (`sgn_q$_DFF_NN0_/D`) named by OpenSTA's check_setup on the flow's synthesised netlist, a count of 2 (at most 0): in the CI runs of 6fc962f and 14e63d6, as on the routed logic's final SDC with the same two lines deleted |
+| fault_logic | rtl/noise_adjust.sv steps the bias mode the wrong way round | logic_failures | logic_failures: 6 (at most 0) at tt |
+| fault_circuit_model | cells/bias_r.sp's Rmida typed 937.5 ohm for 93.75 ohm (the detector's current falls to 0.4 mA) | jitter_lownoise (model) | jitter_lownoise: 24.504 ps (at most 5) at tt; 3 values from 21.143 to 24.504, 3 outside |
+| fault_circuit | cells/div23_cell.sp's hold stack with its two series gates swapped | divider_ratios | divider_ratios: 3 (at most 0) at ss; 3 values from 0 to 3, 1 outside |
+| fault_layout | flow/constraint.sdc's derates typed the wrong way round (1.05 early, 0.95 late) | flow_derate | flow_derate: -5 % (at least 5) at tt |
+| fault_unconstrained | flow/constraint.sdc without sgn's input delay | flow_unconstrained (the project's row, bench constraints) | flow_unconstrained: 2 (at most 0) at tt: sgn and the decision register's D pin (`sgn_q$_DFF_NN0_/D`), as the patched copy's constraints bench names them at both corners |
 
-In the CI run of 14e63d6 all five were caught in 18.9 minutes (the figures above; the patched
-model bench's corners one after the other, 5.0, 6.9 and 6.9 minutes at ss, tt and ff, the
-longest of the five), as in the CI run of 6fc962f in 21.0 minutes. In the CI run
-of a80048a all five were caught too: fault_circuit_model read jitter_lownoise_ps 24.54
-at tt (the patched copy's corners run one after the other, 12, 10 and 11 minutes of wall time at
-tt, ss and ff). In the run of ce3a2a5 it was not caught: the model bench stopped at every corner
-on the FLL's 4 GHz step (for the parameter comparison), which had not settled on the patched copy,
-before its jitter figure; the bench now prints every other row when only that step can't be
-fitted (docs/failures/fault-circuit-model-fll-step.md). In the run of 1a743c2 the fault was
-stopped at 60 minutes (the bench then ran its decks one after the other, 25 minutes at ss and 30
-at tt with a second CI run sharing the machine); the bench now runs the ring's two decks beside
-its prop and FLL decks.
+In this run all five were caught in 576 s (9.6 minutes; 18.9 minutes in the CI run of 14e63d6 on
+another machine). Earlier runs' faults: docs/failures/fault-circuit-model-fll-step.md and the
+configuration's comments.
 
 ![tuning curves, every band at the three corners and both temperatures](docs/tuning_curves.png)
 
 `docs/tuning_curves.png` was drawn by `scripts/plot_tuning.py` (`make plot-tuning`) from the
-tuning bench's run folders of the CI run of 680a50a (schematic netlists): every band's end points at
+tuning bench's run folders of the CI run of 34fdf18 (schematic netlists): every band's end points at
 fine 0 and 1023 with the FLL closed, the line between them the period linear in the code as the
 FLL sets it (no code in between was simulated).
 
@@ -363,7 +379,7 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   en low and both causes set (wdog_cal_fail). The earlier logic allowed the first fb edge only
   24 ns and left lol and cal_fail at 0 in those cases
   (docs/failures/watchdog-start-allowance.md). The start-up bench's worst first fb edge, which
-  the allowance must exceed twice over, is not measured yet.
+  the allowance must exceed twice over: 4.853 ns at ss 105 C in the CI run above, against 64 ns.
 - **Gates and junctions.** Every gate is 20 nm (the kit's rule GATE.W.1): ring5's pull-ups are
   stacks of two 20 nm devices (nfin 4; a third more gate area than the l=40n nfin 3 they
   replace, for the flicker that sets the rising edge), its pull-downs and cross-coupled pair
@@ -406,22 +422,22 @@ first zero crossing and the peak frequency excursion, against the transistors'.
 
 | corner | settled | held | static phase error | ratio error | zero crossing, transistors / model | peak excursion, transistors / model |
 |---|---|---|---|---|---|---|
-| tt | 96.6 ns | 283.4 ns | 6.2 ps | 87 ppm | 48.0 / 45.2 ns | 17.3 / 16.9 MHz |
-| ss | 91.9 ns | 288.1 ns | 2.8 ps | 63 ppm | 44.3 / 43.0 ns | 18.4 / 18.7 MHz |
-| ff | 63.8 ns | 316.3 ns | 5.3 ps | 50 ppm | 46.6 / 45.5 ns | 16.6 / 16.7 MHz |
+| tt | 65.3 ns | 314.7 ns | 6.2 ps | 35 ppm | 50.9 / 45.4 ns | 16.4 / 16.9 MHz |
+| ss | 63.3 ns | 316.7 ns | 3.8 ps | 54 ppm | 47.3 / 41.7 ns | 17.1 / 19.1 MHz |
+| ff | 100.8 ns | 279.2 ns | 7.5 ps | 89 ppm | 51.7 / 47.1 ns | 17.6 / 16.4 MHz |
 
-The CI run of 14e63d6 (schematic netlists, no noise; the loop run 380 ns, the DCO alone at the
+The CI run of 34fdf18 (schematic netlists, no noise; the loop run 380 ns, the DCO alone at the
 preset with copies a and c, 14 ns read from 9 ns).
 
 ![lock transient at the typical corner](docs/lock_transient_tt.png)
 
 The plot was made by `scripts/plot_lock.py` (`make plot`) from the typical-corner run of the
-loop bench in the CI run of 14e63d6 (schematic netlists, no noise): band 2, fine 611 preset, the logic acting
-first 20.6 ns in with the feedback 143 ps early. The acquisition gears pull the step in, the phase
-overshoots to about +35 ps and stays inside ±25 ps from 96.6 ns; the lock flag rises at about 276 ns
-(16-cycle windows judged by the integral code's spread), and the phase ends within a few ps of the
-detector's offset (about +5 ps with the bench's edges: the offset bench). The static phase
-error is that offset, with no trim.
+loop bench in the CI run of 34fdf18 (schematic netlists, no noise): band 2, fine 615 preset, the logic acting
+first 17.35 ns in with the feedback 145 ps early. The acquisition gears pull the step in, the phase
+overshoots to about +22 ps and stays inside ±25 ps from 65.3 ns; the lock flag rises at about
+273 ns (16-cycle windows judged by the integral code's spread), and the phase ends within a few ps
+of zero (+1.1 ps on average over the last 20 cycles). The static phase error, the mean over the
+held window from 65.3 ns with no trim, reads 6.24 ps with the overshoot in it.
 
 ### The model and the budget
 
@@ -429,11 +445,10 @@ error is that offset, with no trim.
 
 `docs/phase_noise_lownoise.png` and `docs/phase_noise_lowpower.png` were drawn by
 `model/budget.py` (`make budget`) from the typical corner's `model_figures.json` of the CI run of
-14e63d6; they are estimates. At tt the low-noise mode's 3.10 ps splits into the FLL (2.99 ps), the
-ring (0.59 ps) and the bang-bang quantisation (0.59 ps); the low-power mode's 4.39 ps into 4.21,
-1.00 and 0.75 ps (the ring's share in the low-power mode rose from 0.79 ps in the run of ce3a2a5
-when its impulse sensitivity came to be read over the whole cycle, and read 1.04 ps in the run of
-6fc962f from one deck of twelve kicks). The budget's check against the paper's known optimum fails: eq. (34) as printed
+34fdf18; they are estimates. At tt the low-noise mode's 3.14 ps splits into the FLL (3.01 ps), the ring (0.66 ps)
+and the bang-bang quantisation (0.60 ps); the low-power mode's 4.36 ps into 4.18, 0.99 and 0.74 ps
+(on ring4 in the CI run of 14e63d6: 3.10 ps as 2.99, 0.59 and 0.59; 4.39 ps as 4.21, 1.00 and
+0.75). The budget's check against the paper's known optimum fails: eq. (34) as printed
 has its minimum at Vsw 0.2803 V for VB 0.5 V, not 0.271 V, and no reading of the paper tried
 reproduces 0.271 V (docs/failures/budget-optimum.md); `make budget` says so and exits 1, and the
 check's test stands as a listed miss.
@@ -500,20 +515,18 @@ slack from +22.7 to +619 ps with nothing flagged, and that slip is now a planted
 (fault_unconstrained). `rst_n` has an input delay beside its false path, so that it is not
 counted.
 
-In the CI run of 14e63d6 (its flow bench's run, 972 s of wall time and 2062 s of CPU at eight
-threads beside the other benches):
+In the CI run of 34fdf18 (its flow bench's run, 489 s of wall time and 1042 s of CPU at eight
+threads beside the other benches), the logic with the watchdog and its repairs (the start
+allowance, lol at every drop of a claimed lock, cal_fail in every FAIL), 620 flip-flops:
 
 | corner | setup slack | hold slack | measured derate, late / early |
 |---|---|---|---|
-| slow (SS, 0.63 V, 100 C) | +0.5086 ns | +0.0469 ns | 1.0500 / 0.9500 |
-| fast (FF, 0.77 V, 0 C) | +0.7147 ns | +0.0177 ns | 1.0500 / 0.9500 |
+| slow (SS, 0.63 V, 100 C) | +0.6054 ns | +0.0466 ns | 1.0500 / 0.9500 |
+| fast (FF, 0.77 V, 0 C) | +0.7637 ns | +0.0156 ns | 1.0500 / 0.9500 |
 
-With the watchdog's repairs (the start allowance, lol at every drop of a claimed lock, cal_fail
-in every FAIL; `signoff sim signoff/oscsampclk.toml flow --corner tt`, NUM_CORES=2, 2026-12-21,
-531 s of wall time and 883 s of CPU) the routed logic holds 620 flip-flops (615 before) and
-meets every row: setup +0.6054 / +0.7637 ns and hold +0.0466 / +0.0156 ns at the slow / fast
-corner (+0.5609 / +0.7364 and +0.0475 / +0.0150 on the logic before the repairs), 0 route
-violations, derate 5 %; the constraints bench on its synthesised netlist names nothing untimed.
+In the CI run of 14e63d6, on the logic before the watchdog (573 flip-flops): setup +0.5086 /
++0.7147 ns and hold +0.0469 / +0.0177 ns at the slow / fast corner; with the first watchdog (615
+flip-flops, signoff sim) +0.5609 / +0.7364 and +0.0475 / +0.0150.
 
 The period is 4 ns, the detailed router's checker counts 0 violations, and OpenSTA's check_setup
 names no untimed input, output or endpoint at either corner (flow_unconstrained 0). The worst
@@ -537,15 +550,18 @@ estimate from one window of simulated activity
 (model/params/logic_power.txt, generated, with the digest of the rtl/ it was made from; the model
 bench refuses a file made from other RTL, so an RTL change needs `make logic-power`, about 11
 minutes of the flow at eight threads). Made again for the watchdog's repairs on the routed
-netlist of the flow run above (model/params/logic_power.txt, 2026-12-21): 0.7261 mW (internal
-0.4433, switching 0.2145, leakage 0.0683 mW) against 0.6780 mW for the logic with the first
-watchdog, an estimate from the same window of simulated activity; the model bench's power rows
-were not run again on it.
+netlist of a signoff sim of the flow bench on that logic (model/params/logic_power.txt,
+2026-12-21; the same slacks as the run above): 0.7261 mW (internal 0.4433, switching 0.2145,
+leakage 0.0683 mW) against 0.6780 mW for the logic with the first watchdog, an estimate from the
+same window of simulated activity; the power rows of the run above take it (2.509 / 1.8067 mW
+at tt). Made again after that run (rtl/'s comments changed, the activity's bench on the new model
+parameters): 0.7402 mW (internal 0.4517, switching 0.2205, leakage 0.0680 mW), the power rows
+2.5231 / 1.8208 mW at tt (signoff sim of the model bench at tt).
 
 ![the routed logic: M1 to M7 and the die area](docs/routed_logic.png)
 
 `docs/routed_logic.png` was drawn by `scripts/plot_layout.py` (`make plot-layout`) from the
-flow bench's `6_final.gds` in the CI run of 14e63d6, the run above (routing layers only; M1 grey, M2 blue, M3 red, M4
+flow bench's `6_final.gds` in the CI run of 34fdf18, the run above (routing layers only; M1 grey, M2 blue, M3 red, M4
 green, M5 orange, M6 purple, M7 cyan).
 
 ### What was not run
@@ -574,42 +590,48 @@ carry at the end of the charging phase).
 
 ### Cost
 
-Each bench's own record in `.ci/run` on a clean clone of 14e63d6 (2026-12-21, from 13:16 UTC, the
+Each bench's own record in `.ci/run` on a clean clone of 34fdf18 (the run above, 2026-12-22, this
 machine's eight cores shared with nothing else): the CPU seconds of its child processes (the
-`cpu_s` column and total line of each `*_runs.txt`, from os.wait4 on each child: ngspice, Icarus,
-the flow script and the tools it waited for, and the model bench's Python processes), in one-core
-minutes, as docs/datasheet.md lists them run by run. The loop's column is its whole record (the
-transistor loop, its preset runs, the DCO alone and the model); the stretch row ripple_cold gives
-no figure at tt -40 C, where the bench stops early (ring4's latched state: above). The CI run of
-6fc962f's figures are in brackets. A deck's CPU seconds grow with the machine's load: the flow's
-passive wait (below) left the other benches' runs less contended too, so part of each bench's
-drop is that.
+`cpu_s` total line of each `*_runs.txt`, from os.wait4 on each child: ngspice, Icarus, the flow
+script and the tools it waited for, and the model bench's Python processes; the loop's column is
+its whole record, model_runs.txt), in one-core minutes, as docs/datasheet.md lists them run by
+run. The CI run of 14e63d6's figures (ring4, on the machine of that run) are in brackets: this
+machine takes about 0.5 of the CPU time a time point of that one (Results, above), so the
+brackets are a scale, not a saving. A deck's CPU seconds grow with the machine's load.
 
 | bench | tt | ss | ff | temperature ends | sum |
 |---|---|---|---|---|---|
-| tuning (two temperatures a corner, -40 + 105 C) | 8.1 + 7.3 | 8.6 + 7.3 | 7.1 + 6.6 | (in the corners) | 45.1 (48.0) |
-| pushing | 3.1 | 2.7 | 3.0 | 4.2, 4.1 (tt), 4.3 (ss -40), 4.4 (ff 105) | 25.8 (33.9) |
-| fll | 5.2 | 7.7 | 5.9 | 5.7, 5.6 (tt), 8.5 (ss -40), 6.0 (ff 105) | 44.7 (67.7) |
-| offset | 2.8 | 2.5 | 2.9 |  | 8.2 (14.7) |
-| divider | 4.3 | 4.2 | 5.7 |  | 14.3 (22.7) |
-| model | 15.5 | 13.8 | 19.6 |  | 48.9 (44.2) |
-| loop | 24.5 | 20.9 | 28.4 |  | 73.8 (88.5) |
-| ripple | 7.8 | 6.2 | 8.7 | 0.4, 6.7 (tt), 7.5 (ss -40), 7.8 (ff 105) | 45.2 (48.4) |
-| logic (no corners) | 0.6 |  |  |  | 0.6 (0.7) |
-| constraints (no corners) | 1.0 |  |  |  | 1.0 (0.9) |
-| flow (no corners, eight threads, 16.2 minutes of wall time) | 34.4 |  |  |  | 34.4 (45.9) |
-| the spec check | | | | | 341.8 (415.5) |
-| fault_circuit (divider) | 7.1 | 6.2 | 8.0 |  | 21.2 (18.9) |
-| fault_circuit_model (model) | 12.5 | 11.2 | 16.3 |  | 40.0 (36.1) |
-| fault_layout (flow, 12.4 minutes of wall time) | 33.3 |  |  |  | 33.3 (42.5) |
-| fault_logic, fault_unconstrained | 0.9 + 0.9 |  |  |  | 1.8 (1.8) |
-| the faults | | | | | 96.3 (99.3) |
+| tuning (two temperatures a corner, -40 + 105 C) | 4.1 + 3.8 | 3.5 + 4.6 | 4.4 + 3.2 | (in the corners) | 23.7 (45.1) |
+| pushing | 2.2 | 2.0 | 2.2 | 2.3 (ff 105 C), 2.1 (ss -40 C), 2.4 (tt -40 C), 2.2 (tt 105 C) | 15.4 (25.8) |
+| fll | 3.6 | 4.1 | 4.0 | 3.3 (ff 105 C), 4.3 (ss -40 C), 3.4 (tt -40 C), 3.2 (tt 105 C) | 26.1 (44.7) |
+| offset | 1.6 | 1.5 | 1.8 |  | 4.9 (8.2) |
+| divider | 2.9 | 2.4 | 3.1 |  | 8.4 (14.3) |
+| model | 8.8 | 6.9 | 9.9 |  | 25.6 (48.9) |
+| loop | 14.1 | 11.8 | 16.0 |  | 41.9 (73.8) |
+| ripple | 4.0 | 3.5 | 4.8 | 4.2 (ff 105 C), 3.7 (ss -40 C), 3.8 (tt -40 C), 3.5 (tt 105 C) | 27.4 (45.2) |
+| startup (new) | 1.8 | 1.5 | 2.0 | 2.0 (ff 105 C), 1.9 (ss -40 C), 2.2 (tt -40 C), 1.7 (tt 105 C) | 13.0 (-) |
+| logic (no corners) | 1.0 |  |  |  | 1.0 (0.6) |
+| constraints (no corners) | 0.4 |  |  |  | 0.4 (1.0) |
+| flow (no corners, eight threads) | 17.4 |  |  |  | 17.4 (34.4) |
+| the spec check | | | | | 205.1 (341.8) |
+| fault_circuit (divider) | 2.7 | 2.4 | 3.0 |  | 8.0 (21.2) |
+| fault_circuit_model (model) | 6.1 | 5.2 | 9.4 |  | 20.7 (40.0) |
+| fault_layout (flow) | 13.5 |  |  |  | 13.5 (33.3) |
+| fault_logic (logic) | 1.1 |  |  |  | 1.1 (0.9) |
+| fault_unconstrained (constraints) | 0.4 |  |  |  | 0.4 (0.9) |
+| the faults | | | | | 43.7 (96.3) |
 
-The spec check took 2682 s (44.7 minutes; 3274 s in the run of 6fc962f), the faults 1132 s (18.9
-minutes; 1258 s), the unit tests 91 s (256 s), the whole `.ci/run` 1:05:42 of wall time and 26438
-s of user CPU by GNU time (1:20:03 and 30978 s). The spec check and the faults together: 438.1
-one-core minutes (514.8). What changed, each change's figures within a tenth of their margins at
-every corner and point where it is run, but the loop's held time (the run's length):
+The spec check took 1599 s (26.6 minutes; 2682 s in the run of 14e63d6), the faults 576 s
+(9.6 minutes; 1132 s), the unit tests 37.30 s, the whole `.ci/run` 37:00.89 of wall time and
+14934 s of user CPU by GNU time (1:05:42 and 26438 s). The spec check and the faults together:
+248.8 one-core minutes. CI's aims, held on this machine: 37:00.89 of wall time against 75
+minutes, 249 one-core minutes for the spec check and the faults against 460, and a fault
+stage of 9.6 minutes against 20. On a machine as slow as that of the run of 14e63d6 the same
+work would take about 458 one-core minutes (at the ratio above: an estimate, not a run);
+the run of 3cefae6 on ring5 took 1:17:14 there for 419.2 + 97.4 (below).
+
+The changes of the CI run of 14e63d6 against that of 6fc962f (ring4; each change's figures within
+a tenth of their margins at every corner and point where it was run, but the loop's held time):
 - **The unit tests** run in one process a core (pytest-xdist; make unit's TEST_WORKERS).
 - **The flow** (docs/failures/flow-cpu.md): OpenMP threads sleep while they wait
   (OMP_WAIT_POLICY=PASSIVE from flow/run.sh: global placement at eight threads on a loaded machine
@@ -649,14 +671,14 @@ every corner and point where it is run, but the loop's held time (the run's leng
   (docs/failures/fll-bench-cost.md); a loop run of 370 ns (the static phase error at tt moved by
   more than a tenth of its margin, on the data of the CI run of 6fc962f).
 
-CI's aims are met in this run: 1:05:42 of wall time against 75 minutes, 438 one-core minutes for
+CI's aims were met in that run: 1:05:42 of wall time against 75 minutes, 438 one-core minutes for
 the spec check and the faults against 460, and a fault stage of 18.9 minutes against 20.
 
 On ring5 the CI run of 3cefae6 took 1:17:14 and 419.2 + 97.4 one-core minutes (failure note "On
 ring5 the loop at tt started 1.0 ns off its phase step, and the product went back to ring4"). Cut
 since, each shown by `signoff sim` of one bench at one point at a time (schematic, 2026-12-21,
 one ngspice at a time), every figure within a tenth of its margin at the points where it is
-worst; CI was not run with them:
+worst; the run above is the first CI run with them:
 - **Tuning:** the fine gain's four points run 9 ns (from 12 and 10); 17744 time points fewer over
   the six points, about 3.4 one-core minutes at CI's rates (failure note "The DCO's uic start
   kicked vctrl by 30-40 mV and the FLL took 6 ns to settle", section "The fine gain's points cut
