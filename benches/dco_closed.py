@@ -184,17 +184,25 @@ def control(runs):
     return "\n".join(lines)
 
 
-def fill(title, param_lines, control_text, header, netlist, template=TEMPLATE):
-    """The deck: the template with its fields filled; a field left over is an error."""
+def fill_fields(fields, template, error=None):
+    """A deck template with its @NAME@ fields filled from fields: a field the template lacks, or
+    one it holds that fields leaves over, raises error (BenchError when None). benches/startup.py
+    fills its own template with it."""
+    error = error or BenchError
     text = Path(template).read_text()
-    for key, value in {"@TITLE@": title, "@HEADER@": header, "@NETLIST@": netlist, "@PARAMS@": param_lines,
-                       "@CONTROL@": control_text}.items():
+    for key, value in fields.items():
         if key not in text:
-            raise BenchError(f"the template {template} has no field {key}")
+            raise error(f"the template {template} has no field {key}")
         text = text.replace(key, value)
     if re.search(r"@[A-Z]+@", text):
-        raise BenchError(f"the template {template} has a field this bench does not fill")
+        raise error(f"the template {template} has a field this bench does not fill")
     return text
+
+
+def fill(title, param_lines, control_text, header, netlist, template=TEMPLATE):
+    """The deck: the template with its fields filled; a field left over is an error."""
+    return fill_fields({"@TITLE@": title, "@HEADER@": header, "@NETLIST@": netlist, "@PARAMS@": param_lines,
+                        "@CONTROL@": control_text}, template)
 
 
 def check_netlist(netlist_path):

@@ -278,15 +278,9 @@ def control(data, stop_s, names):
 
 
 def fill(fields, template=TEMPLATE):
-    """The deck: the template with its fields filled; a field left over is an error."""
-    text = Path(template).read_text()
-    for key, value in fields.items():
-        if key not in text:
-            raise StartupError(f"the template {template} has no field {key}")
-        text = text.replace(key, value)
-    if re.search(r"@[A-Z]+@", text):
-        raise StartupError(f"the template {template} has a field this bench does not fill")
-    return text
+    """The deck: the template with its fields filled; a field left over is an error
+    (benches/dco_closed.py fill_fields, raising StartupError)."""
+    return dc.fill_fields(fields, template, StartupError)
 
 
 # ---- reading and measuring ----

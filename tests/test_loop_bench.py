@@ -248,7 +248,7 @@ def test_place_reference_takes_the_first_feedback_edge_that_needs_no_shortened_p
     fb = np.array([0.07e-9, 3.4e-9, 7.3e-9, 11.2e-9, 15.1e-9, 19.0e-9, 22.9e-9])
     stretch, edge = loop.place_reference(fb, act, 130e-12)
     assert edge == pytest.approx(19.0e-9) and stretch == pytest.approx(19.0e-9 + 130e-12 - unstretched)
-    # an edge just late enough with the lead is taken (the stretch then 0 or just above)
+    # an edge just late enough with the 130 ps placement is taken (the stretch then 0 or just above)
     fb2 = np.array([12e-9, unstretched - 130e-12, 20e-9])
     stretch, edge = loop.place_reference(fb2, act, 130e-12)
     assert edge == pytest.approx(unstretched - 130e-12) and stretch == pytest.approx(0, abs=1e-18)
