@@ -61,8 +61,10 @@ TMAX_S = 3e-12               # largest time step (83 a cycle at 4 GHz; the loop 
                              # stopped on "timestep too small" at 4 and 5 ps in ff runs)
 CODE_PINS = ["en", "lp", "rband0", "rband1", *[f"band{i}" for i in range(BAND_BITS)],
              *[f"fine{i}" for i in range(FINE_BITS)], "prop"]
+# csw_bank's latched code bits (the gates of its bit switches): the word that the bank holds
+LATCHED = [f"v(xcsw.qfine{i})" for i in range(FINE_BITS)] + ["v(xcsw.qprop)"]
 VECTORS = ["v(p0)", "v(vctrl)", "v(vs)", "i(vi_bias)", "i(vi_det)", "i(vi_csw)", "i(vi_ring)",
-           "i(vi_div2)", "i(vi_div23)", "i(vi_buf)"]
+           "i(vi_div2)", "i(vi_div23)", "i(vi_buf)", *LATCHED]
 # block name in the records -> ammeter vector
 BLOCKS = {"bias_r": "i(vi_bias)", "freq_det": "i(vi_det)", "csw_bank": "i(vi_csw)", "ring5": "i(vi_ring)",
           "tspc_div2": "i(vi_div2)", "div23_cell": "i(vi_div23)", "clk_buf": "i(vi_buf)"}
@@ -276,6 +278,24 @@ def simulate(name, title, param_lines, runs, stop_s):
         points += len(table)
     RUNS[-1] = (path.name, len(runs), points, done.wall_s, done.cpu_s)
     return waves
+
+
+def load_time(wave, bit, after_s, vdd):
+    """The time at which csw_bank's latch of fine bit `bit` (or "prop") takes a new level after
+    after_s: the first crossing of half the supply by its output. The bank takes a code 2 to 3 phi
+    periods after the logic's upd toggles with it (cells/csw_bank.sp); a latch that does not
+    change within the record raises BenchError."""
+    name = f"v(xcsw.q{'prop' if bit == 'prop' else f'fine{bit}'})"
+    t, v = wave["time"], wave[name]
+    start = np.searchsorted(t, after_s)
+    if start >= len(t) - 1:
+        raise BenchError(f"{name}: no record after {after_s:.4g} s")
+    high = v[start:] > 0.5 * vdd
+    change = np.nonzero(high[1:] != high[0])[0]
+    if not len(change):
+        raise BenchError(f"{name} does not change after {after_s:.4g} s: the bank took no new code")
+    i = start + change[0]
+    return float(t[i] + (0.5 * vdd - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
 
 
 def ring_edges(wave, vdd_dco):

@@ -84,6 +84,13 @@ Vfine9_drv fine9_drv 0 pwl(0 {vdd*a_fine9} {t_s1} {vdd*a_fine9} {t_s1+t_edge} {v
 Vprop_drv prop_drv 0 pwl(0 {vdd*a_prop} {t_s1} {vdd*a_prop} {t_s1+t_edge} {vdd*b_prop}
 + {t_s2} {vdd*b_prop} {t_s2+t_edge} {vdd*c_prop} {t_s3} {vdd*c_prop} {t_s3+t_edge} {vdd*d_prop}
 + {t_s4} {vdd*d_prop} {t_s4+t_edge} {vdd*e_prop})
+* upd, the logic's code-update flag (rtl/oscsampclk_ctrl.sv), toggles with every code change, as
+* the logic toggles it at every edge that can change a code: low until t_s1, then high, low, high,
+* low from t_s1 .. t_s4 (a step time past the run's end never comes). csw_bank takes fine and prop
+* whole 2 to 3 periods of phi after each toggle.
+Vupd_drv upd_drv 0 pwl(0 0 {t_s1} 0 {t_s1+t_edge} {vdd} {t_s2} {vdd} {t_s2+t_edge} 0
++ {t_s3} 0 {t_s3+t_edge} {vdd} {t_s4} {vdd} {t_s4+t_edge} 0)
+Rupd upd_drv upd 1k
 Ren en_drv en 1k
 Rlp lp_drv lp 1k
 Rrband0 rband0_drv rband0 1k
@@ -106,7 +113,7 @@ Rprop prop_drv prop 1k
 * ---- the DCO: cells/dco.sp's four leaf cells and its wire loads ----
 Xbias vdd_bias 0 en lp vr vsw vgp vgn bias_r
 Xdet vdd_det 0 en lp vgp vgn vs vctrl freq_det
-Xcsw vdd_csw 0 vs phi phib lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop csw_bank
+Xcsw vdd_csw 0 vs phi phib lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop en upd csw_bank
 Xring vdd_ring 0 en vctrl rband0 rband1 p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 ring5
 Cw_vr vr 0 {cwire}
 Cw_vsw vsw 0 {cwire}
@@ -159,12 +166,26 @@ Cw_fine7 fine7 0 {cwire}
 Cw_fine8 fine8 0 {cwire}
 Cw_fine9 fine9 0 {cwire}
 Cw_prop prop 0 {cwire}
+Cw_upd upd 0 {cwire}
 
 * ---- start: the FLL's two capacitors at the operating point, the ring in one static pattern
 * (one stage in transition starts it: cells/dco.sp); every other node from 0 V (uic) ----
 .ic v(vctrl)={ic_vctrl} v(vs)={ic_vs}
 .ic v(p0)=0 v(p1)={vdd*sup} v(p2)=0 v(p3)={vdd*sup} v(p4)=0
 + v(n0)={vdd*sup} v(n1)=0 v(n2)={vdd*sup} v(n3)=0 v(n4)={vdd*sup}
+* csw_bank's code latches hold the first code, as en = 0 (transparent) leaves them in the product
+* before the bias starts; the bench starts with en at its first level
+.ic v(xcsw.qfine0)={vdd*sup*a_fine0} v(xcsw.xfine0)={vdd*sup*(1-a_fine0)}
+.ic v(xcsw.qfine1)={vdd*sup*a_fine1} v(xcsw.xfine1)={vdd*sup*(1-a_fine1)}
+.ic v(xcsw.qfine2)={vdd*sup*a_fine2} v(xcsw.xfine2)={vdd*sup*(1-a_fine2)}
+.ic v(xcsw.qfine3)={vdd*sup*a_fine3} v(xcsw.xfine3)={vdd*sup*(1-a_fine3)}
+.ic v(xcsw.qfine4)={vdd*sup*a_fine4} v(xcsw.xfine4)={vdd*sup*(1-a_fine4)}
+.ic v(xcsw.qfine5)={vdd*sup*a_fine5} v(xcsw.xfine5)={vdd*sup*(1-a_fine5)}
+.ic v(xcsw.qfine6)={vdd*sup*a_fine6} v(xcsw.xfine6)={vdd*sup*(1-a_fine6)}
+.ic v(xcsw.qfine7)={vdd*sup*a_fine7} v(xcsw.xfine7)={vdd*sup*(1-a_fine7)}
+.ic v(xcsw.qfine8)={vdd*sup*a_fine8} v(xcsw.xfine8)={vdd*sup*(1-a_fine8)}
+.ic v(xcsw.qfine9)={vdd*sup*a_fine9} v(xcsw.xfine9)={vdd*sup*(1-a_fine9)}
+.ic v(xcsw.qprop)={vdd*sup*a_prop} v(xcsw.xprop)={vdd*sup*(1-a_prop)}
 
 * ---- probes: .save keeps only what the bench reads ----
 .save v(p0) v(vctrl) v(vs) i(vi_bias) i(vi_det) i(vi_csw) i(vi_ring) i(vi_div2) i(vi_div23) i(vi_buf)

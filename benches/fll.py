@@ -194,7 +194,10 @@ def run_point(target, band, fine, start, modes=MODES, more_s=None, after_s=None,
         if after_s[mode]:
             a, b, f = dm.block_frequencies(edges[edges >= t_step - T_PRE_S], BLOCK_CYCLES)
             try:
-                fit = fll_fit.fit_step(a, b, f, t_step + dc.T_EDGE_S / 2)    # the code line's edge at mid-swing
+                # the step acts from csw_bank's load of the stepped bit, 2 to 3 phi periods after
+                # the code line's edge and upd's toggle with it (cells/csw_bank.sp), not from the edge
+                t_load = dc.load_time(wave, STEP_BIT, t_step, vdd)
+                fit = fll_fit.fit_step(a, b, f, t_load)
             except fll_fit.FitError as error:
                 fit = error
         # before the step: the blocks' window in whole periods, for the currents and the start state

@@ -12,6 +12,8 @@
 *   phi phib                  fout/2 from tspc_div2
 *   p0..p4 n0..n4             ring phases (p0 -> tspc_div2, n0 -> clk_buf)
 *   vctrl vs                  for probing and presets (4.0 GHz tt: vctrl 0.371 V, vs 0.134 V)
+*   upd                       the logic's code-update flag: csw_bank takes fine and prop whole, in
+*                             one discharge phase, 2 to 3 phi periods after each toggle
 *
 * Local nets vr, vsw, vgp, vgn carry the wire load here.
 *
@@ -29,10 +31,10 @@
 *   vctrl offset settled with a 2-3 ns time constant, and a cold start (vctrl = 0) at tt 25 C,
 *   ss -40 C and ff 105 C reached the right lock; not rerun on the rescaled cells.)
 *
-.subckt dco vdd vss en lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop rband0 rband1 phi phib p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vctrl vs
+.subckt dco vdd vss en lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop rband0 rband1 phi phib p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vctrl vs upd
 Xbias vdd vss en lp vr vsw vgp vgn bias_r
 Xdet vdd vss en lp vgp vgn vs vctrl freq_det
-Xcsw vdd vss vs phi phib lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop csw_bank
+Xcsw vdd vss vs phi phib lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop en upd csw_bank
 Xring vdd vss en vctrl rband0 rband1 p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 ring5
 Cw_vr vr vss {cwire}
 Cw_vsw vsw vss {cwire}

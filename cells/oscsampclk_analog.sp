@@ -9,6 +9,7 @@
 *   sgn              detector decision to the logic: 1 = feedback lags (speed up)
 *   clk_adc          the ADC sampling clock, into its 20 fF load
 *   en lp rband0..1 band0..2 fine0..9 prop   codes from the logic (oscsampclk_ctrl)
+*   upd              the logic's code-update flag, to csw_bank's capture (cells/csw_bank.sp)
 *   nsel0..nsel3     divider ratio (static strap): chain ratio 8 + 4 nsel2 + 2 nsel1 + nsel0 with
 *                    nsel3 = 0, 4 + 2 nsel1 + nsel0 with nsel3 = 1; N is twice the chain ratio
 *
@@ -18,9 +19,9 @@
 * (clk_buf's duty was characterised on n0); fb and ref meet in bbpfd.
 * The 20 fF ADC clock load is the ADC's input, not the IP's: it is not scaled by cfac.
 .subckt oscsampclk_analog vdd vss ref fb sgn clk_adc en lp rband0 rband1 band0 band1 band2
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop nsel0 nsel1 nsel2 nsel3
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop nsel0 nsel1 nsel2 nsel3 upd
 Xdco vdd vss en lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop
-+ rband0 rband1 phi phib p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vctrl vs dco
++ rband0 rband1 phi phib p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vctrl vs upd dco
 Xdiv vdd vss p0 nsel0 nsel1 nsel2 nsel3 phi phib fb divider
 Xpfd vdd vss ref fb sgn sgnb bbpfd
 Xbuf vdd vss n0 clk_adc clk_buf
@@ -34,5 +35,6 @@ Cw_vs vs vss {cwire}
 Cw_ref ref vss {cwire}
 Cw_fb fb vss {cwire}
 Cw_sgn sgn vss {cwire}
+Cw_upd upd vss {cwire}
 Cw_clk_adc clk_adc vss {cwire}
 .ends oscsampclk_analog

@@ -374,12 +374,35 @@ def test_the_corner_own_temperature_from_the_limits(tmp_path):
         fll.corner_own_temperature("tt", tmp_path / "missing.toml")
 
 
-def square_wave(stop_s, f_hz, vdd, step=2e-12):
-    """A run's waves as dco_closed.simulate returns them: p0 a square wave at f_hz, the rest flat."""
+def square_wave(stop_s, f_hz, vdd, step=2e-12, load_s=None):
+    """A run's waves as dco_closed.simulate returns them: p0 a square wave at f_hz, the rest flat;
+    the bank's latched bits low, fine bit 6's rising at load_s (when given)."""
     t = np.arange(0.0, stop_s + step / 2, step)
     wave = {"time": t, "v(p0)": np.where((t * f_hz) % 1.0 < 0.5, vdd, 0.0), "v(vctrl)": np.full_like(t, 0.37),
             "v(vs)": np.full_like(t, 0.134)}
+    wave |= {vector: np.zeros_like(t) for vector in dc.LATCHED}
+    if load_s is not None:
+        wave["v(xcsw.qfine6)"] = np.clip((t - load_s) / 20e-12 + 0.5, 0.0, 1.0) * vdd
     return wave | {vector: np.full_like(t, 1e-4) for vector in dc.BLOCKS.values()}
+
+
+def test_load_time_reads_the_latched_bit_at_mid_swing():
+    wave = square_wave(20e-9, 4e9, 0.7, load_s=11.2e-9)
+    assert dc.load_time(wave, 6, 10e-9, 0.7) == pytest.approx(11.2e-9, abs=1e-13)
+    # falling too: prop's latch high until 13.5 ns
+    t = wave["time"]
+    wave["v(xcsw.qprop)"] = np.where(t < 13.5e-9, 0.7, 0.0)
+    assert dc.load_time(wave, "prop", 10e-9, 0.7) == pytest.approx(13.5e-9, abs=3e-12)
+    # a change before after_s is not this step's
+    with pytest.raises(dc.BenchError):
+        dc.load_time(wave, 6, 12e-9, 0.7)
+    # a bit that never changes: the bank took no code
+    with pytest.raises(dc.BenchError):
+        dc.load_time(wave, 5, 10e-9, 0.7)
+    with pytest.raises(dc.BenchError):
+        dc.load_time(wave, 6, 25e-9, 0.7)
+    with pytest.raises(KeyError):
+        dc.load_time({"time": t}, 6, 10e-9, 0.7)
 
 
 def test_run_point_stops_a_mode_at_its_step_and_settles_a_mode_longer(monkeypatch):
@@ -388,7 +411,8 @@ def test_run_point_stops_a_mode_at_its_step_and_settles_a_mode_longer(monkeypatc
 
     def simulate(name, title, param_lines, runs, stops):
         asked.append((name, runs, stops))
-        return [square_wave(stop, 4e9, 0.7) for stop in stops]
+        # the bank takes the stepped bit 1.2 ns after its code line's edge
+        return [square_wave(stop, 4e9, 0.7, load_s=float(run[0]["t_s1"]) + 1.2e-9) for run, stop in zip(runs, stops)]
 
     monkeypatch.setattr(dc, "simulate", simulate)
     start = {"vctrl": 0.37, "vs": {0: 0.134, 1: 0.16}}
