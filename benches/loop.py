@@ -46,7 +46,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import phase  # noqa: E402
-from bench_common import BenchError, env  # noqa: E402
+from bench_common import BenchError, bank_latch_ic, env  # noqa: E402
 import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -157,9 +157,12 @@ LOGIC = {"settle": 0, "hold": 1, "kp0": 14, "kp1": 0, "ki0": 256, "ki1": 4, "gea
          "lock_win": 16, "run_boost": 80, "boost_gear": 2}
 
 ANALOG_PORTS = ("vdd vss ref fb sgn clk_adc en lp rband0 rband1 band0 band1 band2 "
-                + " ".join(f"fine{i}" for i in range(FINE_BITS)) + " prop nsel0 nsel1 nsel2 nsel3")
+                + " ".join(f"fine{i}" for i in range(FINE_BITS)) + " prop nsel0 nsel1 nsel2 nsel3 upd")
+# upd: the logic's code-update flag into csw_bank's capture (cells/csw_bank.sp); static (0) in the
+# preset runs, whose codes are held, so their bank keeps the code its latches start with
 CODE_PINS = ["en", "lp", "rband0", "rband1", "band0", "band1", "band2",
-             *[f"fine{i}" for i in range(FINE_BITS)], "prop", *NSEL]
+             *[f"fine{i}" for i in range(FINE_BITS)], "prop", *NSEL, "upd"]
+NODE_BANK = "xdut.xdco.xcsw"   # csw_bank inside the analog top, whose code latches the start presets
 # The logic's outputs in the order of the co-simulation wrapper's output vector
 # (benches/oscsampclk_cosim.sv); lock, lol and cal_fail are flags, the rest code pins.
 LOGIC_OUTPUTS = ["en", "lp", "rband0", "rband1", "band0", "band1", "band2",
@@ -176,7 +179,7 @@ def codes_of(band, fine, prop=1, lp=0, rband=RBAND):
     levels |= {f"rband{i}": (rband >> i) & 1 for i in range(2)}
     levels |= {f"band{i}": (band >> i) & 1 for i in range(BAND_BITS)}
     levels |= {f"fine{i}": (fine >> i) & 1 for i in range(FINE_BITS)}
-    return levels | NSEL
+    return levels | NSEL | {"upd": 0}
 
 
 # The analog top's supply: the corner's vdd, clean. benches/ripple.py passes a source with supply
@@ -294,6 +297,7 @@ def calibrate_run(band, fine, name, start=None):
         lines.append(f"V{pin}_drv {pin}_drv 0 {{{'vdd' if level else 0}}}")
     lines += ["Vref ref_src 0 0", "Rref ref_src ref 200"]
     lines += start_state(*(start or (0.5 * vdd, 0.2 * vdd)))
+    lines.append(bank_latch_ic(NODE_BANK, codes_of(band, fine), "vdd"))
     lines.append(f".tran 1p {T_CAL_S} 0 {TMAX_CAL_S} uic")
     lines.append(control(["v(xdut.p0)", "v(fb)", f"v({NODE_VCTRL})", f"v({NODE_VS})"]))
     waves = run_ngspice("\n".join(lines), name, T_CAL_S)
@@ -416,6 +420,8 @@ def loop_deck(band, fine, start, act, stretch, hold, stop_s, title, logic=None, 
               f"Alevels [{' '.join(digital)}] [{' '.join(analog)}] tolevels",
               *[f"R{flag} {flag} 0 1meg" for flag in FLAGS]]
     lines += start
+    # the bank's latches hold the preset that the logic drives from the start (prop 1)
+    lines.append(bank_latch_ic(NODE_BANK, codes_of(band, fine), "vdd"))
     lines.append(f".tran 1p {stop_s} 0 {TMAX_LOOP_S} uic")
     probes = ["v(ref)", "v(fb)", "v(clk_adc)", "v(lock)", "v(cal_fail)", "v(prop_drv)",
               *[f"v(fine{i}_drv)" for i in range(FINE_BITS)], f"v({NODE_VCTRL})", *more_probes]

@@ -340,7 +340,7 @@ def dco_deck(lp, band, fine, tstop=None, copies=("b", "c")):
             continue
         bc += [f"Xbias_{copy} vdd 0 en lp vr_{copy} vsw_{copy} vgp_{copy} vgn_{copy} bias_r",
                f"Xdet_{copy} vdd 0 en lp vgp_{copy} vgn_{copy} vs_{copy} vctrl_{copy} freq_det",
-               f"Xcsw_{copy} vdd 0 vs_{copy} phi_{copy} phib_{copy} lp {codes(copy)} csw_bank",
+               f"Xcsw_{copy} vdd 0 vs_{copy} phi_{copy} phib_{copy} lp {codes(copy)} en upd csw_bank",
                f"Xring_{copy} vdd 0 en vctrl_{copy} rb0_{copy} rb1_{copy} " + " ".join(f"{n}_{copy}" for n in RING_NODES) + " ring5",
                f"Xd2_{copy} vdd 0 p0_{copy} phi_{copy} phib_{copy} tspc_div2",
                # the chain's first cell, q's load (its modulus input low: it divides by 2)
@@ -350,9 +350,13 @@ def dco_deck(lp, band, fine, tstop=None, copies=("b", "c")):
         bc += code_lines(copy, band, f_code, prop) + wires(copy, ["vs", "vctrl", "phi", "phib", "fb", "f1", "clk",
                                                                   "vr", "vsw", "vgp", "vgn"])
     ic = []
+    latched = {"a": (fine, 0), "b": (fine, 1), "c": (fine + DF_LSB, 0)}
     for copy in ("a", *sorted(copies)):
         ic.append(f".ic v(vctrl_{copy})={NOMINAL_VCTRL_V} v(vs_{copy})={NOMINAL_VS_V[lp]} "
                   + " ".join(f"v({n}_{copy})={level}" for n, level in RING_START.items()))
+        f_code, prop = latched[copy]
+        ic.append(bench_common.bank_latch_ic(f"xcsw_{copy}", {f"fine{i}": (f_code >> i) & 1 for i in range(loop.FINE_W)}
+                                | {"prop": prop}, "vdd"))
     save = ["v(p0_a)", *[f"v(p0_{c})" for c in sorted(copies)], "v(fb_a)", "v(vctrl_a)", "v(vs_a)", "v(xdet_a.sp)", "v(p1_a)",
             *[f"i(vdd_{b})" for b in ("bias", "det", "csw", "ring", "div", "buf", "pfd")]]
     fields = header_fields() | {

@@ -28,6 +28,10 @@ Ven_drv en_drv 0 {vdd}
 Ren en_drv en 1000
 Vlp_drv lp_drv 0 @LP_LEVEL@
 Rlp lp_drv lp 1000
+* the logic's code-update flag, held: each copy's code is static, and its bank's latches start
+* holding it (the .ic below), as en = 0 leaves them in the product
+Vupd_drv upd_drv 0 0
+Rupd upd_drv upd 1000
 Cw_en en 0 {cwire}
 Cw_lp lp 0 {cwire}
 Xbias vdd_bias 0 en lp vr vsw vgp vgn bias_r
@@ -37,7 +41,7 @@ Cw_vgp vgp 0 {cwire}
 Cw_vgn vgn 0 {cwire}
 * copy a: every block on its own supply
 Xdet_a vdd_det 0 en lp vgp vgn vs_a vctrl_a freq_det
-Xcsw_a vdd_csw 0 vs_a phi_a phib_a lp @CODES_A@ csw_bank
+Xcsw_a vdd_csw 0 vs_a phi_a phib_a lp @CODES_A@ en upd csw_bank
 Xring_a vdd_ring 0 en vctrl_a rb0_a rb1_a p0_a p1_a p2_a p3_a p4_a n0_a n1_a n2_a n3_a n4_a ring5
 Xd2_a vdd_div 0 p0_a phi_a phib_a tspc_div2
 Xc0_a vdd_div 0 phi_a m1_a 0 0 f1_a fb_a div23_cell

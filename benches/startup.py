@@ -85,6 +85,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco_closed as dc  # noqa: E402
 import dco_measure as dm  # noqa: E402
+from bench_common import bank_latch_ic  # noqa: E402
 import fll  # noqa: E402
 import spice_run  # noqa: E402
 
@@ -548,7 +549,10 @@ def decks(code, band, fine, cell, p, n, vdd):
     never = {k: T_NEVER_S * (i + 1) for i, k in enumerate(("t_f1", "t_r1", "t_f2", "t_r2", "t_f3", "t_r3"))}
     pattern = latched_pattern(p, n, vdd)
     latched_ic = [f".ic v(vctrl)={LATCH_VCTRL_V} v(vs)={LATCH_VS_V}",
-                  ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in pattern.items())]
+                  ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in pattern.items()),
+                  # en is high from the start here: the bank's code latches hold the code, as en = 0
+                  # (transparent) leaves them in the product before the bias starts
+                  bank_latch_ic("xcsw", code, vdd)]
     which = f"{cell}, band {band} fine {fine}"
     return {
         "chain": ("startup_chain", f"startup bench: power-up, en low {', '.join(f'{x * 1e9:.0f}' for x in EN_LOW_S)} "

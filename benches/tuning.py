@@ -403,7 +403,8 @@ def deck(a, setting, data):
     text = TEMPLATE.read_text()
     params = " ".join(f"c_{name}={level}" for name, level in bits(a).items())
     fields = {"HEADER": setting.header, "NETLIST": env("SIGNOFF_NETLIST"), "ROOT": ROOT, "CODES_A": params,
-              "VC_A": f"{a.vc:.5f}", "VS_A": f"{vs_ic(a.vs):.5f}", "IC_A": off_bit_ic(a, "xa", setting.temp),
+              "VC_A": f"{a.vc:.5f}", "VS_A": f"{vs_ic(a.vs):.5f}", "IC_A": off_bit_ic(a, "xa", setting.temp)
+              + "\n" + bench_common.bank_latch_ic("xa.xdco.xcsw", bits(a), setting.vdd),
               "IC_START": start_ic(a, "xa", setting),
               "TSTOP": f"{RUN_S[a.kind] * setting.scale:.4g}", "TMAX": f"{tmax_of(a):.4g}", "DATA": data}
     for key, value in fields.items():

@@ -13,7 +13,8 @@
 *   @CODES_A@            instance parameters: c_lp c_band0..2 c_fine0..9 c_prop (0/1)
 *   @VC_A@ @VS_A@        the preset of vctrl and vs, the FLL's two state nodes, for the .ic lines
 *                        (the bench's estimate of this operating point)
-*   @IC_A@               .ic of the off Csw bits' floating nodes (see below)
+*   @IC_A@               .ic of the off Csw bits' floating nodes (see below) and of the bank's
+*                        code latches (holding the code)
 *   @IC_START@           .ic of the supplies, the code lines and the nodes of bias_r and freq_det
 *                        at their operating point (see below)
 *   @TSTOP@ @TMAX@       run length and largest time step
@@ -83,6 +84,10 @@ Rfine7 fine7_drv fine7 1k
 Rfine8 fine8_drv fine8 1k
 Rfine9 fine9_drv fine9 1k
 Rprop prop_drv prop 1k
+* the logic's code-update flag, held: the code is static, and the bank's latches start holding
+* it (@IC_A@), as en = 0 leaves them in the product
+Vupd upd_drv 0 0
+Rupd upd_drv upd 1k
 Cw_en en 0 {cwire}
 Cw_lp lp 0 {cwire}
 Cw_rband0 rband0 0 {cwire}
@@ -101,9 +106,10 @@ Cw_fine7 fine7 0 {cwire}
 Cw_fine8 fine8 0 {cwire}
 Cw_fine9 fine9 0 {cwire}
 Cw_prop prop 0 {cwire}
+Cw_upd upd 0 {cwire}
 * the DCO, the divider and its fb load, the output buffer and the ADC's clock load
 Xdco vdd_dco 0 en lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
-+ prop rband0 rband1 phi phib p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vctrl vs dco
++ prop rband0 rband1 phi phib p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vctrl vs upd dco
 Vnsel nsel_drv 0 0
 Rnsel nsel_drv nsel 1k
 Cw_nsel nsel 0 {cwire}

@@ -35,8 +35,12 @@ Vfine7 fine7 0 {c_fine7*vdd}
 Vfine8 fine8 0 {c_fine8*vdd}
 Vfine9 fine9 0 {c_fine9*vdd}
 Vprop prop 0 {c_prop*vdd}
+* en = 0 and upd held: the bank's code latches are transparent, so the code sources set its switch
+* gates directly (this deck reads the charge drawn from vs, which the capture does not draw)
+Ven en 0 0
+Vupd upd 0 0
 Xcsw vdd 0 vs phi phib lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ fine8 fine9 prop csw_bank
++ fine8 fine9 prop en upd csw_bank
 .ends prop_dut
 
 Vdd vdd 0 {vdd}

@@ -35,6 +35,5 @@ Cw_vs vs vss {cwire}
 Cw_ref ref vss {cwire}
 Cw_fb fb vss {cwire}
 Cw_sgn sgn vss {cwire}
-Cw_upd upd vss {cwire}
 Cw_clk_adc clk_adc vss {cwire}
 .ends oscsampclk_analog

@@ -944,7 +944,9 @@ def test_dco_deck_copies(deck_env):
     for text, want in ((two, "ac"), (three, "abc")):
         rings = re.findall(r"(?m)^Xring_(\w) ", text)
         assert "".join(sorted(rings)) == want
-        assert len(re.findall(r"(?m)^\.ic ", text)) == len(want)
+        assert len(re.findall(r"(?m)^\.ic v\(vctrl_", text)) == len(want)
+        # each copy's bank latches start at its own code: c is fine + DF_LSB, b has prop 1
+        assert "".join(re.findall(r"(?m)^\.ic v\(xcsw_(\w)\.qfine0\)", text)) == want
         assert re.search(r"(?m)^\.save .*v\(p0_c\)", text)
         assert bool(re.search(r"v\(p0_b\)", text)) == ("b" in want)
     # copy c's fine code is DF_LSB above copy a's: 600 = 0b1001011000, 632 = 0b1001111000 (bit 5)
@@ -953,6 +955,12 @@ def test_dco_deck_copies(deck_env):
     for bad in (("b",), (), ("c", "d")):
         with pytest.raises(pll.BenchError, match="copies"):
             pll.dco_deck(1, 2, 600, copies=bad)
+    c_ic = re.search(r"(?m)^\.ic v\(xcsw_c\.qfine0\).*$", three)[0] + " "
+    c_code = 600 + pll.DF_LSB
+    for i in range(10):
+        assert f"v(xcsw_c.qfine{i})={'{vdd}' if (c_code >> i) & 1 else '0'} " in c_ic
+    assert "v(xcsw_b.qprop)={vdd}" in three and "v(xcsw_a.qprop)=0" in three
+
 
 
 @pytest.mark.parametrize("f_hz", [4.0e9, 3.9615e9, 4.79e9])
