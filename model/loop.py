@@ -25,16 +25,22 @@ The detector: up[k] = 1 if e[k] + offset > 0, else 0; within |e[k] + offset| < m
 metastability window's half-width) the decision is a fair coin (seeded).
 
 Latency: every register of the loop acts on the falling edge of the reference (T_ref/2 after the
-compared rising edges), and in the transistor loop d_cosim's output adds 0.3 to 1.2 ns; so the code
-decided at edge k acts from tau = T_ref/2 + d_out after edge k: over cycle k the DCO runs on the
-previous code until tau and on the new one after it, both through the lag (2). Only 0 <= tau <
-T_ref is modelled: a latency of a reference cycle or more is refused with an error
-(check_latency), at the model's construction and again wherever the model runs. The proportional
-path (the sign of kp and prop) acts at the edge of its decision; the integral path (acc -+ ki) and
-the gears take the decision one edge later (int_delay = 1): rtl/oscsampclk_ctrl.sv gives every
-reader of sgn but the loop filter's last mux the decision register sgn_q, the decision of the edge
-before. So in (4) the integral term is g_i z^-1 / (1 - z^-1), and `Dlf` steps its integral on the
-decision before.
+compared rising edges), and in the transistor loop d_cosim's output adds 0.3 to 1.2 ns (D_OUT_PS,
+750 ps); the Csw bank then captures the fine and prop code whole, only in its discharge phase
+(CAPTURE_PHI: 2 to 3 periods of the fout/2 clock phi, 2.5 on average, 1.25 ns at 4 GHz). So the
+code decided at edge k acts from
+    L = T_ref/2 + d_out + CAPTURE_PHI * 2 / f0 = m T_ref + tau,   m = 0 or 1, 0 <= tau < T_ref   (L)
+after edge k (f0 = N f_ref, the model's own DCO frequency, `LoopModel.f0_hz`; 4000 ps at 4 GHz,
+where m = 1 and tau = 0): m = 0, over cycle k the DCO runs on the code of edge k-1 until tau and
+on that of edge k after it; m = 1 (a latency of a cycle or more, a one-cycle pipeline of the
+code), over cycle k it runs on the code of edge k-2 until tau and on that of edge k-1 after it;
+both through the lag (2). Only 0 <= L < 2 T_ref is modelled: a latency of two reference cycles or
+more, or below zero, is refused with an error (check_latency), at the model's construction and
+again wherever the model runs (latency_split). The proportional path (the sign of kp and prop)
+acts at the edge of its decision; the integral path (acc -+ ki) and the gears take the decision
+one edge later (int_delay = 1): rtl/oscsampclk_ctrl.sv gives every reader of sgn but the loop
+filter's last mux the decision register sgn_q, the decision of the edge before. So in (4) the
+integral term is g_i z^-1 / (1 - z^-1), and `Dlf` steps its integral on the decision before.
 
 The loop filter: `Dlf`, bit-true to rtl/dlf.sv (tests/test_model.py compares every output code with
 the Verilog in Icarus on the same sgn sequences, with the RTL's five acquisition gears and with one,
@@ -44,12 +50,14 @@ The linearised loop (eq. (18) in discrete form). With the detector's gain K_PD =
 sqrt(2 pi sigma^2) (eq. (40)), the proportional path's period step g_p = kp tfine + tprop / 2 (ps
 per decision; prop = !up toggles about its mean, so a decision moves the period by half a prop
 unit) and the integral path's g_i = (ki / 2^FRAC_W) tfine, the code's period deviation is
-c[k] = -K_PD (g_p e[k] + g_i sum_{j<k} e[j]) (the integral one edge late, int_delay = 1). Solving (2) over the two parts of a cycle gives the
-period's integral over cycle k as C(z) H_S(z), with E1 = exp(-w tau), E2 = exp(-w (T - tau)):
-    X(z)  = C [(1 - E2) + E2 (1 - E1) z^-1] / (z - E1 E2)
+c[k] = -K_PD (g_p e[k] + g_i sum_{j<k} e[j]) (the integral one edge late, int_delay = 1). The
+code acting is c delayed by the pipeline, C_a(z) = z^-m C(z) (L). Solving (2) over the two parts
+of a cycle gives the period's integral over cycle k as C_a(z) H_S(z), with E1 = exp(-w tau),
+E2 = exp(-w (T - tau)):
+    X(z)  = C_a [(1 - E2) + E2 (1 - E1) z^-1] / (z - E1 E2)
     H_S   = z^-1 [tau - (1 - E1)/w + (1 - E1)(1 - E2)/w] + [(T - tau) - (1 - E2)/w]
-            + X/C [(1 - E1)/w + E1 (1 - E2)/w]
-    OL(z) = K_PD (g_p + g_i z^-1 / (1 - z^-1)) H_S(z) / (P0 (z - 1))                      (4)
+            + X/C_a [(1 - E1)/w + E1 (1 - E2)/w]
+    OL(z) = K_PD (g_p + g_i z^-1 / (1 - z^-1)) z^-m H_S(z) / (P0 (z - 1))                 (4)
 (P0 = T_ref / N). With no lag and no latency (4) is K_PD g_p N / (z - 1), whose unity-gain
 frequency is the paper's eq. (40), f_u = T_ref K_DCO K_P K_PD / (2 pi N) with K_DCO K_P T_ref^2 / N
 = N g_p (the step in time a cycle). The bandwidth printed is |OL| = 1 of (4).
@@ -87,6 +95,15 @@ F_REF_HZ = 250e6
 T_REF_PS = 1e12 / F_REF_HZ
 T_FALL_PS = T_REF_PS / 2
 D_OUT_PS = 750.0            # d_cosim's output delay in the transistor loop, 0.3 to 1.2 ns: its middle
+# The Csw bank's capture of the codes, in periods of phi (the bank's fout/2 clock, 2 / f_DCO a
+# period). The logic toggles a flag `upd` at every falling edge of the reference with the codes;
+# the bank passes it through two flip-flops clocked by phi and loads the eleven bits (fine and
+# prop) in one discharge phase; the new word acts on the DCO from the charging phase after the
+# load. From the flag's edge to the word acting: the wait for the synchroniser's first edge (0 to
+# 1 phi period, uniform over the update's phase against phi), one phi period for its second
+# stage, then the load and the next charging phase: 2 to 3 phi periods, 2.5 on average (one more
+# with a metastable first stage, which the model does not take). 1.25 ns at 4 GHz.
+CAPTURE_PHI = 2.5
 BANDS = 8
 
 PARAM_KEYS = (["corner", "temp_c"]
@@ -103,17 +120,35 @@ class ParamsError(ValueError):
 
 
 def check_latency(latency_ps, t_ref_ps):
-    """The model holds a latency inside one reference cycle only: the code decided at edge k acts
-    from latency_ps after it, before edge k + 1 (the two parts tau and T - tau of (2) and (4)). A
-    latency of a cycle or more (or below zero) is refused with ValueError: with it the lag's
-    second part would run backwards (exp of a positive argument) and the series would diverge."""
+    """The model holds a latency below two reference cycles: the code decided at edge k acts from
+    latency_ps after it, before edge k + 2 (latency = m T_ref + tau, m = 0 or 1: the code acts from
+    tau into cycle k + m, the two parts tau and T - tau of (2) and (4), with m cycles of pipeline).
+    A latency of two cycles or more (or below zero) is refused with ValueError: the model has one
+    cycle of pipeline at most. Returns latency_ps."""
     if not (math.isfinite(latency_ps) and math.isfinite(t_ref_ps) and t_ref_ps > 0):
         raise ValueError(f"latency {latency_ps} ps, reference period {t_ref_ps} ps: not finite and positive")
-    if not 0 <= latency_ps < t_ref_ps:
-        raise ValueError(f"a latency of {latency_ps:.1f} ps is outside 0 to one reference cycle "
-                         f"({t_ref_ps:.1f} ps): the loop model holds a decision that acts within the "
-                         f"cycle after it only, not a latency of a cycle or more")
+    if not 0 <= latency_ps < 2 * t_ref_ps:
+        raise ValueError(f"a latency of {latency_ps:.1f} ps is outside 0 to two reference cycles "
+                         f"({2 * t_ref_ps:.1f} ps): the loop model holds a decision that acts within the "
+                         f"cycle after it or the one after that only, not a latency of two cycles or more")
     return latency_ps
+
+
+def latency_split(latency_ps, t_ref_ps):
+    """(m, tau) of (L): latency_ps = m t_ref_ps + tau with m = 0 or 1 (the cycles of pipeline of
+    the code) and 0 <= tau < t_ref_ps (when in the cycle the code acts), after check_latency."""
+    latency_ps = check_latency(latency_ps, t_ref_ps)
+    m = 1 if latency_ps >= t_ref_ps else 0
+    return m, latency_ps - m * t_ref_ps
+
+
+def default_latency_ps(f0_hz, t_ref_ps=T_REF_PS):
+    """The latency (L) from the compared edge to the code acting: the falling edge of the reference
+    (t_ref_ps / 2, T_FALL_PS at 250 MHz), d_cosim's output (D_OUT_PS) and the Csw bank's capture
+    (CAPTURE_PHI periods of phi, 2 / f0_hz each). 4000 ps at 4 GHz."""
+    if not (math.isfinite(f0_hz) and f0_hz > 0):
+        raise ValueError(f"DCO frequency {f0_hz} Hz: not finite and positive")
+    return t_ref_ps / 2 + D_OUT_PS + CAPTURE_PHI * 2e12 / f0_hz
 
 
 def read_key_values(path, error, garbled, repeated, keys=None, more_words=False):
@@ -310,11 +345,15 @@ class LoopModel:
     gains: Gains
     band: int = 2
     n_div: int = 16
-    latency_ps: float = T_FALL_PS + D_OUT_PS   # the code acts this long after the compared edge
+    # the code acts this long after the compared edge, (L); None: default_latency_ps at this model's
+    # own DCO frequency f0_hz (N f_ref), set here once (a dataclasses.replace keeps it)
+    latency_ps: float = None
     t_ref_ps: float = T_REF_PS
     int_delay: int = 1          # edges by which the integral path lags the proportional (Dlf's delay)
 
     def __post_init__(self):
+        if self.latency_ps is None:
+            self.latency_ps = default_latency_ps(self.f0_hz, self.t_ref_ps)
         check_latency(self.latency_ps, self.t_ref_ps)
         if self.int_delay not in (0, 1):
             raise ValueError(f"int_delay = {self.int_delay}: the integral path lags by 0 or 1 edge")
@@ -348,6 +387,8 @@ class LoopModel:
     # -- the linearised loop ---------------------------------------------------------------------
     @property
     def f0_hz(self):
+        """The DCO's frequency in lock, N f_ref (4 GHz): the carrier of the jitter, and the frequency
+        whose phi period 2 / f0 sets the Csw bank's capture in the default latency (L)."""
         return self.n_div * 1e12 / self.t_ref_ps
 
     @property
@@ -367,7 +408,8 @@ class LoopModel:
         f = np.asarray(f_hz, dtype=float)
         z = np.exp(2j * np.pi * f * self.t_ref_s)
         t = self.t_ref_s
-        tau = check_latency(self.latency_ps, self.t_ref_ps) * 1e-12
+        m, tau_ps = latency_split(self.latency_ps, self.t_ref_ps)
+        tau = tau_ps * 1e-12
         w = 2 * np.pi * self.fll_bw_hz
         e1, e2 = math.exp(-w * tau), math.exp(-w * (t - tau))
         x_over_c = ((1 - e2) + e2 * (1 - e1) / z) / (z - e1 * e2)
@@ -377,7 +419,8 @@ class LoopModel:
         k_ps = k_pd_per_s * 1e-12      # per ps of error
         # the integral path takes the decision int_delay edges late (Dlf, rtl/oscsampclk_ctrl.sv's sgn_q)
         g = self.g_p(gear) + self.g_i(gear) * z ** (-self.int_delay) / (1 - 1 / z)
-        return k_ps * g * h_s / (p0 * (z - 1))
+        # the code acts m cycles late (the pipeline of (L)): C_a = z^-m C
+        return k_ps * g * z ** (-m) * h_s / (p0 * (z - 1))
 
     def unity_gain_hz(self, k_pd_per_s, gear=1):
         lo, hi = 1e3, 0.5 / self.t_ref_s
@@ -402,15 +445,19 @@ class LoopModel:
         """Run the loop for `cycles` reference cycles from the preset (codes fine_preset, prop 1, gear
         0, the period settled on the preset's code unless p_start_ps) and a phase error e0_ps.
         Returns a dict of arrays a cycle: e (ps, at each reference edge, before its decision),
-        up, fine, prop, integ, gear, f_hz (the feedback interval's mean frequency times N)."""
+        up, fine, prop, integ, gear (the loop filter's, as decided at each edge: with a latency of a
+        cycle or more they act a cycle later), f_hz (the feedback interval's mean frequency times
+        N)."""
         rng = np.random.default_rng(seed)
         dlf = Dlf(self.gains.kp0, self.gains.kp1, self.gains.ki0, self.gains.ki1, self.gains.gear_flips,
                   self.gains.gear0_cycles, self.gains.dsm_en, fine_preset, delay=self.int_delay)
         w = 2 * math.pi * self.fll_bw_hz * 1e-12          # 1/ps
-        tau = check_latency(self.latency_ps, self.t_ref_ps)
+        pipe, tau = latency_split(self.latency_ps, self.t_ref_ps)
         t = self.t_ref_ps
         e1, e2 = math.exp(-w * tau), math.exp(-w * (t - tau))
-        code = self.period(dlf.fine, dlf.prop)
+        decided = self.period(dlf.fine, dlf.prop)       # the code of the last decision (the preset's first)
+        code = decided                                  # the code that acts from tau in this cycle
+        held = decided                                  # the code decided at the edge before (the pipeline)
         x = code if p_start_ps is None else p_start_ps
         e = e0_ps
         out = {k: np.zeros(cycles) for k in ("e", "up", "fine", "prop", "integ", "gear", "f_hz", "p_mean")}
@@ -427,7 +474,9 @@ class LoopModel:
             old = code
             if up is not None:
                 fine, prop, integ, gear = dlf.step(up)
-                code = self.period(fine, prop)
+                decided = self.period(fine, prop)
+            # (L): the code of this edge acts from tau in this cycle (pipe 0) or in the next (pipe 1)
+            code, held = (held, decided) if pipe else (decided, decided)
             out["up"][k] = -1 if up is None else up
             out["fine"][k], out["prop"][k], out["integ"][k], out["gear"][k] = dlf.fine, dlf.prop, dlf.integ_acc, dlf.gear
             # the period over the cycle: the old code until tau, the new after, through the lag (2)
@@ -544,10 +593,12 @@ def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, see
     with int_delay = 1, as the noise self-adjustment reads it too); the model has no lock detector, so
     "locked" stands for "the loop filter has reached its tracking gear once". A mode step moves the
     DCO's period at one code (t0 and tfine differ by mode: 1.9 ps of 250 at tt), which the tracking
-    gains alone take thousands of cycles to follow. Returns the time error series, the mode a cycle,
-    the counts of the windows (cycle, count, lag, lp after it) and the cycles of the boosts."""
+    gains alone take thousands of cycles to follow. The codes act after each mode's latency (L), as
+    in LoopModel.simulate: with a latency of a cycle or more, from the next cycle. Returns the time
+    error series, the mode a cycle, the counts of the windows (cycle, count, lag, lp after it) and
+    the cycles of the boosts."""
     for m in models:
-        check_latency(m.latency_ps, m.t_ref_ps)
+        latency_split(m.latency_ps, m.t_ref_ps)
     rng = np.random.default_rng(seed)
     adj = NoiseAdjust(setpoint, hys, lag, lp0, confirm=confirm)
     m = models[lp0]
@@ -555,7 +606,8 @@ def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, see
     dlf = Dlf(g.kp0, g.kp1, g.ki0, g.ki1, g.gear_flips, g.gear0_cycles, g.dsm_en, fine_preset, boost_gear=boost_gear,
               delay=m.int_delay)
     e, x = 0.0, m.period(dlf.fine, dlf.prop)
-    code_fine, code_prop = dlf.fine, dlf.prop
+    code_fine, code_prop = dlf.fine, dlf.prop         # the codes that act from tau in this cycle
+    held = (dlf.fine, dlf.prop)                       # the codes decided at the edge before (the pipeline)
     es, lps, counts, boosts = np.zeros(cycles), np.zeros(cycles, dtype=int), [], []
     run, last_up, tracked, dq = 0, None, False, 0
     for k in range(cycles):
@@ -572,14 +624,17 @@ def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, see
         if boost:
             boosts.append(k)
         old = m.period(code_fine, code_prop)
-        code_fine, code_prop, _, _ = dlf.step(up, boost=boost)
+        fine, prop, _, _ = dlf.step(up, boost=boost)
         before = adj.windows
         adj.step(seen)
         if adj.windows != before:
             counts.append((k, adj.last, adj.last_lag, adj.lp))
+        pipe, tau = latency_split(m.latency_ps, m.t_ref_ps)
+        # (L): this edge's codes act from tau in this cycle (pipe 0) or in the next (pipe 1)
+        (code_fine, code_prop), held = (held if pipe else (fine, prop)), (fine, prop)
         code = m.period(code_fine, code_prop)
         w = 2 * math.pi * m.fll_bw_hz * 1e-12
-        tau, t = m.latency_ps, m.t_ref_ps
+        t = m.t_ref_ps
         e1, e2 = math.exp(-w * tau), math.exp(-w * (t - tau))
         x_tau = old + (x - old) * e1
         s_int = old * tau + (x - old) * (1 - e1) / w

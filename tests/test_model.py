@@ -7,6 +7,7 @@ import math
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -218,13 +219,17 @@ def test_latency_and_lag_slow_the_first_step():
     assert run["e"][1] == pytest.approx(-100 + step0, abs=1e-9)
 
 
-def test_latency_of_a_cycle_or_more_is_refused():
-    # the model holds a decision acting within the cycle after it: just inside runs, a cycle, more
-    # or less than zero is refused where the model is made, and where it runs after a change
-    inside = plain_model(latency_ps=3999.0, fll_bw_hz=200e6)
-    assert np.all(np.isfinite(inside.simulate(50, 1000, e0_ps=-100.0, noise=False)["e"]))
-    assert np.isfinite(abs(inside.open_loop(1e6, 1e11)))
-    for bad in (4000.0, 4001.0, 9000.0, -1.0, float("nan")):
+def test_latency_of_two_cycles_or_more_is_refused():
+    # the model holds a decision acting within the cycle after it or the one after that (a
+    # one-cycle pipeline of the code): just inside two cycles runs, and so do a cycle and just
+    # above; two cycles, more, or less than zero are refused where the model is made, and where it
+    # runs after a change
+    for good in (3999.0, 4000.0, 4001.0, 7999.0):
+        inside = plain_model(latency_ps=good, fll_bw_hz=200e6)
+        assert np.all(np.isfinite(inside.simulate(50, 1000, e0_ps=-100.0, noise=False)["e"]))
+        assert np.isfinite(abs(inside.open_loop(1e6, 1e11)))
+        loop.run_self_adjust([inside, inside], 1000, 144, 8, cycles=10)
+    for bad in (8000.0, 8001.0, 12000.0, -1.0, float("nan")):
         with pytest.raises(ValueError, match="latency"):
             plain_model(latency_ps=bad)
         model = plain_model(fll_bw_hz=200e6)
@@ -235,6 +240,141 @@ def test_latency_of_a_cycle_or_more_is_refused():
             model.open_loop(1e6, 1e11)
         with pytest.raises(ValueError, match="latency"):
             loop.run_self_adjust([model, model], 1000, 144, 8, cycles=10)
+    with pytest.raises(ValueError, match="two reference cycles"):
+        loop.check_latency(8000.0, 4000.0)
+    assert loop.latency_split(7999.0, 4000.0) == (1, 3999.0)
+    assert loop.latency_split(4000.0, 4000.0) == (1, 0.0)
+    assert loop.latency_split(3999.0, 4000.0) == (0, 3999.0)
+
+
+def test_default_latency_carries_the_csw_capture():
+    # the falling edge (2 ns), d_cosim's output (0.75 ns) and 2.5 periods of phi = fout / 2: at
+    # 4 GHz (N 16) 2000 + 750 + 1250 = 4000 ps, a cycle of pipeline and tau 0; at 5 GHz (N 20)
+    # 2.5 x 400 ps, 3750 ps; at 3 GHz (N 12) 2.5 x 666.7 ps, 4416.7 ps. A phi period of 1 / f
+    # would give 3375 ps at 4 GHz, one of 4 / f 5250 ps.
+    assert loop.CAPTURE_PHI == 2.5
+    model = plain_model(latency_ps=None)
+    assert model.f0_hz == pytest.approx(4e9, rel=1e-12)
+    assert model.latency_ps == pytest.approx(4000.0, abs=1.0)
+    assert loop.latency_split(model.latency_ps, model.t_ref_ps) == (1, pytest.approx(0.0, abs=1e-9))
+    assert plain_model(latency_ps=None, n_div=20).latency_ps == pytest.approx(3750.0, abs=1.0)
+    assert plain_model(latency_ps=None, n_div=12).latency_ps == pytest.approx(2750 + 5000 / 3, abs=1.0)
+    # the model bench's models (from_figures, from_params) take the default
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    assert loop.LoopModel.from_params(p, 0).latency_ps == pytest.approx(4000.0, abs=1.0)
+    with pytest.raises(ValueError):
+        loop.default_latency_ps(0.0)
+
+
+def test_latency_above_a_cycle_first_steps():
+    # as test_latency_and_lag_slow_the_first_step, with the code one cycle later: the whole first
+    # cycle runs on the preset (250.015 ps, e gains 16 x 0.015), and the first decision's code
+    # (fine + 2: 250.115 ps) acts from tau = 1250 ps into the second
+    model = plain_model(t0_ps=[199.985] * 8, latency_ps=5250.0)
+    run = model.simulate(4, 1000, e0_ps=-100.0, noise=False)
+    assert run["e"][1] == pytest.approx(-100 + 16 * 0.015, abs=1e-9)
+    assert run["e"][2] == pytest.approx(run["e"][1] + 16 * (0.015 * 1250 + 0.115 * 2750) / 4000, abs=1e-9)
+    assert run["e"][3] == pytest.approx(run["e"][2] + 16 * 0.115, abs=1e-9)
+    # the record is the decision's code, at its edge
+    assert list(run["fine"][:2]) == [1002, 1002]
+    # a latency of one cycle exactly: the first decision's code runs the whole second cycle
+    run = plain_model(t0_ps=[199.985] * 8, latency_ps=4000.0).simulate(3, 1000, e0_ps=-100.0, noise=False)
+    assert run["e"][2] - run["e"][1] == pytest.approx(16 * 0.115, abs=1e-9)
+    assert run["e"][1] == pytest.approx(-100 + 16 * 0.015, abs=1e-9)
+
+
+class DelayedDlf(loop.Dlf):
+    """The loop filter with its codes handed out one edge late (the first edge: the preset's), the
+    filter's own state (the gear, the integral) as the real one's: a one-cycle pipeline by hand."""
+
+    def __init__(self, *args, **kw):
+        super().__init__(*args, **kw)
+        self.pending = (self.fine, self.prop)
+
+    def step(self, up, boost=False):
+        fine, prop, integ, gear = super().step(up, boost=boost)
+        (fine, prop), self.pending = self.pending, (fine, prop)
+        return fine, prop, integ, gear
+
+
+@pytest.mark.parametrize("x_ps", [0.0, 1250.0, 3999.0])
+def test_latency_above_a_cycle_is_the_code_delayed_by_hand(monkeypatch, x_ps):
+    # latency T_ref + x against latency x with the loop filter's codes delayed one edge by hand:
+    # the same time error, cycle by cycle, with the FLL's lag, the integral path, the acquisition
+    # gears, the detector's noise and the DCO's wander on (one seed)
+    gains = loop.Gains(kp0=16, kp1=1, ki0=256, ki1=8, gear_flips=4, gear0_cycles=40, dsm_en=1)
+    late = plain_model(t0_ps=[199.985] * 8, gains=gains, fll_bw_hz=150e6, meta_ps=0.5, jitter_ref_ps=1.0,
+                       latency_ps=4000.0 + x_ps)
+    ref = replace(late, latency_ps=x_ps)
+    a = late.simulate(3000, 990, e0_ps=-120.0, noise=True, seed=4)
+    a_adjust = loop.run_self_adjust([late, late], 990, 144, 8, cycles=3000, seed=5, run_boost=20)
+    plain = ref.simulate(3000, 990, e0_ps=-120.0, noise=True, seed=4)
+    monkeypatch.setattr(loop, "Dlf", DelayedDlf)
+    b = ref.simulate(3000, 990, e0_ps=-120.0, noise=True, seed=4)
+    b_adjust = loop.run_self_adjust([ref, ref], 990, 144, 8, cycles=3000, seed=5, run_boost=20)
+    assert np.max(np.abs(a["e"] - b["e"])) < 1e-9
+    assert np.max(np.abs(a["f_hz"] - b["f_hz"])) < 1e-3
+    assert np.max(np.abs(a_adjust[0] - b_adjust[0])) < 1e-9 and a_adjust[3] == b_adjust[3]
+    # and not vacuous: the pipeline changes the run against latency x with the filter undelayed
+    assert np.max(np.abs(a["e"] - plain["e"])) > 1.0
+
+
+def test_latency_across_a_cycle_is_continuous():
+    # a code acting at the very end of cycle k and one acting at the start of cycle k + 1 are the
+    # same loop: 1 fs either side of a cycle gives the same series and open loop to 1e-6
+    gains = loop.Gains(kp0=16, kp1=1, ki0=256, ki1=8, gear_flips=4, gear0_cycles=40, dsm_en=1)
+    runs = [plain_model(t0_ps=[199.985] * 8, gains=gains, fll_bw_hz=150e6, latency_ps=lat)
+            for lat in (4000.0 - 1e-3, 4000.0)]
+    e = [m.simulate(2000, 990, e0_ps=-120.0, noise=False)["e"] for m in runs]
+    assert np.max(np.abs(e[0] - e[1])) < 1e-3
+    for f in (1e5, 3e6, 40e6):
+        assert runs[0].open_loop(f, 1e11) == pytest.approx(runs[1].open_loop(f, 1e11), rel=1e-6)
+
+
+def test_linearised_loop_above_a_cycle_has_one_more_delay():
+    # OL of (4) with latency T + x is OL with latency x times z^-1; and with no lag (H_S =
+    # tau z^-1 + T - tau) the hand value K g z^-1 (tau z^-1 + T - tau) / (P0 (z - 1))
+    gains = loop.Gains(kp0=2, kp1=2, ki0=64, ki1=64, gear_flips=255, gear0_cycles=1023, dsm_en=0)
+    for x in (0.0, 1250.0, 3000.0):
+        below = plain_model(gains=gains, fll_bw_hz=50e6, latency_ps=x)
+        above = plain_model(gains=gains, fll_bw_hz=50e6, latency_ps=4000.0 + x)
+        for f in (1e5, 3e6, 40e6, 120e6):
+            z = np.exp(2j * np.pi * f * 4e-9)
+            assert above.open_loop(f, 1e11) == pytest.approx(below.open_loop(f, 1e11) / z, rel=1e-12)
+    k, t, tau = 1e11 * 1e-12, 4000.0, 1250.0
+    plain = plain_model(gains=gains, latency_ps=t + tau)
+    g_p, g_i = plain.g_p(), plain.g_i()
+    for f in (1e5, 3e6, 40e6):
+        z = np.exp(2j * np.pi * f * 4e-9)
+        g = g_p + g_i / (z - 1)
+        hand = k * g * (tau / z + t - tau) / z / (t / 16 * (z - 1))
+        assert plain.open_loop(f, 1e11) == pytest.approx(hand, rel=1e-9)
+
+
+def test_series_and_linearised_bandwidth_agree_above_a_cycle():
+    # the test input's tt parameters (low-noise mode, 1.07 ps of wander a cycle) with three times
+    # the prop step (about 12 MHz, where a cycle of delay costs 17 degrees): the time series'
+    # bandwidth (its sigma, then |OL| = 1) and the linearised loop's (model/budget.py pll_budget,
+    # its sigma solved through 1 / (1 + OL)) fall together with the latency, and agree within 3 %
+    # below a cycle (2750 ps: series 11.9, linear 11.6 MHz, estimates) as above it (5250 ps:
+    # 10.4 and 10.2 MHz). Seeds 1 and 2, about 4 s of one core.
+    from model import budget
+    p = loop.read_params(CASES / "make_params/expected_tt.txt")
+    base = loop.LoopModel.from_params(p, 0)
+    f = np.logspace(3, math.log10(125e6), 400)
+    ratio = {}
+    for lat in (2750.0, 5250.0):
+        m = replace(base, latency_ps=lat, tprop_ps=3 * base.tprop_ps)
+        series = np.mean([loop.bandwidth_from_series(m, loop.locked_run(m, seed=s))[0] for s in (1, 2)])
+        wander = (m.jitter_ref_ps * 1e-12) ** 2 * 250e6 * m.f0_hz ** 2 / f ** 2    # L of the random walk
+        linear = budget.pll_budget(f, wander, np.zeros_like(f), m)["f_u_hz"]
+        ratio[lat] = (series, linear)
+        assert series / linear == pytest.approx(1.0, abs=0.05), lat
+    (s_below, l_below), (s_above, l_above) = ratio[2750.0], ratio[5250.0]
+    assert (s_above / l_above) / (s_below / l_below) == pytest.approx(1.0, abs=0.03)
+    # both fall by the same 10 to 15 % from below a cycle to above it
+    assert 0.85 < s_above / s_below < 0.92 and 0.85 < l_above / l_below < 0.92
+    assert s_above / s_below == pytest.approx(l_above / l_below, abs=0.03)
 
 
 def test_integral_path_one_edge_late_in_the_linearised_loop():
