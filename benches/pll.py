@@ -1033,7 +1033,9 @@ def model_error_pct(transistor_zero_ns, transistor_peak_mhz, step_ps, band, fine
     the preset codes, the measured DCO figures of this run, the loop's gains: a model.loop.Gains),
     against the transistor loop's time to the first zero crossing of the phase error (ns) and
     peak frequency excursion (MHz). Returns (largest relative difference %, model zero ns, model
-    peak MHz). dco_figures is measure_blocks()'s output."""
+    peak MHz). dco_figures is measure_blocks()'s output. The model's latency is its default
+    (model/loop.py default_latency_ps: the falling edge, d_cosim's output and the Csw bank's capture
+    of the codes, 4000 ps at 4 GHz, a cycle of pipeline), as in the model bench's rows."""
     model = loop.LoopModel.from_figures(dco_figures, lp, gains)
     if params is not None:
         model.offset_ps, model.meta_ps = params["pfd_offset_ps"], params["pfd_meta_ps"]

@@ -60,7 +60,8 @@ one-sided phase spectrum, and the rms jitter over [f1, f2] at the carrier f0 is
    when the limit cycle dominates sigma and 2 when the DCO's noise does; here
    G = 1 + sigma_dco^2 / sigma^2, between the two). The loop's open-loop gain OL(z) is the
    discrete per-reference-cycle model of model/loop.py (proportional and integral paths, the
-   decision's latency to the falling edge and the FLL's lag). The DCO's noise is high-passed,
+   decision's latency to the code acting, the falling edge, d_cosim's output and the Csw bank's
+   capture, up to two reference cycles, and the FLL's lag). The DCO's noise is high-passed,
    |1 / (1 + OL)|^2; the detector's quantisation q = sgn - K_PD e (variance 1 - 2G/pi + G^2/(2 pi)
    for a Gaussian e, white at the reference rate) and the reference are low-passed,
    |OL / (1 + OL)|^2. The reference is ideal unless a floor is given (`--ref-floor`, dBc/Hz at

@@ -920,6 +920,16 @@ def design():
       peaks at 52 / 56 / 59 MHz from 4 GHz and stays within +-25 ps from 104 / 124 / 120 ns.
       (With one acquisition gear, the earlier filter's, the best of 960 sets took 2.8 us.)
     - dsm_en = 1: the first-order delta-sigma of the integral fraction (rtl/dlf.sv).
+    - the latency: the figures above were made with the code acting 2.75 ns after the edge (the
+      falling edge and d_cosim's output). With the Csw bank's capture (the Latency paragraph above:
+      4.0 ns at 4 GHz, a cycle of pipeline) the model bench at tt (signoff sim, 2026-12-22, the
+      schematic cells of ebd7874; estimates) read, worst seed, the printed reading's bandwidth
+      2.877 / 2.250 MHz (low-noise / low-power; 2.926 / 2.279 at 2.75 ns), the one-sided reading's
+      4.862 / 3.864 MHz (5.020 / 4.007) and the jitter 3.238 / 4.470 ps (3.141 / 4.360). On the
+      block figures of the CI run of ebd7874 at ss and ff (the loop model and the budget alone,
+      not a bench run): ss 2.889 / 2.414 MHz, ff 2.854 / 2.151 MHz (2.191 at 2.75 ns, the nearest
+      limit, now 7.6 % above 2 MHz), jitter ss 3.742 / 4.864 ps, ff 2.685 / 3.929 ps. Every row
+      inside its limits: no gain changed for it.
     Conditions found with these gains (not met by the model, for the logic and the DCO):
     - locked, a 2-6 MHz bang-bang loop decides in runs of up to ~70-95 cycles: the earlier lock
       limits (run_max 12, balance 8, run_lol 32) never claimed lock and would call loss of lock

@@ -483,8 +483,10 @@ ratio. The model bench compares the prop step (read by charge at the preset) and
 bandwidth (the fll bench's 4 GHz point) with the committed parameters too; in that run the FLL's
 point started from another state than the fll bench's and model_params failed at tt and ff
 (above); on a323dca, which starts it as the fll bench does, 0.81 / 1.83 / 5.90 % (signoff sim,
-not a whole run). The loop model refuses a latency below zero or of a reference cycle or more
-with an error.
+not a whole run). The loop model's latency from the compared edge to the code acting is the
+reference's falling edge, d_cosim's output and the Csw bank's capture of the codes (2.5 periods
+of fout/2 on average): 4000 ps at 4 GHz, which it runs as a one-cycle pipeline of the code; it
+refuses a latency below zero or of two reference cycles or more with an error.
 
 ### The logic's layout
 
