@@ -38,6 +38,7 @@ settled state (docs/failures/loop-preset-start.md), the model's DCO from these r
 """
 
 import csv
+import os
 import re
 import sys
 from pathlib import Path
@@ -310,6 +311,9 @@ def calibrate_run(band, fine, name, start=None):
             "vs": float(np.mean(waves[f"v({NODE_VS})"][late])), "fb": fb_rises}
 
 
+PRESET_FINE_ENV = "OSC_LOOP_PRESET_FINE"   # set by `make carry-track` alone: the preset's fine code
+
+
 def calibrate():
     band = BAND_GUESS.get(env("SIGNOFF_CORNER"), 2)
     for attempt in range(4):
@@ -318,6 +322,14 @@ def calibrate():
         code, slope = phase.code_for_frequency(FINE_A, a["f"], FINE_B, b["f"], F_TARGET_HZ)
         if FINE_EDGE <= code <= FINE_MAX - FINE_EDGE:
             fine = int(round(code + PROP_LSB / 2))
+            forced = os.environ.get(PRESET_FINE_ENV)
+            if forced is not None:
+                # `make carry-track` only (never CI): the preset put on a fine code of its own,
+                # e.g. on a major carry of the bank, with vctrl and vs interpolated there
+                if not re.fullmatch(r"\d+", forced) or not FINE_EDGE <= int(forced) <= FINE_MAX - FINE_EDGE:
+                    raise BenchError(f"{PRESET_FINE_ENV}={forced!r}: a fine code within {FINE_EDGE}..{FINE_MAX - FINE_EDGE}")
+                print(f"loop bench: the preset forced to fine {forced} (4 GHz lies at {code:.1f})", file=sys.stderr)
+                fine = int(forced)
             w = (fine - FINE_A) / (FINE_B - FINE_A)
             vctrl = a["vctrl"] + w * (b["vctrl"] - a["vctrl"])
             vs = a["vs"] + w * (b["vs"] - a["vs"])

@@ -399,12 +399,20 @@ def tmax_of(point):
     return TMAX_SWEEP_S if point.kind in SWEEP_KINDS else TMAX_S
 
 
+def ic_a(point, setting):
+    """@IC_A@, one .ic line (the template names its fields in comments): the off bits' floating
+    nodes (off_bit_ic) and the bank's code latches holding the point's code (the code is static
+    and upd is held, so they keep it)."""
+    latches = bench_common.bank_latch_ic("xa.xdco.xcsw", bits(point), setting.vdd)
+    off = off_bit_ic(point, "xa", setting.temp)
+    return off + latches[len(".ic"):] if off.startswith(".ic ") else latches
+
+
 def deck(a, setting, data):
     text = TEMPLATE.read_text()
     params = " ".join(f"c_{name}={level}" for name, level in bits(a).items())
     fields = {"HEADER": setting.header, "NETLIST": env("SIGNOFF_NETLIST"), "ROOT": ROOT, "CODES_A": params,
-              "VC_A": f"{a.vc:.5f}", "VS_A": f"{vs_ic(a.vs):.5f}", "IC_A": off_bit_ic(a, "xa", setting.temp)
-              + "\n" + bench_common.bank_latch_ic("xa.xdco.xcsw", bits(a), setting.vdd),
+              "VC_A": f"{a.vc:.5f}", "VS_A": f"{vs_ic(a.vs):.5f}", "IC_A": ic_a(a, setting),
               "IC_START": start_ic(a, "xa", setting),
               "TSTOP": f"{RUN_S[a.kind] * setting.scale:.4g}", "TMAX": f"{tmax_of(a):.4g}", "DATA": data}
     for key, value in fields.items():

@@ -313,6 +313,14 @@ def test_deck_fills_every_field(monkeypatch, tmp_path):
     assert "Xdiv vdd_div 0 p0 nsel nsel nsel nsel phi phib fb divider" in body
     assert not [line for line in body if line.lower().startswith("xd2 ") or line.lower().startswith("xc0 ")]
     assert "c_fine3=1 c_fine4=1 c_fine5=0 c_fine6=1 c_fine7=0 c_fine8=0 c_fine9=1" in text
+    # the bank's code latches start at the code, on the off bits' .ic line: one line, because the
+    # template names its fields in comments (a second line there would leave the comment's words
+    # in the netlist)
+    latch_lines = [line for line in body if "xcsw.qfine0" in line]
+    assert len(latch_lines) == 1 and latch_lines[0].startswith(".ic v(xa.xdco.xcsw.bband0)=")
+    assert "v(xa.xdco.xcsw.qfine3)=0.7000 v(xa.xdco.xcsw.xfine3)=0 " in latch_lines[0]
+    assert "v(xa.xdco.xcsw.qfine5)=0 v(xa.xdco.xcsw.xfine5)=0.7000 " in latch_lines[0]
+    assert not [line for line in body if "(see below)" in line or "code latches" in line]
     assert ".tran 1p 4.5e-09 0 5e-12 uic" in text      # the sweep's 4.5 ns run, 5 ps step
     # the 4 GHz band's ends, the low-power mode, the typical corner and the output clock keep 3 ps
     for kind, stop in (("anchor", "9e-09"), ("lp1", "8.5e-09"), ("typical", "9e-09"), ("clock", "4.5e-09"),
