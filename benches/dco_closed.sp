@@ -188,7 +188,9 @@ Cw_upd upd 0 {cwire}
 .ic v(xcsw.qprop)={vdd*sup*a_prop} v(xcsw.xprop)={vdd*sup*(1-a_prop)}
 
 * ---- probes: .save keeps only what the bench reads ----
-.save v(p0) v(vctrl) v(vs) i(vi_bias) i(vi_det) i(vi_csw) i(vi_ring) i(vi_div2) i(vi_div23) i(vi_buf)
+.save v(p0) v(vctrl) v(vs) i(vi_bias) i(vi_det) i(vi_csw) i(vi_ring) i(vi_div2) i(vi_div23) i(vi_buf) v(xcsw.qfine0) v(xcsw.qfine1)
++ v(xcsw.qfine2) v(xcsw.qfine3) v(xcsw.qfine4) v(xcsw.qfine5) v(xcsw.qfine6) v(xcsw.qfine7) v(xcsw.qfine8)
++ v(xcsw.qfine9) v(xcsw.qprop)
 
 @CONTROL@
 .end
