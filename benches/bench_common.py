@@ -39,18 +39,17 @@ LATCHED_BITS = [f"fine{i}" for i in range(10)] + ["prop"]
 
 
 def bank_latch_ic(bank, levels, vdd):
-    """The .ic line that starts csw_bank's code latches (cells/csw_bank.sp: output q<bit>, its
-    inverted storage node x<bit>) holding the code `levels` ({pin: 0 or 1}, every latched bit:
-    fine0..9 and prop) for the bank instance `bank` (its hierarchical name, e.g. "xdut.xdco.xcsw");
-    vdd a number or a deck expression. In the product en = 0 makes the latches transparent before
-    the bias starts, so they hold the logic's code when en rises; a bench that starts with en high
-    presets them here, as it presets the ring and the FLL's nodes."""
+    """The .ic line that starts csw_bank's code gates (cells/csw_bank.sp: q<bit>, the gate of the
+    bit's switch, which holds the bit between loads) at the code `levels` ({pin: 0 or 1}, every
+    latched bit: fine0..9 and prop) for the bank instance `bank` (its hierarchical name, e.g.
+    "xdut.xdco.xcsw"); vdd a number or a deck expression. In the product en = 0 opens the code
+    gates before the bias starts, so they hold the logic's code when en rises; a bench that starts
+    with en high presets them here, as it presets the ring and the FLL's nodes."""
     missing = [bit for bit in LATCHED_BITS if bit not in levels]
     if missing or any(levels[bit] not in (0, 1) for bit in LATCHED_BITS):
-        raise BenchError(f"csw_bank's latches need a level 0 or 1 of {', '.join(LATCHED_BITS)}: missing {missing}")
+        raise BenchError(f"csw_bank's code gates need a level 0 or 1 of {', '.join(LATCHED_BITS)}: missing {missing}")
     v = f"{vdd:.4f}" if isinstance(vdd, (int, float)) else f"{{{vdd}}}"
-    return ".ic " + " ".join(f"v({bank}.q{bit})={v if levels[bit] else '0'} v({bank}.x{bit})={'0' if levels[bit] else v}"
-                             for bit in LATCHED_BITS)
+    return ".ic " + " ".join(f"v({bank}.q{bit})={v if levels[bit] else '0'}" for bit in LATCHED_BITS)
 
 
 def prop_share_from_log(text, name, error):

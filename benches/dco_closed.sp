@@ -173,19 +173,19 @@ Cw_upd upd 0 {cwire}
 .ic v(vctrl)={ic_vctrl} v(vs)={ic_vs}
 .ic v(p0)=0 v(p1)={vdd*sup} v(p2)=0 v(p3)={vdd*sup} v(p4)=0
 + v(n0)={vdd*sup} v(n1)=0 v(n2)={vdd*sup} v(n3)=0 v(n4)={vdd*sup}
-* csw_bank's code latches hold the first code, as en = 0 (transparent) leaves them in the product
+* csw_bank's code gates hold the first code, as en = 0 (open) leaves them in the product
 * before the bias starts; the bench starts with en at its first level
-.ic v(xcsw.qfine0)={vdd*sup*a_fine0} v(xcsw.xfine0)={vdd*sup*(1-a_fine0)}
-.ic v(xcsw.qfine1)={vdd*sup*a_fine1} v(xcsw.xfine1)={vdd*sup*(1-a_fine1)}
-.ic v(xcsw.qfine2)={vdd*sup*a_fine2} v(xcsw.xfine2)={vdd*sup*(1-a_fine2)}
-.ic v(xcsw.qfine3)={vdd*sup*a_fine3} v(xcsw.xfine3)={vdd*sup*(1-a_fine3)}
-.ic v(xcsw.qfine4)={vdd*sup*a_fine4} v(xcsw.xfine4)={vdd*sup*(1-a_fine4)}
-.ic v(xcsw.qfine5)={vdd*sup*a_fine5} v(xcsw.xfine5)={vdd*sup*(1-a_fine5)}
-.ic v(xcsw.qfine6)={vdd*sup*a_fine6} v(xcsw.xfine6)={vdd*sup*(1-a_fine6)}
-.ic v(xcsw.qfine7)={vdd*sup*a_fine7} v(xcsw.xfine7)={vdd*sup*(1-a_fine7)}
-.ic v(xcsw.qfine8)={vdd*sup*a_fine8} v(xcsw.xfine8)={vdd*sup*(1-a_fine8)}
-.ic v(xcsw.qfine9)={vdd*sup*a_fine9} v(xcsw.xfine9)={vdd*sup*(1-a_fine9)}
-.ic v(xcsw.qprop)={vdd*sup*a_prop} v(xcsw.xprop)={vdd*sup*(1-a_prop)}
+.ic v(xcsw.qfine0)={vdd*sup*a_fine0}
+.ic v(xcsw.qfine1)={vdd*sup*a_fine1}
+.ic v(xcsw.qfine2)={vdd*sup*a_fine2}
+.ic v(xcsw.qfine3)={vdd*sup*a_fine3}
+.ic v(xcsw.qfine4)={vdd*sup*a_fine4}
+.ic v(xcsw.qfine5)={vdd*sup*a_fine5}
+.ic v(xcsw.qfine6)={vdd*sup*a_fine6}
+.ic v(xcsw.qfine7)={vdd*sup*a_fine7}
+.ic v(xcsw.qfine8)={vdd*sup*a_fine8}
+.ic v(xcsw.qfine9)={vdd*sup*a_fine9}
+.ic v(xcsw.qprop)={vdd*sup*a_prop}
 
 * ---- probes: .save keeps only what the bench reads ----
 .save v(p0) v(vctrl) v(vs) i(vi_bias) i(vi_det) i(vi_csw) i(vi_ring) i(vi_div2) i(vi_div23) i(vi_buf) v(xcsw.qfine0) v(xcsw.qfine1)

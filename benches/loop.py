@@ -160,10 +160,10 @@ LOGIC = {"settle": 0, "hold": 1, "kp0": 14, "kp1": 0, "ki0": 256, "ki1": 4, "gea
 ANALOG_PORTS = ("vdd vss ref fb sgn clk_adc en lp rband0 rband1 band0 band1 band2 "
                 + " ".join(f"fine{i}" for i in range(FINE_BITS)) + " prop nsel0 nsel1 nsel2 nsel3 upd")
 # upd: the logic's code-update flag into csw_bank's capture (cells/csw_bank.sp); static (0) in the
-# preset runs, whose codes are held, so their bank keeps the code its latches start with
+# preset runs, whose codes are held, so their bank keeps the code its code gates start with
 CODE_PINS = ["en", "lp", "rband0", "rband1", "band0", "band1", "band2",
              *[f"fine{i}" for i in range(FINE_BITS)], "prop", *NSEL, "upd"]
-NODE_BANK = "xdut.xdco.xcsw"   # csw_bank inside the analog top, whose code latches the start presets
+NODE_BANK = "xdut.xdco.xcsw"   # csw_bank inside the analog top, whose code gates the start presets
 # The logic's outputs in the order of the co-simulation wrapper's output vector
 # (benches/oscsampclk_cosim.sv); lock, lol and cal_fail are flags, the rest code pins.
 LOGIC_OUTPUTS = ["en", "lp", "rband0", "rband1", "band0", "band1", "band2",
@@ -432,7 +432,7 @@ def loop_deck(band, fine, start, act, stretch, hold, stop_s, title, logic=None, 
               f"Alevels [{' '.join(digital)}] [{' '.join(analog)}] tolevels",
               *[f"R{flag} {flag} 0 1meg" for flag in FLAGS]]
     lines += start
-    # the bank's latches hold the preset that the logic drives from the start (prop 1)
+    # the bank's code gates hold the preset that the logic drives from the start (prop 1)
     lines.append(bank_latch_ic(NODE_BANK, codes_of(band, fine), "vdd"))
     lines.append(f".tran 1p {stop_s} 0 {TMAX_LOOP_S} uic")
     probes = ["v(ref)", "v(fb)", "v(clk_adc)", "v(lock)", "v(cal_fail)", "v(prop_drv)",

@@ -28,7 +28,7 @@ Ven_drv en_drv 0 {vdd}
 Ren en_drv en 1000
 Vlp_drv lp_drv 0 @LP_LEVEL@
 Rlp lp_drv lp 1000
-* the logic's code-update flag, held: each copy's code is static, and its bank's latches start
+* the logic's code-update flag, held: each copy's code is static, and its bank's code gates start
 * holding it (the .ic below), as en = 0 leaves them in the product
 Vupd_drv upd_drv 0 0
 Rupd upd_drv upd 1000

@@ -550,8 +550,8 @@ def decks(code, band, fine, cell, p, n, vdd):
     pattern = latched_pattern(p, n, vdd)
     latched_ic = [f".ic v(vctrl)={LATCH_VCTRL_V} v(vs)={LATCH_VS_V}",
                   ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in pattern.items()),
-                  # en is high from the start here: the bank's code latches hold the code, as en = 0
-                  # (transparent) leaves them in the product before the bias starts
+                  # en is high from the start here: the bank's code gates hold the code, as en = 0
+                  # (open) leaves them in the product before the bias starts
                   bank_latch_ic("xcsw", code, vdd)]
     which = f"{cell}, band {band} fine {fine}"
     return {

@@ -72,7 +72,7 @@ Rfine7 fine7_drv fine7 1k
 Rfine8 fine8_drv fine8 1k
 Rfine9 fine9_drv fine9 1k
 Rprop prop_drv prop 1k
-* upd, the logic's code-update flag, held: the code is static (csw_bank's latches are transparent
+* upd, the logic's code-update flag, held: the code is static (csw_bank's code gates are open
 * while en is low, and hold the code from en's rise)
 Vupd_drv upd_drv 0 0
 Rupd upd_drv upd 1k

@@ -401,7 +401,7 @@ def tmax_of(point):
 
 def ic_a(point, setting):
     """@IC_A@, one .ic line (the template names its fields in comments): the off bits' floating
-    nodes (off_bit_ic) and the bank's code latches holding the point's code (the code is static
+    nodes (off_bit_ic) and the bank's code gates holding the point's code (the code is static
     and upd is held, so they keep it)."""
     latches = bench_common.bank_latch_ic("xa.xdco.xcsw", bits(point), setting.vdd)
     off = off_bit_ic(point, "xa", setting.temp)

@@ -14,7 +14,7 @@
 *   @VC_A@ @VS_A@        the preset of vctrl and vs, the FLL's two state nodes, for the .ic lines
 *                        (the bench's estimate of this operating point)
 *   @IC_A@               .ic of the off Csw bits' floating nodes (see below) and of the bank's
-*                        code latches (holding the code)
+*                        code gates (holding the code)
 *   @IC_START@           .ic of the supplies, the code lines and the nodes of bias_r and freq_det
 *                        at their operating point (see below)
 *   @TSTOP@ @TMAX@       run length and largest time step
@@ -84,7 +84,7 @@ Rfine7 fine7_drv fine7 1k
 Rfine8 fine8_drv fine8 1k
 Rfine9 fine9_drv fine9 1k
 Rprop prop_drv prop 1k
-* the logic's code-update flag, held: the code is static, and the bank's latches start holding
+* the logic's code-update flag, held: the code is static, and the bank's code gates start holding
 * it (@IC_A@), as en = 0 leaves them in the product
 Vupd upd_drv 0 0
 Rupd upd_drv upd 1k

@@ -35,7 +35,7 @@ Vfine7 fine7 0 {c_fine7*vdd}
 Vfine8 fine8 0 {c_fine8*vdd}
 Vfine9 fine9 0 {c_fine9*vdd}
 Vprop prop 0 {c_prop*vdd}
-* en = 0 and upd held: the bank's code latches are transparent, so the code sources set its switch
+* en = 0 and upd held: the bank's code gates are open, so the code sources set its switch
 * gates directly (this deck reads the charge drawn from vs, which the capture does not draw)
 Ven en 0 0
 Vupd upd 0 0

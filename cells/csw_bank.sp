@@ -15,7 +15,7 @@
 *                     band 7 slowest)
 *   fine0..fine9      Csw LSBs, binary, LSB 0.70 fF (about 0.0175 % of f, 0.7 MHz at 4 GHz)
 *   prop              proportional-path unit, 0.5775 fF step (about 0.015 % of f, 0.60 MHz at 4 GHz)
-*   en                the bias enable (1 = on): while en = 0 the code latches are transparent
+*   en                the bias enable (1 = on): while en = 0 the code gates are open
 *   upd               the logic's code-update flag (rtl/oscsampclk_ctrl.sv): it toggles at every
 *                     edge of the logic at which a code can change, with the codes
 *   (en and upd are two ports beyond the blocks page's list: the capture below needs them)
@@ -32,8 +32,9 @@
 *   search): the word must change whole and only while Csw is discharged (p2). A bit that
 *   switches while Csw charges from vs (p1) draws a charge packet, and a major carry taken bit by
 *   bit in two switching periods holds for one period a word that is neither the old nor the new
-*   one (docs/failures/bank-retimed-bits.md). So every bit's switch gate comes from a latch
-*   (q<bit>), and all eleven latches load at once on ld, which is high only inside one p2:
+*   one (docs/failures/bank-retimed-bits.md). So every bit's switch gate is loaded through its own
+*   transmission gate from the bit's pin, and all eleven gates open at once on ld, which is high
+*   only inside one p2:
 *     cks = not phib, through three inverters (a phi-rate clock in both modes, which loads phib
 *       by one minimum inverter and phi not at all);
 *     s1, s2, s3: three inverting TSPC flip-flops on cks, upd -> s1 -> s2 -> s3 (s1 and s2 are
@@ -52,15 +53,24 @@
 *   update would then fall inside a load. Why not retime each bit: its own latch takes the word
 *   inside its own aperture (the same note). Why not a fixed phase of phi or of fb: the updates
 *   come on the reference, which slips against phi in acquisition.
-*   Latency from upd's edge to the latches' outputs: the wait for cks (0 to 1 phi period), one
+*   Latency from upd's edge to the switch gates: the wait for cks (0 to 1 phi period), one
 *   period through s2, then the next p2: 2 to 3 phi periods (one more if s1 resolves late), and the
 *   new word acts from the p1 after it. Bounds: the codes must have settled when ld opens, at least
 *   one phi period after upd's edge (364 ps at 5.5 GHz; the logic launches upd and the codes at one
 *   edge, flow/constraint.sdc), and ld must close before the next update, at most 4 phi periods
 *   after upd (2.96 ns at 2.7 GHz, 8 / f) against the reference's 4 ns.
-*   Code latch (C2MOS, 10 devices): a clocked inverter bit -> x<bit> open while ld, a clocked
-*   inverter q<bit> -> x<bit> open while not ld (no ratioed keeper), and the output inverter
-*   x<bit> -> q<bit>, which drives the bit's switch gate.
+*   Code gate (2 devices a bit): a transmission gate from the pin to q<bit>, the gate of the bit's
+*   switch, open while ld; the switch's gate (and its wire) holds the bit between loads. It is a
+*   dynamic store, refreshed at every load, once a reference cycle while en = 1 (upd toggles at
+*   every edge of the logic). It cannot drift to a wrong word: between loads the pin holds either
+*   the stored bit or, from an update until its load (at most 4 phi periods), the bit about to be
+*   loaded, so the gate's leakage pulls q<bit> only toward the next word. Measured drift of a
+*   0.2 fF gate node (a 1-fin switch and its wire) through the off gate with 0.735 V across it at
+*   ff 105 C, rvt: 40 mV in 1 ns, 53 mV in 4 ns (lvt 63 / 134 mV: scratch deck, schematic,
+*   2026-12-22), against the switch's threshold of about 0.3 V. A static latch a bit (C2MOS, 10
+*   devices) did the same in the first scratch decks and made the DCO decks 1.9 times dearer a
+*   time point (214 devices in the bank); these gates, 1.3 times (126 devices; the start-up bench's
+*   latched deck, old and new bank side by side, 23.3 / 29.4 s of one core).
 *   each bit: capacitor sw -> b_x and switch b_x -> vss (gate = q<bit>, the latched bit; band's
 *   gates are the band pins). An off bit leaves b_x
 *   floating: its capacitor in series with the node's wire and junction load remains, so each
@@ -138,14 +148,14 @@
 *     runs at fout/4 into a small load.
 *   capture: cks chain nfin 1, 1, 2 (it drives the three flip-flops' clocked gates, about 0.5 fF);
 *     the flip-flops, the xnor and its first buffer nfin 1; xw's buffer, the AOI21 and ld's
-*     inverter nfin 2 (ld and ldb each carry the eleven latches' clocked gates, about 0.7 fF);
-*     latches nfin 1 (fine9's input inverter 2), output inverters nfin 8 / 4 / 2 for fine9 / 8 / 7
-*     (switch gates of about 16 / 8 / 4 fF, 0.042 fF a fin) and 1 for the rest (2 fF or less):
-*     edges of 20 to 40 ps, as the logic's 1 kohm driver gave into these gates before.
+*     inverter nfin 2 (ld and ldb each carry the eleven code gates, about 0.7 fF);
+*     code gates rvt (the lower leakage, above) nfin 8 / 4 / 2 for fine9 / 8 / 7 (switch gates
+*     of about 16 / 8 / 4 fF, 0.042 fF a fin) and 1 for the rest (2 fF or less): fine9's gate
+*     reached mid-swing 27 to 29 ps after ld rose, fine0's 1 to 5 ps (tt, ff -40 C).
 *     Scratch decks (the DCO with its FLL closed, benches/dco_closed.sp, fine 511 <-> 512 with upd,
 *     schematic, 2026-12-22): tt 25 C 4.07 GHz, ss 105 C 4.02 and 5.16 GHz, ff -40 C 3.83 GHz in the
-*     low-noise mode, tt in the low-power mode: every bit changed at one ld inside one p2, 1.13 to
-*     1.2 ns after upd at about 4 GHz; xw rose 39 (ff) to 77 ps (ss) after p2 fell, and ld fell
+*     low-noise mode, tt in the low-power mode: every bit changed at one ld inside one p2, 1.1 to
+*     1.3 ns after upd at about 4 GHz; xw rose 39 (ff) to 77 ps (ss) after p2 fell, and ld fell
 *     25 (ff) to 35 ps (ss) before g1 rose. Not run: the other ratios; the carry bench's twenty
 *     phases (benches/carry.py) are the product's check.
 *
@@ -182,8 +192,9 @@
 *     passives' (docs/failures/tuning-kdco-ss-cold.md), which this bank does not set.
 *   - 49 devices; a trial that retimed each bit by its own master-slave pair (141 devices) split
 *     a carry over two switching periods at tt (docs/failures/bank-retimed-bits.md).
-*   - the coherent capture above: 214 devices (49 + 55 for the synchroniser, window and load + 110
-*     for the eleven latches).
+*   - the coherent capture above with a static C2MOS latch a bit: 214 devices, 1.9 times the DCO
+*     decks' time a point; with code gates: 126 devices (49 + 55 for the synchroniser, window and
+*     load + 22 for the eleven code gates).
 *
 .subckt csw_bank vdd vss vs phi phib lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5
 + fine6 fine7 fine8 fine9 prop en upd
@@ -281,128 +292,29 @@ Nlbp ldb p2 lb vdd pmos_lvt l=20n nfin=2 adej=1.836e-15 pdej=1.22e-07 asej=9.18e
 Nlcp ldb xw lb vdd pmos_lvt l=20n nfin=2 adej=1.836e-15 pdej=1.22e-07 asej=9.18e-16 psej=8.8e-08
 Nldp ld ldb vdd vdd pmos_lvt l=20n nfin=2 adej=1.836e-15 pdej=1.22e-07 asej=1.836e-15 psej=1.22e-07
 Nldn ld ldb vss vss nmos_lvt l=20n nfin=2 adej=1.836e-15 pdej=1.22e-07 asej=1.836e-15 psej=1.22e-07
-* ---- the code latches (C2MOS: input clocked inverter, clocked feedback from q, output driver) ----
-* fine0
-Nifine0a m1fine0 fine0 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nifine0b xfine0 ldb m1fine0 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine0c xfine0 ld m2fine0 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine0d m2fine0 fine0 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine0a m3fine0 qfine0 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine0b xfine0 ld m3fine0 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine0c xfine0 ldb m4fine0 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine0d m4fine0 qfine0 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nofine0p qfine0 xfine0 vdd vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-Nofine0n qfine0 xfine0 vss vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-* fine1
-Nifine1a m1fine1 fine1 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nifine1b xfine1 ldb m1fine1 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine1c xfine1 ld m2fine1 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine1d m2fine1 fine1 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine1a m3fine1 qfine1 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine1b xfine1 ld m3fine1 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine1c xfine1 ldb m4fine1 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine1d m4fine1 qfine1 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nofine1p qfine1 xfine1 vdd vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-Nofine1n qfine1 xfine1 vss vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-* fine2
-Nifine2a m1fine2 fine2 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nifine2b xfine2 ldb m1fine2 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine2c xfine2 ld m2fine2 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine2d m2fine2 fine2 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine2a m3fine2 qfine2 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine2b xfine2 ld m3fine2 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine2c xfine2 ldb m4fine2 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine2d m4fine2 qfine2 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nofine2p qfine2 xfine2 vdd vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-Nofine2n qfine2 xfine2 vss vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-* fine3
-Nifine3a m1fine3 fine3 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nifine3b xfine3 ldb m1fine3 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine3c xfine3 ld m2fine3 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine3d m2fine3 fine3 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine3a m3fine3 qfine3 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine3b xfine3 ld m3fine3 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine3c xfine3 ldb m4fine3 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine3d m4fine3 qfine3 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nofine3p qfine3 xfine3 vdd vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-Nofine3n qfine3 xfine3 vss vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-* fine4
-Nifine4a m1fine4 fine4 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nifine4b xfine4 ldb m1fine4 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine4c xfine4 ld m2fine4 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine4d m2fine4 fine4 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine4a m3fine4 qfine4 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine4b xfine4 ld m3fine4 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine4c xfine4 ldb m4fine4 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine4d m4fine4 qfine4 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nofine4p qfine4 xfine4 vdd vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-Nofine4n qfine4 xfine4 vss vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-* fine5
-Nifine5a m1fine5 fine5 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nifine5b xfine5 ldb m1fine5 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine5c xfine5 ld m2fine5 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine5d m2fine5 fine5 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine5a m3fine5 qfine5 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine5b xfine5 ld m3fine5 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine5c xfine5 ldb m4fine5 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine5d m4fine5 qfine5 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nofine5p qfine5 xfine5 vdd vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-Nofine5n qfine5 xfine5 vss vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-* fine6
-Nifine6a m1fine6 fine6 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nifine6b xfine6 ldb m1fine6 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine6c xfine6 ld m2fine6 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine6d m2fine6 fine6 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine6a m3fine6 qfine6 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine6b xfine6 ld m3fine6 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine6c xfine6 ldb m4fine6 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine6d m4fine6 qfine6 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nofine6p qfine6 xfine6 vdd vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-Nofine6n qfine6 xfine6 vss vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-* fine7
-Nifine7a m1fine7 fine7 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nifine7b xfine7 ldb m1fine7 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine7c xfine7 ld m2fine7 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine7d m2fine7 fine7 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine7a m3fine7 qfine7 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine7b xfine7 ld m3fine7 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine7c xfine7 ldb m4fine7 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine7d m4fine7 qfine7 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nofine7p qfine7 xfine7 vdd vdd pmos_lvt l=20n nfin=2 adej=1.836e-15 pdej=1.22e-07 asej=1.836e-15 psej=1.22e-07
-Nofine7n qfine7 xfine7 vss vss nmos_lvt l=20n nfin=2 adej=1.836e-15 pdej=1.22e-07 asej=1.836e-15 psej=1.22e-07
-* fine8
-Nifine8a m1fine8 fine8 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nifine8b xfine8 ldb m1fine8 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine8c xfine8 ld m2fine8 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nifine8d m2fine8 fine8 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine8a m3fine8 qfine8 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine8b xfine8 ld m3fine8 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine8c xfine8 ldb m4fine8 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine8d m4fine8 qfine8 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nofine8p qfine8 xfine8 vdd vdd pmos_lvt l=20n nfin=4 adej=3.672e-15 pdej=1.76e-07 asej=3.672e-15 psej=1.76e-07
-Nofine8n qfine8 xfine8 vss vss nmos_lvt l=20n nfin=4 adej=3.672e-15 pdej=1.76e-07 asej=3.672e-15 psej=1.76e-07
-* fine9
-Nifine9a m1fine9 fine9 vdd vdd pmos_lvt l=20n nfin=2 adej=9.18e-16 pdej=8.8e-08 asej=1.836e-15 psej=1.22e-07
-Nifine9b xfine9 ldb m1fine9 vdd pmos_lvt l=20n nfin=2 adej=1.836e-15 pdej=1.22e-07 asej=9.18e-16 psej=8.8e-08
-Nifine9c xfine9 ld m2fine9 vss nmos_lvt l=20n nfin=2 adej=1.836e-15 pdej=1.22e-07 asej=9.18e-16 psej=8.8e-08
-Nifine9d m2fine9 fine9 vss vss nmos_lvt l=20n nfin=2 adej=9.18e-16 pdej=8.8e-08 asej=1.836e-15 psej=1.22e-07
-Nffine9a m3fine9 qfine9 vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nffine9b xfine9 ld m3fine9 vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine9c xfine9 ldb m4fine9 vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nffine9d m4fine9 qfine9 vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nofine9p qfine9 xfine9 vdd vdd pmos_lvt l=20n nfin=8 adej=7.344e-15 pdej=2.84e-07 asej=7.344e-15 psej=2.84e-07
-Nofine9n qfine9 xfine9 vss vss nmos_lvt l=20n nfin=8 adej=7.344e-15 pdej=2.84e-07 asej=7.344e-15 psej=2.84e-07
-* prop
-Nipropa m1prop prop vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nipropb xprop ldb m1prop vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nipropc xprop ld m2prop vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nipropd m2prop prop vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nfpropa m3prop qprop vdd vdd pmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nfpropb xprop ld m3prop vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nfpropc xprop ldb m4prop vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=4.59e-16 psej=6.1e-08
-Nfpropd m4prop qprop vss vss nmos_lvt l=20n nfin=1 adej=4.59e-16 pdej=6.1e-08 asej=9.18e-16 psej=9.5e-08
-Nopropp qprop xprop vdd vdd pmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
-Nopropn qprop xprop vss vss nmos_lvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+* ---- the code gates: one transmission gate a bit, open while ld; the bit switch's gate holds the bit ----
+Ntfine0n qfine0 ld fine0 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntfine0p qfine0 ldb fine0 vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntfine1n qfine1 ld fine1 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntfine1p qfine1 ldb fine1 vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntfine2n qfine2 ld fine2 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntfine2p qfine2 ldb fine2 vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntfine3n qfine3 ld fine3 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntfine3p qfine3 ldb fine3 vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntfine4n qfine4 ld fine4 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntfine4p qfine4 ldb fine4 vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntfine5n qfine5 ld fine5 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntfine5p qfine5 ldb fine5 vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntfine6n qfine6 ld fine6 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntfine6p qfine6 ldb fine6 vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntfine7n qfine7 ld fine7 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 pdej=1.22e-07 asej=1.836e-15 psej=1.22e-07
+Ntfine7p qfine7 ldb fine7 vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 pdej=1.22e-07 asej=1.836e-15 psej=1.22e-07
+Ntfine8n qfine8 ld fine8 vss nmos_rvt l=20n nfin=4 adej=3.672e-15 pdej=1.76e-07 asej=3.672e-15 psej=1.76e-07
+Ntfine8p qfine8 ldb fine8 vdd pmos_rvt l=20n nfin=4 adej=3.672e-15 pdej=1.76e-07 asej=3.672e-15 psej=1.76e-07
+Ntfine9n qfine9 ld fine9 vss nmos_rvt l=20n nfin=8 adej=7.344e-15 pdej=2.84e-07 asej=7.344e-15 psej=2.84e-07
+Ntfine9p qfine9 ldb fine9 vdd pmos_rvt l=20n nfin=8 adej=7.344e-15 pdej=2.84e-07 asej=7.344e-15 psej=2.84e-07
+Ntpropn qprop ld prop vss nmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
+Ntpropp qprop ldb prop vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 pdej=9.5e-08 asej=9.18e-16 psej=9.5e-08
 Ns1 vs g1 sw vss nmos_lvt l=20n nfin=2560 adej=2.35e-12 pdej=6.919e-05 asej=1.175e-12 psej=6.915e-05
 Ns2 sw g2 vss vss nmos_lvt l=20n nfin=2048 adej=9.4e-13 pdej=5.533e-05 asej=1.88e-12 psej=5.536e-05
 Cfix sw vss {2326.3f*cfac}
@@ -506,70 +418,15 @@ Cw_la la vss {cwire}
 Cw_lb lb vss {cwire}
 Cw_ldb ldb vss {cwire}
 Cw_ld ld vss {cwire}
-Cw_xfine0 xfine0 vss {cwire}
 Cw_qfine0 qfine0 vss {cwire}
-Cw_m1fine0 m1fine0 vss {cwire}
-Cw_m2fine0 m2fine0 vss {cwire}
-Cw_m3fine0 m3fine0 vss {cwire}
-Cw_m4fine0 m4fine0 vss {cwire}
-Cw_xfine1 xfine1 vss {cwire}
 Cw_qfine1 qfine1 vss {cwire}
-Cw_m1fine1 m1fine1 vss {cwire}
-Cw_m2fine1 m2fine1 vss {cwire}
-Cw_m3fine1 m3fine1 vss {cwire}
-Cw_m4fine1 m4fine1 vss {cwire}
-Cw_xfine2 xfine2 vss {cwire}
 Cw_qfine2 qfine2 vss {cwire}
-Cw_m1fine2 m1fine2 vss {cwire}
-Cw_m2fine2 m2fine2 vss {cwire}
-Cw_m3fine2 m3fine2 vss {cwire}
-Cw_m4fine2 m4fine2 vss {cwire}
-Cw_xfine3 xfine3 vss {cwire}
 Cw_qfine3 qfine3 vss {cwire}
-Cw_m1fine3 m1fine3 vss {cwire}
-Cw_m2fine3 m2fine3 vss {cwire}
-Cw_m3fine3 m3fine3 vss {cwire}
-Cw_m4fine3 m4fine3 vss {cwire}
-Cw_xfine4 xfine4 vss {cwire}
 Cw_qfine4 qfine4 vss {cwire}
-Cw_m1fine4 m1fine4 vss {cwire}
-Cw_m2fine4 m2fine4 vss {cwire}
-Cw_m3fine4 m3fine4 vss {cwire}
-Cw_m4fine4 m4fine4 vss {cwire}
-Cw_xfine5 xfine5 vss {cwire}
 Cw_qfine5 qfine5 vss {cwire}
-Cw_m1fine5 m1fine5 vss {cwire}
-Cw_m2fine5 m2fine5 vss {cwire}
-Cw_m3fine5 m3fine5 vss {cwire}
-Cw_m4fine5 m4fine5 vss {cwire}
-Cw_xfine6 xfine6 vss {cwire}
 Cw_qfine6 qfine6 vss {cwire}
-Cw_m1fine6 m1fine6 vss {cwire}
-Cw_m2fine6 m2fine6 vss {cwire}
-Cw_m3fine6 m3fine6 vss {cwire}
-Cw_m4fine6 m4fine6 vss {cwire}
-Cw_xfine7 xfine7 vss {cwire}
 Cw_qfine7 qfine7 vss {cwire}
-Cw_m1fine7 m1fine7 vss {cwire}
-Cw_m2fine7 m2fine7 vss {cwire}
-Cw_m3fine7 m3fine7 vss {cwire}
-Cw_m4fine7 m4fine7 vss {cwire}
-Cw_xfine8 xfine8 vss {cwire}
 Cw_qfine8 qfine8 vss {cwire}
-Cw_m1fine8 m1fine8 vss {cwire}
-Cw_m2fine8 m2fine8 vss {cwire}
-Cw_m3fine8 m3fine8 vss {cwire}
-Cw_m4fine8 m4fine8 vss {cwire}
-Cw_xfine9 xfine9 vss {cwire}
 Cw_qfine9 qfine9 vss {cwire}
-Cw_m1fine9 m1fine9 vss {cwire}
-Cw_m2fine9 m2fine9 vss {cwire}
-Cw_m3fine9 m3fine9 vss {cwire}
-Cw_m4fine9 m4fine9 vss {cwire}
-Cw_xprop xprop vss {cwire}
 Cw_qprop qprop vss {cwire}
-Cw_m1prop m1prop vss {cwire}
-Cw_m2prop m2prop vss {cwire}
-Cw_m3prop m3prop vss {cwire}
-Cw_m4prop m4prop vss {cwire}
 .ends

@@ -132,11 +132,10 @@ def test_bank_latch_ic_presets_every_latched_bit_and_its_storage_node():
     levels = {f"fine{i}": (0b1000000001 >> i) & 1 for i in range(10)} | {"prop": 1, "band0": 1}
     line = bc.bank_latch_ic("xdut.xdco.xcsw", levels, 0.7)
     assert line.startswith(".ic ")
-    assert "v(xdut.xdco.xcsw.qfine0)=0.7000 v(xdut.xdco.xcsw.xfine0)=0 " in line
-    assert "v(xdut.xdco.xcsw.qfine1)=0 v(xdut.xdco.xcsw.xfine1)=0.7000 " in line
-    assert "v(xdut.xdco.xcsw.qfine9)=0.7000 " in line and line.endswith("v(xdut.xdco.xcsw.xprop)=0")
+    assert "v(xdut.xdco.xcsw.qfine0)=0.7000 v(xdut.xdco.xcsw.qfine1)=0 " in line
+    assert "v(xdut.xdco.xcsw.qfine9)=0.7000 " in line and line.endswith("v(xdut.xdco.xcsw.qprop)=0.7000")
     assert "band" not in line          # band is switched directly, not latched
-    assert line.count("=") == 22
+    assert line.count("=") == 11
     # a deck expression for the supply
     assert "v(x.qprop)={vdd*sup}" in bc.bank_latch_ic("x", levels, "vdd*sup")
     for bad in ({k: v for k, v in levels.items() if k != "fine3"}, levels | {"prop": 2}):

@@ -318,8 +318,7 @@ def test_deck_fills_every_field(monkeypatch, tmp_path):
     # in the netlist)
     latch_lines = [line for line in body if "xcsw.qfine0" in line]
     assert len(latch_lines) == 1 and latch_lines[0].startswith(".ic v(xa.xdco.xcsw.bband0)=")
-    assert "v(xa.xdco.xcsw.qfine3)=0.7000 v(xa.xdco.xcsw.xfine3)=0 " in latch_lines[0]
-    assert "v(xa.xdco.xcsw.qfine5)=0 v(xa.xdco.xcsw.xfine5)=0.7000 " in latch_lines[0]
+    assert "v(xa.xdco.xcsw.qfine3)=0.7000 v(xa.xdco.xcsw.qfine4)=0.7000 v(xa.xdco.xcsw.qfine5)=0 " in latch_lines[0]
     assert not [line for line in body if "(see below)" in line or "code latches" in line]
     assert ".tran 1p 4.5e-09 0 5e-12 uic" in text      # the sweep's 4.5 ns run, 5 ps step
     # the 4 GHz band's ends, the low-power mode, the typical corner and the output clock keep 3 ps
