@@ -35,7 +35,21 @@
 // released synchronously: two flip-flops on the falling edge, so the logic leaves reset at the
 // second falling edge after rst_n rises, and the sequencer's first step is the edge after that.
 // In reset every output is at its reset value: en 0, lp 0, rband 1, band 2, fine 512, prop 1,
-// lock 0, lol 0, cal_fail 0, nsel from N = 16 (0000).
+// upd 0, lock 0, lol 0, cal_fail 0, nsel from N = 16 (0000).
+// The code-update flag upd: cells/csw_bank.sp takes the fine and prop code whole, only in its
+// discharge phase. It passes upd through a synchroniser of two flip-flops on a fout/2-rate clock
+// (phi) and loads all eleven bits (fine0..9, prop) in one discharge phase 2 to 3 periods of phi
+// after upd toggles (4 if the first stage goes metastable): under 3 ns at 2.7 GHz, inside the
+// reference's 4 ns, so a load is over before the next edge changes a code. upd is a register on
+// the falling edge, reset 0 (asynchronously, on rst_ni as the others), toggled at EVERY active
+// edge out of reset. Every code (fine, prop and the rest) changes only at these edges, so upd
+// toggles with every code update; toggling at every edge, not only where fine or prop changes,
+// needs no compare of the new code with the old, so nothing is added to the critical path from
+// sgn through dlf's last mux into fine and prop (upd's next value depends on upd alone). The
+// bank captures nothing else (band, rband, lp, en, nsel are not captured), and while en = 0 its
+// latches are transparent: in reset (en 0, upd 0 whatever it was) the bank takes the reset code
+// with no toggle. flow/constraint.sdc times upd, fine and prop so that every fine and prop bit
+// settles within one phi period (364 ps at 5.5 GHz) of upd's edge.
 //
 // Ports
 //   clk        reference, 250 MHz; the falling edge is the active edge
@@ -50,6 +64,9 @@
 //   band       Csw MSBs (csw_bank band0..band2): band 0 fastest .. band 7 slowest
 //   fine       Csw fine code (csw_bank fine0..fine9), 1 = more capacitance = lower frequency
 //   prop       Csw proportional unit (csw_bank prop), 1 = more capacitance
+//   upd        code-update flag for csw_bank's capture of fine and prop: toggles at every active
+//              edge out of reset (every code changes only there), so each toggle tells the bank
+//              to load fine and prop 2 to 3 periods of its fout/2 clock later; reset 0
 //   rband      ring range band (ring5 rband0..rband1)
 //   lp         bias mode, 1 = low power (about 0.6 mA of detector current), 0 = low noise (1 mA)
 //   en         bias enable
@@ -77,6 +94,7 @@ module oscsampclk_ctrl (
   output logic [2:0]  band,
   output logic [9:0]  fine,
   output logic        prop,
+  output logic        upd,
   output logic [1:0]  rband,
   output logic        lp,
   output logic        en,
@@ -102,6 +120,13 @@ module oscsampclk_ctrl (
   always_ff @(negedge clk or negedge rst_ni) begin
     if (!rst_ni) sgn_q <= 1'b0;
     else         sgn_q <= sgn;
+  end
+
+  // the code-update flag: toggled at every edge out of reset, the edges at which every code
+  // changes (no compare of codes: its next value is ~upd alone)
+  always_ff @(negedge clk or negedge rst_ni) begin
+    if (!rst_ni) upd <= 1'b0;
+    else         upd <= ~upd;
   end
 
   // settings
