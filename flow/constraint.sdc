@@ -54,9 +54,22 @@ set_false_path -from [get_ports rst_n]
 # before the next rising edge (the edge at which the detector compares), so a code's change has
 # its effect on the ring in the half cycle that the loop model assumes. Each drives about 2 fF
 # (a level shifter's gate and its wire).
-set code_outputs [get_ports {band[*] fine[*] prop rband[*] lp en lock lol cal_fail nsel[*]}]
+set code_outputs [get_ports {band[*] rband[*] lp en lock lol cal_fail nsel[*]}]
 set_output_delay -clock ref -max 1000 $code_outputs
 set_output_delay -clock ref -min 0 $code_outputs
+# upd, fine and prop: the Csw bank (cells/csw_bank.sp) loads fine and prop whole, 2 to 3 periods
+# of its fout/2 clock phi after upd toggles (upd through two flip-flops on phi). phi is
+# asynchronous to ref and the logic does not see it, so no path to the bank is timed against it:
+# what the bank needs of the logic is a bound on the skew, every fine and prop bit settled within
+# one phi period of upd's edge, 364 ps at 5.5 GHz (phi at 2.75 GHz). The three leave registers of
+# the same falling edge, so no bit settles before that edge at the clk port, and each is timed to
+# settle within 300 ps of it: 1680 ps of output delay before the next rising edge, 2000 - 1680 -
+# 20 ps of uncertainty. Their skew is then below 300 ps, under the bank's 364 ps; the rest of the
+# 1 ns budget of the codes above is kept as well (300 ps is tighter than it). Each drives about
+# 2 fF as the codes do.
+set capture_outputs [get_ports {upd fine[*] prop}]
+set_output_delay -clock ref -max 1680 $capture_outputs
+set_output_delay -clock ref -min 0 $capture_outputs
 # reg_rdata is combinational from reg_addr: the host samples it at the next rising edge of ref,
 # with 200 ps of set-up time.
 set_output_delay -clock ref -max 200 [get_ports {reg_rdata[*]}]
