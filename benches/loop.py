@@ -164,7 +164,7 @@ CODE_PINS = ["en", "lp", "rband0", "rband1", "band0", "band1", "band2",
 # (benches/oscsampclk_cosim.sv); lock, lol and cal_fail are flags, the rest code pins.
 LOGIC_OUTPUTS = ["en", "lp", "rband0", "rband1", "band0", "band1", "band2",
                  *[f"fine{i}" for i in range(FINE_BITS)], "prop", "lock", "lol", "cal_fail",
-                 "nsel0", "nsel1", "nsel2", "nsel3"]
+                 "nsel0", "nsel1", "nsel2", "nsel3", "upd"]
 FLAGS = ("lock", "lol", "cal_fail")
 # Nodes that the start state presets (hierarchical names inside the analog top).
 NODE_VCTRL = "xdut.vctrl"

@@ -2,8 +2,8 @@
 //
 // d_cosim passes one input vector and one output vector, bit by bit in port order, so every port
 // here is one bit: inputs clk rst_n sgn fb; outputs en lp rband0 rband1 band0 band1 band2
-// fine0 .. fine9 prop lock lol cal_fail nsel0 nsel1 nsel2 nsel3. The register port of
-// oscsampclk_ctrl is tied off (no writes). Not synthesised: a bench wrapper around the
+// fine0 .. fine9 prop lock lol cal_fail nsel0 nsel1 nsel2 nsel3 upd (upd, the code-update flag
+// of the Csw bank's capture, last). The register port of oscsampclk_ctrl is tied off (no writes). Not synthesised: a bench wrapper around the
 // synthesisable oscsampclk_ctrl.
 //
 // Settings: every register that acts with the band search skipped is loaded from a plusarg, by
@@ -59,7 +59,7 @@ module oscsampclk_cosim (
   input  logic clk, rst_n, sgn, fb,
   output logic en, lp, rband0, rband1, band0, band1, band2,
   output logic fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8, fine9,
-  output logic prop, lock, lol, cal_fail, nsel0, nsel1, nsel2, nsel3
+  output logic prop, lock, lol, cal_fail, nsel0, nsel1, nsel2, nsel3, upd
 );
   logic [2:0]  band;
   logic [9:0]  fine;
@@ -161,11 +161,11 @@ module oscsampclk_cosim (
   logic [9:0] dut_fine;
   logic [1:0] dut_rband;
   logic [3:0] dut_nsel;
-  logic       dut_prop, dut_lp, dut_en, dut_lock, dut_lol, dut_cal_fail;
+  logic       dut_prop, dut_upd, dut_lp, dut_en, dut_lock, dut_lol, dut_cal_fail;
   oscsampclk_ctrl dut (
     .clk, .rst_n, .sgn, .fb,
     .reg_we(1'b0), .reg_addr(5'd0), .reg_wdata(16'd0), .reg_rdata,
-    .band(dut_band), .fine(dut_fine), .prop(dut_prop), .rband(dut_rband), .lp(dut_lp), .en(dut_en),
+    .band(dut_band), .fine(dut_fine), .prop(dut_prop), .upd(dut_upd), .rband(dut_rband), .lp(dut_lp), .en(dut_en),
     .lock(dut_lock), .lol(dut_lol), .cal_fail(dut_cal_fail), .nsel(dut_nsel)
   );
 
@@ -174,7 +174,11 @@ module oscsampclk_cosim (
   // the preset codes out (en rises at the third). Until the logic's own outputs carry exactly the
   // preset (bias on, preset band and fine, prop 1, the plusargs' lp, rband and N), this wrapper
   // drives that preset itself and the flags low; from then on the logic's outputs pass through,
-  // so the hand-over makes no edge on any output. It is held again after a later reset.
+  // so the hand-over makes no edge on any code output. It is held again after a later reset.
+  // upd is the logic's own throughout, held or not: unknown until the reset's first assertion, 0
+  // from it, toggled at every falling edge from edge 3 on. The loads that it asks for while the
+  // preset is held take the held preset, the code that the logic itself puts out from edge 4, so
+  // no load changes the code at the hand-over.
   logic [3:0] nsel_preset;
   always_comb
     case (a_n / 2)
@@ -199,6 +203,7 @@ module oscsampclk_cosim (
   assign lock     = forced ? 1'b0        : dut_lock;
   assign lol      = forced ? 1'b0        : dut_lol;
   assign cal_fail = forced ? 1'b0        : dut_cal_fail;
+  assign upd      = dut_upd;
 
   assign {band2, band1, band0} = band;
   assign {fine9, fine8, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0} = fine;

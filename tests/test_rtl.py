@@ -51,7 +51,7 @@ GOOD = {"band": 5, "fine": 700, "rband": 2, "lp": 1, "noise": 0, "noise_set": 99
         "lol_balance": 50, "wander": 7, "lock_edge": 17, "lock_win": 100, "run_boost": 77,
         "boost_gear": 3}
 PORTS = ("clk rst_n sgn fb en lp rband0 rband1 band0 band1 band2 "
-         + " ".join(f"fine{i}" for i in range(10)) + " prop lock lol cal_fail nsel0 nsel1 nsel2 nsel3").split()
+         + " ".join(f"fine{i}" for i in range(10)) + " prop lock lol cal_fail nsel0 nsel1 nsel2 nsel3 upd").split()
 
 
 def tool(name):

@@ -5,7 +5,8 @@
 // checks the timeline of the wrapper's header: the logic's own outputs (w.dut_*) with en at edge 3
 // and the preset at edge 4; the wrapper's outputs at the preset (en 1, band, fine, prop 1, lp,
 // rband, flags 0) from edge 1 without an edge through the hand-over to the logic (passed through
-// from edge 4), the first loop update at edge 4 + settle + hold; nsel, rband and lp at the outputs.
+// from edge 4), the first loop update at edge 4 + settle + hold; nsel, rband and lp at the outputs;
+// upd (the logic's own) 0 up to edge 2 and toggled at every edge from edge 3.
 `timescale 1ps/1ps
 module cosim_tb;
   `include "check.svh"
@@ -13,18 +14,19 @@ module cosim_tb;
   always #1900 fb = ~fb;
   logic en, lp, rband0, rband1, band0, band1, band2, prop, lock, lol, cal_fail;
   logic fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8, fine9;
-  logic nsel0, nsel1, nsel2, nsel3;
+  logic nsel0, nsel1, nsel2, nsel3, upd;
   wire [9:0] fine = {fine9, fine8, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0};
   wire [2:0] band = {band2, band1, band0};
   wire [3:0] nsel = {nsel3, nsel2, nsel1, nsel0};
 
   oscsampclk_cosim w (.clk, .rst_n, .sgn, .fb, .en, .lp, .rband0, .rband1, .band0, .band1, .band2,
     .fine0, .fine1, .fine2, .fine3, .fine4, .fine5, .fine6, .fine7, .fine8, .fine9,
-    .prop, .lock, .lol, .cal_fail, .nsel0, .nsel1, .nsel2, .nsel3);
+    .prop, .lock, .lol, .cal_fail, .nsel0, .nsel1, .nsel2, .nsel3, .upd);
   always #2000 clk = ~clk;
 
   int n, settle, hold, b, f, kp0, rb, lpv, edge_n, first_preset, first_update, want_nsel;
-  bit en_ok, start_ok, through_ok;
+  bit en_ok, start_ok, through_ok, upd_ok;
+  logic upd_last;
 
   initial begin
     void'($value$plusargs("n=%d", n));
@@ -39,6 +41,8 @@ module cosim_tb;
     #1000 rst_n = 1'b1;
     want_nsel = (n / 2 < 8) ? (8 + 2 + (n / 2 - 6)) : (n / 2 - 8);
     edge_n = 0; first_preset = -1; first_update = -1; en_ok = 1'b1; start_ok = 1'b1; through_ok = 1'b1;
+    upd_ok = (upd === 1'b0);   // in reset
+    upd_last = upd;
     for (int i = 0; i < settle + hold + 20; i++) begin
       @(negedge clk); #1;
       edge_n++;
@@ -47,6 +51,8 @@ module cosim_tb;
       if (edge_n >= 3 && w.dut_en !== 1'b1) en_ok = 1'b0;
       if (first_preset < 0 && w.dut_band == 3'(b) && w.dut_fine == 10'(f)) first_preset = edge_n;
       if (edge_n >= 4 && w.forced !== 1'b0) through_ok = 1'b0;
+      if (edge_n <= 2 ? upd !== 1'b0 : upd !== ~upd_last) upd_ok = 1'b0;
+      upd_last = upd;
       // the wrapper's outputs
       if (first_update < 0 && fine != 10'(f)) first_update = edge_n;
       if (first_update < 0 && !(en === 1'b1 && band === 3'(b) && prop === 1'b1 && lp === 1'(lpv) &&
@@ -88,6 +94,7 @@ module cosim_tb;
     check(first_update == 4 + settle + hold, $sformatf("first loop update at edge %0d (4 + %0d + %0d)", first_update,
                                                      settle, hold));
     check(nsel == 4'(want_nsel), $sformatf("nsel %04b for N %0d", nsel, n));
+    check(upd_ok, "upd 0 in reset and up to edge 2, toggled at every edge from edge 3");
     check({rband1, rband0} == 2'(rb) && lp == 1'(lpv), "rband and lp at the outputs");
     check(!lock && !lol && !cal_fail, "no lock, lol or cal_fail");
     done();
