@@ -10,8 +10,13 @@ by the models' reader), with an explicit tolerance:
   - the divider counts exactly N DCO edges an output cycle at each N = 12..20, delay div_delay_ps;
   - the detector's decision flips at the offset (both signs of the offset), and is random only
     inside the metastability window;
-  - an out-of-range real, an unknown code, a code outside the divider's coding, a missing key, a
-    garbled line or a missing +params= stops the simulation (non-zero exit).
+  - the Csw bank's capture (the DCO model's upd): with en = 1 a change of fine and prop with no
+    upd toggle leaves the period at the old code's closed form (within 0.01 ps over 30 ns); a
+    toggle changes the period from the rising edge 2 to 3 phi periods (2 to 3 times twice the old
+    code's period) after it, at six phases of phi, and the period settles at the new code's; with
+    en = 0 the loaded code follows the pins at once, and the ring started again runs at their code;
+  - an out-of-range real, an unknown code, an unknown upd, a code outside the divider's coding, a
+    missing key, a garbled line or a missing +params= stops the simulation (non-zero exit).
 The input is tests/cases/params_test.txt, a hand-written test input (not measured figures).
 """
 
@@ -197,6 +202,73 @@ def test_unknown_latch_stops(sim):
     done = sim("x_latch")
     assert done.returncode != 0
     assert "unknown code" in done.stdout and "no_stop" not in done.stdout
+
+
+def events(done):
+    """The capture benches' lines: edge times, and (time, fine, prop) of the pins and of the loaded
+    code, the toggle times."""
+    assert done.returncode == 0, done.stdout + done.stderr
+    out = {"edge": [], "pins": [], "loaded": [], "toggle": []}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if words and words[0] in out:
+            out[words[0]].append(float(words[1]) if len(words) == 2 else
+                                 (float(words[1]), int(words[2]), int(words[3])))
+    assert out["edge"] and out["pins"], done.stdout
+    return out
+
+
+def spacings(edges, start, end):
+    """(edge time, time to the next edge) of the rising edges in [start, end)."""
+    return [(a, b - a) for a, b in zip(edges, edges[1:]) if start <= a < end]
+
+
+def test_capture_takes_a_code_only_after_an_upd_toggle(sim):
+    """Band 2, lp 0: fine 300 prop 1 (250.225 ps) <-> fine 700 prop 0 (267.8 ps). A code on the pins
+    with no toggle is not taken; a toggle at t changes the period from an edge in (t + 2 Tphi,
+    t + 3 Tphi], Tphi twice the old code's period; 1 or 4 phi periods (a factor of 2) fail."""
+    ev = events(sim("capture"))
+    edges, toggles = ev["edge"], ev["toggle"]
+    assert len(toggles) == 6 and len(ev["pins"]) == 7
+    ratios = []
+    for (t_pins, fine_new, prop_new), (t_old, fine_old, prop_old), t_tog in zip(ev["pins"][1:], ev["pins"], toggles):
+        old = period_closed_form(2, fine_old, prop_old, 0)
+        new = period_closed_form(2, fine_new, prop_new, 0)
+        assert abs(new - old) > 10.0
+        # not taken: every cycle from the pins' change to the toggle at the old code's period
+        held = spacings(edges, t_pins, t_tog)
+        assert len(held) > 100 and all(abs(d - old) <= 0.01 for _, d in held), (t_pins, old)
+        assert not [x for x in ev["loaded"] if t_pins <= x[0] < t_tog]
+        # taken: the first cycle off the old period starts 2 to 3 phi periods after the toggle
+        after = spacings(edges, t_tog, t_tog + 60000.0)
+        t_load = next(t for t, d in after if abs(d - old) > 0.05)
+        ratio = (t_load - t_tog) / (2 * old)
+        assert 2.0 < ratio <= 3.0 + 1e-6, (t_tog, ratio)
+        ratios.append(ratio)
+        loads = [x for x in ev["loaded"] if t_tog <= x[0] < t_tog + 60000.0]
+        assert len(loads) == 1 and abs(loads[0][0] - t_load) <= 1e-3 and loads[0][1:] == (fine_new, prop_new), loads
+        # and settled at the new code's period
+        assert abs(after[-1][1] - new) <= 0.01, (after[-1], new)
+    # six phases of the toggle against phi: both ends of the span are met
+    assert min(ratios) < 2.3 and max(ratios) > 2.7, ratios
+
+
+def test_capture_is_transparent_while_en_is_low(sim):
+    """en 0 from 60 to 70 ns: the pins' code (fine 700 prop 0) loaded at once at 61 ns with no
+    toggle, and the ring started at 70 ns settles at its period, not at the old code's."""
+    ev = events(sim("transparent"))
+    assert (61000.0, 700, 0) in ev["pins"]
+    assert [x for x in ev["loaded"] if 60000.0 <= x[0] < 70000.0] == [(61000.0, 700, 0)], ev["loaded"]
+    assert not [t for t in ev["edge"] if 60300.0 < t < 70000.0]   # stopped
+    last = spacings(ev["edge"], 120000.0, 130000.0)
+    new, old = period_closed_form(2, 700, 0, 0), period_closed_form(2, 300, 1, 0)
+    assert last and all(abs(d - new) <= 0.01 for _, d in last), (last[-1], new, old)
+
+
+def test_unknown_upd_stops(sim):
+    done = sim("x_upd")
+    assert done.returncode != 0
+    assert "unknown upd" in done.stdout and "no_stop" not in done.stdout
 
 
 def test_unknown_code_stops(sim):

@@ -3,8 +3,22 @@
 //
 // Period from the tuning table of the corner's parameter file (rnm_pkg; keys of the design's
 // parameter format):
-//   T_target = (t0_ps_lp<lp>_band<band> + fine * tfine_ps_lp<lp>_band<band> + prop * tprop_ps_lp<lp>)
+//   T_target = (t0_ps_lp<lp>_band<band> + fine_l * tfine_ps_lp<lp>_band<band> + prop_l * tprop_ps_lp<lp>)
 //              * t0_scale + offset_ps
+// with fine_l and prop_l the code that the Csw bank has loaded (below), not the pins fine and prop;
+// band and lp are read from the pins.
+// Capture (it stands for cells/csw_bank.sp's capture: upd through a synchroniser of two
+// flip-flops on a fout/2 clock, fine and prop loaded whole in one discharge phase): while en = 0
+// the bank's latches are transparent and the loaded code follows fine and prop at once. With
+// en = 1, phi toggles at each rising edge of clk_o (phi = fout/2; it starts low when the ring
+// starts), and at each rising edge of phi, in this order: if s2 != s3 the loaded code takes fine
+// and prop (loads counts it); then s3 <= s2, s2 <= s1, s1 <= upd. The rising clk_o edge that is
+// a rising phi edge captures first and then computes its cycle's target from the loaded code. So
+// a code takes effect 2 to 3 phi periods after upd's toggle, never before: the first phi edge
+// after the toggle is 0 to 1 phi period after it, the load two phi edges later (the bank's
+// metastable fourth period is not modelled). While en = 0 the three stages follow upd (no phi
+// edge: no load is pending when the ring starts; an assumption of this model). band, rband, lp,
+// en and nsel are not captured.
 // t0_scale (1 unless a bench changes it: the plusarg +dco_t0_scale= or a hierarchical write) and
 // offset_ps (0 unless a bench writes it: a frequency step of the oscillator) are the bench's
 // disturbances; neither is a parameter of the design.
@@ -23,12 +37,14 @@
 // above. While latch is 1 nothing more happens; a latch that should hold across a restart is
 // pulsed again by the bench.
 // Checks: en unknown longer than START_GRACE_PS from time 0 (the logic not reset) or going
-// unknown later stops the simulation; so does an unknown (x/z) lp, band, fine, prop, rband or
-// latch at an output cycle, an unknown latch at any time (a stopped ring reads no codes), and a
-// period or target outside [PERIOD_MIN_PS, PERIOD_MAX_PS].
+// unknown later stops the simulation; so does an unknown (x/z) lp, band, fine, prop, rband,
+// latch or loaded code at an output cycle, an unknown upd at a phi edge with en = 1, an unknown
+// latch at any time (a stopped ring reads no codes), and a period or target outside
+// [PERIOD_MIN_PS, PERIOD_MAX_PS].
 // Outputs: clk_o, the DCO clock (rising edge at the start of each cycle, high for half of it);
-// period_ps (the noiseless lagged period) and target_ps and edges (rising edges since time 0)
-// are readable by a bench.
+// period_ps (the noiseless lagged period) and target_ps and edges (rising edges since time 0),
+// fine_l and prop_l (the loaded code) and loads (loads with en = 1 since time 0) are readable by
+// a bench.
 `timescale 1ps/1fs
 module dco_rnm #(
   parameter real START_RATIO   = 1.5,
@@ -41,6 +57,7 @@ module dco_rnm #(
   input  logic [2:0] band,
   input  logic [9:0] fine,
   input  logic       prop,
+  input  logic       upd,     // code-update flag (oscsampclk_ctrl's upd): a toggle loads fine and prop
   input  logic [1:0] rband,   // the ring's range band: the FLL regulates the period, so the
                               // table does not depend on it; it is checked for x/z only
   input  logic       latch,   // a rising edge stops the ring until en falls (a latched ring)
@@ -58,6 +75,11 @@ module dco_rnm #(
   bit  running     = 1'b0;
   bit  latched     = 1'b0;
   longint latches  = 0;       // rising edges of latch that stopped the ring
+  logic [9:0] fine_l;         // the loaded code (the bank's latches)
+  logic       prop_l;
+  logic       phi  = 1'b0;    // fout/2: toggled at each rising edge of clk_o while running
+  logic       s1, s2, s3;     // the synchroniser's two flip-flops and the stage the load compares
+  longint loads    = 0;       // loads at phi edges (en = 1)
   int  seed;
 
   // the period that the codes ask for; an unknown code or a period outside its range stops the
@@ -65,13 +87,40 @@ module dco_rnm #(
   function real target();   // static: Icarus calls a static function faster
     real t;
     // (reduction xor: Icarus 13's $isunknown of a concatenation is 1 even for known bits)
-    if ((^{en, lp, band, fine, prop, rband, latch}) === 1'bx)
-      $fatal(1, "dco_rnm: unknown code at %0t: en=%b lp=%b band=%b fine=%b prop=%b rband=%b latch=%b",
-             $realtime, en, lp, band, fine, prop, rband, latch);
-    t = (t0[lp][band] + fine * tfine[lp][band] + (prop ? tprop[lp] : 0.0)) * t0_scale + offset_ps;
+    if ((^{en, lp, band, fine, prop, rband, latch, fine_l, prop_l}) === 1'bx)
+      $fatal(1, "dco_rnm: unknown code at %0t: en=%b lp=%b band=%b fine=%b prop=%b rband=%b latch=%b loaded fine=%b prop=%b",
+             $realtime, en, lp, band, fine, prop, rband, latch, fine_l, prop_l);
+    t = (t0[lp][band] + fine_l * tfine[lp][band] + (prop_l ? tprop[lp] : 0.0)) * t0_scale + offset_ps;
     if (!(t >= PERIOD_MIN_PS && t <= PERIOD_MAX_PS)) void'(check("dco_rnm.target_ps", t, PERIOD_MIN_PS, PERIOD_MAX_PS));
     return t;
   endfunction
+
+  // while en = 0 (or unknown before the logic's reset) the latches are transparent and the
+  // synchroniser follows upd; the ring is stopped then, so no phi edge comes
+  always @(en, fine, prop, upd) if (en !== 1'b1) begin
+    fine_l = fine;
+    prop_l = prop;
+    s1 = upd;
+    s2 = upd;
+    s3 = upd;
+  end
+
+  // one rising edge of clk_o while running: phi toggles; at its rising edge the load, then the
+  // synchroniser's shift
+  task automatic phi_edge();
+    phi = ~phi;
+    if (phi) begin
+      if ($isunknown(upd)) $fatal(1, "dco_rnm: unknown upd at a phi edge at %0t: upd=%b", $realtime, upd);
+      if (s2 !== s3) begin
+        fine_l = fine;
+        prop_l = prop;
+        loads++;
+      end
+      s3 = s2;
+      s2 = s1;
+      s1 = upd;
+    end
+  endtask
 
   always @(latch) if ($isunknown(latch))
     $fatal(1, "dco_rnm: unknown code at %0t: latch=%b", $realtime, latch);
@@ -105,10 +154,18 @@ module dco_rnm #(
         running = 1'b0;
         wait (!latched && en !== 1'b0);
         if (en !== 1'b1) $fatal(1, "dco_rnm: en unknown (%b) at %0t", en, $realtime);
+        // the latches held what they were transparent to until en rose, the synchroniser upd
+        fine_l = fine;
+        prop_l = prop;
+        s1 = upd;
+        s2 = upd;
+        s3 = upd;
         period_ps = check("dco_rnm.period_ps", START_RATIO * target(), PERIOD_MIN_PS, 2.0 * PERIOD_MAX_PS);
         running = 1'b1;
+        phi = 1'b0;
       end
       // one output cycle: rising edge now, falling edge half a cycle later
+      phi_edge();
       target_ps = target();
       period_ps = target_ps + (period_ps - target_ps) * $exp(-period_ps / tau_ps[lp]);
       t = period_ps + jitter_scale * walk_ps[lp] * $sqrt(period_ps)

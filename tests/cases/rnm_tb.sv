@@ -23,6 +23,17 @@
 //               (60 to 80 ns), `latches K` (the model's count), `last_before_ps T` (the last
 //               edge before 60 ns)
 //   range       the DCO's target pushed past its range by offset_ps after 20 ns (must stop)
+//   capture     the Csw bank's capture: band 2, lp 0, noise off, en 1 from time 0, every rising
+//               edge printed (`edge T`). Six rounds, each 60 ns after the last load: the pins
+//               change (fine 300 prop 1 <-> fine 700 prop 0) with no upd toggle (`pins T FINE
+//               PROP`), 30 ns later plus 97 ps a round (so the toggle meets phi at six phases)
+//               upd toggles (`toggle T`); the loaded code's changes are printed (`loaded T FINE
+//               PROP`, the model's fine_l and prop_l)
+//   transparent band 2, lp 0, noise off: fine 300 prop 1, en 1 at 0; en 0 at 60 ns, the pins
+//               fine 700 prop 0 at 61 ns with no upd toggle, en 1 at 70 ns, then up to 130 ns:
+//               `edge T`, `pins T FINE PROP`, `loaded T FINE PROP` lines as in capture, and
+//               `en T V` at each change of en
+//   x_upd       the DCO with upd unknown after 20 ns while en = 1 (must stop)
 `timescale 1ps/1fs
 module rnm_tb;
   logic       en = 1'b0, lp = 1'b0, prop = 1'b0;
@@ -35,7 +46,8 @@ module rnm_tb;
   string      test;
 
   logic       latch = 1'b0;
-  dco_rnm u_dco (.en, .lp, .band, .fine, .prop, .rband, .latch, .clk_o(dco_clk));
+  logic       upd = 1'b0;
+  dco_rnm u_dco (.en, .lp, .band, .fine, .prop, .upd, .rband, .latch, .clk_o(dco_clk));
   div_rnm u_div (.clk_i(dco_clk), .nsel, .fb_o(fb));
   pfd_rnm u_pfd (.ref_i(ref_clk), .fb_i(fb_drv), .sgn_o(sgn));
 
@@ -52,6 +64,17 @@ module rnm_tb;
   real t_first, t_step;
   real t_rise_last = -1.0;
   always @(posedge dco_clk) t_rise_last = $realtime;
+
+  // capture and transparent: the edges, the loaded code and en as they change
+  bit show = 1'b0;
+  always @(posedge dco_clk) if (show) $display("edge %.6f", $realtime);
+  always @(u_dco.fine_l, u_dco.prop_l) if (show) $display("loaded %.6f %0d %0d", $realtime, u_dco.fine_l, u_dco.prop_l);
+  always @(en) if (show) $display("en %.6f %0d", $realtime, en);
+  task automatic set_pins(int f, bit p);
+    fine = 10'(f);
+    prop = p;
+    $display("pins %.6f %0d %0d", $realtime, f, p);
+  endtask
 
   initial begin
     if (!$value$plusargs("test=%s", test)) $fatal(1, "rnm_tb: plusarg +test= is missing");
@@ -71,6 +94,7 @@ module rnm_tb;
       @(posedge dco_clk);
       t_step = $realtime;
       fine = 10'(arg("fine2"));
+      upd = ~upd;   // the new code loaded 2 to 3 phi periods later
       $display("step_ps %.6f", t_step);
       repeat (400) begin
         @(posedge dco_clk);
@@ -163,6 +187,37 @@ module rnm_tb;
       $display("edges_after %0d", int'(u_dco.edges) - n1);
       $display("latches %0d", int'(u_dco.latches));
       $display("last_before_ps %0.3f", t_last);
+    end else if (test == "capture") begin
+      band = 3'd2; lp = 1'b0;
+      u_dco.jitter_scale = 0.0;
+      show = 1'b1;
+      set_pins(300, 1'b1);
+      en = 1'b1;
+      for (int r = 0; r < 6; r++) begin
+        #(60000.0);
+        if (r % 2 == 0) set_pins(700, 1'b0);
+        else            set_pins(300, 1'b1);
+        #(30000.0 + 97.0 * r);
+        upd = ~upd;
+        $display("toggle %.6f", $realtime);
+      end
+      #(60000.0);
+    end else if (test == "transparent") begin
+      band = 3'd2; lp = 1'b0;
+      u_dco.jitter_scale = 0.0;
+      show = 1'b1;
+      set_pins(300, 1'b1);
+      en = 1'b1;
+      #(60000.0 - $realtime) en = 1'b0;
+      #(61000.0 - $realtime) set_pins(700, 1'b0);
+      #(70000.0 - $realtime) en = 1'b1;
+      #(130000.0 - $realtime);
+    end else if (test == "x_upd") begin
+      en = 1'b1;
+      #(20000.0);
+      upd = 1'bx;
+      #(20000.0);
+      $display("no_stop");
     end else if (test == "range") begin
       en = 1'b1;
       #(20000.0);
