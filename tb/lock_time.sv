@@ -39,14 +39,14 @@ module lock_time;
   logic [9:0]  fine;
   logic [1:0]  rband;
   logic [3:0]  nsel;
-  logic        prop, lp, en, lock, lol, cal_fail;
+  logic        prop, upd, lp, en, lock, lol, cal_fail;
   logic        dco_clk, fb;
 
   oscsampclk_ctrl dut (
     .clk(ref_clk), .rst_n, .sgn, .fb, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .band, .fine, .prop, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
+    .band, .fine, .prop, .upd, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
   );
-  dco_rnm u_dco (.en, .lp, .band, .fine, .prop, .rband, .latch(1'b0), .clk_o(dco_clk));
+  dco_rnm u_dco (.en, .lp, .band, .fine, .prop, .upd, .rband, .latch(1'b0), .clk_o(dco_clk));
   div_rnm u_div (.clk_i(dco_clk), .nsel, .fb_o(fb));
   pfd_rnm u_pfd (.ref_i(ref_clk), .fb_i(fb), .sgn_o(sgn));
 

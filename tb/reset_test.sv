@@ -20,11 +20,11 @@ module reset_test;
   logic [9:0]  fine;
   logic [1:0]  rband;
   logic [3:0]  nsel;
-  logic        prop, lp, en, lock, lol, cal_fail;
+  logic        prop, upd, lp, en, lock, lol, cal_fail;
 
   oscsampclk_ctrl dut (
     .clk, .rst_n, .sgn, .fb(1'b0), .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .band, .fine, .prop, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
+    .band, .fine, .prop, .upd, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
   );
 
   always #2000 clk = ~clk;
@@ -32,17 +32,17 @@ module reset_test;
   // one bit a position: 1 where the output bit is x or z
   function automatic logic [63:0] unknown_bits();
     logic [63:0] v, u;
-    v = {reg_rdata, band, fine, prop, rband, lp, en, lock, lol, cal_fail, nsel};
+    v = {reg_rdata, band, fine, prop, upd, rband, lp, en, lock, lol, cal_fail, nsel};
     for (int i = 0; i < 64; i++) u[i] = (v[i] === 1'bx) || (v[i] === 1'bz);
     return u;
   endfunction
 
   task automatic show(string when);
-    $display("reset_test: %s: reg_rdata=%b band=%b fine=%b prop=%b rband=%b lp=%b en=%b lock=%b lol=%b cal_fail=%b nsel=%b",
-             when, reg_rdata, band, fine, prop, rband, lp, en, lock, lol, cal_fail, nsel);
+    $display("reset_test: %s: reg_rdata=%b band=%b fine=%b prop=%b upd=%b rband=%b lp=%b en=%b lock=%b lol=%b cal_fail=%b nsel=%b",
+             when, reg_rdata, band, fine, prop, upd, rband, lp, en, lock, lol, cal_fail, nsel);
   endtask
 
-  localparam int NBITS = 16 + 3 + 10 + 1 + 2 + 1 + 1 + 1 + 1 + 1 + 4;
+  localparam int NBITS = 16 + 3 + 10 + 1 + 1 + 2 + 1 + 1 + 1 + 1 + 1 + 4;   // reg_rdata .. nsel, upd after prop
 
   initial begin
     logic [63:0] at_release, after;

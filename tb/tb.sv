@@ -75,7 +75,11 @@
 // +-WINDOW_PS of the detector's offset over the held window, lock held, no lol; after a band
 // search, the band found is one that the parameter file's table says holds the target (the
 // target's fine code at least BAND_MARGIN_LSB inside the band's range). Outputs are checked known
-// at every reference edge once reset has been applied (a count, checked once a case).
+// at every reference edge once reset has been applied (a count, checked once a case). The
+// code-update flag upd is checked 0 in reset with the other reset values, and toggled at every
+// active edge out of reset: each rising edge of the reference after a falling edge that the
+// logic ran out of reset must see it changed (the misses counted, checked once a case). The DCO
+// model takes fine and prop only through its capture of upd (model/rnm/dco_rnm.sv).
 // Closing line (one, always last):
 //   tb: checks=NN failures=NN cases=NN cal_fail_flagged=N
 // checks: checks made; failures: checks failed; cases: cases run; cal_fail_flagged: 1 when both
@@ -130,7 +134,7 @@ module tb;
   logic [9:0]  fine;
   logic [1:0]  rband;
   logic [3:0]  nsel;
-  logic        prop, lp, en, lock, lol, cal_fail;
+  logic        prop, upd, lp, en, lock, lol, cal_fail;
   logic        dco_clk, fb;
   logic        dco_latch = 1'b0;          // a rising edge latches the DCO model (stops it until en falls)
   logic        sgn_hold = 1'b0, sgn_held = 1'b0, sgn_dut;
@@ -141,7 +145,7 @@ module tb;
 
   oscsampclk_ctrl dut (
     .clk(ref_clk), .rst_n, .sgn(sgn_dut), .fb(fb_dut), .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .band, .fine, .prop, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
+    .band, .fine, .prop, .upd, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
   );
   // the DCO model's bias: en, its rise delayed by start_delay_ps (wdog_start; 0: en itself)
   real  start_delay_ps = 0.0;
@@ -165,7 +169,7 @@ module tb;
     end
     if (start_delay_ps > 0.0 && en === 1'b1) en_dco = 1'b1;
   end
-  dco_rnm u_dco (.en(en_dco), .lp, .band, .fine, .prop, .rband, .latch(dco_latch), .clk_o(dco_clk));
+  dco_rnm u_dco (.en(en_dco), .lp, .band, .fine, .prop, .upd, .rband, .latch(dco_latch), .clk_o(dco_clk));
   div_rnm u_div (.clk_i(dco_clk), .nsel, .fb_o(fb));
   // a stopped DCO leaves the detector's reference edge waiting for a feedback edge through the
   // watchdog's stop and restart (about 100 ns): its range check at 1 us
@@ -189,6 +193,7 @@ module tb;
   string case_name = "";
   string missed[$];
   int    lock_rises = 0, lol_rises = 0, unknown_cycles = 0;
+  int    upd_edges = 0, upd_missed = 0;   // edges out of reset that must toggle upd, and misses
   int    wd_events = 0, wd_expected = 0;   // the watchdog's stops in this case; the case's own
   bit    watch_known = 1'b0;
   real   offset_ps;
@@ -212,8 +217,19 @@ module tb;
       if (run_now > run_max[dut.u_seq.state_q]) run_max[dut.u_seq.state_q] = run_now;
     end else run_now = 0;
   always @(posedge ref_clk)
-    if (watch_known && (^{band, fine, prop, rband, lp, en, lock, lol, cal_fail, nsel, reg_rdata}) === 1'bx)
+    if (watch_known && (^{band, fine, prop, upd, rband, lp, en, lock, lol, cal_fail, nsel, reg_rdata}) === 1'bx)
       unknown_cycles++;
+  // upd toggled by every falling edge that found the logic out of reset (rst_ni high at the
+  // rising edge before it and still high after it: no reset in between)
+  logic upd_last = 1'b0, rst_ni_last = 1'b0;
+  always @(posedge ref_clk) begin
+    if (rst_ni_last === 1'b1 && dut.rst_ni === 1'b1) begin
+      upd_edges++;
+      if (upd !== ~upd_last) upd_missed++;
+    end
+    upd_last = upd;
+    rst_ni_last = dut.rst_ni;
+  end
 
   // +trace: one line every 32 reference cycles (for reading a run, not a check), with the last
   // 32 decisions that the logic read (oldest first)
@@ -262,6 +278,10 @@ module tb;
       check(wd_events == 0, $sformatf("the watchdog never acted (%0d stops)", wd_events));
     check(unknown_cycles == 0, $sformatf("outputs known at every reference edge (%0d unknown)", unknown_cycles));
     unknown_cycles = 0;
+    check(upd_edges > 0 && upd_missed == 0, $sformatf("upd toggled at every edge out of reset (%0d edges, %0d missed)",
+                                                      upd_edges, upd_missed));
+    upd_edges = 0;
+    upd_missed = 0;
     if (case_failures != 0) missed.push_back(case_name);
   endtask
 
@@ -307,10 +327,10 @@ module tb;
   endtask
 
   // the outputs' reset values (rtl/oscsampclk_ctrl.sv's header): en 0, lp 0, rband 1, band 2,
-  // fine 512, prop 1, lock 0, lol 0, cal_fail 0, nsel 0000 (N = 16)
+  // fine 512, prop 1, upd 0, lock 0, lol 0, cal_fail 0, nsel 0000 (N = 16)
   function automatic bit at_reset_values();
     return en === 1'b0 && lp === 1'b0 && rband === 2'd1 && band === 3'd2 && fine === 10'd512 &&
-           prop === 1'b1 && lock === 1'b0 && lol === 1'b0 && cal_fail === 1'b0 && nsel === 4'b0000;
+           prop === 1'b1 && upd === 1'b0 && lock === 1'b0 && lol === 1'b0 && cal_fail === 1'b0 && nsel === 4'b0000;
   endfunction
 
   // ---- reset: rst_n falls 1 ns after a reference rising edge, stays low for 3 reference cycles
@@ -320,9 +340,9 @@ module tb;
     #(1000.0) rst_n = 1'b0;
     repeat (3) @(posedge ref_clk);
     #(500.0);
-    check(at_reset_values(), $sformatf("outputs at reset values during reset (en=%b lp=%b rband=%0d band=%0d fine=%0d prop=%b lock=%b lol=%b cal_fail=%b nsel=%b)",
-                                       en, lp, rband, band, fine, prop, lock, lol, cal_fail, nsel));
-    check((^{band, fine, prop, rband, lp, en, lock, lol, cal_fail, nsel}) !== 1'bx, "outputs known during reset");
+    check(at_reset_values(), $sformatf("outputs at reset values during reset (en=%b lp=%b rband=%0d band=%0d fine=%0d prop=%b upd=%b lock=%b lol=%b cal_fail=%b nsel=%b)",
+                                       en, lp, rband, band, fine, prop, upd, lock, lol, cal_fail, nsel));
+    check((^{band, fine, prop, upd, rband, lp, en, lock, lol, cal_fail, nsel}) !== 1'bx, "outputs known during reset");
     #(500.0) rst_n = 1'b1;
     watch_known = 1'b1;
     repeat (3) @(posedge ref_clk);   // the logic leaves reset at the second falling edge

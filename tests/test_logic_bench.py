@@ -6,7 +6,8 @@
   no figure (a stand-in for vvp prints what a crashed run would).
 - The reset test catches a register without a reset: tests/cases/reset_bug_band_q.patch (a
   deliberate test bug) is applied to a copy of rtl/ (git apply) and the reset test then counts unknown
-  output bits; on rtl/ as it stands it counts none.
+  output bits; on rtl/ as it stands it counts none. tests/cases/reset_bug_upd.patch (upd, the
+  code-update flag, with no reset) is counted as one unknown bit: upd is among the outputs counted.
 - Known answers typed in: the three corner files in order and the seed 1; main with no --params
   runs tt, ss and ff once each (vvp -n, the absolute path, +seed=1) and sums 1 + 2 + 0 failures,
   takes the least cases (9) and flag (0); a relative --params path reaches vvp absolute; a build
@@ -207,6 +208,20 @@ def test_reset_test_catches_a_register_without_reset(tmp_path):
     work = tmp_path / "work"
     work.mkdir()
     assert logic.run_reset_test(work, copy / "rtl") == 3     # band[2:0] unknown
+
+
+def test_reset_test_counts_upd(tmp_path):
+    if shutil.which("git") is None or shutil.which("iverilog") is None:
+        pytest.fail("git or iverilog is not on PATH: the planted bug cannot be tried")
+    patch = ROOT / "tests/cases/reset_bug_upd.patch"
+    assert patch.read_text().startswith("DELIBERATE TEST BUG")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    done = subprocess.run(["git", "apply", "-p1", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr   # the bug no longer applies: renew the patch
+    work = tmp_path / "work"
+    work.mkdir()
+    assert logic.run_reset_test(work, copy / "rtl") == 1     # upd unknown
 
 
 def build_and_run(work, rtl, top, args):

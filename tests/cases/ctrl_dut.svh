@@ -4,7 +4,7 @@
 // 1.9 ns while en is 1 (a running DCO for the watchdog's edge check, rtl/fb_watch.sv) and stays low
 // while en is 0 or fb_stop is 1 (a stopped DCO).
 // Include inside a bench module, before anything that uses these signals (loop_model.svh does).
-logic clk = 1'b1, rst_n = 1'b1, sgn = 1'b0, prop, lp, en, lock, lol, cal_fail;
+logic clk = 1'b1, rst_n = 1'b1, sgn = 1'b0, prop, upd, lp, en, lock, lol, cal_fail;
 logic [2:0] band;
 logic [9:0] fine;
 logic [1:0] rband;
@@ -19,6 +19,6 @@ always #1900 fb = (en === 1'b1 && !fb_stop) ? ~fb : 1'b0;
 
 oscsampclk_ctrl dut (
   .clk, .rst_n, .sgn, .fb, .reg_we(we), .reg_addr(addr), .reg_wdata(wdata), .reg_rdata(rdata),
-  .band, .fine, .prop, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
+  .band, .fine, .prop, .upd, .rband, .lp, .en, .lock, .lol, .cal_fail, .nsel
 );
 always #2000 clk = ~clk;
