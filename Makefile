@@ -12,6 +12,8 @@
 #   make wires2x               every corner-bearing bench at tt, ss, ff with the wire loads doubled,
 #                              then docs/wires2x.md against the last signoff run of make test (or
 #                              BASE=values.csv BASE_COMMIT=c BASE_DATE=d)
+#   make carry-track           the loop at ss with its lock put on a major carry of the fine code
+#                              (the reference moved to CARRY_F_REF_HZ), into build/signoff/carry_track
 #   make plot-tuning LABEL=... frequency against fine code for every band, tt ss ff at -40 and 105 C,
 #                              from RUN_DIR (a tuning bench's folders) into docs/tuning_curves.png or PNG
 #   make plot-layout           the routed logic's PNG (docs/routed_logic.png) from make logic's flow run
@@ -28,7 +30,7 @@ COSIM  := build/cosim/oscsampclk_cosim.vvp
 DEPS   := build/.deps
 BLOCKS := tuning pushing fll divider offset
 
-.PHONY: all deps cosim loop blocks model budget logic logic-power params wires2x unit lint test plot \
+.PHONY: all deps cosim loop blocks model budget logic logic-power params wires2x carry-track unit lint test plot \
         plot-tuning plot-layout datasheet datasheet-logic clean
 
 all: cosim
@@ -85,6 +87,14 @@ logic-power: deps
 # (build/signoff by default; it takes the signoff run's folders where a signoff sim's exist too).
 params: deps
 	$(PYTHON) model/make_params.py --build build/signoff --out model/params
+
+# Tracking across a major carry of the fine code with the loop locked: at ss 105 C the loop's 4 GHz
+# code lies about 27 LSB above the carry 511 -> 512, so the reference is moved to 16 times the
+# frequency at fine 511.5 there (251.36 MHz from the preset runs' 0.794 MHz a fine LSB; benches/loop.py
+# reads OSC_LOOP_F_REF_HZ, which nothing else sets); its figures in docs/carry-track.md. Not a part of CI.
+CARRY_F_REF_HZ ?= 251.36e6
+carry-track: deps cosim
+	OSC_LOOP_F_REF_HZ=$(CARRY_F_REF_HZ) signoff sim $(CONFIG) loop --corner ss --out build/signoff/carry_track
 
 # Doubled wire loads standing in for layout (nothing analog is drawn on ASAP7): every [[bench]]
 # without no_corners at tt, ss and ff with cwire doubled (about 2 hours of one core), into

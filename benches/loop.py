@@ -52,6 +52,16 @@ import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF_HZ = 250e6
+# `make carry-track` alone (never CI) moves the reference a little, so that the lock falls on a
+# major carry of the bank's fine code at its corner (OSC_LOOP_F_REF_HZ, within 245 to 255 MHz)
+F_REF_ENV = "OSC_LOOP_F_REF_HZ"
+if os.environ.get(F_REF_ENV) is not None:
+    try:
+        F_REF_HZ = float(os.environ[F_REF_ENV])
+    except ValueError:
+        raise SystemExit(f"{F_REF_ENV}={os.environ[F_REF_ENV]!r}: not a frequency in Hz")
+    if not 245e6 <= F_REF_HZ <= 255e6:
+        raise SystemExit(f"{F_REF_ENV}={F_REF_HZ:.6g}: outside 245 to 255 MHz")
 T_REF_S = 1 / F_REF_HZ
 N_DIV = 16
 F_TARGET_HZ = N_DIV * F_REF_HZ

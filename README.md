@@ -268,6 +268,18 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   capacitor's off node, so every capacitor was resized for its step and the fixed part cut from
   2446 to 2326 fF to keep the bands where they were. The integral path adds a first-order delta-sigma of its 8 fraction bits to the fine
   code, so its mean resolves 1/256 of an LSB.
+- **The bank takes its word whole.** A bit that switches while Csw charges from vs draws a charge
+  packet, and at a major carry of the binary fine code that was a one-cycle dip of 41 to 49 MHz
+  at ss 105 C, about 40 ps of phase at 4 GHz. A bank retimed bit by bit was tried and split a
+  carry over two switching periods (docs/failures/bank-retimed-bits.md). So the logic toggles a
+  flag, upd, at every edge at which a code can change. The bank synchronises upd with two
+  flip-flops on a phi-rate clock made from phib, and opens one transmission gate a bit for all
+  eleven bits (fine0..9, prop) at once, inside one discharge phase, 2 to 3 phi periods after the
+  toggle (cells/csw_bank.sp, "code capture"). The switch gates hold the word between loads.
+  A static latch a bit made every DCO deck 1.9 times dearer and was not kept
+  (docs/failures/bank-static-latch-cost.md). Why not a synchroniser on the bank's own phases:
+  in the low-power mode they run at fout/4, and the load would come after the next update. The
+  loop model and the real-number DCO carry the latency: 2.5 phi periods, 1.25 ns at 4 GHz.
 - **The tracking path, from the budget.** In a bang-bang loop whose decisions are set by the
   DCO's noise the bandwidth goes as the square of one decision's step over the DCO's wander a
   cycle (model/loop.py design(), after Section IV-B, eqs. (39) to (46)): a fine LSB added to

@@ -48,3 +48,13 @@ Its figures are the records of these runs as the project's pending list keeps th
 the bank as it is at ff -40 C and at tt, the temperature of the tt runs, how the bench reads its
 figure over the twenty phases, the splitting step's exact time, the runs' cost, and the retimed
 bank's power.
+
+**Fix** (2026-12-22): the coherent capture of cells/csw_bank.sp, "code capture". The logic toggles
+a flag, upd, at every edge at which a code can change (rtl/oscsampclk_ctrl.sv). The bank passes
+it through a synchroniser of two flip-flops on a phi-rate clock made from phib. A change window
+then opens one transmission gate a bit for all eleven bits at once, inside one p2, 2 to 3 phi
+periods after upd. The whole word is taken at one edge, so no bit has an aperture of its own.
+A static latch a bit was tried first and not kept (docs/failures/bank-static-latch-cost.md). The
+carry bench (benches/carry.py) steps 511 <-> 512 at twenty phases of phi and at the
+synchroniser's aperture, at every corner, and holds the rows carry_dip and carry_bad_words. Its
+figures are in signoff/oscsampclk.toml's comment at the bench and in the README.
