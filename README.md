@@ -23,7 +23,7 @@ block and each bench's cost.
         fb ──┬────────►│        │             ┌──► start-up and band search · gear-shifting DLF ·
         ▲    │         └────────┘             │    lock/LOL · registers · noise self-adjustment ·
         │    └────────────────────────────────┘    watchdog on fb's edges
-        │                                          │ band<3> fine<10> prop rband<2> lp en nsel<4>
+        │                                          │ band<3> fine<10> prop upd rband<2> lp en nsel<4>
         │   ┌────────┐ vgp vgn ┌──────────┐ vctrl ┌────▼───┐ p0..p4 n0..n4 ┌─────────┐
         │   │ bias_r ├────────►│ freq_det ├──────►│ ring5  ├──────────────►│ clk_buf ├─► clk_adc
         │   └────────┘         └────┬─────┘       └────┬───┘               └─────────┘  (20 fF)
@@ -319,7 +319,30 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   Before, every path from `sgn` had 2 ns less the decision's 85 ps and the slow corner met it by
   +23 ps on SLVT cells (docs/failures/flow-rvt-half-cycle.md, flow-setup-margin.md); now the
   worst setup path at the slow corner has about +0.48 ns (below), still on SLVT cells (RVT and
-  LVT cells were not tried again).
+  LVT cells were not tried again); with the code-update flag's tighter output budget (next) the
+  worst setup path is fine[1]'s output, +0.066 ns.
+- **The code-update flag `upd`.** The Csw bank takes fine and prop whole, in one discharge phase,
+  2 to 3 periods of its fout/2 clock (4 if its synchroniser's first stage goes metastable) after
+  `upd` toggles, through two flip-flops on that clock; band, rband, lp, en and nsel are not
+  captured, and while en = 0 the bank's latches are transparent. `upd` is a falling-edge
+  register, reset 0, toggled at every active edge out of reset: every code changes only at those
+  edges, and no compare of codes lies on the path from `sgn` through the loop filter's last mux.
+  flow/constraint.sdc gives `upd`, `fine` and `prop` 300 ps from the falling edge (the other codes
+  keep 1 ns), under the bank's bound of one fout/2 period (364 ps at 5.5 GHz) on their skew; on the
+  routed netlist of the run below the latest fine or prop bit settles 55 ps after `upd`'s earliest
+  at the slow corner and 33 ps at the fast (OpenSTA, scratch). The real-number DCO model stands
+  for the capture (model/rnm/dco_rnm.sv): its period follows the loaded code, not the pins. The
+  capture moves a code's effect from the next DCO cycle to 2 to 3 phi periods (1.0 to 1.5 ns at
+  4 GHz, 1.3 to 2.0 ns at 3 GHz) after the falling edge: half to all of the half cycle (2 ns) in
+  which the loop model (model/loop.py) assumes the proportional step acts; the loop model was not
+  changed. The logic bench on the capture (signoff sim logic, 2026-12-22, commit 9479559) reads
+  failures 1 of 500 checks at tt (ss and ff none): in mode_switch the lock claim outlived the lp
+  step's phase excursion (about 700 ps, lock kept), so the held window began 0.64 us after the
+  step and read 27.57 ps against the window's 25 (17.92 ps on the logic before, where lock dropped
+  and the window began 1.85 us after the step). Over seeds 1 to 19 at tt (scratch runs of tb/tb.sv,
+  not the bench's), 2 runs failed with the capture (seeds 1 and 17, both a lock claim that
+  outlived an lp step) and none without it; the largest phase error of a run's held windows,
+  seeds 2 to 7, read 11.6 to 20.4 ps with the capture and 13.0 to 18.8 ps without.
 - **A ring that cannot latch.** The earlier ring of four stages closed crossed at the end
   (ring4) gave its common mode four inversions: a latched state (every p_i equal to its n_i, the
   stages alternately high and low) was stable at every corner, temperature and vctrl, and the
@@ -500,8 +523,9 @@ repairs work at
 the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) corners together, 20 ps beyond
 zero for setup and hold. The constraints: the reference at 4 ns, 5 % on-chip-variation derate
 early and late on every delay, `sgn` arriving 20 to 85 ps after the rising edge, the register
-port within 1 ns of it, the codes settled 1 ns before the next rising edge, `reg_rdata` 200 ps
-before it, `rst_n` asynchronous. `flow/sta.tcl` then times the routed logic at each corner with
+port within 1 ns of it, the codes settled 1 ns before the next rising edge (`upd`, `fine` and
+`prop` within 300 ps of the falling edge that launches them, so that their skew stays under the
+Csw bank's one fout/2 period, 364 ps at 5.5 GHz), `reg_rdata` 200 ps before it, `rst_n` asynchronous. `flow/sta.tcl` then times the routed logic at each corner with
 only that corner's Liberty loaded, and measures the derate that the timing applied (the worst
 setup and hold paths' data-path delays against the same paths timed with every derate at 1).
 `benches/flow.py` (the `flow` bench) prints the figures from those reports and the detailed
@@ -523,6 +547,13 @@ allowance, lol at every drop of a claimed lock, cal_fail in every FAIL), 620 fli
 |---|---|---|---|
 | slow (SS, 0.63 V, 100 C) | +0.6054 ns | +0.0466 ns | 1.0500 / 0.9500 |
 | fast (FF, 0.77 V, 0 C) | +0.7637 ns | +0.0156 ns | 1.0500 / 0.9500 |
+
+With the code-update flag `upd` and its output budget (signoff sim of the flow bench,
+2026-12-22, commit 9479559; 584 s of wall time, 1213 s of CPU at eight threads beside other
+runs): 621 flip-flops, setup +0.0660 / +0.1585 ns and hold +0.0471 / +0.0147 ns at the slow /
+fast corner, derate 5 %, 0 route violations, nothing unconstrained; the worst setup path is now
+fine[1]'s register to its output (2234 ps against the 2300 ps that the 300 ps budget requires at
+the slow corner), the 1 ns codes keeping their slack.
 
 In the CI run of 14e63d6, on the logic before the watchdog (573 flip-flops): setup +0.5086 /
 +0.7147 ns and hold +0.0469 / +0.0177 ns at the slow / fast corner; with the first watchdog (615
@@ -556,7 +587,10 @@ leakage 0.0683 mW) against 0.6780 mW for the logic with the first watchdog, an e
 same window of simulated activity; the power rows of the run above take it (2.509 / 1.8067 mW
 at tt). Made again after that run (rtl/'s comments changed, the activity's bench on the new model
 parameters): 0.7402 mW (internal 0.4517, switching 0.2205, leakage 0.0680 mW), the power rows
-2.5231 / 1.8208 mW at tt (signoff sim of the model bench at tt).
+2.5231 / 1.8208 mW at tt (signoff sim of the model bench at tt). Made again for `upd` on the routed netlist of the flow
+bench's run above (commit 9479559, 621 flip-flops): 0.7276 mW (internal 0.4431, switching 0.2159,
+leakage 0.0686 mW), its activity window from lock at 5.377 us (4.865 us before: the DCO model's
+capture moved the trajectory); the model bench was not run on it.
 
 ![the routed logic: M1 to M7 and the die area](docs/routed_logic.png)
 
@@ -586,7 +620,10 @@ highest vctrl that the tuning bench's points needed at ss (0.419 V at ss -40 C),
 for an overshoot of vctrl to it in acquisition. Found by runs and not repaired (signoff/pending):
 the charge packet that a major carry of the fine bank draws when it falls in the charging phase
 (about 40 ps of phase at 4 GHz; docs/failures/loop-model-ss-wires2x.md; a bank retimed bit by bit was tried and split a
-carry at the end of the charging phase).
+carry at the end of the charging phase). The code-update flag `upd` was not run on transistors:
+the transistor loop's deck (benches/loop.py) drives it from the co-simulated logic onto a node
+of its own, and the analog top and the Csw bank that take it are not wired to it in this tree;
+the model bench (lock time on the capture's DCO model) and the loop model were not run again.
 
 ### Cost
 
