@@ -339,10 +339,15 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   failures 1 of 500 checks at tt (ss and ff none): in mode_switch the lock claim outlived the lp
   step's phase excursion (about 700 ps, lock kept), so the held window began 0.64 us after the
   step and read 27.57 ps against the window's 25 (17.92 ps on the logic before, where lock dropped
-  and the window began 1.85 us after the step). Over seeds 1 to 19 at tt (scratch runs of tb/tb.sv,
-  not the bench's), 2 runs failed with the capture (seeds 1 and 17, both a lock claim that
-  outlived an lp step) and none without it; the largest phase error of a run's held windows,
-  seeds 2 to 7, read 11.6 to 20.4 ps with the capture and 13.0 to 18.8 ps without.
+  and the window began 1.85 us after the step). The bench is that close at its one seed without
+  the capture too: over seeds 1 to 39 at tt (scratch runs of tb/tb.sv at tt's parameters, not the
+  bench's), 4 runs failed with the capture (seeds 1, 17, 39: a lock claim that outlived an lp
+  step, in mode_switch or noise_adjust, 27.57 to 67.57 ps in the held window; seed 24: the
+  noise search's step to lp 0 read at -0.000 us) and 2 on the logic before (seed 34 of the same
+  kind, 47.36 ps; seed 25: noise_adjust's settle read at -0.002 us). The largest phase error of a
+  run's held windows, seeds 2 to 7, read 11.6 to 20.4 ps with the capture and 13.0 to 18.8 ps
+  without. Not repaired here: the lock claim that outlives an lp step (the mode step's kick, above:
+  the fine code does not move with the mode).
 - **A ring that cannot latch.** The earlier ring of four stages closed crossed at the end
   (ring4) gave its common mode four inversions: a latched state (every p_i equal to its n_i, the
   stages alternately high and low) was stable at every corner, temperature and vctrl, and the
