@@ -342,9 +342,11 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   and the window began 1.85 us after the step). The bench is that close at its one seed without
   the capture too: over seeds 1 to 39 at tt (scratch runs of tb/tb.sv at tt's parameters, not the
   bench's), 4 runs failed with the capture (seeds 1, 17, 39: a lock claim that outlived an lp
-  step, in mode_switch or noise_adjust, 27.57 to 67.57 ps in the held window; seed 24: the
-  noise search's step to lp 0 read at -0.000 us) and 2 on the logic before (seed 34 of the same
-  kind, 47.36 ps; seed 25: noise_adjust's settle read at -0.002 us). The largest phase error of a
+  step, in mode_switch or noise_adjust, 27.57 to 67.57 ps in the held window; seed 24: no
+  step of the noise search to lp 0 within its 24 us) and 2 on the logic before (seed 34 of the
+  same kind, 47.36 ps; seed 25: noise_adjust's settle time read -0.002 us, the phase already in
+  the window when the wait began, which tb/tb.sv's wait_settle returns as a negative time and
+  its check takes for no settling). The largest phase error of a
   run's held windows, seeds 2 to 7, read 11.6 to 20.4 ps with the capture and 13.0 to 18.8 ps
   without. Not repaired here: the lock claim that outlives an lp step (the mode step's kick, above:
   the fine code does not move with the mode).
