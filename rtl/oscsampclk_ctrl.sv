@@ -4,7 +4,8 @@
 // (bias on, FLL settle, binary band search, preset, phase lock, noise search; cal_fail);
 // dlf (gear-shifting loop filter, bit for bit as its header says); lock_detect (lock and loss of
 // lock from window statistics; its run length feeds the sequencer's boost: a long run while
-// locked re-enters a loop-filter gear, rtl/startup_seq.sv); noise_adjust (the detector's statistics step lp);
+// locked re-enters a loop-filter gear, rtl/startup_seq.sv; so does a change of lp while locked,
+// below); noise_adjust (the detector's statistics step lp);
 // fb_watch (the watchdog's feedback-edge check: a DCO that gives no fb edge for WDOG.wd_quiet
 // reference cycles while the bias is on, or no first edge within 2 x WDOG.wd_quiet cycles of en's
 // rise (64 ns at the reset value), is stopped, en = 0 for WDOG.wd_off cycles, and started again by
@@ -287,13 +288,29 @@ module oscsampclk_ctrl (
     .state_o       (seq_state)
   );
 
+  // A change of the bias mode while locked boosts the loop filter at the next edge, as a long run
+  // does (rtl/startup_seq.sv): the two modes' periods differ at one code (about 0.35 % at tt: fine
+  // 615 in lp 0 against 594 in lp 1 for one frequency, the logic's bench with the model parameters
+  // of tt), a frequency step of the DCO that the logic itself makes. Without it the tracking gear
+  // let the phase ramp to 700 ps until the run of 80 equal decisions boosted, and the held window
+  // after the switch read 27.57 ps against the 25 ps window (tb/tb.sv mode_switch at tt, seed 1,
+  // with the Csw bank's capture in the DCO model); with it every case passed at tt, ss and ff, and
+  // at tt with the seeds 2, 17, 24, 25, 34 and 39 that had failed in a sweep (scratch runs of
+  // tb/tb.sv, 2026-12-22). lp_q is lp one edge old; lp itself is noise_adjust's register.
+  logic lp_q, lp_boost;
+  always_ff @(negedge clk or negedge rst_ni) begin
+    if (!rst_ni) lp_q <= 1'b0;
+    else         lp_q <= lp;
+  end
+  assign lp_boost = (lp != lp_q) && lock;
+
   dlf #(.FINE_W(FINE_W)) u_dlf (
     .clk_i         (clk),
     .rst_ni        (rst_ni),
     .preset_i      (seq_preset),
     .run_i         (seq_run),
     .regear_i      (seq_regear),
-    .boost_i       (seq_boost),
+    .boost_i       (seq_boost || lp_boost),
     .boost_gear_i  (cfg_boost_gear),
     .up_i          (sgn_q),
     .up_now_i      (sgn),
