@@ -583,7 +583,7 @@ def sigma_for_count(count, n_base, step_ps):
 
 
 def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, seed=3, lp0=0, run_boost=None,
-                    boost_gear=2, confirm=NoiseAdjust.CONFIRM):
+                    boost_gear=2, confirm=NoiseAdjust.CONFIRM, lp_boost=True):
     """The loop with the noise self-adjustment closed: models = (LoopModel lp 0, LoopModel lp 1);
     the DCO's parameters follow lp as the rule steps it (the code held across a step, as in the
     RTL); confirm: NoiseAdjust's windows in a row before a step. run_boost (None: no boost): as
@@ -593,7 +593,8 @@ def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, see
     with int_delay = 1, as the noise self-adjustment reads it too); the model has no lock detector, so
     "locked" stands for "the loop filter has reached its tracking gear once". A mode step moves the
     DCO's period at one code (t0 and tfine differ by mode: 1.9 ps of 250 at tt), which the tracking
-    gains alone take thousands of cycles to follow. The codes act after each mode's latency (L), as
+    gains alone take thousands of cycles to follow; lp_boost: as rtl/oscsampclk_ctrl.sv does, the edge
+    after a mode step boosts the loop filter too, once "locked". The codes act after each mode's latency (L), as
     in LoopModel.simulate: with a latency of a cycle or more, from the next cycle. Returns the time
     error series, the mode a cycle, the counts of the windows (cycle, count, lag, lp after it) and
     the cycles of the boosts."""
@@ -609,7 +610,7 @@ def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, see
     code_fine, code_prop = dlf.fine, dlf.prop         # the codes that act from tau in this cycle
     held = (dlf.fine, dlf.prop)                       # the codes decided at the edge before (the pipeline)
     es, lps, counts, boosts = np.zeros(cycles), np.zeros(cycles, dtype=int), [], []
-    run, last_up, tracked, dq = 0, None, False, 0
+    run, last_up, tracked, dq, stepped = 0, None, False, 0, False
     for k in range(cycles):
         m = models[adj.lp]
         es[k], lps[k] = e, adj.lp
@@ -620,13 +621,14 @@ def run_self_adjust(models, fine_preset, setpoint, hys, lag=0, cycles=60000, see
         run = min(run + 1, 255) if seen == last_up else 1    # lock_detect's run length, 8 bits
         last_up = seen
         tracked = tracked or dlf.gear == 1
-        boost = run_boost is not None and tracked and run == run_boost + 1
+        boost = (run_boost is not None and tracked and run == run_boost + 1) or (lp_boost and tracked and stepped)
         if boost:
             boosts.append(k)
         old = m.period(code_fine, code_prop)
         fine, prop, _, _ = dlf.step(up, boost=boost)
-        before = adj.windows
+        before, lp_before = adj.windows, adj.lp
         adj.step(seen)
+        stepped = adj.lp != lp_before            # lp's register changed at this edge: boost at the next
         if adj.windows != before:
             counts.append((k, adj.last, adj.last_lag, adj.lp))
         pipe, tau = latency_split(m.latency_ps, m.t_ref_ps)

@@ -984,17 +984,34 @@ def test_run_self_adjust_boosts_where_a_run_first_exceeds_run_boost():
     # register, the edge before's decision): the 41 decisions before it equal, the one before
     # them not
     models = boost_models(0.5)
-    es, lps, counts, boosts = loop.run_self_adjust(models, 1000, 257, 0, cycles=3000, run_boost=40, confirm=1)
+    es, lps, counts, boosts = loop.run_self_adjust(models, 1000, 257, 0, cycles=3000, run_boost=40, confirm=1,
+                                                   lp_boost=False)
     assert lps[0] == 0 and lps[-1] == 1 and counts[0][3] == 1
     assert boosts and boosts[0] > counts[0][0]
     ups = (es > 0).astype(int)          # offset 0, no metastability window: up = e > 0
     for k in boosts:
         assert len(set(ups[k - 41:k])) == 1 and ups[k - 42] != ups[k - 1]
     # without run_boost nothing boosts, and the same seed gives the same run up to the first boost
-    es0, _, _, none = loop.run_self_adjust(models, 1000, 257, 0, cycles=3000, confirm=1)
+    es0, _, _, none = loop.run_self_adjust(models, 1000, 257, 0, cycles=3000, confirm=1, lp_boost=False)
     assert none == []
     assert np.array_equal(es0[:boosts[0] + 1], es[:boosts[0] + 1])
     assert not np.array_equal(es0, es)
+
+
+def test_run_self_adjust_boosts_at_the_edge_after_a_mode_step():
+    # as rtl/oscsampclk_ctrl.sv's lp_boost: lp's register steps at the edge of the window that
+    # decides it (counts[0][0]); the loop filter boosts at the next edge, and only there without
+    # run_boost
+    models = boost_models(0.5)
+    es, lps, counts, boosts = loop.run_self_adjust(models, 1000, 257, 0, cycles=3000, confirm=1)
+    k = counts[0][0]
+    assert lps[k] == 0 and lps[k + 1] == 1
+    assert boosts == [k + 1]
+    es_off, _, _, none = loop.run_self_adjust(models, 1000, 257, 0, cycles=3000, confirm=1, lp_boost=False)
+    assert none == [] and np.array_equal(es_off[:k + 2], es[:k + 2]) and not np.array_equal(es_off, es)
+    # with run_boost too, the mode step's boost is among them
+    _, _, _, both = loop.run_self_adjust(models, 1000, 257, 0, cycles=3000, run_boost=40, confirm=1)
+    assert both[0] == k + 1
 
 
 def test_model_bench_without_params_writes_the_generators_inputs_and_fails(tmp_path, monkeypatch):
