@@ -143,7 +143,13 @@ PROP_LSB = 0.825           # the proportional unit in fine LSBs (0.5775 fF over 
 # then the tracking gear. This run starts near lock (the preset above), so it sets the
 # acquisition gains for a phase pull-in rather than the design's reset values (which pull in from
 # the band search with the fine code at mid-range): gear 0 with kp0 = 14 fine LSB (about 10 ps a
-# cycle each way at 0.7 MHz an LSB) and ki0 = 256/256 LSB a cycle; a gear ends after 2 reversals
+# cycle each way at 0.7 MHz an LSB) and ki0 = 192/256 LSB a cycle (256/256 until the Csw bank's
+# capture added 2.5 phi periods to the loop's latency, 4.0 ns in all at 4 GHz with d_cosim's
+# delay: the loop model's noiseless step of 145 ps then settled in the 25 ps window after 68 / 68 /
+# 48 ns at tt / ss / ff with 256 and 44 / 40 / 48 ns with 192, the worst over steps of 130 to 160
+# ps and preset errors of -4 to +4 LSB 84 / 80 / 80 against 68 / 72 / 76 ns; on transistors at tt
+# ki0 256 settled at 157.35 ns with the capture, against 65.35 ns without; scratch runs of
+# model/loop.py on model/params, 2026-12-22); a gear ends after 2 reversals
 # of the decision in it (one turn of its limit cycle) or 24 cycles. Tracking is the design's: the
 # prop unit alone (kp1 = 0) and ki1 = 4/256 LSB (model/loop.py design()). A throw-away per-cycle
 # model (this filter, the FLL as a 30 to 80 MHz lag, the update at the falling edge plus 1 ns of
@@ -162,7 +168,7 @@ PROP_LSB = 0.825           # the proportional unit in fine LSBs (0.5775 fF over 
 # gear 2 are the design's (rtl/regs.sv) and do not act in this run (its runs are shorter). The
 # noise self-adjustment is off (noise 0), so its settings do not act (noise_confirm is the reset
 # value 6).
-LOGIC = {"settle": 0, "hold": 1, "kp0": 14, "kp1": 0, "ki0": 256, "ki1": 4, "gear0": 24, "gear_flips": 2,
+LOGIC = {"settle": 0, "hold": 1, "kp0": 14, "kp1": 0, "ki0": 192, "ki1": 4, "gear0": 24, "gear_flips": 2,
          "dsm": 1, "noise": 0, "noise_set": 64, "noise_hys": 8, "noise_lag": 0, "noise_confirm": 6, "n": N_DIV,
          "run_max": 64, "run_lol": 64, "balance": 32, "lol_balance": 16, "wander": 3, "lock_edge": 16,
          "lock_win": 16, "run_boost": 80, "boost_gear": 2}
