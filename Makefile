@@ -89,10 +89,11 @@ params: deps
 	$(PYTHON) model/make_params.py --build build/signoff --out model/params
 
 # Tracking across a major carry of the fine code with the loop locked: at ss 105 C the loop's 4 GHz
-# code lies about 27 LSB above the carry 511 -> 512, so the reference is moved to 16 times the
-# frequency at fine 511.5 there (251.36 MHz from the preset runs' 0.794 MHz a fine LSB; benches/loop.py
-# reads OSC_LOOP_F_REF_HZ, which nothing else sets); its figures in docs/carry-track.md. Not a part of CI.
-CARRY_F_REF_HZ ?= 251.36e6
+# code lies about 27 LSB above the carry 511 -> 512, so the reference is moved until the lock falls
+# on the carry: 251.61 MHz for this bank (a run at 251.36 MHz locked at fine 516 to 517, 0.805 MHz
+# a fine LSB; benches/loop.py reads OSC_LOOP_F_REF_HZ, which nothing else sets); its figures in
+# docs/carry-track.md. Not a part of CI.
+CARRY_F_REF_HZ ?= 251.61e6
 carry-track: deps cosim
 	OSC_LOOP_F_REF_HZ=$(CARRY_F_REF_HZ) signoff sim $(CONFIG) loop --corner ss --out build/signoff/carry_track
 
