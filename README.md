@@ -781,6 +781,7 @@ run; `.ci/run` installs the same and calls `make test`.
 | `make budget MODE=lownoise` | the noise budget by source from the last model run at tt (on a fresh clone it runs the model bench at tt first), and its phase-noise plot (MODE=lowpower too); it prints the budget and exits 1 while its check against the paper's optimum fails (below) |
 | `make logic` | the self-checking SystemVerilog bench and the Icarus reset test, then the flow bench: the logic through the kit's stock OpenROAD flow (`flow/run.sh`) and its timing at the slow and fast corners |
 | `make wires2x` | every corner-bearing bench at tt, ss and ff with every wire load doubled (`--at cwire=0.3e-15`), then `docs/wires2x.md` against the last signoff run that `make test` left (its `spec/values.csv`, and its commit and date from `build/runs/oscsampclk.txt`; `BASE=`, `BASE_COMMIT=`, `BASE_DATE=` name another); about 3 hours of one core; CI does not run it |
+| `make carry-track` | the loop at ss 105 C with the reference moved (`CARRY_F_REF_HZ`, 251.61 MHz) so that the lock falls on the fine code's major carry, 511 <-> 512, into build/signoff/carry_track; about 20 minutes of one core; CI does not run it (`docs/carry-track.md`) |
 | `make datasheet` | `docs/datasheet.md` from the last signoff run that `make test` left (`build/signoff/oscsampclk`, named by `build/runs/oscsampclk.txt`), the committed plots and `docs/wires2x.md` |
 | `make plot-layout` | the routed logic's picture (`docs/routed_logic.png`) from the flow run that `make logic` left (`FLOW_RUN=` another flow/run.sh folder) |
 | `make plot-tuning RUN_DIR=... LABEL=...` | the tuning-curve plot from a tuning bench's run folders |
@@ -814,7 +815,7 @@ logic's picture), Python 3 with NumPy, pytest (with pytest-xdist) and matplotlib
                 and oscsampclk_analog.sp are the levels above, included by the decks
     rtl/        the logic: oscsampclk_ctrl, startup_seq, dlf, lock_detect, regs, noise_adjust
     benches/    one bench a name as signoff/oscsampclk.toml lists them (tuning, pushing, fll,
-                divider, offset, logic, ripple, flow, constraints; pll.py serves model and loop,
+                divider, offset, logic, ripple, startup, carry, flow, constraints; pll.py serves model and loop,
                 loop.py is the transistor loop), their deck templates, phase.py and tie.py (the loop's and the
                 ripple's measurements), spice_run.py (every bench's runner of ngspice, Icarus
                 and the flow script: the wall and CPU seconds, the log, the progress lines),
@@ -838,5 +839,6 @@ logic's picture), Python 3 with NumPy, pytest (with pytest-xdist) and matplotlib
                 and routed-logic pictures from a named run), wires2x.py (make wires2x and
                 docs/wires2x.md), datasheet.py (make datasheet)
     docs/       failures/ (design failures, their causes and fixes), wires2x.md (generated:
-                the rows with doubled wire loads), the lock-transient, tuning-curve and
+                the rows with doubled wire loads), carry-track.md (the locked loop on a major
+                carry of the fine code, make carry-track), the lock-transient, tuning-curve and
                 phase-noise plots
