@@ -1,11 +1,20 @@
-"""The DCO with its FLL closed, on transistors: the deck and the runs that the pushing and fll
-benches share.
+"""The DCO with its FLL closed, on transistors: the deck and the runs that the pushing, fll and
+carry benches share.
 
 The deck is benches/dco_closed.sp: bias_r, freq_det, csw_bank and ring5 connected as cells/dco.sp
 connects them, each on its own supply ammeter, loaded as in the top (tspc_div2 on p0 making
 phi/phib, the divider's three div23_cell after it, clk_buf on n0 into 20 fF). This module fills its fields (the
-corner's header and cells, the code levels, the start state) and writes its .control section: one
-or more transient runs in one ngspice process, each after its own alterparam lines.
+corner's header and cells, the code levels, the start state, the code sources for the deck's number
+of steps, the saved vectors) and writes its .control section: one or more transient runs in one
+ngspice process, each after its own alterparam lines.
+
+Code sources. A deck of N steps (N >= 1) has a PWL source a code pin, at level l0_PIN from the
+start and lJ_PIN from t_sJ on (J = 1..N, 20 ps edges), and upd's source, low until t_s1 and
+toggled at every t_sJ, as the logic toggles upd with every code update (codes_field); a step time
+past the run's end (T_NEVER_S and on) never comes. The fll bench steps once (N = 1), the pushing
+bench holds its code (N = 1, the step past the run), the carry bench steps 24 times. Before, the
+template held five levels at four fixed step times; a one-step deck is the same circuit with the
+same edges within any run of these benches (its three unused step times lay past every run).
 
 Codes. Csw is counted in fine LSBs: code = band * BAND_STEP_LSB + fine. The FLL sets
 fout = 2 VR / (Vsw R0 Csw), so the period is linear in the code; the design's line
@@ -139,49 +148,90 @@ def levels(band, fine, prop=1, lp=0, rband=RBAND):
     return out
 
 
-LEVEL_KEYS = "abcde"           # the template's five code levels a_PIN .. e_PIN
-STEP_KEYS = ("t_s1", "t_s2", "t_s3", "t_s4")
 T_NEVER_S = 1.0               # a step time past any run's end
 
 
-def code_params(codes, times=()):
-    """{param: value} for a sequence of up to five codes (levels of every pin), the first held
-    from the start and each next one from its time on; the last code holds the remaining levels."""
-    codes = list(codes)
-    times = list(times)
-    if not 1 <= len(codes) <= len(LEVEL_KEYS) or len(times) != len(codes) - 1:
-        raise BenchError("one to five codes, and one step time fewer")
-    if any(b - a <= 2 * T_EDGE_S for a, b in zip(times, times[1:])) or any(t <= 0 for t in times):
-        raise BenchError(f"step times must be positive and increase by more than two edges: {times}")
+def step_key(j):
+    """The template's time of step j (1..N): the code lines take level j from it on."""
+    return f"t_s{j}"
+
+
+def level_key(j, pin):
+    """The template's level of pin after j steps (0..N)."""
+    return f"l{j}_{pin}"
+
+
+def code_params(codes, times=(), steps=None):
+    """{param: value} for a sequence of codes (levels of every pin) in a deck of `steps` steps (at
+    least one; by default one, or as many as times): the first code held from the start and each
+    next one from its time on; the last code holds the remaining levels, whose step times lie past
+    the run's end (T_NEVER_S, 2 T_NEVER_S, ..)."""
+    codes, times = list(codes), list(times)
+    steps = max(len(times), 1) if steps is None else steps
+    if not isinstance(steps, int) or steps < 1 or not 1 <= len(codes) <= steps + 1 or len(times) != len(codes) - 1:
+        raise BenchError(f"one to {steps} + 1 codes in a deck of {steps} steps, and one step time fewer")
+    if any(b - a <= 2 * T_EDGE_S for a, b in zip(times, times[1:])) or any(t <= 0 for t in times) \
+            or any(t >= T_NEVER_S for t in times):
+        raise BenchError(f"step times must be positive, below {T_NEVER_S:g} s and increase by more than two edges: {times}")
     for code in codes:
-        if set(code) != set(CODE_PINS):
-            raise BenchError("every code pin needs a level in every code")
-    padded = codes + [codes[-1]] * (len(LEVEL_KEYS) - len(codes))
+        if set(code) != set(CODE_PINS) or any(code[pin] not in (0, 1) for pin in CODE_PINS):
+            raise BenchError("every code pin needs a level, 0 or 1, in every code")
+    padded = codes + [codes[-1]] * (steps + 1 - len(codes))
     out = {}
-    for key, code in zip(LEVEL_KEYS, padded):
-        out |= {f"{key}_{pin}": code[pin] for pin in CODE_PINS}
-    spare = [T_NEVER_S * (k + 1) for k in range(len(STEP_KEYS) - len(times))]
-    out |= {key: f"{value:.9g}" for key, value in zip(STEP_KEYS, times + spare)}
+    for j, code in enumerate(padded):
+        out |= {level_key(j, pin): code[pin] for pin in CODE_PINS}
+    spare = [T_NEVER_S * (k + 1) for k in range(steps - len(times))]
+    out |= {step_key(j + 1): f"{value:.9g}" for j, value in enumerate(times + spare)}
     return out
 
 
-def params(codes, times=(), sup=1.0, vctrl=START_VCTRL, vs=START_VS[0]):
-    """The .param lines: supply share, start state, edge time, and the code sequence."""
-    values = code_params(codes, times)
+def steps_of(values):
+    """The number of steps N of a deck's parameters (its step times t_s1 .. t_sN), 0 if none."""
+    found = sorted(int(m) for m in re.findall(r"\bt_s(\d+)\b", " ".join(values)))
+    if found != list(range(1, len(found) + 1)):
+        raise BenchError(f"step times t_s{found} are not t_s1 .. t_sN")
+    return len(found)
+
+
+def params(codes, times=(), sup=1.0, vctrl=START_VCTRL, vs=START_VS[0], steps=None):
+    """The .param lines: supply share, start state, edge time, and the code sequence (code_params)."""
+    values = code_params(codes, times, steps)
+    n = steps_of(values)
     lines = [f".param sup={sup:.6g} t_edge={T_EDGE_S:.3g} ic_vctrl={vctrl:.5f} ic_vs={vs:.5f}",
-             ".param " + " ".join(f"{key}={values[key]}" for key in STEP_KEYS)]
-    lines += [".param " + " ".join(f"{key}_{pin}={values[f'{key}_{pin}']}" for key in LEVEL_KEYS) for pin in CODE_PINS]
+             ".param " + " ".join(f"{step_key(j)}={values[step_key(j)]}" for j in range(1, n + 1))]
+    lines += [".param " + " ".join(f"{level_key(j, pin)}={values[level_key(j, pin)]}" for j in range(n + 1))
+              for pin in CODE_PINS]
     return "\n".join(lines)
 
 
-def control(runs):
+def codes_field(steps):
+    """The template's CODES field for a deck of `steps` steps: a PWL source a code pin, level
+    l0_PIN from the start and lJ_PIN from t_sJ on (20 ps edges, t_edge), and upd's source, low
+    until t_s1 and toggled at every step time."""
+    if not isinstance(steps, int) or steps < 1:
+        raise BenchError(f"a deck of {steps} steps")
+    lines = []
+    for pin in CODE_PINS:
+        first = f"V{pin}_drv {pin}_drv 0 pwl(0 {{vdd*{level_key(0, pin)}}}"
+        parts = [f"{{{step_key(j)}}} {{vdd*{level_key(j - 1, pin)}}} {{{step_key(j)}+t_edge}} {{vdd*{level_key(j, pin)}}}"
+                 for j in range(1, steps + 1)]
+        lines.append(first + " " + parts[0] + ("" if steps > 1 else ")"))
+        lines += [f"+ {part}" + (")" if j == steps else "") for j, part in enumerate(parts[1:], start=2)]
+    upd = ["0", "{vdd}"]
+    parts = [f"{{{step_key(j)}}} {upd[(j - 1) % 2]} {{{step_key(j)}+t_edge}} {upd[j % 2]}" for j in range(1, steps + 1)]
+    lines.append("Vupd_drv upd_drv 0 pwl(0 0 " + parts[0] + ("" if steps > 1 else ")"))
+    lines += [f"+ {part}" + (")" if j == steps else "") for j, part in enumerate(parts[1:], start=2)]
+    return "\n".join(lines)
+
+
+def control(runs, vectors=None):
     """The .control section: for each run (alterparam assignments, data file, stop time), the
-    assignments, a transient from the start state, and its vectors written out."""
+    assignments, a transient from the start state, and its vectors (VECTORS by default) written out."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for assignments, data, stop_s in runs:
         lines += [f"alterparam {name}={value}" for name, value in assignments.items()]
         lines += ["reset", f"tran 1p {stop_s:.6g} 0 {TMAX_S:.3g} uic",
-                  f"wrdata {data} {' '.join(VECTORS)}", "destroy all"]
+                  f"wrdata {data} {' '.join(vectors or VECTORS)}", "destroy all"]
     lines += ["quit", ".endc"]
     return "\n".join(lines)
 
@@ -201,9 +251,12 @@ def fill_fields(fields, template, error=None):
     return text
 
 
-def fill(title, param_lines, control_text, header, netlist, template=TEMPLATE):
-    """The deck: the template with its fields filled; a field left over is an error."""
+def fill(title, param_lines, control_text, header, netlist, template=TEMPLATE, steps=None, vectors=None):
+    """The deck: the template with its fields filled (the code sources for the parameters' number
+    of steps, or `steps`; the saved vectors, VECTORS by default); a field left over is an error."""
+    steps = steps or max(steps_of([param_lines]), 1)
     return fill_fields({"@TITLE@": title, "@HEADER@": header, "@NETLIST@": netlist, "@PARAMS@": param_lines,
+                        "@CODES@": codes_field(steps), "@SAVE@": " ".join(vectors or VECTORS),
                         "@CONTROL@": control_text}, template)
 
 
@@ -227,22 +280,31 @@ class StepTooSmall(BenchError):
     pass
 
 
-def simulate(name, title, param_lines, runs, stop_s):
+def simulate(name, title, param_lines, runs, stop_s, vectors=None):
     """Write and run one deck of one or more transient runs; returns each run's waves.
 
-    runs: [(alterparam assignments, tag)]; stop_s: one stop time for all, or one a run. Fails on
-    any ngspice error, a missing data file, or a run that stops before its stop time."""
+    runs: [(alterparam assignments, tag)]; stop_s: one stop time for all, or one a run; vectors:
+    the vectors saved and read (VECTORS by default). The deck's code sources have the number of
+    steps of param_lines (params), and a run may assign no step or level beyond it. Fails on any
+    ngspice error, a missing data file or vector, or a run that stops before its stop time."""
     stops = list(stop_s) if isinstance(stop_s, (list, tuple)) else [stop_s] * len(runs)
     if len(stops) != len(runs):
         raise BenchError("one stop time a run")
+    vectors = list(vectors or VECTORS)
+    steps = max(steps_of([param_lines]), 1)
+    for assignments, tag in runs:
+        beyond = [key for key in assignments if (m := re.fullmatch(r"t_s(\d+)|l(\d+)_\w+", key))
+                  and int(m[1] or m[2]) > steps]
+        if beyond:
+            raise BenchError(f"run {tag} assigns {beyond[:3]} beyond the deck's {steps} steps")
     folder = Path(env("SIGNOFF_DIR"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     check_netlist(netlist)
     datas = [folder / f"{name}_{tag}.dat" for _, tag in runs]
     for data in datas:
         data.unlink(missing_ok=True)
-    deck = fill(title, param_lines, control([(a, d, stop) for (a, _), d, stop in zip(runs, datas, stops)]),
-                header, netlist)
+    deck = fill(title, param_lines, control([(a, d, stop) for (a, _), d, stop in zip(runs, datas, stops)], vectors),
+                header, netlist, steps=steps, vectors=vectors)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
     try:
@@ -269,7 +331,7 @@ def simulate(name, title, param_lines, runs, stop_s):
             raise BenchError(f"{data.name} is garbled or holds too few rows")
         columns = dm.drop_repeated_times(table[:, 0], *[table[:, i] for i in range(1, table.shape[1])])
         wave = {key.lower(): column for key, column in zip(names, columns)}
-        missing = [v for v in VECTORS if v not in wave]
+        missing = [v for v in vectors if v not in wave]
         if missing or "time" not in wave:
             raise BenchError(f"{data.name} lacks {missing or ['time']}")
         if wave["time"][-1] < stop_s * 0.999:

@@ -1,6 +1,6 @@
 * @TITLE@
-* DCO with its FLL closed (template of the pushing and fll benches; benches/dco_closed.py fills
-* the @...@ fields and writes the control section).
+* DCO with its FLL closed (template of the pushing, fll and carry benches; benches/dco_closed.py
+* fills the @...@ fields: the code sources, the saved vectors, and the control section).
 *   The four leaf cells of cells/dco.sp (bias_r, freq_det, csw_bank, ring5), connected as dco.sp
 *   connects them (tests/test_dco_closed.py compares the two), each fed through its own 0 V
 *   ammeter so that the bench reads every block's supply current. Loads as in the top: tspc_div2
@@ -10,8 +10,13 @@
 *   20 fF ADC clock load.
 *   The DCO and its loads share one supply, vdd*sup (the pushing bench varies sup); the code lines
 *   come from the logic's supply (vdd) through 1 kohm (its output driver) with 20 ps edges, each
-*   at level a_PIN, then b_PIN, c_PIN, d_PIN, e_PIN from the times t_s1 < t_s2 < t_s3 < t_s4 (the
-*   fll bench steps the fine code in four equal steps; the pushing bench holds one code).
+*   at level l0_PIN, then l1_PIN .. lN_PIN from the times t_s1 < t_s2 < .. < t_sN, and upd, the
+*   logic's code-update flag (rtl/oscsampclk_ctrl.sv), toggles with the codes at every step time,
+*   low until t_s1 (the logic toggles it at every edge that can change a code; csw_bank takes fine
+*   and prop whole 2 to 3 periods of phi after each toggle). dco_closed.py writes these sources
+*   into the CODES field for a deck's number of steps N (a step time past the run's end never
+*   comes): the fll bench steps the fine code once, the pushing bench holds one code (one step
+*   past its runs' end), the carry bench steps it 24 times.
 .include "@HEADER@"
 .include "@NETLIST@"
 * A charge tolerance of 0.1 fC, below the fC that the small nodes carry (ngspice's default of
@@ -29,67 +34,8 @@ Vi_div2 vdd_s vdd_div2 0
 Vi_div23 vdd_s vdd_div23 0
 Vi_buf vdd_s vdd_buf 0
 
-* ---- code lines from the logic: levels a_PIN .. e_PIN, changing at t_s1 .. t_s4 ----
-Ven_drv en_drv 0 pwl(0 {vdd*a_en} {t_s1} {vdd*a_en} {t_s1+t_edge} {vdd*b_en}
-+ {t_s2} {vdd*b_en} {t_s2+t_edge} {vdd*c_en} {t_s3} {vdd*c_en} {t_s3+t_edge} {vdd*d_en}
-+ {t_s4} {vdd*d_en} {t_s4+t_edge} {vdd*e_en})
-Vlp_drv lp_drv 0 pwl(0 {vdd*a_lp} {t_s1} {vdd*a_lp} {t_s1+t_edge} {vdd*b_lp}
-+ {t_s2} {vdd*b_lp} {t_s2+t_edge} {vdd*c_lp} {t_s3} {vdd*c_lp} {t_s3+t_edge} {vdd*d_lp}
-+ {t_s4} {vdd*d_lp} {t_s4+t_edge} {vdd*e_lp})
-Vrband0_drv rband0_drv 0 pwl(0 {vdd*a_rband0} {t_s1} {vdd*a_rband0} {t_s1+t_edge} {vdd*b_rband0}
-+ {t_s2} {vdd*b_rband0} {t_s2+t_edge} {vdd*c_rband0} {t_s3} {vdd*c_rband0} {t_s3+t_edge} {vdd*d_rband0}
-+ {t_s4} {vdd*d_rband0} {t_s4+t_edge} {vdd*e_rband0})
-Vrband1_drv rband1_drv 0 pwl(0 {vdd*a_rband1} {t_s1} {vdd*a_rband1} {t_s1+t_edge} {vdd*b_rband1}
-+ {t_s2} {vdd*b_rband1} {t_s2+t_edge} {vdd*c_rband1} {t_s3} {vdd*c_rband1} {t_s3+t_edge} {vdd*d_rband1}
-+ {t_s4} {vdd*d_rband1} {t_s4+t_edge} {vdd*e_rband1})
-Vband0_drv band0_drv 0 pwl(0 {vdd*a_band0} {t_s1} {vdd*a_band0} {t_s1+t_edge} {vdd*b_band0}
-+ {t_s2} {vdd*b_band0} {t_s2+t_edge} {vdd*c_band0} {t_s3} {vdd*c_band0} {t_s3+t_edge} {vdd*d_band0}
-+ {t_s4} {vdd*d_band0} {t_s4+t_edge} {vdd*e_band0})
-Vband1_drv band1_drv 0 pwl(0 {vdd*a_band1} {t_s1} {vdd*a_band1} {t_s1+t_edge} {vdd*b_band1}
-+ {t_s2} {vdd*b_band1} {t_s2+t_edge} {vdd*c_band1} {t_s3} {vdd*c_band1} {t_s3+t_edge} {vdd*d_band1}
-+ {t_s4} {vdd*d_band1} {t_s4+t_edge} {vdd*e_band1})
-Vband2_drv band2_drv 0 pwl(0 {vdd*a_band2} {t_s1} {vdd*a_band2} {t_s1+t_edge} {vdd*b_band2}
-+ {t_s2} {vdd*b_band2} {t_s2+t_edge} {vdd*c_band2} {t_s3} {vdd*c_band2} {t_s3+t_edge} {vdd*d_band2}
-+ {t_s4} {vdd*d_band2} {t_s4+t_edge} {vdd*e_band2})
-Vfine0_drv fine0_drv 0 pwl(0 {vdd*a_fine0} {t_s1} {vdd*a_fine0} {t_s1+t_edge} {vdd*b_fine0}
-+ {t_s2} {vdd*b_fine0} {t_s2+t_edge} {vdd*c_fine0} {t_s3} {vdd*c_fine0} {t_s3+t_edge} {vdd*d_fine0}
-+ {t_s4} {vdd*d_fine0} {t_s4+t_edge} {vdd*e_fine0})
-Vfine1_drv fine1_drv 0 pwl(0 {vdd*a_fine1} {t_s1} {vdd*a_fine1} {t_s1+t_edge} {vdd*b_fine1}
-+ {t_s2} {vdd*b_fine1} {t_s2+t_edge} {vdd*c_fine1} {t_s3} {vdd*c_fine1} {t_s3+t_edge} {vdd*d_fine1}
-+ {t_s4} {vdd*d_fine1} {t_s4+t_edge} {vdd*e_fine1})
-Vfine2_drv fine2_drv 0 pwl(0 {vdd*a_fine2} {t_s1} {vdd*a_fine2} {t_s1+t_edge} {vdd*b_fine2}
-+ {t_s2} {vdd*b_fine2} {t_s2+t_edge} {vdd*c_fine2} {t_s3} {vdd*c_fine2} {t_s3+t_edge} {vdd*d_fine2}
-+ {t_s4} {vdd*d_fine2} {t_s4+t_edge} {vdd*e_fine2})
-Vfine3_drv fine3_drv 0 pwl(0 {vdd*a_fine3} {t_s1} {vdd*a_fine3} {t_s1+t_edge} {vdd*b_fine3}
-+ {t_s2} {vdd*b_fine3} {t_s2+t_edge} {vdd*c_fine3} {t_s3} {vdd*c_fine3} {t_s3+t_edge} {vdd*d_fine3}
-+ {t_s4} {vdd*d_fine3} {t_s4+t_edge} {vdd*e_fine3})
-Vfine4_drv fine4_drv 0 pwl(0 {vdd*a_fine4} {t_s1} {vdd*a_fine4} {t_s1+t_edge} {vdd*b_fine4}
-+ {t_s2} {vdd*b_fine4} {t_s2+t_edge} {vdd*c_fine4} {t_s3} {vdd*c_fine4} {t_s3+t_edge} {vdd*d_fine4}
-+ {t_s4} {vdd*d_fine4} {t_s4+t_edge} {vdd*e_fine4})
-Vfine5_drv fine5_drv 0 pwl(0 {vdd*a_fine5} {t_s1} {vdd*a_fine5} {t_s1+t_edge} {vdd*b_fine5}
-+ {t_s2} {vdd*b_fine5} {t_s2+t_edge} {vdd*c_fine5} {t_s3} {vdd*c_fine5} {t_s3+t_edge} {vdd*d_fine5}
-+ {t_s4} {vdd*d_fine5} {t_s4+t_edge} {vdd*e_fine5})
-Vfine6_drv fine6_drv 0 pwl(0 {vdd*a_fine6} {t_s1} {vdd*a_fine6} {t_s1+t_edge} {vdd*b_fine6}
-+ {t_s2} {vdd*b_fine6} {t_s2+t_edge} {vdd*c_fine6} {t_s3} {vdd*c_fine6} {t_s3+t_edge} {vdd*d_fine6}
-+ {t_s4} {vdd*d_fine6} {t_s4+t_edge} {vdd*e_fine6})
-Vfine7_drv fine7_drv 0 pwl(0 {vdd*a_fine7} {t_s1} {vdd*a_fine7} {t_s1+t_edge} {vdd*b_fine7}
-+ {t_s2} {vdd*b_fine7} {t_s2+t_edge} {vdd*c_fine7} {t_s3} {vdd*c_fine7} {t_s3+t_edge} {vdd*d_fine7}
-+ {t_s4} {vdd*d_fine7} {t_s4+t_edge} {vdd*e_fine7})
-Vfine8_drv fine8_drv 0 pwl(0 {vdd*a_fine8} {t_s1} {vdd*a_fine8} {t_s1+t_edge} {vdd*b_fine8}
-+ {t_s2} {vdd*b_fine8} {t_s2+t_edge} {vdd*c_fine8} {t_s3} {vdd*c_fine8} {t_s3+t_edge} {vdd*d_fine8}
-+ {t_s4} {vdd*d_fine8} {t_s4+t_edge} {vdd*e_fine8})
-Vfine9_drv fine9_drv 0 pwl(0 {vdd*a_fine9} {t_s1} {vdd*a_fine9} {t_s1+t_edge} {vdd*b_fine9}
-+ {t_s2} {vdd*b_fine9} {t_s2+t_edge} {vdd*c_fine9} {t_s3} {vdd*c_fine9} {t_s3+t_edge} {vdd*d_fine9}
-+ {t_s4} {vdd*d_fine9} {t_s4+t_edge} {vdd*e_fine9})
-Vprop_drv prop_drv 0 pwl(0 {vdd*a_prop} {t_s1} {vdd*a_prop} {t_s1+t_edge} {vdd*b_prop}
-+ {t_s2} {vdd*b_prop} {t_s2+t_edge} {vdd*c_prop} {t_s3} {vdd*c_prop} {t_s3+t_edge} {vdd*d_prop}
-+ {t_s4} {vdd*d_prop} {t_s4+t_edge} {vdd*e_prop})
-* upd, the logic's code-update flag (rtl/oscsampclk_ctrl.sv), toggles with every code change, as
-* the logic toggles it at every edge that can change a code: low until t_s1, then high, low, high,
-* low from t_s1 .. t_s4 (a step time past the run's end never comes). csw_bank takes fine and prop
-* whole 2 to 3 periods of phi after each toggle.
-Vupd_drv upd_drv 0 pwl(0 0 {t_s1} 0 {t_s1+t_edge} {vdd} {t_s2} {vdd} {t_s2+t_edge} 0
-+ {t_s3} 0 {t_s3+t_edge} {vdd} {t_s4} {vdd} {t_s4+t_edge} 0)
+* ---- code lines from the logic, and upd (benches/dco_closed.py codes_field) ----
+@CODES@
 Rupd upd_drv upd 1k
 Ren en_drv en 1k
 Rlp lp_drv lp 1k
@@ -175,20 +121,20 @@ Cw_upd upd 0 {cwire}
 + v(n0)={vdd*sup} v(n1)=0 v(n2)={vdd*sup} v(n3)=0 v(n4)={vdd*sup}
 * csw_bank's code latches hold the first code, as en = 0 (transparent) leaves them in the product
 * before the bias starts; the bench starts with en at its first level
-.ic v(xcsw.qfine0)={vdd*sup*a_fine0} v(xcsw.xfine0)={vdd*sup*(1-a_fine0)}
-.ic v(xcsw.qfine1)={vdd*sup*a_fine1} v(xcsw.xfine1)={vdd*sup*(1-a_fine1)}
-.ic v(xcsw.qfine2)={vdd*sup*a_fine2} v(xcsw.xfine2)={vdd*sup*(1-a_fine2)}
-.ic v(xcsw.qfine3)={vdd*sup*a_fine3} v(xcsw.xfine3)={vdd*sup*(1-a_fine3)}
-.ic v(xcsw.qfine4)={vdd*sup*a_fine4} v(xcsw.xfine4)={vdd*sup*(1-a_fine4)}
-.ic v(xcsw.qfine5)={vdd*sup*a_fine5} v(xcsw.xfine5)={vdd*sup*(1-a_fine5)}
-.ic v(xcsw.qfine6)={vdd*sup*a_fine6} v(xcsw.xfine6)={vdd*sup*(1-a_fine6)}
-.ic v(xcsw.qfine7)={vdd*sup*a_fine7} v(xcsw.xfine7)={vdd*sup*(1-a_fine7)}
-.ic v(xcsw.qfine8)={vdd*sup*a_fine8} v(xcsw.xfine8)={vdd*sup*(1-a_fine8)}
-.ic v(xcsw.qfine9)={vdd*sup*a_fine9} v(xcsw.xfine9)={vdd*sup*(1-a_fine9)}
-.ic v(xcsw.qprop)={vdd*sup*a_prop} v(xcsw.xprop)={vdd*sup*(1-a_prop)}
+.ic v(xcsw.qfine0)={vdd*sup*l0_fine0} v(xcsw.xfine0)={vdd*sup*(1-l0_fine0)}
+.ic v(xcsw.qfine1)={vdd*sup*l0_fine1} v(xcsw.xfine1)={vdd*sup*(1-l0_fine1)}
+.ic v(xcsw.qfine2)={vdd*sup*l0_fine2} v(xcsw.xfine2)={vdd*sup*(1-l0_fine2)}
+.ic v(xcsw.qfine3)={vdd*sup*l0_fine3} v(xcsw.xfine3)={vdd*sup*(1-l0_fine3)}
+.ic v(xcsw.qfine4)={vdd*sup*l0_fine4} v(xcsw.xfine4)={vdd*sup*(1-l0_fine4)}
+.ic v(xcsw.qfine5)={vdd*sup*l0_fine5} v(xcsw.xfine5)={vdd*sup*(1-l0_fine5)}
+.ic v(xcsw.qfine6)={vdd*sup*l0_fine6} v(xcsw.xfine6)={vdd*sup*(1-l0_fine6)}
+.ic v(xcsw.qfine7)={vdd*sup*l0_fine7} v(xcsw.xfine7)={vdd*sup*(1-l0_fine7)}
+.ic v(xcsw.qfine8)={vdd*sup*l0_fine8} v(xcsw.xfine8)={vdd*sup*(1-l0_fine8)}
+.ic v(xcsw.qfine9)={vdd*sup*l0_fine9} v(xcsw.xfine9)={vdd*sup*(1-l0_fine9)}
+.ic v(xcsw.qprop)={vdd*sup*l0_prop} v(xcsw.xprop)={vdd*sup*(1-l0_prop)}
 
-* ---- probes: .save keeps only what the bench reads ----
-.save v(p0) v(vctrl) v(vs) i(vi_bias) i(vi_det) i(vi_csw) i(vi_ring) i(vi_div2) i(vi_div23) i(vi_buf)
+* ---- probes: .save keeps only what the bench reads (dco_closed.VECTORS, or the bench's own) ----
+.save @SAVE@
 
 @CONTROL@
 .end

@@ -78,31 +78,66 @@ def test_fill_leaves_no_field_and_refuses_a_missing_one(tmp_path):
 
 
 def test_every_code_pin_has_a_source_and_a_level():
-    text = re.sub(r"\n\+", " ", dc.TEMPLATE.read_text())
+    # the code sources are dco_closed.codes_field's, written into the template's CODES field for a
+    # deck's number of steps (the template held five fixed levels a..e at four step times before)
+    assert "@CODES@" in dc.TEMPLATE.read_text() and "@SAVE@" in dc.TEMPLATE.read_text()
+    for steps in (1, 4, 24):
+        text = re.sub(r"\n\+", " ", dc.codes_field(steps))
+        for pin in dc.CODE_PINS:
+            levels = " .*".join(f"{{vdd\\*l{j}_{pin}}}" for j in range(steps + 1))
+            assert re.search(rf"(?m)^V{pin}_drv {pin}_drv 0 pwl\(0 {levels}\)$", text), (pin, steps)
+            assert len(re.findall(rf"{{vdd\*l\d+_{pin}}}", text)) == 2 * steps + 1
+        # upd: low until t_s1, toggled at every step time
+        upd = re.search(r"(?m)^Vupd_drv upd_drv 0 pwl\((.*)\)$", text)[1].split()
+        assert upd[:2] == ["0", "0"] and len(upd) == 2 + 4 * steps
+        assert upd[2::4] == [f"{{t_s{j}}}" for j in range(1, steps + 1)]
+        assert upd[5::4] == ["{vdd}" if j % 2 else "0" for j in range(1, steps + 1)]
+    template = re.sub(r"\n\+", " ", dc.TEMPLATE.read_text())
     for pin in dc.CODE_PINS:
-        levels = " .*".join(f"{{vdd\\*{k}_{pin}}}" for k in dc.LEVEL_KEYS)
-        assert re.search(rf"(?m)^V{pin}_drv {pin}_drv 0 pwl\(0 {levels}\)$", text), pin
-        assert re.search(rf"(?m)^R{pin} {pin}_drv {pin} 1k$", text), pin
+        assert re.search(rf"(?m)^R{pin} {pin}_drv {pin} 1k$", template), pin
+    assert re.search(r"(?m)^Rupd upd_drv upd 1k$", template)
+    with pytest.raises(dc.BenchError):
+        dc.codes_field(0)
     codes = [dc.levels(2, c) for c in (512, 528, 544, 560, 576)]
     values = dc.code_params(codes, [10e-9, 10.25e-9, 10.5e-9, 10.75e-9])
     for pin in dc.CODE_PINS:
-        for key in dc.LEVEL_KEYS:
-            assert values[f"{key}_{pin}"] in (0, 1), pin
+        for j in range(5):
+            assert values[f"l{j}_{pin}"] in (0, 1), pin
     # fine bits 4 and 5 count up, bit 6 rises last; no lower bit moves
-    assert [values[f"{k}_fine4"] for k in dc.LEVEL_KEYS] == [0, 1, 0, 1, 0]
-    assert [values[f"{k}_fine5"] for k in dc.LEVEL_KEYS] == [0, 0, 1, 1, 0]
-    assert [values[f"{k}_fine6"] for k in dc.LEVEL_KEYS] == [0, 0, 0, 0, 1]
-    assert [values[f"{k}_fine9"] for k in dc.LEVEL_KEYS] == [1] * 5
-    assert values["t_s1"] == "1e-08" and values["t_s4"] == "1.075e-08"
-    # one code: every level the same, every step time past the run
+    assert [values[f"l{j}_fine4"] for j in range(5)] == [0, 1, 0, 1, 0]
+    assert [values[f"l{j}_fine5"] for j in range(5)] == [0, 0, 1, 1, 0]
+    assert [values[f"l{j}_fine6"] for j in range(5)] == [0, 0, 0, 0, 1]
+    assert [values[f"l{j}_fine9"] for j in range(5)] == [1] * 5
+    assert values["t_s1"] == "1e-08" and values["t_s4"] == "1.075e-08" and "t_s5" not in values
+    # one code: one step, past the run; in a deck of 4 steps every level the same and every step
+    # time past the run
     held = dc.code_params([codes[0]])
-    assert all(held[f"{k}_fine9"] == 1 for k in dc.LEVEL_KEYS)
-    assert all(float(held[k]) >= dc.T_NEVER_S for k in dc.STEP_KEYS)
+    assert set(k for k in held if k.startswith("t_s")) == {"t_s1"} and float(held["t_s1"]) >= dc.T_NEVER_S
+    held = dc.code_params([codes[0]], steps=4)
+    assert all(held[f"l{j}_fine9"] == 1 for j in range(5))
+    assert all(float(held[f"t_s{j}"]) >= dc.T_NEVER_S for j in range(1, 5))
+    # two codes in a deck of three steps: the second code holds the rest
+    two = dc.code_params(codes[:2], [10e-9], steps=3)
+    assert [two[f"l{j}_fine4"] for j in range(4)] == [0, 1, 1, 1] and float(two["t_s2"]) >= dc.T_NEVER_S
     lines = dc.params(codes, [10e-9, 10.25e-9, 10.5e-9, 10.75e-9])
-    assert "t_s2=1.025e-08" in lines and "a_fine6=0 b_fine6=0 c_fine6=0 d_fine6=0 e_fine6=1" in lines
-    for bad in (([codes[0]], [1e-9]), (codes, [1e-9, 1e-9, 2e-9, 3e-9]), ([], [])):
+    assert "t_s2=1.025e-08" in lines and "l0_fine6=0 l1_fine6=0 l2_fine6=0 l3_fine6=0 l4_fine6=1" in lines
+    assert dc.steps_of([lines]) == 4 and dc.steps_of([dc.params([codes[0]], steps=24)]) == 24
+    for bad in (([codes[0]], [1e-9]), (codes, [1e-9, 1e-9, 2e-9, 3e-9]), ([], []), (codes, [1e-9, 2e-9, 3e-9, 4e-9], 3),
+                ([codes[0], codes[1]], [2.0]), ([codes[0] | {"fine3": 2}],)):
         with pytest.raises(dc.BenchError):
             dc.code_params(*bad)
+
+
+def test_the_deck_fills_its_code_sources_and_vectors_for_its_steps():
+    codes = [dc.levels(2, 511, prop=0), dc.levels(2, 512, prop=1)]
+    param_lines = dc.params(codes * 3, [10e-9 + 8e-9 * j for j in range(5)])
+    deck = dc.fill("t", param_lines, ".control\n.endc", "/h.spice", "/n.spice", vectors=["v(p0)", "v(xcsw.ld)"])
+    assert "{t_s5+t_edge}" in deck and "{t_s6}" not in deck and ".save v(p0) v(xcsw.ld)" in deck
+    assert not re.search(r"@[A-Z]+@", deck)
+    default = dc.fill("t", dc.params([codes[0]]), ".control\n.endc", "/h.spice", "/n.spice")
+    assert ".save " + " ".join(dc.VECTORS) in default and "{t_s2}" not in default and "{t_s1+t_edge}" in default
+    # the latches' start levels are the first code's
+    assert ".ic v(xcsw.qfine0)={vdd*sup*l0_fine0}" in default
 
 
 def test_levels_bits():
