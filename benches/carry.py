@@ -52,8 +52,10 @@ Measures (definitions; every one raises on an input it can't measure, never give
 - a step's dip: its baseline (the lower of the settled frequencies before and after it: the
   window that ends at the last p0 edge before the step's upd crossing, and the one that ends at
   the last edge before the next step's, or the run's end) less the lowest window frequency among
-  the windows that start at or after its upd crossing and end by that last edge; the FLL's own
-  response moves between the two settled frequencies and is no dip;
+  the windows that start at or after its upd crossing and end before that last edge (the
+  after-window is a baseline, not compared with itself); the FLL's own response moves between the
+  two settled frequencies and is no dip: a monotonic response reads a small negative dip, an
+  overshoot of the response past the new frequency reads as a dip of its size;
   dip_mhz = the largest over the steps of run (b);
 - scatter_mhz: the same measure on run (a) at the windows of the first REF_WINDOW_STEPS steps of
   run (b), with run (b)'s step times (no step there): the bench's floor;
@@ -69,7 +71,7 @@ and the word must be the new code at the next step's upd crossing (or the run's 
 bank does not take fails the bench (no figure).
 
 Prints dip_mhz, scatter_mhz, bad_words, aperture_ps, latency_max_ns, latency_min_ns and f_ghz
-(run (a)'s frequency); writes carry_record.txt (every step: time, phase, cks distance, latency,
+(run (a)'s frequency); writes carry_record.txt (every step: time, phase, offset to cks, latency,
 baseline and dip) and carry_runs.txt (each ngspice process's cost). Exits non-zero when a
 simulation fails or stops short, a vector is missing or garbled, or a measure finds nothing.
 """
@@ -149,8 +151,9 @@ def window_count(edges, window_s=WINDOW_S):
 def step_dip(edges, t_step, t_next, m):
     """(dip, baseline, f_before, f_after, f_low, t_low) of one step: the lower of the window
     frequencies (m periods) ending at the last edge before t_step and at the last edge before
-    t_next, less the lowest frequency of the windows that start at or after t_step and end by
-    that last edge (hertz; t_low the lowest window's start)."""
+    t_next (the settled windows), less the lowest frequency of the windows that start at or after
+    t_step and end before that last edge (the after-window itself is a baseline, not compared;
+    hertz; t_low the lowest window's start)."""
     e = np.asarray(edges, dtype=float)
     if not t_next > t_step:
         raise CarryError("a step's end must follow its time")
@@ -161,7 +164,7 @@ def step_dip(edges, t_step, t_next, m):
     f_before = m / (e[j] - e[j - m])
     f_after = m / (e[k] - e[k - m])
     first = j + 1
-    starts = np.arange(first, k - m + 1)
+    starts = np.arange(first, k - m)
     if len(starts) < 1:
         raise CarryError(f"no window between the steps at {t_step * 1e9:.3f} and {t_next * 1e9:.3f} ns")
     f = m / (e[starts + m] - e[starts])
@@ -257,12 +260,17 @@ def latencies(upd, ld_rises, end):
     return out
 
 
-def nearest_distance(times, grid):
-    """|time - nearest grid time| for each time (seconds)."""
+def nearest_offset(times, grid):
+    """time - nearest grid time for each time (seconds; negative before it)."""
     g = np.asarray(grid, dtype=float)
     if not len(g):
         raise CarryError("no grid edge to compare with")
-    return [float(np.min(np.abs(g - x))) for x in times]
+    return [float(x - g[int(np.argmin(np.abs(g - x)))]) for x in times]
+
+
+def nearest_distance(times, grid):
+    """|time - nearest grid time| for each time (seconds)."""
+    return [abs(x) for x in nearest_offset(times, grid)]
 
 
 def phases(times, rises):
@@ -378,7 +386,8 @@ def main():
         if held_word != words[j + 1]:
             raise CarryError(f"step {j + 1} at {a * 1e9:.3f} ns: the bank holds {held_word} at "
                              f"{b * 1e9:.3f} ns, not {words[j + 1]}: it did not take the step")
-    aperture = nearest_distance(upd, cks_b)
+    offset = nearest_offset(upd, cks_b)
+    aperture = [abs(x) for x in offset]
     phase = phases(upd, phi_b)
     p0_b = dc.ring_edges(run, vdd)
     m = window_count(p0_a[p0_a >= T_FIRST_S - WINDOW_S])
@@ -391,10 +400,10 @@ def main():
     count, bad = bad_words(run, list(upd), words, vdd)
     gap = largest_gap(phase[len(APERTURE_OFFSETS_S):])
     notes.append(f"windows of {m} p0 periods ({m / f_a * 1e9:.3f} ns at run (a)'s frequency)")
-    notes.append("step time_ns phase cks_ps latency_ns word_before word_after f_before_mhz f_after_mhz baseline_mhz "
+    notes.append("step time_ns phase cks_ps(upd less the nearest cks rise) latency_ns word_before word_after f_before_mhz f_after_mhz baseline_mhz "
                  "f_low_mhz dip_mhz")
-    for j, (x, ph, ap, la, r) in enumerate(zip(upd, phase, aperture, lat, rows)):
-        notes.append(f"{j + 1} {x * 1e9:.4f} {ph:.3f} {ap * 1e12:.2f} {la * 1e9:.4f} {words[j][0]}/{words[j][1]} "
+    for j, (x, ph, ap, la, r) in enumerate(zip(upd, phase, offset, lat, rows)):
+        notes.append(f"{j + 1} {x * 1e9:.4f} {ph:.3f} {ap * 1e12:+.2f} {la * 1e9:.4f} {words[j][0]}/{words[j][1]} "
                      f"{words[j + 1][0]}/{words[j + 1][1]} {r[2] / 1e6:.3f} {r[3] / 1e6:.3f} {r[1] / 1e6:.3f} "
                      f"{r[4] / 1e6:.3f} {r[0] / 1e6:.4f}")
     notes.append(f"largest gap between the twenty phase steps' phases: {gap:.3f} of a phi period")

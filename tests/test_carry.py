@@ -56,6 +56,11 @@ def test_a_known_one_window_dip_is_found_to_one_percent():
     # no dip where there is none: a clock at a constant frequency
     e = edges_from(lambda t: F0, stop=20e-9)
     assert abs(carry.step_dip(e, 10e-9, 18e-9, 16)[0]) < 1e3
+    # the after-window is a baseline, not a compared window: 2 MHz slow over the last 20 periods
+    # before the next step lowers the baseline and reads no dip
+    e = edges_from(lambda t: F0 - 2e6 if 18e-9 - 20 / F0 <= t < 18.5e-9 else F0, stop=20e-9)
+    dip, baseline = carry.step_dip(e, 10e-9, 18e-9 + 1e-13, 16)[:2]
+    assert baseline == pytest.approx(F0 - 2e6, rel=1e-6) and dip < 1e3
 
 
 def fll_response(f_from, f_to, t_load, tau=1e-9):
@@ -67,7 +72,7 @@ def test_the_flls_own_response_is_no_dip_in_either_direction():
     down = edges_from(fll_response(F0, F0 - step, 11.2e-9), stop=20e-9)
     dip, baseline, before, after, _, _ = carry.step_dip(down, 10e-9, 18e-9, 16)
     assert before == pytest.approx(F0, rel=1e-9) and after == pytest.approx(F0 - step, abs=0.1 * step)
-    assert baseline == after and -1e3 < dip < 1e3           # the last window is the baseline itself
+    assert baseline == after and -0.02 * step < dip < 0     # the windows before the after-window lie above it
     up = edges_from(fll_response(F0 - step, F0, 11.2e-9), stop=20e-9)
     dip, baseline, before, after, _, _ = carry.step_dip(up, 10e-9, 18e-9, 16)
     assert baseline == before and dip < 1e3                 # every window lies above the lower one
@@ -175,6 +180,7 @@ def test_latency_aperture_and_phase_pick_the_worst_in_both_orders():
     cks = np.arange(0.0, 10e-9, 500e-12) + 20e-12
     for upd in ([1.523e-9, 3.0185e-9], [3.0185e-9 + 1e-9, 1.523e-9 + 1e-9]):
         assert min(carry.nearest_distance(upd, cks)) == pytest.approx(1.5e-12, abs=1e-16)
+    assert carry.nearest_offset([1.523e-9, 3.0185e-9], cks) == pytest.approx([3e-12, -1.5e-12], abs=1e-16)
     with pytest.raises(carry.CarryError):
         carry.nearest_distance([1e-9], [])
     phi = np.arange(0.0, 10e-9, 500e-12)
