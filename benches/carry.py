@@ -11,8 +11,9 @@ Why. csw_bank takes fine0..9 and prop whole: the logic toggles upd with every co
 bank synchronises upd on cks (a phi-rate clock) and loads its eleven code latches at once with
 ld = p2 & window, inside one discharge phase (cells/csw_bank.sp, "code capture"). A bit that
 switches while Csw charges from vs (p1) draws a charge packet, and a word taken bit by bit can
-hold for one period a word that is neither the old nor the new one (docs/failures/
-bank-retimed-bits.md: a one-reference-cycle dip of 41-49 MHz at ss 105 C). This bench shows at
+hold for one period a word that is neither the old nor the new one (failure note "A fine bank
+retimed bit by bit split a major carry over two switching periods at tt": a one-reference-cycle
+dip of 41-49 MHz at ss 105 C). This bench shows at
 one corner that no code step makes such a dip and that the bank never holds such a word.
 
 Code and start. The band whose fine 511/512 lies nearest 4 GHz at this corner: the design's line
@@ -36,10 +37,12 @@ process after the other, so that the step run can be placed on the reference run
       (k = 0..19) after phi's rising edge.
 Placement of run (b)'s steps: the step run departs from the reference after its first step; over
 each stretch at code 512/prop 1 its period is longer by SLIP_SHARE, so its edges fall later by
-SLIP_SHARE times the time spent at that code (the FLL's lag and the load's latency fall alike at
-both ends of the stretch). The placement uses the design's share (cells/csw_bank.sp: 1 + 0.825
-fine LSB, 0.0175 % of the period each); its error at a corner (the fine gain spreads by -17 to
-+19 %) shifts the later steps by at most about 0.6 ps a pair of steps. The bench reads every
+SLIP_SHARE times the time spent at that code (a whole gap a pair of steps; before a step back to
+code A, the gap less SLIP_LAG_S, the load's latency and the FLL's response). The placement uses
+the design's share (cells/csw_bank.sp: 1 + 0.825 fine LSB, 0.0175 % of the period each); its
+error at a corner (the fine gain spreads by -17 to +19 %) shifts the later steps by about 0.3 to
+0.6 ps a pair of steps, and at ff -40 C the clock's own wander (about +-1 MHz over 4 ns windows)
+moves the step run's phase by a few ps against the reference run's within a few steps. The bench reads every
 step's real upd crossing, its phase and its distance to cks's nearest rise from run (b) itself.
 Beyond run (a)'s record its edges are extrapolated on a straight line fitted to its last
 REF_FIT_S (the settled FLL's frequency wanders by tens of ppm over a few ns: pushing bench), so
@@ -65,14 +68,15 @@ Measures (definitions; every one raises on an input it can't measure, never give
   at its ends) is at some time neither the old nor the new code of the step that last came
   before the interval, or in which any latched bit crosses mid-swing;
 - aperture_ps: the smallest |upd crossing - nearest cks rise| over the steps of run (b);
+  aperture_steps: how many steps of run (b) lie within APERTURE_S of a cks rise (four aimed);
 - latency_max_ns, latency_min_ns: from each step's upd crossing to the first rise of ld after it.
 Every step must be taken: ld must rise after each step's upd crossing and before the next one's,
 and the word must be the new code at the next step's upd crossing (or the run's end); a step the
 bank does not take fails the bench (no figure).
 
-Prints dip_mhz, scatter_mhz, bad_words, aperture_ps, latency_max_ns, latency_min_ns and f_ghz
-(run (a)'s frequency); writes carry_record.txt (every step: time, phase, offset to cks, latency,
-baseline and dip) and carry_runs.txt (each ngspice process's cost). Exits non-zero when a
+Prints dip_mhz, scatter_mhz, bad_words, aperture_ps, aperture_steps, latency_max_ns,
+latency_min_ns and f_ghz (run (a)'s frequency); writes carry_record.txt (every step: time,
+phase, offset to cks, latency, baseline and dip) and carry_runs.txt (each ngspice process's cost). Exits non-zero when a
 simulation fails or stops short, a vector is missing or garbled, or a measure finds nothing.
 """
 
@@ -101,8 +105,14 @@ T_GAP_S = 8e-9               # steps two reference periods apart: the bank loads
                              # 100-215 MHz), so the after-window (the 4 ns before the next step)
                              # starts about 2.5 ns after the load: each step starts from a settled
                              # frequency, and one reference period would leave no settled window
-APERTURE_OFFSETS_S = (-3e-12, -1e-12, 1e-12, 3e-12)   # upd's crossing against cks's rise: inside
-                             # the +-5 ps aperture of the row with room for the placement's error
+APERTURE_OFFSETS_S = (-2e-12, -1e-12, 0.0, 1e-12)   # upd's crossing against cks's rise: inside
+                             # the +-5 ps aperture with 3 to 4 ps of room for the placement's error.
+                             # With -3, -1, +1, +3 ps and the slip a whole gap a step (signoff sim,
+                             # schematic, 2026-12-22) the four read -2.74, +0.18, +0.99, +3.37 ps
+                             # at tt, -2.76, +0.42, +1.21, +5.46 at ss 105 C and -2.46, +0.92,
+                             # +3.07, +7.92 at ff -40 C, where the step run's phase departs from
+                             # the reference run's by the clock's own wander (see SLIP_LAG_S)
+APERTURE_S = 5e-12           # the synchroniser's aperture that the four steps aim into
 PHASES = 20                  # the phases k / 20 of the phi cycle, k = 0..19
 STEPS = len(APERTURE_OFFSETS_S) + PHASES
 REF_WINDOW_STEPS = 2         # run (a) spans the windows of run (b)'s first two steps
@@ -114,6 +124,14 @@ COUNT_FROM_S = T_FIRST_S - WINDOW_S   # switching periods counted from the first
 # the period's share added by code B against code A (design values: one fine LSB, 1.75e-4 of the
 # period, and the prop unit, 0.5775 / 0.70 of an LSB), for the placement only
 SLIP_SHARE = dc.FINE_SHARE * (1 + 0.5775 / 0.70)
+SLIP_LAG_S = 2e-9            # code B acts from the load (about 1 ns after upd) through the FLL's
+                             # response (about 1 ns): a step back to code A comes after T_GAP_S less
+                             # this at code B. The step runs against the reference runs (phi's edges,
+                             # signoff sim, schematic, 2026-12-22): 1.87 / 1.73 ps late at the second
+                             # step at tt / ss 105 C (2.55 ps by a whole gap, 1.91 by this lag) and
+                             # 2.86 / 2.63 ps after a pair (2.55 by the design's share); at ff -40 C
+                             # 1.0 to 2.0 ps, up and down, from 14 to 27 ns: there the step run's
+                             # wander departs from the reference run's
 UPD_MID_S = dc.T_EDGE_S / 2  # upd's driver crosses mid-swing half an edge after its step time (the
                              # 1 kohm into the pin's ~0.2 fF adds about 0.2 ps, read back in run (b))
 CAPTURE = ["v(phi)", "v(upd)", "v(xcsw.cks)", "v(xcsw.ld)", "v(xcsw.g1)"]
@@ -314,12 +332,12 @@ def predictor(rises, stop_s, fit_s=REF_FIT_S):
     return at, float(slope)
 
 
-def slip_before(j, gap=T_GAP_S, share=SLIP_SHARE):
+def slip_before(j, gap=T_GAP_S, share=SLIP_SHARE, lag=SLIP_LAG_S):
     """The predicted delay of run (b)'s edges at its step j (0-based) against run (a): share times
-    the time spent at code B before it (a whole gap a pair of steps, then the stretch of code B
-    before a step back to code A)."""
+    the time spent at code B before it (a whole gap a pair of steps, then gap - lag before a step
+    back to code A)."""
     pairs, back = divmod(j, 2)
-    return share * gap * (pairs + back)
+    return share * (gap * pairs + (gap - lag) * back)
 
 
 def step_targets(phi_at, cks_at, period):
@@ -417,6 +435,7 @@ def main():
     print(f"scatter_mhz = {scatter / 1e6:.4f}")
     print(f"bad_words = {count}")
     print(f"aperture_ps = {min(aperture) * 1e12:.3f}")
+    print(f"aperture_steps = {sum(1 for x in aperture if x <= APERTURE_S)}")
     print(f"latency_max_ns = {max(lat) * 1e9:.4f}")
     print(f"latency_min_ns = {min(lat) * 1e9:.4f}")
     print(f"f_ghz = {f_a / 1e9:.5f}")

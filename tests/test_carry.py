@@ -219,10 +219,14 @@ def test_the_steps_are_placed_on_run_a_edges_with_the_slip():
         j = len(carry.APERTURE_OFFSETS_S) + k
         off = (targets[j] - carry.slip_before(j) - 100e-12 - k / 20 * 500e-12) % 500e-12
         assert min(off, 500e-12 - off) < 1e-15
-    # the slip: a whole gap at code B a pair of steps (2.55 ps at the design's share)
+    # the slip: a whole gap at code B a pair of steps (2.55 ps at the design's share), the gap less
+    # the lag before a step back to code A (1.91 ps)
     assert carry.slip_before(0) == 0 and carry.slip_before(2) == pytest.approx(carry.SLIP_SHARE * carry.T_GAP_S)
     assert carry.SLIP_SHARE * carry.T_GAP_S == pytest.approx(2.55e-12, rel=0.01)
-    assert carry.slip_before(3) == pytest.approx(2 * carry.slip_before(2))
+    assert carry.slip_before(1) == pytest.approx(1.91e-12, rel=0.01)
+    assert carry.slip_before(3) == pytest.approx(carry.slip_before(2) + carry.slip_before(1))
+    assert carry.slip_before(4) == pytest.approx(2 * carry.slip_before(2))
+    assert all(abs(x) <= carry.APERTURE_S - 3e-12 + 1e-18 for x in carry.APERTURE_OFFSETS_S)
     assert all(b - a > 7e-9 for a, b in zip(targets, targets[1:])) and targets[-1] < carry.STEP_STOP_S - 4e-9
     with pytest.raises(carry.CarryError):
         carry.predictor(phi[:5], carry.REF_STOP_S)
