@@ -22,7 +22,8 @@ Code and start. The band whose fine 511/512 lies nearest 4 GHz at this corner: t
 dco_closed.start_state's. The bench checks that run (a) lies within F_TOL of 4 GHz.
 
 Runs: the same deck (the template with STEPS steps of the code sources) twice, one ngspice
-process after the other, so that the step run can be placed on the reference run's edges:
+process after the other, so that the step run can be placed on the reference run's edges (largest
+time step dco_closed's 3 ps, 1.5 ps at ff: TMAX_BY_PROCESS_S):
   (a) the reference run: fine 511 prop 0 held, no upd toggle (every step time past the run's
       end), REF_STOP_S long: it gives phi's and cks's edge grid (both runs are the same circuit
       with the same sources until the first step, so its edges place run (b)'s first step to
@@ -134,6 +135,14 @@ SLIP_LAG_S = 2e-9            # code B acts from the load (about 1 ns after upd) 
                              # wander departs from the reference run's
 UPD_MID_S = dc.T_EDGE_S / 2  # upd's driver crosses mid-swing half an edge after its step time (the
                              # 1 kohm into the pin's ~0.2 fF adds about 0.2 ps, read back in run (b))
+# The largest time step by process: dco_closed's 3 ps, and 1.5 ps at ff. At ff -40 C with 3 ps the
+# window frequency of the held code wandered by 2 MHz (4 ns windows, +1.9 MHz at 10 ns to -0.15 at
+# 20 ns and +0.7 at 22 ns) and the bench's scatter read 0.671 MHz (row at most 0.25); the same
+# deck (run (a), 27 ns, scratch, schematic, 2026-12-22) read 0.265 MHz at 2 ps and -0.019 MHz at
+# 1.5 ps, its window frequency within 0.46 to 0.63 MHz of one value from 5.6 to 22 ns: the wander
+# was the time step's. 9561, 13778 and 18240 time points, 77, 101 and 121 one-core seconds. At tt
+# and ss 105 C with 3 ps the scatter read 0.0080 and -0.1146 MHz.
+TMAX_BY_PROCESS_S = {"ff": 1.5e-12}
 CAPTURE = ["v(phi)", "v(upd)", "v(xcsw.cks)", "v(xcsw.ld)", "v(xcsw.g1)"]
 VECTORS = ["v(p0)", "v(vctrl)", "v(vs)", *CAPTURE, *dc.LATCHED]
 
@@ -379,8 +388,10 @@ def main():
     notes = [f"corner {dc.env('SIGNOFF_CORNER')}, vdd {vdd} V, temp {temp:g} C: 4 GHz at code {code4:.1f} by the "
              f"design's line; band {band}, fine {CODE_A[0]} prop {CODE_A[1]} <-> fine {CODE_B[0]} prop {CODE_B[1]}, "
              f"lp 0, rband {dc.RBAND}; start vctrl {start['vctrl']:.4f} V, vs {start['vs'][0]:.4f} V"]
+    tmax = TMAX_BY_PROCESS_S.get(process, dc.TMAX_S)
+    notes.append(f"largest time step {tmax * 1e12:g} ps")
     (ref,) = dc.simulate("carry_ref", f"carry bench, run (a): band {band} fine {CODE_A[0]} prop {CODE_A[1]} held",
-                         base, [({}, "a")], REF_STOP_S, VECTORS)
+                         base, [({}, "a")], REF_STOP_S, VECTORS, tmax)
     _, cks_a, _, phi_a = capture_times_held(ref, vdd)
     p0_a = dc.ring_edges(ref, vdd)
     f_a, periods, first, last = dm.window_frequency(p0_a, T_FIRST_S - WINDOW_S, REF_STOP_S)
@@ -394,7 +405,7 @@ def main():
     stepped = dc.params(levels, times, vctrl=start["vctrl"], vs=start["vs"][0], steps=STEPS)
     (run,) = dc.simulate("carry_step", f"carry bench, run (b): band {band}, {STEPS} steps fine {CODE_A[0]}/{CODE_A[1]} "
                          f"<-> {CODE_B[0]}/{CODE_B[1]} from {T_FIRST_S * 1e9:.0f} ns, {T_GAP_S * 1e9:.0f} ns apart",
-                         stepped, [({}, "b")], STEP_STOP_S, VECTORS)
+                         stepped, [({}, "b")], STEP_STOP_S, VECTORS, tmax)
     upd, cks_b, ld_b, phi_b = capture_times(run, vdd)
     if len(upd) != STEPS or np.any(np.abs(upd - np.asarray(targets)) > 2e-12):
         raise CarryError(f"run (b)'s upd crosses mid-swing {len(upd)} times, not at the {STEPS} step times")

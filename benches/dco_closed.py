@@ -224,13 +224,14 @@ def codes_field(steps):
     return "\n".join(lines)
 
 
-def control(runs, vectors=None):
+def control(runs, vectors=None, tmax_s=None):
     """The .control section: for each run (alterparam assignments, data file, stop time), the
-    assignments, a transient from the start state, and its vectors (VECTORS by default) written out."""
+    assignments, a transient from the start state (largest step tmax_s, TMAX_S by default), and its
+    vectors (VECTORS by default) written out."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for assignments, data, stop_s in runs:
         lines += [f"alterparam {name}={value}" for name, value in assignments.items()]
-        lines += ["reset", f"tran 1p {stop_s:.6g} 0 {TMAX_S:.3g} uic",
+        lines += ["reset", f"tran 1p {stop_s:.6g} 0 {tmax_s or TMAX_S:.3g} uic",
                   f"wrdata {data} {' '.join(vectors or VECTORS)}", "destroy all"]
     lines += ["quit", ".endc"]
     return "\n".join(lines)
@@ -280,11 +281,11 @@ class StepTooSmall(BenchError):
     pass
 
 
-def simulate(name, title, param_lines, runs, stop_s, vectors=None):
+def simulate(name, title, param_lines, runs, stop_s, vectors=None, tmax_s=None):
     """Write and run one deck of one or more transient runs; returns each run's waves.
 
     runs: [(alterparam assignments, tag)]; stop_s: one stop time for all, or one a run; vectors:
-    the vectors saved and read (VECTORS by default). The deck's code sources have the number of
+    the vectors saved and read (VECTORS by default); tmax_s: the largest time step (TMAX_S). The deck's code sources have the number of
     steps of param_lines (params), and a run may assign no step or level beyond it. Fails on any
     ngspice error, a missing data file or vector, or a run that stops before its stop time."""
     stops = list(stop_s) if isinstance(stop_s, (list, tuple)) else [stop_s] * len(runs)
@@ -303,7 +304,7 @@ def simulate(name, title, param_lines, runs, stop_s, vectors=None):
     datas = [folder / f"{name}_{tag}.dat" for _, tag in runs]
     for data in datas:
         data.unlink(missing_ok=True)
-    deck = fill(title, param_lines, control([(a, d, stop) for (a, _), d, stop in zip(runs, datas, stops)], vectors),
+    deck = fill(title, param_lines, control([(a, d, stop) for (a, _), d, stop in zip(runs, datas, stops)], vectors, tmax_s),
                 header, netlist, steps=steps, vectors=vectors)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)

@@ -237,6 +237,9 @@ def test_control_one_transient_a_run():
     assert "tran 1p 1.6e-08 0 3e-12 uic" in lines and "tran 1p 2e-08 0 3e-12 uic" in lines
     assert lines.index("alterparam sup=0.99") < lines.index("tran 1p 1.6e-08 0 3e-12 uic") < lines.index("alterparam sup=1.01")
     assert sum(line.startswith("wrdata /d/a.dat v(p0)") for line in lines) == 1
+    # a bench's own largest step and vectors
+    own = dc.control([({}, "/d/c.dat", 1e-8)], ["v(p0)", "v(xcsw.ld)"], 1.5e-12).split("\n")
+    assert "tran 1p 1e-08 0 1.5e-12 uic" in own and "wrdata /d/c.dat v(p0) v(xcsw.ld)" in own
 
 
 def test_fll_step_switches_one_bit_on_about_the_code():
