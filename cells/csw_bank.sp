@@ -53,9 +53,10 @@
 *   update would then fall inside a load. Why not retime each bit: its own latch takes the word
 *   inside its own aperture (the same note). Why not a fixed phase of phi or of fb: the updates
 *   come on the reference, which slips against phi in acquisition.
-*   Latency from upd's edge to the switch gates: the wait for cks (0 to 1 phi period), one
-*   period through s2, then the next p2: 2 to 3 phi periods (one more if s1 resolves late), and the
-*   new word acts from the p1 after it. Bounds: the codes must have settled when ld opens, at least
+*   Latency from upd's edge: the wait for cks (0 to 1 phi period), one period through s2, then
+*   ld in the p2 right after s2's edge: ld rises 1.5 to 2.5 phi periods after upd (one more if s1
+*   resolves late; the carry bench read 0.79 to 1.35 ns at 3.8 to 4.1 GHz), and the new word acts
+*   from the p1 after it, 2 to 3 phi periods after upd (the loop model's 2.5). Bounds: the codes must have settled when ld opens, at least
 *   one phi period after upd's edge (364 ps at 5.5 GHz; the logic launches upd and the codes at one
 *   edge, flow/constraint.sdc), and ld must close before the next update, at most 4 phi periods
 *   after upd (2.96 ns at 2.7 GHz, 8 / f) against the reference's 4 ns.
@@ -156,8 +157,9 @@
 *     schematic, 2026-12-22): tt 25 C 4.07 GHz, ss 105 C 4.02 and 5.16 GHz, ff -40 C 3.83 GHz in the
 *     low-noise mode, tt in the low-power mode: every bit changed at one ld inside one p2, 1.1 to
 *     1.3 ns after upd at about 4 GHz; xw rose 39 (ff) to 77 ps (ss) after p2 fell, and ld fell
-*     25 (ff) to 35 ps (ss) before g1 rose. Not run: the other ratios; the carry bench's twenty
-*     phases (benches/carry.py) are the product's check.
+*     25 (ff) to 35 ps (ss) before g1 rose. The carry bench (benches/carry.py: twenty phases of
+*     phi and four steps at the synchroniser's aperture, at every corner) is the product's check;
+*     its figures are in signoff/oscsampclk.toml's comment at the bench. Not run: the other ratios.
 *
 * Design history (closed-loop bench, low-noise mode unless noted)
 *   - earlier bank (250 fF at 4 GHz, 8-bit fine), small switches: lp/hp frequency 3.781/3.962 GHz

@@ -37,10 +37,10 @@ apertures was not run. Retiming each bit is not enough: the word must be taken w
 also makes every bench that holds the bank dearer to run (92 more devices, clocked at fout/2).
 How much dearer, bench by bench, is not recorded.
 
-**Not kept** (signoff sim, schematic, 2026-12-21). Neither the retimed bank nor the carry bench is
-in the product, and the bank (cells/csw_bank.sp, 49 devices) still draws the packet. **Not built:**
-the coherent capture, a change flag from the logic through a synchroniser on g1/g2 that loads every
-slave in one p2. Tracking across a carry with the loop locked was not run.
+**Not kept** (signoff sim, schematic, 2026-12-21). The retimed bank did not go into the product.
+At the time the trial's carry bench did not either; the bank (49 devices) still drew the packet,
+the coherent capture was not built, and tracking across a carry with the loop locked was not run.
+All three were done later (Fix, below).
 
 **Source:** the trial ran on a branch whose commits, decks and logs are not in this repository.
 Its figures are the records of these runs as the project's pending list keeps them
@@ -58,3 +58,4 @@ A static latch a bit was tried first and not kept (docs/failures/bank-static-lat
 carry bench (benches/carry.py) steps 511 <-> 512 at twenty phases of phi and at the
 synchroniser's aperture, at every corner, and holds the rows carry_dip and carry_bad_words. Its
 figures are in signoff/oscsampclk.toml's comment at the bench and in the README.
+Tracking across the carry with the loop locked, before and after the capture: docs/carry-track.md.
