@@ -638,13 +638,13 @@ logic were not tried again with the decision register in place. Doubled wire loa
 repeated on ring5 (`docs/wires2x.md` is of ring4), nor on freq_det's hold, precharge and rail
 comparator; the rail comparator's trip (0.474 to 0.502 V, DC sweeps) stands about 55 mV above the
 highest vctrl that the tuning bench's points needed at ss (0.419 V at ss -40 C), and no run looked
-for an overshoot of vctrl to it in acquisition. Found by runs and not repaired (signoff/pending):
-the charge packet that a major carry of the fine bank draws when it falls in the charging phase
-(about 40 ps of phase at 4 GHz; docs/failures/loop-model-ss-wires2x.md; a bank retimed bit by bit was tried and split a
-carry at the end of the charging phase). The code-update flag `upd` was not run on transistors:
-the transistor loop's deck (benches/loop.py) drives it from the co-simulated logic onto a node
-of its own, and the analog top and the Csw bank that take it are not wired to it in this tree;
-the model bench (lock time on the capture's DCO model) and the loop model were not run again.
+for an overshoot of vctrl to it in acquisition. The charge packet of a major carry that fell in
+the charging phase (about 40 ps of phase at 4 GHz; docs/failures/loop-model-ss-wires2x.md) is
+repaired by the bank's code capture; the carry bench holds it at every corner with the wires as
+set. With the wires doubled the capture was not run (`docs/wires2x.md` is of ring4 and the bank
+before it). Tracking across the carry with the loop locked was run at ss 105 C and N = 16 only
+(`docs/carry-track.md`); N = 14 and 18, where the locked update lands half a phi period away,
+were not run with the bank before the capture, nor with it.
 
 ### Cost
 

@@ -214,3 +214,8 @@ deck, the same 0.3 fF steps and one 0.15 fF step were run with each.
   measured.
 - The row stays missed at ss with doubled wires. With the wires as set it is met at every corner
   (the CI run of a80048a, 7.09 % at worst).
+
+**Later (2026-12-22):** the bank now takes its word whole, in one discharge phase, so no bit
+switches while Csw charges (cells/csw_bank.sp, "code capture"; docs/failures/bank-retimed-bits.md).
+The carry bench (benches/carry.py) holds it at every corner with the wires as set. This row with
+doubled wires was not run on it.
