@@ -333,107 +333,32 @@ the CI run of a80048a. In short (schematic netlists, both runs):
   worst setup path at the slow corner has about +0.48 ns (below), still on SLVT cells (RVT and
   LVT cells were not tried again); with the code-update flag's tighter output budget (next) the
   worst setup path is fine[1]'s output, +0.066 ns.
-- **The code-update flag `upd`.** The Csw bank takes fine and prop whole, in one discharge phase,
-  2 to 3 periods of its fout/2 clock (4 if its synchroniser's first stage goes metastable) after
-  `upd` toggles, through two flip-flops on that clock; band, rband, lp, en and nsel are not
-  captured, and while en = 0 the bank's latches are transparent. `upd` is a falling-edge
-  register, reset 0, toggled at every active edge out of reset: every code changes only at those
-  edges, and no compare of codes lies on the path from `sgn` through the loop filter's last mux.
-  flow/constraint.sdc gives `upd`, `fine` and `prop` 300 ps from the falling edge (the other codes
-  keep 1 ns), under the bank's bound of one fout/2 period (364 ps at 5.5 GHz) on their skew; on the
-  routed netlist of the run below the latest fine or prop bit settles 55 ps after `upd`'s earliest
-  at the slow corner and 33 ps at the fast (OpenSTA, scratch). The real-number DCO model stands
-  for the capture (model/rnm/dco_rnm.sv): its period follows the loaded code, not the pins. The
-  capture moves a code's effect from the next DCO cycle to 2 to 3 phi periods (1.0 to 1.5 ns at
-  4 GHz, 1.3 to 2.0 ns at 3 GHz) after the falling edge: half to all of the half cycle (2 ns) in
-  which the loop model (model/loop.py) assumes the proportional step acts; the loop model was not
-  changed. The logic bench on the capture (signoff sim logic, 2026-12-22, commit 9479559) reads
-  failures 1 of 500 checks at tt (ss and ff none): in mode_switch the lock claim outlived the lp
-  step's phase excursion (about 700 ps, lock kept), so the held window began 0.64 us after the
-  step and read 27.57 ps against the window's 25 (17.92 ps on the logic before, where lock dropped
-  and the window began 1.85 us after the step). The bench is that close at its one seed without
-  the capture too: over seeds 1 to 39 at tt (scratch runs of tb/tb.sv at tt's parameters, not the
-  bench's), 4 runs failed with the capture (seeds 1, 17, 39: a lock claim that outlived an lp
-  step, in mode_switch or noise_adjust, 27.57 to 67.57 ps in the held window; seed 24: no
-  step of the noise search to lp 0 within its 24 us) and 2 on the logic before (seed 34 of the
-  same kind, 47.36 ps; seed 25: noise_adjust's settle time read -0.002 us, the phase already in
-  the window when the wait began, which tb/tb.sv's wait_settle returns as a negative time and
-  its check takes for no settling). The largest phase error of a
-  run's held windows, seeds 2 to 7, read 11.6 to 20.4 ps with the capture and 13.0 to 18.8 ps
-  without. Not repaired here: the lock claim that outlives an lp step (the mode step's kick, above:
-  the fine code does not move with the mode).
-- **A ring that cannot latch.** The earlier ring of four stages closed crossed at the end
-  (ring4) gave its common mode four inversions: a latched state (every p_i equal to its n_i, the
-  stages alternately high and low) was stable at every corner, temperature and vctrl, and the
-  FLL answers a stopped ring by raising vctrl to about 0.69 V, where it is deepest
-  (docs/failures/ripple-cold-ring-start.md). ring5 closes two rings of five of the same stages
-  each on itself, with the PMOS pair between p_i and n_i: both the common and the differential
-  mode see five inversions, so no DC state is stable; Cl is 0.2 fF (from 0.5) to give back the
-  fifth stage's delay (docs/failures/ring-five-stage.md). In scratch decks it ran from all nodes
-  at 0 V, all at vdd and the old latched pattern at vctrl 0.69 V at tt, ss and ff at -40 and
-  105 C (42 starts). The start-up bench (benches/startup.py: the FLL closed, power-up, en low
-  for 2, 8 and 32 ns, the latched pattern, the bias off, a 5 % supply step, and fb's first edge
-  after each en rise against the watchdog's quiet time) is in the configuration; the FLL's slow
-  start from vctrl at 0 V that it found is repaired in freq_det (next item).
-- **An FLL that starts in nanoseconds.** freq_det's pull-down emptied C1 while en was low, and
-  from vctrl at 0 V the FLL took 9.4 ns (tt) and 14.9 ns (ss -40 C) to bring the clock within 5 %
-  after power-up. Now nothing pulls vctrl down: while en is low C1 keeps the running code's
-  charge and a replica of the ring's footer (nmos_rvt at 2.5 uA a fin) holds it through a
-  transmission gate; while en is low and for about 1.4 ns after it rises two comparators on vctrl
-  switch a pull-up below and a pull-down above a window around the replica's level, and for about
-  5 ns after power-up a third pulls vctrl up to a trip below every code's vctrl. With en high and
-  the power-on pulse over all of it is off (at most 0.18 uA into vctrl, ff 105 C). In scratch runs
-  of the start-up bench on the schematic (2026-12-21) at tt, ss and ff at their own temperatures
-  and at -40 and 105 C, the power-up took 1.8 to 4.2 ns, en low for 2, 8 and 32 ns 0.27 to
-  2.83 ns, a power-up with en high from the start 2.6 to 6.1 ns; the watchdog's restart of a
-  latched ring (en low for 32 ns first) took 0.5 to 4.1 ns at tt, ss -40 and ss 105 C. A fourth
-  comparator with a hysteresis, en high or low, turns the pull-down on above about 0.47-0.50 V
-  (over every code's vctrl) and off again near the corner's 4 GHz vctrl: the start from the
-  ring's latched pattern at vctrl 0.69 V with en high took 1.6 to 4.7 ns at the seven points
-  (6.2-6.4 ns at tt and none within 12 ns at ss before); its current is 0.3 to 12 uA from the
-  supply in regulation, none into vctrl but a gate's
-  (docs/failures/fll-fast-start.md; freq_det's header has the table). The start-up bench as
-  committed (`signoff sim signoff/oscsampclk.toml startup --corner tt,ss,ff`, schematic,
-  2026-12-21, tt, ss and ff at -40 C, their own temperature and 105 C): every case within 5 % of
-  settled in at most 4.691 ns (ss -40 C), no start that did not run, fb's first edge within
-  4.853 ns of en (ss 105 C) against the watchdog's 32 ns (docs/failures/startup-vctrl-slew.md
-  has the slow start it replaced).
-- **A watchdog on the feedback edges.** A DCO that stops gives the detector a constant decision,
-  which a slow one in the band search also gives for up to 700 edges
-  (docs/failures/watchdog-decision-runs.md), so the logic watches fb itself: a 2-bit Gray
-  counter clocked by fb, synchronised into the reference domain (rtl/fb_watch.sv). With no fb
-  edge for WDOG.wd_quiet (8) reference cycles in any state from SETTLE to LOCKED, or no first fb
-  edge within 2 x WDOG.wd_quiet cycles (64 ns) of the clock edge at which en rises (the start
-  allowance, exact to the edge), the sequencer holds en low for WDOG.wd_off (8) cycles and starts
-  again from the beginning, WDOG.wd_tries (3) times, then stops in FAIL with STATUS.wd_fail;
-  WDOG_CNT counts the stops. cal_fail is high in every FAIL (STATUS.reach_fail, the target out
-  of reach, and STATUS.wd_fail give the cause); a FAIL of the target out of reach keeps the ring
-  running and is watched too (a stop there takes en low and sets wd_fail as well). Whenever the
-  sequencer drops a claimed lock with CTRL.en set (a stop, a new N, a re-search, a FAIL), lol
-  rises. The real-number bench (tb/tb.sv, Icarus, model parameters tt, ss, ff, seed 1, the
-  register reset values; signoff sim of the logic bench, 2026-12-21: 482 checks a corner, none
-  failed, 18 cases) stops the DCO model in every state and both polarities of the decision (en
-  low within 10 to 12 edges, 18 for a stop before the start's first fb edge), relocks with no
-  host write, never saw the watchdog fire at either end of every band in both modes, locks with
-  the DCO's start delayed to a first fb edge 25.6 to 28.4 ns and 57.9 to 59.3 ns after en, and
-  ends in four stops and FAIL with it 68.5 ns or later (wdog_start); lol rises at a stop while
-  locked and at a new N (wdog_lol); the FAIL of the target out of reach is left by its stop with
-  en low and both causes set (wdog_cal_fail). The earlier logic allowed the first fb edge only
-  24 ns and left lol and cal_fail at 0 in those cases
-  (docs/failures/watchdog-start-allowance.md). The start-up bench's worst first fb edge, which
-  the allowance must exceed twice over: 4.853 ns at ss 105 C in the CI run above, against 64 ns.
-- **Gates and junctions.** Every gate is 20 nm (the kit's rule GATE.W.1): ring5's pull-ups are
-  stacks of two 20 nm devices (nfin 4; a third more gate area than the l=40n nfin 3 they
-  replace, for the flicker that sets the rising edge), its pull-downs and cross-coupled pair
-  single 20 nm devices; bbpfd's reset delay is an inverter of 8 series PMOS and 3 series NMOS at
-  20 nm, matched to the l=120n device it replaces (docs/failures/bbpfd-reset-delay-20nm.md,
-  ring-stacked-everywhere.md, ring-stacked-pulldown-saturates.md). Every device gives its source
-  and drain junctions (BSIM-CMG asej, adej, psej, pdej) by one rule: a diffusion nfin x 27 nm
-  wide, 34 nm long at an unshared end and 17 nm on a node that two devices share; each cell's
-  header says what they add.
+- **The code-update flag `upd`.** The Csw bank takes fine and prop whole, in one discharge phase:
+  its code gates open 1.5 to 2.5 periods of its fout/2 clock after `upd` toggles (one more if its
+  synchroniser's first stage goes metastable), and the word acts from the charging phase after
+  that, 2 to 3 periods after the toggle; band, rband, lp, en and nsel are not captured, and while
+  en = 0 the code gates are open. `upd` is a falling-edge register, reset 0, toggled at every
+  active edge out of reset: every code changes only at those edges, and no compare of codes lies
+  on the path from `sgn` through the loop filter's last mux. flow/constraint.sdc gives `upd`,
+  `fine` and `prop` 300 ps from the falling edge (the other codes keep 1 ns), under the bank's
+  bound of one fout/2 period (364 ps at 5.5 GHz) on their skew; on a routed netlist of this logic
+  the latest fine or prop bit settled 55 ps after `upd`'s earliest at the slow corner and 33 ps
+  at the fast (OpenSTA, scratch, before the mode-switch boost below). The real-number DCO model
+  (model/rnm/dco_rnm.sv) and the loop model (model/loop.py, 2.5 phi periods, 1.25 ns at 4 GHz:
+  4.0 ns from the compared edge with d_cosim's 0.75 ns, a cycle of pipeline) carry the capture.
+- **A mode switch boosts the loop filter.** The two bias modes' periods differ at one code (about
+  0.35 % at tt), a frequency step that the logic itself makes when lp changes. With the capture's
+  latency the tracking gear let the phase ramp to 700 ps after a switch until a run of 80 equal
+  decisions boosted, and the logic bench's held window after mode_switch read 27.57 ps against
+  its 25 ps (tt, seed 1; over seeds 1 to 39 at tt, scratch, four runs failed with the capture and
+  two without). So a change of lp while locked now boosts at the next edge
+  (rtl/oscsampclk_ctrl.sv); with it the bench passes at tt, ss and ff, and so did the seeds 2,
+  17, 24, 25, 34 and 39 at tt (scratch runs of tb/tb.sv, 2026-12-22). The loop model's
+  self-adjustment run does the same.
 - **The transistor loop's settings.** The loop bench starts near lock (its preset is
   interpolated from two fine codes), so it sets the acquisition gains through the registers to a
-  phase pull-in (kp0 14, ki0 256/256, 2 reversals or 24 cycles a gear) and judges lock over
+  phase pull-in (kp0 14, ki0 192/256, 2 reversals or 24 cycles a gear: 256/256 until the capture's
+  latency made the step settle at 157 ns in place of 65 at tt) and judges lock over
   16-cycle windows by the integral's spread (3 LSB) and its distance from the ends only (its run
   and balance limits set where they judge nothing, and the drift check at its reset window of
   2048 cycles, none of which ends in the run): the run is 380 ns, and the noiseless tracking loop
