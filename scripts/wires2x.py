@@ -359,7 +359,8 @@ def _base_checked(args, spec):
 
 # ---- the oscillator gain that the loop sees ----
 # benches/loop.py writes loop_preset.txt in each corner's run folder: "corner tt: band 2 fine 598
-# rband 1 vctrl ... kdco 0.705 MHz/LSB ...", its fine gain at the preset measured in that run.
+# rband 1 vctrl ... kdco 0.705 MHz/LSB ...", its fine gain at the preset measured in that run, and
+# on a second line the preset-phase run's period ("preset-phase run: ..."), which is not read here.
 PRESET_RE = re.compile(r"^corner (\S+): band (\d+) fine (\d+) .*\bkdco ([-+0-9.eE]+) MHz/LSB")
 
 
@@ -370,8 +371,9 @@ def loop_gains(run_root):
     found = {}
     for path in sorted(Path(run_root).glob("spec/loop/*/loop_preset.txt")):
         text = path.read_text().strip()
-        match = PRESET_RE.match(text)
-        if not match or len(text.splitlines()) != 1:
+        lines = text.splitlines()
+        match = PRESET_RE.match(lines[0]) if lines else None
+        if not match or not all(line.startswith("preset-phase run: ") for line in lines[1:]) or len(lines) > 2:
             raise Wires2xError(f"{path}: not a loop bench preset line: {text[:120]!r}")
         corner = match[1]
         if corner in found:

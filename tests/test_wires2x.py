@@ -251,6 +251,17 @@ def test_loop_gains_reads_each_corner(tmp_path):
     assert w.loop_gains(tmp_path / "none") == {}
 
 
+def test_loop_gains_read_the_preset_line_beside_the_preset_phase_line(tmp_path):
+    # benches/loop.py writes the preset-phase run's period on a second line
+    second = "preset-phase run: ADC clock period 249.9772 ps at the preset (prop 1) from 12 to 22 ns\n"
+    run = _run_folder(tmp_path / "run", {"tt": PRESET_TT + second})
+    assert w.loop_gains(run) == {"tt": (2, 598, 0.705)}
+    for bad in (second + PRESET_TT, PRESET_TT + second + second, PRESET_TT + "a line of its own\n"):
+        other = _run_folder(tmp_path / f"bad{len(bad)}{bad[:3]}", {"tt": bad})
+        with pytest.raises(w.Wires2xError):
+            w.loop_gains(other)
+
+
 def test_gains_section_moves_in_both_orders(tmp_path):
     # 0.705 -> 0.6345 is -10 %; the other way round +11.1 %: the move is against the base
     lower = w.gains_section(["tt"], {"tt": (2, 598, 0.705)}, {"tt": (2, 600, 0.6345)})

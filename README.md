@@ -206,44 +206,35 @@ FLL sets it (no code in between was simulated).
 
 On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wires2x`
 repeated every corner-bearing bench at tt, ss and ff, with their -40 and 105 C points, with cwire
-0.3 fF (`--at cwire=0.3e-15`) on commit eca986d (2026-12-20, 20:06 to 21:13 UTC, 67 minutes at
--j 8; the cells of the CI run of a80048a); `docs/wires2x.md`, written by `scripts/wires2x.py` (by
-`make wires2x` at the end of that run, then once more from the same run by the script's `doc`
-mode, which adds the list of failure notes on the repeat), sets every row at every corner beside
-the CI run of a80048a. In short (schematic netlists, both runs):
+0.3 fF (`--at cwire=0.3e-15`) on commit d73113a (2026-12-22, 06:34 to 07:27 UTC, 53 minutes at
+-j 8, in the clean clone of the CI run above, against that run). `docs/wires2x.md` sets every
+row at every corner beside the CI run. `scripts/wires2x.py` wrote it in its `doc` mode from
+that finished run: make wires2x's own doc step had stopped on the loop bench's two-line
+loop_preset.txt, which the script now reads. That fix came after the CI run, with its tests. In
+short (schematic netlists, both runs):
 
-- **Held, with the margins at 2x:** range (range_high 5.140 GHz at ss 105 C, 2.8 % above 5.0;
-  range_low 2.880 GHz at ff 105 C), band overlap (3.94 % at least), swing, duty (54.36 % at ff
-  105 C, limit 55), pushing (0.177 %/% at ss; 0.190 at ss -40 C, limit 0.2), the divider (no
-  wrong ratio), the offset (5.75 ps at ss against 8), jitter (3.75 and 4.43 ps at ss, estimates),
-  the bang-bang bandwidth in both readings, lock time, power, and the transistor loop at every
-  corner (held 291 to 329 ns, settled by 71 to 109 ns, static phase error 2.1 to 5.7 ps, ratio 47
-  to 69 ppm). kdco_spread at ss -40 C went from 18.54 % to 19.37 % of its 20 %.
-- **Failed at 2x:**
-  - model_params read 16.3, 20.5 and 16.6 % (limit 10) at tt, ss and ff: the prop unit's step
-    (its off node's wire load is in series with its 0.74 fF capacitor) fell by 12 to 14 % and the
-    FLL's bandwidth moved by up to 21 %, against parameters made with the wires as set. Made
-    again from the 2x runs by model/make_params.py, the parameters agree with the same 2x figures
-    within 1.75 % (tt) and 3.52 % (ff); not at ss, where the fll run failed
-    (docs/failures/model-params-wires2x.md).
-  - model_agreement at ss read 51.1 % (limit 20): the doubled wires moved the preset from fine 530 to
-    511, so the loop's first code change (511 -> 526) was a major carry of the binary fine bank,
-    and a carry whose bits switch off and on while Csw charges from vs (phase p1) draws a charge
-    packet of the switched-off capacitance: a one-cycle dip of about 49 MHz (closed-DCO scratch
-    decks at ss 105 C, both wire loads alike), which the model does not have. A trial bank whose
-    bits change only while Csw is discharged removed the dip and was not put in the product: it
-    moves every bench's figures. Tracking across a carry was not run
-    (docs/failures/loop-model-ss-wires2x.md).
-  - fll_bandwidth and fll_hot have no figure: at ss 105 C the 5 GHz point's low-power response
-    could not be fitted, and signoff keeps no figure of a row with a failed point. The bench now
-    runs a response slower than its record again, longer; run so (`signoff sim ... fll --corner
-    ss --at cwire=0.3e-15` on d2c5dc2), it failed again on a tail of about 15 MHz after the
-    step; ss -40 C read 44.69 MHz. Not redesigned: a wider bank span would put 5 GHz lower in the
-    top band's range (docs/failures/fll-fit-ss-wires2x.md).
-- **Stretch rows:** ripple 8.18 (tt), 27.02 (ss) and 7.69 ps (ff); at -40 C 8.16 ps at tt (the
-  ring started there with the doubled wires) and 169.5 ps at ss; at 105 C no figure (at ff 105 C
-  the run did not start locked: 14.69 ps of phase error at the first acting edge, against
-  +-10 ps; tt 105 C read 17.22 ps); self-adjustment +157 to +175 %.
+- **Held at 2x:** the transistor loop at every corner (held 278.1 to 293.5 ns, settled by 86.5
+  to 101.9 ns, static phase error 1.36 to 8.54 ps). model_agreement read 4.186 / 14.11 / 9.482 % at
+  tt / ss / ff. With ring4 and the bank before the capture it read 51.1 % at ss, because a
+  carry fell in the charging phase. The other held rows:
+  - the carry bench: dip 0.0883 / -0.0211 / 0.1322 MHz, no bad word, scatter at most 0.1164 MHz;
+  - the range: range_high 5.0682 GHz at ss 105 C, 1.4 % above 5.0;
+  - band overlap 3.902 % at least;
+  - swing, and duty 53.838 % at worst;
+  - pushing, 0.1845 %/% at ss -40 C;
+  - the divider and the offset;
+  - jitter, 3.6456 and 4.7922 ps at ss (estimates);
+  - both bandwidth readings and lock time;
+  - the start-up rows, 5.055 ns at worst;
+  - the FLL bandwidth, which now has a figure at every point: 30.114 MHz at ss, 0.114 MHz above
+    its row;
+  - kdco_spread, 18.224 % at ss -40 C.
+- **Failed at 2x:** model_params read 14.915, 19.907 and 16.164 % (limit 10) at tt, ss and ff. The
+  prop unit's step and the FLL's bandwidth follow the wire load, and the committed parameters are
+  the ones made with the wires as set. They were not made again from this run
+  (docs/failures/model-params-wires2x.md; signoff/pending).
+- **Stretch rows:** ripple 11.23 / 17.52 / 9.084 ps, and 122.31 ps at ss -40 C (missed).
+  Self-adjustment read +166.5 to +180.5 %.
 
 ## The design in short
 
@@ -560,15 +551,14 @@ pushing, ripple, loop) were not checked for the start that this bench had (suppl
 and bias nodes from 0 V under uic). The bank's span was not widened (range 2.7 to 5.5 GHz and a fine-gain spread within 15 % at every
 corner are not reached: the margins are the table's), bias_r's low-power bypass switch was not
 resized, and no cascode was tried against the detector's pushing. RVT or LVT cells for the
-logic were not tried again with the decision register in place. Doubled wire loads were not
-repeated on ring5 (`docs/wires2x.md` is of ring4), nor on freq_det's hold, precharge and rail
-comparator; the rail comparator's trip (0.474 to 0.502 V, DC sweeps) stands about 55 mV above the
+logic were not tried again with the decision register in place. Doubled wire loads were run on
+this tree (`docs/wires2x.md`: ring5, freq_det's hold, precharge and rail comparator, the bank's
+capture); the rail comparator's trip (0.474 to 0.502 V, DC sweeps) stands about 55 mV above the
 highest vctrl that the tuning bench's points needed at ss (0.419 V at ss -40 C), and no run looked
 for an overshoot of vctrl to it in acquisition. The charge packet of a major carry that fell in
 the charging phase (about 40 ps of phase at 4 GHz; docs/failures/loop-model-ss-wires2x.md) is
-repaired by the bank's code capture; the carry bench holds it at every corner with the wires as
-set. With the wires doubled the capture was not run (`docs/wires2x.md` is of ring4 and the bank
-before it). Tracking across the carry with the loop locked was run at ss 105 C and N = 16 only
+repaired by the bank's code capture; the carry bench holds it at every corner, with the wires as
+set and doubled. Tracking across the carry with the loop locked was run at ss 105 C and N = 16 only
 (`docs/carry-track.md`); N = 14 and 18, where the locked update lands half a phi period away,
 were not run with the bank before the capture, nor with it.
 

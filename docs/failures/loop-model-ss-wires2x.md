@@ -217,5 +217,6 @@ deck, the same 0.3 fF steps and one 0.15 fF step were run with each.
 
 **Later (2026-12-22):** the bank now takes its word whole, in one discharge phase, so no bit
 switches while Csw charges (cells/csw_bank.sp, "code capture"; docs/failures/bank-retimed-bits.md).
-The carry bench (benches/carry.py) holds it at every corner with the wires as set. This row with
-doubled wires was not run on it.
+The carry bench (benches/carry.py) holds it at every corner with the wires as set. With every wire
+load doubled (make wires2x on d73113a, 2026-12-22; docs/wires2x.md) this row read 4.186 / 14.11 /
+9.482 % at tt / ss / ff, met; the carry rows were met there too.
