@@ -195,10 +195,12 @@ def test_reset_test_passes_on_the_rtl(tmp_path):
     assert logic.run_reset_test(tmp_path) == 0
 
 
-def test_reset_test_catches_a_register_without_reset(tmp_path):
+def planted_reset_unknowns(tmp_path, patch_name):
+    """The reset test's count of unknown output bits on a copy of rtl/ with a planted bug (a patch
+    in tests/cases that says it is a deliberate test bug) applied."""
     if shutil.which("git") is None or shutil.which("iverilog") is None:
         pytest.fail("git or iverilog is not on PATH: the planted bug cannot be tried")
-    patch = ROOT / "tests/cases/reset_bug_band_q.patch"
+    patch = ROOT / "tests/cases" / patch_name
     assert patch.read_text().startswith("DELIBERATE TEST BUG")
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl")
@@ -207,21 +209,15 @@ def test_reset_test_catches_a_register_without_reset(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr   # the bug no longer applies: renew the patch
     work = tmp_path / "work"
     work.mkdir()
-    assert logic.run_reset_test(work, copy / "rtl") == 3     # band[2:0] unknown
+    return logic.run_reset_test(work, copy / "rtl")
+
+
+def test_reset_test_catches_a_register_without_reset(tmp_path):
+    assert planted_reset_unknowns(tmp_path, "reset_bug_band_q.patch") == 3     # band[2:0] unknown
 
 
 def test_reset_test_counts_upd(tmp_path):
-    if shutil.which("git") is None or shutil.which("iverilog") is None:
-        pytest.fail("git or iverilog is not on PATH: the planted bug cannot be tried")
-    patch = ROOT / "tests/cases/reset_bug_upd.patch"
-    assert patch.read_text().startswith("DELIBERATE TEST BUG")
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "rtl", copy / "rtl")
-    done = subprocess.run(["git", "apply", "-p1", str(patch)], cwd=copy, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr   # the bug no longer applies: renew the patch
-    work = tmp_path / "work"
-    work.mkdir()
-    assert logic.run_reset_test(work, copy / "rtl") == 1     # upd unknown
+    assert planted_reset_unknowns(tmp_path, "reset_bug_upd.patch") == 1        # upd unknown
 
 
 def build_and_run(work, rtl, top, args):
