@@ -44,7 +44,12 @@ Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`
 clone of commit d73113a, 2026-12-22 (from 05:28 UTC; 1:07:21 of wall time and 23072 s of user CPU
 by GNU time), on this machine's eight cores with an empty HOME and CI=true: **SIGNOFF PASS**, the
 spec check 60 of 60 items in 3057 s and the faults 5 of 5 in 925 s; 1277 unit tests passed and
-the one listed miss stayed a miss.
+the one listed miss stayed a miss. After this run only these changed: the docs drawn from it (this
+README, the plots, docs/datasheet.md, docs/wires2x.md, the text of two rows of signoff/pending),
+scripts/wires2x.py's reading of the loop bench's two-line loop_preset.txt with its test, and one
+helper shared by two tests of tests/test_logic_bench.py. Nothing that signoff run runs changed.
+On a clean clone of the final tree, `make unit` passed 1278 with the one listed miss. `.ci/run` was
+not run again on that tree.
 
 Against the CI run of 34fdf18 (its figures in brackets; both runs on this machine), the product
 changed in these parts, and these figures moved with them (every figure in the table below is
