@@ -172,9 +172,9 @@ def test_latency_aperture_and_phase_pick_the_worst_in_both_orders():
     ld = np.array([6.2e-9, 9.4e-9, 12.0e-9])
     for upd in ([5.0e-9, 8.0e-9], [5.2e-9, 7.9e-9]):
         lat = carry.latencies(upd, ld, 11e-9)
-        assert lat == pytest.approx([6.2e-9 - upd[0], 9.4e-9 - upd[1]])
-    assert max(carry.latencies([5.0e-9, 8.0e-9], ld, 11e-9)) == pytest.approx(1.4e-9)
-    assert min(carry.latencies([5.2e-9, 7.9e-9], ld, 11e-9)) == pytest.approx(1.0e-9)
+        assert lat == pytest.approx([6.2e-9 - upd[0], 9.4e-9 - upd[1]], rel=1e-9, abs=0)
+    assert max(carry.latencies([5.0e-9, 8.0e-9], ld, 11e-9)) == pytest.approx(1.4e-9, rel=1e-9, abs=0)
+    assert min(carry.latencies([5.2e-9, 7.9e-9], ld, 11e-9)) == pytest.approx(1.0e-9, rel=1e-9, abs=0)
     with pytest.raises(carry.CarryError):
         carry.latencies([5.0e-9, 6.0e-9], ld, 11e-9)                 # no ld before the next step
     cks = np.arange(0.0, 10e-9, 500e-12) + 20e-12
@@ -193,7 +193,7 @@ def test_latency_aperture_and_phase_pick_the_worst_in_both_orders():
 
 def test_crossings_refuse_garbled_waves():
     t = np.linspace(0, 1e-9, 11)
-    assert carry.crossings(t, np.where(t > 0.45e-9, VDD, 0.0), VDD / 2) == pytest.approx([0.45e-9])
+    assert carry.crossings(t, np.where(t > 0.45e-9, VDD, 0.0), VDD / 2) == pytest.approx([0.45e-9], rel=1e-9, abs=0)
     assert len(carry.crossings(t, np.zeros_like(t), VDD / 2)) == 0
     for bad in (np.where(t > 0.5e-9, np.nan, 0.0), np.zeros(5)):
         with pytest.raises(carry.CarryError):
@@ -207,7 +207,7 @@ def test_the_steps_are_placed_on_run_a_edges_with_the_slip():
     cks = phi + 30e-12
     phi_at, period = carry.predictor(phi, carry.REF_STOP_S)
     cks_at, _ = carry.predictor(cks, carry.REF_STOP_S)
-    assert period == pytest.approx(500e-12)
+    assert period == pytest.approx(500e-12, rel=1e-9, abs=0)
     targets = carry.step_targets(phi_at, cks_at, period)
     assert len(targets) == carry.STEPS == 24
     # the first step on a cks rise of run (a), at its offset; each later one with its slip
@@ -221,11 +221,11 @@ def test_the_steps_are_placed_on_run_a_edges_with_the_slip():
         assert min(off, 500e-12 - off) < 1e-15
     # the slip: a whole gap at code B a pair of steps (2.55 ps at the design's share), the gap less
     # the lag before a step back to code A (1.91 ps)
-    assert carry.slip_before(0) == 0 and carry.slip_before(2) == pytest.approx(carry.SLIP_SHARE * carry.T_GAP_S)
-    assert carry.SLIP_SHARE * carry.T_GAP_S == pytest.approx(2.55e-12, rel=0.01)
-    assert carry.slip_before(1) == pytest.approx(1.91e-12, rel=0.01)
-    assert carry.slip_before(3) == pytest.approx(carry.slip_before(2) + carry.slip_before(1))
-    assert carry.slip_before(4) == pytest.approx(2 * carry.slip_before(2))
+    assert carry.slip_before(0) == 0 and carry.slip_before(2) == pytest.approx(carry.SLIP_SHARE * carry.T_GAP_S, rel=1e-9, abs=0)
+    assert carry.SLIP_SHARE * carry.T_GAP_S == pytest.approx(2.55e-12, rel=0.01, abs=0)
+    assert carry.slip_before(1) == pytest.approx(1.91e-12, rel=0.01, abs=0)
+    assert carry.slip_before(3) == pytest.approx(carry.slip_before(2) + carry.slip_before(1), rel=1e-9, abs=0)
+    assert carry.slip_before(4) == pytest.approx(2 * carry.slip_before(2), rel=1e-9, abs=0)
     assert all(abs(x) <= carry.APERTURE_S - 3e-12 + 1e-18 for x in carry.APERTURE_OFFSETS_S)
     assert all(b - a > 7e-9 for a, b in zip(targets, targets[1:])) and targets[-1] < carry.STEP_STOP_S - 4e-9
     with pytest.raises(carry.CarryError):
