@@ -39,8 +39,9 @@
 // upd 0, lock 0, lol 0, cal_fail 0, nsel from N = 16 (0000).
 // The code-update flag upd: cells/csw_bank.sp takes the fine and prop code whole, only in its
 // discharge phase. It passes upd through a synchroniser of two flip-flops on a fout/2-rate clock
-// (phi) and loads all eleven bits (fine0..9, prop) in one discharge phase 2 to 3 periods of phi
-// after upd toggles (4 if the first stage goes metastable): under 3 ns at 2.7 GHz, inside the
+// (phi) and loads all eleven bits (fine0..9, prop) in one discharge phase 1.5 to 2.5 periods of
+// phi after upd toggles (one more if the first stage goes metastable; the word acts from the
+// charging phase after it, 2 to 3 periods after the toggle): under 3 ns at 2.7 GHz, inside the
 // reference's 4 ns, so a load is over before the next edge changes a code. upd is a register on
 // the falling edge, reset 0 (asynchronously, on rst_ni as the others), toggled at EVERY active
 // edge out of reset. Every code (fine, prop and the rest) changes only at these edges, so upd
@@ -48,7 +49,7 @@
 // needs no compare of the new code with the old, so nothing is added to the critical path from
 // sgn through dlf's last mux into fine and prop (upd's next value depends on upd alone). The
 // bank captures nothing else (band, rband, lp, en, nsel are not captured), and while en = 0 its
-// latches are transparent: in reset (en 0, upd 0 whatever it was) the bank takes the reset code
+// code gates are open: in reset (en 0, upd 0 whatever it was) the bank takes the reset code
 // with no toggle. flow/constraint.sdc times upd, fine and prop so that every fine and prop bit
 // settles within one phi period (364 ps at 5.5 GHz) of upd's edge.
 //
@@ -67,7 +68,7 @@
 //   prop       Csw proportional unit (csw_bank prop), 1 = more capacitance
 //   upd        code-update flag for csw_bank's capture of fine and prop: toggles at every active
 //              edge out of reset (every code changes only there), so each toggle tells the bank
-//              to load fine and prop 2 to 3 periods of its fout/2 clock later; reset 0
+//              to load fine and prop 1.5 to 2.5 periods of its fout/2 clock later; reset 0
 //   rband      ring range band (ring5 rband0..rband1)
 //   lp         bias mode, 1 = low power (about 0.6 mA of detector current), 0 = low noise (1 mA)
 //   en         bias enable
