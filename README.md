@@ -47,9 +47,11 @@ spec check 60 of 60 items in 3057 s and the faults 5 of 5 in 925 s; 1277 unit te
 the one listed miss stayed a miss. After this run only these changed: the docs drawn from it (this
 README, the plots, docs/datasheet.md, docs/wires2x.md, the text of two rows of signoff/pending),
 scripts/wires2x.py's reading of the loop bench's two-line loop_preset.txt with its test, and one
-helper shared by two tests of tests/test_logic_bench.py. Nothing that signoff run runs changed.
-On a clean clone of the final tree, `make unit` passed 1278 with the one listed miss. `.ci/run` was
-not run again on that tree.
+helper shared by two tests of tests/test_logic_bench.py, tests/test_carry.py's tolerances on
+times, comments in rtl/oscsampclk_ctrl.sv's header, and model/params/logic_power.txt made again
+for rtl/'s digest (0.7212 mW, the same). On a clean clone of the final tree `make unit` passed
+1278 with the one listed miss, and the logic bench passed. `.ci/run` was not run again on that
+tree.
 
 Against the CI run of 34fdf18 (its figures in brackets; both runs on this machine), the product
 changed in these parts, and these figures moved with them (every figure in the table below is
