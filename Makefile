@@ -19,6 +19,8 @@
 #   make plot-layout           the routed logic's PNG (docs/routed_logic.png) from make logic's flow run
 #   make datasheet             docs/datasheet.md from the last signoff run that make test left
 #   make datasheet-logic       only the logic's ports and register map in docs/datasheet.md, from rtl/ now
+#   make readme-table          the README's results table from the last signoff run that make test left,
+#                              each row with its least margin (scripts/readme_table.py)
 #   make test                  the unit tests, then signoff run on every configuration, then pending
 SHELL  := /bin/bash
 CORNER ?= tt
@@ -31,7 +33,7 @@ DEPS   := build/.deps
 BLOCKS := tuning pushing fll divider offset
 
 .PHONY: all deps cosim loop blocks model budget logic logic-power params wires2x carry-track unit lint test plot \
-        plot-tuning plot-layout datasheet datasheet-logic clean
+        plot-tuning plot-layout datasheet datasheet-logic readme-table clean
 
 all: cosim
 
@@ -172,6 +174,11 @@ datasheet: deps
 # run needed; a line under the datasheet's first says so and names the commit), the rest kept.
 datasheet-logic: deps
 	$(PYTHON) scripts/datasheet.py --logic-from-tree --out docs/datasheet.md
+
+# The README's results table: the run's spec/table.md with each row's least margin over every value
+# the run gave it (its corners and temperatures), in the row's unit and in % of its limit.
+readme-table: deps
+	$(PYTHON) scripts/readme_table.py --run build/signoff/oscsampclk --readme README.md
 
 clean:
 	rm -rf build/cosim build/signoff build/.deps
