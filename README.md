@@ -41,17 +41,14 @@ block and each bench's cost.
 ## Results
 
 Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean
-clone of commit d73113a, 2026-12-22 (from 05:28 UTC; 1:07:21 of wall time and 23072 s of user CPU
+clone of commit 2d2ca6f, 2026-12-22 (from 08:41 UTC; 1:02:06 of wall time and 20906 s of user CPU
 by GNU time), on this machine's eight cores with an empty HOME and CI=true: **SIGNOFF PASS**, the
-spec check 60 of 60 items in 3057 s and the faults 5 of 5 in 925 s; 1277 unit tests passed and
-the one listed miss stayed a miss. After this run only these changed: the docs drawn from it (this
-README, the plots, docs/datasheet.md, docs/wires2x.md, the text of two rows of signoff/pending),
-scripts/wires2x.py's reading of the loop bench's two-line loop_preset.txt with its test, and one
-helper shared by two tests of tests/test_logic_bench.py, tests/test_carry.py's tolerances on
-times, comments in rtl/oscsampclk_ctrl.sv's header, and model/params/logic_power.txt made again
-for rtl/'s digest (0.7212 mW, the same). On a clean clone of the final tree `make unit` passed
-1278 with the one listed miss, and the logic bench passed. `.ci/run` was not run again on that
-tree.
+spec check 60 of 60 items in 2904 s and the faults 5 of 5 in 771 s; 1278 unit tests passed and
+the one listed miss stayed a miss. Every figure of its spec/table.md is the same as that of the CI
+run of d73113a (the same cells, benches and logic; after d73113a only docs, tests, comments and a
+generator's reading changed), so the text below, which was written from d73113a's run, holds for
+it; the cost section keeps d73113a's CPU seconds. After 2d2ca6f the README's table got its two
+margin columns (scripts/readme_table.py, `make readme-table`, from 2d2ca6f's run folder).
 
 Against the CI run of 34fdf18 (its figures in brackets; both runs on this machine), the product
 changed in these parts, and these figures moved with them (every figure in the table below is
@@ -88,74 +85,76 @@ this run's):
   pushing_cold 0.1928 %/% at ss -40 C (0.1904), kdco_spread
   18.386 % at ss -40 C (18.37), the worst start 4.486 ns
   (4.486).
-Copied from the run's `spec/table.md`:
+The run's `spec/table.md`, with each row's least margin over every value the run gave it (its
+corners and temperatures) added by `make readme-table`: in the row's unit, negative outside, and
+in % of the limit it is measured to (blank for a limit of 0):
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 314.65 | ns | tt | 314.65 | 314.65 | met on the schematic |
-| time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 65.35 | ns | tt | 65.35 | 65.35 | met on the schematic |
-| lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 283.16 | ns | ff | 283.16 | 314.65 | met on the schematic |
-| time from the start, with the phase step, until the phase error stays in the lock window (transistors, logic co-simulated) | at most 1000 | 96.842 | ns | ff | 65.35 | 96.842 | met on the schematic |
-| the reference phase step that the run starts with (transistors) | at least 100 | 145.06 | ps | ss | 145.06 | 145.06 | met on the schematic |
-| half-width of the lock window that settle_ns and held_ns use (transistors) | at most 25 | 25 | ps | tt | 25 | 25 | met on the schematic |
-| mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 11.221 | ps | ff | 3.5715 | 11.221 | met on the schematic |
-| output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 81.786 | ppm | ss | 77.628 | 81.786 | met on the schematic |
-| largest relative difference between model and transistors in the response to the same reference phase step: time to the first zero crossing of the phase error, and peak frequency excursion (model against transistors) | at most 20 | 11.44 | % | tt | 8.358 | 11.44 | met on the schematic |
-| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed (transistors) | at most 30 | 13.17 | ps | ss | 7.5 | 13.17 | met on the schematic (stretch) |
-| failed checks of the self-checking SystemVerilog bench, its loops closed around the real-number models | at most 0 | 0 |  | tt | 0 | 0 | met |
-| cases that the self-checking bench ran | at least 8 | 18 |  | tt | 18 | 18 | met |
-| the case that asks for a frequency outside the bands ends with calibration failure flagged and no lock claimed | at least 1 | 1 |  | tt | 1 | 1 | met |
-| outputs of the logic that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| clock period that the flow times the logic at (the 250 MHz reference or faster) | at most 4 | 4 | ns | tt | 4 | 4 | met |
-| on-chip-variation derate, early and late, in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| worst setup slack of the routed logic at the kit's slow corner | at least 0 | 0.0662 | ns | tt | 0.0662 | 0.0662 | met |
-| worst hold slack of the routed logic at the kit's slow corner | at least 0 | 0.0458 | ns | tt | 0.0458 | 0.0458 | met |
-| worst setup slack of the routed logic at the kit's fast corner | at least 0 | 0.1574 | ns | tt | 0.1574 | 0.1574 | met |
-| worst hold slack of the routed logic at the kit's fast corner | at least 0 | 0.018 | ns | tt | 0.018 | 0.018 | met |
-| violations that the detailed router's checker reports on the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-noise mode (model, estimate from .noise and impulse sensitivity) | at most 5 | 3.7231 | ps | ss | 2.7312 | 3.7231 | met on the schematic |
-| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-power mode (model, estimate from .noise and impulse sensitivity) | at most 10 | 4.8306 | ps | ss | 3.9544 | 4.8306 | met on the schematic |
-| bang-bang loop bandwidth in low-noise mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.8932 | MHz | ff | 2.8932 | 2.9712 | met on the schematic |
-| bang-bang loop bandwidth in low-power mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.1694 | MHz | ff | 2.1694 | 2.3923 | met on the schematic |
-| time to phase lock from the preset band, the worst of N = 12 to 20 (model, with the real logic) | at most 4 | 2.832 | us | tt | 2.32 | 2.832 | met on the schematic |
-| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 2.5082 | mW | tt | 2.5082 | 2.5082 | met on the schematic |
-| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.8059 | mW | tt | 1.8059 | 1.8059 | met on the schematic |
-| largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 | 4.5062 | % | tt | 0.872 | 4.5062 | met on the schematic |
-| jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 | 181.44 | % | tt | 172.91 | 181.44 | missed on the schematic (stretch) |
-| lowest frequency reached with the FLL in regulation, lowest band at its slowest code (transistors) | at most 3 | 2.8853 | GHz | ff temp=105 | 2.0336 | 2.8853 | met on the schematic |
-| highest frequency reached with the FLL in regulation, highest band at its fastest code (transistors) | at least 5 | 5.2055 | GHz | ss temp=-40 | 5.2055 | 7.1927 | met on the schematic |
-| least overlap of adjacent bands, as a share of the frequency where they meet (transistors) | at least 3 | 3.927 | % | ss temp=105 | 3.927 | 4.189 | met on the schematic |
-| fine-code DCO gain at 4 GHz against the typical corner's (0.70 V, 25 C, nominal passives, simulated in the same run), before trim (transistors) | at least -20, at most 20 | 18.386 | % | ss temp=-40 | -18.162 | 18.386 | met on the schematic |
-| swing at the 20 fF ADC clock load at 5.0 GHz, as a share of the supply (transistors) | at least 90 | 98.968 | % | ss temp=105 | 98.968 | 101.24 | met on the schematic |
-| duty cycle at the 20 fF ADC clock load, at 3.0 and 5.0 GHz, the worst (transistors) | at least 45, at most 55 | 54.294 | % | ff temp=105 | 51.895 | 54.294 | met on the schematic |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute (transistors) | at most 0.2 | 0.1607 | %/% | ss | 0.1347 | 0.1607 | met on the schematic |
-| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes (transistors) | at least 30 | 46.729 | MHz | ss | 46.729 | 113.38 | met on the schematic |
-| ratios 12 to 20 in steps of 2 that do not divide exactly, counted at 2.7 and 5.5 GHz input (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| input-referred offset of the bang-bang detector, 3 sigma over fixed seeds, 15 mV sigma threshold mismatch (transistors) | at most 8 | 4.7527 | ps | ss | 2.9928 | 4.7527 | met on the schematic |
-| threshold-offset sigma that the mismatch run applied to every transistor (transistors) | at least 15 | 15 | mV | tt | 15 | 15 | met on the schematic |
-| mismatch samples, each with its own fixed seed (transistors) | at least 30 | 30 |  | tt | 30 | 30 | met on the schematic |
-| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at -40 C (transistors, the project's own row) | at least 30 | 54.765 | MHz | ss temp=-40 | 54.765 | 100.53 | met on the schematic |
-| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at 105 C (transistors, the project's own row) | at least 30 | 94.497 | MHz | tt temp=105 | 94.497 | 143.13 | met on the schematic |
-| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at -40 C (transistors, the project's own row) | at most 30 | 15.057 | ps | ss temp=-40 | 8.769 | 15.057 | met on the schematic (stretch) |
-| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at 105 C (transistors, the project's own row) | at most 30 | 13.319 | ps | tt temp=105 | 7.408 | 13.319 | met on the schematic (stretch) |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at -40 C (transistors, the project's own row) | at most 0.2 | 0.1928 | %/% | ss temp=-40 | 0.157 | 0.1928 | met on the schematic |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at 105 C (transistors, the project's own row) | at most 0.2 | 0.1197 | %/% | tt temp=105 | 0.1073 | 0.1197 | met on the schematic |
-| worst time from power-up, an en rise after 2, 8 or 32 ns low or from the bias off, the ring's latched pattern or a 5 % supply step until the ADC clock stays within 5 % of its settled frequency, FLL closed (transistors, the project's own row) | at most 10 | 4.486 | ns | ss | 2.604 | 4.486 | met on the schematic |
-| start-up cases whose ADC clock is not within 5 % of its settled frequency within 10 ns and by the end of its window, settled there, FLL closed (transistors, the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| worst start-up time of the ADC clock (startup_time's cases), at -40 C (transistors, the project's own row) | at most 10 | 4.69 | ns | ss temp=-40 | 3.477 | 4.69 | met on the schematic |
-| start-up cases missed within 10 ns (startup_misses's cases), at -40 C (transistors, the project's own row) | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | met on the schematic |
-| worst start-up time of the ADC clock (startup_time's cases), at 105 C (transistors, the project's own row) | at most 10 | 3.431 | ns | tt temp=105 | 3.158 | 3.431 | met on the schematic |
-| start-up cases missed within 10 ns (startup_misses's cases), at 105 C (transistors, the project's own row) | at most 0 | 0 |  | tt temp=105 | 0 | 0 | met on the schematic |
-| latest first edge of the divider's output fb after en rises (power-up, en low for 2, 8 and 32 ns, the bias off), from en's edge, against the watchdog's quiet time of 8 reference cycles, FLL closed (transistors, the project's own row) | at most 32 | 4.852 | ns | ss | 3.646 | 4.852 | met on the schematic |
-| latest first fb edge after en rises (startup_fb's cases), at -40 C (transistors, the project's own row) | at most 32 | 4.195 | ns | tt temp=-40 | 3.64 | 4.195 | met on the schematic |
-| latest first fb edge after en rises (startup_fb's cases), at 105 C (transistors, the project's own row) | at most 32 | 4.276 | ns | tt temp=105 | 2.104 | 4.276 | met on the schematic |
-| largest one-reference-period (4 ns) frequency dip over 24 fine-code steps 511/prop 0 <-> 512/prop 1 (every latched bit changing; twenty phases of phi and four at the synchroniser's clock edge), against each step's lower settled frequency, FLL closed, low-noise mode (transistors, the project's own row) | at most 1 | 0.2297 | MHz | tt | -0 | 0.2297 | met on the schematic |
-| switching periods (Csw charging, g1 high) in which csw_bank's latched word is neither the old nor the new code, or a latched bit changes, over carry_dip's 24 steps (transistors, the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| the carry bench's floor: carry_dip's measure on the reference run with the codes held, at the windows of its first two steps (transistors, the project's own row) | at most 0.25 | 0.1312 | MHz | tt | -0.2301 | 0.1312 | met on the schematic |
-| least distance of a carry step's upd crossing to a rising edge of csw_bank's synchroniser clock cks: shows that the steps reached the synchroniser's aperture (transistors, the project's own row) | at most 5 | 0.549 | ps | tt | 0.009 | 0.549 | met on the schematic |
-| bang-bang loop bandwidth in low-noise mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 4.9854 | MHz | ss | 4.8371 | 4.9854 | met on the schematic |
-| bang-bang loop bandwidth in low-power mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 3.698 | MHz | ff | 3.698 | 4.0764 | met on the schematic |
-| inputs, outputs and timing endpoints of the logic, as synthesised by the flow, that no constraint times (the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin | Margin % |
+|---|---|---|---|---|---|---|---|---|---|
+| lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 314.65 | ns | tt | 314.65 | 314.65 | met on the schematic | 64.65 | 25.9 % |
+| time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 65.35 | ns | tt | 65.35 | 65.35 | met on the schematic | 934.65 | 93.5 % |
+| lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 283.16 | ns | ff | 283.16 | 314.65 | met on the schematic | 33.158 | 13.3 % |
+| time from the start, with the phase step, until the phase error stays in the lock window (transistors, logic co-simulated) | at most 1000 | 96.842 | ns | ff | 65.35 | 96.842 | met on the schematic | 903.16 | 90.3 % |
+| the reference phase step that the run starts with (transistors) | at least 100 | 145.06 | ps | ss | 145.06 | 145.06 | met on the schematic | 45.056 | 45.1 % |
+| half-width of the lock window that settle_ns and held_ns use (transistors) | at most 25 | 25 | ps | tt | 25 | 25 | met on the schematic | 0 | 0 % |
+| mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 11.221 | ps | ff | 3.5715 | 11.221 | met on the schematic | 0.7788 | 6.49 % |
+| output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 81.786 | ppm | ss | 77.628 | 81.786 | met on the schematic | 118.21 | 59.1 % |
+| largest relative difference between model and transistors in the response to the same reference phase step: time to the first zero crossing of the phase error, and peak frequency excursion (model against transistors) | at most 20 | 11.44 | % | tt | 8.358 | 11.44 | met on the schematic | 8.56 | 42.8 % |
+| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed (transistors) | at most 30 | 13.17 | ps | ss | 7.5 | 13.17 | met on the schematic (stretch) | 16.83 | 56.1 % |
+| failed checks of the self-checking SystemVerilog bench, its loops closed around the real-number models | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |  |
+| cases that the self-checking bench ran | at least 8 | 18 |  | tt | 18 | 18 | met | 10 | 125 % |
+| the case that asks for a frequency outside the bands ends with calibration failure flagged and no lock claimed | at least 1 | 1 |  | tt | 1 | 1 | met | 0 | 0 % |
+| outputs of the logic that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |  |
+| clock period that the flow times the logic at (the 250 MHz reference or faster) | at most 4 | 4 | ns | tt | 4 | 4 | met | 0 | 0 % |
+| on-chip-variation derate, early and late, in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met | 0 | 0 % |
+| worst setup slack of the routed logic at the kit's slow corner | at least 0 | 0.0662 | ns | tt | 0.0662 | 0.0662 | met | 0.0662 |  |
+| worst hold slack of the routed logic at the kit's slow corner | at least 0 | 0.0458 | ns | tt | 0.0458 | 0.0458 | met | 0.0458 |  |
+| worst setup slack of the routed logic at the kit's fast corner | at least 0 | 0.1574 | ns | tt | 0.1574 | 0.1574 | met | 0.1574 |  |
+| worst hold slack of the routed logic at the kit's fast corner | at least 0 | 0.018 | ns | tt | 0.018 | 0.018 | met | 0.018 |  |
+| violations that the detailed router's checker reports on the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |  |
+| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-noise mode (model, estimate from .noise and impulse sensitivity) | at most 5 | 3.7231 | ps | ss | 2.7312 | 3.7231 | met on the schematic | 1.2769 | 25.5 % |
+| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-power mode (model, estimate from .noise and impulse sensitivity) | at most 10 | 4.8306 | ps | ss | 3.9544 | 4.8306 | met on the schematic | 5.1694 | 51.7 % |
+| bang-bang loop bandwidth in low-noise mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.8932 | MHz | ff | 2.8932 | 2.9712 | met on the schematic | 0.8932 | 44.7 % |
+| bang-bang loop bandwidth in low-power mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.1694 | MHz | ff | 2.1694 | 2.3923 | met on the schematic | 0.1694 | 8.47 % |
+| time to phase lock from the preset band, the worst of N = 12 to 20 (model, with the real logic) | at most 4 | 2.832 | us | tt | 2.32 | 2.832 | met on the schematic | 1.168 | 29.2 % |
+| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 2.5082 | mW | tt | 2.5082 | 2.5082 | met on the schematic | 17.492 | 87.5 % |
+| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.8059 | mW | tt | 1.8059 | 1.8059 | met on the schematic | 9.1941 | 83.6 % |
+| largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 | 4.5062 | % | tt | 0.872 | 4.5062 | met on the schematic | 5.4938 | 54.9 % |
+| jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 | 181.44 | % | tt | 172.91 | 181.44 | missed on the schematic (stretch) | -156.44 | -626 % |
+| lowest frequency reached with the FLL in regulation, lowest band at its slowest code (transistors) | at most 3 | 2.8853 | GHz | ff temp=105 | 2.0336 | 2.8853 | met on the schematic | 0.1147 | 3.82 % |
+| highest frequency reached with the FLL in regulation, highest band at its fastest code (transistors) | at least 5 | 5.2055 | GHz | ss temp=-40 | 5.2055 | 7.1927 | met on the schematic | 0.2055 | 4.11 % |
+| least overlap of adjacent bands, as a share of the frequency where they meet (transistors) | at least 3 | 3.927 | % | ss temp=105 | 3.927 | 4.189 | met on the schematic | 0.927 | 30.9 % |
+| fine-code DCO gain at 4 GHz against the typical corner's (0.70 V, 25 C, nominal passives, simulated in the same run), before trim (transistors) | at least -20, at most 20 | 18.386 | % | ss temp=-40 | -18.162 | 18.386 | met on the schematic | 1.614 | 8.07 % |
+| swing at the 20 fF ADC clock load at 5.0 GHz, as a share of the supply (transistors) | at least 90 | 98.968 | % | ss temp=105 | 98.968 | 101.24 | met on the schematic | 8.968 | 9.96 % |
+| duty cycle at the 20 fF ADC clock load, at 3.0 and 5.0 GHz, the worst (transistors) | at least 45, at most 55 | 54.294 | % | ff temp=105 | 51.895 | 54.294 | met on the schematic | 0.706 | 1.28 % |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute (transistors) | at most 0.2 | 0.1607 | %/% | ss | 0.1347 | 0.1607 | met on the schematic | 0.0393 | 19.6 % |
+| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes (transistors) | at least 30 | 46.729 | MHz | ss | 46.729 | 113.38 | met on the schematic | 16.729 | 55.8 % |
+| ratios 12 to 20 in steps of 2 that do not divide exactly, counted at 2.7 and 5.5 GHz input (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | 0 |  |
+| input-referred offset of the bang-bang detector, 3 sigma over fixed seeds, 15 mV sigma threshold mismatch (transistors) | at most 8 | 4.7527 | ps | ss | 2.9928 | 4.7527 | met on the schematic | 3.2473 | 40.6 % |
+| threshold-offset sigma that the mismatch run applied to every transistor (transistors) | at least 15 | 15 | mV | tt | 15 | 15 | met on the schematic | 0 | 0 % |
+| mismatch samples, each with its own fixed seed (transistors) | at least 30 | 30 |  | tt | 30 | 30 | met on the schematic | 0 | 0 % |
+| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at -40 C (transistors, the project's own row) | at least 30 | 54.765 | MHz | ss temp=-40 | 54.765 | 100.53 | met on the schematic | 24.765 | 82.5 % |
+| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at 105 C (transistors, the project's own row) | at least 30 | 94.497 | MHz | tt temp=105 | 94.497 | 143.13 | met on the schematic | 64.497 | 215 % |
+| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at -40 C (transistors, the project's own row) | at most 30 | 15.057 | ps | ss temp=-40 | 8.769 | 15.057 | met on the schematic (stretch) | 14.943 | 49.8 % |
+| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at 105 C (transistors, the project's own row) | at most 30 | 13.319 | ps | tt temp=105 | 7.408 | 13.319 | met on the schematic (stretch) | 16.681 | 55.6 % |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at -40 C (transistors, the project's own row) | at most 0.2 | 0.1928 | %/% | ss temp=-40 | 0.157 | 0.1928 | met on the schematic | 0.0072 | 3.6 % |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at 105 C (transistors, the project's own row) | at most 0.2 | 0.1197 | %/% | tt temp=105 | 0.1073 | 0.1197 | met on the schematic | 0.0803 | 40.2 % |
+| worst time from power-up, an en rise after 2, 8 or 32 ns low or from the bias off, the ring's latched pattern or a 5 % supply step until the ADC clock stays within 5 % of its settled frequency, FLL closed (transistors, the project's own row) | at most 10 | 4.486 | ns | ss | 2.604 | 4.486 | met on the schematic | 5.514 | 55.1 % |
+| start-up cases whose ADC clock is not within 5 % of its settled frequency within 10 ns and by the end of its window, settled there, FLL closed (transistors, the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | 0 |  |
+| worst start-up time of the ADC clock (startup_time's cases), at -40 C (transistors, the project's own row) | at most 10 | 4.69 | ns | ss temp=-40 | 3.477 | 4.69 | met on the schematic | 5.31 | 53.1 % |
+| start-up cases missed within 10 ns (startup_misses's cases), at -40 C (transistors, the project's own row) | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | met on the schematic | 0 |  |
+| worst start-up time of the ADC clock (startup_time's cases), at 105 C (transistors, the project's own row) | at most 10 | 3.431 | ns | tt temp=105 | 3.158 | 3.431 | met on the schematic | 6.569 | 65.7 % |
+| start-up cases missed within 10 ns (startup_misses's cases), at 105 C (transistors, the project's own row) | at most 0 | 0 |  | tt temp=105 | 0 | 0 | met on the schematic | 0 |  |
+| latest first edge of the divider's output fb after en rises (power-up, en low for 2, 8 and 32 ns, the bias off), from en's edge, against the watchdog's quiet time of 8 reference cycles, FLL closed (transistors, the project's own row) | at most 32 | 4.852 | ns | ss | 3.646 | 4.852 | met on the schematic | 27.148 | 84.8 % |
+| latest first fb edge after en rises (startup_fb's cases), at -40 C (transistors, the project's own row) | at most 32 | 4.195 | ns | tt temp=-40 | 3.64 | 4.195 | met on the schematic | 27.805 | 86.9 % |
+| latest first fb edge after en rises (startup_fb's cases), at 105 C (transistors, the project's own row) | at most 32 | 4.276 | ns | tt temp=105 | 2.104 | 4.276 | met on the schematic | 27.724 | 86.6 % |
+| largest one-reference-period (4 ns) frequency dip over 24 fine-code steps 511/prop 0 <-> 512/prop 1 (every latched bit changing; twenty phases of phi and four at the synchroniser's clock edge), against each step's lower settled frequency, FLL closed, low-noise mode (transistors, the project's own row) | at most 1 | 0.2297 | MHz | tt | -0 | 0.2297 | met on the schematic | 0.7703 | 77 % |
+| switching periods (Csw charging, g1 high) in which csw_bank's latched word is neither the old nor the new code, or a latched bit changes, over carry_dip's 24 steps (transistors, the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | 0 |  |
+| the carry bench's floor: carry_dip's measure on the reference run with the codes held, at the windows of its first two steps (transistors, the project's own row) | at most 0.25 | 0.1312 | MHz | tt | -0.2301 | 0.1312 | met on the schematic | 0.1188 | 47.5 % |
+| least distance of a carry step's upd crossing to a rising edge of csw_bank's synchroniser clock cks: shows that the steps reached the synchroniser's aperture (transistors, the project's own row) | at most 5 | 0.549 | ps | tt | 0.009 | 0.549 | met on the schematic | 4.451 | 89 % |
+| bang-bang loop bandwidth in low-noise mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 4.9854 | MHz | ss | 4.8371 | 4.9854 | met on the schematic | 1.0146 | 16.9 % |
+| bang-bang loop bandwidth in low-power mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 3.698 | MHz | ff | 3.698 | 4.0764 | met on the schematic | 1.698 | 84.9 % |
+| inputs, outputs and timing endpoints of the logic, as synthesised by the flow, that no constraint times (the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |  |
 
 Every figure marked "on the schematic" comes from the schematic netlists of the eight leaf cells
 in ngspice at the three corners (no layout: on ASAP7 nothing analog is drawn; wire loads of
