@@ -3,7 +3,7 @@
 
 Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR; its decks are
 benches/dco_closed.sp (the DCO's four leaf cells with the divider, tspc_div2 and its three
-div23_cell, on p0 and clk_buf with 20 fF on n0), filled by benches/dco_closed.py with
+div23_cell, on p0 and clk_buf with 20 fF on n0 and p0), filled by benches/dco_closed.py with
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Low-noise mode (lp = 0), rband = 1; the divider's ratio is
 irrelevant (no phase loop).
 

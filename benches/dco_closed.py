@@ -3,7 +3,7 @@ carry benches share.
 
 The deck is benches/dco_closed.sp: bias_r, freq_det, csw_bank and ring5 connected as cells/dco.sp
 connects them, each on its own supply ammeter, loaded as in the top (tspc_div2 on p0 making
-phi/phib, the divider's three div23_cell after it, clk_buf on n0 into 20 fF). This module fills its fields (the
+phi/phib, the divider's three div23_cell after it, clk_buf on n0 and p0 into 20 fF). This module fills its fields (the
 corner's header and cells, the code levels, the start state, the code sources for the deck's number
 of steps, the saved vectors) and writes its .control section: one or more transient runs in one
 ngspice process, each after its own alterparam lines.

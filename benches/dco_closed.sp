@@ -6,7 +6,7 @@
 *   ammeter so that the bench reads every block's supply current. Loads as in the top: tspc_div2
 *   on p0 makes phi/phib for csw_bank, and its q clocks the divider's chain of three div23_cell as
 *   cells/divider.sp connects them (ratio 16; the three cells on one ammeter, with the gate load
-*   that stands for the detector's fb input), fb loaded by those gates; clk_buf on n0 drives the
+*   that stands for the detector's fb input), fb loaded by those gates; clk_buf on n0 and p0 drives the
 *   20 fF ADC clock load.
 *   The DCO and its loads share one supply, vdd*sup (the pushing bench varies sup); the code lines
 *   come from the logic's supply (vdd) through 1 kohm (its output driver) with 20 ps edges, each
@@ -77,7 +77,7 @@ Xc1 vdd_div23 0 f1 m2 0 0 f2 m1 div23_cell
 Xc2 vdd_div23 0 f2 vdd_div23 0 0 f3 m2 div23_cell
 Nfbp xb fb vdd_s vdd_s pmos_rvt l=20n nfin=2
 Nfbn xb fb 0 0 nmos_rvt l=20n nfin=2
-Xbuf vdd_buf 0 n0 clk_adc clk_buf
+Xbuf vdd_buf 0 n0 p0 clk_adc clk_buf
 * the ADC's input, not the IP's: not scaled by cfac
 Cadc clk_adc 0 20f
 

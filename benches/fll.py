@@ -3,7 +3,7 @@
 
 Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR; its decks are
 benches/dco_closed.sp (the DCO's four leaf cells with the divider, tspc_div2 and its three div23_cell,
-on p0 and clk_buf with 20 fF on n0), filled by benches/dco_closed.py with $SIGNOFF_HEADER and
+on p0 and clk_buf with 20 fF on n0 and p0), filled by benches/dco_closed.py with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. prop = 1, rband = 1, the supply at the corner's vdd.
 
 Each operating point is one deck of two runs, the low-noise mode (lp = 0) and the low-power mode

@@ -345,7 +345,7 @@ def dco_deck(lp, band, fine, tstop=None, copies=("b", "c")):
                f"Xd2_{copy} vdd 0 p0_{copy} phi_{copy} phib_{copy} tspc_div2",
                # the chain's first cell, q's load (its modulus input low: it divides by 2)
                f"Xc0_{copy} vdd 0 phi_{copy} 0 0 0 f1_{copy} fb_{copy} div23_cell",
-               f"Xbuf_{copy} vdd 0 n0_{copy} clk_{copy} clk_buf",
+               f"Xbuf_{copy} vdd 0 n0_{copy} p0_{copy} clk_{copy} clk_buf",
                f"Cadc_{copy} clk_{copy} 0 20f"]
         bc += code_lines(copy, band, f_code, prop) + wires(copy, ["vs", "vctrl", "phi", "phib", "fb", "f1", "clk",
                                                                   "vr", "vsw", "vgp", "vgn"])

@@ -47,7 +47,7 @@ Xd2_a vdd_div 0 p0_a phi_a phib_a tspc_div2
 Xc0_a vdd_div 0 phi_a m1_a 0 0 f1_a fb_a div23_cell
 Xc1_a vdd_div 0 f1_a m2_a 0 0 f2_a m1_a div23_cell
 Xc2_a vdd_div 0 f2_a vdd_div 0 0 f3_a m2_a div23_cell
-Xbuf_a vdd_buf 0 n0_a clk_a clk_buf
+Xbuf_a vdd_buf 0 n0_a p0_a clk_a clk_buf
 Cadc_a clk_a 0 20f
 Xpfd vdd_pfd 0 ref fb_a sgn sgnb bbpfd
 Csgn sgn 0 0.3f

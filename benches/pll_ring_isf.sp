@@ -1,7 +1,7 @@
 * pll_ring_isf: the ring's impulse sensitivity from small charge kicks in one transient
 * (template filled by benches/pll.py). Two identical rings from one start, each loaded as in the
 * product (tspc_div2 on p0 with the divider's chain and csw_bank's clock gates on its q and qb,
-* clk_buf with the 20 fF ADC load on n0). These loads add 90 devices a ring to its 58: this deck
+* clk_buf with the 20 fF ADC load on n0 and p0). These loads add 90 devices a ring to its 58: this deck
 * alone took 283 one-core seconds at tt 25 C (17.4 ns; 2026-12-20, on a machine loaded to about
 * 10 runs on 8 cores), where the model bench's record gave the ring's kicks 52-111 s before.
 * A held bias point: this is a measurement deck, and freq_det's output vctrl is held by an ideal
@@ -28,7 +28,7 @@ Vrb1_drv rb1_drv 0 @RB1@
 Rrb1 rb1_drv rb1 1000
 Xring_r vdd 0 en vctrl rb0 rb1 p0_r p1_r p2_r p3_r p4_r n0_r n1_r n2_r n3_r n4_r ring5
 Xd2_r vdd 0 p0_r q_r qb_r tspc_div2
-Xbuf_r vdd 0 n0_r clk_r clk_buf
+Xbuf_r vdd 0 n0_r p0_r clk_r clk_buf
 Cadc_r clk_r 0 20f
 * tspc_div2's q and qb loaded as in the product: q clocks the divider's three 2/3 cells as
 * cells/divider.sp connects them (ratio 16, nsel low), fb carries bbpfd's fb gates; q and qb carry
@@ -62,7 +62,7 @@ Cw_nor1_r nor1_r 0 {cwire}
 Cw_q4x_r q4x_r 0 {cwire}
 Xring_k vdd 0 en vctrl rb0 rb1 p0_k p1_k p2_k p3_k p4_k n0_k n1_k n2_k n3_k n4_k ring5
 Xd2_k vdd 0 p0_k q_k qb_k tspc_div2
-Xbuf_k vdd 0 n0_k clk_k clk_buf
+Xbuf_k vdd 0 n0_k p0_k clk_k clk_buf
 Cadc_k clk_k 0 20f
 * tspc_div2's q and qb loaded as in the product: q clocks the divider's three 2/3 cells as
 * cells/divider.sp connects them (ratio 16, nsel low), fb carries bbpfd's fb gates; q and qb carry

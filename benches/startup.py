@@ -6,7 +6,7 @@ after each en rise.
 
 Run by signoff as a command bench, once a corner, in $SIGNOFF_DIR. Its deck is benches/startup.sp,
 whose circuit is benches/dco_closed.sp's (the DCO's four leaf cells, tspc_div2 and the divider's
-three div23_cell on p0 as cells/divider.sp connects them, fb their output, clk_buf on n0 into
+three div23_cell on p0 as cells/divider.sp connects them, fb their output, clk_buf on n0 and p0 into
 20 fF), copied in from that deck's own lines, so that the ring's cell and its phase nodes are named
 in one place: that deck's Xring line (ring_of()). Nothing in the IP is a behavioural source: the
 bench's sources are the supply, en and the static code lines (from the logic's supply through

@@ -4,7 +4,7 @@
 *   The circuit is benches/dco_closed.sp's, copied in (the DCO field below) by benches/startup.py from the
 *   lines of that deck between "* ---- the DCO" and "* ---- start" (the four leaf cells of
 *   cells/dco.sp on their own supply ammeters, tspc_div2 on p0 and the divider's three div23_cell,
-*   clk_buf on n0 into 20 fF; fb, the divider's output, is the watchdog's input), so that both
+*   clk_buf on n0 and p0 into 20 fF; fb, the divider's output, is the watchdog's input), so that both
 *   decks hold one circuit; the ring's cell and its phase nodes are read from that copy's Xring
 *   line. Nothing in the IP is replaced: the sources below
 *   (the supply, en and the static code lines) are the bench's, outside the IP.

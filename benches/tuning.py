@@ -4,7 +4,7 @@
 Run by signoff as a command bench, once a corner and temperature (SIGNOFF_TEMP), in $SIGNOFF_DIR.
 Each operating point is one ngspice run of the deck template benches/tuning.sp: the DCO
 (cells/dco.sp) with the divider on p0 (cells/divider.sp: tspc_div2 and its three div23_cell, fb
-loaded by the detector's input gates), clk_buf on n0 into the ADC's 20 fF, the codes through 1
+loaded by the detector's input gates), clk_buf on n0 and p0 into the ADC's 20 fF, the codes through 1
 kohm, the FLL's two state nodes preset from an estimate. Up to two runs go at once
 (TUNING_PARALLEL), one thread each.
 

@@ -4,7 +4,7 @@
 * divider (cells/divider.sp: tspc_div2, whose q (phi) and qb (phib) switch the Csw bank and whose
 * q clocks the chain of three 2/3 cells; ratio 16, nsel0..3 low through the logic's 1 kohm; fb
 * loaded by the gates of bbpfd's fb flip-flop, Np_xb and Nn_ub1, nfin 2 each, as benches/divider.sp
-* loads it, on the buffer's supply); n0 drives clk_buf into the ADC's 20 fF and a wire load,
+* loads it, on the buffer's supply); n0 and p0 drive clk_buf into the ADC's 20 fF and a wire load,
 * as in cells/oscsampclk_analog.sp. The codes come through 1 kohm, as the logic's outputs drive
 * them. The whole of it is the subcircuit tuning_dut, placed once (instance xa).
 * benches/tuning.py fills the @...@ fields, one deck a run:
@@ -116,7 +116,7 @@ Cw_nsel nsel 0 {cwire}
 Xdiv vdd_div 0 p0 nsel nsel nsel nsel phi phib fb divider
 Nfbp xb fb vdd_buf vdd_buf pmos_rvt l=20n nfin=2
 Nfbn xb fb 0 0 nmos_rvt l=20n nfin=2
-Xbuf vdd_buf 0 n0 clk_adc clk_buf
+Xbuf vdd_buf 0 n0 p0 clk_adc clk_buf
 Cadc clk_adc 0 20f
 Cw_phi phi 0 {cwire}
 Cw_phib phib 0 {cwire}

@@ -10,7 +10,7 @@
 *   band0..2 fine0..9 prop    Csw code, binary; bit = 1 adds capacitance: LOWER frequency
 *   rband0..1                 ring band (1 = default); bit = 1: stronger footer
 *   phi phib                  fout/2 from tspc_div2
-*   p0..p4 n0..n4             ring phases (p0 -> tspc_div2, n0 -> clk_buf)
+*   p0..p4 n0..n4             ring phases (p0 -> tspc_div2 and clk_buf, n0 -> clk_buf)
 *   vctrl vs                  for probing and presets (4.0 GHz tt: vctrl 0.371 V, vs 0.134 V)
 *   upd                       the logic's code-update flag: csw_bank takes fine and prop whole, in
 *                             one discharge phase, 2 to 3 phi periods after each toggle

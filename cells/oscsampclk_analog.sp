@@ -14,9 +14,10 @@
 *                    nsel3 = 0, 4 + 2 nsel1 + nsel0 with nsel3 = 1; N is twice the chain ratio
 *
 * Connections: the ring's p0 clocks the divider (whose TSPC divide-by-2 makes phi/phib for the
-* Csw bank and fout/2 for the 2/3 chain); the ring's n0, the complement of p0, drives the output
-* buffer, so the divider and the buffer load the two sides of one stage and keep it balanced
-* (clk_buf's duty was characterised on n0); fb and ref meet in bbpfd.
+* Csw bank and fout/2 for the 2/3 chain); the ring's n0 and p0, its complement, both drive the
+* output buffer, which makes the ADC clock from their crossing (cells/clk_buf.sp: one input chain
+* on each, and on n0 a replica of tspc_div2's input inverter, so that the two sides of the stage
+* carry the same gates); fb and ref meet in bbpfd.
 * The 20 fF ADC clock load is the ADC's input, not the IP's: it is not scaled by cfac.
 .subckt oscsampclk_analog vdd vss ref fb sgn clk_adc en lp rband0 rband1 band0 band1 band2
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 prop nsel0 nsel1 nsel2 nsel3 upd
@@ -24,7 +25,7 @@ Xdco vdd vss en lp band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 f
 + rband0 rband1 phi phib p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vctrl vs upd dco
 Xdiv vdd vss p0 nsel0 nsel1 nsel2 nsel3 phi phib fb divider
 Xpfd vdd vss ref fb sgn sgnb bbpfd
-Xbuf vdd vss n0 clk_adc clk_buf
+Xbuf vdd vss n0 p0 clk_adc clk_buf
 Cadc clk_adc vss 20f
 * wire loads on the nets of this level; ring5 carries its own phases' wire loads
 Cw_phi phi vss {cwire}

@@ -12,8 +12,8 @@
 *   rband0..1  band of the ring's free-running range: binary code 0..3, each step adds footer
 *              width (code 1 is the logic's default and is used in every measurement below;
 *              bit=1 -> faster)
-*   p0..p4     ring phases of the p ring (p0 clocks tspc_div2)
-*   n0..n4     ring phases of the n ring (n0 feeds clk_buf); in the runs below n_i ran in
+*   p0..p4     ring phases of the p ring (p0 clocks tspc_div2 and feeds clk_buf's inb)
+*   n0..n4     ring phases of the n ring (n0 feeds clk_buf's in); in the runs below n_i ran in
 *              antiphase to p_i (see "Start"), ten phases in all
 *   p0..n4 carry their own wire load here (the ring's loop nets), plus 0.2 fF each.
 *

@@ -59,8 +59,8 @@ def test_template_loads_as_the_top():
     assert [top[xd2[3]], top[xd2[4]], top[xd2[5]]] == ["p0", "phi", "phib"]
     # its q clocks the first 2/3 cell, as in the divider
     assert deck["xc0"][2] == "phi" and deck["xc0"][-1] == "div23_cell"
-    # clk_buf on n0 into the 20 fF load
-    assert deck["xbuf"][2:] == [xbuf[3], "clk_adc", "clk_buf"] and xbuf[3] == "n0"
+    # clk_buf on n0 and p0 (its two inputs, in and inb) into the 20 fF load
+    assert deck["xbuf"][2:] == [xbuf[3], xbuf[4], "clk_adc", "clk_buf"] and xbuf[3:5] == ["n0", "p0"]
     assert any(re.fullmatch(r"Cadc clk_adc 0 20f", line) for line in template_lines())
 
 

@@ -235,7 +235,7 @@ def test_ring_and_latched_pattern_from_the_deck():
     with pytest.raises(su.StartupError):
         su.ring_of("Xring vdd 0 en vctrl p0 p2 p1 n0 n1 n2 ring3")     # phases out of order
     with pytest.raises(su.StartupError):
-        su.ring_of("Xbuf vdd 0 n0 clk clk_buf")                         # no ring
+        su.ring_of("Xbuf vdd 0 n0 p0 clk clk_buf")                      # no ring
 
 
 def test_the_circuit_is_dco_closed_and_the_deck_fills(tmp_path):
