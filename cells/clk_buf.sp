@@ -13,9 +13,9 @@
 *   out        to the 20 fF ADC clock load
 *
 * Why the duty is near 50 % (the design idea)
-*   ring5's n0 has a starved fall (the footer) and an unstarved rise (the pull-up stack): a single
-*   input crosses any fixed level later on the fall than the rise would suggest, and that error
-*   grows where the ring is most starved (low frequency, hot, ff). The old single-ended buffer on n0
+*   ring5's n0 has a starved fall (the footer) and an unstarved rise (the pull-up stack), so its
+*   high and low times at a fixed level differ, the more where the ring is most starved (low
+*   frequency, hot, ff). The old single-ended buffer on n0
 *   (design history) read 51.9 to 54.3 % at the tuning bench. n0 at half the supply reads 50.6 to
 *   74.1 % high in the scratch runs below (74.1 % at ff 105 C, 2.88 GHz). By the symmetry of the
 *   pseudo-differential stage (the p and n rings are the same circuit) p0 is n0 half a period
@@ -25,7 +25,8 @@
 *   about A's: the midpoints of A's and B's complement's edges are half a period apart whatever D
 *   is. A weak inverter from each chain's node to the other's pulls each edge toward that
 *   midpoint, the error scaled by about (G - g)/(G + g) a coupled stage (G the chain inverter's
-*   drive, g the cross inverter's: about 1/3 with g = G/2, two stages about 1/9). What is left
+*   drive, g the cross inverter's: about 1/3 with g = G/2, two stages about 1/9; a first-order
+*   estimate, not a measured figure). What is left
 *   is what comes after the last coupled node (the output inverter's own rise against fall) and
 *   any difference between the chains.
 *
@@ -36,13 +37,12 @@
 *   and 5.0 GHz) the two chains' duties after the first inverter differed by up to 0.97 points
 *   (0.34 with it, over 24 points) and the output read 49.45 to 49.98 % (49.78 to 50.29 % with it
 *   at the same six points): met either way, but the chains are kept equal by the replica, so the
-*   crossing stays a property of the ring and not of the load. What it moved: each side of stage 0
-*   gained about one 2/2 inverter's input and a 5 fF coupling capacitor in series with one
-*   (against the old: chain B's input on p0, the replica and chain A's input on n0 where n0 had
-*   only the old buffer's input), the ring about 0.1-0.25 % slower at a code (ff 105 C band 7 fine
-*   655: 2.9953 GHz against 2.9987 in main's run of the tuning bench; ss -40 C band 0 fine 0, the
-*   highest point: 5.1935 GHz against 5.2055 in the tuning bench figures of the README; the scratch
-*   deck's window, not the bench's figure).
+*   crossing stays a property of the ring and not of the load. What it moved: against the old
+*   cell, p0 gained chain B's input (5 fF in series with a 2/2 inverter) and n0 the replica (a
+*   2/2 inverter; chain A's input is the old buffer's), the ring about 0.1-0.25 % slower at a
+*   code (ff 105 C band 7 fine 655: 2.9953 GHz against 2.9987 in main's run of the tuning bench;
+*   ss -40 C band 0 fine 0, the highest point: 5.1935 GHz against 5.2055 in main's run of the
+*   tuning bench; the scratch deck's window, not the bench's figure).
 *
 * Sizes (every gate l=20n, the kit's GATE.W.1; lvt throughout)
 *   Cac 5 fF, Rfb 100 k (ideal, cfac/rfac), each chain: as the old buffer's input, time constant
@@ -52,9 +52,10 @@
 *   inverter 2 nfin 4/4 (fanout of about 3 into inverter 3; symmetric: a skew here sits inside the
 *     coupled nodes and would be cut by the coupling, the old 3/10 skew was dropped).
 *   cross-coupled inverters after inverter 1 nfin 1/1 (half of inverter 1), after inverter 2 nfin
-*     2/2 (half of inverter 2): g = G/2, weak enough that the chains' own inverters always win (no
-*     hysteresis: the coupled nodes follow the ring at every point run), strong enough that the
-*     two chains' duties at the second coupled node agree within 0.31 points at every point.
+*     2/2 (half of inverter 2): g = G/2, weak enough that the chains' own inverters set each
+*     edge (the coupled nodes toggled with the ring at every point run; no other strength was
+*     run), strong enough that the two chains' duties at the second coupled node agree within
+*     0.31 points at every point.
 *   inverter 3 (the output, into 20 fF) PMOS 14 / NMOS 12: the one stage after the coupling, so
 *     its rise against fall sets what is left. With 12/12 the output read 47.59 to 49.71 % (0.2
 *     to 2.6 points below the complement of the coupled node, most at ss 105 C and 5 GHz, the PMOS
@@ -75,7 +76,7 @@
 *   Scratch decks (not a bench of the project): the tuning bench's own clock-point decks
 *   (benches/tuning.py deck(): the DCO with its FLL closed, the divider on p0, this cell on n0 and
 *   p0 into 20 fF, 4.5 / 6 ns, 3 ps), each at the codes, presets and bias operating points of a
-*   signoff sim run of tuning on main at 2d2ca6f, at 2.7, 3.0, 5.0 and 5.5 GHz where the corner's
+*   signoff sim run of tuning on main's cells (2026-12-22), at 2.7, 3.0, 5.0 and 5.5 GHz where the corner's
 *   range holds them (else its end: ff -40 C 2.79, ff 105 C 2.88, ss -40 C 5.19, ss 105 C
 *   5.22 GHz), read as the bench reads (the last 2 / 3 ns). Duty % at 2.7 / 3.0 / 5.0 / 5.5 GHz,
 *   least swing % of the four:
@@ -89,7 +90,50 @@
 *   to 97.6 uA for the old buffer at 3.0 and 5.0 GHz (main's tuning run): about 33 uA more at 5 GHz
 *   tt 105 C (122.3 against 89.2 uA), about 23 uW at 0.7 V.
 *   Scratch cost: 571 s of single-thread runs over 42 decks (this cell and the two trials).
-*   The tuning bench on this cell: see below (to be filled from its runs).
+*   The tuning bench (signoff sim signoff/oscsampclk.toml tuning --corner tt, ss, ff, two ngspice at
+*   a time, TUNING_PARALLEL=1, this machine shared with other runs, 2026-12-22), against main's
+*   figures in brackets (a signoff sim run of the same bench on main's cells, 2026-12-22, whose
+*   worst at each corner is the CI run of d73113a's): f_low, f_high GHz, fine gain (kdco_dev_pct),
+*   swing %, duty % (the worst of 3.0 and 5.0 GHz; each point's two in braces):
+*     tt -40 C  2.3656 (2.3713), 6.0696 (6.0699), 1.791 (1.847), 101.24 (101.215), 50.312 (52.152)
+*               {50.214 at 3.0, 50.312 at 5.0}
+*     tt 105 C  2.4474 (2.4496), 6.1067 (6.1252), -3.129 (-3.074), 100.70 (100.668), 50.062
+*               (52.989) {49.982, 50.062}
+*     ss -40 C  2.0311 (2.0336), 5.2004 (5.2055), 18.342 (18.386), 101.08 (100.773), 50.296
+*               (52.483) {50.125, 50.296}
+*     ss 105 C  2.1038 (2.1065), 5.2410 (5.2572), 12.554 (12.770), 99.587 (98.968), 49.768
+*               (52.944) {49.837, 49.768}
+*     ff -40 C  2.7869 (2.7924), 7.1533 (7.1527), -13.346 (-13.390), 101.29 (101.238), 50.291
+*               (51.895) {50.262, 50.291}
+*     ff 105 C  2.8803 (2.8853), 7.1781 (7.1927), -18.238 (-18.162), 101.02 (100.863), 50.194
+*               (54.294) {50.016, 50.194}
+*   band overlap 3.932 to 4.204 % (3.927 to 4.189). The duty row reads 49.768 to 50.312 % (limits
+*   45 to 55; main 51.895 to 54.294 %), the swing row at least 99.587 % (at least 90; main 98.968).
+*   The ring's range moved by the extra gates on stage 0: f_high -0.3 % at ss 105 C (5.2410
+*   against 5.2572; the row's least, ss -40 C, 5.2004 against 5.2055, at least 5), f_low -0.2 %
+*   at ff 105 C (2.8803 against 2.8853, at most 3). One-core seconds (tuning_runs.txt): tt 375.3
+*   and 334.6, ss 280.3 and 360.7, ff 358.6 and 230.1 at -40 and 105 C (main's run: 350.0, 321.4,
+*   273.9, 381.2, 362.2, 237.6), 32.3 one-core minutes in all.
+*   Doubled wire loads (the scratch decks above with cwire 0.3 fF, the codes kept, 2.87 to 5.00 GHz
+*   as run; 3.0 and 5.0 GHz codes at the six points): duty 49.83 to 50.35 %, swing at least
+*   99.80 % (139 s of single-thread runs).
+*   pushing (signoff sim ... pushing --corner tt and --corner ss, -j 1), %/% against main's (the CI
+*   run of d73113a) in brackets, limit 0.2: tt 0.1307 (0.1347), tt -40 C 0.1670 (0.1570), tt 105 C
+*   0.1186 (0.1197); ss 0.1652 (0.1607), ss -40 C 0.1836 (0.1928, the row's worst in that run),
+*   ss 105 C (pushing_hot's run at ss) 0.1652. A reading's two window halves differ by about 0.01
+*   (tt -40 C: 0.1722 and 0.1618 here, 0.1538 and 0.1662 on main): the moves are of that size.
+*   One-core seconds (pushing_runs.txt): tt 178.9, 169.9, 162.2 at 25, -40, 105 C; ss 146.9 and
+*   157.6 at 105 and -40 C and 147.2 for pushing_hot's run at 105 C.
+*   startup (signoff sim ... startup --corner tt -j 1, STARTUP_PARALLEL=1): every case started
+*   (no_start 0 at 25, -40 and 105 C); the worst time until the ADC clock stays within 5 % 3.688 /
+*   3.610 / 3.499 ns at 25 / -40 / 105 C (3.608 / 3.477 / 3.431 on main; at most 10), the latched
+*   start the worst at each; the power-up case alone 2.950 / 2.686 / 1.553 ns (1.831 at 25 C on
+*   main; why it is later was not looked at); the first fb edge after en 5.287 / 4.338 / 3.893 ns
+*   (4.279 / 4.195 / 4.276; at most 32: the divider's count at the start moves it by up to one fb
+*   period of 4 ns). One-core seconds 152.3 / 192.2 / 143.7 (main 145.8 / 154.1 / 149.1).
+*   Not run on this cell: the loop, ripple, fll, carry, model (power; about 23 uW more in the
+*   buffer at 4-5 GHz from the currents above, against the rows' 20 and 11 mW), offset and divider
+*   benches, and tuning, pushing and startup at the corners not named above.
 *
 * Design history
 *   - The old cell (6 devices): Cac 5 fF and Rfb 100 k into a self-biased inverter 2/2 on n0

@@ -5,7 +5,7 @@ built (two chains on n0 and p0, the coupling after the first and second inverter
 inverter 14/12) but without the replica of tspc_div2's input inverter on n0, so that p0 carried
 tspc_div2's input and chain B's, and n0 chain A's alone. The decks were the tuning bench's own
 clock-point decks at the codes, presets and bias operating points of a signoff sim run of tuning
-on main at 2d2ca6f (as in docs/failures/clk-buf-output-inverter-12-12.md), at ff 105 C, ss 105 C
+on main's cells (2026-12-22) (as in docs/failures/clk-buf-output-inverter-12-12.md), at ff 105 C, ss 105 C
 and tt -40 C, 3.0 and 5.0 GHz.
 
 | point | duty without the replica | with it | chains after inverter 1 (a1 / b1), without |

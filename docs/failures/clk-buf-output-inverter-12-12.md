@@ -6,7 +6,8 @@ cross-coupled inverters 1/1 after the first and 2/2 after the second, the replic
 input inverter on n0) with the output inverter at PMOS 12 / NMOS 12, the old cell's size. The
 decks were the tuning bench's own clock-point decks (benches/tuning.py deck(): the DCO with its
 FLL closed, the divider on p0, the buffer into 20 fF), at the codes, presets and bias operating
-points of a signoff sim run of tuning on main at 2d2ca6f, at 3.0 and 5.0 GHz, read over the
+points of a signoff sim run of tuning on main's cells
+(2026-12-22), at 3.0 and 5.0 GHz, read over the
 bench's window (the last 2 or 3 ns).
 
 | corner | duty at 3.0 GHz | duty at 5.0 GHz | the coupled node a2, 3.0 / 5.0 GHz |
