@@ -131,9 +131,15 @@
 *   main; why it is later was not looked at); the first fb edge after en 5.287 / 4.338 / 3.893 ns
 *   (4.279 / 4.195 / 4.276; at most 32: the divider's count at the start moves it by up to one fb
 *   period of 4 ns). One-core seconds 152.3 / 192.2 / 143.7 (main 145.8 / 154.1 / 149.1).
-*   Not run on this cell: the loop, ripple, fll, carry, model (power; about 23 uW more in the
-*   buffer at 4-5 GHz from the currents above, against the rows' 20 and 11 mW), offset and divider
-*   benches, and tuning, pushing and startup at the corners not named above.
+*   model (signoff sim ... model --corner tt -j 3; it runs pll_dco.sp and pll_ring_isf.sp with this
+*   cell), main's (the CI run of d73113a) in brackets: power 2.5267 (2.5082) mW low-noise and
+*   1.8243 (1.8059) mW low-power (at most 20 and 11; the buffer about 18 uW more), jitter
+*   estimates 3.2797 (3.226) and 4.5176 (4.4628) ps (from .noise and impulse sensitivity; at most
+*   5 and 10), bw 2.9119 (2.8941) and 2.2133 (2.2229) MHz, bw_l 4.8949 (4.8881) and 3.8505
+*   (3.8654) MHz, lock time 2.832 (2.832) us, model_params 4.0346 (4.5062) %; self_adjust
+*   167.09 % (181.44), the stretch row missed on main too. 560.7 one-core seconds (main 691.9).
+*   Not run on this cell: the loop, ripple, fll, carry, offset and divider benches, and tuning,
+*   pushing, startup and model at the corners not named above.
 *
 * Design history
 *   - The old cell (6 devices): Cac 5 fF and Rfb 100 k into a self-biased inverter 2/2 on n0
