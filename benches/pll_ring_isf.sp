@@ -3,9 +3,9 @@
 * product (tspc_div2 on p0 with the divider's chain and csw_bank's clock gates on its q and qb,
 * clk_buf with the 20 fF ADC load on n0 and p0). These loads added 90 devices a ring to its 58
 * with the single-input clk_buf of 6 transistors (106 with the crossing clk_buf's 22, run in the
-* model bench at tt on 2026-12-22: cells/clk_buf.sp): this deck alone took 283 one-core seconds at tt 25 C (17.4 ns;
-* 2026-12-20, on a machine loaded to about 10 runs on 8 cores), where the model bench's record
-* gave the ring's kicks 52-111 s before.
+* model bench at tt on 2026-12-22: cells/clk_buf.sp): with the old clk_buf this deck alone took
+* 283 one-core seconds at tt 25 C (17.4 ns; 2026-12-20, on a machine loaded to about 10 runs on
+* 8 cores), where the model bench's record gave the ring's kicks 52-111 s before.
 * A held bias point: this is a measurement deck, and freq_det's output vctrl is held by an ideal
 * source (Vctrl) at @VCTRL@ V, which benches/pll.py fills with the mean of vctrl over the window of
 * its closed-loop DCO run of this mode (pll_dco.sp, copy a: the FLL closed). The control section
