@@ -14,6 +14,8 @@
 #                              BASE=values.csv BASE_COMMIT=c BASE_DATE=d)
 #   make carry-track           the loop at ss with its lock put on a major carry of the fine code
 #                              (the reference moved to CARRY_F_REF_HZ), into build/signoff/carry_track
+#   make ripple-sweep          the ripple bench at tt at 10, 50 and 200 MHz in both bias modes, into
+#                              build/signoff/ripple_sweep, then docs/ripple-sweep.md
 #   make plot-tuning LABEL=... frequency against fine code for every band, tt ss ff at -40 and 105 C,
 #                              from RUN_DIR (a tuning bench's folders) into docs/tuning_curves.png or PNG
 #   make plot-layout           the routed logic's PNG (docs/routed_logic.png) from make logic's flow run
@@ -30,7 +32,7 @@ COSIM  := build/cosim/oscsampclk_cosim.vvp
 DEPS   := build/.deps
 BLOCKS := tuning pushing fll divider offset
 
-.PHONY: all deps cosim loop blocks model budget logic logic-power params wires2x carry-track unit lint test plot \
+.PHONY: all deps cosim loop blocks model budget logic logic-power params wires2x carry-track ripple-sweep unit lint test plot \
         plot-tuning plot-layout datasheet datasheet-logic clean
 
 all: cosim
@@ -96,6 +98,58 @@ params: deps
 CARRY_F_REF_HZ ?= 251.61e6
 carry-track: deps cosim
 	OSC_LOOP_F_REF_HZ=$(CARRY_F_REF_HZ) signoff sim $(CONFIG) loop --corner ss --out build/signoff/carry_track
+
+# Supply ripple against its frequency and the bias mode, at tt: the ripple bench (5 mV amplitude on
+# the analog top's supply, the loop locked from a locked preset at its tracking gains) at 10, 50 and
+# 200 MHz in the low-noise (lp 0) and the low-power mode (lp 1): six signoff sim runs, RIPPLE_JOBS
+# at a time (one ngspice each), each into its own --out folder build/signoff/ripple_sweep/NAME, its
+# record (commit, changes, started, command, ended, exit) beside it as NAME.txt; then
+# docs/ripple-sweep.md (scripts/ripple_sweep.py, which fails when a point has no figure).
+# benches/ripple.py reads OSC_RIPPLE_HZ and OSC_RIPPLE_LP, which nothing else sets; unset, the
+# bench is the row's (50 MHz, lp 0, the same decks to the byte). In lp 1 its preset runs are that
+# mode's own, 24 ns each (its FLL settles later than lp 0's), and the logic drives lp 1 with the
+# design's one set of tracking gains (kp1 0, ki1 4/256: model/loop.py DESIGN_GAINS, both modes).
+# Windows (benches/ripple.py windows()), from the first acting edge at about 17.2 ns at tt:
+# - 20 ns to settle at every frequency (the row's one period at 50 MHz): the run starts locked,
+#   a few ps of phase error at the tracking gains, with the ripple on from time zero, and 20 ns is
+#   over 5 time constants of the FLL at its slowest corner (45 MHz). At 10 MHz a period to settle
+#   (100 ns) would make the run 318 ns, 4.1 times the row's, over the bench's 17-minute time-out on
+#   a machine 1.6 times slower than the runs it was set from; the first and the last measured
+#   period's peak-to-peak, which docs/ripple-sweep.md lists, show whether 20 ns was enough;
+# - two ripple periods measured, or the fewest whole periods that span 40 ns where two are shorter:
+#   10 MHz 200 ns, 50 MHz 40 ns, 200 MHz 40 ns (8 periods, not 2 x 5 ns, which would hold 2 or 3
+#   detector decisions and not the loop's limit cycle of up to 17 reference cycles). Whole periods
+#   for the tone's fit, two so that its edges span a whole period and the periods can be compared.
+# Simulated per point: the two preset runs 2 x 14 ns (lp 0) or 2 x 24 ns (lp 1, codes held, 3 ps
+# step), the 22 ns preset-phase run and the ripple run, 237.7 ns at 10 MHz and 77.7 ns at 50 and
+# 200 MHz (5 ps step, logic co-simulated): 287.7 / 307.7 ns at 10 MHz (lp 0 / lp 1), 127.7 /
+# 147.7 ns at 50 and at 200 MHz, 1126 ns in all. At the row's own cost in the CI run of 2d2ca6f on
+# this machine (tt: 2.3 to 2.9 one-core s a ns for the preset runs, 2.2 for the preset-phase run,
+# 2.3 for the ripple run) about 44 one-core minutes, the longest point about 12 (10 MHz, lp 1). The
+# 50 MHz, lp 0 point is the row's deck. Not a part of CI.
+RIPPLE_SWEEP     := build/signoff/ripple_sweep
+RIPPLE_SWEEP_MHZ := 10 50 200
+RIPPLE_JOBS      ?= 2
+RIPPLE_POINTS    := $(foreach mhz,$(RIPPLE_SWEEP_MHZ),$(foreach lp,0 1,ripple_$(mhz)mhz_lp$(lp)))
+ripple-sweep: deps cosim
+	@mkdir -p $(RIPPLE_SWEEP)
+	@$(MAKE) --no-print-directory -k -j $(RIPPLE_JOBS) $(RIPPLE_POINTS:%=$(RIPPLE_SWEEP)/%.txt); status=$$?; \
+	  $(PYTHON) scripts/ripple_sweep.py --runs $(RIPPLE_SWEEP) --doc docs/ripple-sweep.md || exit 1; exit $$status
+
+# One point of the sweep (ripple_<MHz>mhz_lp<lp>): its record NAME.txt, written when the run ends.
+$(RIPPLE_SWEEP)/ripple_%.txt: FORCE
+	@name=ripple_$*; mhz=$${name#ripple_}; mhz=$${mhz%%mhz_lp*}; lp=$${name##*_lp}; \
+	  command="OSC_RIPPLE_HZ=$${mhz}e6 OSC_RIPPLE_LP=$$lp signoff sim $(CONFIG) ripple --corner tt -j 1 --out $(RIPPLE_SWEEP)/$$name"; \
+	  { echo "commit $$(git rev-parse --verify -q HEAD || echo none)"; \
+	    echo "changes $$(git status --porcelain 2>/dev/null | grep -c . || true)"; \
+	    echo "started $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; echo "command $$command"; } > $@.tmp; \
+	  echo "$$command"; \
+	  OSC_RIPPLE_HZ=$${mhz}e6 OSC_RIPPLE_LP=$$lp signoff sim $(CONFIG) ripple --corner tt -j 1 --out $(RIPPLE_SWEEP)/$$name \
+	    > $(RIPPLE_SWEEP)/$$name.log 2>&1; status=$$?; \
+	  { echo "ended $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; echo "exit $$status"; } >> $@.tmp; mv $@.tmp $@; \
+	  echo "$$name: exit $$status ($(RIPPLE_SWEEP)/$$name.log)"; exit $$status
+
+FORCE:
 
 # Doubled wire loads standing in for layout (nothing analog is drawn on ASAP7): every [[bench]]
 # without no_corners at tt, ss and ff with cwire doubled (about 2 hours of one core), into

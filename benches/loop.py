@@ -72,6 +72,15 @@ T_CAL_S = 14e-9            # static-code runs: the FLL settles from the rough st
                            # frequency is read over the second half, an even number of periods. From
                            # the settled vctrl and vs, or after a code step in one run, it took as long
                            # (docs/failures/loop-preset-start.md)
+T_CAL_LP1_S = 24e-9        # the same runs in the low-power mode (lp 1; benches/ripple.py alone asks for
+                           # it, through OSC_RIPPLE_LP), frequency read over the second half too: its
+                           # FLL is slower (fll_bw_hz_lp1 118 against 189 MHz at tt, model/params/tt.txt).
+                           # From the model bench's nominal start its period rose 0.54 % from 6.8 to
+                           # 11.9 ns and then stayed within 0.03 % (252.66 to 252.71 ps in 4-cycle
+                           # blocks up to 16.9 ns; the model bench's dco_lp1 run at tt of a whole
+                           # signoff run on 2026-12-22, against 0.05 % by 5 ns in lp 0). Its mean over
+                           # 7 to 14 ns lies 0.3 ps (7 fine LSB) under its settled period: a preset that
+                           # far off walks the phase at the tracking gains
 T_PHASE_S = 22e-9          # preset-phase run: long enough to hold the first feedback edge after the
                            # reference's placement allows (REF_START_S + first_act_edge() T_REF_S less
                            # the step: 16.87 ns here, 17.0 ns in benches/ripple.py), which comes within
@@ -306,35 +315,49 @@ def control(vectors):
         f"wrdata @DATA@ {' '.join(vectors)}", "quit", ".endc", ".end", ""])
 
 
-def calibrate_run(band, fine, name, start=None):
-    """The analog top with its codes held, from the preset start (vctrl, vs) or a rough one."""
+def calibrate_run(band, fine, name, start=None, lp=0):
+    """The analog top with its codes held, from the preset start (vctrl, vs) or a rough one, in
+    bias mode lp (T_CAL_S in the low-noise mode, T_CAL_LP1_S in the low-power mode)."""
     vdd = float(env("SIGNOFF_VDD"))
-    lines = [deck_head(f"oscsampclk preset run {name}: band {band} fine {fine}")]
-    for pin, level in codes_of(band, fine).items():
+    t_cal = run_length(lp)
+    lines = [deck_head(f"oscsampclk preset run {name}: band {band} fine {fine}"
+                       + (f", lp {lp}" if lp else ""))]
+    for pin, level in codes_of(band, fine, lp=lp).items():
         lines.append(f"V{pin}_drv {pin}_drv 0 {{{'vdd' if level else 0}}}")
     lines += ["Vref ref_src 0 0", "Rref ref_src ref 200"]
     lines += start_state(*(start or (0.5 * vdd, 0.2 * vdd)))
-    lines.append(bank_latch_ic(NODE_BANK, codes_of(band, fine), "vdd"))
-    lines.append(f".tran 1p {T_CAL_S} 0 {TMAX_CAL_S} uic")
+    lines.append(bank_latch_ic(NODE_BANK, codes_of(band, fine, lp=lp), "vdd"))
+    lines.append(f".tran 1p {t_cal} 0 {TMAX_CAL_S} uic")
     lines.append(control(["v(xdut.p0)", "v(fb)", f"v({NODE_VCTRL})", f"v({NODE_VS})"]))
-    waves = run_ngspice("\n".join(lines), name, T_CAL_S)
+    waves = run_ngspice("\n".join(lines), name, t_cal)
     t = waves["time"]
-    late = t > T_CAL_S / 2
+    late = t > t_cal / 2
     rises = phase.edges(t, waves["v(xdut.p0)"], vdd / 2)
-    f = phase.frequency(rises, T_CAL_S / 2, T_CAL_S)
+    f = phase.frequency(rises, t_cal / 2, t_cal)
     fb_rises = phase.edges(t, waves["v(fb)"], vdd / 2)   # the divider must run in a preset run too
     return {"f": f, "vctrl": float(np.mean(waves[f"v({NODE_VCTRL})"][late])),
             "vs": float(np.mean(waves[f"v({NODE_VS})"][late])), "fb": fb_rises}
 
 
+def run_length(lp):
+    """The preset runs' length (s) in bias mode lp: T_CAL_S (lp 0) or T_CAL_LP1_S (lp 1)."""
+    if lp not in (0, 1):
+        raise BenchError(f"bias mode lp {lp!r}: 0 (low noise) or 1 (low power)")
+    return T_CAL_LP1_S if lp else T_CAL_S
+
+
 PRESET_FINE_ENV = "OSC_LOOP_PRESET_FINE"   # set by `make carry-track` alone: the preset's fine code
 
 
-def calibrate():
+def calibrate(lp=0):
+    """The preset for N = 16 in bias mode lp (the loop bench: 0; benches/ripple.py may ask for 1):
+    band, fine code, vctrl, vs and the period's slope a fine LSB, from two preset runs in that mode
+    (in the low-power mode their names carry _lp1)."""
     band = BAND_GUESS.get(env("SIGNOFF_CORNER"), 2)
+    tag = "_lp1" if lp else ""
     for attempt in range(4):
-        a = calibrate_run(band, FINE_A, f"preset_b{band}_f{FINE_A}")
-        b = calibrate_run(band, FINE_B, f"preset_b{band}_f{FINE_B}", (a["vctrl"], a["vs"]))
+        a = calibrate_run(band, FINE_A, f"preset{tag}_b{band}_f{FINE_A}", lp=lp)
+        b = calibrate_run(band, FINE_B, f"preset{tag}_b{band}_f{FINE_B}", (a["vctrl"], a["vs"]), lp=lp)
         code, slope = phase.code_for_frequency(FINE_A, a["f"], FINE_B, b["f"], F_TARGET_HZ)
         if FINE_EDGE <= code <= FINE_MAX - FINE_EDGE:
             fine = int(round(code + PROP_LSB / 2))
@@ -399,16 +422,19 @@ def reference_source(act, stretch, stop_s):
     return "\n".join(lines)
 
 
-def loop_deck(band, fine, start, act, stretch, hold, stop_s, title, logic=None, supply=SUPPLY, more_probes=()):
+def loop_deck(band, fine, start, act, stretch, hold, stop_s, title, logic=None, supply=SUPPLY, more_probes=(),
+              lp=0):
     """The whole analog top with the logic co-simulated, preset to band and fine; the logic holds
     the preset for hold reference cycles after it has loaded it, then closes the loop. The
     reference's period that ends at its edge act is stretched by stretch (reference_source): the
     preset-phase run passes the loop run's act and None (its reference stops there). logic (the
-    logic's settings, LOGIC when None), supply (the analog top's supply line) and more_probes (vectors
-    written besides the loop's own) are for benches/ripple.py; the loop bench leaves them."""
+    logic's settings, LOGIC when None), supply (the analog top's supply line), more_probes (vectors
+    written besides the loop's own) and lp (the bias mode that the logic drives from the start, held:
+    the noise self-adjustment is off) are for benches/ripple.py; the loop bench leaves them."""
+    run_length(lp)                    # lp 0 or 1, else fails
     vdd = float(env("SIGNOFF_VDD"))
     settings = (LOGIC if logic is None else logic) | {"hold": hold, "band": band, "fine": fine, "rband": RBAND,
-                                                      "lp": 0}
+                                                      "lp": lp}
     args = [f"+{key}={value}" for key, value in settings.items()]
     vvp = ROOT / "build/cosim/oscsampclk_cosim.vvp"
     if not vvp.exists():
@@ -449,7 +475,7 @@ def loop_deck(band, fine, start, act, stretch, hold, stop_s, title, logic=None, 
               *[f"R{flag} {flag} 0 1meg" for flag in FLAGS]]
     lines += start
     # the bank's code gates hold the preset that the logic drives from the start (prop 1)
-    lines.append(bank_latch_ic(NODE_BANK, codes_of(band, fine), "vdd"))
+    lines.append(bank_latch_ic(NODE_BANK, codes_of(band, fine, lp=lp), "vdd"))
     lines.append(f".tran 1p {stop_s} 0 {TMAX_LOOP_S} uic")
     probes = ["v(ref)", "v(fb)", "v(clk_adc)", "v(lock)", "v(cal_fail)", "v(prop_drv)",
               *[f"v(fine{i}_drv)" for i in range(FINE_BITS)], f"v({NODE_VCTRL})", *more_probes]

@@ -29,6 +29,16 @@ the same ngspice runs); what differs is the supply, the logic's gains and the st
    Run length: the first acting edge, one ripple period (20 ns) for the FLL and the loop to settle
    in the ripple, then two ripple periods (40 ns) measured.
 
+Other ripple frequencies and the low-power mode (`make ripple-sweep` alone; never CI, and nothing in
+the configuration sets them): OSC_RIPPLE_HZ sets the ripple's frequency (10 to 250 MHz) and
+OSC_RIPPLE_LP the bias mode (0 or 1) for every run of the bench. The windows (windows()): 20 ns to
+settle, then two ripple periods measured, or the fewest whole periods that span 40 ns where two
+are shorter: at 10 MHz 20 and 200 ns, at 200 MHz 20 and 40 ns (8 periods). In the low-power mode
+the preset runs are that mode's own (benches/loop.py calibrate: lp 1 driven, 24 ns each, read from
+12 ns, for its slower FLL), and the logic drives lp 1 from the start, with the same tracking gains:
+the design has one set of gains for both modes (model/loop.py DESIGN_GAINS, which the loop model's
+low-power rows run with). Unset, the decks are the row's to the byte.
+
 Measured (benches/tie.py) over the two ripple periods: the time interval error of each rising edge
 of the ADC clock (v(clk_adc) at vdd/2) against the grid of T_ref / 16 locked to the reference
 edges, its offset fitted as the mean. dj_pp_ps is its peak-to-peak: every deterministic content of
@@ -54,6 +64,8 @@ with the split, 8.123, 15.04 and 11.41 (the CI run of 3cab047).
 """
 
 import csv
+import math
+import os
 import sys
 from pathlib import Path
 
@@ -67,7 +79,67 @@ import tie  # noqa: E402
 from loop import BenchError, env  # noqa: E402
 
 RIPPLE_V = 5e-3            # ripple amplitude on vdd (the row: 5 mV amplitude)
-RIPPLE_HZ = 50e6           # ripple frequency (the row)
+RIPPLE_HZ_ROW = 50e6       # ripple frequency (the row)
+# `make ripple-sweep` alone (never CI, nothing in the configuration) moves the ripple's frequency
+# and the bias mode: OSC_RIPPLE_HZ (within RIPPLE_HZ_RANGE) and OSC_RIPPLE_LP (0 low noise, 1 low
+# power). Unset, the bench is the row's: 50 MHz, lp 0, the same decks to the byte.
+RIPPLE_HZ_ENV, RIPPLE_LP_ENV = "OSC_RIPPLE_HZ", "OSC_RIPPLE_LP"
+RIPPLE_HZ_RANGE = (10e6, 250e6)   # at 10 MHz the ripple run is 238 ns (windows()), below it longer;
+                                  # 250 MHz is the reference's own frequency
+SETTLE_S_ROW = 20e-9       # the windows (windows()): 20 ns to settle, the row's,
+MEASURE_MIN_S = 40e-9      # then two ripple periods measured, in whole periods over 40 ns at least
+
+
+class SettingError(Exception):
+    """An override of the ripple's frequency or the bias mode that is not one."""
+
+
+def ripple_setting(environ):
+    """(ripple frequency in Hz, bias mode lp) from OSC_RIPPLE_HZ and OSC_RIPPLE_LP in environ (a
+    mapping); unset, the row's 50 MHz and lp 0. A value that is not a number in RIPPLE_HZ_RANGE, or
+    a mode other than 0 or 1, raises SettingError."""
+    hz, lp = RIPPLE_HZ_ROW, 0
+    text = environ.get(RIPPLE_HZ_ENV)
+    if text is not None:
+        try:
+            hz = float(text)
+        except ValueError:
+            raise SettingError(f"{RIPPLE_HZ_ENV}={text!r}: not a frequency in Hz")
+        if not RIPPLE_HZ_RANGE[0] <= hz <= RIPPLE_HZ_RANGE[1]:     # (a NaN fails here too)
+            raise SettingError(f"{RIPPLE_HZ_ENV}={text!r}: outside {RIPPLE_HZ_RANGE[0] / 1e6:g} to "
+                               f"{RIPPLE_HZ_RANGE[1] / 1e6:g} MHz")
+    text = environ.get(RIPPLE_LP_ENV)
+    if text is not None:
+        if text.strip() not in ("0", "1"):
+            raise SettingError(f"{RIPPLE_LP_ENV}={text!r}: the bias mode is 0 (low noise) or 1 (low power)")
+        lp = int(text)
+    return hz, lp
+
+
+def windows(hz):
+    """(settling, measured) window lengths in s from the first acting edge, for ripple at hz. At the
+    row's 50 MHz they are the row's, one period and two: 20 and 40 ns. Elsewhere:
+    - settling: 20 ns (SETTLE_S_ROW) at every frequency. The run starts locked (a phase error of a
+      few ps at its tracking gains) with the ripple on from time zero, 17 ns before the loop
+      closes; 20 ns is over 5 time constants of the FLL at its slowest corner (45 MHz). A period
+      at 10 MHz (100 ns) would add 80 ns to a run that already holds 200 ns measured;
+    - measured: two ripple periods, or the fewest whole periods that span MEASURE_MIN_S where two
+      are shorter (200 MHz: eight, 40 ns): whole periods for the tone's fit, two so that the
+      edges span one whole period at least (tie.tone_pp) and the two periods' peak-to-peak can be
+      compared, and 40 ns at least, since two 5 ns periods would hold 2 or 3 of the detector's
+      decisions, not the loop's own limit cycle (up to 17 reference cycles).
+    At 10 MHz 20 and 200 ns, a run of 238 ns; with a period to settle it would be 318 ns, about
+    4.1 times the row's run, and overrun the bench's time-out (the configuration's minutes) on a
+    machine 1.6 times slower than the slowest run it was set from."""
+    settle = SETTLE_S_ROW
+    measure = max(2, math.ceil(MEASURE_MIN_S * hz - 1e-6)) / hz
+    return settle, measure
+
+
+try:
+    RIPPLE_HZ, LP = ripple_setting(os.environ)
+except SettingError as error:
+    raise SystemExit(str(error))
 SUPPLY_RIPPLE = f"Vdd vdd 0 sin({{vdd}} {RIPPLE_V:g} {RIPPLE_HZ:g} 0 0 0)"
 RIPPLE_TOL = 0.05          # the supply's fitted ripple amplitude must lie within 5 % of RIPPLE_V
 START_LEAD_PS = 3.0        # the first acting reference edge comes this long after its feedback edge:
@@ -75,8 +147,8 @@ START_LEAD_PS = 3.0        # the first acting reference edge comes this long aft
                            # hysteresis (docs/failures/bbpfd-small-error-dead-zone.md)
 START_MAX_PS = 10.0        # the measured phase error at that edge must lie within +-this
 REF_LAG_MAX_S = 50e-12     # the reference's edge at the detector after its source's pulse starts, at most
-SETTLE_S = 1 / RIPPLE_HZ   # from the first acting edge: one ripple period to settle in the ripple
-MEASURE_S = 2 / RIPPLE_HZ  # then two ripple periods measured
+SETTLE_S, MEASURE_S = windows(RIPPLE_HZ)   # from the first acting edge: at the row's 50 MHz one
+                           # ripple period (20 ns) to settle in the ripple, then two (40 ns) measured
 TAIL_S = 0.5e-9            # the run goes on past the measured window by two output periods, so that
                            # the output edges reach the window's end
 FINE_DRIFT_MAX = 3         # fine code's largest distance from the preset in the run (LSB)
@@ -114,12 +186,13 @@ def write_runs():
 def main():
     vdd = float(env("SIGNOFF_VDD"))
     folder = Path(env("SIGNOFF_DIR"))
-    band, fine, vctrl, vs, slope = loop.calibrate()
+    band, fine, vctrl, vs, slope = loop.calibrate(LP)
     act = loop.first_act_edge(LOGIC["hold"])
     probes = ["v(vdd)"]
+    mode = ", low-power mode (lp 1)" if LP else ""
     held = loop.loop_deck(band, fine, loop.start_state(vctrl, vs), act, None, 255, loop.T_PHASE_S,
-                          f"oscsampclk preset phase with supply ripple, band {band} fine {fine}",
-                          logic=LOGIC, supply=SUPPLY_RIPPLE, more_probes=probes)
+                          f"oscsampclk preset phase with supply ripple, band {band} fine {fine}{mode}",
+                          logic=LOGIC, supply=SUPPLY_RIPPLE, more_probes=probes, lp=LP)
     held_start = loop.run_ngspice(held, "ripple_preset_phase", loop.T_PHASE_S)
     loop.check_running(held_start, vdd, loop.FB_SETTLED_S, "the preset-phase run")
     fb_preset = phase.edges(held_start["time"], held_start["v(fb)"], vdd / 2)
@@ -142,8 +215,8 @@ def main():
     stop = t_act + SETTLE_S + MEASURE_S + TAIL_S
     deck = loop.loop_deck(band, fine, loop.start_state(vctrl, vs), act, stretch, LOGIC["hold"], stop,
                           f"oscsampclk locked loop, N = {loop.N_DIV}, {RIPPLE_V * 1e3:g} mV of "
-                          f"{RIPPLE_HZ / 1e6:g} MHz supply ripple",
-                          logic=LOGIC, supply=SUPPLY_RIPPLE, more_probes=probes)
+                          f"{RIPPLE_HZ / 1e6:g} MHz supply ripple{mode}",
+                          logic=LOGIC, supply=SUPPLY_RIPPLE, more_probes=probes, lp=LP)
     waves = loop.run_ngspice(deck, "ripple", stop)
 
     t = waves["time"]
@@ -202,6 +275,8 @@ def main():
     (folder / "ripple_preset.txt").write_text(
         f"corner {env('SIGNOFF_CORNER')}: band {band} fine {fine} rband {loop.RBAND} vctrl {vctrl:.4f} V vs {vs:.4f} V "
         f"kdco {loop.F_TARGET_HZ ** 2 * slope / 1e6:.3f} MHz/LSB\n"
+        f"ripple {RIPPLE_V * 1e3:g} mV at {RIPPLE_HZ / 1e6:g} MHz, lp {LP}; settling {SETTLE_S * 1e9:g} ns and measured "
+        f"{MEASURE_S * 1e9:g} ns from the first acting edge; run {stop * 1e9:.4f} ns\n"
         f"reference from {loop.REF_START_S * 1e9:.1f} ns (its edges {lag * 1e12:.2f} ps later at the detector), its period "
         f"before the first acting edge {act} stretched by {stretch * 1e12:.3f} ps (placed from the feedback edge at "
         f"{fb_edge * 1e9:.4f} ns), first acting edge at {ref_edges[act] * 1e9:.4f} ns; feedback edges before its source's start within "

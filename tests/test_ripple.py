@@ -348,3 +348,121 @@ def test_bench_needs_signoff(monkeypatch):
     with pytest.raises(loop.BenchError):
         ripple.main()
     assert os.environ.get("SIGNOFF_VDD") is None
+
+
+# ---- the sweep's overrides (make ripple-sweep: OSC_RIPPLE_HZ, OSC_RIPPLE_LP) ----
+
+def test_unset_overrides_leave_the_row():
+    assert ripple.ripple_setting({}) == (50e6, 0)
+    assert ripple.RIPPLE_HZ == 50e6 and ripple.LP == 0
+    # the row's windows to the bit: one period and two, as the bench had them written
+    assert ripple.SETTLE_S == 1 / 50e6 and ripple.MEASURE_S == 2 / 50e6
+
+
+@pytest.mark.parametrize("hz, lp, expect", [("10e6", "0", (10e6, 0)), ("2e8", "1", (200e6, 1)),
+                                            ("50000000", " 1", (50e6, 1)), ("250e6", None, (250e6, 0))])
+def test_overrides_are_read(hz, lp, expect):
+    environ = {"OSC_RIPPLE_HZ": hz} | ({} if lp is None else {"OSC_RIPPLE_LP": lp})
+    assert ripple.ripple_setting(environ) == expect
+
+
+@pytest.mark.parametrize("environ", [{"OSC_RIPPLE_HZ": "fifty"}, {"OSC_RIPPLE_HZ": "5e6"}, {"OSC_RIPPLE_HZ": "300e6"},
+                                     {"OSC_RIPPLE_HZ": "nan"}, {"OSC_RIPPLE_HZ": ""}, {"OSC_RIPPLE_LP": "2"},
+                                     {"OSC_RIPPLE_LP": "low"}, {"OSC_RIPPLE_LP": ""}, {"OSC_RIPPLE_LP": "-1"}])
+def test_bad_overrides_raise(environ):
+    with pytest.raises(ripple.SettingError):
+        ripple.ripple_setting(environ)
+
+
+@pytest.mark.parametrize("hz, settle_ns, measure_ns, periods", [(10e6, 20, 200, 2), (50e6, 20, 40, 2),
+                                                                (200e6, 20, 40, 8), (30e6, 20, 200 / 3, 2),
+                                                                (12.5e6, 20, 160, 2)])
+def test_windows(hz, settle_ns, measure_ns, periods):
+    settle, measure = ripple.windows(hz)
+    assert settle == pytest.approx(settle_ns * 1e-9, rel=1e-12)
+    assert measure == pytest.approx(measure_ns * 1e-9, rel=1e-12)
+    assert measure * hz == pytest.approx(periods, rel=1e-12)      # whole periods of the ripple
+
+
+def _import_ripple(environ):
+    """benches/ripple.py imported in a fresh interpreter with environ added: its settings, or its exit."""
+    code = ("import sys; sys.path.insert(0, 'benches'); import ripple; "
+            "print(repr((ripple.RIPPLE_HZ, ripple.LP, ripple.SETTLE_S, ripple.MEASURE_S, ripple.SUPPLY_RIPPLE)))")
+    env = {k: v for k, v in os.environ.items() if not k.startswith("OSC_RIPPLE_")} | environ
+    return subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def test_the_bench_takes_its_overrides_at_import():
+    done = _import_ripple({"OSC_RIPPLE_HZ": "10e6", "OSC_RIPPLE_LP": "1"})
+    assert done.returncode == 0, done.stderr
+    hz, lp, settle, measure, supply = eval(done.stdout)
+    assert (hz, lp) == (10e6, 1)
+    assert settle == pytest.approx(20e-9) and measure == pytest.approx(200e-9)
+    assert supply == "Vdd vdd 0 sin({vdd} 0.005 1e+07 0 0 0)"
+    done = _import_ripple({"OSC_RIPPLE_HZ": "1e9"})
+    assert done.returncode != 0 and "OSC_RIPPLE_HZ" in done.stderr
+
+
+def _deck_env(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.sp")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.sp")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+
+
+def test_loop_deck_drives_the_mode_asked_for(tmp_path, monkeypatch):
+    _deck_env(monkeypatch, tmp_path)
+    if not (ROOT / "build/cosim/oscsampclk_cosim.vvp").exists():
+        pytest.fail("build/cosim/oscsampclk_cosim.vvp is missing: make cosim builds it")
+    start = loop.start_state(0.3, 0.1)
+    plain = loop.loop_deck(2, 300, start, 4, 0.0, 1, 1e-8, "x")
+    low_power = loop.loop_deck(2, 300, start, 4, 0.0, 1, 1e-8, "x", lp=1)
+    assert '"+lp=0"' in plain and '"+lp=1"' not in plain
+    assert '"+lp=1"' in low_power and '"+lp=0"' not in low_power
+    assert plain.replace('"+lp=0"', '"+lp=1"') == low_power           # nothing else differs
+    with pytest.raises(loop.BenchError):
+        loop.loop_deck(2, 300, start, 4, 0.0, 1, 1e-8, "x", lp=2)
+
+
+class _Deck(Exception):
+    pass
+
+
+def _preset_deck(monkeypatch, lp):
+    def capture(deck, name, stop_s):
+        raise _Deck((deck, name, stop_s))
+    monkeypatch.setattr(loop, "run_ngspice", capture)
+    with pytest.raises(_Deck) as caught:
+        loop.calibrate_run(2, 256, "preset_x", lp=lp)
+    return caught.value.args[0]
+
+
+def test_preset_runs_in_the_low_power_mode(tmp_path, monkeypatch):
+    _deck_env(monkeypatch, tmp_path)
+    deck0, _, stop0 = _preset_deck(monkeypatch, 0)
+    deck1, _, stop1 = _preset_deck(monkeypatch, 1)
+    assert "\nVlp_drv lp_drv 0 {0}\n" in deck0 and "\nVlp_drv lp_drv 0 {vdd}\n" in deck1
+    assert stop0 == loop.T_CAL_S == 14e-9 and stop1 == loop.T_CAL_LP1_S == 24e-9
+    assert ".tran 1p 1.4e-08 0 3e-12 uic" in deck0 and ".tran 1p 2.4e-08 0 3e-12 uic" in deck1
+    assert deck0.splitlines()[0] == "* oscsampclk preset run preset_x: band 2 fine 256"   # as before
+    with pytest.raises(loop.BenchError):
+        loop.run_length(2)
+
+
+def test_calibrate_passes_the_mode_and_names_its_runs(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    calls = []
+
+    def fake(band, fine, name, start=None, lp=0):
+        calls.append((name, lp))
+        # 4 GHz between the two codes: 250 ps at fine 600 (the period linear in the code)
+        period = 250e-12 + (fine - 600) * 0.044e-12
+        return {"f": 1 / period, "vctrl": 0.36, "vs": 0.13, "fb": []}
+    monkeypatch.setattr(loop, "calibrate_run", fake)
+    band, fine, *_ = loop.calibrate(1)
+    assert calls == [("preset_lp1_b2_f256", 1), ("preset_lp1_b2_f768", 1)]
+    assert band == 2 and fine == round(600 + loop.PROP_LSB / 2)
+    calls.clear()
+    loop.calibrate()
+    assert calls == [("preset_b2_f256", 0), ("preset_b2_f768", 0)]
