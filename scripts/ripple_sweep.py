@@ -244,6 +244,9 @@ def read_point(runs, mhz, lp, params):
     name = point_name(mhz, lp)
     record = read_record(Path(runs) / f"{name}.txt")
     folder = Path(runs) / name / "spec" / "ripple" / CORNER
+    if record["exit"] != "0" and not (folder / "command.log").exists():
+        # signoff stopped before the bench wrote its log (or without a folder at all)
+        return Point(mhz, lp, record, None, f"signoff sim left no {folder / 'command.log'}", {})
     figures, simulated, error = read_figures(folder / "command.log")
     point = Point(mhz, lp, record, figures, error, simulated)
     if figures is None:

@@ -154,6 +154,18 @@ def test_a_point_with_no_figure_is_listed_and_fails(tmp_path):
     assert "not within +-10 ps" in doc.split("## Points with no figure", 1)[1]
 
 
+def test_a_failed_run_with_no_folder_is_listed_and_fails(tmp_path):
+    runs = tmp_path / "runs"
+    write_sweep(runs, {(200, 1): {"exit_code": 2}})
+    folder = runs / "ripple_200mhz_lp1"
+    for path in sorted(folder.rglob("*"), reverse=True):
+        path.unlink() if path.is_file() else path.rmdir()
+    code, doc = run(tmp_path)
+    assert code == 1
+    assert row_of(doc, 200, 1)[2] == "no figure"
+    assert "200 MHz, lp 1: signoff sim exited 2; signoff sim left no" in doc
+
+
 @pytest.mark.parametrize("spoil", ["missing point", "missing record", "record key", "garbled figure", "one figure",
                                    "twice", "frequency", "mode", "dj against edges", "exit with figures",
                                    "garbled edges", "no total", "not whole periods"])
