@@ -105,6 +105,9 @@ carry-track: deps cosim
 # at a time (one ngspice each), each into its own --out folder build/signoff/ripple_sweep/NAME, its
 # record (commit, changes, started, command, ended, exit) beside it as NAME.txt; then
 # docs/ripple-sweep.md (scripts/ripple_sweep.py, which fails when a point has no figure).
+# --at temp=25 (tt's own temperature) holds every ripple row there: with --corner tt alone the
+# project's rows ripple_cold and ripple_hot run the bench again at tt -40 and 105 C, three runs a
+# point (the bench's folder is then spec/ripple/tt_temp_25).
 # benches/ripple.py reads OSC_RIPPLE_HZ and OSC_RIPPLE_LP, which nothing else sets; unset, the
 # bench is the row's (50 MHz, lp 0, the same decks to the byte). In lp 1 its preset runs are that
 # mode's own, 24 ns each (its FLL settles later than lp 0's), and the logic drives lp 1 with the
@@ -139,12 +142,12 @@ ripple-sweep: deps cosim
 # One point of the sweep (ripple_<MHz>mhz_lp<lp>): its record NAME.txt, written when the run ends.
 $(RIPPLE_SWEEP)/ripple_%.txt: FORCE
 	@name=ripple_$*; mhz=$${name#ripple_}; mhz=$${mhz%%mhz_lp*}; lp=$${name##*_lp}; \
-	  command="OSC_RIPPLE_HZ=$${mhz}e6 OSC_RIPPLE_LP=$$lp signoff sim $(CONFIG) ripple --corner tt -j 1 --out $(RIPPLE_SWEEP)/$$name"; \
+	  command="OSC_RIPPLE_HZ=$${mhz}e6 OSC_RIPPLE_LP=$$lp signoff sim $(CONFIG) ripple --corner tt --at temp=25 -j 1 --out $(RIPPLE_SWEEP)/$$name"; \
 	  { echo "commit $$(git rev-parse --verify -q HEAD || echo none)"; \
 	    echo "changes $$(git status --porcelain 2>/dev/null | grep -c . || true)"; \
 	    echo "started $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; echo "command $$command"; } > $@.tmp; \
 	  echo "$$command"; \
-	  OSC_RIPPLE_HZ=$${mhz}e6 OSC_RIPPLE_LP=$$lp signoff sim $(CONFIG) ripple --corner tt -j 1 --out $(RIPPLE_SWEEP)/$$name \
+	  OSC_RIPPLE_HZ=$${mhz}e6 OSC_RIPPLE_LP=$$lp signoff sim $(CONFIG) ripple --corner tt --at temp=25 -j 1 --out $(RIPPLE_SWEEP)/$$name \
 	    > $(RIPPLE_SWEEP)/$$name.log 2>&1; status=$$?; \
 	  { echo "ended $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; echo "exit $$status"; } >> $@.tmp; mv $@.tmp $@; \
 	  echo "$$name: exit $$status ($(RIPPLE_SWEEP)/$$name.log)"; exit $$status
