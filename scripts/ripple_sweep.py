@@ -3,7 +3,7 @@
 
 make ripple-sweep runs the ripple bench (benches/ripple.py) at tt with 5 mV of supply ripple at 10,
 50 and 200 MHz in both bias modes (lp 0 and lp 1), one `signoff sim` a point, each into its own
-folder RUNS/ripple_<MHz>mhz_lp<lp> (the bench's files in its spec/ripple/tt), with the point's
+folder RUNS/ripple_<MHz>mhz_lp<lp> (the bench's files in its spec/ripple/tt_temp_25.0), with the point's
 record beside it as RUNS/ripple_<MHz>mhz_lp<lp>.txt: `key value` lines commit, changes (the count
 of `git status --porcelain` lines when it started), started, command, ended and exit.
 
@@ -46,6 +46,9 @@ POINTS_MHZ = (10, 50, 200)
 MODES = (0, 1)
 MODE_NAMES = {0: "low noise", 1: "low power"}
 CORNER = "tt"
+# the bench's folder under each point's spec/ripple: make ripple-sweep runs --corner tt --at temp=25,
+# which signoff names tt_temp_25.0 (tt alone where a run has no --at)
+BENCH_FOLDERS = ("tt_temp_25.0", "tt")
 RIPPLE_MV = 5.0
 ROW_MHZ, ROW_LP, ROW_MAX_PS = 50, 0, 30.0     # the specification's ripple row: 50 MHz, lp 0, at most 30 ps
 F_TARGET_PS = 250.0                           # 4 GHz: the period that the preset is set for (N = 16)
@@ -240,10 +243,20 @@ class Point:
     model_fine: float = None
 
 
+def bench_folder(runs, name):
+    """The point's one bench folder (BENCH_FOLDERS) under RUNS/NAME/spec/ripple: another, or more
+    than one (the bench run at other conditions too), fails; none gives the first name."""
+    root = Path(runs) / name / "spec" / "ripple"
+    found = sorted(p.name for p in root.iterdir() if p.is_dir()) if root.is_dir() else []
+    if len(found) > 1 or (found and found[0] not in BENCH_FOLDERS):
+        raise SweepError(f"{root} holds {', '.join(found)}: one run a point, at tt 25 C ({' or '.join(BENCH_FOLDERS)})")
+    return root / (found[0] if found else BENCH_FOLDERS[0])
+
+
 def read_point(runs, mhz, lp, params):
     name = point_name(mhz, lp)
     record = read_record(Path(runs) / f"{name}.txt")
-    folder = Path(runs) / name / "spec" / "ripple" / CORNER
+    folder = bench_folder(runs, name)
     if record["exit"] != "0" and not (folder / "command.log").exists():
         # signoff stopped before the bench wrote its log (or without a folder at all)
         return Point(mhz, lp, record, None, f"signoff sim left no {folder / 'command.log'}", {})

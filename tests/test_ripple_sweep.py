@@ -36,7 +36,7 @@ def edges(mhz, amplitude_ps):
 def write_point(runs, mhz, lp, dj=None, tone=6.5, amplitude=4.0, fine=618, cpu=600.0, exit_code=0,
                 preset_mhz=None, preset_lp=None, figures=True, lock=None, record_drop=None):
     name = ripple_sweep.point_name(mhz, lp)
-    folder = Path(runs) / name / "spec" / "ripple" / "tt"
+    folder = Path(runs) / name / "spec" / "ripple" / "tt_temp_25.0"
     folder.mkdir(parents=True)
     settle, measure = windows(mhz)
     times, values = edges(mhz, amplitude)
@@ -168,13 +168,13 @@ def test_a_failed_run_with_no_folder_is_listed_and_fails(tmp_path):
 
 @pytest.mark.parametrize("spoil", ["missing point", "missing record", "record key", "garbled figure", "one figure",
                                    "twice", "frequency", "mode", "dj against edges", "exit with figures",
-                                   "garbled edges", "no total", "not whole periods"])
+                                   "garbled edges", "no total", "not whole periods", "another temperature too"])
 def test_bad_inputs_fail_with_no_document(tmp_path, spoil):
     runs = tmp_path / "runs"
     special = {"frequency": {"preset_mhz": 10}, "mode": {"preset_lp": 1}, "dj against edges": {"dj": 20.0},
                "exit with figures": {"exit_code": 1}, "record key": {"record_drop": "commit"}}
     write_sweep(runs, {(50, 0): special[spoil]} if spoil in special else {})
-    folder = runs / "ripple_50mhz_lp0" / "spec" / "ripple" / "tt"
+    folder = runs / "ripple_50mhz_lp0" / "spec" / "ripple" / "tt_temp_25.0"
     log = folder / "command.log"
     if spoil == "missing point":
         for path in sorted(folder.parents[2].rglob("*"), reverse=True):
@@ -194,6 +194,8 @@ def test_bad_inputs_fail_with_no_document(tmp_path, spoil):
     elif spoil == "no total":
         runs_txt = folder / "ripple_runs.txt"
         runs_txt.write_text(runs_txt.read_text().replace("total", "sum"))
+    elif spoil == "another temperature too":
+        (folder.parent / "tt_temp_-40.0").mkdir()
     elif spoil == "not whole periods":
         preset = folder / "ripple_preset.txt"
         preset.write_text(preset.read_text().replace(f"to {START_NS + 40:.4f} ns,", f"to {START_NS + 30:.4f} ns,"))
