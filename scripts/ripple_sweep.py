@@ -159,9 +159,13 @@ def read_preset(path):
     lo, hi = one(r"fine code (\d+) to (\d+) over the run", "the fine code's range")
     start, end = one(r"^measured window (\S+) to (\S+) ns,", "the measured window")
     lock, cal = one(r"^(.*); cal_fail (low|flagged)$", "the lock record")
-    phase_range = re.search(r"phase error at the detector in the window (\S+) to (\S+) ps", lock)
-    lock_text = (f"{phase_range[1]} to {phase_range[2]} ps" if phase_range and lock.startswith("no cycle slip")
-                 else "lost lock: " + lock)
+    phase_range = re.search(r"phase error at the detector in the window (\S+) to (\S+) ps \((within|outside) the loop "
+                            r"bench's (\S+) ps lock window\)", lock)
+    if phase_range and lock.startswith("no cycle slip"):
+        lock_text = f"{phase_range[1]} to {phase_range[2]} ps" + (
+            f" (outside the loop bench's +-{phase_range[4]} ps lock window)" if phase_range[3] == "outside" else "")
+    else:
+        lock_text = "lost lock: " + lock
     return Preset(mhz=_number(mhz, "the ripple's frequency", path), lp=int(lp),
                   settle_ns=_number(settle, "settling", path), measure_ns=_number(measure, "measured", path),
                   band=int(band), fine=int(fine), fine_lo=int(lo), fine_hi=int(hi),
@@ -332,6 +336,14 @@ def write_doc(points, doc, runs, script_command, params_path):
             f"{pt.cpu_s / 60:.1f} |")
     lines += ["", "\"simulated\" adds every ngspice run of the point (its two preset runs, the preset-phase run and the "
               "ripple run); one-core minutes are their CPU time (ripple_runs.txt), one thread each.", ""]
+    outside = [pt for pt in points if pt.preset is not None and (pt.preset.lock.startswith("lost lock")
+                                                                 or "outside" in pt.preset.lock)]
+    if outside:
+        lines += ["Outside the loop bench's lock window or out of lock in the measured window: "
+                  + ", ".join(f"{pt.mhz} MHz lp {pt.lp}" for pt in outside)
+                  + ". There the phase error at the detector did not stay near zero, so the TIE holds the loop's own "
+                  "walk or pull-in as well as the ripple's response: those figures are not a locked loop's response "
+                  "to the ripple alone.", ""]
     if failed:
         lines += ["## Points with no figure", ""]
         lines += [f"- {pt.mhz} MHz, lp {pt.lp}: signoff sim exited {pt.record['exit']}; "

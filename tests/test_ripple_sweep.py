@@ -137,12 +137,17 @@ def test_known_figures(tmp_path):
 
 def test_a_lost_lock_and_uncommitted_changes_are_said(tmp_path):
     runs = tmp_path / "runs"
-    write_sweep(runs, {(50, 1): {"lock": "the feedback does not pair with the reference (a lost lock): a gap"}})
+    write_sweep(runs, {(50, 1): {"lock": "the feedback does not pair with the reference (a lost lock): a gap"},
+                       (200, 1): {"lock": "no cycle slip; phase error at the detector in the window -80.195 to -22.963 ps "
+                                          "(outside the loop bench's 25 ps lock window)"}})
     record = runs / "ripple_50mhz_lp1.txt"
     record.write_text(record.read_text().replace("changes 0", "changes 3"))
     code, doc = run(tmp_path)
     assert code == 0
     assert row_of(doc, 50, 1)[5].startswith("lost lock: the feedback does not pair")
+    assert row_of(doc, 200, 1)[5] == "-80.195 to -22.963 ps (outside the loop bench's +-25 ps lock window)"
+    assert row_of(doc, 200, 0)[5] == "-8.752 to -1.545 ps"
+    assert "out of lock in the measured window: 50 MHz lp 1, 200 MHz lp 1." in doc
     assert "+ 3 uncommitted changes" in doc
 
 
