@@ -333,7 +333,11 @@ def calibrate_run(band, fine, name, start=None, lp=0):
     t = waves["time"]
     late = t > t_cal / 2
     rises = phase.edges(t, waves["v(xdut.p0)"], vdd / 2)
-    f = phase.frequency(rises, t_cal / 2, t_cal)
+    # lp 1: whole groups of four periods. There the Csw bank switches at fout/4 and p0's periods
+    # follow a pattern of four (239.6, 240.5, 234.5 and 231.1 ps at fine 256, tt): an even count
+    # of them read the period 0.145 ps long and put the preset 2 LSB low, a DCO 1.4 MHz fast that
+    # the tracking gains did not pull in (docs/failures/ripple-lp1-preset-period-pattern.md)
+    f = phase.frequency(rises, t_cal / 2, t_cal, multiple=4 if lp else 2)
     fb_rises = phase.edges(t, waves["v(fb)"], vdd / 2)   # the divider must run in a preset run too
     return {"f": f, "vctrl": float(np.mean(waves[f"v({NODE_VCTRL})"][late])),
             "vs": float(np.mean(waves[f"v({NODE_VS})"][late])), "fb": fb_rises}

@@ -223,9 +223,11 @@ def static_phase_error(times, errors, start, end):
     return abs(float(np.mean(errors[inside])))
 
 
-def frequency(edge_times, start, end):
+def frequency(edge_times, start, end, multiple=2):
     """Mean frequency of the edges inside [start, end]: an even number of whole periods over
-    their span (the last edge dropped when the count is odd)."""
+    their span (the last edge dropped when the count is odd), or a whole number of groups of
+    `multiple` periods (the last edges dropped): 4 for the ring's phase p0 in the low-power mode,
+    whose periods follow a pattern of four (the Csw bank switched at fout/4; benches/fll.py)."""
     e = _times(edge_times, "edge times")
     if not _finite(start, end) or end <= start:
         raise MeasureError("the window is not a finite interval")
@@ -241,8 +243,12 @@ def frequency(edge_times, start, end):
     if e[0] - start > EDGE_REACH * period or end - e[-1] > EDGE_REACH * period:
         raise MeasureError(f"the edges ({e[0] * 1e9:.3f} to {e[-1] * 1e9:.3f} ns) do not reach the window's ends "
                            f"({start * 1e9:.3f} to {end * 1e9:.3f} ns)")
-    if (len(e) - 1) % 2:
-        e = e[:-1]
+    if multiple not in (2, 4):
+        raise MeasureError(f"periods are grouped by 2 or 4, not {multiple!r}")
+    if (len(e) - 1) % multiple:
+        e = e[:len(e) - (len(e) - 1) % multiple]
+    if len(e) - 1 < multiple:
+        raise MeasureError(f"{len(e)} edges in the window: {multiple} periods at least are needed")
     return (len(e) - 1) / (e[-1] - e[0])
 
 

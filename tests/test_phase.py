@@ -521,3 +521,20 @@ def test_a_cycle_slip_is_reported_with_its_sign():
     ref = reference()
     with pytest.raises(phase.MeasureError, match=r"cycle slip at the reference edge at 162\.000 ns: .* lies -2195\.0 ps"):
         phase.phase_errors(ref, slipped(ref), end=450e-9)
+
+
+def test_frequency_in_groups_of_four_periods():
+    """A period pattern of four (the low-power mode's fout/4 bank): 240, 240, 235, 231 ps, mean
+    236.5 ps. Groups of four read it exactly; an even count that ends half way through a group does
+    not (the preset's 2 LSB in the low-power mode)."""
+    pattern = np.array([240.0, 240.0, 235.0, 231.0]) * 1e-12
+    edges = np.concatenate([[0.0], np.cumsum(np.tile(pattern, 13))])          # 52 periods
+    window = edges[50] + 1e-15                                                   # 50 periods inside
+    f4 = phase.frequency(edges, 0.0, window, multiple=4)
+    f2 = phase.frequency(edges, 0.0, window)
+    assert 1 / f4 == pytest.approx(236.5e-12, rel=1e-9)
+    assert abs(1 / f2 - 236.5e-12) > 0.1e-12                                    # 48 + 2 periods: 240, 240 too many
+    with pytest.raises(phase.MeasureError):
+        phase.frequency(edges, 0.0, window, multiple=3)
+    with pytest.raises(phase.MeasureError):
+        phase.frequency(edges[:4], 0.0, edges[3], multiple=4)                    # 3 periods
