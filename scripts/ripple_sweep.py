@@ -226,6 +226,14 @@ def period_pp(times, values, start_ns, end_ns, mhz):
     return tuple(out)
 
 
+def trend(times, values):
+    """Least-squares slope of the TIE (ps a ns) over the window: a loop that holds the frequency
+    has none over whole ripple periods; one that walks (a frequency error it does not pull in) has."""
+    n = len(times)
+    mt, mv = sum(times) / n, sum(values) / n
+    return sum((t - mt) * (v - mv) for t, v in zip(times, values)) / sum((t - mt) ** 2 for t in times)
+
+
 def model_code(params, lp, band):
     """The fine code for a 250 ps period in mode lp and band, prop dithering about 1/2."""
     t0, tfine = params[f"t0_ps_lp{lp}_band{band}"], params[f"tfine_ps_lp{lp}_band{band}"]
@@ -244,6 +252,7 @@ class Point:
     cpu_s: float = None
     wall_s: float = None
     pp_periods: tuple = None
+    trend: float = None
     model_fine: float = None
 
 
@@ -277,6 +286,7 @@ def read_point(runs, mhz, lp, params):
     point.cpu_s, point.wall_s = read_cpu_s(folder / "ripple_runs.txt")
     times, values = read_edges(folder / "ripple_edges.csv")
     point.pp_periods = period_pp(times, values, p.window_start_ns, p.window_end_ns, mhz)
+    point.trend = trend(times, values)
     dj = max(values) - min(values)
     if abs(dj - figures["dj_pp_ps"]) > 0.002 + 1e-4 * abs(dj):
         raise SweepError(f"{folder}: ripple_edges.csv spans {dj:.4f} ps, the bench printed dj_pp_ps = {figures['dj_pp_ps']}")
@@ -315,9 +325,9 @@ def write_doc(points, doc, runs, script_command, params_path):
         f"stands beside the code for 4 GHz that the committed model parameters give in the same mode and band "
         f"({params_path}).",
         "",
-        "| ripple | mode | dj_pp_ps | tone_pp_ps | first / last period, ps | phase error at the detector | "
-        "preset band, fine (model) | fine code in the run | settled / measured | simulated | one-core minutes |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| ripple | mode | dj_pp_ps | tone_pp_ps | first / last period, ps | TIE trend, ps/ns | phase error at the "
+        "detector | preset band, fine (model) | fine code in the run | settled / measured | simulated | one-core minutes |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     failed = []
     for pt in points:
@@ -325,12 +335,12 @@ def write_doc(points, doc, runs, script_command, params_path):
         simulated = sum(pt.simulated.values())
         if pt.figures is None:
             failed.append(pt)
-            lines.append(f"| {pt.mhz} MHz | {mode} | no figure | no figure | | | | | | {simulated:.1f} ns | |")
+            lines.append(f"| {pt.mhz} MHz | {mode} | no figure | no figure | | | | | | | {simulated:.1f} ns | |")
             continue
         p = pt.preset
         lines.append(
             f"| {pt.mhz} MHz | {mode} | {pt.figures['dj_pp_ps']:.3f} | {pt.figures['tone_pp_ps']:.3f} | "
-            f"{pt.pp_periods[0]:.3f} / {pt.pp_periods[1]:.3f} | {_cell(p.lock)}"
+            f"{pt.pp_periods[0]:.3f} / {pt.pp_periods[1]:.3f} | {pt.trend:+.4f} | {_cell(p.lock)}"
             f"{'' if p.cal_fail == 'low' else ', cal_fail flagged'} | {p.band}, {p.fine} ({pt.model_fine:.1f}) | "
             f"{p.fine_lo} to {p.fine_hi} | {p.settle_ns:g} / {p.measure_ns:g} ns | {simulated:.1f} ns | "
             f"{pt.cpu_s / 60:.1f} |")
@@ -341,9 +351,9 @@ def write_doc(points, doc, runs, script_command, params_path):
     if outside:
         lines += ["Outside the loop bench's lock window or out of lock in the measured window: "
                   + ", ".join(f"{pt.mhz} MHz lp {pt.lp}" for pt in outside)
-                  + ". There the phase error at the detector did not stay near zero, so the TIE holds the loop's own "
-                  "walk or pull-in as well as the ripple's response: those figures are not a locked loop's response "
-                  "to the ripple alone.", ""]
+                  + ". A phase that swings with the ripple leaves little trend in the TIE over whole ripple periods (a sine of amplitude A adds at most 12 A / (2 pi f W^2) over a window W); "
+                  "one that walks (a frequency error that the tracking gains do not pull in) does, and then the TIE "
+                  "holds that walk as well as the ripple's response.", ""]
     if failed:
         lines += ["## Points with no figure", ""]
         lines += [f"- {pt.mhz} MHz, lp {pt.lp}: signoff sim exited {pt.record['exit']}; "

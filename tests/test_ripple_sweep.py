@@ -22,24 +22,25 @@ def windows(mhz):
     return 20.0, measure
 
 
-def edges(mhz, amplitude_ps):
+def edges(mhz, amplitude_ps, ramp=0.0):
     """A TIE of amplitude_ps at the ripple's frequency over the measured window, every 250 ps,
-    with BUMP_PS added to one edge 1 ns into the window."""
+    with BUMP_PS added to one edge 1 ns into the window, and ramp ps a ns."""
     _, measure = windows(mhz)
     count = int(round(measure / 0.25)) + 1
     times = [START_NS + 0.25 * k for k in range(count)]
-    values = [amplitude_ps * math.sin(2 * math.pi * mhz * 1e-3 * (t - START_NS) + 0.4) for t in times]
+    values = [amplitude_ps * math.sin(2 * math.pi * mhz * 1e-3 * (t - START_NS) + 0.4) + ramp * (t - START_NS)
+              for t in times]
     values[4] += BUMP_PS
     return times, values
 
 
 def write_point(runs, mhz, lp, dj=None, tone=6.5, amplitude=4.0, fine=618, cpu=600.0, exit_code=0,
-                preset_mhz=None, preset_lp=None, figures=True, lock=None, record_drop=None):
+                preset_mhz=None, preset_lp=None, figures=True, lock=None, record_drop=None, ramp=0.0):
     name = ripple_sweep.point_name(mhz, lp)
     folder = Path(runs) / name / "spec" / "ripple" / "tt_temp_25.0"
     folder.mkdir(parents=True)
     settle, measure = windows(mhz)
-    times, values = edges(mhz, amplitude)
+    times, values = edges(mhz, amplitude, ramp)
     pp = max(values) - min(values)
     dj = pp if dj is None else dj
     cal = 14 if lp == 0 else 24
@@ -120,14 +121,14 @@ def test_known_figures(tmp_path):
     first, last = (float(x) for x in cells[4].split(" / "))
     assert first == pytest.approx(float(cells[2]), abs=1e-3)       # the bump lies in the first period
     assert last == pytest.approx(4.0, abs=0.05)                     # twice the amplitude, not 2 or 8
-    assert cells[5] == "-8.752 to -1.545 ps"
-    assert cells[6] == "2, 593 (593.1)"                             # the model's lp 1 code at band 2
-    assert cells[7] == "592 to 594"
-    assert cells[8] == "20 / 200 ns"
-    assert cells[9] == f"{2 * 24 + 22 + 237.7:.1f} ns"
-    assert cells[10] == "12.0"                                      # 720 one-core seconds
-    assert row_of(doc, 10, 0)[6] == "2, 618 (618.1)"                # lp 0's code
-    assert row_of(doc, 200, 0)[8] == "20 / 40 ns"
+    assert cells[6] == "-8.752 to -1.545 ps"
+    assert cells[7] == "2, 593 (593.1)"                             # the model's lp 1 code at band 2
+    assert cells[8] == "592 to 594"
+    assert cells[9] == "20 / 200 ns"
+    assert cells[10] == f"{2 * 24 + 22 + 237.7:.1f} ns"
+    assert cells[11] == "12.0"                                      # 720 one-core seconds
+    assert row_of(doc, 10, 0)[7] == "2, 618 (618.1)"                # lp 0's code
+    assert row_of(doc, 200, 0)[9] == "20 / 40 ns"
     assert float(row_of(doc, 200, 0)[4].split(" / ")[1]) == pytest.approx(2.0, abs=0.05)
     assert row_of(doc, 50, 0)[1] == "lp 0 (low noise)" and row_of(doc, 50, 1)[1] == "lp 1 (low power)"
     assert "0123456789abcdef0123456789abcdef01234567" in doc and "2026-12-22T09:50:00Z" in doc
@@ -139,14 +140,17 @@ def test_a_lost_lock_and_uncommitted_changes_are_said(tmp_path):
     runs = tmp_path / "runs"
     write_sweep(runs, {(50, 1): {"lock": "the feedback does not pair with the reference (a lost lock): a gap"},
                        (200, 1): {"lock": "no cycle slip; phase error at the detector in the window -80.195 to -22.963 ps "
-                                          "(outside the loop bench's 25 ps lock window)"}})
+                                          "(outside the loop bench's 25 ps lock window)", "ramp": -0.25}})
     record = runs / "ripple_50mhz_lp1.txt"
     record.write_text(record.read_text().replace("changes 0", "changes 3"))
     code, doc = run(tmp_path)
     assert code == 0
-    assert row_of(doc, 50, 1)[5].startswith("lost lock: the feedback does not pair")
-    assert row_of(doc, 200, 1)[5] == "-80.195 to -22.963 ps (outside the loop bench's +-25 ps lock window)"
-    assert row_of(doc, 200, 0)[5] == "-8.752 to -1.545 ps"
+    assert row_of(doc, 50, 1)[6].startswith("lost lock: the feedback does not pair")
+    assert row_of(doc, 200, 1)[6] == "-80.195 to -22.963 ps (outside the loop bench's +-25 ps lock window)"
+    assert row_of(doc, 200, 0)[6] == "-8.752 to -1.545 ps"
+    # the trend: -0.25 ps a ns, not -0.125 or -0.5 (the sine over whole periods adds little)
+    assert float(row_of(doc, 200, 1)[5]) == pytest.approx(-0.25, abs=0.03)     # the sine adds about -0.022
+    assert abs(float(row_of(doc, 200, 0)[5])) < 0.03
     assert "out of lock in the measured window: 50 MHz lp 1, 200 MHz lp 1." in doc
     assert "+ 3 uncommitted changes" in doc
 
