@@ -51,6 +51,7 @@ CORNER = "tt"
 BENCH_FOLDERS = ("tt_temp_25.0", "tt")
 RIPPLE_MV = 5.0
 ROW_MHZ, ROW_LP, ROW_MAX_PS = 50, 0, 30.0     # the specification's ripple row: 50 MHz, lp 0, at most 30 ps
+MODEL_APART_LSB = 4.0                         # a preset this far from the model's code is named below the table
 F_TARGET_PS = 250.0                           # 4 GHz: the period that the preset is set for (N = 16)
 RECORD_KEYS = ("commit", "changes", "started", "command", "ended", "exit")
 DEFAULT_RUNS = "build/signoff/ripple_sweep"
@@ -346,6 +347,12 @@ def write_doc(points, doc, runs, script_command, params_path):
             f"{pt.cpu_s / 60:.1f} |")
     lines += ["", "\"simulated\" adds every ngspice run of the point (its two preset runs, the preset-phase run and the "
               "ripple run); one-core minutes are their CPU time (ripple_runs.txt), one thread each.", ""]
+    apart = [pt for pt in points if pt.preset is not None and abs(pt.preset.fine - pt.model_fine) > MODEL_APART_LSB]
+    if apart:
+        lines += [f"The transistor preset and the committed model parameters' code lie more than {MODEL_APART_LSB:g} fine "
+                  "LSB apart at: " + ", ".join(f"{pt.mhz} MHz lp {pt.lp} ({pt.preset.fine - pt.model_fine:+.1f} LSB)"
+                                              for pt in apart)
+                  + ". The bench runs at its own preset; the model's low-power rows run on the parameters.", ""]
     outside = [pt for pt in points if pt.preset is not None and (pt.preset.lock.startswith("lost lock")
                                                                  or "outside" in pt.preset.lock)]
     if outside:

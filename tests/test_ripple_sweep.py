@@ -134,6 +134,9 @@ def test_known_figures(tmp_path):
     assert "0123456789abcdef0123456789abcdef01234567" in doc and "2026-12-22T09:50:00Z" in doc
     assert "`OSC_RIPPLE_HZ=200e6 OSC_RIPPLE_LP=1 signoff sim signoff/oscsampclk.toml ripple" in doc
     assert f"In all {(5 * 600 + 720) / 60:.1f} one-core minutes" in doc
+    # every lp 1 point but 10 MHz holds fine 618 against the model's 593.1: named, +24.9 LSB
+    assert "more than 4 fine LSB apart at: 10 MHz lp 0" not in doc
+    assert "apart at: 50 MHz lp 1 (+24.9 LSB), 200 MHz lp 1 (+24.9 LSB)." in doc
 
 
 def test_a_lost_lock_and_uncommitted_changes_are_said(tmp_path):
