@@ -110,8 +110,10 @@ carry-track: deps cosim
 # point (the bench's folder is then spec/ripple/tt_temp_25).
 # benches/ripple.py reads OSC_RIPPLE_HZ and OSC_RIPPLE_LP, which nothing else sets; unset, the
 # bench is the row's (50 MHz, lp 0, the same decks to the byte). In lp 1 its preset runs are that
-# mode's own, 24 ns each (its FLL settles later than lp 0's), and the logic drives lp 1 with the
-# design's one set of tracking gains (kp1 0, ki1 4/256: model/loop.py DESIGN_GAINS, both modes).
+# mode's own, 24 ns each (its FLL settles later than lp 0's), read over whole groups of four
+# periods (p0's pattern of the bank at fout/4: docs/failures/ripple-lp1-preset-period-pattern.md),
+# and the logic drives lp 1 with the design's one set of tracking gains (kp1 0, ki1 4/256:
+# model/loop.py DESIGN_GAINS, both modes).
 # Windows (benches/ripple.py windows()), from the first acting edge at about 17.2 ns at tt:
 # - 20 ns to settle at every frequency (the row's one period at 50 MHz): the run starts locked,
 #   a few ps of phase error at the tracking gains, with the ripple on from time zero, and 20 ns is
@@ -126,10 +128,12 @@ carry-track: deps cosim
 # Simulated per point: the two preset runs 2 x 14 ns (lp 0) or 2 x 24 ns (lp 1, codes held, 3 ps
 # step), the 22 ns preset-phase run and the ripple run, 237.7 ns at 10 MHz and 77.7 ns at 50 and
 # 200 MHz (5 ps step, logic co-simulated): 287.7 / 307.7 ns at 10 MHz (lp 0 / lp 1), 127.7 /
-# 147.7 ns at 50 and at 200 MHz, 1126 ns in all. At the row's own cost in the CI run of 2d2ca6f on
+# 147.7 ns at 50 and at 200 MHz, 1147 ns in all. At the row's own cost in the CI run of 2d2ca6f on
 # this machine (tt: 2.3 to 2.9 one-core s a ns for the preset runs, 2.2 for the preset-phase run,
-# 2.3 for the ripple run) about 44 one-core minutes, the longest point about 12 (10 MHz, lp 1). The
-# 50 MHz, lp 0 point is the row's deck. Not a part of CI.
+# 2.3 for the ripple run) about 44 one-core minutes, the longest point about 12 (10 MHz, lp 1).
+# Run on 2026-12-22 (docs/ripple-sweep.md): 35.5 one-core minutes in all, 4.1 to 9.3 a point
+# (1.6 to 2.0 s a ns), the wall time within 2 % of the CPU time at two at a time. The 50 MHz,
+# lp 0 point is the row's deck (9.315 ps, the CI run's figure). Not a part of CI.
 RIPPLE_SWEEP     := build/signoff/ripple_sweep
 RIPPLE_SWEEP_MHZ := 10 50 200
 RIPPLE_JOBS      ?= 2

@@ -35,7 +35,8 @@ OSC_RIPPLE_LP the bias mode (0 or 1) for every run of the bench. The windows (wi
 settle, then two ripple periods measured, or the fewest whole periods that span 40 ns where two
 are shorter: at 10 MHz 20 and 200 ns, at 200 MHz 20 and 40 ns (8 periods). In the low-power mode
 the preset runs are that mode's own (benches/loop.py calibrate: lp 1 driven, 24 ns each, read from
-12 ns, for its slower FLL), and the logic drives lp 1 from the start, with the same tracking gains:
+12 ns for its slower FLL, over whole groups of four periods for p0's pattern of four), and the
+logic drives lp 1 from the start, with the same tracking gains:
 the design has one set of gains for both modes (model/loop.py DESIGN_GAINS, which the loop model's
 low-power rows run with). Unset, the decks are the row's to the byte.
 
