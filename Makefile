@@ -32,7 +32,7 @@ COSIM  := build/cosim/oscsampclk_cosim.vvp
 DEPS   := build/.deps
 BLOCKS := tuning pushing fll divider offset
 
-.PHONY: all deps cosim loop blocks model budget logic logic-power params wires2x carry-track ripple-sweep unit lint test plot \
+.PHONY: all deps cosim loop blocks model budget logic logic-power params wires2x carry-track unit lint test plot \
         plot-tuning plot-layout datasheet datasheet-logic clean
 
 all: cosim
@@ -138,6 +138,7 @@ RIPPLE_SWEEP     := build/signoff/ripple_sweep
 RIPPLE_SWEEP_MHZ := 10 50 200
 RIPPLE_JOBS      ?= 2
 RIPPLE_POINTS    := $(foreach mhz,$(RIPPLE_SWEEP_MHZ),$(foreach lp,0 1,ripple_$(mhz)mhz_lp$(lp)))
+.PHONY: ripple-sweep
 ripple-sweep: deps cosim
 	@mkdir -p $(RIPPLE_SWEEP)
 	@$(MAKE) --no-print-directory -k -j $(RIPPLE_JOBS) $(RIPPLE_POINTS:%=$(RIPPLE_SWEEP)/%.txt); status=$$?; \
