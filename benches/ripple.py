@@ -8,7 +8,9 @@ the same ngspice runs); what differs is the supply, the logic's gains and the st
 
 1. Preset (benches/loop.py calibrate): the analog top with its codes held, on the clean supply, at
    two fine codes of a band: the band, fine code, control voltage and switched-capacitor node for
-   4 GHz at N = 16.
+   4 GHz at N = 16; then one more such run at that code, from that state, whose frequency moves
+   the code to the one for 4 GHz (refine_preset: the first run starts from a rough state and may
+   not have settled where it is read).
 2. Preset phase: the loop deck with the rippled supply, its logic holding the preset codes, 22 ns
    (loop.T_PHASE_S): the times of the feedback edges that this start gives (the loop run repeats
    it until the loop closes).
@@ -58,7 +60,7 @@ Prints dj_pp_ps (the specification's ripple row) and tone_pp_ps. Writes ripple_e
 (time_ns, tie_ps), ripple_preset.txt and ripple_runs.txt in $SIGNOFF_DIR. Exits non-zero when a
 simulation fails, stops short, or a measure finds nothing.
 
-Runs: two preset runs of 14 ns (3 ps largest step), the preset-phase run and the ripple run of 79
+Runs: three preset runs of 14 ns (3 ps largest step), the preset-phase run and the ripple run of 79
 to 81 ns (5 ps), one thread each, one after the other. With CL all on vss (before the split of
 docs/failures/ripple-dj-supply-pushing.md) dj_pp_ps read 60.9, 63.4 and 55.8 at tt, ss and ff;
 with the split, 8.123, 15.04 and 11.41 (the CI run of 3cab047).
@@ -184,10 +186,42 @@ def write_runs():
     loop.write_runs(Path(env("SIGNOFF_DIR")) / "ripple_runs.txt")
 
 
+REFINE_MAX_LSB = 16        # a check run's code may move the preset by at most this much: more is a
+                           # preset that calibrate did not find, not a residual to correct
+
+
+def refine_preset(band, fine, vctrl, vs, slope, lp=0, run=None):
+    """The preset's fine code checked by one more preset run at it, started from its own
+    interpolated state: (fine, vctrl, vs, moved LSB). calibrate's first run starts from a rough
+    state, and where its FLL has not settled by the run's read window the interpolation between
+    fine 256 and 768 is off by LSBs (ss -40 C on the crossing clk_buf: fine 453, where a run at 453
+    read 3.99784 GHz and the code for 4 GHz is 450.6; the loop then starts 2.2 MHz fast of lock and
+    its phase walks 23 ps over the measured window at the tracking gains:
+    docs/failures/ripple-preset-rough-start.md). The code for the target in the check run's state
+    is fine + (1/F_TARGET - 1/f) / slope (slope: calibrate's period a fine LSB), rounded with
+    calibrate's half prop unit; vctrl and vs are the check run's (a few LSB move vctrl by tens of
+    uV). run stands in for loop.calibrate_run in the tests."""
+    run = run or loop.calibrate_run
+    tag = "_lp1" if lp else ""
+    check = run(band, fine, f"preset{tag}_b{band}_f{fine}_check", (vctrl, vs), lp=lp)
+    f = check["f"]
+    if not (math.isfinite(f) and f > 0 and math.isfinite(slope) and slope > 0):
+        raise BenchError(f"the preset's check run read {f!r} Hz with a period slope of {slope!r} s/LSB")
+    code = fine + (1 / loop.F_TARGET_HZ - 1 / f) / slope
+    new = int(round(code + loop.PROP_LSB / 2))
+    if abs(new - fine) > REFINE_MAX_LSB:
+        raise BenchError(f"the check run at fine {fine} read {f / 1e9:.6f} GHz: the code for "
+                         f"{loop.F_TARGET_HZ / 1e9:g} GHz lies {new - fine} LSB away, over {REFINE_MAX_LSB}")
+    if not loop.FINE_EDGE <= new <= loop.FINE_MAX - loop.FINE_EDGE:
+        raise BenchError(f"the checked preset fine {new} lies outside {loop.FINE_EDGE}..{loop.FINE_MAX - loop.FINE_EDGE}")
+    return new, check["vctrl"], check["vs"], new - fine
+
+
 def main():
     vdd = float(env("SIGNOFF_VDD"))
     folder = Path(env("SIGNOFF_DIR"))
-    band, fine, vctrl, vs, slope = loop.calibrate(LP)
+    band, fine_cal, vctrl, vs, slope = loop.calibrate(LP)
+    fine, vctrl, vs, moved = refine_preset(band, fine_cal, vctrl, vs, slope, LP)
     act = loop.first_act_edge(LOGIC["hold"])
     probes = ["v(vdd)"]
     mode = ", low-power mode (lp 1)" if LP else ""
@@ -276,6 +310,7 @@ def main():
     (folder / "ripple_preset.txt").write_text(
         f"corner {env('SIGNOFF_CORNER')}: band {band} fine {fine} rband {loop.RBAND} vctrl {vctrl:.4f} V vs {vs:.4f} V "
         f"kdco {loop.F_TARGET_HZ ** 2 * slope / 1e6:.3f} MHz/LSB\n"
+        f"preset: calibrate's fine {fine_cal}, moved {moved:+d} LSB by the check run at it\n"
         f"ripple {RIPPLE_V * 1e3:g} mV at {RIPPLE_HZ / 1e6:g} MHz, lp {LP}; settling {SETTLE_S * 1e9:g} ns and measured "
         f"{MEASURE_S * 1e9:g} ns from the first acting edge; run {stop * 1e9:.4f} ns\n"
         f"reference from {loop.REF_START_S * 1e9:.1f} ns (its edges {lag * 1e12:.2f} ps later at the detector), its period "

@@ -466,3 +466,51 @@ def test_calibrate_passes_the_mode_and_names_its_runs(monkeypatch):
     calls.clear()
     loop.calibrate()
     assert calls == [("preset_b2_f256", 0), ("preset_b2_f768", 0)]
+
+
+# ---- the preset's check run (ripple.refine_preset), with a stand-in for the transistor run ----
+
+SLOPE = 0.052703e-12                 # s a fine LSB (ss -40 C: 239.765 ps at 256, 266.749 ps at 768)
+
+
+def check_run(f_hz, seen=None):
+    def run(band, fine, name, start, lp=0):
+        if seen is not None:
+            seen.append((band, fine, name, start, lp))
+        return {"f": f_hz, "vctrl": 0.3997, "vs": 0.0987, "fb": []}
+    return run
+
+
+def test_refine_known_answer_moves_a_slow_preset_down():
+    # 3.997845 GHz at 453: the code for 4 GHz is 453 - 2.558 = 450.44, and with half the prop unit
+    # (0.4125 LSB) 450.85 -> 451
+    seen = []
+    fine, vctrl, vs, moved = ripple.refine_preset(1, 453, 0.3999, 0.0987, SLOPE, run=check_run(3.997845e9, seen))
+    assert (fine, moved) == (451, -2)
+    assert (vctrl, vs) == (0.3997, 0.0987)
+    assert seen == [(1, 453, "preset_b1_f453_check", (0.3999, 0.0987), 0)]
+
+
+def test_refine_moves_a_fast_preset_up_and_keeps_a_right_one():
+    fine, _, _, moved = ripple.refine_preset(1, 453, 0.4, 0.1, SLOPE, run=check_run(4.0042e9))
+    assert (fine, moved) == (458, 5)           # 453 + 4.98 + 0.41 = 458.39 -> 458
+    fine, _, _, moved = ripple.refine_preset(1, 453, 0.4, 0.1, SLOPE, run=check_run(4.0e9))
+    assert (fine, moved) == (453, 0)
+
+
+def test_refine_names_the_low_power_run():
+    seen = []
+    ripple.refine_preset(2, 557, 0.37, 0.16, SLOPE, lp=1, run=check_run(4.0e9, seen))
+    assert seen[0][2] == "preset_lp1_b2_f557_check" and seen[0][4] == 1
+
+
+@pytest.mark.parametrize("f_hz, slope", [(float("nan"), SLOPE), (0.0, SLOPE), (4e9, 0.0), (4e9, -SLOPE)])
+def test_refine_garbled_run_raises(f_hz, slope):
+    with pytest.raises(loop.BenchError):
+        ripple.refine_preset(1, 453, 0.4, 0.1, slope, run=check_run(f_hz))
+
+
+def test_refine_far_move_raises():
+    # 2 % slow at 453 is about 190 LSB: not a residual, a preset that calibrate did not find
+    with pytest.raises(loop.BenchError, match="over 16"):
+        ripple.refine_preset(1, 453, 0.4, 0.1, SLOPE, run=check_run(3.92e9))
