@@ -279,6 +279,21 @@ short (schematic netlists, both runs):
   (docs/failures/bank-static-latch-cost.md). Why not a synchroniser on the bank's own phases:
   in the low-power mode they run at fout/4, and the load would come after the next update. The
   loop model and the real-number DCO carry the latency: 2.5 phi periods, 1.25 ns at 4 GHz.
+- **An ADC clock at 50 % duty from the ring's crossing.** ring5's phase n0 has a starved fall and an
+  unstarved rise, so a buffer that thresholds n0 alone at its mean gave 51.9 to 54.3 % over the
+  corners (the CI run of 2d2ca6f), the worst at ff 105 C at the bottom of the range. clk_buf now
+  takes n0 and its complement p0, each through an AC-coupled self-biased inverter, with weak
+  cross-coupled inverters between the two chains after their first and second inverters: by the
+  symmetry of the pseudo-differential stage, the two chains' edges lie symmetrically about the
+  crossing, and the coupling pulls each edge to their midpoint whatever the starving. The
+  output inverter is 14/12 (a 12/12 one left 47.59 % at ss 105 C, 5 GHz:
+  docs/failures/clk-buf-output-inverter-12-12.md), and n0 carries a copy of tspc_div2's input
+  inverter so that both sides of the ring's first stage see the same gates
+  (docs/failures/clk-buf-no-load-replica.md). 22 transistors against 6; the ports go beyond the
+  blocks list by the input inb (p0). Scratch decks at the tuning bench's codes read 49.76 to
+  50.37 % at 2.7, 3.0, 5.0 and 5.5 GHz (or the range's ends where it does not reach them) at
+  every corner and both temperature ends, and 49.83 to 50.35 % with the wire loads doubled
+  (schematic, 2026-12-22); the rows' figures are the CI run's, in the table above.
 - **The tracking path, from the budget.** In a bang-bang loop whose decisions are set by the
   DCO's noise the bandwidth goes as the square of one decision's step over the DCO's wander a
   cycle (model/loop.py design(), after Section IV-B, eqs. (39) to (46)): a fine LSB added to
