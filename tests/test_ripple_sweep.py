@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import ripple_sweep  # noqa: E402
 
-PARAMS = ROOT / "model/params/tt.txt"
+PARAMS = ROOT / "tests/cases/ripple_sweep/params_tt.txt"   # its own copy: the committed ones move with make params
 START_NS = 37.2036
 BUMP_PS = 3.0          # added to one edge of the first measured period
 
