@@ -97,9 +97,17 @@ F_TOL = 0.10                 # run (a) within 10 % of 4 GHz: the nearest band's 
 CODE_A = (511, 0)            # (fine, prop): the old word of a carry step, 0111111111 / 0
 CODE_B = (512, 1)            # the new one, 1000000000 / 1: every latched bit changes
 WINDOW_S = 4e-9              # one reference period (fout / N at N = 16 and 4 GHz)
-T_FIRST_S = 10e-9            # the first step: the FLL settles to about 0.01 % in 6.5 ns from the
-                             # start state at 4 GHz (benches/fll.py T_STEP_S), and the first
-                             # baseline window is the 4 ns before the step
+T_FIRST_S = 12e-9            # the first step; the first baseline window is the 4 ns before it, so
+                             # it starts at 8 ns, after the start's settling at every corner: on the
+                             # crossing clk_buf the held run (a) at ss 105 C rose by 2.2 MHz from its
+                             # 16-period window at 5.9 ns to the one at 7.9 ns and by 0.14 MHz more
+                             # to 9.9 ns (then about 0.06 MHz a ns), so with the first step at 10 ns
+                             # its before-window held the start's tail: the first step of run (a)
+                             # read a dip of -2.30 MHz and scatter_mhz -0.284 (a 42 ns run (a),
+                             # scratch, schematic, 2026-12-22; -3.11 and -0.280 in the CI run of
+                             # d3c5738); from 12 ns the two steps read -0.178 and -0.266 MHz there
+                             # and +0.127 and +0.070 MHz at tt (the same runs read as the bench
+                             # reads them)
 T_GAP_S = 8e-9               # steps two reference periods apart: the bank loads 2-3 phi periods
                              # (at most about 1.5 ns) after upd, and the FLL's 1-LSB response has a
                              # time constant of 1 / (2 pi bw), 0.7-1.6 ns at 4 GHz (fll bench,

@@ -211,7 +211,9 @@ def test_the_steps_are_placed_on_run_a_edges_with_the_slip():
     targets = carry.step_targets(phi_at, cks_at, period)
     assert len(targets) == carry.STEPS == 24
     # the first step on a cks rise of run (a), at its offset; each later one with its slip
-    assert targets[0] == pytest.approx(10.13e-9 + carry.APERTURE_OFFSETS_S[0], abs=1e-15)
+    # (cks rises 130 ps into each 500 ps period, and T_FIRST_S, 12 ns, is a whole number of them)
+    assert carry.T_FIRST_S == pytest.approx(12e-9, rel=1e-12, abs=0)
+    assert targets[0] == pytest.approx(12.13e-9 + carry.APERTURE_OFFSETS_S[0], abs=1e-15)
     for j in range(len(carry.APERTURE_OFFSETS_S)):
         off = (targets[j] - carry.slip_before(j) - carry.APERTURE_OFFSETS_S[j] - 130e-12) % 500e-12
         assert min(off, 500e-12 - off) < 1e-15

@@ -33,3 +33,10 @@ percent of undershoot.
 whether it reads near the cells before's 94.5 MHz (a reading, not a change of the bench); the
 bandwidths at tt 25 C and ss, 2 to 11 % below the cells before's, are the stacks' loss of the
 output conductance that was part of the loop's restoring current (freq_det's design history).
+
+## On the crossing clk_buf (2026-12-22, second attempt)
+
+The same stacked cells beside main's crossing clk_buf (`signoff sim fll --corner tt`, schematic):
+bw_mhz 84.592 / 93.268 / 83.996 at tt 25 / -40 / 105 C, every fit accepted, against 87.302 /
+93.956 / 89.739 on main's single devices (the CI run of d3c5738). The fit at tt 105 C that left
+5.1 % of the step on the clk_buf before now passes; why was not looked into.

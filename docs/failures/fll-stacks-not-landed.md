@@ -64,3 +64,18 @@ nodes; a short start with the FLL's devices held at their operating point would 
 fll step at tt 105 C with the second-order fit forced, and give C1 about 6 % less for the
 bandwidth (an estimate, not run). Then the whole set of benches, make params and the doubled
 wires. The pushing figures above show that the stacks reach the aim by a factor of about 3.
+
+## Second attempt (2026-12-22): the start's cause found, not landed
+
+The same cells beside main's crossing clk_buf. The tuning bench's drifting runs come from the kit's
+devices' internal drain node (`instance#di`), which starts at 0 V under uic and which no `.ic`
+can name; the stacks carry five times the fins of the single devices, so the start's error on
+vctrl is about five times as large (tuning-start-stacks.md, "The cause found"). Neither the
+stacks' inner nodes in the `.ic` nor a start from the deck's DC operating point (which failed to
+solve at 8 of 9 decks) settled the runs. The fll bench at tt now fits at all three temperatures
+(84.592 / 93.268 / 83.996 MHz, 0.7 to 6.4 % under main's; fll-fit-tt-hot-stacks.md). About 26
+one-core minutes of bench runs (629 s for the tuning bench at ff -40 and 105 C, 941 s for the fll
+bench at tt's three temperatures; the tuning run at every corner that stopped at its first runs
+took under a minute) and a few more of scratch decks. Pushing was not run again. Main keeps the single devices; the
+pushing aim (0.1 %/%) stays open with the best figure 0.0359 %/% of the first attempt's cells
+and 0.1836 %/% (ss -40 C) on main's (the CI run of d3c5738).
