@@ -133,9 +133,14 @@ carry-track: deps cosim
 # 147.7 ns at 50 and at 200 MHz, 1147 ns in all. At the row's own cost in the CI run of 2d2ca6f on
 # this machine (tt: 2.3 to 2.9 one-core s a ns for the preset runs, 2.2 for the preset-phase run,
 # 2.3 for the ripple run) about 44 one-core minutes, the longest point about 12 (10 MHz, lp 1).
-# Run on 2026-12-22 (docs/ripple-sweep.md): 35.5 one-core minutes in all, 4.1 to 9.3 a point
-# (1.6 to 2.0 s a ns), the wall time within 2 % of the CPU time at two at a time. The 50 MHz,
-# lp 0 point is the row's deck (9.315 ps, the CI run's figure). Not a part of CI.
+# First run on 2026-12-22 (the clk_buf on n0 alone, before the preset check): 35.5 one-core
+# minutes in all, 4.1 to 9.3 a point (1.6 to 2.0 s a ns). Since the ripple bench's preset check
+# (benches/ripple.py refine_preset: one more preset run at calibrate's code, 14 ns in lp 0 and
+# 24 ns in lp 1) a point simulates 301.7 / 331.9 ns at 10 MHz and 141.7 / 171.9 ns at 50 and
+# 200 MHz, 1260.8 ns in all. docs/ripple-sweep.md is the run on d3c5738 (the crossing clk_buf,
+# the preset check; 2026-12-22, three at a time on a machine shared with other runs): 45.7
+# one-core minutes in all, 5.3 to 11.5 a point. Its 50 MHz, lp 0 point is the row's deck
+# (11.258 ps, as the CI run of that commit read). Not a part of CI.
 RIPPLE_SWEEP     := build/signoff/ripple_sweep
 RIPPLE_SWEEP_MHZ := 10 50 200
 RIPPLE_JOBS      ?= 2

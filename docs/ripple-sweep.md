@@ -8,16 +8,16 @@ The windows start at the loop's first acting edge: 20 ns to settle, then two rip
 
 | ripple | mode | dj_pp_ps | tone_pp_ps | first / last period, ps | TIE trend, ps/ns | phase error at the detector | preset band, fine (model) | fine code in the run | settled / measured | simulated | one-core minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 10 MHz | lp 0 (low noise) | 33.333 | 30.829 | 31.330 / 33.333 | +0.0672 | -29.217 to 3.113 ps (outside the loop bench's +-25 ps lock window) | 2, 618 (618.1) | 617 to 619 | 20 / 200 ns | 287.7 ns | 9.3 |
-| 10 MHz | lp 1 (low power) | 41.749 | 24.459 | 35.712 / 37.358 | +0.1133 | -28.525 to 3.659 ps (outside the loop bench's +-25 ps lock window) | 2, 557 (593.1) | 557 to 558 | 20 / 200 ns | 307.9 ns | 9.0 |
-| 50 MHz | lp 0 (low noise) | 9.315 | 5.480 | 8.007 / 7.021 | -0.1349 | -8.752 to -1.545 ps | 2, 618 (618.1) | 617 to 619 | 20 / 40 ns | 127.7 ns | 4.1 |
-| 50 MHz | lp 1 (low power) | 20.563 | 10.084 | 18.565 / 20.563 | -0.0974 | -6.640 to 3.622 ps | 2, 557 (593.1) | 556 to 558 | 20 / 40 ns | 147.9 ns | 4.4 |
-| 200 MHz | lp 0 (low noise) | 4.708 | 1.347 | 2.254 / 2.400 | -0.0794 | -8.811 to -5.357 ps | 2, 618 (618.1) | 617 to 619 | 20 / 40 ns | 127.7 ns | 4.2 |
-| 200 MHz | lp 1 (low power) | 16.058 | 4.683 | 12.945 / 12.508 | -0.0488 | -9.852 to -4.149 ps | 2, 557 (593.1) | 556 to 558 | 20 / 40 ns | 147.9 ns | 4.4 |
+| 10 MHz | lp 0 (low noise) | 37.041 | 29.210 | 28.251 / 28.479 | -0.0338 | -44.405 to -9.562 ps (outside the loop bench's +-25 ps lock window) | 2, 613 (613.5) | 613 to 614 | 20 / 200 ns | 301.7 ns | 11.3 |
+| 10 MHz | lp 1 (low power) | 41.119 | 24.538 | 33.799 / 38.621 | +0.1075 | -29.627 to 2.669 ps (outside the loop bench's +-25 ps lock window) | 2, 553 (586.9) | 553 to 554 | 20 / 200 ns | 331.9 ns | 11.5 |
+| 50 MHz | lp 0 (low noise) | 11.258 | 5.709 | 8.780 / 7.779 | -0.1996 | -13.410 to -3.560 ps | 2, 613 (613.5) | 613 to 614 | 20 / 40 ns | 141.7 ns | 5.3 |
+| 50 MHz | lp 1 (low power) | 22.941 | 11.409 | 20.886 / 21.468 | -0.1323 | -5.824 to 6.687 ps | 2, 553 (586.9) | 553 to 553 | 20 / 40 ns | 171.9 ns | 6.1 |
+| 200 MHz | lp 0 (low noise) | 7.128 | 1.794 | 2.914 / 2.909 | -0.1159 | -13.841 to -8.882 ps | 2, 613 (613.5) | 612 to 614 | 20 / 40 ns | 141.7 ns | 5.3 |
+| 200 MHz | lp 1 (low power) | 14.545 | 4.837 | 13.501 / 12.368 | -0.0141 | -10.039 to -4.294 ps | 2, 553 (586.9) | 552 to 554 | 20 / 40 ns | 171.9 ns | 6.1 |
 
 "simulated" adds every ngspice run of the point (its two preset runs, the preset-phase run and the ripple run); one-core minutes are their CPU time (ripple_runs.txt), one thread each.
 
-The transistor preset and the committed model parameters' code lie more than 4 fine LSB apart at: 10 MHz lp 1 (-36.1 LSB), 50 MHz lp 1 (-36.1 LSB), 200 MHz lp 1 (-36.1 LSB). The bench runs at its own preset; the model's low-power rows run on the parameters.
+The transistor preset and the committed model parameters' code lie more than 4 fine LSB apart at: 10 MHz lp 1 (-33.9 LSB), 50 MHz lp 1 (-33.9 LSB), 200 MHz lp 1 (-33.9 LSB). The bench runs at its own preset; the model's low-power rows run on the parameters.
 
 Outside the loop bench's lock window or out of lock in the measured window: 10 MHz lp 0, 10 MHz lp 1. A phase that swings with the ripple leaves little trend in the TIE over whole ripple periods (a sine of amplitude A adds at most 12 A / (2 pi f W^2) over a window W); one that walks (a frequency error that the tracking gains do not pull in) does, and then the TIE holds that walk as well as the ripple's response.
 
@@ -25,14 +25,14 @@ Outside the loop bench's lock window or out of lock in the measured window: 10 M
 
 | point | commit | started | ended | command | exit |
 |---|---|---|---|---|---|
-| 10 MHz, lp 0 | 91dd8acf4919604a8e8b390f0afce6370a5d28fd | 2026-12-22T10:03:28Z | 2026-12-22T10:12:51Z | `OSC_RIPPLE_HZ=10e6 OSC_RIPPLE_LP=0 signoff sim signoff/oscsampclk.toml ripple --corner tt --at temp=25 -j 1 --out build/signoff/ripple_sweep/ripple_10mhz_lp0` | 0 |
-| 10 MHz, lp 1 | 856cc41615c90e3940c759fa2fd491c2cce638e0 | 2026-12-22T10:19:08Z | 2026-12-22T10:28:12Z | `OSC_RIPPLE_HZ=10e6 OSC_RIPPLE_LP=1 signoff sim signoff/oscsampclk.toml ripple --corner tt --at temp=25 -j 1 --out build/signoff/ripple_sweep/ripple_10mhz_lp1` | 0 |
-| 50 MHz, lp 0 | 91dd8acf4919604a8e8b390f0afce6370a5d28fd | 2026-12-22T10:12:30Z | 2026-12-22T10:16:41Z | `OSC_RIPPLE_HZ=50e6 OSC_RIPPLE_LP=0 signoff sim signoff/oscsampclk.toml ripple --corner tt --at temp=25 -j 1 --out build/signoff/ripple_sweep/ripple_50mhz_lp0` | 0 |
-| 50 MHz, lp 1 | ba4eb8ab35d2ffa152fedc472aa0272275c660a9 | 2026-12-22T10:21:07Z | 2026-12-22T10:25:32Z | `OSC_RIPPLE_HZ=50e6 OSC_RIPPLE_LP=1 signoff sim signoff/oscsampclk.toml ripple --corner tt --at temp=25 -j 1 --out build/signoff/ripple_sweep/ripple_50mhz_lp1` | 0 |
-| 200 MHz, lp 0 | 87aca36987d71d92fd2a0ec515977d61352a2515 | 2026-12-22T10:16:41Z | 2026-12-22T10:20:52Z | `OSC_RIPPLE_HZ=200e6 OSC_RIPPLE_LP=0 signoff sim signoff/oscsampclk.toml ripple --corner tt --at temp=25 -j 1 --out build/signoff/ripple_sweep/ripple_200mhz_lp0` | 0 |
-| 200 MHz, lp 1 | d8ca1bd4904cbdba247f7686cf13839255ff79b3 | 2026-12-22T10:25:32Z | 2026-12-22T10:30:05Z | `OSC_RIPPLE_HZ=200e6 OSC_RIPPLE_LP=1 signoff sim signoff/oscsampclk.toml ripple --corner tt --at temp=25 -j 1 --out build/signoff/ripple_sweep/ripple_200mhz_lp1` | 0 |
+| 10 MHz, lp 0 | d3c57389728f968bcdc5308b0ce56420f0de5008 | 2026-12-22T13:32:30Z | 2026-12-22T13:44:06Z | `OSC_RIPPLE_HZ=10e6 OSC_RIPPLE_LP=0 signoff sim signoff/oscsampclk.toml ripple --corner tt --at temp=25 -j 1 --out build/signoff/ripple_sweep/ripple_10mhz_lp0` | 0 |
+| 10 MHz, lp 1 | d3c57389728f968bcdc5308b0ce56420f0de5008 | 2026-12-22T13:32:30Z | 2026-12-22T13:44:18Z | `OSC_RIPPLE_HZ=10e6 OSC_RIPPLE_LP=1 signoff sim signoff/oscsampclk.toml ripple --corner tt --at temp=25 -j 1 --out build/signoff/ripple_sweep/ripple_10mhz_lp1` | 0 |
+| 50 MHz, lp 0 | d3c57389728f968bcdc5308b0ce56420f0de5008 | 2026-12-22T13:32:30Z | 2026-12-22T13:38:07Z | `OSC_RIPPLE_HZ=50e6 OSC_RIPPLE_LP=0 signoff sim signoff/oscsampclk.toml ripple --corner tt --at temp=25 -j 1 --out build/signoff/ripple_sweep/ripple_50mhz_lp0` | 0 |
+| 50 MHz, lp 1 | d3c57389728f968bcdc5308b0ce56420f0de5008 | 2026-12-22T13:38:07Z | 2026-12-22T13:44:16Z | `OSC_RIPPLE_HZ=50e6 OSC_RIPPLE_LP=1 signoff sim signoff/oscsampclk.toml ripple --corner tt --at temp=25 -j 1 --out build/signoff/ripple_sweep/ripple_50mhz_lp1` | 0 |
+| 200 MHz, lp 0 | d3c57389728f968bcdc5308b0ce56420f0de5008 | 2026-12-22T13:44:06Z | 2026-12-22T13:49:39Z | `OSC_RIPPLE_HZ=200e6 OSC_RIPPLE_LP=0 signoff sim signoff/oscsampclk.toml ripple --corner tt --at temp=25 -j 1 --out build/signoff/ripple_sweep/ripple_200mhz_lp0` | 0 |
+| 200 MHz, lp 1 | d3c57389728f968bcdc5308b0ce56420f0de5008 | 2026-12-22T13:44:16Z | 2026-12-22T13:50:54Z | `OSC_RIPPLE_HZ=200e6 OSC_RIPPLE_LP=1 signoff sim signoff/oscsampclk.toml ripple --corner tt --at temp=25 -j 1 --out build/signoff/ripple_sweep/ripple_200mhz_lp1` | 0 |
 
-In all 35.5 one-core minutes over the points with figures.
+In all 45.7 one-core minutes over the points with figures.
 
 ## Not run
 
