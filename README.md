@@ -721,6 +721,8 @@ run; `.ci/run` installs the same and calls `make test`.
 | `make budget MODE=lownoise` | the noise budget by source from the last model run at tt (on a fresh clone it runs the model bench at tt first), and its phase-noise plot (MODE=lowpower too); it prints the budget and exits 1 while its check against the paper's optimum fails (below) |
 | `make logic` | the self-checking SystemVerilog bench and the Icarus reset test, then the flow bench: the logic through the kit's stock OpenROAD flow (`flow/run.sh`) and its timing at the slow and fast corners |
 | `make wires2x` | every corner-bearing bench at tt, ss and ff with every wire load doubled (`--at cwire=0.3e-15`), then `docs/wires2x.md` against the last signoff run that `make test` left (its `spec/values.csv`, and its commit and date from `build/runs/oscsampclk.txt`; `BASE=`, `BASE_COMMIT=`, `BASE_DATE=` name another); about 3 hours of one core; CI does not run it |
+| `make ripple-sweep` | the ripple bench at tt at 10, 50 and 200 MHz in both bias modes (six `signoff sim` runs, `RIPPLE_JOBS` at a time, each into its own folder under build/signoff/ripple_sweep with its record), then `docs/ripple-sweep.md`; about 46 one-core minutes; CI does not run it |
+| `make readme-table` | the results table of this README from the last signoff run's `spec/table.md`, with each row's least margin in its unit and in % of its limit (`scripts/readme_table.py`) |
 | `make carry-track` | the loop at ss 105 C with the reference moved (`CARRY_F_REF_HZ`, 251.61 MHz) so that the lock falls on the fine code's major carry, 511 <-> 512, into build/signoff/carry_track; about 20 minutes of one core; CI does not run it (`docs/carry-track.md`) |
 | `make datasheet` | `docs/datasheet.md` from the last signoff run that `make test` left (`build/signoff/oscsampclk`, named by `build/runs/oscsampclk.txt`), the committed plots and `docs/wires2x.md` |
 | `make plot-layout` | the routed logic's picture (`docs/routed_logic.png`) from the flow run that `make logic` left (`FLOW_RUN=` another flow/run.sh folder) |
@@ -777,8 +779,10 @@ logic's picture), Python 3 with NumPy, pytest (with pytest-xdist) and matplotlib
     signoff/    the configuration, the locked limits copy, pending
     scripts/    plot_lock.py, plot_tuning.py and plot_layout.py (the lock-transient, tuning-curve
                 and routed-logic pictures from a named run), wires2x.py (make wires2x and
-                docs/wires2x.md), datasheet.py (make datasheet)
+                docs/wires2x.md), datasheet.py (make datasheet), ripple_sweep.py (make
+                ripple-sweep and docs/ripple-sweep.md), readme_table.py (make readme-table)
     docs/       failures/ (design failures, their causes and fixes), wires2x.md (generated:
                 the rows with doubled wire loads), carry-track.md (the locked loop on a major
-                carry of the fine code, make carry-track), the lock-transient, tuning-curve and
-                phase-noise plots
+                carry of the fine code, make carry-track), ripple-sweep.md (generated: the
+                ripple bench at three frequencies in both modes at tt), the lock-transient,
+                tuning-curve and phase-noise plots
