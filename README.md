@@ -41,66 +41,67 @@ block and each bench's cost.
 ## Results
 
 Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean
-clone of commit 2d2ca6f, 2026-12-22 (from 08:41 UTC; 1:02:06 of wall time and 20906 s of user CPU
-by GNU time), on this machine's eight cores with an empty HOME and CI=true: **SIGNOFF PASS**, the
-spec check 60 of 60 items in 2904 s and the faults 5 of 5 in 771 s; 1278 unit tests passed and
-the one listed miss stayed a miss. Every figure of its spec/table.md is the same as that of the CI
-run of d73113a (the same cells, benches and logic; after d73113a only docs, tests, comments and a
-generator's reading changed), so the text below, which was written from d73113a's run, holds for
-it; the cost section keeps d73113a's CPU seconds. After 2d2ca6f the README's table got its two
-margin columns (scripts/readme_table.py, `make readme-table`, from 2d2ca6f's run folder).
+clone of commit 082dfdd, 2026-12-22 (from 13:48 UTC; 1:06:19 of wall time and 21243 s of user
+CPU by GNU time), on this machine's eight cores with an empty HOME and CI=true: **SIGNOFF PASS**,
+the spec check 60 of 60 items in 3165 s and the faults 5 of 5 in 749 s; 1343 unit tests passed
+and the one listed miss stayed a miss. The last two runs of `make ripple-sweep` (to 13:51 UTC)
+and, from 13:57 to 14:34 UTC, two ngspice runs at a time of a trial's tuning bench
+(docs/failures/bank-span-not-landed.md) shared the machine with it. After 082dfdd
+only docs, the Makefile's comment on `make ripple-sweep` and the text of two of
+signoff/pending's project rows changed.
 
-Against the CI run of 34fdf18 (its figures in brackets; both runs on this machine), the product
+The CI run before it, on a clean clone of d3c5738 (2026-12-22, 1:04:40), **failed** one item:
+carry_scatter at ss read -0.2800 MHz against its lone max of 0.25, met only by its sign. The
+carry bench's first step came before the start had settled there; it now comes at 12 ns
+(docs/failures/carry-scatter-start-tail.md). Every other item of that run passed.
+
+Against the CI run of 2d2ca6f (its figures in brackets; both runs on this machine), the product
 changed in these parts, and these figures moved with them (every figure in the table below is
 this run's):
-- **The bank takes its word whole** (cells/csw_bank.sp, "code capture": the logic's flag `upd`, a
-  synchroniser on a phi-rate clock, one transmission gate a bit opened inside one discharge
-  phase; 126 devices against 49): the carry bench's rows of the project's own, every one met at
-  every corner: the largest one-reference-cycle dip over 24 steps of the code across its major
-  carry 0.2297 / -0.0 / 0.126 MHz at tt / ss / ff (at most 1; the bank before read 40.9 MHz
-  at ss 105 C), the bench's own scatter 0.1312 / -0.2301 / 0.0703 MHz (at most 0.25), no
-  word that was neither the old nor the new one (carry_bad_words 0), and the nearest step to the
-  synchroniser's sampling edge 0.549 / 0.124 / 0.009 ps (at most 5). The FLL's
-  bandwidth is now fitted from the bank's load of the stepped bit: fll_bandwidth 89.766 / 46.729 / 113.382 (100.575 / 44.462 / 147.349) MHz.
-- **The capture's latency in the loop** (2.5 phi periods; the loop model's latency 4.0 ns at 4 GHz
-  with d_cosim's delay, a cycle of pipeline) and the loop bench's acquisition ki0 192/256 (from
-  256) for it: settled 65.35 / 83.346 / 96.842 (65.347 / 63.345 / 100.842) ns, held 314.65 / 296.654 / 283.158 (314.653 / 316.655 / 279.158) ns, static
-  phase error 6.0026 / 3.5715 / 11.2212 (6.2397 / 3.813 / 7.5288) ps, ratio error 78.113 / 81.786 / 77.628 (35.277 / 53.661 / 89.228) ppm, model_agreement
-  11.44 / 11.347 / 8.358 (10.87 / 11.889 / 8.791) %; the model's jitter_lownoise 3.226 / 3.7231 / 2.7312 (3.1415 / 3.6386 / 2.5974) ps and
-  jitter_lowpower 4.4628 / 4.8306 / 3.9544 (4.3599 / 4.7454 / 3.828) ps (estimates), bw_lownoise 2.8941 / 2.9712 / 2.8932 (2.9257 / 3.0133 / 2.9496) MHz,
-  bw_lowpower 2.2229 / 2.3923 / 2.1694 (2.2793 / 2.4985 / 2.1908) MHz, lock_time 2.832 us at tt (2.832).
-  The static phase error at ff, 11.2212 ps, lies 0.78 ps inside its row's 12 ps: the mean over the
-  held window holds the tail of the overshoot, which ends later at ff with ki0 192 (a signoff sim
-  of the loop at ff with ki0 256 on the capture read 6.1676 ps, settled at 108.842 ns, held
-  271.158 ns). No gain was retuned after this run.
-- **The model parameters made again** (make params) from signoff sim runs of tuning, fll, offset
-  and model at the three corners on the bank with the capture: model_params 4.5062 / 1.5211 / 0.872 (3.4833 / 1.5765 / 2.4433) %.
-- **The logic:** `upd` (a register toggled at every edge), its output budget (fine, prop and upd
-  within 300 ps of the falling edge, from 1 ns), and a boost of the loop filter at a change of lp
-  while locked: setup +0.0662 / +0.1574 ns and hold +0.0458 /
-  +0.018 ns at the slow / fast corner (+0.6054 / +0.7637 and
-  +0.0466 / +0.0156), the logic's 18 cases with no failure, the power rows
-  2.5082 / 1.8059 mW at tt (2.509 / 1.8067).
-- The tuning, pushing, divider, offset and start-up rows moved by a small share of their margins:
-  pushing_cold 0.1928 %/% at ss -40 C (0.1904), kdco_spread
-  18.386 % at ss -40 C (18.37), the worst start 4.486 ns
-  (4.486).
+- **clk_buf from the ring's crossing** (cells/clk_buf.sp: two AC-coupled self-biased chains from
+  n0 and p0 with cross-coupled inverters between them, in place of one chain on n0): clock_duty
+  49.772 to 50.328 % over every corner and temperature (51.895 to 54.294), clock_swing 99.606 %
+  at least (98.968). The DCO's other rows moved by a small share of their margins: range_low
+  2.8803 GHz at ff 105 C (2.8853), range_high 5.2011 GHz at ss -40 C (5.2055), band_overlap
+  3.916 % (3.927), kdco_spread 18.342 % (18.386), pushing 0.1652 %/% at ss (0.1607) and 0.1836 at
+  ss -40 C (0.1928), fll_bandwidth 44.083 MHz at ss (46.729), the worst start 4.635 ns (4.486),
+  power 2.5287 / 1.8242 mW (2.5082 / 1.8059). The loop at tt settled by 89.355 ns (65.35) and
+  held 290.64 ns (314.65); at ff the static phase error read 7.5482 ps (11.2212), model_agreement
+  10.749 % at worst (11.44).
+- **The ripple bench's preset checked by one more preset run** at calibrate's code
+  (benches/ripple.py refine_preset; docs/failures/ripple-preset-rough-start.md): ripple_dj 11.258
+  / 8.991 / 8.896 ps at tt / ss / ff (9.315 / 13.17 / 7.5), 21.497 ps at ss -40 C (15.057) and
+  14.373 ps at tt 105 C (13.319).
+- **The model parameters made again** (make params) from the tuning, fll, offset and model
+  benches of a clean-clone CI run of 4fde089 on the crossing clk_buf, stopped after those benches
+  (the commit message of d3c5738 names 105d4a7: the cells and these benches are the same in
+  both): model_params 3.5145 % at worst (4.5062); the fll bench's 4 GHz low-noise figure at ff
+  had moved from 280.0 to 327.0 MHz. The model's jitter_lownoise 3.7739 ps and jitter_lowpower
+  5.0653 ps at ss (3.7231 / 4.8306; estimates), bw_lownoise 2.8444 MHz at worst (2.8932),
+  bw_lowpower 2.1559 MHz (2.1694).
+- **The carry bench's first step at 12 ns** (from 10): dip 0.1578 / 0.0072 / 0.1057 MHz at tt /
+  ss / ff (0.2297 / -0.0 / 0.126), scatter 0.1272 / -0.2414 / 0.0637 MHz (0.1312 / -0.2301 /
+  0.0703), no bad word, aperture_ps 0.362 / 0.156 / 0.052 (0.549 / 0.124 / 0.009).
+- Not changed in the product, recorded: `make ripple-sweep` ran again on d3c5738
+  (docs/ripple-sweep.md); two trials that did not land, the FLL's devices as stacks for the
+  supply pushing (docs/failures/fll-stacks-not-landed.md, its second attempt) and the bank's span
+  widened to 2.643-5.567 GHz on the tuning bench (docs/failures/bank-span-not-landed.md).
 The run's `spec/table.md`, with each row's least margin over every value the run gave it (its
 corners and temperatures) added by `make readme-table`: in the row's unit, negative outside, and
 in % of the limit it is measured to (blank for a limit of 0):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Margin | Margin % |
 |---|---|---|---|---|---|---|---|---|---|
-| lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 314.65 | ns | tt | 314.65 | 314.65 | met on the schematic | 64.65 | 25.9 % |
-| time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 65.35 | ns | tt | 65.35 | 65.35 | met on the schematic | 934.65 | 93.5 % |
-| lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 283.16 | ns | ff | 283.16 | 314.65 | met on the schematic | 33.158 | 13.3 % |
-| time from the start, with the phase step, until the phase error stays in the lock window (transistors, logic co-simulated) | at most 1000 | 96.842 | ns | ff | 65.35 | 96.842 | met on the schematic | 903.16 | 90.3 % |
-| the reference phase step that the run starts with (transistors) | at least 100 | 145.06 | ps | ss | 145.06 | 145.06 | met on the schematic | 45.056 | 45.1 % |
+| lock held to the end of the run at the typical corner (transistors, logic co-simulated) | at least 250 | 290.64 | ns | tt | 290.64 | 290.64 | met on the schematic | 40.645 | 16.3 % |
+| time from the start, with the phase step, until the phase error stays in the lock window, at the typical corner (transistors, logic co-simulated) | at most 1000 | 89.355 | ns | tt | 89.355 | 89.355 | met on the schematic | 910.64 | 91.1 % |
+| lock held to the end of the run (transistors, logic co-simulated) | at least 250 | 283.15 | ns | ff | 283.15 | 292.66 | met on the schematic | 33.151 | 13.3 % |
+| time from the start, with the phase step, until the phase error stays in the lock window (transistors, logic co-simulated) | at most 1000 | 96.849 | ns | ff | 87.343 | 96.849 | met on the schematic | 903.15 | 90.3 % |
+| the reference phase step that the run starts with (transistors) | at least 100 | 145.06 | ps | ss | 145.06 | 145.07 | met on the schematic | 45.063 | 45.1 % |
 | half-width of the lock window that settle_ns and held_ns use (transistors) | at most 25 | 25 | ps | tt | 25 | 25 | met on the schematic | 0 | 0 % |
-| mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 11.221 | ps | ff | 3.5715 | 11.221 | met on the schematic | 0.7788 | 6.49 % |
-| output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 81.786 | ppm | ss | 77.628 | 81.786 | met on the schematic | 118.21 | 59.1 % |
-| largest relative difference between model and transistors in the response to the same reference phase step: time to the first zero crossing of the phase error, and peak frequency excursion (model against transistors) | at most 20 | 11.44 | % | tt | 8.358 | 11.44 | met on the schematic | 8.56 | 42.8 % |
-| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed (transistors) | at most 30 | 13.17 | ps | ss | 7.5 | 13.17 | met on the schematic (stretch) | 16.83 | 56.1 % |
+| mean phase error over the held window, absolute, with no trim (transistors) | at most 12 | 7.5482 | ps | ff | 3.9735 | 7.5482 | met on the schematic | 4.4518 | 37.1 % |
+| output frequency against N times the reference over the held window, absolute (transistors) | at most 200 | 81.967 | ppm | tt | 63.716 | 81.967 | met on the schematic | 118.03 | 59 % |
+| largest relative difference between model and transistors in the response to the same reference phase step: time to the first zero crossing of the phase error, and peak frequency excursion (model against transistors) | at most 20 | 10.749 | % | ss | 3.733 | 10.749 | met on the schematic | 9.251 | 46.3 % |
+| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed (transistors) | at most 30 | 11.258 | ps | tt | 8.896 | 11.258 | met on the schematic (stretch) | 18.742 | 62.5 % |
 | failed checks of the self-checking SystemVerilog bench, its loops closed around the real-number models | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |  |
 | cases that the self-checking bench ran | at least 8 | 18 |  | tt | 18 | 18 | met | 10 | 125 % |
 | the case that asks for a frequency outside the bands ends with calibration failure flagged and no lock claimed | at least 1 | 1 |  | tt | 1 | 1 | met | 0 | 0 % |
@@ -112,48 +113,48 @@ in % of the limit it is measured to (blank for a limit of 0):
 | worst setup slack of the routed logic at the kit's fast corner | at least 0 | 0.1574 | ns | tt | 0.1574 | 0.1574 | met | 0.1574 |  |
 | worst hold slack of the routed logic at the kit's fast corner | at least 0 | 0.018 | ns | tt | 0.018 | 0.018 | met | 0.018 |  |
 | violations that the detailed router's checker reports on the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |  |
-| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-noise mode (model, estimate from .noise and impulse sensitivity) | at most 5 | 3.7231 | ps | ss | 2.7312 | 3.7231 | met on the schematic | 1.2769 | 25.5 % |
-| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-power mode (model, estimate from .noise and impulse sensitivity) | at most 10 | 4.8306 | ps | ss | 3.9544 | 4.8306 | met on the schematic | 5.1694 | 51.7 % |
-| bang-bang loop bandwidth in low-noise mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.8932 | MHz | ff | 2.8932 | 2.9712 | met on the schematic | 0.8932 | 44.7 % |
-| bang-bang loop bandwidth in low-power mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.1694 | MHz | ff | 2.1694 | 2.3923 | met on the schematic | 0.1694 | 8.47 % |
+| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-noise mode (model, estimate from .noise and impulse sensitivity) | at most 5 | 3.7739 | ps | ss | 2.7235 | 3.7739 | met on the schematic | 1.2261 | 24.5 % |
+| integrated jitter 100 kHz to 100 MHz at 4 GHz, low-power mode (model, estimate from .noise and impulse sensitivity) | at most 10 | 5.0653 | ps | ss | 3.9967 | 5.0653 | met on the schematic | 4.9347 | 49.3 % |
+| bang-bang loop bandwidth in low-noise mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.8444 | MHz | tt | 2.8444 | 2.979 | met on the schematic | 0.8444 | 42.2 % |
+| bang-bang loop bandwidth in low-power mode, detector gain G/sqrt(2 pi sigma^2) (model) | at least 2, at most 6 | 2.1559 | MHz | ff | 2.1559 | 2.3838 | met on the schematic | 0.1559 | 7.79 % |
 | time to phase lock from the preset band, the worst of N = 12 to 20 (model, with the real logic) | at most 4 | 2.832 | us | tt | 2.32 | 2.832 | met on the schematic | 1.168 | 29.2 % |
-| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 2.5082 | mW | tt | 2.5082 | 2.5082 | met on the schematic | 17.492 | 87.5 % |
-| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.8059 | mW | tt | 1.8059 | 1.8059 | met on the schematic | 9.1941 | 83.6 % |
-| largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 | 4.5062 | % | tt | 0.872 | 4.5062 | met on the schematic | 5.4938 | 54.9 % |
-| jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 | 181.44 | % | tt | 172.91 | 181.44 | missed on the schematic (stretch) | -156.44 | -626 % |
-| lowest frequency reached with the FLL in regulation, lowest band at its slowest code (transistors) | at most 3 | 2.8853 | GHz | ff temp=105 | 2.0336 | 2.8853 | met on the schematic | 0.1147 | 3.82 % |
-| highest frequency reached with the FLL in regulation, highest band at its fastest code (transistors) | at least 5 | 5.2055 | GHz | ss temp=-40 | 5.2055 | 7.1927 | met on the schematic | 0.2055 | 4.11 % |
-| least overlap of adjacent bands, as a share of the frequency where they meet (transistors) | at least 3 | 3.927 | % | ss temp=105 | 3.927 | 4.189 | met on the schematic | 0.927 | 30.9 % |
-| fine-code DCO gain at 4 GHz against the typical corner's (0.70 V, 25 C, nominal passives, simulated in the same run), before trim (transistors) | at least -20, at most 20 | 18.386 | % | ss temp=-40 | -18.162 | 18.386 | met on the schematic | 1.614 | 8.07 % |
-| swing at the 20 fF ADC clock load at 5.0 GHz, as a share of the supply (transistors) | at least 90 | 98.968 | % | ss temp=105 | 98.968 | 101.24 | met on the schematic | 8.968 | 9.96 % |
-| duty cycle at the 20 fF ADC clock load, at 3.0 and 5.0 GHz, the worst (transistors) | at least 45, at most 55 | 54.294 | % | ff temp=105 | 51.895 | 54.294 | met on the schematic | 0.706 | 1.28 % |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute (transistors) | at most 0.2 | 0.1607 | %/% | ss | 0.1347 | 0.1607 | met on the schematic | 0.0393 | 19.6 % |
-| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes (transistors) | at least 30 | 46.729 | MHz | ss | 46.729 | 113.38 | met on the schematic | 16.729 | 55.8 % |
+| power at 4 GHz in low-noise mode, every block from its supply current and the logic from its model (transistors and model) | at most 20 | 2.5287 | mW | tt | 2.5287 | 2.5287 | met on the schematic | 17.471 | 87.4 % |
+| power at 4 GHz in low-power mode, every block from its supply current and the logic from its model (transistors and model) | at most 11 | 1.8242 | mW | tt | 1.8242 | 1.8242 | met on the schematic | 9.1758 | 83.4 % |
+| largest difference between this corner's committed real-number model parameters and the block figures measured in this run (model against transistors) | at most 10 | 3.5145 | % | tt | 1.8127 | 3.5145 | met on the schematic | 6.4855 | 64.9 % |
+| jitter held by noise self-adjustment against its setpoint (model) | at least -25, at most 25 | 174.58 | % | tt | 160.89 | 174.58 | missed on the schematic (stretch) | -149.58 | -598 % |
+| lowest frequency reached with the FLL in regulation, lowest band at its slowest code (transistors) | at most 3 | 2.8803 | GHz | ff temp=105 | 2.0307 | 2.8803 | met on the schematic | 0.1197 | 3.99 % |
+| highest frequency reached with the FLL in regulation, highest band at its fastest code (transistors) | at least 5 | 5.2011 | GHz | ss temp=-40 | 5.2011 | 7.1792 | met on the schematic | 0.2011 | 4.02 % |
+| least overlap of adjacent bands, as a share of the frequency where they meet (transistors) | at least 3 | 3.916 | % | ff temp=105 | 3.916 | 4.198 | met on the schematic | 0.916 | 30.5 % |
+| fine-code DCO gain at 4 GHz against the typical corner's (0.70 V, 25 C, nominal passives, simulated in the same run), before trim (transistors) | at least -20, at most 20 | 18.342 | % | ss temp=-40 | -18.238 | 18.342 | met on the schematic | 1.658 | 8.29 % |
+| swing at the 20 fF ADC clock load at 5.0 GHz, as a share of the supply (transistors) | at least 90 | 99.606 | % | ss temp=105 | 99.606 | 101.32 | met on the schematic | 9.606 | 10.7 % |
+| duty cycle at the 20 fF ADC clock load, at 3.0 and 5.0 GHz, the worst (transistors) | at least 45, at most 55 | 50.328 | % | tt temp=-40 | 49.772 | 50.328 | met on the schematic | 4.672 | 8.49 % |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute (transistors) | at most 0.2 | 0.1652 | %/% | ss | 0.1307 | 0.1652 | met on the schematic | 0.0348 | 17.4 % |
+| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes (transistors) | at least 30 | 44.083 | MHz | ss | 44.083 | 146.57 | met on the schematic | 14.083 | 46.9 % |
 | ratios 12 to 20 in steps of 2 that do not divide exactly, counted at 2.7 and 5.5 GHz input (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | 0 |  |
 | input-referred offset of the bang-bang detector, 3 sigma over fixed seeds, 15 mV sigma threshold mismatch (transistors) | at most 8 | 4.7527 | ps | ss | 2.9928 | 4.7527 | met on the schematic | 3.2473 | 40.6 % |
 | threshold-offset sigma that the mismatch run applied to every transistor (transistors) | at least 15 | 15 | mV | tt | 15 | 15 | met on the schematic | 0 | 0 % |
 | mismatch samples, each with its own fixed seed (transistors) | at least 30 | 30 |  | tt | 30 | 30 | met on the schematic | 0 | 0 % |
-| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at -40 C (transistors, the project's own row) | at least 30 | 54.765 | MHz | ss temp=-40 | 54.765 | 100.53 | met on the schematic | 24.765 | 82.5 % |
-| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at 105 C (transistors, the project's own row) | at least 30 | 94.497 | MHz | tt temp=105 | 94.497 | 143.13 | met on the schematic | 64.497 | 215 % |
-| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at -40 C (transistors, the project's own row) | at most 30 | 15.057 | ps | ss temp=-40 | 8.769 | 15.057 | met on the schematic (stretch) | 14.943 | 49.8 % |
-| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at 105 C (transistors, the project's own row) | at most 30 | 13.319 | ps | tt temp=105 | 7.408 | 13.319 | met on the schematic (stretch) | 16.681 | 55.6 % |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at -40 C (transistors, the project's own row) | at most 0.2 | 0.1928 | %/% | ss temp=-40 | 0.157 | 0.1928 | met on the schematic | 0.0072 | 3.6 % |
-| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at 105 C (transistors, the project's own row) | at most 0.2 | 0.1197 | %/% | tt temp=105 | 0.1073 | 0.1197 | met on the schematic | 0.0803 | 40.2 % |
-| worst time from power-up, an en rise after 2, 8 or 32 ns low or from the bias off, the ring's latched pattern or a 5 % supply step until the ADC clock stays within 5 % of its settled frequency, FLL closed (transistors, the project's own row) | at most 10 | 4.486 | ns | ss | 2.604 | 4.486 | met on the schematic | 5.514 | 55.1 % |
+| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at -40 C (transistors, the project's own row) | at least 30 | 53.119 | MHz | ss temp=-40 | 53.119 | 93.956 | met on the schematic | 23.119 | 77.1 % |
+| closed-loop bandwidth of the FLL, the least of 3.0 and 5.0 GHz in both bias modes, at 105 C (transistors, the project's own row) | at least 30 | 89.739 | MHz | tt temp=105 | 89.739 | 135.59 | met on the schematic | 59.739 | 199 % |
+| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at -40 C (transistors, the project's own row) | at most 30 | 21.497 | ps | ss temp=-40 | 9.274 | 21.497 | met on the schematic (stretch) | 8.503 | 28.3 % |
+| deterministic jitter peak-to-peak at the ADC clock from 5 mV amplitude of 50 MHz supply ripple, loop closed, at 105 C (transistors, the project's own row) | at most 30 | 14.373 | ps | tt temp=105 | 9.182 | 14.373 | met on the schematic (stretch) | 15.627 | 52.1 % |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at -40 C (transistors, the project's own row) | at most 0.2 | 0.1836 | %/% | ss temp=-40 | 0.167 | 0.1836 | met on the schematic | 0.0164 | 8.2 % |
+| frequency change per 1 % of supply at 4 GHz with the FLL closed, absolute, at 105 C (transistors, the project's own row) | at most 0.2 | 0.1186 | %/% | tt temp=105 | 0.1113 | 0.1186 | met on the schematic | 0.0814 | 40.7 % |
+| worst time from power-up, an en rise after 2, 8 or 32 ns low or from the bias off, the ring's latched pattern or a 5 % supply step until the ADC clock stays within 5 % of its settled frequency, FLL closed (transistors, the project's own row) | at most 10 | 4.635 | ns | ss | 2.813 | 4.635 | met on the schematic | 5.365 | 53.6 % |
 | start-up cases whose ADC clock is not within 5 % of its settled frequency within 10 ns and by the end of its window, settled there, FLL closed (transistors, the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | 0 |  |
-| worst start-up time of the ADC clock (startup_time's cases), at -40 C (transistors, the project's own row) | at most 10 | 4.69 | ns | ss temp=-40 | 3.477 | 4.69 | met on the schematic | 5.31 | 53.1 % |
+| worst start-up time of the ADC clock (startup_time's cases), at -40 C (transistors, the project's own row) | at most 10 | 4.786 | ns | ss temp=-40 | 3.61 | 4.786 | met on the schematic | 5.214 | 52.1 % |
 | start-up cases missed within 10 ns (startup_misses's cases), at -40 C (transistors, the project's own row) | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | met on the schematic | 0 |  |
-| worst start-up time of the ADC clock (startup_time's cases), at 105 C (transistors, the project's own row) | at most 10 | 3.431 | ns | tt temp=105 | 3.158 | 3.431 | met on the schematic | 6.569 | 65.7 % |
+| worst start-up time of the ADC clock (startup_time's cases), at 105 C (transistors, the project's own row) | at most 10 | 3.499 | ns | tt temp=105 | 3.147 | 3.499 | met on the schematic | 6.501 | 65 % |
 | start-up cases missed within 10 ns (startup_misses's cases), at 105 C (transistors, the project's own row) | at most 0 | 0 |  | tt temp=105 | 0 | 0 | met on the schematic | 0 |  |
-| latest first edge of the divider's output fb after en rises (power-up, en low for 2, 8 and 32 ns, the bias off), from en's edge, against the watchdog's quiet time of 8 reference cycles, FLL closed (transistors, the project's own row) | at most 32 | 4.852 | ns | ss | 3.646 | 4.852 | met on the schematic | 27.148 | 84.8 % |
-| latest first fb edge after en rises (startup_fb's cases), at -40 C (transistors, the project's own row) | at most 32 | 4.195 | ns | tt temp=-40 | 3.64 | 4.195 | met on the schematic | 27.805 | 86.9 % |
-| latest first fb edge after en rises (startup_fb's cases), at 105 C (transistors, the project's own row) | at most 32 | 4.276 | ns | tt temp=105 | 2.104 | 4.276 | met on the schematic | 27.724 | 86.6 % |
-| largest one-reference-period (4 ns) frequency dip over 24 fine-code steps 511/prop 0 <-> 512/prop 1 (every latched bit changing; twenty phases of phi and four at the synchroniser's clock edge), against each step's lower settled frequency, FLL closed, low-noise mode (transistors, the project's own row) | at most 1 | 0.2297 | MHz | tt | -0 | 0.2297 | met on the schematic | 0.7703 | 77 % |
+| latest first edge of the divider's output fb after en rises (power-up, en low for 2, 8 and 32 ns, the bias off), from en's edge, against the watchdog's quiet time of 8 reference cycles, FLL closed (transistors, the project's own row) | at most 32 | 5.287 | ns | tt | 3.745 | 5.287 | met on the schematic | 26.713 | 83.5 % |
+| latest first fb edge after en rises (startup_fb's cases), at -40 C (transistors, the project's own row) | at most 32 | 4.338 | ns | tt temp=-40 | 4.234 | 4.338 | met on the schematic | 27.662 | 86.4 % |
+| latest first fb edge after en rises (startup_fb's cases), at 105 C (transistors, the project's own row) | at most 32 | 4.015 | ns | ff temp=105 | 3.893 | 4.015 | met on the schematic | 27.985 | 87.5 % |
+| largest one-reference-period (4 ns) frequency dip over 24 fine-code steps 511/prop 0 <-> 512/prop 1 (every latched bit changing; twenty phases of phi and four at the synchroniser's clock edge), against each step's lower settled frequency, FLL closed, low-noise mode (transistors, the project's own row) | at most 1 | 0.1578 | MHz | tt | 0.0072 | 0.1578 | met on the schematic | 0.8422 | 84.2 % |
 | switching periods (Csw charging, g1 high) in which csw_bank's latched word is neither the old nor the new code, or a latched bit changes, over carry_dip's 24 steps (transistors, the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | 0 |  |
-| the carry bench's floor: carry_dip's measure on the reference run with the codes held, at the windows of its first two steps (transistors, the project's own row) | at most 0.25 | 0.1312 | MHz | tt | -0.2301 | 0.1312 | met on the schematic | 0.1188 | 47.5 % |
-| least distance of a carry step's upd crossing to a rising edge of csw_bank's synchroniser clock cks: shows that the steps reached the synchroniser's aperture (transistors, the project's own row) | at most 5 | 0.549 | ps | tt | 0.009 | 0.549 | met on the schematic | 4.451 | 89 % |
-| bang-bang loop bandwidth in low-noise mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 4.9854 | MHz | ss | 4.8371 | 4.9854 | met on the schematic | 1.0146 | 16.9 % |
-| bang-bang loop bandwidth in low-power mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 3.698 | MHz | ff | 3.698 | 4.0764 | met on the schematic | 1.698 | 84.9 % |
+| the carry bench's floor: carry_dip's measure on the reference run with the codes held, at the windows of its first two steps (transistors, the project's own row) | at most 0.25 | 0.1272 | MHz | tt | -0.2414 | 0.1272 | met on the schematic | 0.1228 | 49.1 % |
+| least distance of a carry step's upd crossing to a rising edge of csw_bank's synchroniser clock cks: shows that the steps reached the synchroniser's aperture (transistors, the project's own row) | at most 5 | 0.362 | ps | tt | 0.052 | 0.362 | met on the schematic | 4.638 | 92.8 % |
+| bang-bang loop bandwidth in low-noise mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 4.9118 | MHz | ss | 4.8211 | 4.9118 | met on the schematic | 1.0882 | 18.1 % |
+| bang-bang loop bandwidth in low-power mode with eq. (34) read as S_phi (L = S_phi / 2), detector gain G/sqrt(2 pi sigma^2) (model, the project's own row) | at least 2, at most 6 | 3.718 | MHz | ff | 3.718 | 4.027 | met on the schematic | 1.718 | 85.9 % |
 | inputs, outputs and timing endpoints of the logic, as synthesised by the flow, that no constraint times (the project's own row) | at most 0 | 0 |  | tt | 0 | 0 | met | 0 |  |
 
 Every figure marked "on the schematic" comes from the schematic netlists of the eight leaf cells
@@ -171,16 +172,19 @@ The stretch rows (they gate nothing; `signoff/pending` lists those missed):
 - **Supply ripple** (`benches/ripple.py`, transistors): 5 mV amplitude of 50 MHz on the analog
   top's supply, the loop locked from a locked preset at its tracking gains, the ADC clock's time
   interval error against the reference's grid over two ripple periods: **met** at every point,
-  9.315 ps (tt), 13.17 ps (ss) and 7.5 ps (ff) peak-to-peak against 30 ps, and at the
-  temperature ends 8.769 ps at tt -40 C, 15.057 at ss -40 C, 13.319 at tt 105 C and 7.408 at
-  ff 105 C (the stretch rows ripple_cold and ripple_hot). This is deterministic jitter of a
+  11.258 ps (tt), 8.991 ps (ss) and 8.896 ps (ff) peak-to-peak against 30 ps, and at the
+  temperature ends 9.274 ps at tt -40 C, 21.497 at ss -40 C, 14.373 at tt 105 C and 9.182 at
+  ff 105 C (the stretch rows ripple_cold and ripple_hot). At ss -40 C the phase error still
+  walks from about 10 to 26 ps over the measured window (docs/failures/ripple-preset-rough-start.md;
+  its cause was not found). At 10 and 200 MHz and in the low-power mode, at tt only:
+  docs/ripple-sweep.md (`make ripple-sweep`, not a part of CI). This is deterministic jitter of a
   noiseless run, not random jitter. On ring4 (the CI run of 14e63d6) ss -40 C read 86.2 ps (a
   phase drift from a preset code 0.2 % off) and tt -40 C gave no figure: the bench's first preset
   run put ring4 in its latched state (docs/failures/ripple-cold-ring-start.md); ring5 has none,
   and on ring5 before freq_det's hold and the stretched reference period ss -40 C read 63.517 ps
   (signoff sim, 2026-12-21). Which of the changes since took the drift away was not isolated.
-- **Self-adjustment** (model): the jitter that the noise self-adjustment holds is +172.9 % (ff) to
-  +181.4 % (tt) above its setpoint's: the setpoint, 144 of 256, stands for about half the jitter
+- **Self-adjustment** (model): the jitter that the noise self-adjustment holds is +160.9 % (ss) to
+  +174.6 % (tt) above its setpoint's: the setpoint, 144 of 256, stands for about half the jitter
   that either bias mode gives at the budget's estimated noise, and the rule rightly holds the
   low-noise mode there. The same model run showed that the rule, stepping on one window, stepped
   by chance with a phase kick of ns each time; the logic now asks for 6 windows in a row
@@ -192,19 +196,19 @@ signoff to a copy); the figures are this run's, as its report gives them:
 | fault | the slip | caught by | figure |
 |---|---|---|---|
 | fault_logic | rtl/noise_adjust.sv steps the bias mode the wrong way round | logic_failures | logic_failures: 6 (at most 0) at tt |
-| fault_circuit_model | cells/bias_r.sp's Rmida typed 937.5 ohm for 93.75 ohm (the detector's current falls to 0.4 mA) | jitter_lownoise (model) | jitter_lownoise: 24.8545 ps (at most 5) at tt; 3 values from 21.584 to 24.855, 3 outside |
+| fault_circuit_model | cells/bias_r.sp's Rmida typed 937.5 ohm for 93.75 ohm (the detector's current falls to 0.4 mA) | jitter_lownoise (model) | jitter_lownoise: 24.2946 ps (at most 5) at tt; 3 values from 21.605 to 24.295, 3 outside |
 | fault_circuit | cells/div23_cell.sp's hold stack with its two series gates swapped | divider_ratios | divider_ratios: 3 (at most 0) at ss; 3 values from 0 to 3, 1 outside |
 | fault_layout | flow/constraint.sdc's derates typed the wrong way round (1.05 early, 0.95 late) | flow_derate | flow_derate: -5 % (at least 5) at tt |
 | fault_unconstrained | flow/constraint.sdc without sgn's input delay | flow_unconstrained (the project's row, bench constraints) | flow_unconstrained: 2 (at most 0) at tt: sgn and the decision register's D pin (`sgn_q$_DFF_NN0_/D`), as the patched copy's constraints bench names them at both corners |
 
-In this run all five were caught in 925 s (15.4 minutes; 18.9 minutes in the CI run of 14e63d6 on
-another machine). Earlier runs' faults: docs/failures/fault-circuit-model-fll-step.md and the
+In this run all five were caught in 749 s (12.5 minutes; 15.4 minutes in the CI run of d73113a,
+18.9 in that of 14e63d6 on another machine). Earlier runs' faults: docs/failures/fault-circuit-model-fll-step.md and the
 configuration's comments.
 
 ![tuning curves, every band at the three corners and both temperatures](docs/tuning_curves.png)
 
 `docs/tuning_curves.png` was drawn by `scripts/plot_tuning.py` (`make plot-tuning`) from the
-tuning bench's run folders of the CI run of d73113a (schematic netlists): every band's end points at
+tuning bench's run folders of the CI run of 082dfdd (schematic netlists): every band's end points at
 fine 0 and 1023 with the FLL closed, the line between them the period linear in the code as the
 FLL sets it (no code in between was simulated).
 
@@ -403,22 +407,23 @@ first zero crossing and the peak frequency excursion, against the transistors'.
 
 | corner | settled | held | static phase error | ratio error | zero crossing, transistors / model | peak excursion, transistors / model |
 |---|---|---|---|---|---|---|
-| tt | 65.3 ns | 314.6 ns | 6.0 ps | 78 ppm | 54.8 / 48.5 ns | 15.4 / 16.2 MHz |
-| ss | 83.3 ns | 296.7 ns | 3.6 ps | 82 ppm | 50.5 / 44.8 ns | 16.0 / 17.8 MHz |
-| ff | 96.8 ns | 283.2 ns | 11.2 ps | 78 ppm | 56.5 / 51.7 ns | 16.1 / 15.5 MHz |
+| tt | 89.4 ns | 290.6 ns | 5.6 ps | 82 ppm | 52.7 / 49.0 ns | 16.4 / 16.0 MHz |
+| ss | 87.3 ns | 292.7 ns | 4.0 ps | 70 ppm | 54.5 / 48.6 ns | 15.4 / 16.9 MHz |
+| ff | 96.8 ns | 283.2 ns | 7.5 ps | 64 ppm | 56.2 / 54.1 ns | 15.4 / 14.9 MHz |
 
-The CI run of d73113a (schematic netlists, no noise; the loop run 380 ns, the DCO alone at the
+The CI run of 082dfdd (schematic netlists, no noise; the loop run 380 ns, the DCO alone at the
 preset with copies a and c, 14 ns read from 9 ns).
 
 ![lock transient at the typical corner](docs/lock_transient_tt.png)
 
 The plot was made by `scripts/plot_lock.py` (`make plot`) from the typical-corner run of the
-loop bench in the CI run of d73113a (schematic netlists, no noise): band 2, fine 618 preset, the logic acting
+loop bench in the CI run of 082dfdd (schematic netlists, no noise): band 2, fine 613 preset, the logic acting
 first 17.35 ns in with the feedback 145 ps early. The acquisition gears pull the step in, the phase
-overshoots to about +22 ps (81 ns) and stays inside ±25 ps from 65.3 ns; the lock flag rises at
-about 273 ns (16-cycle windows judged by the integral code's spread), and the phase ends within a
-few ps of zero (+3.3 ps on average over the last 20 cycles). The static phase error, the mean
-over the held window from 65.3 ns with no trim, reads 6.00 ps with the overshoot in it.
+overshoots to +32.9 ps at 81.4 ns, outside the ±25 ps window (+22 ps in the run of d73113a on the
+clk_buf before), and stays inside it from 89.4 ns; the lock flag rises at about 273 ns (16-cycle
+windows judged by the integral code's spread), and the phase ends within a few ps of zero (+5.0 ps
+on average over the last 20 cycles). The static phase error, the mean over the held window from
+89.4 ns with no trim, reads 5.57 ps.
 
 ### The model and the budget
 
@@ -426,10 +431,10 @@ over the held window from 65.3 ns with no trim, reads 6.00 ps with the overshoot
 
 `docs/phase_noise_lownoise.png` and `docs/phase_noise_lowpower.png` were drawn by
 `model/budget.py` (`make budget`) from the typical corner's `model_figures.json` of the CI run of
-d73113a; they are estimates. At tt the low-noise mode's 3.23 ps splits into the FLL (3.10 ps), the ring (0.64 ps)
-and the bang-bang quantisation (0.62 ps); the low-power mode's 4.46 ps into 4.28, 0.99 and 0.76 ps
-(in the CI run of 34fdf18, before the capture's latency: 3.14 ps as 3.01, 0.66 and 0.60; 4.36 ps
-as 4.18, 0.99 and 0.74). The budget's check against the paper's known optimum fails: eq. (34) as printed
+082dfdd; they are estimates. At tt the low-noise mode's 3.26 ps splits into the FLL (3.12 ps), the ring (0.73 ps)
+and the bang-bang quantisation (0.62 ps); the low-power mode's 4.50 ps into 4.30, 1.11 and 0.76 ps
+(in the CI run of d73113a, on the clk_buf before: 3.23 ps as 3.10, 0.64 and 0.62; 4.46 ps as 4.28,
+0.99 and 0.76). The budget's check against the paper's known optimum fails: eq. (34) as printed
 has its minimum at Vsw 0.2803 V for VB 0.5 V, not 0.271 V, and no reading of the paper tried
 reproduces 0.271 V (docs/failures/budget-optimum.md); `make budget` says so and exits 1, and the
 check's test stands as a listed miss.
@@ -501,7 +506,7 @@ counted.
 
 In the CI run of d73113a (its flow bench's run, 464 s of wall time and 1001 s of CPU at eight
 threads beside the other benches), the logic with `upd`, its output budget and the mode-switch
-boost, 622 flip-flops:
+boost, 622 flip-flops (the CI run of 082dfdd read the same four slacks on the same logic):
 
 | corner | setup slack | hold slack | measured derate, late / early |
 |---|---|---|---|
@@ -554,7 +559,8 @@ capture moved the trajectory); the model bench was not run on it.
 ![the routed logic: M1 to M7 and the die area](docs/routed_logic.png)
 
 `docs/routed_logic.png` was drawn by `scripts/plot_layout.py` (`make plot-layout`) from the
-flow bench's `6_final.gds` in the CI run of d73113a, the run above (routing layers only; M1 grey, M2 blue, M3 red, M4
+flow bench's `6_final.gds` in the CI run of 082dfdd, the run above (the same picture as from the
+run of d73113a: the logic has not changed since; routing layers only; M1 grey, M2 blue, M3 red, M4
 green, M5 orange, M6 purple, M7 cyan).
 
 ### What was not run
@@ -585,48 +591,49 @@ were not run with the bank before the capture, nor with it.
 
 ### Cost
 
-Each bench's own record in `.ci/run` on a clean clone of d73113a (the run above, 2026-12-22, this
-machine's eight cores shared with nothing else): the CPU seconds of its child processes (the
-`cpu_s` total line of each `*_runs.txt`, from os.wait4 on each child: ngspice, Icarus, the flow
-script and the tools it waited for, and the model bench's Python processes; the loop's column is
-its whole record, model_runs.txt), in one-core minutes, as docs/datasheet.md lists them run by
-run. The CI run of 34fdf18's figures (the bank before the capture, this machine) are in
+Each bench's own record in `.ci/run` on a clean clone of 082dfdd (the run above, 2026-12-22; the
+machine shared with two other ngspice runs for about 40 of its 66 minutes, above): the CPU
+seconds of its child processes (the `cpu_s` total line of each `*_runs.txt`, from os.wait4 on
+each child: ngspice, Icarus, the flow script and the tools it waited for, and the model bench's
+Python processes; the loop's column is its whole record, model_runs.txt), in one-core minutes,
+as docs/datasheet.md lists them run by run. The CI run of d73113a's figures (the clk_buf on n0
+alone and the carry bench's first step at 10 ns; this machine, shared with nothing else) are in
 brackets. A deck's CPU seconds grow with the machine's load.
 
 | bench | tt | ss | ff | temperature ends | sum |
 |---|---|---|---|---|---|
-| tuning (two temperatures a corner, -40 + 105 C) | 6.4 + 6.1 | 5.3 + 7.2 | 7.2 + 4.8 | (in the corners) | 37.1 (23.7) |
-| pushing | 3.3 | 2.9 | 3.3 | 3.3 (ff 105 C), 2.9 (ss -40 C), 3.0 (tt -40 C), 3.1 (tt 105 C) | 21.7 (15.4) |
-| fll | 5.6 | 7.9 | 6.1 | 5.1 (ff 105 C), 6.8 (ss -40 C), 5.3 (tt -40 C), 5.0 (tt 105 C) | 41.8 (26.1) |
-| offset | 1.8 | 1.6 | 2.3 |  | 5.7 (4.9) |
-| divider | 2.9 | 2.8 | 3.7 |  | 9.5 (8.4) |
-| model | 11.5 | 9.7 | 13.7 |  | 35.0 (25.6) |
-| loop | 20.4 | 17.3 | 25.8 |  | 63.4 (41.9) |
-| ripple | 5.8 | 5.0 | 7.0 | 5.7 (ff 105 C), 5.2 (ss -40 C), 5.5 (tt -40 C), 4.9 (tt 105 C) | 39.0 (27.4) |
-| startup | 2.4 | 2.1 | 2.9 | 2.8 (ff 105 C), 2.7 (ss -40 C), 2.6 (tt -40 C), 2.5 (tt 105 C) | 18.0 (13.0) |
-| carry (new) | 9.5 | 8.9 | 15.2 |  | 33.6 (-) |
-| logic (no corners) | 1.3 |  |  |  | 1.3 (1.0) |
-| constraints (no corners) | 0.5 |  |  |  | 0.5 (0.4) |
-| flow (no corners, eight threads) | 16.7 |  |  |  | 16.7 (17.4) |
-| the spec check | | | | | 323.1 (205.1) |
-| fault_circuit (divider) | 3.6 | 2.7 | 4.4 |  | 10.7 (8.0) |
-| fault_circuit_model (model) | 10.5 | 8.9 | 12.0 |  | 31.4 (20.7) |
-| fault_layout (flow) | 16.5 |  |  |  | 16.5 (13.5) |
-| fault_logic (logic) | 1.4 |  |  |  | 1.4 (1.1) |
-| fault_unconstrained (constraints) | 0.5 |  |  |  | 0.5 (0.4) |
-| the faults | | | | | 60.6 (43.7) |
+| tuning (two temperatures a corner, -40 + 105 C) | 6.0 + 5.4 | 4.8 + 6.1 | 6.4 + 4.0 | (in the corners) | 32.6 (37.1) |
+| pushing | 2.9 | 2.6 | 3.2 | 3.6 (ff 105 C), 2.9 (ss -40 C), 3.0 (tt -40 C), 3.2 (tt 105 C) | 21.3 (21.7) |
+| fll | 5.1 | 8.6 | 5.6 | 4.8 (ff 105 C), 6.1 (ss -40 C), 5.0 (tt -40 C), 4.7 (tt 105 C) | 39.8 (41.8) |
+| offset | 1.6 | 1.4 | 1.7 |  | 4.7 (5.7) |
+| divider | 2.7 | 2.3 | 3.0 |  | 8.1 (9.5) |
+| model | 10.1 | 9.3 | 12.0 |  | 31.4 (35.0) |
+| loop | 16.7 | 14.0 | 20.9 |  | 51.5 (63.4) |
+| ripple | 5.5 | 4.9 | 7.1 | 6.5 (ff 105 C), 5.9 (ss -40 C), 6.3 (tt -40 C), 6.0 (tt 105 C) | 42.1 (39.0) |
+| startup | 3.3 | 3.0 | 4.4 | 3.2 (ff 105 C), 3.1 (ss -40 C), 4.1 (tt -40 C), 3.0 (tt 105 C) | 24.1 (18.0) |
+| carry | 8.5 | 7.8 | 14.1 |  | 30.4 (33.6) |
+| logic (no corners) | 1.1 |  |  |  | 1.1 (1.3) |
+| constraints (no corners) | 0.4 |  |  |  | 0.4 (0.5) |
+| flow (no corners, eight threads) | 13.7 |  |  |  | 13.7 (16.7) |
+| the spec check | | | | | 301.3 (323.1) |
+| fault_circuit (divider) | 2.9 | 2.4 | 3.1 |  | 8.4 (10.7) |
+| fault_circuit_model (model) | 8.1 | 6.8 | 10.7 |  | 25.6 (31.4) |
+| fault_layout (flow) | 12.7 |  |  |  | 12.7 (16.5) |
+| fault_logic (logic) | 1.2 |  |  |  | 1.2 (1.4) |
+| fault_unconstrained (constraints) | 0.4 |  |  |  | 0.4 (0.5) |
+| the faults | | | | | 48.3 (60.6) |
 
-The spec check took 3057 s (51.0 minutes; 1599 s in the run of 34fdf18), the faults 925 s
-(15.4 minutes; 576 s), the unit tests 50.78 s, the whole `.ci/run` 1:07:21 of wall time and
-23072 s of user CPU by GNU time (37:00.89 and 14934 s). The spec check and the faults together:
-383.7 one-core minutes (248.8). CI's aims, held on this machine: 1:07:21 of wall time
-against 75 minutes and a fault stage of 15.4 minutes against 20. The bank's capture made the
-DCO decks about 1.3 times dearer a time point in a side-by-side deck
-(docs/failures/bank-static-latch-cost.md); in this run the benches that hold the bank took 1.4
-to 1.6 times their one-core minutes of the run of 34fdf18 (tuning 1.57, loop 1.51, model 1.37),
-the machine's load in it included, and the carry bench is new (33.6 minutes, 15.2 of them at ff,
-whose 1.5 ps step it needs). The wall time, 1:07:21, is 7.7 minutes inside CI's aim of 75: the
-next bench added has to come with a cut.
+The spec check took 3165 s (52.8 minutes; 3057 s in the run of d73113a), the faults 749 s (12.5
+minutes; 925 s), the unit tests 57.21 s, the whole `.ci/run` 1:06:19 of wall time and 21243 s of
+user CPU by GNU time (1:07:21 and 23072 s). The spec check and the faults together: 349.6
+one-core minutes (383.7). CI's aims, held on this machine: 1:06:19 of wall time against 75
+minutes and a fault stage of 12.5 minutes against 20. The CI run of d3c5738 (other runs of this
+session beside it for most of its time) took 1:04:40 and 20892 s of user CPU (its spec check
+3103 s, its faults 730 s). Against d73113a's run, ripple took 3.1 one-core minutes more (its
+preset check adds one more preset run of 14 ns a point) and start-up 6.1 more (not looked into;
+the crossing clk_buf is in its every deck); most other benches took less, on a machine loaded
+otherwise. The wall time, 1:06:19, is 8.7 minutes inside CI's aim of 75: the next bench added
+has to come with a cut.
 
 The changes of the CI run of 14e63d6 against that of 6fc962f (ring4; each change's figures within
 a tenth of their margins at every corner and point where it was run, but the loop's held time):
