@@ -75,3 +75,24 @@ with 37 mV: the start's tail is not a pure offset of vctrl.
 **Still open:** a start that is consistent under uic on the stacks (longer sweep runs, about 9 ns
 in place of 4.5 and 6, would settle them at about 30 one-core minutes more in CI; not run), or a
 bench start that ngspice can solve at every point.
+
+## Third attempt: the sweep's runs twice as long (2026-12-22; not landed)
+
+The same stacked cells and main's tuning bench with its sweep and output-clock runs at 9 ns (from
+4.5) and 10.5 ns below 3.4 GHz (from 6), the fine gain's and the low-power points as they are
+(9 and 8.5 ns; benches/tuning.py RUN_S), `signoff sim tuning --corner ss,ff`, schematic, beside
+`make wires2x`:
+
+| point | range_low (GHz) | range_high (GHz) | band_overlap (%) | kdco_spread (%) | duty (%) | not settled within 0.2 % | one-core s |
+|---|---|---|---|---|---|---|---|
+| ss -40 C | 2.0609 | 5.3395 | 4.179 | 16.007 | 50.299 | none | 474.9 |
+| ss 105 C | 2.1058 | 5.3310 | 4.035 | 11.748 | 49.774 | lp 1 band 1 fine 0 (+0.31 %) | 563.9 |
+| ff -40 C | 2.7729 | 7.1927 | 4.233 | -13.654 | 50.286 | lp 1 band 4 fine 0 / 1023 (-1.17 / -0.75 %), band 3 fine 1023 (+0.21 %), band 2 fine 0 (-0.24 %) | 632.3 |
+| ff 105 C | 2.8310 | 7.2090 | 3.984 | -16.928 | 50.188 | none | 445.0 |
+
+So twice the run settles the sweep at three of the four points; the low-power mode's 4 GHz points
+(8.5 ns, which make params reads at ff -40 C) still drift by up to 1.17 % at ff -40 C. The bench
+took 35.3 one-core minutes at these four points against 21.3 on main's cells in the CI run of
+082dfdd: about 20 more in CI, over 3 minutes of wall time. Not landed: the low-power points would
+need longer runs too, and the other benches on the stacks (loop, ripple, model, carry, start-up,
+offset, divider) and the model's parameters were not run.
