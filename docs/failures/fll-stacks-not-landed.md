@@ -79,3 +79,6 @@ bench at tt's three temperatures; the tuning run at every corner that stopped at
 took under a minute) and a few more of scratch decks. Pushing was not run again. Main keeps the single devices; the
 pushing aim (0.1 %/%) stays open with the best figure 0.0359 %/% of the first attempt's cells
 and 0.1836 %/% (ss -40 C) on main's (the CI run of d3c5738).
+
+A third attempt (the tuning bench's sweep runs twice as long on these cells) settled the sweep at
+three of four points, its low-power 4 GHz points not: tuning-start-stacks.md, "Third attempt".
