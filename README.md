@@ -216,35 +216,37 @@ FLL sets it (no code in between was simulated).
 
 On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wires2x`
 repeated every corner-bearing bench at tt, ss and ff, with their -40 and 105 C points, with cwire
-0.3 fF (`--at cwire=0.3e-15`) on commit d73113a (2026-12-22, 06:34 to 07:27 UTC, 53 minutes at
--j 8, in the clean clone of the CI run above, against that run). `docs/wires2x.md` sets every
-row at every corner beside the CI run. `scripts/wires2x.py` wrote it in its `doc` mode from
-that finished run: make wires2x's own doc step had stopped on the loop bench's two-line
-loop_preset.txt, which the script now reads. That fix came after the CI run, with its tests. In
-short (schematic netlists, both runs):
+0.3 fF (`--at cwire=0.3e-15`) on commit 44b6aaa (the cells and benches of the CI run above;
+2026-12-22, 14:57 to 15:58 UTC, 61 minutes at -j 8, beside a tuning-bench trial for its first
+20 minutes), against the CI run of 082dfdd. `docs/wires2x.md` (written by the run's own doc
+step) sets every row at every corner beside that run. In short (schematic netlists, both runs):
 
-- **Held at 2x:** the transistor loop at every corner (held 278.1 to 293.5 ns, settled by 86.5
-  to 101.9 ns, static phase error 1.36 to 8.54 ps). model_agreement read 4.186 / 14.11 / 9.482 % at
-  tt / ss / ff. With ring4 and the bank before the capture it read 51.1 % at ss, because a
-  carry fell in the charging phase. The other held rows:
-  - the carry bench: dip 0.0883 / -0.0211 / 0.1322 MHz, no bad word, scatter at most 0.1164 MHz;
-  - the range: range_high 5.0682 GHz at ss 105 C, 1.4 % above 5.0;
-  - band overlap 3.902 % at least;
-  - swing, and duty 53.838 % at worst;
-  - pushing, 0.1845 %/% at ss -40 C;
-  - the divider and the offset;
-  - jitter, 3.6456 and 4.7922 ps at ss (estimates);
-  - both bandwidth readings and lock time;
-  - the start-up rows, 5.055 ns at worst;
-  - the FLL bandwidth, which now has a figure at every point: 30.114 MHz at ss, 0.114 MHz above
-    its row;
-  - kdco_spread, 18.224 % at ss -40 C.
-- **Failed at 2x:** model_params read 14.915, 19.907 and 16.164 % (limit 10) at tt, ss and ff. The
-  prop unit's step and the FLL's bandwidth follow the wire load, and the committed parameters are
-  the ones made with the wires as set. They were not made again from this run
-  (docs/failures/model-params-wires2x.md; signoff/pending).
-- **Stretch rows:** ripple 11.23 / 17.52 / 9.084 ps, and 122.31 ps at ss -40 C (missed).
-  Self-adjustment read +166.5 to +180.5 %.
+- **Held at 2x:** the transistor loop at every corner (held 289.5 to 313.5 ns, settled by 66.5
+  to 90.5 ns, static phase error 0.72 to 8.69 ps; model_agreement 2.392 / 18.308 / 10.722 % at tt
+  / ss / ff); the carry bench (dip 0.0869 MHz at most, scatter 0.073 at most, no bad word); the
+  range (range_high 5.0782 GHz at ss 105 C, 1.6 % above 5.0; range_low 2.8741 GHz at ff 105 C);
+  band overlap 3.900 % at least; kdco_spread 18.281 % at ss -40 C; swing, and duty 49.824 to
+  50.355 %; pushing, 0.1810 %/% at ss -40 C; the divider and the offset; jitter, 3.7236 and
+  4.8181 ps at ss (estimates); both bandwidth readings and lock time; fll_cold, 40.189 MHz at
+  ss -40 C; the start-up times where a case started (4.998 ns at ss, 5.134 at ss -40 C).
+- **Failed or no figure at 2x** (each with its failure note; signoff/pending's wires2x rows):
+  - fll_bandwidth (every corner) and fll_hot (tt, ff): no figure. The fll bench's 5.0 GHz
+    low-power step at ss 105 C did not settle: at 2x that point lies 1.6 % under the top of the
+    range, near the top of the detector's window (docs/failures/wires2x-fll-5ghz-ss.md). The
+    bench printed 74.156 / 128.512 MHz at tt / ff. The widened span of
+    docs/failures/bank-span-not-landed.md is its redesign, not landed.
+  - startup_misses at ss and startup_misses_cold at ss -40 C: one case each still settling at its
+    window's end, the power-up at ss 105 C and the en rise after 2 ns low at ss -40 C
+    (docs/failures/wires2x-startup-ss.md; no redesign attempt yet).
+  - model_params 16.023 / 23.567 / 16.428 % (limit 10): the prop unit's step and the FLL's
+    bandwidth follow the wire load, and the committed parameters are the ones made with the
+    wires as set; not made again from this run (docs/failures/model-params-wires2x.md).
+- **Stretch rows:** ripple 9.4 / 42.306 / 7.659 ps at tt / ss / ff and 117.79 ps at ss -40 C
+  (missed at ss). Self-adjustment read +169.3 to +182.5 %.
+
+The run before, on d73113a (the clk_buf on n0 alone, the carry bench's first step at 10 ns),
+held fll_bandwidth at 30.114 MHz at ss and every start-up row; its figures are in the git history
+of docs/wires2x.md.
 
 ## The design in short
 
