@@ -635,7 +635,11 @@ session beside it for most of its time) took 1:04:40 and 20892 s of user CPU (it
 preset check adds one more preset run of 14 ns a point) and start-up 6.1 more (not looked into;
 the crossing clk_buf is in its every deck); most other benches took less, on a machine loaded
 otherwise. The wall time, 1:06:19, is 8.7 minutes inside CI's aim of 75: the next bench added
-has to come with a cut.
+has to come with a cut. `.ci/run` on a clean clone of 3b40ac0 (the same benches and cells, only
+docs changed; 2026-12-22 from 16:01 UTC, the machine shared with nothing else) also gave SIGNOFF
+PASS (the spec check 60 of 60 in 3417 s, the faults 5 of 5 in 864 s, 1343 unit tests) but took
+1:12:29 and 25011 s of user CPU: the same work 18 % dearer in CPU on this machine, which leaves
+2.5 minutes under the aim of 75.
 
 The changes of the CI run of 14e63d6 against that of 6fc962f (ring4; each change's figures within
 a tenth of their margins at every corner and point where it was run, but the loop's held time):
