@@ -118,14 +118,87 @@ def test_drop_repeated_times():
         dm.drop_repeated_times([0, 2, 1], [1, 2, 3])
 
 
-def test_the_supply_runs_window_reads_46_whole_periods_at_4_ghz():
-    # benches/pushing.py reads each supply run over [T_PUSH_READ_S, T_PUSH_S] = [8, 20] ns: a clean
-    # 4 GHz clock with its first edge at 0.11 ns gives 47 edges there, 46 whole periods (even), the
-    # frequency to 1 ppm; the run stops at T_PUSH_S, so a reading beyond it finds nothing more
+@pytest.mark.parametrize("target, periods", [(3.0e9, 36), (4.0e9, 48), (5.0e9, 60)])
+def test_the_supply_runs_windows_read_whole_even_periods(target, periods):
+    # benches/pushing.py reads each supply run over its target's window (SUPPLY_WINDOW_S): 8-20 ns at
+    # 3.0 and 4.0 GHz, 20-32 ns at 5.0 GHz, 12 ns each. A clean clock at the target with its first
+    # edge at 0.11 ns gives an even count of whole periods there, the frequency to 1 ppm; the run
+    # stops at the window's end, so a reading beyond it finds nothing more
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
     import pushing
-    assert (pushing.T_PUSH_READ_S, pushing.T_PUSH_S) == (8e-9, 20e-9)
-    t, v = clock(250e-12, stop=pushing.T_PUSH_S)
-    f, periods, first, last = dm.window_frequency(dm.rising_edges(t, v, 0.35), pushing.T_PUSH_READ_S, pushing.T_PUSH_S)
-    assert periods == 46 and f == pytest.approx(4e9, rel=1e-6)
-    assert first == pytest.approx(8.11e-9, abs=0.01e-12) and last == pytest.approx(19.61e-9, abs=0.01e-12)
+    read_s, stop_s = pushing.SUPPLY_WINDOW_S[target]
+    assert stop_s - read_s == pytest.approx(12e-9, abs=1e-15)
+    t, v = clock(1 / target, stop=stop_s)
+    f, count, first, last = dm.window_frequency(dm.rising_edges(t, v, 0.35), read_s, stop_s)
+    assert count % 2 == 0 and count in (periods - 2, periods)
+    assert f == pytest.approx(target, rel=1e-6, abs=0)
+    assert first >= read_s and last <= stop_s and last - first == pytest.approx(count / target, rel=1e-6, abs=0)
+
+
+def test_the_5_ghz_supply_runs_settle_longer_than_the_others():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import pushing
+    assert set(pushing.SUPPLY_WINDOW_S) == set(pushing.F_TARGETS_HZ)
+    assert pushing.SUPPLY_WINDOW_S[4.0e9] == (8e-9, 20e-9) and pushing.SUPPLY_WINDOW_S[3.0e9] == (8e-9, 20e-9)
+    assert pushing.SUPPLY_WINDOW_S[5.0e9] == (20e-9, 32e-9)
+
+
+def _pushing_bench():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import pushing
+    return pushing
+
+
+def test_the_bench_reads_the_output_range_ends_and_its_middle_4_ghz_first():
+    pushing = _pushing_bench()
+    assert pushing.F_TARGETS_HZ == (4.0e9, 3.0e9, 5.0e9)
+    assert set(pushing.TMAX_S_BY_TARGET) == set(pushing.F_TARGETS_HZ)
+    # at least 83 steps a period at every target (3 ps at 4 GHz: docs/failures/pushing-time-step.md)
+    for target, step in pushing.TMAX_S_BY_TARGET.items():
+        assert 1 / target / step >= 83 - 1e-9
+
+
+@pytest.mark.parametrize("order", [(3.0e9, 4.0e9, 5.0e9), (5.0e9, 4.0e9, 3.0e9), (4.0e9, 5.0e9, 3.0e9)])
+def test_worst_of_picks_the_largest_pushing_in_any_order(order):
+    pushing = _pushing_bench()
+    values = {3.0e9: 0.1051, 4.0e9: 0.1836, 5.0e9: 0.2374}
+    target, worst = pushing.worst_of({t: values[t] for t in order})
+    assert target == 5.0e9 and worst == 0.2374
+    values = {3.0e9: 0.2101, 4.0e9: 0.1836, 5.0e9: 0.1050}      # the other end worst
+    target, worst = pushing.worst_of({t: values[t] for t in order})
+    assert target == 3.0e9 and worst == 0.2101
+
+
+def test_worst_of_fails_on_no_or_garbled_figures():
+    pushing = _pushing_bench()
+    with pytest.raises(dm.MeasureError):
+        pushing.worst_of({})
+    with pytest.raises(dm.MeasureError):
+        pushing.worst_of({3e9: 0.1, 4e9: float("nan"), 5e9: 0.2})
+    with pytest.raises(dm.MeasureError):
+        pushing.worst_of({3e9: 0.1, 4e9: -0.1, 5e9: 0.2})       # the figure is absolute
+    with pytest.raises(dm.MeasureError):
+        pushing.worst_of({3e9: 0.1, 4e9: None, 5e9: 0.2})
+
+
+def test_next_start_places_a_target_on_the_line_and_clips_vctrl():
+    pushing = _pushing_bench()
+    # 4 GHz at code 2000, 43.75 fs a code (the period grows with the code); vctrl 0.37 V, 25 mV/GHz
+    line = (2000, 250e-12, 43.75e-15, 0.37, 0.025e-9)
+    code, vctrl = pushing.next_start(line, 5.0e9)
+    assert code == pytest.approx(2000 + (200e-12 - 250e-12) / 43.75e-15, abs=1e-6)   # 857.1: fewer codes
+    assert vctrl == pytest.approx(0.395, abs=1e-9)                                   # higher: faster
+    code, vctrl = pushing.next_start(line, 3.0e9)
+    assert code == pytest.approx(2000 + (1 / 3e9 - 250e-12) / 43.75e-15, abs=1e-6)  # 3904.8: more
+    assert vctrl == pytest.approx(0.345, abs=1e-9)
+    steep = (2000, 250e-12, 43.75e-15, 0.37, 0.5e-9)          # vctrl would leave its range
+    assert pushing.next_start(steep, 5.0e9)[1] == pushing.VCTRL_START_RANGE_V[1]
+    assert pushing.next_start(steep, 3.0e9)[1] == pushing.VCTRL_START_RANGE_V[0]
+
+
+def test_fine_range_reaches_the_ends_only_in_the_end_bands():
+    pushing = _pushing_bench()
+    import dco_closed as dc
+    assert pushing.fine_range(0) == (0, dc.FINE_MAX - dc.FINE_EDGE)
+    assert pushing.fine_range(3) == (dc.FINE_EDGE, dc.FINE_MAX - dc.FINE_EDGE)
+    assert pushing.fine_range(2 ** dc.BAND_BITS - 1) == (dc.FINE_EDGE, dc.FINE_MAX)
