@@ -142,7 +142,7 @@ VCTRL_4G_TT_V = ((-40.0, 0.3875), (25.0, 0.373), (105.0, 0.347))
 VCTRL_PROCESS_V = {"tt": 0.0, "ss": 0.021, "ff": -0.0095}
 VCTRL_SLOPE_V_PER_HZ = 0.0155e-9
 VS_ABOVE_VSW_V = 0.0024    # vs sits this far above the replica's Vsw (tt, both modes)
-CLB_SHARE, CLB_VS_V = 0.36, 0.13   # freq_det's CLb (5.76 of 16 pF, to vdd) and its own ic (vs at 0.13 V)
+CLB_SHARE, CLB_VS_V = 0.42, 0.13   # freq_det's CLb (6.72 of 16 pF, to vdd) and its own ic (vs at 0.13 V)
 
 
 class BenchError(RuntimeError):
@@ -383,7 +383,8 @@ def start_ic(point, instance, setting):
     codes = " ".join(f"v({instance}.{name}{end})={level * vdd:.4f}"
                      for name, level in levels.items() for end in ("_drv", ""))
     bank = f"v({instance}.xdco.xcsw.lpb)={(1 - point.lp) * vdd:.4f}"
-    bias = " ".join(f"v({instance}.{OP_NODES[name]})={op[name]:.5f}" for name in OP_NODES)
+    bias = " ".join(f"v({instance}.{OP_NODES[name]})={op[name] + (point.vs - OP_VS_V if name in FOLLOWS_VS else 0.0):.5f}"
+                    for name in OP_NODES)
     return f".ic {supplies} {codes} {bank} {bias}"     # one line: the template names its fields in comments
 
 
@@ -606,7 +607,11 @@ OP_NODES = {"vr": "xdco.vr", "vsw": "xdco.vsw", "vgp": "xdco.vgp", "vgn": "xdco.
             "x1.r1": "xdco.xbias.r1", "x1.m1": "xdco.xbias.m1", "x1.m2": "xdco.xbias.m2",
             "x1.h1": "xdco.xbias.h1", "x1.h2": "xdco.xbias.h2", "x1.enb": "xdco.xbias.enb",
             "x1.lpb": "xdco.xbias.lpb", "x2.m0": "xdco.xdet.m0", "x2.sp": "xdco.xdet.sp",
-            "x2.enb": "xdco.xdet.enb"}
+            "x2.enb": "xdco.xdet.enb", "x1.pm": "xdco.xbias.pm", "x1.nm": "xdco.xbias.nm",
+            "x2.p2": "xdco.xdet.p2", "x2.n1": "xdco.xdet.n1"}
+# freq_det's NMOS stack's inside node n1 sits a few tens of mV above vs, whatever vs is: its
+# operating point (at vs = OP_VS_V) is moved by the point's own vs estimate (start_ic)
+FOLLOWS_VS = ("x2.n1",)
 OP_VS_V = 0.13             # vs held at the middle of its range in the operating point (it sets only
                            # Nm1's current into the source that holds vs, none of the nodes read)
 

@@ -34,3 +34,40 @@ into 0.08 from Nm2's current against the replica's, 0.08 from vs against Vsw and
 Rsw switch (Nhp, gate at the supply). At 5 GHz the ring needs its highest vctrl (0.39 V at
 ss 105 C, 0.42 V at ss -40 C), which leaves Nm2 0.12-0.15 V of Vsd at ss 105 C: the model read
 0.26 there at vctrl 0.39 V and 0.33 at 0.41 V, the device near the edge of saturation.
+
+**Tried** (the DC model first, then the benches; each an attempt at the row):
+1. Wider stacks, nfin 12000 over 4000, as in docs/failures/fll-stacks-not-landed.md: the model
+   read 0.25 at ss 105 C, vctrl 0.42 V: the stack needs more Vds than the single device, and at
+   5 GHz at ss it has none to spare. Not run on the benches here.
+2. R0 lowered to give the PMOS its Vds (VR down, Rmid up by the same ohms so that the current
+   stays): alone it moved little (0.293 to 0.269 and 0.264 at ss 105 C, vctrl 0.40 V, for R0 x
+   0.8 and 0.65, while tt 25 C rose from 0.191 to 0.205 and 0.219), since the degeneration gm R0
+   falls with VR. With stacks it works: stacks of 4800 over 1600 fins and R0 x 0.75 read 0.148
+   at ss 105 C, vctrl 0.39 V, and 0.080 at tt 25 C.
+3. The stacks of 4800 over 1600 (k = 0.75, Rmid 45.48 ohm for the current of before) on the
+   benches (signoff sim, schematic, 2026-12-23): pushing 0.0498 / 0.0767 / 0.1317 at ss 105 C
+   and 0.0579 / 0.0639 / 0.0756 at ss -40 C (3 / 4 / 5 GHz); fll 95.686 / 101.2 / 94.362 MHz at
+   tt 25 / -40 / 105 C and 41.241 at ss (44.083 before); ripple 14.649 ps at tt (11.258 before);
+   tuning at ff -40 and 105 C every row met (range_low 2.8483 GHz, range_high 7.1439, band_overlap
+   3.916 %, kdco_spread -17.316 % at ff 105 C), but 10 and 8 of its points not settled within
+   0.2 % (up to -1.35 % at the low-power 4 GHz points at ff -40 C, +0.61 % at band 0 fine 0 at
+   ff 105 C) against 3 and 0 on the single devices in the same bench; startup at ss -40 C missed
+   one case (the en low of 2 ns not settled at its window's end: docs/failures/ring-stop-p0-parked.md,
+   mended in ring5).
+   A stack of 3200 over 1600 (Rmid 37.6 ohm) drifted less in the tuning bench (8 and 3 points)
+   but read 0.1019 at 4 GHz at ss 105 C (0.0767 on 4800 over 1600) and missed the same start-up
+   case: not kept.
+
+**Fix:** both diodes of bias_r and both devices of freq_det as stacks of two 20 nm slvt devices,
+nfin 4800 at the drain end over 1600 at the source end (the source end at about 50 mV of Vds,
+1.5-2 kT/q), R0 79.6875 ohm (0.75 of 106.25) in both cells, Rmid 45.48 ohm; the tuning bench
+starts the stacks' inside nodes at their operating point (benches/tuning.py OP_NODES, n1 moved
+with the point's vs). The cost: VR 0.092 V at tt (0.120), so the budget's switched-capacitor FLL
+coefficient rises by about 11 % (its R0 and M2 terms); bias_r's supply share rises to 0.35-0.38
+V/V (0.29-0.32), so freq_det's CL split moved to 0.42 to vdd (from 0.36), again a little above
+the share:
+the ripple bench then read dj_pp 6.463 / 9.517 ps at tt 25 / -40 C and 11.643 ps at ss -40 C,
+against 14.649 and 15.693 ps (tt 25, ss -40 C) at 0.36 on the stacks (signoff sim, schematic,
+2026-12-23). ring5 now holds p0 and n0 high while en is low, for the start-up case that the
+stacks exposed (docs/failures/ring-stop-p0-parked.md). Every bench's figures on these cells are
+in the README's record of the CI run.
