@@ -25,6 +25,7 @@ What it reads, and from where (paths relative to the project's root unless in th
   RUN/spec/values.csv         every value of every row at every corner and condition
   RUN/spec/fll/*/block_currents.txt    each block's supply current (fll bench), for power by block
   RUN/spec/model/*/model_figures.json  the currents and the logic's power that the power rows add
+  RUN/spec/tuning/*_temp_*/tuning_points.csv  the band ends at -40 and 105 C (the drift at a held code)
   RUN/spec/*/*/*_runs.txt     the benches' own records of each simulation's seconds
   RUN/faults/*/run/...        the planted faults' runs (their bench folders, for the cost)
   signoff/oscsampclk.toml     the rows' names, figures, benches and texts (with its include)
@@ -523,6 +524,7 @@ def section_pins(root, run_info):
             "- `lp = 1`: low-power mode.", ""]
     out += run_info.get("modes", [])
     out += register_lines(root)
+    out += [""] + run_info.get("research", [])
     return out + [""]
 
 
@@ -610,6 +612,80 @@ def modes_lines(values, spec, currents):
            ["freq_det current lp 0 (mA, schematic, fll bench)", "freq_det current lp 1 (mA, schematic, fll bench)"]
     return ["In this run (values.csv; the detector's current from spec/fll/CORNER/block_currents.txt):", "",
             *_table(head, rows), ""]
+
+
+TUNING_BENCH = "tuning"          # the bench whose band ends give the drift at a held code
+TUNING_TEMPS_C = (-40, 105)      # the two temperatures its rows run at every corner
+BAND_END_FINES = (0, 1023)       # the fine codes at each end of a band
+
+
+def band_end_drift(run):
+    """{corner: (least, greatest, points)}: the frequency change from -40 to 105 C at a held code,
+    f(105 C) / f(-40 C) - 1 in %, over the tuning bench's band ends (the corner's points of the
+    low-noise mode at fine 0 and 1023 with prop 0, every band) at each corner, from
+    RUN/spec/tuning/CORNER_temp_-40/tuning_points.csv and CORNER_temp_105/. Fails on no corner,
+    a corner with one temperature only, a garbled or missing column or frequency, a code held at
+    one temperature and not the other, or the same code twice at one temperature."""
+    base = Path(run) / "spec" / TUNING_BENCH
+    folders = {}
+    for path in sorted(base.glob("*_temp_*/tuning_points.csv")) if base.is_dir() else []:
+        corner, temp = path.parent.name.split("_temp_", 1)
+        try:
+            folders.setdefault(corner, {})[float(temp)] = path
+        except ValueError:
+            raise DatasheetError(f"{path.parent}: not a temperature folder of the {TUNING_BENCH} bench")
+    if not folders:
+        raise DatasheetError(f"{base}: no {TUNING_BENCH} bench folder with a tuning_points.csv")
+    out = {}
+    for corner, paths in folders.items():
+        if set(paths) != {float(t) for t in TUNING_TEMPS_C}:
+            raise DatasheetError(f"{base}: {corner} has the {TUNING_BENCH} bench at {sorted(paths)} C, "
+                                 f"not at both {TUNING_TEMPS_C} C")
+        ends = {}
+        for temp, path in paths.items():
+            rows = list(csv.DictReader(_read(path, "the tuning bench's points").splitlines()))
+            need = {"which", "lp", "band", "fine", "prop", "f"}
+            if not rows or not need <= set(rows[0]):
+                raise DatasheetError(f"{path}: no points, or not the columns {sorted(need)}")
+            found = {}
+            for row in rows:
+                try:
+                    key = (row["which"], int(row["lp"]), int(row["band"]), int(row["fine"]), int(row["prop"]))
+                    f = float(row["f"])
+                except (TypeError, ValueError):
+                    raise DatasheetError(f"{path}: a point that does not read: {row}")
+                if key[0] != "corner" or key[1] != 0 or key[4] != 0 or key[3] not in BAND_END_FINES:
+                    continue
+                if not (math.isfinite(f) and f > 0):
+                    raise DatasheetError(f"{path}: band {key[2]} fine {key[3]} has no frequency ({row['f']!r})")
+                if key in found:
+                    raise DatasheetError(f"{path}: band {key[2]} fine {key[3]} twice")
+                found[key] = f
+            ends[temp] = found
+        cold, hot = (ends[float(t)] for t in TUNING_TEMPS_C)
+        if not cold or set(cold) != set(hot):
+            raise DatasheetError(f"{base}: {corner}'s band ends differ between {TUNING_TEMPS_C} C: "
+                                 f"{sorted(set(cold) ^ set(hot))}")
+        drift = [(hot[k] / cold[k] - 1) * 100 for k in sorted(cold)]
+        out[corner] = (min(drift), max(drift), len(drift))
+    return out
+
+
+def research_lines(run):
+    """The subsection on one band search and the die's temperature, with the drift at a held code
+    from this run's tuning bench (band_end_drift)."""
+    drift = band_end_drift(run)
+    least = min(d[0] for d in drift.values())
+    greatest = max(d[1] for d in drift.values())
+    per = "; ".join(f"{c} {_num(d[0], 3)} to {_num(d[1], 3)} % over {d[2]} band ends" for c, d in drift.items())
+    sign = "rises" if least > 0 else "moves"
+    return ["### One band search and the temperature", "",
+            f"One band search does not hold the lock over the whole temperature range: at a held code the frequency "
+            f"{sign} by {_num(least, 3)} to {_num(greatest, 3)} % from -40 to 105 °C (the tuning bench's band ends at "
+            f"both temperatures in this run, schematic: {per}), and the search can leave the target as little as half "
+            "the band overlap (band_overlap, in the rows below) from an end of the fine range; a die that then heats or cools that "
+            "far brings the integral to lock_edge (LOCK_EDGE, the register map), and the logic searches again "
+            "(rtl/startup_seq.sv), with `lol` high until it relocks. No row asks the lock to follow such a change.", ""]
 
 
 def corner_lines(table_rows, values, netlists, spec):
@@ -1240,7 +1316,7 @@ def build(args):
     pending = read_pending(root / args.pending)
     currents = block_currents(run, spec)
     modelled = model_power(run)
-    run_info = {"modes": modes_lines(values, spec, currents)}
+    run_info = {"modes": modes_lines(values, spec, currents), "research": research_lines(run)}
     doc = [first_line(args, verdict), "", "# oscsampclk datasheet", ""]
     doc += section_ip(spec)
     doc += section_diagram(root)

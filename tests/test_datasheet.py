@@ -1,7 +1,8 @@
 """Tests of scripts/datasheet.py on the hand-written run of tests/cases/datasheet/ (a configuration
 of two corners; a max row and a min row with two values a corner in both orders, a model row, a
 model jitter row, a logic row, a stretch row, a flow row with no figure and a flow row that the
-run's table lacks; block currents, bench records and a fault's run), and on small hand-written
+run's table lacks; block currents, bench records, the tuning bench's band ends at -40 and
+105 C and a fault's run), and on small hand-written
 SPICE and SystemVerilog headers. Margins to 1e-9."""
 
 import argparse
@@ -1066,3 +1067,57 @@ def test_logic_from_tree_without_the_subsections_fails_and_writes_nothing(tmp_pa
     assert d.main(["--logic-from-tree", "--out", str(sheet)]) == 2
     assert sheet.read_text() == text
     assert d.main(["--logic-from-tree", "--out", str(tmp_path / "none.md")]) == 2
+
+
+# The tuning bench's band ends at -40 and 105 C (tests/cases/datasheet/run/spec/tuning): at tt the
+# four ends rise by 2, 2.5, 1 and 3 %, at ss by 4, 1.5, 1.5 and 1.5 %; the low-power point, the
+# prop-1 point and the mid-code point move by far more and must be left out.
+def test_band_end_drift_reads_each_corners_held_codes():
+    drift = d.band_end_drift(RUN)
+    assert set(drift) == {"tt", "ss"}
+    assert drift["tt"][0] == pytest.approx(1.0, abs=1e-9) and drift["tt"][1] == pytest.approx(3.0, abs=1e-9)
+    assert drift["ss"][0] == pytest.approx(1.5, abs=1e-9) and drift["ss"][1] == pytest.approx(4.0, abs=1e-9)
+    assert drift["tt"][2] == drift["ss"][2] == 4
+    text = "\n".join(d.research_lines(RUN))
+    assert "rises by 1 to 4 % from -40 to 105" in text and "lol" in text and "lock_edge" in text
+
+
+def test_band_end_drift_takes_the_extremes_in_either_corner(run_copy):
+    # the other way round: tt's ends moved to rise by 5 % (the greatest) and ss's least to 0.5 %
+    for corner, factor in (("tt", 1.05 / 1.02), ("ss", 1.005 / 1.015)):
+        path = run_copy / "spec" / "tuning" / f"{corner}_temp_105" / "tuning_points.csv"
+        lines = path.read_text().splitlines()
+        key = "corner,sweep,0,0,0,0," if corner == "tt" else "corner,sweep,0,0,1023,0,"
+        i = next(k for k, line in enumerate(lines) if line.startswith(key))
+        cells = lines[i].split(",")
+        cells[8] = f"{float(cells[8]) * factor:.9e}"
+        lines[i] = ",".join(cells)
+        path.write_text("\n".join(lines) + "\n")
+    drift = d.band_end_drift(run_copy)
+    assert drift["tt"][1] == pytest.approx(5.0, abs=1e-6) and drift["ss"][0] == pytest.approx(0.5, abs=1e-6)
+    assert "rises by 0.5 to 5 % from -40 to 105" in "\n".join(d.research_lines(run_copy))
+
+
+@pytest.mark.parametrize("damage", ["no_hot_folder", "garbled_f", "end_at_one_temp", "twice", "no_column", "no_bench"])
+def test_band_end_drift_fails_on_missing_or_garbled_points(run_copy, damage):
+    base = run_copy / "spec" / "tuning"
+    hot = base / "ss_temp_105" / "tuning_points.csv"
+    lines = hot.read_text().splitlines()
+    end = next(k for k, line in enumerate(lines) if line.startswith("corner,sweep,0,1,0,0,"))
+    if damage == "no_hot_folder":
+        shutil.rmtree(base / "ss_temp_105")
+    elif damage == "garbled_f":
+        cells = lines[end].split(","); cells[8] = "nan"; lines[end] = ",".join(cells)
+    elif damage == "end_at_one_temp":
+        del lines[end]
+    elif damage == "twice":
+        lines.append(lines[end])
+    elif damage == "no_column":
+        lines[0] = lines[0].replace(",f,", ",freq,")
+    elif damage == "no_bench":
+        shutil.rmtree(base)
+    if damage not in ("no_hot_folder", "no_bench"):
+        hot.write_text("\n".join(lines) + "\n")
+    with pytest.raises(d.DatasheetError):
+        d.band_end_drift(run_copy)
+    assert run_main(run_copy, run_copy.parent / "out.md") == 2
