@@ -33,10 +33,15 @@ Figures (the specification's tuning rows):
                    typical corner's, in %
   out_swing_pct    the least per-period swing at the 20 fF load at 5.0 GHz, in % of the supply
   out_duty_pct     the duty at the 20 fF load at 3.0 and at 5.0 GHz, the one farthest from 50 %
-A point of the 4 GHz band or of the typical reference (the fine gain's four points) whose window
-has not settled (its halves differ by more than SETTLE_TOL) is run once more, preset from where it
-ended (its first figures stay in tuning_points.csv); the others are named on stderr with their
-drift (at ss, where the FLL is slowest, every run is 1.3 times as long).
+A point of the 4 GHz band, of the typical reference (the fine gain's four points), of the
+low-power mode or of the sweep whose window has not settled (its halves differ by more than
+SETTLE_TOL) is run once more, preset from where it ended (its first figures stay in
+tuning_points.csv); the output clock's points, whose duty and swing do not need the frequency to
+0.2 %, and any rerun still unsettled are named on stderr with their drift (at ss, where the FLL
+is slowest, every run is 1.3 times as long). The sweep is rerun since the stacked FLL devices
+(docs/failures/pushing-5ghz-ss.md): their start pulls vctrl harder, and at tt -40 C 12 of the
+sweep's 14 points had drifted, band 0 by -4.0 and -6.7 % from presets that the drifting points
+before them had set 39 and 73 mV high, and band_overlap read -0.128 % (the CI run of 6a59bc3).
 Start: every run starts by .ic only (uic), powered and biased: the supplies, the code lines and
 the nodes of bias_r and freq_det at their operating point in the run's mode (a DC run of the two
 cells at this setting, bias_points; start_ic), vctrl and vs at their estimate (vs_ic), the ring's
@@ -752,13 +757,13 @@ def main():
     done = {(p.band, p.fine) for p in points if p.lp == 0 and p.prop == 0}
     rest = [Point("corner", 0, b, c, 0, "sweep") for b in range(BANDS) for c in (0, FINE_MAX) if (b, c) not in done]
     rest.sort(key=lambda p: abs(math.log(est_c.frequency(p.band, p.fine) / F_KDCO_HZ)))
-    run_all([(p, corner) for p in lp1])
+    run_all([(p, corner) for p in lp1], retry=True)
     points += lp1
     # the prop unit at the four points: its share of Csw, and the prop-1 rows derived from it
     twins = [prop_twin(p, corner) for p in anchors + lp1] if record else []
     while rest:
         batch, rest = rest[:PARALLEL], rest[PARALLEL:]
-        run_all([(est_c.preset(p), corner) for p in batch])
+        run_all([(est_c.preset(p), corner) for p in batch], retry=True)
         points += batch
         est_c.learn(points)
 

@@ -46,9 +46,14 @@
 *   R0a, R0b 79.6875 ohm each (ideal, rfac; bias_r's R0r, which says why 0.75 of the earlier
 *     106.25), PMOS bypass nfin 640 on R0b when lp=0 (same as the replica). VR 0.092 V at tt 25 C:
 *     vctrl at 5 GHz at ss (0.39-0.42 V) leaves the PMOS stack 0.15-0.19 V.
-*   C1 16 pF (ideal, cfac; 16x 1.0 pF): the earlier 1.0 pF gave a measured FLL bandwidth of
-*     48-78 MHz (the specification asks >= 30 MHz); 16x with 16x gm keeps it. 1.5 pF (24 pF now)
-*     gave 50-58 MHz.
+*   C1 14.4 pF (ideal, cfac): 16 pF (16x the earlier 1.0 pF, which gave a measured FLL bandwidth
+*     of 48-78 MHz against the specification's 30) kept the bandwidth with the single devices;
+*     the stacks pass the same current at a higher current density, nearer moderate inversion, so
+*     their gm is lower (the fll bench's 4 GHz low-noise bandwidth at ff read 279 MHz against 327
+*     on the single devices), and on 16 pF the loop bench at ff settled by 208.9 ns against 96.8
+*     (held 171 ns against the row's 250). 0.9 of 16 pF gives the gm back its bandwidth: on
+*     14.4 pF the loop at tt and ff settled by 93.4 and 96.9 ns (signoff sim, schematic,
+*     2026-12-23; docs/failures/pushing-5ghz-ss.md). 1.5 pF (24 pF now) gave 50-58 MHz.
 *   CL 16 pF in all (ideal, cfac; 16x 1.0 pF), four times the Csw at 4 GHz: the vs ripple is
 *     ~25 mV; with twice that the loop's second pole (CL with Rs||Req) was low in the low-power
 *     mode; with 4x Csw no overshoot above 1.4 % in any step response measured on the earlier
@@ -378,9 +383,9 @@
 *     highest vctrl 0.4101 V (-40 C) and 0.3858 V (105 C). 7.7 one-core minutes.
 *     Not run on this cell: pushing, ripple, loop, model, offset, and fll and tuning at ss and
 *     ff (the rail comparator's margin at ss and ff is from the DC sweeps alone).
-*   - Nm2 and Nm1 as stacks of 4800 over 1600 fins (Nm2a/Nm2b, Nm1a/Nm1b) and R0 79.6875 ohm (from
-*     106.25), with bias_r's stacks, for the supply pushing at 5 GHz (docs/failures/pushing-5ghz-ss.md):
-*     42 devices. The entries above were read on the single devices; every bench's figures on the
+*   - Nm2 and Nm1 as stacks of 4800 over 1600 fins (Nm2a/Nm2b, Nm1a/Nm1b), R0 79.6875 ohm (from
+*     106.25), CL split 0.42 (from 0.36) and C1 14.4 pF (from 16), with bias_r's stacks, for the
+*     supply pushing at 5 GHz (docs/failures/pushing-5ghz-ss.md): 42 devices. The entries above were read on the single devices; every bench's figures on the
 *     stacks are in the README's record of the CI run.
 *
 .subckt freq_det vdd vss en lp vgp vgn vs vctrl
@@ -451,7 +456,7 @@ Npdn1 pdg cmp2 z1 vss nmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1
 Npdn2 pdg end z1 vss nmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1.96e-07 pdej=2.3e-07
 Npdn3 z1 cmph vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=1.102e-14 psej=7.16e-07 pdej=6.82e-07
 Npd2 vctrl pdg vss vss nmos_rvt l=20n nfin=128 asej=1.175e-13 adej=5.875e-14 psej=3.524e-06 pdej=3.49e-06
-C1 vctrl vss {16p*cfac}
+C1 vctrl vss {14.4p*cfac}
 CLa vs vss {9.28p*cfac}
 CLb vs vdd {6.72p*cfac} ic={0.13-vdd}
 Cw_enb enb vss {cwire}

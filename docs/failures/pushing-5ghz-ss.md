@@ -57,12 +57,26 @@ ss 105 C, 0.42 V at ss -40 C), which leaves Nm2 0.12-0.15 V of Vsd at ss 105 C: 
    A stack of 3200 over 1600 (Rmid 37.6 ohm) drifted less in the tuning bench (8 and 3 points)
    but read 0.1019 at 4 GHz at ss 105 C (0.0767 on 4800 over 1600) and missed the same start-up
    case: not kept.
+4. On the whole CI run (`.ci/run` on a clean clone of 6a59bc3, stopped in its spec check, the
+   machine shared with up to six scratch runs): pushing 0.0569 / 0.1370 / 0.0534 %/% at tt / ss /
+   ff, but the loop bench at ff settled by 208.875 ns (held 171.125 ns against lock_corners' 250;
+   96.849 on the single devices) and at tt by 125.362 ns (held 254.638), and model_params read
+   17.23 % at ff: the fll bench's 4 GHz low-noise bandwidth there was 279 MHz against the
+   committed 327 (tt 174 against 183.5). The stacks pass the current at a higher density, nearer
+   moderate inversion, and their gm is lower; after the acquisition gears the loop's integral
+   was left about 3 LSB off and the phase crept back from +28 ps at the tracking gear's rate. The
+   tuning bench at tt -40 C read band_overlap -0.128 % (the sweep's drifting points: its reruns,
+   benches/tuning.py). The loop bench at tt and ff on four variants (signoff sim, schematic,
+   2026-12-23; settle_ns tt / ff): C1 14.4 pF 93.361 / 96.873; the NMOS stacks 9600 over 3200
+   (Rmid 68.7 ohm) 89.343 / lock lost at ff (held 0); both stacks 7200 over 2400 (Rmid 75.4 ohm)
+   97.355 / 232.865; both 9600 over 3200 not run to its end. C1 14.4 pF kept.
 
 **Fix:** both diodes of bias_r and both devices of freq_det as stacks of two 20 nm slvt devices,
 nfin 4800 at the drain end over 1600 at the source end (the source end at about 50 mV of Vds,
-1.5-2 kT/q), R0 79.6875 ohm (0.75 of 106.25) in both cells, Rmid 45.48 ohm; the tuning bench
+1.5-2 kT/q), R0 79.6875 ohm (0.75 of 106.25) in both cells, Rmid 45.48 ohm, C1 14.4 pF (0.9 of
+16, for the FLL's bandwidth and with it the phase loop's acquisition); the tuning bench
 starts the stacks' inside nodes at their operating point (benches/tuning.py OP_NODES, n1 moved
-with the point's vs). The cost: VR 0.092 V at tt (0.120), so the budget's switched-capacitor FLL
+with the point's vs) and reruns a sweep point that has not settled from where it ended. The cost: VR 0.092 V at tt (0.120), so the budget's switched-capacitor FLL
 coefficient rises by about 11 % (its R0 and M2 terms); bias_r's supply share rises to 0.35-0.38
 V/V (0.29-0.32), so freq_det's CL split moved to 0.42 to vdd (from 0.36), again a little above
 the share:
