@@ -6,7 +6,7 @@ ratio N runs from 12 to 20 in steps of 2. The oscillator is a five-stage pseudo-
 ring (with no stable DC state: it cannot latch) whose frequency is set by a switched-capacitor frequency-locked loop (FLL): the current
 VR/R0 through a resistor is balanced against the current Csw·Vsw·fout/2 that a capacitor bank
 switched at fout/2 draws, so fout = 2·VR/(Vsw·R0·Csw) follows R0 and Csw, not thresholds or
-supply. The FLL carries about 1 mA in the low-noise mode and 0.6 mA in the low-power mode, sized
+supply. The FLL carries about 1 mA in the low-noise mode and 0.64 mA in the low-power mode, sized
 from the noise budget. A flip-flop bang-bang phase detector and a gear-shifting digital loop
 filter in SystemVerilog close the phase loop by tuning Csw: five acquisition gears that halve
 their gains one after another, then a tracking gear in which one proportional capacitor of
@@ -214,9 +214,12 @@ FLL sets it (no code in between was simulated).
 
 ## Doubled wire loads (make wires2x)
 
-On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wires2x`
+On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. **Not run on the
+cells as they are now:** the detector's and the replica's stacks, R0, C1, the CL split and
+ring5's stop pull-ups came after the run below, and `make wires2x` (about an hour at -j 8) was
+not run on them; what follows is the single FLL devices' record. `make wires2x`
 repeated every corner-bearing bench at tt, ss and ff, with their -40 and 105 C points, with cwire
-0.3 fF (`--at cwire=0.3e-15`) on commit 44b6aaa (the cells and benches of the CI run above;
+0.3 fF (`--at cwire=0.3e-15`) on commit 44b6aaa (the cells and benches of the CI run of 082dfdd;
 2026-12-22, 14:57 to 15:58 UTC, 61 minutes at -j 8, beside a tuning-bench trial for its first
 20 minutes), against the CI run of 082dfdd. `docs/wires2x.md` (written by the run's own doc
 step) sets every row at every corner beside that run. In short (schematic netlists, both runs):
@@ -256,17 +259,30 @@ of docs/wires2x.md.
   fixed VR and Vsw. At the first cut's 65 µA it left an estimated 8 to 14 ps over
   100 kHz-100 MHz, above the specification's 5 ps; bias_r, freq_det and csw_bank were scaled by
   16 (R0 and Rsw / 16; Csw, the FLL's capacitors and every switch × 16): 1.02 mA of detector
-  current at tt (0.61 mA in the low-power mode), Csw about 4 pF at 4 GHz, VR 0.12 V, Vsw 0.13 V.
+  current at tt (0.64 mA in the low-power mode), Csw about 4 pF at 4 GHz, Vsw 0.133 V; R0 is now
+  0.75 of that scale, VR 0.092 V (below).
   The block currents add to 1.75 mW (low-noise) and 1.06 mW (low-power) at tt (fll bench).
-- **A detector that does not turn the supply into frequency.** bias_r's current is (vdd less
-  its two gate-source voltages) over its resistors, so its Vsw, and the detector's vs with it,
-  follows the supply by a share of 0.29 to 0.32 V/V (0.33 to 0.34 in the low-power mode). With
-  the ripple capacitor CL all on vss, that share of every supply move had to be charged into CL
-  out of the switched-capacitor current, which the FLL reads as a frequency error: 60.9 / 63.4 /
-  55.8 ps of deterministic jitter from 5 mV of 50 MHz at tt / ss / ff against the 30 ps row.
-  freq_det now splits CL, 0.36 of it to vdd and 0.64 to vss, so that its plates move with vs
-  and need no charge (docs/failures/ripple-dj-supply-pushing.md). A supply-independent bias (a
-  beta multiplier) was tried and not kept: it took 1 to 4 ns to start and broke the tuning rows.
+- **A detector that does not turn the supply into frequency.** With the FLL closed the ring
+  holds vctrl, so as the supply moves the detector's PMOS sees its Vds follow the supply and its
+  NMOS sees its Vds follow Vsw, while the replica's diodes sit at their own Vgs; single 20 nm
+  devices turned that, through their DIBL, into up to 0.24 %/% of pushing at 5 GHz at ss against
+  the specification's 0.2 (docs/failures/pushing-5ghz-ss.md). The detector's and the replica's
+  devices are now stacks of two 20 nm slvt devices, nfin 4800 at the drain end over 1600 at the
+  source end (the source end at about 50 mV of Vds shields the drain end), R0 is 0.75 of before
+  (VR 0.092 V at tt) so that the PMOS stack keeps its Vds at the top of the range, where the
+  ring needs its highest vctrl, and C1 is 14.4 pF, since the stacks' gm at their higher current
+  density is lower. The pushing bench reads 3.0, 4.0 and 5.0 GHz and takes the worst. bias_r's
+  current is (vdd less its two stacks' gate-source voltages) over its resistors, so its Vsw, and
+  the detector's vs with it, follows the supply by a share of 0.35 to 0.38 V/V (0.40 to 0.43 in
+  the low-power mode). With the ripple capacitor CL all on vss, that share of every supply move
+  had to be charged into CL out of the switched-capacitor current, which the FLL reads as a
+  frequency error: 60.9 / 63.4 / 55.8 ps of deterministic jitter from 5 mV of 50 MHz at tt / ss
+  / ff against the 30 ps row (on the cells of then). freq_det splits CL, 0.42 of it to vdd and
+  0.58 to vss, a little above the share, so that its plates move with vs and need no charge
+  (docs/failures/ripple-dj-supply-pushing.md). A supply-independent bias (a beta multiplier) was
+  tried and not kept: it took 1 to 4 ns to start and broke the tuning rows. ring5 holds p0 and n0
+  high while en is low: clk_buf's self-biased chains run on when the ring stops and kicked a
+  parked p0 across tspc_div2's trip, and the bank drew vs down (docs/failures/ring-stop-p0-parked.md).
 - **The Csw bank.** 3 band bits (472 fF a band, about 11.8 % of Csw), a 10-bit fine code of
   0.70 fF a step (0.705 MHz at 4 GHz, tt), and the prop unit (a 0.5775 fF step, 0.59 MHz at 4 GHz
   at tt: 0.0370 ps of period in the committed parameters). Every switch's junctions load its
@@ -568,7 +584,7 @@ green, M5 orange, M6 purple, M7 cyan).
 ### What was not run
 
 No analog layout exists (on ASAP7 nothing analog is drawn; doubled wire loads stand in: `make
-wires2x` on eca986d, above). The logic's layout was not checked against the kit's design rules or by LVS
+wires2x` on 44b6aaa, above, the FLL's single devices of before; not run on the stacks). The logic's layout was not checked against the kit's design rules or by LVS
 outside the flow (the flow's `make lvs` fails as installed); the detailed router's own checker is
 the only rule check on it. The flow's power report uses OpenSTA's default activity, not a
 simulated one. The CI run above was on eight cores; a two-core machine of this kind was not
@@ -578,11 +594,14 @@ at their operating point, vctrl, vs and the ring's ten phases; docs/failures/tun
 with no hold on the FLL's state nodes; the other benches that start from `.ic` with uic (fll,
 pushing, ripple, loop) were not checked for the start that this bench had (supplies, code lines
 and bias nodes from 0 V under uic). The bank's span was not widened (range 2.7 to 5.5 GHz and a fine-gain spread within 15 % at every
-corner are not reached: the margins are the table's), bias_r's low-power bypass switch was not
-resized, and no cascode was tried against the detector's pushing. RVT or LVT cells for the
+corner are not reached: the margins are the table's), and bias_r's low-power bypass switch was
+not resized (its on-resistance, a part of Rsw with its gate at the supply, gave about 0.02 %/%
+of the single devices' pushing in the DC model); the detector's stacks are self-cascodes, and a
+cascode with a gate bias of its own was not tried (at 5 GHz at ss the PMOS has 0.15-0.19 V in
+all). RVT or LVT cells for the
 logic were not tried again with the decision register in place. Doubled wire loads were run on
-this tree (`docs/wires2x.md`: ring5, freq_det's hold, precharge and rail comparator, the bank's
-capture); the rail comparator's trip (0.474 to 0.502 V, DC sweeps) stands about 55 mV above the
+the tree before the stacks (`docs/wires2x.md`: ring5, freq_det's hold, precharge and rail
+comparator, the bank's capture); the rail comparator's trip (0.474 to 0.502 V, DC sweeps) stands about 55 mV above the
 highest vctrl that the tuning bench's points needed at ss (0.419 V at ss -40 C), and no run looked
 for an overshoot of vctrl to it in acquisition. The charge packet of a major carry that fell in
 the charging phase (about 40 ps of phase at 4 GHz; docs/failures/loop-model-ss-wires2x.md) is
