@@ -41,51 +41,46 @@ block and each bench's cost.
 ## Results
 
 Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean
-clone of commit 082dfdd, 2026-12-22 (from 13:48 UTC; 1:06:19 of wall time and 21243 s of user
-CPU by GNU time), on this machine's eight cores with an empty HOME and CI=true: **SIGNOFF PASS**,
-the spec check 60 of 60 items in 3165 s and the faults 5 of 5 in 749 s; 1343 unit tests passed
-and the one listed miss stayed a miss. The last two runs of `make ripple-sweep` (to 13:51 UTC)
-and, from 13:57 to 14:34 UTC, two ngspice runs at a time of a trial's tuning bench
-(docs/failures/bank-span-not-landed.md) shared the machine with it. After 082dfdd
-only docs, the Makefile's comment on `make ripple-sweep` and the text of two of
-signoff/pending's project rows changed.
+clone of commit 4a8640a, 2026-12-23 (from 06:15 UTC), on this machine's eight cores with an empty
+HOME and CI=true, the machine shared with nothing else: @VERDICT@. 1362 unit tests passed and the
+one listed miss stayed a miss. On this machine that day the analog top's decks cost about 20 ms of
+one core a time point at full load, against the 5.6 ms of the tool notes' section "What a simulated
+nanosecond costs": the loop bench at ff ran 64 minutes of wall time and was stopped at its
+time-out of 65 minutes in its last DCO run, after its rows' figures (below) were printed, and the
+ripple bench was stopped at its 17 minutes at tt and ff. The time-outs are raised since (loop 100,
+ripple 40, fll 48, startup 30, carry 45 minutes; signoff/oscsampclk.toml says each), and
+`.ci/run` was not run again on the tree with them: a whole run takes longer than the time that was
+left. Every figure below is that run's; the rows that it gave no value are named.
 
-The CI run before it, on a clean clone of d3c5738 (2026-12-22, 1:04:40), **failed** one item:
-carry_scatter at ss read -0.2800 MHz against its lone max of 0.25, met only by its sign. The
-carry bench's first step came before the start had settled there; it now comes at 12 ns
-(docs/failures/carry-scatter-start-tail.md). Every other item of that run passed.
+Against the CI run of 082dfdd (its figures in brackets), the product changed in these parts:
+- **The pushing bench reads the output's range** (3.0, 4.0 and 5.0 GHz, the worst of them; the
+  specification's row names no frequency): on the cells before it read 0.2378 %/% at ss (5 GHz) and
+  0.2143 at ss -40 C against 0.2 (signoff sim; docs/failures/pushing-5ghz-ss.md).
+- **The FLL's detector and replica devices as stacks** (cells/bias_r.sp, cells/freq_det.sp:
+  nfin 4800 at the drain end over 1600 at the source end, R0 0.75x, Rmid 45.48 ohm, C1 14.4 pF,
+  the CL split 0.42 to vdd): pushing 0.0593 / 0.1324 / 0.0515 %/% at tt / ss / ff (the worst of
+  the three targets; 0.0333 / 0.0480 / 0.0593 at tt's 3 / 4 / 5 GHz, 0.0496 / 0.0748 / 0.1324 at
+  ss's) against 4 GHz's 0.1307 / 0.1652 / 0.1415 (4 GHz alone); range_low 2.8505 GHz at ff 105 C
+  (2.8803), range_high 5.2422 GHz at ss 105 C (5.2011 at ss -40 C, now 5.2840), band_overlap
+  3.866 % at least (3.916), kdco_spread 16.643 % at ss -40 C and -17.297 % at ff 105 C (18.342 /
+  -18.24), fll_bandwidth 48.427 MHz at ss (44.083), ripple_dj 13.120 ps at ss (8.991), the loop
+  settled by 93.361 / 103.364 / 96.873 ns at tt / ss / ff (89.355 / 87.3 / 96.849), static phase
+  error 7.1772 / 4.4976 / 8.1272 ps (5.6 / 4.0 / 7.5482), power 2.5307 / 1.8431 mW at tt (2.5287 /
+  1.8242); the model's jitter_lownoise 4.2837 ps and jitter_lowpower 5.0946 ps at ss (3.7739 /
+  5.0653; estimates; VR is 0.092 V against 0.120 V, and the budget's FLL terms rise with it),
+  bw_lowpower 2.0829 MHz at tt, the nearest to its 2 MHz (2.1559 at worst), self_adjust +183.3 to
+  +220.7 % (a stretch row, missed as before).
+- **ring5 holds p0 and n0 high while en is low** (docs/failures/ring-stop-p0-parked.md): the
+  start after an en low of 2 ns at ss -40 C did not settle on the stacks without it.
+- **The tuning bench reruns an unsettled sweep or low-power point** from where it ended, and
+  starts the stacks' inside nodes at their operating point (benches/tuning.py).
+- **The model parameters made again** (make_params.py) from signoff sim of the tuning, fll,
+  offset and model benches on a461d0e (the commit message of 4a8640a names the folders):
+  model_params 6.9021 % at worst (3.5145).
+- **The project's own rows reordered**: the pushing, then the carry rows first of them, the
+  longest benches first, since signoff starts the runs in the order of the rows.
+- Not run on these cells: `make wires2x`, `make ripple-sweep`, `make carry-track`.
 
-Against the CI run of 2d2ca6f (its figures in brackets; both runs on this machine), the product
-changed in these parts, and these figures moved with them (every figure in the table below is
-this run's):
-- **clk_buf from the ring's crossing** (cells/clk_buf.sp: two AC-coupled self-biased chains from
-  n0 and p0 with cross-coupled inverters between them, in place of one chain on n0): clock_duty
-  49.772 to 50.328 % over every corner and temperature (51.895 to 54.294), clock_swing 99.606 %
-  at least (98.968). The DCO's other rows moved by a small share of their margins: range_low
-  2.8803 GHz at ff 105 C (2.8853), range_high 5.2011 GHz at ss -40 C (5.2055), band_overlap
-  3.916 % (3.927), kdco_spread 18.342 % (18.386), pushing 0.1652 %/% at ss (0.1607) and 0.1836 at
-  ss -40 C (0.1928), fll_bandwidth 44.083 MHz at ss (46.729), the worst start 4.635 ns (4.486),
-  power 2.5287 / 1.8242 mW (2.5082 / 1.8059). The loop at tt settled by 89.355 ns (65.35) and
-  held 290.64 ns (314.65); at ff the static phase error read 7.5482 ps (11.2212), model_agreement
-  10.749 % at worst (11.44).
-- **The ripple bench's preset checked by one more preset run** at calibrate's code
-  (benches/ripple.py refine_preset; docs/failures/ripple-preset-rough-start.md): ripple_dj 11.258
-  / 8.991 / 8.896 ps at tt / ss / ff (9.315 / 13.17 / 7.5), 21.497 ps at ss -40 C (15.057) and
-  14.373 ps at tt 105 C (13.319).
-- **The model parameters made again** (make params) from the tuning, fll, offset and model
-  benches of a clean-clone CI run of 4fde089 on the crossing clk_buf, stopped after those benches
-  (the commit message of d3c5738 names 105d4a7: the cells and these benches are the same in
-  both): model_params 3.5145 % at worst (4.5062); the fll bench's 4 GHz low-noise figure at ff
-  had moved from 280.0 to 327.0 MHz. The model's jitter_lownoise 3.7739 ps and jitter_lowpower
-  5.0653 ps at ss (3.7231 / 4.8306; estimates), bw_lownoise 2.8444 MHz at worst (2.8932),
-  bw_lowpower 2.1559 MHz (2.1694).
-- **The carry bench's first step at 12 ns** (from 10): dip 0.1578 / 0.0072 / 0.1057 MHz at tt /
-  ss / ff (0.2297 / -0.0 / 0.126), scatter 0.1272 / -0.2414 / 0.0637 MHz (0.1312 / -0.2301 /
-  0.0703), no bad word, aperture_ps 0.362 / 0.156 / 0.052 (0.549 / 0.124 / 0.009).
-- Not changed in the product, recorded: `make ripple-sweep` ran again on d3c5738
-  (docs/ripple-sweep.md); two trials that did not land, the FLL's devices as stacks for the
-  supply pushing (docs/failures/fll-stacks-not-landed.md, its second attempt) and the bank's span
-  widened to 2.643-5.567 GHz on the tuning bench (docs/failures/bank-span-not-landed.md).
 The run's `spec/table.md`, with each row's least margin over every value the run gave it (its
 corners and temperatures) added by `make readme-table`: in the row's unit, negative outside, and
 in % of the limit it is measured to (blank for a limit of 0):
@@ -345,6 +340,14 @@ of docs/wires2x.md.
   is read once; nsel is a register. The register port takes whole values only: NDIV 12 to 20
   even, LOCK_EDGE up to 511, NOISE_SET and noise_hys that add to at most 255; run_boost 254 is
   stored as 255 (never). The register map is in docs/datasheet.md (from rtl/regs.sv's header).
+  One band search does not hold the lock over the whole temperature range: at a held code the
+  frequency moves by @A@ to +@B@ % from -40 to 105 °C (the tuning bench's band ends at both
+  temperatures, 16 a corner at tt, ss and ff, in the CI run named under Results; schematic), and
+  the search can leave the target as little as half the band overlap (half of band_overlap's
+  least, @OV@ %) from an end of the fine range; a die that then heats or cools that far brings
+  the integral to lock_edge, and the logic searches again, with lol high until it relocks. No
+  row asks the lock to follow such a change (docs/datasheet.md, "One band search and the
+  temperature", gives each corner's figures).
 - **Noise self-adjustment.** rtl/noise_adjust.sv counts equal decisions at the window's mean run
   length over 256 cycles (Section IV-B, eqs. (47) to (49)) and steps lp against a setpoint of
   144 ± 8, set between the noiseless loop's counts (110 to 129) and the counts at the budget's
