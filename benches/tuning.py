@@ -33,15 +33,10 @@ Figures (the specification's tuning rows):
                    typical corner's, in %
   out_swing_pct    the least per-period swing at the 20 fF load at 5.0 GHz, in % of the supply
   out_duty_pct     the duty at the 20 fF load at 3.0 and at 5.0 GHz, the one farthest from 50 %
-A point of the 4 GHz band, of the typical reference (the fine gain's four points), of the
-low-power mode or of the sweep whose window has not settled (its halves differ by more than
-SETTLE_TOL) is run once more, preset from where it ended (its first figures stay in
-tuning_points.csv); the output clock's points, whose duty and swing do not need the frequency to
-0.2 %, and any rerun still unsettled are named on stderr with their drift (at ss, where the FLL
-is slowest, every run is 1.3 times as long). The sweep is rerun since the stacked FLL devices
-(docs/failures/pushing-5ghz-ss.md): their start pulls vctrl harder, and at tt -40 C 12 of the
-sweep's 14 points had drifted, band 0 by -4.0 and -6.7 % from presets that the drifting points
-before them had set 39 and 73 mV high, and band_overlap read -0.128 % (the CI run of 6a59bc3).
+A point of the 4 GHz band or of the typical reference (the fine gain's four points) whose window
+has not settled (its halves differ by more than SETTLE_TOL) is run once more, preset from where it
+ended (its first figures stay in tuning_points.csv); the others are named on stderr with their
+drift (at ss, where the FLL is slowest, every run is 1.3 times as long).
 Start: every run starts by .ic only (uic), powered and biased: the supplies, the code lines and
 the nodes of bias_r and freq_det at their operating point in the run's mode (a DC run of the two
 cells at this setting, bias_points; start_ic), vctrl and vs at their estimate (vs_ic), the ring's
@@ -147,7 +142,7 @@ VCTRL_4G_TT_V = ((-40.0, 0.3875), (25.0, 0.373), (105.0, 0.347))
 VCTRL_PROCESS_V = {"tt": 0.0, "ss": 0.021, "ff": -0.0095}
 VCTRL_SLOPE_V_PER_HZ = 0.0155e-9
 VS_ABOVE_VSW_V = 0.0024    # vs sits this far above the replica's Vsw (tt, both modes)
-CLB_SHARE, CLB_VS_V = 0.42, 0.13   # freq_det's CLb (6.72 of 16 pF, to vdd) and its own ic (vs at 0.13 V)
+CLB_SHARE, CLB_VS_V = 0.36, 0.13   # freq_det's CLb (5.76 of 16 pF, to vdd) and its own ic (vs at 0.13 V)
 
 
 class BenchError(RuntimeError):
@@ -388,8 +383,7 @@ def start_ic(point, instance, setting):
     codes = " ".join(f"v({instance}.{name}{end})={level * vdd:.4f}"
                      for name, level in levels.items() for end in ("_drv", ""))
     bank = f"v({instance}.xdco.xcsw.lpb)={(1 - point.lp) * vdd:.4f}"
-    bias = " ".join(f"v({instance}.{OP_NODES[name]})={op[name] + (point.vs - OP_VS_V if name in FOLLOWS_VS else 0.0):.5f}"
-                    for name in OP_NODES)
+    bias = " ".join(f"v({instance}.{OP_NODES[name]})={op[name]:.5f}" for name in OP_NODES)
     return f".ic {supplies} {codes} {bank} {bias}"     # one line: the template names its fields in comments
 
 
@@ -612,11 +606,7 @@ OP_NODES = {"vr": "xdco.vr", "vsw": "xdco.vsw", "vgp": "xdco.vgp", "vgn": "xdco.
             "x1.r1": "xdco.xbias.r1", "x1.m1": "xdco.xbias.m1", "x1.m2": "xdco.xbias.m2",
             "x1.h1": "xdco.xbias.h1", "x1.h2": "xdco.xbias.h2", "x1.enb": "xdco.xbias.enb",
             "x1.lpb": "xdco.xbias.lpb", "x2.m0": "xdco.xdet.m0", "x2.sp": "xdco.xdet.sp",
-            "x2.enb": "xdco.xdet.enb", "x1.pm": "xdco.xbias.pm", "x1.nm": "xdco.xbias.nm",
-            "x2.p2": "xdco.xdet.p2", "x2.n1": "xdco.xdet.n1"}
-# freq_det's NMOS stack's inside node n1 sits a few tens of mV above vs, whatever vs is: its
-# operating point (at vs = OP_VS_V) is moved by the point's own vs estimate (start_ic)
-FOLLOWS_VS = ("x2.n1",)
+            "x2.enb": "xdco.xdet.enb"}
 OP_VS_V = 0.13             # vs held at the middle of its range in the operating point (it sets only
                            # Nm1's current into the source that holds vs, none of the nodes read)
 
@@ -757,13 +747,13 @@ def main():
     done = {(p.band, p.fine) for p in points if p.lp == 0 and p.prop == 0}
     rest = [Point("corner", 0, b, c, 0, "sweep") for b in range(BANDS) for c in (0, FINE_MAX) if (b, c) not in done]
     rest.sort(key=lambda p: abs(math.log(est_c.frequency(p.band, p.fine) / F_KDCO_HZ)))
-    run_all([(p, corner) for p in lp1], retry=True)
+    run_all([(p, corner) for p in lp1])
     points += lp1
     # the prop unit at the four points: its share of Csw, and the prop-1 rows derived from it
     twins = [prop_twin(p, corner) for p in anchors + lp1] if record else []
     while rest:
         batch, rest = rest[:PARALLEL], rest[PARALLEL:]
-        run_all([(est_c.preset(p), corner) for p in batch], retry=True)
+        run_all([(est_c.preset(p), corner) for p in batch])
         points += batch
         est_c.learn(points)
 

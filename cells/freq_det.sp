@@ -14,8 +14,7 @@
 *   vs         switched-capacitor node to csw_bank (ripple capacitor CL here, split CLa/CLb)
 *   vctrl      control voltage to ring5 (integrating capacitor C1 here)
 *
-* Topology: R0a + R0b - Nm2a/Nm2b (a PMOS stack) - vctrl - Nm1a/Nm1b (an NMOS stack) - vs, C1 on
-*   vctrl, CL on vs split
+* Topology: R0a + R0b - Nm2 (PMOS) - vctrl - Nm1 (NMOS) - vs, C1 on vctrl, CL on vs split
 *   between vss (CLa) and vdd (CLb). Around vctrl, for en = 0 and power-up only (Hold, below):
 *   a replica of the ring's footer (Nrep, fed by Rrep through Nrsw) on vctrl through a
 *   transmission gate (Ntgn/Ntgp) while en is low; pe, high while en is low and about 1.4 ns
@@ -28,53 +27,37 @@
 *   vctrl rises above a trip over every code's vctrl (the ring started near the rail) and off
 *   again once vctrl has fallen to about the corner's 4 GHz vctrl.
 *
-* Sizes (16 times an earlier 65 uA detector; the current is 1.02 mA in the low-noise mode and
-*   0.64 mA in the low-power mode at tt 25 C, 4 GHz)
+* Sizes (16 times the earlier 65 uA detector: resistors / 16, devices and capacitors x 16, so
+*   every node voltage, the loop's time constants and its bandwidth stay where they were and the
+*   current is 1.02 mA in the low-noise mode, 0.61 mA in the low-power mode at tt 25 C, 4 GHz)
 *   I_IN ~1 mA: the paper's switched-capacitor phase noise (Jang et al., Section III, eq. (34))
 *     falls as 1/I at fixed VR and Vsw; a hand evaluation gives -83.1 dBc/Hz at 1 MHz for 1 mA
 *     against -71.3 for the earlier 65 uA (4 GHz, 300 K), about 2.5 ps of estimated jitter against
 *     the specification's 5 ps where 65 uA gave 8-14 ps (estimates, not simulated). 0.5 mA (8x)
 *     was rejected for the low-noise mode: about what the low-power mode draws here (0.61 mA).
-*   Nm2a/Nm2b pmos_slvt, Nm1a/Nm1b nmos_slvt, each a stack of two l=20n devices, nfin 4800 at
-*     the drain end (vctrl) over nfin 1600 at the source end (sp, vs): the replica's stacks
-*     (bias_r), weak inversion at ~1 mA. The source-end device runs at about 50 mV of Vds (p2 and
-*     n1 at tt 25 C: 54 and 47 mV) and shields the drain end's DIBL, so the current follows the
-*     replica's when the devices' Vds move: with the FLL closed the ring holds vctrl while sp
-*     follows the supply and vs follows Vsw. On single devices of nfin 3200 the supply pushing read
-*     up to 0.26 %/% at 5 GHz at ss 105 C against the specification's 0.2 (the pushing bench; bias_r's
-*     header has the DC model's figures, docs/failures/pushing-5ghz-ss.md the runs).
-*   R0a, R0b 79.6875 ohm each (ideal, rfac; bias_r's R0r, which says why 0.75 of the earlier
-*     106.25), PMOS bypass nfin 640 on R0b when lp=0 (same as the replica). VR 0.092 V at tt 25 C:
-*     vctrl at 5 GHz at ss (0.39-0.42 V) leaves the PMOS stack 0.15-0.19 V.
-*   C1 14.4 pF (ideal, cfac): 16 pF (16x the earlier 1.0 pF, which gave a measured FLL bandwidth
-*     of 48-78 MHz against the specification's 30) kept the bandwidth with the single devices;
-*     the stacks pass the same current at a higher current density, nearer moderate inversion, so
-*     their gm is lower (the fll bench's 4 GHz low-noise bandwidth at ff read 279 MHz against 327
-*     on the single devices), and on 16 pF the loop bench at ff settled by 208.9 ns against 96.8
-*     (held 171 ns against the row's 250). 0.9 of 16 pF gives the gm back its bandwidth: on
-*     14.4 pF the loop at tt and ff settled by 93.4 and 96.9 ns (signoff sim, schematic,
-*     2026-12-23; docs/failures/pushing-5ghz-ss.md). 1.5 pF (24 pF now) gave 50-58 MHz.
+*   Nm2 pmos_slvt, Nm1 nmos_slvt nfin=3200 l=20n (16x 200): the replica's devices (bias_r), weak
+*     inversion at 16x the current.
+*   R0a, R0b 106.25 ohm each (ideal, rfac; 16x below 1.7 k), PMOS bypass nfin 640 on R0b when
+*     lp=0 (same as the replica).
+*   C1 16 pF (ideal, cfac; 16x 1.0 pF): the earlier 1.0 pF gave a measured FLL bandwidth of
+*     48-78 MHz (the specification asks >= 30 MHz); 16x with 16x gm keeps it. 1.5 pF (24 pF now)
+*     gave 50-58 MHz.
 *   CL 16 pF in all (ideal, cfac; 16x 1.0 pF), four times the Csw at 4 GHz: the vs ripple is
 *     ~25 mV; with twice that the loop's second pole (CL with Rs||Req) was low in the low-power
 *     mode; with 4x Csw no overshoot above 1.4 % in any step response measured on the earlier
 *     cells. Both plates' far ends (vss, vdd) are the same node for the switching ripple and
 *     for the loop, so the split changes neither.
-*   CL's split, CLb = 0.42 of CL to vdd (6.72 pF), CLa = 0.58 to vss (9.28 pF): bias_r's
+*   CL's split, CLb = 0.36 of CL to vdd (5.76 pF), CLa = 0.64 to vss (10.24 pF): bias_r's
 *     current is (vdd - its two Vgs) / its resistors, so its Vsw, and vs with it, follows the
 *     supply by a share s of it (operating points of bias_r at vdd and 1.01 vdd, low-noise mode:
-*     s = 0.373 / 0.367 / 0.363 at tt -40 / 25 / 105 C, 0.358 / 0.360 / 0.350 at ss, 0.384 /
-*     0.379 / 0.374 at ff; 0.403-0.427 in the low-power mode; 0.289-0.316 on the single devices
-*     of before, whose smaller Vgs left more of the supply to Rmid). A CL all on vss must be charged by
+*     s = 0.308 / 0.304 / 0.300 at tt -40 / 25 / 105 C, 0.297 / 0.292 / 0.289 at ss, 0.316 /
+*     0.312 / 0.308 at ff; 0.325-0.343 in the low-power mode). A CL all on vss must be charged by
 *     s * CL * dvdd/dt as the supply moves, and that charge comes out of the switched-capacitor
 *     current that the loop reads as the frequency. With CLb/CL = s the plates move with vs and
-*     CL needs no charge; 0.42, a little above s, also cancels part of the ring's own supply
-*     sensitivity that the FLL passes at 50 MHz, which acts on the phase the same way. The ripple
-*     bench (5 mV of 50 MHz, loop closed; signoff sim, schematic, 2026-12-23) read dj_pp 6.463 /
-*     9.517 ps at tt 25 / -40 C and 11.643 ps at ss -40 C at 0.42, against 14.649 and 15.693 ps
-*     (tt 25, ss -40 C) at the 0.36 that the single devices had (their s 0.29-0.32). The same
-*     ratio on the single devices: TIE p-p of p0 with 5 mV of 50 MHz on the DCO's supply (the
-*     pushing bench's DCO deck, FLL closed, the typical corner's 4 GHz codes, one ripple period
-*     after 10 ns; schematic, 2026-12-20):
+*     CL needs no charge; 0.36, a little above s, also cancels part of the ring's own supply
+*     sensitivity that the FLL passes at 50 MHz, which acts on the phase the same way. TIE p-p of
+*     p0 with 5 mV of 50 MHz on the DCO's supply (the pushing bench's DCO deck, FLL closed, the
+*     typical corner's 4 GHz codes, one ripple period after 10 ns; schematic, 2026-12-20):
 *     52.8 ps with CL all on vss, 12.5 / 8.9 / 9.7 ps at CLb/CL 0.30 / 0.36 / 0.42 (tt 25 C);
 *     at 0.36: 10.0 ps at ss 105 C, 8.6 at ff -40 C, 10.8 at ss -40 C (89.5 with CL on vss, 20.2
 *     at 0.30).
@@ -90,14 +73,12 @@
 *     ss); the FLL had not settled by 14 ns (4.236 GHz at 10-12 ns against 4.214 settled) where
 *     CL all on vss was within 0.4 % by 6 ns. With ic, CLb starts charged as in regulation (vs
 *     0.13 V, the middle of 0.10-0.17 V over corners in the low-noise mode): a preset vs starts
-*     within the split's share, 0.42, of (vs - 0.13 V) of where it was set, and a start with no .ic
-*     on vs at about 0.42 x 0.13 V (0.29 and 0.36 x were read on the 0.36 split:
-*     docs/failures/cl-supply-plate-uic-start.md). An operating point ignores it.
+*     within 0.29 x (vs - 0.13 V) of where it was set, and a start with no .ic on vs at about
+*     0.36 x 0.13 V (docs/failures/cl-supply-plate-uic-start.md). An operating point ignores it.
 *
 * Hold and precharge (en = 0 and power-up). Figures: scratch runs of the startup bench of commit
-*   5e0c0c3 on this cell with the single detector devices of before and scratch decks on its
-*   circuit (schematic, 2026-12-21; the table is in the design history below, every trial in
-*   docs/failures/fll-fast-start.md); the startup bench's figures on the stacks are its CI record's
+*   5e0c0c3 on these cells and scratch decks on its circuit (schematic, 2026-12-21; the table is in
+*   the design history below, every trial in docs/failures/fll-fast-start.md)
 *   Why: the earlier pull-down (nmos_lvt nfin 16, gate enb) emptied C1 while en was low (0.366 to
 *     0.004 V over 32 ns at tt). After en rose the detector's NMOS stayed on while the bank was
 *     idle, so vs followed vctrl and the reference current charged C1 and CL together, 44 mV/ns
@@ -109,8 +90,8 @@
 *   vctrl at en = 0: nothing pulls it to vss. bias_r pulls vgp to vdd and vgn to vss, so Nm2 and
 *     Nm1 are off, and the ring's footers are gates only: C1 keeps the charge of the code that ran,
 *     which no replica knows (vctrl spans 0.30 to 0.42 V over code and corner). The replica holds
-*     it over long lows against the detector's leakage (then Nm2, 3200 fins of slvt with its gate
-*     at vdd, about 26 nA a fin at ff 105 C, DC at Vgs 0; the stack leaks less). Over the bench's en lows of 2 to 32 ns
+*     it over long lows against the detector's leakage (Nm2, 3200 fins of slvt with its gate at
+*     vdd, about 26 nA a fin at ff 105 C, DC at Vgs 0). Over the bench's en lows of 2 to 32 ns
 *     vctrl moved by -13 to +39 mV (+39 at ff 105 C, where the replica sits 21 mV high and the
 *     leakage adds the rest); the starts after them took 0.27 to 2.83 ns (table below).
 *   vs at en = 0: Nm1 is off, so vs keeps its charge (CL) too: from a running DCO, at the en rise
@@ -249,17 +230,16 @@
 *
 * Junctions: every device carries its source/drain junction geometry by the project's rule (a
 *   diffusion nfin x 27 nm wide, 34 nm long at an unshared end, 17 nm on a node shared with a
-*   neighbour of the same type: area nfin*27n*L, perimeter nfin*27n + 2L). Shared here: sp (Nm2a's
-*   source with Nlp0's drain), vctrl between Nm1a and Npd2 (as between Nm1 and the earlier
-*   pull-down), the stacks' inside nodes p2 and n1, and the inside nodes of the gates' series
-*   stacks (x2, x3, y1, y2, z1). At tt 25 C (operating point, ngspice show cjst/cjdt) they add
-*   120 fF on vctrl from Nm2b and Nm1a (60.9 and 59.3; 0.75 % of C1), 84 fF on p2 and 83 fF on n1,
-*   and 5.3 fF from the hold's drains (read on the single devices, en high, vctrl 0.37 V: Npc 3.28,
-*   Npd2 1.60, Ntgn and Ntgp 0.23 each), beside 1.9 fF of the comparators' gates on vctrl (ngspice's
+*   neighbour of the same type: area nfin*27n*L, perimeter nfin*27n + 2L). Shared here: sp (Nm2's
+*   source with Nlp0's drain), vctrl between Nm1 and Npd2 (as between Nm1 and the earlier
+*   pull-down), and the inside nodes of the gates' series stacks (x2, x3, y1, y2, z1). At tt 25 C
+*   (operating point, ngspice show cjst/cjdt) they add 80 fF on vctrl from Nm2 and Nm1 (40.6 and
+*   39.6; 0.5 % of C1) and 5.3 fF from the hold's drains (en high, vctrl 0.37 V: Npc 3.28, Npd2
+*   1.60, Ntgn and Ntgp 0.23 each), beside 1.9 fF of the comparators' gates on vctrl (ngspice's
 *   cggi: Ncmp and Ncmp2 0.19 each, Ncmpu 1.52): 7.2 fF, 0.045 % of C1, read before the rail
 *   comparator, whose Nhc adds a gate of 2 fins on vctrl (not read, about 0.05 fF at the
-*   others' 0.024 fF a fin); 22 fF
-*   on vs (Nm1b's source; 0.13 % of CL), 30 fF on sp and 8.7 fF on m0; 0.26 fF or less on each
+*   others' 0.024 fF a fin); 43 fF
+*   on vs (Nm1's source; 0.3 % of CL), 51 fF on sp and 8.5 fF on m0; 0.26 fF or less on each
 *   small device.
 *
 * Design history
@@ -383,21 +363,15 @@
 *     highest vctrl 0.4101 V (-40 C) and 0.3858 V (105 C). 7.7 one-core minutes.
 *     Not run on this cell: pushing, ripple, loop, model, offset, and fll and tuning at ss and
 *     ff (the rail comparator's margin at ss and ff is from the DC sweeps alone).
-*   - Nm2 and Nm1 as stacks of 4800 over 1600 fins (Nm2a/Nm2b, Nm1a/Nm1b), R0 79.6875 ohm (from
-*     106.25), CL split 0.42 (from 0.36) and C1 14.4 pF (from 16), with bias_r's stacks, for the
-*     supply pushing at 5 GHz (docs/failures/pushing-5ghz-ss.md): 42 devices. The entries above were read on the single devices; every bench's figures on the
-*     stacks are in the README's record of the CI run.
 *
 .subckt freq_det vdd vss en lp vgp vgn vs vctrl
 Ninp enb en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Ninn enb en vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-R0a vdd m0 {79.6875*rfac}
-R0b m0 sp {79.6875*rfac}
+R0a vdd m0 {106.25*rfac}
+R0b m0 sp {106.25*rfac}
 Nlp0 sp lp m0 vdd pmos_lvt l=20n nfin=640 asej=5.875e-13 adej=2.938e-13 psej=1.735e-05 pdej=1.731e-05
-Nm2a p2 vgp sp vdd pmos_slvt l=20n nfin=1600 asej=7.344e-13 adej=7.344e-13 psej=4.323e-05 pdej=4.323e-05
-Nm2b vctrl vgp p2 vdd pmos_slvt l=20n nfin=4800 asej=2.203e-12 adej=4.406e-12 psej=0.0001296 pdej=0.0001297
-Nm1a vctrl vgn n1 vss nmos_slvt l=20n nfin=4800 asej=2.203e-12 adej=2.203e-12 psej=0.0001296 pdej=0.0001296
-Nm1b n1 vgn vs vss nmos_slvt l=20n nfin=1600 asej=1.469e-12 adej=7.344e-13 psej=4.327e-05 pdej=4.323e-05
+Nm2 vctrl vgp sp vdd pmos_slvt l=20n nfin=3200 asej=1.469e-12 adej=2.938e-12 psej=8.643e-05 pdej=8.647e-05
+Nm1 vctrl vgn vs vss nmos_slvt l=20n nfin=3200 asej=2.938e-12 adej=1.469e-12 psej=8.647e-05 pdej=8.643e-05
 * hold of vctrl while en is low: a replica of the ring's footer (nmos_rvt at 2.5 uA a fin) through
 * a transmission gate; its feed switched on by en low
 Nrsw rf en vdd vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
@@ -456,14 +430,12 @@ Npdn1 pdg cmp2 z1 vss nmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1
 Npdn2 pdg end z1 vss nmos_lvt l=20n nfin=6 asej=2.754e-15 adej=5.508e-15 psej=1.96e-07 pdej=2.3e-07
 Npdn3 z1 cmph vss vss nmos_lvt l=20n nfin=24 asej=2.203e-14 adej=1.102e-14 psej=7.16e-07 pdej=6.82e-07
 Npd2 vctrl pdg vss vss nmos_rvt l=20n nfin=128 asej=1.175e-13 adej=5.875e-14 psej=3.524e-06 pdej=3.49e-06
-C1 vctrl vss {14.4p*cfac}
-CLa vs vss {9.28p*cfac}
-CLb vs vdd {6.72p*cfac} ic={0.13-vdd}
+C1 vctrl vss {16p*cfac}
+CLa vs vss {10.24p*cfac}
+CLb vs vdd {5.76p*cfac} ic={0.13-vdd}
 Cw_enb enb vss {cwire}
 Cw_m0 m0 vss {cwire}
 Cw_sp sp vss {cwire}
-Cw_p2 p2 vss {cwire}
-Cw_n1 n1 vss {cwire}
 Cw_rf rf vss {cwire}
 Cw_vhold vhold vss {cwire}
 Cw_enbd enbd vss {cwire}

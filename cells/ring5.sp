@@ -7,8 +7,7 @@
 *
 * Ports
 *   vdd, vss   supply and ground
-*   en         1 = run; 0 opens the common footer switch and the ring stops, p0 and n0 pulled
-*              high (Stop, below)
+*   en         1 = run; 0 opens the common footer switch and the ring stops (all nodes high)
 *   vctrl      control voltage from freq_det
 *   rband0..1  band of the ring's free-running range: binary code 0..3, each step adds footer
 *              width (code 1 is the logic's default and is used in every measurement below;
@@ -22,16 +21,7 @@
 *   pull-up stack of two PMOS (inside node up_i / un_i, each with its wire load) and one pull-down
 *   NMOS; PMOS pair p(i)<->n(i); pull-down sources on vs_i; footer vs_i -> ven (gate vctrl); band
 *   footers vs_i -> rb0/rb1 (gate vctrl) with shared switches rb0/rb1 -> ven (gates rband);
-*   ven -> vss through the enable switch; p0 and n0 each to vdd through a PMOS of gate en. 60
-*   devices.
-*
-* Stop: with the footer switch open a node whose own input is high has neither its pull-up nor
-*   its pull-down on and keeps its charge. p0 and n0 feed tspc_div2 and clk_buf, whose AC-coupled
-*   self-biased chains keep oscillating with the ring stopped and kick p0 through their input
-*   coupling; a p0 parked near tspc_div2's trip then toggles the divider, and csw_bank draws vs
-*   down while the detector is off (docs/failures/ring-stop-p0-parked.md). Npk0 and Nnk0
-*   (pmos_lvt nfin 1, gate en) pull p0 and n0 to vdd while en is low; with en high they are off,
-*   each a drain of one fin (about 0.02 fF) on p0 and n0.
+*   ven -> vss through the enable switch. 58 devices.
 *
 * Why there is no stable DC state: a DC state has p_i and n_i at fixed levels. Write them as a
 *   common part (p_i + n_i)/2 and a differential part p_i - n_i. Around each closed loop of five
@@ -186,9 +176,6 @@ Nmnp0b un0 n4 vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=1.836e-15 psej=1
 Nmnn0 n0 n4 vs0 vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Cw_un0 un0 vss {cwire}
 Ncp0 n0 p0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-* p0 and n0 held high while en is low (Stop, above)
-Npk0 p0 en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nnk0 n0 en vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Ncn0 p0 n0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nf0 vs0 vctrl ven vss nmos_rvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
 Nb00 vs0 vctrl rb0 vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07

@@ -282,26 +282,12 @@ def test_start_ic_names_supplies_codes_and_the_bias_of_the_mode():
                         tuning.Setting("corner", Path("h"), 0.7, 25.0, 1.0, 1.0))
 
 
-def test_start_ic_moves_the_nmos_stacks_inside_node_with_the_points_vs():
-    # freq_det's n1 sits a few tens of mV above vs: its operating point, read at vs = OP_VS_V,
-    # starts a run moved by the run's own vs estimate; the other stacks' inside nodes stay where
-    # the operating point put them
-    setting = tuning.Setting("corner", Path("h"), 0.7, 25.0, 1.0, 1.0, op=op_points())
-    n1, p2, pm, nm = (op_points()[0][k] for k in ("x2.n1", "x2.p2", "x1.pm", "x1.nm"))
-    for vs in (0.175, 0.096):
-        line = tuning.start_ic(tuning.Point("corner", 0, 2, 600, 0, "sweep", vc=0.37, vs=vs), "xa", setting)
-        assert f"v(xa.xdco.xdet.n1)={n1 + vs - tuning.OP_VS_V:.5f}" in line
-        assert f"v(xa.xdco.xdet.p2)={p2:.5f}" in line
-        assert f"v(xa.xdco.xbias.pm)={pm:.5f}" in line and f"v(xa.xdco.xbias.nm)={nm:.5f}" in line
-    assert tuning.FOLLOWS_VS == ("x2.n1",)
-
-
 def test_vs_ic_lands_the_start_on_the_preset():
-    # CLa (0.58 of CL) at the .ic, CLb (0.42) at its own 0.13 V: the shared charge gives the preset
+    # CLa (0.64 of CL) at the .ic, CLb (0.36) at its own 0.13 V: the shared charge gives the preset
     for vs in (0.099, 0.13, 0.16):
         x = tuning.vs_ic(vs)
-        assert 0.58 * x + 0.42 * 0.13 == pytest.approx(vs, abs=1e-12)
-    assert tuning.vs_ic(0.099) == pytest.approx(0.07655, abs=1e-5)
+        assert 0.64 * x + 0.36 * 0.13 == pytest.approx(vs, abs=1e-12)
+    assert tuning.vs_ic(0.099) == pytest.approx(0.08156, abs=1e-5)
 
 
 def test_deck_fills_every_field(monkeypatch, tmp_path):
@@ -314,8 +300,8 @@ def test_deck_fills_every_field(monkeypatch, tmp_path):
     # 600 = 512 + 64 + 16 + 8; band 2
     assert "c_band0=0 c_band1=1 c_band2=0" in text
     # the FLL's state nodes start from their preset by .ic only: no source acts on them
-    # vs's .ic is higher than its preset, CLb starting at its own ic (0.58 x + 0.42 x 0.13 V = 0.134 V)
-    assert ".ic v(xa.vctrl)=0.37300 v(xa.vs)=0.13690 " in text
+    # vs's .ic is lower than its preset by CLb's own ic (0.64 x + 0.36 x 0.13 V = 0.134 V)
+    assert ".ic v(xa.vctrl)=0.37300 v(xa.vs)=0.13625 " in text
     assert "\n.ic v(vdd_dco)=0.7000 v(vdd_div)=0.7000 v(vdd_buf)=0.7000 " in text
     assert not [line for line in body_lines(text) if line[0] in "BbVvIiRr" and re.search(r"\b(vctrl|vs)\b", line)]
     # the ring's ten phases in one static pattern with one stage in transition (cells/ring5.sp)

@@ -6,7 +6,7 @@ ratio N runs from 12 to 20 in steps of 2. The oscillator is a five-stage pseudo-
 ring (with no stable DC state: it cannot latch) whose frequency is set by a switched-capacitor frequency-locked loop (FLL): the current
 VR/R0 through a resistor is balanced against the current Csw·Vsw·fout/2 that a capacitor bank
 switched at fout/2 draws, so fout = 2·VR/(Vsw·R0·Csw) follows R0 and Csw, not thresholds or
-supply. The FLL carries about 1 mA in the low-noise mode and 0.64 mA in the low-power mode, sized
+supply. The FLL carries about 1 mA in the low-noise mode and 0.6 mA in the low-power mode, sized
 from the noise budget. A flip-flop bang-bang phase detector and a gear-shifting digital loop
 filter in SystemVerilog close the phase loop by tuning Csw: five acquisition gears that halve
 their gains one after another, then a tracking gear in which one proportional capacitor of
@@ -40,47 +40,65 @@ block and each bench's cost.
 
 ## Results
 
+**Since the run below** (not yet a whole CI run of this tree): the pushing bench reads the
+output's range, 3.0, 4.0 and 5.0 GHz, and takes the worst, since the specification's row names no
+frequency. On these cells it reads 0.1269 / 0.1652 / 0.2378 %/% at ss and 0.1689 / 0.1836 /
+0.2143 at ss -40 C (3 / 4 / 5 GHz; signoff sim, schematic, 2026-12-23): pushing and pushing_cold stand in
+signoff/pending, missed at 5 GHz; pushing_hot reads 0.1420 at tt 105 C and 0.1181 at ff 105 C. A repair (the detector's and the replica's devices as stacks,
+R0 0.75x, C1 14.4 pF, ring5's stop pull-ups) read at most 0.1324 %/% and met every row that gave
+a value in a whole CI run but logic_failures, and was not landed
+(docs/failures/pushing-5ghz-ss.md, docs/failures/ring-stop-p0-parked.md). The time-outs of the
+loop, ripple, tuning, fll, startup and carry benches are raised from that run (this machine ran
+the analog top's decks 2 to 3 times dearer that day), and the project's own rows now start the
+longest benches first. Every figure below is the CI run of 082dfdd's, with the pushing bench at
+4 GHz alone.
+
 Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean
-clone of commit 4a8640a, 2026-12-23 (from 06:15 UTC), on this machine's eight cores with an empty
-HOME and CI=true, the machine shared with nothing else: @VERDICT@. 1362 unit tests passed and the
-one listed miss stayed a miss. On this machine that day the analog top's decks cost about 20 ms of
-one core a time point at full load, against the 5.6 ms of the tool notes' section "What a simulated
-nanosecond costs": the loop bench at ff ran 64 minutes of wall time and was stopped at its
-time-out of 65 minutes in its last DCO run, after its rows' figures (below) were printed, and the
-ripple bench was stopped at its 17 minutes at tt and ff. The time-outs are raised since (loop 100,
-ripple 40, fll 48, startup 30, carry 45 minutes; signoff/oscsampclk.toml says each), and
-`.ci/run` was not run again on the tree with them: a whole run takes longer than the time that was
-left. Every figure below is that run's; the rows that it gave no value are named.
+clone of commit 082dfdd, 2026-12-22 (from 13:48 UTC; 1:06:19 of wall time and 21243 s of user
+CPU by GNU time), on this machine's eight cores with an empty HOME and CI=true: **SIGNOFF PASS**,
+the spec check 60 of 60 items in 3165 s and the faults 5 of 5 in 749 s; 1343 unit tests passed
+and the one listed miss stayed a miss. The last two runs of `make ripple-sweep` (to 13:51 UTC)
+and, from 13:57 to 14:34 UTC, two ngspice runs at a time of a trial's tuning bench
+(docs/failures/bank-span-not-landed.md) shared the machine with it. After 082dfdd
+only docs, the Makefile's comment on `make ripple-sweep` and the text of two of
+signoff/pending's project rows changed.
 
-Against the CI run of 082dfdd (its figures in brackets), the product changed in these parts:
-- **The pushing bench reads the output's range** (3.0, 4.0 and 5.0 GHz, the worst of them; the
-  specification's row names no frequency): on the cells before it read 0.2378 %/% at ss (5 GHz) and
-  0.2143 at ss -40 C against 0.2 (signoff sim; docs/failures/pushing-5ghz-ss.md).
-- **The FLL's detector and replica devices as stacks** (cells/bias_r.sp, cells/freq_det.sp:
-  nfin 4800 at the drain end over 1600 at the source end, R0 0.75x, Rmid 45.48 ohm, C1 14.4 pF,
-  the CL split 0.42 to vdd): pushing 0.0593 / 0.1324 / 0.0515 %/% at tt / ss / ff (the worst of
-  the three targets; 0.0333 / 0.0480 / 0.0593 at tt's 3 / 4 / 5 GHz, 0.0496 / 0.0748 / 0.1324 at
-  ss's) against 4 GHz's 0.1307 / 0.1652 / 0.1415 (4 GHz alone); range_low 2.8505 GHz at ff 105 C
-  (2.8803), range_high 5.2422 GHz at ss 105 C (5.2011 at ss -40 C, now 5.2840), band_overlap
-  3.866 % at least (3.916), kdco_spread 16.643 % at ss -40 C and -17.297 % at ff 105 C (18.342 /
-  -18.24), fll_bandwidth 48.427 MHz at ss (44.083), ripple_dj 13.120 ps at ss (8.991), the loop
-  settled by 93.361 / 103.364 / 96.873 ns at tt / ss / ff (89.355 / 87.3 / 96.849), static phase
-  error 7.1772 / 4.4976 / 8.1272 ps (5.6 / 4.0 / 7.5482), power 2.5307 / 1.8431 mW at tt (2.5287 /
-  1.8242); the model's jitter_lownoise 4.2837 ps and jitter_lowpower 5.0946 ps at ss (3.7739 /
-  5.0653; estimates; VR is 0.092 V against 0.120 V, and the budget's FLL terms rise with it),
-  bw_lowpower 2.0829 MHz at tt, the nearest to its 2 MHz (2.1559 at worst), self_adjust +183.3 to
-  +220.7 % (a stretch row, missed as before).
-- **ring5 holds p0 and n0 high while en is low** (docs/failures/ring-stop-p0-parked.md): the
-  start after an en low of 2 ns at ss -40 C did not settle on the stacks without it.
-- **The tuning bench reruns an unsettled sweep or low-power point** from where it ended, and
-  starts the stacks' inside nodes at their operating point (benches/tuning.py).
-- **The model parameters made again** (make_params.py) from signoff sim of the tuning, fll,
-  offset and model benches on a461d0e (the commit message of 4a8640a names the folders):
-  model_params 6.9021 % at worst (3.5145).
-- **The project's own rows reordered**: the pushing, then the carry rows first of them, the
-  longest benches first, since signoff starts the runs in the order of the rows.
-- Not run on these cells: `make wires2x`, `make ripple-sweep`, `make carry-track`.
+The CI run before it, on a clean clone of d3c5738 (2026-12-22, 1:04:40), **failed** one item:
+carry_scatter at ss read -0.2800 MHz against its lone max of 0.25, met only by its sign. The
+carry bench's first step came before the start had settled there; it now comes at 12 ns
+(docs/failures/carry-scatter-start-tail.md). Every other item of that run passed.
 
+Against the CI run of 2d2ca6f (its figures in brackets; both runs on this machine), the product
+changed in these parts, and these figures moved with them (every figure in the table below is
+this run's):
+- **clk_buf from the ring's crossing** (cells/clk_buf.sp: two AC-coupled self-biased chains from
+  n0 and p0 with cross-coupled inverters between them, in place of one chain on n0): clock_duty
+  49.772 to 50.328 % over every corner and temperature (51.895 to 54.294), clock_swing 99.606 %
+  at least (98.968). The DCO's other rows moved by a small share of their margins: range_low
+  2.8803 GHz at ff 105 C (2.8853), range_high 5.2011 GHz at ss -40 C (5.2055), band_overlap
+  3.916 % (3.927), kdco_spread 18.342 % (18.386), pushing 0.1652 %/% at ss (0.1607) and 0.1836 at
+  ss -40 C (0.1928), fll_bandwidth 44.083 MHz at ss (46.729), the worst start 4.635 ns (4.486),
+  power 2.5287 / 1.8242 mW (2.5082 / 1.8059). The loop at tt settled by 89.355 ns (65.35) and
+  held 290.64 ns (314.65); at ff the static phase error read 7.5482 ps (11.2212), model_agreement
+  10.749 % at worst (11.44).
+- **The ripple bench's preset checked by one more preset run** at calibrate's code
+  (benches/ripple.py refine_preset; docs/failures/ripple-preset-rough-start.md): ripple_dj 11.258
+  / 8.991 / 8.896 ps at tt / ss / ff (9.315 / 13.17 / 7.5), 21.497 ps at ss -40 C (15.057) and
+  14.373 ps at tt 105 C (13.319).
+- **The model parameters made again** (make params) from the tuning, fll, offset and model
+  benches of a clean-clone CI run of 4fde089 on the crossing clk_buf, stopped after those benches
+  (the commit message of d3c5738 names 105d4a7: the cells and these benches are the same in
+  both): model_params 3.5145 % at worst (4.5062); the fll bench's 4 GHz low-noise figure at ff
+  had moved from 280.0 to 327.0 MHz. The model's jitter_lownoise 3.7739 ps and jitter_lowpower
+  5.0653 ps at ss (3.7231 / 4.8306; estimates), bw_lownoise 2.8444 MHz at worst (2.8932),
+  bw_lowpower 2.1559 MHz (2.1694).
+- **The carry bench's first step at 12 ns** (from 10): dip 0.1578 / 0.0072 / 0.1057 MHz at tt /
+  ss / ff (0.2297 / -0.0 / 0.126), scatter 0.1272 / -0.2414 / 0.0637 MHz (0.1312 / -0.2301 /
+  0.0703), no bad word, aperture_ps 0.362 / 0.156 / 0.052 (0.549 / 0.124 / 0.009).
+- Not changed in the product, recorded: `make ripple-sweep` ran again on d3c5738
+  (docs/ripple-sweep.md); two trials that did not land, the FLL's devices as stacks for the
+  supply pushing (docs/failures/fll-stacks-not-landed.md, its second attempt) and the bank's span
+  widened to 2.643-5.567 GHz on the tuning bench (docs/failures/bank-span-not-landed.md).
 The run's `spec/table.md`, with each row's least margin over every value the run gave it (its
 corners and temperatures) added by `make readme-table`: in the row's unit, negative outside, and
 in % of the limit it is measured to (blank for a limit of 0):
@@ -209,12 +227,9 @@ FLL sets it (no code in between was simulated).
 
 ## Doubled wire loads (make wires2x)
 
-On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. **Not run on the
-cells as they are now:** the detector's and the replica's stacks, R0, C1, the CL split and
-ring5's stop pull-ups came after the run below, and `make wires2x` (about an hour at -j 8) was
-not run on them; what follows is the single FLL devices' record. `make wires2x`
+On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wires2x`
 repeated every corner-bearing bench at tt, ss and ff, with their -40 and 105 C points, with cwire
-0.3 fF (`--at cwire=0.3e-15`) on commit 44b6aaa (the cells and benches of the CI run of 082dfdd;
+0.3 fF (`--at cwire=0.3e-15`) on commit 44b6aaa (the cells and benches of the CI run above;
 2026-12-22, 14:57 to 15:58 UTC, 61 minutes at -j 8, beside a tuning-bench trial for its first
 20 minutes), against the CI run of 082dfdd. `docs/wires2x.md` (written by the run's own doc
 step) sets every row at every corner beside that run. In short (schematic netlists, both runs):
@@ -254,30 +269,17 @@ of docs/wires2x.md.
   fixed VR and Vsw. At the first cut's 65 µA it left an estimated 8 to 14 ps over
   100 kHz-100 MHz, above the specification's 5 ps; bias_r, freq_det and csw_bank were scaled by
   16 (R0 and Rsw / 16; Csw, the FLL's capacitors and every switch × 16): 1.02 mA of detector
-  current at tt (0.64 mA in the low-power mode), Csw about 4 pF at 4 GHz, Vsw 0.133 V; R0 is now
-  0.75 of that scale, VR 0.092 V (below).
+  current at tt (0.61 mA in the low-power mode), Csw about 4 pF at 4 GHz, VR 0.12 V, Vsw 0.13 V.
   The block currents add to 1.75 mW (low-noise) and 1.06 mW (low-power) at tt (fll bench).
-- **A detector that does not turn the supply into frequency.** With the FLL closed the ring
-  holds vctrl, so as the supply moves the detector's PMOS sees its Vds follow the supply and its
-  NMOS sees its Vds follow Vsw, while the replica's diodes sit at their own Vgs; single 20 nm
-  devices turned that, through their DIBL, into up to 0.24 %/% of pushing at 5 GHz at ss against
-  the specification's 0.2 (docs/failures/pushing-5ghz-ss.md). The detector's and the replica's
-  devices are now stacks of two 20 nm slvt devices, nfin 4800 at the drain end over 1600 at the
-  source end (the source end at about 50 mV of Vds shields the drain end), R0 is 0.75 of before
-  (VR 0.092 V at tt) so that the PMOS stack keeps its Vds at the top of the range, where the
-  ring needs its highest vctrl, and C1 is 14.4 pF, since the stacks' gm at their higher current
-  density is lower. The pushing bench reads 3.0, 4.0 and 5.0 GHz and takes the worst. bias_r's
-  current is (vdd less its two stacks' gate-source voltages) over its resistors, so its Vsw, and
-  the detector's vs with it, follows the supply by a share of 0.35 to 0.38 V/V (0.40 to 0.43 in
-  the low-power mode). With the ripple capacitor CL all on vss, that share of every supply move
-  had to be charged into CL out of the switched-capacitor current, which the FLL reads as a
-  frequency error: 60.9 / 63.4 / 55.8 ps of deterministic jitter from 5 mV of 50 MHz at tt / ss
-  / ff against the 30 ps row (on the cells of then). freq_det splits CL, 0.42 of it to vdd and
-  0.58 to vss, a little above the share, so that its plates move with vs and need no charge
-  (docs/failures/ripple-dj-supply-pushing.md). A supply-independent bias (a beta multiplier) was
-  tried and not kept: it took 1 to 4 ns to start and broke the tuning rows. ring5 holds p0 and n0
-  high while en is low: clk_buf's self-biased chains run on when the ring stops and kicked a
-  parked p0 across tspc_div2's trip, and the bank drew vs down (docs/failures/ring-stop-p0-parked.md).
+- **A detector that does not turn the supply into frequency.** bias_r's current is (vdd less
+  its two gate-source voltages) over its resistors, so its Vsw, and the detector's vs with it,
+  follows the supply by a share of 0.29 to 0.32 V/V (0.33 to 0.34 in the low-power mode). With
+  the ripple capacitor CL all on vss, that share of every supply move had to be charged into CL
+  out of the switched-capacitor current, which the FLL reads as a frequency error: 60.9 / 63.4 /
+  55.8 ps of deterministic jitter from 5 mV of 50 MHz at tt / ss / ff against the 30 ps row.
+  freq_det now splits CL, 0.36 of it to vdd and 0.64 to vss, so that its plates move with vs
+  and need no charge (docs/failures/ripple-dj-supply-pushing.md). A supply-independent bias (a
+  beta multiplier) was tried and not kept: it took 1 to 4 ns to start and broke the tuning rows.
 - **The Csw bank.** 3 band bits (472 fF a band, about 11.8 % of Csw), a 10-bit fine code of
   0.70 fF a step (0.705 MHz at 4 GHz, tt), and the prop unit (a 0.5775 fF step, 0.59 MHz at 4 GHz
   at tt: 0.0370 ps of period in the committed parameters). Every switch's junctions load its
@@ -341,13 +343,16 @@ of docs/wires2x.md.
   even, LOCK_EDGE up to 511, NOISE_SET and noise_hys that add to at most 255; run_boost 254 is
   stored as 255 (never). The register map is in docs/datasheet.md (from rtl/regs.sv's header).
   One band search does not hold the lock over the whole temperature range: at a held code the
-  frequency moves by @A@ to +@B@ % from -40 to 105 °C (the tuning bench's band ends at both
-  temperatures, 16 a corner at tt, ss and ff, in the CI run named under Results; schematic), and
-  the search can leave the target as little as half the band overlap (half of band_overlap's
-  least, @OV@ %) from an end of the fine range; a die that then heats or cools that far brings
-  the integral to lock_edge, and the logic searches again, with lol high until it relocks. No
-  row asks the lock to follow such a change (docs/datasheet.md, "One band search and the
-  temperature", gives each corner's figures).
+  frequency rises by 0.48 to 3.58 % from -40 to 105 °C (the tuning bench's band ends at both
+  temperatures, 16 a corner at tt, ss and ff, each read to the bench's 0.2 %; signoff sim,
+  schematic, 2026-12-23, the cells of the CI run of 082dfdd: tt 0.68 to 3.43 %, ss 0.79 to 3.58 %,
+  ff 0.48 to 3.29 %), and the search
+  can leave the target as little as half the band overlap (half of band_overlap's least, 1.96 %,
+  the CI run of 082dfdd) from an end of the fine range; a die that then heats or cools that far
+  brings the integral to lock_edge, and the logic searches again, with lol high until it
+  relocks. No row asks the lock to follow such a change. scripts/datasheet.py writes the same,
+  with each corner's figures from its run, under "One band search and the temperature"; the
+  committed docs/datasheet.md is the run of 082dfdd's and was not made again.
 - **Noise self-adjustment.** rtl/noise_adjust.sv counts equal decisions at the window's mean run
   length over 256 cycles (Section IV-B, eqs. (47) to (49)) and steps lp against a setpoint of
   144 ± 8, set between the noiseless loop's counts (110 to 129) and the counts at the budget's
@@ -587,7 +592,7 @@ green, M5 orange, M6 purple, M7 cyan).
 ### What was not run
 
 No analog layout exists (on ASAP7 nothing analog is drawn; doubled wire loads stand in: `make
-wires2x` on 44b6aaa, above, the FLL's single devices of before; not run on the stacks). The logic's layout was not checked against the kit's design rules or by LVS
+wires2x` on eca986d, above). The logic's layout was not checked against the kit's design rules or by LVS
 outside the flow (the flow's `make lvs` fails as installed); the detailed router's own checker is
 the only rule check on it. The flow's power report uses OpenSTA's default activity, not a
 simulated one. The CI run above was on eight cores; a two-core machine of this kind was not
@@ -597,14 +602,11 @@ at their operating point, vctrl, vs and the ring's ten phases; docs/failures/tun
 with no hold on the FLL's state nodes; the other benches that start from `.ic` with uic (fll,
 pushing, ripple, loop) were not checked for the start that this bench had (supplies, code lines
 and bias nodes from 0 V under uic). The bank's span was not widened (range 2.7 to 5.5 GHz and a fine-gain spread within 15 % at every
-corner are not reached: the margins are the table's), and bias_r's low-power bypass switch was
-not resized (its on-resistance, a part of Rsw with its gate at the supply, gave about 0.02 %/%
-of the single devices' pushing in the DC model); the detector's stacks are self-cascodes, and a
-cascode with a gate bias of its own was not tried (at 5 GHz at ss the PMOS has 0.15-0.19 V in
-all). RVT or LVT cells for the
+corner are not reached: the margins are the table's), bias_r's low-power bypass switch was not
+resized, and no cascode was tried against the detector's pushing. RVT or LVT cells for the
 logic were not tried again with the decision register in place. Doubled wire loads were run on
-the tree before the stacks (`docs/wires2x.md`: ring5, freq_det's hold, precharge and rail
-comparator, the bank's capture); the rail comparator's trip (0.474 to 0.502 V, DC sweeps) stands about 55 mV above the
+this tree (`docs/wires2x.md`: ring5, freq_det's hold, precharge and rail comparator, the bank's
+capture); the rail comparator's trip (0.474 to 0.502 V, DC sweeps) stands about 55 mV above the
 highest vctrl that the tuning bench's points needed at ss (0.419 V at ss -40 C), and no run looked
 for an overshoot of vctrl to it in acquisition. The charge packet of a major carry that fell in
 the charging phase (about 40 ps of phase at 4 GHz; docs/failures/loop-model-ss-wires2x.md) is

@@ -71,7 +71,30 @@ ss 105 C, 0.42 V at ss -40 C), which leaves Nm2 0.12-0.15 V of Vsd at ss 105 C: 
    (Rmid 68.7 ohm) 89.343 / lock lost at ff (held 0); both stacks 7200 over 2400 (Rmid 75.4 ohm)
    97.355 / 232.865; both 9600 over 3200 not run to its end. C1 14.4 pF kept.
 
-**Fix:** both diodes of bias_r and both devices of freq_det as stacks of two 20 nm slvt devices,
+5. The same with C1 14.4 pF, the model parameters made again on these cells and the tuning bench's
+   reruns (`.ci/run` on a clean clone of 4a8640a, 2026-12-23 from 06:15 UTC, 1:49:46 of wall time,
+   SIGNOFF FAIL): every row that gave a value was met but one. pushing 0.0593 / 0.1324 / 0.0515
+   %/% at tt / ss / ff (tt 0.0333 / 0.0480 / 0.0593 and ss 0.0496 / 0.0748 / 0.1324 at 3 / 4 / 5
+   GHz), pushing_cold 0.0595 / 0.0799 at tt / ss -40 C, pushing_hot 0.0600 / 0.0639 at tt / ff
+   105 C; the loop settled by 93.361 / 103.364 / 96.873 ns at tt / ss / ff; range_low 2.8505 GHz,
+   range_high 5.2422 GHz, band_overlap 3.866 %, kdco_spread -17.297 %; fll_bandwidth 48.427 MHz;
+   ripple 13.120 ps at ss; carry_scatter 0.2205 MHz at ss; model_params 6.90 %; jitter_lownoise
+   4.2837 ps and jitter_lowpower 5.0946 ps at ss, bw_lowpower 2.0829 MHz at tt (estimates). Failed:
+   **logic_failures 2 at tt** (the logic bench on the new tt parameters missed its cases
+   mode_switch and noise_adjust: the noise self-adjustment's cases were set on the parameters of
+   the single devices, whose FLL noise was lower; fault_logic then could catch nothing), the loop
+   bench at ff stopped at its 65 minutes (its rows' figures printed, the run given no value: this
+   machine ran the analog top's decks at about 20 ms of one core a time point that day), the
+   ripple bench at tt and ff stopped at its 17 minutes, and fault_circuit_model's patch, written
+   for the old Rmida, did not apply (made again for 454.8 ohm: a patched copy read
+   jitter_lownoise_ps 14.011 at tt).
+
+**Not landed:** main keeps the single 20 nm devices, and pushing and pushing_cold stand in
+signoff/pending with the figures above (0.2378 and 0.2143 %/% on main's cells). The trial's design,
+for the next attempt, with what it still needs: the logic bench's mode_switch and noise_adjust
+cases on its parameters, the time-outs (raised on main since), and a whole CI run.
+
+**The trial's design:** both diodes of bias_r and both devices of freq_det as stacks of two 20 nm slvt devices,
 nfin 4800 at the drain end over 1600 at the source end (the source end at about 50 mV of Vds,
 1.5-2 kT/q), R0 79.6875 ohm (0.75 of 106.25) in both cells, Rmid 45.48 ohm, C1 14.4 pF (0.9 of
 16, for the FLL's bandwidth and with it the phase loop's acquisition); the tuning bench

@@ -18,7 +18,7 @@ coupling; near tspc_div2's trip that toggled the divider, phi kept switching csw
 from its supply) and the bank drew vs down with the detector off. On the cells before, p0 lay
 above the trip and phi stayed still, so the same free-running clk_buf did no harm there.
 
-**Fix:** ring5 pulls p0 and n0 to vdd while en is low (Npk0, Nnk0: pmos_lvt nfin 1, gate en; off
+**Fix (on the trial's cells, not landed with them: docs/failures/pushing-5ghz-ss.md):** ring5 pulls p0 and n0 to vdd while en is low (Npk0, Nnk0: pmos_lvt nfin 1, gate en; off
 with en high, one fin of drain on each node). The same 13 ns deck then held p0 and n0 at
 0.64-0.69 V and phi still, vs within 3 mV, vctrl within 2 mV, and the clock ran at 3.898 GHz in
 the first ns after the en rise against 4.021 GHz settled (3.1 %). The startup bench on the
@@ -26,6 +26,6 @@ mended cells (signoff sim, schematic, 2026-12-23): no_start 0 at every point, t_
 5.076 at ss -40 / 105 C, 3.996 / 3.936 / 4.053 at tt 25 / -40 / 105 C, 3.874 / 3.212 at ff -40 /
 105 C.
 
-**Not mended:** clk_buf still oscillates on its own while the ring is stopped (the ADC clock
+**Not mended on main:** main's ring5 has no such pull-up (the single FLL devices' runs parked p0 above the trip), and clk_buf still oscillates on its own while the ring is stopped (the ADC clock
 runs at about 3 GHz with en low). No row asks for a still clock with the PLL off, and nothing of
 it reaches the FLL now that p0 is held; it is recorded here and not changed.
