@@ -532,7 +532,7 @@ def test_frequency_in_groups_of_four_periods():
     window = edges[50] + 1e-15                                                   # 50 periods inside
     f4 = phase.frequency(edges, 0.0, window, multiple=4)
     f2 = phase.frequency(edges, 0.0, window)
-    assert 1 / f4 == pytest.approx(236.5e-12, rel=1e-9)
+    assert 1 / f4 == pytest.approx(236.5e-12, rel=1e-9, abs=0)
     assert abs(1 / f2 - 236.5e-12) > 0.1e-12                                    # 48 + 2 periods: 240, 240 too many
     with pytest.raises(phase.MeasureError):
         phase.frequency(edges, 0.0, window, multiple=3)

@@ -379,8 +379,8 @@ def test_bad_overrides_raise(environ):
                                                                 (12.5e6, 20, 160, 2)])
 def test_windows(hz, settle_ns, measure_ns, periods):
     settle, measure = ripple.windows(hz)
-    assert settle == pytest.approx(settle_ns * 1e-9, rel=1e-12)
-    assert measure == pytest.approx(measure_ns * 1e-9, rel=1e-12)
+    assert settle == pytest.approx(settle_ns * 1e-9, rel=1e-12, abs=0)
+    assert measure == pytest.approx(measure_ns * 1e-9, rel=1e-12, abs=0)
     assert measure * hz == pytest.approx(periods, rel=1e-12)      # whole periods of the ripple
 
 
