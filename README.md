@@ -40,18 +40,18 @@ block and each bench's cost.
 
 ## Results
 
-**Since the run below** (not yet a whole CI run of this tree): the pushing bench reads the
-output's range, 3.0, 4.0 and 5.0 GHz, and takes the worst, since the specification's row names no
-frequency. On these cells it reads 0.1269 / 0.1652 / 0.2378 %/% at ss and 0.1689 / 0.1836 /
-0.2143 at ss -40 C (3 / 4 / 5 GHz; signoff sim, schematic, 2026-12-23): pushing and pushing_cold stand in
-signoff/pending, missed at 5 GHz; pushing_hot reads 0.1420 at tt 105 C and 0.1181 at ff 105 C. A repair (the detector's and the replica's devices as stacks,
-R0 0.75x, C1 14.4 pF, ring5's stop pull-ups) read at most 0.1324 %/% and met every row that gave
-a value in a whole CI run but logic_failures, and was not landed
-(docs/failures/pushing-5ghz-ss.md, docs/failures/ring-stop-p0-parked.md). The time-outs of the
-loop, ripple, tuning, fll, startup and carry benches are raised from that run (this machine ran
-the analog top's decks 2 to 3 times dearer that day), and the project's own rows now start the
-longest benches first. Every figure below is the CI run of 082dfdd's, with the pushing bench at
-4 GHz alone.
+**Since the run below** (not yet a whole CI run of this tree): the pushing bench reads the output's
+range, 3.0, 4.0 and 5.0 GHz, and takes the worst, since the specification's row names no frequency.
+On these cells it reads 0.1269 / 0.1652 / 0.2378 %/% at ss and 0.1689 / 0.1836 / 0.2143 at ss -40 C
+(3 / 4 / 5 GHz; signoff sim, schematic, 2026-12-23): pushing and pushing_cold stand in
+signoff/pending, missed at 5 GHz; pushing_hot reads 0.1420 at tt 105 C and 0.1181 at ff 105 C. A
+repair (the detector's and the replica's devices as stacks, R0 0.75x, C1 14.4 pF, ring5's stop pull-
+ups) read at most 0.1324 %/% and met every row that gave a value in a whole CI run but
+logic_failures, and was not landed (docs/failures/pushing-5ghz-ss.md, docs/failures/ring-
+stop-p0-parked.md). The time-outs of the loop, ripple, tuning, fll, startup and carry benches are
+raised from that run (this machine ran the analog top's decks 2 to 3 times dearer that day), and the
+project's own rows now start the longest benches first. Every figure below is the CI run of
+082dfdd's, with the pushing bench at 4 GHz alone.
 
 Made by `signoff run signoff/oscsampclk.toml` inside `bash .ci/run` (`make test`) on a clean
 clone of commit 082dfdd, 2026-12-22 (from 13:48 UTC; 1:06:19 of wall time and 21243 s of user
@@ -346,13 +346,12 @@ of docs/wires2x.md.
   frequency rises by 0.48 to 3.58 % from -40 to 105 °C (the tuning bench's band ends at both
   temperatures, 16 a corner at tt, ss and ff, each read to the bench's 0.2 %; signoff sim,
   schematic, 2026-12-23, the cells of the CI run of 082dfdd: tt 0.68 to 3.43 %, ss 0.79 to 3.58 %,
-  ff 0.48 to 3.29 %), and the search
-  can leave the target as little as half the band overlap (half of band_overlap's least, 1.96 %,
-  the CI run of 082dfdd) from an end of the fine range; a die that then heats or cools that far
-  brings the integral to lock_edge, and the logic searches again, with lol high until it
-  relocks. No row asks the lock to follow such a change. scripts/datasheet.py writes the same,
-  with each corner's figures from its run, under "One band search and the temperature"; the
-  committed docs/datasheet.md is the run of 082dfdd's and was not made again.
+  ff 0.48 to 3.29 %), and the search can leave the target as little as half the band overlap (half
+  of band_overlap's least, 1.96 %, the CI run of 082dfdd) from an end of the fine range; a die that
+  then heats or cools that far brings the integral to lock_edge, and the logic searches again, with
+  lol high until it relocks. No row asks the lock to follow such a change. scripts/datasheet.py
+  writes the same, with each corner's figures from its run, under "One band search and the
+  temperature"; the committed docs/datasheet.md is the run of 082dfdd's and was not made again.
 - **Noise self-adjustment.** rtl/noise_adjust.sv counts equal decisions at the window's mean run
   length over 256 cycles (Section IV-B, eqs. (47) to (49)) and steps lp against a setpoint of
   144 ± 8, set between the noiseless loop's counts (110 to 129) and the counts at the budget's
